@@ -1,0 +1,134 @@
+"""Transistor DCO runs: frequency at a code, band search, local fit."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import measure, spice
+
+FINE_BITS = 8
+FINE_TOP = 2 ** FINE_BITS - 1
+CK_LOAD = "cel_mmd and cel_outdiv"
+
+
+def gray(band):
+    return band ^ (band >> 1)
+
+
+def code_sources(band, fine, dith=0, kp=0, pbb=0):
+    """DC sources for a fixed control word, in the polarity of the port table."""
+    levels = {}
+    code = gray(band)
+    for bit in range(4):
+        levels[f"band{bit}"] = (code >> bit) & 1
+    for bit in range(FINE_BITS):
+        levels[f"fine{bit}"] = (fine >> bit) & 1
+    levels["dith"] = dith
+    levels["kp0"] = kp & 1
+    levels["kp1"] = (kp >> 1) & 1
+    levels["pbb"] = pbb
+    return "".join(f"V{name} {name} 0 {{{value}*vdd}}\n" for name, value in levels.items())
+
+
+@dataclass
+class Point:
+    band: int
+    fine: int
+    freq: float
+    power_mw: float
+
+
+def measure_point(context, band, fine, name, dith=0, kp=0, pbb=0, expected=1e9):
+    """One transistor run of bias and DCO at a fixed code, ck loaded as by its two blocks.
+
+    The bias runs from the operating point, whose DCO is parked by pd, so the ring
+    settles within two periods of pd falling instead of waiting some 10 ns for the
+    bias to charge the header's gate. The run lasts six periods at 0.8 times the
+    expected frequency after 0.8 ns of settling.
+    """
+    settle = 0.8e-9
+    stop = settle + round(6 / (0.8 * expected) * 1e10) / 1e10
+    deck = (f"DCO at band {band} fine {fine}\n"
+            + context.includes()
+            + "VDD VDD 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\nVpd_bias pd_bias 0 0\n"
+            + code_sources(band, fine, dith, kp, pbb)
+            + "Xbias VDD 0 pd_bias vbp cel_bias\n"
+            "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
+            " dith kp0 kp1 pbb ck cel_dco\n"
+            # cel_mmd's and cel_outdiv's clock inputs, about 3 fF, and the wire
+            "Cck ck 0 {3f + 1f*wires}\nCvbp vbp 0 {1f*wires}\n"
+            + spice.control_block(f"tran 10p {stop:.4g} 0 5p", ["v(ck)", "vdd#branch"], "dco.txt")
+            + ".end\n")
+    folder = context.folder / "dco" / name
+    spice.run(deck, folder, "dco", stop)
+    data = measure.read_wrdata(folder / "dco.txt", ["v(ck)", "vdd#branch"])
+    edges = measure.crossings(data["time"], data["v(ck)"], context.vdd / 2, "rise")
+    edges = edges[edges > settle]
+    if edges.size < 4:
+        raise spice.SimulationError(f"{name}: ck did not oscillate ({edges.size} edges)")
+    freq = (edges.size - 1) / (edges[-1] - edges[0])
+    power = measure.supply_power_mw(data["time"], data["vdd#branch"], context.vdd, edges[0], edges[-1])
+    return Point(band, fine, freq, power)
+
+
+def search_band(context, target):
+    """Binary search for the band whose mid code lies nearest the target, as the sequencer does."""
+    middle = {}
+
+    def mid(band):
+        if band not in middle:
+            middle[band] = measure_point(context, band, 128, f"search_b{band}",
+                                         expected=target / 2).freq
+        return middle[band]
+
+    band = 0
+    for step in (8, 4, 2, 1):
+        if mid(band + step) <= target:
+            band += step
+    candidates = [choice for choice in (band, band + 1) if choice <= 15]
+    return min(candidates, key=lambda choice: abs(mid(choice) - target)), middle
+
+
+@dataclass
+class Fit:
+    band: int
+    codes: np.ndarray
+    freqs: np.ndarray
+    kp_weight: float
+    power_mw: float
+
+    def code_for(self, freq):
+        return float(np.interp(freq, self.freqs, self.codes))
+
+    def lsb_hz(self, code):
+        slope = np.gradient(self.freqs, self.codes)
+        return float(np.interp(code, self.codes, slope))
+
+
+def fit_band(context, band, expected, fines=(0, 64, 128, 192, 255)):
+    """Frequency against fine code at one band, and the weight of one kp unit in fine LSBs."""
+    points = [measure_point(context, band, fine, f"fit_b{band}_f{fine}", expected=expected)
+              for fine in fines]
+    freqs = np.array([point.freq for point in points])
+    if np.any(np.diff(freqs) <= 0):
+        raise spice.SimulationError(f"band {band}: frequency not monotonic in fine: {freqs}")
+    codes = np.array(fines, dtype=float)
+    with_kp = measure_point(context, band, 128, f"fit_b{band}_kp3", kp=3, pbb=1, expected=expected)
+    slope = float(np.interp(128, codes, np.gradient(freqs, codes)))
+    kp_weight = (with_kp.freq - points[fines.index(128)].freq) / slope / 3
+    if kp_weight <= 0:
+        raise spice.SimulationError(f"band {band}: kp drive slows the DCO ({kp_weight})")
+    return Fit(band, codes, freqs, kp_weight, points[fines.index(128)].power_mw), points + [with_kp]
+
+
+def refine(context, fit, fine, span=8):
+    """Add points either side of the operating code, where the loop will sit."""
+    extra = [code for code in (fine - span, fine + span) if code not in fit.codes]
+    points = [measure_point(context, fit.band, code, f"fit_b{fit.band}_f{code}",
+                            expected=fit.freqs[0]) for code in extra]
+    codes = np.concatenate([fit.codes, [point.fine for point in points]])
+    freqs = np.concatenate([fit.freqs, [point.freq for point in points]])
+    order = np.argsort(codes)
+    if np.any(np.diff(freqs[order]) <= 0):
+        raise spice.SimulationError(f"band {fit.band}: frequency not monotonic near fine {fine}")
+    return Fit(fit.band, codes[order], freqs[order], fit.kp_weight, fit.power_mw)

@@ -1,0 +1,299 @@
+"""Bench loop: the closed loop at one corner, on transistors with the logic co-simulated."""
+
+import re
+import resource
+import sys
+import time as clock
+
+import numpy as np
+
+from . import cosim, dco, measure, spice
+
+N = 16
+F_REF = 250e6
+T_REF = 1 / F_REF
+LOCK_WINDOW = 16
+PHASE_STEP = 50e-12
+LOCK_LIMIT = 10e-12
+SETTLE_CYCLES = 120
+TRANSISTOR_CYCLES = 10
+WHOLE_RUN_BUDGET_S = 30 * 60
+GAINS = {"KI": 8, "KF": 12, "SHIFT": 184, "LOCK_WINDOW": LOCK_WINDOW, "N": N}
+PROPORTIONAL_LSB = 1.3  # proportional step aimed for, in fine LSBs
+
+# per-cycle waveforms, by the role they play in the figures
+PROBES = {
+    "ref": "v(xa.ref)", "fb": "v(xa.fb)", "pbb": "v(xa.pbb)",
+    "slip_r": "v(xa.slip_r_t)", "slip_f": "v(xa.slip_f_t)",
+    "lock": "v(lock_l)", "rstb": "v(xa.rstb)", "dith": "v(dith_l)",
+    "supply": "vdd#branch",
+}
+TRANSISTOR_PROBES = ["v(xa.ck)", "v(clk_out)"]
+CODE_PROBES = [f"v(fine{bit}_l)" for bit in range(8)] + [f"v(band{bit}_l)" for bit in range(4)]
+
+
+def cpu_seconds():
+    return (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+            + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+
+
+REF_PULSE = f"20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e}"
+
+
+def sources():
+    """Bench stimulus: supplies, reset, bus clock and the reference through 50 ohm.
+
+    pd holds the DCO parked for the operating point, which does not converge with
+    the ring running, and releases it at 50 ps. The reference stays low until the
+    run places its first edge.
+    """
+    return ("VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
+            "Vrst rst_n 0 pwl(0 0 2n 0 2.02n {vdd})\n"
+            "Vpclk pclk 0 pulse(0 {vdd} 0.25n 20p 20p 0.23n 0.5n)\n"
+            "Vgo go 0 {vdd}\n"
+            f"Vref ref_src 0 pulse(0 {{vdd}} 1 {REF_PULSE})\n"
+            "Rref ref_src ref_in 50\n"
+            "Cload clk_out 0 50f\n")
+
+
+def analog_instance(subckt):
+    return ("XA VDD 0 VDDB pd ref_in band0_l band1_l band2_l band3_l fine0_l fine1_l fine2_l fine3_l"
+            " fine4_l fine5_l fine6_l fine7_l dith_l kp0_l kp1_l n0_l n1_l n2_l n3_l n4_l gate_en_l"
+            f" rstb_l ref_d fb_d pbb_d slip_r_t_d slip_f_t_d clk_out {subckt}\n")
+
+
+def placement(vdd, fb_period, lead, count, data_file, probes, max_step):
+    """Control block that places the first reference edge while the run is stopped.
+
+    The run stops as the detector leaves reset, just after the fb edge that closed
+    the loop. The next fb edge, one period at the preset code later, is the first
+    that the detector sees; the reference edge goes lead ahead of it at the detector,
+    allowing for the reference buffer as measured on the fb buffer. The run then
+    stops count and a half reference periods later.
+    """
+    half = vdd / 2
+    return (".control\n"
+            "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+            f"stop when v(xa.rstb) > {half:.4f}\n"
+            f"tran 10p 1u 0 {max_step}\n"
+            f"meas tran cel_closing when v(xa.fb)={half:.4f} rise=last\n"
+            f"meas tran cel_buffer trig v(xa.fb) val={half:.4f} rise=last"
+            f" targ v(fb_d) val={half:.4f} rise=last\n"
+            f"let cel_first_ref = cel_closing + {fb_period:.6e} - {lead:.6e}\n"
+            "let cel_start = cel_first_ref - cel_buffer - 10p\n"
+            f"let cel_end = cel_first_ref + {(count + 0.5) * T_REF:.6e}\n"
+            "print cel_first_ref\nprint cel_buffer\n"
+            "delete all\n"
+            f"alter @vref[pulse] = [ 0 {vdd} $&cel_start {REF_PULSE} ]\n"
+            "stop when time > $&cel_end\n"
+            "resume\n"
+            f"wrdata {data_file} {' '.join(probes)}\n"
+            "let cel_final_time = time[length(time)-1]\n"
+            "print cel_final_time\n"
+            ".endc\n")
+
+
+def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_probes=(),
+              max_step="5p"):
+    if form == "behavioural":
+        cells = (context.folder / "behavioural.sp").read_text()
+        subckt = "cel_analog_behav"
+    else:
+        cells = f".include {spice.ROOT / 'circuits' / 'cel_analog.sp'}\n"
+        subckt = "cel_analog"
+    probes = list(PROBES.values()) + CODE_PROBES + list(extra_probes)
+    return (f"closed loop, {form} oscillator and dividers\n"
+            + context.includes() + cells
+            + sources()
+            + analog_instance(subckt)
+            + cosim.logic_lines(library)
+            + placement(context.vdd, fb_period, lead, count, data_file, probes, max_step)
+            + ".end\n")
+
+
+MAX_STEPS = ("5p", "4p", "3p")
+FIRST_REF = re.compile(r"^cel_first_ref\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def closed_run(context, form, library, folder, fb_period, lead, count):
+    """One closed-loop run from reset, with count reference cycles after the loop closes."""
+    probes = TRANSISTOR_PROBES if form == "transistor" else []
+
+    # A collapsed time step is retried with a smaller maximum step, as
+    # doc/notes/xspice_timestep_collapse.md describes; any other failure stands.
+    for max_step in MAX_STEPS:
+        deck = loop_deck(context, form, library, fb_period, lead, count, "run.txt", probes, max_step)
+        try:
+            text = spice.run(deck, folder, "run", 0.0)
+            break
+        except spice.SimulationError:
+            collapsed = "Timestep too small" in (folder / "run.log").read_text(errors="replace")
+            if not collapsed or max_step == MAX_STEPS[-1]:
+                raise
+            print(f"{folder.name}: the time step collapsed with a {max_step} maximum step, so the run"
+                  " is repeated with a smaller one")
+    found = FIRST_REF.search(text)
+    if not found:
+        raise spice.SimulationError(f"{folder.name}: the loop did not close")
+    first_ref = float(found.group(1))
+    stop = first_ref + (count + 0.5) * T_REF
+    data = read_run(folder, "run.txt", probes)
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"{folder.name}: stopped at {data['time'][-1]:.4e} s of {stop:.4e} s")
+    return data, first_ref, stop
+
+
+def read_run(folder, data_file, extra=()):
+    names = list(PROBES.values()) + CODE_PROBES + list(extra)
+    return measure.read_wrdata(folder / data_file, names)
+
+
+def rising(data, probe, vdd):
+    return measure.crossings(data["time"], data[PROBES.get(probe, probe)], vdd / 2, "rise")
+
+
+def cycles(data, vdd, first_ref, count, shift, slope_hz, ck_probe=None):
+    """Per-reference-cycle figures of one run."""
+    ref = rising(data, "ref", vdd)
+    ref = ref[ref > first_ref - T_REF / 4][:count]
+    if ref.size < count:
+        raise spice.SimulationError(f"{ref.size} reference edges of {count}")
+    fb = rising(data, "fb", vdd)
+    error = measure.pair_phase_error(ref, fb)
+
+    # decisions and flags settle within a quarter period of the later edge
+    fb_paired = ref + error
+    sample = np.maximum(ref, fb_paired) + T_REF / 4
+    time = data["time"]
+    level = vdd / 2
+    lock = measure.sample_logic(time, data[PROBES["lock"]], sample, level)
+    slip_r = measure.sample_logic(time, data[PROBES["slip_r"]], sample, level)
+    slip_f = measure.sample_logic(time, data[PROBES["slip_f"]], sample, level)
+    slipped = np.zeros(count, dtype=bool)
+    slipped[1:] = (np.diff(slip_r.astype(int)) != 0) | (np.diff(slip_f.astype(int)) != 0)
+    decision = measure.sample_logic(time, data[PROBES["pbb"]], sample, level)
+    fine = sum((measure.sample_logic(time, data[f"v(fine{bit}_l)"], sample, level).astype(int) << bit)
+               for bit in range(8))
+    gray = sum((measure.sample_logic(time, data[f"v(band{bit}_l)"], sample, level).astype(int) << bit)
+               for bit in range(4))
+    band = np.array([gray_to_binary(value) for value in gray])
+    dith = measure.sample_logic(time, data[PROBES["dith"]], sample, level).astype(int)
+    result = {"ref": ref, "error": error, "lock": lock, "slipped": slipped, "decision": decision,
+              "fine": fine, "band": band, "dith": dith, "code": band * shift + fine}
+    if ck_probe:
+        ck = measure.crossings(time, data[ck_probe], level, "rise")
+        result["ck"] = ck
+        result["fb"] = fb
+        # the control word and pbb both change just after an fb edge
+        bounds = np.append(fb_paired, fb_paired[-1] + T_REF) + 0.3e-9
+        freq = measure.cycle_frequency(ck, bounds)
+        result["freq"] = freq - slope_hz * (fine + dith)
+    return result
+
+
+def gray_to_binary(value):
+    binary = 0
+    while value:
+        binary ^= value
+        value >>= 1
+    return binary
+
+
+def save_cycles(folder, result):
+    """Per-cycle record of a run, for the lock plot and the notes."""
+    columns = ["ref", "error", "lock", "slipped", "decision", "band", "fine", "dith"]
+    np.savetxt(folder / "cycles.csv", np.column_stack([result[name] for name in columns]),
+               delimiter=",", header=",".join(columns), comments="", fmt="%.6e")
+
+
+def settling_figures(result, band):
+    if np.any(result["band"] != band):
+        raise spice.SimulationError("the band moved during the settling run")
+    return measure.lock_cycles(result["error"], result["lock"], result["slipped"], LOCK_LIMIT)
+
+
+def main():
+    context = spice.Context.from_signoff()
+    started = cpu_seconds()
+    target = N * F_REF
+    vdd = context.vdd
+
+    # DCO FIT AT THE OPERATING BAND
+    band, middle = dco.search_band(context, target)
+    fit, points = dco.fit_band(context, band, middle[band])
+    # kp units come on only while pbb is high, so in lock the code sits half a step below the target
+    kp = int(np.clip(round(PROPORTIONAL_LSB / fit.kp_weight), 1, 3))
+    fine = int(round(fit.code_for(target) - kp * fit.kp_weight / 2))
+    if not 16 <= fine <= 239:
+        raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
+    fit = dco.refine(context, fit, fine)
+    slope = fit.lsb_hz(fine)
+    print(f"operating point: band {band}, fine {fine}, {slope / target * 100:.4f} % of f a fine LSB,"
+          f" kp unit {fit.kp_weight:.3f} fine LSB")
+    print(f"proportional gain: {kp} kp units, {kp * fit.kp_weight:.2f} fine LSB")
+    library = cosim.build(context.folder, dict(GAINS, BAND=band, FINE=fine, KP=kp))
+    (context.folder / "behavioural.sp").write_text(cosim.behavioural_analog(fit, N))
+
+    # SETTLING RUN, BEHAVIOURAL OSCILLATOR AND DIVIDERS
+    folder = context.folder / "settle"
+    fb_period = N / float(np.interp(fine, fit.codes, fit.freqs))
+    data, first_ref, _ = closed_run(context, "behavioural", library, folder, fb_period, -PHASE_STEP,
+                                    SETTLE_CYCLES)
+    settle = cycles(data, vdd, first_ref, SETTLE_CYCLES, GAINS["SHIFT"], slope)
+    save_cycles(folder, settle)
+    settled = settling_figures(settle, band)
+
+    # TRANSISTOR RUN, STARTED IN LOCK
+    folder = context.folder / "transistor"
+    cpu_before = cpu_seconds()
+    data, first_ref, stop = closed_run(context, "transistor", library, folder, fb_period, 0.0,
+                                       TRANSISTOR_CYCLES)
+    cpu_transistor = cpu_seconds() - cpu_before
+    run = cycles(data, vdd, first_ref, TRANSISTOR_CYCLES, GAINS["SHIFT"], slope, "v(xa.ck)")
+    save_cycles(folder, run)
+
+    window = (run["ref"][0], run["ref"][-1])
+    inside = (run["fb"] > window[0] - T_REF / 2) & (run["fb"] < window[1] + T_REF / 2)
+    count = measure.count_errors(run["ck"], run["fb"][inside], N)
+    signs = measure.sign_errors(run["decision"], run["freq"], run["code"], run["slipped"], lag=3)
+    power = measure.supply_power_mw(data["time"], data[PROBES["supply"]], vdd, *window)
+    clk_out = rising(data, "v(clk_out)", vdd)
+    spur = measure.ref_spur_dbc(clk_out[(clk_out > window[0]) & (clk_out < window[1])], F_REF)
+    steps = np.count_nonzero((data["time"] > run["ck"][0]) & (data["time"] < run["ck"][-1]))
+    steps_per_period = steps / (run["ck"].size - 1)
+
+    # WHOLE TRANSISTOR LOOP WHERE IT FITS
+    # CPU time of the transistor run, scaled to the settling run's length
+    whole_estimate = cpu_transistor / stop * (stop + (SETTLE_CYCLES - TRANSISTOR_CYCLES) * T_REF)
+    if whole_estimate <= WHOLE_RUN_BUDGET_S:
+        folder = context.folder / "whole"
+        data, first_ref, _ = closed_run(context, "transistor", library, folder, fb_period,
+                                        -PHASE_STEP, SETTLE_CYCLES)
+        whole = cycles(data, vdd, first_ref, SETTLE_CYCLES, GAINS["SHIFT"], slope, "v(xa.ck)")
+        save_cycles(folder, whole)
+        settled = settling_figures(whole, band)
+        print("run: whole transistor loop (cel_analog with the co-simulated logic, from a"
+              f" {PHASE_STEP * 1e12:.0f} ps phase error, {SETTLE_CYCLES} reference cycles)")
+    else:
+        print(f"run: two-run form. The whole transistor loop would take about {whole_estimate / 60:.0f}"
+              " CPU minutes, so lock_cycles comes from the settling run with behavioural oscillator"
+              f" and dividers fitted at this corner ({SETTLE_CYCLES} reference cycles from a"
+              f" {PHASE_STEP * 1e12:.0f} ps phase error), and count, sign, power and spur from"
+              f" {TRANSISTOR_CYCLES} reference cycles of cel_analog on transistors started in lock")
+    print(f"lock_cycles = {settled}")
+    print(f"count_errors = {count}")
+    print(f"sign_errors = {signs}")
+    print(f"power_mw = {power:.4f}")
+    print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"steps_per_dco_period = {steps_per_period:.1f}")
+    print(f"whole_run_estimate_min = {whole_estimate / 60:.1f}")
+    print(f"cpu_s = {cpu_seconds() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,138 @@
+"""ngspice runs for the celtileclock benches."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "celtileclock.limits.toml"
+MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def spiceinit_text():
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SimulationError(f"missing {osdi}")
+    return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {osdi}\n")
+
+
+def corner_table():
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def corner_header(name):
+    """Model and parameter lines for a hand run at a locked corner."""
+    corners = corner_table()
+    if name not in corners:
+        raise SimulationError(f"unknown corner {name}")
+    corner = corners[name]
+    model = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILE[corner["process"]]
+    lines = [f"* {name}", f".include {model}", f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+class Context:
+    """Where a bench finds its corner, cells and folder."""
+
+    def __init__(self, corner, folder, header, netlist, vdd):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist) if netlist else None
+        self.vdd = float(vdd)
+
+    @classmethod
+    def from_signoff(cls):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER",
+                                   "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not os.environ.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff: missing " + ", ".join(missing))
+        return cls(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_DIR"],
+                   os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                   os.environ["SIGNOFF_VDD"])
+
+    @classmethod
+    def standalone(cls, corner, folder, cells):
+        """Own header and cell list, for project tests outside signoff."""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(corner_header(corner))
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join(f".include {ROOT / 'circuits' / (cell + '.sp')}\n"
+                                   for cell in cells))
+        vdd = corner_table()[corner]["vdd"]
+        return cls(corner, folder, header, netlist, vdd)
+
+    def includes(self, wires=1):
+        # The kit cells' milliohm parasitics make the default current tolerance cost some
+        # twenty Newton iterations a step; 100 pA is far below every signal here. The operating
+        # point of the loop at ff converges only with a shunt on every node; 1e9 ohm leaks
+        # under 1 nA a node.
+        lines = [f".param wires={wires}",
+                 ".options klu abstol=1e-10 itl1=500 itl2=500 rshunt=1e9",
+                 f".include {self.header}"]
+        if self.netlist:
+            lines.append(f".include {self.netlist}")
+        return "\n".join(lines) + "\n"
+
+
+FINAL_TIME = re.compile(r"^cel_final_time\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run(deck, folder, name, stop_time):
+    """Run one deck in batch mode; fail unless the transient reached its stop time."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ)
+    if not environment.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text(spiceinit_text())
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT, env=environment)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+    for pattern in ("Error", "error:", "Fatal", "aborted"):
+        for line in text.splitlines():
+            if pattern in line and "Warning" not in line:
+                raise SimulationError(f"{name}: '{line.strip()}' in {log_path}")
+    found = FINAL_TIME.search(text)
+    if not found:
+        raise SimulationError(f"{name}: no final time in {log_path}")
+    if float(found.group(1)) < stop_time * (1 - 1e-6):
+        raise SimulationError(f"{name}: stopped at {found.group(1)} s of {stop_time} s")
+    return text
+
+
+def control_block(tran, vectors, data_file, extra=""):
+    """The .control part of a deck: one transient, its data and its final time."""
+    return (".control\n"
+            "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+            f"{tran}\n"
+            f"{extra}"
+            f"wrdata {data_file} {' '.join(vectors)}\n"
+            "let cel_final_time = time[length(time)-1]\n"
+            "print cel_final_time\n"
+            ".endc\n")

@@ -1,0 +1,61 @@
+// Register map and clock-domain bundles of the loop logic.
+package cel_common_pkg;
+
+  // REGISTER ADDRESSES
+  localparam logic [7:0] ADDRESS_CONTROL = 8'h00;
+  localparam logic [7:0] ADDRESS_TARGET  = 8'h04;
+  localparam logic [7:0] ADDRESS_SLEW    = 8'h08;
+  localparam logic [7:0] ADDRESS_GAIN    = 8'h0C;
+  localparam logic [7:0] ADDRESS_LOCK    = 8'h10;
+  localparam logic [7:0] ADDRESS_SHIFT   = 8'h14;
+  localparam logic [7:0] ADDRESS_CODE    = 8'h18;
+  localparam logic [7:0] ADDRESS_STATUS  = 8'h1C;
+
+  // LIMITS
+  localparam int N_MIN = 8;
+  localparam int N_MAX = 16;
+  localparam int LOCK_WINDOW_MIN = 8;
+
+  // RESET VALUES
+  localparam logic [4:0]  TARGET_N_RESET = 5'd8;
+  localparam logic [15:0] SLEW_RESET = 16'd250;  // one step a microsecond at 250 MHz
+  localparam logic [3:0]  BAND_RESET = 4'd8;
+  localparam logic [7:0]  FINE_RESET = 8'd128;
+
+  // CONTROL FIELDS, PCLK TO FB
+  typedef struct packed {
+    logic       enable;
+    logic       manual;
+    logic       gate_mode;
+    logic [4:0] target_n;
+    logic [1:0] kp;
+    logic [7:0] ki;           // 1/256 fine LSB a cycle
+    logic [7:0] kf;           // fine LSBs a slip
+    logic [7:0] lock_window;
+    logic [7:0] shift;        // fine LSBs a band step
+    logic [3:0] band;
+    logic [7:0] fine;
+  } control_t;
+
+  localparam control_t CONTROL_RESET = {
+    1'b0,      // enable
+    1'b0,      // manual
+    1'b0,      // gate_mode
+    TARGET_N_RESET,
+    2'd1,      // kp
+    8'd16,     // ki
+    8'd12,     // kf
+    8'd64,     // lock_window
+    8'd184,    // shift, middle of the band steps of cel_dco over the corners
+    BAND_RESET,
+    FINE_RESET
+  };
+
+  // LOOP STATE, FB TO PCLK
+  typedef struct packed {
+    logic [3:0] band;
+    logic [7:0] fine;
+    logic [4:0] n_now;
+  } state_t;
+
+endpackage

@@ -1,0 +1,223 @@
+// Loop logic of the celtileclock PLL.
+module cel_logic
+  import cel_common_pkg::*;
+(
+  input  logic        fb,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic        ref_clk,   // for the loss-of-reference detector
+  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic        pclk,
+  input  logic        rst_n,
+  input  logic        pbb,
+  input  logic        slip_r_t,
+  input  logic        slip_f_t,
+
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+
+  output logic [3:0]  band,      // Gray code
+  output logic [7:0]  fine,
+  output logic        dith,
+  output logic [1:0]  kp,
+  output logic [4:0]  n,
+  output logic        gate_en,
+  output logic        rstb,
+  output logic        lock,
+  output logic        ref_lost
+);
+
+  logic       pclk_rst_n;
+  logic       fb_rst_n;
+
+  control_t   control_pclk;
+  control_t   control;
+  logic       control_load;
+  logic       control_busy;
+
+  logic       pbb_synced;
+  logic       slip_r_synced;
+  logic       slip_f_synced;
+  logic       slip_r_previous;
+  logic       slip_f_previous;
+  logic       slip_ref;
+  logic       slip_fb;
+  logic [4:0] n_previous;
+
+  logic       closed;
+  logic       locked;
+  logic       lost_toggle;
+  logic       cal_done;
+  logic       cal_fail;
+  logic [3:0] band_binary;
+
+  state_t     state;
+  state_t     state_pclk;
+  logic       state_busy;
+  logic       locked_pclk;
+  logic       cal_done_pclk;
+  logic       cal_fail_pclk;
+  logic       lost_toggle_pclk;
+
+  // RESETS
+  cel_reset_sync pclk_reset (
+    .clk      (pclk),
+    .rst_n_in (rst_n),
+    .rst_n_out(pclk_rst_n)
+  );
+
+  cel_reset_sync fb_reset (
+    .clk      (fb),
+    .rst_n_in (rst_n),
+    .rst_n_out(fb_rst_n)
+  );
+
+  // REGISTERS
+  cel_regs regs (
+    .pclk            (pclk),
+    .rst_n           (pclk_rst_n),
+    .psel            (psel),
+    .penable         (penable),
+    .pwrite          (pwrite),
+    .paddr           (paddr),
+    .pwdata          (pwdata),
+    .prdata          (prdata),
+    .pready          (pready),
+    .pslverr         (pslverr),
+    .control         (control_pclk),
+    .control_load    (control_load),
+    .control_busy    (control_busy),
+    .state           (state_pclk),
+    .locked          (locked_pclk),
+    .cal_done        (cal_done_pclk),
+    .cal_fail        (cal_fail_pclk),
+    .lock_lost_toggle(lost_toggle_pclk)
+  );
+
+  cel_handshake #(
+    .WIDTH      ($bits(control_t)),
+    .RESET_VALUE(CONTROL_RESET)
+  ) control_crossing (
+    .source_clk       (pclk),
+    .source_rst_n     (pclk_rst_n),
+    .load             (control_load),
+    .source_data      (control_pclk),
+    .busy             (control_busy),
+    .destination_clk  (fb),
+    .destination_rst_n(fb_rst_n),
+    .destination_data (control)
+  );
+
+  // PFD INPUTS
+  cel_sync #(.WIDTH(3)) pfd_sync (
+    .clk  (fb),
+    .rst_n(fb_rst_n),
+    .d    ({pbb, slip_r_t, slip_f_t}),
+    .q    ({pbb_synced, slip_r_synced, slip_f_synced})
+  );
+
+  always_ff @(posedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
+      slip_r_previous <= 1'b0;
+      slip_f_previous <= 1'b0;
+      n_previous <= TARGET_N_RESET;
+    end else begin
+      slip_r_previous <= slip_r_synced;
+      slip_f_previous <= slip_f_synced;
+      n_previous <= n;
+    end
+  end
+
+  assign slip_ref = slip_r_synced != slip_r_previous;
+  assign slip_fb = slip_f_synced != slip_f_previous;
+
+  // SEQUENCER
+  cel_sequencer sequencer (
+    .clk       (fb),
+    .rst_n     (fb_rst_n),
+    .enable    (control.enable),
+    .manual    (control.manual),
+    .gate_mode (control.gate_mode),
+    .kp_setting(control.kp),
+    .locked    (locked),
+    .closed    (closed),
+    .kp        (kp),
+    .gate_en   (gate_en),
+    .cal_done  (cal_done),
+    .cal_fail  (cal_fail)
+  );
+
+  assign rstb = closed;
+
+  // N is applied as accepted until the ramp filter is built.
+  assign n = control.target_n;
+
+  // LOOP FILTER
+  cel_loop_filter loop_filter (
+    .clk          (fb),
+    .rst_n        (fb_rst_n),
+    .closed       (closed),
+    .preset_band  (control.band),
+    .preset_fine  (control.fine),
+    .ki           (control.ki),
+    .kf           (control.kf),
+    .shift        (control.shift),
+    .pbb          (pbb_synced),
+    .slip_ref     (slip_ref),
+    .slip_fb      (slip_fb),
+    .release_clamp(n != n_previous),
+    .band         (band_binary),
+    .band_gray    (band),
+    .fine         (fine),
+    .dith         (dith)
+  );
+
+  // LOCK DETECTOR
+  cel_lock_detect lock_detect (
+    .clk        (fb),
+    .rst_n      (fb_rst_n),
+    .closed     (closed),
+    .pbb        (pbb_synced),
+    .slip       (slip_ref || slip_fb),
+    .lock_window(control.lock_window),
+    .locked     (locked),
+    .lost_toggle(lost_toggle)
+  );
+
+  assign lock = locked;
+
+  // LOSS OF REFERENCE
+  // The detector on ref_clk is not built, so ref_lost stays low and ref_clk is unused.
+  assign ref_lost = 1'b0;
+
+  // STATUS CROSSING
+  assign state.band = band_binary;
+  assign state.fine = fine;
+  assign state.n_now = n;
+
+  cel_handshake #(
+    .WIDTH($bits(state_t))
+  ) state_crossing (
+    .source_clk       (fb),
+    .source_rst_n     (fb_rst_n),
+    .load             (!state_busy),
+    .source_data      (state),
+    .busy             (state_busy),
+    .destination_clk  (pclk),
+    .destination_rst_n(pclk_rst_n),
+    .destination_data (state_pclk)
+  );
+
+  cel_sync #(.WIDTH(4)) status_sync (
+    .clk  (pclk),
+    .rst_n(pclk_rst_n),
+    .d    ({locked, cal_done, cal_fail, lost_toggle}),
+    .q    ({locked_pclk, cal_done_pclk, cal_fail_pclk, lost_toggle_pclk})
+  );
+
+endmodule

@@ -1,0 +1,80 @@
+import numpy as np
+import pytest
+
+from celbench import dco, loop
+
+VDD = 0.7
+T = loop.T_REF
+START = 10e-9
+COUNT = 12
+
+
+def square(time, rises, width):
+    """Rail-to-rail pulses with 10 ps edges, rising at the given times."""
+    value = np.zeros_like(time)
+    for rise in rises:
+        value += np.clip((time - rise) / 10e-12 + 0.5, 0, 1) - np.clip((time - rise - width) / 10e-12 + 0.5, 0, 1)
+    return VDD * value
+
+
+def level(time, changes, initial=0):
+    """A logic level that flips at each of the given times."""
+    flips = np.searchsorted(np.sort(changes), time, side="right")
+    return VDD * ((initial + flips) % 2)
+
+
+def synthetic_run(errors, band=9, fines=None):
+    time = np.arange(0, START + (COUNT + 1) * T, 2e-12)
+    ref = START + T * np.arange(COUNT + 1)
+    fb = ref + np.append(errors, errors[-1])
+    data = {"time": time,
+            loop.PROBES["ref"]: square(time, ref, T / 2),
+            loop.PROBES["fb"]: square(time, fb, 0.5e-9)}
+    decide = np.maximum(ref, fb) + 60e-12
+    pbb_changes = [decide[k] for k in range(1, COUNT) if (errors[k] > 0) != (errors[k - 1] > 0)]
+    data[loop.PROBES["pbb"]] = level(time, pbb_changes, int(errors[0] > 0))
+    data[loop.PROBES["lock"]] = level(time, [ref[5] + 0.1e-9])
+    data[loop.PROBES["slip_r"]] = level(time, [ref[7] - 0.2e-9])
+    data[loop.PROBES["slip_f"]] = level(time, [])
+    data[loop.PROBES["dith"]] = level(time, [ref[3] + 0.1e-9, ref[4] + 0.1e-9])
+    fines = fines if fines is not None else [100 + k % 3 for k in range(COUNT + 1)]
+    for bit in range(8):
+        changes = [ref[k] + 0.1e-9 for k in range(1, COUNT + 1)
+                   if ((fines[k] >> bit) & 1) != ((fines[k - 1] >> bit) & 1)]
+        data[f"v(fine{bit}_l)"] = level(time, changes, (fines[0] >> bit) & 1)
+    for bit in range(4):
+        data[f"v(band{bit}_l)"] = level(time, [], (dco.gray(band) >> bit) & 1)
+    return data
+
+
+def test_cycles_of_a_known_run():
+    errors = np.array([30, 25, 20, 15, 10, 5, -5, -10, 4, -3, 2, -1]) * 1e-12
+    result = loop.cycles(synthetic_run(errors), VDD, START, COUNT, 144, 0.0)
+    assert result["error"] == pytest.approx(errors, abs=0.05e-12)
+    assert list(result["lock"]) == [False] * 5 + [True] * 7
+    assert list(np.flatnonzero(result["slipped"])) == [7]
+    assert list(result["decision"]) == list(errors > 0)
+    assert list(result["fine"]) == [100 + k % 3 for k in range(COUNT)]
+    assert list(result["dith"]) == [0, 0, 0, 1, 0, 0, 0, 0, 0, 0, 0, 0]
+    assert set(result["band"]) == {9}
+    assert list(result["code"]) == [9 * 144 + 100 + k % 3 for k in range(COUNT)]
+
+
+def test_fb_leading_gives_negative_error():
+    errors = -np.linspace(40, 10, COUNT) * 1e-12
+    result = loop.cycles(synthetic_run(errors), VDD, START, COUNT, 144, 0.0)
+    assert np.all(result["error"] < 0)
+    assert not np.any(result["decision"])
+
+
+def test_too_few_reference_edges_fail():
+    errors = np.zeros(COUNT)
+    with pytest.raises(Exception):
+        loop.cycles(synthetic_run(errors), VDD, START, COUNT + 5, 144, 0.0)
+
+
+def test_missing_probe_fails():
+    data = synthetic_run(np.zeros(COUNT))
+    del data[loop.PROBES["lock"]]
+    with pytest.raises(KeyError):
+        loop.cycles(data, VDD, START, COUNT, 144, 0.0)

@@ -1,0 +1,86 @@
+# Co-simulation of the loop logic
+
+The loop decks run cel_logic inside ngspice through the XSPICE d_cosim model, with Verilator compiling the RTL into a shared library. cel_loop_cosim.sv wraps cel_logic for this. vlnggen reorders the ports of the top module, so the wrapper has exactly one input vector and one output vector. It also carries a small APB master that writes the presets after rst_n rises and then sets manual, and enable if the input go is high, so the loop closes on the preset band and fine without a bus in the deck. With go low the same writes leave the loop open on the preset codes, which the loop bench uses to find the fb edges before it places the reference.
+
+## Ports
+
+d_cosim maps the first node of each list to the most significant bit, so nodes are listed from bit 7 (inputs) or bit 23 (outputs) down.
+
+| vector | bits, most significant first |
+|---|---|
+| in[7:0] | go, rst_n, pclk, ref, fb, pbb, slip_r_t, slip_f_t |
+| out[23:0] | band[3:0] (Gray code), fine[7:0], dith, kp[1:0], n[4:0], gate_en, rstb, lock, ref_lost |
+
+## Parameters
+
+Verilator fixes parameters at build time, so every preset set is its own library, given with `-G`.
+
+| parameter | register field | default |
+|---|---|---|
+| BAND, FINE | CODE band, fine | 8, 128 |
+| N | TARGET target_n | 16 |
+| KP, KI, KF | GAIN kp, ki, kf | 1, 16, 12 |
+| LOCK_WINDOW | LOCK lock_window | 64 |
+| SHIFT | SHIFT shift | 144 |
+| GATE_MODE | CONTROL gate_mode | 0 |
+
+A refused preset is reported on standard output by the wrapper.
+
+## Build
+
+From the repository root, with the presets of the smoke test:
+
+```
+mkdir -p build/cosim && cd build/cosim && ngspice vlnggen -- --build-jobs 2 --top-module cel_loop_cosim -GBAND=5 -GFINE=100 -GN=16 -GKP=2 -GKI=255 -GKF=12 -GLOCK_WINDOW=16 -GSHIFT=144 -GGATE_MODE=0 -I../../rtl ../../rtl/cel_common_pkg.sv ../../benches/cosim/cel_loop_cosim.sv && mv .so cel_loop_cosim.so
+```
+
+The `--` keeps ngspice from reading Verilator's options as its own. vlnggen names the library after the first source ending in `.v` and writes `.so` when every source is `.sv`, so the library is renamed after the build. vlnggen exits with 0 even when Verilator fails, and the rename then fails for want of `.so`, which stops the build. The package must come before the wrapper on the command line. The build takes about 10 s.
+
+## Netlist
+
+Every bridge and the d_cosim instance are given their delays, because XSPICE defaults to 1 ns.
+
+```
+Ain [go rst_n pclk ref fb pbb slip_r_t slip_f_t]
++ [d_go d_rst_n d_pclk d_ref d_fb d_pbb d_slip_r_t d_slip_f_t] to_logic
+.model to_logic adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p
+
+Alogic [d_go d_rst_n d_pclk d_ref d_fb d_pbb d_slip_r_t d_slip_f_t]
++ [d_band3 d_band2 d_band1 d_band0 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
++ d_dith d_kp1 d_kp0 d_n4 d_n3 d_n2 d_n1 d_n0 d_gate_en d_rstb d_lock d_ref_lost] logic
+.model logic d_cosim simulation="./cel_loop_cosim.so" delay=20p
+
+Aout [d_band3 d_band2 d_band1 d_band0 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
++ d_dith d_kp1 d_kp0 d_n4 d_n3 d_n2 d_n1 d_n0 d_gate_en d_rstb d_lock d_ref_lost]
++ [band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ dith kp1 kp0 n4 n3 n2 n1 n0 gate_en rstb lock ref_lost] from_logic
+.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
+```
+
+The library path is taken from the working folder, so ngspice must run where the library was built. adc_bridge adds up to one time step of jitter to an edge. d_cosim holds the outputs at 0 until the first input event, and the logic resets on the first clock edge while rst_n is low.
+
+## Smoke test
+
+smoke.sp drives ref and pclk from one 250 MHz pulse and fb from a 248 MHz pulse. pbb stays high (ref led) until 400 ns and then alternates every two fb cycles, and slip_r_t toggles once at 600 ns. It needs no PDK models. Run it from the build folder:
+
+```
+cd build/cosim && printf 'set num_threads=1\nset norefvalue\n' > .spiceinit && ngspice -b ../../benches/cosim/smoke.sp
+```
+
+The deck prints `smoke: pass` when every check holds. It takes about 6 s.
+
+| check | result |
+|---|---|
+| presets before the loop closes | band 5, fine 100, n 16, kp 0 |
+| loop closes (rstb and gate_en rise) | 114 ns |
+| kp once closed | 2 |
+| fine rise with pbb high, KI=255 | 0.99 LSB a cycle |
+| wrong-way fine steps in 137 closed cycles | 0 |
+| closed cycles with fine unchanged | 2 (the first step, and the clamp after the slip) |
+| fine at the slip, KF=12 | 139 to 151 |
+| lock after pbb starts alternating | 17.1 fb cycles |
+| lock drop after the slip | same fb edge |
+| relock after the slip, LOCK_WINDOW=16 | 16.0 fb cycles |
+| ref_lost | 0 throughout |
+
+The direction check reads fine after every fb edge of the closed loop against pbb at the edge two before, because the two-flop synchroniser delays each decision by two cycles. After the slip the integrator holds for one cycle while the clamp is set, and moves down at the next fb-led decision. The deck also writes its waveforms to smoke.dat.

@@ -1,0 +1,43 @@
+# Registers
+
+The loop logic has a small APB register block clocked by pclk. Every register is a 32-bit word at a word-aligned byte offset, and the low two address bits are ignored. Unused bits read as 0 and writes to them are dropped.
+
+Control fields reach the fb domain through a request and acknowledge handshake. Writes never stall the bus. After a write to CONTROL, TARGET, GAIN, LOCK, SHIFT or CODE the whole set of control fields crosses as soon as the handshake is free, so a burst of writes arrives in at most two crossings of a few fb cycles each. The fields take effect only while fb runs. Status comes back through two-flop synchronisers, and CODE and n_now are copied as one word by a second handshake, so they trail the loop by a few cycles.
+
+## Map
+
+| offset | name | access | bits | field | reset |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | RW | 0 | enable | 0 |
+| | | | 1 | manual | 0 |
+| | | | 2 | gate_mode | 0 |
+| 0x04 | TARGET | RW | 4:0 | target_n | 8 |
+| 0x08 | SLEW | RW | 15:0 | slew, in fb cycles | 250 |
+| 0x0C | GAIN | RW | 1:0 | kp, units of proportional drive | 1 |
+| | | | 15:8 | ki, 1/256 fine LSB a cycle | 16 |
+| | | | 23:16 | kf, fine LSBs a slip | 12 |
+| 0x10 | LOCK | RW | 7:0 | lock_window, fb cycles | 64 |
+| 0x14 | SHIFT | RW | 7:0 | shift, fine LSBs a band step | 184 |
+| 0x18 | CODE | RW | 3:0 | band: preset on write, integrator on read | 8 |
+| | | | 15:8 | fine: preset on write, integrator on read | 128 |
+| 0x1C | STATUS | R, W1C | 0 | locked | 0 |
+| | | | 1 | lock_lost, sticky, write 1 to clear | 0 |
+| | | | 2 | ref_lost, sticky, write 1 to clear | 0 |
+| | | | 3 | cal_done | 0 |
+| | | | 4 | cal_fail | 0 |
+| | | | 5 | bad_target | 0 |
+| | | | 12:8 | n_now | 8 |
+
+## Writes that are refused
+
+A write of a TARGET value outside 8 to 16 leaves target_n unchanged, sets bad_target and ends with pslverr. The next accepted TARGET write clears bad_target. A LOCK value below 8 or above 255 is refused the same way but sets no flag. An access to an offset outside the map reads 0 and ends with pslverr.
+
+## Fields
+
+- enable and manual start the sequencer. With both set, the loop closes on the band and fine of CODE. With enable alone the band search would run, but it is not built yet, so the loop stays open and cal_fail is set. cal_done is set once the loop closes.
+- gate_mode 0 opens the output gate as soon as enable is set, and 1 opens it at the first lock.
+- The integrator holds the CODE preset while the loop is open, and a preset written while the loop is closed takes effect at the next start.
+- kp is applied only while the loop is closed. ki and kf act on the integrator, whose fraction has 8 bits below the fine LSB.
+- slew is stored for the ramp filter and has no effect yet. n_now follows target_n directly until the ramp filter is built.
+- locked needs lock_window fb cycles with no slip and no run of more than 8 equal decisions. A slip clears it and, when it was set, sets lock_lost.
+- ref_lost reads 0 because the loss-of-reference detector is not built.
