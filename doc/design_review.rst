@@ -64,7 +64,8 @@ First review
      - One roll-over shift for every band and corner gave a lasting 2.4 % drop.
      - misses ramp_period
      - Shift at the middle of the spread; cel_dco keeps the band-step spread within 15 %.
-     - Bench ``blocks`` prints ``band_step_spread_pct`` at each corner; the bandswitch bench
+     - Bench ``blocks`` prints ``band_step_spread_pct`` at each corner (1.7 % at tt, 13.1 %
+       at ss, 22.3 % at ff, so the 15 % design target is missed at ff); the bandswitch bench
        is not built yet.
    * - 8
      - The ramp kept stepping during a reference loss.
@@ -130,8 +131,9 @@ Second review
      - misses ramp_period
      - Keep the band step, in fine codes, within 7.5 % of one fixed shift over all bands and
        corners, and use that shift in every bench.
-     - Bench ``blocks`` prints the band-step range in fine LSBs at each corner; see
-       ``signoff/pending`` for the present spread.
+     - Bench ``blocks`` prints the band-step range in fine LSBs at each corner: 171.7 to
+       174.7 at tt, 158.8 to 179.6 at ss and 169.9 to 207.8 at ff, so one shift (184) is
+       13.7 % from the extremes. Still open and on the pending list.
    * - 5
      - Skew between binary band bits can pass the decoder through a far code and switch most of
        the bank for an instant.

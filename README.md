@@ -24,10 +24,10 @@ All figures are from ngspice on the schematic netlists with estimated wire loads
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | lowest frequency (band 0, fine 0) | at most 2.0 GHz | 1.018 GHz | 0.863 GHz | 1.105 GHz |
-| highest frequency (band 15, fine 255) | at least 4.0 GHz | 7.94 GHz | 5.85 GHz | 10.52 GHz |
-| least overlap of adjacent bands | at least 25 % | 38.1 % | 36.2 % | 26.4 % |
-| band step, fine LSBs | | 171.7 to 174.9 | 158.8 to 179.6 | 169.9 to 209.9 |
-| band-step spread | 15 % (design) | 1.9 % | 13.1 % | 23.5 % |
+| highest frequency (band 15, fine 255) | at least 4.0 GHz | 7.94 GHz | 5.85 GHz | 10.53 GHz |
+| least overlap of adjacent bands | at least 25 % | 37.8 % | 36.2 % | 25.5 % |
+| band step, fine LSBs | | 171.7 to 174.7 | 158.8 to 179.6 | 169.9 to 207.8 |
+| band-step spread | 15 % (design) | 1.7 % | 13.1 % | 22.3 % |
 | largest fine LSB, share of f | 0.1 % (design) | 0.087 % | 0.081 % | 0.092 % |
 | fb toggling after a supply ramp (third edge) | 200 ns | 3.7 ns | 5.7 ns | 5.5 ns |
 
@@ -37,24 +37,24 @@ The loop bench fits the DCO at the band that holds 4.0 GHz (from its own transis
 
 | figure | run | limit | tt | ss |
 |---|---|---|---|---|
-| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling run | at least 16 | 65 | 49 |
+| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling run | at least 16 | 61 | 39 |
 | count_errors: fb periods that are not 16 DCO periods | transistor run | 0 | 0 | 0 |
 | sign_errors: cycles whose control moved against the decision | transistor run | 0 | 0 | 0 |
 | power of the analog blocks, dividers and output buffer | transistor run | at most 32 mW at tt | 8.10 mW | 5.06 mW |
-| reference spur at the 2.0 GHz output | transistor run | -35 dBc (stretch) | -64.1 dBc | -65.2 dBc |
+| reference spur at the 2.0 GHz output | transistor run | -35 dBc (stretch) | -62.1 dBc | -65.2 dBc |
 | time steps per DCO period | transistor run | | 84.7 | 73.8 |
-| whole transistor loop, estimated CPU time | | 30 min for the whole form | 156 min | 114 min |
-| CPU time of the bench | | | 32 min | 27 min |
+| whole transistor loop, estimated CPU time | | 30 min for the whole form | 169 min | 130 min |
+| CPU time of the bench | | | 35 min | 30 min |
 
 The transistor runs do not start as close to lock as intended. The preset band reaches the DCO on the same fb edge that closes the loop, and the bank has not settled when the first reference edge arrives, so fb lags by 87 ps (tt) and 189 ps (ss) at the first edge. The detector then decided "ref led" in all ten cycles, the phase error fell by 5 to 10 ps a cycle (tt), and fine rose from 138 to 139. The sign figure therefore rests on the integral path and on the falling phase error; no change of decision, and so no proportional step, fell inside the ten cycles.
 
-At ff the settling run locked (71 cycles), but the transistor run's operating point did not converge in the last run made before this landing; a 1e9 ohm shunt on every node was then added, with which the operating point converges on its own. CI's `signoff run` is the first full ff loop run with it.
+At ff the loop bench does not finish within its 55 minutes. The time step collapses there at a 5 and a 4 ps maximum step in both the settling and the transistor run, and each is repeated at 3 ps (doc/notes/xspice_timestep_collapse.md). An earlier ff settling run locked with 71 cycles; no ff transistor run has finished. The three lock rows stay in `signoff/pending` for ff, and the whole CI run takes about 55 minutes because of this bench.
 
 The lock transient at tt is in doc/plots/lock_transient.png (`make loop CORNER=tt`):
 
 ![lock transient](doc/plots/lock_transient.png)
 
-Figures in both tables come from `signoff sim signoff/celtileclock.toml BENCH --corner CORNER` runs made on this revision before three last changes: the node shunt was raised from 1e10 to 1e9 ohm, the power-up run was shortened from 40 to 20 ns, and the roll-over shift moved from 144 to 184 fine LSBs. CI's `signoff run` repeats every bench on the final sources.
+Both tables come from `signoff run signoff/celtileclock.toml` on a clean clone of this revision (the run that CI makes), read from its bench logs. Raising the node shunt from 1e10 to 1e9 ohm late in this revision moved the ff overlap from 26.4 to 25.5 % and the loop's lock_cycles from 65 to 61 (tt) and 49 to 39 (ss).
 
 
 ## Running
