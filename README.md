@@ -42,7 +42,7 @@ The loop bench fits the DCO at the band that holds 4.0 GHz (from its own transis
 | sign_errors: cycles whose control moved against the decision | transistor run | 0 | 0 | 0 |
 | power of the analog blocks, dividers and output buffer | transistor run | at most 32 mW at tt | 8.10 mW | 5.06 mW |
 | reference spur at the 2.0 GHz output | transistor run | -35 dBc (stretch) | -62.1 dBc | -65.2 dBc |
-| time steps per DCO period | transistor run | | 84.7 | 73.8 |
+| time steps per DCO period | transistor run | | 84.6 | 73.8 |
 | whole transistor loop, estimated CPU time | | 30 min for the whole form | 169 min | 130 min |
 | CPU time of the bench | | | 35 min | 30 min |
 
@@ -54,7 +54,7 @@ The lock transient at tt is in doc/plots/lock_transient.png (`make loop CORNER=t
 
 ![lock transient](doc/plots/lock_transient.png)
 
-Both tables come from `signoff run signoff/celtileclock.toml` on a clean clone of this revision (the run that CI makes), read from its bench logs. Raising the node shunt from 1e10 to 1e9 ohm late in this revision moved the ff overlap from 26.4 to 25.5 % and the loop's lock_cycles from 65 to 61 (tt) and 49 to 39 (ss).
+Both tables come from `signoff run signoff/celtileclock.toml` on a clean clone of this revision (the run that CI makes), read from its bench logs. Earlier `signoff sim` runs of this revision, made before the node shunt was raised from 1e10 to 1e9 ohm, gave an ff overlap of 26.4 % and lock_cycles of 65 (tt) and 49 (ss); the cause of the difference was not separated.
 
 
 ## Running
