@@ -1,0 +1,79 @@
+// Assertions of the model on output periods, unknown logic outputs and flags.
+`timescale 1ps / 1fs
+module cel_model_checks
+  import cel_model_pkg::*;
+(
+  input  logic        rst_n,
+  input  logic        fb,
+  input  logic        clk_out,
+  input  logic        ref_enable,
+  input  logic [3:0]  band,
+  input  logic [7:0]  fine,
+  input  logic        dith,
+  input  logic [1:0]  kp,
+  input  logic [4:0]  n,
+  input  logic        gate_en,
+  input  logic        rstb,
+  input  logic        lock,
+  input  logic        ref_lost,
+  input  logic        pready,
+  input  logic        pslverr
+);
+
+  localparam int RESET_CYCLES = 4;       // fb edges after reset release before outputs are checked
+  localparam real GAP_WINDOW_PS = 16 * 4000.0;
+
+  realtime last_out;
+  realtime last_gap;
+  int      cycles_out_of_reset;
+  logic    rstb_previous;
+  logic    ref_lost_previous;
+
+  task automatic report(input string message);
+    errors++;
+    $display("cel_model error at %0.3f ns: %s", $realtime / 1000.0, message);
+  endtask
+
+  initial begin
+    last_out = -1.0;
+    last_gap = -1e12;
+    cycles_out_of_reset = 0;
+    rstb_previous = 1'b0;
+    ref_lost_previous = 1'b0;
+  end
+
+  // OUTPUT PERIOD
+  always @(posedge clk_out) begin
+    if (last_out >= 0.0 && period_held && $realtime - last_out < period_bound_ps)
+      report($sformatf("clk_out period %0.3f ps below the bound of %0.3f ps",
+                       $realtime - last_out, period_bound_ps));
+    last_out = $realtime;
+  end
+
+  always @(negedge ref_enable) last_gap = $realtime;
+  always @(posedge ref_enable) last_gap = $realtime;
+
+  // UNKNOWN OUTPUTS AND FLAGS
+  always @(posedge fb or negedge rst_n) begin
+    if (!rst_n) cycles_out_of_reset = 0;
+    else if (cycles_out_of_reset < RESET_CYCLES) cycles_out_of_reset++;
+    else begin
+      // A reduction is used because Icarus misreads $isunknown of some concatenations.
+      if ((^{band, fine, dith, kp, n, gate_en, rstb, lock, ref_lost, pready, pslverr}) === 1'bx)
+        report($sformatf("unknown logic output after reset: band %b fine %b dith %b kp %b n %b gate_en %b rstb %b lock %b ref_lost %b pready %b pslverr %b", band, fine, dith, kp, n, gate_en, rstb, lock, ref_lost, pready, pslverr));
+
+      // kp drives only a closed loop; a one-cycle re-arm of the detector is allowed
+      if (kp != 2'd0 && !rstb && !rstb_previous) report("kp set while the loop is open");
+
+      // the freeze holds kp at 0 from the cycle after ref_lost rises
+      if (ref_lost && ref_lost_previous && kp != 2'd0) report("kp set while the reference is lost");
+
+      // ref_lost only after edges were really missing
+      if (ref_lost && !ref_lost_previous && ref_enable === 1'b1 && $realtime - last_gap > GAP_WINDOW_PS)
+        report("ref_lost with the reference running");
+    end
+    rstb_previous = rstb;
+    ref_lost_previous = ref_lost;
+  end
+
+endmodule
