@@ -44,6 +44,8 @@ module cel_model
   // ANALOG BLOCKS
   cel_model_ref reference (
     .ref_enable(ref_enable),
+    .fb        (fb),
+    .rstb      (rstb),
     .ref_in    (ref_in),
     .ref_clk   (ref_clk)
   );

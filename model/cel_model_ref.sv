@@ -4,6 +4,8 @@ module cel_model_ref
   import cel_model_pkg::*;
 (
   input  logic ref_enable,
+  input  logic fb,
+  input  logic rstb,
   output logic ref_in,      // at the IP's input
   output logic ref_clk      // at cel_pfd, behind the input buffer
 );
@@ -19,6 +21,15 @@ module cel_model_ref
   real     nominal;
   real     edge_time;
   longint  cycle;
+  real     start_ps;
+  real     lead_ps;
+  realtime fb_last;
+  realtime fb_period;
+
+  always @(posedge fb) begin
+    fb_period = $realtime - fb_last;
+    fb_last = $realtime;
+  end
 
   initial begin
     ref_in = 1'b0;
@@ -27,13 +38,23 @@ module cel_model_ref
     if (!$value$plusargs("ref_step_cycle=%d", step_cycle)) step_cycle = 0;
     if (!$value$plusargs("ref_pm_ps=%f", modulation_ps)) modulation_ps = 0.0;
     if (!$value$plusargs("ref_pm_mhz=%f", modulation_mhz)) modulation_mhz = 0.0;
+    fb_last = 0.0;
+    fb_period = 0.0;
     wait (loaded);
+
+    // In synchronous start the reference waits for the loop to close and puts its first
+    // edge lead_ps ahead of the next fb edge at cel_pfd, the loop then starts in lock.
+    start_ps = START_PS;
+    if ($value$plusargs("ref_lead_ps=%f", lead_ps)) begin
+      @(posedge rstb);
+      start_ps = fb_last + fb_period - lead_ps - ref_buffer_ps;
+    end
 
     // Cycle k has its rising edge at START_PS + k PERIOD_PS plus the phase of that cycle;
     // with ref_enable low the edge is left out and the timing runs on.
     cycle = 0;
     forever begin
-      nominal = START_PS + real'(cycle) * PERIOD_PS;
+      nominal = start_ps + real'(cycle) * PERIOD_PS;
       edge_time = nominal + modulation_ps * $sin(TWO_PI * modulation_mhz * 1e6 * nominal * 1e-12);
       if (step_ps != 0.0 && cycle >= longint'(step_cycle)) edge_time += step_ps;
       #(edge_time - $realtime);

@@ -1,0 +1,720 @@
+"""The event-driven model: build, runs from a script, trace reading and the model's figures."""
+
+import argparse
+import math
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+ROOT = spice.ROOT
+MODEL = ROOT / "model"
+RTL = ROOT / "rtl"
+DEFAULT_PARAMS = MODEL / "params_tt.txt"
+MODEL_FILES = ["cel_model_pkg.sv"]
+MODEL_BLOCKS = ["cel_model_ref.sv", "cel_model_dco.sv", "cel_model_mmd.sv", "cel_model_pfd.sv",
+                "cel_model_outdiv.sv", "cel_model_checks.sv", "cel_model.sv", "cel_model_bench.sv"]
+
+T_REF = 4e-9
+REF_START = 2e-9
+RESET_RELEASE = 20e-9
+
+# REGISTERS
+CONTROL, TARGET, SLEW, GAIN, LOCK, SHIFT, CODE, STATUS = range(0, 0x20, 4)
+ENABLE, MANUAL = 1, 2
+SLEW_1US = 250
+RESET_GAINS = {"kp": 1, "ki": 16, "kf": 12}
+
+# LIMITS OF THE SPECIFICATION AND CASES
+RAMP_MIN_PCT = 97.0
+COLD_LOCK_US = 3.0
+REFLOSS_FLAG_CYCLES = 16
+REFLOSS_HOLD_PCT = 1.0
+LOCK_LIMIT = 10e-12
+LOCKED_CYCLES = 10_000
+
+
+def cpu_seconds():
+    return (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+            + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+
+
+# PARAMETER FILES
+
+SCALARS = ("kp_weight", "band_tau_ps", "pfd_delay_ps", "pfd_offset_ps", "pfd_clear_ps",
+           "ref_buffer_ps", "mmd_delay_ps", "outdiv_delay_ps", "dco_white_c", "dco_flicker_b",
+           "dco_noise_f0")
+REQUIRED = ("kp_weight", "pfd_delay_ps", "mmd_delay_ps")
+
+
+@dataclass
+class Params:
+    """The model's parameters: a DCO table per band (fine codes, Hz) and the scalars."""
+    corner: str
+    table: dict
+    scalars: dict
+    origin: str = ""
+
+    def freq(self, band, fine):
+        codes, freqs = self.table[band]
+        return float(np.interp(fine, codes, freqs))
+
+    def fine_for(self, band, freq):
+        codes, freqs = self.table[band]
+        return float(np.interp(freq, freqs, codes))
+
+    def band_for(self, freq):
+        """The band whose mid code lies nearest freq, as the band search aims."""
+        return min(range(16), key=lambda band: abs(self.freq(band, 128) - freq))
+
+    @property
+    def noise(self):
+        return self.scalars.get("dco_white_c", 0.0) > 0 or self.scalars.get("dco_flicker_b", 0.0) > 0
+
+
+def write_params(path, params, command):
+    lines = [f"# {command}", f"corner {params.corner}"]
+    for band in range(16):
+        codes, freqs = params.table[band]
+        lines += [f"dco {band} {code:g} {freq:.9e}" for code, freq in zip(codes, freqs)]
+    lines += [f"{key} {params.scalars[key]:.6g}" for key in SCALARS if key in params.scalars]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """Read a parameter file with the checks that the model itself makes."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from error
+    corner, origin = "", ""
+    points = {band: [] for band in range(16)}
+    scalars = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].startswith("#"):
+            if number == 1:
+                origin = line.lstrip("# ").strip()
+            continue
+        try:
+            if words[0] == "corner" and len(words) == 2:
+                corner = words[1]
+            elif words[0] == "dco" and len(words) == 4:
+                band, fine, freq = int(words[1]), float(words[2]), float(words[3])
+                if not 0 <= band < 16 or freq <= 0:
+                    raise ValueError
+                points[band].append((fine, freq))
+            elif words[0] in SCALARS and len(words) == 2:
+                scalars[words[0]] = float(words[1])
+            else:
+                raise ValueError
+        except ValueError:
+            raise ValueError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+    table = {}
+    for band, pairs in points.items():
+        if len(pairs) < 2:
+            raise ValueError(f"{path}: band {band} has {len(pairs)} fine codes, at least 2 needed")
+        codes = np.array([pair[0] for pair in pairs])
+        freqs = np.array([pair[1] for pair in pairs])
+        if np.any(np.diff(codes) <= 0) or np.any(np.diff(freqs) <= 0):
+            raise ValueError(f"{path}: band {band} is not increasing in fine")
+        table[band] = (codes, freqs)
+    missing = [key for key in REQUIRED if key not in scalars]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    return Params(corner, table, scalars, origin)
+
+
+# BUILD AND RUN
+
+def sources():
+    rtl = sorted(path for path in RTL.glob("*.sv") if path.name != "cel_common_pkg.sv")
+    return ([MODEL / name for name in MODEL_FILES] + [RTL / "cel_common_pkg.sv"]
+            + [MODEL / name for name in MODEL_BLOCKS] + rtl)
+
+
+def build(folder, simulator="verilator"):
+    """Compile the model and its script testbench; returns the command that runs it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    files = [str(path) for path in sources()]
+    log = folder / f"build_{simulator}.log"
+    if simulator == "verilator":
+        command = ["verilator", "--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
+                   "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "cel_model_bench",
+                   f"-I{RTL}", "--Mdir", str(folder / "obj_dir"), "-o", "cel_model_bench"] + files
+        executable = folder / "obj_dir" / "cel_model_bench"
+        run_prefix = [str(executable)]
+    elif simulator == "icarus":
+        executable = folder / "cel_model.vvp"
+        command = ["iverilog", "-g2012", f"-I{RTL}", "-s", "cel_model_bench", "-o", str(executable)] + files
+        run_prefix = ["vvp", "-n", str(executable)]
+    else:
+        raise ValueError(f"unknown simulator {simulator}")
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+    except FileNotFoundError as error:
+        raise spice.SimulationError(f"{simulator} is not installed ({error.filename})") from error
+    if result.returncode != 0 or not executable.is_file():
+        raise spice.SimulationError(f"model build with {simulator} failed, see {log}")
+    return run_prefix
+
+
+@dataclass
+class Trace:
+    ref: np.ndarray                  # reference edges at cel_pfd, s
+    fb: np.ndarray                   # fb edges at cel_pfd, s
+    state: dict                      # per fb edge: band, fine, dith, kp, n, lock, ref_lost, pbb, ...
+    out: np.ndarray                  # clk_out rising edges, s
+    reads: list = field(default_factory=list)
+    refused: list = field(default_factory=list)
+    errors: list = field(default_factory=list)
+    error_count: int = 0
+
+
+STATE_FIELDS = ("band", "fine", "dith", "kp", "n", "lock", "ref_lost", "pbb", "slip_r", "slip_f",
+                "rstb", "gate_en")
+
+
+def read_trace(path, log_text):
+    """Edges and states of one run, and the model's own error count from its log."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from error
+    ref, fb, out, states, reads, refused = [], [], [], [], [], []
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        try:
+            if words[0] == "R" and len(words) == 2:
+                ref.append(float(words[1]))
+            elif words[0] == "O" and len(words) == 2:
+                out.append(float(words[1]))
+            elif words[0] == "F" and len(words) == 14:
+                fb.append(float(words[1]))
+                states.append([int(word) for word in words[2:]])
+            elif words[0] == "D" and len(words) == 4:
+                reads.append((float(words[1]) * 1e-12, int(words[2], 16), int(words[3], 16)))
+            elif words[0] == "W" and len(words) == 5:
+                refused.append((float(words[1]) * 1e-12, int(words[2], 16)))
+            else:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise ValueError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+    summary = [line for line in log_text.splitlines() if line.startswith("cel_model_bench: errors = ")]
+    if len(summary) != 1:
+        raise ValueError("the model run did not finish (no error summary in its log)")
+    errors = [line for line in log_text.splitlines() if line.startswith("cel_model error")]
+    state = np.array(states, dtype=int).reshape(-1, len(STATE_FIELDS))
+    return Trace(np.array(ref) * 1e-12, np.array(fb) * 1e-12,
+                 {name: state[:, column] for column, name in enumerate(STATE_FIELDS)},
+                 np.array(out) * 1e-12, reads, refused, errors, int(summary[0].split("=")[1]))
+
+
+class Runner:
+    """Runs of one model build from one parameter file."""
+
+    def __init__(self, folder, params_file, simulator="verilator"):
+        self.folder = Path(folder)
+        self.params_file = Path(params_file).resolve()
+        self.params = read_params(self.params_file)
+        self.command = build(self.folder / "build", simulator)
+
+    def run(self, name, script, plusargs=()):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "script.txt").write_text("\n".join(script) + "\n")
+        command = self.command + [f"+params={self.params_file}", f"+script={folder / 'script.txt'}",
+                                  f"+trace={folder / 'trace.txt'}"] + list(plusargs)
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        (folder / "run.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise spice.SimulationError(f"model run {name} exited {result.returncode}, see {folder / 'run.log'}")
+        return read_trace(folder / "trace.txt", result.stdout)
+
+
+def write(at_ns, address, data):
+    return f"{at_ns:.3f} write {address:02x} {data:x}"
+
+
+def gain_word(kp, ki, kf):
+    return kp | (ki << 8) | (kf << 16)
+
+
+# MEASUREMENTS
+
+def _edges(values, name, least=2):
+    edges = np.asarray(values, dtype=float)
+    if edges.ndim != 1 or edges.size < least:
+        raise ValueError(f"{name}: at least {least} edges needed")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name}: edges must be finite and increasing")
+    return edges
+
+
+def periods(edges):
+    """Periods between successive edges, each placed at the edge that ends it."""
+    edges = _edges(edges, "clock")
+    return edges[1:], np.diff(edges)
+
+
+def settled_period(edges, start, stop):
+    """Mean period of the edges that fall between start and stop."""
+    edges = _edges(edges, "clock")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise ValueError(f"fewer than three edges between {start:.4g} and {stop:.4g} s")
+    return (inside[-1] - inside[0]) / (inside.size - 1)
+
+
+def step_times(fb, n):
+    """fb edges at which the divider's modulus output changes, and the values before and after."""
+    fb = _edges(fb, "fb", 1)
+    n = np.asarray(n)
+    if n.shape != fb.shape:
+        raise ValueError("one n a fb edge needed")
+    index = np.flatnonzero(np.diff(n) != 0) + 1
+    return fb[index], n[index - 1], n[index]
+
+
+def ramp_min_period_pct(out_edges, steps, settle_fraction=0.3):
+    """Shortest output period in each step as a share of the settled period at the step's higher
+    frequency, worst over the steps.
+
+    steps holds (time, n_before, n_after) of every step in order; a step's window runs to the
+    next step. The settled period at N is the mean period over the last settle_fraction of a
+    dwell at N, so the first and last steps need a dwell on either side.
+    """
+    out = _edges(out_edges, "clk_out", 3)
+    if len(steps) < 1:
+        raise ValueError("no ramp steps")
+    times = [step[0] for step in steps]
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("step times must increase")
+    bounds = [out[0]] + times + [out[-1]]
+    levels = [steps[0][1]] + [step[2] for step in steps]
+    settled = {}
+    for level, start, stop in zip(levels, bounds[:-1], bounds[1:]):
+        begin = stop - settle_fraction * (stop - start)
+        settled.setdefault(level, []).append(settled_period(out, begin, stop))
+    settled = {level: float(np.mean(values)) for level, values in settled.items()}
+    worst = math.inf
+    for index, (time, before, after) in enumerate(steps):
+        stop = bounds[index + 2]
+        mask = (out[1:] > time) & (out[1:] <= stop)
+        if not np.any(mask):
+            raise ValueError(f"no output edge after the step at {time:.4g} s")
+        shortest = np.diff(out)[mask].min()
+        reference = settled[max(before, after)]
+        worst = min(worst, shortest / reference * 100)
+    return worst
+
+
+def phase_errors(ref, fb):
+    """Per reference edge, the nearest fb edge minus the ref edge (positive when fb lags)."""
+    ref = _edges(ref, "ref", 1)
+    fb = _edges(fb, "fb", 1)
+    later = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    earlier = np.clip(later - 1, 0, fb.size - 1)
+    lag = fb[later] - ref
+    lead = fb[earlier] - ref
+    return np.where(np.abs(lag) < np.abs(lead), lag, lead)
+
+
+def lock_time(ref, fb, lock, start, limit=LOCK_LIMIT):
+    """Time from start to the rise of lock after which lock stays high and every phase error
+    stays within limit to the end of the record; None when there is no such rise.
+    """
+    ref = _edges(ref, "ref", 1)
+    fb = _edges(fb, "fb", 1)
+    lock = np.asarray(lock)
+    if lock.shape != fb.shape or not np.all((lock == 0) | (lock == 1)):
+        raise ValueError("lock must be one 0 or 1 a fb edge")
+    rises = np.flatnonzero(np.diff(lock) == 1) + 1
+    if lock[0] == 1:
+        rises = np.concatenate([[0], rises])
+    if rises.size == 0 or np.any(lock[rises[-1]:] == 0):
+        return None
+    locked_at = fb[rises[-1]]
+    error = phase_errors(ref, fb)
+    after = ref >= locked_at
+    if not np.any(after) or np.any(np.abs(error[after]) > limit):
+        return None
+    return locked_at - start
+
+
+def flag_cycles(ref, outage_start, flag_times, period=T_REF):
+    """Reference periods from the first edge missing after outage_start to the first flag time
+    after it; None when the flag never came."""
+    ref = _edges(ref, "ref", 1)
+    before = ref[ref < outage_start]
+    if before.size == 0:
+        raise ValueError("no reference edge before the outage")
+    missing = before[-1] + period
+    flags = np.asarray(flag_times, dtype=float)
+    flags = flags[flags >= missing]
+    if flags.size == 0:
+        return None
+    return (flags[0] - missing) / period
+
+
+def window_frequency(edges, start, stop, window):
+    """Mean frequency of a clock over successive windows between start and stop."""
+    edges = _edges(edges, "clock", 3)
+    if stop - start < window or window <= 0:
+        raise ValueError("the span holds no whole window")
+    bounds = np.arange(start, stop + window / 2, window)
+    bounds = bounds[bounds <= stop]
+    if bounds[0] < edges[0] or bounds[-1] > edges[-1]:
+        raise ValueError("windows outside the clock record")
+    phase = np.interp(bounds, edges, np.arange(edges.size))
+    return np.diff(phase) / np.diff(bounds)
+
+
+def hold_error_pct(out_edges, locked_span, hold_span, window=T_REF):
+    """Largest distance, in percent, of the output frequency (averaged a reference period) over
+    hold_span from its mean over locked_span."""
+    locked = window_frequency(out_edges, *locked_span, locked_span[1] - locked_span[0]).mean()
+    held = window_frequency(out_edges, *hold_span, window)
+    return float(np.abs(held / locked - 1).max() * 100)
+
+
+def slips(trace, start=0.0):
+    """Number of slip toggles seen at fb edges after start."""
+    after = trace.fb >= start
+    count = 0
+    for name in ("slip_r", "slip_f"):
+        values = trace.state[name][after]
+        count += int(np.count_nonzero(np.diff(values)))
+    return count
+
+
+def tone_gain(times, values, freq):
+    """Amplitude of the component of values at freq, by a least-squares fit of sine, cosine and
+    offset."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.size < 8 or freq <= 0:
+        raise ValueError("need at least 8 samples of equal length and a positive frequency")
+    basis = np.column_stack([np.sin(2 * np.pi * freq * times), np.cos(2 * np.pi * freq * times),
+                             np.ones_like(times)])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(np.hypot(coefficients[0], coefficients[1]))
+
+
+def corner_frequency(freqs, gains):
+    """Frequency at which a low-pass gain, normalised to its first point, first falls below
+    -3 dB, interpolated in log frequency; None when it never does."""
+    freqs = np.asarray(freqs, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if freqs.shape != gains.shape or freqs.size < 2 or np.any(np.diff(freqs) <= 0) or gains[0] <= 0:
+        raise ValueError("need rising frequencies and gains of equal length, the first positive")
+    relative = gains / gains[0]
+    below = np.flatnonzero(relative < 1 / math.sqrt(2))
+    if below.size == 0:
+        return None
+    k = below[0]
+    x0, x1 = math.log(freqs[k - 1]), math.log(freqs[k])
+    y0, y1 = relative[k - 1], relative[k]
+    return math.exp(x0 + (1 / math.sqrt(2) - y0) * (x1 - x0) / (y1 - y0))
+
+
+# CASES
+
+@dataclass
+class Case:
+    name: str
+    passed: bool
+    note: str
+    figures: dict = field(default_factory=dict)
+
+
+def preset(params, n, kp=RESET_GAINS["kp"]):
+    """Band and fine that put the DCO on N times the reference, allowing for half the kp step."""
+    freq = n / T_REF
+    band = params.band_for(freq)
+    fine = params.fine_for(band, freq) - kp * params.scalars["kp_weight"] / 2
+    return band, int(np.clip(round(fine), 0, 255))
+
+
+def manual_start(params, n, at_ns=25.0, gains=None, lock_window=None, band=None, fine=None):
+    gains = dict(RESET_GAINS, **(gains or {}))
+    if band is None:
+        band, fine = preset(params, n, gains["kp"])
+    lines = [write(at_ns, TARGET, n), write(at_ns, CODE, band | (fine << 8)),
+             write(at_ns, GAIN, gain_word(gains["kp"], gains["ki"], gains["kf"]))]
+    if lock_window:
+        lines.append(write(at_ns, LOCK, lock_window))
+    return lines + [write(at_ns, CONTROL, ENABLE | MANUAL)]
+
+
+def lock_rise(trace):
+    """Time of the first fb edge with lock high, or None."""
+    index = np.flatnonzero(trace.state["lock"] == 1)
+    return trace.fb[index[0]] if index.size else None
+
+
+def model_errors(trace):
+    return f"{trace.error_count} assertion errors" + (f" (first: {trace.errors[0]})" if trace.errors else "")
+
+
+def case_ramp(runner, name="case_ramp", outage=None):
+    """N from 8 to 16 and back at one step a microsecond, from a locked start at N = 8."""
+    params = runner.params
+    up_at = 6000.0
+    down_at = up_at + 9 * 1000.0 + 3000.0
+    stop = down_at + 9 * 1000.0 + 3000.0
+    bound = T_REF / 16 * 2 * RAMP_MIN_PCT / 100 * 1e12 * 0.999
+    script = manual_start(params, 8) + [f"{up_at - 1000:.3f} bound {bound:.3f}",
+                                        write(up_at, SLEW, SLEW_1US), write(up_at, TARGET, 16),
+                                        write(down_at, TARGET, 8)]
+    if outage:
+        script += [f"{up_at + outage[0]:.3f} ref 0", f"{up_at + outage[0] + outage[1]:.3f} ref 1"]
+    script.append(f"{stop:.3f} end")
+    trace = runner.run(name, script, ["+ref_lead_ps=0"])
+    times, before, after = step_times(trace.fb, trace.state["n"])
+    steps = [step for step in zip(times, before, after) if step[0] > up_at * 1e-9]
+    figures = {}
+    notes = []
+    if not steps:
+        return Case(name, False, "n never changed", figures)
+    if np.any(np.abs(np.array([s[2] - s[1] for s in steps])) != 1):
+        notes.append("n moved by more than one in a step (no ramp filter in the logic)")
+    try:
+        figures["ramp_min_period_pct"] = ramp_min_period_pct(trace.out, steps)
+    except ValueError as error:
+        return Case(name, False, f"no figure: {error}", figures)
+    reached = set(trace.state["n"][trace.fb > up_at * 1e-9])
+    if not {8, 16} <= reached:
+        notes.append(f"n reached only {sorted(reached)}")
+    slipped = slips(trace, up_at * 1e-9)
+    if slipped:
+        notes.append(f"{slipped} slips")
+    if trace.error_count:
+        notes.append(model_errors(trace))
+    if outage:
+        lost = trace.fb[trace.state["ref_lost"] == 1]
+        if lost.size == 0:
+            notes.append("ref_lost never set in the outage")
+    passed = figures["ramp_min_period_pct"] >= RAMP_MIN_PCT and not notes
+    return Case(name, passed, "; ".join(notes) or "ok", figures)
+
+
+def case_cold_lock(runner, name="case_cold_lock", scale=1.0, run_us=6.0):
+    """Reset release, enable with manual clear, N = 16: time to a lock that holds within 10 ps."""
+    script = [write(25, TARGET, 16), write(25, CONTROL, ENABLE)]
+    if scale != 1.0:
+        script.insert(0, f"0 scale {scale} 0")
+    script.append(f"{run_us * 1000:.3f} end")
+    trace = runner.run(name, script)
+    enable = 25e-9
+    time = lock_time(trace.ref, trace.fb, trace.state["lock"], RESET_RELEASE)
+    notes = []
+    if trace.error_count:
+        notes.append(model_errors(trace))
+    if time is None:
+        rise = lock_rise(trace)
+        notes.append("no lock within the run" if rise is None
+                     else f"lock rose at {(rise - RESET_RELEASE) * 1e6:.3f} us but did not hold within 10 ps")
+        return Case(name, False, "; ".join(notes), {"cold_lock_us": run_us})
+    figures = {"cold_lock_us": time * 1e6}
+    del enable
+    return Case(name, time * 1e6 <= COLD_LOCK_US and not notes, "; ".join(notes) or "ok", figures)
+
+
+def case_refloss(runner, name="case_refloss", outage_us=2.0):
+    """A lasting outage in lock at N = 16: cycles to ref_lost and the held frequency."""
+    params = runner.params
+    start = 5000.0
+    back = start + outage_us * 1000
+    stop = back + 3000.0
+    script = manual_start(params, 16) + [f"{start:.3f} ref 0", f"{back:.3f} ref 1", f"{stop:.3f} end"]
+    trace = runner.run(name, script, ["+ref_lead_ps=0"])
+    flags = trace.fb[trace.state["ref_lost"] == 1]
+    cycles = flag_cycles(trace.ref, start * 1e-9, flags)
+    hold = hold_error_pct(trace.out, (start * 1e-9 - 1e-6, start * 1e-9), (start * 1e-9, back * 1e-9))
+    figures = {"refloss_hold_pct": hold}
+    notes = []
+    if cycles is None:
+        notes.append("ref_lost never set")
+        figures["refloss_flag_cycles"] = outage_us * 1e-6 / T_REF
+    else:
+        figures["refloss_flag_cycles"] = cycles
+    after = trace.fb > (back + 2000.0) * 1e-9
+    if not np.any(trace.state["lock"][after] == 1):
+        notes.append("no lock after the reference returned")
+    if trace.error_count:
+        notes.append(model_errors(trace))
+    passed = (cycles is not None and cycles <= REFLOSS_FLAG_CYCLES and hold <= REFLOSS_HOLD_PCT
+              and not notes)
+    return Case(name, passed, "; ".join(notes) or "ok", figures)
+
+
+def locked_run(runner, name, cycles, extra=(), n=16):
+    params = runner.params
+    stop = 2000.0 + cycles * T_REF * 1e9
+    script = manual_start(params, n, lock_window=16) + list(extra) + [f"{stop:.3f} end"]
+    return runner.run(name, script, ["+ref_lead_ps=0"])
+
+
+def quiet_lock_notes(trace, after):
+    notes = []
+    if np.any(trace.state["ref_lost"][trace.fb > after] == 1):
+        notes.append("ref_lost set")
+    slipped = slips(trace, after)
+    if slipped:
+        notes.append(f"{slipped} slips")
+    if trace.error_count:
+        notes.append(model_errors(trace))
+    return notes
+
+
+def case_locked(runner, name="case_locked_10k"):
+    trace = locked_run(runner, name, LOCKED_CYCLES)
+    rise = lock_rise(trace)
+    notes = ["never locked"] if rise is None else quiet_lock_notes(trace, rise)
+    return Case(name, not notes, "; ".join(notes) or "ok")
+
+
+def case_warming_drift(runner, name="case_warming_drift", drift=0.03, ramp_us=20.0):
+    """The DCO drifts up by a few percent in lock; the loop must follow with no slip."""
+    trace = locked_run(runner, name, int((ramp_us + 4) * 1e-6 / T_REF),
+                       [f"2000 scale {1 + drift} {ramp_us * 1000:.0f}"])
+    notes = quiet_lock_notes(trace, 1.9e-6)
+    error = phase_errors(trace.ref, trace.fb)
+    late = trace.ref > (2 + ramp_us) * 1e-6
+    if np.any(np.abs(error[late]) > LOCK_LIMIT):
+        notes.append("phase error above 10 ps after the drift")
+    return Case(name, not notes, "; ".join(notes) or "ok")
+
+
+def case_single_missing_edge(runner, name="case_single_missing_edge"):
+    """One reference edge left out in lock: no ref_lost and no slip."""
+    # a gap of one reference period holds exactly one edge, wherever the grid lies
+    gap = 2000.0 + 1000 * T_REF * 1e9
+    trace = locked_run(runner, name, 2000, [f"{gap:.3f} ref 0", f"{gap + T_REF * 1e9:.3f} ref 1"])
+    notes = quiet_lock_notes(trace, 1.9e-6)
+    missing = int(np.count_nonzero(np.diff(trace.ref) > 1.5 * T_REF))
+    if missing != 1 or np.diff(trace.ref).max() > 2.5 * T_REF:
+        notes.append(f"{missing} gaps in the reference instead of one missing edge")
+    return Case(name, not notes, "; ".join(notes) or "ok")
+
+
+def case_band_edges(runner, name="case_band_edges", rate=0.004):
+    """The DCO drifts so that the locked loop rolls through every band; no slip."""
+    params = runner.params
+    target = 16 / T_REF
+    ratios = [target / params.freq(band, 128) for band in range(16)]
+    script = manual_start(params, 16, lock_window=16, band=0, fine=128)
+    script.insert(0, f"0 scale {ratios[0]:.6f} 0")
+    at = 3000.0
+    for band in range(1, 16):
+        span = math.log(ratios[band - 1] / ratios[band]) / rate * 1000.0
+        script.append(f"{at:.3f} scale {ratios[band]:.6f} {span:.0f}")
+        at += span
+    script.append(f"{at + 2000:.3f} end")
+    trace = runner.run(name, script, ["+ref_lead_ps=0"])
+    notes = quiet_lock_notes(trace, 2.9e-6)
+    visited = set(trace.state["band"][trace.fb > 2.9e-6])
+    if visited != set(range(16)):
+        notes.append(f"bands visited: {sorted(visited)}")
+    return Case(name, not notes, "; ".join(notes) or "ok")
+
+
+def phase_step_errors(params_file, band, fine, kp, ki, step, cycles, folder=None, kf=12, runner=None):
+    """Per-reference-cycle phase error (s, positive when fb lags) of the model after a reference
+    phase step of step seconds after the third cycle, started in lock at N = 16 on band and fine.
+    """
+    if runner is None:
+        runner = Runner(folder, params_file)
+    script = [write(25, TARGET, 16), write(25, CODE, band | (fine << 8)),
+              write(25, GAIN, gain_word(kp, ki, kf)), write(25, LOCK, 16),
+              write(25, CONTROL, ENABLE | MANUAL), f"{200 + (cycles + 8) * T_REF * 1e9:.3f} end"]
+    trace = runner.run("case_phase_step", script,
+                       ["+ref_lead_ps=0", f"+ref_step_ps={step * 1e12:.4f}", "+ref_step_cycle=3"])
+    if trace.ref.size < cycles:
+        raise spice.SimulationError(f"{trace.ref.size} reference edges of {cycles}")
+    return phase_errors(trace.ref[:cycles], trace.fb)
+
+
+def loop_gains(params):
+    """kp and ki as the loop bench sets them: about 1.3 fine LSB of proportional step, ki 8."""
+    kp = int(np.clip(round(1.3 / params.scalars["kp_weight"]), 1, 3))
+    return kp, 8
+
+
+def case_phase_step(runner, name="case_phase_step", step=20e-12, cycles=60):
+    params = runner.params
+    kp, ki = loop_gains(params)
+    band, fine = preset(params, 16, kp)
+    error = phase_step_errors(runner.params_file, band, fine, kp, ki, step, cycles, runner=runner)
+    settled = np.abs(error[-10:]).max()
+    notes = [] if settled < LOCK_LIMIT else [f"phase error {settled * 1e12:.1f} ps in the last 10 cycles"]
+    return Case(name, not notes, "; ".join(notes) or "ok",
+                {"phase_step_peak_ps": float(np.abs(error).max() * 1e12)})
+
+
+def run_cases(folder, params_file, extra=True):
+    """Every model case from one parameter file; returns the cases and the rows."""
+    runner = Runner(folder, params_file)
+    cases = [case_ramp(runner), case_cold_lock(runner),
+             case_cold_lock(runner, "case_cold_lock_dco_high", scale=1.1),
+             case_refloss(runner),
+             case_ramp(runner, "case_refloss_in_ramp", outage=(3500.0, 2000.0)),
+             case_locked(runner), case_warming_drift(runner), case_single_missing_edge(runner),
+             case_band_edges(runner), case_phase_step(runner)]
+    rows = {}
+    by_name = {case.name: case for case in cases}
+    rows["ramp_min_period_pct"] = by_name["case_ramp"].figures.get("ramp_min_period_pct")
+    rows["cold_lock_us"] = max(by_name[name].figures["cold_lock_us"]
+                               for name in ("case_cold_lock", "case_cold_lock_dco_high"))
+    rows["refloss_flag_cycles"] = by_name["case_refloss"].figures["refloss_flag_cycles"]
+    rows["refloss_hold_pct"] = by_name["case_refloss"].figures["refloss_hold_pct"]
+    return runner, cases, rows
+
+
+def report(runner, cases, rows, source):
+    """Print the cases and the rows as the benches read them."""
+    params = runner.params
+    print(f"model: parameters from {source} ({params.origin or 'no origin line'}), corner {params.corner}")
+    for case in cases:
+        figures = ", ".join(f"{key} {value:.3f}" for key, value in case.figures.items())
+        print(f"model {case.name}: {'pass' if case.passed else 'FAIL'}: {case.note}"
+              + (f" ({figures})" if figures else ""))
+    for key, value in rows.items():
+        if value is None:
+            print(f"model {key}: no figure")
+        else:
+            print(f"{key} = {value:.4f}")
+    if not params.noise:
+        print("model bandwidth_mhz and jitter_ps: not built (no DCO noise coefficients in the parameters)")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the model's cases from a parameter file.")
+    parser.add_argument("--params", default=str(DEFAULT_PARAMS))
+    parser.add_argument("--folder", default=str(ROOT / "build" / "model"))
+    arguments = parser.parse_args(argv)
+    started = cpu_seconds()
+    runner, cases, rows = run_cases(Path(arguments.folder).resolve(), arguments.params)
+    report(runner, cases, rows, arguments.params)
+    print(f"cpu_s = {cpu_seconds() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)

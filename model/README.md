@@ -50,6 +50,7 @@ kp_weight, pfd_delay_ps and mmd_delay_ps must be given; the other scalars defaul
 | +params=FILE | parameter file (required) |
 | +seed=N | seed of the DCO noise (1 if not given) |
 | +ref_step_ps=X, +ref_step_cycle=K | the reference is X ps late from cycle K on |
+| +ref_lead_ps=X | synchronous start: no reference edges until rstb rises, then the first edge reaches cel_pfd X ps ahead of the next fb edge, and the reference cycles count from there |
 | +ref_pm_ps=A, +ref_pm_mhz=F | sinusoidal phase modulation of the reference, amplitude A ps at F MHz |
 
 ## Testbench
