@@ -21,6 +21,7 @@ module cel_model_dco
   real     flicker_rate [FLICKER_POLES];
   real     flicker_sigma;
   real     half_ps;
+  real     edge_time;                    // ps, kept apart from the simulator's rounded time
   real     frequency_start;
   real     frequency_middle;
   int      seed_value;
@@ -94,10 +95,12 @@ module cel_model_dco
     flicker_sigma = dco_flicker_b > 0.0
                   ? $sqrt(2.0 * dco_flicker_b / (dco_noise_f0 * dco_noise_f0) * $ln(10.0) / 2.0) : 0.0;
 
+    edge_time = $realtime;
     forever begin
       frequency_start = frequency($realtime);
       if (frequency_start <= 0.0) begin
         #1000;  // stopped DCO
+        edge_time = $realtime;
       end else begin
         // midpoint rule, so the bank's settling within the half period is followed
         half_ps = 0.5e12 / frequency_start;
@@ -105,7 +108,8 @@ module cel_model_dco
         half_ps = 0.5e12 / frequency_middle;
         if (dco_white_c > 0.0) half_ps += $sqrt(dco_white_c * half_ps * 1e-12) * 1e12 * gaussian();
         if (dco_flicker_b > 0.0) noise_step(half_ps);
-        #(half_ps) ck = !ck;
+        edge_time += half_ps;
+        #(edge_time - $realtime) ck = !ck;
       end
     end
   end

@@ -1,0 +1,287 @@
+"""The model's parameters from this corner's own transistor runs."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, dco, measure, model, spice
+
+# Not measured yet; a first-order bank settling of about 0.5 ns to 0.1 %, as the transistor
+# runs of a roll-over showed, until the blocks bench measures it.
+BAND_TAU_PS_DEFAULT = 170.0
+# A constant delay to clk_out moves no period, so the output divider's delay is not measured.
+OUTDIV_DELAY_PS_DEFAULT = 0.0
+
+BUFFER = "BUFx2_ASAP7_75t_L"
+PFD_PERIOD = 1e-9
+PFD_EDGE = 20e-12
+MMD_CK = 4e9
+MMD_N = 8
+MMD_STOP = 8e-9
+
+
+# DCO TABLE
+
+def dco_points(sweep):
+    """Per band, fine codes and frequencies from a sweep: an array of bands by blocks.FINES,
+    a (fines, array) pair, or a dict of band to (fine, freq) pairs."""
+    if isinstance(sweep, dict):
+        table = {}
+        for band, pairs in sweep.items():
+            pairs = sorted(pairs)
+            table[int(band)] = (np.array([p[0] for p in pairs], float), np.array([p[1] for p in pairs], float))
+    else:
+        if isinstance(sweep, tuple):
+            fines, array = sweep
+        else:
+            fines, array = blocks.FINES, sweep
+        array = np.asarray(array, dtype=float)
+        if array.shape != (16, len(fines)):
+            raise ValueError(f"sweep table of shape {array.shape}, expected 16 by {len(fines)}")
+        table = {band: (np.array(fines, float), array[band]) for band in range(16)}
+    if sorted(table) != list(range(16)):
+        raise ValueError("the sweep does not hold all 16 bands")
+    for band, (codes, freqs) in table.items():
+        if codes.size < 2 or np.any(np.diff(codes) <= 0) or np.any(np.diff(freqs) <= 0):
+            raise ValueError(f"band {band} is not increasing in fine")
+    return table
+
+
+def kp_weight(context, table, target=16 * 250e6):
+    """Weight of one kp unit in fine LSBs at the band that holds target, as dco.fit_band takes it."""
+    band = min(range(16), key=lambda b: abs(np.interp(128, *table[b]) - target))
+    codes, freqs = table[band]
+    plain = float(np.interp(128, codes, freqs))
+    with_kp = dco.measure_point(context, band, 128, f"fit_b{band}_kp3", kp=3, pbb=1, expected=plain).freq
+    slope = float(np.interp(128, codes, np.gradient(freqs, codes)))
+    weight = (with_kp - plain) / slope / 3
+    if weight <= 0:
+        raise spice.SimulationError(f"band {band}: kp drive slows the DCO ({weight})")
+    return weight
+
+
+# DETECTOR
+
+def pfd_deck(context, skews, data_file):
+    """cel_pfd with its reference input buffer and the loads of cel_analog.
+
+    The reference comes through 50 ohm and the kit buffer, as in cel_analog; fb comes from a
+    kit buffer standing in for cel_mmd's output stage. Cycle k puts the fb source skews[k]
+    after the reference source.
+    """
+    vdd = "{vdd}"
+    ref_points, fb_points = ["0 0"], ["0 0"]
+    for k, skew in enumerate(skews):
+        start = (k + 1) * PFD_PERIOD
+        for points, at in ((ref_points, start), (fb_points, start + skew)):
+            points += [f"{at:.6e} 0", f"{at + PFD_EDGE:.6e} {vdd}", f"{at + PFD_PERIOD / 2:.6e} {vdd}",
+                       f"{at + PFD_PERIOD / 2 + PFD_EDGE:.6e} 0"]
+    stop = (len(skews) + 1) * PFD_PERIOD
+    return stop, ("detector delay and offset\n"
+                  + context.includes()
+                  + "VDD VDD 0 {vdd}\n"
+                  + f"Vref ref_src 0 pwl({' '.join(ref_points)})\nRref ref_src ref_in 50\n"
+                  + f"Vfb fb_src 0 pwl({' '.join(fb_points)})\nRfb fb_src fb_in 50\n"
+                  + "Vrstb rstb_l 0 pwl(0 0 0.5n 0 0.52n {vdd})\n"
+                  + f"Xb_ref_in 0 VDD ref_in ref {BUFFER}\n"
+                  + f"Xb_ref 0 VDD ref ref_d {BUFFER}\n"
+                  + f"Xb_fbsrc 0 VDD fb_in fb {BUFFER}\n"
+                  + f"Xb_fb 0 VDD fb fb_d {BUFFER}\n"
+                  + f"Xb_rstb 0 VDD rstb_l rstb {BUFFER}\n"
+                  + f"Xb_pbb 0 VDD pbb pbb_d {BUFFER}\n"
+                  + f"Xb_slip_r 0 VDD slip_r_t slip_r_d {BUFFER}\n"
+                  + f"Xb_slip_f 0 VDD slip_f_t slip_f_d {BUFFER}\n"
+                  + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
+                  # cel_dco's kp drivers on pbb
+                  + "Cpbb_kp pbb 0 6f\n"
+                  + "Cw_ref ref 0 {1f*wires}\nCw_fb fb 0 {1f*wires}\nCw_pbb pbb 0 {1f*wires}\n"
+                  + "Cw_slip_r slip_r_t 0 {1f*wires}\nCw_slip_f slip_f_t 0 {1f*wires}\n"
+                  + "Cw_rstb rstb 0 {1f*wires}\n"
+                  + spice.control_block(f"tran 5p {stop:.4e} 0 2p",
+                                        ["v(ref_in)", "v(ref)", "v(fb)", "v(pbb)", "v(xpfd.ref_set)"],
+                                        data_file)
+                  + ".end\n")
+
+
+def decisions(data, vdd, count):
+    """Per cycle: ref and fb edges at cel_pfd, the decision and its time, the latches' clear."""
+    time = data["time"]
+    ref = measure.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    ref_in = measure.crossings(time, data["v(ref_in)"], vdd / 2, "rise")
+    fb = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    if ref.size != count or fb.size != count or ref_in.size != count:
+        raise spice.SimulationError(f"detector run: {ref.size} ref and {fb.size} fb edges of {count}")
+    later = np.maximum(ref, fb)
+    level = measure.sample_logic(time, data["v(pbb)"], np.minimum(later + 0.4 * PFD_PERIOD, time[-1]), vdd / 2)
+    cleared = measure.crossings(time, data["v(xpfd.ref_set)"], vdd / 2, "fall")
+    pbb_edges = np.sort(np.concatenate([measure.crossings(time, data["v(pbb)"], vdd / 2, "rise"),
+                                        measure.crossings(time, data["v(pbb)"], vdd / 2, "fall")]))
+    return {"ref": ref, "ref_in": ref_in, "fb": fb, "later": later, "decision": level.astype(int),
+            "cleared": cleared, "pbb_edges": pbb_edges}
+
+
+def flip_point(skew, decision):
+    """Skew at which the decision turns from fb led (0) to ref led (1), midway between the
+    largest skew that gave 0 and the smallest that gave 1; they must not overlap."""
+    skew = np.asarray(skew, dtype=float)
+    decision = np.asarray(decision)
+    if skew.shape != decision.shape or skew.size < 2:
+        raise ValueError("one decision a skew needed")
+    zero, one = skew[decision == 0], skew[decision == 1]
+    if zero.size == 0 or one.size == 0:
+        raise ValueError("the skews do not bracket the decision point")
+    if zero.max() > one.min():
+        raise ValueError(f"decisions overlap between {one.min():.3g} and {zero.max():.3g}")
+    return (zero.max() + one.min()) / 2
+
+
+def decision_delay(later, pbb_edges, decision):
+    """Mean time from the later input edge to the pbb edge, over cycles whose decision changed."""
+    later = np.asarray(later, dtype=float)
+    decision = np.asarray(decision)
+    changed = np.flatnonzero(np.diff(decision) != 0) + 1
+    if changed.size == 0:
+        raise ValueError("no decision changed")
+    delays = []
+    for index in changed:
+        after = pbb_edges[pbb_edges > later[index]]
+        if after.size == 0:
+            raise ValueError("a changed decision with no pbb edge")
+        delays.append(after[0] - later[index])
+    return float(np.mean(delays))
+
+
+def measure_pfd(context):
+    """Delay, offset and clear time of cel_pfd, and the reference buffer's delay."""
+    folder = context.folder / "fit_pfd"
+    vdd = context.vdd
+    result = {}
+
+    # coarse: alternate large skews for the delay, then a sweep through the decision point
+    coarse = [20e-12, -20e-12, 15e-12, -15e-12] + [k * 2e-12 for k in range(-6, 7)]
+    for name, skews in (("coarse", coarse),):
+        stop, deck = pfd_deck(context, skews, "pfd.txt")
+        spice.run(deck, folder / name, "pfd", stop)
+        data = measure.read_wrdata(folder / name / "pfd.txt",
+                                   ["v(ref_in)", "v(ref)", "v(fb)", "v(pbb)", "v(xpfd.ref_set)"])
+        cycles = decisions(data, vdd, len(skews))
+    skew = cycles["fb"] - cycles["ref"]
+    result["pfd_delay_ps"] = decision_delay(cycles["later"][:4], cycles["pbb_edges"], cycles["decision"][:4]) * 1e12
+    coarse_flip = flip_point(skew[4:], cycles["decision"][4:])
+    result["ref_buffer_ps"] = float(np.mean(cycles["ref"] - cycles["ref_in"]) * 1e12)
+    cleared = [cycles["cleared"][cycles["cleared"] > later][0] - later for later in cycles["later"][:4]]
+    result["pfd_clear_ps"] = float(np.mean(cleared) * 1e12)
+
+    # fine: quarter-picosecond steps around the coarse point, source skew offset by the
+    # difference between the source skew and the skew at the detector
+    bias = float(np.mean(skew - np.array(coarse)))
+    fine = [coarse_flip - bias + k * 0.25e-12 for k in range(-6, 7)]
+    stop, deck = pfd_deck(context, [20e-12, -20e-12] + fine, "pfd.txt")
+    spice.run(deck, folder / "fine", "pfd", stop)
+    data = measure.read_wrdata(folder / "fine" / "pfd.txt",
+                               ["v(ref_in)", "v(ref)", "v(fb)", "v(pbb)", "v(xpfd.ref_set)"])
+    cycles = decisions(data, vdd, len(fine) + 2)
+    skew = cycles["fb"] - cycles["ref"]
+    result["pfd_offset_ps"] = flip_point(skew[2:], cycles["decision"][2:]) * 1e12
+    return result
+
+
+# DIVIDER
+
+def measure_mmd(context):
+    """ck to fb delay of cel_mmd at N = 8, ck from a kit buffer and fb loaded as in cel_analog."""
+    folder = context.folder / "fit_mmd"
+    period = 1 / MMD_CK
+    n_sources = "".join(f"Vn{bit} n{bit} 0 {{{(MMD_N >> bit) & 1}*vdd}}\n" for bit in range(5))
+    deck = ("divider delay\n"
+            + context.includes()
+            + "VDD VDD 0 {vdd}\n"
+            + f"Vck ck_src 0 pulse(0 {{vdd}} 0.1n 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})\n"
+            + "Rck ck_src ck_in 50\n"
+            + f"Xb_ck 0 VDD ck_in ck {BUFFER}\n"
+            + n_sources
+            + "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb cel_mmd\n"
+            + "Vrstb rstb 0 0\nVref ref 0 0\n"
+            + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
+            + f"Xb_fb 0 VDD fb fb_d {BUFFER}\n"
+            + "Cck ck 0 {3f + 1f*wires}\nCw_fb fb 0 {1f*wires}\n"
+            + spice.control_block(f"tran 5p {MMD_STOP:.4e} 0 2p", ["v(ck)", "v(fb)"], "mmd.txt")
+            + ".end\n")
+    spice.run(deck, folder, "mmd", MMD_STOP)
+    data = measure.read_wrdata(folder / "mmd.txt", ["v(ck)", "v(fb)"])
+    return {"mmd_delay_ps": divider_delay(data["time"], data["v(ck)"], data["v(fb)"], context.vdd,
+                                          MMD_N, 3e-9) * 1e12}
+
+
+def divider_delay(time, ck, fb, vdd, n, settle):
+    """Mean delay from the ck rising edge to the fb rising edge it starts, after settle; fb
+    periods must hold n ck periods."""
+    ck_edges = measure.crossings(time, ck, vdd / 2, "rise")
+    fb_edges = measure.crossings(time, fb, vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > settle]
+    if fb_edges.size < 2:
+        raise spice.SimulationError(f"divider run: {fb_edges.size} fb edges after {settle * 1e9:.1f} ns")
+    delays = []
+    for edge in fb_edges:
+        before = ck_edges[ck_edges < edge]
+        if before.size == 0:
+            raise spice.SimulationError("an fb edge with no ck edge before it")
+        delays.append(edge - before[-1])
+    ck_period = np.diff(ck_edges).mean()
+    counts = np.round(np.diff(fb_edges) / ck_period)
+    if np.any(counts != n):
+        raise spice.SimulationError(f"fb periods of {counts} ck periods at N = {n}")
+    return float(np.mean(delays))
+
+
+# WHOLE FIT
+
+def fit(context, sweep=None):
+    """Parameters of the model at this corner; sweep is the blocks bench's own DCO sweep."""
+    table = dco_points(sweep if sweep is not None else blocks.sweep(context))
+    scalars = {"kp_weight": kp_weight(context, table),
+               "band_tau_ps": BAND_TAU_PS_DEFAULT,
+               "outdiv_delay_ps": OUTDIV_DELAY_PS_DEFAULT}
+    scalars.update(measure_pfd(context))
+    scalars.update(measure_mmd(context))
+    return model.Params(context.corner, table, scalars)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fit the model at one corner from transistor runs.")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--corner", help="with --header and --netlist, a run outside signoff")
+    parser.add_argument("--header", help="corner header as signoff writes it ($SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help="cells as signoff writes them ($SIGNOFF_NETLIST), kit buffer included")
+    parser.add_argument("--folder", default=str(spice.ROOT / "build" / "fit"))
+    arguments = parser.parse_args(argv)
+    if arguments.corner:
+        if not (arguments.header and arguments.netlist):
+            raise ValueError("--corner needs --header and --netlist")
+        folder = Path(arguments.folder).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        context = spice.Context(arguments.corner, folder, Path(arguments.header).resolve(),
+                                Path(arguments.netlist).resolve(),
+                                spice.corner_table()[arguments.corner]["vdd"])
+        command = (f"python3 -m celbench.fit --out {arguments.out} --corner {arguments.corner}"
+                   " --header HEADER --netlist NETLIST (header and cells as signoff writes them for"
+                   " bench blocks)")
+    else:
+        context = spice.Context.from_signoff()
+        command = f"python3 -m celbench.fit --out {arguments.out} (run by signoff at {context.corner})"
+    started = model.cpu_seconds()
+    params = fit(context)
+    model.write_params(Path(arguments.out), params, command)
+    print(f"wrote {arguments.out}")
+    print(f"cpu_s = {model.cpu_seconds() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"fit failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,237 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from celbench import model
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+NS = 1e-9
+T_REF = 4 * NS
+
+
+def clock(period, start, stop):
+    return np.arange(start, stop, period)
+
+
+# PARAMETER FILES
+
+def test_read_params_good():
+    params = model.read_params(CASES / "model_params_good.txt")
+    assert params.corner == "tt"
+    assert params.origin == "hand-written test input"
+    assert params.scalars["kp_weight"] == 0.4
+    assert params.freq(2, 0) == pytest.approx(1.5e9)
+    assert params.freq(2, 127.5) == pytest.approx(1.5e9 * 1.1)
+    assert params.fine_for(2, 1.5e9 * 1.1) == pytest.approx(127.5)
+    assert not params.noise
+
+
+def test_write_params_round_trip(tmp_path):
+    params = model.read_params(CASES / "model_params_good.txt")
+    model.write_params(tmp_path / "p.txt", params, "made by the round-trip test")
+    again = model.read_params(tmp_path / "p.txt")
+    assert again.origin == "made by the round-trip test"
+    assert again.scalars == params.scalars
+    for band in range(16):
+        np.testing.assert_allclose(again.table[band][1], params.table[band][1], rtol=1e-9)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("model_params_garbled.txt", "cannot read 'dco 4 128 fast'"),
+    ("model_params_short_band.txt", "band 7 has 1 fine codes"),
+    ("model_params_not_monotonic.txt", "band 3 is not increasing"),
+    ("model_params_no_kp.txt", "missing kp_weight"),
+    ("model_params_unknown_key.txt", "cannot read 'dco_gain 3'"),
+    ("no_such_file.txt", "cannot read"),
+])
+def test_read_params_rejects(name, message):
+    with pytest.raises(ValueError, match=message):
+        model.read_params(CASES / name)
+
+
+def test_band_for_picks_nearest_mid_code():
+    params = model.read_params(CASES / "model_params_good.txt")
+    # mid codes sit at 1.1 GHz times (1 + 0.25 b)
+    assert params.band_for(1.1e9 * 1.75) == 3
+    assert params.band_for(1.1e9 * 1.0) == 0
+
+
+# TRACES
+
+def test_read_trace_good():
+    trace = model.read_trace(CASES / "model_trace_good.txt", "cel_model_bench: errors = 2\n")
+    np.testing.assert_allclose(trace.ref, [2 * NS, 6 * NS])
+    np.testing.assert_allclose(trace.fb, [2.0105 * NS, 6.005 * NS])
+    assert list(trace.state["fine"]) == [128, 129]
+    assert list(trace.state["lock"]) == [0, 1]
+    assert list(trace.state["pbb"]) == [1, 0]
+    assert trace.reads == [(pytest.approx(3 * NS), 0x1C, 0x1009)]
+    assert trace.refused == [(pytest.approx(7 * NS), 0x04)]
+    assert trace.error_count == 2
+
+
+def test_read_trace_garbled():
+    with pytest.raises(ValueError, match="cannot read 'F 4000.0 9 128 0'"):
+        model.read_trace(CASES / "model_trace_garbled.txt", "cel_model_bench: errors = 0\n")
+
+
+def test_read_trace_unfinished_run():
+    with pytest.raises(ValueError, match="did not finish"):
+        model.read_trace(CASES / "model_trace_good.txt", "cel_model: cannot open parameter file\n")
+
+
+# PERIODS AND RAMPS
+
+def test_settled_period():
+    edges = clock(500 * PS, 0, 1000 * NS)
+    assert model.settled_period(edges, 100 * NS, 200 * NS) == pytest.approx(500 * PS)
+    with pytest.raises(ValueError, match="fewer than three"):
+        model.settled_period(edges, 100 * NS, 100.6 * NS)
+
+
+def ramp_clock(levels, dwell, shorts=None):
+    """Output clock at 2 T_REF / N for one level a dwell; shorts maps a level's index to the
+    factor that shortens its first period, just after the step into it."""
+    shorts = shorts or {}
+    edges, times = [0.0], []
+    for index, n in enumerate(levels):
+        period = 2 * T_REF / n
+        if index:
+            times.append(edges[-1])
+        step = period * shorts.get(index, 1.0)
+        while edges[-1] + step < (index + 1) * dwell:
+            edges.append(edges[-1] + step)
+            step = period
+    steps = [(time, levels[k], levels[k + 1]) for k, time in enumerate(times)]
+    return np.array(edges), steps
+
+
+def test_ramp_min_period_known():
+    edges, steps = ramp_clock([8, 9, 10, 9, 8], 200 * NS)
+    assert model.ramp_min_period_pct(edges, steps) == pytest.approx(100.0, abs=1e-6)
+    edges, steps = ramp_clock([8, 9, 10, 9, 8], 200 * NS, {2: 0.95})
+    assert model.ramp_min_period_pct(edges, steps) == pytest.approx(95.0, abs=1e-6)
+    edges, steps = ramp_clock([8, 9, 10, 9, 8], 200 * NS, {2: 0.475})
+    assert model.ramp_min_period_pct(edges, steps) == pytest.approx(47.5, abs=1e-6)
+
+
+def test_ramp_min_period_higher_frequency_reference():
+    # just after the step from 9 down to 8 the reference is the settled period at N = 9
+    edges, steps = ramp_clock([9, 8, 9], 200 * NS, {1: 0.96 * 8 / 9})
+    assert model.ramp_min_period_pct(edges, steps) == pytest.approx(96.0, abs=1e-6)
+
+
+def test_ramp_min_period_worst_in_both_orders():
+    for shorts in ({1: 0.97, 2: 0.96}, {1: 0.96, 2: 0.97}):
+        edges, steps = ramp_clock([8, 9, 10, 9, 8], 200 * NS, shorts)
+        assert model.ramp_min_period_pct(edges, steps) == pytest.approx(96.0, abs=1e-6)
+
+
+def test_ramp_min_period_rejects():
+    edges, steps = ramp_clock([8, 9], 200 * NS)
+    with pytest.raises(ValueError, match="no ramp steps"):
+        model.ramp_min_period_pct(edges, [])
+    with pytest.raises(ValueError, match="increasing"):
+        model.ramp_min_period_pct(edges[::-1], steps)
+    with pytest.raises(ValueError, match="step times"):
+        model.ramp_min_period_pct(edges, steps + steps)
+
+
+def test_step_times():
+    fb = np.arange(6) * T_REF
+    times, before, after = model.step_times(fb, [8, 8, 9, 9, 10, 9])
+    np.testing.assert_allclose(times, [2 * T_REF, 4 * T_REF, 5 * T_REF])
+    assert list(before) == [8, 9, 10] and list(after) == [9, 10, 9]
+    with pytest.raises(ValueError, match="one n a fb edge"):
+        model.step_times(fb, [8, 9])
+
+
+# LOCK, LOSS OF REFERENCE, HOLD
+
+def test_phase_errors_sign():
+    ref = np.arange(10) * T_REF
+    assert np.allclose(model.phase_errors(ref, ref + 7 * PS), 7 * PS)
+    assert np.allclose(model.phase_errors(ref, ref - 7 * PS), -7 * PS)
+
+
+def lock_record(lock_at, error_after, count=200):
+    ref = np.arange(count) * T_REF
+    fb = ref + np.where(ref >= lock_at, error_after, 500 * PS)
+    lock = (fb >= lock_at).astype(int)
+    return ref, fb, lock
+
+
+def test_lock_time_known():
+    ref, fb, lock = lock_record(100 * T_REF, 3 * PS)
+    assert model.lock_time(ref, fb, lock, 10 * T_REF) == pytest.approx(90 * T_REF + 3 * PS)
+
+
+def test_lock_time_counts_the_last_rise():
+    ref, fb, lock = lock_record(100 * T_REF, 3 * PS)
+    lock[20:30] = 1
+    assert model.lock_time(ref, fb, lock, 0.0) == pytest.approx(100 * T_REF + 3 * PS)
+
+
+def test_lock_time_needs_error_within_limit_and_a_held_flag():
+    ref, fb, lock = lock_record(100 * T_REF, 12 * PS)
+    assert model.lock_time(ref, fb, lock, 0.0) is None
+    ref, fb, lock = lock_record(100 * T_REF, 3 * PS)
+    lock[-1] = 0
+    assert model.lock_time(ref, fb, lock, 0.0) is None
+    with pytest.raises(ValueError, match="lock must be"):
+        model.lock_time(ref, fb, lock * 2, 0.0)
+
+
+def test_flag_cycles():
+    ref = np.concatenate([np.arange(100) * T_REF, 200 * T_REF + np.arange(10) * T_REF])
+    outage = 99.5 * T_REF
+    assert model.flag_cycles(ref, outage, [50 * T_REF, 103 * T_REF]) == pytest.approx(3.0)
+    assert model.flag_cycles(ref, outage, [50 * T_REF]) is None
+    with pytest.raises(ValueError, match="no reference edge before"):
+        model.flag_cycles(ref, -1.0, [1.0])
+
+
+def held_clock(deviation, hold_start, hold_stop, stop):
+    period = 500 * PS
+    edges, t = [], 0.0
+    while t < stop:
+        edges.append(t)
+        inside = hold_start <= t < hold_stop
+        t += period / (1 + deviation) if inside else period
+    return np.array(edges)
+
+
+def test_hold_error_known_both_signs():
+    for deviation in (0.005, -0.008):
+        edges = held_clock(deviation, 1000 * NS, 1400 * NS, 2000 * NS)
+        hold = model.hold_error_pct(edges, (500 * NS, 1000 * NS), (1000 * NS, 1400 * NS))
+        assert hold == pytest.approx(abs(deviation) * 100, rel=0.02)
+
+
+def test_hold_error_rejects_short_span():
+    edges = held_clock(0.0, 0, 0, 100 * NS)
+    with pytest.raises(ValueError):
+        model.hold_error_pct(edges, (10 * NS, 50 * NS), (50 * NS, 52 * NS))
+
+
+# BANDWIDTH
+
+def test_tone_gain_known():
+    times = np.arange(1000) * T_REF
+    values = 3 * np.sin(2 * math.pi * 5e6 * times + 0.4) + 1.0
+    assert model.tone_gain(times, values, 5e6) == pytest.approx(3.0, rel=1e-6)
+    with pytest.raises(ValueError):
+        model.tone_gain(times[:4], values[:4], 5e6)
+
+
+def test_corner_frequency_of_first_order():
+    freqs = np.logspace(5, 8.5, 30)
+    corner = 12e6
+    gains = 1 / np.sqrt(1 + (freqs / corner) ** 2)
+    assert model.corner_frequency(freqs, gains) == pytest.approx(corner, rel=0.03)
+    assert model.corner_frequency(freqs, np.ones_like(freqs)) is None
+    with pytest.raises(ValueError):
+        model.corner_frequency(freqs[::-1], gains)

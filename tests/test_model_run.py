@@ -1,0 +1,78 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from celbench import model, spice
+
+CASES = Path(__file__).parent / "cases"
+GOOD = CASES / "model_params_good.txt"
+PS = 1e-12
+
+
+def need(tool):
+    if shutil.which(tool) is None:
+        pytest.fail(f"{tool} is not installed")
+
+
+@pytest.fixture(scope="module")
+def verilator_runner(tmp_path_factory):
+    need("verilator")
+    return model.Runner(tmp_path_factory.mktemp("verilator"), GOOD, "verilator")
+
+
+def open_loop_script(band, fine, n):
+    # manual without enable: the loop stays open and the CODE preset drives the DCO
+    return [model.write(25, model.TARGET, n), model.write(25, model.CODE, band | (fine << 8)),
+            model.write(25, model.CONTROL, model.MANUAL), "1500 end"]
+
+
+@pytest.mark.parametrize("simulator", ["icarus", "verilator"])
+def test_open_loop_fb_period(tmp_path, simulator, verilator_runner):
+    if simulator == "icarus":
+        need("iverilog")
+        runner = model.Runner(tmp_path, GOOD, "icarus")
+    else:
+        runner = verilator_runner
+    trace = runner.run("open_loop", open_loop_script(5, 100, 12))
+    freq = runner.params.freq(5, 100)
+    fb = trace.fb[trace.fb > 1e-6]
+    np.testing.assert_allclose(np.diff(fb), 12 / freq, rtol=1e-6)
+    assert trace.error_count == 0
+
+
+def test_phase_step_sign_and_recovery(verilator_runner):
+    runner = verilator_runner
+    kp, ki = model.loop_gains(runner.params)
+    band, fine = model.preset(runner.params, 16, kp)
+    error = model.phase_step_errors(GOOD, band, fine, kp, ki, 20 * PS, 80, runner=runner)
+    # the reference is 20 ps late from cycle 3 on, so fb leads by about that much at once
+    assert error[3] - error[2] == pytest.approx(-20 * PS, abs=4 * PS)
+    assert np.abs(error[-10:]).max() < 10 * PS
+
+
+def test_period_assertion_fires(verilator_runner):
+    runner = verilator_runner
+    band, fine = model.preset(runner.params, 16)
+    script = model.manual_start(runner.params, 16) + ["1000 bound 600", "1500 end"]
+    trace = runner.run("short_period", script, ["+ref_lead_ps=0"])
+    assert trace.out.size > 100
+    assert trace.error_count > 0
+    assert any("below the bound" in line for line in trace.errors)
+
+
+def test_garbled_parameters_stop_the_run(verilator_runner, tmp_path):
+    runner = verilator_runner
+    runner.params_file = CASES / "model_params_not_monotonic.txt"
+    try:
+        with pytest.raises(spice.SimulationError, match="exited"):
+            runner.run("garbled", open_loop_script(5, 100, 12))
+    finally:
+        runner.params_file = GOOD
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SimulationError, match="not installed"):
+        model.build(tmp_path, "verilator")
