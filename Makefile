@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG := signoff/celtileclock.toml
 SIM_DIR = build/signoff/celtileclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: loop blocks test lint signoff clean
+.PHONY: loop blocks model test lint signoff clean
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -10,6 +10,14 @@ loop:
 
 blocks:
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+# With PARAMS the cases run from that parameter file; otherwise the blocks bench fits at CORNER first.
+model:
+ifdef PARAMS
+	python3 -m celbench.model --params $(PARAMS)
+else
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+endif
 
 test: lint
 	python3 -m pytest -q tests

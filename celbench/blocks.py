@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import dco, measure, spice
+from . import dco, measure, model, spice
 
 FINES = (0, 128, 255)
 POWERUP_STOP = 20e-9
@@ -71,6 +71,7 @@ def main():
     for name, value in figures(table).items():
         print(f"{name} = {value:.4f}")
     print(f"powerup_fb_ns = {powerup(context) * 1e9:.2f}")
+    model.bench(context, table)
     return 0
 
 

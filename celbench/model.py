@@ -429,6 +429,29 @@ def corner_frequency(freqs, gains):
     return math.exp(x0 + (1 / math.sqrt(2) - y0) * (x1 - x0) / (y1 - y0))
 
 
+def integrated_jitter(edges, low, high):
+    """rms time error of a clock between low and high offset frequencies, from its edges.
+
+    The time error is each edge less a straight line fitted through all of them, so the mean
+    frequency is removed; its one-sided spectrum, through a Hann window, is summed over the band.
+    """
+    edges = _edges(edges, "clock", 64)
+    if not 0 < low < high:
+        raise ValueError("need 0 < low < high")
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index, edges, 1)
+    error = edges - (slope * index + offset)
+    window = np.hanning(edges.size)
+    spectrum = np.fft.rfft(error * window)
+    freqs = np.fft.rfftfreq(edges.size, slope)
+    if high > freqs[-1] or low < 2 * freqs[1]:
+        raise ValueError("the band lies outside what the record resolves")
+    power = 2 * np.abs(spectrum) ** 2 / np.sum(window ** 2)
+    power[0] /= 2
+    band = (freqs >= low) & (freqs <= high)
+    return float(math.sqrt(power[band].sum() / edges.size))
+
+
 # CASES
 
 @dataclass
@@ -664,6 +687,48 @@ def case_phase_step(runner, name="case_phase_step", step=20e-12, cycles=60):
                 {"phase_step_peak_ps": float(np.abs(error).max() * 1e12)})
 
 
+BANDWIDTH_TONES_MHZ = (0.5, 1, 2, 4, 8, 16, 32, 64)
+MODULATION = 1e-12
+JITTER_RUN_US = 24.0
+
+
+def case_bandwidth(runner, name="case_bandwidth"):
+    """Closed-loop gain from a 1 ps sinusoidal phase modulation of the reference to fb, with the
+    DCO noise on; the -3 dB frequency against the lowest tone."""
+    params = runner.params
+    kp, ki = loop_gains(params)
+    gains = []
+    for tone in BANDWIDTH_TONES_MHZ:
+        cycles = int(max(2000, 20 / (tone * 1e6 * T_REF)))
+        script = manual_start(params, 16, gains={"kp": kp, "ki": ki}, lock_window=16)
+        script.append(f"{2000 + cycles * T_REF * 1e9:.3f} end")
+        trace = runner.run(f"{name}_{tone:g}", script,
+                           ["+ref_lead_ps=0", f"+ref_pm_ps={MODULATION * 1e12:g}", f"+ref_pm_mhz={tone:g}"])
+        fb = trace.fb[trace.fb > 2e-6]
+        index = np.arange(fb.size)
+        slope, offset = np.polyfit(index, fb, 1)
+        gains.append(tone_gain(fb, fb - (slope * index + offset), tone * 1e6) / MODULATION)
+    corner = corner_frequency(np.array(BANDWIDTH_TONES_MHZ) * 1e6, np.array(gains))
+    note = ", ".join(f"{tone:g} MHz {gain:.2f}" for tone, gain in zip(BANDWIDTH_TONES_MHZ, gains))
+    if corner is None:
+        return Case(name, False, f"no -3 dB point below {BANDWIDTH_TONES_MHZ[-1]} MHz ({note})",
+                    {"bandwidth_mhz": BANDWIDTH_TONES_MHZ[-1]})
+    return Case(name, corner < 25e6, note, {"bandwidth_mhz": corner / 1e6})
+
+
+def case_jitter(runner, name="case_jitter"):
+    """Integrated jitter 1 to 100 MHz at 2.0 GHz output, locked at N = 16 with the DCO noise on."""
+    params = runner.params
+    kp, ki = loop_gains(params)
+    script = manual_start(params, 16, gains={"kp": kp, "ki": ki}, lock_window=16)
+    script.append(f"{2000 + JITTER_RUN_US * 1000:.3f} end")
+    trace = runner.run(name, script, ["+ref_lead_ps=0"])
+    out = trace.out[trace.out > 4e-6]
+    jitter = integrated_jitter(out, 1e6, 100e6)
+    return Case(name, jitter <= 5e-12, "estimate from device noise through the model",
+                {"jitter_ps": jitter * 1e12})
+
+
 def run_cases(folder, params_file, extra=True):
     """Every model case from one parameter file; returns the cases and the rows."""
     runner = Runner(folder, params_file)
@@ -680,6 +745,10 @@ def run_cases(folder, params_file, extra=True):
                                for name in ("case_cold_lock", "case_cold_lock_dco_high"))
     rows["refloss_flag_cycles"] = by_name["case_refloss"].figures["refloss_flag_cycles"]
     rows["refloss_hold_pct"] = by_name["case_refloss"].figures["refloss_hold_pct"]
+    if runner.params.noise:
+        for case in (case_bandwidth(runner), case_jitter(runner)):
+            cases.append(case)
+            rows.update(case.figures)
     return runner, cases, rows
 
 
@@ -696,8 +765,30 @@ def report(runner, cases, rows, source):
             print(f"model {key}: no figure")
         else:
             print(f"{key} = {value:.4f}")
-    if not params.noise:
+    if params.noise:
+        print("model jitter_ps is an estimate from device noise (the noise budget's DCO coefficients)"
+              " through the model, not a transistor run")
+    else:
         print("model bandwidth_mhz and jitter_ps: not built (no DCO noise coefficients in the parameters)")
+
+
+def bench(context, sweep):
+    """Fit the model at the bench's corner from its own runs and sweep, then run the cases."""
+    from . import fit
+
+    started = cpu_seconds()
+    folder = context.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    params = fit.fit(context, sweep)
+    params_file = folder / "params.txt"
+    write_params(params_file, params, f"celbench.model.bench (signoff bench at {context.corner})")
+    fitted = ", ".join(f"{key} {params.scalars[key]:.4g}" for key in SCALARS if key in params.scalars)
+    print(f"model fit at {context.corner}: {fitted}")
+    print(f"model: band_tau_ps is the default {fit.BAND_TAU_PS_DEFAULT:g}, not a measured value")
+    runner, cases, rows = run_cases(folder, params_file)
+    report(runner, cases, rows, params_file)
+    print(f"model_cpu_s = {cpu_seconds() - started:.0f}")
+    return rows
 
 
 def main(argv=None):

@@ -95,6 +95,10 @@ module cel_model_dco
     flicker_sigma = dco_flicker_b > 0.0
                   ? $sqrt(2.0 * dco_flicker_b / (dco_noise_f0 * dco_noise_f0) * $ln(10.0) / 2.0) : 0.0;
 
+    // each process starts in its stationary spread, so a short run already carries 1/f noise
+    if (dco_flicker_b > 0.0)
+      for (int pole = 0; pole < FLICKER_POLES; pole++) flicker[pole] = flicker_sigma * gaussian();
+
     edge_time = $realtime;
     forever begin
       frequency_start = frequency($realtime);

@@ -235,3 +235,25 @@ def test_corner_frequency_of_first_order():
     assert model.corner_frequency(freqs, np.ones_like(freqs)) is None
     with pytest.raises(ValueError):
         model.corner_frequency(freqs[::-1], gains)
+
+
+# JITTER
+
+def test_integrated_jitter_known_tone():
+    period = 500 * PS
+    index = np.arange(40000)
+    for tone, inside in ((10e6, True), (300e6, False)):
+        edges = index * period + 2 * PS * np.sin(2 * math.pi * tone * index * period)
+        jitter = model.integrated_jitter(edges, 1e6, 100e6)
+        if inside:
+            assert jitter == pytest.approx(2 * PS / math.sqrt(2), rel=0.05)
+        else:
+            assert jitter < 0.05 * PS
+
+
+def test_integrated_jitter_rejects():
+    edges = np.arange(1000) * 500 * PS
+    with pytest.raises(ValueError, match="resolves"):
+        model.integrated_jitter(edges, 1e3, 100e6)
+    with pytest.raises(ValueError):
+        model.integrated_jitter(edges[::-1], 1e6, 100e6)

@@ -76,3 +76,42 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SimulationError, match="not installed"):
         model.build(tmp_path, "verilator")
+
+
+def test_white_noise_period_jitter(verilator_runner, tmp_path):
+    # open loop with white FM only: an fb period of T holds jitter of variance c T
+    c = 4e-16
+    noisy = tmp_path / "noisy.txt"
+    noisy.write_text(GOOD.read_text() + f"dco_white_c {c}\n")
+    runner = verilator_runner
+    runner.params_file = noisy
+    try:
+        trace = runner.run("white", open_loop_script(5, 100, 12)[:-1] + ["8000 end"], ["+seed=7"])
+    finally:
+        runner.params_file = GOOD
+    periods = np.diff(trace.fb[trace.fb > 1e-6])
+    expected = np.sqrt(c * periods.mean())
+    assert periods.std() == pytest.approx(expected, rel=0.15)
+    assert periods.mean() == pytest.approx(12 / runner.params.freq(5, 100), rel=1e-4)
+
+
+def test_flicker_noise_spectrum(verilator_runner, tmp_path):
+    # open loop with flicker FM only: S_y(f) = 2 b / (f0^2 f), checked from 1 to 10 MHz
+    b, f0 = 1e8, 2.2e9
+    noisy = tmp_path / "flicker.txt"
+    noisy.write_text(GOOD.read_text() + f"dco_flicker_b {b}\ndco_noise_f0 {f0}\n")
+    runner = verilator_runner
+    runner.params_file = noisy
+    try:
+        trace = runner.run("flicker", open_loop_script(5, 100, 12)[:-1] + ["30000 end"], ["+seed=3"])
+    finally:
+        runner.params_file = GOOD
+    periods = np.diff(trace.fb[trace.fb > 1e-6])
+    y = periods.mean() / periods - 1
+    window = np.hanning(y.size)
+    spectrum = np.abs(np.fft.rfft((y - y.mean()) * window)) ** 2
+    freqs = np.fft.rfftfreq(y.size, periods.mean())
+    density = 2 * spectrum * periods.mean() / np.sum(window ** 2)
+    band = (freqs > 1e6) & (freqs < 10e6)
+    ratio = np.mean(density[band] * freqs[band]) / (2 * b / f0 ** 2)
+    assert ratio == pytest.approx(1.0, rel=0.35)
