@@ -21,6 +21,7 @@ package cel_common_pkg;
   localparam logic [15:0] SLEW_RESET = 16'd250;  // one step a microsecond at 250 MHz
   localparam logic [3:0]  BAND_RESET = 4'd8;
   localparam logic [7:0]  FINE_RESET = 8'd128;
+  localparam logic [7:0]  SHIFT_RESET = 8'd184;  // middle of the band steps of cel_dco over the corners
 
   // CONTROL FIELDS, PCLK TO FB
   typedef struct packed {
@@ -28,6 +29,7 @@ package cel_common_pkg;
     logic       manual;
     logic       gate_mode;
     logic [4:0] target_n;
+    logic [15:0] slew;        // fb cycles a ramp step
     logic [1:0] kp;
     logic [7:0] ki;           // 1/256 fine LSB a cycle
     logic [7:0] kf;           // fine LSBs a slip
@@ -42,11 +44,12 @@ package cel_common_pkg;
     1'b0,      // manual
     1'b0,      // gate_mode
     TARGET_N_RESET,
+    SLEW_RESET,
     2'd1,      // kp
     8'd16,     // ki
     8'd12,     // kf
     8'd64,     // lock_window
-    8'd184,    // shift, middle of the band steps of cel_dco over the corners
+    SHIFT_RESET,
     BAND_RESET,
     FINE_RESET
   };
@@ -57,5 +60,7 @@ package cel_common_pkg;
     logic [7:0] fine;
     logic [4:0] n_now;
   } state_t;
+
+  localparam state_t STATE_RESET = {BAND_RESET, FINE_RESET, TARGET_N_RESET};
 
 endpackage

@@ -4,12 +4,18 @@ module cel_lock_detect (
   input  logic       rst_n,
 
   input  logic       closed,
+  input  logic       hold,          // decisions not valid, window paused
   input  logic       pbb,           // synchronised
   input  logic       slip,
+  input  logic       restart,       // start the window again, locked kept
+  input  logic       qualify,       // locked may be set
+  input  logic       clear,         // clear locked, not counted as a loss
+  input  logic       drop,          // clear locked, counted as a loss
   input  logic [7:0] lock_window,
 
   output logic       locked,
-  output logic       lost_toggle    // toggles at every loss of lock
+  output logic       lost_toggle,   // toggles at every loss of lock
+  output logic       settled        // one cycle at the end of a full window
 );
 
   localparam logic [3:0] RUN_LIMIT = 4'd8;
@@ -18,11 +24,14 @@ module cel_lock_detect (
   logic [3:0] run;
   logic [3:0] run_next;
   logic       pbb_previous;
+  logic       window_full;
 
   // runs saturate one above the limit
   assign run_next = pbb != pbb_previous ? 4'd1
                   : run > RUN_LIMIT     ? run
                   : run + 4'd1;
+
+  assign window_full = count + 8'd1 >= lock_window;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -31,24 +40,34 @@ module cel_lock_detect (
       pbb_previous <= 1'b0;
       locked <= 1'b0;
       lost_toggle <= 1'b0;
+      settled <= 1'b0;
     end else if (!closed) begin
       count <= 8'd0;
       run <= 4'd0;
       pbb_previous <= pbb;
       locked <= 1'b0;
+      settled <= 1'b0;
     end else begin
-      run <= run_next;
-      pbb_previous <= pbb;
+      settled <= 1'b0;
+      if (!hold) begin
+        run <= run_next;
+        pbb_previous <= pbb;
+      end
 
-      if (slip) begin
+      // A long run means the loop is slewing, so it counts as a loss like a slip.
+      if (drop || (!hold && (slip || run_next > RUN_LIMIT))) begin
         count <= 8'd0;
         locked <= 1'b0;
         if (locked) lost_toggle <= !lost_toggle;
-      end else if (!locked) begin
-        // A long run means the loop is still slewing, so the window starts again.
-        if (run_next > RUN_LIMIT) count <= 8'd0;
-        else if (count + 8'd1 >= lock_window) locked <= 1'b1;
-        else count <= count + 8'd1;
+      end else if (clear) begin
+        count <= 8'd0;
+        locked <= 1'b0;
+      end else if (restart) begin
+        count <= 8'd0;
+      end else if (!hold) begin
+        if (count < lock_window) count <= count + 8'd1;
+        if (window_full && count < lock_window) settled <= 1'b1;
+        if (window_full && qualify) locked <= 1'b1;
       end
     end
   end

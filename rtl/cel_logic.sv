@@ -3,9 +3,7 @@ module cel_logic
   import cel_common_pkg::*;
 (
   input  logic        fb,
-  /* verilator lint_off UNUSEDSIGNAL */
-  input  logic        ref_clk,   // for the loss-of-reference detector
-  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic        ref_clk,
   input  logic        pclk,
   input  logic        rst_n,
   input  logic        pbb,
@@ -47,11 +45,33 @@ module cel_logic
   logic       slip_f_previous;
   logic       slip_ref;
   logic       slip_fb;
+  logic [2:0] slips_ref;
+  logic       slip_fb_applied;
   logic [4:0] n_previous;
+  logic [4:0] target_previous;
+  logic       n_step;
+  logic       target_changed;
+
+  logic [5:0] ref_gray;
+  logic       frozen;
+  logic       discard;
+  logic [2:0] extra_slips;
+  logic       rearm;
+  logic       ref_lost_now;
+  logic       ref_lost_previous;
+  logic       ref_lost_toggle;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic       resume;             // restarts the ramp filter's slew count
+  logic [19:0] code;              // for the ramp filter's feed-forward
+  logic [15:0] slew;              // for the ramp filter
+  /* verilator lint_on UNUSEDSIGNAL */
 
   logic       closed;
+  logic [1:0] kp_sequencer;
   logic       locked;
   logic       lost_toggle;
+  logic       settled;
+  logic       rolled;
   logic       cal_done;
   logic       cal_fail;
   logic [3:0] band_binary;
@@ -63,6 +83,8 @@ module cel_logic
   logic       cal_done_pclk;
   logic       cal_fail_pclk;
   logic       lost_toggle_pclk;
+  logic       ref_lost_pclk;
+  logic       ref_lost_toggle_pclk;
 
   // RESETS
   cel_reset_sync pclk_reset (
@@ -96,7 +118,9 @@ module cel_logic
     .locked          (locked_pclk),
     .cal_done        (cal_done_pclk),
     .cal_fail        (cal_fail_pclk),
-    .lock_lost_toggle(lost_toggle_pclk)
+    .lock_lost_toggle(lost_toggle_pclk),
+    .ref_lost_now    (ref_lost_pclk),
+    .ref_lost_toggle (ref_lost_toggle_pclk)
   );
 
   cel_handshake #(
@@ -126,15 +150,48 @@ module cel_logic
       slip_r_previous <= 1'b0;
       slip_f_previous <= 1'b0;
       n_previous <= TARGET_N_RESET;
+      target_previous <= TARGET_N_RESET;
+      ref_lost_previous <= 1'b0;
+      ref_lost_toggle <= 1'b0;
     end else begin
       slip_r_previous <= slip_r_synced;
       slip_f_previous <= slip_f_synced;
       n_previous <= n;
+      target_previous <= control.target_n;
+      ref_lost_previous <= ref_lost_now;
+      if (ref_lost_now && !ref_lost_previous) ref_lost_toggle <= !ref_lost_toggle;
     end
   end
 
   assign slip_ref = slip_r_synced != slip_r_previous;
   assign slip_fb = slip_f_synced != slip_f_previous;
+  assign n_step = n != n_previous;
+  assign target_changed = control.target_n != target_previous;
+
+  // REFERENCE MONITOR
+  cel_ref_gray #(.WIDTH(6)) ref_count (
+    .ref_clk(ref_clk),
+    .rst_n  (rst_n),
+    .gray   (ref_gray)
+  );
+
+  cel_ref_monitor #(.WIDTH(6)) ref_monitor (
+    .clk        (fb),
+    .rst_n      (fb_rst_n),
+    .ref_gray   (ref_gray),
+    .closed     (closed),
+    .locked     (locked),
+    .frozen     (frozen),
+    .discard    (discard),
+    .extra_slips(extra_slips),
+    .rearm      (rearm),
+    .ref_lost   (ref_lost_now),
+    .resume     (resume)
+  );
+
+  // Slips in an fb cycle without a ref edge wait for the monitor, which drops them in lock.
+  assign slips_ref = discard ? 3'd0 : extra_slips + {2'b00, slip_ref};
+  assign slip_fb_applied = !discard && slip_fb;
 
   // SEQUENCER
   cel_sequencer sequencer (
@@ -146,35 +203,44 @@ module cel_logic
     .kp_setting(control.kp),
     .locked    (locked),
     .closed    (closed),
-    .kp        (kp),
+    .kp        (kp_sequencer),
     .gate_en   (gate_en),
     .cal_done  (cal_done),
     .cal_fail  (cal_fail)
   );
 
-  assign rstb = closed;
+  // rstb resets cel_pfd only, and a rearm pulse from the monitor clears a pairing upset by a missing edge.
+  assign rstb = closed && !rearm;
+  assign kp = frozen ? 2'd0 : kp_sequencer;
 
   // N is applied as accepted until the ramp filter is built.
   assign n = control.target_n;
+  assign slew = control.slew;
 
   // LOOP FILTER
   cel_loop_filter loop_filter (
     .clk          (fb),
     .rst_n        (fb_rst_n),
     .closed       (closed),
+    .frozen       (frozen),
     .preset_band  (control.band),
     .preset_fine  (control.fine),
     .ki           (control.ki),
     .kf           (control.kf),
     .shift        (control.shift),
     .pbb          (pbb_synced),
-    .slip_ref     (slip_ref),
-    .slip_fb      (slip_fb),
-    .release_clamp(n != n_previous),
+    .slips_ref    (slips_ref),
+    .slip_fb      (slip_fb_applied),
+    .release_clamp(n_step),
+    .step         (1'b0),
+    .feed_forward (20'sd0),
+    .settled      (settled),
     .band         (band_binary),
     .band_gray    (band),
     .fine         (fine),
-    .dith         (dith)
+    .dith         (dith),
+    .code         (code),
+    .rolled       (rolled)
   );
 
   // LOCK DETECTOR
@@ -182,18 +248,22 @@ module cel_logic
     .clk        (fb),
     .rst_n      (fb_rst_n),
     .closed     (closed),
+    .hold       (frozen),
     .pbb        (pbb_synced),
-    .slip       (slip_ref || slip_fb),
+    .slip       (slips_ref != 3'd0 || slip_fb_applied),
+    .restart    (n_step || rolled),
+    .qualify    (n == control.target_n),
+    .clear      (target_changed),
+    .drop       (ref_lost_now),
     .lock_window(control.lock_window),
     .locked     (locked),
-    .lost_toggle(lost_toggle)
+    .lost_toggle(lost_toggle),
+    .settled    (settled)
   );
 
   assign lock = locked;
 
-  // LOSS OF REFERENCE
-  // The detector on ref_clk is not built, so ref_lost stays low and ref_clk is unused.
-  assign ref_lost = 1'b0;
+  assign ref_lost = ref_lost_now;
 
   // STATUS CROSSING
   assign state.band = band_binary;
@@ -201,7 +271,8 @@ module cel_logic
   assign state.n_now = n;
 
   cel_handshake #(
-    .WIDTH($bits(state_t))
+    .WIDTH      ($bits(state_t)),
+    .RESET_VALUE(STATE_RESET)
   ) state_crossing (
     .source_clk       (fb),
     .source_rst_n     (fb_rst_n),
@@ -213,11 +284,11 @@ module cel_logic
     .destination_data (state_pclk)
   );
 
-  cel_sync #(.WIDTH(4)) status_sync (
+  cel_sync #(.WIDTH(6)) status_sync (
     .clk  (pclk),
     .rst_n(pclk_rst_n),
-    .d    ({locked, cal_done, cal_fail, lost_toggle}),
-    .q    ({locked_pclk, cal_done_pclk, cal_fail_pclk, lost_toggle_pclk})
+    .d    ({locked, cal_done, cal_fail, lost_toggle, ref_lost_now, ref_lost_toggle}),
+    .q    ({locked_pclk, cal_done_pclk, cal_fail_pclk, lost_toggle_pclk, ref_lost_pclk, ref_lost_toggle_pclk})
   );
 
 endmodule

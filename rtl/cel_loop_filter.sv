@@ -1,110 +1,229 @@
-// Integrator of the PI loop filter with slip steps, band roll-over and fine dither.
+// Integrator of the PI loop filter with slip steps, sequenced band roll-over and fine dither.
 module cel_loop_filter
   import cel_common_pkg::*;
 (
-  input  logic       clk,
-  input  logic       rst_n,
+  input  logic               clk,
+  input  logic               rst_n,
 
-  input  logic       closed,
-  input  logic [3:0] preset_band,
-  input  logic [7:0] preset_fine,
-  input  logic [7:0] ki,             // 1/256 fine LSB a cycle
-  input  logic [7:0] kf,             // fine LSBs a slip
-  input  logic [7:0] shift,          // fine LSBs a band step
+  input  logic               closed,
+  input  logic               frozen,          // integral steps held
+  input  logic [3:0]         preset_band,
+  input  logic [7:0]         preset_fine,
+  input  logic [7:0]         ki,              // 1/256 fine LSB a cycle
+  input  logic [7:0]         kf,              // fine LSBs a slip
+  input  logic [7:0]         shift,           // starting fine LSBs a band step
 
-  input  logic       pbb,            // synchronised, 1 when ref led
-  input  logic       slip_ref,       // ref-faster slip
-  input  logic       slip_fb,        // fb-faster slip
-  input  logic       release_clamp,
+  input  logic               pbb,             // synchronised, 1 when ref led
+  input  logic [2:0]         slips_ref,       // ref-faster slips this cycle
+  input  logic               slip_fb,         // fb-faster slip
+  input  logic               release_clamp,
+  input  logic               step,            // ramp step, adds feed_forward
+  input  logic signed [19:0] feed_forward,    // 1/256 fine LSB
+  input  logic               settled,         // a full lock window since the last roll
 
-  output logic [3:0] band,
-  output logic [3:0] band_gray,
-  output logic [7:0] fine,
-  output logic       dith
+  output logic [3:0]         band,            // binary, as applied to the DCO
+  output logic [3:0]         band_gray,
+  output logic [7:0]         fine,
+  output logic               dith,
+  output logic [19:0]        code,            // 1/256 fine LSB, rising with frequency
+  output logic               rolled           // the integrator changed band this cycle
 );
 
-  localparam logic signed [17:0] ROLL_UP_FROM    = 18'sd61440;  // fine 240
-  localparam logic signed [17:0] ROLL_DOWN_BELOW = 18'sd4096;   // fine 16
-  localparam logic signed [17:0] CODE_MAX        = 18'sd65535;
+  localparam logic signed [21:0] ROLL_UP_FROM    = 22'sd61440;    // fine 240
+  localparam logic signed [21:0] ROLL_DOWN_BELOW = 22'sd4096;     // fine 16
+  localparam logic signed [21:0] FINE_TOP        = 22'sd65535;
+  localparam logic signed [21:0] STATE_MAX       = 22'sd131071;
+  localparam logic signed [21:0] STATE_MIN       = -22'sd131072;
+  localparam logic signed [9:0]  LEARN_LIMIT     = 10'sd32;
+  localparam logic [7:0]         SHIFT_MIN       = 8'd32;
+  localparam logic [7:0]         SHIFT_MAX       = 8'd224;
 
-  logic [7:0]         fraction;
+  // Integrator state in 1/256 fine LSB. It may leave the fine range for a few cycles after a large
+  // step, because only one band is rolled a cycle.
+  logic [3:0]         band_state;
+  logic signed [17:0] state;
   logic [7:0]         dither_sum;
   logic               clamped;
 
-  logic signed [17:0] step;
-  logic signed [17:0] slip_step;
-  logic signed [17:0] band_step;
-  logic signed [17:0] sum;
-  logic signed [17:0] rolled;
+  // roll-over table, entry b is the step from band b to band b + 1
+  logic [7:0]         table_entry [15];
+  logic [7:0]         shift_loaded;
+
+  logic               learning;
+  logic [3:0]         learn_boundary;
+  logic               learn_up;
+  logic signed [9:0]  learn_start;
+
+  logic signed [21:0] slip_step;
+  logic signed [21:0] integral_step;
+  logic signed [21:0] sum;
+  logic signed [21:0] rolled_sum;
+  logic signed [21:0] limited;
   logic [3:0]         band_next;
-  logic [15:0]        code_next;
+  logic signed [17:0] state_next;
+  logic [7:0]         fine_next;
+  logic [7:0]         fraction_next;
   logic [8:0]         dither_next;
+  logic               roll_up;
+  logic               roll_down;
+
+  logic signed [9:0]  learn_distance;
+  logic signed [9:0]  learn_correction;
+  logic signed [9:0]  learn_entry;
+  logic [21:0]        band_base;
+  logic signed [22:0] code_sum;
 
   // STEP
-  assign slip_step = $signed({2'b00, kf, 8'd0});
-  assign band_step = $signed({2'b00, shift, 8'd0});
+  assign slip_step = $signed({6'd0, kf, 8'd0}) * $signed({19'd0, slips_ref})
+                   - (slip_fb ? $signed({6'd0, kf, 8'd0}) : 22'sd0);
 
   // While clamped after a ref-faster slip, upward integral steps are dropped.
   always_comb begin
-    if (slip_ref && !slip_fb) step = slip_step;
-    else if (slip_fb && !slip_ref) step = -slip_step;
-    else if (!pbb) step = -$signed({10'd0, ki});
-    else if (clamped) step = 18'sd0;
-    else step = $signed({10'd0, ki});
+    if (frozen) integral_step = 22'sd0;
+    else if (!pbb) integral_step = -$signed({14'd0, ki});
+    else if (clamped) integral_step = 22'sd0;
+    else integral_step = $signed({14'd0, ki});
   end
 
-  assign sum = $signed({2'b00, fine, fraction}) + step;
+  always_comb begin
+    sum = 22'(state);
+    if (slips_ref != 3'd0 || slip_fb) sum = sum + slip_step;
+    else sum = sum + integral_step;
+    if (step) sum = sum + 22'(feed_forward);
+  end
 
   // BAND ROLL-OVER
+  assign roll_up = sum >= ROLL_UP_FROM && band_state != 4'd15;
+  assign roll_down = sum < ROLL_DOWN_BELOW && band_state != 4'd0;
+
   always_comb begin
-    band_next = band;
-    rolled = sum;
-    if (sum >= ROLL_UP_FROM && band != 4'd15) begin
-      band_next = band + 4'd1;
-      rolled = sum - band_step;
-    end else if (sum < ROLL_DOWN_BELOW && band != 4'd0) begin
-      band_next = band - 4'd1;
-      rolled = sum + band_step;
+    band_next = band_state;
+    rolled_sum = sum;
+    if (roll_up) begin
+      band_next = band_state + 4'd1;
+      rolled_sum = sum - $signed({6'd0, table_entry[band_state], 8'd0});
+    end else if (roll_down) begin
+      band_next = band_state - 4'd1;
+      rolled_sum = sum + $signed({6'd0, table_entry[band_state - 4'd1], 8'd0});
     end
   end
 
-  assign code_next = rolled < 18'sd0    ? 16'h0000
-                   : rolled > CODE_MAX ? 16'hFFFF
-                   : rolled[15:0];
+  always_comb begin
+    limited = rolled_sum;
+    if (band_next == 4'd15 && limited > FINE_TOP) limited = FINE_TOP;
+    else if (limited > STATE_MAX) limited = STATE_MAX;
+    if (band_next == 4'd0 && limited < 22'sd0) limited = 22'sd0;
+    else if (limited < STATE_MIN) limited = STATE_MIN;
+  end
 
-  // DITHER
-  assign dither_next = {1'b0, dither_sum} + {1'b0, fraction};
+  assign state_next = limited[17:0];
 
-  // INTEGRATOR
+  // OUTPUT WORD
+  always_comb begin
+    if (state_next < 18'sd0) {fine_next, fraction_next} = 16'h0000;
+    else if (state_next > 18'sd65535) {fine_next, fraction_next} = 16'hFF00;
+    else {fine_next, fraction_next} = state_next[15:0];
+  end
+
+  // The dither carries the fraction of the word that goes out with it.
+  assign dither_next = {1'b0, dither_sum} + {1'b0, fraction_next};
+
+  // INTEGRATOR AND SEQUENCED OUTPUTS
+  // A band change reaches the DCO in two halves, the slowing half first and the speeding half one
+  // cycle later, because the bank settles about ten times slower than the fine drivers. On a roll
+  // down the band moves first and fine holds; on a roll up fine moves first and the band holds.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      band_state <= BAND_RESET;
+      state <= $signed({2'b00, FINE_RESET, 8'd0});
       band <= BAND_RESET;
       band_gray <= BAND_RESET ^ (BAND_RESET >> 1);
       fine <= FINE_RESET;
-      fraction <= 8'd0;
       dither_sum <= 8'd0;
       dith <= 1'b0;
       clamped <= 1'b0;
     end else if (!closed) begin
+      band_state <= preset_band;
+      state <= $signed({2'b00, preset_fine, 8'd0});
       band <= preset_band;
       band_gray <= preset_band ^ (preset_band >> 1);
       fine <= preset_fine;
-      fraction <= 8'd0;
       dither_sum <= 8'd0;
       dith <= 1'b0;
       clamped <= 1'b0;
     end else begin
-      band <= band_next;
-      band_gray <= band_next ^ (band_next >> 1);
-      {fine, fraction} <= code_next;
-      {dith, dither_sum} <= dither_next;
+      band_state <= band_next;
+      state <= state_next;
+
+      if (band_next > band_state) begin
+        fine <= fine_next;
+        {dith, dither_sum} <= dither_next;
+      end else if (band_next < band_state) begin
+        band <= band_next;
+        band_gray <= band_next ^ (band_next >> 1);
+        dith <= 1'b0;
+      end else begin
+        band <= band_next;
+        band_gray <= band_next ^ (band_next >> 1);
+        fine <= fine_next;
+        {dith, dither_sum} <= dither_next;
+      end
 
       // CLAMP
       // Released at the first fb-led decision and at a change of n, because a clamp held longer would stop the loop from following drift and force another slip.
       if (release_clamp) clamped <= 1'b0;
-      else if (slip_ref && !slip_fb) clamped <= 1'b1;
-      else if (!pbb) clamped <= 1'b0;
+      else if (slips_ref != 3'd0 && !slip_fb) clamped <= 1'b1;
+      else if (!pbb && !frozen) clamped <= 1'b0;
     end
   end
+
+  assign rolled = closed && band_next != band_state;
+
+  // ROLL-OVER TABLE
+  // After a roll the loop walks fine to where the new band settles. The distance it walked,
+  // read at the end of the next full lock window, is the error of that boundary's entry.
+  assign learn_distance = state[17:8] - learn_start;
+  assign learn_correction = learn_distance > LEARN_LIMIT  ? LEARN_LIMIT
+                          : learn_distance < -LEARN_LIMIT ? -LEARN_LIMIT
+                          : learn_distance;
+  assign learn_entry = learn_up ? $signed({2'b00, table_entry[learn_boundary]}) - learn_correction
+                                : $signed({2'b00, table_entry[learn_boundary]}) + learn_correction;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int b = 0; b < 15; b++) table_entry[b] <= SHIFT_RESET;
+      shift_loaded <= SHIFT_RESET;
+      learning <= 1'b0;
+      learn_boundary <= 4'd0;
+      learn_up <= 1'b0;
+      learn_start <= 10'sd0;
+    end else if (shift != shift_loaded) begin
+      for (int b = 0; b < 15; b++) table_entry[b] <= shift;
+      shift_loaded <= shift;
+      learning <= 1'b0;
+    end else if (!closed || frozen || step) begin
+      learning <= 1'b0;
+    end else if (rolled) begin
+      learning <= 1'b1;
+      learn_boundary <= roll_up ? band_state : band_state - 4'd1;
+      learn_up <= roll_up;
+      learn_start <= state_next[17:8];
+    end else if (learning && settled) begin
+      learning <= 1'b0;
+      if (learn_entry > $signed({2'b00, SHIFT_MAX})) table_entry[learn_boundary] <= SHIFT_MAX;
+      else if (learn_entry < $signed({2'b00, SHIFT_MIN})) table_entry[learn_boundary] <= SHIFT_MIN;
+      else table_entry[learn_boundary] <= learn_entry[7:0];
+    end
+  end
+
+  // LINEAR CODE
+  always_comb begin
+    band_base = 22'd0;
+    for (int b = 0; b < 15; b++)
+      if (4'(b) < band_state) band_base = band_base + {6'd0, table_entry[b], 8'd0};
+  end
+
+  assign code_sum = $signed({1'b0, band_base}) + 23'(state);
+  assign code = code_sum < 23'sd0 ? 20'd0 : code_sum > 23'sd1048575 ? 20'hFFFFF : code_sum[19:0];
 
 endmodule

@@ -24,15 +24,17 @@ module cel_regs
   input  logic        locked,            // synchronised
   input  logic        cal_done,          // synchronised
   input  logic        cal_fail,          // synchronised
-  input  logic        lock_lost_toggle   // synchronised
+  input  logic        lock_lost_toggle,  // synchronised
+  input  logic        ref_lost_now,      // synchronised
+  input  logic        ref_lost_toggle    // synchronised
 );
 
-
   logic        pending;      // fields written since the last crossing
-  logic [15:0] slew;
   logic        lock_lost;
+  logic        ref_lost;
   logic        bad_target;
   logic        lock_lost_toggle_previous;
+  logic        ref_lost_toggle_previous;
 
   logic [7:0]  word_address;
   logic        access;
@@ -53,7 +55,7 @@ module cel_regs
     refused = 1'b0;
     control_write = 1'b0;
     case (word_address)
-      ADDRESS_CONTROL, ADDRESS_GAIN, ADDRESS_SHIFT, ADDRESS_CODE: control_write = pwrite;
+      ADDRESS_CONTROL, ADDRESS_SLEW, ADDRESS_GAIN, ADDRESS_SHIFT, ADDRESS_CODE: control_write = pwrite;
       ADDRESS_TARGET: begin
         control_write = pwrite && target_valid;
         refused = pwrite && !target_valid;
@@ -62,7 +64,7 @@ module cel_regs
         control_write = pwrite && window_valid;
         refused = pwrite && !window_valid;
       end
-      ADDRESS_SLEW, ADDRESS_STATUS: ;
+      ADDRESS_STATUS: ;
       default: mapped = 1'b0;
     endcase
   end
@@ -78,16 +80,18 @@ module cel_regs
     if (!rst_n) begin
       pending <= 1'b0;
       control <= CONTROL_RESET;
-      slew <= SLEW_RESET;
       lock_lost <= 1'b0;
+      ref_lost <= 1'b0;
       bad_target <= 1'b0;
       lock_lost_toggle_previous <= 1'b0;
+      ref_lost_toggle_previous <= 1'b0;
     end else begin
       if (access && control_write) begin
         pending <= 1'b1;
         case (word_address)
           ADDRESS_CONTROL: {control.gate_mode, control.manual, control.enable} <= pwdata[2:0];
           ADDRESS_TARGET: control.target_n <= pwdata[4:0];
+          ADDRESS_SLEW: control.slew <= pwdata[15:0];
           ADDRESS_GAIN: begin
             control.kp <= pwdata[1:0];
             control.ki <= pwdata[15:8];
@@ -107,9 +111,11 @@ module cel_regs
 
       if (access && pwrite) begin
         case (word_address)
-          ADDRESS_SLEW: slew <= pwdata[15:0];
           ADDRESS_TARGET: bad_target <= !target_valid;
-          ADDRESS_STATUS: if (pwdata[1]) lock_lost <= 1'b0;
+          ADDRESS_STATUS: begin
+            if (pwdata[1]) lock_lost <= 1'b0;
+            if (pwdata[2]) ref_lost <= 1'b0;
+          end
           default: ;
         endcase
       end
@@ -117,6 +123,8 @@ module cel_regs
       // sticky set wins over a clear in the same cycle
       lock_lost_toggle_previous <= lock_lost_toggle;
       if (lock_lost_toggle != lock_lost_toggle_previous) lock_lost <= 1'b1;
+      ref_lost_toggle_previous <= ref_lost_toggle;
+      if (ref_lost_toggle != ref_lost_toggle_previous) ref_lost <= 1'b1;
     end
   end
 
@@ -125,13 +133,13 @@ module cel_regs
     case (word_address)
       ADDRESS_CONTROL: prdata = {29'd0, control.gate_mode, control.manual, control.enable};
       ADDRESS_TARGET:  prdata = {27'd0, control.target_n};
-      ADDRESS_SLEW:    prdata = {16'd0, slew};
+      ADDRESS_SLEW:    prdata = {16'd0, control.slew};
       ADDRESS_GAIN:    prdata = {8'd0, control.kf, control.ki, 6'd0, control.kp};
       ADDRESS_LOCK:    prdata = {24'd0, control.lock_window};
       ADDRESS_SHIFT:   prdata = {24'd0, control.shift};
       ADDRESS_CODE:    prdata = {16'd0, state.fine, 4'd0, state.band};
-      // ref_lost (bit 2) reads 0 because loss of reference is not detected yet
-      ADDRESS_STATUS:  prdata = {19'd0, state.n_now, 2'd0, bad_target, cal_fail, cal_done, 1'b0, lock_lost, locked};
+      ADDRESS_STATUS:  prdata = {19'd0, state.n_now, 1'b0, ref_lost_now, bad_target, cal_fail, cal_done,
+                                 ref_lost, lock_lost, locked};
       default:         prdata = 32'd0;
     endcase
   end

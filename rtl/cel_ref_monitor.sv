@@ -1,0 +1,144 @@
+// Reference edge monitor in the fb domain: missing edges, loss of reference and multiple ref slips.
+module cel_ref_monitor #(
+  parameter int WIDTH = 6
+) (
+  input  logic             clk,            // fb
+  input  logic             rst_n,
+
+  input  logic [WIDTH-1:0] ref_gray,       // ref domain Gray count of ref edges
+  input  logic             closed,
+  input  logic             locked,
+
+  output logic             frozen,         // integrator, kp and ramp held
+  output logic             discard,        // slips of this cycle dropped
+  output logic [2:0]       extra_slips,    // ref-faster slips the toggle cannot show
+  output logic             rearm,          // rstb low, changes on the falling edge of fb
+  output logic             ref_lost,
+  output logic             resume          // one cycle when the loop restarts after a loss
+);
+
+  localparam logic [4:0] GOOD_EDGES = 5'd16;
+  localparam logic [2:0] REARM_MASK = 3'd4;
+
+  // FALLING-EDGE SAMPLE
+  // Sampled on the falling edge of fb, away from the ref edge that lock puts on the rising edge,
+  // then retimed on the rising edge. A Gray count settles to the old or the new value.
+  logic [WIDTH-1:0] sample_fall;
+  logic [WIDTH-1:0] edge_count;
+  logic [WIDTH-1:0] edge_count_previous;
+
+  // RISING-EDGE SAMPLE
+  // Two flops on the rising edge like the slip toggles, so multiple slips line up with the toggle.
+  logic [WIDTH-1:0] sync_first;
+  logic [WIDTH-1:0] slip_count;
+  logic [WIDTH-1:0] slip_count_previous;
+
+  logic [WIDTH-1:0] edges_fall;
+  logic [WIDTH-1:0] edges_rise;
+  logic             empty;
+  logic             empty_1;        // the pair two decisions back
+  logic             empty_2;        // the pair three decisions back
+  logic [2:0]       mask;
+  logic [4:0]       good;
+  logic             rearm_request;
+  logic             frozen_next;
+
+  function automatic logic [WIDTH-1:0] binary(input logic [WIDTH-1:0] gray);
+    binary[WIDTH-1] = gray[WIDTH-1];
+    for (int i = WIDTH - 2; i >= 0; i--) binary[i] = binary[i+1] ^ gray[i];
+  endfunction
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) sample_fall <= '0;
+    else sample_fall <= ref_gray;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      edge_count <= '0;
+      edge_count_previous <= '0;
+      sync_first <= '0;
+      slip_count <= '0;
+      slip_count_previous <= '0;
+    end else begin
+      edge_count <= binary(sample_fall);
+      edge_count_previous <= edge_count;
+      sync_first <= ref_gray;
+      slip_count <= binary(sync_first);
+      slip_count_previous <= slip_count;
+    end
+  end
+
+  assign edges_fall = edge_count - edge_count_previous;
+  assign edges_rise = slip_count - slip_count_previous;
+  assign empty = edges_fall == '0;
+
+  // MULTIPLE REF SLIPS
+  // k ref edges in one fb cycle are k - 1 ref-faster slips, and the synchronised toggle shows only
+  // their parity, so the even part is added here.
+  always_comb begin
+    if (edges_rise >= WIDTH'(3) && edges_rise <= WIDTH'(8)) extra_slips = 3'((edges_rise - WIDTH'(1)) & ~WIDTH'(1));
+    else extra_slips = 3'd0;
+  end
+
+  // MISSING EDGES
+  // empty_1 lines up with the decision the integrator takes this cycle, and empty_2 with the slip
+  // toggle that a missing edge leaves one fb edge later.
+  assign rearm_request = closed && !ref_lost && empty_2 && !empty_1 && locked && mask == 3'd0;
+  assign discard = closed && (ref_lost || mask != 3'd0 || (empty_2 && (empty_1 || locked)));
+  assign frozen_next = closed && (ref_lost || empty || empty_1 || mask > 3'd1 || rearm_request
+                                  || (empty_1 && empty_2));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      empty_1 <= 1'b0;
+      empty_2 <= 1'b0;
+      mask <= 3'd0;
+      good <= 5'd0;
+      ref_lost <= 1'b0;
+      resume <= 1'b0;
+      frozen <= 1'b0;
+    end else if (!closed) begin
+      empty_1 <= 1'b0;
+      empty_2 <= 1'b0;
+      mask <= 3'd0;
+      good <= 5'd0;
+      ref_lost <= 1'b0;
+      resume <= 1'b0;
+      frozen <= 1'b0;
+    end else begin
+      empty_1 <= empty;
+      empty_2 <= empty_1;
+      frozen <= frozen_next;
+      resume <= 1'b0;
+
+      if (mask != 3'd0) mask <= mask - 3'd1;
+
+      // LOSS AND RETURN
+      if (!ref_lost) begin
+        if (empty_1 && empty_2) begin
+          ref_lost <= 1'b1;
+          good <= 5'd0;
+        end else if (rearm_request) begin
+          mask <= REARM_MASK;
+        end
+      end else if (empty) begin
+        good <= 5'd0;
+      end else if (good + 5'(edges_fall) >= GOOD_EDGES) begin
+        ref_lost <= 1'b0;
+        resume <= 1'b1;
+        mask <= REARM_MASK;
+      end else begin
+        good <= good + 5'(edges_fall);
+      end
+    end
+  end
+
+  // REARM
+  // rstb is released on the falling edge of fb, half a cycle from the edges it pairs.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) rearm <= 1'b0;
+    else rearm <= closed && (rearm_request || (ref_lost && !empty && good + 5'(edges_fall) >= GOOD_EDGES));
+  end
+
+endmodule

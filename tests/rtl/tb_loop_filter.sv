@@ -1,0 +1,287 @@
+// Testbench of the loop filter: roll-over sequence, roll-over table and dither.
+`timescale 1ns / 1ps
+module tb_loop_filter;
+  import cel_common_pkg::*;
+
+  logic               clk = 1'b0;
+  logic               rst_n = 1'b0;
+  logic               closed = 1'b0;
+  logic               frozen = 1'b0;
+  logic [3:0]         preset_band = 4'd8;
+  logic [7:0]         preset_fine = 8'd128;
+  logic [7:0]         ki = 8'd255;
+  logic [7:0]         kf = 8'd12;
+  logic [7:0]         shift = 8'd184;
+  logic               pbb = 1'b0;
+  logic [2:0]         slips_ref = 3'd0;
+  logic               slip_fb = 1'b0;
+  logic               step = 1'b0;
+  logic signed [19:0] feed_forward = 20'sd0;
+  logic               settled = 1'b0;
+
+  logic [3:0]         band;
+  logic [3:0]         band_gray;
+  logic [7:0]         fine;
+  logic               dith;
+  logic [19:0]        code;
+  logic               rolled;
+
+  int                 errors = 0;
+
+  cel_loop_filter dut (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .closed       (closed),
+    .frozen       (frozen),
+    .preset_band  (preset_band),
+    .preset_fine  (preset_fine),
+    .ki           (ki),
+    .kf           (kf),
+    .shift        (shift),
+    .pbb          (pbb),
+    .slips_ref    (slips_ref),
+    .slip_fb      (slip_fb),
+    .release_clamp(1'b0),
+    .step         (step),
+    .feed_forward (feed_forward),
+    .settled      (settled),
+    .band         (band),
+    .band_gray    (band_gray),
+    .fine         (fine),
+    .dith         (dith),
+    .code         (code),
+    .rolled       (rolled)
+  );
+
+  always #2 clk = !clk;
+
+  // one fb cycle with the given decision, outputs read after the edge
+  task automatic cycle(input logic decision);
+    pbb = decision;
+    @(posedge clk);
+    #0.5;
+    if (band_gray != (band ^ (band >> 1))) begin
+      $display("FAIL band_gray %b for band %0d", band_gray, band);
+      errors++;
+    end
+  endtask
+
+  task automatic open_and_preset(input logic [3:0] b, input logic [7:0] f);
+    closed = 1'b0;
+    preset_band = b;
+    preset_fine = f;
+    @(posedge clk);
+    #0.5;
+    closed = 1'b1;
+  endtask
+
+  task automatic expect_word(input string label, input int b, input int f);
+    if (band != 4'(b) || fine != 8'(f)) begin
+      $display("FAIL %s: band %0d fine %0d, expected band %0d fine %0d", label, band, fine, b, f);
+      errors++;
+    end else begin
+      $display("%s: band %0d fine %0d", label, band, fine);
+    end
+  endtask
+
+  // A word is no faster than an end if neither its band nor its fine is above that end's.
+  task automatic expect_no_faster(input string label, input int b, input int f,
+                                  input int b0, input int f0, input int b1, input int f1);
+    if (!((b <= b0 && f <= f0) || (b <= b1 && f <= f1))) begin
+      $display("FAIL %s: word (%0d, %0d) faster than both ends (%0d, %0d) and (%0d, %0d)",
+               label, b, f, b0, f0, b1, f1);
+      errors++;
+    end
+  endtask
+
+  int roll_bands[6];
+  int roll_fines[6];
+  int expected_dith[19];
+  int expected_fine[19];
+  logic [19:0] code_before;
+
+  initial begin
+    #3 rst_n = 1'b1;
+
+    // ROLL-DOWN, KI 255
+    // fine 17 falls by 255/256 a cycle; the integrator leaves band 9 below fine 16 and rolls
+    // to band 8 at 3842 + 184 * 256 = 50946 (fine 199)
+    ki = 8'd255;
+    open_and_preset(4'd9, 8'd17);
+    for (int i = 0; i < 6; i++) begin
+      cycle(1'b0);
+      roll_bands[i] = band;
+      roll_fines[i] = fine;
+    end
+    begin
+      int b[6]; int f[6];
+      b = '{9, 8, 8, 8, 8, 8};
+      f = '{16, 16, 198, 197, 196, 195};
+      for (int i = 0; i < 6; i++)
+        if (roll_bands[i] != b[i] || roll_fines[i] != f[i]) begin
+          $display("FAIL roll-down cycle %0d: (%0d, %0d), expected (%0d, %0d)", i, roll_bands[i],
+                   roll_fines[i], b[i], f[i]);
+          errors++;
+        end
+      $display("roll-down words: (9,17) (%0d,%0d) (%0d,%0d) (%0d,%0d) (%0d,%0d)", roll_bands[0],
+               roll_fines[0], roll_bands[1], roll_fines[1], roll_bands[2], roll_fines[2],
+               roll_bands[3], roll_fines[3]);
+      expect_no_faster("roll-down", roll_bands[1], roll_fines[1], 9, 16, 8, 198);
+    end
+
+    // ROLL-UP, KI 255
+    // fine 238 rises to 61693 in band 8 and rolls to band 9 at 61693 - 47104 = 14589 (fine 56)
+    open_and_preset(4'd8, 8'd238);
+    for (int i = 0; i < 6; i++) begin
+      cycle(1'b1);
+      roll_bands[i] = band;
+      roll_fines[i] = fine;
+    end
+    begin
+      int b[6]; int f[6];
+      b = '{8, 8, 8, 9, 9, 9};
+      f = '{238, 239, 56, 57, 58, 59};
+      for (int i = 0; i < 6; i++)
+        if (roll_bands[i] != b[i] || roll_fines[i] != f[i]) begin
+          $display("FAIL roll-up cycle %0d: (%0d, %0d), expected (%0d, %0d)", i, roll_bands[i],
+                   roll_fines[i], b[i], f[i]);
+          errors++;
+        end
+      $display("roll-up words: (%0d,%0d) (%0d,%0d) (%0d,%0d) (%0d,%0d)", roll_bands[1],
+               roll_fines[1], roll_bands[2], roll_fines[2], roll_bands[3], roll_fines[3],
+               roll_bands[4], roll_fines[4]);
+      expect_no_faster("roll-up", roll_bands[2], roll_fines[2], 8, 239, 9, 57);
+    end
+
+    // ROLL-OVER TABLE
+    // Roll up across boundary 8 (fine 56 in band 9 with the entry at 184), then walk fine up by
+    // 10 LSB as a loop would if the band step were 174, and end the lock window. The entry drops
+    // to 174, so the linear code of the same state drops by 10 LSB.
+    ki = 8'd128;
+    open_and_preset(4'd8, 8'd239);
+    cycle(1'b1);
+    cycle(1'b1);
+    while (!(band == 4'd9)) cycle(1'b1);
+    // fine now carries the roll; walk to fine + 10
+    begin
+      int start;
+      start = dut.state[17:8];
+      while (dut.state[17:8] < start + 10) cycle(1'b1);
+      cycle(1'b0);
+      cycle(1'b1);
+      code_before = code;
+      settled = 1'b1;
+      cycle(1'b0);
+      settled = 1'b0;
+      if (dut.table_entry[8] != 8'd174) begin
+        $display("FAIL entry 8 after a roll-up and +10: %0d, expected 174", dut.table_entry[8]);
+        errors++;
+      end else $display("entry 8 after a roll-up and a walk of +10 LSB: 174");
+      if (dut.table_entry[7] != 8'd184 || dut.table_entry[9] != 8'd184) begin
+        $display("FAIL neighbours of entry 8 moved: %0d %0d", dut.table_entry[7], dut.table_entry[9]);
+        errors++;
+      end
+      // code dropped by 10 LSB (less the one decision step of 128)
+      if (int'(code_before) - int'(code) != 10 * 256 + 128) begin
+        $display("FAIL code moved by %0d, expected %0d", int'(code_before) - int'(code), 10 * 256 + 128);
+        errors++;
+      end
+    end
+
+    // A second settled pulse without a new roll changes nothing.
+    settled = 1'b1;
+    cycle(1'b0);
+    settled = 1'b0;
+    if (dut.table_entry[8] != 8'd174) begin
+      $display("FAIL entry 8 moved without a roll: %0d", dut.table_entry[8]);
+      errors++;
+    end
+
+    // Roll down across boundary 8 and walk fine up by 50: the correction is bounded to 32.
+    open_and_preset(4'd9, 8'd16);
+    ki = 8'd255;
+    while (!(band == 4'd8)) cycle(1'b0);
+    begin
+      int start;
+      start = dut.state[17:8];
+      if (start != 15 + 174) begin
+        $display("FAIL roll-down with entry 174 landed at fine %0d, expected %0d", start, 15 + 174);
+        errors++;
+      end
+      while (dut.state[17:8] < start + 50) cycle(1'b1);
+      settled = 1'b1;
+      cycle(1'b0);
+      settled = 1'b0;
+      if (dut.table_entry[8] != 8'd206) begin
+        $display("FAIL entry 8 after a roll-down and +50: %0d, expected 174 + 32 = 206",
+                 dut.table_entry[8]);
+        errors++;
+      end else $display("entry 8 after a roll-down and a walk of +50 LSB: 206 (bounded)");
+    end
+
+    // An N step between the roll and the end of the window cancels the correction.
+    open_and_preset(4'd9, 8'd16);
+    while (!(band == 4'd8)) cycle(1'b0);
+    step = 1'b1;
+    cycle(1'b0);
+    step = 1'b0;
+    for (int i = 0; i < 20; i++) cycle(1'b1);
+    settled = 1'b1;
+    cycle(1'b0);
+    settled = 1'b0;
+    if (dut.table_entry[8] != 8'd206) begin
+      $display("FAIL entry 8 learned across an N step: %0d", dut.table_entry[8]);
+      errors++;
+    end
+
+    // A SHIFT write reloads every entry.
+    shift = 8'd150;
+    cycle(1'b0);
+    for (int b = 0; b < 15; b++)
+      if (dut.table_entry[b] != 8'd150) begin
+        $display("FAIL entry %0d is %0d after SHIFT 150", b, dut.table_entry[b]);
+        errors++;
+      end
+
+    // DITHER KNOWN ANSWER
+    // ki 64 (1/4 LSB). From fine 100 three ref-led decisions give 100.25, 100.5 and 100.75, then
+    // the decisions alternate and the state runs 101.0, 100.75, 101.0 ... The dither adds the
+    // fraction that goes out with fine, so fine 101 (fraction 0) never carries a dither bit and
+    // fine 100 (fraction 192) carries one three times in four.
+    ki = 8'd64;
+    shift = 8'd184;
+    open_and_preset(4'd8, 8'd100);
+    expected_fine = '{100, 100, 100, 101, 100, 101, 100, 101, 100, 101, 100, 101, 100, 101, 100,
+                      101, 100, 101, 100};
+    expected_dith = '{0, 0, 1, 0, 1, 0, 1, 0, 0, 0, 1, 0, 1, 0, 1, 0, 0, 0, 1};
+    for (int i = 0; i < 19; i++) begin
+      cycle(i < 3 ? 1'b1 : (i % 2 == 1));
+      $display("dither cycle %0d: fine %0d dith %0d", i, fine, dith);
+      if (fine != 8'(expected_fine[i]) || dith != 1'(expected_dith[i])) begin
+        $display("FAIL dither cycle %0d: fine %0d dith %0d, expected fine %0d dith %0d", i, fine,
+                 dith, expected_fine[i], expected_dith[i]);
+        errors++;
+      end
+    end
+
+    // FEED-FORWARD
+    // +500 LSB from band 8 fine 100 needs two rolls, one a cycle: 600 - 184 = 416 in band 9, then
+    // 232 in band 10. The band waits while fine falls, so no word is faster than the end.
+    ki = 8'd0;
+    open_and_preset(4'd8, 8'd100);
+    feed_forward = 20'sd128000;
+    step = 1'b1;
+    cycle(1'b1);
+    step = 1'b0;
+    expect_word("feed-forward cycle 0", 8, 255);
+    cycle(1'b1);
+    expect_word("feed-forward cycle 1", 8, 232);
+    cycle(1'b1);
+    expect_word("feed-forward cycle 2", 10, 232);
+
+    if (errors == 0) $display("PASS");
+    else $display("FAIL %0d errors", errors);
+    $finish;
+  end
+
+endmodule
