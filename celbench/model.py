@@ -179,6 +179,7 @@ class Trace:
     refused: list = field(default_factory=list)
     errors: list = field(default_factory=list)
     error_count: int = 0
+    synchronous: float = None        # start of the moved reference in a synchronous start, s
 
 
 STATE_FIELDS = ("band", "fine", "dith", "kp", "n", "lock", "ref_lost", "pbb", "slip_r", "slip_f",
@@ -192,7 +193,7 @@ def read_trace(path, log_text):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise ValueError(f"{path}: cannot read ({error.strerror})") from error
-    ref, fb, out, states, reads, refused = [], [], [], [], [], []
+    ref, fb, out, states, reads, refused, synchronous = [], [], [], [], [], [], []
     for number, line in enumerate(lines, start=1):
         words = line.split()
         try:
@@ -205,6 +206,8 @@ def read_trace(path, log_text):
                 states.append([int(word) for word in words[2:]])
             elif words[0] == "D" and len(words) == 4:
                 reads.append((float(words[1]) * 1e-12, int(words[2], 16), int(words[3], 16)))
+            elif words[0] == "S" and len(words) == 2:
+                synchronous.append(float(words[1]) * 1e-12)
             elif words[0] == "W" and len(words) == 5:
                 refused.append((float(words[1]) * 1e-12, int(words[2], 16)))
             else:
@@ -218,7 +221,8 @@ def read_trace(path, log_text):
     state = np.array(states, dtype=int).reshape(-1, len(STATE_FIELDS))
     return Trace(np.array(ref) * 1e-12, np.array(fb) * 1e-12,
                  {name: state[:, column] for column, name in enumerate(STATE_FIELDS)},
-                 np.array(out) * 1e-12, reads, refused, errors, int(summary[0].split("=")[1]))
+                 np.array(out) * 1e-12, reads, refused, errors, int(summary[0].split("=")[1]),
+                 synchronous[0] if synchronous else None)
 
 
 class Runner:
@@ -665,9 +669,12 @@ def phase_step_errors(params_file, band, fine, kp, ki, step, cycles, folder=None
               write(25, CONTROL, ENABLE | MANUAL), f"{200 + (cycles + 8) * T_REF * 1e9:.3f} end"]
     trace = runner.run("case_phase_step", script,
                        ["+ref_lead_ps=0", f"+ref_step_ps={step * 1e12:.4f}", "+ref_step_cycle=3"])
-    if trace.ref.size < cycles:
-        raise spice.SimulationError(f"{trace.ref.size} reference edges of {cycles}")
-    return phase_errors(trace.ref[:cycles], trace.fb)
+    if trace.synchronous is None:
+        raise spice.SimulationError("the loop never closed, so the reference was not moved")
+    ref = trace.ref[trace.ref >= trace.synchronous - 1e-15]
+    if ref.size < cycles:
+        raise spice.SimulationError(f"{ref.size} reference edges of {cycles}")
+    return phase_errors(ref[:cycles], trace.fb)
 
 
 def loop_gains(params):

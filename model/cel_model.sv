@@ -113,7 +113,7 @@ module cel_model
     .rst_n     (rst_n),
     .fb        (fb),
     .clk_out   (clk_out),
-    .ref_enable(ref_enable),
+    .ref_clk   (ref_clk),
     .band      (band),
     .fine      (fine),
     .dith      (dith),

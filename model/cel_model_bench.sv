@@ -151,4 +151,7 @@ module cel_model_bench;
 
   always @(posedge clk_out) if (trace != 0) $fdisplay(trace, "O %0.3f", $realtime);
 
+  always @(posedge dut.reference.retime)
+    if (trace != 0) $fdisplay(trace, "S %0.3f", dut.reference.retimed_start_ps);
+
 endmodule

@@ -6,7 +6,7 @@ module cel_model_checks
   input  logic        rst_n,
   input  logic        fb,
   input  logic        clk_out,
-  input  logic        ref_enable,
+  input  logic        ref_clk,
   input  logic [3:0]  band,
   input  logic [7:0]  fine,
   input  logic        dith,
@@ -25,6 +25,7 @@ module cel_model_checks
 
   realtime last_out;
   realtime last_gap;
+  realtime last_ref;
   int      cycles_out_of_reset;
   logic    rstb_previous;
   logic    ref_lost_previous;
@@ -36,7 +37,8 @@ module cel_model_checks
 
   initial begin
     last_out = -1.0;
-    last_gap = -1e12;
+    last_gap = 0.0;
+    last_ref = -1.0;
     cycles_out_of_reset = 0;
     rstb_previous = 1'b0;
     ref_lost_previous = 1'b0;
@@ -50,8 +52,11 @@ module cel_model_checks
     last_out = $realtime;
   end
 
-  always @(negedge ref_enable) last_gap = $realtime;
-  always @(posedge ref_enable) last_gap = $realtime;
+  // REFERENCE GAPS
+  always @(posedge ref_clk) begin
+    if (last_ref < 0.0 || $realtime - last_ref > 1.5 * 4000.0) last_gap = $realtime;
+    last_ref = $realtime;
+  end
 
   // UNKNOWN OUTPUTS AND FLAGS
   always @(posedge fb or negedge rst_n) begin
@@ -69,7 +74,8 @@ module cel_model_checks
       if (ref_lost && ref_lost_previous && kp != 2'd0) report("kp set while the reference is lost");
 
       // ref_lost only after edges were really missing
-      if (ref_lost && !ref_lost_previous && ref_enable === 1'b1 && $realtime - last_gap > GAP_WINDOW_PS)
+      if (ref_lost && !ref_lost_previous && $realtime - last_gap > GAP_WINDOW_PS
+          && $realtime - last_ref < 1.5 * 4000.0)
         report("ref_lost with the reference running");
     end
     rstb_previous = rstb;

@@ -23,6 +23,9 @@ module cel_model_ref
   longint  cycle;
   real     start_ps;
   real     lead_ps;
+  real     retimed_start_ps;
+  bit      synchronous;
+  bit      retime;
   realtime fb_last;
   realtime fb_period;
 
@@ -31,33 +34,51 @@ module cel_model_ref
     fb_last = $realtime;
   end
 
+  // SYNCHRONOUS START
+  // When the loop closes, the reference is moved so that its next edge reaches cel_pfd lead_ps
+  // ahead of the next fb edge; an edge of the old grid that falls before it is dropped.
+  always @(posedge rstb) begin
+    if (synchronous && !retime) begin
+      retimed_start_ps = fb_last + fb_period - lead_ps - ref_buffer_ps;
+      retime = 1'b1;
+    end
+  end
+
   initial begin
     ref_in = 1'b0;
     ref_clk = 1'b0;
+    retime = 1'b0;
+    fb_last = 0.0;
+    fb_period = 0.0;
     if (!$value$plusargs("ref_step_ps=%f", step_ps)) step_ps = 0.0;
     if (!$value$plusargs("ref_step_cycle=%d", step_cycle)) step_cycle = 0;
     if (!$value$plusargs("ref_pm_ps=%f", modulation_ps)) modulation_ps = 0.0;
     if (!$value$plusargs("ref_pm_mhz=%f", modulation_mhz)) modulation_mhz = 0.0;
-    fb_last = 0.0;
-    fb_period = 0.0;
+    synchronous = $value$plusargs("ref_lead_ps=%f", lead_ps);
     wait (loaded);
 
-    // In synchronous start the reference waits for the loop to close and puts its first
-    // edge lead_ps ahead of the next fb edge at cel_pfd, the loop then starts in lock.
-    start_ps = START_PS;
-    if ($value$plusargs("ref_lead_ps=%f", lead_ps)) begin
-      @(posedge rstb);
-      start_ps = fb_last + fb_period - lead_ps - ref_buffer_ps;
-    end
-
-    // Cycle k has its rising edge at START_PS + k PERIOD_PS plus the phase of that cycle;
+    // Cycle k has its rising edge at start_ps + k PERIOD_PS plus the phase of that cycle;
     // with ref_enable low the edge is left out and the timing runs on.
+    start_ps = START_PS;
     cycle = 0;
     forever begin
       nominal = start_ps + real'(cycle) * PERIOD_PS;
       edge_time = nominal + modulation_ps * $sin(TWO_PI * modulation_mhz * 1e6 * nominal * 1e-12);
       if (step_ps != 0.0 && cycle >= longint'(step_cycle)) edge_time += step_ps;
-      #(edge_time - $realtime);
+
+      // until the loop closes in a synchronous start, wait in short steps to see it close
+      if (synchronous && start_ps == START_PS) begin
+        while ($realtime < edge_time && !retime)
+          #((edge_time - $realtime) < 100.0 ? edge_time - $realtime : 100.0);
+        if (retime) begin
+          start_ps = retimed_start_ps > $realtime + 1.0 ? retimed_start_ps : retimed_start_ps + PERIOD_PS;
+          cycle = 0;
+          continue;
+        end
+      end else begin
+        #(edge_time - $realtime);
+      end
+
       if (ref_enable === 1'b1) begin
         ref_in = 1'b1;
         ref_clk <= #(ref_buffer_ps) 1'b1;

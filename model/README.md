@@ -17,7 +17,7 @@ The assertions are:
 - no clk_out period below `period_bound_ps` while `period_held` is set (both in `cel_model_pkg`, set by a testbench);
 - no unknown value on the logic's outputs from the fifth fb edge after reset release;
 - kp is 0 while the loop is open (rstb low for more than one fb cycle) and from the cycle after ref_lost rises;
-- ref_lost rises only when the reference has been disabled within the last 16 reference periods.
+- ref_lost rises only while a reference edge is overdue or within 16 reference periods of a gap in the reference.
 
 ## Parameter file
 
@@ -50,7 +50,7 @@ kp_weight, pfd_delay_ps and mmd_delay_ps must be given; the other scalars defaul
 | +params=FILE | parameter file (required) |
 | +seed=N | seed of the DCO noise (1 if not given) |
 | +ref_step_ps=X, +ref_step_cycle=K | the reference is X ps late from cycle K on |
-| +ref_lead_ps=X | synchronous start: no reference edges until rstb rises, then the first edge reaches cel_pfd X ps ahead of the next fb edge, and the reference cycles count from there |
+| +ref_lead_ps=X | synchronous start: when rstb first rises the reference is moved so that its next edge reaches cel_pfd X ps ahead of the next fb edge, and the reference cycles count from there |
 | +ref_pm_ps=A, +ref_pm_mhz=F | sinusoidal phase modulation of the reference, amplitude A ps at F MHz |
 
 ## Testbench
@@ -73,6 +73,7 @@ Trace lines, times in ps:
 | R t | reference edge at cel_pfd |
 | F t band fine dith kp n lock ref_lost pbb slip_r_t slip_f_t rstb gate_en | fb edge at cel_pfd, with the logic's outputs just before it |
 | O t | clk_out rising edge |
+| S t | in a synchronous start, the time of the first edge of the moved reference at cel_pfd's input buffer |
 | D t addr data | APB read |
 | W t addr data refused | APB write answered with pslverr |
 
