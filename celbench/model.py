@@ -626,14 +626,35 @@ def case_warming_drift(runner, name="case_warming_drift", drift=0.03, ramp_us=20
 
 
 def case_single_missing_edge(runner, name="case_single_missing_edge"):
-    """One reference edge left out in lock: no ref_lost and no slip."""
+    """One reference edge left out in lock: no ref_lost, lock held, and the loop back within
+    10 ps; the detector's own toggle at the gap is expected and is not counted as a slip."""
     # a gap of one reference period holds exactly one edge, wherever the grid lies
     gap = 2000.0 + 1000 * T_REF * 1e9
     trace = locked_run(runner, name, 2000, [f"{gap:.3f} ref 0", f"{gap + T_REF * 1e9:.3f} ref 1"])
-    notes = quiet_lock_notes(trace, 1.9e-6)
+    notes = []
     missing = int(np.count_nonzero(np.diff(trace.ref) > 1.5 * T_REF))
     if missing != 1 or np.diff(trace.ref).max() > 2.5 * T_REF:
         notes.append(f"{missing} gaps in the reference instead of one missing edge")
+    rise = lock_rise(trace)
+    if rise is None or rise > gap * 1e-9:
+        notes.append("not locked before the missing edge")
+    else:
+        if np.any(trace.state["lock"][trace.fb > rise] == 0):
+            notes.append("lock dropped")
+        if np.any(trace.state["ref_lost"] == 1):
+            notes.append("ref_lost set")
+        before = slips(trace, rise) - slips(trace, gap * 1e-9 - T_REF)
+        if before:
+            notes.append(f"{before} slips before the missing edge")
+        later = (gap * 1e-9 + 20 * T_REF, trace.fb[-1])
+        after = slips(trace, later[0])
+        if after:
+            notes.append(f"{after} slips after the missing edge")
+        error = phase_errors(trace.ref, trace.fb)
+        if np.any(np.abs(error[trace.ref > later[0]]) > LOCK_LIMIT):
+            notes.append("phase error above 10 ps 20 cycles after the missing edge")
+    if trace.error_count:
+        notes.append(model_errors(trace))
     return Case(name, not notes, "; ".join(notes) or "ok")
 
 

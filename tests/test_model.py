@@ -71,6 +71,7 @@ def test_read_trace_good():
     assert trace.reads == [(pytest.approx(3 * NS), 0x1C, 0x1009)]
     assert trace.refused == [(pytest.approx(7 * NS), 0x04)]
     assert trace.error_count == 2
+    assert trace.synchronous == pytest.approx(2.005 * NS)
 
 
 def test_read_trace_garbled():
