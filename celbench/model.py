@@ -679,12 +679,23 @@ def case_band_edges(runner, name="case_band_edges", rate=0.004):
     return Case(name, not notes, "; ".join(notes) or "ok")
 
 
-def phase_step_errors(params_file, band, fine, kp, ki, step, cycles, folder=None, kf=12, runner=None):
+def phase_step_errors(params, band, fine, kp, ki, step, cycles, folder=None, kf=12, runner=None):
     """Per-reference-cycle phase error (s, positive when fb lags) of the model after a reference
     phase step of step seconds after the third cycle, started in lock at N = 16 on band and fine.
+
+    params is a parameter file or a Params (written into folder); folder holds the build and
+    the run unless a runner is given. The loop closes on band and fine with kp, ki, kf and a
+    lock window of 16, and the reference is moved at closure to meet the next fb edge.
     """
     if runner is None:
-        runner = Runner(folder, params_file)
+        if folder is None:
+            raise ValueError("a folder or a runner is needed")
+        folder = Path(folder)
+        if isinstance(params, Params):
+            folder.mkdir(parents=True, exist_ok=True)
+            write_params(folder / "params.txt", params, "celbench.model.phase_step_errors")
+            params = folder / "params.txt"
+        runner = Runner(folder, params)
     script = [write(25, TARGET, 16), write(25, CODE, band | (fine << 8)),
               write(25, GAIN, gain_word(kp, ki, kf)), write(25, LOCK, 16),
               write(25, CONTROL, ENABLE | MANUAL), f"{200 + (cycles + 8) * T_REF * 1e9:.3f} end"]
