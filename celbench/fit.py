@@ -99,7 +99,7 @@ def pfd_deck(context, skews, data_file):
                   + "Cw_ref ref 0 {1f*wires}\nCw_fb fb 0 {1f*wires}\nCw_pbb pbb 0 {1f*wires}\n"
                   + "Cw_slip_r slip_r_t 0 {1f*wires}\nCw_slip_f slip_f_t 0 {1f*wires}\n"
                   + "Cw_rstb rstb 0 {1f*wires}\n"
-                  + spice.control_block(f"tran 5p {stop:.4e} 0 2p",
+                  + spice.control_block(f"tran 5p {stop:.4e} 0 5p",
                                         ["v(ref_in)", "v(ref)", "v(fb)", "v(pbb)", "v(xpfd.ref_set)"],
                                         data_file)
                   + ".end\n")
@@ -207,7 +207,7 @@ def measure_mmd(context):
             + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
             + f"Xb_fb 0 VDD fb fb_d {BUFFER}\n"
             + "Cck ck 0 {3f + 1f*wires}\nCw_fb fb 0 {1f*wires}\n"
-            + spice.control_block(f"tran 5p {MMD_STOP:.4e} 0 2p", ["v(ck)", "v(fb)"], "mmd.txt")
+            + spice.control_block(f"tran 5p {MMD_STOP:.4e} 0 5p", ["v(ck)", "v(fb)"], "mmd.txt")
             + ".end\n")
     spice.run(deck, folder, "mmd", MMD_STOP)
     data = measure.read_wrdata(folder / "mmd.txt", ["v(ck)", "v(fb)"])
