@@ -394,12 +394,15 @@ def hold_error_pct(out_edges, locked_span, hold_span, window=T_REF):
 
 
 def slips(trace, start=0.0):
-    """Number of slip toggles seen at fb edges after start."""
+    """Number of slip toggles seen at fb edges after start; a toggle cleared by a re-arm of the
+    detector (rstb low at either edge) is not a slip."""
     after = trace.fb >= start
+    armed = trace.state["rstb"][after]
+    armed = (armed[1:] == 1) & (armed[:-1] == 1)
     count = 0
     for name in ("slip_r", "slip_f"):
         values = trace.state[name][after]
-        count += int(np.count_nonzero(np.diff(values)))
+        count += int(np.count_nonzero((np.diff(values) != 0) & armed))
     return count
 
 

@@ -258,3 +258,15 @@ def test_integrated_jitter_rejects():
         model.integrated_jitter(edges, 1e3, 100e6)
     with pytest.raises(ValueError):
         model.integrated_jitter(edges[::-1], 1e6, 100e6)
+
+
+def test_slips_skip_a_rearm():
+    state = {name: np.zeros(6, dtype=int) for name in model.STATE_FIELDS}
+    state["rstb"][:] = 1
+    state["slip_f"][:] = [0, 0, 1, 1, 0, 0]
+    state["rstb"][4] = 0
+    trace = model.Trace(np.arange(6) * T_REF, np.arange(6) * T_REF, state, np.zeros(0))
+    assert model.slips(trace) == 1
+    state["rstb"][4] = 1
+    assert model.slips(trace) == 2
+    assert model.slips(trace, 2.5 * T_REF) == 1
