@@ -736,13 +736,12 @@ JITTER_RUN_US = 24.0
 
 def case_bandwidth(runner, name="case_bandwidth"):
     """Closed-loop gain from a 1 ps sinusoidal phase modulation of the reference to fb, with the
-    DCO noise on; the -3 dB frequency against the lowest tone."""
+    DCO noise on, at the register defaults; the -3 dB frequency against the lowest tone."""
     params = runner.params
-    kp, ki = loop_gains(params)
     gains = []
     for tone in BANDWIDTH_TONES_MHZ:
         cycles = int(max(2000, 20 / (tone * 1e6 * T_REF)))
-        script = manual_start(params, 16, gains={"kp": kp, "ki": ki}, lock_window=16)
+        script = manual_start(params, 16, lock_window=16)
         script.append(f"{2000 + cycles * T_REF * 1e9:.3f} end")
         trace = runner.run(f"{name}_{tone:g}", script,
                            ["+ref_lead_ps=0", f"+ref_pm_ps={MODULATION * 1e12:g}", f"+ref_pm_mhz={tone:g}"])
@@ -759,10 +758,10 @@ def case_bandwidth(runner, name="case_bandwidth"):
 
 
 def case_jitter(runner, name="case_jitter"):
-    """Integrated jitter 1 to 100 MHz at 2.0 GHz output, locked at N = 16 with the DCO noise on."""
+    """Integrated jitter 1 to 100 MHz at 2.0 GHz output, locked at N = 16 with the DCO noise on,
+    at the register defaults."""
     params = runner.params
-    kp, ki = loop_gains(params)
-    script = manual_start(params, 16, gains={"kp": kp, "ki": ki}, lock_window=16)
+    script = manual_start(params, 16, lock_window=16)
     script.append(f"{2000 + JITTER_RUN_US * 1000:.3f} end")
     trace = runner.run(name, script, ["+ref_lead_ps=0"])
     out = trace.out[trace.out > 4e-6]

@@ -68,7 +68,8 @@ module cel_model_ref
 
       // until the loop closes in a synchronous start, wait in short steps to see it close
       if (synchronous && start_ps == START_PS) begin
-        while ($realtime < edge_time && !retime)
+        // waits under half a femtosecond round to zero, so the loop stops at 1 fs
+        while (edge_time - $realtime >= 0.001 && !retime)
           #((edge_time - $realtime) < 100.0 ? edge_time - $realtime : 100.0);
         if (retime) begin
           start_ps = retimed_start_ps > $realtime + 1.0 ? retimed_start_ps : retimed_start_ps + PERIOD_PS;
