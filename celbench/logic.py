@@ -97,8 +97,9 @@ def main():
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"]) / "logic"
     runner, cases, _ = model.run_cases(folder.resolve(), model.DEFAULT_PARAMS)
-    cases += [case_calibration_out_of_reach(runner), case_calibration_dco_stopped(runner),
-              case_target_in_ramp(runner), case_disable_with_gate_open(runner)]
+    cases += [model.guarded(case, runner, case.__name__) for case in
+              (case_calibration_out_of_reach, case_calibration_dco_stopped, case_target_in_ramp,
+               case_disable_with_gate_open)]
     print(f"logic bench: the loop logic around the model, parameters {model.DEFAULT_PARAMS.name}"
           f" ({runner.params.origin})")
     for case in cases:

@@ -770,26 +770,42 @@ def case_jitter(runner, name="case_jitter"):
                 {"jitter_ps": jitter * 1e12})
 
 
-def run_cases(folder, params_file, extra=True):
-    """Every model case from one parameter file; returns the cases and the rows."""
+def guarded(case, runner, name, **options):
+    """One case; a record that its measurement cannot read makes a failed case with no figure,
+    while a simulator failure still ends the bench."""
+    try:
+        return case(runner, name=name, **options)
+    except ValueError as error:
+        return Case(name, False, f"no figure: {error}")
+
+
+def run_cases(folder, params_file):
+    """Every model case from one parameter file; returns the runner, the cases and the rows."""
     runner = Runner(folder, params_file)
-    cases = [case_ramp(runner), case_cold_lock(runner),
-             case_cold_lock(runner, "case_cold_lock_dco_high", scale=1.1),
-             case_refloss(runner),
-             case_ramp(runner, "case_refloss_in_ramp", outage=(3500.0, 2000.0)),
-             case_locked(runner), case_warming_drift(runner), case_single_missing_edge(runner),
-             case_band_edges(runner), case_phase_step(runner)]
-    rows = {}
-    by_name = {case.name: case for case in cases}
-    rows["ramp_min_period_pct"] = by_name["case_ramp"].figures.get("ramp_min_period_pct")
-    rows["cold_lock_us"] = max(by_name[name].figures["cold_lock_us"]
-                               for name in ("case_cold_lock", "case_cold_lock_dco_high"))
-    rows["refloss_flag_cycles"] = by_name["case_refloss"].figures["refloss_flag_cycles"]
-    rows["refloss_hold_pct"] = by_name["case_refloss"].figures["refloss_hold_pct"]
+    cases = [guarded(case_ramp, runner, "case_ramp"),
+             guarded(case_cold_lock, runner, "case_cold_lock"),
+             guarded(case_cold_lock, runner, "case_cold_lock_dco_high", scale=1.1),
+             guarded(case_refloss, runner, "case_refloss"),
+             guarded(case_ramp, runner, "case_refloss_in_ramp", outage=(3500.0, 2000.0)),
+             guarded(case_locked, runner, "case_locked_10k"),
+             guarded(case_warming_drift, runner, "case_warming_drift"),
+             guarded(case_single_missing_edge, runner, "case_single_missing_edge"),
+             guarded(case_band_edges, runner, "case_band_edges"),
+             guarded(case_phase_step, runner, "case_phase_step")]
     if runner.params.noise:
-        for case in (case_bandwidth(runner), case_jitter(runner)):
-            cases.append(case)
-            rows.update(case.figures)
+        cases += [guarded(case_bandwidth, runner, "case_bandwidth"),
+                  guarded(case_jitter, runner, "case_jitter")]
+    figures = {}
+    for case in cases:
+        figures.setdefault(case.name, case.figures)
+    rows = {"ramp_min_period_pct": figures["case_ramp"].get("ramp_min_period_pct")}
+    cold = [figures[name].get("cold_lock_us") for name in ("case_cold_lock", "case_cold_lock_dco_high")]
+    rows["cold_lock_us"] = None if None in cold else max(cold)
+    rows["refloss_flag_cycles"] = figures["case_refloss"].get("refloss_flag_cycles")
+    rows["refloss_hold_pct"] = figures["case_refloss"].get("refloss_hold_pct")
+    if runner.params.noise:
+        rows["bandwidth_mhz"] = figures["case_bandwidth"].get("bandwidth_mhz")
+        rows["jitter_ps"] = figures["case_jitter"].get("jitter_ps")
     return runner, cases, rows
 
 
