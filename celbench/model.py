@@ -518,15 +518,16 @@ def case_ramp(runner, name="case_ramp", outage=None):
     notes = []
     if not steps:
         return Case(name, False, "n never changed", figures)
-    if np.any(np.abs(np.array([s[2] - s[1] for s in steps])) != 1):
-        notes.append("n moved by more than one in a step (no ramp filter in the logic)")
-    try:
-        figures["ramp_min_period_pct"] = ramp_min_period_pct(trace.out, steps)
-    except ValueError as error:
-        return Case(name, False, f"no figure: {error}", figures)
-    reached = set(trace.state["n"][trace.fb > up_at * 1e-9])
-    if not {8, 16} <= reached:
-        notes.append(f"n reached only {sorted(reached)}")
+    # The figure holds only for the ramp the specification names, one step at a time over
+    # the whole range and back.
+    shortest = ramp_min_period_pct(trace.out, steps)
+    levels = [steps[0][1]] + [step[2] for step in steps]
+    expected = list(range(8, 17)) + list(range(15, 7, -1))
+    if levels != expected:
+        notes.append(f"no figure, the ramp was not made: n went {' '.join(map(str, levels))}"
+                     f" (shortest period {shortest:.2f} %)")
+    else:
+        figures["ramp_min_period_pct"] = shortest
     slipped = slips(trace, up_at * 1e-9)
     if slipped:
         notes.append(f"{slipped} slips")
@@ -536,7 +537,7 @@ def case_ramp(runner, name="case_ramp", outage=None):
         lost = trace.fb[trace.state["ref_lost"] == 1]
         if lost.size == 0:
             notes.append("ref_lost never set in the outage")
-    passed = figures["ramp_min_period_pct"] >= RAMP_MIN_PCT and not notes
+    passed = not notes and figures["ramp_min_period_pct"] >= RAMP_MIN_PCT
     return Case(name, passed, "; ".join(notes) or "ok", figures)
 
 
@@ -547,18 +548,17 @@ def case_cold_lock(runner, name="case_cold_lock", scale=1.0, run_us=6.0):
         script.insert(0, f"0 scale {scale} 0")
     script.append(f"{run_us * 1000:.3f} end")
     trace = runner.run(name, script)
-    enable = 25e-9
     time = lock_time(trace.ref, trace.fb, trace.state["lock"], RESET_RELEASE)
     notes = []
     if trace.error_count:
         notes.append(model_errors(trace))
     if time is None:
         rise = lock_rise(trace)
-        notes.append("no lock within the run" if rise is None
-                     else f"lock rose at {(rise - RESET_RELEASE) * 1e6:.3f} us but did not hold within 10 ps")
-        return Case(name, False, "; ".join(notes), {"cold_lock_us": run_us})
+        notes.append(f"no figure: no lock within the {run_us:g} us run" if rise is None
+                     else f"no figure: lock rose at {(rise - RESET_RELEASE) * 1e6:.3f} us but did not"
+                     " hold within 10 ps")
+        return Case(name, False, "; ".join(notes))
     figures = {"cold_lock_us": time * 1e6}
-    del enable
     return Case(name, time * 1e6 <= COLD_LOCK_US and not notes, "; ".join(notes) or "ok", figures)
 
 
@@ -576,8 +576,7 @@ def case_refloss(runner, name="case_refloss", outage_us=2.0):
     figures = {"refloss_hold_pct": hold}
     notes = []
     if cycles is None:
-        notes.append("ref_lost never set")
-        figures["refloss_flag_cycles"] = outage_us * 1e-6 / T_REF
+        notes.append(f"no flag figure: ref_lost never set in {outage_us:g} us")
     else:
         figures["refloss_flag_cycles"] = cycles
     after = trace.fb > (back + 2000.0) * 1e-9
@@ -752,8 +751,7 @@ def case_bandwidth(runner, name="case_bandwidth"):
     corner = corner_frequency(np.array(BANDWIDTH_TONES_MHZ) * 1e6, np.array(gains))
     note = ", ".join(f"{tone:g} MHz {gain:.2f}" for tone, gain in zip(BANDWIDTH_TONES_MHZ, gains))
     if corner is None:
-        return Case(name, False, f"no -3 dB point below {BANDWIDTH_TONES_MHZ[-1]} MHz ({note})",
-                    {"bandwidth_mhz": BANDWIDTH_TONES_MHZ[-1]})
+        return Case(name, False, f"no figure: no -3 dB point below {BANDWIDTH_TONES_MHZ[-1]} MHz ({note})")
     return Case(name, corner < 25e6, note, {"bandwidth_mhz": corner / 1e6})
 
 
