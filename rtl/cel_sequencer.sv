@@ -1,4 +1,4 @@
-// Loop sequencer in the fb domain, manual start only.
+// Start-up sequencer in the fb domain: bias wait, counter-based band search, loop closing and the output gate.
 module cel_sequencer (
   input  logic       clk,
   input  logic       rst_n,
@@ -8,32 +8,242 @@ module cel_sequencer (
   input  logic       gate_mode,
   input  logic [1:0] kp_setting,
   input  logic       locked,
+  input  logic       frozen,
+  input  logic [5:0] ref_count,
 
   output logic       closed,
+  output logic [3:0] search_band,    // binary
   output logic [1:0] kp,
   output logic       gate_en,
   output logic       cal_done,
   output logic       cal_fail
 );
 
+  typedef enum logic [3:0] {
+    PRIME,      // ref_count synchroniser filling after reset
+    BIAS,
+    IDLE,
+    SETTLE,
+    COUNT,
+    CHOOSE,
+    LOAD,       // final band reaches the loop filter
+    CLOSED,
+    DRAIN,      // gate closed, loop still closed
+    FAIL
+  } phase_t;
+
+  localparam logic [5:0] BIAS_EDGES   = 6'd25;
+  localparam logic [5:0] SETTLE_EDGES = 6'd8;
+  localparam logic [5:0] COUNT_EDGES  = 6'd32;
+  localparam logic [7:0] PRIME_CYCLES = 8'd3;
+  localparam logic [7:0] TIMER_LIMIT  = 8'd255;
+
+  // The gate leads the loop opening by two fb cycles, at least 8 output cycles, which covers the two-flop
+  // synchroniser of cel_outdiv with whole output cycles to spare.
+  localparam logic [7:0] DRAIN_CYCLES = 8'd2;
+
+  phase_t      phase;
+  phase_t      phase_next;
+  logic [5:0]  mark;
+  logic [5:0]  elapsed;
+  logic [7:0]  timer;
+  logic        timed_out;
+  logic        starting;
+  logic        bias_done;
+  logic        gate_held;
+  logic        gate_held_next;
+  logic        gate_next;
+  logic        closed_next;
+
+  logic [1:0]  bit_index;
+  logic        last_step;
+  logic        extra_step;
+  logic        need_extra;
+  logic [3:0]  band_next;
+  logic        too_fast;
+  logic        have_slow;
+  logic        have_fast;
+  logic [7:0]  slow_cycles;
+  logic [5:0]  slow_edges;
+  logic [7:0]  fast_cycles;
+  logic [5:0]  fast_edges;
+  logic [13:0] fast_excess;
+  logic [13:0] slow_deficit;
+  logic        beyond_top;
+  logic        beyond_bottom;
+  logic        search_failed;
+  logic [3:0]  final_band;
+
+  assign elapsed = ref_count - mark;
+  assign timed_out = timer == TIMER_LIMIT;
+
+  // MEASUREMENT
+  // timer holds the fb cycles since the mark, so at the end of COUNT it is the fb count of the window.
+  assign too_fast = timer > {2'b00, elapsed};
+
+  // SEARCH STEP
+  assign last_step = bit_index == 2'd0;
+  assign need_extra = last_step && !extra_step && !have_slow && too_fast;
+
+  always_comb begin
+    band_next = search_band;
+    if (too_fast) band_next[bit_index] = 1'b0;
+    if (!last_step) band_next[bit_index - 2'd1] = 1'b1;
+  end
+
+  // FINAL BAND
+  // The fine code reaches 13.5 % up and 12.0 % down from mid-code with the largest LSB (0.1 % of f). A count is
+  // good to one edge, so the end bands fail only when even the most favourable reading is out of reach.
+  assign beyond_top = {slow_cycles, 3'b000} < 11'(({5'd0, slow_edges} - 11'd1) * 11'd7);
+  assign beyond_bottom = 11'({3'd0, fast_cycles} * 11'd7) > 11'(({5'd0, fast_edges} + 11'd1) * 11'd8);
+
+  // The search ends on the highest band that is not too fast. The band above it was measured too, and is taken
+  // when its excess is the smaller share, so the loop starts at most about half a band step away.
+  assign fast_excess = 14'(({6'd0, fast_cycles} - {8'd0, fast_edges}) * {8'd0, slow_edges});
+  assign slow_deficit = 14'(({8'd0, slow_edges} - {6'd0, slow_cycles}) * {8'd0, fast_edges});
+
+  always_comb begin
+    search_failed = 1'b0;
+    final_band = search_band;
+    if (!have_fast) begin
+      final_band = 4'd15;
+      search_failed = beyond_top;
+    end else if (!have_slow) begin
+      final_band = 4'd0;
+      search_failed = beyond_bottom;
+    end else if (fast_excess < slow_deficit) begin
+      final_band = search_band + 4'd1;
+    end
+  end
+
+  // PHASES
+  always_comb begin
+    phase_next = phase;
+    case (phase)
+      PRIME:   if (enable && manual) phase_next = CLOSED;
+               else if (timer == PRIME_CYCLES) phase_next = BIAS;
+      BIAS:    if (enable && manual) phase_next = CLOSED;
+               else if (elapsed >= BIAS_EDGES) phase_next = IDLE;
+               else if (enable && timed_out) phase_next = FAIL;
+      IDLE:    if (enable && manual) phase_next = CLOSED;
+               else if (enable) phase_next = SETTLE;
+      SETTLE:  if (!enable) phase_next = IDLE;
+               else if (elapsed >= SETTLE_EDGES) phase_next = COUNT;
+               else if (timed_out) phase_next = FAIL;
+      COUNT:   if (!enable) phase_next = IDLE;
+               else if (elapsed >= COUNT_EDGES && (!last_step || need_extra)) phase_next = SETTLE;
+               else if (elapsed >= COUNT_EDGES) phase_next = CHOOSE;
+               else if (timed_out) phase_next = FAIL;
+      CHOOSE:  if (!enable) phase_next = IDLE;
+               else if (search_failed) phase_next = FAIL;
+               else phase_next = LOAD;
+      LOAD:    if (!enable) phase_next = IDLE;
+               else phase_next = CLOSED;
+      CLOSED:  if (!enable) phase_next = DRAIN;
+      DRAIN:   if (timer == DRAIN_CYCLES && bias_done) phase_next = IDLE;
+               else if (timer == DRAIN_CYCLES) phase_next = PRIME;
+      FAIL:    if (!enable && bias_done) phase_next = IDLE;
+               else if (!enable) phase_next = PRIME;
+      default: phase_next = PRIME;
+    endcase
+  end
+
+  assign closed_next = phase_next == CLOSED || phase_next == DRAIN;
+
+  // OUTPUT GATE
+  // Once closed by a disable or a failure, the gate stays closed until the next start.
+  assign starting = (phase == PRIME || phase == BIAS || phase == IDLE)
+                 && (phase_next == SETTLE || phase_next == CLOSED);
+
+  always_comb begin
+    gate_held_next = gate_held;
+    if (phase_next == DRAIN || phase_next == FAIL) gate_held_next = 1'b1;
+    else if (!enable && phase != phase_next && phase_next == IDLE) gate_held_next = 1'b1;
+    else if (starting) gate_held_next = 1'b0;
+  end
+
+  always_comb begin
+    if (gate_held_next) gate_next = 1'b0;
+    else if (!gate_mode) gate_next = 1'b1;
+    else gate_next = gate_en || (closed && locked);
+  end
+
+  // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      phase <= PRIME;
+      mark <= 6'd0;
+      timer <= 8'd0;
+      bias_done <= 1'b0;
+      gate_held <= 1'b0;
+      bit_index <= 2'd3;
+      extra_step <= 1'b0;
+      have_slow <= 1'b0;
+      have_fast <= 1'b0;
+      slow_cycles <= 8'd0;
+      slow_edges <= 6'd0;
+      fast_cycles <= 8'd0;
+      fast_edges <= 6'd0;
+      search_band <= 4'd8;
       closed <= 1'b0;
       kp <= 2'd0;
       gate_en <= 1'b0;
       cal_done <= 1'b0;
       cal_fail <= 1'b0;
     end else begin
-      // MODE
-      // Automatic start needs the band search, which is not built yet, so it leaves the loop open and reports a failed calibration.
-      closed <= enable && manual;
-      kp <= enable && manual ? kp_setting : 2'd0;
-      cal_done <= enable && manual;
-      cal_fail <= enable && !manual;
+      phase <= phase_next;
+      gate_held <= gate_held_next;
 
-      // OUTPUT GATE
-      if (!enable) gate_en <= 1'b0;
-      else if (!gate_mode || locked) gate_en <= 1'b1;
+      // every phase starts with a fresh mark and timer
+      if (phase_next != phase) begin
+        mark <= ref_count;
+        timer <= 8'd1;
+      end else if (!timed_out) begin
+        timer <= timer + 8'd1;
+      end
+
+      if (phase == BIAS && phase_next == IDLE) bias_done <= 1'b1;
+
+      // SEARCH
+      if (phase == IDLE && phase_next == SETTLE) begin
+        search_band <= 4'd8;
+        bit_index <= 2'd3;
+        extra_step <= 1'b0;
+        have_slow <= 1'b0;
+        have_fast <= 1'b0;
+      end
+
+      if (phase == COUNT && (phase_next == SETTLE || phase_next == CHOOSE)) begin
+        if (too_fast) begin
+          have_fast <= 1'b1;
+          fast_cycles <= timer;
+          fast_edges <= elapsed;
+        end else begin
+          have_slow <= 1'b1;
+          slow_cycles <= timer;
+          slow_edges <= elapsed;
+        end
+
+        // A search that finds every band too fast measures band 0 as a fifth step.
+        if (!last_step) begin
+          search_band <= band_next;
+          bit_index <= bit_index - 2'd1;
+        end else if (need_extra) begin
+          search_band <= 4'd0;
+          extra_step <= 1'b1;
+        end else if (!extra_step) begin
+          search_band <= band_next;
+        end
+      end
+
+      if (phase == CHOOSE) search_band <= final_band;
+
+      // OUTPUTS
+      closed <= closed_next;
+      kp <= closed_next && !frozen ? kp_setting : 2'd0;
+      gate_en <= gate_next;
+      cal_done <= phase_next == CLOSED;
+      cal_fail <= phase_next == FAIL;
     end
   end
 

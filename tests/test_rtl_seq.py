@@ -10,9 +10,10 @@ BENCHES = Path("tests") / "rtl"
 
 BENCH_SOURCES = {
     "tb_cel_ref_count": ["cel_sync.sv", "cel_reset_sync.sv", "cel_ref_count.sv"],
+    "tb_cel_sequencer": ["cel_sync.sv", "cel_reset_sync.sv", "cel_ref_count.sv", "cel_sequencer.sv"],
 }
 
-LINT_TOPS = ["cel_ref_count"]
+LINT_TOPS = ["cel_ref_count", "cel_sequencer"]
 
 # Every module linted on its own reports the package's unused parameters, so those are the only lines let through.
 PACKAGE_WARNING = "%Warning-UNUSEDPARAM: rtl/cel_common_pkg.sv:"
@@ -93,3 +94,12 @@ def test_ref_count(tmp_path):
     output = run_bench("tb_cel_ref_count", tmp_path)
     assert output.count("no stop") == 11
     assert output.count("fb stopped: flag after") == 2
+
+
+def test_sequencer(tmp_path):
+    output = run_bench("tb_cel_sequencer", tmp_path)
+    assert output.count("search N") == 11
+    assert output.count("cal_fail on band") == 3
+    for case in ("reference gone in the search", "DCO stopped in the search", "disable: gate fell",
+                 "gate_mode 1: gate opened", "manual: loop closed"):
+        assert case in output

@@ -1,0 +1,397 @@
+// Testbench of cel_sequencer with cel_ref_count, a banded DCO, the fb divider and the output gate.
+`timescale 1ps / 1fs
+module tb_cel_sequencer;
+
+  localparam real REF_HALF = 2000.0;
+  localparam real BAND_RATIO = 1.1328;    // frequency step between band mid-codes
+
+  // REFERENCE AND RESETS
+  logic       ref_clk = 1'b0;
+  logic       pclk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       fb_rst_n;
+  logic       pclk_rst_n;
+
+  // DCO, DIVIDERS AND GATE
+  logic       dco = 1'b0;
+  logic       fb = 1'b0;
+  logic       out_raw = 1'b0;
+  logic       gate_first = 1'b0;
+  logic       gate_second = 1'b0;
+  logic       clk_out;
+  bit         dco_run = 1'b1;
+  bit         ref_run = 1'b1;
+  int         divide = 16;
+  int         dco_count = 0;
+  logic [3:0] dco_band = 4'd8;
+  real        anchor_frequency = 4.0e9;
+  int         anchor_band = 8;
+
+  // SEQUENCER
+  logic       enable = 1'b0;
+  logic       manual = 1'b0;
+  logic       gate_mode = 1'b0;
+  logic [1:0] kp_setting = 2'd2;
+  logic       locked = 1'b0;
+  logic       frozen = 1'b0;
+  logic [5:0] ref_gray;
+  logic [5:0] ref_count;
+  logic       fb_stopped;
+  logic       closed;
+  logic [3:0] search_band;
+  logic [1:0] kp;
+  logic       gate_en;
+  logic       cal_done;
+  logic       cal_fail;
+
+  // DCO STOP ROUTING, as cel_logic wires it
+  logic       fb_stopped_pclk;
+  logic       dco_stopped;
+  logic       dco_stopped_fb;
+  logic       status_cal_fail;
+  logic       cal_fail_pclk;
+
+  int         failures = 0;
+  int         out_edges = 0;
+  int         clk_out_edges = 0;
+  realtime    release_time;
+
+  cel_reset_sync fb_reset (
+    .clk      (fb),
+    .rst_n_in (rst_n),
+    .rst_n_out(fb_rst_n)
+  );
+
+  cel_reset_sync pclk_reset (
+    .clk      (pclk),
+    .rst_n_in (rst_n),
+    .rst_n_out(pclk_rst_n)
+  );
+
+  cel_ref_count ref_counter (
+    .ref_clk   (ref_clk),
+    .rst_n     (rst_n),
+    .clk       (fb),
+    .clk_rst_n (fb_rst_n),
+    .gray      (ref_gray),
+    .count     (ref_count),
+    .fb_stopped(fb_stopped)
+  );
+
+  cel_sequencer dut (
+    .clk        (fb),
+    .rst_n      (fb_rst_n),
+    .enable     (enable && !dco_stopped_fb),
+    .manual     (manual),
+    .gate_mode  (gate_mode),
+    .kp_setting (kp_setting),
+    .locked     (locked),
+    .frozen     (frozen),
+    .ref_count  (ref_count),
+    .closed     (closed),
+    .search_band(search_band),
+    .kp         (kp),
+    .gate_en    (gate_en),
+    .cal_done   (cal_done),
+    .cal_fail   (cal_fail)
+  );
+
+  cel_sync #(.WIDTH(2)) to_pclk (
+    .clk  (pclk),
+    .rst_n(pclk_rst_n),
+    .d    ({fb_stopped, cal_fail}),
+    .q    ({fb_stopped_pclk, cal_fail_pclk})
+  );
+
+  always_ff @(posedge pclk or negedge pclk_rst_n) begin
+    if (!pclk_rst_n) dco_stopped <= 1'b0;
+    else if (!enable) dco_stopped <= 1'b0;
+    else if (fb_stopped_pclk) dco_stopped <= 1'b1;
+  end
+
+  cel_sync to_fb (
+    .clk  (fb),
+    .rst_n(fb_rst_n),
+    .d    (dco_stopped),
+    .q    (dco_stopped_fb)
+  );
+
+  assign status_cal_fail = cal_fail_pclk || dco_stopped;
+
+  // CLOCKS
+  always begin
+    #(REF_HALF);
+    if (ref_run) ref_clk = !ref_clk;
+  end
+
+  always #(3100.0) pclk = !pclk;
+
+  function automatic real band_frequency(input int band);
+    return anchor_frequency * (BAND_RATIO ** (band - anchor_band));
+  endfunction
+
+  always begin
+    #(0.5e12 / band_frequency(int'(dco_band)));
+    if (dco_run) dco = !dco;
+  end
+
+  // fb is high for two DCO periods, as from cel_mmd
+  always @(posedge dco) begin
+    dco_count = dco_count + 1 >= divide ? 0 : dco_count + 1;
+    if (dco_count == 0) fb = 1'b1;
+    else if (dco_count == 2) fb = 1'b0;
+  end
+
+  // cel_outdiv: divide by two, gate_en through two flops on the output divider
+  always @(posedge dco) out_raw <= !out_raw;
+
+  always @(negedge out_raw) begin
+    gate_first <= gate_en;
+    gate_second <= gate_first;
+  end
+
+  assign clk_out = out_raw && gate_second;
+
+  always @(posedge out_raw) out_edges++;
+  always @(posedge clk_out) clk_out_edges++;
+
+  // loop filter preset: loaded while the loop is open, bank settled half a nanosecond later
+  always @(posedge fb) begin
+    if (!closed) begin
+      logic [3:0] preset;
+      preset = search_band;
+      fork
+        #500 dco_band = preset;
+      join_none
+    end
+  end
+
+  // CHECKS
+  task automatic fail(input string message);
+    $display("FAIL %s", message);
+    failures++;
+  endtask
+
+  always @(posedge closed) begin
+    logic [3:0] closing_band;
+    #1;
+    closing_band = search_band;
+    #599;
+    if (!manual && dco_band != closing_band) fail($sformatf("loop closed on band %0d with search_band %0d", dco_band,
+                                                             closing_band));
+  end
+
+  always @(posedge fb) begin
+    #1;
+    if (fb_rst_n && kp != (closed && !frozen ? kp_setting : 2'd0)) fail($sformatf("kp %0d while closed %0b frozen %0b",
+                                                                                   kp, closed, frozen));
+    if (fb_rst_n && cal_fail && (closed || gate_en)) fail("cal_fail with the loop closed or the gate open");
+  end
+
+  task automatic start(input real frequency, input int band, input int n, input bit gate_mode_value);
+    enable = 1'b0;
+    manual = 1'b0;
+    locked = 1'b0;
+    frozen = 1'b0;
+    dco_run = 1'b1;
+    ref_run = 1'b1;
+    gate_mode = gate_mode_value;
+    anchor_frequency = frequency;
+    anchor_band = band;
+    divide = n;
+    rst_n = 1'b0;
+    repeat (3) @(posedge ref_clk);
+    #1100;
+    rst_n = 1'b1;
+    release_time = $realtime;
+  endtask
+
+  task automatic wait_result(input int fb_cycles_limit, output bit done, output bit failed);
+    done = 1'b0;
+    failed = 1'b0;
+    for (int i = 0; i < fb_cycles_limit && !done && !failed; i++) begin
+      @(posedge fb);
+      #1;
+      done = cal_done;
+      failed = cal_fail;
+    end
+  endtask
+
+  // A target at offset times the anchor band's mid-code frequency, with N = n.
+  task automatic search_case(input int band, input real offset, input int n, input int expected, input real limit_ns);
+    bit done;
+    bit failed;
+    real took;
+    start(250.0e6 * n / (1.0 + offset), band, n, 1'b0);
+    enable = 1'b1;
+    wait_result(2000, done, failed);
+    took = ($realtime - release_time) / 1000.0;
+    if (!done || failed) fail($sformatf("search for band %0d at %+.0f %%: no cal_done", band, 100.0 * offset));
+    else if (search_band != 4'(expected) || !closed)
+      fail($sformatf("search for band %0d at %+.0f %%: closed on band %0d", band, 100.0 * offset, search_band));
+    else if (took > limit_ns) fail($sformatf("search for band %0d took %.0f ns", band, took));
+    $display("search N %0d, band %2d mid %+3.0f %% from target: band %2d in %.0f ns", n, band, 100.0 * offset,
+             search_band, took);
+  endtask
+
+  task automatic fail_case(input int band, input real offset, input int expected, input string label);
+    bit done;
+    bit failed;
+    real took;
+    start(4.0e9 / (1.0 + offset), band, 16, 1'b0);
+    enable = 1'b1;
+    wait_result(2000, done, failed);
+    took = ($realtime - release_time) / 1000.0;
+    if (!failed || done) fail($sformatf("%s: no cal_fail", label));
+    if (search_band != 4'(expected)) fail($sformatf("%s: left on band %0d", label, search_band));
+    repeat (50) @(posedge fb);
+    #1;
+    if (!cal_fail || closed || gate_en || cal_done) fail($sformatf("%s: fail state not held", label));
+    enable = 1'b0;
+    repeat (4) @(posedge fb);
+    #1;
+    if (cal_fail || gate_en || closed) fail($sformatf("%s: not idle after disable", label));
+    $display("%s: cal_fail on band %0d after %.0f ns, gate closed, idle after disable", label, search_band, took);
+  endtask
+
+  initial begin
+    bit done;
+    bit failed;
+    int edges_at_gate;
+    int edges_at_open;
+    int gated_at_open;
+    realtime stop_time;
+    realtime flag_time;
+
+    // SEARCHES
+    search_case(8, 0.0, 16, 8, 840.0);
+    search_case(3, 0.03, 16, 3, 840.0);
+    search_case(12, -0.04, 16, 12, 840.0);
+    search_case(5, 0.02, 16, 5, 840.0);
+    search_case(11, 0.05, 8, 11, 840.0);
+    search_case(15, 0.08, 16, 15, 840.0);
+    search_case(1, 0.0, 16, 1, 840.0);
+    search_case(0, -0.06, 16, 0, 1000.0);
+    search_case(0, 0.05, 16, 0, 1000.0);
+
+    // TARGETS AT AND BEYOND THE REACH OF THE END BANDS
+    search_case(15, 0.11, 16, 15, 840.0);
+    search_case(0, -0.09, 16, 0, 1000.0);
+    fail_case(15, 0.20, 15, "target 20 % above the top band");
+    fail_case(15, 0.30, 15, "target 30 % above the top band");
+    fail_case(0, -0.20, 0, "target 20 % below the bottom band");
+
+    // REFERENCE GONE IN THE SEARCH
+    start(4.0e9, 8, 16, 1'b0);
+    enable = 1'b1;
+    repeat (150) @(posedge fb);
+    if (closed || dut.phase != dut.SETTLE && dut.phase != dut.COUNT) fail("reference gone: search not running");
+    ref_run = 1'b0;
+    wait_result(600, done, failed);
+    if (!failed) fail("reference gone: no cal_fail");
+    else $display("reference gone in the search: cal_fail, no hang");
+    enable = 1'b0;
+
+    // DCO STOPPED IN THE SEARCH
+    start(4.0e9, 8, 16, 1'b0);
+    enable = 1'b1;
+    repeat (150) @(posedge fb);
+    if (closed || dut.phase != dut.SETTLE && dut.phase != dut.COUNT) fail("DCO stopped: search not running");
+    dco_run = 1'b0;
+    stop_time = $realtime;
+    fork
+      begin
+        @(posedge status_cal_fail);
+      end
+      begin
+        repeat (40) @(posedge ref_clk);
+      end
+    join_any
+    disable fork;
+    flag_time = $realtime;
+    if (!status_cal_fail) fail("DCO stopped: no cal_fail within 40 ref edges");
+    repeat (100) @(posedge ref_clk);
+    dco_run = 1'b1;
+    repeat (40) @(posedge fb);
+    #1;
+    if (!status_cal_fail || closed || gate_en || cal_done) fail("DCO restarted: loop closed, gate open or fail lost");
+    enable = 1'b0;
+    repeat (20) @(posedge pclk);
+    #1;
+    if (status_cal_fail) fail("DCO stop: cal_fail not cleared by disable");
+    $display("DCO stopped in the search: cal_fail after %.0f ns, held with the loop open after restart",
+             (flag_time - stop_time) / 1000.0);
+
+    // DISABLE WITH THE GATE OPEN, at N = 8 where an fb cycle is shortest
+    start(2.0e9, 8, 8, 1'b0);
+    repeat (4) @(posedge fb);
+    #1;
+    if (!gate_en) fail("gate_mode 0: gate closed before enable");
+    enable = 1'b1;
+    wait_result(2000, done, failed);
+    repeat (100) @(posedge fb);
+    locked = 1'b1;
+    repeat (20) @(posedge fb);
+    if (!gate_second) fail("gate_mode 0: no output clock while closed");
+    enable = 1'b0;
+    @(negedge gate_en);
+    edges_at_gate = out_edges;
+    @(negedge closed);
+    edges_at_open = out_edges - edges_at_gate;
+    gated_at_open = clk_out_edges;
+    locked = 1'b0;
+    repeat (20) @(posedge fb);
+    if (edges_at_open < 3) fail($sformatf("gate fell only %0d output cycles before the loop opened", edges_at_open));
+    if (clk_out_edges != gated_at_open) fail("output clock ran after the loop opened");
+    if (gate_en || closed || cal_done) fail("disable: gate, loop or cal_done left on");
+    $display("disable: gate fell %0d output cycles before the loop opened, output stopped before", edges_at_open);
+
+    // GATE MODE 1 AND FREEZE
+    start(4.0e9, 8, 16, 1'b1);
+    enable = 1'b1;
+    wait_result(2000, done, failed);
+    repeat (50) @(posedge fb);
+    #1;
+    if (gate_en) fail("gate_mode 1: gate open before lock");
+    locked = 1'b1;
+    repeat (3) @(posedge fb);
+    #1;
+    if (!gate_en) fail("gate_mode 1: gate closed after lock");
+    locked = 1'b0;
+    frozen = 1'b1;
+    repeat (3) @(posedge fb);
+    #1;
+    if (!gate_en) fail("gate_mode 1: gate closed when lock fell");
+    if (kp != 2'd0) fail("kp not 0 while frozen");
+    frozen = 1'b0;
+    repeat (3) @(posedge fb);
+    $display("gate_mode 1: gate opened at the first lock and stayed open, kp 0 while frozen");
+
+    // MANUAL
+    start(4.0e9, 8, 16, 1'b1);
+    repeat (3) @(posedge fb);
+    manual = 1'b1;
+    enable = 1'b1;
+    repeat (3) @(posedge fb);
+    #1;
+    if (!closed || !cal_done || search_band != 4'd8) fail("manual: loop not closed at once on the preset");
+    else $display("manual: loop closed %0d fb cycles after enable, before the bias wait", 3);
+    enable = 1'b0;
+    repeat (5) @(posedge fb);
+    manual = 1'b0;
+    enable = 1'b1;
+    wait_result(2000, done, failed);
+    if (!done) fail("search after a manual run: no cal_done");
+
+    if (failures == 0) $display("PASS tb_cel_sequencer");
+    else $display("FAIL tb_cel_sequencer: %0d failures", failures);
+    $finish;
+  end
+
+  initial begin
+    #100us;
+    $display("FAIL tb_cel_sequencer: time-out");
+    $finish;
+  end
+
+endmodule
