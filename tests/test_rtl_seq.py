@@ -11,9 +11,10 @@ BENCHES = Path("tests") / "rtl"
 BENCH_SOURCES = {
     "tb_cel_ref_count": ["cel_sync.sv", "cel_reset_sync.sv", "cel_ref_count.sv"],
     "tb_cel_sequencer": ["cel_sync.sv", "cel_reset_sync.sv", "cel_ref_count.sv", "cel_sequencer.sv"],
+    "tb_cel_ramp_filter": ["cel_common_pkg.sv", "cel_ramp_filter.sv"],
 }
 
-LINT_TOPS = ["cel_ref_count", "cel_sequencer"]
+LINT_TOPS = ["cel_ref_count", "cel_sequencer", "cel_ramp_filter"]
 
 # Every module linted on its own reports the package's unused parameters, so those are the only lines let through.
 PACKAGE_WARNING = "%Warning-UNUSEDPARAM: rtl/cel_common_pkg.sv:"
@@ -103,3 +104,12 @@ def test_sequencer(tmp_path):
     for case in ("reference gone in the search", "DCO stopped in the search", "disable: gate fell",
                  "gate_mode 1: gate opened", "manual: loop closed"):
         assert case in output
+
+
+def test_ramp_filter(tmp_path):
+    output = run_bench("tb_cel_ramp_filter", tmp_path)
+    assert "ramp 8 to 16: 8 steps every 4 cycles" in output
+    assert "ramp 16 to 8: 8 steps every 4 cycles" in output
+    assert "8 to 9 is 32000, 16 to 15 is -17066" in output
+    assert "learned steps: 13 to 12 by -25000, 12 to 13 by 24500" in output
+    assert "freeze: n held at 10" in output
