@@ -1,4 +1,4 @@
-// Start-up sequencer in the fb domain: bias wait, counter-based band search, loop closing and the output gate.
+// Start-up sequencer with the counter-based band search, loop closing and the output gate.
 module cel_sequencer (
   input  logic       clk,
   input  logic       rst_n,
@@ -48,6 +48,7 @@ module cel_sequencer (
   logic [5:0]  elapsed;
   logic [7:0]  timer;
   logic        timed_out;
+  logic        waiting;
   logic        starting;
   logic        bias_done;
   logic        gate_held;
@@ -92,8 +93,9 @@ module cel_sequencer (
   end
 
   // FINAL BAND
-  // The fine code reaches 13.5 % up and 12.0 % down from mid-code with the largest LSB (0.1 % of f). A count is
-  // good to one edge, so the end bands fail only when even the most favourable reading is out of reach.
+  // From mid-code the fine code reaches 13.5 % up and 12.0 % down with the largest LSB (0.1 % of f). A count is good
+  // to one edge, so an end band fails only when its count, read one edge in its favour, is still below 7/8 of the
+  // edges (band 15) or above 8/7 of them (band 0).
   assign beyond_top = {slow_cycles, 3'b000} < 11'(({5'd0, slow_edges} - 11'd1) * 11'd7);
   assign beyond_bottom = 11'({3'd0, fast_cycles} * 11'd7) > 11'(({5'd0, fast_edges} + 11'd1) * 11'd8);
 
@@ -152,13 +154,13 @@ module cel_sequencer (
 
   // OUTPUT GATE
   // Once closed by a disable or a failure, the gate stays closed until the next start.
-  assign starting = (phase == PRIME || phase == BIAS || phase == IDLE)
-                 && (phase_next == SETTLE || phase_next == CLOSED);
+  assign waiting = phase == PRIME || phase == BIAS || phase == IDLE;
+  assign starting = waiting && (phase_next == SETTLE || phase_next == CLOSED);
 
   always_comb begin
     gate_held_next = gate_held;
     if (phase_next == DRAIN || phase_next == FAIL) gate_held_next = 1'b1;
-    else if (!enable && phase != phase_next && phase_next == IDLE) gate_held_next = 1'b1;
+    else if (!enable && !waiting) gate_held_next = 1'b1;
     else if (starting) gate_held_next = 1'b0;
   end
 
