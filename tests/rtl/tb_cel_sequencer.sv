@@ -269,6 +269,7 @@ module tb_cel_sequencer;
     search_case(12, -0.04, 16, 12, 840.0);
     search_case(5, 0.02, 16, 5, 840.0);
     search_case(11, 0.05, 8, 11, 840.0);
+    search_case(2, 0.0, 8, 2, 840.0);
     search_case(15, 0.08, 16, 15, 840.0);
     search_case(1, 0.0, 16, 1, 840.0);
     search_case(0, -0.06, 16, 0, 1000.0);
@@ -321,6 +322,18 @@ module tb_cel_sequencer;
     if (status_cal_fail) fail("DCO stop: cal_fail not cleared by disable");
     $display("DCO stopped in the search: cal_fail after %.0f ns, held with the loop open after restart",
              (flag_time - stop_time) / 1000.0);
+
+    // DCO DEAD FROM RESET
+    dco_run = 1'b0;
+    start(4.0e9, 8, 16, 1'b0);
+    dco_run = 1'b0;
+    enable = 1'b1;
+    repeat (40) @(posedge ref_clk);
+    #1;
+    if (!status_cal_fail) fail("DCO dead from reset: no cal_fail within 40 ref edges");
+    else $display("DCO dead from reset: cal_fail through the reference domain");
+    enable = 1'b0;
+    dco_run = 1'b1;
 
     // DISABLE WITH THE GATE OPEN, at N = 8 where an fb cycle is shortest
     start(2.0e9, 8, 8, 1'b0);
