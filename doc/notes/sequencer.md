@@ -1,0 +1,55 @@
+# Start-up sequencer, band search and ramp filter
+
+## Reference count
+
+cel_ref_count runs a 6-bit Gray counter on ref and hands it to the fb domain through two flops, where it is turned back into binary (`count`). The Gray code keeps every sample a real count however many ref edges fall in one fb cycle, so the same count serves the band search and the loss-of-reference detector.
+
+The reference side also watches fb. fb drives a 3-bit Gray counter, which is synchronised into the ref domain, and `fb_stopped` rises when that value has not moved for 16 ref edges. A single toggle flop is not enough: sampled by ref it looks still whenever fb runs near an even multiple of ref (an fb near 500 MHz, a band near 4 GHz at N = 8, is common in a search). fb never makes 8 edges in one ref period (1.3 GHz at most against 2 GHz), so the 3-bit count always moves. After reset the first watch is 28 edges, because the first fb count comes out of the fb reset synchroniser up to three fb cycles late.
+
+## Band search
+
+After reset the sequencer waits 25 ref edges for the bias. When enable is set with manual clear, it runs a binary search with fine at 128. Each step drives `search_band` (the loop filter's preset while the loop is open), settles for 8 ref edges, and then counts fb cycles until the ref count has advanced by 32. More fb cycles than ref edges means the band is too fast. The search ends on the highest band that is not too fast. Unless that is band 15, the band above it has been measured on the way, and the sequencer closes on whichever of the two is nearer the target in relative terms, so acquisition starts within about half a band step and needs no band roll-over. The chosen band is applied one fb cycle before the loop closes, so the loop filter has loaded it.
+
+A search that finds all four trial bands too fast measures band 0 as a fifth step, because the four steps never test band 0 itself.
+
+| step | ref edges | testbench time after reset release |
+|---|---|---|
+| bias wait | 25 | |
+| four search steps | 4 x (8 + 32) | |
+| search done, loop closed | 185 | 762 to 827 ns (fb 230 to 270 MHz) |
+| with the fifth step | 225 | 924 ns |
+
+Each phase ends on the first fb edge after its count is reached, which adds about one fb cycle a phase to the 0.74 us of the counts.
+
+## Calibration failure
+
+cal_fail is set, the loop stays open and the gate closes when:
+
+- band 15 is not too fast and its count, read one edge in its favour, is below 7/8 of the ref edges (the target lies beyond the 13.5 % that fine can add from mid-code with a 0.1 % LSB);
+- band 0 is too fast and its count, read one edge in its favour, is above 8/7 of the ref edges (beyond the 12.0 % that fine can take away);
+- a phase runs 255 fb cycles without its ref count, so a missing reference never hangs the search.
+
+`search_band` is left on the nearest end band. Clearing enable returns to idle and clears cal_fail.
+
+A stopped DCO stops the sequencer with it, so the failure is raised on the reference side. cel_logic keeps a flag on pclk that `fb_stopped` sets while enable is written high and that clears with enable. The flag is ORed into the STATUS cal_fail bit and, synchronised into fb, withdraws the sequencer's enable. When the DCO runs again, the sequencer closes the gate, opens the loop and waits for the next enable.
+
+## Output gate
+
+| gate_mode | gate opens | gate closes |
+|---|---|---|
+| 0 | at reset release, and at every start | on disable, on cal_fail |
+| 1 | at the first lock after a start | on disable, on cal_fail |
+
+Once closed by a disable or a failure, the gate stays closed until enable is set again. On a disable with the loop closed, gate_en falls first and the loop opens two fb cycles later. That is at least 8 output cycles at N = 8, which covers the two-flop gate synchroniser in cel_outdiv, and the preset codes reach the DCO one fb cycle later still. With manual set the loop closes on the next fb edge after enable, without waiting for the bias.
+
+## Ramp filter
+
+While the loop is open, n follows target_n. While it is closed and not frozen, n moves one step toward target_n when slew fb cycles have passed since the last step, since the target changed or since the freeze ended. `step` is high in the cycle n changes, and `feed_forward` carries the code change for that step (0 in every other cycle).
+
+The filter stores the integrator code at each N while locked, starting 8 fb cycles after a step. A step to an N with a stored code moves the integrator to that code. Otherwise it moves by (1/N)/0.001 fine LSBs for a step between N and N + 1, with the sign of the frequency change. With the largest fine LSB of 0.1 % of f this is the least any corner needs, so the feed-forward falls short rather than overshoots.
+
+| step | default feed_forward, 1/256 LSB |
+|---|---|
+| 8 to 9 | +32000 |
+| 12 to 13 | +21333 |
+| 16 to 15 | -17066 |
