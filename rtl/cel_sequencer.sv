@@ -68,8 +68,8 @@ module cel_sequencer (
   logic [5:0]  slow_edges;
   logic [7:0]  fast_cycles;
   logic [5:0]  fast_edges;
-  logic [13:0] fast_excess;
-  logic [13:0] slow_deficit;
+  logic [7:0]  fast_excess;
+  logic [7:0]  slow_deficit;
   logic        beyond_top;
   logic        beyond_bottom;
   logic        search_failed;
@@ -100,9 +100,10 @@ module cel_sequencer (
   assign beyond_bottom = 11'({3'd0, fast_cycles} * 11'd7) > 11'(({5'd0, fast_edges} + 11'd1) * 11'd8);
 
   // The search ends on the highest band that is not too fast. The band above it was measured too, and is taken
-  // when its excess is the smaller share, so the loop starts at most about half a band step away.
-  assign fast_excess = 14'(({6'd0, fast_cycles} - {8'd0, fast_edges}) * {8'd0, slow_edges});
-  assign slow_deficit = 14'(({8'd0, slow_edges} - {6'd0, slow_cycles}) * {8'd0, fast_edges});
+  // when its excess is the smaller, so the loop starts at most about half a band step away. Both windows end at 32
+  // or 33 edges once the two bands bracket the target, so the counts are compared without scaling.
+  assign fast_excess = fast_cycles - {2'b00, fast_edges};
+  assign slow_deficit = {2'b00, slow_edges} - slow_cycles;
 
   always_comb begin
     search_failed = 1'b0;
