@@ -101,6 +101,7 @@ def test_sequencer(tmp_path):
     output = run_bench("tb_cel_sequencer", tmp_path)
     assert output.count("search N") == 12
     assert output.count("cal_fail on band") == 3
+    assert "sweep of 25 targets across two band steps" in output
     for case in ("reference gone in the search", "DCO stopped in the search", "DCO dead from reset",
                  "disable: gate fell", "gate_mode 1: gate opened", "manual: loop closed"):
         assert case in output

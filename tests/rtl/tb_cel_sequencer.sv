@@ -275,6 +275,26 @@ module tb_cel_sequencer;
     search_case(0, -0.06, 16, 0, 1000.0);
     search_case(0, 0.05, 16, 0, 1000.0);
 
+    // START ERROR OVER A SWEEP OF TARGETS
+    // With bands 13.3 % apart the nearer band is at most 6.4 % off, and a count adds up to about 3 %.
+    begin
+      real worst;
+      real error;
+      worst = 0.0;
+      for (int step = -12; step <= 12; step++) begin
+        start(250.0e6 * 16 / (1.0 + 0.01 * step), 6, 16, 1'b0);
+        enable = 1'b1;
+        wait_result(2000, done, failed);
+        error = band_frequency(int'(search_band)) / (250.0e6 * 16) - 1.0;
+        if (error < 0.0) error = -error;
+        if (error > worst) worst = error;
+        if (!done || error > 0.095)
+          fail($sformatf("sweep: target %+0d %% from band 6 closed on band %0d, %.1f %% off", step, search_band,
+                         100.0 * error));
+      end
+      $display("sweep of 25 targets across two band steps: loop closed at most %.1f %% off target", 100.0 * worst);
+    end
+
     // TARGETS AT AND BEYOND THE REACH OF THE END BANDS
     search_case(15, 0.11, 16, 15, 840.0);
     search_case(0, -0.09, 16, 0, 1000.0);
