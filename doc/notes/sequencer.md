@@ -16,8 +16,8 @@ A search that finds all four trial bands too fast measures band 0 as a fifth ste
 |---|---|---|
 | bias wait | 25 | |
 | four search steps | 4 x (8 + 32) | |
-| search done, loop closed | 185 | 762 to 827 ns (fb 230 to 270 MHz) |
-| with the fifth step | 225 | 924 ns |
+| search done, loop closed | 185 | 762 to 833 ns (fb 220 to 270 MHz at the end) |
+| with the fifth step | 225 | 924 to 927 ns |
 
 Each phase ends on the first fb edge after its count is reached, which adds about one fb cycle a phase to the 0.74 us of the counts.
 
