@@ -8,7 +8,7 @@ The reference side also watches fb. fb drives a 3-bit Gray counter, which is syn
 
 ## Band search
 
-After reset the sequencer waits 25 ref edges for the bias. When enable is set with manual clear, it runs a binary search with fine at 128. Each step drives `search_band` (the loop filter's preset while the loop is open), settles for 8 ref edges, and then counts fb cycles until the ref count has advanced by 32. More fb cycles than ref edges means the band is too fast. The search ends on the highest band that is not too fast. Unless that is band 15, the band above it has been measured on the way, and the sequencer closes on whichever of the two is nearer the target in relative terms, so acquisition starts within about half a band step and needs no band roll-over. The chosen band is applied one fb cycle before the loop closes, so the loop filter has loaded it.
+After reset the sequencer waits 25 ref edges for the bias. When enable is set with manual clear, it runs a binary search with fine at 128. Each step drives `search_band` (the loop filter's preset while the loop is open), settles for 8 ref edges, and then counts fb cycles until the ref count has advanced by 32. More fb cycles than ref edges means the band is too fast. The search ends on the highest band that is not too fast. Unless that is band 15, the band above it has been measured on the way, and the sequencer closes on whichever of the two is nearer the target in relative terms, so acquisition starts within about half a band step (at most 6.5 % off over a sweep of 25 targets in the testbench). The chosen band is applied one fb cycle before the loop closes, so the loop filter has loaded it.
 
 A search that finds all four trial bands too fast measures band 0 as a fifth step, because the four steps never test band 0 itself.
 
@@ -16,7 +16,7 @@ A search that finds all four trial bands too fast measures band 0 as a fifth ste
 |---|---|---|
 | bias wait | 25 | |
 | four search steps | 4 x (8 + 32) | |
-| search done, loop closed | 185 | 762 to 833 ns (fb 220 to 270 MHz at the end) |
+| search done, loop closed | 185 | 762 to 833 ns |
 | with the fifth step | 225 | 924 to 927 ns |
 
 Each phase ends on the first fb edge after its count is reached, which adds about one fb cycle a phase to the 0.74 us of the counts.
