@@ -53,6 +53,11 @@ module cel_logic
   logic       target_changed;
 
   logic [5:0] ref_gray;
+  logic [5:0] ref_count;
+  logic       fb_stopped;
+  logic       fb_stopped_pclk;
+  logic       dco_stopped;          // pclk flag, set by a stopped DCO while enabled
+  logic       dco_stopped_fb;
   logic       frozen;
   logic       discard;
   logic [2:0] extra_slips;
@@ -60,14 +65,15 @@ module cel_logic
   logic       ref_lost_now;
   logic       ref_lost_previous;
   logic       ref_lost_toggle;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic       resume;             // restarts the ramp filter's slew count
-  logic [19:0] code;              // for the ramp filter's feed-forward
-  logic [15:0] slew;              // for the ramp filter
-  /* verilator lint_on UNUSEDSIGNAL */
+
+  logic [19:0] code;
+  logic       ramp_step;
+  logic signed [19:0] feed_forward;
+  logic [3:0] search_band;
+  logic [3:0] preset_band;
+  logic [7:0] preset_fine;
 
   logic       closed;
-  logic [1:0] kp_sequencer;
   logic       locked;
   logic       lost_toggle;
   logic       settled;
@@ -117,7 +123,7 @@ module cel_logic
     .state           (state_pclk),
     .locked          (locked_pclk),
     .cal_done        (cal_done_pclk),
-    .cal_fail        (cal_fail_pclk),
+    .cal_fail        (cal_fail_pclk || dco_stopped),
     .lock_lost_toggle(lost_toggle_pclk),
     .ref_lost_now    (ref_lost_pclk),
     .ref_lost_toggle (ref_lost_toggle_pclk)
@@ -168,25 +174,29 @@ module cel_logic
   assign n_step = n != n_previous;
   assign target_changed = control.target_n != target_previous;
 
-  // REFERENCE MONITOR
-  cel_ref_gray #(.WIDTH(6)) ref_count (
-    .ref_clk(ref_clk),
-    .rst_n  (rst_n),
-    .gray   (ref_gray)
+  // REFERENCE COUNT AND MONITOR
+  cel_ref_count #(.WIDTH(6)) reference_count (
+    .ref_clk   (ref_clk),
+    .rst_n     (rst_n),
+    .clk       (fb),
+    .clk_rst_n (fb_rst_n),
+    .gray      (ref_gray),
+    .count     (ref_count),
+    .fb_stopped(fb_stopped)
   );
 
   cel_ref_monitor #(.WIDTH(6)) ref_monitor (
     .clk        (fb),
     .rst_n      (fb_rst_n),
     .ref_gray   (ref_gray),
+    .ref_count  (ref_count),
     .closed     (closed),
     .locked     (locked),
     .frozen     (frozen),
     .discard    (discard),
     .extra_slips(extra_slips),
     .rearm      (rearm),
-    .ref_lost   (ref_lost_now),
-    .resume     (resume)
+    .ref_lost   (ref_lost_now)
   );
 
   // Slips in an fb cycle without a ref edge wait for the monitor, which drops them in lock.
@@ -197,34 +207,50 @@ module cel_logic
   cel_sequencer sequencer (
     .clk       (fb),
     .rst_n     (fb_rst_n),
-    .enable    (control.enable),
-    .manual    (control.manual),
-    .gate_mode (control.gate_mode),
-    .kp_setting(control.kp),
-    .locked    (locked),
-    .closed    (closed),
-    .kp        (kp_sequencer),
-    .gate_en   (gate_en),
-    .cal_done  (cal_done),
-    .cal_fail  (cal_fail)
+    .enable     (control.enable && !dco_stopped_fb),
+    .manual     (control.manual),
+    .gate_mode  (control.gate_mode),
+    .kp_setting (control.kp),
+    .locked     (locked),
+    .frozen     (frozen),
+    .ref_count  (ref_count),
+    .closed     (closed),
+    .search_band(search_band),
+    .kp         (kp),
+    .gate_en    (gate_en),
+    .cal_done   (cal_done),
+    .cal_fail   (cal_fail)
   );
 
   // rstb resets cel_pfd only, and a rearm pulse from the monitor clears a pairing upset by a missing edge.
   assign rstb = closed && !rearm;
-  assign kp = frozen ? 2'd0 : kp_sequencer;
 
-  // N is applied as accepted until the ramp filter is built.
-  assign n = control.target_n;
-  assign slew = control.slew;
+  // RAMP FILTER
+  cel_ramp_filter ramp_filter (
+    .clk         (fb),
+    .rst_n       (fb_rst_n),
+    .run         (closed),
+    .frozen      (frozen),
+    .target_n    (control.target_n),
+    .slew        (control.slew),
+    .locked      (locked),
+    .code        (code),
+    .n           (n),
+    .step        (ramp_step),
+    .feed_forward(feed_forward)
+  );
 
   // LOOP FILTER
+  assign preset_band = control.manual ? control.band : search_band;
+  assign preset_fine = control.manual ? control.fine : FINE_RESET;
+
   cel_loop_filter loop_filter (
     .clk          (fb),
     .rst_n        (fb_rst_n),
     .closed       (closed),
     .frozen       (frozen),
-    .preset_band  (control.band),
-    .preset_fine  (control.fine),
+    .preset_band  (preset_band),
+    .preset_fine  (preset_fine),
     .ki           (control.ki),
     .kf           (control.kf),
     .shift        (control.shift),
@@ -232,8 +258,8 @@ module cel_logic
     .slips_ref    (slips_ref),
     .slip_fb      (slip_fb_applied),
     .release_clamp(n_step),
-    .step         (1'b0),
-    .feed_forward (20'sd0),
+    .step         (ramp_step),
+    .feed_forward (feed_forward),
     .settled      (settled),
     .band         (band_binary),
     .band_gray    (band),
@@ -282,6 +308,28 @@ module cel_logic
     .destination_clk  (pclk),
     .destination_rst_n(pclk_rst_n),
     .destination_data (state_pclk)
+  );
+
+  // STOPPED DCO
+  // A stopped DCO also stops the sequencer, so the failure is taken from the reference side and
+  // kept on pclk until enable is cleared. It withdraws the sequencer's enable once fb runs again.
+  cel_sync fb_stopped_sync (
+    .clk  (pclk),
+    .rst_n(pclk_rst_n),
+    .d    (fb_stopped),
+    .q    (fb_stopped_pclk)
+  );
+
+  always_ff @(posedge pclk or negedge pclk_rst_n) begin
+    if (!pclk_rst_n) dco_stopped <= 1'b0;
+    else dco_stopped <= control_pclk.enable && (dco_stopped || fb_stopped_pclk);
+  end
+
+  cel_sync dco_stopped_sync (
+    .clk  (fb),
+    .rst_n(fb_rst_n),
+    .d    (dco_stopped),
+    .q    (dco_stopped_fb)
   );
 
   cel_sync #(.WIDTH(6)) status_sync (

@@ -6,6 +6,7 @@ module cel_ref_monitor #(
   input  logic             rst_n,
 
   input  logic [WIDTH-1:0] ref_gray,       // ref domain Gray count of ref edges
+  input  logic [WIDTH-1:0] ref_count,      // the same count, synchronised on the rising edge of fb
   input  logic             closed,
   input  logic             locked,
 
@@ -13,8 +14,7 @@ module cel_ref_monitor #(
   output logic             discard,        // slips of this cycle dropped
   output logic [2:0]       extra_slips,    // ref-faster slips the toggle cannot show
   output logic             rearm,          // rstb low, changes on the falling edge of fb
-  output logic             ref_lost,
-  output logic             resume          // one cycle when the loop restarts after a loss
+  output logic             ref_lost
 );
 
   localparam logic [4:0] GOOD_EDGES = 5'd16;
@@ -27,11 +27,9 @@ module cel_ref_monitor #(
   logic [WIDTH-1:0] edge_count;
   logic [WIDTH-1:0] edge_count_previous;
 
-  // RISING-EDGE SAMPLE
-  // Two flops on the rising edge like the slip toggles, so multiple slips line up with the toggle.
-  logic [WIDTH-1:0] sync_first;
-  logic [WIDTH-1:0] slip_count;
-  logic [WIDTH-1:0] slip_count_previous;
+  // ref_count passes two flops on the rising edge like the slip toggles, so multiple slips line up
+  // with the toggle.
+  logic [WIDTH-1:0] ref_count_previous;
 
   logic [WIDTH-1:0] edges_fall;
   logic [WIDTH-1:0] edges_rise;
@@ -57,20 +55,16 @@ module cel_ref_monitor #(
     if (!rst_n) begin
       edge_count <= '0;
       edge_count_previous <= '0;
-      sync_first <= '0;
-      slip_count <= '0;
-      slip_count_previous <= '0;
+      ref_count_previous <= '0;
     end else begin
       edge_count <= binary(sample_fall);
       edge_count_previous <= edge_count;
-      sync_first <= ref_gray;
-      slip_count <= binary(sync_first);
-      slip_count_previous <= slip_count;
+      ref_count_previous <= ref_count;
     end
   end
 
   assign edges_fall = edge_count - edge_count_previous;
-  assign edges_rise = slip_count - slip_count_previous;
+  assign edges_rise = ref_count - ref_count_previous;
   assign empty = edges_fall == '0;
 
   // MULTIPLE REF SLIPS
@@ -96,7 +90,6 @@ module cel_ref_monitor #(
       mask <= 3'd0;
       good <= 5'd0;
       ref_lost <= 1'b0;
-      resume <= 1'b0;
       frozen <= 1'b0;
     end else if (!closed) begin
       empty_1 <= 1'b0;
@@ -104,13 +97,11 @@ module cel_ref_monitor #(
       mask <= 3'd0;
       good <= 5'd0;
       ref_lost <= 1'b0;
-      resume <= 1'b0;
       frozen <= 1'b0;
     end else begin
       empty_1 <= empty;
       empty_2 <= empty_1;
       frozen <= frozen_next;
-      resume <= 1'b0;
 
       if (mask != 3'd0) mask <= mask - 3'd1;
 
@@ -126,7 +117,6 @@ module cel_ref_monitor #(
         good <= 5'd0;
       end else if (good + 5'(edges_fall) >= GOOD_EDGES) begin
         ref_lost <= 1'b0;
-        resume <= 1'b1;
         mask <= REARM_MASK;
       end else begin
         good <= good + 5'(edges_fall);

@@ -3,11 +3,12 @@ import pytest
 from rtl_bench import run
 
 SOURCES = ["cel_sync.sv", "cel_reset_sync.sv", "cel_handshake.sv", "cel_regs.sv", "cel_sequencer.sv",
-           "cel_loop_filter.sv", "cel_lock_detect.sv", "cel_ref_gray.sv", "cel_ref_monitor.sv", "cel_logic.sv"]
+           "cel_loop_filter.sv", "cel_lock_detect.sv", "cel_ref_count.sv", "cel_ref_monitor.sv",
+           "cel_ramp_filter.sv", "cel_logic.sv"]
 
 
 @pytest.mark.parametrize("case", ["reset", "single_missing_edge", "outage", "fb_faster", "ref_faster",
-                                  "wait_lock_target"])
+                                  "wait_lock_target", "search", "dco_stopped"])
 def test_logic_case(tmp_path, case):
     output = run(tmp_path, "tb_logic", SOURCES, [f"case={case}"])
     assert f"case {case}" in output

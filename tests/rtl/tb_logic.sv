@@ -7,6 +7,8 @@ module tb_logic;
   real         ref_period = 4.0;
   real         fb_period = 4.0;
   real         fb_wobble = 0.004;     // every other fb edge late, so the decisions alternate
+  bit          fb_running = 1;
+  bit          fb_follows_band = 0;   // fb period set by the band, for the search
   int          skip_first = -1;       // ref edges with index in [skip_first, skip_last] are left out
   int          skip_last = -1;
   int          ref_index = 0;
@@ -71,9 +73,12 @@ module tb_logic;
     next_edge = 1.0 - fb_wobble / 2;
     forever begin
       #(next_edge + ((fb_index % 2 == 1) ? fb_wobble : 0.0) - $realtime);
-      fb = 1'b1;
-      fb_edges++;
+      if (fb_running) begin
+        fb = 1'b1;
+        fb_edges++;
+      end
       #0.6 fb = 1'b0;
+      if (fb_follows_band) fb_period = 4.0 * (1.13 ** (8.4 - real'(dut.band_binary)));
       fb_index++;
       next_edge = next_edge + fb_period;
     end
@@ -378,13 +383,23 @@ module tb_logic;
         fb_cycles(60);
         check("locked before the new target", lock);
         watch_lock = 0;
+        apb_write(ADDRESS_SLEW, 32'd40);
         apb_write(ADDRESS_TARGET, 32'd12);
         wait (!lock);
-        check("n follows the target", n == 5'd12);
+        edges_at = fb_edges;
+        fine_low = 0;
+        while (n != 5'd12) begin
+          @(posedge fb);
+          #0.3;
+          if (lock) fine_low = 1;
+        end
+        $display("n reached 12 %0d fb cycles after lock dropped", fb_edges - edges_at);
+        check("n ramps to 12 in 4 steps of 40 fb cycles", fb_edges - edges_at >= 150 && fb_edges - edges_at <= 165);
+        check("no lock during the ramp", fine_low == 0);
         edges_at = fb_edges;
         wait (lock);
-        $display("relocked %0d fb cycles after the new target took effect", fb_edges - edges_at);
-        check("locked again after a full window of 32", fb_edges - edges_at >= 32 && fb_edges - edges_at <= 34);
+        $display("relocked %0d fb cycles after the last N step", fb_edges - edges_at);
+        check("locked again a full window of 32 after the last step", fb_edges - edges_at >= 32 && fb_edges - edges_at <= 34);
         apb_read(ADDRESS_STATUS, word);
         check($sformatf("STATUS 0x%08h: n_now 12, locked, no lock_lost", word), word[12:8] == 5'd12 && word[1:0] == 2'b01);
         // the same target again keeps lock
@@ -393,6 +408,42 @@ module tb_logic;
         apb_write(ADDRESS_TARGET, 32'd12);
         fb_cycles(20);
         check("the same target keeps lock", !lock_dropped);
+    // BAND SEARCH AND PRESET
+    // fb runs 13 % faster a band, with the target between bands 8 and 9 (nearer 8).
+    end else if (name == "search") begin
+        fb_follows_band = 1;
+        #50 rst_n = 1'b1;
+        apb_write(ADDRESS_CONTROL, 32'd1);                      // enable, search
+        wait (rstb);
+        #0.5;
+        $display("loop closed on band %0d fine %0d after %.0f ns", dut.band_binary, fine, $realtime);
+        check("closed on the band nearest the target with fine 128", dut.band_binary == 4'd8 && fine == 8'd128);
+        apb_read(ADDRESS_STATUS, word);
+        check($sformatf("STATUS 0x%08h: cal_done, no cal_fail", word), word[3] && !word[4]);
+
+    // STOPPED DCO
+    end else if (name == "dco_stopped") begin
+        #50 rst_n = 1'b1;
+        close_loop(8'd16);
+        fb_cycles(40);
+        apb_read(ADDRESS_STATUS, word);
+        check($sformatf("STATUS 0x%08h with fb running: no cal_fail", word), !word[4]);
+        fb_running = 0;
+        #(20 * ref_period);
+        apb_read(ADDRESS_STATUS, word);
+        check($sformatf("STATUS 0x%08h with fb stopped: cal_fail", word), word[4]);
+        fb_running = 1;
+        fb_cycles(20);
+        apb_read(ADDRESS_STATUS, word);
+        check($sformatf("STATUS 0x%08h with fb running again: cal_fail kept, loop open", word), word[4] && !rstb);
+        apb_write(ADDRESS_CONTROL, 32'd0);
+        fb_cycles(20);
+        apb_read(ADDRESS_STATUS, word);
+        check($sformatf("STATUS 0x%08h after enable cleared: no cal_fail", word), !word[4]);
+        apb_write(ADDRESS_CONTROL, 32'd3);
+        fb_cycles(20);
+        check("loop closes again", rstb);
+
     end else begin
         $display("FAIL unknown case %s", name);
         errors++;
