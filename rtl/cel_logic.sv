@@ -205,8 +205,8 @@ module cel_logic
 
   // SEQUENCER
   cel_sequencer sequencer (
-    .clk       (fb),
-    .rst_n     (fb_rst_n),
+    .clk        (fb),
+    .rst_n      (fb_rst_n),
     .enable     (control.enable && !dco_stopped_fb),
     .manual     (control.manual),
     .gate_mode  (control.gate_mode),

@@ -2,7 +2,7 @@
 
 The loop logic has a small APB register block clocked by pclk. Every register is a 32-bit word at a word-aligned byte offset, and the low two address bits are ignored. Unused bits read as 0 and writes to them are dropped.
 
-Control fields reach the fb domain through a request and acknowledge handshake. Writes never stall the bus. After a write to CONTROL, TARGET, GAIN, LOCK, SHIFT or CODE the whole set of control fields crosses as soon as the handshake is free, so a burst of writes arrives in at most two crossings of a few fb cycles each. The fields take effect only while fb runs. Status comes back through two-flop synchronisers, and CODE and n_now are copied as one word by a second handshake, so they trail the loop by a few cycles.
+Control fields reach the fb domain through a request and acknowledge handshake. Writes never stall the bus. After a write to CONTROL, TARGET, SLEW, GAIN, LOCK, SHIFT or CODE the whole set of control fields crosses as soon as the handshake is free, so a burst of writes arrives in at most two crossings of a few fb cycles each. The fields take effect only while fb runs. Status comes back through two-flop synchronisers, and CODE and n_now are copied as one word by a second handshake, so they trail the loop by a few cycles.
 
 ## Map
 
@@ -12,20 +12,21 @@ Control fields reach the fb domain through a request and acknowledge handshake. 
 | | | | 1 | manual | 0 |
 | | | | 2 | gate_mode | 0 |
 | 0x04 | TARGET | RW | 4:0 | target_n | 8 |
-| 0x08 | SLEW | RW | 15:0 | slew, in fb cycles | 250 |
+| 0x08 | SLEW | RW | 15:0 | slew, fb cycles a ramp step | 250 |
 | 0x0C | GAIN | RW | 1:0 | kp, units of proportional drive | 1 |
 | | | | 15:8 | ki, 1/256 fine LSB a cycle | 16 |
 | | | | 23:16 | kf, fine LSBs a slip | 12 |
 | 0x10 | LOCK | RW | 7:0 | lock_window, fb cycles | 64 |
-| 0x14 | SHIFT | RW | 7:0 | shift, fine LSBs a band step | 184 |
-| 0x18 | CODE | RW | 3:0 | band: preset on write, integrator on read | 8 |
-| | | | 15:8 | fine: preset on write, integrator on read | 128 |
+| 0x14 | SHIFT | RW | 7:0 | shift, starting fine LSBs a band step | 184 |
+| 0x18 | CODE | RW | 3:0 | band: preset on write, applied band on read | 8 |
+| | | | 15:8 | fine: preset on write, applied fine on read | 128 |
 | 0x1C | STATUS | R, W1C | 0 | locked | 0 |
 | | | | 1 | lock_lost, sticky, write 1 to clear | 0 |
 | | | | 2 | ref_lost, sticky, write 1 to clear | 0 |
 | | | | 3 | cal_done | 0 |
 | | | | 4 | cal_fail | 0 |
 | | | | 5 | bad_target | 0 |
+| | | | 6 | ref_lost_now, live | 0 |
 | | | | 12:8 | n_now | 8 |
 
 ## Writes that are refused
@@ -34,10 +35,14 @@ A write of a TARGET value outside 8 to 16 leaves target_n unchanged, sets bad_ta
 
 ## Fields
 
-- enable and manual start the sequencer. With both set, the loop closes on the band and fine of CODE. With enable alone the band search would run, but it is not built yet, so the loop stays open and cal_fail is set. cal_done is set once the loop closes.
-- gate_mode 0 opens the output gate as soon as enable is set, and 1 opens it at the first lock.
-- The integrator holds the CODE preset while the loop is open, and a preset written while the loop is closed takes effect at the next start.
-- kp is applied only while the loop is closed. ki and kf act on the integrator, whose fraction has 8 bits below the fine LSB.
-- slew is stored for the ramp filter and has no effect yet. n_now follows target_n directly until the ramp filter is built.
-- locked needs lock_window fb cycles with no slip and no run of more than 8 equal decisions. A slip clears it and, when it was set, sets lock_lost.
-- ref_lost reads 0 because the loss-of-reference detector is not built.
+- enable and manual start the sequencer. With both set, the loop closes on the band and fine of CODE at the next fb edge. With enable alone the band search runs and the loop closes on the band it chose with fine at 128 (doc/notes/sequencer.md). cal_done is set once the loop closes.
+- cal_fail is set when the search finds the target outside every band, when a search phase gets no reference, and when the DCO stops while enable is set. The last is raised from the reference side and held on pclk until enable is written 0, because a stopped DCO also stops the fb domain.
+- gate_mode 0 opens the output gate at reset release and at every start, and 1 opens it at the first lock after a start. A disable or a cal_fail closes it until the next start.
+- The integrator holds its preset while the loop is open, and a preset written while the loop is closed takes effect at the next start.
+- kp is applied only while the loop is closed and the reference monitor is not holding the loop. ki and kf act on the integrator, whose fraction has 8 bits below the fine LSB.
+- slew crosses with the other control fields. While the loop is closed, n_now moves one step toward target_n every slew fb cycles. While it is open, n_now follows target_n at once.
+- A TARGET write that changes target_n clears locked, and this is not counted as a loss of lock. locked returns once n_now equals target_n and a full lock window has passed since the last N step. Writing the current value again changes nothing.
+- shift is the starting value of the 15 roll-over steps, one for each pair of adjacent bands. A SHIFT write loads every step again. The steps are then learned from settled codes (doc/notes/loop_filter.md).
+- locked needs lock_window fb cycles with no slip and no run of more than 8 equal decisions. A slip, such a run or a loss of reference clears it and, when it was set, sets lock_lost. The band roll-overs and the cycles held by the reference monitor do not clear it.
+- ref_lost_now is set when two fb cycles in a row see no reference edge while the loop is closed, and it clears when the loop resumes after 16 good reference edges. ref_lost is set with it and stays set until written 1. The ref_lost output of cel_logic is ref_lost_now.
+- CODE reads the band and fine applied to the DCO. Both lag the loop by a few fb cycles.
