@@ -1,0 +1,250 @@
+// Closed-loop testbench of cel_logic around a behavioural DCO whose band steps differ from SHIFT.
+`timescale 1ns / 1ps
+module tb_roll_loop;
+  import cel_common_pkg::*;
+
+  // DCO
+  // log f moves by LSB_SHARE a fine LSB, and band b + 1 at fine x runs as band b at x + STEP[b].
+  localparam real LSB_SHARE = 0.00087;
+  localparam real KP_LSB = 1.3;             // fine LSBs of one kp unit
+  localparam real REF_PERIOD = 4.0;
+  localparam int  N = 16;
+  int  step_lsb [15] = '{170, 175, 180, 165, 170, 200, 205, 166, 172, 175, 180, 185, 190, 195, 200};
+  real band_base [16];
+  real f_zero;
+  real drift = 0.0;                          // share of f
+  real drift_rate = 0.0;                     // share of f an fb cycle
+
+  logic        ref_clk = 1'b0;
+  logic        fb = 1'b0;
+  logic        pclk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [7:0]  paddr = 8'd0;
+  logic [31:0] pwdata = 32'd0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+  logic [3:0]  band;
+  logic [7:0]  fine;
+  logic        dith;
+  logic [1:0]  kp;
+  logic [4:0]  n;
+  logic        gate_en;
+  logic        rstb;
+  logic        lock;
+  logic        ref_lost;
+
+  logic        ref_set = 1'b0;
+  logic        fb_set = 1'b0;
+  logic        pbb = 1'b0;
+  logic        slip_r_t = 1'b0;
+  logic        slip_f_t = 1'b0;
+
+  int          errors = 0;
+
+  cel_logic dut (.*);
+
+  always #5 pclk = !pclk;
+
+  initial begin
+    #1;
+    forever begin
+      ref_clk = 1'b1;
+      #(REF_PERIOD / 2) ref_clk = 1'b0;
+      #(REF_PERIOD / 2);
+    end
+  end
+
+  function automatic real dco_frequency();
+    real code;
+    code = band_base[dut.band_binary] + real'(fine) + real'(dith);
+    code = code + (pbb ? 1.0 : -1.0) * real'(kp) * KP_LSB;
+    return f_zero * $exp(LSB_SHARE * code) * (1.0 + drift);
+  endfunction
+
+  // fb period from the code applied over the cycle; phase is carried exactly
+  initial begin
+    real period;
+    band_base[0] = 0.0;
+    for (int b = 1; b < 16; b++) band_base[b] = band_base[b-1] + real'(step_lsb[b-1]);
+    f_zero = 4.0 / $exp(LSB_SHARE * (band_base[8] + 200.0));
+    #1.1;
+    forever begin
+      fb = 1'b1;
+      period = real'(N) / dco_frequency();
+      #0.6 fb = 1'b0;
+      #(period - 0.6);
+      drift = drift + drift_rate;
+    end
+  end
+
+  // BEHAVIOURAL DETECTOR
+  always @(posedge ref_clk) begin
+    if (rstb) begin
+      if (ref_set) slip_r_t <= #0.03 !slip_r_t;
+      else begin
+        ref_set = 1'b1;
+        if (!fb_set) pbb <= #0.03 1'b1;
+      end
+    end
+  end
+
+  always @(posedge fb) begin
+    if (rstb) begin
+      if (fb_set) slip_f_t <= #0.03 !slip_f_t;
+      else begin
+        fb_set = 1'b1;
+        if (!ref_set) pbb <= #0.03 1'b0;
+      end
+    end
+  end
+
+  always @(posedge ref_set or posedge fb_set) begin
+    if (ref_set && fb_set) begin
+      #0.05;
+      ref_set = 1'b0;
+      fb_set = 1'b0;
+    end
+  end
+
+  always @(negedge rstb) begin
+    ref_set = 1'b0;
+    fb_set = 1'b0;
+    pbb = 1'b0;
+    slip_r_t = 1'b0;
+    slip_f_t = 1'b0;
+  end
+
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+    @(posedge pclk);
+    #0.1;
+    psel = 1'b1;
+    pwrite = 1'b1;
+    paddr = address;
+    pwdata = data;
+    @(posedge pclk);
+    #0.1;
+    penable = 1'b1;
+    @(posedge pclk);
+    #0.1;
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  // ROLL RECORD
+  // Slips are counted from a roll until the next roll, per boundary and crossing.
+  int crossings [15];
+  int first_slips [15];
+  int later_slips [15];
+  int later_rolls = 0;
+  int current = -1;
+  int slips_total = 0;
+  int rolls_total = 0;
+  int lock_drops = 0;
+  real last_ref = 0.0;
+  real phase_error = 0.0;
+  real worst_phase = 0.0;
+  real roll_time = 0.0;
+  int  lock_time [$];
+
+  // fb edge time against the nearest ref edge, positive when fb lags
+  always @(posedge ref_clk) last_ref = $realtime;
+  always @(posedge fb) begin
+    phase_error = $realtime - last_ref;
+    if (phase_error > REF_PERIOD / 2) phase_error = phase_error - REF_PERIOD;
+    if (dut.closed && (phase_error > worst_phase || -phase_error > worst_phase)) worst_phase = phase_error > 0 ? phase_error : -phase_error;
+  end
+
+  always @(posedge lock) if (roll_time > 0.0) begin
+    $display("%0.1f us locked again %0.0f fb cycles after the roll, worst phase error since %0.0f ps",
+             $realtime / 1000.0, ($realtime - roll_time) / REF_PERIOD, worst_phase * 1000.0);
+  end
+
+  always @(negedge lock) begin
+    lock_drops++;
+    $display("%0.1f us lock dropped", $realtime / 1000.0);
+  end
+
+  always @(posedge fb) begin
+    if (dut.rolled) begin
+      $display("%0.1f us worst phase error before the roll %0.0f ps", $realtime / 1000.0, worst_phase * 1000.0);
+      worst_phase = 0.0;
+      roll_time = $realtime;
+      current = dut.loop_filter.roll_up ? dut.loop_filter.band_state : dut.loop_filter.band_state - 1;
+      crossings[current]++;
+      rolls_total++;
+      if (crossings[current] > 1) later_rolls++;
+      $display("%0.1f us roll %s across boundary %0d, crossing %0d, entry %0d", $realtime / 1000.0,
+               dut.loop_filter.roll_up ? "up" : "down", current, crossings[current],
+               dut.loop_filter.table_entry[current]);
+    end
+    if (dut.slips_ref != 3'd0 || dut.slip_fb_applied) begin
+      slips_total++;
+      if (current >= 0) begin
+        if (crossings[current] == 1) first_slips[current]++;
+        else later_slips[current]++;
+      end
+    end
+  end
+
+  initial begin
+    for (int b = 0; b < 15; b++) begin
+      crossings[b] = 0;
+      first_slips[b] = 0;
+      later_slips[b] = 0;
+    end
+    #50 rst_n = 1'b1;
+    apb_write(ADDRESS_GAIN, {8'd0, 8'd12, 8'd16, 8'd1});
+    apb_write(ADDRESS_LOCK, 32'd32);
+    apb_write(ADDRESS_TARGET, 32'(N));
+    apb_write(ADDRESS_CODE, {16'd0, 8'd200, 8'd8});
+    apb_write(ADDRESS_CONTROL, 32'd3);
+    wait (lock);
+    $display("%0.1f us locked at band %0d fine %0d", $realtime / 1000.0, dut.band_binary, fine);
+
+    // drift down 5 % and up to +2 %, twice: two crossings of boundary 8 each way
+    repeat (2) begin
+      drift_rate = -0.00001;
+      wait (drift <= -0.05);
+      drift_rate = 0.00001;
+      wait (drift >= 0.02);
+    end
+    drift_rate = 0.0;
+    repeat (200) @(posedge fb);
+
+    $display("lock drops %0d", lock_drops);
+    $display("rolls %0d, slips %0d; boundary 8: crossings %0d, slips after the first %0d, after later ones %0d, entry %0d against %0d",
+             rolls_total, slips_total, crossings[8], first_slips[8], later_slips[8], dut.loop_filter.table_entry[8],
+             step_lsb[8]);
+    if (crossings[8] < 4) begin
+      $display("FAIL boundary 8 crossed %0d times, expected 4", crossings[8]);
+      errors++;
+    end
+    if (later_slips[8] != 0) begin
+      $display("FAIL %0d slips after later crossings of boundary 8", later_slips[8]);
+      errors++;
+    end
+    if (dut.loop_filter.table_entry[8] < 8'(step_lsb[8] - 3) || dut.loop_filter.table_entry[8] > 8'(step_lsb[8] + 3)) begin
+      $display("FAIL entry 8 is %0d, the band step is %0d", dut.loop_filter.table_entry[8], step_lsb[8]);
+      errors++;
+    end
+    if (!lock) begin
+      $display("FAIL not locked at the end");
+      errors++;
+    end
+    if (errors == 0) $display("PASS");
+    else $display("FAIL %0d errors", errors);
+    $finish;
+  end
+
+  initial begin
+    #2000000;
+    $display("FAIL time-out");
+    $finish;
+  end
+
+endmodule

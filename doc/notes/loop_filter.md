@@ -13,6 +13,8 @@ A bank line settles in about 0.5 ns against about 50 ps for a fine bit, so a ban
 
 The word in between is never faster than either end, because its band and its fine are each no higher than those of one end. The dither bit is 0 in the held cycle of a roll down. tests/rtl/tb_loop_filter.sv checks the word sequence of both rolls and of a feed-forward step that needs two rolls.
 
+The price is one fb cycle on a word about one band step slow. In the closed-loop testbench (tests/rtl/tb_roll_loop.sv, behavioural DCO with a 0.087 % LSB and band steps of 166 to 205 LSB, N = 16, kp 1, ki 16) every roll costs about 650 ps of phase. The loop takes it back without a slip, but the run of equal decisions clears locked for 240 to 270 fb cycles. Moving the speeding half to the falling edge of fb, two DCO periods after the rising edge, would cut the loss to about one eighth, if the bank settles within those two periods.
+
 ## Roll-over table
 
 The band step in fine LSBs differs from band to band and over the corners (159 to 208 LSB in the blocks bench), so one shift leaves roll-over errors of a few percent. The filter keeps one step for each of the 15 band boundaries. Every step starts at SHIFT, and a SHIFT write reloads all of them.
@@ -24,7 +26,9 @@ A step is learned from the loop itself:
 - One correction is limited to 32 LSB, and a step is kept within 32 to 224 LSB, so a roll can never land outside the other roll threshold.
 - A new roll, an N step, a freeze by the reference monitor or an open loop cancels a pending correction.
 
-The bang-bang limit cycle leaves about 1 to 2 LSB of noise in each correction, which is well inside the tolerance of a roll-over. tests/rtl/tb_loop_filter.sv checks a roll up with a walk of +10 LSB (step 184 to 174), a roll down with a walk of +50 LSB (bounded to +32), a correction cancelled by an N step and a SHIFT reload.
+The bang-bang limit cycle leaves about 1 to 2 LSB of noise in each correction. Drift that continues between the roll and the end of the lock window also enters it, always in the sense that makes the step too small, because a drift causes the roll. tests/rtl/tb_loop_filter.sv checks a roll up with a walk of +10 LSB (step 184 to 174), a roll down with a walk of +50 LSB (bounded to +32), a correction cancelled by an N step and a SHIFT reload.
+
+In the closed-loop testbench the DCO drifts by 7 % at 0.001 % a reference cycle, twice each way across the boundary between bands 8 and 9, whose true step is 172 LSB against SHIFT 184. The first crossing slips once and sets the step to 168, and the three later crossings leave it at 169 and 170 with no slip.
 
 ## Dither
 
