@@ -74,7 +74,10 @@ module cel_loop_filter
   logic signed [22:0] code_sum;
 
   // STEP
-  assign slip_step = $signed({6'd0, kf, 8'd0}) * $signed({19'd0, slips_ref})
+  // kf times the slip count by shifts, so no multiplier is built
+  assign slip_step = (slips_ref[0] ? $signed({6'd0, kf, 8'd0}) : 22'sd0)
+                   + (slips_ref[1] ? $signed({5'd0, kf, 9'd0}) : 22'sd0)
+                   + (slips_ref[2] ? $signed({4'd0, kf, 10'd0}) : 22'sd0)
                    - (slip_fb ? $signed({6'd0, kf, 8'd0}) : 22'sd0);
 
   // While clamped after a ref-faster slip, upward integral steps are dropped.
