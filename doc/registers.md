@@ -43,6 +43,6 @@ A write of a TARGET value outside 8 to 16 leaves target_n unchanged, sets bad_ta
 - slew crosses with the other control fields. While the loop is closed, n_now moves one step toward target_n every slew fb cycles. While it is open, n_now follows target_n at once.
 - A TARGET write that changes target_n clears locked, and this is not counted as a loss of lock. locked returns once n_now equals target_n and a full lock window has passed since the last N step. Writing the current value again changes nothing.
 - shift is the starting value of the 15 roll-over steps, one for each pair of adjacent bands. A SHIFT write loads every step again. The steps are then learned from settled codes (doc/notes/loop_filter.md).
-- locked needs lock_window fb cycles with no slip and no run of more than 8 equal decisions. A slip, such a run or a loss of reference clears it and, when it was set, sets lock_lost. The band roll-overs and the cycles held by the reference monitor do not clear it.
+- locked needs lock_window fb cycles with no slip and no run of more than 8 equal decisions. A slip, such a run or a loss of reference clears it and, when it was set, sets lock_lost. The cycles held by the reference monitor neither count toward it nor clear it.
 - ref_lost_now is set when two fb cycles in a row see no reference edge while the loop is closed, and it clears when the loop resumes after 16 good reference edges. ref_lost is set with it and stays set until written 1. The ref_lost output of cel_logic is ref_lost_now.
 - CODE reads the band and fine applied to the DCO. Both lag the loop by a few fb cycles.
