@@ -23,6 +23,7 @@ MODEL_BLOCKS = ["cel_model_ref.sv", "cel_model_dco.sv", "cel_model_mmd.sv", "cel
 T_REF = 4e-9
 REF_START = 2e-9
 RESET_RELEASE = 20e-9
+OPEN_NS = 400.0            # preset held with the loop open before a manual start
 
 # REGISTERS
 CONTROL, TARGET, SLEW, GAIN, LOCK, SHIFT, CODE, STATUS = range(0, 0x20, 4)
@@ -485,7 +486,8 @@ def manual_start(params, n, at_ns=25.0, gains=None, lock_window=None, band=None,
              write(at_ns, GAIN, gain_word(gains["kp"], gains["ki"], gains["kf"]))]
     if lock_window:
         lines.append(write(at_ns, LOCK, lock_window))
-    return lines + [write(at_ns, CONTROL, ENABLE | MANUAL)]
+    # The preset drives the DCO while the loop is open, so it is settled when the loop closes.
+    return lines + [write(at_ns, CONTROL, MANUAL), write(at_ns + OPEN_NS, CONTROL, ENABLE | MANUAL)]
 
 
 def lock_rise(trace):
@@ -698,9 +700,9 @@ def phase_step_errors(params, band, fine, kp, ki, step, cycles, folder=None, kf=
             write_params(folder / "params.txt", params, "celbench.model.phase_step_errors")
             params = folder / "params.txt"
         runner = Runner(folder, params)
-    script = [write(25, TARGET, 16), write(25, CODE, band | (fine << 8)),
-              write(25, GAIN, gain_word(kp, ki, kf)), write(25, LOCK, 16),
-              write(25, CONTROL, ENABLE | MANUAL), f"{200 + (cycles + 8) * T_REF * 1e9:.3f} end"]
+    script = manual_start(runner.params, 16, gains={"kp": kp, "ki": ki, "kf": kf}, lock_window=16,
+                          band=band, fine=fine)
+    script.append(f"{600 + (cycles + 8) * T_REF * 1e9:.3f} end")
     trace = runner.run("case_phase_step", script,
                        ["+ref_lead_ps=0", f"+ref_step_ps={step * 1e12:.4f}", "+ref_step_cycle=3"])
     if trace.synchronous is None:
