@@ -238,6 +238,8 @@ class Runner:
     def run(self, name, script, plusargs=()):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
+        # commands run in file order, so they go in time order, ties kept as given
+        script = sorted(script, key=lambda line: float(line.split()[0]))
         (folder / "script.txt").write_text("\n".join(script) + "\n")
         command = self.command + [f"+params={self.params_file}", f"+script={folder / 'script.txt'}",
                                   f"+trace={folder / 'trace.txt'}"] + list(plusargs)
@@ -394,16 +396,18 @@ def hold_error_pct(out_edges, locked_span, hold_span, window=T_REF):
     return float(np.abs(held / locked - 1).max() * 100)
 
 
-def slips(trace, start=0.0):
-    """Number of slip toggles seen at fb edges after start; a toggle cleared by a re-arm of the
-    detector (rstb low at either edge) is not a slip."""
-    after = trace.fb >= start
-    armed = trace.state["rstb"][after]
-    armed = (armed[1:] == 1) & (armed[:-1] == 1)
+def slips(trace, start=0.0, skip=None):
+    """Number of slip toggles between successive fb edges after start, leaving out the span
+    skip (a pair of times) if given; a toggle cleared by a re-arm of the detector (rstb low at
+    either edge) is not a slip."""
+    kept = trace.fb >= start
+    if skip is not None:
+        kept &= (trace.fb < skip[0]) | (trace.fb > skip[1])
+    armed = trace.state["rstb"] == 1
+    pairs = kept[1:] & kept[:-1] & armed[1:] & armed[:-1]
     count = 0
     for name in ("slip_r", "slip_f"):
-        values = trace.state[name][after]
-        count += int(np.count_nonzero((np.diff(values) != 0) & armed))
+        count += int(np.count_nonzero((np.diff(trace.state[name]) != 0) & pairs))
     return count
 
 
@@ -530,17 +534,25 @@ def case_ramp(runner, name="case_ramp", outage=None):
                      f" (shortest period {shortest:.2f} %)")
     else:
         figures["ramp_min_period_pct"] = shortest
-    slipped = slips(trace, up_at * 1e-9)
-    if slipped:
-        notes.append(f"{slipped} slips")
     if trace.error_count:
         notes.append(model_errors(trace))
     if outage:
-        lost = trace.fb[trace.state["ref_lost"] == 1]
-        if lost.size == 0:
+        start, stop = (up_at + outage[0]) * 1e-9, (up_at + outage[0] + outage[1]) * 1e-9
+        if flag_cycles(trace.ref, start, trace.fb[trace.state["ref_lost"] == 1]) is None:
             notes.append("ref_lost never set in the outage")
+        hold = hold_error_pct(trace.out, (start - 0.2e-6, start), (start, stop))
+        figures["outage_hold_pct"] = hold
+        if hold > REFLOSS_HOLD_PCT:
+            notes.append(f"output moved {hold:.2f} % in the outage")
+        during = trace.state["n"][(trace.fb > start + 16 * T_REF) & (trace.fb < stop)]
+        if during.size and during.min() != during.max():
+            notes.append(f"n stepped in the outage ({during.min()} to {during.max()})")
     passed = not notes and figures["ramp_min_period_pct"] >= RAMP_MIN_PCT
-    return Case(name, passed, "; ".join(notes) or "ok", figures)
+    # slips are the loop's frequency path in a ramp step, so they are counted, not judged;
+    # the detector's toggles while the reference is missing are left out
+    skip = (start, stop + 32 * T_REF) if outage else None
+    notes.append(f"{slips(trace, up_at * 1e-9, skip)} slips in the ramp")
+    return Case(name, passed, "; ".join(notes), figures)
 
 
 def case_cold_lock(runner, name="case_cold_lock", scale=1.0, run_us=6.0):

@@ -270,3 +270,12 @@ def test_slips_skip_a_rearm():
     state["rstb"][4] = 1
     assert model.slips(trace) == 2
     assert model.slips(trace, 2.5 * T_REF) == 1
+
+
+def test_slips_skip_a_span():
+    state = {name: np.zeros(8, dtype=int) for name in model.STATE_FIELDS}
+    state["rstb"][:] = 1
+    state["slip_r"][:] = [0, 1, 1, 0, 1, 0, 0, 1]
+    trace = model.Trace(np.arange(8) * T_REF, np.arange(8) * T_REF, state, np.zeros(0))
+    assert model.slips(trace) == 5
+    assert model.slips(trace, skip=(2.5 * T_REF, 5.5 * T_REF)) == 2
