@@ -1,6 +1,7 @@
 """The event-driven model: build, runs from a script, trace reading and the model's figures."""
 
 import argparse
+import importlib.util
 import math
 import resource
 import subprocess
@@ -841,6 +842,27 @@ def report(runner, cases, rows, source):
         print("model bandwidth_mhz and jitter_ps: not built (no DCO noise coefficients in the parameters)")
 
 
+NOISE_KEYS = ("dco_white_c", "dco_flicker_b", "dco_noise_f0")
+
+
+def add_noise(context, params):
+    """DCO noise coefficients from the noise budget at the code that holds 4.0 GHz, where the
+    budget exists; without it the noise stays off and the noise rows are not built."""
+    if importlib.util.find_spec("celbench.noise") is None:
+        print("model: no noise budget in this revision, so the DCO noise is off")
+        return
+    from . import noise
+
+    band, fine = preset(params, 16)
+    coefficients = noise.dco_noise(context, band, fine)
+    missing = [key for key in NOISE_KEYS if key not in coefficients]
+    if missing:
+        raise ValueError(f"the noise budget gave no {', '.join(missing)}")
+    params.scalars.update({key: float(coefficients[key]) for key in NOISE_KEYS})
+    print(f"model noise at band {band}, fine {fine}: " + ", ".join(
+        f"{key} {params.scalars[key]:.4g}" for key in NOISE_KEYS) + " (estimate from device noise)")
+
+
 def bench(context, sweep):
     """Fit the model at the bench's corner from its own runs and sweep, then run the cases."""
     from . import fit
@@ -849,6 +871,7 @@ def bench(context, sweep):
     folder = context.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
     params = fit.fit(context, sweep)
+    add_noise(context, params)
     params_file = folder / "params.txt"
     write_params(params_file, params, f"celbench.model.bench (signoff bench at {context.corner})")
     fitted = ", ".join(f"{key} {params.scalars[key]:.4g}" for key in SCALARS if key in params.scalars)
