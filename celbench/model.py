@@ -792,9 +792,9 @@ def guarded(case, runner, name, **options):
         return Case(name, False, f"no figure: {error}")
 
 
-def run_cases(folder, params_file):
+def run_cases(folder, params_file, simulator="verilator"):
     """Every model case from one parameter file; returns the runner, the cases and the rows."""
-    runner = Runner(folder, params_file)
+    runner = Runner(folder, params_file, simulator)
     cases = [guarded(case_ramp, runner, "case_ramp"),
              guarded(case_cold_lock, runner, "case_cold_lock"),
              guarded(case_cold_lock, runner, "case_cold_lock_dco_high", scale=1.1),
@@ -887,9 +887,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the model's cases from a parameter file.")
     parser.add_argument("--params", default=str(DEFAULT_PARAMS))
     parser.add_argument("--folder", default=str(ROOT / "build" / "model"))
+    parser.add_argument("--simulator", choices=("verilator", "icarus"), default="verilator")
     arguments = parser.parse_args(argv)
     started = cpu_seconds()
-    runner, cases, rows = run_cases(Path(arguments.folder).resolve(), arguments.params)
+    runner, cases, rows = run_cases(Path(arguments.folder).resolve(), arguments.params,
+                                    arguments.simulator)
     report(runner, cases, rows, arguments.params)
     print(f"cpu_s = {cpu_seconds() - started:.0f}")
     return 0
