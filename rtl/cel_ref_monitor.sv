@@ -18,6 +18,7 @@ module cel_ref_monitor #(
 );
 
   localparam logic [4:0] GOOD_EDGES = 5'd16;
+  localparam logic [4:0] UNSEEN_CYCLES = 5'd16;
   localparam logic [2:0] REARM_MASK = 3'd4;
 
   // FALLING-EDGE SAMPLE
@@ -34,6 +35,9 @@ module cel_ref_monitor #(
   logic [WIDTH-1:0] edges_fall;
   logic [WIDTH-1:0] edges_rise;
   logic             empty;
+  logic [1:0]       armed;          // cycles since the loop closed, up to 2
+  logic             ref_seen;       // the count has moved since reset
+  logic [4:0]       unseen;         // closed cycles before the count first moved
   logic             empty_1;        // the pair two decisions back
   logic             empty_2;        // the pair three decisions back
   logic [2:0]       mask;
@@ -65,7 +69,15 @@ module cel_ref_monitor #(
 
   assign edges_fall = edge_count - edge_count_previous;
   assign edges_rise = ref_count - ref_count_previous;
-  assign empty = edges_fall == '0;
+  // The two counts that end on or before the closing edge belong to the open loop. The count
+  // misses the first two ref edges after reset, which release its reset synchroniser, so cycles
+  // are judged only once it has moved.
+  assign empty = armed == 2'd2 && ref_seen && edges_fall == '0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) ref_seen <= 1'b0;
+    else if (edges_fall != '0) ref_seen <= 1'b1;
+  end
 
   // MULTIPLE REF SLIPS
   // k ref edges in one fb cycle are k - 1 ref-faster slips, and the synchronised toggle shows only
@@ -79,7 +91,7 @@ module cel_ref_monitor #(
   // empty_1 lines up with the decision the integrator takes this cycle, and empty_2 with the slip
   // toggle that a missing edge leaves one fb edge later.
   assign rearm_request = closed && !ref_lost && empty_2 && !empty_1 && locked && mask == 3'd0;
-  assign discard = closed && (ref_lost || mask != 3'd0 || (empty_2 && (empty_1 || locked)));
+  assign discard = closed && (ref_lost || !ref_seen || mask != 3'd0 || (empty_2 && (empty_1 || locked)));
   assign frozen_next = closed && (ref_lost || empty || empty_1 || mask > 3'd1 || rearm_request
                                   || (empty_1 && empty_2));
 
@@ -91,7 +103,11 @@ module cel_ref_monitor #(
       good <= 5'd0;
       ref_lost <= 1'b0;
       frozen <= 1'b0;
+      armed <= 2'd0;
+      unseen <= 5'd0;
     end else if (!closed) begin
+      armed <= 2'd0;
+      unseen <= 5'd0;
       empty_1 <= 1'b0;
       empty_2 <= 1'b0;
       mask <= 3'd0;
@@ -99,6 +115,9 @@ module cel_ref_monitor #(
       ref_lost <= 1'b0;
       frozen <= 1'b0;
     end else begin
+      if (armed != 2'd2) armed <= armed + 2'd1;
+      if (ref_seen) unseen <= 5'd0;
+      else if (unseen != UNSEEN_CYCLES) unseen <= unseen + 5'd1;
       empty_1 <= empty;
       empty_2 <= empty_1;
       frozen <= frozen_next;
@@ -107,7 +126,7 @@ module cel_ref_monitor #(
 
       // LOSS AND RETURN
       if (!ref_lost) begin
-        if (empty_1 && empty_2) begin
+        if ((empty_1 && empty_2) || unseen == UNSEEN_CYCLES) begin
           ref_lost <= 1'b1;
           good <= 5'd0;
         end else if (rearm_request) begin

@@ -448,6 +448,57 @@ module tb_logic;
         fb_cycles(20);
         check("loop closes again", rstb);
 
+    // LOOP CLOSED AROUND THE START OF THE REFERENCE
+    end else if (name == "late_reference") begin
+        skip_first = 0;
+        skip_last = 1000000;
+        #50 rst_n = 1'b1;
+        close_loop(8'd16);
+        skip_last = ref_index;
+        fine_low = 0;
+        repeat (20) begin
+          @(posedge fb);
+          #0.3;
+          if (dut.frozen) fine_low++;
+        end
+        check($sformatf("reference from the cycle after closing: %0d cycles held", fine_low), fine_low == 0);
+        fb_cycles(60);
+        check("no ref_lost, locked", !ref_lost_seen && lock);
+
+        apb_write(ADDRESS_CONTROL, 32'd0);
+        skip_first = ref_index + 1;
+        skip_last = 1000000;
+        fb_cycles(5);
+        apb_write(ADDRESS_CONTROL, 32'd3);
+        wait (rstb);
+        fb_cycles(8);
+        check("closing without a reference sets ref_lost", ref_lost);
+        skip_last = ref_index;
+        edges_at = ref_edges;
+        wait (!ref_lost);
+        check("resumes after 16 to 18 ref edges", ref_edges - edges_at >= 16 && ref_edges - edges_at <= 18);
+        fb_cycles(60);
+        check("locked after the resume", lock);
+
+    // NO REFERENCE FROM RESET ON
+    end else if (name == "no_reference") begin
+        skip_first = 0;
+        skip_last = 1000000;
+        #50 rst_n = 1'b1;
+        close_loop(8'd16);
+        edges_at = fb_edges;
+        wait (ref_lost);
+        $display("ref_lost %0d fb cycles after closing without a reference", fb_edges - edges_at);
+        check("ref_lost within 16 to 18 fb cycles", fb_edges - edges_at >= 16 && fb_edges - edges_at <= 18);
+        check("no slip applied without a reference", applied_fb == 0 && applied_ref == 0);
+        skip_last = ref_index;
+        edges_at = ref_edges;
+        wait (!ref_lost);
+        $display("resumed after %0d ref edges, two of them for the count's reset", ref_edges - edges_at);
+        check("resumes after 18 to 20 ref edges", ref_edges - edges_at >= 18 && ref_edges - edges_at <= 20);
+        fb_cycles(60);
+        check("locked after the resume", lock);
+
     end else begin
         $display("FAIL unknown case %s", name);
         errors++;

@@ -46,6 +46,8 @@ cel_ref_count keeps a 6-bit Gray count of ref edges. The monitor samples it on t
 | second empty cycle in a row | ref_lost set, slips dropped, integrator, kp and ramp held |
 | 16 good ref edges after a loss | ref_lost cleared, rstb low for one fb cycle, four more cycles held, then the loop resumes from the held code and the ramp's slew count starts again |
 
+The two counts that end on or before the fb edge that closes the loop are not judged. The count also misses the first two ref edges after reset, which release its reset synchroniser, so until it has moved once the monitor judges no cycle and drops every slip. A loop closed with no reference at all sets ref_lost after 16 fb cycles. The loop bench closes the loop about one fb cycle before its first reference edge, and this keeps that start free of holds.
+
 rstb changes on the falling edge of fb, so the detector is released half an fb cycle away from the edges it pairs. The pulse clears cel_pfd's slip toggles as well, so the four cycles after it also drop slips. A real fb-faster slip leaves one empty cycle, and two in a row only if fb runs at twice the reference. The monitor does nothing while the loop is open. In the testbench, with a behavioural detector, ref_lost rises 4 reference periods after the first missing edge, and the loop resumes after 16 good edges.
 
 ## Several ref slips in one fb cycle
