@@ -2,18 +2,20 @@
 
 We ran the model's cases at tt from `model/params_tt.txt` (`make model PARAMS=model/params_tt.txt`), with the logic of this revision: band search, ramp filter, reference monitor and per-boundary roll-over shifts integrated into cel_logic. The gains are the register defaults (kp 1, ki 16, kf 12), as the bring-up driver writes them, except in the phase-step case, which uses the loop bench's gains (kp 3, ki 8).
 
-| case | result | figure |
-|---|---|---|
-| ramp 8 to 16 and back, one step a microsecond | pass, 40 slips in the steps | shortest period 99.46 % |
-| cold start, N = 16 | no lock within 6 us | none |
-| cold start, DCO 10 % high | no lock within 6 us | none |
-| outage of 2 us in lock | flag and hold met, no lock within 3 us of the return | 5.0 periods, 0.030 % |
-| outage of 2 us in a ramp | pass | hold 0.81 % |
-| 10,000 locked cycles | pass | |
-| DCO drifting 3 % in 20 us | pass | |
-| one missing reference edge | pass | |
-| every band edge crossed in lock | 21 slips | |
-| 20 ps phase step from the preset codes | pass | peak 18.1 ps |
+| case | result at tt | figure at tt | figure at ss |
+|---|---|---|---|
+| ramp 8 to 16 and back, one step a microsecond | pass, 40 slips in the steps | shortest period 99.46 % | 99.32 % |
+| cold start, N = 16 | no lock within 6 us | none | none |
+| cold start, DCO 10 % high | no lock within 6 us | none | none |
+| outage of 2 us in lock | flag and hold met, no lock within 3 us of the return | 5.0 periods, 0.044 % | 5.0 periods, 0.050 % |
+| outage of 2 us in a ramp | pass | hold 0.81 % | 0.90 % |
+| 10,000 locked cycles | pass | | |
+| DCO drifting 3 % in 20 us | pass, lock dropped 5 times | | |
+| one missing reference edge | pass (fails at ss: lock dropped) | | |
+| every band edge crossed in lock | 21 slips, lock dropped 618 times | | |
+| 20 ps phase step from the preset codes | pass | peak 18.1 ps | 16.9 ps |
+
+The tt column comes from `model/params_tt.txt`; the ss column comes from the blocks bench's own fit at ss (`signoff sim signoff/celtileclock.toml blocks --corner ss`), run before the last change of the reference monitor, so its outage figures may move slightly.
 
 ## Phase acquisition at the register defaults
 
@@ -24,6 +26,10 @@ With other gains the same cold start locks within the row: 2.64 us at kp 3 and k
 ## Band edges
 
 Drifting the DCO so that the locked loop rolls up through all 16 bands gives one slip at the first crossing of each boundary. The per-boundary shift is learned only after a boundary has been crossed once, and the reset shift of 184 LSBs leaves about 12 LSBs (about 1 %) at tt, where the band steps are 172 to 175 LSBs.
+
+## Lock flag in steady drift and after a missing edge
+
+The lock detector reads a run of more than 8 equal decisions as slewing. A DCO that drifts 3 % in 20 us keeps the loop locked with no slip, but lock drops 5 times, and while it follows the faster drift of the band-edge case it drops 618 times. At ss the freeze after one missing reference edge lets the phase move about 5 ps, and the run of 11 equal decisions that corrects it clears lock for 72 ns. Each drop sets the sticky lock_lost, so software sees a loss of lock that did not happen.
 
 ## Outage in a ramp
 
