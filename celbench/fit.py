@@ -8,9 +8,8 @@ import numpy as np
 
 from . import blocks, dco, measure, model, spice
 
-# Not measured yet; a first-order bank settling of about 0.5 ns to 0.1 %, as the transistor
-# runs of a roll-over showed, until the blocks bench measures it.
-BAND_TAU_PS_DEFAULT = 170.0
+BAND_SWITCH_AT = 1.5e-9
+BAND_STOP = 4.5e-9
 # A constant delay to clk_out moves no period, so the output divider's delay is not measured.
 OUTDIV_DELAY_PS_DEFAULT = 0.0
 
@@ -60,6 +59,92 @@ def kp_weight(context, table, target=16 * 250e6):
     if weight <= 0:
         raise spice.SimulationError(f"band {band}: kp drive slows the DCO ({weight})")
     return weight
+
+
+# BANK SETTLING
+
+def band_deck(context, band, fine, data_file):
+    """cel_bias and cel_dco stepping from band to band + 1 through the kit buffers that drive
+    the band lines in cel_analog; fine and the other inputs are held."""
+    vdd = "{vdd}"
+    before, after = dco.gray(band), dco.gray(band + 1)
+    lines = []
+    for bit in range(4):
+        low, high = (before >> bit) & 1, (after >> bit) & 1
+        if low == high:
+            lines.append(f"Vband{bit} band{bit}_l 0 {{{low}*vdd}}")
+        else:
+            start, end = (vdd, 0) if low else (0, vdd)
+            lines.append(f"Vband{bit} band{bit}_l 0 pwl(0 {start} {BAND_SWITCH_AT:.4e} {start}"
+                         f" {BAND_SWITCH_AT + 20e-12:.4e} {end})")
+        lines.append(f"Xb_band{bit} 0 VDD band{bit}_l band{bit} {BUFFER}")
+        lines.append(f"Cw_band{bit} band{bit} 0 {{1f*wires}}")
+    held = "".join(line for line in dco.code_sources(band, fine).splitlines(keepends=True)
+                   if not line.startswith("Vband"))
+    return ("DCO across a band step\n"
+            + context.includes()
+            + "VDD VDD 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\nVpd_bias pd_bias 0 0\n"
+            + "\n".join(lines) + "\n" + held
+            + "Xbias VDD 0 pd_bias vbp cel_bias\n"
+            "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
+            " dith kp0 kp1 pbb ck cel_dco\n"
+            "Cck ck 0 {3f + 1f*wires}\nCvbp vbp 0 {1f*wires}\n"
+            + spice.control_block(f"tran 5p {BAND_STOP:.4e} 0 2p", ["v(ck)"], data_file)
+            + ".end\n")
+
+
+def settled_edges(first, stop, f0, f1, switch, delay, tau):
+    """Rising edges of a clock that runs at f0 from an edge at first, and from switch + delay
+    approaches f1 with the time constant tau."""
+    start = switch + delay
+    time = np.arange(first, stop, 0.25e-12)
+    late = np.maximum(time - start, 0.0)
+    phase = f0 * (np.minimum(time, start) - first) + f1 * late + (f0 - f1) * tau * (1 - np.exp(-late / tau))
+    return np.interp(np.arange(1, int(phase[-1]) + 1), phase, time)
+
+
+def settling_fit(edges, switch, settle=0.8e-9, tail=0.8e-9):
+    """Delay and first-order time constant of the frequency after a switch, from clock edges.
+
+    The frequencies before (periods from settle to the switch) and after (the last tail
+    seconds) are means; delay and time constant are chosen on a grid so that the edges of
+    settled_edges, started from the last edge before the switch, lie nearest the measured
+    ones in the rms.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 8 or np.any(np.diff(edges) <= 0) or not np.all(np.isfinite(edges)):
+        raise ValueError("need at least 8 increasing edges")
+    before = edges[(edges > settle) & (edges <= switch)]
+    after = edges[edges > edges[-1] - tail]
+    if before.size < 3 or after.size < 3:
+        raise ValueError("too few edges before the switch or at the end")
+    f0 = (before.size - 1) / (before[-1] - before[0])
+    f1 = (after.size - 1) / (after[-1] - after[0])
+    measured = edges[edges > before[-1]]
+    best = None
+    for delay in np.arange(0, 600e-12, 5e-12):
+        for tau in np.arange(10e-12, 600e-12, 5e-12):
+            predicted = settled_edges(before[-1], edges[-1] + 1e-9, f0, f1, switch, delay, tau)
+            if predicted.size < measured.size:
+                continue
+            error = np.sqrt(np.mean((predicted[:measured.size] - measured) ** 2))
+            if best is None or error < best[0]:
+                best = (error, delay, tau)
+    if best is None:
+        raise ValueError("no settling fits the edges")
+    return best[1], best[2]
+
+
+def measure_band_tau(context, table, target=16 * 250e6):
+    """Delay and time constant of the bank's settling at the band that holds target, one band
+    up at fine 128, from the middle of the band line's source edge."""
+    band = min(range(15), key=lambda b: abs(np.interp(128, *table[b]) - target))
+    folder = context.folder / "fit_band"
+    spice.run(band_deck(context, band, 128, "band.txt"), folder, "band", BAND_STOP)
+    data = measure.read_wrdata(folder / "band.txt", ["v(ck)"])
+    edges = measure.crossings(data["time"], data["v(ck)"], context.vdd / 2, "rise")
+    delay, tau = settling_fit(edges, BAND_SWITCH_AT + 10e-12)
+    return {"band_delay_ps": delay * 1e12, "band_tau_ps": tau * 1e12}
 
 
 # DETECTOR
@@ -242,8 +327,8 @@ def fit(context, sweep=None):
     """Parameters of the model at this corner; sweep is the blocks bench's own DCO sweep."""
     table = dco_points(sweep if sweep is not None else blocks.sweep(context))
     scalars = {"kp_weight": kp_weight(context, table),
-               "band_tau_ps": BAND_TAU_PS_DEFAULT,
                "outdiv_delay_ps": OUTDIV_DELAY_PS_DEFAULT}
+    scalars.update(measure_band_tau(context, table))
     scalars.update(measure_pfd(context))
     scalars.update(measure_mmd(context))
     return model.Params(context.corner, table, scalars)

@@ -48,7 +48,7 @@ def cpu_seconds():
 
 # PARAMETER FILES
 
-SCALARS = ("kp_weight", "band_tau_ps", "pfd_delay_ps", "pfd_offset_ps", "pfd_clear_ps",
+SCALARS = ("kp_weight", "band_delay_ps", "band_tau_ps", "pfd_delay_ps", "pfd_offset_ps", "pfd_clear_ps",
            "ref_buffer_ps", "mmd_delay_ps", "outdiv_delay_ps", "dco_white_c", "dco_flicker_b",
            "dco_noise_f0")
 REQUIRED = ("kp_weight", "pfd_delay_ps", "mmd_delay_ps")
@@ -894,7 +894,6 @@ def bench(context, sweep):
     write_params(params_file, params, f"celbench.model.bench (signoff bench at {context.corner})")
     fitted = ", ".join(f"{key} {params.scalars[key]:.4g}" for key in SCALARS if key in params.scalars)
     print(f"model fit at {context.corner}: {fitted}")
-    print(f"model: band_tau_ps is the default {fit.BAND_TAU_PS_DEFAULT:g}, not a measured value")
     runner, cases, rows = run_cases(folder, params_file)
     report(runner, cases, rows, params_file)
     print(f"model_cpu_s = {cpu_seconds() - started:.0f}")

@@ -14,19 +14,23 @@ module cel_model_dco
   localparam int FLICKER_POLES = 11;   // two a decade, 10 kHz to 1 GHz
   localparam real TWO_PI = 6.283185307179586;
 
-  int      band_now;
+  int      band_now;                     // band in the ring, with the settling below
+  real     code_used;                    // fine code the ring sees
   real     settle;                       // fractional frequency still owed to the last band change
-  realtime settle_time;
+  realtime settle_time;                  // start of that approach
   real     flicker [FLICKER_POLES];
   real     flicker_rate [FLICKER_POLES];
   real     flicker_sigma;
-  real     half_ps;
-  real     edge_time;                    // ps, kept apart from the simulator's rounded time
-  real     frequency_start;
-  real     frequency_middle;
+  real     phase;                        // of the current half period, 0 to 1
+  realtime phase_time;                   // when phase was last brought up to date
+  real     phase_end;                    // phase at which the half period ends, 1 plus white noise
+  real     frequency_now;
   int      seed_value;
   int      band_new;
   real     frequency_before;
+  bit      running;
+  real     left;
+  real     chunk;
 
   function automatic real code_now();
     real code;
@@ -36,7 +40,9 @@ module cel_model_dco
     return code;
   endfunction
 
+  // settle_time is where the approach starts, band_delay_ps after the change
   function automatic real settle_at(input realtime when);
+    if (when < settle_time) return settle;
     if (band_tau_ps <= 0.0) return 0.0;
     return settle * $exp(-(when - settle_time) / band_tau_ps);
   endfunction
@@ -49,24 +55,9 @@ module cel_model_dco
   endfunction
 
   function automatic real frequency(input realtime when);
-    return table_freq(band_now, code_now()) * (1.0 + settle_at(when)) * (1.0 + flicker_sum())
+    return table_freq(band_now, code_used) * (1.0 + settle_at(when)) * (1.0 + flicker_sum())
            * dco_scale;
   endfunction
-
-  // BANK SETTLING
-  // The bank moves the frequency by a first-order approach with band_tau_ps, taken as a ratio
-  // at the fine code of the moment; fine, dith and kp reach the ring at once.
-  always @(band) begin
-    if (loaded && (^band) !== 1'bx) begin
-      band_new = gray_to_binary(band);
-      if (band_new != band_now) begin
-        frequency_before = table_freq(band_now, code_now()) * (1.0 + settle_at($realtime));
-        settle = band_tau_ps > 0.0 ? frequency_before / table_freq(band_new, code_now()) - 1.0 : 0.0;
-        settle_time = $realtime;
-        band_now = band_new;
-      end
-    end
-  end
 
   // NOISE
   // Flicker FM is a sum of first-order processes spaced two a decade, each of variance
@@ -79,10 +70,81 @@ module cel_model_dco
     end
   endtask
 
+  // Time to the end of the half period at the present inputs, by the midpoint rule so that the
+  // bank's settling within it is followed.
+  function automatic real time_left();
+    real left;
+    if (phase >= phase_end) return 0.0;
+    left = (phase_end - phase) * 0.5e12 / frequency($realtime);
+    return (phase_end - phase) * 0.5e12 / frequency($realtime + left / 2.0);
+  endfunction
+
+  // PHASE
+  // Brings the phase of the half period up to now at the inputs that held since the last update.
+  task automatic advance();
+    frequency_now = frequency(($realtime + phase_time) / 2.0);
+    if (frequency_now > 0.0) phase += 2.0 * frequency_now * ($realtime - phase_time) * 1e-12;
+    phase_time = $realtime;
+  endtask
+
   // EDGES
+  // The phase is brought up to date at every input change and at least four times a half
+  // period, so an input that speeds the ring up within a half period is late by at most a
+  // quarter of it times the change. Verilator serialises timed non-blocking writes from one
+  // statement and leaks processes killed by disable fork, so neither can time the edges.
+  initial begin
+    wait (running);
+    forever begin
+      if (frequency($realtime) <= 0.0) begin
+        #1000;  // stopped DCO
+        phase_time = $realtime;
+      end else begin
+        left = time_left();
+        if (left <= 0.001) begin
+          advance();
+          ck = !ck;
+          phase -= phase_end;  // the edge may land up to 1 fs early; the next half period repays it
+
+          // white FM: a half period of T / 2 varies by sqrt(c T / 2)
+          phase_end = 1.0;
+          if (dco_white_c > 0.0)
+            phase_end += 2.0 * frequency_now * $sqrt(dco_white_c * 0.5 / frequency_now) * gaussian();
+          if (dco_flicker_b > 0.0) noise_step(0.5e12 / frequency_now);
+        end else begin
+          chunk = 0.125e12 / frequency($realtime);
+          #(left < chunk ? left : chunk);
+          advance();
+        end
+      end
+    end
+  end
+
+  // INPUTS
+  // The bank holds the old frequency for band_delay_ps and then approaches the new one with
+  // band_tau_ps, as a ratio at the fine code of the moment; fine, dith and kp act at once.
+  always @(band or fine or dith or kp or pbb) begin
+    if (running) begin
+      advance();
+      if ((^band) !== 1'bx) begin
+        band_new = gray_to_binary(band);
+        if (band_new != band_now) begin
+          frequency_before = table_freq(band_now, code_used) * (1.0 + settle_at($realtime));
+          code_used = code_now();
+          settle = band_tau_ps > 0.0 || band_delay_ps > 0.0
+                 ? frequency_before / table_freq(band_new, code_used) - 1.0 : 0.0;
+          settle_time = $realtime + band_delay_ps;
+          band_now = band_new;
+        end
+      end
+      code_used = code_now();
+    end
+  end
+
   initial begin
     ck = 1'b0;
+    running = 1'b0;
     band_now = 8;
+    code_used = 128.0;
     settle = 0.0;
     settle_time = 0.0;
     for (int pole = 0; pole < FLICKER_POLES; pole++) begin
@@ -99,23 +161,10 @@ module cel_model_dco
     if (dco_flicker_b > 0.0)
       for (int pole = 0; pole < FLICKER_POLES; pole++) flicker[pole] = flicker_sigma * gaussian();
 
-    edge_time = $realtime;
-    forever begin
-      frequency_start = frequency($realtime);
-      if (frequency_start <= 0.0) begin
-        #1000;  // stopped DCO
-        edge_time = $realtime;
-      end else begin
-        // midpoint rule, so the bank's settling within the half period is followed
-        half_ps = 0.5e12 / frequency_start;
-        frequency_middle = frequency($realtime + half_ps / 2.0);
-        half_ps = 0.5e12 / frequency_middle;
-        if (dco_white_c > 0.0) half_ps += $sqrt(dco_white_c * half_ps * 1e-12) * 1e12 * gaussian();
-        if (dco_flicker_b > 0.0) noise_step(half_ps);
-        edge_time += half_ps;
-        #(edge_time - $realtime) ck = !ck;
-      end
-    end
+    phase = 0.0;
+    phase_end = 1.0;
+    phase_time = $realtime;
+    running = 1'b1;
   end
 
 endmodule

@@ -13,6 +13,7 @@ package cel_model_pkg;
   // FITTED PARAMETERS
   real kp_weight = 0.0;                 // fine LSBs a kp unit
   real band_tau_ps = 0.0;
+  real band_delay_ps = 0.0;             // band change to the start of the bank's settling
   real pfd_delay_ps = 0.0;              // later input edge to pbb
   real pfd_offset_ps = 0.0;             // fb minus ref skew at which the decision flips
   real pfd_clear_ps = 0.0;              // later input edge to latches clear
@@ -86,6 +87,7 @@ package cel_model_pkg;
   function automatic void set_scalar(input string key, input real value, input int line_number);
     if (key == "kp_weight") kp_weight = value;
     else if (key == "band_tau_ps") band_tau_ps = value;
+    else if (key == "band_delay_ps") band_delay_ps = value;
     else if (key == "pfd_delay_ps") pfd_delay_ps = value;
     else if (key == "pfd_offset_ps") pfd_offset_ps = value;
     else if (key == "pfd_clear_ps") pfd_clear_ps = value;
@@ -154,7 +156,7 @@ package cel_model_pkg;
     for (band = 0; band < BANDS; band++)
       if (points[band] < 2) fail($sformatf("band %0d has %0d fine codes, at least 2 needed", band, points[band]));
     if (!seen_kp || !seen_mmd || !seen_pfd) fail("kp_weight, mmd_delay_ps or pfd_delay_ps missing");
-    if (band_tau_ps < 0.0 || dco_white_c < 0.0 || dco_flicker_b < 0.0)
+    if (band_tau_ps < 0.0 || band_delay_ps < 0.0 || dco_white_c < 0.0 || dco_flicker_b < 0.0)
       fail("negative time constant or noise coefficient");
     if (dco_flicker_b > 0.0 && dco_noise_f0 <= 0.0) fail("dco_flicker_b needs dco_noise_f0");
     for (band = 0; band < BANDS; band++)

@@ -83,3 +83,22 @@ def test_divider_delay_wrong_count_fails():
     with pytest.raises(RuntimeError, match="ck periods"):
         fit.divider_delay(time, square(time, ck_edges, 125 * PS), square(time, fb_edges, 500 * PS),
                           VDD, 8, 1 * NS)
+
+
+def test_settling_fit_known():
+    edges = fit.settled_edges(0.3 * NS, 4.5 * NS, 3.9e9, 4.5e9, 1.51 * NS, 200 * PS, 100 * PS)
+    delay, tau = fit.settling_fit(edges, 1.51 * NS)
+    assert delay == pytest.approx(200 * PS, abs=5 * PS)
+    assert tau == pytest.approx(100 * PS, abs=5 * PS)
+    # a falling step as well
+    edges = fit.settled_edges(0.3 * NS, 4.5 * NS, 4.5e9, 3.9e9, 1.51 * NS, 50 * PS, 300 * PS)
+    delay, tau = fit.settling_fit(edges, 1.51 * NS)
+    assert delay == pytest.approx(50 * PS, abs=5 * PS)
+    assert tau == pytest.approx(300 * PS, abs=10 * PS)
+
+
+def test_settling_fit_rejects_short_record():
+    with pytest.raises(ValueError, match="at least 8"):
+        fit.settling_fit(np.arange(5) * 250 * PS, 0.5 * NS)
+    with pytest.raises(ValueError, match="before the switch"):
+        fit.settling_fit(np.arange(40) * 250 * PS, 0.3 * NS)

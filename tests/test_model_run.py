@@ -115,3 +115,29 @@ def test_flicker_noise_spectrum(verilator_runner, tmp_path):
     band = (freqs > 1e6) & (freqs < 10e6)
     ratio = np.mean(density[band] * freqs[band]) / (2 * b / f0 ** 2)
     assert ratio == pytest.approx(1.0, rel=0.35)
+
+
+def test_bank_settling_delay_and_time_constant(verilator_runner, tmp_path):
+    # open loop, band 5 to 6 through CODE: the output edges give back the bank's delay and tau
+    from celbench import fit
+
+    settling = tmp_path / "settling.txt"
+    settling.write_text(GOOD.read_text() + "band_delay_ps 200\nband_tau_ps 100\n")
+    runner = verilator_runner
+    runner.params_file = settling
+    try:
+        script = open_loop_script(5, 100, 12)[:-1] + [model.write(1000, model.CODE, 6 | (100 << 8)),
+                                                      "2000 end"]
+        trace = runner.run("settling", script)
+    finally:
+        runner.params_file = GOOD
+    change = np.flatnonzero(np.diff(trace.state["band"]) != 0)
+    switch = trace.fb[change[-1]]
+    assert trace.state["band"][-1] == 6
+    out = trace.out[(trace.out > switch - 8e-9) & (trace.out < switch + 8e-9)]
+    delay, tau = fit.settling_fit(out - (switch - 8e-9), 8e-9, settle=0.2e-9, tail=4e-9)
+    # clk_out samples the DCO every second edge, so delay and tau trade a little; their sum
+    # sets the phase the switch leaves and is held tighter
+    assert delay + tau == pytest.approx(300 * PS, abs=10 * PS)
+    assert delay == pytest.approx(200 * PS, abs=30 * PS)
+    assert tau == pytest.approx(100 * PS, abs=30 * PS)

@@ -7,7 +7,7 @@ The model in this folder times every edge of the loop in real numbers and runs t
 | module | behaviour |
 |---|---|
 | cel_model_ref | 250 MHz edges at the IP's input (`ref_in`) and, `ref_buffer_ps` later, at cel_pfd. A cycle whose edge falls while `ref_enable` is low has no edge. |
-| cel_model_dco | Each half period is timed from the table at the band and the code fine + dith + kp * kp_weight (kp only while pbb is high), interpolated linearly in fine. A band change approaches the new band's frequency with the time constant `band_tau_ps`. White and flicker FM are added per edge from a seeded generator. |
+| cel_model_dco | Each half period is timed from the table at the band and the code fine + dith + kp * kp_weight (kp only while pbb is high), interpolated linearly in fine. A band change holds the old band's frequency for `band_delay_ps` and then approaches the new one with the time constant `band_tau_ps`. White and flicker FM are added per edge from a seeded generator. |
 | cel_model_mmd | Counts DCO rising edges. N is taken one ck period before a cycle ends, fb rises `mmd_delay_ps` after the ck edge that starts a cycle and stays high for two ck periods. |
 | cel_model_pfd | Edge latches on ref and fb. The later edge decides: pbb goes high `pfd_delay_ps` later when fb came more than `pfd_offset_ps` after ref, and the latches clear `pfd_clear_ps` after the later edge. A second edge of one input while its latch is set toggles its slip output. rstb low clears everything. |
 | cel_model_outdiv | Divide by two on ck rising edges, gated by gate_en through two flops on the falling edge of the divided clock, reset at power-on only. |
@@ -28,7 +28,8 @@ The assertions are:
 | corner | corner name, informational |
 | dco BAND FINE FREQ | frequency in Hz at a band (0 to 15, binary) and fine code; at least two fine codes a band, in rising order |
 | kp_weight | fine LSBs of one kp unit while pbb is high |
-| band_tau_ps | time constant of the bank's settling after a band change (0: at once) |
+| band_delay_ps | band change at the logic's output to the start of the bank's settling |
+| band_tau_ps | time constant of the bank's settling (0 with no delay: at once) |
 | pfd_delay_ps | later input edge at cel_pfd to pbb |
 | pfd_offset_ps | fb-minus-ref skew at cel_pfd's inputs at which the decision flips |
 | pfd_clear_ps | later input edge to the latches' clear |
