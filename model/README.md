@@ -7,7 +7,7 @@ The model in this folder times every edge of the loop in real numbers and runs t
 | module | behaviour |
 |---|---|
 | cel_model_ref | 250 MHz edges at the IP's input (`ref_in`) and, `ref_buffer_ps` later, at cel_pfd. A cycle whose edge falls while `ref_enable` is low has no edge. |
-| cel_model_dco | Each half period is timed from the table at the band and the code fine + dith + kp * kp_weight (kp only while pbb is high), interpolated linearly in fine. A band change holds the old band's frequency for `band_delay_ps` and then approaches the new one with the time constant `band_tau_ps`. White and flicker FM are added per edge from a seeded generator. |
+| cel_model_dco | The ring's phase advances at the table's frequency for the band and the code fine + dith + kp * kp_weight (kp only while pbb is high), interpolated linearly in fine, and ck toggles at every half cycle. The phase is brought up to date at every input change and at least four times a half period. A band change holds the old band's frequency for `band_delay_ps` and then approaches the new one with the time constant `band_tau_ps`. White and flicker FM are added per half period from a seeded generator. |
 | cel_model_mmd | Counts DCO rising edges. N is taken one ck period before a cycle ends, fb rises `mmd_delay_ps` after the ck edge that starts a cycle and stays high for two ck periods. |
 | cel_model_pfd | Edge latches on ref and fb. The later edge decides: pbb goes high `pfd_delay_ps` later when fb came more than `pfd_offset_ps` after ref, and the latches clear `pfd_clear_ps` after the later edge. A second edge of one input while its latch is set toggles its slip output. rstb low clears everything. |
 | cel_model_outdiv | Divide by two on ck rising edges, gated by gate_en through two flops on the falling edge of the divided clock, reset at power-on only. |
@@ -53,6 +53,8 @@ kp_weight, pfd_delay_ps and mmd_delay_ps must be given; the other scalars defaul
 | +ref_step_ps=X, +ref_step_cycle=K | the reference is X ps late from cycle K on |
 | +ref_lead_ps=X | synchronous start: when rstb first rises the reference is moved so that its next edge reaches cel_pfd X ps ahead of the next fb edge, and the reference cycles count from there |
 | +ref_pm_ps=A, +ref_pm_mhz=F | sinusoidal phase modulation of the reference, amplitude A ps at F MHz |
+
+Verilator runs the cases about fifteen times faster than Icarus, so the benches use Verilator and Icarus serves as a check (`python3 -m celbench.model --simulator icarus`).
 
 ## Testbench
 
