@@ -70,6 +70,7 @@ module cel_logic
   logic       ramp_step;
   logic signed [19:0] feed_forward;
   logic [3:0] search_band;
+  logic [4:0] n_ramp;
   logic [3:0] preset_band;
   logic [7:0] preset_fine;
 
@@ -225,6 +226,11 @@ module cel_logic
   // rstb resets cel_pfd only, and a rearm pulse from the monitor clears a pairing upset by a missing edge.
   assign rstb = closed && !rearm;
 
+  // The ramp filter takes a new target a cycle after it crosses. While the loop is open the target
+  // goes to the divider at once, so a start that crosses with it closes on a whole period at the new
+  // N. cel_mmd reads n at least 1 ns after its fb edge, so the switch at the closing edge is safe.
+  assign n = closed ? n_ramp : control.target_n;
+
   // RAMP FILTER
   cel_ramp_filter ramp_filter (
     .clk         (fb),
@@ -235,7 +241,7 @@ module cel_logic
     .slew        (control.slew),
     .locked      (locked),
     .code        (code),
-    .n           (n),
+    .n           (n_ramp),
     .step        (ramp_step),
     .feed_forward(feed_forward)
   );

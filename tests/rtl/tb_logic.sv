@@ -53,7 +53,9 @@ module tb_logic;
 
   cel_logic dut (.*);
 
-  always #5 pclk = !pclk;
+  real         pclk_half = 5.0;
+
+  always #(pclk_half) pclk = !pclk;
 
   initial begin
     #1;
@@ -479,6 +481,27 @@ module tb_logic;
         check("resumes after 16 to 18 ref edges", ref_edges - edges_at >= 16 && ref_edges - edges_at <= 18);
         fb_cycles(60);
         check("locked after the resume", lock);
+
+    // TARGET AND ENABLE IN ONE CROSSING
+    // With a fast bus the GAIN write starts a crossing and both fields follow in the next one. n
+    // must reach the divider a cycle before the loop closes, so the first closed fb period is a
+    // whole one at the new N.
+    end else if (name == "close_with_target") begin
+        pclk_half = 0.25;
+        #50 rst_n = 1'b1;
+        fb_cycles(10);
+        apb_write(ADDRESS_GAIN, {8'd0, 8'd12, 8'd16, 8'd1});
+        apb_write(ADDRESS_TARGET, 32'd16);
+        apb_write(ADDRESS_CONTROL, 32'd3);
+        fine_low = 0;
+        fine_high = 0;
+        while (!rstb) begin
+          @(posedge fb);
+          fine_low = fine_high;
+          fine_high = n;
+        end
+        $display("n %0d one fb edge before the closing edge, %0d at it", fine_low, fine_high);
+        check("n at 16 an fb cycle before the loop closes", fine_low == 16);
 
     // NO REFERENCE FROM RESET ON
     end else if (name == "no_reference") begin
