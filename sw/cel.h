@@ -3,6 +3,10 @@
 
 #include <stdint.h>
 
+#ifdef __cplusplus
+extern "C" {
+#endif
+
 /* REGISTER OFFSETS */
 #define CEL_CONTROL 0x00u
 #define CEL_TARGET  0x04u
@@ -97,5 +101,9 @@ int cel_set_target(cel_t *t, unsigned n, unsigned slew);
 int cel_wait_lock(cel_t *t, uint32_t timeout_us);
 int cel_status(cel_t *t, cel_status_t *status);
 const char *cel_result_name(int result);
+
+#ifdef __cplusplus
+}
+#endif
 
 #endif
