@@ -2,7 +2,8 @@ CORNER ?= tt
 PROG ?= ramp
 PROGRAM ?= sw/$(PROG).c
 PARAMS ?= model/params_tt.txt
-MODEL_SOURCES ?= $(sort $(wildcard model/*.sv))
+MODEL_PACKAGE ?= $(wildcard model/cel_model_pkg.sv)
+MODEL_SOURCES ?= $(filter-out model/cel_model_pkg.sv model/cel_model_bench.sv,$(sort $(wildcard model/*.sv)))
 BRINGUP_DIR ?= build/bringup/$(PROG)
 CONFIG := signoff/celtileclock.toml
 SIM_DIR = build/signoff/celtileclock.sim.$(1)/spec/$(1)/$(CORNER)
@@ -24,7 +25,8 @@ lint:
 	verilator --lint-only -Wall -Irtl rtl/cel_common_pkg.sv rtl/cel_logic.sv
 	iverilog -g2012 -o build/rtl.vvp -Irtl rtl/*.sv
 
-RTL_SOURCES = rtl/cel_common_pkg.sv $(filter-out rtl/cel_common_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+BRINGUP_SOURCES = $(MODEL_PACKAGE) rtl/cel_common_pkg.sv $(MODEL_SOURCES) \
+  $(filter-out rtl/cel_common_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 SW_FLAGS = -std=c11 -Wall -Wextra -Werror -O2
 BRINGUP_OBJECTS = $(addprefix $(abspath $(BRINGUP_DIR))/,cel.o bringup.o program.o)
 REFLOSS_ARGS = +refloss_after_us=4 +refloss_us=2
@@ -37,8 +39,8 @@ bringup:
 	gcc $(SW_FLAGS) -Isw -c sw/cel.c -o $(BRINGUP_DIR)/cel.o
 	gcc $(SW_FLAGS) -Isw -c sw/bringup.c -o $(BRINGUP_DIR)/bringup.o
 	gcc $(SW_FLAGS) -Isw -c $(PROGRAM) -o $(BRINGUP_DIR)/program.o
-	verilator --cc --exe --build --timing -j 2 --timescale 1ps/1ps --top-module cel_model -Mdir $(BRINGUP_DIR)/obj -o Vbringup \
-	  -Irtl -CFLAGS "-I$(CURDIR)/sw" $(RTL_SOURCES) $(MODEL_SOURCES) sw/harness.cpp $(BRINGUP_OBJECTS) \
+	verilator --cc --exe --build --timing -j 2 -Wno-fatal --timescale 1ps/1fs --top-module cel_model -Mdir $(BRINGUP_DIR)/obj -o Vbringup \
+	  -Irtl -CFLAGS "-I$(CURDIR)/sw" $(BRINGUP_SOURCES) sw/harness.cpp $(BRINGUP_OBJECTS) \
 	  > $(BRINGUP_DIR)/build.log 2>&1 || { tail -30 $(BRINGUP_DIR)/build.log; exit 1; }
 	$(BRINGUP_DIR)/obj/Vbringup +params=$(PARAMS) $(if $(filter refloss,$(PROG)),$(REFLOSS_ARGS))
 

@@ -11,7 +11,7 @@ PROBE = "tests/cases/bringup_probe.c"
 
 
 def make_bringup(folder, **variables):
-    settings = {"MODEL_SOURCES": STANDIN, "PARAMS": STANDIN, "PROGRAM": PROBE, "BRINGUP_DIR": str(folder)}
+    settings = {"MODEL_PACKAGE": "", "MODEL_SOURCES": STANDIN, "PARAMS": STANDIN, "PROGRAM": PROBE, "BRINGUP_DIR": str(folder)}
     settings.update(variables)
     command = ["make", "-s", "bringup"] + [f"{name}={value}" for name, value in settings.items()]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
