@@ -1,0 +1,50 @@
+# Driver and bring-up
+
+The driver in `cel.c` programs the loop's register block (doc/registers.md) through three bus functions that the caller supplies in `cel_t`: a 32-bit read and a 32-bit write at a register offset, and a wait of a number of bus cycles. The same code therefore runs in the Verilator harness, on a fake bus in the unit tests, or on a real bus. `cel_attach` fills the handle with the bus, the bus clock in MHz and the register block's reset values for the loop settings, which the caller may change before `cel_init`.
+
+It is built with gcc, `-std=c11 -Wall -Wextra -Werror`.
+
+## Calls
+
+| call | action |
+|---|---|
+| `cel_attach(&t, read, write, wait, bus, pclk_mhz)` | fills the handle, no bus access |
+| `cel_init(&t)` | writes GAIN (kp, ki, kf), LOCK (lock_window), clears lock_lost and ref_lost in STATUS, then sets enable in CONTROL with manual clear, which starts the band search; gate_mode is 1 unless the caller clears `t.gate_mode` |
+| `cel_set_target(&t, n, slew)` | writes SLEW, then TARGET, and reads both back through STATUS and TARGET |
+| `cel_wait_lock(&t, timeout_us)` | polls STATUS every `t.poll_cycles` bus cycles (0.1 us by default) until locked is set and n_now equals the target |
+| `cel_status(&t, &status)` | reads STATUS and CODE into `cel_status_t` |
+
+SLEW is written before TARGET so that the ramp uses the new slew from its first step. A wait that sees locked with n_now still at the old N keeps waiting.
+
+| slew | fb cycles a step of N |
+|---|---|
+| CEL_SLEW_1US | 250 |
+| CEL_SLEW_2US | 500 |
+| CEL_SLEW_5US | 1250 |
+| CEL_SLEW_10US | 2500 |
+
+## Results
+
+| result | value | meaning |
+|---|---|---|
+| CEL_OK | 0 | done |
+| CEL_ERR_VALUE | -1 | N outside 8 to 16, an unknown slew, a bad loop setting or an empty handle; nothing was written |
+| CEL_ERR_TIMEOUT | -2 | no lock at the target within the timeout |
+| CEL_ERR_REF_LOST | -3 | no lock within the timeout, and the reference was lost during the wait |
+| CEL_ERR_CAL_FAIL | -4 | cal_fail is set, so the band search found no band for the target |
+| CEL_ERR_REFUSED | -5 | the block refused the target (bad_target) or a write did not read back |
+
+The logic holds its code through a reference outage and resumes by itself, so `cel_wait_lock` does not return at the first sight of ref_lost. It counts the outage in `t.ref_outages`, clears the sticky bit and goes on waiting, and a locked bit read in the same word is ignored. This relies on locked being low while the reference is missing. The timeout counts only the bus cycles spent in waits, so the bus time of a wait is slightly longer than the timeout.
+
+## Bring-up
+
+`make bringup PROG=ramp` compiles `cel.c`, `bringup.c` and `sw/$(PROG).c` with gcc, builds `harness.cpp` around `cel_model` with Verilator `--timing` (at most 2 jobs), and runs it with `+params=model/params_tt.txt` (`PARAMS=` selects another file). The harness generates pclk, holds rst_n low for 16 pclk cycles, releases it, waits 16 more and then calls the program's `bringup_main`. Every bus call makes full APB setup and access phases and runs the model's events up to each pclk edge, so simulated time moves only through the bus. The program prints each call's result, the time at its end and how long it took, and the status that followed. The harness prints changes of the lock and ref_lost pins, pslverr, and a summary. The run exits non-zero when any call failed or the bus answered with pslverr.
+
+| plusarg | default | meaning |
+|---|---|---|
+| +pclk_mhz=F | 100 | bus clock |
+| +limit_us=T | 20000 | simulated time at which the harness gives up |
+| +refloss_after_us=T | none | ref_enable goes low T us after the first TARGET write |
+| +refloss_us=T | 0 | length of that outage |
+
+`PROG=refloss` runs the same calls as `ramp` with `+refloss_after_us=4 +refloss_us=2`, so the reference drops out halfway through the ramp from 8 to 16 at one step a microsecond. It fails unless the driver saw the outage in STATUS and still locked at both targets, and the harness fails if the program ends before the outage is over.
