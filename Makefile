@@ -42,7 +42,10 @@ bringup:
 	verilator --cc --exe --build --timing -j 2 -Wno-fatal --timescale 1ps/1fs --top-module cel_model -Mdir $(BRINGUP_DIR)/obj -o Vbringup \
 	  -Irtl -CFLAGS "-I$(CURDIR)/sw" $(BRINGUP_SOURCES) sw/harness.cpp $(BRINGUP_OBJECTS) \
 	  > $(BRINGUP_DIR)/build.log 2>&1 || { tail -30 $(BRINGUP_DIR)/build.log; exit 1; }
-	$(BRINGUP_DIR)/obj/Vbringup +params=$(PARAMS) $(if $(filter refloss,$(PROG)),$(REFLOSS_ARGS))
+	@$(BRINGUP_DIR)/obj/Vbringup +params=$(PARAMS) $(if $(filter refloss,$(PROG)),$(REFLOSS_ARGS)) $(BRINGUP_ARGS) \
+	  > $(BRINGUP_DIR)/run.log 2>&1; status=$$?; cat $(BRINGUP_DIR)/run.log; \
+	  if grep -q "^cel_model error" $(BRINGUP_DIR)/run.log; then echo "bringup: the model reported errors"; exit 1; fi; \
+	  exit $$status
 
 signoff:
 	signoff run $(CONFIG)

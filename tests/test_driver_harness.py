@@ -78,6 +78,13 @@ def test_bad_plusarg_fails(probe):
     assert result.returncode == 2
 
 
+def test_model_error_fails(tmp_path):
+    result = make_bringup(tmp_path, BRINGUP_ARGS="+report_error")
+    assert result.returncode != 0
+    assert "cel_wait_lock            ok" in result.stdout
+    assert "bringup: the model reported errors" in result.stdout
+
+
 def test_missing_model_fails(tmp_path):
     result = make_bringup(tmp_path, MODEL_SOURCES="")
     assert result.returncode != 0
