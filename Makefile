@@ -1,14 +1,13 @@
 CORNER ?= tt
 PROG ?= ramp
 PROGRAM ?= sw/$(PROG).c
-PARAMS ?= model/params_tt.txt
 MODEL_PACKAGE ?= $(wildcard model/cel_model_pkg.sv)
 MODEL_SOURCES ?= $(filter-out model/cel_model_pkg.sv model/cel_model_bench.sv,$(sort $(wildcard model/*.sv)))
 BRINGUP_DIR ?= build/bringup/$(PROG)
 CONFIG := signoff/celtileclock.toml
 SIM_DIR = build/signoff/celtileclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: loop blocks test lint signoff clean bringup
+.PHONY: loop blocks model test lint signoff clean bringup
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -16,6 +15,14 @@ loop:
 
 blocks:
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+# With PARAMS the cases run from that parameter file; otherwise the blocks bench fits at CORNER first.
+model:
+ifdef PARAMS
+	python3 -m celbench.model --params $(PARAMS)
+else
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+endif
 
 test: lint
 	python3 -m pytest -q tests
@@ -30,11 +37,12 @@ BRINGUP_SOURCES = $(MODEL_PACKAGE) rtl/cel_common_pkg.sv $(MODEL_SOURCES) \
 SW_FLAGS = -std=c11 -Wall -Wextra -Werror -O2
 BRINGUP_OBJECTS = $(addprefix $(abspath $(BRINGUP_DIR))/,cel.o bringup.o program.o)
 REFLOSS_ARGS = +refloss_after_us=4 +refloss_us=2
+BRINGUP_PARAMS = $(or $(PARAMS),model/params_tt.txt)
 
 bringup:
 	@test -f $(PROGRAM) || { echo "bringup: no program $(PROGRAM)"; exit 1; }
 	@test -n "$(MODEL_SOURCES)" || { echo "bringup: no model in model/"; exit 1; }
-	@test -f $(PARAMS) || { echo "bringup: no parameter file $(PARAMS)"; exit 1; }
+	@test -f $(BRINGUP_PARAMS) || { echo "bringup: no parameter file $(BRINGUP_PARAMS)"; exit 1; }
 	mkdir -p $(BRINGUP_DIR)
 	gcc $(SW_FLAGS) -Isw -c sw/cel.c -o $(BRINGUP_DIR)/cel.o
 	gcc $(SW_FLAGS) -Isw -c sw/bringup.c -o $(BRINGUP_DIR)/bringup.o
@@ -42,7 +50,7 @@ bringup:
 	verilator --cc --exe --build --timing -j 2 -Wno-fatal --timescale 1ps/1fs --top-module cel_model -Mdir $(BRINGUP_DIR)/obj -o Vbringup \
 	  -Irtl -CFLAGS "-I$(CURDIR)/sw" $(BRINGUP_SOURCES) sw/harness.cpp $(BRINGUP_OBJECTS) \
 	  > $(BRINGUP_DIR)/build.log 2>&1 || { tail -30 $(BRINGUP_DIR)/build.log; exit 1; }
-	@$(BRINGUP_DIR)/obj/Vbringup +params=$(PARAMS) $(if $(filter refloss,$(PROG)),$(REFLOSS_ARGS)) $(BRINGUP_ARGS) \
+	@$(BRINGUP_DIR)/obj/Vbringup +params=$(BRINGUP_PARAMS) $(if $(filter refloss,$(PROG)),$(REFLOSS_ARGS)) $(BRINGUP_ARGS) \
 	  > $(BRINGUP_DIR)/run.log 2>&1; status=$$?; cat $(BRINGUP_DIR)/run.log; \
 	  if grep -q "^cel_model error" $(BRINGUP_DIR)/run.log; then echo "bringup: the model reported errors"; exit 1; fi; \
 	  exit $$status

@@ -44,6 +44,8 @@ module cel_model
   // ANALOG BLOCKS
   cel_model_ref reference (
     .ref_enable(ref_enable),
+    .fb        (fb),
+    .rstb      (rstb),
     .ref_in    (ref_in),
     .ref_clk   (ref_clk)
   );
@@ -111,7 +113,7 @@ module cel_model
     .rst_n     (rst_n),
     .fb        (fb),
     .clk_out   (clk_out),
-    .ref_enable(ref_enable),
+    .ref_clk   (ref_clk),
     .band      (band),
     .fine      (fine),
     .dith      (dith),
