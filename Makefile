@@ -36,7 +36,7 @@ BRINGUP_SOURCES = $(MODEL_PACKAGE) rtl/cel_common_pkg.sv $(MODEL_SOURCES) \
   $(filter-out rtl/cel_common_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 SW_FLAGS = -std=c11 -Wall -Wextra -Werror -O2
 BRINGUP_OBJECTS = $(addprefix $(abspath $(BRINGUP_DIR))/,cel.o bringup.o program.o)
-REFLOSS_ARGS = +refloss_after_us=4 +refloss_us=2
+REFLOSS_ARGS = +refloss_write=2 +refloss_after_us=4 +refloss_us=2
 BRINGUP_PARAMS = $(or $(PARAMS),model/params_tt.txt)
 
 bringup:

@@ -135,6 +135,7 @@ int cel_status(cel_t *t, cel_status_t *status)
     status->locked = (word & CEL_STATUS_LOCKED) != 0u;
     status->lock_lost = (word & CEL_STATUS_LOCK_LOST) != 0u;
     status->ref_lost = (word & CEL_STATUS_REF_LOST) != 0u;
+    status->ref_lost_now = (word & CEL_STATUS_REF_LOST_NOW) != 0u;
     status->cal_done = (word & CEL_STATUS_CAL_DONE) != 0u;
     status->cal_fail = (word & CEL_STATUS_CAL_FAIL) != 0u;
     status->bad_target = (word & CEL_STATUS_BAD_TARGET) != 0u;

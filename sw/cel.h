@@ -29,6 +29,7 @@ extern "C" {
 #define CEL_STATUS_CAL_DONE    (1u << 3)
 #define CEL_STATUS_CAL_FAIL    (1u << 4)
 #define CEL_STATUS_BAD_TARGET  (1u << 5)
+#define CEL_STATUS_REF_LOST_NOW (1u << 6)
 #define CEL_STATUS_N_NOW_SHIFT 8
 #define CEL_STATUS_N_NOW_MASK  0x1Fu
 
@@ -86,6 +87,7 @@ typedef struct cel_status {
     int locked;
     int lock_lost;
     int ref_lost;
+    int ref_lost_now;       /* live, while reference edges are missing */
     int cal_done;
     int cal_fail;
     int bad_target;

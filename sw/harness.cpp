@@ -21,8 +21,10 @@ uint64_t next_edge;          // tick of the next pclk edge
 uint64_t time_limit;         // ticks
 
 // REFERENCE OUTAGE
-double outage_after_us = -1.0;   // after the first TARGET write, none when negative
+double outage_after_us = -1.0;   // after a TARGET write, none when negative
 double outage_us = 0.0;
+unsigned long outage_write = 1;  // which TARGET write starts the count
+unsigned long target_writes = 0;
 bool outage_armed = false;
 uint64_t outage_start;
 uint64_t outage_end;
@@ -174,7 +176,9 @@ void bus_write(void *, uint32_t offset, uint32_t value)
     idle();
     writes++;
 
-    if (offset == CEL_TARGET && outage_after_us >= 0.0 && !outage_armed) {
+    if (offset == CEL_TARGET)
+        target_writes++;
+    if (offset == CEL_TARGET && target_writes == outage_write && outage_after_us >= 0.0) {
         outage_armed = true;
         outage_start = context->time() + static_cast<uint64_t>(std::llround(outage_after_us * ticks_per_us));
         outage_end = outage_start + static_cast<uint64_t>(std::llround(outage_us * ticks_per_us));
@@ -205,11 +209,13 @@ int main(int argc, char **argv)
     double limit_us = plusarg("limit_us=", 20000.0);
     outage_after_us = plusarg("refloss_after_us=", -1.0);
     outage_us = plusarg("refloss_us=", 0.0);
+    double write = plusarg("refloss_write=", 1.0);
     if (pclk_mhz < 1.0 || pclk_mhz != std::floor(pclk_mhz) || ticks_per_us / pclk_mhz < 2.0 || limit_us <= 0.0
-        || outage_us < 0.0) {
-        std::fprintf(stderr, "harness: bad pclk_mhz, limit_us or refloss_us\n");
+        || outage_us < 0.0 || write < 1.0 || write != std::floor(write)) {
+        std::fprintf(stderr, "harness: bad pclk_mhz, limit_us, refloss_us or refloss_write\n");
         return 2;
     }
+    outage_write = static_cast<unsigned long>(write);
     pclk_half = static_cast<uint64_t>(std::llround(ticks_per_us / pclk_mhz / 2.0));
     next_edge = pclk_half;
     time_limit = static_cast<uint64_t>(std::llround(limit_us * ticks_per_us));

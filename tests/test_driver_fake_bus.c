@@ -294,14 +294,14 @@ static void status_fields(void)
                                     | n_now(13);
     fake.registers[CEL_CODE >> 2] = 0x5C0Au;
     CHECK(cel_status(&t, &status) == CEL_OK);
-    CHECK(status.locked == 1 && status.lock_lost == 0 && status.ref_lost == 1);
+    CHECK(status.locked == 1 && status.lock_lost == 0 && status.ref_lost == 1 && status.ref_lost_now == 0);
     CHECK(status.cal_done == 0 && status.cal_fail == 1 && status.bad_target == 0);
     CHECK(status.n_now == 13 && status.band == 0xA && status.fine == 0x5C);
 
     fake.registers[CEL_STATUS >> 2] = CEL_STATUS_LOCK_LOST | CEL_STATUS_CAL_DONE | CEL_STATUS_BAD_TARGET
-                                    | n_now(16);
+                                    | CEL_STATUS_REF_LOST_NOW | n_now(16);
     CHECK(cel_status(&t, &status) == CEL_OK);
-    CHECK(status.locked == 0 && status.lock_lost == 1 && status.ref_lost == 0);
+    CHECK(status.locked == 0 && status.lock_lost == 1 && status.ref_lost == 0 && status.ref_lost_now == 1);
     CHECK(status.cal_done == 1 && status.cal_fail == 0 && status.bad_target == 1);
     CHECK(status.n_now == 16);
     CHECK(cel_status(&t, NULL) == CEL_ERR_VALUE);

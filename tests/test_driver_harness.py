@@ -65,6 +65,14 @@ def test_outage_after_the_program_fails(probe):
     assert "ended before the reference outage was over" in result.stdout
 
 
+def test_outage_after_a_missing_write_fails(probe):
+    program, _ = probe
+    result = subprocess.run([str(program), "+refloss_write=2", "+refloss_after_us=0.1", "+refloss_us=0.2"],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "reference removed" not in result.stdout
+
+
 def test_time_limit_fails(probe):
     program, _ = probe
     result = subprocess.run([str(program), "+limit_us=0.5"], capture_output=True, text=True)

@@ -44,9 +44,10 @@ The logic holds its code through a reference outage and resumes by itself, so `c
 |---|---|---|
 | +pclk_mhz=F | 100 | bus clock |
 | +limit_us=T | 20000 | simulated time at which the harness gives up |
-| +refloss_after_us=T | none | ref_enable goes low T us after the first TARGET write |
+| +refloss_write=K | 1 | the TARGET write from which the outage is timed |
+| +refloss_after_us=T | none | ref_enable goes low T us after that write |
 | +refloss_us=T | 0 | length of that outage |
 
 More plusargs reach the harness and the model through `BRINGUP_ARGS=` (for example `+seed=2`). The run also fails when the model prints an error line (`cel_model error`).
 
-`PROG=refloss` runs the same calls as `ramp` with `+refloss_after_us=4 +refloss_us=2`, so the reference drops out halfway through the ramp from 8 to 16 at one step a microsecond. It fails unless the driver saw the outage in STATUS and still locked at both targets, and the harness fails if the program ends before the outage is over.
+`PROG=refloss` runs the same calls as `ramp` with `+refloss_write=2 +refloss_after_us=4 +refloss_us=2`, so the reference drops out halfway through the ramp from 16 back to 8 at one step a microsecond. The ramp down is used because it always starts from lock, whereas a target written during the band search may be searched for directly with no ramp. It fails unless the driver saw the outage in STATUS and still locked at both targets, and the harness fails if the program ends before the outage is over.
