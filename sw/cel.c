@@ -53,6 +53,17 @@ int cel_init(cel_t *t)
 
     t->target_n = (uint8_t)(t->read(t->bus, CEL_TARGET) & 0x1Fu);
 
+    /*
+     * A running block is stopped first, and the wait lets the stop cross to the
+     * fb domain before the new start, so the sequencer sees enable fall. The
+     * write of 0 also clears a cal_fail held on pclk after a stopped DCO.
+     */
+    if (t->read(t->bus, CEL_CONTROL) & CEL_CONTROL_ENABLE) {
+        t->write(t->bus, CEL_CONTROL, 0u);
+        t->wait(t->bus, t->pclk_mhz);
+        t->waited += t->pclk_mhz;
+    }
+
     t->write(t->bus, CEL_GAIN, (uint32_t)t->kp | (uint32_t)t->ki << 8 | (uint32_t)t->kf << 16);
     t->write(t->bus, CEL_LOCK, t->lock_window);
     t->write(t->bus, CEL_STATUS, CEL_STATUS_LOCK_LOST | CEL_STATUS_REF_LOST);

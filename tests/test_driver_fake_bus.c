@@ -107,7 +107,23 @@ static void init_sequence(void)
     CHECK(fake.writes[1].offset == CEL_LOCK && fake.writes[1].value == 64u);
     CHECK(fake.writes[2].offset == CEL_STATUS && fake.writes[2].value == 0x6u);
     CHECK(fake.writes[3].offset == CEL_CONTROL && fake.writes[3].value == 0x5u);
+    CHECK(fake.waited == 0u);
     CHECK(t.target_n == 12);
+}
+
+static void init_restart(void)
+{
+    cel_t t;
+    struct fake_bus fake;
+
+    setup(&t, &fake);
+    fake.registers[CEL_CONTROL >> 2] = 0x5u;
+    CHECK(cel_init(&t) == CEL_OK);
+    CHECK(fake.write_count == 5);
+    CHECK(fake.writes[0].offset == CEL_CONTROL && fake.writes[0].value == 0u);
+    CHECK(fake.waited == 100u);
+    CHECK(fake.writes[1].offset == CEL_GAIN);
+    CHECK(fake.writes[4].offset == CEL_CONTROL && fake.writes[4].value == 0x5u);
 }
 
 static void init_settings(void)
@@ -325,6 +341,7 @@ struct test_case {
 
 static const struct test_case cases[] = {
     {"init_sequence", init_sequence},
+    {"init_restart", init_restart},
     {"init_settings", init_settings},
     {"init_bad_values", init_bad_values},
     {"target_sequence", target_sequence},

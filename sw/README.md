@@ -9,7 +9,7 @@ It is built with gcc, `-std=c11 -Wall -Wextra -Werror`.
 | call | action |
 |---|---|
 | `cel_attach(&t, read, write, wait, bus, pclk_mhz)` | fills the handle, no bus access |
-| `cel_init(&t)` | writes GAIN (kp, ki, kf), LOCK (lock_window), clears lock_lost and ref_lost in STATUS, then sets enable in CONTROL with manual clear, which starts the band search; gate_mode is 1 unless the caller clears `t.gate_mode` |
+| `cel_init(&t)` | writes GAIN (kp, ki, kf), LOCK (lock_window), clears lock_lost and ref_lost in STATUS, then sets enable in CONTROL with manual clear, which starts the band search; gate_mode is 1 unless the caller clears `t.gate_mode`. A block that is already enabled is first stopped by a CONTROL write of 0 and a wait of 1 us |
 | `cel_set_target(&t, n, slew)` | writes SLEW, then TARGET, then checks bad_target in STATUS and reads TARGET back |
 | `cel_wait_lock(&t, timeout_us)` | polls STATUS every `t.poll_cycles` bus cycles (0.1 us by default) until locked is set and n_now equals the target |
 | `cel_status(&t, &status)` | reads STATUS and CODE into `cel_status_t` |
