@@ -12,6 +12,7 @@ int bringup_main(cel_t *t);
 
 /* PROVIDED BY THE HARNESS */
 double bringup_time_us(void);
+double bringup_plusarg(const char *name, double fallback);   /* +NAME=VALUE, name given as "NAME=" */
 
 /* PRINTING */
 int bringup_report(cel_t *t, const char *step, int result, double started_us);

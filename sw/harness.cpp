@@ -198,6 +198,11 @@ extern "C" double bringup_time_us(void)
     return now_us();
 }
 
+extern "C" double bringup_plusarg(const char *name, double fallback)
+{
+    return plusarg(name, fallback);
+}
+
 int main(int argc, char **argv)
 {
     context = std::make_unique<VerilatedContext>();

@@ -59,3 +59,20 @@ def test_refloss_on_the_model(tmp_path):
     assert abs(removed - calls[3][2] - 4.0) < 0.1
     assert removed < flagged < removed + 16 * REFERENCE_PERIOD_US
     assert calls[4][2] > back
+
+
+def test_coldlock_reads_its_plusargs(tmp_path):
+    for tool in ("make", "gcc", "verilator"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    result = subprocess.run(["make", "-s", "bringup", "PROG=coldlock", f"BRINGUP_DIR={tmp_path}",
+                             "BRINGUP_ARGS=+target=12 +start_cycles=3"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    match = re.search(r"coldlock: target (\d+), first write at (\d+\.\d+) us, lock read (\d+\.\d+) us later",
+                      result.stdout)
+    assert match, result.stdout
+    started = float(re.search(r"program starts at (\d+\.\d+) us", result.stdout).group(1))
+    assert int(match.group(1)) == 12
+    assert abs(float(match.group(2)) - started - 0.030) < 0.0005
+    assert statuses(result.stdout)[-1]["n_now"] == 12
