@@ -53,14 +53,3 @@ More plusargs reach the harness and the model through `BRINGUP_ARGS=` (for examp
 `PROG=refloss` runs the same calls as `ramp` with `+refloss_write=2 +refloss_after_us=4 +refloss_us=2`, so the reference drops out halfway through the ramp from 16 back to 8 at one step a microsecond. The ramp down is used because it always starts from lock, whereas a target written during the band search may be searched for directly with no ramp. It fails unless the driver saw the outage in STATUS and still locked at both targets, and the harness fails if the program ends before the outage is over.
 
 `PROG=coldlock` makes one cold start: it waits `+start_cycles=K` pclk cycles (0 by default), sets the target `+target=N` (16 by default) at one step a microsecond, calls `cel_init` and waits for lock, then prints the time from its first write to the lock read. A program reads such plusargs with `bringup_plusarg`, for example `make bringup PROG=coldlock BRINGUP_ARGS="+target=8 +start_cycles=3"`.
-
-## Cold starts seen in the harness
-
-On model/params_tt.txt the time from the first write to the lock read depends strongly on the start. Each line below is one `coldlock` run with `+start_cycles` 0 to 7 (starts 10 ns apart).
-
-| target | lock read after the first write, us |
-|---|---|
-| 8 | 11.4, 53.4, 57.5, 68.3, 50.9, 62.2, 56.0, 64.2 |
-| 16 | 174.8, 5.4, 13.8, 19.2, 149.5, 6.5, 102.0, 16.9 |
-
-At target 8 from the first start, the trace of CODE showed the search done at about 1.4 us on band 4, and fine then swinging between about 208 and 223 with a period near 2.7 us for tens of microseconds before lock was declared.
