@@ -121,6 +121,8 @@ int cel_wait_lock(cel_t *t, uint32_t timeout_us)
             outage = 1;
             t->ref_outages++;
             t->write(t->bus, CEL_STATUS, CEL_STATUS_REF_LOST);
+        } else if (status & CEL_STATUS_REF_LOST_NOW) {
+            outage = 1;
         } else if ((status & CEL_STATUS_LOCKED) && n_now == t->target_n) {
             return CEL_OK;
         }

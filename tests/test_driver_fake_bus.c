@@ -284,6 +284,20 @@ static void wait_lock_ref_lost(void)
     CHECK(t.ref_outages == 1);
 }
 
+static void wait_lock_not_while_reference_missing(void)
+{
+    const uint32_t words[] = {CEL_STATUS_REF_LOST_NOW | CEL_STATUS_LOCKED | n_now(16)};
+    cel_t t;
+    struct fake_bus fake;
+
+    setup(&t, &fake);
+    t.target_n = 16;
+    script(&fake, words, 1);
+    CHECK(cel_wait_lock(&t, 10) == CEL_ERR_REF_LOST);
+    CHECK(fake.write_count == 0);
+    CHECK(t.ref_outages == 0);
+}
+
 static void wait_lock_after_outage(void)
 {
     const uint32_t words[] = {n_now(12), CEL_STATUS_REF_LOST | n_now(12), n_now(12), n_now(16),
@@ -352,6 +366,7 @@ static const struct test_case cases[] = {
     {"wait_lock_timeout", wait_lock_timeout},
     {"wait_lock_cal_fail", wait_lock_cal_fail},
     {"wait_lock_ref_lost", wait_lock_ref_lost},
+    {"wait_lock_not_while_reference_missing", wait_lock_not_while_reference_missing},
     {"wait_lock_after_outage", wait_lock_after_outage},
     {"status_fields", status_fields},
     {"result_names", result_names},

@@ -34,7 +34,7 @@ SLEW is written before TARGET so that the ramp uses the new slew from its first 
 | CEL_ERR_CAL_FAIL | -4 | cal_fail is set, so the band search found no band for the target |
 | CEL_ERR_REFUSED | -5 | the block refused the target (bad_target) or a write did not read back |
 
-The logic holds its code through a reference outage and resumes by itself, so `cel_wait_lock` does not return at the first sight of ref_lost. It counts the outage in `t.ref_outages`, clears the sticky bit and goes on waiting, and a locked bit read in the same word is ignored. This relies on locked being low while the reference is missing. The timeout counts only the bus cycles spent in waits, so the bus time of a wait is slightly longer than the timeout.
+The logic holds its code through a reference outage and resumes by itself, so `cel_wait_lock` does not return at the first sight of ref_lost. It counts the outage in `t.ref_outages`, clears the sticky bit and goes on waiting. A locked bit read in the same word as ref_lost, or while ref_lost_now is set, is ignored. The timeout counts only the bus cycles spent in waits, so the bus time of a wait is slightly longer than the timeout.
 
 ## Bring-up
 
