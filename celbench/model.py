@@ -23,6 +23,7 @@ MODEL_BLOCKS = ["cel_model_ref.sv", "cel_model_dco.sv", "cel_model_mmd.sv", "cel
 T_REF = 4e-9
 REF_START = 2e-9
 RESET_RELEASE = 20e-9
+OPEN_NS = 400.0            # preset held with the loop open before a manual start
 
 # REGISTERS
 CONTROL, TARGET, SLEW, GAIN, LOCK, SHIFT, CODE, STATUS = range(0, 0x20, 4)
@@ -485,7 +486,8 @@ def manual_start(params, n, at_ns=25.0, gains=None, lock_window=None, band=None,
              write(at_ns, GAIN, gain_word(gains["kp"], gains["ki"], gains["kf"]))]
     if lock_window:
         lines.append(write(at_ns, LOCK, lock_window))
-    return lines + [write(at_ns, CONTROL, ENABLE | MANUAL)]
+    # The preset drives the DCO while the loop is open, so it is settled when the loop closes.
+    return lines + [write(at_ns, CONTROL, MANUAL), write(at_ns + OPEN_NS, CONTROL, ENABLE | MANUAL)]
 
 
 def lock_rise(trace):
@@ -518,15 +520,16 @@ def case_ramp(runner, name="case_ramp", outage=None):
     notes = []
     if not steps:
         return Case(name, False, "n never changed", figures)
-    if np.any(np.abs(np.array([s[2] - s[1] for s in steps])) != 1):
-        notes.append("n moved by more than one in a step (no ramp filter in the logic)")
-    try:
-        figures["ramp_min_period_pct"] = ramp_min_period_pct(trace.out, steps)
-    except ValueError as error:
-        return Case(name, False, f"no figure: {error}", figures)
-    reached = set(trace.state["n"][trace.fb > up_at * 1e-9])
-    if not {8, 16} <= reached:
-        notes.append(f"n reached only {sorted(reached)}")
+    # The figure holds only for the ramp the specification names, one step at a time over
+    # the whole range and back.
+    shortest = ramp_min_period_pct(trace.out, steps)
+    levels = [steps[0][1]] + [step[2] for step in steps]
+    expected = list(range(8, 17)) + list(range(15, 7, -1))
+    if levels != expected:
+        notes.append(f"no figure, the ramp was not made: n went {' '.join(map(str, levels))}"
+                     f" (shortest period {shortest:.2f} %)")
+    else:
+        figures["ramp_min_period_pct"] = shortest
     slipped = slips(trace, up_at * 1e-9)
     if slipped:
         notes.append(f"{slipped} slips")
@@ -536,7 +539,7 @@ def case_ramp(runner, name="case_ramp", outage=None):
         lost = trace.fb[trace.state["ref_lost"] == 1]
         if lost.size == 0:
             notes.append("ref_lost never set in the outage")
-    passed = figures["ramp_min_period_pct"] >= RAMP_MIN_PCT and not notes
+    passed = not notes and figures["ramp_min_period_pct"] >= RAMP_MIN_PCT
     return Case(name, passed, "; ".join(notes) or "ok", figures)
 
 
@@ -547,18 +550,17 @@ def case_cold_lock(runner, name="case_cold_lock", scale=1.0, run_us=6.0):
         script.insert(0, f"0 scale {scale} 0")
     script.append(f"{run_us * 1000:.3f} end")
     trace = runner.run(name, script)
-    enable = 25e-9
     time = lock_time(trace.ref, trace.fb, trace.state["lock"], RESET_RELEASE)
     notes = []
     if trace.error_count:
         notes.append(model_errors(trace))
     if time is None:
         rise = lock_rise(trace)
-        notes.append("no lock within the run" if rise is None
-                     else f"lock rose at {(rise - RESET_RELEASE) * 1e6:.3f} us but did not hold within 10 ps")
-        return Case(name, False, "; ".join(notes), {"cold_lock_us": run_us})
+        notes.append(f"no figure: no lock within the {run_us:g} us run" if rise is None
+                     else f"no figure: lock rose at {(rise - RESET_RELEASE) * 1e6:.3f} us but did not"
+                     " hold within 10 ps")
+        return Case(name, False, "; ".join(notes))
     figures = {"cold_lock_us": time * 1e6}
-    del enable
     return Case(name, time * 1e6 <= COLD_LOCK_US and not notes, "; ".join(notes) or "ok", figures)
 
 
@@ -576,8 +578,7 @@ def case_refloss(runner, name="case_refloss", outage_us=2.0):
     figures = {"refloss_hold_pct": hold}
     notes = []
     if cycles is None:
-        notes.append("ref_lost never set")
-        figures["refloss_flag_cycles"] = outage_us * 1e-6 / T_REF
+        notes.append(f"no flag figure: ref_lost never set in {outage_us:g} us")
     else:
         figures["refloss_flag_cycles"] = cycles
     after = trace.fb > (back + 2000.0) * 1e-9
@@ -699,9 +700,9 @@ def phase_step_errors(params, band, fine, kp, ki, step, cycles, folder=None, kf=
             write_params(folder / "params.txt", params, "celbench.model.phase_step_errors")
             params = folder / "params.txt"
         runner = Runner(folder, params)
-    script = [write(25, TARGET, 16), write(25, CODE, band | (fine << 8)),
-              write(25, GAIN, gain_word(kp, ki, kf)), write(25, LOCK, 16),
-              write(25, CONTROL, ENABLE | MANUAL), f"{200 + (cycles + 8) * T_REF * 1e9:.3f} end"]
+    script = manual_start(runner.params, 16, gains={"kp": kp, "ki": ki, "kf": kf}, lock_window=16,
+                          band=band, fine=fine)
+    script.append(f"{600 + (cycles + 8) * T_REF * 1e9:.3f} end")
     trace = runner.run("case_phase_step", script,
                        ["+ref_lead_ps=0", f"+ref_step_ps={step * 1e12:.4f}", "+ref_step_cycle=3"])
     if trace.synchronous is None:
@@ -752,8 +753,7 @@ def case_bandwidth(runner, name="case_bandwidth"):
     corner = corner_frequency(np.array(BANDWIDTH_TONES_MHZ) * 1e6, np.array(gains))
     note = ", ".join(f"{tone:g} MHz {gain:.2f}" for tone, gain in zip(BANDWIDTH_TONES_MHZ, gains))
     if corner is None:
-        return Case(name, False, f"no -3 dB point below {BANDWIDTH_TONES_MHZ[-1]} MHz ({note})",
-                    {"bandwidth_mhz": BANDWIDTH_TONES_MHZ[-1]})
+        return Case(name, False, f"no figure: no -3 dB point below {BANDWIDTH_TONES_MHZ[-1]} MHz ({note})")
     return Case(name, corner < 25e6, note, {"bandwidth_mhz": corner / 1e6})
 
 
