@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG := signoff/celtileclock.toml
 SIM_DIR = build/signoff/celtileclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: loop blocks test lint signoff clean
+.PHONY: loop blocks noise test lint signoff clean
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -10,6 +10,10 @@ loop:
 
 blocks:
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+noise:
+	python3 -m celbench.noise --corner $(CORNER) --lines build/noise/$(CORNER)/lines.csv
+	python3 -m celbench.noise_plot build/noise/$(CORNER)/lines.csv doc/plots/phase_noise.png
 
 test: lint
 	python3 -m pytest -q tests

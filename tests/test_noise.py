@@ -1,0 +1,304 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from celbench import netlist, noise
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+FC = 1e-15
+PERIOD = 250 * PS
+
+
+# IMPULSE SENSITIVITY
+
+def sensitivity(phase):
+    """A made-up ISF in s/C: mostly positive near mid-cycle, with a mean of 5 s/C."""
+    return 5 + 60 * np.sin(2 * math.pi * (phase - 0.25)) ** 3
+
+
+def synthetic_ring(kicks, shifts, classes=10, periods=60, first=0.1e-9, transient=20 * PS):
+    """Edges of a quiet ring and of a kicked one that moves by shifts[k] after kick k.
+
+    Edges within 0.3 periods of a kick carry an extra, passing error, as a real kick does.
+    """
+    quiet, kicked = [], []
+    for edge_class in range(classes):
+        edges = first + PERIOD * (np.arange(periods) + edge_class / classes)
+        moved = edges.copy()
+        for kick, shift in zip(kicks, shifts):
+            later = edges > kick
+            moved[later] += shift
+            passing = later & (edges < kick + 0.3 * PERIOD)
+            moved[passing] += transient
+        quiet.append(edges)
+        kicked.append(moved)
+    return quiet, kicked
+
+
+def test_lasting_shifts_recover_a_known_isf():
+    kicks = noise.kick_times(1.0e-9, PERIOD, count=20, spacing=1.5)
+    rises = 0.1e-9 + PERIOD * np.arange(80)
+    phases = noise.kick_phases(kicks, noise.KICK_WIDTH, rises, PERIOD)
+    shifts = sensitivity(phases) * 10 * FC
+    quiet, kicked = synthetic_ring(kicks, shifts)
+
+    measured, scatter = noise.lasting_shifts(quiet, kicked, kicks, PERIOD)
+    np.testing.assert_allclose(measured, shifts, rtol=0, atol=1e-18)
+    assert scatter == pytest.approx(0, abs=1e-18)
+
+    # kick k sits 1.5 k + k/20 cycles on, plus half its width
+    index = np.arange(20)
+    expected = (1.5 * index + index / 20 + 0.9e-9 / PERIOD + noise.KICK_WIDTH / 2 / PERIOD) % 1
+    np.testing.assert_allclose(phases, expected, atol=1e-9)
+
+
+def test_lasting_shift_sign_is_positive_when_edges_come_later():
+    kicks = noise.kick_times(1.0e-9, PERIOD, count=4, spacing=2)
+    quiet, kicked = synthetic_ring(kicks, [1 * PS, -2 * PS, 0.5 * PS, -0.25 * PS])
+    measured, _ = noise.lasting_shifts(quiet, kicked, kicks, PERIOD)
+    np.testing.assert_allclose(measured, [1 * PS, -2 * PS, 0.5 * PS, -0.25 * PS], atol=1e-18)
+
+
+def test_periodic_interpolation_wraps():
+    phases = np.array([0.9, 0.1, 0.5])
+    values = np.array([9.0, 1.0, 5.0])
+    assert noise.periodic(phases, values, 0.0) == pytest.approx(5.0)
+    assert noise.periodic(phases, values, 1.3) == pytest.approx(3.0)
+
+
+def test_node_weights_follow_the_stage_delays():
+    phases = np.arange(20) / 20
+    isf = {"phases": phases, "shift_per_charge": np.sin(2 * math.pi * phases),
+           "offsets": np.array([0.8, 0.4, 0.0, 0.6, 0.2])}
+    weights = noise.node_weights(isf, np.array([0.25]))
+    expected = np.sin(2 * math.pi * (0.25 - isf["offsets"]))
+    np.testing.assert_allclose(weights[0], expected, atol=0.02)
+
+
+def test_lasting_shifts_reject_a_lost_edge():
+    kicks = noise.kick_times(1.0e-9, PERIOD, count=4, spacing=2)
+    quiet, kicked = synthetic_ring(kicks, [PS] * 4)
+    kicked[3] = kicked[3][:-5]
+    with pytest.raises(ValueError, match="lost or gained"):
+        noise.lasting_shifts(quiet, kicked, kicks, PERIOD)
+
+
+def test_lasting_shifts_reject_kicks_too_close():
+    kicks = noise.kick_times(1.0e-9, PERIOD, count=4, spacing=0.5)
+    quiet, kicked = synthetic_ring(kicks, [PS] * 4)
+    with pytest.raises(ValueError, match="settled edges"):
+        noise.lasting_shifts(quiet, kicked, kicks, PERIOD)
+
+
+def test_lasting_shifts_reject_a_slipped_edge():
+    kicks = noise.kick_times(1.0e-9, PERIOD, count=4, spacing=2)
+    quiet, kicked = synthetic_ring(kicks, [PS, 100 * PS, PS, PS])
+    with pytest.raises(ValueError, match="quarter period"):
+        noise.lasting_shifts(quiet, kicked, kicks, PERIOD)
+
+
+# WHITE AND FLICKER FIT
+
+FREQUENCY = np.logspace(4, 9, 11)
+
+
+@pytest.mark.parametrize("white, flicker", [(4e-24, 2e-18), (2e-18 / 1e6, 4e-24 * 1e6),
+                                            (3e-24, 0.0), (0.0, 5e-17)])
+def test_fit_recovers_white_and_flicker(white, flicker):
+    density = white + flicker / FREQUENCY
+    fitted_white, fitted_flicker = noise.white_flicker(FREQUENCY, density)
+    floor = 1e-9 * density.min()
+    assert fitted_white == pytest.approx(white, rel=1e-9, abs=floor)
+    assert fitted_flicker == pytest.approx(flicker, rel=1e-9, abs=floor * FREQUENCY[0])
+
+
+def test_fit_keeps_the_shape_of_its_input():
+    density = np.zeros((3, 2, 11))
+    density[1, 0] = 1e-24 + 1e-18 / FREQUENCY
+    white, flicker = noise.white_flicker(FREQUENCY, density)
+    assert white.shape == (3, 2)
+    assert white[1, 0] == pytest.approx(1e-24)
+    assert flicker[1, 0] == pytest.approx(1e-18)
+    assert white[0, 0] == 0 and flicker[2, 1] == 0
+
+
+@pytest.mark.parametrize("frequency, density, message", [
+    (FREQUENCY, np.full(11, np.nan), "NaN"),
+    (FREQUENCY, -np.ones(11), "negative"),
+    (FREQUENCY[::-1], np.ones(11), "increasing"),
+    (FREQUENCY[:2], np.ones(2), "three"),
+    (FREQUENCY, np.ones(10), "lengths"),
+])
+def test_fit_rejects_bad_spectra(frequency, density, message):
+    with pytest.raises(ValueError, match=message):
+        noise.white_flicker(frequency, density)
+
+
+# PHASE NOISE COEFFICIENTS
+
+def test_coefficients_of_one_device_on_one_node():
+    weights = np.full((8, 1), 40.0)        # s/C at every point
+    white = np.full((1, 1, 8), 1e-24)      # A^2/Hz
+    flicker = np.full((1, 1, 8), 1e-18)    # A^2
+    c, b = noise.phase_noise_coefficients(weights, white, flicker, np.ones((1, 1)), 4e9)
+    assert c[0] == pytest.approx(40 ** 2 * 1e-24 / 2)
+    assert b[0] == pytest.approx(4e9 ** 2 * 40 ** 2 * 1e-18 / 2)
+
+
+def test_flicker_sees_only_the_mean_sensitivity():
+    phases = np.arange(16) / 16
+    weights = (30 * np.sin(2 * math.pi * phases) + 10)[:, None]
+    white = np.full((1, 1, 16), 1e-24)
+    flicker = np.full((1, 1, 16), 1e-18)
+    c, b = noise.phase_noise_coefficients(weights, white, flicker, np.ones((1, 1)), 4e9)
+    assert c[0] == pytest.approx((30 ** 2 / 2 + 10 ** 2) * 1e-24 / 2)
+    assert b[0] == pytest.approx(4e9 ** 2 * 10 ** 2 * 1e-18 / 2)
+
+
+def test_opposite_signs_cancel_across_nodes():
+    weights = np.array([[20.0, 20.0]] * 4)
+    white = np.full((1, 2, 4), 1e-24)
+    same, _ = noise.phase_noise_coefficients(weights, white, white, np.ones((1, 2)), 4e9)
+    opposite, _ = noise.phase_noise_coefficients(weights, white, white, np.array([[1.0, -1.0]]), 4e9)
+    assert same[0] == pytest.approx(40 ** 2 * 1e-24 / 2)
+    assert opposite[0] == pytest.approx(0, abs=1e-40)
+
+
+def test_signs_of_own_and_shared_devices():
+    amplitude = np.array([[[1.0], [5.0], [1.0]], [[2.0], [2.0], [2.0]]])
+    signs = noise.signed_transfer(amplitude, ["ring pull-up", "header"])
+    np.testing.assert_array_equal(signs, [[-1, 1, -1], [1, 1, 1]])
+
+
+def test_white_coefficient_is_the_period_jitter():
+    # sigma^2 = c T and L(df) = f0^2 c / df^2 at the DCO, 6 dB less at half the frequency
+    c = 2e-18
+    line = noise.dco_line(np.array([1e6]), c, 0.0, 4e9)
+    assert line[0] == pytest.approx(4e9 ** 2 * c / 1e12 / 4)
+    flicker = noise.dco_line(np.array([1e6]), 0.0, 4e7, 4e9)
+    assert flicker[0] == pytest.approx(4e7 / 1e18 / 4)
+
+
+# JITTER INTEGRATION
+
+def test_jitter_of_a_white_fm_line():
+    offset = noise.offsets()
+    level = 1e-10 * 1e12                   # -100 dBc/Hz at 1 MHz
+    line = level / offset ** 2
+    power = 2 * level * (1 / 1e6 - 1 / 100e6)
+    expected = math.sqrt(power) / (2 * math.pi * 2e9)
+    assert noise.integrated_jitter(offset, line) == pytest.approx(expected, rel=1e-3)
+
+
+def test_jitter_of_a_flat_line():
+    offset = noise.offsets()
+    line = np.full(offset.size, 1e-14)     # -140 dBc/Hz
+    expected = math.sqrt(2 * 1e-14 * 99e6) / (2 * math.pi * 2e9)
+    assert noise.integrated_jitter(offset, line) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(0.1120e-12, rel=1e-3)
+
+
+def test_jitter_only_counts_the_band():
+    offset = np.logspace(5, 9, 161)
+    line = np.where((offset >= 1e6) & (offset <= 100e6), 1e-14, 1.0)
+    expected = math.sqrt(2 * 1e-14 * 99e6) / (2 * math.pi * 2e9)
+    assert noise.integrated_jitter(offset, line) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset, line, message", [
+    (np.logspace(6, 7, 11), np.ones(11), "cover"),
+    (np.logspace(6, 8, 11), np.full(11, np.nan), "finite"),
+    (np.logspace(6, 8, 11), -np.ones(11), "negative"),
+    (np.logspace(6, 8, 11), np.ones(10), "equal length"),
+])
+def test_jitter_rejects_bad_lines(offset, line, message):
+    with pytest.raises(ValueError, match=message):
+        noise.integrated_jitter(offset, line)
+
+
+def test_limit_cycle_line_integrates_to_its_step():
+    # a step of 1 % of f0 is 40 ps a reference cycle; uniform within it is 40/sqrt(3) ps rms,
+    # of which the band holds 99/125 of the power
+    offset = noise.offsets()
+    line = noise.limit_cycle_line(offset, 0.01 * 4e9, f0=4e9)
+    expected = 40 * PS / math.sqrt(3) * math.sqrt(99 / 125)
+    assert noise.integrated_jitter(offset, line) == pytest.approx(expected, rel=1e-6)
+
+
+def test_dither_line_of_one_lsb():
+    # first-order shaping of the frequency leaves white phase noise well below the reference
+    offset = noise.offsets()
+    line = noise.dither_line(offset, 3e6, f0=4e9)
+    assert line[10] == pytest.approx(line[0], rel=1e-3)
+    low = (2 / 12 * 9e12 / 250e6 * (2 * math.pi * 1e6 / 250e6) ** 2 / 1e12) / 2 / 4
+    assert line[0] == pytest.approx(low, rel=1e-3)
+
+
+# NOISE FILES
+
+def test_read_spectra():
+    frequency, columns = noise.read_spectra(CASES / "noise_good.txt", ["onoise_n.xdco.nb",
+                                                                       "onoise_n.xdco.na"])
+    np.testing.assert_allclose(frequency, [1e4, 1e5, 1e6])
+    np.testing.assert_allclose(columns[0], [1e-12] * 3)
+    np.testing.assert_allclose(columns[1], [2e-11, 1e-11, 5e-12])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("noise_garbled.txt", "not a number"),
+    ("noise_negative.txt", "negative"),
+    ("noise_no_frequency.txt", "no frequency"),
+    ("noise_missing.txt", "cannot read"),
+])
+def test_read_spectra_rejects(name, message):
+    with pytest.raises(ValueError, match=message):
+        noise.read_spectra(CASES / name, ["onoise_n.xdco.na"])
+
+
+def test_read_spectra_missing_column():
+    with pytest.raises(ValueError, match="missing column"):
+        noise.read_spectra(CASES / "noise_good.txt", ["onoise_n.xdco.nc"])
+
+
+# NETLIST NAMES AND GROUPS
+
+def test_flat_devices_of_a_nested_cell():
+    table = netlist.subcircuits(netlist.read_lines(CASES / "noise_nested.sp"))
+    devices = dict(netlist.flat_devices(table, "top", "xdco",
+                                        {"vdd": "vdd", "vss": "0", "a": "in", "y": "out"}))
+    assert set(devices) == {"n.xdco.nheader", "n.xdco.xs0.nup", "n.xdco.xs0.ndown",
+                            "n.xdco.xs1.nup", "n.xdco.xs1.ndown", "r.xdco.rbias"}
+    assert devices["n.xdco.xs1.ndown"] == ["out", "xdco.mid", "0", "0"]
+    assert devices["n.xdco.xs0.nup"] == ["xdco.mid", "in", "xdco.rail", "xdco.rail"]
+    assert "rail" in netlist.internal_nodes(table, "top")
+
+
+def test_unterminated_subcircuit_fails():
+    with pytest.raises(ValueError, match="no .ends"):
+        netlist.subcircuits(netlist.read_lines(CASES / "noise_unterminated.sp"))
+
+
+def test_unknown_cell_fails():
+    table = netlist.subcircuits(netlist.read_lines(CASES / "noise_nested.sp"))
+    with pytest.raises(ValueError, match="no subcircuit"):
+        netlist.flat_devices(table, "cel_nokit", "x1")
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(ValueError, match="cannot read"):
+        netlist.read_lines(CASES / "noise_absent.sp")
+
+
+@pytest.mark.parametrize("name, group", [
+    ("n.xdco.nring2_n", "ring pull-down"), ("n.xdco.nring0_p", "ring pull-up"),
+    ("n.xdco.nstop_n", "ring pull-down"), ("n.xdco.nfine_data3_7", "fine drivers"),
+    ("n.xdco.ndith_enable1", "fine drivers"), ("n.xdco.nkp_pbb4_1", "fine drivers"),
+    ("n.xdco.nbank2_7_p", "bank"), ("n.xdco.nline8_nor_p", "bank"), ("n.xdco.nheader", "header"),
+    ("n.xbias.nref", "header"), ("n.xdco.nck_b_n", "other"),
+    ("n.xdco.xstage3.nring_n", "ring pull-down"), ("n.xdco.xstage1.nbank_4_p", "bank"),
+])
+def test_device_groups(name, group):
+    assert noise.device_group(name) == group
