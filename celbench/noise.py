@@ -23,7 +23,7 @@ KICK_SPACING = 1.5       # DCO periods between kicks
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
 FIRST_KICK = 1.0e-9      # pd falls at 70 ps; both copies settle alike
-ISF_MAX_STEP = "5p"      # 50 steps a cycle; within 2 % in ISF rms of 2.5 ps at tt
+ISF_MAX_STEP = "2.5p"    # 100 steps a cycle; the ISF rms at 5 ps lies 1.7 % higher at tt
 SETTLE_PERIODS = 0.8     # edges this soon after a kick still carry its transient
 PHASES = 16
 NOISE_SWEEP = "dec 2 1e4 1e9"
@@ -218,10 +218,14 @@ def device_group(name):
     leaf = parts[-1]
     if "xbias" in parts or "header" in leaf:
         return "header"
-    if "bank" in leaf or re.match(r"n(band\d_inv|pair_|triple_|line)", leaf):
+    if any(word in leaf for word in ("bank", "trim")) or re.match(r"n(band\d_inv|pair_|triple_|line)", leaf):
         return "bank"
     if any(word in leaf for word in ("fine", "dith", "kp")):
         return "fine drivers"
+    if "pull_down" in leaf:
+        return "ring pull-down"
+    if "pull_up" in leaf:
+        return "ring pull-up"
     if "ring" in leaf or "stop" in leaf:
         return "ring pull-up" if leaf.endswith("_p") else "ring pull-down"
     return "other"
@@ -494,10 +498,10 @@ def offsets(points_per_decade=40):
 def dco_noise(context, band, fine):
     """Phase noise of the DCO at one code, an estimate from device noise and impulse sensitivity.
 
-    One transient of cel_bias and cel_dco kicks ring2 with 24 charges of 10 fC at phases
-    stepped by 1/24 of a cycle, against an unkicked copy in the same deck; the lasting
-    edge shifts give ring2's impulse sensitivity, and the stages being alike give the other
-    nodes'. ngspice .noise at 16 points of the cycle, with the ring nodes held at the
+    One transient of cel_bias and cel_dco kicks ring2 with 20 charges of 10 fC, one every
+    1.5 periods, at phases 1/20 of a cycle apart, against an unkicked copy in the same deck.
+    The lasting edge shifts give ring2's impulse sensitivity, and the stages being alike give
+    the other nodes'. ngspice .noise at 16 points of the cycle, with the ring nodes held at the
     unkicked copy's voltages, gives each device's noise current into each node.
 
     Returns a dict:

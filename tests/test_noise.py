@@ -298,7 +298,9 @@ def test_missing_netlist_fails():
     ("n.xdco.ndith_enable1", "fine drivers"), ("n.xdco.nkp_pbb4_1", "fine drivers"),
     ("n.xdco.nbank2_7_p", "bank"), ("n.xdco.nline8_nor_p", "bank"), ("n.xdco.nheader", "header"),
     ("n.xbias.nref", "header"), ("n.xdco.nck_b_n", "other"),
-    ("n.xdco.xstage3.nring_n", "ring pull-down"), ("n.xdco.xstage1.nbank_4_p", "bank"),
+    ("n.xdco.xstage3.npull_down", "ring pull-down"), ("n.xdco.xstage0.npull_up", "ring pull-up"),
+    ("n.xdco.xstage1.nbank4_p", "bank"), ("n.xdco.xstage2.ntrim_n", "bank"),
+    ("n.xdco.xstage4.nfine_enable7", "fine drivers"), ("n.xdco.xstage4.nkp_pbb1", "fine drivers"),
 ])
 def test_device_groups(name, group):
     assert noise.device_group(name) == group
