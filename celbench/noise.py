@@ -26,7 +26,7 @@ FIRST_KICK = 1.0e-9      # pd falls at 70 ps; both copies settle alike
 ISF_MAX_STEP = "2.5p"    # 100 steps a cycle; the ISF rms at 5 ps lies 1.7 % higher at tt
 SETTLE_PERIODS = 0.8     # edges this soon after a kick still carry its transient
 PHASES = 16
-NOISE_SWEEP = "dec 2 1e4 1e9"
+NOISE_SWEEP = "dec 1 1e4 1e9"
 CAP_PROBE_HZ = 1e9
 CHUNK = 40               # vectors a wrdata line
 RAIL_HOLD_HENRY = 1e3    # holds the rail's DC level, open at every noise frequency
@@ -514,12 +514,15 @@ def dco_noise(context, band, fine):
       isf_phase, isf_s_per_c  ring2's sensitivity samples (edge delay per injected charge)
       isf_scatter_s         rms scatter of settled edge shifts between kicks
       node_cap_f, gamma_rms, gamma_dc  ISF normalised to q_max = node capacitance x vdd
-      cpu_s                 CPU time of the ngspice runs and this function
+      isf_cpu_s, noise_cpu_s, cpu_s  CPU time of the kicked transient, of the .noise deck, and
+                            of the whole function
     """
     started = cpu_seconds()
     isf = measure_isf(context, band, fine, TARGET)
     f0 = 1 / isf["period"]
+    isf_cpu = cpu_seconds() - started
     noise = device_noise(context, band, fine, isf)
+    noise_cpu = cpu_seconds() - started - isf_cpu
     groups = [device_group(name) for name, _ in noise["devices"]]
     white_nodes, flicker_nodes = white_flicker(noise["frequency"], noise["nodes"])
     white_weighted, _ = white_flicker(noise["frequency"], noise["weighted"])
@@ -544,7 +547,7 @@ def dco_noise(context, band, fine):
             "isf_phase": isf["phases"], "isf_s_per_c": isf["shift_per_charge"],
             "isf_scatter_s": isf["scatter"], "node_cap_f": noise["node_cap"],
             "gamma_rms": float(np.sqrt(np.mean(gamma ** 2))), "gamma_dc": float(np.mean(gamma)),
-            "cpu_s": cpu_seconds() - started}
+            "isf_cpu_s": isf_cpu, "noise_cpu_s": noise_cpu, "cpu_s": cpu_seconds() - started}
 
 
 def budget(result, lsb_hz, kp_weight, kp_units, ki=DEFAULT_KI, vdd=0.7):
@@ -648,7 +651,8 @@ def main(argv=None):
     print(f"jitter_budget_ps = {total * 1e12:.4f}")
     if arguments.lines:
         write_lines(arguments.lines, offset, lines)
-    print(f"budget_cpu_s = {cpu_seconds() - budget_started:.0f}")
+    print(f"budget_cpu_s = {cpu_seconds() - budget_started:.0f} (kicked transient"
+          f" {result['isf_cpu_s']:.0f}, .noise {result['noise_cpu_s']:.0f})")
     print(f"cpu_s = {cpu_seconds() - started:.0f}")
     return 0
 

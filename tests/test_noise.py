@@ -304,3 +304,22 @@ def test_missing_netlist_fails():
 ])
 def test_device_groups(name, group):
     assert noise.device_group(name) == group
+
+
+# DECKS
+
+def test_held_deck_overrides_klu_and_reads_every_device(tmp_path):
+    context = noise.spice.Context("tt", tmp_path, tmp_path / "header.spice", None, 0.7)
+    devices = [(f"n.xdco.ndevice{index}", []) for index in range(noise.CHUNK + 3)]
+    holds = np.full((3, 5), 0.35)
+    weights = np.ones((3, 5))
+    deck = noise.held_deck(context, 10, 139, holds, np.full(3, 0.6), devices, weights)
+    lines = deck.splitlines()
+    klu = next(index for index, line in enumerate(lines) if line.startswith(".options klu"))
+    sparse = next(index for index, line in enumerate(lines) if line.startswith(".options sparse"))
+    assert sparse > klu
+    assert sum(line.startswith("noise ") for line in lines) == 3 * 6
+    written = " ".join(line for line in lines if line.startswith("wrdata p2_weight4_"))
+    assert all(f"onoise_{name}" in written.split() for name, _ in devices)
+    assert "Hweight4 weight4 weight3 Vsense4" in deck
+    assert "Lrail xdco.rail railhold" in deck
