@@ -1,3 +1,4 @@
+import functools
 import math
 from pathlib import Path
 
@@ -7,6 +8,8 @@ import pytest
 from celbench import netlist, noise
 
 CASES = Path(__file__).parent / "cases"
+# pytest.approx also passes anything within 1e-12, which is most figures here
+approx = functools.partial(pytest.approx, rel=1e-6, abs=0)
 PS = 1e-12
 FC = 1e-15
 PERIOD = 250 * PS
@@ -47,12 +50,21 @@ def test_lasting_shifts_recover_a_known_isf():
 
     measured, scatter = noise.lasting_shifts(quiet, kicked, kicks, PERIOD)
     np.testing.assert_allclose(measured, shifts, rtol=0, atol=1e-18)
-    assert scatter == pytest.approx(0, abs=1e-18)
+    assert scatter == approx(0, abs=1e-18)
 
     # kick k sits 1.5 k + k/20 cycles on, plus half its width
     index = np.arange(20)
     expected = (1.5 * index + index / 20 + 0.9e-9 / PERIOD + noise.KICK_WIDTH / 2 / PERIOD) % 1
     np.testing.assert_allclose(phases, expected, atol=1e-9)
+
+
+def test_kick_pulses_carry_their_charge():
+    kicks = [1e-9, 2e-9]
+    values = [float(word) for word in noise.kick_pwl(kicks, 10 * FC, 10 * PS).split()]
+    time, current = np.array(values[0::2]), np.array(values[1::2])
+    assert np.trapezoid(current, time) == approx(2 * 10 * FC)
+    assert np.trapezoid(current[time < 1.5e-9], time[time < 1.5e-9]) == approx(10 * FC)
+    assert current.max() == approx(2 * 10 * FC / (10 * PS))
 
 
 def test_lasting_shift_sign_is_positive_when_edges_come_later():
@@ -65,8 +77,8 @@ def test_lasting_shift_sign_is_positive_when_edges_come_later():
 def test_periodic_interpolation_wraps():
     phases = np.array([0.9, 0.1, 0.5])
     values = np.array([9.0, 1.0, 5.0])
-    assert noise.periodic(phases, values, 0.0) == pytest.approx(5.0)
-    assert noise.periodic(phases, values, 1.3) == pytest.approx(3.0)
+    assert noise.periodic(phases, values, 0.0) == approx(5.0)
+    assert noise.periodic(phases, values, 1.3) == approx(3.0)
 
 
 def test_node_weights_follow_the_stage_delays():
@@ -111,8 +123,8 @@ def test_fit_recovers_white_and_flicker(white, flicker):
     density = white + flicker / FREQUENCY
     fitted_white, fitted_flicker = noise.white_flicker(FREQUENCY, density)
     floor = 1e-9 * density.min()
-    assert fitted_white == pytest.approx(white, rel=1e-9, abs=floor)
-    assert fitted_flicker == pytest.approx(flicker, rel=1e-9, abs=floor * FREQUENCY[0])
+    assert fitted_white == approx(white, rel=1e-9, abs=floor)
+    assert fitted_flicker == approx(flicker, rel=1e-9, abs=floor * FREQUENCY[0])
 
 
 def test_fit_keeps_the_shape_of_its_input():
@@ -120,8 +132,8 @@ def test_fit_keeps_the_shape_of_its_input():
     density[1, 0] = 1e-24 + 1e-18 / FREQUENCY
     white, flicker = noise.white_flicker(FREQUENCY, density)
     assert white.shape == (3, 2)
-    assert white[1, 0] == pytest.approx(1e-24)
-    assert flicker[1, 0] == pytest.approx(1e-18)
+    assert white[1, 0] == approx(1e-24)
+    assert flicker[1, 0] == approx(1e-18)
     assert white[0, 0] == 0 and flicker[2, 1] == 0
 
 
@@ -144,8 +156,8 @@ def test_coefficients_of_one_device_on_one_node():
     white = np.full((1, 1, 8), 1e-24)      # A^2/Hz
     flicker = np.full((1, 1, 8), 1e-18)    # A^2
     c, b = noise.phase_noise_coefficients(weights, white, flicker, np.ones((1, 1)), 4e9)
-    assert c[0] == pytest.approx(40 ** 2 * 1e-24 / 2)
-    assert b[0] == pytest.approx(4e9 ** 2 * 40 ** 2 * 1e-18 / 2)
+    assert c[0] == approx(40 ** 2 * 1e-24 / 2)
+    assert b[0] == approx(4e9 ** 2 * 40 ** 2 * 1e-18 / 2)
 
 
 def test_flicker_sees_only_the_mean_sensitivity():
@@ -154,8 +166,8 @@ def test_flicker_sees_only_the_mean_sensitivity():
     white = np.full((1, 1, 16), 1e-24)
     flicker = np.full((1, 1, 16), 1e-18)
     c, b = noise.phase_noise_coefficients(weights, white, flicker, np.ones((1, 1)), 4e9)
-    assert c[0] == pytest.approx((30 ** 2 / 2 + 10 ** 2) * 1e-24 / 2)
-    assert b[0] == pytest.approx(4e9 ** 2 * 10 ** 2 * 1e-18 / 2)
+    assert c[0] == approx((30 ** 2 / 2 + 10 ** 2) * 1e-24 / 2)
+    assert b[0] == approx(4e9 ** 2 * 10 ** 2 * 1e-18 / 2)
 
 
 def test_opposite_signs_cancel_across_nodes():
@@ -163,8 +175,8 @@ def test_opposite_signs_cancel_across_nodes():
     white = np.full((1, 2, 4), 1e-24)
     same, _ = noise.phase_noise_coefficients(weights, white, white, np.ones((1, 2)), 4e9)
     opposite, _ = noise.phase_noise_coefficients(weights, white, white, np.array([[1.0, -1.0]]), 4e9)
-    assert same[0] == pytest.approx(40 ** 2 * 1e-24 / 2)
-    assert opposite[0] == pytest.approx(0, abs=1e-40)
+    assert same[0] == approx(40 ** 2 * 1e-24 / 2)
+    assert opposite[0] == approx(0, abs=1e-40)
 
 
 def test_signs_of_own_and_shared_devices():
@@ -177,9 +189,9 @@ def test_white_coefficient_is_the_period_jitter():
     # sigma^2 = c T and L(df) = f0^2 c / df^2 at the DCO, 6 dB less at half the frequency
     c = 2e-18
     line = noise.dco_line(np.array([1e6]), c, 0.0, 4e9)
-    assert line[0] == pytest.approx(4e9 ** 2 * c / 1e12 / 4)
+    assert line[0] == approx(4e9 ** 2 * c / 1e12 / 4)
     flicker = noise.dco_line(np.array([1e6]), 0.0, 4e7, 4e9)
-    assert flicker[0] == pytest.approx(4e7 / 1e18 / 4)
+    assert flicker[0] == approx(4e7 / 1e18 / 4)
 
 
 # JITTER INTEGRATION
@@ -190,22 +202,22 @@ def test_jitter_of_a_white_fm_line():
     line = level / offset ** 2
     power = 2 * level * (1 / 1e6 - 1 / 100e6)
     expected = math.sqrt(power) / (2 * math.pi * 2e9)
-    assert noise.integrated_jitter(offset, line) == pytest.approx(expected, rel=1e-3)
+    assert noise.integrated_jitter(offset, line) == approx(expected, rel=1e-3)
 
 
 def test_jitter_of_a_flat_line():
     offset = noise.offsets()
     line = np.full(offset.size, 1e-14)     # -140 dBc/Hz
     expected = math.sqrt(2 * 1e-14 * 99e6) / (2 * math.pi * 2e9)
-    assert noise.integrated_jitter(offset, line) == pytest.approx(expected, rel=1e-9)
-    assert expected == pytest.approx(0.1120e-12, rel=1e-3)
+    assert noise.integrated_jitter(offset, line) == approx(expected, rel=1e-3)
+    assert expected == approx(0.1120e-12, rel=1e-3)
 
 
 def test_jitter_only_counts_the_band():
     offset = np.logspace(5, 9, 161)
     line = np.where((offset >= 1e6) & (offset <= 100e6), 1e-14, 1.0)
     expected = math.sqrt(2 * 1e-14 * 99e6) / (2 * math.pi * 2e9)
-    assert noise.integrated_jitter(offset, line) == pytest.approx(expected, rel=1e-9)
+    assert noise.integrated_jitter(offset, line) == approx(expected, rel=1e-3)
 
 
 @pytest.mark.parametrize("offset, line, message", [
@@ -225,16 +237,16 @@ def test_limit_cycle_line_integrates_to_its_step():
     offset = noise.offsets()
     line = noise.limit_cycle_line(offset, 0.01 * 4e9, f0=4e9)
     expected = 40 * PS / math.sqrt(3) * math.sqrt(99 / 125)
-    assert noise.integrated_jitter(offset, line) == pytest.approx(expected, rel=1e-6)
+    assert noise.integrated_jitter(offset, line) == approx(expected, rel=1e-3)
 
 
 def test_dither_line_of_one_lsb():
     # first-order shaping of the frequency leaves white phase noise well below the reference
     offset = noise.offsets()
     line = noise.dither_line(offset, 3e6, f0=4e9)
-    assert line[10] == pytest.approx(line[0], rel=1e-3)
+    assert line[10] == approx(line[0], rel=1e-3)
     low = (2 / 12 * 9e12 / 250e6 * (2 * math.pi * 1e6 / 250e6) ** 2 / 1e12) / 2 / 4
-    assert line[0] == pytest.approx(low, rel=1e-3)
+    assert line[0] == approx(low, rel=1e-3)
 
 
 # NOISE FILES
@@ -323,3 +335,33 @@ def test_held_deck_overrides_klu_and_reads_every_device(tmp_path):
     assert all(f"onoise_{name}" in written.split() for name, _ in devices)
     assert "Hweight4 weight4 weight3 Vsense4" in deck
     assert "Lrail xdco.rail railhold" in deck
+
+
+# BUDGET AND PLOT INPUT
+
+def test_budget_adds_the_sources_and_not_the_groups():
+    groups = {group: {"white_c": 1e-18 / len(noise.GROUPS), "flicker_b": 0.0}
+              for group in noise.GROUPS}
+    result = {"f0_hz": 4e9, "dco_white_c": 1e-18, "dco_flicker_b": 0.0, "groups": groups}
+    offset, lines, jitter, total, _ = noise.budget(result, 3e6, 0.44, 3)
+    sources = ["DCO (free running)", "fine dither", "limit cycle of kp and ki", "detector",
+               "reference (ideal)"]
+    assert total == approx(math.sqrt(sum(jitter[name] ** 2 for name in sources)))
+    parts = math.sqrt(sum(jitter[f"DCO {group}"] ** 2 for group in noise.GROUPS))
+    assert parts == approx(jitter["DCO (free running)"])
+    assert jitter["DCO header"] == approx(jitter["DCO (free running)"] / math.sqrt(len(noise.GROUPS)))
+    assert jitter["reference (ideal)"] == 0
+
+
+def test_plot_reads_its_lines():
+    from celbench import noise_plot
+    offset, lines = noise_plot.read_lines(CASES / "noise_lines_good.csv")
+    np.testing.assert_allclose(offset, [1e6, 1e7])
+    np.testing.assert_allclose(lines["fine dither"], [1e-12, 1e-12])
+
+
+@pytest.mark.parametrize("name", ["noise_lines_garbled.csv", "noise_lines_absent.csv", "noise_good.txt"])
+def test_plot_rejects_bad_lines(name):
+    from celbench import noise_plot
+    with pytest.raises(ValueError):
+        noise_plot.read_lines(CASES / name)
