@@ -9,6 +9,8 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 - The lasting shift of a kick is the median difference of all ten edge classes (five nodes, rise and fall) between the copies, from 0.8 periods after the kick to the next kick, less the level before it.
 - The other nodes' ISFs are ring2's moved by the measured delay from ring2's rising edge to theirs, because the five stages are alike. Stage 0 (the NOR with pd) is taken to be like the others.
 
+Hand runs that kicked ring0 and ring4 instead (tt, 2.5 ps step) check that symmetry. Against ring2's rms of 30.8 s/C, ring0 gave 30.4 and ring4, which also drives the ck tap, 29.3. The means differ more (ring2 3.2, ring0 3.8, ring4 1.4 s/C), and the flicker coefficient rests on the mean, so it carries that spread.
+
 The kick charge and the step were checked by hand runs at tt (band 10, fine 139, 4.0 GHz):
 
 | kick, maximum step | ISF rms (s/C) | scatter between kicks |
