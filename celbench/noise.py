@@ -74,7 +74,7 @@ def ring(instance, stage):
     return f"{instance}.ring{stage}"
 
 
-def isf_deck(context, band, fine, kicks, charge, stop, rail, max_step=ISF_MAX_STEP):
+def isf_deck(context, band, fine, kicks, charge, stop, rail, max_step=ISF_MAX_STEP, node=KICK_NODE):
     """Two identical biased DCOs in one transient, one kicked, so both share every time step."""
     probes = [f"v({ring(instance, stage)})" for instance in ("xdco", "xquiet")
               for stage in range(STAGES)]
@@ -90,7 +90,7 @@ def isf_deck(context, band, fine, kicks, charge, stop, rail, max_step=ISF_MAX_ST
             + "Xbiasq VDD 0 pd_bias vbpq cel_bias\n"
             + "Xquiet " + DCO_PORTS.format(vbp="vbpq", ck="ckq") + "\n"
             + "Cckq ckq 0 {3f + 1f*wires}\nCvbpq vbpq 0 {1f*wires}\n"
-            + f"Ikick 0 {ring('xdco', KICK_NODE)} pwl({kick_pwl(kicks, charge, KICK_WIDTH)})\n"
+            + f"Ikick 0 {ring('xdco', node)} pwl({kick_pwl(kicks, charge, KICK_WIDTH)})\n"
             + spice.control_block(f"tran 10p {stop:.6e} 0 {max_step}", probes, "isf.txt")
             + ".end\n")
 
@@ -156,15 +156,16 @@ def periodic(phases, values, query):
     return np.interp(np.asarray(query) % 1.0, phases[order], np.asarray(values)[order], period=1.0)
 
 
-def measure_isf(context, band, fine, expected, max_step=ISF_MAX_STEP):
-    """Kick one ring node and return the impulse sensitivity and the quiet ring's waveforms."""
+def measure_isf(context, band, fine, expected, max_step=ISF_MAX_STEP, node=KICK_NODE,
+                charge=KICK_CHARGE):
+    """Kick one ring node and return its impulse sensitivity and the quiet ring's waveforms."""
     period_guess = 1 / expected
     kicks = kick_times(FIRST_KICK, period_guess)
     stop = kicks[-1] + KICK_SPACING * period_guess + 0.05e-9
     rail = has_rail(context)
     folder = context.folder / "noise" / "isf"
-    spice.run(isf_deck(context, band, fine, kicks, KICK_CHARGE, stop, rail, max_step), folder, "isf",
-              stop)
+    spice.run(isf_deck(context, band, fine, kicks, charge, stop, rail, max_step, node), folder,
+              "isf", stop)
     names = [f"v({ring(instance, stage)})" for instance in ("xdco", "xquiet")
              for stage in range(STAGES)] + (["v(xquiet.rail)"] if rail else [])
     data = measure.read_wrdata(folder / "isf.txt", names)
@@ -176,10 +177,10 @@ def measure_isf(context, band, fine, expected, max_step=ISF_MAX_STEP):
         for edge in ("rise", "fall"):
             quiet.append(measure.crossings(time, data[f"v({ring('xquiet', stage)})"], half, edge))
             kicked.append(measure.crossings(time, data[f"v({ring('xdco', stage)})"], half, edge))
-    rises = quiet[2 * KICK_NODE]
+    rises = quiet[2 * node]
     settled = rises[rises > FIRST_KICK - 2 * period_guess]
     if settled.size < 4:
-        raise spice.SimulationError(f"ring{KICK_NODE} rose {settled.size} times after settling")
+        raise spice.SimulationError(f"ring{node} rose {settled.size} times after settling")
     period = float(np.mean(np.diff(settled)))
     shifts, scatter = lasting_shifts(quiet, kicked, kicks, period)
     phases = kick_phases(kicks, KICK_WIDTH, rises, period)
@@ -187,7 +188,7 @@ def measure_isf(context, band, fine, expected, max_step=ISF_MAX_STEP):
     # each node's rising edge after the kicked node's, in cycles
     offsets = np.array([((quiet[2 * stage][quiet[2 * stage] > settled[0]][0] - settled[0]) / period)
                         % 1.0 for stage in range(STAGES)])
-    return {"period": period, "phases": phases, "shift_per_charge": shifts / KICK_CHARGE,
+    return {"period": period, "phases": phases, "shift_per_charge": shifts / charge,
             "scatter": scatter, "offsets": offsets, "data": data, "rises": settled, "rail": rail}
 
 
@@ -589,6 +590,25 @@ def operating_point(context):
     return band, fine, fit
 
 
+def isf_check(context, arguments, started):
+    """Hand check of the ISF at another node, charge or step."""
+    if arguments.band is None or arguments.fine is None:
+        raise ValueError("an ISF check needs --band and --fine")
+    if not 0 <= arguments.isf_node < STAGES:
+        raise ValueError(f"no ring node {arguments.isf_node}")
+    isf = measure_isf(context, arguments.band, arguments.fine, TARGET, arguments.step,
+                      arguments.isf_node, arguments.charge)
+    grid = np.linspace(0, 1, 400, endpoint=False)
+    sensitivity = periodic(isf["phases"], isf["shift_per_charge"], grid)
+    print(f"ISF of ring{arguments.isf_node} at band {arguments.band}, fine {arguments.fine}"
+          f" ({context.corner}, schematic), {KICKS} kicks of {arguments.charge * 1e15:g} fC,"
+          f" maximum step {arguments.step}: period {isf['period'] * 1e12:.3f} ps,"
+          f" rms {np.sqrt(np.mean(sensitivity ** 2)):.3f} s/C, mean {sensitivity.mean():.3f} s/C,"
+          f" scatter {isf['scatter'] * 1e15:.1f} fs")
+    print(f"cpu_s = {cpu_seconds() - started:.0f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DCO phase noise and jitter budget (estimate)")
     parser.add_argument("--corner", default="tt")
@@ -596,6 +616,9 @@ def main(argv=None):
     parser.add_argument("--fine", type=int)
     parser.add_argument("--folder", default=None)
     parser.add_argument("--lines", default=None, help="csv of the phase noise lines")
+    parser.add_argument("--isf-node", type=int, help="only measure the ISF of this ring node")
+    parser.add_argument("--charge", type=float, default=KICK_CHARGE, help="kick charge, C")
+    parser.add_argument("--step", default=ISF_MAX_STEP, help="maximum step of the kicked run")
     arguments = parser.parse_args(argv)
     started = cpu_seconds()
 
@@ -605,8 +628,10 @@ def main(argv=None):
         folder = Path(arguments.folder or spice.ROOT / "build" / "noise" / arguments.corner).resolve()
         context = spice.Context.standalone(arguments.corner, folder, ["cel_bias", "cel_dco"])
 
+    if arguments.isf_node is not None:
+        return isf_check(context, arguments, started)
+
     # OPERATING POINT
-    fit = None
     if arguments.band is None or arguments.fine is None:
         band, fine, fit = operating_point(context)
     else:

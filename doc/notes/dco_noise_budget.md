@@ -11,7 +11,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 Hand runs that kicked ring0 and ring4 instead (tt, 2.5 ps step) check that symmetry. Against ring2's rms of 30.8 s/C, ring0 gave 30.4 and ring4, which also drives the ck tap, 29.3. The means differ more (ring2 3.2, ring0 3.8, ring4 1.4 s/C), and the flicker coefficient rests on the mean, so it carries that spread.
 
-The kick charge and the step were checked by hand runs at tt (band 10, fine 139, 4.0 GHz):
+The kick charge and the step were checked by hand runs at tt (band 10, fine 139, 4.0 GHz), which `python3 -m celbench.noise --band 10 --fine 139 --isf-node 2 --charge 5e-15 --step 5p` and its variants repeat:
 
 | kick, maximum step | ISF rms (s/C) | scatter between kicks |
 |---|---|---|
