@@ -48,7 +48,7 @@ The period jitter of the white part is 24 fs a DCO period. The model reads `dco_
 
 | run | band, fine | white c (s) | flicker b (Hz^2) | period jitter | CPU of the budget |
 |---|---|---|---|---|---|
-| tt | 10, 139 | 2.32e-18 | 3.96e7 | 24.0 fs | 162 s |
+| tt | 10, 139 | 2.32e-18 | 3.96e7 | 24.0 fs | 162 and 197 s (two runs) |
 | ss | 12, 157 | 4.46e-18 | 4.85e7 | 33.4 fs | 190 s |
 | ff | 9, 96 | 1.29e-18 | 2.95e7 | 18.0 fs | 202 s |
 | tt, resized DCO | 11, 177 | 1.84e-18 | 4.13e7 | 21.4 fs | 175 s |
