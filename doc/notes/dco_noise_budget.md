@@ -20,12 +20,12 @@ The kick charge and the step were checked by hand runs at tt (band 10, fine 139,
 | 20 fC, 5 ps | 31.50 | 33 fs |
 | 10 fC, 2.5 ps (the bench) | 30.82 | 8.5 fs |
 
-The ISF moves by 1 % over a fourfold range of charge, so the kicks are in the linear range, and at a 5 ps step (50 a cycle) it lies within 2 % of the 2.5 ps step (100 a cycle) that the bench uses. A 1.25 ps step, the 200 steps a cycle that the tool notes give for jitter, would not fit the bench's CPU budget. With the node capacitance of 681 fF from an AC probe of the held ring2, the normalised ISF has an rms of 0.40 and a mean of -0.04.
+The ISF moves by 1 % over a fourfold range of charge, so the kicks are in the linear range, and at a 5 ps step (50 a cycle) it lies within 2 % of the 2.5 ps step (100 a cycle) that the bench uses. A 1.25 ps step, the 200 steps a cycle that the tool notes give for jitter, would not fit the bench's CPU budget. With the node capacitance of 688 fF from an AC probe of the held ring2, the normalised ISF has an rms of 0.40 and a mean of -0.04.
 
 ## Device noise through the cycle
 
-- At 16 points of one period, the five ring nodes are held at the unkicked copy's voltages through zero-volt sense sources, and the header's rail is held at its DC level through 1 kH, which is open at every noise frequency.
-- Each sense current is turned into an output voltage by a current-controlled source, and `.noise` (Sparse, not KLU, with source stepping for the operating point) gives each device's noise current into each node from 10 kHz to 1 GHz. A fit of S = a + b/f gives its white and flicker parts.
+- At 12 points of one period, the five ring nodes are held at the unkicked copy's voltages through zero-volt sense sources, and the header's rail is held at its DC level through 1 kH, which is open at every noise frequency.
+- Each sense current is turned into an output voltage by a current-controlled source, and `.noise` (Sparse, not KLU, with source stepping for the operating point) gives each device's noise current into each node from 10 kHz to 1 GHz. A fit of S = a + b/f gives its white and flicker parts. Taking 8 of 16 points gave the same white coefficient within 0.1 % and the flicker one within 1.2 %, so 12 points are enough.
 - A sixth output sums the five node currents weighted by their ISFs at that point. It gives the white FM coefficient with exact signs, and the sum by nodes agrees with it within 0.1 %.
 - Flicker noise is slow, so only the cycle's mean of ISF times noise modulation acts on it. Its sign across nodes follows a rule: the header, the bias and the bank lines feed every node the same way, and any other device feeds its own node and, through the shared rail, the others with the opposite sign.
 
@@ -37,21 +37,21 @@ From `make noise CORNER=tt` (schematic, band 10, fine 139, 4.006 GHz):
 
 | group | white c (s) | flicker b (Hz^2) | L(1 MHz) at 2.0 GHz |
 |---|---|---|---|
-| ring pull-down | 1.26e-18 | 1.46e7 | -110.6 dBc/Hz |
-| ring pull-up | 7.40e-19 | 1.80e6 | -114.7 dBc/Hz |
-| fine drivers | 2.36e-19 | 8.90e5 | -119.3 dBc/Hz |
-| header and bias | 8.48e-20 | 2.23e7 | -112.3 dBc/Hz |
+| ring pull-down | 1.26e-18 | 1.48e7 | -110.6 dBc/Hz |
+| ring pull-up | 7.47e-19 | 1.77e6 | -114.6 dBc/Hz |
+| fine drivers | 2.38e-19 | 9.02e5 | -119.3 dBc/Hz |
+| header and bias | 8.52e-20 | 2.26e7 | -112.2 dBc/Hz |
 | bank and decoder | 2.2e-24 | 4e-4 | -170 dBc/Hz |
-| whole DCO | 2.32e-18 | 3.96e7 | -107.2 dBc/Hz |
+| whole DCO | 2.34e-18 | 4.01e7 | -107.1 dBc/Hz |
 
-The period jitter of the white part is 24 fs a DCO period. The model reads `dco_white_c`, `dco_flicker_b` and `dco_noise_f0`. The same script at the other corners (`python3 -m celbench.noise --corner ss`), and in a hand run on the resized DCO with its stage subcircuit, gave:
+The period jitter of the white part is 24 fs a DCO period. The CPU time of the budget moves by some 30 % with the load on the machine (162 to 197 s at tt with 16 points). The model reads `dco_white_c`, `dco_flicker_b` and `dco_noise_f0`. The same script at the other corners (`python3 -m celbench.noise --corner ss`), and in a hand run on the resized DCO with its stage subcircuit, gave:
 
 | run | band, fine | white c (s) | flicker b (Hz^2) | period jitter | CPU of the budget |
 |---|---|---|---|---|---|
-| tt | 10, 139 | 2.32e-18 | 3.96e7 | 24.0 fs | 162 and 197 s (two runs) |
-| ss | 12, 157 | 4.46e-18 | 4.85e7 | 33.4 fs | 190 s |
-| ff | 9, 96 | 1.29e-18 | 2.95e7 | 18.0 fs | 202 s |
-| tt, resized DCO | 11, 177 | 1.84e-18 | 4.13e7 | 21.4 fs | 175 s |
+| tt | 10, 139 | 2.34e-18 | 4.01e7 | 24.1 fs | 115 s |
+| ss | 12, 157 | 4.47e-18 | 4.85e7 | 33.4 fs | 164 s |
+| ff | 9, 96 | 1.30e-18 | 2.99e7 | 18.0 fs | 183 s |
+| tt, resized DCO (16 points) | 11, 177 | 1.84e-18 | 4.13e7 | 21.4 fs | 175 s |
 
 ## The rest of the budget
 
