@@ -7,7 +7,7 @@ BRINGUP_DIR ?= build/bringup/$(PROG)
 CONFIG := signoff/celtileclock.toml
 SIM_DIR = build/signoff/celtileclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: loop blocks model test lint signoff clean bringup
+.PHONY: loop blocks model noise test lint signoff clean bringup
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -23,6 +23,10 @@ ifdef PARAMS
 else
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 endif
+
+noise:
+	python3 -m celbench.noise --corner $(CORNER) --lines build/noise/$(CORNER)/lines.csv
+	python3 -m celbench.noise_plot build/noise/$(CORNER)/lines.csv doc/plots/phase_noise.png
 
 test: lint
 	python3 -m pytest -q tests
