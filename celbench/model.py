@@ -1,7 +1,6 @@
 """The event-driven model: build, runs from a script, trace reading and the model's figures."""
 
 import argparse
-import importlib.util
 import math
 import resource
 import subprocess
@@ -864,11 +863,7 @@ NOISE_KEYS = ("dco_white_c", "dco_flicker_b", "dco_noise_f0")
 
 
 def add_noise(context, params):
-    """DCO noise coefficients from the noise budget at the code that holds 4.0 GHz, where the
-    budget exists; without it the noise stays off and the noise rows are not built."""
-    if importlib.util.find_spec("celbench.noise") is None:
-        print("model: no noise budget in this revision, so the DCO noise is off")
-        return
+    """DCO noise coefficients from the noise budget at the code that holds 4.0 GHz."""
     from . import noise
 
     band, fine = preset(params, 16)
