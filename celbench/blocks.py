@@ -1,42 +1,248 @@
-"""Bench blocks: the DCO's tuning range at one corner, and start-up from power-up."""
+"""Bench blocks: the DCO's range, roll-over steps and band settling, and start-up from power-up."""
 
+import resource
 import sys
 
 import numpy as np
 
 from . import dco, measure, spice
 
-FINES = (0, 128, 255)
-POWERUP_STOP = 20e-9
+ROLL_LOW = 15  # fine below 16 rolls the band down
+ROLL_HIGH = 240  # fine above 239 rolls the band up
+SHIFT = 148  # fine shift of a roll-over, the reset value the loop logic should carry
+KP_BAND = 8
+KP_UNITS = 3
+FIRST_EXPECTED = 1.2e9  # below band 0 at fine 0 at every corner
+SETTLE_TOLERANCE = 1e-3
+SETTLE_HOLD = 3.5e-9
+POWERUP_STOP = 12e-9
 
 
-def sweep(context):
-    """Frequency of every band at the bottom, middle and top of the fine range."""
-    table = np.zeros((16, len(FINES)))
-    expected = 1e9
+def cpu_seconds():
+    return (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+            + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+
+
+def table_fines(shift=SHIFT):
+    """Fine codes of the sweep: both ends, the roll points and where each roll lands."""
+    return sorted({0, ROLL_LOW, ROLL_LOW + shift, 128, ROLL_HIGH - shift, ROLL_HIGH, dco.FINE_TOP})
+
+
+# SWEEP
+
+def sweep(context, shift=SHIFT):
+    """DCO frequency table at the context's corner, from one transistor run a band.
+
+    Returns a dict:
+      "fines": 1-D int array of the fine codes measured, ascending (table_fines(shift)),
+      "freq_hz": 2-D array, one row a band (0 to 15), one column a code of "fines",
+      "shift": the roll-over shift the landing codes were chosen for,
+      "kp_band": the band at which kp was measured,
+      "kp_weight": one kp unit (pbb high) in fine LSBs at fine 128 of that band.
+    Every frequency is a mean over two ring periods with dith 0 and pbb low.
+    """
+    fines = table_fines(shift)
+    table = np.zeros((16, len(fines)))
+    kp_weight = None
+    expected = FIRST_EXPECTED
     for band in range(16):
-        for column, fine in enumerate(FINES):
-            table[band, column] = dco.measure_point(context, band, fine, f"b{band}_f{fine}",
-                                                    expected=expected).freq
-            expected = table[band, column]
-        expected = table[band, 0]
-    return table
+        codes = list(fines)
+        pbb = [0] * len(codes)
+        if band == KP_BAND:
+            codes.append(128)
+            pbb.append(1)
+        freqs = dco.measure_codes(context, band, codes, f"band{band}", pbb=pbb, kp=KP_UNITS,
+                                  expected=expected)
+        table[band] = freqs[:len(fines)]
+        if np.any(np.diff(table[band]) <= 0):
+            raise spice.SimulationError(f"band {band}: frequency not monotonic in fine: {table[band]}")
+        if band == KP_BAND:
+            kp_weight = kp_lsb(fines, table[band], freqs[-1], KP_UNITS)
+        expected = table[band, 0] * 1.02
+    return {"fines": np.array(fines), "freq_hz": table, "shift": shift, "kp_band": KP_BAND,
+            "kp_weight": kp_weight}
 
 
-def figures(table):
-    """Range, overlap and band step of a sweep table (rows: band, columns: fine 0, 128, 255)."""
-    low, mid, high = table[:, 0], table[:, 1], table[:, 2]
+def kp_lsb(fines, freqs, with_kp, units):
+    """Weight of one kp unit in fine LSBs, against the local slope at fine 128."""
+    index = list(fines).index(128)
+    slope = (freqs[index + 1] - freqs[index - 1]) / (fines[index + 1] - fines[index - 1])
+    weight = (with_kp - freqs[index]) / slope / units
+    if weight <= 0:
+        raise spice.SimulationError(f"kp drive does not speed the DCO ({weight:.3f} LSB)")
+    return float(weight)
+
+
+def figures(fines, table):
+    """Range, overlap and fine LSB of a sweep table (rows: band, columns: the fine codes)."""
+    fines = np.asarray(fines)
+    if fines[0] != 0 or fines[-1] != dco.FINE_TOP:
+        raise ValueError("the sweep must hold fine 0 and the top fine code")
+    low, high = table[:, 0], table[:, -1]
     if np.any(high <= low):
         raise ValueError("a band whose top fine code is not faster than its bottom")
     overlap = (high[:-1] - low[1:]) / (high[:-1] - low[:-1]) * 100
     lsb = (high - low) / dco.FINE_TOP
-    step = (mid[1:] - mid[:-1]) / lsb[:-1]
     return {"dco_fmin_ghz": low.min() / 1e9, "dco_fmax_ghz": high.max() / 1e9,
-            "dco_overlap_min_pct": overlap.min(), "band_step_min_lsb": step.min(),
-            "band_step_max_lsb": step.max(),
-            "band_step_spread_pct": (step.max() / step.min() - 1) * 100,
-            "fine_lsb_max_pct": (lsb / low).max() * 100}
+            "dco_overlap_min_pct": overlap.min(), "fine_lsb_max_pct": (lsb / low).max() * 100}
 
+
+# ROLL-OVER
+
+def column(fines, code):
+    where = np.flatnonzero(np.asarray(fines) == code)
+    if where.size != 1:
+        raise ValueError(f"fine {code} is not in the sweep")
+    return int(where[0])
+
+
+def rollover_steps(fines, table, shift):
+    """Frequency step of every roll-over in percent, at measured codes.
+
+    down[b - 1] is f(b - 1, 15 + shift) against f(b, 15) for b = 1..15, up[b] is
+    f(b + 1, 240 - shift) against f(b, 240) for b = 0..14. A positive step speeds
+    the DCO up.
+    """
+    low, high = column(fines, ROLL_LOW), column(fines, ROLL_HIGH)
+    down_land, up_land = column(fines, ROLL_LOW + shift), column(fines, ROLL_HIGH - shift)
+    down = (table[:-1, down_land] / table[1:, low] - 1) * 100
+    up = (table[1:, up_land] / table[:-1, high] - 1) * 100
+    return down, up
+
+
+def ideal_shifts(fines, table):
+    """Band step in fine LSBs at each roll point: the shift that would make that roll exact.
+
+    Found by linear interpolation in the landing band; a roll point outside the
+    landing band's range raises ValueError.
+    """
+    down, up = np.zeros(15), np.zeros(15)
+    for band in range(15):
+        for target, row, result, sign, base in (
+                (table[band + 1, column(fines, ROLL_LOW)], table[band], down, 1, ROLL_LOW),
+                (table[band, column(fines, ROLL_HIGH)], table[band + 1], up, -1, ROLL_HIGH)):
+            if not row[0] <= target <= row[-1]:
+                raise ValueError(f"a roll-over between bands {band} and {band + 1} lands outside"
+                                 " the fine range")
+            result[band] = sign * (np.interp(target, row, fines) - base)
+    return down, up
+
+
+def interpolated_worst(fines, table, shift):
+    """Largest roll-over step in percent at a shift, from the table by linear interpolation."""
+    worst = 0.0
+    for band in range(15):
+        lower, upper = table[band], table[band + 1]
+        down = np.interp(ROLL_LOW + shift, fines, lower) / np.interp(ROLL_LOW, fines, upper) - 1
+        up = np.interp(ROLL_HIGH - shift, fines, upper) / np.interp(ROLL_HIGH, fines, lower) - 1
+        worst = max(worst, abs(down), abs(up))
+    return worst * 100
+
+
+def best_shift(fines, table):
+    """Shift, from 1 to 224, with the smallest largest roll-over step, and that step in percent."""
+    worst = {shift: interpolated_worst(fines, table, shift) for shift in range(1, ROLL_HIGH - ROLL_LOW)}
+    shift = min(worst, key=worst.get)
+    return shift, worst[shift]
+
+
+# BAND SETTLING
+
+def ring_frequency(edges):
+    """Frequency over each run of ten consecutive ring edges (one period), at the run's midpoint.
+
+    edges holds the rising and falling crossings of all five ring nodes. Ten
+    consecutive edges take each stage through one rise and one fall, so each run
+    spans exactly one period and the trace resolves a tenth of a period.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if edges.size < 12:
+        raise ValueError(f"{edges.size} ring edges, need at least 12")
+    period = edges[10:] - edges[:-10]
+    return (edges[10:] + edges[:-10]) / 2, 1 / period
+
+
+def settling(time, freq, switch, end, tolerance=SETTLE_TOLERANCE):
+    """Settling time and first-order time constant of a frequency step at switch.
+
+    Samples in the last 0.5 ns before end are left out, because their periods
+    reach past it. The final value is the mean over the 0.5 ns before those; the
+    trace must stay within a quarter of the tolerance there. The settling time runs from
+    switch to the last sample outside the tolerance. The time constant is fitted
+    to the log of the error while it lies between 60 % and 5 % of the step.
+    """
+    time, freq = np.asarray(time), np.asarray(freq)
+    inside = (time > switch) & (time < end - 0.5e-9)
+    tail = inside & (time > end - 1.0e-9)
+    if np.count_nonzero(tail) < 3:
+        raise ValueError("too few samples before the end of the window")
+    final = freq[tail].mean()
+    if np.abs(freq[tail] / final - 1).max() > tolerance / 4:
+        raise ValueError("the frequency has not settled by the end of the window")
+    before = (time < switch - 0.4e-9) & (time > switch - 1.0e-9)
+    if not np.any(before):
+        raise ValueError("no samples before the switch")
+    step = final - freq[before].mean()
+    error = (freq[inside] - final) / final
+    outside = np.flatnonzero(np.abs(error) > tolerance)
+    if outside.size == 0:
+        raise ValueError("the step is within the tolerance")
+    settle = time[inside][outside[-1]] - switch
+    share = (freq[inside] - final) / -step
+    fitted = (share > 0.05) & (share < 0.6)
+    if np.count_nonzero(fitted) < 3:
+        raise ValueError("too few samples to fit a time constant")
+    slope = np.polyfit(time[inside][fitted], np.log(share[fitted]), 1)[0]
+    if slope >= 0:
+        raise ValueError("the frequency moves away from its final value")
+    return settle, -1 / slope
+
+
+def band_settle(context, fine=128):
+    """Frequency after band 0 to 1 and back, band lines driven through the kit buffer.
+
+    Line 0 carries the largest bank element, so this is the slowest band change.
+    """
+    start = 2.5e-9
+    back = start + SETTLE_HOLD
+    stop = back + SETTLE_HOLD
+    ring = [f"v(xdco.ring{stage})" for stage in range(5)]
+    sources = "".join(line + "\n" for line in dco.code_sources(0, fine).splitlines()
+                      if not line.startswith("Vband"))
+    deck = ("DCO across a band change, band inputs through the kit buffer\n"
+            + context.includes()
+            + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
+            "Vpd_bias pd_bias 0 0\n"
+            + sources
+            + f"Vband0 band0_source 0 pwl(0 0 {start:.4e} 0 {start + 20e-12:.4e} {{vdd}}"
+            f" {back:.4e} {{vdd}} {back + 20e-12:.4e} 0)\n"
+            "Vband1 band1_source 0 0\nVband2 band2_source 0 0\nVband3 band3_source 0 0\n"
+            # a source straight on the kit buffer's input collapses the time step at the edge
+            + "".join(f"Rband{bit} band{bit}_source band{bit}_l 1k\n"
+                      f"Xb_band{bit} 0 VDDB band{bit}_l band{bit} BUFx2_ASAP7_75t_L\n"
+                      f"Cw_band{bit} band{bit} 0 {{1f*wires}}\n" for bit in range(4))
+            + "Xbias VDD 0 pd_bias vbp cel_bias\n"
+            "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
+            " dith kp0 kp1 pbb ck cel_dco\n"
+            "Cck ck 0 {3f + 1f*wires}\nCvbp vbp 0 {1f*wires}\n"
+            + spice.control_block(f"tran 10p {stop:.4e} 0 8p", ["v(band0)"] + ring, "settle.txt")
+            + ".end\n")
+    folder = context.folder / "settle"
+    spice.run(deck, folder, "settle", stop)
+    data = measure.read_wrdata(folder / "settle.txt", ["v(band0)"] + ring)
+    level = context.vdd / 2
+    edges = np.concatenate([measure.crossings(data["time"], data[node], level, edge)
+                            for node in ring for edge in ("rise", "fall")])
+    time, freq = ring_frequency(edges)
+    up = measure.crossings(data["time"], data["v(band0)"], level, "rise")
+    down = measure.crossings(data["time"], data["v(band0)"], level, "fall")
+    if up.size != 1 or down.size != 1:
+        raise spice.SimulationError(f"band0 crossed {up.size} and {down.size} times, expected once each")
+    results = [settling(time, freq, up[0], back), settling(time, freq, down[0], stop)]
+    return max(result[0] for result in results), max(result[1] for result in results)
+
+
+# POWER-UP
 
 def powerup(context):
     """Bias, DCO and divider from a supply ramp, with the logic's inputs held as in reset."""
@@ -62,15 +268,43 @@ def powerup(context):
     return edges[2]
 
 
+# REPORT
+
+def report_sweep(result):
+    fines, table, shift = result["fines"], result["freq_hz"], result["shift"]
+    for band in range(16):
+        print(f"band {band}: " + ", ".join(f"fine {fine} {freq / 1e9:.5f} GHz"
+                                          for fine, freq in zip(fines, table[band])))
+    down, up = rollover_steps(fines, table, shift)
+    ideal_down, ideal_up = ideal_shifts(fines, table)
+    print(f"roll-over steps at shift {shift}, percent of f (band step in fine LSBs at that roll):")
+    for band in range(15):
+        print(f"bands {band}/{band + 1}: up from {band} {up[band]:+.3f} % ({ideal_up[band]:.1f} LSB),"
+              f" down from {band + 1} {down[band]:+.3f} % ({ideal_down[band]:.1f} LSB)")
+    steps = np.concatenate([ideal_down, ideal_up])
+    best, best_step = best_shift(fines, table)
+    values = dict(figures(fines, table))
+    values.update({"band_step_min_lsb": steps.min(), "band_step_max_lsb": steps.max(),
+                   "band_step_spread_lsb": steps.max() - steps.min(),
+                   "rollover_shift": shift,
+                   "rollover_step_max_pct": np.abs(np.concatenate([down, up])).max(),
+                   "rollover_best_shift": best, "rollover_best_step_pct": best_step,
+                   "kp_weight": result["kp_weight"]})
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+
+
 def main():
     context = spice.Context.from_signoff()
+    started = cpu_seconds()
     table = sweep(context)
-    for band in range(16):
-        print(f"band {band}: " + ", ".join(f"fine {fine} {freq / 1e9:.4f} GHz"
-                                          for fine, freq in zip(FINES, table[band])))
-    for name, value in figures(table).items():
-        print(f"{name} = {value:.4f}")
+    report_sweep(table)
+    settle, tau = band_settle(context)
+    print(f"band_settle_ns = {settle * 1e9:.3f}")
+    print(f"band_tau_ns = {tau * 1e9:.3f}")
     print(f"powerup_fb_ns = {powerup(context) * 1e9:.2f}")
+    print(f"dco_cpu_s = {cpu_seconds() - started:.0f}")
+    print(f"cpu_s = {cpu_seconds() - started:.0f}")
     return 0
 
 

@@ -71,6 +71,72 @@ def measure_point(context, band, fine, name, dith=0, kp=0, pbb=0, expected=1e9):
     return Point(band, fine, freq, power)
 
 
+def window_source(node, levels, start, hold, edge=50e-12):
+    """PWL source holding one logic level a window, the first from time 0."""
+    points = [(0.0, levels[0])]
+    for window in range(1, len(levels)):
+        if levels[window] != levels[window - 1]:
+            switch = start + window * hold
+            points += [(switch, levels[window - 1]), (switch + edge, levels[window])]
+    return (f"V{node} {node} 0 pwl("
+            + " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points) + ")\n")
+
+
+def window_frequencies(edges, start, hold, count, guard, least=3):
+    """Mean frequency in each hold window, from its guard time to its end."""
+    freqs = np.empty(count)
+    for window in range(count):
+        begin = start + window * hold + guard
+        inside = edges[(edges > begin) & (edges < start + (window + 1) * hold)]
+        if inside.size < least:
+            raise spice.SimulationError(f"{inside.size} ring edges in window {window}, need {least}")
+        freqs[window] = (inside.size - 1) / (inside[-1] - inside[0])
+    return freqs
+
+
+def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, periods=2, steps=80):
+    """Frequency at several fine codes of one band from one transistor run.
+
+    Each fine code (and pbb level, if given a window) is held for one window.
+    Fine reaches the ring within about 50 ps, so the first 100 ps and one period
+    of each window are left out, and the frequency comes from the next periods,
+    timed on a ring node, whose slower edges interpolate better than ck's.
+    expected must not exceed the slowest frequency of the codes. The time step
+    is held to a steps-th of its period, because trap's period error grows as
+    the square of the step (about 0.1 % of f at 80 steps a period).
+    """
+    fines = [int(fine) for fine in fines]
+    pbb = [0] * len(fines) if pbb is None else [int(level) for level in pbb]
+    if len(pbb) != len(fines):
+        raise ValueError("one pbb level a window")
+    start = 1.0e-9
+    guard = 100e-12 + 1 / expected
+    hold = round((guard + (periods + 1) / expected) * 1e11) / 1e11
+    stop = start + len(fines) * hold
+    sources = "".join(line + "\n" for line in code_sources(band, 0, kp=kp).splitlines()
+                      if not line.startswith(("Vfine", "Vpbb")))
+    for bit in range(FINE_BITS):
+        sources += window_source(f"fine{bit}", [(fine >> bit) & 1 for fine in fines], start, hold)
+    sources += window_source("pbb", pbb, start, hold)
+    deck = (f"DCO at band {band}, {len(fines)} fine codes\n"
+            + context.includes()
+            + "VDD VDD 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\nVpd_bias pd_bias 0 0\n"
+            + sources
+            + "Xbias VDD 0 pd_bias vbp cel_bias\n"
+            "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
+            " dith kp0 kp1 pbb ck cel_dco\n"
+            # cel_mmd's and cel_outdiv's clock inputs, about 3 fF, and the wire
+            "Cck ck 0 {3f + 1f*wires}\nCvbp vbp 0 {1f*wires}\n"
+            + spice.control_block(f"tran 10p {stop:.6e} 0 {1 / (expected * steps):.4e}",
+                                  ["v(xdco.ring4)"], "dco.txt")
+            + ".end\n")
+    folder = context.folder / "dco" / name
+    spice.run(deck, folder, "dco", stop)
+    data = measure.read_wrdata(folder / "dco.txt", ["v(xdco.ring4)"])
+    edges = measure.crossings(data["time"], data["v(xdco.ring4)"], context.vdd / 2, "rise")
+    return window_frequencies(edges, start, hold, len(fines), guard, periods + 1)
+
+
 def search_band(context, target):
     """Binary search for the band whose mid code lies nearest the target, as the sequencer does."""
     middle = {}

@@ -1,147 +1,124 @@
+.subckt cel_dco_stage VDD VSS top in out fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 dith kp0 kp1 pbb
++ line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14
++ line0_b line1_b line2_b line3_b line4_b line5_b line6_b line7_b line8_b line9_b line10_b line11_b line12_b line13_b line14_b
++ params: pull_up=1200
+
+* DRIVER
+Npull_up out in top VDD pmos_lvt nfin={pull_up} l=40n $ strong, so the period is fall-dominated and fine is near linear
+Npull_down out in VSS VSS nmos_lvt nfin=555 l=40n $ sets the fine range near 13 % of f
+
+* FINE SLICE
+* Pull-down only. The enable sits at the foot so a disabled driver adds no switched load to out.
+Nfine_data0 out in fine_tail0 VSS nmos_lvt nfin=1 l=40n $ unit: two-stack of single fins at the driver length, tracks the main pull-down
+Nfine_enable0 fine_tail0 fine0 VSS VSS nmos_lvt nfin=1 l=40n
+Nfine_data1 out in fine_tail1 VSS nmos_lvt nfin=2 l=40n
+Nfine_enable1 fine_tail1 fine1 VSS VSS nmos_lvt nfin=2 l=40n
+Nfine_data2 out in fine_tail2 VSS nmos_lvt nfin=4 l=40n
+Nfine_enable2 fine_tail2 fine2 VSS VSS nmos_lvt nfin=4 l=40n
+Nfine_data3 out in fine_tail3 VSS nmos_lvt nfin=8 l=40n
+Nfine_enable3 fine_tail3 fine3 VSS VSS nmos_lvt nfin=8 l=40n
+Nfine_data4 out in fine_tail4 VSS nmos_lvt nfin=16 l=40n
+Nfine_enable4 fine_tail4 fine4 VSS VSS nmos_lvt nfin=16 l=40n
+Nfine_data5 out in fine_tail5 VSS nmos_lvt nfin=32 l=40n
+Nfine_enable5 fine_tail5 fine5 VSS VSS nmos_lvt nfin=32 l=40n
+Nfine_data6 out in fine_tail6 VSS nmos_lvt nfin=64 l=40n
+Nfine_enable6 fine_tail6 fine6 VSS VSS nmos_lvt nfin=64 l=40n
+Nfine_data7 out in fine_tail7 VSS nmos_lvt nfin=128 l=40n
+Nfine_enable7 fine_tail7 fine7 VSS VSS nmos_lvt nfin=128 l=40n
+
+* DITHER SLICE
+Ndith_data out in dith_tail VSS nmos_lvt nfin=1 l=40n $ one fine unit
+Ndith_enable dith_tail dith VSS VSS nmos_lvt nfin=1 l=40n
+
+* KP SLICE
+Nkp_data0 out in kp_tail0 VSS nmos_lvt nfin=1 l=40n $ short data device, so pbb switches little gate load on the ring
+Nkp_enable0 kp_tail0 kp0 kp_foot0 VSS nmos_lvt nfin=1 l=100n $ long foot devices set about a quarter of a fine unit
+Nkp_pbb0 kp_foot0 pbb VSS VSS nmos_lvt nfin=1 l=100n
+Nkp_data1 out in kp_tail1 VSS nmos_lvt nfin=2 l=40n
+Nkp_enable1 kp_tail1 kp1 kp_foot1 VSS nmos_lvt nfin=2 l=100n
+Nkp_pbb1 kp_foot1 pbb VSS VSS nmos_lvt nfin=2 l=100n
+
+* BANK SLICE
+* Each element is an NMOS capacitor, which loads the upper half of the swing, beside a PMOS capacitor
+* for the lower half, so the fine range stays flat over the bands. Element k is on for band <= k and
+* the elements fall in a ratio of 1.07 a band, which keeps the band step near 89 fine LSBs at every
+* corner. The trim pair is always on. It holds band 15 near 4.4 GHz at ss and, being MOS like the
+* bank, makes the fixed node load follow the bank over the corners.
+Ntrim_n VSS out VSS VSS nmos_lvt nfin=640 l=200n $ sets the top of the range
+Ntrim_p VDD out VDD VDD pmos_lvt nfin=672 l=200n
+Nbank0_n line0 out line0 VSS nmos_lvt nfin=343 l=200n $ long gates keep the off-state overlap near 5 % of the on value
+Nbank0_p line0_b out line0_b VDD pmos_lvt nfin=360 l=200n $ PMOS a little wider to match the NMOS charge
+Nbank1_n line1 out line1 VSS nmos_lvt nfin=322 l=200n
+Nbank1_p line1_b out line1_b VDD pmos_lvt nfin=338 l=200n
+Nbank2_n line2 out line2 VSS nmos_lvt nfin=301 l=200n
+Nbank2_p line2_b out line2_b VDD pmos_lvt nfin=316 l=200n
+Nbank3_n line3 out line3 VSS nmos_lvt nfin=279 l=200n
+Nbank3_p line3_b out line3_b VDD pmos_lvt nfin=293 l=200n
+Nbank4_n line4 out line4 VSS nmos_lvt nfin=260 l=200n
+Nbank4_p line4_b out line4_b VDD pmos_lvt nfin=273 l=200n
+Nbank5_n line5 out line5 VSS nmos_lvt nfin=243 l=200n
+Nbank5_p line5_b out line5_b VDD pmos_lvt nfin=255 l=200n
+Nbank6_n line6 out line6 VSS nmos_lvt nfin=225 l=200n
+Nbank6_p line6_b out line6_b VDD pmos_lvt nfin=236 l=200n
+Nbank7_n line7 out line7 VSS nmos_lvt nfin=212 l=200n
+Nbank7_p line7_b out line7_b VDD pmos_lvt nfin=223 l=200n
+Nbank8_n line8 out line8 VSS nmos_lvt nfin=195 l=200n
+Nbank8_p line8_b out line8_b VDD pmos_lvt nfin=205 l=200n
+Nbank9_n line9 out line9 VSS nmos_lvt nfin=182 l=200n
+Nbank9_p line9_b out line9_b VDD pmos_lvt nfin=191 l=200n
+Nbank10_n line10 out line10 VSS nmos_lvt nfin=169 l=200n
+Nbank10_p line10_b out line10_b VDD pmos_lvt nfin=177 l=200n
+Nbank11_n line11 out line11 VSS nmos_lvt nfin=157 l=200n
+Nbank11_p line11_b out line11_b VDD pmos_lvt nfin=165 l=200n
+Nbank12_n line12 out line12 VSS nmos_lvt nfin=146 l=200n
+Nbank12_p line12_b out line12_b VDD pmos_lvt nfin=153 l=200n
+Nbank13_n line13 out line13 VSS nmos_lvt nfin=136 l=200n
+Nbank13_p line13_b out line13_b VDD pmos_lvt nfin=143 l=200n
+Nbank14_n line14 out line14 VSS nmos_lvt nfin=126 l=200n
+Nbank14_p line14_b out line14_b VDD pmos_lvt nfin=132 l=200n
+
+* WIRE LOAD
+Cw_out out VSS {cwire*wires}
+Cw_fine_tail0 fine_tail0 VSS {cwire*wires}
+Cw_fine_tail1 fine_tail1 VSS {cwire*wires}
+Cw_fine_tail2 fine_tail2 VSS {cwire*wires}
+Cw_fine_tail3 fine_tail3 VSS {cwire*wires}
+Cw_fine_tail4 fine_tail4 VSS {cwire*wires}
+Cw_fine_tail5 fine_tail5 VSS {cwire*wires}
+Cw_fine_tail6 fine_tail6 VSS {cwire*wires}
+Cw_fine_tail7 fine_tail7 VSS {cwire*wires}
+Cw_dith_tail dith_tail VSS {cwire*wires}
+Cw_kp_tail0 kp_tail0 VSS {cwire*wires}
+Cw_kp_foot0 kp_foot0 VSS {cwire*wires}
+Cw_kp_tail1 kp_tail1 VSS {cwire*wires}
+Cw_kp_foot1 kp_foot1 VSS {cwire*wires}
+.ends cel_dco_stage
+
 .subckt cel_dco VDD VSS vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 dith kp0 kp1 pbb ck
 
 * SUPPLY HEADER
 Nheader rail vbp VDD VDD pmos_lvt nfin=6000 l=20n $ wide so that vbp 0.2 V starves only lightly
 
 * RING
-* Stage 0 is a NOR with pd, so pd high parks the ring in a static state with no current.
+* Stage 0 is a NOR with pd, so pd high parks the ring in a static state with no current. Its
+* pull-up is doubled to match the series pair.
 Nstop_p pd_stack pd rail VDD pmos_lvt nfin=2400 l=40n $ twice the stage pull-up, series pair
-Nring0_p ring0 ring4 pd_stack VDD pmos_lvt nfin=2400 l=40n
-Nring0_n ring0 ring4 VSS VSS nmos_lvt nfin=370 l=40n $ sets fine range near 22 % of f
 Nstop_n ring0 pd VSS VSS nmos_lvt nfin=4 l=20n
-Nring1_p ring1 ring0 rail VDD pmos_lvt nfin=1200 l=40n $ strong pull-up keeps the period fall-dominated for fine linearity
-Nring1_n ring1 ring0 VSS VSS nmos_lvt nfin=370 l=40n
-Nring2_p ring2 ring1 rail VDD pmos_lvt nfin=1200 l=40n
-Nring2_n ring2 ring1 VSS VSS nmos_lvt nfin=370 l=40n
-Nring3_p ring3 ring2 rail VDD pmos_lvt nfin=1200 l=40n
-Nring3_n ring3 ring2 VSS VSS nmos_lvt nfin=370 l=40n
-Nring4_p ring4 ring3 rail VDD pmos_lvt nfin=1200 l=40n
-Nring4_n ring4 ring3 VSS VSS nmos_lvt nfin=370 l=40n
-
-* FINE DRIVERS
-* Pull-down only. The enable sits at the foot so a disabled driver adds no switched load to the ring node.
-Nfine_data0_0 ring0 ring4 fine_tail0_0 VSS nmos_lvt nfin=1 l=40n $ unit: two-stack of single fins at the ring length, tracks the main pull-down
-Nfine_enable0_0 fine_tail0_0 fine0 VSS VSS nmos_lvt nfin=1 l=40n
-Nfine_data0_1 ring0 ring4 fine_tail0_1 VSS nmos_lvt nfin=2 l=40n
-Nfine_enable0_1 fine_tail0_1 fine1 VSS VSS nmos_lvt nfin=2 l=40n
-Nfine_data0_2 ring0 ring4 fine_tail0_2 VSS nmos_lvt nfin=4 l=40n
-Nfine_enable0_2 fine_tail0_2 fine2 VSS VSS nmos_lvt nfin=4 l=40n
-Nfine_data0_3 ring0 ring4 fine_tail0_3 VSS nmos_lvt nfin=8 l=40n
-Nfine_enable0_3 fine_tail0_3 fine3 VSS VSS nmos_lvt nfin=8 l=40n
-Nfine_data0_4 ring0 ring4 fine_tail0_4 VSS nmos_lvt nfin=16 l=40n
-Nfine_enable0_4 fine_tail0_4 fine4 VSS VSS nmos_lvt nfin=16 l=40n
-Nfine_data0_5 ring0 ring4 fine_tail0_5 VSS nmos_lvt nfin=32 l=40n
-Nfine_enable0_5 fine_tail0_5 fine5 VSS VSS nmos_lvt nfin=32 l=40n
-Nfine_data0_6 ring0 ring4 fine_tail0_6 VSS nmos_lvt nfin=64 l=40n
-Nfine_enable0_6 fine_tail0_6 fine6 VSS VSS nmos_lvt nfin=64 l=40n
-Nfine_data0_7 ring0 ring4 fine_tail0_7 VSS nmos_lvt nfin=128 l=40n
-Nfine_enable0_7 fine_tail0_7 fine7 VSS VSS nmos_lvt nfin=128 l=40n
-Ndith_data0 ring0 ring4 dith_tail0 VSS nmos_lvt nfin=1 l=40n
-Ndith_enable0 dith_tail0 dith VSS VSS nmos_lvt nfin=1 l=40n
-Nfine_data1_0 ring1 ring0 fine_tail1_0 VSS nmos_lvt nfin=1 l=40n
-Nfine_enable1_0 fine_tail1_0 fine0 VSS VSS nmos_lvt nfin=1 l=40n
-Nfine_data1_1 ring1 ring0 fine_tail1_1 VSS nmos_lvt nfin=2 l=40n
-Nfine_enable1_1 fine_tail1_1 fine1 VSS VSS nmos_lvt nfin=2 l=40n
-Nfine_data1_2 ring1 ring0 fine_tail1_2 VSS nmos_lvt nfin=4 l=40n
-Nfine_enable1_2 fine_tail1_2 fine2 VSS VSS nmos_lvt nfin=4 l=40n
-Nfine_data1_3 ring1 ring0 fine_tail1_3 VSS nmos_lvt nfin=8 l=40n
-Nfine_enable1_3 fine_tail1_3 fine3 VSS VSS nmos_lvt nfin=8 l=40n
-Nfine_data1_4 ring1 ring0 fine_tail1_4 VSS nmos_lvt nfin=16 l=40n
-Nfine_enable1_4 fine_tail1_4 fine4 VSS VSS nmos_lvt nfin=16 l=40n
-Nfine_data1_5 ring1 ring0 fine_tail1_5 VSS nmos_lvt nfin=32 l=40n
-Nfine_enable1_5 fine_tail1_5 fine5 VSS VSS nmos_lvt nfin=32 l=40n
-Nfine_data1_6 ring1 ring0 fine_tail1_6 VSS nmos_lvt nfin=64 l=40n
-Nfine_enable1_6 fine_tail1_6 fine6 VSS VSS nmos_lvt nfin=64 l=40n
-Nfine_data1_7 ring1 ring0 fine_tail1_7 VSS nmos_lvt nfin=128 l=40n
-Nfine_enable1_7 fine_tail1_7 fine7 VSS VSS nmos_lvt nfin=128 l=40n
-Ndith_data1 ring1 ring0 dith_tail1 VSS nmos_lvt nfin=1 l=40n
-Ndith_enable1 dith_tail1 dith VSS VSS nmos_lvt nfin=1 l=40n
-Nfine_data2_0 ring2 ring1 fine_tail2_0 VSS nmos_lvt nfin=1 l=40n
-Nfine_enable2_0 fine_tail2_0 fine0 VSS VSS nmos_lvt nfin=1 l=40n
-Nfine_data2_1 ring2 ring1 fine_tail2_1 VSS nmos_lvt nfin=2 l=40n
-Nfine_enable2_1 fine_tail2_1 fine1 VSS VSS nmos_lvt nfin=2 l=40n
-Nfine_data2_2 ring2 ring1 fine_tail2_2 VSS nmos_lvt nfin=4 l=40n
-Nfine_enable2_2 fine_tail2_2 fine2 VSS VSS nmos_lvt nfin=4 l=40n
-Nfine_data2_3 ring2 ring1 fine_tail2_3 VSS nmos_lvt nfin=8 l=40n
-Nfine_enable2_3 fine_tail2_3 fine3 VSS VSS nmos_lvt nfin=8 l=40n
-Nfine_data2_4 ring2 ring1 fine_tail2_4 VSS nmos_lvt nfin=16 l=40n
-Nfine_enable2_4 fine_tail2_4 fine4 VSS VSS nmos_lvt nfin=16 l=40n
-Nfine_data2_5 ring2 ring1 fine_tail2_5 VSS nmos_lvt nfin=32 l=40n
-Nfine_enable2_5 fine_tail2_5 fine5 VSS VSS nmos_lvt nfin=32 l=40n
-Nfine_data2_6 ring2 ring1 fine_tail2_6 VSS nmos_lvt nfin=64 l=40n
-Nfine_enable2_6 fine_tail2_6 fine6 VSS VSS nmos_lvt nfin=64 l=40n
-Nfine_data2_7 ring2 ring1 fine_tail2_7 VSS nmos_lvt nfin=128 l=40n
-Nfine_enable2_7 fine_tail2_7 fine7 VSS VSS nmos_lvt nfin=128 l=40n
-Ndith_data2 ring2 ring1 dith_tail2 VSS nmos_lvt nfin=1 l=40n
-Ndith_enable2 dith_tail2 dith VSS VSS nmos_lvt nfin=1 l=40n
-Nfine_data3_0 ring3 ring2 fine_tail3_0 VSS nmos_lvt nfin=1 l=40n
-Nfine_enable3_0 fine_tail3_0 fine0 VSS VSS nmos_lvt nfin=1 l=40n
-Nfine_data3_1 ring3 ring2 fine_tail3_1 VSS nmos_lvt nfin=2 l=40n
-Nfine_enable3_1 fine_tail3_1 fine1 VSS VSS nmos_lvt nfin=2 l=40n
-Nfine_data3_2 ring3 ring2 fine_tail3_2 VSS nmos_lvt nfin=4 l=40n
-Nfine_enable3_2 fine_tail3_2 fine2 VSS VSS nmos_lvt nfin=4 l=40n
-Nfine_data3_3 ring3 ring2 fine_tail3_3 VSS nmos_lvt nfin=8 l=40n
-Nfine_enable3_3 fine_tail3_3 fine3 VSS VSS nmos_lvt nfin=8 l=40n
-Nfine_data3_4 ring3 ring2 fine_tail3_4 VSS nmos_lvt nfin=16 l=40n
-Nfine_enable3_4 fine_tail3_4 fine4 VSS VSS nmos_lvt nfin=16 l=40n
-Nfine_data3_5 ring3 ring2 fine_tail3_5 VSS nmos_lvt nfin=32 l=40n
-Nfine_enable3_5 fine_tail3_5 fine5 VSS VSS nmos_lvt nfin=32 l=40n
-Nfine_data3_6 ring3 ring2 fine_tail3_6 VSS nmos_lvt nfin=64 l=40n
-Nfine_enable3_6 fine_tail3_6 fine6 VSS VSS nmos_lvt nfin=64 l=40n
-Nfine_data3_7 ring3 ring2 fine_tail3_7 VSS nmos_lvt nfin=128 l=40n
-Nfine_enable3_7 fine_tail3_7 fine7 VSS VSS nmos_lvt nfin=128 l=40n
-Ndith_data3 ring3 ring2 dith_tail3 VSS nmos_lvt nfin=1 l=40n
-Ndith_enable3 dith_tail3 dith VSS VSS nmos_lvt nfin=1 l=40n
-Nfine_data4_0 ring4 ring3 fine_tail4_0 VSS nmos_lvt nfin=1 l=40n
-Nfine_enable4_0 fine_tail4_0 fine0 VSS VSS nmos_lvt nfin=1 l=40n
-Nfine_data4_1 ring4 ring3 fine_tail4_1 VSS nmos_lvt nfin=2 l=40n
-Nfine_enable4_1 fine_tail4_1 fine1 VSS VSS nmos_lvt nfin=2 l=40n
-Nfine_data4_2 ring4 ring3 fine_tail4_2 VSS nmos_lvt nfin=4 l=40n
-Nfine_enable4_2 fine_tail4_2 fine2 VSS VSS nmos_lvt nfin=4 l=40n
-Nfine_data4_3 ring4 ring3 fine_tail4_3 VSS nmos_lvt nfin=8 l=40n
-Nfine_enable4_3 fine_tail4_3 fine3 VSS VSS nmos_lvt nfin=8 l=40n
-Nfine_data4_4 ring4 ring3 fine_tail4_4 VSS nmos_lvt nfin=16 l=40n
-Nfine_enable4_4 fine_tail4_4 fine4 VSS VSS nmos_lvt nfin=16 l=40n
-Nfine_data4_5 ring4 ring3 fine_tail4_5 VSS nmos_lvt nfin=32 l=40n
-Nfine_enable4_5 fine_tail4_5 fine5 VSS VSS nmos_lvt nfin=32 l=40n
-Nfine_data4_6 ring4 ring3 fine_tail4_6 VSS nmos_lvt nfin=64 l=40n
-Nfine_enable4_6 fine_tail4_6 fine6 VSS VSS nmos_lvt nfin=64 l=40n
-Nfine_data4_7 ring4 ring3 fine_tail4_7 VSS nmos_lvt nfin=128 l=40n
-Nfine_enable4_7 fine_tail4_7 fine7 VSS VSS nmos_lvt nfin=128 l=40n
-Ndith_data4 ring4 ring3 dith_tail4 VSS nmos_lvt nfin=1 l=40n
-Ndith_enable4 dith_tail4 dith VSS VSS nmos_lvt nfin=1 l=40n
-
-* PROPORTIONAL DRIVERS
-Nkp_data0_0 ring0 ring4 kp_tail0_0 VSS nmos_lvt nfin=1 l=40n $ short data device, so pbb switches little gate load on the ring
-Nkp_enable0_0 kp_tail0_0 kp0 kp_foot0_0 VSS nmos_lvt nfin=1 l=100n $ long foot devices set about a quarter of a fine unit
-Nkp_pbb0_0 kp_foot0_0 pbb VSS VSS nmos_lvt nfin=1 l=100n
-Nkp_data0_1 ring0 ring4 kp_tail0_1 VSS nmos_lvt nfin=2 l=40n
-Nkp_enable0_1 kp_tail0_1 kp1 kp_foot0_1 VSS nmos_lvt nfin=2 l=100n
-Nkp_pbb0_1 kp_foot0_1 pbb VSS VSS nmos_lvt nfin=2 l=100n
-Nkp_data1_0 ring1 ring0 kp_tail1_0 VSS nmos_lvt nfin=1 l=40n
-Nkp_enable1_0 kp_tail1_0 kp0 kp_foot1_0 VSS nmos_lvt nfin=1 l=100n
-Nkp_pbb1_0 kp_foot1_0 pbb VSS VSS nmos_lvt nfin=1 l=100n
-Nkp_data1_1 ring1 ring0 kp_tail1_1 VSS nmos_lvt nfin=2 l=40n
-Nkp_enable1_1 kp_tail1_1 kp1 kp_foot1_1 VSS nmos_lvt nfin=2 l=100n
-Nkp_pbb1_1 kp_foot1_1 pbb VSS VSS nmos_lvt nfin=2 l=100n
-Nkp_data2_0 ring2 ring1 kp_tail2_0 VSS nmos_lvt nfin=1 l=40n
-Nkp_enable2_0 kp_tail2_0 kp0 kp_foot2_0 VSS nmos_lvt nfin=1 l=100n
-Nkp_pbb2_0 kp_foot2_0 pbb VSS VSS nmos_lvt nfin=1 l=100n
-Nkp_data2_1 ring2 ring1 kp_tail2_1 VSS nmos_lvt nfin=2 l=40n
-Nkp_enable2_1 kp_tail2_1 kp1 kp_foot2_1 VSS nmos_lvt nfin=2 l=100n
-Nkp_pbb2_1 kp_foot2_1 pbb VSS VSS nmos_lvt nfin=2 l=100n
-Nkp_data3_0 ring3 ring2 kp_tail3_0 VSS nmos_lvt nfin=1 l=40n
-Nkp_enable3_0 kp_tail3_0 kp0 kp_foot3_0 VSS nmos_lvt nfin=1 l=100n
-Nkp_pbb3_0 kp_foot3_0 pbb VSS VSS nmos_lvt nfin=1 l=100n
-Nkp_data3_1 ring3 ring2 kp_tail3_1 VSS nmos_lvt nfin=2 l=40n
-Nkp_enable3_1 kp_tail3_1 kp1 kp_foot3_1 VSS nmos_lvt nfin=2 l=100n
-Nkp_pbb3_1 kp_foot3_1 pbb VSS VSS nmos_lvt nfin=2 l=100n
-Nkp_data4_0 ring4 ring3 kp_tail4_0 VSS nmos_lvt nfin=1 l=40n
-Nkp_enable4_0 kp_tail4_0 kp0 kp_foot4_0 VSS nmos_lvt nfin=1 l=100n
-Nkp_pbb4_0 kp_foot4_0 pbb VSS VSS nmos_lvt nfin=1 l=100n
-Nkp_data4_1 ring4 ring3 kp_tail4_1 VSS nmos_lvt nfin=2 l=40n
-Nkp_enable4_1 kp_tail4_1 kp1 kp_foot4_1 VSS nmos_lvt nfin=2 l=100n
-Nkp_pbb4_1 kp_foot4_1 pbb VSS VSS nmos_lvt nfin=2 l=100n
+Xstage0 VDD VSS pd_stack ring4 ring0 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 dith kp0 kp1 pbb
++ line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14
++ line0_b line1_b line2_b line3_b line4_b line5_b line6_b band3_b line8_b line9_b line10_b line11_b line12_b line13_b line14_b cel_dco_stage pull_up=2400
+Xstage1 VDD VSS rail ring0 ring1 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 dith kp0 kp1 pbb
++ line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14
++ line0_b line1_b line2_b line3_b line4_b line5_b line6_b band3_b line8_b line9_b line10_b line11_b line12_b line13_b line14_b cel_dco_stage
+Xstage2 VDD VSS rail ring1 ring2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 dith kp0 kp1 pbb
++ line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14
++ line0_b line1_b line2_b line3_b line4_b line5_b line6_b band3_b line8_b line9_b line10_b line11_b line12_b line13_b line14_b cel_dco_stage
+Xstage3 VDD VSS rail ring2 ring3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 dith kp0 kp1 pbb
++ line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14
++ line0_b line1_b line2_b line3_b line4_b line5_b line6_b band3_b line8_b line9_b line10_b line11_b line12_b line13_b line14_b cel_dco_stage
+Xstage4 VDD VSS rail ring3 ring4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 dith kp0 kp1 pbb
++ line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14
++ line0_b line1_b line2_b line3_b line4_b line5_b line6_b band3_b line8_b line9_b line10_b line11_b line12_b line13_b line14_b cel_dco_stage
 
 * BAND DECODER
 * Gray band to a 15-line thermometer. Each line depends on each input through one path only, so a
@@ -278,163 +255,6 @@ Nline14_nor_n2 line14 triple_ge1 VSS VSS nmos_lvt nfin=8 l=20n
 Nline14_b_inv_p line14_b line14 VDD VDD pmos_lvt nfin=8 l=20n
 Nline14_b_inv_n line14_b line14 VSS VSS nmos_lvt nfin=8 l=20n
 
-* CAPACITOR BANK
-* Each element is an NMOS capacitor, which loads the upper half of the swing, beside a PMOS capacitor
-* for the lower half. Mixing both in every element keeps the fine range flat over the bands. Element b
-* is on for band <= b, and each step is near 0.6 of the fine range at tt. Every node is loaded alike,
-* because unequal node loads let the ring lock into a higher-order mode in the low bands.
-* The upper band steps still grow at ff and shrink at ss, since the fixed node load is mostly overlap
-* capacitance that does not follow the bank over the corners.
-Nbank0_0_n line0 ring0 line0 VSS nmos_lvt nfin=694 l=200n $ long gates keep the off-state overlap near 5 % of the on value
-Nbank0_0_p line0_b ring0 line0_b VDD pmos_lvt nfin=729 l=200n $ PMOS a little wider to match the NMOS charge
-Nbank0_1_n line1 ring0 line1 VSS nmos_lvt nfin=610 l=200n
-Nbank0_1_p line1_b ring0 line1_b VDD pmos_lvt nfin=640 l=200n
-Nbank0_2_n line2 ring0 line2 VSS nmos_lvt nfin=537 l=200n
-Nbank0_2_p line2_b ring0 line2_b VDD pmos_lvt nfin=564 l=200n
-Nbank0_3_n line3 ring0 line3 VSS nmos_lvt nfin=473 l=200n
-Nbank0_3_p line3_b ring0 line3_b VDD pmos_lvt nfin=497 l=200n
-Nbank0_4_n line4 ring0 line4 VSS nmos_lvt nfin=417 l=200n
-Nbank0_4_p line4_b ring0 line4_b VDD pmos_lvt nfin=438 l=200n
-Nbank0_5_n line5 ring0 line5 VSS nmos_lvt nfin=367 l=200n
-Nbank0_5_p line5_b ring0 line5_b VDD pmos_lvt nfin=385 l=200n
-Nbank0_6_n line6 ring0 line6 VSS nmos_lvt nfin=324 l=200n
-Nbank0_6_p line6_b ring0 line6_b VDD pmos_lvt nfin=340 l=200n
-Nbank0_7_n line7 ring0 line7 VSS nmos_lvt nfin=287 l=200n
-Nbank0_7_p band3_b ring0 band3_b VDD pmos_lvt nfin=301 l=200n
-Nbank0_8_n line8 ring0 line8 VSS nmos_lvt nfin=252 l=200n
-Nbank0_8_p line8_b ring0 line8_b VDD pmos_lvt nfin=265 l=200n
-Nbank0_9_n line9 ring0 line9 VSS nmos_lvt nfin=221 l=200n
-Nbank0_9_p line9_b ring0 line9_b VDD pmos_lvt nfin=232 l=200n
-Nbank0_10_n line10 ring0 line10 VSS nmos_lvt nfin=195 l=200n
-Nbank0_10_p line10_b ring0 line10_b VDD pmos_lvt nfin=205 l=200n
-Nbank0_11_n line11 ring0 line11 VSS nmos_lvt nfin=172 l=200n
-Nbank0_11_p line11_b ring0 line11_b VDD pmos_lvt nfin=181 l=200n
-Nbank0_12_n line12 ring0 line12 VSS nmos_lvt nfin=152 l=200n
-Nbank0_12_p line12_b ring0 line12_b VDD pmos_lvt nfin=160 l=200n
-Nbank0_13_n line13 ring0 line13 VSS nmos_lvt nfin=133 l=200n
-Nbank0_13_p line13_b ring0 line13_b VDD pmos_lvt nfin=140 l=200n
-Nbank0_14_n line14 ring0 line14 VSS nmos_lvt nfin=118 l=200n
-Nbank0_14_p line14_b ring0 line14_b VDD pmos_lvt nfin=124 l=200n
-Nbank1_0_n line0 ring1 line0 VSS nmos_lvt nfin=694 l=200n
-Nbank1_0_p line0_b ring1 line0_b VDD pmos_lvt nfin=729 l=200n
-Nbank1_1_n line1 ring1 line1 VSS nmos_lvt nfin=610 l=200n
-Nbank1_1_p line1_b ring1 line1_b VDD pmos_lvt nfin=640 l=200n
-Nbank1_2_n line2 ring1 line2 VSS nmos_lvt nfin=537 l=200n
-Nbank1_2_p line2_b ring1 line2_b VDD pmos_lvt nfin=564 l=200n
-Nbank1_3_n line3 ring1 line3 VSS nmos_lvt nfin=473 l=200n
-Nbank1_3_p line3_b ring1 line3_b VDD pmos_lvt nfin=497 l=200n
-Nbank1_4_n line4 ring1 line4 VSS nmos_lvt nfin=417 l=200n
-Nbank1_4_p line4_b ring1 line4_b VDD pmos_lvt nfin=438 l=200n
-Nbank1_5_n line5 ring1 line5 VSS nmos_lvt nfin=367 l=200n
-Nbank1_5_p line5_b ring1 line5_b VDD pmos_lvt nfin=385 l=200n
-Nbank1_6_n line6 ring1 line6 VSS nmos_lvt nfin=324 l=200n
-Nbank1_6_p line6_b ring1 line6_b VDD pmos_lvt nfin=340 l=200n
-Nbank1_7_n line7 ring1 line7 VSS nmos_lvt nfin=287 l=200n
-Nbank1_7_p band3_b ring1 band3_b VDD pmos_lvt nfin=301 l=200n
-Nbank1_8_n line8 ring1 line8 VSS nmos_lvt nfin=252 l=200n
-Nbank1_8_p line8_b ring1 line8_b VDD pmos_lvt nfin=265 l=200n
-Nbank1_9_n line9 ring1 line9 VSS nmos_lvt nfin=221 l=200n
-Nbank1_9_p line9_b ring1 line9_b VDD pmos_lvt nfin=232 l=200n
-Nbank1_10_n line10 ring1 line10 VSS nmos_lvt nfin=195 l=200n
-Nbank1_10_p line10_b ring1 line10_b VDD pmos_lvt nfin=205 l=200n
-Nbank1_11_n line11 ring1 line11 VSS nmos_lvt nfin=172 l=200n
-Nbank1_11_p line11_b ring1 line11_b VDD pmos_lvt nfin=181 l=200n
-Nbank1_12_n line12 ring1 line12 VSS nmos_lvt nfin=152 l=200n
-Nbank1_12_p line12_b ring1 line12_b VDD pmos_lvt nfin=160 l=200n
-Nbank1_13_n line13 ring1 line13 VSS nmos_lvt nfin=133 l=200n
-Nbank1_13_p line13_b ring1 line13_b VDD pmos_lvt nfin=140 l=200n
-Nbank1_14_n line14 ring1 line14 VSS nmos_lvt nfin=118 l=200n
-Nbank1_14_p line14_b ring1 line14_b VDD pmos_lvt nfin=124 l=200n
-Nbank2_0_n line0 ring2 line0 VSS nmos_lvt nfin=694 l=200n
-Nbank2_0_p line0_b ring2 line0_b VDD pmos_lvt nfin=729 l=200n
-Nbank2_1_n line1 ring2 line1 VSS nmos_lvt nfin=610 l=200n
-Nbank2_1_p line1_b ring2 line1_b VDD pmos_lvt nfin=640 l=200n
-Nbank2_2_n line2 ring2 line2 VSS nmos_lvt nfin=537 l=200n
-Nbank2_2_p line2_b ring2 line2_b VDD pmos_lvt nfin=564 l=200n
-Nbank2_3_n line3 ring2 line3 VSS nmos_lvt nfin=473 l=200n
-Nbank2_3_p line3_b ring2 line3_b VDD pmos_lvt nfin=497 l=200n
-Nbank2_4_n line4 ring2 line4 VSS nmos_lvt nfin=417 l=200n
-Nbank2_4_p line4_b ring2 line4_b VDD pmos_lvt nfin=438 l=200n
-Nbank2_5_n line5 ring2 line5 VSS nmos_lvt nfin=367 l=200n
-Nbank2_5_p line5_b ring2 line5_b VDD pmos_lvt nfin=385 l=200n
-Nbank2_6_n line6 ring2 line6 VSS nmos_lvt nfin=324 l=200n
-Nbank2_6_p line6_b ring2 line6_b VDD pmos_lvt nfin=340 l=200n
-Nbank2_7_n line7 ring2 line7 VSS nmos_lvt nfin=287 l=200n
-Nbank2_7_p band3_b ring2 band3_b VDD pmos_lvt nfin=301 l=200n
-Nbank2_8_n line8 ring2 line8 VSS nmos_lvt nfin=252 l=200n
-Nbank2_8_p line8_b ring2 line8_b VDD pmos_lvt nfin=265 l=200n
-Nbank2_9_n line9 ring2 line9 VSS nmos_lvt nfin=221 l=200n
-Nbank2_9_p line9_b ring2 line9_b VDD pmos_lvt nfin=232 l=200n
-Nbank2_10_n line10 ring2 line10 VSS nmos_lvt nfin=195 l=200n
-Nbank2_10_p line10_b ring2 line10_b VDD pmos_lvt nfin=205 l=200n
-Nbank2_11_n line11 ring2 line11 VSS nmos_lvt nfin=172 l=200n
-Nbank2_11_p line11_b ring2 line11_b VDD pmos_lvt nfin=181 l=200n
-Nbank2_12_n line12 ring2 line12 VSS nmos_lvt nfin=152 l=200n
-Nbank2_12_p line12_b ring2 line12_b VDD pmos_lvt nfin=160 l=200n
-Nbank2_13_n line13 ring2 line13 VSS nmos_lvt nfin=133 l=200n
-Nbank2_13_p line13_b ring2 line13_b VDD pmos_lvt nfin=140 l=200n
-Nbank2_14_n line14 ring2 line14 VSS nmos_lvt nfin=118 l=200n
-Nbank2_14_p line14_b ring2 line14_b VDD pmos_lvt nfin=124 l=200n
-Nbank3_0_n line0 ring3 line0 VSS nmos_lvt nfin=694 l=200n
-Nbank3_0_p line0_b ring3 line0_b VDD pmos_lvt nfin=729 l=200n
-Nbank3_1_n line1 ring3 line1 VSS nmos_lvt nfin=610 l=200n
-Nbank3_1_p line1_b ring3 line1_b VDD pmos_lvt nfin=640 l=200n
-Nbank3_2_n line2 ring3 line2 VSS nmos_lvt nfin=537 l=200n
-Nbank3_2_p line2_b ring3 line2_b VDD pmos_lvt nfin=564 l=200n
-Nbank3_3_n line3 ring3 line3 VSS nmos_lvt nfin=473 l=200n
-Nbank3_3_p line3_b ring3 line3_b VDD pmos_lvt nfin=497 l=200n
-Nbank3_4_n line4 ring3 line4 VSS nmos_lvt nfin=417 l=200n
-Nbank3_4_p line4_b ring3 line4_b VDD pmos_lvt nfin=438 l=200n
-Nbank3_5_n line5 ring3 line5 VSS nmos_lvt nfin=367 l=200n
-Nbank3_5_p line5_b ring3 line5_b VDD pmos_lvt nfin=385 l=200n
-Nbank3_6_n line6 ring3 line6 VSS nmos_lvt nfin=324 l=200n
-Nbank3_6_p line6_b ring3 line6_b VDD pmos_lvt nfin=340 l=200n
-Nbank3_7_n line7 ring3 line7 VSS nmos_lvt nfin=287 l=200n
-Nbank3_7_p band3_b ring3 band3_b VDD pmos_lvt nfin=301 l=200n
-Nbank3_8_n line8 ring3 line8 VSS nmos_lvt nfin=252 l=200n
-Nbank3_8_p line8_b ring3 line8_b VDD pmos_lvt nfin=265 l=200n
-Nbank3_9_n line9 ring3 line9 VSS nmos_lvt nfin=221 l=200n
-Nbank3_9_p line9_b ring3 line9_b VDD pmos_lvt nfin=232 l=200n
-Nbank3_10_n line10 ring3 line10 VSS nmos_lvt nfin=195 l=200n
-Nbank3_10_p line10_b ring3 line10_b VDD pmos_lvt nfin=205 l=200n
-Nbank3_11_n line11 ring3 line11 VSS nmos_lvt nfin=172 l=200n
-Nbank3_11_p line11_b ring3 line11_b VDD pmos_lvt nfin=181 l=200n
-Nbank3_12_n line12 ring3 line12 VSS nmos_lvt nfin=152 l=200n
-Nbank3_12_p line12_b ring3 line12_b VDD pmos_lvt nfin=160 l=200n
-Nbank3_13_n line13 ring3 line13 VSS nmos_lvt nfin=133 l=200n
-Nbank3_13_p line13_b ring3 line13_b VDD pmos_lvt nfin=140 l=200n
-Nbank3_14_n line14 ring3 line14 VSS nmos_lvt nfin=118 l=200n
-Nbank3_14_p line14_b ring3 line14_b VDD pmos_lvt nfin=124 l=200n
-Nbank4_0_n line0 ring4 line0 VSS nmos_lvt nfin=694 l=200n
-Nbank4_0_p line0_b ring4 line0_b VDD pmos_lvt nfin=729 l=200n
-Nbank4_1_n line1 ring4 line1 VSS nmos_lvt nfin=610 l=200n
-Nbank4_1_p line1_b ring4 line1_b VDD pmos_lvt nfin=640 l=200n
-Nbank4_2_n line2 ring4 line2 VSS nmos_lvt nfin=537 l=200n
-Nbank4_2_p line2_b ring4 line2_b VDD pmos_lvt nfin=564 l=200n
-Nbank4_3_n line3 ring4 line3 VSS nmos_lvt nfin=473 l=200n
-Nbank4_3_p line3_b ring4 line3_b VDD pmos_lvt nfin=497 l=200n
-Nbank4_4_n line4 ring4 line4 VSS nmos_lvt nfin=417 l=200n
-Nbank4_4_p line4_b ring4 line4_b VDD pmos_lvt nfin=438 l=200n
-Nbank4_5_n line5 ring4 line5 VSS nmos_lvt nfin=367 l=200n
-Nbank4_5_p line5_b ring4 line5_b VDD pmos_lvt nfin=385 l=200n
-Nbank4_6_n line6 ring4 line6 VSS nmos_lvt nfin=324 l=200n
-Nbank4_6_p line6_b ring4 line6_b VDD pmos_lvt nfin=340 l=200n
-Nbank4_7_n line7 ring4 line7 VSS nmos_lvt nfin=287 l=200n
-Nbank4_7_p band3_b ring4 band3_b VDD pmos_lvt nfin=301 l=200n
-Nbank4_8_n line8 ring4 line8 VSS nmos_lvt nfin=252 l=200n
-Nbank4_8_p line8_b ring4 line8_b VDD pmos_lvt nfin=265 l=200n
-Nbank4_9_n line9 ring4 line9 VSS nmos_lvt nfin=221 l=200n
-Nbank4_9_p line9_b ring4 line9_b VDD pmos_lvt nfin=232 l=200n
-Nbank4_10_n line10 ring4 line10 VSS nmos_lvt nfin=195 l=200n
-Nbank4_10_p line10_b ring4 line10_b VDD pmos_lvt nfin=205 l=200n
-Nbank4_11_n line11 ring4 line11 VSS nmos_lvt nfin=172 l=200n
-Nbank4_11_p line11_b ring4 line11_b VDD pmos_lvt nfin=181 l=200n
-Nbank4_12_n line12 ring4 line12 VSS nmos_lvt nfin=152 l=200n
-Nbank4_12_p line12_b ring4 line12_b VDD pmos_lvt nfin=160 l=200n
-Nbank4_13_n line13 ring4 line13 VSS nmos_lvt nfin=133 l=200n
-Nbank4_13_p line13_b ring4 line13_b VDD pmos_lvt nfin=140 l=200n
-Nbank4_14_n line14 ring4 line14 VSS nmos_lvt nfin=118 l=200n
-Nbank4_14_p line14_b ring4 line14_b VDD pmos_lvt nfin=124 l=200n
 
 * OUTPUT BUFFER
 Nck_b_p ck_b ring4 VDD VDD pmos_lvt nfin=4 l=20n $ small tap, barely loads the ring
@@ -445,76 +265,6 @@ Nck_n ck ck_b VSS VSS nmos_lvt nfin=8 l=20n
 * WIRE LOAD
 Cw_rail rail VSS {cwire*wires}
 Cw_pd_stack pd_stack VSS {cwire*wires}
-Cw_ring0 ring0 VSS {cwire*wires}
-Cw_ring1 ring1 VSS {cwire*wires}
-Cw_ring2 ring2 VSS {cwire*wires}
-Cw_ring3 ring3 VSS {cwire*wires}
-Cw_ring4 ring4 VSS {cwire*wires}
-Cw_fine_tail0_0 fine_tail0_0 VSS {cwire*wires}
-Cw_fine_tail0_1 fine_tail0_1 VSS {cwire*wires}
-Cw_fine_tail0_2 fine_tail0_2 VSS {cwire*wires}
-Cw_fine_tail0_3 fine_tail0_3 VSS {cwire*wires}
-Cw_fine_tail0_4 fine_tail0_4 VSS {cwire*wires}
-Cw_fine_tail0_5 fine_tail0_5 VSS {cwire*wires}
-Cw_fine_tail0_6 fine_tail0_6 VSS {cwire*wires}
-Cw_fine_tail0_7 fine_tail0_7 VSS {cwire*wires}
-Cw_dith_tail0 dith_tail0 VSS {cwire*wires}
-Cw_fine_tail1_0 fine_tail1_0 VSS {cwire*wires}
-Cw_fine_tail1_1 fine_tail1_1 VSS {cwire*wires}
-Cw_fine_tail1_2 fine_tail1_2 VSS {cwire*wires}
-Cw_fine_tail1_3 fine_tail1_3 VSS {cwire*wires}
-Cw_fine_tail1_4 fine_tail1_4 VSS {cwire*wires}
-Cw_fine_tail1_5 fine_tail1_5 VSS {cwire*wires}
-Cw_fine_tail1_6 fine_tail1_6 VSS {cwire*wires}
-Cw_fine_tail1_7 fine_tail1_7 VSS {cwire*wires}
-Cw_dith_tail1 dith_tail1 VSS {cwire*wires}
-Cw_fine_tail2_0 fine_tail2_0 VSS {cwire*wires}
-Cw_fine_tail2_1 fine_tail2_1 VSS {cwire*wires}
-Cw_fine_tail2_2 fine_tail2_2 VSS {cwire*wires}
-Cw_fine_tail2_3 fine_tail2_3 VSS {cwire*wires}
-Cw_fine_tail2_4 fine_tail2_4 VSS {cwire*wires}
-Cw_fine_tail2_5 fine_tail2_5 VSS {cwire*wires}
-Cw_fine_tail2_6 fine_tail2_6 VSS {cwire*wires}
-Cw_fine_tail2_7 fine_tail2_7 VSS {cwire*wires}
-Cw_dith_tail2 dith_tail2 VSS {cwire*wires}
-Cw_fine_tail3_0 fine_tail3_0 VSS {cwire*wires}
-Cw_fine_tail3_1 fine_tail3_1 VSS {cwire*wires}
-Cw_fine_tail3_2 fine_tail3_2 VSS {cwire*wires}
-Cw_fine_tail3_3 fine_tail3_3 VSS {cwire*wires}
-Cw_fine_tail3_4 fine_tail3_4 VSS {cwire*wires}
-Cw_fine_tail3_5 fine_tail3_5 VSS {cwire*wires}
-Cw_fine_tail3_6 fine_tail3_6 VSS {cwire*wires}
-Cw_fine_tail3_7 fine_tail3_7 VSS {cwire*wires}
-Cw_dith_tail3 dith_tail3 VSS {cwire*wires}
-Cw_fine_tail4_0 fine_tail4_0 VSS {cwire*wires}
-Cw_fine_tail4_1 fine_tail4_1 VSS {cwire*wires}
-Cw_fine_tail4_2 fine_tail4_2 VSS {cwire*wires}
-Cw_fine_tail4_3 fine_tail4_3 VSS {cwire*wires}
-Cw_fine_tail4_4 fine_tail4_4 VSS {cwire*wires}
-Cw_fine_tail4_5 fine_tail4_5 VSS {cwire*wires}
-Cw_fine_tail4_6 fine_tail4_6 VSS {cwire*wires}
-Cw_fine_tail4_7 fine_tail4_7 VSS {cwire*wires}
-Cw_dith_tail4 dith_tail4 VSS {cwire*wires}
-Cw_kp_tail0_0 kp_tail0_0 VSS {cwire*wires}
-Cw_kp_foot0_0 kp_foot0_0 VSS {cwire*wires}
-Cw_kp_tail0_1 kp_tail0_1 VSS {cwire*wires}
-Cw_kp_foot0_1 kp_foot0_1 VSS {cwire*wires}
-Cw_kp_tail1_0 kp_tail1_0 VSS {cwire*wires}
-Cw_kp_foot1_0 kp_foot1_0 VSS {cwire*wires}
-Cw_kp_tail1_1 kp_tail1_1 VSS {cwire*wires}
-Cw_kp_foot1_1 kp_foot1_1 VSS {cwire*wires}
-Cw_kp_tail2_0 kp_tail2_0 VSS {cwire*wires}
-Cw_kp_foot2_0 kp_foot2_0 VSS {cwire*wires}
-Cw_kp_tail2_1 kp_tail2_1 VSS {cwire*wires}
-Cw_kp_foot2_1 kp_foot2_1 VSS {cwire*wires}
-Cw_kp_tail3_0 kp_tail3_0 VSS {cwire*wires}
-Cw_kp_foot3_0 kp_foot3_0 VSS {cwire*wires}
-Cw_kp_tail3_1 kp_tail3_1 VSS {cwire*wires}
-Cw_kp_foot3_1 kp_foot3_1 VSS {cwire*wires}
-Cw_kp_tail4_0 kp_tail4_0 VSS {cwire*wires}
-Cw_kp_foot4_0 kp_foot4_0 VSS {cwire*wires}
-Cw_kp_tail4_1 kp_tail4_1 VSS {cwire*wires}
-Cw_kp_foot4_1 kp_foot4_1 VSS {cwire*wires}
 Cw_band0_b band0_b VSS {cwire*wires}
 Cw_band1_b band1_b VSS {cwire*wires}
 Cw_band2_b band2_b VSS {cwire*wires}
@@ -580,5 +330,4 @@ Cw_line13 line13 VSS {cwire*wires}
 Cw_line14_nor_stack line14_nor_stack VSS {cwire*wires}
 Cw_line14_b line14_b VSS {cwire*wires}
 Cw_line14 line14 VSS {cwire*wires}
-Cw_ck_b ck_b VSS {cwire*wires}
-.ends
+.ends cel_dco
