@@ -9,9 +9,10 @@ from . import dco, measure, spice
 
 ROLL_LOW = 15  # fine below 16 rolls the band down
 ROLL_HIGH = 240  # fine above 239 rolls the band up
-SHIFT = 148  # fine shift of a roll-over, the reset value the loop logic should carry
+SHIFT = 161  # fine shift of a roll-over, the reset value the loop logic should carry
 KP_BAND = 8
 KP_UNITS = 3
+KP_PERIODS = 8
 FIRST_EXPECTED = 1.2e9  # below band 0 at fine 0 at every corner
 SETTLE_TOLERANCE = 1e-3
 SETTLE_HOLD = 3.5e-9
@@ -38,7 +39,8 @@ def sweep(context, shift=SHIFT):
       "freq_hz": 2-D array, one row a band (0 to 15), one column a code of "fines",
       "shift": the roll-over shift the landing codes were chosen for,
       "kp_band": the band at which kp was measured,
-      "kp_weight": one kp unit (pbb high) in fine LSBs at fine 128 of that band.
+      "kp_weight": one kp unit (pbb high) in fine LSBs at fine 128 of that band,
+        against the local slope between the codes either side of 128.
     Every frequency is a mean over two ring periods with dith 0 and pbb low.
     """
     fines = table_fines(shift)
@@ -46,28 +48,29 @@ def sweep(context, shift=SHIFT):
     kp_weight = None
     expected = FIRST_EXPECTED
     for band in range(16):
-        codes = list(fines)
-        pbb = [0] * len(codes)
+        codes, pbb, periods = list(fines), [0] * len(fines), [2] * len(fines)
         if band == KP_BAND:
-            codes.append(128)
-            pbb.append(1)
+            # kp moves f by about 0.05 %, so its pair of windows runs longer
+            codes += [128, 128]
+            pbb += [0, 1]
+            periods += [KP_PERIODS, KP_PERIODS]
         freqs = dco.measure_codes(context, band, codes, f"band{band}", pbb=pbb, kp=KP_UNITS,
-                                  expected=expected)
+                                  expected=expected, periods=periods)
         table[band] = freqs[:len(fines)]
         if np.any(np.diff(table[band]) <= 0):
             raise spice.SimulationError(f"band {band}: frequency not monotonic in fine: {table[band]}")
         if band == KP_BAND:
-            kp_weight = kp_lsb(fines, table[band], freqs[-1], KP_UNITS)
+            kp_weight = kp_lsb(fines, table[band], freqs[-1] - freqs[-2], KP_UNITS)
         expected = table[band, 0] * 1.02
     return {"fines": np.array(fines), "freq_hz": table, "shift": shift, "kp_band": KP_BAND,
             "kp_weight": kp_weight}
 
 
-def kp_lsb(fines, freqs, with_kp, units):
-    """Weight of one kp unit in fine LSBs, against the local slope at fine 128."""
+def kp_lsb(fines, freqs, kp_step, units):
+    """Weight of one kp unit in fine LSBs, from the step that units of kp make at fine 128."""
     index = list(fines).index(128)
     slope = (freqs[index + 1] - freqs[index - 1]) / (fines[index + 1] - fines[index - 1])
-    weight = (with_kp - freqs[index]) / slope / units
+    weight = kp_step / slope / units
     if weight <= 0:
         raise spice.SimulationError(f"kp drive does not speed the DCO ({weight:.3f} LSB)")
     return float(weight)
@@ -214,8 +217,8 @@ def band_settle(context, fine=128):
             + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
             "Vpd_bias pd_bias 0 0\n"
             + sources
-            + f"Vband0 band0_source 0 pwl(0 0 {start:.4e} 0 {start + 20e-12:.4e} {{vdd}}"
-            f" {back:.4e} {{vdd}} {back + 20e-12:.4e} 0)\n"
+            + f"Vband0 band0_source 0 pwl(0 0 {start:.4e} 0 {start + 50e-12:.4e} {{vdd}}"
+            f" {back:.4e} {{vdd}} {back + 50e-12:.4e} 0)\n"
             "Vband1 band1_source 0 0\nVband2 band2_source 0 0\nVband3 band3_source 0 0\n"
             # a source straight on the kit buffer's input collapses the time step at the edge
             + "".join(f"Rband{bit} band{bit}_source band{bit}_l 1k\n"

@@ -71,25 +71,27 @@ def measure_point(context, band, fine, name, dith=0, kp=0, pbb=0, expected=1e9):
     return Point(band, fine, freq, power)
 
 
-def window_source(node, levels, start, hold, edge=50e-12):
-    """PWL source holding one logic level a window, the first from time 0."""
+def window_source(node, levels, bounds, edge=50e-12):
+    """PWL source holding one logic level a window; window k starts at bounds[k], the first at 0."""
     points = [(0.0, levels[0])]
     for window in range(1, len(levels)):
         if levels[window] != levels[window - 1]:
-            switch = start + window * hold
-            points += [(switch, levels[window - 1]), (switch + edge, levels[window])]
+            points += [(bounds[window], levels[window - 1]), (bounds[window] + edge, levels[window])]
     return (f"V{node} {node} 0 pwl("
             + " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points) + ")\n")
 
 
-def window_frequencies(edges, start, hold, count, guard, least=3):
-    """Mean frequency in each hold window, from its guard time to its end."""
-    freqs = np.empty(count)
-    for window in range(count):
-        begin = start + window * hold + guard
-        inside = edges[(edges > begin) & (edges < start + (window + 1) * hold)]
-        if inside.size < least:
-            raise spice.SimulationError(f"{inside.size} ring edges in window {window}, need {least}")
+def window_frequencies(edges, bounds, guard, least):
+    """Mean frequency in each window, from its guard time to its end.
+
+    Window k runs from bounds[k] to bounds[k + 1] and must hold least[k] edges.
+    """
+    freqs = np.empty(len(bounds) - 1)
+    for window in range(freqs.size):
+        inside = edges[(edges > bounds[window] + guard) & (edges < bounds[window + 1])]
+        if inside.size < least[window]:
+            raise spice.SimulationError(f"{inside.size} ring edges in window {window},"
+                                        f" need {least[window]}")
         freqs[window] = (inside.size - 1) / (inside[-1] - inside[0])
     return freqs
 
@@ -99,25 +101,27 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
 
     Each fine code (and pbb level, if given a window) is held for one window.
     Fine reaches the ring within about 50 ps, so the first 100 ps and one period
-    of each window are left out, and the frequency comes from the next periods,
-    timed on a ring node, whose slower edges interpolate better than ck's.
-    expected must not exceed the slowest frequency of the codes. The time step
-    is held to a steps-th of its period, because trap's period error grows as
-    the square of the step (about 0.1 % of f at 80 steps a period).
+    of each window are left out, and the frequency comes from the next periods
+    (a count, or one count a window), timed on a ring node, whose slower edges
+    interpolate better than ck's. expected must not exceed the slowest frequency
+    of the codes. The time step is held to a steps-th of its period, because
+    trap's period error grows as the square of the step (about 0.1 % of f at 80
+    steps a period).
     """
     fines = [int(fine) for fine in fines]
     pbb = [0] * len(fines) if pbb is None else [int(level) for level in pbb]
-    if len(pbb) != len(fines):
-        raise ValueError("one pbb level a window")
-    start = 1.0e-9
+    periods = [periods] * len(fines) if np.isscalar(periods) else [int(count) for count in periods]
+    if len(pbb) != len(fines) or len(periods) != len(fines):
+        raise ValueError("one pbb level and one period count a window")
     guard = 100e-12 + 1 / expected
-    hold = round((guard + (periods + 1) / expected) * 1e11) / 1e11
-    stop = start + len(fines) * hold
+    holds = [round((guard + (count + 1) / expected) * 1e11) / 1e11 for count in periods]
+    bounds = 1.0e-9 + np.concatenate([[0.0], np.cumsum(holds)])
+    stop = bounds[-1]
     sources = "".join(line + "\n" for line in code_sources(band, 0, kp=kp).splitlines()
                       if not line.startswith(("Vfine", "Vpbb")))
     for bit in range(FINE_BITS):
-        sources += window_source(f"fine{bit}", [(fine >> bit) & 1 for fine in fines], start, hold)
-    sources += window_source("pbb", pbb, start, hold)
+        sources += window_source(f"fine{bit}", [(fine >> bit) & 1 for fine in fines], bounds)
+    sources += window_source("pbb", pbb, bounds)
     deck = (f"DCO at band {band}, {len(fines)} fine codes\n"
             + context.includes()
             + "VDD VDD 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\nVpd_bias pd_bias 0 0\n"
@@ -134,7 +138,7 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
     spice.run(deck, folder, "dco", stop)
     data = measure.read_wrdata(folder / "dco.txt", ["v(xdco.ring4)"])
     edges = measure.crossings(data["time"], data["v(xdco.ring4)"], context.vdd / 2, "rise")
-    return window_frequencies(edges, start, hold, len(fines), guard, periods + 1)
+    return window_frequencies(edges, bounds, guard, [count + 1 for count in periods])
 
 
 def search_band(context, target):

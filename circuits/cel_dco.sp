@@ -4,7 +4,7 @@
 + params: pull_up=1200
 
 * DRIVER
-Npull_up out in top VDD pmos_lvt nfin={pull_up} l=40n $ strong, so the period is fall-dominated and fine is near linear
+Npull_up out in top VDD pmos_lvt nfin={pull_up} l=40n $ strong, since fine speeds the fall only; the rise is still about a third of the period
 Npull_down out in VSS VSS nmos_lvt nfin=555 l=40n $ sets the fine range near 13 % of f
 
 * FINE SLICE
@@ -40,42 +40,44 @@ Nkp_pbb1 kp_foot1 pbb VSS VSS nmos_lvt nfin=2 l=100n
 
 * BANK SLICE
 * Each element is an NMOS capacitor, which loads the upper half of the swing, beside a PMOS capacitor
-* for the lower half, so the fine range stays flat over the bands. Element k is on for band <= k and
-* the elements fall in a ratio of 1.07 a band, which keeps the band step near 89 fine LSBs at every
-* corner. The trim pair is always on. It holds band 15 near 4.4 GHz at ss and, being MOS like the
-* bank, makes the fixed node load follow the bank over the corners.
+* for the lower half, so the fine range stays flat over the bands. Element k is on for band <= k.
+* Each band is near 1.08 times faster than the one below, and the elements are tapered so that a
+* band step is near 150 fine LSBs at fine 15 and 165 at fine 240. At ff the upper steps are up to 10 %
+* larger, because there the bank weighs more against the fixed node load.
+* The trim pair is always on. It sets the top of the range and, being MOS like the bank, makes the
+* fixed node load follow the bank over the corners, so the band step in LSBs barely moves with corner.
 Ntrim_n VSS out VSS VSS nmos_lvt nfin=640 l=200n $ sets the top of the range
 Ntrim_p VDD out VDD VDD pmos_lvt nfin=672 l=200n
-Nbank0_n line0 out line0 VSS nmos_lvt nfin=343 l=200n $ long gates keep the off-state overlap near 5 % of the on value
-Nbank0_p line0_b out line0_b VDD pmos_lvt nfin=360 l=200n $ PMOS a little wider to match the NMOS charge
-Nbank1_n line1 out line1 VSS nmos_lvt nfin=322 l=200n
-Nbank1_p line1_b out line1_b VDD pmos_lvt nfin=338 l=200n
-Nbank2_n line2 out line2 VSS nmos_lvt nfin=301 l=200n
-Nbank2_p line2_b out line2_b VDD pmos_lvt nfin=316 l=200n
-Nbank3_n line3 out line3 VSS nmos_lvt nfin=279 l=200n
-Nbank3_p line3_b out line3_b VDD pmos_lvt nfin=293 l=200n
-Nbank4_n line4 out line4 VSS nmos_lvt nfin=260 l=200n
-Nbank4_p line4_b out line4_b VDD pmos_lvt nfin=273 l=200n
-Nbank5_n line5 out line5 VSS nmos_lvt nfin=243 l=200n
-Nbank5_p line5_b out line5_b VDD pmos_lvt nfin=255 l=200n
-Nbank6_n line6 out line6 VSS nmos_lvt nfin=225 l=200n
-Nbank6_p line6_b out line6_b VDD pmos_lvt nfin=236 l=200n
-Nbank7_n line7 out line7 VSS nmos_lvt nfin=212 l=200n
-Nbank7_p line7_b out line7_b VDD pmos_lvt nfin=223 l=200n
+Nbank0_n line0 out line0 VSS nmos_lvt nfin=354 l=200n $ long gates keep the off-state overlap near 5 % of the on value
+Nbank0_p line0_b out line0_b VDD pmos_lvt nfin=372 l=200n $ PMOS a little wider to match the NMOS charge
+Nbank1_n line1 out line1 VSS nmos_lvt nfin=331 l=200n
+Nbank1_p line1_b out line1_b VDD pmos_lvt nfin=348 l=200n
+Nbank2_n line2 out line2 VSS nmos_lvt nfin=307 l=200n
+Nbank2_p line2_b out line2_b VDD pmos_lvt nfin=322 l=200n
+Nbank3_n line3 out line3 VSS nmos_lvt nfin=285 l=200n
+Nbank3_p line3_b out line3_b VDD pmos_lvt nfin=299 l=200n
+Nbank4_n line4 out line4 VSS nmos_lvt nfin=264 l=200n
+Nbank4_p line4_b out line4_b VDD pmos_lvt nfin=277 l=200n
+Nbank5_n line5 out line5 VSS nmos_lvt nfin=245 l=200n
+Nbank5_p line5_b out line5_b VDD pmos_lvt nfin=257 l=200n
+Nbank6_n line6 out line6 VSS nmos_lvt nfin=227 l=200n
+Nbank6_p line6_b out line6_b VDD pmos_lvt nfin=238 l=200n
+Nbank7_n line7 out line7 VSS nmos_lvt nfin=211 l=200n
+Nbank7_p line7_b out line7_b VDD pmos_lvt nfin=222 l=200n
 Nbank8_n line8 out line8 VSS nmos_lvt nfin=195 l=200n
 Nbank8_p line8_b out line8_b VDD pmos_lvt nfin=205 l=200n
-Nbank9_n line9 out line9 VSS nmos_lvt nfin=182 l=200n
-Nbank9_p line9_b out line9_b VDD pmos_lvt nfin=191 l=200n
-Nbank10_n line10 out line10 VSS nmos_lvt nfin=169 l=200n
-Nbank10_p line10_b out line10_b VDD pmos_lvt nfin=177 l=200n
-Nbank11_n line11 out line11 VSS nmos_lvt nfin=157 l=200n
-Nbank11_p line11_b out line11_b VDD pmos_lvt nfin=165 l=200n
-Nbank12_n line12 out line12 VSS nmos_lvt nfin=146 l=200n
-Nbank12_p line12_b out line12_b VDD pmos_lvt nfin=153 l=200n
-Nbank13_n line13 out line13 VSS nmos_lvt nfin=136 l=200n
-Nbank13_p line13_b out line13_b VDD pmos_lvt nfin=143 l=200n
-Nbank14_n line14 out line14 VSS nmos_lvt nfin=126 l=200n
-Nbank14_p line14_b out line14_b VDD pmos_lvt nfin=132 l=200n
+Nbank9_n line9 out line9 VSS nmos_lvt nfin=180 l=200n
+Nbank9_p line9_b out line9_b VDD pmos_lvt nfin=189 l=200n
+Nbank10_n line10 out line10 VSS nmos_lvt nfin=167 l=200n
+Nbank10_p line10_b out line10_b VDD pmos_lvt nfin=175 l=200n
+Nbank11_n line11 out line11 VSS nmos_lvt nfin=154 l=200n
+Nbank11_p line11_b out line11_b VDD pmos_lvt nfin=162 l=200n
+Nbank12_n line12 out line12 VSS nmos_lvt nfin=143 l=200n
+Nbank12_p line12_b out line12_b VDD pmos_lvt nfin=150 l=200n
+Nbank13_n line13 out line13 VSS nmos_lvt nfin=132 l=200n
+Nbank13_p line13_b out line13_b VDD pmos_lvt nfin=139 l=200n
+Nbank14_n line14 out line14 VSS nmos_lvt nfin=122 l=200n
+Nbank14_p line14_b out line14_b VDD pmos_lvt nfin=128 l=200n
 
 * WIRE LOAD
 Cw_out out VSS {cwire*wires}

@@ -125,9 +125,9 @@ def test_kp_weight_in_fine_lsb():
     fines = blocks.table_fines(SHIFT)
     row = linear_table(fines)[3]
     lsb = row[0] / OFFSET
-    assert blocks.kp_lsb(fines, row, row[blocks.column(fines, 128)] + 0.9 * lsb, 3) == pytest.approx(0.3)
+    assert blocks.kp_lsb(fines, row, 0.9 * lsb, 3) == pytest.approx(0.3)
     with pytest.raises(Exception):
-        blocks.kp_lsb(fines, row, row[blocks.column(fines, 128)] - lsb, 3)
+        blocks.kp_lsb(fines, row, -lsb, 3)
 
 
 # BAND SETTLING
@@ -182,7 +182,7 @@ def test_settling_fails_without_a_step():
 # SWEEP STIMULUS
 
 def test_window_source_switches_only_where_the_bit_changes():
-    text = dco.window_source("fine3", [1, 1, 0, 1], 1e-9, 2e-9, edge=20e-12)
+    text = dco.window_source("fine3", [1, 1, 0, 1], [1e-9, 3e-9, 5e-9, 7e-9, 9e-9], edge=20e-12)
     assert text.startswith("Vfine3 fine3 0 pwl(")
     assert "0.000000e+00 {1*vdd} 5.000000e-09 {1*vdd} 5.020000e-09 {0*vdd}" in text
     assert "7.000000e-09 {0*vdd} 7.020000e-09 {1*vdd})" in text
@@ -191,10 +191,12 @@ def test_window_source_switches_only_where_the_bit_changes():
 
 def test_window_frequencies_leave_out_the_guard():
     edges = np.concatenate([np.arange(1e-9, 3e-9, 400e-12), np.arange(3.1e-9, 5e-9, 250e-12)])
-    freqs = dco.window_frequencies(edges, 1e-9, 2e-9, 2, 0.3e-9)
+    freqs = dco.window_frequencies(edges, [1e-9, 3e-9, 5e-9], 0.3e-9, [3, 3])
     assert freqs == pytest.approx([2.5e9, 4e9])
     with pytest.raises(Exception):
-        dco.window_frequencies(edges, 1e-9, 2e-9, 3, 0.3e-9)
+        dco.window_frequencies(edges, [1e-9, 3e-9, 5e-9, 7e-9], 0.3e-9, [3, 3, 3])
+    with pytest.raises(Exception):
+        dco.window_frequencies(edges, [1e-9, 3e-9, 5e-9], 0.3e-9, [3, 9])
 
 
 # BAND CODE
