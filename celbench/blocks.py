@@ -16,7 +16,7 @@ KP_PERIODS = 8
 FIRST_EXPECTED = 1.2e9  # below band 0 at fine 0 at every corner
 SETTLE_TOLERANCE = 1e-3
 SETTLE_HOLD = 3.5e-9
-POWERUP_STOP = 12e-9
+POWERUP_STOP = 8e-9
 
 
 def cpu_seconds():
@@ -26,7 +26,7 @@ def cpu_seconds():
 
 def table_fines(shift=SHIFT):
     """Fine codes of the sweep: both ends, the roll points and where each roll lands."""
-    return sorted({0, ROLL_LOW, ROLL_LOW + shift, 128, ROLL_HIGH - shift, ROLL_HIGH, dco.FINE_TOP})
+    return sorted({0, ROLL_LOW, ROLL_LOW + shift, ROLL_HIGH - shift, ROLL_HIGH, dco.FINE_TOP})
 
 
 # SWEEP
@@ -40,7 +40,7 @@ def sweep(context, shift=SHIFT):
       "shift": the roll-over shift the landing codes were chosen for,
       "kp_band": the band at which kp was measured,
       "kp_weight": one kp unit (pbb high) in fine LSBs at fine 128 of that band,
-        against the local slope between the codes either side of 128.
+        against the slope between the table's codes either side of 128.
     Every frequency is a mean over two ring periods with dith 0 and pbb low.
     """
     fines = table_fines(shift)
@@ -67,9 +67,13 @@ def sweep(context, shift=SHIFT):
 
 
 def kp_lsb(fines, freqs, kp_step, units):
-    """Weight of one kp unit in fine LSBs, from the step that units of kp make at fine 128."""
-    index = list(fines).index(128)
-    slope = (freqs[index + 1] - freqs[index - 1]) / (fines[index + 1] - fines[index - 1])
+    """Weight of one kp unit in fine LSBs, from the step that units of kp make at fine 128.
+
+    The slope is taken between the nearest codes either side of 128.
+    """
+    fines = np.asarray(fines)
+    below, above = np.flatnonzero(fines < 128)[-1], np.flatnonzero(fines > 128)[0]
+    slope = (freqs[above] - freqs[below]) / (fines[above] - fines[below])
     weight = kp_step / slope / units
     if weight <= 0:
         raise spice.SimulationError(f"kp drive does not speed the DCO ({weight:.3f} LSB)")
@@ -220,8 +224,9 @@ def band_settle(context, fine=128):
             + f"Vband0 band0_source 0 pwl(0 0 {start:.4e} 0 {start + 50e-12:.4e} {{vdd}}"
             f" {back:.4e} {{vdd}} {back + 50e-12:.4e} 0)\n"
             "Vband1 band1_source 0 0\nVband2 band2_source 0 0\nVband3 band3_source 0 0\n"
-            # a source straight on the kit buffer's input collapses the time step at the edge
-            + "".join(f"Rband{bit} band{bit}_source band{bit}_l 1k\n"
+            # 1 kohm and 2 fF stand for the logic's output. A source straight on the kit
+            # buffer's input, even through the resistor alone, collapses the time step at an edge.
+            + "".join(f"Rband{bit} band{bit}_source band{bit}_l 1k\nCband{bit} band{bit}_l 0 2f\n"
                       f"Xb_band{bit} 0 VDDB band{bit}_l band{bit} BUFx2_ASAP7_75t_L\n"
                       f"Cw_band{bit} band{bit} 0 {{1f*wires}}\n" for bit in range(4))
             + "Xbias VDD 0 pd_bias vbp cel_bias\n"

@@ -63,8 +63,7 @@ def test_a_sweep_without_its_end_codes_fails():
 
 def test_table_holds_both_roll_points_and_both_landings():
     fines = blocks.table_fines(70)
-    for code in (0, 15, 85, 128, 170, 240, 255):
-        assert code in fines
+    assert fines == [0, 15, 85, 170, 240, 255]
     assert fines == sorted(fines)
 
 
@@ -125,6 +124,7 @@ def test_kp_weight_in_fine_lsb():
     fines = blocks.table_fines(SHIFT)
     row = linear_table(fines)[3]
     lsb = row[0] / OFFSET
+    assert 128 not in fines
     assert blocks.kp_lsb(fines, row, 0.9 * lsb, 3) == pytest.approx(0.3)
     with pytest.raises(Exception):
         blocks.kp_lsb(fines, row, -lsb, 3)
