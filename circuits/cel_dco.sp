@@ -4,7 +4,7 @@
 + params: pull_up=1200
 
 * DRIVER
-Npull_up out in top VDD pmos_lvt nfin={pull_up} l=40n $ strong, since fine speeds the fall only; the rise is still about a third of the period
+Npull_up out in top VDD pmos_lvt nfin={pull_up} l=40n $ strong, because fine speeds only the fall
 Npull_down out in VSS VSS nmos_lvt nfin=555 l=40n $ sets the fine range near 13 % of f
 
 * FINE SLICE

@@ -7,35 +7,57 @@ cel_dco now holds one stage subcircuit, `cel_dco_stage`, placed five times. A st
 | item | before | now | reason |
 |---|---|---|---|
 | main pull-down | 370 fins | 555 fins | fine range from 22 % to 13 % of f, so the roll-over error shrinks with the LSB |
-| bank, per node | 5133 NMOS fins (694 to 118) | 3281 NMOS fins (354 to 122) | band 0 only as slow as ff needs |
+| bank, per node | 5133 NMOS fins (694 to 118) | 3317 NMOS fins (354 to 122) | band 0 only as slow as ff needs |
 | trim pair | none | 640 NMOS, 672 PMOS fins | sets band 15 near 4.4 GHz at ss |
-| band ratio | 1.136 | 1.08 (tt), 1.076 (ss) | surplus range traded for smaller band steps |
+| band ratio | 1.136 | 1.081 (tt), 1.076 (ss), 1.087 (ff) | surplus range traded for smaller band steps |
 | fine LSB | 0.08 to 0.09 % of f | about 0.05 % of f | |
-| band step | 159 to 208 LSBs over the corners | about 150 to 166 LSBs at every corner | |
+| band step at the roll points | | 149 to 166 LSBs at tt and ss, 146 to 175 at ff | |
 
-The earlier ring had 45 % more range than needed at each end. Its band 15 load was mostly the drivers' own overlap and junction capacitance, which does not follow the MOS bank over the corners, so its top frequency moved by 1.8 times between ss and ff while band 0 moved by 1.3 times. The trim pair makes the band 15 load mostly MOS gate capacitance as well. Both ends now move alike over the corners, and the band step in fine LSBs is nearly the same at tt, ss and ff.
+The earlier ring had 45 % more range than needed at each end. Its band 15 load was mostly the drivers' own overlap and junction capacitance, which does not follow the MOS bank over the corners, so its top frequency moved by 1.8 times between ss and ff while band 0 moved by 1.3 times. The trim pair makes the band 15 load mostly MOS gate capacitance as well. The two ends now move by 1.33 and 1.55 times between ss and ff, and the band step in fine LSBs differs by under 10 % between the corners.
 
-The stronger pull-down shortens the fall, which the fine slices control, against the rise, which they do not. The fine range falls to about 13 % of f and the LSB to about 0.05 %. The band step rises to about 155 LSBs in return, which still leaves overlaps near 38 %. The ring runs about 30 % faster at a given load, so the bank and the trim were enlarged to match, and the DCO draws about that much more power at a given frequency.
+The stronger pull-down shortens the fall, which the fine slices control, against the rise, which they do not. The fine range falls to about 13 % of f and the LSB to about 0.05 %. The band step rises to about 155 LSBs in return, which still leaves overlaps near 38 %. The ring runs about 30 % faster at a given load, so the bank and the trim were enlarged to match. The DCO should therefore draw about 30 % more power at a given frequency, which the loop bench will show.
 
-The bank elements were then tapered (about +3 % at element 0 to -3 % at element 14) from the band steps measured at tt and ss, because the upper band steps were about 10 % larger in LSBs than the lower ones at tt.
+The bank elements were then tapered (about +3 % at element 0 to -3 % at element 14) from the band steps measured at tt and ss, because the upper band steps were about 10 % larger in LSBs than the lower ones at tt. The taper cannot serve every corner: the band ratio now rises from 1.083 to 1.091 over the bands at ff and falls slightly at ss, so the ff steps still grow by 10 to 12 % from band 0 to band 15.
+
+The figures, from the blocks bench on the schematic:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band 0, fine 0 | 1.570 GHz | 1.307 GHz | 1.733 GHz |
+| band 15, fine 255 | 5.691 GHz | 4.432 GHz | 6.850 GHz |
+| least overlap | 38.4 % | 38.4 % | 34.7 % |
+| largest fine LSB | 0.053 % | 0.049 % | 0.056 % |
+| kp unit at band 8 | 0.42 LSB | 0.39 LSB | 0.44 LSB |
+
+Doubling the wire loads at ff (wires = 2, fine 0 and 255 of every band, one hand run) moved band 0 and band 15 by under 0.01 % and the least overlap by 0.1 point (34.8 %), because the ring nodes carry several hundred fins of gate each against 0.3 fF of wire.
 
 ## Roll-over
 
 The loop rolls down from (b, 15) to (b-1, 15 + shift) and up from (b, 240) to (b+1, 240 - shift). The shift that makes a roll exact is not the same for the two directions, for two reasons:
 
 - The bank scales the whole frequency, so a fine LSB in hertz grows by the band ratio from band to band, while the fine drivers add to a fixed drive. A band step in LSBs is then about (r - 1) times the fine code plus the main drive in LSBs, which is about 10 LSBs larger at fine 240 than at fine 15.
-- Fine acts on the fall only. The rise, about a third of the period, does not scale, so f grows more slowly than the fine code and the LSB at fine 240 is about 15 % smaller than at fine 15.
+- Fine acts on the fall only. The rise (about a third of the period, from a fit of f against fine) does not scale, so f grows more slowly than the fine code, and the LSB at fine 240 is about 15 % smaller than at fine 15.
 
-Both make the roll-up need about 12 LSBs more shift than the roll-down. With one shift, the best that can be done is to split that difference, which leaves a step near 0.3 % one way and 0.4 % the other. The loop logic would remove most of what remains with separate up and down corrections (about 150 down, 165 up). A fine slice on the pull-up as well would linearise fine and remove the second reason; it was not tried.
+Both make the roll-up need about 12 LSBs more shift than the roll-down, at every band and corner. With one shift, the best that can be done at one corner is to split that difference, which leaves about 0.4 % (0.42 % at tt, 0.39 % at ss). Over the three corners the band trend at ff adds to it. A shift of 161 gives the smallest largest step over all three corners:
+
+| corner | largest step at shift 161 | best shift at that corner alone | its largest step |
+|---|---|---|---|
+| tt | 0.56 % | 158 | 0.42 % |
+| ss | 0.52 % | 158 | 0.39 % |
+| ff | 0.78 % | 161 | 0.78 % |
+
+At shift 161 every roll lands slightly fast at tt and ss. At ff the low bands land up to 0.76 % fast going down and the high bands up to 0.78 % fast going up. Corrections learned per boundary remove the band trend but not the difference between the two directions. Learned separately for the two directions (near 150 down and 165 up, both growing by about 15 LSBs from band 0 to band 15 at ff), they would remove both. A fine slice on the pull-up as well would linearise fine and remove the second reason. It was not tried.
 
 We chose the shift from the three corners' sweeps as the value that minimises the largest step at any roll point of any band at any corner. The blocks bench prints every band's two roll steps, in percent and as the band step in LSBs at that roll, so the loop logic can be checked against them.
 
 ## Band settling
 
-The band settling run switches band 0 to 1 and back (line 0, the largest element), with the band inputs driven through the kit buffer as cel_analog drives them. Frequency is taken over every run of ten consecutive ring edges, which spans exactly one period and gives a point every tenth of a period. The settling time is counted from the band input of cel_dco crossing half the supply to the last point outside 0.1 % of the final frequency, and the time constant is a fit to the error between 60 % and 5 % of the step. The slower direction is reported.
+The band settling run switches band 0 to 1 and back (line 0, the largest element), with the band inputs driven through the kit buffer as cel_analog drives them. Frequency is taken over every run of ten consecutive ring edges, which spans exactly one period and gives a point every tenth of a period. The settling time is counted from the band input of cel_dco crossing half the supply to the last point outside 0.1 % of the final frequency, and the time constant is a fit to the error between 60 % and 5 % of the step. The bench reports the longer of the two directions. The frequency settles within 0.1 % in 1.76 ns at tt, 2.04 ns at ss and 1.72 ns at ff, with time constants of 0.36, 0.41 and 0.35 ns. A first resize that kept the 370-fin pull-down settled in 1.35 ns at tt; the stronger pull-down needs more bank capacitance for the same frequency, so each line carries more.
 
 A PWL source placed straight on the kit buffer's input collapsed the time step at its edge (at tt, and at ff even through 1 kohm), so the bench drives each buffer through 1 kohm with 2 fF at its input, which stand for the logic's output.
 
 ## Measurement
 
-A sweep run holds each fine code for one window of one transient, and the frequency comes from two ring periods after one period and 100 ps of settling. Trap's period error grows as the square of the time step: at 80 steps a period it is about 0.1 % of f (frequencies read low), against 0.3 % at 50 steps. Steps of 50 were therefore not used even though they are faster. The error is nearly the same at the two codes of a roll, so the roll steps carry a bias under 0.02 %. Fine codes switch with 50 ps edges, because 20 ps edges with six bits changing at once collapsed the time step at the bias's pd_n node at ff.
+A sweep run holds each fine code for one window of one transient, and the frequency comes from two ring periods after one period and 100 ps of settling. Trap's period error grows as the square of the time step: at 80 steps a period it is about 0.1 % of f (frequencies read low), against 0.3 % at 50 steps. Steps of 50 were therefore not used even though they are faster. The error is nearly the same at the two codes of a roll, and we estimate the bias it leaves in a roll step at under 0.02 %. Fine codes switch with 50 ps edges, because 20 ps edges with six bits changing at once collapsed the time step at the bias's pd_n node at ff.
+
+The DCO part of the blocks bench (sweep, settling run and power-up run) took 633 CPU seconds at tt, 648 at ss and 705 at ff, with the machine fully loaded. CPU seconds grow with the load, so the 12-minute budget has little margin at ff.
