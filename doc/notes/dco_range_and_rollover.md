@@ -52,7 +52,7 @@ We chose the shift from the three corners' sweeps as the value that minimises th
 
 ## Band settling
 
-The band settling run switches band 0 to 1 and back (line 0, the largest element), with the band inputs driven through the kit buffer as cel_analog drives them. Frequency is taken over every run of ten consecutive ring edges, which spans exactly one period and gives a point every tenth of a period. The settling time is counted from the band input of cel_dco crossing half the supply to the last point outside 0.1 % of the final frequency, and the time constant is a fit to the error between 60 % and 5 % of the step. The bench reports the longer of the two directions. The frequency settles within 0.1 % in 1.76 ns at tt, 2.04 ns at ss and 1.72 ns at ff, with time constants of 0.36, 0.41 and 0.35 ns. A first resize that kept the 370-fin pull-down settled in 1.35 ns at tt; the stronger pull-down needs more bank capacitance for the same frequency, so each line carries more.
+The band settling run switches band 0 to 1 and back (line 0, the largest element), with the band inputs driven through the kit buffer as cel_analog drives them. Frequency is taken over every run of ten consecutive ring edges, which spans exactly one period and gives a point every tenth of a period. The settling time is counted from the band input of cel_dco crossing half the supply to the last point outside 0.1 % of the final frequency, and the time constant is a fit to the error between 60 % and 5 % of the step. The bench reports the longer of the two directions. The frequency settles within 0.1 % in 1.76 ns at tt, 2.04 ns at ss and 1.72 ns at ff, with time constants of 0.36, 0.41 and 0.35 ns. A first resize that kept the 370-fin pull-down settled in 1.35 ns at tt. The stronger pull-down needs more bank capacitance for the same frequency, so each line carries more.
 
 A PWL source placed straight on the kit buffer's input collapsed the time step at its edge (at tt, and at ff even through 1 kohm), so the bench drives each buffer through 1 kohm with 2 fF at its input, which stand for the logic's output.
 
