@@ -24,22 +24,23 @@ MMD_STOP = 8e-9
 # DCO TABLE
 
 def dco_points(sweep):
-    """Per band, fine codes and frequencies from a sweep: an array of bands by blocks.FINES,
+    """Per band, fine codes and frequencies from a sweep: the dict that blocks.sweep returns,
     a (fines, array) pair, or a dict of band to (fine, freq) pairs."""
+    if isinstance(sweep, dict) and "freq_hz" in sweep:
+        sweep = (sweep["fines"], sweep["freq_hz"])
     if isinstance(sweep, dict):
         table = {}
         for band, pairs in sweep.items():
             pairs = sorted(pairs)
             table[int(band)] = (np.array([p[0] for p in pairs], float), np.array([p[1] for p in pairs], float))
-    else:
-        if isinstance(sweep, tuple):
-            fines, array = sweep
-        else:
-            fines, array = blocks.FINES, sweep
+    elif isinstance(sweep, tuple):
+        fines, array = sweep
         array = np.asarray(array, dtype=float)
         if array.shape != (16, len(fines)):
             raise ValueError(f"sweep table of shape {array.shape}, expected 16 by {len(fines)}")
         table = {band: (np.array(fines, float), array[band]) for band in range(16)}
+    else:
+        raise ValueError(f"a sweep of type {type(sweep).__name__}")
     if sorted(table) != list(range(16)):
         raise ValueError("the sweep does not hold all 16 bands")
     for band, (codes, freqs) in table.items():

@@ -9,10 +9,11 @@ VDD = 0.7
 
 
 def test_dco_points_from_blocks_sweep():
-    array = np.outer(1 + 0.15 * np.arange(16), [1.0e9, 1.1e9, 1.2e9])
-    table = fit.dco_points(array)
-    assert list(table[5][0]) == list(blocks.FINES)
-    assert table[5][1][2] == pytest.approx(1.2e9 * 1.75)
+    fines = blocks.table_fines()
+    array = np.outer(1 + 0.15 * np.arange(16), np.linspace(1.0e9, 1.2e9, len(fines)))
+    table = fit.dco_points({"fines": np.array(fines), "freq_hz": array, "shift": blocks.SHIFT})
+    assert list(table[5][0]) == list(fines)
+    assert table[5][1][-1] == pytest.approx(1.2e9 * 1.75)
 
 
 def test_dco_points_any_fine_codes():
@@ -22,9 +23,10 @@ def test_dco_points_any_fine_codes():
 
 
 @pytest.mark.parametrize("sweep, message", [
-    (np.ones((15, 3)), "shape"),
+    (([0, 128, 255], np.ones((15, 3))), "shape"),
+    (np.ones((16, 3)), "type"),
     ({band: [(0, 1e9), (255, 2e9)] for band in range(15)}, "all 16 bands"),
-    (np.outer(np.ones(16), [1.2e9, 1.1e9, 1.3e9]), "not increasing"),
+    (([0, 128, 255], np.outer(np.ones(16), [1.2e9, 1.1e9, 1.3e9])), "not increasing"),
 ])
 def test_dco_points_rejects(sweep, message):
     with pytest.raises(ValueError, match=message):
