@@ -49,19 +49,6 @@ def dco_points(sweep):
     return table
 
 
-def kp_weight(context, table, target=16 * 250e6):
-    """Weight of one kp unit in fine LSBs at the band that holds target, as dco.fit_band takes it."""
-    band = min(range(16), key=lambda b: abs(np.interp(128, *table[b]) - target))
-    codes, freqs = table[band]
-    plain = float(np.interp(128, codes, freqs))
-    with_kp = dco.measure_point(context, band, 128, f"fit_b{band}_kp3", kp=3, pbb=1, expected=plain).freq
-    slope = float(np.interp(128, codes, np.gradient(freqs, codes)))
-    weight = (with_kp - plain) / slope / 3
-    if weight <= 0:
-        raise spice.SimulationError(f"band {band}: kp drive slows the DCO ({weight})")
-    return weight
-
-
 # BANK SETTLING
 
 def band_deck(context, band, fine, data_file):
@@ -326,8 +313,13 @@ def divider_delay(time, ck, fb, vdd, n, settle):
 
 def fit(context, sweep=None):
     """Parameters of the model at this corner; sweep is the blocks bench's own DCO sweep."""
-    table = dco_points(sweep if sweep is not None else blocks.sweep(context))
-    scalars = {"kp_weight": kp_weight(context, table),
+    # kp moves f by a few hundredths of a percent, so its weight comes from the sweep's long
+    # windows rather than from a run of its own
+    sweep = sweep if sweep is not None else blocks.sweep(context)
+    table = dco_points(sweep)
+    if not isinstance(sweep, dict) or not sweep.get("kp_weight", 0) > 0:
+        raise ValueError("the sweep gives no kp weight")
+    scalars = {"kp_weight": float(sweep["kp_weight"]),
                "outdiv_delay_ps": OUTDIV_DELAY_PS_DEFAULT}
     scalars.update(measure_band_tau(context, table))
     scalars.update(measure_pfd(context))
