@@ -10,6 +10,7 @@ package cel_common_pkg;
   localparam logic [7:0] ADDRESS_SHIFT   = 8'h14;
   localparam logic [7:0] ADDRESS_CODE    = 8'h18;
   localparam logic [7:0] ADDRESS_STATUS  = 8'h1C;
+  localparam logic [7:0] ADDRESS_TRACK   = 8'h20;
 
   // LIMITS
   localparam int N_MIN = 8;
@@ -30,9 +31,10 @@ package cel_common_pkg;
     logic       gate_mode;
     logic [4:0] target_n;
     logic [15:0] slew;        // fb cycles a ramp step
-    logic [1:0] kp;
+    logic [1:0] kp;           // until lock
     logic [7:0] ki;           // 1/256 fine LSB a cycle
     logic [7:0] kf;           // fine LSBs a slip
+    logic [1:0] kp_track;     // in lock
     logic [7:0] lock_window;
     logic [7:0] shift;        // fine LSBs a band step
     logic [3:0] band;
@@ -45,9 +47,10 @@ package cel_common_pkg;
     1'b0,      // gate_mode
     TARGET_N_RESET,
     SLEW_RESET,
-    2'd1,      // kp
-    8'd16,     // ki
+    2'd3,      // kp
+    8'd8,      // ki
     8'd12,     // kf
+    2'd1,      // kp_track
     8'd64,     // lock_window
     SHIFT_RESET,
     BAND_RESET,

@@ -76,6 +76,11 @@ module cel_logic
 
   logic       closed;
   logic       locked;
+  logic [1:0] kp_setting;
+  logic [7:0] ki_setting;
+  logic       locked_previous;
+  logic signed [2:0] kp_difference;
+  logic signed [9:0] gain_offset;
   logic       lost_toggle;
   logic       settled;
   logic       rolled;
@@ -204,6 +209,28 @@ module cel_logic
   assign slips_ref = discard ? 3'd0 : extra_slips + {2'b00, slip_ref};
   assign slip_fb_applied = !discard && slip_fb;
 
+  // GAINS
+  // The kp of GAIN acts until lock, and again after a loss, a new target or a resume, because each of these
+  // clears locked. Lock is declared on alternating decisions, so the phase is then inside the limit cycle and
+  // the smaller kp_track takes over without a step.
+  assign kp_setting = locked ? control.kp_track : control.kp;
+  assign ki_setting = control.ki;
+
+  // cel_dco adds kp only while pbb is high, so its mean is about half a kp unit a unit (KP_MEAN). The integrator
+  // takes up the change of that mean on the edge that changes kp, or the phase walks away at the handover.
+  localparam logic signed [9:0] KP_MEAN = 10'sd62;    // 1/256 fine LSB, half of 0.48 LSB
+
+  always_ff @(posedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) locked_previous <= 1'b0;
+    else locked_previous <= locked;
+  end
+
+  assign kp_difference = $signed({1'b0, control.kp}) - $signed({1'b0, control.kp_track});
+  assign gain_offset = !closed                       ? 10'sd0
+                     : locked && !locked_previous    ? 10'(kp_difference * KP_MEAN)
+                     : !locked && locked_previous    ? -10'(kp_difference * KP_MEAN)
+                     : 10'sd0;
+
   // SEQUENCER
   cel_sequencer sequencer (
     .clk        (fb),
@@ -211,7 +238,7 @@ module cel_logic
     .enable     (control.enable && !dco_stopped_fb),
     .manual     (control.manual),
     .gate_mode  (control.gate_mode),
-    .kp_setting (control.kp),
+    .kp_setting (kp_setting),
     .locked     (locked),
     .frozen     (frozen),
     .ref_count  (ref_count),
@@ -257,7 +284,7 @@ module cel_logic
     .frozen       (frozen),
     .preset_band  (preset_band),
     .preset_fine  (preset_fine),
-    .ki           (control.ki),
+    .ki           (ki_setting),
     .kf           (control.kf),
     .shift        (control.shift),
     .pbb          (pbb_synced),
@@ -266,6 +293,7 @@ module cel_logic
     .release_clamp(n_step),
     .step         (ramp_step),
     .feed_forward (feed_forward),
+    .gain_offset  (gain_offset),
     .settled      (settled),
     .band         (band_binary),
     .band_gray    (band),
@@ -288,6 +316,8 @@ module cel_logic
     .clear      (target_changed),
     .drop       (ref_lost_now),
     .lock_window(control.lock_window),
+    .kp         (kp_setting),
+    .ki         (ki_setting),
     .locked     (locked),
     .lost_toggle(lost_toggle),
     .settled    (settled)

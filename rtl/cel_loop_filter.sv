@@ -19,6 +19,7 @@ module cel_loop_filter
   input  logic               release_clamp,
   input  logic               step,            // ramp step, adds feed_forward
   input  logic signed [19:0] feed_forward,    // 1/256 fine LSB
+  input  logic signed [9:0]  gain_offset,     // 1/256 fine LSB, at a change of kp
   input  logic               settled,         // a full lock window since the last roll
 
   output logic [3:0]         band,            // binary, as applied to the DCO
@@ -64,6 +65,20 @@ module cel_loop_filter
   logic [7:0]         fine_next;
   logic [7:0]         fraction_next;
   logic [8:0]         dither_next;
+  logic [3:0]         band_first;
+  logic [7:0]         fine_first;
+  logic               dith_first;
+  logic [3:0]         band_final;         // the whole word after the falling edge
+  logic [7:0]         fine_final;
+  logic               dith_final;
+  logic [3:0]         band_rise;
+  logic [3:0]         gray_rise;
+  logic [7:0]         fine_rise;
+  logic               dith_rise;
+  logic [3:0]         band_fall;
+  logic [3:0]         gray_fall;
+  logic [7:0]         fine_fall;
+  logic               dith_fall;
   logic               roll_up;
   logic               roll_down;
 
@@ -93,6 +108,7 @@ module cel_loop_filter
     if (slips_ref != 3'd0 || slip_fb) sum = sum + slip_step;
     else sum = sum + integral_step;
     if (step) sum = sum + 22'(feed_forward);
+    sum = sum + 22'(gain_offset);
   end
 
   // BAND ROLL-OVER
@@ -131,52 +147,87 @@ module cel_loop_filter
   // The dither carries the fraction of the word that goes out with it.
   assign dither_next = {1'b0, dither_sum} + {1'b0, fraction_next};
 
-  // INTEGRATOR AND SEQUENCED OUTPUTS
-  // A band change reaches the DCO in two halves, the slowing half first and the speeding half one
-  // cycle later, because the bank settles about ten times slower than the fine drivers. On a roll
-  // down the band moves first and fine holds; on a roll up fine moves first and the band holds.
+  // SEQUENCED WORD
+  // A band change reaches the DCO in two halves, because the bank settles about ten times slower than the
+  // fine drivers. The slowing half leaves on the rising edge of fb and the speeding half on the falling edge,
+  // two DCO periods later: on a roll down the band moves first and fine follows, on a roll up fine moves
+  // first and the band follows. Every other change leaves whole on the rising edge.
+  always_comb begin
+    band_first = band_next;
+    fine_first = fine_next;
+    dith_first = dither_next[8];
+    if (band_next > band_state) begin
+      band_first = band_final;
+    end else if (band_next < band_state) begin
+      fine_first = fine_final;
+      dith_first = 1'b0;
+    end
+  end
+
+  // Each output bit is the XOR of a rising-edge and a falling-edge flop, and only one of the two changes at
+  // an edge, so the bit is free of glitches. The rising-edge flop carries the first word and the falling-edge
+  // flop then turns it into the final word.
+  assign band = band_rise ^ band_fall;
+  assign band_gray = gray_rise ^ gray_fall;
+  assign fine = fine_rise ^ fine_fall;
+  assign dith = dith_rise ^ dith_fall;
+
+  // INTEGRATOR
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       band_state <= BAND_RESET;
       state <= $signed({2'b00, FINE_RESET, 8'd0});
-      band <= BAND_RESET;
-      band_gray <= BAND_RESET ^ (BAND_RESET >> 1);
-      fine <= FINE_RESET;
+      band_final <= BAND_RESET;
+      fine_final <= FINE_RESET;
+      dith_final <= 1'b0;
+      band_rise <= BAND_RESET;
+      gray_rise <= BAND_RESET ^ (BAND_RESET >> 1);
+      fine_rise <= FINE_RESET;
+      dith_rise <= 1'b0;
       dither_sum <= 8'd0;
-      dith <= 1'b0;
       clamped <= 1'b0;
     end else if (!closed) begin
       band_state <= preset_band;
       state <= $signed({2'b00, preset_fine, 8'd0});
-      band <= preset_band;
-      band_gray <= preset_band ^ (preset_band >> 1);
-      fine <= preset_fine;
+      band_final <= preset_band;
+      fine_final <= preset_fine;
+      dith_final <= 1'b0;
+      band_rise <= preset_band ^ band_fall;
+      gray_rise <= (preset_band ^ (preset_band >> 1)) ^ gray_fall;
+      fine_rise <= preset_fine ^ fine_fall;
+      dith_rise <= dith_fall;
       dither_sum <= 8'd0;
-      dith <= 1'b0;
       clamped <= 1'b0;
     end else begin
       band_state <= band_next;
       state <= state_next;
-
-      if (band_next > band_state) begin
-        fine <= fine_next;
-        {dith, dither_sum} <= dither_next;
-      end else if (band_next < band_state) begin
-        band <= band_next;
-        band_gray <= band_next ^ (band_next >> 1);
-        dith <= 1'b0;
-      end else begin
-        band <= band_next;
-        band_gray <= band_next ^ (band_next >> 1);
-        fine <= fine_next;
-        {dith, dither_sum} <= dither_next;
-      end
+      band_final <= band_next;
+      fine_final <= fine_next;
+      {dith_final, dither_sum} <= dither_next;
+      band_rise <= band_first ^ band_fall;
+      gray_rise <= (band_first ^ (band_first >> 1)) ^ gray_fall;
+      fine_rise <= fine_first ^ fine_fall;
+      dith_rise <= dith_first ^ dith_fall;
 
       // CLAMP
       // Released at the first fb-led decision and at a change of n, because a clamp held longer would stop the loop from following drift and force another slip.
       if (release_clamp) clamped <= 1'b0;
       else if (slips_ref != 3'd0 && !slip_fb) clamped <= 1'b1;
       else if (!pbb && !frozen) clamped <= 1'b0;
+    end
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band_fall <= 4'd0;
+      gray_fall <= 4'd0;
+      fine_fall <= 8'd0;
+      dith_fall <= 1'b0;
+    end else begin
+      band_fall <= band_final ^ band_rise;
+      gray_fall <= (band_final ^ (band_final >> 1)) ^ gray_rise;
+      fine_fall <= fine_final ^ fine_rise;
+      dith_fall <= dith_final ^ dith_rise;
     end
   end
 
@@ -204,7 +255,7 @@ module cel_loop_filter
       for (int b = 0; b < 15; b++) table_entry[b] <= shift;
       shift_loaded <= shift;
       learning <= 1'b0;
-    end else if (!closed || frozen || step) begin
+    end else if (!closed || step) begin
       learning <= 1'b0;
     end else if (rolled) begin
       learning <= 1'b1;

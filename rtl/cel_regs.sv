@@ -55,7 +55,8 @@ module cel_regs
     refused = 1'b0;
     control_write = 1'b0;
     case (word_address)
-      ADDRESS_CONTROL, ADDRESS_SLEW, ADDRESS_GAIN, ADDRESS_SHIFT, ADDRESS_CODE: control_write = pwrite;
+      ADDRESS_CONTROL, ADDRESS_SLEW, ADDRESS_GAIN, ADDRESS_SHIFT, ADDRESS_CODE, ADDRESS_TRACK:
+        control_write = pwrite;
       ADDRESS_TARGET: begin
         control_write = pwrite && target_valid;
         refused = pwrite && !target_valid;
@@ -98,6 +99,7 @@ module cel_regs
             control.kf <= pwdata[23:16];
           end
           ADDRESS_LOCK: control.lock_window <= pwdata[7:0];
+          ADDRESS_TRACK: control.kp_track <= pwdata[1:0];
           ADDRESS_SHIFT: control.shift <= pwdata[7:0];
           ADDRESS_CODE: begin
             control.band <= pwdata[3:0];
@@ -136,6 +138,7 @@ module cel_regs
       ADDRESS_SLEW:    prdata = {16'd0, control.slew};
       ADDRESS_GAIN:    prdata = {8'd0, control.kf, control.ki, 6'd0, control.kp};
       ADDRESS_LOCK:    prdata = {24'd0, control.lock_window};
+      ADDRESS_TRACK:   prdata = {30'd0, control.kp_track};
       ADDRESS_SHIFT:   prdata = {24'd0, control.shift};
       ADDRESS_CODE:    prdata = {16'd0, state.fine, 4'd0, state.band};
       ADDRESS_STATUS:  prdata = {19'd0, state.n_now, 1'b0, ref_lost_now, bad_target, cal_fail, cal_done,

@@ -13,9 +13,10 @@ void cel_attach(cel_t *t, cel_read_fn read, cel_write_fn write, cel_wait_fn wait
     t->poll_cycles = pclk_mhz / 10u > 0u ? pclk_mhz / 10u : 1u;
 
     /* reset values of the register block */
-    t->kp = 1;
-    t->ki = 16;
+    t->kp = 3;
+    t->ki = 8;
     t->kf = 12;
+    t->kp_track = 1;
     t->lock_window = 64;
     t->gate_mode = 1;
 
@@ -47,7 +48,7 @@ int cel_init(cel_t *t)
 {
     uint32_t control;
 
-    if (!attached(t) || t->kp > CEL_KP_MAX || t->lock_window < CEL_LOCK_WINDOW_MIN
+    if (!attached(t) || t->kp > CEL_KP_MAX || t->kp_track > CEL_KP_MAX || t->lock_window < CEL_LOCK_WINDOW_MIN
         || t->gate_mode > 1u)
         return CEL_ERR_VALUE;
 
@@ -65,6 +66,7 @@ int cel_init(cel_t *t)
     }
 
     t->write(t->bus, CEL_GAIN, (uint32_t)t->kp | (uint32_t)t->ki << 8 | (uint32_t)t->kf << 16);
+    t->write(t->bus, CEL_TRACK, t->kp_track);
     t->write(t->bus, CEL_LOCK, t->lock_window);
     t->write(t->bus, CEL_STATUS, CEL_STATUS_LOCK_LOST | CEL_STATUS_REF_LOST);
 

@@ -16,6 +16,7 @@ extern "C" {
 #define CEL_SHIFT   0x14u
 #define CEL_CODE    0x18u
 #define CEL_STATUS  0x1Cu
+#define CEL_TRACK   0x20u
 
 /* CONTROL BITS */
 #define CEL_CONTROL_ENABLE    (1u << 0)
@@ -71,9 +72,10 @@ typedef struct cel {
     uint32_t poll_cycles;   /* bus cycles between status reads */
 
     /* LOOP SETTINGS */
-    uint8_t kp;
+    uint8_t kp;             /* until lock */
     uint8_t ki;
     uint8_t kf;
+    uint8_t kp_track;       /* kp in lock */
     uint8_t lock_window;
     uint8_t gate_mode;      /* 1 opens the output gate at the first lock */
 

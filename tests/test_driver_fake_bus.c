@@ -12,7 +12,7 @@ struct access {
 };
 
 struct fake_bus {
-    uint32_t registers[8];
+    uint32_t registers[16];
     struct access writes[LOG_SIZE];
     int write_count;
     int read_count;
@@ -34,7 +34,7 @@ static uint32_t fake_read(void *bus, uint32_t offset)
             fake->status_index++;
         return word;
     }
-    return fake->registers[(offset >> 2) & 7u];
+    return fake->registers[(offset >> 2) & 15u];
 }
 
 static void fake_write(void *bus, uint32_t offset, uint32_t value)
@@ -52,7 +52,7 @@ static void fake_write(void *bus, uint32_t offset, uint32_t value)
         fake->registers[CEL_STATUS >> 2] |= CEL_STATUS_BAD_TARGET;
         return;
     }
-    fake->registers[(offset >> 2) & 7u] = value;
+    fake->registers[(offset >> 2) & 15u] = value;
 }
 
 static void fake_wait(void *bus, uint32_t cycles)
@@ -102,11 +102,12 @@ static void init_sequence(void)
     setup(&t, &fake);
     fake.registers[CEL_TARGET >> 2] = 12;
     CHECK(cel_init(&t) == CEL_OK);
-    CHECK(fake.write_count == 4);
-    CHECK(fake.writes[0].offset == CEL_GAIN && fake.writes[0].value == 0x000C1001u);
-    CHECK(fake.writes[1].offset == CEL_LOCK && fake.writes[1].value == 64u);
-    CHECK(fake.writes[2].offset == CEL_STATUS && fake.writes[2].value == 0x6u);
-    CHECK(fake.writes[3].offset == CEL_CONTROL && fake.writes[3].value == 0x5u);
+    CHECK(fake.write_count == 5);
+    CHECK(fake.writes[0].offset == CEL_GAIN && fake.writes[0].value == 0x000C0803u);
+    CHECK(fake.writes[1].offset == CEL_TRACK && fake.writes[1].value == 1u);
+    CHECK(fake.writes[2].offset == CEL_LOCK && fake.writes[2].value == 64u);
+    CHECK(fake.writes[3].offset == CEL_STATUS && fake.writes[3].value == 0x6u);
+    CHECK(fake.writes[4].offset == CEL_CONTROL && fake.writes[4].value == 0x5u);
     CHECK(fake.waited == 0u);
     CHECK(t.target_n == 12);
 }
@@ -119,11 +120,11 @@ static void init_restart(void)
     setup(&t, &fake);
     fake.registers[CEL_CONTROL >> 2] = 0x5u;
     CHECK(cel_init(&t) == CEL_OK);
-    CHECK(fake.write_count == 5);
+    CHECK(fake.write_count == 6);
     CHECK(fake.writes[0].offset == CEL_CONTROL && fake.writes[0].value == 0u);
     CHECK(fake.waited == 100u);
     CHECK(fake.writes[1].offset == CEL_GAIN);
-    CHECK(fake.writes[4].offset == CEL_CONTROL && fake.writes[4].value == 0x5u);
+    CHECK(fake.writes[5].offset == CEL_CONTROL && fake.writes[5].value == 0x5u);
 }
 
 static void init_settings(void)
@@ -135,12 +136,14 @@ static void init_settings(void)
     t.kp = 3;
     t.ki = 0xA5;
     t.kf = 0x3C;
+    t.kp_track = 2;
     t.lock_window = 255;
     t.gate_mode = 0;
     CHECK(cel_init(&t) == CEL_OK);
     CHECK(fake.writes[0].value == 0x003CA503u);
-    CHECK(fake.writes[1].value == 255u);
-    CHECK(fake.writes[3].value == 0x1u);
+    CHECK(fake.writes[1].value == 2u);
+    CHECK(fake.writes[2].value == 255u);
+    CHECK(fake.writes[4].value == 0x1u);
 }
 
 static void init_bad_values(void)
@@ -158,6 +161,9 @@ static void init_bad_values(void)
     t.kp = 3;
     CHECK(cel_init(&t) == CEL_ERR_VALUE);
     t.gate_mode = 1;
+    t.kp_track = 4;
+    CHECK(cel_init(&t) == CEL_ERR_VALUE);
+    t.kp_track = 3;
     t.pclk_mhz = 0;
     CHECK(cel_init(&t) == CEL_ERR_VALUE);
     t.pclk_mhz = 100;

@@ -13,6 +13,8 @@ module tb_lock_detect;
   logic       clear = 1'b0;
   logic       drop = 1'b0;
   logic [7:0] lock_window = 8'd16;
+  logic [1:0] kp = 2'd1;
+  logic [7:0] ki = 8'd16;
   logic       locked;
   logic       lost_toggle;
   logic       settled;
@@ -56,11 +58,44 @@ module tb_lock_detect;
       errors++;
     end
 
-    // a run of 8 equal decisions keeps lock, a run of 9 drops it and counts as a loss
-    cycles(7, 0);
-    expect_state("run of 8", 1, 0);
+    // In lock, kp 1 and ki 16 allow a run of 4 + 256 / 16 = 20 decisions; a run of 21 is a loss.
+    cycles(19, 0);
+    expect_state("run of 20 in lock", 1, 0);
     cycles(1, 0);
-    expect_state("run of 9", 0, 1);
+    expect_state("run of 21 in lock", 0, 1);
+
+    // before lock a run of 9 restarts the window without a loss
+    cycles(4, 1);
+    cycles(8, 0);
+    cycles(7, 1);
+    expect_state("run of 9, then 7 alternating", 0, 1);
+    cycles(9, 1);
+    expect_state("16 alternating after the run", 1, 1);
+
+    // kp 2 doubles the allowed integral movement: 4 + 512 / 16 = 36
+    kp = 2'd2;
+    cycles(35, 0);
+    expect_state("run of 36 at kp 2", 1, 1);
+    cycles(1, 0);
+    expect_state("run of 37 at kp 2", 0, 0);
+    kp = 2'd1;
+
+    // ki 32 halves it: 4 + 256 / 32 = 12
+    ki = 8'd32;
+    cycles(16, 1);
+    cycles(11, 0);
+    expect_state("run of 12 at ki 32", 1, 0);
+    cycles(1, 0);
+    expect_state("run of 13 at ki 32", 0, 1);
+    ki = 8'd16;
+
+    // kp 0 turns the run rule off
+    kp = 2'd0;
+    cycles(16, 1);
+    cycles(99, 0);
+    expect_state("run of 100 at kp 0", 1, 1);
+    kp = 2'd1;
+    cycles(16, 1);
 
     // relock, then a slip drops it
     cycles(16, 1);

@@ -18,6 +18,7 @@ module tb_loop_filter;
   logic               step = 1'b0;
   logic signed [19:0] feed_forward = 20'sd0;
   logic               settled = 1'b0;
+  logic signed [9:0]  gain_offset = 10'sd0;
 
   logic [3:0]         band;
   logic [3:0]         band_gray;
@@ -44,6 +45,7 @@ module tb_loop_filter;
     .release_clamp(1'b0),
     .step         (step),
     .feed_forward (feed_forward),
+    .gain_offset  (gain_offset),
     .settled      (settled),
     .band         (band),
     .band_gray    (band_gray),
@@ -55,15 +57,30 @@ module tb_loop_filter;
 
   always #2 clk = !clk;
 
-  // one fb cycle with the given decision, outputs read after the edge
-  task automatic cycle(input logic decision);
-    pbb = decision;
-    @(posedge clk);
-    #0.5;
+  int first_band;
+  int first_fine;
+  int first_dith;
+
+  task automatic check_gray();
     if (band_gray != (band ^ (band >> 1))) begin
       $display("FAIL band_gray %b for band %0d", band_gray, band);
       errors++;
     end
+  endtask
+
+  // One fb cycle with the given decision. The word after the rising edge is kept in first_*, and the
+  // outputs are read after the falling edge.
+  task automatic cycle(input logic decision);
+    pbb = decision;
+    @(posedge clk);
+    #0.5;
+    check_gray();
+    first_band = band;
+    first_fine = fine;
+    first_dith = dith;
+    @(negedge clk);
+    #0.5;
+    check_gray();
   endtask
 
   task automatic open_and_preset(input logic [3:0] b, input logic [7:0] f);
@@ -73,6 +90,8 @@ module tb_loop_filter;
     @(posedge clk);
     #0.5;
     closed = 1'b1;
+    @(negedge clk);
+    #0.5;
   endtask
 
   task automatic expect_word(input string label, input int b, input int f);
@@ -81,6 +100,16 @@ module tb_loop_filter;
       errors++;
     end else begin
       $display("%s: band %0d fine %0d", label, band, fine);
+    end
+  endtask
+
+  task automatic expect_first(input string label, input int b, input int f);
+    if (first_band != b || first_fine != f) begin
+      $display("FAIL %s: rising-edge word band %0d fine %0d, expected band %0d fine %0d", label, first_band,
+               first_fine, b, f);
+      errors++;
+    end else begin
+      $display("%s: rising-edge word band %0d fine %0d", label, first_band, first_fine);
     end
   endtask
 
@@ -96,6 +125,8 @@ module tb_loop_filter;
 
   int roll_bands[6];
   int roll_fines[6];
+  int roll_first_bands[6];
+  int roll_first_fines[6];
   int expected_dith[19];
   int expected_fine[19];
   logic [19:0] code_before;
@@ -105,52 +136,64 @@ module tb_loop_filter;
 
     // ROLL-DOWN, KI 255
     // fine 17 falls by 255/256 a cycle; the integrator leaves band 9 below fine 16 and rolls
-    // to band 8 at 3842 + 184 * 256 = 50946 (fine 199)
+    // to band 8 at 3842 + 184 * 256 = 50946 (fine 199). Band 8 leaves on the rising edge with
+    // fine held at 16, and fine 199 follows on the falling edge.
     ki = 8'd255;
     open_and_preset(4'd9, 8'd17);
     for (int i = 0; i < 6; i++) begin
       cycle(1'b0);
+      roll_first_bands[i] = first_band;
+      roll_first_fines[i] = first_fine;
       roll_bands[i] = band;
       roll_fines[i] = fine;
     end
     begin
-      int b[6]; int f[6];
+      int b[6]; int f[6]; int fb_[6];
       b = '{9, 8, 8, 8, 8, 8};
-      f = '{16, 16, 198, 197, 196, 195};
+      f = '{16, 199, 198, 197, 196, 195};
+      fb_ = '{16, 16, 198, 197, 196, 195};
       for (int i = 0; i < 6; i++)
-        if (roll_bands[i] != b[i] || roll_fines[i] != f[i]) begin
-          $display("FAIL roll-down cycle %0d: (%0d, %0d), expected (%0d, %0d)", i, roll_bands[i],
-                   roll_fines[i], b[i], f[i]);
+        if (roll_bands[i] != b[i] || roll_fines[i] != f[i] || roll_first_bands[i] != b[i]
+            || roll_first_fines[i] != fb_[i]) begin
+          $display("FAIL roll-down cycle %0d: (%0d, %0d) then (%0d, %0d), expected (%0d, %0d) then (%0d, %0d)",
+                   i, roll_first_bands[i], roll_first_fines[i], roll_bands[i], roll_fines[i], b[i], fb_[i],
+                   b[i], f[i]);
           errors++;
         end
-      $display("roll-down words: (9,17) (%0d,%0d) (%0d,%0d) (%0d,%0d) (%0d,%0d)", roll_bands[0],
-               roll_fines[0], roll_bands[1], roll_fines[1], roll_bands[2], roll_fines[2],
-               roll_bands[3], roll_fines[3]);
-      expect_no_faster("roll-down", roll_bands[1], roll_fines[1], 9, 16, 8, 198);
+      $display("roll-down words: (9,17) (%0d,%0d) rising (%0d,%0d) falling (%0d,%0d) (%0d,%0d)", roll_bands[0],
+               roll_fines[0], roll_first_bands[1], roll_first_fines[1], roll_bands[1], roll_fines[1],
+               roll_bands[2], roll_fines[2]);
+      expect_no_faster("roll-down", roll_first_bands[1], roll_first_fines[1], 9, 16, 8, 199);
     end
 
     // ROLL-UP, KI 255
     // fine 238 rises to 61693 in band 8 and rolls to band 9 at 61693 - 47104 = 14589 (fine 56)
+    // fine 56 leaves on the rising edge with band 8 held, and band 9 follows on the falling edge
     open_and_preset(4'd8, 8'd238);
     for (int i = 0; i < 6; i++) begin
       cycle(1'b1);
+      roll_first_bands[i] = first_band;
+      roll_first_fines[i] = first_fine;
       roll_bands[i] = band;
       roll_fines[i] = fine;
     end
     begin
-      int b[6]; int f[6];
-      b = '{8, 8, 8, 9, 9, 9};
+      int b[6]; int f[6]; int bb[6];
+      b = '{8, 8, 9, 9, 9, 9};
+      bb = '{8, 8, 8, 9, 9, 9};
       f = '{238, 239, 56, 57, 58, 59};
       for (int i = 0; i < 6; i++)
-        if (roll_bands[i] != b[i] || roll_fines[i] != f[i]) begin
-          $display("FAIL roll-up cycle %0d: (%0d, %0d), expected (%0d, %0d)", i, roll_bands[i],
-                   roll_fines[i], b[i], f[i]);
+        if (roll_bands[i] != b[i] || roll_fines[i] != f[i] || roll_first_bands[i] != bb[i]
+            || roll_first_fines[i] != f[i]) begin
+          $display("FAIL roll-up cycle %0d: (%0d, %0d) then (%0d, %0d), expected (%0d, %0d) then (%0d, %0d)",
+                   i, roll_first_bands[i], roll_first_fines[i], roll_bands[i], roll_fines[i], bb[i], f[i],
+                   b[i], f[i]);
           errors++;
         end
-      $display("roll-up words: (%0d,%0d) (%0d,%0d) (%0d,%0d) (%0d,%0d)", roll_bands[1],
-               roll_fines[1], roll_bands[2], roll_fines[2], roll_bands[3], roll_fines[3],
-               roll_bands[4], roll_fines[4]);
-      expect_no_faster("roll-up", roll_bands[2], roll_fines[2], 8, 239, 9, 57);
+      $display("roll-up words: (%0d,%0d) rising (%0d,%0d) falling (%0d,%0d) (%0d,%0d)", roll_bands[1],
+               roll_fines[1], roll_first_bands[2], roll_first_fines[2], roll_bands[2], roll_fines[2],
+               roll_bands[3], roll_fines[3]);
+      expect_no_faster("roll-up", roll_first_bands[2], roll_first_fines[2], 8, 239, 9, 56);
     end
 
     // ROLL-OVER TABLE
@@ -273,11 +316,35 @@ module tb_loop_filter;
     step = 1'b1;
     cycle(1'b1);
     step = 1'b0;
-    expect_word("feed-forward cycle 0", 8, 255);
+    expect_first("feed-forward cycle 0", 8, 255);
+    expect_word("feed-forward cycle 0", 9, 255);
     cycle(1'b1);
-    expect_word("feed-forward cycle 1", 8, 232);
+    expect_first("feed-forward cycle 1", 9, 232);
+    expect_word("feed-forward cycle 1", 10, 232);
     cycle(1'b1);
+    expect_first("feed-forward cycle 2", 10, 232);
     expect_word("feed-forward cycle 2", 10, 232);
+
+    // GAIN OFFSET
+    // -124/256 LSB from fine 100.0 with ki 0 leaves 99 + 132/256, then +124 twice gives 100 + 124/256.
+    open_and_preset(4'd8, 8'd100);
+    gain_offset = -10'sd124;
+    cycle(1'b1);
+    gain_offset = 10'sd0;
+    expect_word("gain offset -124", 8, 99);
+    if (dut.state != 18'sd25476) begin
+      $display("FAIL state %0d after an offset of -124, expected 25476", dut.state);
+      errors++;
+    end
+    gain_offset = 10'sd124;
+    cycle(1'b1);
+    cycle(1'b1);
+    gain_offset = 10'sd0;
+    expect_word("gain offset +124 twice", 8, 100);
+    if (dut.state != 18'sd25724) begin
+      $display("FAIL state %0d after two offsets of +124, expected 25724", dut.state);
+      errors++;
+    end
 
     if (errors == 0) $display("PASS");
     else $display("FAIL %0d errors", errors);

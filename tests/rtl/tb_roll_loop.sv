@@ -58,25 +58,61 @@ module tb_roll_loop;
     end
   end
 
-  function automatic real dco_frequency();
+  // A fine or dither change acts at once, and a band change BANK_DELAY after it leaves the logic.
+  localparam real HIGH = 0.6;                // fb high time
+  localparam real BANK_DELAY = 0.5;
+
+  function automatic real dco_frequency(input real band_code, input real fine_code, input logic decision);
     real code;
-    code = band_base[dut.band_binary] + real'(fine) + real'(dith);
-    code = code + (pbb ? 1.0 : -1.0) * real'(kp) * KP_LSB;
+    code = band_code + fine_code + (decision ? 1.0 : -1.0) * real'(kp) * KP_LSB;
     return f_zero * $exp(LSB_SHARE * code) * (1.0 + drift);
   endfunction
 
-  // fb period from the code applied over the cycle; phase is carried exactly
+  // ROLL COST
+  // The phase a cycle loses against a cycle run wholly on its final word.
+  real roll_cost = 0.0;
+  real roll_cost_up_max = 0.0;
+  real roll_cost_down_max = 0.0;
+
+  // fb period from the words of the rising and falling edges; phase is carried exactly
   initial begin
-    real period;
+    real band_before, band_first, band_final, fine_first, fine_final;
+    real f_early, f_first, f_bridge, f_final, cycles, rest, period;
+    logic decision;
     band_base[0] = 0.0;
     for (int b = 1; b < 16; b++) band_base[b] = band_base[b-1] + real'(step_lsb[b-1]);
     f_zero = 4.0 / $exp(LSB_SHARE * (band_base[8] + 200.0));
+    band_before = band_base[8];
     #1.1;
     forever begin
       fb = 1'b1;
-      period = real'(N) / dco_frequency();
-      #0.6 fb = 1'b0;
-      #(period - 0.6);
+      #0.001;
+      decision = pbb;
+      band_first = band_base[dut.band_binary];
+      fine_first = real'(fine) + real'(dith);
+      #(HIGH - 0.001) fb = 1'b0;
+      #0.001;
+      band_final = band_base[dut.band_binary];
+      fine_final = real'(fine) + real'(dith);
+      f_early = dco_frequency(band_before, fine_first, decision);
+      f_first = dco_frequency(band_first, fine_first, decision);
+      f_bridge = dco_frequency(band_first, fine_final, decision);
+      f_final = dco_frequency(band_final, fine_final, decision);
+      cycles = f_early * BANK_DELAY + f_first * (HIGH - BANK_DELAY) + f_bridge * BANK_DELAY;
+      rest = (real'(N) - cycles) / f_final;
+      period = HIGH + BANK_DELAY + rest;
+      roll_cost = period - real'(N) / f_final;
+      if (band_final > band_before) begin
+        if (roll_cost > roll_cost_up_max) roll_cost_up_max = roll_cost;
+      end else if (band_final < band_before) begin
+        if (roll_cost > roll_cost_down_max) roll_cost_down_max = roll_cost;
+      end
+      if (f_first > f_final + 1e-9 && f_first > f_early + 1e-9 || f_bridge > f_final + 1e-9 && f_bridge > f_early + 1e-9) begin
+        $display("FAIL %0.1f us a word between the ends is faster than both", $realtime / 1000.0);
+        errors++;
+      end
+      #(period - HIGH - 0.001);
+      band_before = band_final;
       drift = drift + drift_rate;
     end
   end
@@ -217,6 +253,8 @@ module tb_roll_loop;
     repeat (200) @(posedge fb);
 
     $display("lock drops %0d", lock_drops);
+    $display("phase lost a roll: up %0.0f ps, down %0.0f ps at most", roll_cost_up_max * 1000.0,
+             roll_cost_down_max * 1000.0);
     $display("rolls %0d, slips %0d; boundary 8: crossings %0d, slips after the first %0d, after later ones %0d, entry %0d against %0d",
              rolls_total, slips_total, crossings[8], first_slips[8], later_slips[8], dut.loop_filter.table_entry[8],
              step_lsb[8]);

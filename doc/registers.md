@@ -2,7 +2,7 @@
 
 The loop logic has a small APB register block clocked by pclk. Every register is a 32-bit word at a word-aligned byte offset, and the low two address bits are ignored. Unused bits read as 0 and writes to them are dropped.
 
-Control fields reach the fb domain through a request and acknowledge handshake. Writes never stall the bus. After a write to CONTROL, TARGET, SLEW, GAIN, LOCK, SHIFT or CODE the whole set of control fields crosses as soon as the handshake is free, so a burst of writes arrives in at most two crossings of a few fb cycles each. The fields take effect only while fb runs. Status comes back through two-flop synchronisers, and CODE and n_now are copied as one word by a second handshake, so they trail the loop by a few cycles.
+Control fields reach the fb domain through a request and acknowledge handshake. Writes never stall the bus. After a write to CONTROL, TARGET, SLEW, GAIN, LOCK, SHIFT, CODE or TRACK the whole set of control fields crosses as soon as the handshake is free, so a burst of writes arrives in at most two crossings of a few fb cycles each. The fields take effect only while fb runs. Status comes back through two-flop synchronisers, and CODE and n_now are copied as one word by a second handshake, so they trail the loop by a few cycles.
 
 ## Map
 
@@ -13,8 +13,8 @@ Control fields reach the fb domain through a request and acknowledge handshake. 
 | | | | 2 | gate_mode | 0 |
 | 0x04 | TARGET | RW | 4:0 | target_n | 8 |
 | 0x08 | SLEW | RW | 15:0 | slew, fb cycles a ramp step | 250 |
-| 0x0C | GAIN | RW | 1:0 | kp, units of proportional drive | 1 |
-| | | | 15:8 | ki, 1/256 fine LSB a cycle | 16 |
+| 0x0C | GAIN | RW | 1:0 | kp until lock, units of proportional drive | 3 |
+| | | | 15:8 | ki, 1/256 fine LSB a cycle | 8 |
 | | | | 23:16 | kf, fine LSBs a slip | 12 |
 | 0x10 | LOCK | RW | 7:0 | lock_window, fb cycles | 64 |
 | 0x14 | SHIFT | RW | 7:0 | shift, starting fine LSBs a band step | 184 |
@@ -28,6 +28,7 @@ Control fields reach the fb domain through a request and acknowledge handshake. 
 | | | | 5 | bad_target | 0 |
 | | | | 6 | ref_lost_now, live | 0 |
 | | | | 12:8 | n_now | 8 |
+| 0x20 | TRACK | RW | 1:0 | kp_track, kp in lock | 1 |
 
 ## Writes that are refused
 
@@ -40,9 +41,10 @@ A write of a TARGET value outside 8 to 16 leaves target_n unchanged, sets bad_ta
 - gate_mode 0 opens the output gate at reset release and at every start, and 1 opens it at the first lock after a start. A disable or a cal_fail closes it until the next start.
 - The integrator holds its preset while the loop is open, and a preset written while the loop is closed takes effect at the next start.
 - kp is applied only while the loop is closed and the reference monitor is not holding the loop. ki and kf act on the integrator, whose fraction has 8 bits below the fine LSB.
+- kp of GAIN acts while locked is clear and kp_track while it is set, so every event that clears locked (a start, a new target, a loss of lock, a loss of reference) brings back the larger kp. ki and kf act in both. Because cel_dco adds kp only while pbb is high, the integrator moves by (kp - kp_track) x 62/256 LSB at the handover, up at lock and down at a loss, so the mean code does not step.
 - slew crosses with the other control fields. While the loop is closed, n_now moves one step toward target_n every slew fb cycles. While it is open, n_now follows target_n at once.
 - A TARGET write that changes target_n clears locked, and this is not counted as a loss of lock. locked returns once n_now equals target_n and a full lock window has passed since the last N step. Writing the current value again changes nothing.
 - shift is the starting value of the 15 roll-over steps, one for each pair of adjacent bands. A SHIFT write loads every step again. The steps are then learned from settled codes (doc/notes/loop_filter.md).
-- locked needs lock_window fb cycles with no slip and no run of more than 8 equal decisions. A slip, such a run or a loss of reference clears it and, when it was set, sets lock_lost. The cycles held by the reference monitor neither count toward it nor clear it.
+- locked needs lock_window fb cycles with no slip and no run of more than 8 equal decisions. Once set, it is cleared by a slip, a loss of reference or a slewing run, and each of these sets lock_lost. A run of more than 8 in lock only restarts the window. A run is slewing when ki, summed over its decisions after the fourth, exceeds kp x 256, both from the gains in use (kp_track 1, ki 8: a run of 36). With kp 0 no run is slewing. The cycles held by the reference monitor neither count toward it nor clear it.
 - ref_lost_now is set when two fb cycles in a row see no reference edge while the loop is closed, and it clears when the loop resumes after 16 good reference edges. ref_lost is set with it and stays set until written 1. The ref_lost output of cel_logic is ref_lost_now.
 - CODE reads the band and fine applied to the DCO. Both lag the loop by a few fb cycles.

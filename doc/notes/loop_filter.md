@@ -2,18 +2,39 @@
 
 The integrator holds a band and a fine code with 8 fraction bits. Each fb cycle it moves by ki with the synchronised decision, by kf for each slip, and by the ramp filter's feed-forward at an N step. When fine leaves 16 to 239 the band moves by one and fine by that boundary's roll-over step. The integrator may sit outside 0 to 255 for a few cycles after a large step, because it rolls one band a cycle; the DCO then gets fine clamped to the range. The filter also exposes a linear code (the sum of the roll-over steps below the band, plus fine and fraction) for the ramp filter.
 
+## Acquisition and tracking gains
+
+At the old defaults (kp 1, ki 16) the loop is integral-dominated at large phase errors, and after the band search it circles the phase for many microseconds. A larger kp with a smaller ki damps that cycle, but kp 3 also triples the bang-bang limit cycle in lock, about 1.05 ps of the 5 ps jitter row in the noise budget, while the DCO's own random walk needs far less. We therefore change kp at lock:
+
+| gain | register | reset | used |
+|---|---|---|---|
+| kp | GAIN | 3 | while locked is clear |
+| kp_track | TRACK | 1 | while locked is set |
+| ki | GAIN | 8 | always |
+| kf | GAIN | 12 | always |
+
+Every event that needs a pull-in clears locked (a start, a new target, a loss of reference, a real loss of lock), so it brings back the larger kp with no timer. ki 8 gives 0.031 LSB a cycle, which covers the band-edge drift of the model (about 0.018 LSB a cycle). ki 4 locks the cold start at N = 16 in 1.92 us but the start with the DCO 10 % high only in 3.29 us, and ki 16 is underdamped at kp 3.
+
+cel_dco adds kp only while pbb is high, so the mean proportional drive is about half a kp unit a unit. At the handover from kp 3 to kp 1 that mean drops by about 0.48 LSB, as much as the tracking kp can take up. The integrator is moved by the difference (62/256 LSB a unit, half of the 0.48 LSB kp unit at tt) on the edge that changes kp, up at lock and down at a loss.
+
+## Lock rule
+
+Lock is declared after lock_window cycles with no slip and no run of more than 8 equal decisions, so a slewing loop is never declared locked. In lock, a run longer than 8 only restarts the window (which also delays learning the roll-over table), and locked is cleared only by a slip, a loss of reference or a slewing run.
+
+The slewing run follows from the gains. In lock the integrator sits within one proportional swing (kp units, at most 0.5 LSB each) of the code that holds the phase, or the proportional step could not turn the phase. The proportional path acts at once, and a decision reaches the fine code about three fb cycles later (two synchroniser flops and the integrator), so we allow four. A run whose integral movement after its fourth decision exceeds two swings (kp LSBs, kp x 256 in the integrator's units) has taken the integrator more than one swing past where it started, and the phase is no longer held. With kp_track 1 and ki 8 this is a run of 36 (4 + 256/8). A phase that walks out and back in one run of 36 needs a frequency error of about 1 LSB (0.09 %) at its start, and a pure phase step of about 100 ps, while a walk of a whole reference period needs a run of about 540, so the rule fires well before a slip.
+
 ## Band roll-over
 
-A bank line settles in about 0.5 ns against about 50 ps for a fine bit, so a band and a fine change that leave on the same fb edge make short periods. The integrator state moves at once, but the outputs are sequenced so that the slowing half reaches the DCO first and the speeding half one fb cycle later:
+A bank line settles in about 0.5 ns against about 50 ps for a fine bit, so a band and a fine change that leave on the same fb edge make short periods. The integrator state moves at once, but the outputs are sequenced so that the slowing half reaches the DCO first. It leaves on the rising edge of fb, and the speeding half follows on the falling edge, which comes two DCO periods later because cel_mmd holds fb high for two periods:
 
-| roll | first fb cycle | second fb cycle |
+| roll | rising edge of fb | falling edge of fb |
 |---|---|---|
-| down (band b to b - 1, fine 15 to about 199) | band b - 1, fine held | fine of the new state |
-| up (band b to b + 1, fine 240 to about 56) | fine of the new state, band held | band b + 1 |
+| down (band b to b - 1, fine 15 to about 199) | band b - 1, fine held, dith 0 | fine and dith of the new state |
+| up (band b to b + 1, fine 240 to about 56) | fine and dith of the new state, band held | band b + 1 |
 
-The word in between is never faster than either end, because its band and its fine are each no higher than those of one end. The dither bit is 0 in the held cycle of a roll down. tests/rtl/tb_loop_filter.sv checks the word sequence of both rolls and of a feed-forward step that needs two rolls.
+Every other change leaves whole on the rising edge. The word in between is never faster than either end, because its band and its fine are each no higher than those of one end. Each output bit is the XOR of a rising-edge and a falling-edge flop, and only one of the two changes at an edge, so no bit glitches. band_gray has its own pair, and a roll changes exactly one of its bits. tests/rtl/tb_loop_filter.sv checks both words of each roll and of a feed-forward step that needs two rolls.
 
-The price is one fb cycle on a word about one band step slow. In the closed-loop testbench (tests/rtl/tb_roll_loop.sv, behavioural DCO with a 0.087 % LSB and band steps of 166 to 205 LSB, N = 16, kp 1, ki 16) every roll costs about 650 ps of phase. The loop takes it back without a slip, but the run of equal decisions clears locked for 240 to 270 fb cycles. Moving the speeding half to the falling edge of fb, two DCO periods after the rising edge, would cut the loss to about one eighth, if the bank settles within those two periods.
+The price is the time the DCO spends on a word one band step slow. In the closed-loop testbench (tests/rtl/tb_roll_loop.sv, behavioural DCO with a 0.087 % LSB and band steps of 166 to 205 LSB, N = 16, kp 1, ki 16, fb high for 0.6 ns, a band change taking effect 0.5 ns after it leaves the logic) a roll down now costs at most 13 ps of phase and a roll up at most 153 ps, against about 650 ps for either when the speeding half waited a whole fb cycle. The roll down loses only the 0.1 ns between the bank taking effect and the falling edge, on a word about 15 % slow. The roll up pays the high time of fb and the bank's delay, because its speeding half is the slow band. Launching that band on the rising edge with fine would cut the roll up to the bank's delay alone (about 80 ps in the testbench) and still let fine arrive first, but only by the bank's own delay, so we keep the order set by the logic.
 
 ## Roll-over table
 
@@ -24,11 +45,11 @@ A step is learned from the loop itself:
 - At a roll across boundary b the filter notes the fine code just after the roll.
 - When the lock detector next completes a full lock window with no further roll, the distance d that fine has walked since the roll is the error of that step. A roll up takes d off the step, and a roll down adds it.
 - One correction is limited to 32 LSB, and a step is kept within 32 to 224 LSB, so a roll can never land outside the other roll threshold.
-- A new roll, an N step, a freeze by the reference monitor or an open loop cancels a pending correction.
+- A new roll, an N step or an open loop cancels a pending correction. A freeze by the reference monitor does not, because the integrator does not move while frozen and the walked distance is still that of the roll.
 
 The bang-bang limit cycle leaves about 1 to 2 LSB of noise in each correction. Drift that continues between the roll and the end of the lock window also enters it, always in the sense that makes the step too small, because a drift causes the roll. tests/rtl/tb_loop_filter.sv checks a roll up with a walk of +10 LSB (step 184 to 174), a roll down with a walk of +50 LSB (bounded to +32), a correction cancelled by an N step and a SHIFT reload.
 
-In the closed-loop testbench the DCO drifts by 7 % at 0.001 % a reference cycle, twice each way across the boundary between bands 8 and 9, whose true step is 172 LSB against SHIFT 184. The first crossing slips once and sets the step to 168, and the three later crossings leave it at 169 and 170 with no slip.
+In the closed-loop testbench the DCO drifts by 7 % at 0.001 % a reference cycle, twice each way across the boundary between bands 8 and 9, whose true step is 172 LSB against SHIFT 184. The first crossing slips once and sets the step to 166, and the three later crossings leave it at 169, 171 and 172 with no slip. The later crossings still clear locked twice (a slewing run while the 6 and 3 LSB left in the step are walked off), and the last one does not.
 
 ## Dither
 
