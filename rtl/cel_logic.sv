@@ -79,6 +79,8 @@ module cel_logic
   logic [1:0] kp_setting;
   logic [7:0] ki_setting;
   logic       locked_previous;
+  logic [6:0] raise_count;          // fb cycles of raised ki left after a roll
+  logic [7:0] ki_integrator;
   logic signed [2:0] kp_difference;
   logic signed [9:0] gain_offset;
   logic       lost_toggle;
@@ -216,6 +218,22 @@ module cel_logic
   assign kp_setting = locked ? control.kp_track : control.kp;
   assign ki_setting = control.ki;
 
+  // RAISED KI AFTER A ROLL
+  // A roll-over step that is not learned yet leaves the DCO up to about 1 % off, which ki alone walks off too
+  // slowly to stop a slip. The integrator takes at least RAISED_KI for RAISE_CYCLES fb cycles after a roll.
+  // The lock detector keeps the plain ki, so the raise does not shorten the slewing run.
+  localparam logic [6:0] RAISE_CYCLES = 7'd64;
+  localparam logic [7:0] RAISED_KI = 8'd64;           // a quarter LSB a cycle
+
+  always_ff @(posedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) raise_count <= 7'd0;
+    else if (!closed) raise_count <= 7'd0;
+    else if (rolled) raise_count <= RAISE_CYCLES;
+    else if (raise_count != 7'd0 && !frozen) raise_count <= raise_count - 7'd1;
+  end
+
+  assign ki_integrator = raise_count != 7'd0 && control.ki < RAISED_KI ? RAISED_KI : control.ki;
+
   // cel_dco adds kp only while pbb is high, so its mean is about half a kp unit a unit (KP_MEAN). The integrator
   // takes up the change of that mean on the edge that changes kp, or the phase walks away at the handover.
   localparam logic signed [9:0] KP_MEAN = 10'sd62;    // 1/256 fine LSB, half of 0.48 LSB
@@ -284,7 +302,7 @@ module cel_logic
     .frozen       (frozen),
     .preset_band  (preset_band),
     .preset_fine  (preset_fine),
-    .ki           (ki_setting),
+    .ki           (ki_integrator),
     .kf           (control.kf),
     .shift        (control.shift),
     .pbb          (pbb_synced),

@@ -10,6 +10,8 @@ SOURCES = ["cel_sync.sv", "cel_reset_sync.sv", "cel_handshake.sv", "cel_regs.sv"
 def test_drift_across_a_band_boundary(tmp_path):
     output = run(tmp_path, "tb_roll_loop", SOURCES)
     assert "crossings 4, " in output
+    # ki raised after each roll keeps even the first crossing, with the step 12 LSB off, from slipping
+    assert "rolls 4, slips 0;" in output
     # A roll up is about 15 % slow for the 0.6 ns high time plus the 0.5 ns bank delay (about
     # 153 ps), a roll down for the 0.1 ns between them (about 14 ps); a whole fb cycle would be
     # about 650 ps.

@@ -49,7 +49,11 @@ A step is learned from the loop itself:
 
 The bang-bang limit cycle leaves about 1 to 2 LSB of noise in each correction. Drift that continues between the roll and the end of the lock window also enters it, always in the sense that makes the step too small, because a drift causes the roll. tests/rtl/tb_loop_filter.sv checks a roll up with a walk of +10 LSB (step 184 to 174), a roll down with a walk of +50 LSB (bounded to +32), a correction cancelled by an N step and a SHIFT reload.
 
-In the closed-loop testbench the DCO drifts by 7 % at 0.001 % a reference cycle, twice each way across the boundary between bands 8 and 9, whose true step is 172 LSB against SHIFT 184. The first crossing slips once and sets the step to 166, and the three later crossings leave it at 169, 171 and 172 with no slip. The later crossings still clear locked twice (a slewing run while the 6 and 3 LSB left in the step are walked off), and the last one does not.
+In the closed-loop testbench the DCO drifts by 7 % at 0.001 % a reference cycle, twice each way across the boundary between bands 8 and 9, whose true step is 172 LSB against SHIFT 184. With the raised ki below, no crossing slips. The first one takes the phase error to 1.2 ns and sets the step to 168, and the three later crossings leave it at 172, 171 and 172. The first three crossings still clear locked through a slewing run (the roll up of the third one costs 153 ps of phase), and the last one does not.
+
+## Raised ki after a roll
+
+Until a boundary has been crossed once, its step is SHIFT, which leaves about 12 LSB (1 %) at tt. At ki 8 the integrator takes about 380 cycles to walk that off, and the phase slips on the way. For 64 fb cycles after every roll the integrator therefore takes ki 64 (a quarter LSB a cycle) when ki is lower, which walks 12 LSB off in about 48 cycles. Cycles held by the reference monitor do not count. The lock detector keeps the plain ki, so the raise does not shorten the slewing run. The raise also acts at the rolls of a ramp step, where it makes the overshoot smaller, not larger: the shortest ramp period in the model at tt rises from 99.42 % to 99.75 %.
 
 ## Dither
 
