@@ -15,6 +15,8 @@ At the old defaults (kp 1, ki 16) the loop is integral-dominated at large phase 
 
 Every event that needs a pull-in clears locked (a start, a new target, a loss of reference, a real loss of lock), so it brings back the larger kp with no timer. ki 8 gives 0.031 LSB a cycle, which covers the band-edge drift of the model (about 0.018 LSB a cycle). ki 4 locks the cold start at N = 16 in 1.92 us but the start with the DCO 10 % high only in 3.29 us, and ki 16 is underdamped at kp 3.
 
+The cold start is still not settled. The model's cold-start case at tt (`make model PARAMS=model/params_tt.txt`) locks in 2.15 us, and in 2.60 us with the DCO 10 % high. The bring-up runs (`make bringup PROG=coldlock BRINGUP_ARGS="+target=16 +start_cycles=K"`, K from 0 to 15) take 1.94 to 5.54 us from the first write to the lock read, and about half of them exceed 3 us. At N = 8 (K from 0 to 7) they take 3.26 to 14.78 us, while N = 12 takes 2.42 to 2.66 us. The time depends on the phase at which the loop closes, and most of it is spent after the last slip, where up to a kf step of frequency error is left for ki to walk off. A kf of 8 gave 1.82 to 2.42 us at N = 16 and 3.86 to 7.82 us at N = 8 in the bring-up, but 3.22 us in the model's start with the DCO 10 % high, so we kept kf at 12.
+
 cel_dco adds kp only while pbb is high, so the mean proportional drive is about half a kp unit a unit. At the handover from kp 3 to kp 1 that mean drops by about 0.48 LSB, as much as the tracking kp can take up. The integrator is moved by the difference (62/256 LSB a unit, half of the 0.48 LSB kp unit at tt) on the edge that changes kp, up at lock and down at a loss.
 
 ## Lock rule
