@@ -22,7 +22,7 @@ package cel_common_pkg;
   localparam logic [15:0] SLEW_RESET = 16'd250;  // one step a microsecond at 250 MHz
   localparam logic [3:0]  BAND_RESET = 4'd8;
   localparam logic [7:0]  FINE_RESET = 8'd128;
-  localparam logic [7:0]  SHIFT_RESET = 8'd184;  // middle of the band steps of cel_dco over the corners
+  localparam logic [7:0]  SHIFT_RESET = 8'd161;  // least worst roll-over step of cel_dco over the corners
 
   // CONTROL FIELDS, PCLK TO FB
   typedef struct packed {

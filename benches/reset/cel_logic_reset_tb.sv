@@ -134,7 +134,7 @@ module cel_logic_reset_tb;
     repeat (RUN_CYCLES) @(posedge pclk);
 
     // every register offset and one outside the map
-    for (int address = 8'h00; address <= 8'h20; address += 4) read(address[7:0]);
+    for (int address = 8'h00; address <= 8'h24; address += 4) read(address[7:0]);
     repeat (8) @(posedge pclk);
     checking = 1'b0;
     #100;

@@ -17,7 +17,7 @@ Control fields reach the fb domain through a request and acknowledge handshake. 
 | | | | 15:8 | ki, 1/256 fine LSB a cycle | 8 |
 | | | | 23:16 | kf, fine LSBs a slip | 12 |
 | 0x10 | LOCK | RW | 7:0 | lock_window, fb cycles | 64 |
-| 0x14 | SHIFT | RW | 7:0 | shift, starting fine LSBs a band step | 184 |
+| 0x14 | SHIFT | RW | 7:0 | shift, starting fine LSBs a band step | 161 |
 | 0x18 | CODE | RW | 3:0 | band: preset on write, applied band on read | 8 |
 | | | | 15:8 | fine: preset on write, applied fine on read | 128 |
 | 0x1C | STATUS | R, W1C | 0 | locked | 0 |
