@@ -1,6 +1,6 @@
 # Driver and bring-up
 
-The driver in `cel.c` programs the loop's register block (doc/registers.md) through three bus functions that the caller supplies in `cel_t`: a 32-bit read and a 32-bit write at a register offset, and a wait of a number of bus cycles. The same code therefore runs in the Verilator harness, on a fake bus in the unit tests, or on a real bus. `cel_attach` fills the handle with the bus, the bus clock in MHz and the register block's reset values for the loop settings, which the caller may change before `cel_init`.
+The driver in `cel.c` programs the loop's register block (doc/registers.md) through three bus functions that the caller supplies in `cel_t`: a 32-bit read and a 32-bit write at a register offset, and a wait of a number of bus cycles. The same code therefore runs in the Verilator harness, on a fake bus in the unit tests, or on a real bus. `cel_attach` fills the handle with the bus, the bus clock in MHz and the register block's reset values for the loop settings (kp 3, ki 8, kf 12, kp_track 1), which the caller may change before `cel_init`.
 
 It is built with gcc, `-std=c11 -Wall -Wextra -Werror`.
 
@@ -9,7 +9,7 @@ It is built with gcc, `-std=c11 -Wall -Wextra -Werror`.
 | call | action |
 |---|---|
 | `cel_attach(&t, read, write, wait, bus, pclk_mhz)` | fills the handle, no bus access |
-| `cel_init(&t)` | writes GAIN (kp, ki, kf), LOCK (lock_window), clears lock_lost and ref_lost in STATUS, then sets enable in CONTROL with manual clear, which starts the band search; gate_mode is 1 unless the caller clears `t.gate_mode`. A block that is already enabled is first stopped by a CONTROL write of 0 and a wait of 1 us |
+| `cel_init(&t)` | writes GAIN (kp, ki, kf), TRACK (kp_track), LOCK (lock_window), clears lock_lost and ref_lost in STATUS, then sets enable in CONTROL with manual clear, which starts the band search; gate_mode is 1 unless the caller clears `t.gate_mode`. A block that is already enabled is first stopped by a CONTROL write of 0 and a wait of 1 us |
 | `cel_set_target(&t, n, slew)` | writes SLEW, then TARGET, then checks bad_target in STATUS and reads TARGET back |
 | `cel_wait_lock(&t, timeout_us)` | polls STATUS every `t.poll_cycles` bus cycles (0.1 us by default) until locked is set and n_now equals the target |
 | `cel_status(&t, &status)` | reads STATUS and CODE into `cel_status_t` |
@@ -28,7 +28,7 @@ SLEW is written before TARGET so that the ramp uses the new slew from its first 
 | result | value | meaning |
 |---|---|---|
 | CEL_OK | 0 | done |
-| CEL_ERR_VALUE | -1 | N outside 8 to 16, an unknown slew, a bad loop setting or an empty handle; nothing was written |
+| CEL_ERR_VALUE | -1 | N outside 8 to 16, an unknown slew, a bad loop setting (kp_track above 3 among them) or an empty handle; nothing was written |
 | CEL_ERR_TIMEOUT | -2 | no lock at the target within the timeout |
 | CEL_ERR_REF_LOST | -3 | no lock within the timeout, and the reference was lost during the wait |
 | CEL_ERR_CAL_FAIL | -4 | cal_fail is set, so the band search found no band for the target |
