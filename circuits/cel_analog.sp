@@ -9,7 +9,7 @@ Xdco VDD VSS vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 
 + dith kp0 kp1 pbb ck cel_dco
 Xmmd VDD VSS ck n0 n1 n2 n3 n4 fb cel_mmd
 Xpfd VDD VSS ref fb rstb pbb slip_r_t slip_f_t cel_pfd
-Xoutdiv VDD VSS ck rstb gate_en clk_out cel_outdiv
+Xoutdiv VDD VSS ck pd gate_en clk_out cel_outdiv
 
 * LOGIC TO ANALOG
 Xb_band0 VSS VDDB band0_l band0 BUFx2_ASAP7_75t_L
