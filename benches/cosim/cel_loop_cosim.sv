@@ -28,6 +28,7 @@ module cel_loop_cosim
   logic        slip_f_t;
 
   logic        bus_rst_n;
+  logic        go_synced;
   logic [2:0]  index;
   logic        psel;
   logic        penable;
@@ -58,7 +59,7 @@ module cel_loop_cosim
       3'd2:    {paddr, pwdata} = {ADDRESS_SHIFT, 32'(SHIFT)};
       3'd3:    {paddr, pwdata} = {ADDRESS_CODE, 16'd0, 8'(FINE), 8'(BAND)};
       3'd4:    {paddr, pwdata} = {ADDRESS_TARGET, 32'(N)};
-      default: {paddr, pwdata} = {ADDRESS_CONTROL, 29'd0, 1'(GATE_MODE), 1'b1, go};  // manual, enable
+      default: {paddr, pwdata} = {ADDRESS_CONTROL, 29'd0, 1'(GATE_MODE), 2'b11};  // manual, enable
     endcase
   end
 
@@ -69,13 +70,22 @@ module cel_loop_cosim
     .rst_n_out(bus_rst_n)
   );
 
+  // The CONTROL write waits for go, so the loop can run open on the preset codes
+  // and be closed later by one short burst of pclk.
+  cel_sync go_sync (
+    .clk  (pclk),
+    .rst_n(bus_rst_n),
+    .d    (go),
+    .q    (go_synced)
+  );
+
   always_ff @(posedge pclk or negedge bus_rst_n) begin
     if (!bus_rst_n) begin
       index <= 3'd0;
       psel <= 1'b0;
       penable <= 1'b0;
     end else if (!psel) begin
-      psel <= index != 3'(WRITES);
+      psel <= index < 3'(WRITES - 1) || (index == 3'(WRITES - 1) && go_synced);
     end else if (!penable) begin
       penable <= 1'b1;
     end else if (pready) begin

@@ -1,6 +1,6 @@
 # Co-simulation of the loop logic
 
-The loop decks run cel_logic inside ngspice through the XSPICE d_cosim model, with Verilator compiling the RTL into a shared library. cel_loop_cosim.sv wraps cel_logic for this. vlnggen reorders the ports of the top module, so the wrapper has exactly one input vector and one output vector. It also carries a small APB master that writes the presets after rst_n rises and then sets manual, and enable if the input go is high, so the loop closes on the preset band and fine without a bus in the deck. With go low the same writes leave the loop open on the preset codes, which the loop bench uses to find the fb edges before it places the reference.
+The loop decks run cel_logic inside ngspice through the XSPICE d_cosim model, with Verilator compiling the RTL into a shared library. cel_loop_cosim.sv wraps cel_logic for this. vlnggen reorders the ports of the top module, so the wrapper has exactly one input vector and one output vector. It also carries a small APB master that writes the presets after rst_n rises and then, once the input go is high, sets manual and enable, so the loop closes on the preset band and fine without a bus in the deck. Until go rises the loop runs open on the preset codes, which the loop bench uses to let the bank settle before it closes the loop. go passes a two-flop synchroniser on pclk, so pclk must run for a few cycles after go rises; the bench stops pclk between its bursts.
 
 ## Ports
 
@@ -21,7 +21,7 @@ Verilator fixes parameters at build time, so every preset set is its own library
 | N | TARGET target_n | 16 |
 | KP, KI, KF | GAIN kp, ki, kf | 1, 16, 12 |
 | LOCK_WINDOW | LOCK lock_window | 64 |
-| SHIFT | SHIFT shift | 144 |
+| SHIFT | SHIFT shift | 184 |
 | GATE_MODE | CONTROL gate_mode | 0 |
 
 A refused preset is reported on standard output by the wrapper.
