@@ -269,3 +269,49 @@ def ref_spur_dbc(edges, f_ref):
     amplitude = math.hypot(fit[2], fit[3])
     beta = 2 * math.pi * amplitude / period
     return 20 * math.log10(beta / 2)
+
+
+# TRANSISTOR RESPONSE
+
+def proportional_sign_errors(decision, freq, commanded, step_hz, share=0.5):
+    """Decision changes that the DCO's measured frequency did not follow.
+
+    decision is the detector's decision per reference cycle, freq the DCO's
+    frequency measured over the fb period that follows it, and commanded the
+    frequency the integrator's code asks for in that period. The proportional
+    path acts within the cycle, so at each change of decision the residual
+    freq - commanded must move the decision's way by at least share of step_hz,
+    the fitted proportional step. Returns (wrong, changes); a record with no
+    decision change cannot be checked and fails.
+    """
+    _cycles(decision, freq, commanded)
+    decision = _flags(decision, "decision").astype(int)
+    residual = _vector(freq, "freq") - _vector(commanded, "commanded")
+    if not step_hz > 0 or not 0 < share <= 1:
+        raise ValueError("step_hz must be positive and share in (0, 1]")
+
+    changed = np.flatnonzero(np.diff(decision)) + 1
+    if changed.size == 0:
+        raise ValueError("no decision change, so no cycle can be checked")
+    moved = (residual[changed] - residual[changed - 1]) * (decision[changed] - decision[changed - 1])
+    return int(np.count_nonzero(moved < share * step_hz)), int(changed.size)
+
+
+def limit_cycle_start(decision, start=0, longest=3, cycles=4):
+    """First cycle from start on after which no decision repeats more than longest times.
+
+    The stretch from there to the end is the loop's limit cycle; it must hold at
+    least cycles reference cycles and one change of decision.
+    """
+    decision = _flags(decision, "decision").astype(int)
+    if not 0 <= start < decision.size:
+        raise ValueError("start outside the record")
+    begin = start
+    run = 1
+    for index in range(start + 1, decision.size):
+        run = run + 1 if decision[index] == decision[index - 1] else 1
+        if run > longest:
+            begin = index + 1
+    if decision.size - begin < cycles or np.all(decision[begin:] == decision[begin]):
+        raise ValueError(f"no limit cycle of {cycles} cycles from cycle {start} on")
+    return int(begin)

@@ -274,6 +274,82 @@ def test_sign_errors_rejects():
         measure.sign_errors(decision, freq, code, slipped, lag=0)
 
 
+# TRANSISTOR RESPONSE
+
+KP_HZ = 3e6
+
+
+def transistor_record():
+    decision = np.array([1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1])
+    commanded = 4e9 + 1e6 * np.cumsum(2 * decision - 1)
+    freq = commanded + 50e3 + KP_HZ * decision
+    return decision, freq, commanded
+
+
+def test_proportional_sign_clean_record():
+    decision, freq, commanded = transistor_record()
+    assert measure.proportional_sign_errors(decision, freq, commanded, KP_HZ) == (0, 8)
+
+
+@pytest.mark.parametrize("cycle, step", [(3, -KP_HZ), (4, KP_HZ)])
+def test_proportional_sign_one_step_reversed(cycle, step):
+    decision, freq, commanded = transistor_record()
+    freq[cycle:] += step - KP_HZ * (decision[cycle] - decision[cycle - 1])
+    assert measure.proportional_sign_errors(decision, freq, commanded, KP_HZ)[0] == 1
+
+
+def test_proportional_sign_reversed_dead_or_half_path():
+    decision, freq, commanded = transistor_record()
+    assert measure.proportional_sign_errors(decision, commanded - KP_HZ * decision, commanded,
+                                            KP_HZ) == (8, 8)
+    assert measure.proportional_sign_errors(decision, commanded, commanded, KP_HZ) == (8, 8)
+    assert measure.proportional_sign_errors(decision, commanded + 0.4 * KP_HZ * decision, commanded,
+                                            KP_HZ) == (8, 8)
+    assert measure.proportional_sign_errors(decision, commanded + 0.6 * KP_HZ * decision, commanded,
+                                            KP_HZ) == (0, 8)
+
+
+def test_proportional_sign_commanded_code_removed():
+    # the code steps against the proportional step, twice its size, at every change
+    decision, freq, commanded = transistor_record()
+    commanded = commanded - 2 * KP_HZ * decision
+    freq = commanded + KP_HZ * decision
+    assert measure.proportional_sign_errors(decision, freq, commanded, KP_HZ) == (0, 8)
+    assert measure.proportional_sign_errors(decision, freq, commanded + 2 * KP_HZ * decision,
+                                            KP_HZ)[0] == 8
+
+
+def test_proportional_sign_rejects():
+    decision, freq, commanded = transistor_record()
+    with pytest.raises(ValueError, match="no decision change"):
+        measure.proportional_sign_errors(np.ones(12, dtype=int), freq, commanded, KP_HZ)
+    with pytest.raises(ValueError, match="equal length"):
+        measure.proportional_sign_errors(decision, freq[:-1], commanded, KP_HZ)
+    with pytest.raises(ValueError, match="0 and 1"):
+        measure.proportional_sign_errors(2 * decision, freq, commanded, KP_HZ)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.proportional_sign_errors(decision, freq * np.nan, commanded, KP_HZ)
+    with pytest.raises(ValueError, match="step_hz"):
+        measure.proportional_sign_errors(decision, freq, commanded, -KP_HZ)
+
+
+@pytest.mark.parametrize("decision, start, expected", [
+    ([1, 1, 1, 1, 1, 0, 1, 0, 0, 1], 0, 5),
+    ([0, 1, 0, 1, 1, 1, 1, 0, 1, 1, 0], 0, 7),
+    ([1, 0, 0, 1, 0, 1, 1, 0], 2, 2),
+    ([0, 0, 0, 0, 1, 1, 0, 1, 0], 0, 4),
+])
+def test_limit_cycle_start(decision, start, expected):
+    assert measure.limit_cycle_start(decision, start) == expected
+
+
+@pytest.mark.parametrize("decision", [[1, 1, 1, 1, 1, 1, 1, 1], [1, 0, 1, 1, 1, 1, 0, 1, 0],
+                                      [1, 0, 2, 0, 1, 0]])
+def test_limit_cycle_start_rejects(decision):
+    with pytest.raises(ValueError):
+        measure.limit_cycle_start(decision)
+
+
 @pytest.mark.parametrize("values, expected", [
     ([5, 3, 0.5, -0.2, 0.1], 2),
     ([0.1, 5, 0.2, 0.1], 2),
