@@ -1,5 +1,6 @@
 """Bench loop: the closed loop at one corner, on transistors with the logic co-simulated."""
 
+import json
 import re
 import resource
 import sys
@@ -15,9 +16,18 @@ T_REF = 1 / F_REF
 LOCK_WINDOW = 16
 PHASE_STEP = 50e-12
 LOCK_LIMIT = 10e-12
-SETTLE_CYCLES = 120
-TRANSISTOR_CYCLES = 10
+SETTLE_CYCLES = 80
+TRANSISTOR_CYCLES = 12
+REFERENCE_STEP = 20e-12   # reference delayed once in the transistor run
+STEP_AFTER = 3            # reference cycles before the step
+START_LIMIT = 10e-12
 WHOLE_RUN_BUDGET_S = 30 * 60
+PCLK_PERIOD = 0.5e-9
+PRESET_BURST = 60         # pclk cycles for the preset writes and their two crossings
+CLOSE_BURST = 12          # pclk cycles for the CONTROL write that closes the loop
+SETTLE_MAX_STEP = "3p"
+TRANSISTOR_MAX_STEP = "3p"
+OPEN_SETTLE = 8e-9        # open loop on the preset codes before go rises
 GAINS = {"KI": 8, "KF": 12, "SHIFT": 184, "LOCK_WINDOW": LOCK_WINDOW, "N": N}
 PROPORTIONAL_LSB = 1.3  # proportional step aimed for, in fine LSBs
 
@@ -38,22 +48,41 @@ def cpu_seconds():
 
 
 REF_PULSE = f"20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e}"
+PCLK_PULSE = f"20p 20p {PCLK_PERIOD / 2 - 20e-12:.6e} {PCLK_PERIOD:.6e}"
+
+
+LOGIC_INPUTS = ("ref_d", "fb_d", "pbb_d", "slip_r_t_d", "slip_f_t_d")
 
 
 def sources():
-    """Bench stimulus: supplies, reset, bus clock and the reference through 50 ohm.
+    """Bench stimulus: supplies, reset, bus clock, go and the reference through 50 ohm.
 
     pd holds the DCO parked for the operating point, which does not converge with
-    the ring running, and releases it at 50 ps. The reference stays low until the
-    run places its first edge.
+    the ring running, and releases it at 50 ps. pclk runs in bursts, because a bus
+    clock left running costs the simulator steps at every edge: one for the preset
+    writes and their crossings, and one that the run places for the CONTROL write
+    when it closes the loop late (Vpclk_close, idle until then). go and the
+    reference stay low until the run places them.
     """
     return ("VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
             "Vrst rst_n 0 pwl(0 0 2n 0 2.02n {vdd})\n"
-            "Vpclk pclk 0 pulse(0 {vdd} 0.25n 20p 20p 0.23n 0.5n)\n"
-            "Vgo go 0 {vdd}\n"
+            f"Vpclk pclk pclk_close pulse(0 {{vdd}} 0.25n {PCLK_PULSE} {PRESET_BURST})\n"
+            f"Vpclk_close pclk_close 0 pulse(0 {{vdd}} 1 {PCLK_PULSE} {CLOSE_BURST})\n"
+            "Vgo go 0 pulse(0 {vdd} 1 20p 20p 1 2)\n"
             f"Vref ref_src 0 pulse(0 {{vdd}} 1 {REF_PULSE})\n"
             "Rref ref_src ref_in 50\n"
-            "Cload clk_out 0 50f\n")
+            "Cload clk_out 0 50f\n"
+            + logic_load())
+
+
+def logic_load():
+    """Input pin and wire of the logic on every net that cel_analog drives into it.
+
+    Unloaded, these buffer outputs switch in far less than a time step at ff, and
+    the transient collapses (doc/notes/xspice_timestep_collapse.md). A flip-flop pin
+    of the kit is about 0.6 fF.
+    """
+    return "".join(f"Cin_{net} {net} 0 {{1f*wires + 0.6f}}\n" for net in LOGIC_INPUTS)
 
 
 def analog_instance(subckt):
@@ -62,39 +91,72 @@ def analog_instance(subckt):
             f" rstb_l ref_d fb_d pbb_d slip_r_t_d slip_f_t_d clk_out {subckt}\n")
 
 
-def placement(vdd, fb_period, lead, count, data_file, probes, max_step):
-    """Control block that places the first reference edge while the run is stopped.
+def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_late=False, step=0.0):
+    """Control block that closes the loop and places the reference while the run is stopped.
 
-    The run stops as the detector leaves reset, just after the fb edge that closed
-    the loop. The next fb edge, one period at the preset code later, is the first
-    that the detector sees; the reference edge goes lead ahead of it at the detector,
-    allowing for the reference buffer as measured on the fb buffer. The run then
-    stops count and a half reference periods later.
+    With close_late the loop first runs open: the run stops when N reaches the
+    logic's output, which crosses with the preset codes, and raises go after
+    OPEN_SETTLE, with a burst of pclk for the CONTROL write, so the bank has
+    settled on the preset band when the loop closes. Otherwise go is raised at once.
+    The run then stops as the detector leaves reset, just after the fb edge that
+    closed the loop. The next fb edge, one period at the preset code later, is the
+    first that the detector sees; the reference edge goes lead ahead of it at the
+    detector, allowing for the reference buffer as measured on the fb buffer. With
+    close_late the period is the last one measured before the loop closed, on the
+    preset codes; otherwise the codes arrive with the closing edge and the fitted
+    fb_period stands for it. With a
+    step, the run stops again in the low half of the reference after STEP_AFTER
+    cycles and delays every later reference edge by the step. The run ends count and
+    a half reference periods after the first edge.
     """
     half = vdd / 2
-    return (".control\n"
-            "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
-            f"stop when v(xa.rstb) > {half:.4f}\n"
-            f"tran 10p 1u 0 {max_step}\n"
-            f"meas tran cel_closing when v(xa.fb)={half:.4f} rise=last\n"
-            f"meas tran cel_buffer trig v(xa.fb) val={half:.4f} rise=last"
-            f" targ v(fb_d) val={half:.4f} rise=last\n"
-            f"let cel_first_ref = cel_closing + {fb_period:.6e} - {lead:.6e}\n"
-            "let cel_start = cel_first_ref - cel_buffer - 10p\n"
-            f"let cel_end = cel_first_ref + {(count + 0.5) * T_REF:.6e}\n"
-            "print cel_first_ref\nprint cel_buffer\n"
-            "delete all\n"
-            f"alter @vref[pulse] = [ 0 {vdd} $&cel_start {REF_PULSE} ]\n"
-            "stop when time > $&cel_end\n"
-            "resume\n"
-            f"wrdata {data_file} {' '.join(probes)}\n"
-            "let cel_final_time = time[length(time)-1]\n"
-            "print cel_final_time\n"
-            ".endc\n")
+    text = ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+    if close_late:
+        text += (f"stop when v(n4_l) > {half:.4f}\n"
+                 f"tran 10p 1u 0 {max_step}\n"
+                 f"let cel_codes = time[length(time)-1]\n"
+                 f"let cel_go = cel_codes + {OPEN_SETTLE:.6e}\n"
+                 "let cel_burst = cel_go + 0.25n\n"
+                 "print cel_codes\n"
+                 "delete all\n"
+                 f"alter @vgo[pulse] = [ 0 {vdd} $&cel_go 20p 20p 1 2 ]\n"
+                 f"alter @vpclk_close[pulse] = [ 0 {vdd} $&cel_burst {PCLK_PULSE} {CLOSE_BURST} ]\n"
+                 f"stop when v(xa.rstb) > {half:.4f}\n"
+                 "resume\n")
+    else:
+        text += (f"alter @vgo[pulse] = [ 0 {vdd} 0 20p 20p 1 2 ]\n"
+                 f"stop when v(xa.rstb) > {half:.4f}\n"
+                 f"tran 10p 1u 0 {max_step}\n")
+    text += (f"meas tran cel_closing when v(xa.fb)={half:.4f} rise=last\n"
+             f"let cel_before = cel_closing - {fb_period / 2:.6e}\n"
+             f"meas tran cel_previous when v(xa.fb)={half:.4f} rise=last to=$&cel_before\n"
+             f"meas tran cel_buffer trig v(xa.fb) val={half:.4f} rise=last"
+             f" targ v(fb_d) val={half:.4f} rise=last\n"
+             + ("let cel_period = cel_closing - cel_previous\n" if close_late
+                else f"let cel_period = {fb_period:.6e}\n")
+             + f"let cel_first_ref = cel_closing + cel_period - {lead:.6e}\n"
+             "let cel_start = cel_first_ref - cel_buffer - 10p\n"
+             f"let cel_end = cel_first_ref + {(count + 0.5) * T_REF:.6e}\n"
+             "print cel_first_ref\nprint cel_buffer\nprint cel_period\n"
+             "delete all\n"
+             f"alter @vref[pulse] = [ 0 {vdd} $&cel_start {REF_PULSE} ]\n")
+    if step:
+        text += (f"let cel_step_time = cel_first_ref + {(STEP_AFTER - 0.25) * T_REF:.6e}\n"
+                 f"let cel_stepped = cel_start + {step:.6e}\n"
+                 "stop when time > $&cel_step_time\n"
+                 "resume\n"
+                 "delete all\n"
+                 f"alter @vref[pulse] = [ 0 {vdd} $&cel_stepped {REF_PULSE} ]\n")
+    return text + ("stop when time > $&cel_end\n"
+                   "resume\n"
+                   f"wrdata {data_file} {' '.join(probes)}\n"
+                   "let cel_final_time = time[length(time)-1]\n"
+                   "print cel_final_time\n"
+                   ".endc\n")
 
 
 def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_probes=(),
-              max_step="5p"):
+              max_step="5p", close_late=False, step=0.0):
     if form == "behavioural":
         cells = (context.folder / "behavioural.sp").read_text()
         subckt = "cel_analog_behav"
@@ -107,31 +169,21 @@ def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_p
             + sources()
             + analog_instance(subckt)
             + cosim.logic_lines(library)
-            + placement(context.vdd, fb_period, lead, count, data_file, probes, max_step)
+            + placement(context.vdd, fb_period, lead, count, data_file, probes, max_step, close_late,
+                        step)
             + ".end\n")
 
 
-MAX_STEPS = ("5p", "4p", "3p")
 FIRST_REF = re.compile(r"^cel_first_ref\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def closed_run(context, form, library, folder, fb_period, lead, count):
+def closed_run(context, form, library, folder, fb_period, lead, count, max_step, close_late=False,
+               step=0.0):
     """One closed-loop run from reset, with count reference cycles after the loop closes."""
     probes = TRANSISTOR_PROBES if form == "transistor" else []
-
-    # A collapsed time step is retried with a smaller maximum step, as
-    # doc/notes/xspice_timestep_collapse.md describes; any other failure stands.
-    for max_step in MAX_STEPS:
-        deck = loop_deck(context, form, library, fb_period, lead, count, "run.txt", probes, max_step)
-        try:
-            text = spice.run(deck, folder, "run", 0.0)
-            break
-        except spice.SimulationError:
-            collapsed = "Timestep too small" in (folder / "run.log").read_text(errors="replace")
-            if not collapsed or max_step == MAX_STEPS[-1]:
-                raise
-            print(f"{folder.name}: the time step collapsed with a {max_step} maximum step, so the run"
-                  " is repeated with a smaller one")
+    deck = loop_deck(context, form, library, fb_period, lead, count, "run.txt", probes, max_step,
+                     close_late, step)
+    text = spice.run(deck, folder, "run", 0.0)
     found = FIRST_REF.search(text)
     if not found:
         raise spice.SimulationError(f"{folder.name}: the loop did not close")
@@ -186,8 +238,8 @@ def cycles(data, vdd, first_ref, count, shift, slope_hz, ck_probe=None):
         result["fb"] = fb
         # the control word and pbb both change just after an fb edge
         bounds = np.append(fb_paired, fb_paired[-1] + T_REF) + 0.3e-9
-        freq = measure.cycle_frequency(ck, bounds)
-        result["freq"] = freq - slope_hz * (fine + dith)
+        result["freq"] = measure.cycle_frequency(ck, bounds)
+        result["commanded"] = slope_hz * (fine + dith)
     return result
 
 
@@ -212,6 +264,28 @@ def settling_figures(result, band):
     return measure.lock_cycles(result["error"], result["lock"], result["slipped"], LOCK_LIMIT)
 
 
+def save_step_response(folder, run, band, fine, kp):
+    """Phase error per reference cycle around the step, with the codes it started from."""
+    record = {"band": band, "fine": fine, "n": N, "kp": kp, "ki": GAINS["KI"], "kf": GAINS["KF"],
+              "shift": GAINS["SHIFT"], "step_ps": REFERENCE_STEP * 1e12, "step_cycle": STEP_AFTER,
+              "phase_error_ps": [round(float(error) * 1e12, 3) for error in run["error"]],
+              "decision": [int(value) for value in run["decision"]]}
+    path = folder / "step_response.json"
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
+
+
+def step_response(folder):
+    """The transistor run's step record: codes, N, the step and the phase error per cycle."""
+    record = json.loads((folder / "step_response.json").read_text())
+    missing = {"band", "fine", "n", "kp", "step_ps", "step_cycle", "phase_error_ps"} - set(record)
+    if missing:
+        raise ValueError(f"step record lacks {', '.join(sorted(missing))}")
+    if len(record["phase_error_ps"]) <= record["step_cycle"]:
+        raise ValueError("step record ends before the step")
+    return record
+
+
 def main():
     context = spice.Context.from_signoff()
     started = cpu_seconds()
@@ -228,37 +302,53 @@ def main():
         raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
     fit = dco.refine(context, fit, fine)
     slope = fit.lsb_hz(fine)
+    kp_hz = kp * fit.kp_weight * slope
     print(f"operating point: band {band}, fine {fine}, {slope / target * 100:.4f} % of f a fine LSB,"
           f" kp unit {fit.kp_weight:.3f} fine LSB")
     print(f"proportional gain: {kp} kp units, {kp * fit.kp_weight:.2f} fine LSB")
     library = cosim.build(context.folder, dict(GAINS, BAND=band, FINE=fine, KP=kp))
     (context.folder / "behavioural.sp").write_text(cosim.behavioural_analog(fit, N))
+    fb_period = N / float(np.interp(fine, fit.codes, fit.freqs))
+    cpu_fit = cpu_seconds() - started
 
     # SETTLING RUN, BEHAVIOURAL OSCILLATOR AND DIVIDERS
     folder = context.folder / "settle"
-    fb_period = N / float(np.interp(fine, fit.codes, fit.freqs))
+    cpu_before = cpu_seconds()
     data, first_ref, _ = closed_run(context, "behavioural", library, folder, fb_period, -PHASE_STEP,
-                                    SETTLE_CYCLES)
+                                    SETTLE_CYCLES, SETTLE_MAX_STEP)
     settle = cycles(data, vdd, first_ref, SETTLE_CYCLES, GAINS["SHIFT"], slope)
     save_cycles(folder, settle)
     settled = settling_figures(settle, band)
+    cpu_settle = cpu_seconds() - cpu_before
 
-    # TRANSISTOR RUN, STARTED IN LOCK
+    # TRANSISTOR RUN, CLOSED ON SETTLED PRESET CODES, WITH A REFERENCE STEP
     folder = context.folder / "transistor"
     cpu_before = cpu_seconds()
     data, first_ref, stop = closed_run(context, "transistor", library, folder, fb_period, 0.0,
-                                       TRANSISTOR_CYCLES)
+                                       TRANSISTOR_CYCLES, TRANSISTOR_MAX_STEP, True,
+                                       REFERENCE_STEP)
     cpu_transistor = cpu_seconds() - cpu_before
     run = cycles(data, vdd, first_ref, TRANSISTOR_CYCLES, GAINS["SHIFT"], slope, "v(xa.ck)")
     save_cycles(folder, run)
+    save_step_response(folder, run, band, fine, kp)
+    if run["band"][0] != band or abs(run["fine"][0] - fine) > 2:
+        raise spice.SimulationError(f"the loop closed on band {run['band'][0]}, fine {run['fine'][0]},"
+                                    f" not on the preset band {band}, fine {fine}")
 
     window = (run["ref"][0], run["ref"][-1])
     inside = (run["fb"] > window[0] - T_REF / 2) & (run["fb"] < window[1] + T_REF / 2)
     count = measure.count_errors(run["ck"], run["fb"][inside], N)
-    signs = measure.sign_errors(run["decision"], run["freq"], run["code"], run["slipped"], lag=3)
+    proportional, changes = measure.proportional_sign_errors(run["decision"], run["freq"],
+                                                             run["commanded"], kp_hz)
+    integral = measure.sign_errors(run["decision"], run["freq"] - run["commanded"], run["code"],
+                                   run["slipped"], lag=3)
     power = measure.supply_power_mw(data["time"], data[PROBES["supply"]], vdd, *window)
+
+    # reference spur over the limit cycle that follows the step's correction
+    begin = measure.limit_cycle_start(run["decision"], STEP_AFTER + 1)
     clk_out = rising(data, "v(clk_out)", vdd)
-    spur = measure.ref_spur_dbc(clk_out[(clk_out > window[0]) & (clk_out < window[1])], F_REF)
+    stretch = (run["ref"][begin], run["ref"][-1])
+    spur = measure.ref_spur_dbc(clk_out[(clk_out > stretch[0]) & (clk_out < stretch[1])], F_REF)
     steps = np.count_nonzero((data["time"] > run["ck"][0]) & (data["time"] < run["ck"][-1]))
     steps_per_period = steps / (run["ck"].size - 1)
 
@@ -268,7 +358,7 @@ def main():
     if whole_estimate <= WHOLE_RUN_BUDGET_S:
         folder = context.folder / "whole"
         data, first_ref, _ = closed_run(context, "transistor", library, folder, fb_period,
-                                        -PHASE_STEP, SETTLE_CYCLES)
+                                        -PHASE_STEP, SETTLE_CYCLES, TRANSISTOR_MAX_STEP)
         whole = cycles(data, vdd, first_ref, SETTLE_CYCLES, GAINS["SHIFT"], slope, "v(xa.ck)")
         save_cycles(folder, whole)
         settled = settling_figures(whole, band)
@@ -279,15 +369,30 @@ def main():
               " CPU minutes, so lock_cycles comes from the settling run with behavioural oscillator"
               f" and dividers fitted at this corner ({SETTLE_CYCLES} reference cycles from a"
               f" {PHASE_STEP * 1e12:.0f} ps phase error), and count, sign, power and spur from"
-              f" {TRANSISTOR_CYCLES} reference cycles of cel_analog on transistors started in lock")
+              f" {TRANSISTOR_CYCLES} reference cycles of cel_analog on transistors, closed on the"
+              f" settled preset codes, with the reference delayed by {REFERENCE_STEP * 1e12:.0f} ps"
+              f" after cycle {STEP_AFTER}")
+    print("transistor phase error (ps): " + " ".join(f"{error * 1e12:.1f}" for error in run["error"]))
+    print("transistor decisions: " + "".join(str(int(value)) for value in run["decision"]))
+    print(f"first_phase_error_ps = {abs(run['error'][0]) * 1e12:.2f}")
+    print(f"decision_changes = {changes}")
+    print(f"proportional_sign_errors = {proportional}")
+    print(f"integral_sign_errors = {integral}")
     print(f"lock_cycles = {settled}")
     print(f"count_errors = {count}")
-    print(f"sign_errors = {signs}")
+    print(f"sign_errors = {proportional + integral}")
     print(f"power_mw = {power:.4f}")
+    print(f"spur_stretch_cycles = {TRANSISTOR_CYCLES - begin}")
     print(f"ref_spur_dbc = {spur:.2f}")
     print(f"steps_per_dco_period = {steps_per_period:.1f}")
     print(f"whole_run_estimate_min = {whole_estimate / 60:.1f}")
+    print(f"cpu_fit_s = {cpu_fit:.0f}")
+    print(f"cpu_settle_s = {cpu_settle:.0f}")
+    print(f"cpu_transistor_s = {cpu_transistor:.0f}")
     print(f"cpu_s = {cpu_seconds() - started:.0f}")
+    if abs(run["error"][0]) > START_LIMIT:
+        print(f"loop bench: the transistor run started {run['error'][0] * 1e12:.1f} ps from lock,"
+              f" outside {START_LIMIT * 1e12:.0f} ps", file=sys.stderr)
     return 0
 
 

@@ -1,7 +1,9 @@
+import json
+
 import numpy as np
 import pytest
 
-from celbench import dco, loop
+from celbench import dco, loop, measure
 
 VDD = 0.7
 T = loop.T_REF
@@ -78,3 +80,54 @@ def test_missing_probe_fails():
     del data[loop.PROBES["lock"]]
     with pytest.raises(KeyError):
         loop.cycles(data, VDD, START, COUNT, 144, 0.0)
+
+
+def test_sources_hold_go_and_the_closing_burst_idle():
+    text = loop.sources()
+    assert "Vgo go 0 pulse(0 {vdd} 1 " in text
+    assert f"pulse(0 {{vdd}} 1 {loop.PCLK_PULSE} {loop.CLOSE_BURST})" in text
+    assert f"pulse(0 {{vdd}} 0.25n {loop.PCLK_PULSE} {loop.PRESET_BURST})" in text
+
+
+def test_every_net_into_the_logic_is_loaded():
+    text = loop.sources()
+    for net in ("ref_d", "fb_d", "pbb_d", "slip_r_t_d", "slip_f_t_d"):
+        assert f"Cin_{net} {net} 0 {{1f*wires + 0.6f}}" in text
+
+
+@pytest.mark.parametrize("close_late", [False, True])
+def test_placement_closes_then_places_the_reference(close_late):
+    text = loop.placement(VDD, 4e-9, 0.0, 12, "run.txt", ["v(a)"], "5p", close_late, 20e-12)
+    closing = text.index("stop when v(xa.rstb)")
+    assert text.index("alter @vgo[pulse]") < closing < text.index("alter @vref[pulse]")
+    assert ("stop when v(n4_l)" in text) == close_late
+    assert ("@vpclk_close" in text) == close_late
+    assert text.count("alter @vref[pulse]") == 2
+    assert "let cel_stepped = cel_start + 2.000000e-11" in text
+
+
+def step_record(folder):
+    result = {"error": np.array([1.0, -2.0, 0.5, -19.5, -14.0, -9.0]) * 1e-12,
+              "decision": np.array([1, 0, 1, 0, 0, 1])}
+    return loop.save_step_response(folder, result, 9, 95, 2)
+
+
+def test_step_response_round_trip(tmp_path):
+    step_record(tmp_path)
+    record = loop.step_response(tmp_path)
+    assert (record["band"], record["fine"], record["n"], record["kp"]) == (9, 95, loop.N, 2)
+    assert record["step_ps"] == pytest.approx(loop.REFERENCE_STEP * 1e12)
+    assert record["phase_error_ps"] == [1.0, -2.0, 0.5, -19.5, -14.0, -9.0]
+
+
+@pytest.mark.parametrize("edit", ["drop", "short", "garble"])
+def test_step_response_rejects_bad_records(tmp_path, edit):
+    path = step_record(tmp_path)
+    record = json.loads(path.read_text())
+    if edit == "drop":
+        del record["fine"]
+    elif edit == "short":
+        record["phase_error_ps"] = record["phase_error_ps"][:2]
+    path.write_text("{ not json" if edit == "garble" else json.dumps(record))
+    with pytest.raises(ValueError):
+        loop.step_response(tmp_path)
