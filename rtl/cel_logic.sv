@@ -3,9 +3,7 @@ module cel_logic
   import cel_common_pkg::*;
 (
   input  logic        fb,
-  /* verilator lint_off UNUSEDSIGNAL */
-  input  logic        ref_clk,   // for the loss-of-reference detector
-  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic        ref_clk,
   input  logic        pclk,
   input  logic        rst_n,
   input  logic        pbb,
@@ -47,11 +45,39 @@ module cel_logic
   logic       slip_f_previous;
   logic       slip_ref;
   logic       slip_fb;
+  logic [2:0] slips_ref;
+  logic       slip_fb_applied;
   logic [4:0] n_previous;
+  logic [4:0] target_previous;
+  logic       n_step;
+  logic       target_changed;
+
+  logic [5:0] ref_gray;
+  logic [5:0] ref_count;
+  logic       fb_stopped;
+  logic       fb_stopped_pclk;
+  logic       dco_stopped;          // pclk flag, set by a stopped DCO while enabled
+  logic       dco_stopped_fb;
+  logic       frozen;
+  logic       discard;
+  logic [2:0] extra_slips;
+  logic       rearm;
+  logic       ref_lost_now;
+  logic       ref_lost_previous;
+  logic       ref_lost_toggle;
+
+  logic [19:0] code;
+  logic       ramp_step;
+  logic signed [19:0] feed_forward;
+  logic [3:0] search_band;
+  logic [3:0] preset_band;
+  logic [7:0] preset_fine;
 
   logic       closed;
   logic       locked;
   logic       lost_toggle;
+  logic       settled;
+  logic       rolled;
   logic       cal_done;
   logic       cal_fail;
   logic [3:0] band_binary;
@@ -63,6 +89,8 @@ module cel_logic
   logic       cal_done_pclk;
   logic       cal_fail_pclk;
   logic       lost_toggle_pclk;
+  logic       ref_lost_pclk;
+  logic       ref_lost_toggle_pclk;
 
   // RESETS
   cel_reset_sync pclk_reset (
@@ -95,8 +123,10 @@ module cel_logic
     .state           (state_pclk),
     .locked          (locked_pclk),
     .cal_done        (cal_done_pclk),
-    .cal_fail        (cal_fail_pclk),
-    .lock_lost_toggle(lost_toggle_pclk)
+    .cal_fail        (cal_fail_pclk || dco_stopped),
+    .lock_lost_toggle(lost_toggle_pclk),
+    .ref_lost_now    (ref_lost_pclk),
+    .ref_lost_toggle (ref_lost_toggle_pclk)
   );
 
   cel_handshake #(
@@ -126,55 +156,117 @@ module cel_logic
       slip_r_previous <= 1'b0;
       slip_f_previous <= 1'b0;
       n_previous <= TARGET_N_RESET;
+      target_previous <= TARGET_N_RESET;
+      ref_lost_previous <= 1'b0;
+      ref_lost_toggle <= 1'b0;
     end else begin
       slip_r_previous <= slip_r_synced;
       slip_f_previous <= slip_f_synced;
       n_previous <= n;
+      target_previous <= control.target_n;
+      ref_lost_previous <= ref_lost_now;
+      if (ref_lost_now && !ref_lost_previous) ref_lost_toggle <= !ref_lost_toggle;
     end
   end
 
   assign slip_ref = slip_r_synced != slip_r_previous;
   assign slip_fb = slip_f_synced != slip_f_previous;
+  assign n_step = n != n_previous;
+  assign target_changed = control.target_n != target_previous;
+
+  // REFERENCE COUNT AND MONITOR
+  cel_ref_count #(.WIDTH(6)) reference_count (
+    .ref_clk   (ref_clk),
+    .rst_n     (rst_n),
+    .clk       (fb),
+    .clk_rst_n (fb_rst_n),
+    .gray      (ref_gray),
+    .count     (ref_count),
+    .fb_stopped(fb_stopped)
+  );
+
+  cel_ref_monitor #(.WIDTH(6)) ref_monitor (
+    .clk        (fb),
+    .rst_n      (fb_rst_n),
+    .ref_gray   (ref_gray),
+    .ref_count  (ref_count),
+    .closed     (closed),
+    .locked     (locked),
+    .frozen     (frozen),
+    .discard    (discard),
+    .extra_slips(extra_slips),
+    .rearm      (rearm),
+    .ref_lost   (ref_lost_now)
+  );
+
+  // Slips in an fb cycle without a ref edge wait for the monitor, which drops them in lock.
+  assign slips_ref = discard ? 3'd0 : extra_slips + {2'b00, slip_ref};
+  assign slip_fb_applied = !discard && slip_fb;
 
   // SEQUENCER
   cel_sequencer sequencer (
-    .clk       (fb),
-    .rst_n     (fb_rst_n),
-    .enable    (control.enable),
-    .manual    (control.manual),
-    .gate_mode (control.gate_mode),
-    .kp_setting(control.kp),
-    .locked    (locked),
-    .closed    (closed),
-    .kp        (kp),
-    .gate_en   (gate_en),
-    .cal_done  (cal_done),
-    .cal_fail  (cal_fail)
+    .clk        (fb),
+    .rst_n      (fb_rst_n),
+    .enable     (control.enable && !dco_stopped_fb),
+    .manual     (control.manual),
+    .gate_mode  (control.gate_mode),
+    .kp_setting (control.kp),
+    .locked     (locked),
+    .frozen     (frozen),
+    .ref_count  (ref_count),
+    .closed     (closed),
+    .search_band(search_band),
+    .kp         (kp),
+    .gate_en    (gate_en),
+    .cal_done   (cal_done),
+    .cal_fail   (cal_fail)
   );
 
-  assign rstb = closed;
+  // rstb resets cel_pfd only, and a rearm pulse from the monitor clears a pairing upset by a missing edge.
+  assign rstb = closed && !rearm;
 
-  // N is applied as accepted until the ramp filter is built.
-  assign n = control.target_n;
+  // RAMP FILTER
+  cel_ramp_filter ramp_filter (
+    .clk         (fb),
+    .rst_n       (fb_rst_n),
+    .run         (closed),
+    .frozen      (frozen),
+    .target_n    (control.target_n),
+    .slew        (control.slew),
+    .locked      (locked),
+    .code        (code),
+    .n           (n),
+    .step        (ramp_step),
+    .feed_forward(feed_forward)
+  );
 
   // LOOP FILTER
+  assign preset_band = control.manual ? control.band : search_band;
+  assign preset_fine = control.manual ? control.fine : FINE_RESET;
+
   cel_loop_filter loop_filter (
     .clk          (fb),
     .rst_n        (fb_rst_n),
     .closed       (closed),
-    .preset_band  (control.band),
-    .preset_fine  (control.fine),
+    .frozen       (frozen),
+    .preset_band  (preset_band),
+    .preset_fine  (preset_fine),
     .ki           (control.ki),
     .kf           (control.kf),
     .shift        (control.shift),
     .pbb          (pbb_synced),
-    .slip_ref     (slip_ref),
-    .slip_fb      (slip_fb),
-    .release_clamp(n != n_previous),
+    .slips_ref    (slips_ref),
+    .slip_fb      (slip_fb_applied),
+    .release_clamp(n_step),
+    .step         (ramp_step),
+    .feed_forward (feed_forward),
+    .settled      (settled),
     .band         (band_binary),
     .band_gray    (band),
     .fine         (fine),
-    .dith         (dith)
+    .dith         (dith),
+    .code         (code),
+    .rolled       (rolled)
   );
 
   // LOCK DETECTOR
@@ -182,18 +274,22 @@ module cel_logic
     .clk        (fb),
     .rst_n      (fb_rst_n),
     .closed     (closed),
+    .hold       (frozen),
     .pbb        (pbb_synced),
-    .slip       (slip_ref || slip_fb),
+    .slip       (slips_ref != 3'd0 || slip_fb_applied),
+    .restart    (n_step || rolled),
+    .qualify    (n == control.target_n),
+    .clear      (target_changed),
+    .drop       (ref_lost_now),
     .lock_window(control.lock_window),
     .locked     (locked),
-    .lost_toggle(lost_toggle)
+    .lost_toggle(lost_toggle),
+    .settled    (settled)
   );
 
   assign lock = locked;
 
-  // LOSS OF REFERENCE
-  // The detector on ref_clk is not built, so ref_lost stays low and ref_clk is unused.
-  assign ref_lost = 1'b0;
+  assign ref_lost = ref_lost_now;
 
   // STATUS CROSSING
   assign state.band = band_binary;
@@ -201,7 +297,8 @@ module cel_logic
   assign state.n_now = n;
 
   cel_handshake #(
-    .WIDTH($bits(state_t))
+    .WIDTH      ($bits(state_t)),
+    .RESET_VALUE(STATE_RESET)
   ) state_crossing (
     .source_clk       (fb),
     .source_rst_n     (fb_rst_n),
@@ -213,11 +310,33 @@ module cel_logic
     .destination_data (state_pclk)
   );
 
-  cel_sync #(.WIDTH(4)) status_sync (
+  // STOPPED DCO
+  // A stopped DCO also stops the sequencer, so the failure is taken from the reference side and
+  // kept on pclk until enable is cleared. It withdraws the sequencer's enable once fb runs again.
+  cel_sync fb_stopped_sync (
     .clk  (pclk),
     .rst_n(pclk_rst_n),
-    .d    ({locked, cal_done, cal_fail, lost_toggle}),
-    .q    ({locked_pclk, cal_done_pclk, cal_fail_pclk, lost_toggle_pclk})
+    .d    (fb_stopped),
+    .q    (fb_stopped_pclk)
+  );
+
+  always_ff @(posedge pclk or negedge pclk_rst_n) begin
+    if (!pclk_rst_n) dco_stopped <= 1'b0;
+    else dco_stopped <= control_pclk.enable && (dco_stopped || fb_stopped_pclk);
+  end
+
+  cel_sync dco_stopped_sync (
+    .clk  (fb),
+    .rst_n(fb_rst_n),
+    .d    (dco_stopped),
+    .q    (dco_stopped_fb)
+  );
+
+  cel_sync #(.WIDTH(6)) status_sync (
+    .clk  (pclk),
+    .rst_n(pclk_rst_n),
+    .d    ({locked, cal_done, cal_fail, lost_toggle, ref_lost_now, ref_lost_toggle}),
+    .q    ({locked_pclk, cal_done_pclk, cal_fail_pclk, lost_toggle_pclk, ref_lost_pclk, ref_lost_toggle_pclk})
   );
 
 endmodule
