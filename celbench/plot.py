@@ -7,7 +7,7 @@ import matplotlib
 import numpy as np
 
 from . import measure, spice
-from .loop import N, PROBES
+from .loop import N, PROBES, STEP_AFTER
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -29,7 +29,8 @@ def main(folder, output):
         runs = [("whole loop on transistors", folder / "whole" / "run.txt")]
     else:
         runs = [("settling run (behavioural DCO and dividers)", folder / "settle" / "run.txt"),
-                ("cel_analog on transistors, started in lock", folder / "transistor" / "run.txt")]
+                (f"cel_analog on transistors, reference step after cycle {STEP_AFTER}",
+                 folder / "transistor" / "run.txt")]
     figure, axes = plt.subplots(2, len(runs), figsize=(10, 5), squeeze=False)
     for column, (title, path) in enumerate(runs):
         ref, error, fb, frequency = series(path, vdd)
