@@ -7,7 +7,8 @@ from . import spice
 
 RTL = spice.ROOT / "rtl"
 WRAPPER = spice.ROOT / "benches" / "cosim" / "cel_loop_cosim.sv"
-INPUTS = ["go", "rst_n", "pclk", "ref_d", "fb_d", "pbb_d", "slip_r_t_d", "slip_f_t_d"]
+INPUTS = (["trim3", "trim2", "trim1", "trim0"]
+          + ["go", "rst_n", "pclk", "ref_d", "fb_d", "pbb_d", "slip_r_t_d", "slip_f_t_d"])
 OUTPUTS = ([f"band{bit}_l" for bit in (3, 2, 1, 0)] + [f"fine{bit}_l" for bit in range(7, -1, -1)]
            + ["dith_l", "kp1_l", "kp0_l"] + [f"n{bit}_l" for bit in (4, 3, 2, 1, 0)]
            + ["gate_en_l", "rstb_l", "lock_l", "ref_lost_l"])

@@ -4,7 +4,6 @@ import json
 import re
 import resource
 import sys
-import time as clock
 
 import numpy as np
 
@@ -16,7 +15,7 @@ T_REF = 1 / F_REF
 LOCK_WINDOW = 16
 PHASE_STEP = 50e-12
 LOCK_LIMIT = 10e-12
-SETTLE_CYCLES = 80
+SETTLE_CYCLES = 100
 TRANSISTOR_CYCLES = 12
 REFERENCE_STEP = 20e-12   # reference delayed once in the transistor run
 STEP_AFTER = 3            # reference cycles before the step
@@ -24,10 +23,10 @@ START_LIMIT = 10e-12
 WHOLE_RUN_BUDGET_S = 30 * 60
 PCLK_PERIOD = 0.5e-9
 PRESET_BURST = 60         # pclk cycles for the preset writes and their two crossings
-CLOSE_BURST = 12          # pclk cycles for the CONTROL write that closes the loop
+CLOSE_BURST = 40          # pclk cycles for the trimmed CODE write and the CONTROL write
 SETTLE_MAX_STEP = "3p"
 TRANSISTOR_MAX_STEP = "3p"
-OPEN_SETTLE = 8e-9        # open loop on the preset codes before go rises
+OPEN_SETTLE = 13e-9       # open loop on the preset codes, bank settled and one period measured
 GAINS = {"KI": 8, "KF": 12, "SHIFT": 184, "LOCK_WINDOW": LOCK_WINDOW, "N": N}
 PROPORTIONAL_LSB = 1.3  # proportional step aimed for, in fine LSBs
 
@@ -69,7 +68,8 @@ def sources():
             f"Vpclk pclk pclk_close pulse(0 {{vdd}} 0.25n {PCLK_PULSE} {PRESET_BURST})\n"
             f"Vpclk_close pclk_close 0 pulse(0 {{vdd}} 1 {PCLK_PULSE} {CLOSE_BURST})\n"
             "Vgo go 0 pulse(0 {vdd} 1 20p 20p 1 2)\n"
-            f"Vref ref_src 0 pulse(0 {{vdd}} 1 {REF_PULSE})\n"
+            + "".join(f"Vtrim{bit} trim{bit} 0 0\n" for bit in range(4))
+            + f"Vref ref_src 0 pulse(0 {{vdd}} 1 {REF_PULSE})\n"
             "Rref ref_src ref_in 50\n"
             "Cload clk_out 0 50f\n"
             + logic_load())
@@ -91,33 +91,56 @@ def analog_instance(subckt):
             f" rstb_l ref_d fb_d pbb_d slip_r_t_d slip_f_t_d clk_out {subckt}\n")
 
 
-def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_late=False, step=0.0):
+def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_late=False, step=0.0,
+              lock_freq=None, slope=None):
     """Control block that closes the loop and places the reference while the run is stopped.
 
     With close_late the loop first runs open: the run stops when N reaches the
-    logic's output, which crosses with the preset codes, and raises go after
-    OPEN_SETTLE, with a burst of pclk for the CONTROL write, so the bank has
-    settled on the preset band when the loop closes. Otherwise go is raised at once.
+    logic's output, which crosses with the preset codes, runs on for OPEN_SETTLE and
+    measures the last fb period, when the bank has settled on the preset band. The
+    fine code that puts the DCO at lock_freq, at slope Hz a fine LSB, goes to the
+    trim inputs (-8 to 7 LSB), and go rises with a burst of pclk: the trimmed CODE
+    and then CONTROL cross, so the loop closes about two fb periods after the trim.
+    Otherwise go is raised at once.
+
     The run then stops as the detector leaves reset, just after the fb edge that
-    closed the loop. The next fb edge, one period at the preset code later, is the
-    first that the detector sees; the reference edge goes lead ahead of it at the
-    detector, allowing for the reference buffer as measured on the fb buffer. With
-    close_late the period is the last one measured before the loop closed, on the
-    preset codes; otherwise the codes arrive with the closing edge and the fitted
-    fb_period stands for it. With a
-    step, the run stops again in the low half of the reference after STEP_AFTER
-    cycles and delays every later reference edge by the step. The run ends count and
-    a half reference periods after the first edge.
+    closed the loop. The next fb edge, one period later, is the first that the
+    detector sees; the reference edge goes lead ahead of it at the detector,
+    allowing for the reference buffer as measured on the fb buffer. With
+    close_late the period is the last one measured before the loop closed;
+    otherwise the codes arrive with the closing edge and the fitted fb_period stands
+    for it. With a step, the run stops again in the low half of the reference after
+    STEP_AFTER cycles and delays every later reference edge by the step. The run
+    ends count and a half reference periods after the first edge.
     """
     half = vdd / 2
     text = ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
     if close_late:
         text += (f"stop when v(n4_l) > {half:.4f}\n"
                  f"tran 10p 1u 0 {max_step}\n"
-                 f"let cel_codes = time[length(time)-1]\n"
-                 f"let cel_go = cel_codes + {OPEN_SETTLE:.6e}\n"
-                 "let cel_burst = cel_go + 0.25n\n"
+                 "let cel_codes = time[length(time)-1]\n"
+                 f"let cel_measure = cel_codes + {OPEN_SETTLE:.6e}\n"
                  "print cel_codes\n"
+                 "delete all\n"
+                 "stop when time > $&cel_measure\n"
+                 "resume\n"
+                 f"meas tran cel_open_last when v(xa.fb)={half:.4f} rise=last\n"
+                 f"let cel_open_before = cel_open_last - {fb_period / 2:.6e}\n"
+                 f"meas tran cel_open_previous when v(xa.fb)={half:.4f} rise=last to=$&cel_open_before\n"
+                 "let cel_open_period = cel_open_last - cel_open_previous\n"
+                 f"let cel_delta = floor(0.5 - ({N}/cel_open_period - {lock_freq:.9e})/{slope:.6e})\n"
+                 "if cel_delta gt 7\n  let cel_delta = 7\nend\n"
+                 "if cel_delta lt -8\n  let cel_delta = -8\nend\n"
+                 "print cel_open_period\nprint cel_delta\n"
+                 "let cel_code = cel_delta\n"
+                 "if cel_code lt 0\n  let cel_code = cel_code + 16\nend\n")
+        for bit in (3, 2, 1, 0):
+            text += (f"let cel_bit = floor(cel_code / {2 ** bit})\n"
+                     f"let cel_code = cel_code - {2 ** bit} * cel_bit\n"
+                     f"let cel_level = cel_bit * {vdd}\n"
+                     f"alter @vtrim{bit}[dc] = $&cel_level\n")
+        text += ("let cel_go = time[length(time)-1] + 20p\n"
+                 "let cel_burst = cel_go + 0.25n\n"
                  "delete all\n"
                  f"alter @vgo[pulse] = [ 0 {vdd} $&cel_go 20p 20p 1 2 ]\n"
                  f"alter @vpclk_close[pulse] = [ 0 {vdd} $&cel_burst {PCLK_PULSE} {CLOSE_BURST} ]\n"
@@ -156,7 +179,7 @@ def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_la
 
 
 def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_probes=(),
-              max_step="5p", close_late=False, step=0.0):
+              max_step="5p", close_late=False, step=0.0, lock_freq=None, slope=None):
     if form == "behavioural":
         cells = (context.folder / "behavioural.sp").read_text()
         subckt = "cel_analog_behav"
@@ -170,19 +193,20 @@ def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_p
             + analog_instance(subckt)
             + cosim.logic_lines(library)
             + placement(context.vdd, fb_period, lead, count, data_file, probes, max_step, close_late,
-                        step)
+                        step, lock_freq, slope)
             + ".end\n")
 
 
 FIRST_REF = re.compile(r"^cel_first_ref\s*=\s*([-+0-9.eE]+)", re.M)
+TRIM = re.compile(r"^cel_delta\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def closed_run(context, form, library, folder, fb_period, lead, count, max_step, close_late=False,
-               step=0.0):
+               step=0.0, lock_freq=None, slope=None):
     """One closed-loop run from reset, with count reference cycles after the loop closes."""
     probes = TRANSISTOR_PROBES if form == "transistor" else []
     deck = loop_deck(context, form, library, fb_period, lead, count, "run.txt", probes, max_step,
-                     close_late, step)
+                     close_late, step, lock_freq, slope)
     text = spice.run(deck, folder, "run", 0.0)
     found = FIRST_REF.search(text)
     if not found:
@@ -192,6 +216,8 @@ def closed_run(context, form, library, folder, fb_period, lead, count, max_step,
     data = read_run(folder, "run.txt", probes)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise spice.SimulationError(f"{folder.name}: stopped at {data['time'][-1]:.4e} s of {stop:.4e} s")
+    trim = TRIM.search(text)
+    data["trim"] = int(round(float(trim.group(1)))) if trim else 0
     return data, first_ref, stop
 
 
@@ -303,6 +329,8 @@ def main():
     fit = dco.refine(context, fit, fine)
     slope = fit.lsb_hz(fine)
     kp_hz = kp * fit.kp_weight * slope
+    # pbb is high about half the time in lock, so the code sits half a proportional step low
+    lock_freq = target - kp_hz / 2
     print(f"operating point: band {band}, fine {fine}, {slope / target * 100:.4f} % of f a fine LSB,"
           f" kp unit {fit.kp_weight:.3f} fine LSB")
     print(f"proportional gain: {kp} kp units, {kp * fit.kp_weight:.2f} fine LSB")
@@ -326,29 +354,39 @@ def main():
     cpu_before = cpu_seconds()
     data, first_ref, stop = closed_run(context, "transistor", library, folder, fb_period, 0.0,
                                        TRANSISTOR_CYCLES, TRANSISTOR_MAX_STEP, True,
-                                       REFERENCE_STEP)
+                                       REFERENCE_STEP, lock_freq, slope)
     cpu_transistor = cpu_seconds() - cpu_before
     run = cycles(data, vdd, first_ref, TRANSISTOR_CYCLES, GAINS["SHIFT"], slope, "v(xa.ck)")
     save_cycles(folder, run)
-    save_step_response(folder, run, band, fine, kp)
-    if run["band"][0] != band or abs(run["fine"][0] - fine) > 2:
+    trimmed = fine + data["trim"]
+    save_step_response(folder, run, band, trimmed, kp)
+    if run["band"][0] != band or abs(run["fine"][0] - trimmed) > 2:
         raise spice.SimulationError(f"the loop closed on band {run['band'][0]}, fine {run['fine'][0]},"
-                                    f" not on the preset band {band}, fine {fine}")
+                                    f" not on the preset band {band}, fine {trimmed}")
 
     window = (run["ref"][0], run["ref"][-1])
     inside = (run["fb"] > window[0] - T_REF / 2) & (run["fb"] < window[1] + T_REF / 2)
     count = measure.count_errors(run["ck"], run["fb"][inside], N)
-    proportional, changes = measure.proportional_sign_errors(run["decision"], run["freq"],
-                                                             run["commanded"], kp_hz)
+    failures = []
+    try:
+        proportional, changes = measure.proportional_sign_errors(run["decision"], run["freq"],
+                                                                 run["commanded"], kp_hz)
+    except ValueError as error:
+        proportional, changes = None, 0
+        failures.append(f"lock_sign not measured: {error}")
     integral = measure.sign_errors(run["decision"], run["freq"] - run["commanded"], run["code"],
                                    run["slipped"], lag=3)
     power = measure.supply_power_mw(data["time"], data[PROBES["supply"]], vdd, *window)
 
     # reference spur over the limit cycle that follows the step's correction
-    begin = measure.limit_cycle_start(run["decision"], STEP_AFTER + 1)
-    clk_out = rising(data, "v(clk_out)", vdd)
-    stretch = (run["ref"][begin], run["ref"][-1])
-    spur = measure.ref_spur_dbc(clk_out[(clk_out > stretch[0]) & (clk_out < stretch[1])], F_REF)
+    try:
+        begin = measure.limit_cycle_start(run["decision"], STEP_AFTER + 1)
+        clk_out = rising(data, "v(clk_out)", vdd)
+        stretch = (run["ref"][begin], run["ref"][-1])
+        spur = measure.ref_spur_dbc(clk_out[(clk_out > stretch[0]) & (clk_out < stretch[1])], F_REF)
+    except ValueError as error:
+        spur = None
+        failures.append(f"reference spur not measured: {error}")
     steps = np.count_nonzero((data["time"] > run["ck"][0]) & (data["time"] < run["ck"][-1]))
     steps_per_period = steps / (run["ck"].size - 1)
 
@@ -374,16 +412,20 @@ def main():
               f" after cycle {STEP_AFTER}")
     print("transistor phase error (ps): " + " ".join(f"{error * 1e12:.1f}" for error in run["error"]))
     print("transistor decisions: " + "".join(str(int(value)) for value in run["decision"]))
+    print(f"transistor fine trim: {data['trim']:+d} LSB, closed on fine {trimmed}")
     print(f"first_phase_error_ps = {abs(run['error'][0]) * 1e12:.2f}")
     print(f"decision_changes = {changes}")
-    print(f"proportional_sign_errors = {proportional}")
+    if proportional is not None:
+        print(f"proportional_sign_errors = {proportional}")
     print(f"integral_sign_errors = {integral}")
     print(f"lock_cycles = {settled}")
     print(f"count_errors = {count}")
-    print(f"sign_errors = {proportional + integral}")
+    if proportional is not None:
+        print(f"sign_errors = {proportional + integral}")
     print(f"power_mw = {power:.4f}")
-    print(f"spur_stretch_cycles = {TRANSISTOR_CYCLES - begin}")
-    print(f"ref_spur_dbc = {spur:.2f}")
+    if spur is not None:
+        print(f"spur_stretch_cycles = {TRANSISTOR_CYCLES - begin}")
+        print(f"ref_spur_dbc = {spur:.2f}")
     print(f"steps_per_dco_period = {steps_per_period:.1f}")
     print(f"whole_run_estimate_min = {whole_estimate / 60:.1f}")
     print(f"cpu_fit_s = {cpu_fit:.0f}")
@@ -393,7 +435,9 @@ def main():
     if abs(run["error"][0]) > START_LIMIT:
         print(f"loop bench: the transistor run started {run['error'][0] * 1e12:.1f} ps from lock,"
               f" outside {START_LIMIT * 1e12:.0f} ps", file=sys.stderr)
-    return 0
+    for failure in failures:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -97,11 +97,13 @@ def test_every_net_into_the_logic_is_loaded():
 
 @pytest.mark.parametrize("close_late", [False, True])
 def test_placement_closes_then_places_the_reference(close_late):
-    text = loop.placement(VDD, 4e-9, 0.0, 12, "run.txt", ["v(a)"], "5p", close_late, 20e-12)
+    text = loop.placement(VDD, 4e-9, 0.0, 12, "run.txt", ["v(a)"], "5p", close_late, 20e-12,
+                          4e9, 2.8e6)
     closing = text.index("stop when v(xa.rstb)")
     assert text.index("alter @vgo[pulse]") < closing < text.index("alter @vref[pulse]")
     assert ("stop when v(n4_l)" in text) == close_late
     assert ("@vpclk_close" in text) == close_late
+    assert all((f"alter @vtrim{bit}[dc]" in text) == close_late for bit in range(4))
     assert text.count("alter @vref[pulse]") == 2
     assert "let cel_stepped = cel_start + 2.000000e-11" in text
 

@@ -12,12 +12,13 @@ module cel_loop_cosim
   parameter int SHIFT       = 184,
   parameter int GATE_MODE   = 0
 ) (
-  input  logic [7:0]  in,    // go rst_n pclk ref fb pbb slip_r_t slip_f_t
+  input  logic [11:0] in,    // trim[3:0] go rst_n pclk ref fb pbb slip_r_t slip_f_t
   output logic [23:0] out    // band fine dith kp n gate_en rstb lock ref_lost
 );
 
-  localparam int WRITES = 6;
+  localparam int WRITES = 7;
 
+  logic signed [3:0] trim;  // fine LSBs added to FINE in the write that go starts
   logic        go;
   logic        rst_n;
   logic        pclk;
@@ -47,7 +48,7 @@ module cel_loop_cosim
   logic        lock;
   logic        ref_lost;
 
-  assign {go, rst_n, pclk, ref_clk, fb, pbb, slip_r_t, slip_f_t} = in;
+  assign {trim, go, rst_n, pclk, ref_clk, fb, pbb, slip_r_t, slip_f_t} = in;
   assign out = {band, fine, dith, kp, n, gate_en, rstb, lock, ref_lost};
 
   // PRESET WRITES
@@ -59,6 +60,7 @@ module cel_loop_cosim
       3'd2:    {paddr, pwdata} = {ADDRESS_SHIFT, 32'(SHIFT)};
       3'd3:    {paddr, pwdata} = {ADDRESS_CODE, 16'd0, 8'(FINE), 8'(BAND)};
       3'd4:    {paddr, pwdata} = {ADDRESS_TARGET, 32'(N)};
+      3'd5:    {paddr, pwdata} = {ADDRESS_CODE, 16'd0, 8'(FINE) + 8'(trim), 8'(BAND)};
       default: {paddr, pwdata} = {ADDRESS_CONTROL, 29'd0, 1'(GATE_MODE), 2'b11};  // manual, enable
     endcase
   end
@@ -70,8 +72,8 @@ module cel_loop_cosim
     .rst_n_out(bus_rst_n)
   );
 
-  // The CONTROL write waits for go, so the loop can run open on the preset codes
-  // and be closed later by one short burst of pclk.
+  // The last CODE write and the CONTROL write wait for go, so the loop can run open
+  // on the preset codes, take a trimmed fine, and be closed by one later burst of pclk.
   cel_sync go_sync (
     .clk  (pclk),
     .rst_n(bus_rst_n),
@@ -85,7 +87,7 @@ module cel_loop_cosim
       psel <= 1'b0;
       penable <= 1'b0;
     end else if (!psel) begin
-      psel <= index < 3'(WRITES - 1) || (index == 3'(WRITES - 1) && go_synced);
+      psel <= index < 3'(WRITES - 2) || (index < 3'(WRITES) && go_synced);
     end else if (!penable) begin
       penable <= 1'b1;
     end else if (pready) begin

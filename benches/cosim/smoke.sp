@@ -17,11 +17,11 @@ Vgo go 0 {vdd}
 
 * LOGIC
 * pclk runs from ref
-Ain [go rst_n ref ref fb pbb slip_r_t slip_f_t]
-+ [d_go d_rst_n d_pclk d_ref d_fb d_pbb d_slip_r_t d_slip_f_t] to_logic
+Ain [0 0 0 0 go rst_n ref ref fb pbb slip_r_t slip_f_t]
++ [d_trim3 d_trim2 d_trim1 d_trim0 d_go d_rst_n d_pclk d_ref d_fb d_pbb d_slip_r_t d_slip_f_t] to_logic
 .model to_logic adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p
 
-Alogic [d_go d_rst_n d_pclk d_ref d_fb d_pbb d_slip_r_t d_slip_f_t]
+Alogic [d_trim3 d_trim2 d_trim1 d_trim0 d_go d_rst_n d_pclk d_ref d_fb d_pbb d_slip_r_t d_slip_f_t]
 + [d_band3 d_band2 d_band1 d_band0 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 + d_dith d_kp1 d_kp0 d_n4 d_n3 d_n2 d_n1 d_n0 d_gate_en d_rstb d_lock d_ref_lost] logic
 .model logic d_cosim simulation="./cel_loop_cosim.so" delay=20p

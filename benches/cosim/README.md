@@ -1,14 +1,14 @@
 # Co-simulation of the loop logic
 
-The loop decks run cel_logic inside ngspice through the XSPICE d_cosim model, with Verilator compiling the RTL into a shared library. cel_loop_cosim.sv wraps cel_logic for this. vlnggen reorders the ports of the top module, so the wrapper has exactly one input vector and one output vector. It also carries a small APB master that writes the presets after rst_n rises and then, once the input go is high, sets manual and enable, so the loop closes on the preset band and fine without a bus in the deck. Until go rises the loop runs open on the preset codes, which the loop bench uses to let the bank settle before it closes the loop. go passes a two-flop synchroniser on pclk, so pclk must run for a few cycles after go rises; the bench stops pclk between its bursts.
+The loop decks run cel_logic inside ngspice through the XSPICE d_cosim model, with Verilator compiling the RTL into a shared library. cel_loop_cosim.sv wraps cel_logic for this. vlnggen reorders the ports of the top module, so the wrapper has exactly one input vector and one output vector. It also carries a small APB master that writes the presets after rst_n rises and then, once the input go is high, writes CODE again with the trim and sets manual and enable, so the loop closes on the preset band and fine without a bus in the deck. Until go rises the loop runs open on the preset codes, which the loop bench uses to let the bank settle before it closes the loop. go passes a two-flop synchroniser on pclk, so pclk must run for a few cycles after go rises; the bench stops pclk between its bursts.
 
 ## Ports
 
-d_cosim maps the first node of each list to the most significant bit, so nodes are listed from bit 7 (inputs) or bit 23 (outputs) down.
+d_cosim maps the first node of each list to the most significant bit, so nodes are listed from bit 11 (inputs) or bit 23 (outputs) down. trim is a signed number of fine LSBs that the wrapper adds to FINE in a second CODE write, made with the CONTROL write once go is high; the loop bench sets it from the DCO period it measures with the loop open.
 
 | vector | bits, most significant first |
 |---|---|
-| in[7:0] | go, rst_n, pclk, ref, fb, pbb, slip_r_t, slip_f_t |
+| in[11:0] | trim[3:0], go, rst_n, pclk, ref, fb, pbb, slip_r_t, slip_f_t |
 | out[23:0] | band[3:0] (Gray code), fine[7:0], dith, kp[1:0], n[4:0], gate_en, rstb, lock, ref_lost |
 
 ## Parameters
@@ -41,11 +41,11 @@ The `--` keeps ngspice from reading Verilator's options as its own. vlnggen name
 Every bridge and the d_cosim instance are given their delays, because XSPICE defaults to 1 ns.
 
 ```
-Ain [go rst_n pclk ref fb pbb slip_r_t slip_f_t]
-+ [d_go d_rst_n d_pclk d_ref d_fb d_pbb d_slip_r_t d_slip_f_t] to_logic
+Ain [trim3 trim2 trim1 trim0 go rst_n pclk ref fb pbb slip_r_t slip_f_t]
++ [d_trim3 d_trim2 d_trim1 d_trim0 d_go d_rst_n d_pclk d_ref d_fb d_pbb d_slip_r_t d_slip_f_t] to_logic
 .model to_logic adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p
 
-Alogic [d_go d_rst_n d_pclk d_ref d_fb d_pbb d_slip_r_t d_slip_f_t]
+Alogic [d_trim3 d_trim2 d_trim1 d_trim0 d_go d_rst_n d_pclk d_ref d_fb d_pbb d_slip_r_t d_slip_f_t]
 + [d_band3 d_band2 d_band1 d_band0 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 + d_dith d_kp1 d_kp0 d_n4 d_n3 d_n2 d_n1 d_n0 d_gate_en d_rstb d_lock d_ref_lost] logic
 .model logic d_cosim simulation="./cel_loop_cosim.so" delay=20p
@@ -61,7 +61,7 @@ The library path is taken from the working folder, so ngspice must run where the
 
 ## Smoke test
 
-smoke.sp drives ref and pclk from one 250 MHz pulse and fb from a 248 MHz pulse. pbb stays high (ref led) until 400 ns and then alternates every two fb cycles, and slip_r_t toggles once at 600 ns. It needs no PDK models. Run it from the build folder:
+smoke.sp drives ref and pclk from one 250 MHz pulse and fb from a 248 MHz pulse, with trim tied to 0. pbb stays high (ref led) until 400 ns and then alternates every two fb cycles, and slip_r_t toggles once at 600 ns. It needs no PDK models. Run it from the build folder:
 
 ```
 cd build/cosim && printf 'set num_threads=1\nset norefvalue\n' > .spiceinit && ngspice -b ../../benches/cosim/smoke.sp
