@@ -4,18 +4,20 @@ At ff the closed-loop decks stopped with "Timestep too small", in the settling r
 
 ## Cause
 
-We reproduced the collapse on a 20 ns stretch of the ff settling deck (behavioural oscillator, cel_pfd and the kit buffers on transistors, logic through d_cosim). It is deterministic, at 15.839 ns, on the falling edge of fb, and ngspice names ref_in although the reference is idle. The waveforms of every time point show what happens. fb falls by 0.46 V within one 5 ps step, the output of the fb buffer (fb_d) overshoots to 0.76 V, and in the next step the solver cuts the step to 12 fs. After the cut the supply current of the buffers changes sign from step to step, as trapezoidal ringing does, and the buffer's output net settles at 9 to 14 V until the step is too small. ref_in is only the node that fails the convergence test first once the matrix has become that ill-conditioned.
+We reproduced the collapse on a 20 ns stretch of the ff settling deck (behavioural oscillator, cel_pfd and the kit buffers on transistors, logic through d_cosim). It is deterministic, at 15.839 ns, on a falling edge of fb, and ngspice names ref_in although the reference is idle. The waveforms at every time point show what happens. fb falls by 0.46 V within one 5 ps step, the output of the fb buffer (fb_d) overshoots to 0.76 V, and in the next step the solver cuts the step to 12 fs. After the cut the supply current of the buffers changes sign from step to step, as trapezoidal ringing does, and the buffer's output net sits at 9 to 14 V until the step is too small. ref_in is only the node that fails the convergence test first once the matrix is in that state.
 
-The logic is not needed for it. The same deck with the logic replaced by constant sources collapses at the first fb edge that falls within a step (4.15 ns), and so does a deck with cel_pfd removed as well. Removing the fb buffer (Xb_fb) makes it run clean to 60 ns, and so does keeping the buffer and putting 1 fF on its output. A lone BUFx2 with no load on its output, driven by a pulse, collapses at 52 ns at ff and runs clean with 1 fF. The same decks run clean at tt.
+The logic is not needed for it. The same deck with the logic replaced by constant sources collapses at the first fb edge that falls within a step (4.15 ns), and so does a deck with cel_pfd removed as well. Removing the fb buffer (Xb_fb) makes it run clean to 60 ns, and so does keeping the buffer and putting 1 fF on its output. A lone BUFx2 with nothing on its output, driven by a pulse, collapses at 52 ns at ff and runs clean with 1 fF. The same decks run clean at tt.
 
-The cause is therefore the load, or rather its absence. The nets from cel_analog into the logic (ref_d, fb_d, pbb_d, slip_r_t_d, slip_f_t_d) ended at adc_bridge inputs, which have no capacitance, so each buffer drove only the few attofarads of its own extracted output network through resistors of tens of milliohms. At -40 C on the fast corner the buffer swings such a net far faster than a picosecond step, and the first step that the solver has to cut turns into the ringing above. The operating point at ff shows the same fragility from the other side: without the 1e9 ohm shunt the matrix is singular at internal drain nodes of FinFETs that are off (doc/notes/ff_operating_point.md).
+The nets from cel_analog into the logic (ref_d, fb_d, pbb_d, slip_r_t_d, slip_f_t_d) ended at adc_bridge inputs, which have no capacitance. Each buffer therefore drove only the few attofarads of its own extracted output network, through resistors of tens of milliohms, and at -40 C on the fast corner it swings such a net far faster than a picosecond step. The operating point at ff shows the same fragility from the other side: without the 1e9 ohm shunt the matrix is singular at internal drain nodes of FinFETs that are off (doc/notes/ff_operating_point.md).
 
 ## Fix
 
-- The loop bench loads each net into the logic with a flip-flop pin of the kit (0.6 fF) and a wire (1 fF for each wire factor), as the logic would load it.
-- pclk runs in two bursts of 2 GHz instead of all the time: 60 cycles for the preset writes and their two crossings into the fb domain, and, in the transistor run, 12 cycles for the CONTROL write that closes the loop. The settling run then costs about 0.6 s of CPU a nanosecond at ff instead of 1.6 s.
-- The settling run lasts 80 reference cycles instead of 120.
+- The loop bench loads each net into the logic with a flip-flop pin of the kit (0.6 fF) and a wire (1 fF for each wire factor), as the logic will load it.
+- pclk runs in bursts of 2 GHz instead of all the time: 60 cycles for the preset writes and their crossings into the fb domain, and, in the transistor run, 40 cycles for the writes that close the loop.
+- The loop decks run at a 3 ps maximum step at every corner.
+
+With the load, the ff settling deck runs past 15.839 ns. At a 5 ps step it still collapsed, later and with the cause unrecorded, just after a reference edge and the detector's decision, once at 42.8 ns and once at 86.8 ns. At a 10 ps step it collapsed at the first pclk edge (0.26 ns). At 3 ps the whole ff settling run went through and locked. We did not find what sets the remaining 5 ps failures, so the settling run keeps the 3 ps step; with pclk stopped it costs about 0.8 s of CPU a nanosecond at ff.
 
 ## What did not cure it
 
-These settings were tried on the same short deck before the load was found, and only moved the collapse: hysteresis on the adc_bridge, adc_bridge delays from 10 fs to 20 ps, a d_cosim delay of 100 ps, dac_bridge ramps of 50 ps, 10 fF on ref_in, a 1 kohm reference source, `method=gear`, `maxord=1`, `xmu=0.4`, `itl4=100`, the Sparse solver instead of KLU, and `cshunt` of 0.1, 1 and 10 aF on every node. A behavioural fb with slower edges (25 ps, through 1 kohm) ran through but made cel_pfd report a slip in every cycle, so the behavioural fb keeps its fast edge.
+These settings were tried on the short deck before the load was found, and only moved the collapse: hysteresis on the adc_bridge (0.4 to 0.6 of vdd), adc_bridge delays from 10 fs to 20 ps, a d_cosim delay of 100 ps, dac_bridge ramps of 50 ps, 10 fF on ref_in, a 1 kohm reference source, `method=gear`, `maxord=1`, `xmu=0.4`, `itl4=100`, the Sparse solver instead of KLU, and `cshunt` of 0.1, 1, 10 and 100 aF on every node. 100 aF also made cel_pfd flag a slip early in the settling run. A behavioural fb with 12 or 25 ps edges reaching the net through 1 kohm ran through at 5 ps, but cel_pfd then flagged a slip in every cycle and the loop did not lock, so the behavioural fb keeps its fast edge.
