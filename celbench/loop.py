@@ -374,6 +374,8 @@ def main():
     except ValueError as error:
         proportional, changes = None, 0
         failures.append(f"lock_sign not measured: {error}")
+    code_steps, code_checked = measure.code_step_errors(run["decision"], run["freq"],
+                                                        run["commanded"])
     integral = measure.sign_errors(run["decision"], run["freq"] - run["commanded"], run["code"],
                                    run["slipped"], lag=3)
     power = measure.supply_power_mw(data["time"], data[PROBES["supply"]], vdd, *window)
@@ -417,11 +419,12 @@ def main():
     print(f"decision_changes = {changes}")
     if proportional is not None:
         print(f"proportional_sign_errors = {proportional}")
+    print(f"code_step_errors = {code_steps} of {code_checked} code steps")
     print(f"integral_sign_errors = {integral}")
     print(f"lock_cycles = {settled}")
     print(f"count_errors = {count}")
     if proportional is not None:
-        print(f"sign_errors = {proportional + integral}")
+        print(f"sign_errors = {proportional + code_steps + integral}")
     print(f"power_mw = {power:.4f}")
     if spur is not None:
         print(f"spur_stretch_cycles = {TRANSISTOR_CYCLES - begin}")

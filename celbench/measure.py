@@ -315,3 +315,24 @@ def limit_cycle_start(decision, start=0, longest=3, cycles=4):
     if decision.size - begin < cycles or np.all(decision[begin:] == decision[begin]):
         raise ValueError(f"no limit cycle of {cycles} cycles from cycle {start} on")
     return int(begin)
+
+
+def code_step_errors(decision, freq, commanded, share=0.5):
+    """Integrator steps that the DCO's measured frequency did not follow.
+
+    In cycles with no change of decision, pbb holds still, so a step of the code's
+    frequency (commanded, from the logic's fine and dither) must show in the
+    measured freq with its sign and at least share of its size. Returns (wrong,
+    checked).
+    """
+    _cycles(decision, freq, commanded)
+    decision = _flags(decision, "decision").astype(int)
+    freq = _vector(freq, "freq")
+    commanded = _vector(commanded, "commanded")
+    if not 0 < share <= 1:
+        raise ValueError("share must lie in (0, 1]")
+
+    asked = np.diff(commanded)
+    checked = (np.diff(decision) == 0) & (asked != 0)
+    followed = np.diff(freq) * np.sign(asked) >= share * np.abs(asked)
+    return int(np.count_nonzero(checked & ~followed)), int(np.count_nonzero(checked))

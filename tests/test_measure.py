@@ -333,6 +333,43 @@ def test_proportional_sign_rejects():
         measure.proportional_sign_errors(decision, freq, commanded, -KP_HZ)
 
 
+def code_record():
+    decision = np.array([1, 1, 1, 0, 0, 0, 1, 1, 0, 0, 0, 0])
+    commanded = 4e9 + 2.8e6 * np.array([0, 1, 1, 2, 2, 1, 1, 2, 2, 1, 0, 0])
+    freq = commanded + 3.6e6 * decision + 20e3
+    return decision, freq, commanded
+
+
+def test_code_steps_followed():
+    assert measure.code_step_errors(*code_record()) == (0, 5)
+
+
+@pytest.mark.parametrize("cycle", [1, 5])
+def test_code_step_reversed_in_either_direction(cycle):
+    decision, freq, commanded = code_record()
+    freq[cycle:] -= 2 * (commanded[cycle] - commanded[cycle - 1])
+    assert measure.code_step_errors(decision, freq, commanded)[0] == 1
+
+
+def test_code_step_inverted_bit_and_dead_code():
+    decision, freq, commanded = code_record()
+    inverted = 2 * commanded[0] - commanded + 3.6e6 * decision
+    assert measure.code_step_errors(decision, inverted, commanded) == (5, 5)
+    assert measure.code_step_errors(decision, 4e9 + 3.6e6 * decision, commanded) == (5, 5)
+    assert measure.code_step_errors(decision, commanded[0] + 0.4 * (commanded - commanded[0])
+                                    + 3.6e6 * decision, commanded) == (5, 5)
+
+
+def test_code_step_rejects():
+    decision, freq, commanded = code_record()
+    with pytest.raises(ValueError, match="equal length"):
+        measure.code_step_errors(decision[:-1], freq, commanded)
+    with pytest.raises(ValueError, match="0 and 1"):
+        measure.code_step_errors(decision + 1, freq, commanded)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.code_step_errors(decision, freq, commanded * np.nan)
+
+
 @pytest.mark.parametrize("decision, start, expected", [
     ([1, 1, 1, 1, 1, 0, 1, 0, 0, 1], 0, 5),
     ([0, 1, 0, 1, 1, 1, 1, 0, 1, 1, 0], 0, 7),
