@@ -26,7 +26,7 @@ PRESET_BURST = 60         # pclk cycles for the preset writes and their two cros
 CLOSE_BURST = 40          # pclk cycles for the trimmed CODE write and the CONTROL write
 SETTLE_MAX_STEP = "3p"
 TRANSISTOR_MAX_STEP = "3p"
-OPEN_SETTLE = 13e-9       # open loop on the preset codes, bank settled and one period measured
+OPEN_SETTLE = 9.5e-9      # open loop on the preset codes, bank settled and one period measured
 GAINS = {"KI": 8, "KF": 12, "SHIFT": 184, "LOCK_WINDOW": LOCK_WINDOW, "N": N}
 PROPORTIONAL_LSB = 1.3  # proportional step aimed for, in fine LSBs
 
@@ -91,12 +91,23 @@ def analog_instance(subckt):
             f" rstb_l ref_d fb_d pbb_d slip_r_t_d slip_f_t_d clk_out {subckt}\n")
 
 
+def code_arrival(band, fine, reset_band=8, reset_fine=128):
+    """A logic output bit whose change shows that the preset codes reached the DCO, and its new level."""
+    before = [(f"band{bit}_l", (dco.gray(reset_band) >> bit) & 1) for bit in range(4)]
+    before += [(f"fine{bit}_l", (reset_fine >> bit) & 1) for bit in range(8)]
+    after = [(dco.gray(band) >> bit) & 1 for bit in range(4)] + [(fine >> bit) & 1 for bit in range(8)]
+    for (net, old), new in zip(before, after):
+        if old != new:
+            return net, bool(new)
+    raise ValueError(f"band {band}, fine {fine} equal the reset codes, so their arrival cannot be seen")
+
+
 def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_late=False, step=0.0,
-              lock_freq=None, slope=None):
+              lock_freq=None, slope=None, arrival=None):
     """Control block that closes the loop and places the reference while the run is stopped.
 
-    With close_late the loop first runs open: the run stops when N reaches the
-    logic's output, which crosses with the preset codes, runs on for OPEN_SETTLE and
+    With close_late the loop first runs open: the run stops when the arrival bit
+    (net, new level) shows the preset codes at the logic's output, runs on for OPEN_SETTLE and
     measures the last fb period, when the bank has settled on the preset band. The
     fine code that puts the DCO at lock_freq, at slope Hz a fine LSB, goes to the
     trim inputs (-8 to 7 LSB), and go rises with a burst of pclk: the trimmed CODE
@@ -116,7 +127,8 @@ def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_la
     half = vdd / 2
     text = ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
     if close_late:
-        text += (f"stop when v(n4_l) > {half:.4f}\n"
+        net, high = arrival
+        text += (f"stop when v({net}) {'>' if high else '<'} {half:.4f}\n"
                  f"tran 10p 1u 0 {max_step}\n"
                  "let cel_codes = time[length(time)-1]\n"
                  f"let cel_measure = cel_codes + {OPEN_SETTLE:.6e}\n"
@@ -179,7 +191,7 @@ def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_la
 
 
 def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_probes=(),
-              max_step="5p", close_late=False, step=0.0, lock_freq=None, slope=None):
+              max_step="5p", close_late=False, step=0.0, lock_freq=None, slope=None, arrival=None):
     if form == "behavioural":
         cells = (context.folder / "behavioural.sp").read_text()
         subckt = "cel_analog_behav"
@@ -193,7 +205,7 @@ def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_p
             + analog_instance(subckt)
             + cosim.logic_lines(library)
             + placement(context.vdd, fb_period, lead, count, data_file, probes, max_step, close_late,
-                        step, lock_freq, slope)
+                        step, lock_freq, slope, arrival)
             + ".end\n")
 
 
@@ -202,11 +214,11 @@ TRIM = re.compile(r"^cel_delta\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def closed_run(context, form, library, folder, fb_period, lead, count, max_step, close_late=False,
-               step=0.0, lock_freq=None, slope=None):
+               step=0.0, lock_freq=None, slope=None, arrival=None):
     """One closed-loop run from reset, with count reference cycles after the loop closes."""
     probes = TRANSISTOR_PROBES if form == "transistor" else []
     deck = loop_deck(context, form, library, fb_period, lead, count, "run.txt", probes, max_step,
-                     close_late, step, lock_freq, slope)
+                     close_late, step, lock_freq, slope, arrival)
     text = spice.run(deck, folder, "run", 0.0)
     found = FIRST_REF.search(text)
     if not found:
@@ -354,7 +366,7 @@ def main():
     cpu_before = cpu_seconds()
     data, first_ref, stop = closed_run(context, "transistor", library, folder, fb_period, 0.0,
                                        TRANSISTOR_CYCLES, TRANSISTOR_MAX_STEP, True,
-                                       REFERENCE_STEP, lock_freq, slope)
+                                       REFERENCE_STEP, lock_freq, slope, code_arrival(band, fine))
     cpu_transistor = cpu_seconds() - cpu_before
     run = cycles(data, vdd, first_ref, TRANSISTOR_CYCLES, GAINS["SHIFT"], slope, "v(xa.ck)")
     save_cycles(folder, run)

@@ -98,10 +98,10 @@ def test_every_net_into_the_logic_is_loaded():
 @pytest.mark.parametrize("close_late", [False, True])
 def test_placement_closes_then_places_the_reference(close_late):
     text = loop.placement(VDD, 4e-9, 0.0, 12, "run.txt", ["v(a)"], "5p", close_late, 20e-12,
-                          4e9, 2.8e6)
+                          4e9, 2.8e6, ("band1_l", False))
     closing = text.index("stop when v(xa.rstb)")
     assert text.index("alter @vgo[pulse]") < closing < text.index("alter @vref[pulse]")
-    assert ("stop when v(n4_l)" in text) == close_late
+    assert ("stop when v(band1_l) < 0.3500" in text) == close_late
     assert ("@vpclk_close" in text) == close_late
     assert all((f"alter @vtrim{bit}[dc]" in text) == close_late for bit in range(4))
     assert text.count("alter @vref[pulse]") == 2
@@ -133,3 +133,16 @@ def test_step_response_rejects_bad_records(tmp_path, edit):
     path.write_text("{ not json" if edit == "garble" else json.dumps(record))
     with pytest.raises(ValueError):
         loop.step_response(tmp_path)
+
+
+@pytest.mark.parametrize("band, fine, expected", [
+    (10, 139, ("band0_l", True)), (12, 156, ("band1_l", True)), (9, 95, ("band0_l", True)),
+    (8, 139, ("fine0_l", True)), (8, 120, ("fine3_l", True)), (0, 128, ("band2_l", False)),
+])
+def test_code_arrival_bit(band, fine, expected):
+    assert loop.code_arrival(band, fine) == expected
+
+
+def test_code_arrival_of_the_reset_codes_fails():
+    with pytest.raises(ValueError):
+        loop.code_arrival(8, 128)

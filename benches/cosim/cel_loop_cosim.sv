@@ -16,7 +16,7 @@ module cel_loop_cosim
   output logic [23:0] out    // band fine dith kp n gate_en rstb lock ref_lost
 );
 
-  localparam int WRITES = 7;
+  localparam int WRITES = 8;
 
   logic signed [3:0] trim;  // fine LSBs added to FINE in the write that go starts
   logic        go;
@@ -30,7 +30,7 @@ module cel_loop_cosim
 
   logic        bus_rst_n;
   logic        go_synced;
-  logic [2:0]  index;
+  logic [3:0]  index;
   logic        psel;
   logic        penable;
   logic [7:0]  paddr;
@@ -54,13 +54,15 @@ module cel_loop_cosim
   // PRESET WRITES
   always_comb begin
     case (index)
-      // N last, so fb runs at the reset N, twice as fast, while the fields cross
-      3'd0:    {paddr, pwdata} = {ADDRESS_GAIN, 8'd0, 8'(KF), 8'(KI), 8'(KP)};
-      3'd1:    {paddr, pwdata} = {ADDRESS_LOCK, 32'(LOCK_WINDOW)};
-      3'd2:    {paddr, pwdata} = {ADDRESS_SHIFT, 32'(SHIFT)};
-      3'd3:    {paddr, pwdata} = {ADDRESS_CODE, 16'd0, 8'(FINE), 8'(BAND)};
-      3'd4:    {paddr, pwdata} = {ADDRESS_TARGET, 32'(N)};
-      3'd5:    {paddr, pwdata} = {ADDRESS_CODE, 16'd0, 8'(FINE) + 8'(trim), 8'(BAND)};
+      // N after the codes, so fb runs at the reset N, twice as fast, while the fields cross
+      4'd0:    {paddr, pwdata} = {ADDRESS_GAIN, 8'd0, 8'(KF), 8'(KI), 8'(KP)};
+      4'd1:    {paddr, pwdata} = {ADDRESS_LOCK, 32'(LOCK_WINDOW)};
+      4'd2:    {paddr, pwdata} = {ADDRESS_SHIFT, 32'(SHIFT)};
+      4'd3:    {paddr, pwdata} = {ADDRESS_CODE, 16'd0, 8'(FINE), 8'(BAND)};
+      4'd4:    {paddr, pwdata} = {ADDRESS_TARGET, 32'(N)};
+      // manual alone makes the integrator drive the DCO with CODE while the loop is open
+      4'd5:    {paddr, pwdata} = {ADDRESS_CONTROL, 29'd0, 1'(GATE_MODE), 2'b10};
+      4'd6:    {paddr, pwdata} = {ADDRESS_CODE, 16'd0, 8'(FINE) + 8'(trim), 8'(BAND)};
       default: {paddr, pwdata} = {ADDRESS_CONTROL, 29'd0, 1'(GATE_MODE), 2'b11};  // manual, enable
     endcase
   end
@@ -83,16 +85,16 @@ module cel_loop_cosim
 
   always_ff @(posedge pclk or negedge bus_rst_n) begin
     if (!bus_rst_n) begin
-      index <= 3'd0;
+      index <= 4'd0;
       psel <= 1'b0;
       penable <= 1'b0;
     end else if (!psel) begin
-      psel <= index < 3'(WRITES - 2) || (index < 3'(WRITES) && go_synced);
+      psel <= index < 4'(WRITES - 2) || (index < 4'(WRITES) && go_synced);
     end else if (!penable) begin
       penable <= 1'b1;
     end else if (pready) begin
       if (pslverr) $display("cel_loop_cosim: preset write to 0x%02h refused", paddr);
-      index <= index + 3'd1;
+      index <= index + 4'd1;
       psel <= 1'b0;
       penable <= 1'b0;
     end
