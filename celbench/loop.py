@@ -226,7 +226,8 @@ def closed_run(context, form, library, folder, fb_period, lead, count, max_step,
     first_ref = float(found.group(1))
     stop = first_ref + (count + 0.5) * T_REF
     data = read_run(folder, "run.txt", probes)
-    if data["time"][-1] < stop * (1 - 1e-6):
+    # $& prints cel_end to six digits, so the run may stop up to a picosecond short
+    if data["time"][-1] < stop - 1e-12:
         raise spice.SimulationError(f"{folder.name}: stopped at {data['time'][-1]:.4e} s of {stop:.4e} s")
     trim = TRIM.search(text)
     data["trim"] = int(round(float(trim.group(1)))) if trim else 0
