@@ -274,6 +274,119 @@ def test_sign_errors_rejects():
         measure.sign_errors(decision, freq, code, slipped, lag=0)
 
 
+# TRANSISTOR RESPONSE
+
+KP_HZ = 3e6
+
+
+def transistor_record():
+    decision = np.array([1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1])
+    commanded = 4e9 + 1e6 * np.cumsum(2 * decision - 1)
+    freq = commanded + 50e3 + KP_HZ * decision
+    return decision, freq, commanded
+
+
+def test_proportional_sign_clean_record():
+    decision, freq, commanded = transistor_record()
+    assert measure.proportional_sign_errors(decision, freq, commanded, KP_HZ) == (0, 8)
+
+
+@pytest.mark.parametrize("cycle, step", [(3, -KP_HZ), (4, KP_HZ)])
+def test_proportional_sign_one_step_reversed(cycle, step):
+    decision, freq, commanded = transistor_record()
+    freq[cycle:] += step - KP_HZ * (decision[cycle] - decision[cycle - 1])
+    assert measure.proportional_sign_errors(decision, freq, commanded, KP_HZ)[0] == 1
+
+
+def test_proportional_sign_reversed_dead_or_half_path():
+    decision, freq, commanded = transistor_record()
+    assert measure.proportional_sign_errors(decision, commanded - KP_HZ * decision, commanded,
+                                            KP_HZ) == (8, 8)
+    assert measure.proportional_sign_errors(decision, commanded, commanded, KP_HZ) == (8, 8)
+    assert measure.proportional_sign_errors(decision, commanded + 0.4 * KP_HZ * decision, commanded,
+                                            KP_HZ) == (8, 8)
+    assert measure.proportional_sign_errors(decision, commanded + 0.6 * KP_HZ * decision, commanded,
+                                            KP_HZ) == (0, 8)
+
+
+def test_proportional_sign_commanded_code_removed():
+    # the code steps against the proportional step, twice its size, at every change
+    decision, freq, commanded = transistor_record()
+    commanded = commanded - 2 * KP_HZ * decision
+    freq = commanded + KP_HZ * decision
+    assert measure.proportional_sign_errors(decision, freq, commanded, KP_HZ) == (0, 8)
+    assert measure.proportional_sign_errors(decision, freq, commanded + 2 * KP_HZ * decision,
+                                            KP_HZ)[0] == 8
+
+
+def test_proportional_sign_rejects():
+    decision, freq, commanded = transistor_record()
+    with pytest.raises(ValueError, match="no decision change"):
+        measure.proportional_sign_errors(np.ones(12, dtype=int), freq, commanded, KP_HZ)
+    with pytest.raises(ValueError, match="equal length"):
+        measure.proportional_sign_errors(decision, freq[:-1], commanded, KP_HZ)
+    with pytest.raises(ValueError, match="0 and 1"):
+        measure.proportional_sign_errors(2 * decision, freq, commanded, KP_HZ)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.proportional_sign_errors(decision, freq * np.nan, commanded, KP_HZ)
+    with pytest.raises(ValueError, match="step_hz"):
+        measure.proportional_sign_errors(decision, freq, commanded, -KP_HZ)
+
+
+def code_record():
+    decision = np.array([1, 1, 1, 0, 0, 0, 1, 1, 0, 0, 0, 0])
+    commanded = 4e9 + 2.8e6 * np.array([0, 1, 1, 2, 2, 1, 1, 2, 2, 1, 0, 0])
+    freq = commanded + 3.6e6 * decision + 20e3
+    return decision, freq, commanded
+
+
+def test_code_steps_followed():
+    assert measure.code_step_errors(*code_record()) == (0, 5)
+
+
+@pytest.mark.parametrize("cycle", [1, 5])
+def test_code_step_reversed_in_either_direction(cycle):
+    decision, freq, commanded = code_record()
+    freq[cycle:] -= 2 * (commanded[cycle] - commanded[cycle - 1])
+    assert measure.code_step_errors(decision, freq, commanded)[0] == 1
+
+
+def test_code_step_inverted_bit_and_dead_code():
+    decision, freq, commanded = code_record()
+    inverted = 2 * commanded[0] - commanded + 3.6e6 * decision
+    assert measure.code_step_errors(decision, inverted, commanded) == (5, 5)
+    assert measure.code_step_errors(decision, 4e9 + 3.6e6 * decision, commanded) == (5, 5)
+    assert measure.code_step_errors(decision, commanded[0] + 0.4 * (commanded - commanded[0])
+                                    + 3.6e6 * decision, commanded) == (5, 5)
+
+
+def test_code_step_rejects():
+    decision, freq, commanded = code_record()
+    with pytest.raises(ValueError, match="equal length"):
+        measure.code_step_errors(decision[:-1], freq, commanded)
+    with pytest.raises(ValueError, match="0 and 1"):
+        measure.code_step_errors(decision + 1, freq, commanded)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.code_step_errors(decision, freq, commanded * np.nan)
+
+
+@pytest.mark.parametrize("decision, start, expected", [
+    ([1, 1, 1, 1, 1, 0, 1, 0, 0, 1], 0, 5),
+    ([0, 1, 0, 1, 1, 1, 1, 0, 1, 1, 0], 0, 7),
+    ([1, 0, 0, 1, 0, 1, 1, 0], 2, 2),
+    ([0, 0, 0, 0, 1, 1, 0, 1, 0], 0, 4),
+])
+def test_limit_cycle_start(decision, start, expected):
+    assert measure.limit_cycle_start(decision, start) == expected
+
+
+@pytest.mark.parametrize("decision", [[1, 1, 1, 1, 1, 1, 1, 1], [1, 0, 1, 1, 1, 1, 0, 1, 0],
+                                      [1, 0, 2, 0, 1, 0]])
+def test_limit_cycle_start_rejects(decision):
+    with pytest.raises(ValueError):
+        measure.limit_cycle_start(decision)
+
+
 @pytest.mark.parametrize("values, expected", [
     ([5, 3, 0.5, -0.2, 0.1], 2),
     ([0.1, 5, 0.2, 0.1], 2),
