@@ -9,7 +9,7 @@ module cel_loop_cosim
   parameter int KI          = 16,
   parameter int KF          = 12,
   parameter int LOCK_WINDOW = 64,
-  parameter int SHIFT       = 184,
+  parameter int SHIFT       = 161,
   parameter int GATE_MODE   = 0
 ) (
   input  logic [11:0] in,    // trim[3:0] go rst_n pclk ref fb pbb slip_r_t slip_f_t

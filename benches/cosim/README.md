@@ -21,7 +21,7 @@ Verilator fixes parameters at build time, so every preset set is its own library
 | N | TARGET target_n | 16 |
 | KP, KI, KF | GAIN kp, ki, kf | 1, 16, 12 |
 | LOCK_WINDOW | LOCK lock_window | 64 |
-| SHIFT | SHIFT shift | 184 |
+| SHIFT | SHIFT shift | 161 |
 | GATE_MODE | CONTROL gate_mode | 0 |
 
 A refused preset is reported on standard output by the wrapper.
