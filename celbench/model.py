@@ -29,7 +29,7 @@ OPEN_NS = 400.0            # preset held with the loop open before a manual star
 CONTROL, TARGET, SLEW, GAIN, LOCK, SHIFT, CODE, STATUS = range(0, 0x20, 4)
 ENABLE, MANUAL = 1, 2
 SLEW_1US = 250
-RESET_GAINS = {"kp": 3, "ki": 8, "kf": 12}
+RESET_GAINS = {"kp": 3, "ki": 16, "kf": 12}
 
 # LIMITS OF THE SPECIFICATION AND CASES
 RAMP_MIN_PCT = 97.0

@@ -48,7 +48,7 @@ package cel_common_pkg;
     TARGET_N_RESET,
     SLEW_RESET,
     2'd3,      // kp
-    8'd8,      // ki
+    8'd16,     // ki
     8'd12,     // kf
     2'd1,      // kp_track
     8'd64,     // lock_window

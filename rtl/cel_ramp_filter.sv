@@ -21,6 +21,7 @@ module cel_ramp_filter
   localparam logic [3:0] QUIET_CYCLES = 4'(LOCK_WINDOW_MIN);
 
   logic [15:0]        count;
+  logic [3:0]         frozen_cycles;
   logic               due;
   logic               going_up;
   logic [4:0]         n_next;
@@ -43,7 +44,9 @@ module cel_ramp_filter
   endfunction
 
   // STEP TIMING
-  // A count restarts at every step, while frozen and while n sits on the target, so steps are never closer than slew.
+  // A count restarts at every step, while n sits on the target and once a freeze has lasted 8 cycles, so steps are
+  // never closer than slew. A shorter freeze (a missing edge, or an fb-faster slip while a step is acquired) only
+  // holds the count, because restarting it there stalls a downward ramp whose steps slip.
   assign due = {1'b0, count} + 17'd1 >= {1'b0, slew};
   assign going_up = target_n > n;
   assign n_next = going_up ? n + 5'd1 : n - 5'd1;
@@ -83,17 +86,23 @@ module cel_ramp_filter
     if (!rst_n) begin
       n <= TARGET_N_RESET;
       count <= 16'd0;
+      frozen_cycles <= 4'd0;
       step <= 1'b0;
       feed_forward <= 20'sd0;
     end else begin
       step <= stepping;
       feed_forward <= stepping ? predicted : 20'sd0;
 
+      if (!frozen) frozen_cycles <= 4'd0;
+      else if (frozen_cycles != 4'd8) frozen_cycles <= frozen_cycles + 4'd1;
+
       if (!run) begin
         n <= target_n;
         count <= 16'd0;
-      end else if (frozen || n == target_n) begin
+      end else if (n == target_n || (frozen && frozen_cycles == 4'd8)) begin
         count <= 16'd0;
+      end else if (frozen) begin
+        count <= count;
       end else if (due) begin
         n <= n_next;
         count <= 16'd0;

@@ -14,7 +14,7 @@ void cel_attach(cel_t *t, cel_read_fn read, cel_write_fn write, cel_wait_fn wait
 
     /* reset values of the register block */
     t->kp = 3;
-    t->ki = 8;
+    t->ki = 16;
     t->kf = 12;
     t->kp_track = 1;
     t->lock_window = 64;

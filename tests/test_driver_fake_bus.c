@@ -103,7 +103,7 @@ static void init_sequence(void)
     fake.registers[CEL_TARGET >> 2] = 12;
     CHECK(cel_init(&t) == CEL_OK);
     CHECK(fake.write_count == 5);
-    CHECK(fake.writes[0].offset == CEL_GAIN && fake.writes[0].value == 0x000C0803u);
+    CHECK(fake.writes[0].offset == CEL_GAIN && fake.writes[0].value == 0x000C1003u);
     CHECK(fake.writes[1].offset == CEL_TRACK && fake.writes[1].value == 1u);
     CHECK(fake.writes[2].offset == CEL_LOCK && fake.writes[2].value == 64u);
     CHECK(fake.writes[3].offset == CEL_STATUS && fake.writes[3].value == 0x6u);

@@ -233,7 +233,7 @@ module tb_cel_ramp_filter;
     target_n = 5'd16;
     cycles(9);
     frozen = 1'b1;
-    cycles(7);
+    cycles(12);
     if (n != 5'd10) fail($sformatf("frozen: n %0d, expected 10", n));
     frozen = 1'b0;
     resume = cycle + 1;
@@ -247,8 +247,26 @@ module tb_cel_ramp_filter;
           fail($sformatf("freeze: step %0d at %0d after resume, expected %0d", k, step_cycle[k] - resume,
                          3 + 4 * (k - 2)));
     end
-    $display("freeze: n held at 10 for 7 cycles, first step after resume at cycle %0d of the restarted count",
+    $display("freeze: n held at 10 for 12 cycles, first step after resume at cycle %0d of the restarted count",
              step_cycle.size() > 2 ? step_cycle[2] - resume + 1 : -1);
+
+    // SHORT FREEZE HOLDS THE COUNT
+    reset_to(8);
+    slew = 16'd4;
+    start = cycle + 1;
+    target_n = 5'd16;
+    cycles(9);
+    frozen = 1'b1;
+    cycles(2);
+    if (n != 5'd10) fail($sformatf("short freeze: n %0d, expected 10", n));
+    frozen = 1'b0;
+    resume = cycle + 1;
+    cycles(40);
+    if (step_cycle.size() != 8) fail($sformatf("short freeze: %0d steps", step_cycle.size()));
+    else if (step_cycle[2] - resume >= 3)
+      fail($sformatf("short freeze: first step %0d cycles after resume, so the count restarted", step_cycle[2] - resume));
+    $display("short freeze: first step %0d cycles after resume, the count held",
+             step_cycle.size() > 2 ? step_cycle[2] - resume : -1);
 
     if (failures == 0) $display("PASS tb_cel_ramp_filter");
     else $display("FAIL tb_cel_ramp_filter: %0d failures", failures);

@@ -1,6 +1,6 @@
 # Driver and bring-up
 
-The driver in `cel.c` programs the loop's register block (doc/registers.md) through three bus functions that the caller supplies in `cel_t`: a 32-bit read and a 32-bit write at a register offset, and a wait of a number of bus cycles. The same code therefore runs in the Verilator harness, on a fake bus in the unit tests, or on a real bus. `cel_attach` fills the handle with the bus, the bus clock in MHz and the register block's reset values for the loop settings (kp 3, ki 8, kf 12, kp_track 1), which the caller may change before `cel_init`.
+The driver in `cel.c` programs the loop's register block (doc/registers.md) through three bus functions that the caller supplies in `cel_t`: a 32-bit read and a 32-bit write at a register offset, and a wait of a number of bus cycles. The same code therefore runs in the Verilator harness, on a fake bus in the unit tests, or on a real bus. `cel_attach` fills the handle with the bus, the bus clock in MHz and the register block's reset values for the loop settings (kp 3, ki 16, kf 12, kp_track 1), which the caller may change before `cel_init`.
 
 It is built with gcc, `-std=c11 -Wall -Wextra -Werror`.
 

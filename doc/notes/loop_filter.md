@@ -80,3 +80,11 @@ rstb changes on the falling edge of fb, so the detector is released half an fb c
 ## Several ref slips in one fb cycle
 
 When fb runs below half the reference, one fb cycle can hold several ref-faster slips, and the slip toggle, sampled once a cycle, shows only their parity. The monitor reads the same Gray count through cel_ref_count's two rising-edge flops, which line up with the toggle's synchroniser. k ref edges in one fb cycle are k - 1 slips, so for k of 3 or more the even part of k - 1 is added to the toggle's slip. A toggle that falls within the detector's delay of an fb edge can still land in the next cycle, so in this regime a pair may be counted one cycle late or, rarely, twice; either only speeds the pull-in. With fb at 100 MHz against 250 MHz the testbench counts 150 slips applied for 150 made.
+
+## Gains on the resized DCO
+
+The gains above were chosen on the first DCO, whose fine LSB was about 0.087 % of f. The resized DCO has an LSB near 0.05 % and a kp unit of about 0.42 LSB, so the same register values give about half the integral rate and half the proportional step in hertz. With ki 8 the model at tt (parameters fitted by the blocks bench on the resized DCO) slipped 110 times in the band-edge drift and the ramp did not finish its way down. With ki 16 the band-edge drift passes with no slip, the ramp's shortest period is 99.60 % and the bandwidth is 12.2 MHz, so the reset value of ki is now 16. kf stays 12 (0.6 % of f a slip), because kf 20 slowed the cold start to 5.9 us.
+
+The cold start is still over 3 us at tt (3.27 us at N = 16) and does not lock within 6 us with the DCO 10 % high. The proportional step is the limit: kp 3 is the largest the two kp bits give, and on the resized DCO it moves f by only about 0.063 %. Wider kp units in cel_dco are the next step.
+
+The ramp filter's slew count used to restart at every cycle the reference monitor held. On a downward ramp every step acquires through fb-faster slips, each of which holds the loop for a cycle or two, so the count kept restarting and the ramp stalled at N = 10. The count is now held through a short freeze and restarts only once a freeze has lasted 8 cycles, which only a loss of reference does.
