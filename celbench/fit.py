@@ -172,6 +172,10 @@ def pfd_deck(context, skews, data_file):
                   + "Cw_ref ref 0 {1f*wires}\nCw_fb fb 0 {1f*wires}\nCw_pbb pbb 0 {1f*wires}\n"
                   + "Cw_slip_r slip_r_t 0 {1f*wires}\nCw_slip_f slip_f_t 0 {1f*wires}\n"
                   + "Cw_rstb rstb 0 {1f*wires}\n"
+                  # a kit flip-flop pin and a wire on each net into the logic; an unloaded buffer
+                  # output rings at ff and collapses the time step
+                  + "".join(f"Cin_{net} {net} 0 {{1f*wires + 0.6f}}\n"
+                            for net in ("ref_d", "fb_d", "pbb_d", "slip_r_d", "slip_f_d"))
                   + spice.control_block(f"tran 5p {stop:.4e} 0 5p",
                                         ["v(ref_in)", "v(ref)", "v(fb)", "v(pbb)", "v(xpfd.ref_set)"],
                                         data_file)

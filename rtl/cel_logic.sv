@@ -236,7 +236,7 @@ module cel_logic
 
   // cel_dco adds kp only while pbb is high, so its mean is about half a kp unit a unit (KP_MEAN). The integrator
   // takes up the change of that mean on the edge that changes kp, or the phase walks away at the handover.
-  localparam logic signed [9:0] KP_MEAN = 10'sd62;    // 1/256 fine LSB, half of 0.48 LSB
+  localparam logic signed [9:0] KP_MEAN = 10'sd54;    // 1/256 fine LSB, half of the 0.42 LSB kp unit at tt
 
   always_ff @(posedge fb or negedge fb_rst_n) begin
     if (!fb_rst_n) locked_previous <= 1'b0;

@@ -83,8 +83,10 @@ wrdata smoke.dat v(fb) v(pbb) v(slip_r_t) v(band_code) v(fine_code) v(dith) v(kp
 
 * DIRECTION OF EVERY CLOSED-LOOP STEP
 * fine moves at each fb edge with pbb as sampled two edges earlier
+* A change of lock swaps kp and kp_track, and the integrator takes the difference of their
+* mean drive one edge later, so the two edges after a change of lock are not judged.
 setplot tran1
-linearize v(fb) v(pbb) v(slip_r_t) v(fine_code) v(rstb)
+linearize v(fb) v(pbb) v(slip_r_t) v(fine_code) v(rstb) v(lock)
 let period = 1/248e6
 let k = 3
 let checked = 0
@@ -97,8 +99,10 @@ while k lt 197
   let decision = floor((edge - 2*period)/5p)
   let slip_taken = floor((edge - 3*period)/5p)
   let slipped = abs(v(slip_r_t)[decision] - v(slip_r_t)[slip_taken]) gt 0.35
+  let before = floor((edge - 2*period + 1.5n)/5p)
+  let handover = abs(v(lock)[now] - v(lock)[before]) gt 0.35
   if v(rstb)[last] gt 0.35
-    if slipped eq 0
+    if slipped eq 0 and handover eq 0
       let step = v(fine_code)[now] - v(fine_code)[last]
       let checked = checked + 1
       if v(pbb)[decision] gt 0.35
