@@ -7,7 +7,7 @@ BRINGUP_DIR ?= build/bringup/$(PROG)
 CONFIG := signoff/celtileclock.toml
 SIM_DIR = build/signoff/celtileclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: loop blocks model noise test lint signoff clean bringup
+.PHONY: loop blocks model noise test lint signoff clean bringup crossings
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -58,6 +58,29 @@ bringup:
 	  > $(BRINGUP_DIR)/run.log 2>&1; status=$$?; cat $(BRINGUP_DIR)/run.log; \
 	  if grep -q "^cel_model error" $(BRINGUP_DIR)/run.log; then echo "bringup: the model reported errors"; exit 1; fi; \
 	  exit $$status
+
+# CROSSINGS
+# The blocks bench at the corners the limits file leaves out, three at a time. A recorded sweep, not a CI step.
+CROSSINGS = ss_cold ff_hot_low_supply ss_fast_passives ff_slow_passives
+CROSSING_ss_cold = --corner ss --at vdd=0.665 --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2
+CROSSING_ff_hot_low_supply = --corner ff --at vdd=0.665 --at temp=125 --at res_scale=0.8 --at cap_scale=0.8
+CROSSING_ss_fast_passives = --corner ss --at vdd=0.665 --at temp=125 --at res_scale=0.8 --at cap_scale=0.8
+CROSSING_ff_slow_passives = --corner ff --at vdd=0.735 --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2
+CROSSING_LOGS = build/crossings
+
+crossings:
+	mkdir -p $(CROSSING_LOGS)
+	git rev-parse --short HEAD > $(CROSSING_LOGS)/revision
+	@$(MAKE) --no-print-directory -j3 -k $(addprefix crossing-,$(CROSSINGS)); status=$$?; \
+	  for name in $(CROSSINGS); do \
+	    echo "$$name: $(CROSSING_LOGS)/$$name.log, build/signoff/cross_$$name/spec/blocks"; \
+	    tail -n 3 $(CROSSING_LOGS)/$$name.log; \
+	  done; \
+	  exit $$status
+
+crossing-%:
+	echo "signoff sim $(CONFIG) blocks -j 1 $(CROSSING_$*) --out build/signoff/cross_$*" > $(CROSSING_LOGS)/$*.command
+	signoff sim $(CONFIG) blocks -j 1 $(CROSSING_$*) --out build/signoff/cross_$* > $(CROSSING_LOGS)/$*.log 2>&1
 
 signoff:
 	signoff run $(CONFIG)
