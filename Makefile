@@ -73,8 +73,9 @@ crossings:
 	git rev-parse --short HEAD > $(CROSSING_LOGS)/revision
 	@$(MAKE) --no-print-directory -j3 -k $(addprefix crossing-,$(CROSSINGS)); status=$$?; \
 	  for name in $(CROSSINGS); do \
-	    echo "$$name: $(CROSSING_LOGS)/$$name.log, build/signoff/cross_$$name/spec/blocks"; \
-	    tail -n 3 $(CROSSING_LOGS)/$$name.log; \
+	    met=$$(grep -c "^row .*, met " $(CROSSING_LOGS)/$$name.log); \
+	    rows=$$(grep -c "^row " $(CROSSING_LOGS)/$$name.log); \
+	    echo "$$name: $$met of $$rows rows met, $(CROSSING_LOGS)/$$name.log, build/signoff/cross_$$name/spec/blocks"; \
 	  done; \
 	  exit $$status
 
