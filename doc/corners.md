@@ -43,7 +43,7 @@ signoff sim signoff/celtileclock.toml blocks -j 1 --corner ss --at vdd=0.665 --a
 signoff sim signoff/celtileclock.toml blocks -j 1 --corner ff --at vdd=0.735 --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 --out build/signoff/cross_ff_slow_passives
 ```
 
-signoff takes several `--at` options in one run and sets parameters such as res_scale and cap_scale this way. In every run the corner header (header.spice, included by each deck) held the intended model file (7nm_SS.pm or 7nm_FF.pm), `.temp`, `.param vdd` and both scales, and the bench saw the same values in its SIGNOFF_ environment. The bench's output stays under build/signoff/cross_NAME/spec/blocks/, and signoff's summary of each run under build/crossings/NAME.log.
+signoff takes several `--at` options in one run and sets parameters such as res_scale and cap_scale this way. In every run the corner header (header.spice, included by each deck) held the intended model file (7nm_SS.pm or 7nm_FF.pm), `.temp`, `.param vdd` and both scales, and in the three runs of the first batch the bench process also saw those values in its SIGNOFF_ environment (ff with slow passives started after that check). The bench's output stays under build/signoff/cross_NAME/spec/blocks/, and signoff's summary of each run under build/crossings/NAME.log.
 
 For comparison, the blocks bench was also run at the locked ss and ff corners on cbc58e2, which differs from 70cfbe9 only in the Makefile:
 
@@ -54,7 +54,7 @@ signoff sim signoff/celtileclock.toml blocks -j 1 --corner ff --out build/signof
 
 ## What moved
 
-- Passives do not move anything yet. No element in circuits/ or in the bench decks reads res_scale or cap_scale. The wire loads follow cwire and the bench loads are fixed values, so the two passives crossings simulate exactly the locked ss and ff decks. Their figures equal those of the locked runs digit for digit, and the ff run fails at the same point as the locked ff run. These two crossings therefore test nothing about passives until the wire and bench capacitors are scaled by cap_scale (and any resistor by res_scale).
+- Passives do not move anything yet. No element in circuits/ or in the bench decks reads res_scale or cap_scale. The wire loads follow cwire and the bench loads are fixed values, so the two passives crossings simulate exactly the locked ss and ff decks. Every line that the ss crossing printed equals the locked ss run's, model cases included, and the ff crossing printed the same lines as the locked ff run and failed at the same point. These two crossings therefore test nothing about passives until the wire and bench capacitors are scaled by cap_scale (and any resistor by res_scale).
 - ss cold is faster than ss hot on these models, as the limits file expects. Band 0 rises from 1.31 to 1.65 GHz and band 15 from 4.43 to 5.56 GHz, the least overlap grows to 43 %, and band settling is shorter (1.62 ns). The band step shrinks to 135 to 155 fine LSBs, below the roll-over shift of 161, so the worst roll-over step grows from 0.52 % to 1.27 %.
 - ss cold stops the bench in the detector fit. The coarse skew sweep of cel_pfd at 2 ps steps decided "ref led" at -2.18 ps and "fb led" at +2.18 ps, the wrong sign on both sides of zero, while every skew of 4 ps or more was decided correctly. The fit refuses a decision point that is not monotonic, so no model row was made at this crossing. The detector's behaviour within 2 ps of zero at ss and -40 C needs a closer look before the model can be fitted there.
 - ff hot at 0.665 V narrows the range most. Against the locked ff corner, band 15 falls from 6.85 to 5.05 GHz and the least overlap from 34.7 % to 29.1 %, still above 25 %. The band step moves to 161 to 187 LSBs, and the worst roll-over step, 1.31 %, is the largest of the four. Band settling is the slowest of the four at 2.14 ns.
