@@ -573,7 +573,9 @@ def case_cold_lock(runner, name="case_cold_lock", scale=1.0, run_us=6.0):
                      " hold within 10 ps")
         return Case(name, False, "; ".join(notes))
     figures = {"cold_lock_us": time * 1e6}
-    return Case(name, time * 1e6 <= COLD_LOCK_US and not notes, "; ".join(notes) or "ok", figures)
+    if time * 1e6 > COLD_LOCK_US:
+        notes.append(f"locked after {time * 1e6:.3f} us, over {COLD_LOCK_US:g} us")
+    return Case(name, not notes, "; ".join(notes) or "ok", figures)
 
 
 def case_refloss(runner, name="case_refloss", outage_us=2.0):
