@@ -1,6 +1,6 @@
 # celtileclock
 
-celtileclock is per-tile clock IP for a many-core accelerator on ASAP7 low-threshold FinFETs. It is an integer-N bang-bang digital PLL that multiplies a 250 MHz reference by N = 8 to 16 into a 2.0 to 4.0 GHz five-stage ring DCO and divides by two, so each tile gets 1.0 to 2.0 GHz in 125 MHz steps. Its detector is the self-timed bang-bang PFD with a cycle-slip detector of "A DPLL-based per Core Variable Frequency Clock Generator for an Eight-Core POWER7 Microprocessor" (Architecture section, Figure 3): a slip fires Ref_Faster or FB_Faster, which move the integrator by a large frequency step and stay quiet in lock.
+celtileclock is per-tile clock IP for a many-core accelerator on ASAP7 low-threshold FinFETs. It is an integer-N bang-bang digital PLL that multiplies a 250 MHz reference by N = 8 to 16 into a 2.0 to 4.0 GHz five-stage ring DCO and divides by two, so each tile gets 1.0 to 2.0 GHz in 125 MHz steps and can move between steps while it runs. Its detector is the self-timed bang-bang PFD with a cycle-slip detector of "A DPLL-based per Core Variable Frequency Clock Generator for an Eight-Core POWER7 Microprocessor" (Architecture section, Figure 3): a slip fires Ref_Faster or FB_Faster, which move the integrator by a large frequency step and stay quiet in lock.
 
 ```
             +------------------------------ cel_analog (SPICE) ----------------------------------+
@@ -17,56 +17,82 @@ ref_in -buf>| cel_pfd --pbb (proportional bypass)------> cel_dco --ck--+--> cel_
 
 ## Results
 
-All figures are from ngspice on the schematic netlists with estimated wire loads (no layout exists), run by `signoff sim` at the locked corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20 %) and ff (0.735 V, -40 C, passives -20 %). The model, its rows and the noise estimate are not built yet. Rows not met, and parts not built, are listed in `signoff/pending`.
+Every figure names its source: (schematic) is ngspice on the transistor netlists with estimated wire loads, (model) is the event-driven model with parameters fitted by the same bench run at that corner, (logic) is the RTL in Icarus or Verilator. No layout exists. The corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C) and ff (0.735 V, -40 C). Rows not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
-### DCO and start-up (bench `blocks`, schematic)
+### DCO (bench `blocks`, schematic)
+
+The tt and ss columns come from `signoff sim signoff/celtileclock.toml blocks --corner C` on revisions 70cfbe9 (tt) and bbe644b (ss), the ff column from the same command on 461a331; the DCO netlist is the same in all three.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| lowest frequency (band 0, fine 0) | at most 2.0 GHz | 1.018 GHz | 0.863 GHz | 1.105 GHz |
-| highest frequency (band 15, fine 255) | at least 4.0 GHz | 7.94 GHz | 5.85 GHz | 10.53 GHz |
-| least overlap of adjacent bands | at least 25 % | 37.8 % | 36.2 % | 25.5 % |
-| band step, fine LSBs | | 171.7 to 174.7 | 158.8 to 179.6 | 169.9 to 207.8 |
-| band-step spread | 15 % (design) | 1.7 % | 13.1 % | 22.3 % |
-| largest fine LSB, share of f | 0.1 % (design) | 0.087 % | 0.081 % | 0.092 % |
-| fb toggling after a supply ramp (third edge) | 200 ns | 3.7 ns | 5.7 ns | 5.5 ns |
+| lowest frequency (band 0, fine 0) | at most 2.0 GHz | 1.570 GHz | 1.307 GHz | FF_FMIN |
+| highest frequency (band 15, fine 255) | at least 4.0 GHz | 5.69 GHz | 4.43 GHz | FF_FMAX |
+| least overlap of adjacent bands | at least 25 % | 38.4 % | 38.4 % | FF_OVERLAP |
+| largest fine LSB, share of f | 0.1 % (design) | 0.053 % | 0.049 % | FF_LSB |
+| band step at the roll points, fine LSBs | | 149.5 to 166.1 | 149.5 to 165.9 | FF_STEP |
+| largest roll-over step at SHIFT 161 | | 0.56 % | 0.52 % | FF_ROLL |
+| bank settling to 0.1 % after a band change | | 1.76 ns | 2.04 ns | FF_SETTLE |
+| fb toggling after a supply ramp (third edge) | 200 ns | 3.8 ns | 5.8 ns | FF_POWERUP |
 
-### Closed loop at N = 16, 2.0 GHz output (bench `loop`, schematic)
+### Loop rows on the model (bench `blocks`, model)
 
-The loop bench fits the DCO at the band that holds 4.0 GHz (from its own transistor runs at that corner), presets band and fine, sets lock_window to 16 and measures the whole transistor run's CPU time first. At every corner run so far that estimate was far over 30 minutes, so the bench takes the specification's two-run form: a settling run of 120 reference cycles from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner) and cel_pfd, the buffers and the logic as they are, then ten reference cycles of cel_analog on transistors with the co-simulated logic, started from the locked codes.
+The tt column comes from `make model PARAMS=model/params_tt.txt` on revision c4069ae, whose parameters the tt blocks run above fitted; ss and ff come from the blocks runs above. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| shortest output period in a ramp 8 to 16 and back, one step a microsecond | at least 97 % | 99.59 % | 99.34 % | FF_RAMP |
+| cold lock from reset release, band search included | at most 3 us | 3.27 us, no lock with the DCO 10 % high | 2.95 us, no lock with the DCO 10 % high | FF_COLD |
+| loss of reference flagged | at most 16 periods | 5.0 | 5.0 | FF_FLAG |
+| output held while the reference is missing | within 1 % | 0.069 % | 0.061 % | FF_HOLD |
+| jitter-transfer bandwidth, noise on, 1 ps modulation | below 25 MHz | 11.5 MHz | 12.1 MHz | FF_BW |
+| jitter 1 to 100 MHz at 2.0 GHz output (estimate from device noise) | at most 5 ps at tt | 0.92 ps | | |
+
+### Closed loop at N = 16 (bench `loop`, schematic)
+
+The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run of 100 reference cycles from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. The transistor run writes the codes and N with the loop open, lets the bank settle, closes the loop within a few picoseconds of lock and delays the reference by 20 ps after the third cycle. lock_sign is scored on the measured DCO frequency against the detector's decision. The tt column comes from `signoff sim signoff/celtileclock.toml loop --corner tt` on revision 69710c9, ss from the same bench on revision faeb56b of its own branch, whose logic predates the gain and lock-rule changes of this landing.
 
 | figure | run | limit | tt | ss |
 |---|---|---|---|---|
-| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling run | at least 16 | 61 | 39 |
-| count_errors: fb periods that are not 16 DCO periods | transistor run | 0 | 0 | 0 |
-| sign_errors: cycles whose control moved against the decision | transistor run | 0 | 0 | 0 |
-| power of the analog blocks, dividers and output buffer | transistor run | at most 32 mW at tt | 8.10 mW | 5.06 mW |
-| reference spur at the 2.0 GHz output | transistor run | -35 dBc (stretch) | -62.1 dBc | -65.2 dBc |
-| time steps per DCO period | transistor run | | 84.6 | 73.8 |
-| whole transistor loop, estimated CPU time | | 30 min for the whole form | 169 min | 130 min |
-| CPU time of the bench | | | 35 min | 30 min |
+| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling | at least 16 | TT_LOCK | 22 |
+| first phase error of the transistor run | transistor | 10 ps (design) | TT_FIRST | 0.45 ps |
+| count_errors: fb periods that are not 16 DCO periods | transistor | 0 | TT_COUNT | 0 |
+| sign_errors | transistor | 0 | TT_SIGN | 0 |
+| decision changes | transistor | at least 1 | TT_CHANGES | 1 |
+| power of the analog blocks, dividers and output buffer | transistor | at most 32 mW at tt | TT_POWER | 5.05 mW |
+| CPU time of the bench | | 25 min (design) | TT_CPU | about 48 min (wall) |
 
-The transistor runs do not start as close to lock as intended. The preset band reaches the DCO on the same fb edge that closes the loop, and the bank has not settled when the first reference edge arrives, so fb lags by 87 ps (tt) and 189 ps (ss) at the first edge. The detector then decided "ref led" in all ten cycles, the phase error fell by 5 to 10 ps a cycle (tt), and fine rose from 138 to 139. The sign figure therefore rests on the integral path and on the falling phase error; no change of decision, and so no proportional step, fell inside the ten cycles.
+At ff the transistor run costs about 35 CPU seconds a nanosecond, so the loop bench runs past its 55 minutes and gives no figures there; an ff settling run alone locked with 53 cycles. The earlier time-step collapse at ff came from the kit buffers into the logic driving unloaded nets (doc/notes/xspice_timestep_collapse.md). The reference spur is not measured yet, because the twelve transistor cycles hold no limit cycle after the step.
 
-At ff the loop bench does not finish within its 55 minutes. The time step collapses there at a 5 and a 4 ps maximum step in both the settling and the transistor run, and each is repeated at 3 ps (doc/notes/xspice_timestep_collapse.md). An earlier ff settling run locked with 71 cycles; no ff transistor run has finished. The three lock rows stay in `signoff/pending` for ff, and the whole CI run takes about 55 minutes because of this bench.
+### Logic
 
-The lock transient at tt is in doc/plots/lock_transient.png (`make loop CORNER=tt`):
+| figure | source | limit | result |
+|---|---|---|---|
+| failed cases of the logic bench around the model (bench `logic`) | model, tt parameters | 0 | 3 of 16 (both cold starts, relock after an outage) |
+| outputs unknown after reset (bench `reset`) | logic, Icarus | 0 | 0 |
 
-![lock transient](doc/plots/lock_transient.png)
-
-Both tables come from `signoff run signoff/celtileclock.toml` on a clean clone of this revision (the run that CI makes), read from its bench logs. Earlier `signoff sim` runs of this revision, made before the node shunt was raised from 1e10 to 1e9 ohm, gave an ff overlap of 26.4 % and lock_cycles of 65 (tt) and 49 (ss); the cause of the difference was not separated.
-
+Both come from `signoff sim signoff/celtileclock.toml logic reset` on revision bbe644b.
 
 ## Running
 
-The project needs ngspice 45 with the OSDI BSIM-CMG model, Verilator, Icarus Verilog, Python 3 with numpy, pytest and (for plots) matplotlib, the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off; the figures above come from runs that end SIGNOFF OPEN, with every row not yet met listed in `signoff/pending`.
+The project needs ngspice 45 with the OSDI BSIM-CMG model, Verilator, Icarus Verilog, gcc, Python 3 with numpy, pytest and (for plots) matplotlib, the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off; the figures above come from runs that end SIGNOFF OPEN, with every row not yet met listed in `signoff/pending`.
 
 ```
-make loop CORNER=tt    # closed loop at one corner, writes doc/plots/lock_transient.png
-make test              # measurement, logic and power-up tests, as CI runs them
+make loop CORNER=ss            # closed loop at one corner, writes doc/plots/lock_transient.png
+make model                     # fits the model at CORNER (tt by default) and runs its cases
+make model PARAMS=model/params_tt.txt   # the cases from the committed tt parameters
+make bringup PROG=ramp         # the C driver and a ramp program on the model through Verilator
+make bringup PROG=refloss      # the same code through a reference outage made by the harness
+make test                      # lint, measurement, logic, model, driver and power-up tests, as CI runs them
 ```
 
-`make blocks CORNER=ss` runs the DCO sweep at one corner, and `make signoff` runs the whole check that CI runs after `make test`.
+`make blocks CORNER=ss` runs the DCO sweep, the model fit and the model's cases at one corner, `make noise CORNER=tt` runs the noise budget and writes doc/plots/phase_noise.png, `make crossings` runs the blocks bench at the four corner crossings (results in doc/corners.md), and `make signoff` runs the whole check that CI runs after `make test`.
+
+### Plots
+
+| plot | source | made by |
+|---|---|---|
+| doc/plots/lock_transient.png | settling and transistor runs at tt (schematic) | `make loop CORNER=tt` |
+| doc/plots/phase_noise.png | phase noise by source at tt, an estimate from device noise and the ISF (schematic), open loop | `make noise CORNER=tt` |
 
 ## Layout of the project
 
@@ -74,8 +100,10 @@ make test              # measurement, logic and power-up tests, as CI runs them
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and cel_analog, which wires them with their buffers and wire loads |
 | rtl/ | the loop logic in SystemVerilog, one module a file |
-| benches/cosim/ | the wrapper that runs the logic inside ngspice through d_cosim, and its smoke deck |
-| celbench/ | the bench scripts behind `blocks` and `loop`, and the waveform measurements |
-| tests/ | tests of the measurements, the logic co-simulation and the power-up run; inputs in tests/cases/ |
+| model/ | the event-driven real-number model, one file a block, and the committed tt parameters |
+| sw/ | the C driver, the bring-up programs and the Verilator harness |
+| benches/ | the co-simulation wrapper and its smoke deck, and the reset testbench |
+| celbench/ | the bench scripts behind `blocks`, `loop` and `logic`, the model fit and runner, the noise budget and the waveform measurements |
+| tests/ | tests of the measurements, the logic, the model, the driver and the power-up run; inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits (a copy) and the pending list |
-| doc/ | design notes, the register map, the design review table and plots |
+| doc/ | design notes, the register map, the design review table, the corner crossings and plots |
