@@ -176,7 +176,8 @@ def pfd_deck(context, skews, data_file):
                   # output rings at ff and collapses the time step
                   + "".join(f"Cin_{net} {net} 0 {{1f*wires + 0.6f}}\n"
                             for net in ("ref_d", "fb_d", "pbb_d", "slip_r_d", "slip_f_d"))
-                  + spice.control_block(f"tran 5p {stop:.4e} 0 5p",
+                  # a 5 ps step still collapses at ff at a reference edge, as in the loop decks
+                  + spice.control_block(f"tran 5p {stop:.4e} 0 3p",
                                         ["v(ref_in)", "v(ref)", "v(fb)", "v(pbb)", "v(xpfd.ref_set)"],
                                         data_file)
                   + ".end\n")
@@ -284,7 +285,7 @@ def measure_mmd(context):
             + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
             + f"Xb_fb 0 VDD fb fb_d {BUFFER}\n"
             + "Cck ck 0 {3f + 1f*wires}\nCw_fb fb 0 {1f*wires}\n"
-            + spice.control_block(f"tran 5p {MMD_STOP:.4e} 0 5p", ["v(ck)", "v(fb)"], "mmd.txt")
+            + spice.control_block(f"tran 5p {MMD_STOP:.4e} 0 3p", ["v(ck)", "v(fb)"], "mmd.txt")
             + ".end\n")
     spice.run(deck, folder, "mmd", MMD_STOP)
     data = measure.read_wrdata(folder / "mmd.txt", ["v(ck)", "v(fb)"])
