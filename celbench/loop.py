@@ -15,7 +15,7 @@ T_REF = 1 / F_REF
 LOCK_WINDOW = 16
 PHASE_STEP = 50e-12
 LOCK_LIMIT = 10e-12
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = 140
 TRANSISTOR_CYCLES = 12
 REFERENCE_STEP = 20e-12   # reference delayed once in the transistor run
 STEP_AFTER = 3            # reference cycles before the step
@@ -27,8 +27,8 @@ CLOSE_BURST = 40          # pclk cycles for the trimmed CODE write and the CONTR
 SETTLE_MAX_STEP = "3p"
 TRANSISTOR_MAX_STEP = "3p"
 OPEN_SETTLE = 9.5e-9      # open loop on the preset codes, bank settled and one period measured
-GAINS = {"KI": 8, "KF": 12, "SHIFT": 161, "LOCK_WINDOW": LOCK_WINDOW, "N": N}
-PROPORTIONAL_LSB = 1.3  # proportional step aimed for, in fine LSBs
+GAINS = {"KI": 16, "KF": 12, "SHIFT": 161, "LOCK_WINDOW": LOCK_WINDOW, "N": N}
+ACQUISITION_KP = 3  # GAIN kp at reset, which acts until lock
 
 # per-cycle waveforms, by the role they play in the figures
 PROBES = {
@@ -335,7 +335,7 @@ def main():
     band, middle = dco.search_band(context, target)
     fit, points = dco.fit_band(context, band, middle[band])
     # kp units come on only while pbb is high, so in lock the code sits half a step below the target
-    kp = int(np.clip(round(PROPORTIONAL_LSB / fit.kp_weight), 1, 3))
+    kp = ACQUISITION_KP
     fine = int(round(fit.code_for(target) - kp * fit.kp_weight / 2))
     if not 16 <= fine <= 239:
         raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
