@@ -21,18 +21,18 @@ Every figure names its source: (schematic) is ngspice on the transistor netlists
 
 ### DCO (bench `blocks`, schematic)
 
-The tt and ss columns come from `signoff sim signoff/celtileclock.toml blocks --corner C` on revisions 70cfbe9 (tt) and bbe644b (ss), the ff column from the same command on 461a331; the DCO netlist is the same in all three.
+The tt and ss columns come from `signoff sim signoff/celtileclock.toml blocks --corner C` on revisions 70cfbe9 (tt) and bbe644b (ss), the ff column from the same command on 461a331, whose run stopped in the detector fit after the DCO figures; the DCO netlist is the same in all three.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| lowest frequency (band 0, fine 0) | at most 2.0 GHz | 1.570 GHz | 1.307 GHz | FF_FMIN |
-| highest frequency (band 15, fine 255) | at least 4.0 GHz | 5.69 GHz | 4.43 GHz | FF_FMAX |
-| least overlap of adjacent bands | at least 25 % | 38.4 % | 38.4 % | FF_OVERLAP |
-| largest fine LSB, share of f | 0.1 % (design) | 0.053 % | 0.049 % | FF_LSB |
-| band step at the roll points, fine LSBs | | 149.5 to 166.1 | 149.5 to 165.9 | FF_STEP |
-| largest roll-over step at SHIFT 161 | | 0.56 % | 0.52 % | FF_ROLL |
-| bank settling to 0.1 % after a band change | | 1.76 ns | 2.04 ns | FF_SETTLE |
-| fb toggling after a supply ramp (third edge) | 200 ns | 3.8 ns | 5.8 ns | FF_POWERUP |
+| lowest frequency (band 0, fine 0) | at most 2.0 GHz | 1.570 GHz | 1.307 GHz | 1.733 GHz |
+| highest frequency (band 15, fine 255) | at least 4.0 GHz | 5.69 GHz | 4.43 GHz | 6.85 GHz |
+| least overlap of adjacent bands | at least 25 % | 38.4 % | 38.4 % | 34.7 % |
+| largest fine LSB, share of f | 0.1 % (design) | 0.053 % | 0.049 % | 0.056 % |
+| band step at the roll points, fine LSBs | | 149.5 to 166.1 | 149.5 to 165.9 | 146.3 to 175.0 |
+| largest roll-over step at SHIFT 161 | | 0.56 % | 0.52 % | 0.78 % |
+| bank settling to 0.1 % after a band change | | 1.76 ns | 2.04 ns | 1.72 ns |
+| fb toggling after a supply ramp (third edge) | 200 ns | 3.8 ns | 5.8 ns | 5.7 ns |
 
 ### Loop rows on the model (bench `blocks`, model)
 
@@ -49,19 +49,21 @@ The tt column comes from `make model PARAMS=model/params_tt.txt` on revision c40
 
 ### Closed loop at N = 16 (bench `loop`, schematic)
 
-The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run of 100 reference cycles from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. The transistor run writes the codes and N with the loop open, lets the bank settle, closes the loop within a few picoseconds of lock and delays the reference by 20 ps after the third cycle. lock_sign is scored on the measured DCO frequency against the detector's decision. The tt column comes from `signoff sim signoff/celtileclock.toml loop --corner tt` on revision 69710c9, ss from the same bench on revision faeb56b of its own branch, whose logic predates the gain and lock-rule changes of this landing.
+The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. The transistor run writes the codes and N with the loop open, lets the bank settle, closes the loop within a few picoseconds of lock and delays the reference by 20 ps after the third cycle. lock_sign is scored on the measured DCO frequency against the detector's decision.
+
+The tt column comes from `signoff sim signoff/celtileclock.toml loop --corner tt` on revision 69710c9, whose settling run used kp 2 and ki 8 for 100 cycles: on the resized DCO, with its finer LSB, it pulled the 50 ps error in only by cycle 85 and never declared lock, so lock_cycles was 0. The bench now settles with the reset gains (kp 3, ki 16) for 140 cycles; the event-driven model at the same codes brings the same step within 2 ps by about cycle 75 with those gains. The figures of the landed revision are those of its CI run. The ss column comes from the same bench on revision faeb56b of its own branch, whose logic and DCO predate this landing's.
 
 | figure | run | limit | tt | ss |
 |---|---|---|---|---|
-| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling | at least 16 | TT_LOCK | 22 |
-| first phase error of the transistor run | transistor | 10 ps (design) | TT_FIRST | 0.45 ps |
-| count_errors: fb periods that are not 16 DCO periods | transistor | 0 | TT_COUNT | 0 |
-| sign_errors | transistor | 0 | TT_SIGN | 0 |
-| decision changes | transistor | at least 1 | TT_CHANGES | 1 |
-| power of the analog blocks, dividers and output buffer | transistor | at most 32 mW at tt | TT_POWER | 5.05 mW |
-| CPU time of the bench | | 25 min (design) | TT_CPU | about 48 min (wall) |
+| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling | at least 16 | 0 (see above) | 22 |
+| first phase error of the transistor run | transistor | 10 ps (design) | 1.06 ps | 0.45 ps |
+| count_errors: fb periods that are not 16 DCO periods | transistor | 0 | 0 | 0 |
+| sign_errors | transistor | 0 | 0 | 0 |
+| decision changes | transistor | at least 1 | 1 | 1 |
+| power of the analog blocks, dividers and output buffer | transistor | at most 32 mW at tt | 9.76 mW | 5.05 mW |
+| CPU time of the bench | | 25 min (design) | 40 min | about 48 min (wall) |
 
-At ff the transistor run costs about 35 CPU seconds a nanosecond, so the loop bench runs past its 55 minutes and gives no figures there; an ff settling run alone locked with 53 cycles. The earlier time-step collapse at ff came from the kit buffers into the logic driving unloaded nets (doc/notes/xspice_timestep_collapse.md). The reference spur is not measured yet, because the twelve transistor cycles hold no limit cycle after the step.
+At ff the transistor run costs about 35 CPU seconds a nanosecond, so the loop bench runs past its 65 minutes and gives no figures there; an ff settling run alone locked with 53 cycles. The earlier time-step collapse at ff came from the kit buffers into the logic driving unloaded nets (doc/notes/xspice_timestep_collapse.md). The reference spur is not measured yet, because the twelve transistor cycles hold no limit cycle after the step.
 
 ### Logic
 
@@ -91,7 +93,7 @@ make test                      # lint, measurement, logic, model, driver and pow
 
 | plot | source | made by |
 |---|---|---|
-| doc/plots/lock_transient.png | settling and transistor runs at tt (schematic) | `make loop CORNER=tt` |
+| doc/plots/lock_transient.png | settling and transistor runs at tt (schematic), from the first landing's run and not yet made again on the resized DCO | `make loop CORNER=tt` |
 | doc/plots/phase_noise.png | phase noise by source at tt, an estimate from device noise and the ISF (schematic), open loop | `make noise CORNER=tt` |
 
 ## Layout of the project
