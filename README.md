@@ -21,7 +21,7 @@ Every figure names its source: (schematic) is ngspice on the transistor netlists
 
 ### DCO (bench `blocks`, schematic)
 
-The tt and ss columns come from `signoff sim signoff/celtileclock.toml blocks --corner C` on revisions 70cfbe9 (tt) and bbe644b (ss), the ff column from the same command on 461a331, whose run stopped in the detector fit after the DCO figures; the DCO netlist is the same in all three.
+The tt and ss columns come from `signoff sim signoff/celtileclock.toml blocks --corner C` on revisions 70cfbe9 (tt) and bbe644b (ss), the ff column from the same command on 461a331; the DCO netlist is the same in all three.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -36,15 +36,15 @@ The tt and ss columns come from `signoff sim signoff/celtileclock.toml blocks --
 
 ### Loop rows on the model (bench `blocks`, model)
 
-The tt column comes from `make model PARAMS=model/params_tt.txt` on revision c4069ae, whose parameters the tt blocks run above fitted; ss and ff come from the blocks runs above. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on.
+The tt column comes from `make model PARAMS=model/params_tt.txt` on revision c4069ae, whose parameters the tt blocks run above fitted; ss comes from the ss blocks run above, and ff from `signoff sim signoff/celtileclock.toml blocks --corner ff` on revision e4de838, after the detector fit's maximum step was cut to 3 ps. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| shortest output period in a ramp 8 to 16 and back, one step a microsecond | at least 97 % | 99.59 % | 99.34 % | FF_RAMP |
-| cold lock from reset release, band search included | at most 3 us | 3.27 us, no lock with the DCO 10 % high | 2.95 us, no lock with the DCO 10 % high | FF_COLD |
-| loss of reference flagged | at most 16 periods | 5.0 | 5.0 | FF_FLAG |
-| output held while the reference is missing | within 1 % | 0.069 % | 0.061 % | FF_HOLD |
-| jitter-transfer bandwidth, noise on, 1 ps modulation | below 25 MHz | 11.5 MHz | 12.1 MHz | FF_BW |
+| shortest output period in a ramp 8 to 16 and back, one step a microsecond | at least 97 % | 99.59 % | 99.34 % | 99.59 % |
+| cold lock from reset release, band search included | at most 3 us | 3.27 us, no lock with the DCO 10 % high | 2.95 us, no lock with the DCO 10 % high | 4.71 us, 5.33 us with the DCO 10 % high |
+| loss of reference flagged | at most 16 periods | 5.0 | 5.0 | 5.0 |
+| output held while the reference is missing | within 1 % | 0.069 % | 0.061 % | 0.041 % |
+| jitter-transfer bandwidth, noise on, 1 ps modulation | below 25 MHz | 11.5 MHz | 12.1 MHz | 14.2 MHz |
 | jitter 1 to 100 MHz at 2.0 GHz output (estimate from device noise) | at most 5 ps at tt | 0.92 ps | | |
 
 ### Closed loop at N = 16 (bench `loop`, schematic)
