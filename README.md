@@ -51,19 +51,19 @@ The tt column comes from `make model PARAMS=model/params_tt.txt` on revision c40
 
 The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. The transistor run writes the codes and N with the loop open, lets the bank settle, closes the loop within a few picoseconds of lock and delays the reference by 20 ps after the third cycle. lock_sign is scored on the measured DCO frequency against the detector's decision.
 
-Both columns come from the check that CI runs (`bash .ci/run` on a clean clone of revision a18b7ed, bench logs under build/signoff/celtileclock/spec/loop/). An earlier tt run on revision 69710c9 settled with kp 2 and ki 8 for 100 cycles: on the resized DCO, with its finer LSB, it pulled the 50 ps error in only by cycle 85 and never declared lock, so the bench now settles with the reset gains (kp 3, ki 16) for 140 cycles.
+All three columns come from the check that CI runs (`bash .ci/run` on a clean clone of revision a18b7ed, bench logs under build/signoff/celtileclock/spec/loop/). An earlier tt run on revision 69710c9 settled with kp 2 and ki 8 for 100 cycles: on the resized DCO, with its finer LSB, it pulled the 50 ps error in only by cycle 85 and never declared lock, so the bench now settles with the reset gains (kp 3, ki 16) for 140 cycles.
 
-| figure | run | limit | tt | ss |
-|---|---|---|---|---|
-| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling | at least 16 | 73 | 59 |
-| first phase error of the transistor run | transistor | 10 ps (design) | 1.32 ps | 0.45 ps |
-| count_errors: fb periods that are not 16 DCO periods | transistor | 0 | 0 | 0 |
-| sign_errors (proportional, code steps, integral) | transistor | 0 | 0 (0, 0 of 5, 0) | 0 (0, 0 of 3, 0) |
-| decision changes | transistor | at least 1 | 1 | 1 |
-| power of the analog blocks, dividers and output buffer | transistor | at most 32 mW at tt | 9.76 mW | 5.98 mW |
-| CPU time of the bench | | 25 min (design) | 42 min | 33 min |
+| figure | run | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling | at least 16 | 73 | 59 | 56 |
+| first phase error of the transistor run | transistor | 10 ps (design) | 1.32 ps | 0.45 ps | 2.21 ps |
+| count_errors: fb periods that are not 16 DCO periods | transistor | 0 | 0 | 0 | 0 |
+| sign_errors (proportional, code steps, integral) | transistor | 0 | 0 (0, 0 of 5, 0) | 0 (0, 0 of 3, 0) | 0 (0, 0 of 3, 0) |
+| decision changes | transistor | at least 1 | 1 | 1 | 1 |
+| power of the analog blocks, dividers and output buffer | transistor | at most 32 mW at tt | 9.76 mW | 5.98 mW | 16.4 mW |
+| CPU time of the bench | | 25 min (design) | 42 min | 33 min | 53 min |
 
-At ff the transistor run costs about 35 CPU seconds a nanosecond, so the loop bench runs past its 65 minutes and gives no figures there; an ff settling run alone, on the earlier DCO, locked with 53 cycles. The earlier time-step collapse at ff came from the kit buffers into the logic driving unloaded nets (doc/notes/xspice_timestep_collapse.md). The reference spur is not measured yet, because the twelve transistor cycles hold no limit cycle after the step.
+The earlier time-step collapse at ff came from the kit buffers into the logic driving unloaded nets (doc/notes/xspice_timestep_collapse.md). The reference spur is not measured yet, because the twelve transistor cycles hold no limit cycle after the step.
 
 ### Logic
 
