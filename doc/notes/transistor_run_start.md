@@ -21,3 +21,7 @@ The transistor run of the loop bench runs cel_analog on transistors with the co-
 ## Limits seen so far
 
 A 20 ps step is corrected slowly. The proportional step acts only while pbb is high, so in lock the DCO sits half a step below 16 times the reference, and a fb-led error is corrected at about half the proportional step a cycle, less when the trim leaves the code off by part of an LSB. At ss the error fell from -19 to -11 ps in eight cycles; at tt it stayed near -25 ps. Twelve cycles therefore hold one change of decision and no limit cycle after the step, so the reference spur is not measured. A smaller step, or more cycles, is needed.
+
+## Settling gains on the resized DCO
+
+After the DCO was resized (fine LSB near 0.05 % of f instead of 0.087 %), the settling run at tt with kp 2 and ki 8 pulled the 50 ps start error in only by cycle 85 of 100 and never declared lock, so lock_cycles was 0 (revision 69710c9). The bench now settles with the register block's reset gains, kp 3 and ki 16, for 140 cycles; the clean-clone check on revision a18b7ed then gave 73 (tt), 59 (ss) and 56 (ff).

@@ -21,3 +21,7 @@ With the load, the ff settling deck runs past 15.839 ns. At a 5 ps step it still
 ## What did not cure it
 
 These settings were tried on the short deck before the load was found, and only moved the collapse: hysteresis on the adc_bridge (0.4 to 0.6 of vdd), adc_bridge delays from 10 fs to 20 ps, a d_cosim delay of 100 ps, dac_bridge ramps of 50 ps, 10 fF on ref_in, a 1 kohm reference source, `method=gear`, `maxord=1`, `xmu=0.4`, `itl4=100`, the Sparse solver instead of KLU, and `cshunt` of 0.1, 1, 10 and 100 aF on every node. 100 aF also made cel_pfd flag a slip early in the settling run. A behavioural fb with 12 or 25 ps edges reaching the net through 1 kohm ran through at 5 ps, but cel_pfd then flagged a slip in every cycle and the loop did not lock, so the behavioural fb keeps its fast edge.
+
+## The detector fit of the blocks bench
+
+The model's detector fit (celbench/fit.py) drives cel_pfd through the same kit buffers, and its first version left their outputs into the logic unloaded. At ff it collapsed at 8.04 ns with "trouble with node ref_in", and so did the ss crossing at -40 C. With the same loads as the loop decks it still collapsed at a 5 ps maximum step and ran through at 3 ps, so the detector and divider fits now run at 3 ps, which costs a few CPU seconds each.
