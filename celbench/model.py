@@ -555,9 +555,9 @@ def case_ramp(runner, name="case_ramp", outage=None):
     return Case(name, passed, "; ".join(notes), figures)
 
 
-def case_cold_lock(runner, name="case_cold_lock", scale=1.0, run_us=6.0):
-    """Reset release, enable with manual clear, N = 16: time to a lock that holds within 10 ps."""
-    script = [write(25, TARGET, 16), write(25, CONTROL, ENABLE)]
+def case_cold_lock(runner, name="case_cold_lock", scale=1.0, run_us=6.0, n=16, at_ns=25.0):
+    """Reset release, enable with manual clear: time to a lock that holds within 10 ps."""
+    script = [write(at_ns, TARGET, n), write(at_ns, CONTROL, ENABLE)]
     if scale != 1.0:
         script.insert(0, f"0 scale {scale} 0")
     script.append(f"{run_us * 1000:.3f} end")
@@ -576,6 +576,28 @@ def case_cold_lock(runner, name="case_cold_lock", scale=1.0, run_us=6.0):
     if time * 1e6 > COLD_LOCK_US:
         notes.append(f"locked after {time * 1e6:.3f} us, over {COLD_LOCK_US:g} us")
     return Case(name, not notes, "; ".join(notes) or "ok", figures)
+
+
+COLD_SPREAD = {"n": (8, 12, 16), "scale": (1.0, 1.1), "at_ns": (25.0, 45.0, 65.0, 85.0)}
+
+
+def case_cold_lock_spread(runner, name="case_cold_lock_spread"):
+    """The slowest cold lock over targets, DCO speeds and start times (the acquisition depends on the
+    phase at which the loop closes, so one start does not bound it)."""
+    times, misses = [], []
+    for n in COLD_SPREAD["n"]:
+        for scale in COLD_SPREAD["scale"]:
+            for at_ns in COLD_SPREAD["at_ns"]:
+                case = case_cold_lock(runner, f"{name}_{n}_{scale:g}_{at_ns:g}", scale=scale, n=n, at_ns=at_ns)
+                if "cold_lock_us" in case.figures:
+                    times.append((case.figures["cold_lock_us"], n, scale, at_ns))
+                if not case.passed:
+                    misses.append(f"N {n}, DCO x{scale:g}, start {at_ns:g} ns: {case.note}")
+    if len(times) < len(COLD_SPREAD["n"]) * len(COLD_SPREAD["scale"]) * len(COLD_SPREAD["at_ns"]):
+        return Case(name, False, "; ".join(misses) or "a start gave no figure")
+    worst = max(times)
+    note = f"{len(times)} starts, slowest N {worst[1]}, DCO x{worst[2]:g}, start {worst[3]:g} ns"
+    return Case(name, not misses, "; ".join([note] + misses), {"cold_lock_us": worst[0]})
 
 
 def case_refloss(runner, name="case_refloss", outage_us=2.0):
@@ -817,6 +839,7 @@ def run_cases(folder, params_file, simulator="verilator"):
     cases = [guarded(case_ramp, runner, "case_ramp"),
              guarded(case_cold_lock, runner, "case_cold_lock"),
              guarded(case_cold_lock, runner, "case_cold_lock_dco_high", scale=1.1),
+             guarded(case_cold_lock_spread, runner, "case_cold_lock_spread"),
              guarded(case_refloss, runner, "case_refloss"),
              guarded(case_ramp, runner, "case_refloss_in_ramp", outage=(3500.0, 2000.0)),
              guarded(case_locked, runner, "case_locked_10k"),
@@ -831,7 +854,8 @@ def run_cases(folder, params_file, simulator="verilator"):
     for case in cases:
         figures.setdefault(case.name, case.figures)
     rows = {"ramp_min_period_pct": figures["case_ramp"].get("ramp_min_period_pct")}
-    cold = [figures[name].get("cold_lock_us") for name in ("case_cold_lock", "case_cold_lock_dco_high")]
+    cold = [figures[name].get("cold_lock_us")
+            for name in ("case_cold_lock", "case_cold_lock_dco_high", "case_cold_lock_spread")]
     rows["cold_lock_us"] = None if None in cold else max(cold)
     rows["refloss_flag_cycles"] = figures["case_refloss"].get("refloss_flag_cycles")
     rows["refloss_hold_pct"] = figures["case_refloss"].get("refloss_hold_pct")

@@ -42,13 +42,13 @@ module cel_lock_detect (
   // SLEWING RUN
   // In lock the integrator sits within one proportional swing (kp units of at most half a fine LSB) of the code
   // that holds the phase, or the proportional step could not turn the phase. run_sum is the integral movement of
-  // the run once the decision has reached the fine code. When it passes two swings, kp LSBs, the integrator has
-  // gone more than one swing beyond that code and the phase is no longer held.
+  // the run once the decision has reached the fine code. The limit cycle itself moves it by up to about 1.2 kp
+  // LSBs at ss with kp 1 (runs of 23 cycles at ki 16), so a run is taken as slewing only past 1.5 kp LSBs.
   assign run_sum_wide = {1'b0, run_sum} + {5'd0, ki};
   assign run_sum_next = pbb != pbb_previous || run_next <= RUN_LATENCY ? 12'd0
                       : run_sum_wide > SUM_MAX ? 12'(SUM_MAX)
                       : run_sum_wide[11:0];
-  assign slewing = kp != 2'd0 && run_sum_next > {2'b00, kp, 8'd0};
+  assign slewing = kp != 2'd0 && run_sum_next > {2'b00, kp, 8'd0} + {3'b000, kp, 7'd0};
 
   assign window_full = count + 8'd1 >= lock_window;
 

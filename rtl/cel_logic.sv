@@ -80,7 +80,16 @@ module cel_logic
   logic [7:0] ki_setting;
   logic       locked_previous;
   logic [6:0] raise_count;          // fb cycles of raised ki left after a roll
-  logic [7:0] ki_integrator;
+  logic [9:0] ki_integrator;
+  logic [7:0] ki_raised;
+  logic [9:0] ki_gear;
+  logic       pbb_gear;
+  logic       closed_previous;
+  logic       acquire_start;
+  logic [2:0] gear;                 // acquisition stage, GEAR_OFF when done
+  logic [5:0] gear_count;           // slip-free fb cycles in this stage
+  logic [5:0] kd;
+  logic       acquiring;
   logic signed [2:0] kp_difference;
   logic signed [9:0] gain_offset;
   logic       lost_toggle;
@@ -232,7 +241,65 @@ module cel_logic
     else if (raise_count != 7'd0 && !frozen) raise_count <= raise_count - 7'd1;
   end
 
-  assign ki_integrator = raise_count != 7'd0 && control.ki < RAISED_KI ? RAISED_KI : control.ki;
+  assign ki_raised = raise_count != 7'd0 && control.ki < RAISED_KI ? RAISED_KI : control.ki;
+
+  // ACQUISITION GEAR
+  // After a band search or a loss of reference the phase can be anywhere in the reference period and the DCO a
+  // few percent off, and kp alone turns the phase by only a few ps a cycle. The word then carries a proportional
+  // step of kd LSBs as well. The first stage pulls the phase in with kd = 32 and ki at half an LSB a cycle, slow
+  // enough not to overshoot by a whole period of phase. Each later stage halves kd with ki at kd/16 LSB a cycle,
+  // so the integrator takes over the frequency within a stage. A stage moves on after GEAR_CYCLES + 1 cycles
+  // without a slip or a run of more than GEAR_RUN equal decisions. A roll-over, whose step may not be learned
+  // yet, enters the gear at kd = 4. A manual start closes on codes the writer has settled and skips the gear.
+  localparam logic [2:0] GEAR_OFF     = 3'd6;
+  localparam logic [5:0] GEAR_CYCLES  = 6'd15;
+  localparam logic [3:0] GEAR_RUN     = 4'd8;
+  localparam logic [9:0] CAPTURE_KI   = 10'd128;
+  localparam logic [2:0] ROLL_GEAR    = 3'd3;     // kd 4 after a roll-over
+
+  logic [3:0] gear_run;
+
+  always_ff @(posedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) closed_previous <= 1'b0;
+    else closed_previous <= closed;
+  end
+
+  assign acquire_start = (closed && !closed_previous && !control.manual) || (ref_lost_previous && !ref_lost_now);
+
+  always_ff @(posedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
+      gear <= GEAR_OFF;
+      gear_count <= 6'd0;
+      gear_run <= 4'd0;
+      pbb_gear <= 1'b0;
+    end else if (!closed) begin
+      gear <= GEAR_OFF;
+      gear_count <= 6'd0;
+      gear_run <= 4'd0;
+    end else if (acquire_start) begin
+      gear <= 3'd0;
+      gear_count <= 6'd0;
+      gear_run <= 4'd0;
+    end else if (rolled && gear > ROLL_GEAR) begin
+      gear <= ROLL_GEAR;
+      gear_count <= 6'd0;
+      gear_run <= 4'd0;
+    end else if (gear != GEAR_OFF && !frozen) begin
+      pbb_gear <= pbb_synced;
+      if (pbb_synced != pbb_gear) gear_run <= 4'd1;
+      else if (gear_run <= GEAR_RUN) gear_run <= gear_run + 4'd1;
+      if (slips_ref != 3'd0 || slip_fb_applied || gear_run > GEAR_RUN) gear_count <= 6'd0;
+      else if (gear_count == GEAR_CYCLES) begin
+        gear <= gear + 3'd1;
+        gear_count <= 6'd0;
+      end else gear_count <= gear_count + 6'd1;
+    end
+  end
+
+  assign acquiring = gear != GEAR_OFF;
+  assign kd = !acquiring || frozen ? 6'd0 : 6'(6'd32 >> gear);
+  assign ki_gear = gear == 3'd0 ? CAPTURE_KI : {kd, 4'd0};
+  assign ki_integrator = acquiring && ki_gear > {2'b00, ki_raised} ? ki_gear : {2'b00, ki_raised};
 
   // cel_dco adds kp only while pbb is high, so its mean is about half a kp unit a unit (KP_MEAN). The integrator
   // takes up the change of that mean on the edge that changes kp, or the phase walks away at the handover.
@@ -305,10 +372,11 @@ module cel_logic
     .ki           (ki_integrator),
     .kf           (control.kf),
     .shift        (control.shift),
+    .kd           (kd),
     .pbb          (pbb_synced),
     .slips_ref    (slips_ref),
     .slip_fb      (slip_fb_applied),
-    .release_clamp(n_step),
+    .release_clamp(n_step || acquiring),
     .step         (ramp_step),
     .feed_forward (feed_forward),
     .gain_offset  (gain_offset),
@@ -330,7 +398,7 @@ module cel_logic
     .pbb        (pbb_synced),
     .slip       (slips_ref != 3'd0 || slip_fb_applied),
     .restart    (n_step || rolled),
-    .qualify    (n == control.target_n),
+    .qualify    (n == control.target_n && !acquiring),
     .clear      (target_changed),
     .drop       (ref_lost_now),
     .lock_window(control.lock_window),

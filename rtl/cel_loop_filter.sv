@@ -9,9 +9,10 @@ module cel_loop_filter
   input  logic               frozen,          // integral steps held
   input  logic [3:0]         preset_band,
   input  logic [7:0]         preset_fine,
-  input  logic [7:0]         ki,              // 1/256 fine LSB a cycle
+  input  logic [9:0]         ki,              // 1/256 fine LSB a cycle
   input  logic [7:0]         kf,              // fine LSBs a slip
   input  logic [7:0]         shift,           // starting fine LSBs a band step
+  input  logic [5:0]         kd,              // fine LSBs of proportional step in the word, 0 after acquisition
 
   input  logic               pbb,             // synchronised, 1 when ref led
   input  logic [2:0]         slips_ref,       // ref-faster slips this cycle
@@ -60,6 +61,9 @@ module cel_loop_filter
   logic signed [21:0] sum;
   logic signed [21:0] rolled_sum;
   logic signed [21:0] limited;
+  logic signed [18:0] proportional;
+  logic signed [21:0] reach;
+  logic signed [18:0] word_next;
   logic [3:0]         band_next;
   logic signed [17:0] state_next;
   logic [7:0]         fine_next;
@@ -98,9 +102,9 @@ module cel_loop_filter
   // While clamped after a ref-faster slip, upward integral steps are dropped.
   always_comb begin
     if (frozen) integral_step = 22'sd0;
-    else if (!pbb) integral_step = -$signed({14'd0, ki});
+    else if (!pbb) integral_step = -$signed({12'd0, ki});
     else if (clamped) integral_step = 22'sd0;
-    else integral_step = $signed({14'd0, ki});
+    else integral_step = $signed({12'd0, ki});
   end
 
   always_comb begin
@@ -112,8 +116,11 @@ module cel_loop_filter
   end
 
   // BAND ROLL-OVER
-  assign roll_up = sum >= ROLL_UP_FROM && band_state != 4'd15;
-  assign roll_down = sum < ROLL_DOWN_BELOW && band_state != 4'd0;
+  // Half the proportional step of acquisition narrows the window, so the word does not stick at an end of fine.
+  // The whole step would leave less than the shift between the two thresholds and roll back and forth.
+  assign reach = $signed({9'd0, kd, 7'd0});
+  assign roll_up = sum + reach >= ROLL_UP_FROM && band_state != 4'd15;
+  assign roll_down = sum - reach < ROLL_DOWN_BELOW && band_state != 4'd0;
 
   always_comb begin
     band_next = band_state;
@@ -138,10 +145,16 @@ module cel_loop_filter
   assign state_next = limited[17:0];
 
   // OUTPUT WORD
+  // During acquisition the word also carries a proportional step of kd LSBs, which the integrator never sees.
+  assign proportional = kd == 6'd0 ? 19'sd0
+                      : pbb        ? $signed({5'd0, kd, 8'd0})
+                      :             -$signed({5'd0, kd, 8'd0});
+  assign word_next = 19'(state_next) + proportional;
+
   always_comb begin
-    if (state_next < 18'sd0) {fine_next, fraction_next} = 16'h0000;
-    else if (state_next > 18'sd65535) {fine_next, fraction_next} = 16'hFF00;
-    else {fine_next, fraction_next} = state_next[15:0];
+    if (word_next < 19'sd0) {fine_next, fraction_next} = 16'h0000;
+    else if (word_next > 19'sd65535) {fine_next, fraction_next} = 16'hFF00;
+    else {fine_next, fraction_next} = word_next[15:0];
   end
 
   // The dither carries the fraction of the word that goes out with it.

@@ -58,11 +58,11 @@ module tb_lock_detect;
       errors++;
     end
 
-    // In lock, kp 1 and ki 16 allow a run of 4 + 256 / 16 = 20 decisions; a run of 21 is a loss.
-    cycles(19, 0);
-    expect_state("run of 20 in lock", 1, 0);
+    // In lock, kp 1 and ki 16 allow a run of 4 + 384 / 16 = 28 decisions; a run of 29 is a loss.
+    cycles(27, 0);
+    expect_state("run of 28 in lock", 1, 0);
     cycles(1, 0);
-    expect_state("run of 21 in lock", 0, 1);
+    expect_state("run of 29 in lock", 0, 1);
 
     // before lock a run of 9 restarts the window without a loss
     cycles(4, 1);
@@ -72,21 +72,21 @@ module tb_lock_detect;
     cycles(9, 1);
     expect_state("16 alternating after the run", 1, 1);
 
-    // kp 2 doubles the allowed integral movement: 4 + 512 / 16 = 36
+    // kp 2 doubles the allowed integral movement: 4 + 768 / 16 = 52
     kp = 2'd2;
-    cycles(35, 0);
-    expect_state("run of 36 at kp 2", 1, 1);
+    cycles(51, 0);
+    expect_state("run of 52 at kp 2", 1, 1);
     cycles(1, 0);
-    expect_state("run of 37 at kp 2", 0, 0);
+    expect_state("run of 53 at kp 2", 0, 0);
     kp = 2'd1;
 
-    // ki 32 halves it: 4 + 256 / 32 = 12
+    // ki 32 halves it: 4 + 384 / 32 = 16
     ki = 8'd32;
     cycles(16, 1);
-    cycles(11, 0);
-    expect_state("run of 12 at ki 32", 1, 0);
+    cycles(15, 0);
+    expect_state("run of 16 at ki 32", 1, 0);
     cycles(1, 0);
-    expect_state("run of 13 at ki 32", 0, 1);
+    expect_state("run of 17 at ki 32", 0, 1);
     ki = 8'd16;
 
     // kp 0 turns the run rule off

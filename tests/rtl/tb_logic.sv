@@ -329,7 +329,8 @@ module tb_logic;
         check("code held through the outage", fine == fine_low && band == fine_high);
         fb_cycles(3);
         check("detector rearmed once", rstb_pulses == 1 && rstb_width > 3.9 && rstb_width < 4.1);
-        fb_cycles(40);
+        // the acquisition gear takes six stages of 16 alternating cycles before lock qualifies
+        fb_cycles(100);
         check("kp back and locked again", kp == 2'd1 && lock);
         apb_read(ADDRESS_STATUS, word);
         check($sformatf("STATUS 0x%08h after the return: ref_lost sticky only", word), word[2] && !word[6] && word[0]);
@@ -405,7 +406,8 @@ module tb_logic;
         edges_at = fb_edges;
         wait (lock);
         $display("relocked %0d fb cycles after the last N step", fb_edges - edges_at);
-        check("locked again a full window of 32 after the last step", fb_edges - edges_at >= 32 && fb_edges - edges_at <= 34);
+        // the last step rolls the band, which enters the gear at kd 4: three stages of 16 cycles
+        check("locked again 48 to 50 fb cycles after the last step", fb_edges - edges_at >= 48 && fb_edges - edges_at <= 50);
         apb_read(ADDRESS_STATUS, word);
         check($sformatf("STATUS 0x%08h: n_now 12, locked, no lock_lost", word), word[12:8] == 5'd12 && word[1:0] == 2'b01);
         // the same target again keeps lock
@@ -479,8 +481,11 @@ module tb_logic;
         edges_at = ref_edges;
         wait (!ref_lost);
         check("resumes after 16 to 18 ref edges", ref_edges - edges_at >= 16 && ref_edges - edges_at <= 18);
-        fb_cycles(60);
-        check("locked after the resume", lock);
+        edges_at = fb_edges;
+        while (!lock && fb_edges - edges_at < 300) @(posedge fb);
+        $display("locked %0d fb cycles after the resume", fb_edges - edges_at);
+        // six gear stages of 16 alternating cycles, then the qualified window
+        check("locked 96 to 104 fb cycles after the resume", lock && fb_edges - edges_at >= 96 && fb_edges - edges_at <= 104);
 
     // TARGET AND ENABLE IN ONE CROSSING
     // With a fast bus the GAIN write starts a crossing and both fields follow in the next one. n
@@ -519,8 +524,11 @@ module tb_logic;
         wait (!ref_lost);
         $display("resumed after %0d ref edges, two of them for the count's reset", ref_edges - edges_at);
         check("resumes after 18 to 20 ref edges", ref_edges - edges_at >= 18 && ref_edges - edges_at <= 20);
-        fb_cycles(60);
-        check("locked after the resume", lock);
+        edges_at = fb_edges;
+        while (!lock && fb_edges - edges_at < 300) @(posedge fb);
+        $display("locked %0d fb cycles after the resume", fb_edges - edges_at);
+        // six gear stages of 16 alternating cycles, then the qualified window
+        check("locked 96 to 104 fb cycles after the resume", lock && fb_edges - edges_at >= 96 && fb_edges - edges_at <= 104);
 
     end else begin
         $display("FAIL unknown case %s", name);

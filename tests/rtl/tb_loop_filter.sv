@@ -9,7 +9,8 @@ module tb_loop_filter;
   logic               frozen = 1'b0;
   logic [3:0]         preset_band = 4'd8;
   logic [7:0]         preset_fine = 8'd128;
-  logic [7:0]         ki = 8'd255;
+  logic [9:0]         ki = 10'd255;
+  logic [5:0]         kd = 6'd0;
   logic [7:0]         kf = 8'd12;
   logic [7:0]         shift = 8'd184;
   logic               pbb = 1'b0;
@@ -39,6 +40,7 @@ module tb_loop_filter;
     .ki           (ki),
     .kf           (kf),
     .shift        (shift),
+    .kd           (kd),
     .pbb          (pbb),
     .slips_ref    (slips_ref),
     .slip_fb      (slip_fb),
@@ -138,7 +140,7 @@ module tb_loop_filter;
     // fine 17 falls by 255/256 a cycle; the integrator leaves band 9 below fine 16 and rolls
     // to band 8 at 3842 + 184 * 256 = 50946 (fine 199). Band 8 leaves on the rising edge with
     // fine held at 16, and fine 199 follows on the falling edge.
-    ki = 8'd255;
+    ki = 10'd255;
     open_and_preset(4'd9, 8'd17);
     for (int i = 0; i < 6; i++) begin
       cycle(1'b0);
@@ -200,7 +202,7 @@ module tb_loop_filter;
     // Roll up across boundary 8 (fine 56 in band 9 with the entry at 184), then walk fine up by
     // 10 LSB as a loop would if the band step were 174, and end the lock window. The entry drops
     // to 174, so the linear code of the same state drops by 10 LSB.
-    ki = 8'd128;
+    ki = 10'd128;
     open_and_preset(4'd8, 8'd239);
     cycle(1'b1);
     cycle(1'b1);
@@ -242,7 +244,7 @@ module tb_loop_filter;
 
     // Roll down across boundary 8 and walk fine up by 50: the correction is bounded to 32.
     open_and_preset(4'd9, 8'd16);
-    ki = 8'd255;
+    ki = 10'd255;
     while (!(band == 4'd8)) cycle(1'b0);
     begin
       int start;
@@ -291,7 +293,7 @@ module tb_loop_filter;
     // the decisions alternate and the state runs 101.0, 100.75, 101.0 ... The dither adds the
     // fraction that goes out with fine, so fine 101 (fraction 0) never carries a dither bit and
     // fine 100 (fraction 192) carries one three times in four.
-    ki = 8'd64;
+    ki = 10'd64;
     shift = 8'd184;
     open_and_preset(4'd8, 8'd100);
     expected_fine = '{100, 100, 100, 101, 100, 101, 100, 101, 100, 101, 100, 101, 100, 101, 100,
@@ -310,7 +312,7 @@ module tb_loop_filter;
     // FEED-FORWARD
     // +500 LSB from band 8 fine 100 needs two rolls, one a cycle: 600 - 184 = 416 in band 9, then
     // 232 in band 10. The band waits while fine falls, so no word is faster than the end.
-    ki = 8'd0;
+    ki = 10'd0;
     open_and_preset(4'd8, 8'd100);
     feed_forward = 20'sd128000;
     step = 1'b1;
@@ -345,6 +347,31 @@ module tb_loop_filter;
       $display("FAIL state %0d after two offsets of +124, expected 25724", dut.state);
       errors++;
     end
+
+    // ACQUISITION STEP
+    // kd 4 with ki 0 puts fine 4 LSBs above the integrator after a ref-led decision and 4 below after an fb-led
+    // one, and the integrator keeps its code.
+    ki = 10'd0;
+    kd = 6'd4;
+    open_and_preset(4'd8, 8'd100);
+    cycle(1'b1);
+    expect_word("kd 4, ref led", 8, 104);
+    cycle(1'b0);
+    expect_word("kd 4, fb led", 8, 96);
+    if (dut.state != 18'sd25600) begin
+      $display("FAIL state %0d with kd 4 and ki 0, expected 25600", dut.state);
+      errors++;
+    end
+
+    // Half of kd narrows the roll window: at kd 32 the integrator rolls up from fine 224.
+    kd = 6'd32;
+    open_and_preset(4'd8, 8'd223);
+    cycle(1'b0);
+    expect_word("kd 32 at fine 223, fb led", 8, 191);
+    open_and_preset(4'd8, 8'd224);
+    cycle(1'b1);
+    expect_word("kd 32 at fine 224, ref led", 9, 224 - 184 + 32);
+    kd = 6'd0;
 
     if (errors == 0) $display("PASS");
     else $display("FAIL %0d errors", errors);
