@@ -901,6 +901,14 @@ def add_noise(context, params):
     print(f"model noise at band {band}, fine {fine}: " + ", ".join(
         f"{key} {params.scalars[key]:.4g}" for key in NOISE_KEYS) + " (estimate from device noise)")
 
+    # The tracking kp must turn the phase faster than the DCO's random walk moves it.
+    freq = params.freq(band, fine)
+    lsb_share = (params.freq(band, fine + 1) - params.freq(band, fine - 1)) / 2 / freq
+    kp, unit_step, walk = noise.smallest_kp(params.scalars["kp_weight"], lsb_share, params.scalars["dco_white_c"])
+    print(f"kp from the noise budget: one kp unit turns the phase {unit_step * 1e12:.3f} ps a reference cycle,"
+          f" the DCO's random walk {walk * 1e15:.1f} fs rms; smallest kp with a 3 to 1 margin:"
+          f" {kp if kp is not None else 'none of 1 to 3'} (kp_track resets to 1)")
+
 
 def bench(context, sweep):
     """Fit the model at the bench's corner from its own runs and sweep, then run the cases."""

@@ -551,6 +551,19 @@ def dco_noise(context, band, fine):
             "isf_cpu_s": isf_cpu, "noise_cpu_s": noise_cpu, "cpu_s": cpu_seconds() - started}
 
 
+def smallest_kp(kp_weight, lsb_share, white_c, t_ref=1 / F_REF, margin=3.0, largest=3):
+    """Smallest kp setting whose phase step in a reference cycle is at least margin times the DCO's
+    random walk in that cycle; returns (kp or None, step per unit in s, walk in s)."""
+    if not all(math.isfinite(value) and value > 0 for value in (kp_weight, lsb_share, white_c, t_ref)):
+        raise ValueError("kp weight, LSB share, white noise and reference period must be positive")
+    walk = math.sqrt(white_c * t_ref)
+    unit_step = kp_weight * lsb_share * t_ref
+    for kp in range(1, largest + 1):
+        if kp * unit_step >= margin * walk:
+            return kp, unit_step, walk
+    return None, unit_step, walk
+
+
 def budget(result, lsb_hz, kp_weight, kp_units, ki=DEFAULT_KI, vdd=0.7):
     """Phase noise lines by source at the 2.0 GHz output, and their jitter 1 to 100 MHz."""
     f0 = result["f0_hz"]

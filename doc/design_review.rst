@@ -232,9 +232,12 @@ the transistor netlists, (logic) from the Icarus testbenches.
    * - 8
      - The limit cycle was about plus or minus 4 ps at tt.
      - jitter at risk
-     - kp 3 acquires, kp_track 1 holds lock; the noise budget shows the DCO's own random walk is
-       about 0.1 ps a reference cycle against 1.9 ps at kp 3.
-     - ``celbench/noise.py`` limit-cycle line; row jitter (model, noise on).
+     - kp 3 acquires, kp_track 1 holds lock. The blocks bench sets kp from the noise budget:
+       kp_track is the smallest kp whose phase step a reference cycle is three times the DCO's
+       random walk in that cycle, and one unit (0.80 ps at tt against 0.086 ps, from the
+       parameters of the clean-clone check of a18b7ed) already is at every corner.
+     - ``celbench/noise.py`` limit-cycle line and ``smallest_kp`` (``tests/test_noise.py``);
+       the blocks bench's "kp from the noise budget" line; row jitter (model, noise on).
    * - 9
      - The detector's systematic offset was already about 2 ps at tt.
      - pfd_offset at risk
@@ -244,7 +247,9 @@ the transistor netlists, (logic) from the Icarus testbenches.
      - Only a slip cleared locked, so a long run of equal decisions kept it high.
      - false lock
      - locked is cleared by a slip, a loss of reference or a run long enough that the
-       proportional path cannot hold the phase (36 decisions at kp_track 1 and ki 8).
+       proportional path cannot hold the phase: an integral movement past 1.5 kp LSBs after
+       the latency (28 decisions at kp_track 1 and ki 16). The ss limit cycle makes runs of up
+       to 23 (doc/notes/acquisition.md).
      - ``tests/rtl/tb_lock_detect.sv``; model cases ``case_warming_drift`` and
        ``case_single_missing_edge``.
    * - 11
@@ -255,8 +260,10 @@ the transistor netlists, (logic) from the Icarus testbenches.
    * - 12
      - The reference spur came from ten cycles with pbb constant.
      - spur unproven
-     - The spur is measured on a stretch of the transistor run whose decisions alternate.
-     - Bench ``loop`` (``ref_spur_dbc``, schematic).
+     - The loop bench looks for a stretch of the transistor run whose decisions alternate and
+       gives no spur figure without one.
+     - Bench ``loop`` (schematic). The twelve cycles after the 20 ps step hold no such stretch,
+       so the spur is not measured yet (pending).
    * - 13
      - The documentation disagreed with the design: the cosim README's shift, n_now's reset
        value, and the kit's .cdl pin order of BUFx2.

@@ -365,3 +365,21 @@ def test_plot_rejects_bad_lines(name):
     from celbench import noise_plot
     with pytest.raises(ValueError):
         noise_plot.read_lines(CASES / name)
+
+
+def test_smallest_kp_known_answers():
+    # one unit: 0.4 LSB of 0.05 % over 4 ns = 0.8 ps a reference cycle
+    kp, unit_step, walk = noise.smallest_kp(0.4, 5e-4, (0.1e-12) ** 2 / 4e-9, t_ref=4e-9)
+    assert kp == 1
+    assert unit_step == pytest.approx(0.8e-12)
+    assert walk == pytest.approx(0.1e-12)
+    # a walk of 0.4 ps needs 1.2 ps, two units
+    assert noise.smallest_kp(0.4, 5e-4, (0.4e-12) ** 2 / 4e-9, t_ref=4e-9)[0] == 2
+    # a walk of 1 ps needs 3 ps, beyond three units
+    assert noise.smallest_kp(0.4, 5e-4, (1e-12) ** 2 / 4e-9, t_ref=4e-9)[0] is None
+
+
+def test_smallest_kp_garbled_input_fails():
+    for arguments in ((-0.4, 5e-4, 1e-18), (0.4, float("nan"), 1e-18), (0.4, 5e-4, 0.0)):
+        with pytest.raises(ValueError):
+            noise.smallest_kp(*arguments)
