@@ -36,16 +36,18 @@ The tt and ss columns come from `signoff sim signoff/celtileclock.toml blocks --
 
 ### Loop rows on the model (bench `blocks`, model)
 
-The tt column comes from `make model PARAMS=model/params_tt.txt` on revision c4069ae, whose parameters the tt blocks run above fitted; ss comes from the ss blocks run above, and ff from `signoff sim signoff/celtileclock.toml blocks --corner ff` on revision e4de838, after the detector fit's maximum step was cut to 3 ps. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on.
+All three columns come from `signoff sim signoff/celtileclock.toml blocks --corner C` on revision 81aff2a, each fitting the model at its own corner. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on. Cold lock is the slowest of 26 starts: N = 16 with the DCO as fitted and 10 % high, and N = 8, 12 and 16 with the DCO as fitted and 10 % high, each enabled at four times 20 ns apart.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| shortest output period in a ramp 8 to 16 and back, one step a microsecond | at least 97 % | 99.59 % | 99.34 % | 99.59 % |
-| cold lock from reset release, band search included | at most 3 us | 3.27 us, no lock with the DCO 10 % high | 2.95 us, no lock with the DCO 10 % high | 4.71 us, 5.33 us with the DCO 10 % high |
+| shortest output period in a ramp 8 to 16 and back, one step a microsecond | at least 97 % | 99.20 % | 99.40 % | 99.05 % |
+| cold lock from reset release, band search included, slowest start | at most 3 us | 2.37 us | 2.27 us | 2.10 us |
 | loss of reference flagged | at most 16 periods | 5.0 | 5.0 | 5.0 |
-| output held while the reference is missing | within 1 % | 0.069 % | 0.061 % | 0.041 % |
-| jitter-transfer bandwidth, noise on, 1 ps modulation | below 25 MHz | 11.5 MHz | 12.1 MHz | 14.2 MHz |
-| jitter 1 to 100 MHz at 2.0 GHz output (estimate from device noise) | at most 5 ps at tt | 0.92 ps | | |
+| output held while the reference is missing | within 1 % | 0.066 % | 0.050 % | 0.041 % |
+| jitter-transfer bandwidth, noise on, 1 ps modulation | below 25 MHz | 10.9 MHz | 9.4 MHz | 14.2 MHz |
+| jitter 1 to 100 MHz at 2.0 GHz output (estimate from device noise) | at most 5 ps at tt | 0.86 ps | 1.92 ps | 0.67 ps |
+
+After a band search or a loss of reference, the loop pulls the phase in with an acquisition gear: a proportional step of 32 fine LSBs in the code word, halved in five stages of 16 cycles, with ki scaled to it (doc/notes/acquisition.md). kp_track, the proportional setting in lock, is the smallest whose phase step a reference cycle is three times the DCO's random walk in that cycle (one unit at every corner, from the noise budget).
 
 ### Closed loop at N = 16 (bench `loop`, schematic)
 
@@ -69,10 +71,10 @@ The earlier time-step collapse at ff came from the kit buffers into the logic dr
 
 | figure | source | limit | result |
 |---|---|---|---|
-| failed cases of the logic bench around the model (bench `logic`) | model, tt parameters | 0 | 3 of 16 (both cold starts, relock after an outage) |
+| failed cases of the logic bench around the model (bench `logic`) | model, tt parameters | 0 | 0 of 16 |
 | outputs unknown after reset (bench `reset`) | logic, Icarus | 0 | 0 |
 
-Both come from `signoff sim signoff/celtileclock.toml logic reset` on revision bbe644b.
+Both come from `signoff sim signoff/celtileclock.toml logic` and `signoff sim signoff/celtileclock.toml reset` on revision 4bdf8d6.
 
 ## Running
 
