@@ -21,7 +21,7 @@ Both columns come from the blocks bench's own fit (`signoff sim signoff/celtilec
 
 The cold start fails on phase, not on frequency. The band search lands on band 10 within 0.8 us, and the loop then circles the phase in a slow limit cycle of about plus or minus 650 ps with a period near 1.4 us, which shrinks by only about 5 % a half cycle. The proportional step at kp 1 is 0.48 fine LSB, while the integrator swings by about 11 LSBs over half a cycle at ki 16, so the loop is integral-dominated at large phase errors. The relock after an outage (no lock within 3 us of the return) has the same cause.
 
-With other gains the same cold start locks within the row: 2.15 us at kp 3 and ki 8, 1.92 us at kp 3 and ki 4, 2.01 us at kp 2 and ki 4, and 2.85 us at kp 3 and ki 16. With the DCO 10 % high, even kp 3 with ki 8 or ki 4 has not locked after 8 us: the search ends on band 9 and the phase error is still 1.1 ns, closing by about 14 ps a cycle. The defaults in the register block and the driver, or a phase alignment at loop closure, must change before cold_lock can be met.
+With other gains the same cold start locks within the row: 2.15 us at kp 3 and ki 8, 1.92 us at kp 3 and ki 4, 2.01 us at kp 2 and ki 4, and 2.85 us at kp 3 and ki 16. With the DCO 10 % high, even kp 3 with ki 8 or ki 4 has not locked after 8 us: the search ends on band 9 and the phase error is still 1.1 ns, closing by about 14 ps a cycle. The defaults in the register block and the driver, or a phase alignment at loop closure, must change before cold_lock can be met. The acquisition gear (doc/notes/acquisition.md) later met it without changing the register defaults.
 
 ## Band edges
 
