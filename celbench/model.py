@@ -737,6 +737,55 @@ def case_band_edges(runner, name="case_band_edges", rate=0.004):
     return Case(name, passed, "; ".join(notes) or "ok")
 
 
+def roll_peaks(trace, window=200 * T_REF, after=0.0):
+    """Direction and largest phase error in the window after each band change past after, in order."""
+    error = phase_errors(trace.ref, trace.fb)
+    band = trace.state["band"]
+    peaks = []
+    for index in np.flatnonzero(np.diff(band) != 0) + 1:
+        if trace.fb[index] <= after:
+            continue
+        inside = (trace.ref > trace.fb[index]) & (trace.ref < trace.fb[index] + window)
+        peak = float(np.max(np.abs(error[inside]))) if np.any(inside) else float("nan")
+        peaks.append(("up" if band[index] > band[index - 1] else "down", peak))
+    return peaks
+
+
+def case_band_shuttle(runner, name="case_band_shuttle", band=8, trips=3, span_ns=16000.0):
+    """The DCO drifts so that the locked loop crosses one boundary up and down three times; the steps
+    learned for each direction must leave no slip."""
+    params = runner.params
+    target = 16 / T_REF
+    script = manual_start(params, 16, lock_window=16, band=band, fine=128)
+    script.insert(0, f"0 scale {target / params.freq(band, 128):.6f} 0")
+    up, down = target / params.freq(band, 250), target / params.freq(band, 100)
+    at = 3000.0
+    for _ in range(trips):
+        script.append(f"{at:.3f} scale {up:.6f} {span_ns:.0f}")
+        at += span_ns + 2000.0
+        script.append(f"{at:.3f} scale {down:.6f} {span_ns:.0f}")
+        at += span_ns + 2000.0
+    script.append(f"{at:.3f} end")
+    trace = runner.run(name, script, ["+ref_lead_ps=0"])
+    peaks = roll_peaks(trace, after=2e-6)
+    notes = []
+    count = slips(trace, 2e-6)
+    if count:
+        notes.append(f"{count} slips")
+    if sum(1 for direction, _ in peaks if direction == "down") < trips:
+        notes.append(f"only {len(peaks)} band changes")
+    if trace.error_count:
+        notes.append(model_errors(trace))
+    figures = {}
+    # the first crossing each way still uses SHIFT
+    later = [peak for number, (_, peak) in enumerate(peaks) if number >= 2]
+    if later:
+        figures["shuttle_later_peak_ps"] = max(later) * 1e12
+    listed = ", ".join(f"{direction} {peak * 1e12:.0f}" for direction, peak in peaks)
+    return Case(name, not notes, "; ".join(notes + [f"peak phase error after each crossing (ps): {listed}"]),
+                figures)
+
+
 def phase_step_errors(params, band, fine, kp, ki, step, cycles, folder=None, kf=12, runner=None):
     """Per-reference-cycle phase error (s, positive when fb lags) of the model after a reference
     phase step of step seconds after the third cycle, started in lock at N = 16 on band and fine.
@@ -846,6 +895,7 @@ def run_cases(folder, params_file, simulator="verilator"):
              guarded(case_warming_drift, runner, "case_warming_drift"),
              guarded(case_single_missing_edge, runner, "case_single_missing_edge"),
              guarded(case_band_edges, runner, "case_band_edges"),
+             guarded(case_band_shuttle, runner, "case_band_shuttle"),
              guarded(case_phase_step, runner, "case_phase_step")]
     if runner.params.noise:
         cases += [guarded(case_bandwidth, runner, "case_bandwidth"),

@@ -186,11 +186,11 @@ the transistor netlists, (logic) from the Icarus testbenches.
      - slips in lock, misses ramp_period
      - The blocks bench measures every roll point of every band at each corner and prints the
        worst step; SHIFT resets to 161, the least worst over the corners; the logic keeps a
-       step for each of the 15 boundaries, learned from settled codes, raises ki for 64
+       step for each direction of the 15 boundaries, learned from settled codes, raises ki for 64
        fb cycles after a roll and enters the acquisition gear at kd 4 (doc/notes/acquisition.md).
      - Bench ``blocks`` (``rollover_step_max_pct``, schematic); model case ``case_band_edges``;
-       ``tests/rtl/tb_roll_loop.sv``. The roll-up needs about 12 LSB more shift than the
-       roll-down, which one table entry a boundary cannot hold (pending).
+       ``tests/rtl/tb_roll_loop.sv``; model case ``case_band_shuttle`` (the roll-up needs about
+       12 LSB more shift than the roll-down, so each direction learns its own step).
    * - 3
      - Opening the loop reset cel_outdiv mid-cycle and cut a high phase short; with enable set
        and manual clear, gate_mode 0 gave no clock.

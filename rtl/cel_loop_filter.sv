@@ -47,8 +47,11 @@ module cel_loop_filter
   logic [7:0]         dither_sum;
   logic               clamped;
 
-  // roll-over table, entry b is the step from band b to band b + 1
-  logic [7:0]         table_entry [15];
+  // roll-over tables, entry b is the step between band b and band b + 1
+  // A roll up lands near the middle of fine and a roll down near its bottom, where the fine LSB differs, so the
+  // two directions need steps about 12 LSBs apart and each keeps its own.
+  logic [7:0]         table_up [15];
+  logic [7:0]         table_down [15];
   logic [7:0]         shift_loaded;
 
   logic               learning;
@@ -89,6 +92,7 @@ module cel_loop_filter
   logic signed [9:0]  learn_distance;
   logic signed [9:0]  learn_correction;
   logic signed [9:0]  learn_entry;
+  logic [7:0]         learn_value;
   logic [21:0]        band_base;
   logic signed [22:0] code_sum;
 
@@ -127,10 +131,10 @@ module cel_loop_filter
     rolled_sum = sum;
     if (roll_up) begin
       band_next = band_state + 4'd1;
-      rolled_sum = sum - $signed({6'd0, table_entry[band_state], 8'd0});
+      rolled_sum = sum - $signed({6'd0, table_up[band_state], 8'd0});
     end else if (roll_down) begin
       band_next = band_state - 4'd1;
-      rolled_sum = sum + $signed({6'd0, table_entry[band_state - 4'd1], 8'd0});
+      rolled_sum = sum + $signed({6'd0, table_down[band_state - 4'd1], 8'd0});
     end
   end
 
@@ -253,19 +257,28 @@ module cel_loop_filter
   assign learn_correction = learn_distance > LEARN_LIMIT  ? LEARN_LIMIT
                           : learn_distance < -LEARN_LIMIT ? -LEARN_LIMIT
                           : learn_distance;
-  assign learn_entry = learn_up ? $signed({2'b00, table_entry[learn_boundary]}) - learn_correction
-                                : $signed({2'b00, table_entry[learn_boundary]}) + learn_correction;
+  assign learn_entry = learn_up ? $signed({2'b00, table_up[learn_boundary]}) - learn_correction
+                                : $signed({2'b00, table_down[learn_boundary]}) + learn_correction;
+  assign learn_value = learn_entry > $signed({2'b00, SHIFT_MAX}) ? SHIFT_MAX
+                     : learn_entry < $signed({2'b00, SHIFT_MIN}) ? SHIFT_MIN
+                     : learn_entry[7:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      for (int b = 0; b < 15; b++) table_entry[b] <= SHIFT_RESET;
+      for (int b = 0; b < 15; b++) begin
+        table_up[b] <= SHIFT_RESET;
+        table_down[b] <= SHIFT_RESET;
+      end
       shift_loaded <= SHIFT_RESET;
       learning <= 1'b0;
       learn_boundary <= 4'd0;
       learn_up <= 1'b0;
       learn_start <= 10'sd0;
     end else if (shift != shift_loaded) begin
-      for (int b = 0; b < 15; b++) table_entry[b] <= shift;
+      for (int b = 0; b < 15; b++) begin
+        table_up[b] <= shift;
+        table_down[b] <= shift;
+      end
       shift_loaded <= shift;
       learning <= 1'b0;
     end else if (!closed || step) begin
@@ -277,9 +290,8 @@ module cel_loop_filter
       learn_start <= state_next[17:8];
     end else if (learning && settled) begin
       learning <= 1'b0;
-      if (learn_entry > $signed({2'b00, SHIFT_MAX})) table_entry[learn_boundary] <= SHIFT_MAX;
-      else if (learn_entry < $signed({2'b00, SHIFT_MIN})) table_entry[learn_boundary] <= SHIFT_MIN;
-      else table_entry[learn_boundary] <= learn_entry[7:0];
+      if (learn_up) table_up[learn_boundary] <= learn_value;
+      else table_down[learn_boundary] <= learn_value;
     end
   end
 
@@ -287,7 +299,7 @@ module cel_loop_filter
   always_comb begin
     band_base = 22'd0;
     for (int b = 0; b < 15; b++)
-      if (4'(b) < band_state) band_base = band_base + {6'd0, table_entry[b], 8'd0};
+      if (4'(b) < band_state) band_base = band_base + {6'd0, table_up[b], 8'd0};
   end
 
   assign code_sum = $signed({1'b0, band_base}) + 23'(state);

@@ -141,3 +141,18 @@ def test_bank_settling_delay_and_time_constant(verilator_runner, tmp_path):
     assert delay + tau == pytest.approx(300 * PS, abs=10 * PS)
     assert delay == pytest.approx(200 * PS, abs=30 * PS)
     assert tau == pytest.approx(100 * PS, abs=30 * PS)
+
+
+def test_roll_peaks_known_answer():
+    # an up change at fb edge 2 and a down change at fb edge 7; the phase error is 5 ps at the next
+    # reference edge after the first and 40 ps after the second, each inside its own 3-period window
+    period = model.T_REF
+    ref = np.arange(12) * period
+    error = np.zeros(12)
+    error[3], error[8] = 5e-12, -40e-12
+    fb = ref + error
+    trace = model.Trace(ref, fb, {"band": np.array([8, 8, 9, 9, 9, 9, 9, 8, 8, 8, 8, 8])}, np.array([]))
+    peaks = model.roll_peaks(trace, window=3 * period)
+    assert [direction for direction, _ in peaks] == ["up", "down"]
+    assert peaks[0][1] == pytest.approx(5e-12, abs=1e-15)
+    assert peaks[1][1] == pytest.approx(40e-12, abs=1e-15)

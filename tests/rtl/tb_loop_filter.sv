@@ -218,12 +218,13 @@ module tb_loop_filter;
       settled = 1'b1;
       cycle(1'b0);
       settled = 1'b0;
-      if (dut.table_entry[8] != 8'd174) begin
-        $display("FAIL entry 8 after a roll-up and +10: %0d, expected 174", dut.table_entry[8]);
+      if (dut.table_up[8] != 8'd174) begin
+        $display("FAIL up entry 8 after a roll-up and +10: %0d, expected 174", dut.table_up[8]);
         errors++;
-      end else $display("entry 8 after a roll-up and a walk of +10 LSB: 174");
-      if (dut.table_entry[7] != 8'd184 || dut.table_entry[9] != 8'd184) begin
-        $display("FAIL neighbours of entry 8 moved: %0d %0d", dut.table_entry[7], dut.table_entry[9]);
+      end else $display("up entry 8 after a roll-up and a walk of +10 LSB: 174");
+      if (dut.table_up[7] != 8'd184 || dut.table_up[9] != 8'd184 || dut.table_down[8] != 8'd184) begin
+        $display("FAIL neighbours or the down entry of boundary 8 moved: %0d %0d %0d", dut.table_up[7],
+                 dut.table_up[9], dut.table_down[8]);
         errors++;
       end
       // code dropped by 10 LSB (less the one decision step of 128)
@@ -237,31 +238,32 @@ module tb_loop_filter;
     settled = 1'b1;
     cycle(1'b0);
     settled = 1'b0;
-    if (dut.table_entry[8] != 8'd174) begin
-      $display("FAIL entry 8 moved without a roll: %0d", dut.table_entry[8]);
+    if (dut.table_up[8] != 8'd174) begin
+      $display("FAIL up entry 8 moved without a roll: %0d", dut.table_up[8]);
       errors++;
     end
 
-    // Roll down across boundary 8 and walk fine up by 50: the correction is bounded to 32.
+    // Roll down across boundary 8 with the down entry still at 184, and walk fine up by 40 (to 239,
+    // short of a roll up): the correction is bounded to 32 and the up entry keeps 174.
     open_and_preset(4'd9, 8'd16);
     ki = 10'd255;
     while (!(band == 4'd8)) cycle(1'b0);
     begin
       int start;
       start = dut.state[17:8];
-      if (start != 15 + 174) begin
-        $display("FAIL roll-down with entry 174 landed at fine %0d, expected %0d", start, 15 + 174);
+      if (start != 15 + 184) begin
+        $display("FAIL roll-down with down entry 184 landed at fine %0d, expected %0d", start, 15 + 184);
         errors++;
       end
-      while (dut.state[17:8] < start + 50) cycle(1'b1);
+      while (dut.state[17:8] < start + 40) cycle(1'b1);
       settled = 1'b1;
       cycle(1'b0);
       settled = 1'b0;
-      if (dut.table_entry[8] != 8'd206) begin
-        $display("FAIL entry 8 after a roll-down and +50: %0d, expected 174 + 32 = 206",
-                 dut.table_entry[8]);
+      if (dut.table_down[8] != 8'd216 || dut.table_up[8] != 8'd174) begin
+        $display("FAIL entries of boundary 8 after a roll-down and +40: down %0d (expected 216), up %0d (expected 174)",
+                 dut.table_down[8], dut.table_up[8]);
         errors++;
-      end else $display("entry 8 after a roll-down and a walk of +50 LSB: 206 (bounded)");
+      end else $display("down entry 8 after a roll-down and a walk of +40 LSB: 216 (bounded)");
     end
 
     // An N step between the roll and the end of the window cancels the correction.
@@ -270,12 +272,12 @@ module tb_loop_filter;
     step = 1'b1;
     cycle(1'b0);
     step = 1'b0;
-    for (int i = 0; i < 20; i++) cycle(1'b1);
+    for (int i = 0; i < 20; i++) cycle(1'b0);
     settled = 1'b1;
     cycle(1'b0);
     settled = 1'b0;
-    if (dut.table_entry[8] != 8'd206) begin
-      $display("FAIL entry 8 learned across an N step: %0d", dut.table_entry[8]);
+    if (dut.table_down[8] != 8'd216) begin
+      $display("FAIL down entry 8 learned across an N step: %0d", dut.table_down[8]);
       errors++;
     end
 
@@ -283,8 +285,8 @@ module tb_loop_filter;
     shift = 8'd150;
     cycle(1'b0);
     for (int b = 0; b < 15; b++)
-      if (dut.table_entry[b] != 8'd150) begin
-        $display("FAIL entry %0d is %0d after SHIFT 150", b, dut.table_entry[b]);
+      if (dut.table_up[b] != 8'd150 || dut.table_down[b] != 8'd150) begin
+        $display("FAIL entries %0d are %0d and %0d after SHIFT 150", b, dut.table_up[b], dut.table_down[b]);
         errors++;
       end
 

@@ -216,7 +216,7 @@ module tb_roll_loop;
       if (crossings[current] > 1) later_rolls++;
       $display("%0.1f us roll %s across boundary %0d, crossing %0d, entry %0d", $realtime / 1000.0,
                dut.loop_filter.roll_up ? "up" : "down", current, crossings[current],
-               dut.loop_filter.table_entry[current]);
+               dut.loop_filter.roll_up ? dut.loop_filter.table_up[current] : dut.loop_filter.table_down[current]);
     end
     if (dut.slips_ref != 3'd0 || dut.slip_fb_applied) begin
       slips_total++;
@@ -255,9 +255,9 @@ module tb_roll_loop;
     $display("lock drops %0d", lock_drops);
     $display("phase lost a roll: up %0.0f ps, down %0.0f ps at most", roll_cost_up_max * 1000.0,
              roll_cost_down_max * 1000.0);
-    $display("rolls %0d, slips %0d; boundary 8: crossings %0d, slips after the first %0d, after later ones %0d, entry %0d against %0d",
-             rolls_total, slips_total, crossings[8], first_slips[8], later_slips[8], dut.loop_filter.table_entry[8],
-             step_lsb[8]);
+    $display("rolls %0d, slips %0d; boundary 8: crossings %0d, slips after the first %0d, after later ones %0d, entries %0d up and %0d down against %0d",
+             rolls_total, slips_total, crossings[8], first_slips[8], later_slips[8], dut.loop_filter.table_up[8],
+             dut.loop_filter.table_down[8], step_lsb[8]);
     if (crossings[8] < 4) begin
       $display("FAIL boundary 8 crossed %0d times, expected 4", crossings[8]);
       errors++;
@@ -266,8 +266,11 @@ module tb_roll_loop;
       $display("FAIL %0d slips after later crossings of boundary 8", later_slips[8]);
       errors++;
     end
-    if (dut.loop_filter.table_entry[8] < 8'(step_lsb[8] - 3) || dut.loop_filter.table_entry[8] > 8'(step_lsb[8] + 3)) begin
-      $display("FAIL entry 8 is %0d, the band step is %0d", dut.loop_filter.table_entry[8], step_lsb[8]);
+    // this DCO's step is the same both ways, so both entries learn it
+    if (dut.loop_filter.table_up[8] < 8'(step_lsb[8] - 3) || dut.loop_filter.table_up[8] > 8'(step_lsb[8] + 3)
+        || dut.loop_filter.table_down[8] < 8'(step_lsb[8] - 3) || dut.loop_filter.table_down[8] > 8'(step_lsb[8] + 3)) begin
+      $display("FAIL entries 8 are %0d up and %0d down, the band step is %0d", dut.loop_filter.table_up[8],
+               dut.loop_filter.table_down[8], step_lsb[8]);
       errors++;
     end
     if (!lock) begin

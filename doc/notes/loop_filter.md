@@ -40,18 +40,20 @@ The price is the time the DCO spends on a word one band step slow. In the closed
 
 ## Roll-over table
 
-The band step in fine LSBs differs from band to band and over the corners (159 to 208 LSB in the blocks bench), so one shift leaves roll-over errors of a few percent. The filter keeps one step for each of the 15 band boundaries. Every step starts at SHIFT, and a SHIFT write reloads all of them.
+The band step in fine LSBs differs from band to band and over the corners (159 to 208 LSB in the blocks bench), so one shift leaves roll-over errors of a few percent. It also differs with the direction: a roll up lands near the middle of fine and a roll down near its bottom, where the fine LSB is different, so the roll-up needs about 12 LSBs more shift than the roll-down (doc/notes/dco_range_and_rollover.md). The filter keeps one step for each direction of each of the 15 band boundaries. Every step starts at SHIFT, and a SHIFT write reloads all of them. The linear code that the ramp filter reads counts the band steps of the roll-up table.
 
 A step is learned from the loop itself:
 
 - At a roll across boundary b the filter notes the fine code just after the roll.
-- When the lock detector next completes a full lock window with no further roll, the distance d that fine has walked since the roll is the error of that step. A roll up takes d off the step, and a roll down adds it.
+- When the lock detector next completes a full lock window with no further roll, the distance d that fine has walked since the roll is the error of the step used. A roll up takes d off its step, and a roll down adds it to its own.
 - One correction is limited to 32 LSB, and a step is kept within 32 to 224 LSB, so a roll can never land outside the other roll threshold.
 - A new roll, an N step or an open loop cancels a pending correction. A freeze by the reference monitor does not, because the integrator does not move while frozen and the walked distance is still that of the roll.
 
-The bang-bang limit cycle leaves about 1 to 2 LSB of noise in each correction. Drift that continues between the roll and the end of the lock window also enters it, always in the sense that makes the step too small, because a drift causes the roll. tests/rtl/tb_loop_filter.sv checks a roll up with a walk of +10 LSB (step 184 to 174), a roll down with a walk of +50 LSB (bounded to +32), a correction cancelled by an N step and a SHIFT reload.
+The bang-bang limit cycle leaves about 1 to 2 LSB of noise in each correction. Drift that continues between the roll and the end of the lock window also enters it, always in the sense that makes the step too small, because a drift causes the roll. tests/rtl/tb_loop_filter.sv checks a roll up with a walk of +10 LSB (up step 184 to 174, down step kept), a roll down with a walk of +40 LSB (down step bounded to 184 + 32, up step kept), a correction cancelled by an N step and a SHIFT reload of both tables.
 
-In the closed-loop testbench the DCO drifts by 7 % at 0.001 % a reference cycle, twice each way across the boundary between bands 8 and 9, whose true step is 172 LSB against SHIFT 184. With the raised ki below, no crossing slips. The first one takes the phase error to 1.2 ns and sets the step to 168, and the three later crossings leave it at 172, 171 and 172. The first three crossings still clear locked through a slewing run (the roll up of the third one costs 153 ps of phase), and the last one does not.
+In the closed-loop testbench the DCO drifts by 7 % at 0.001 % a reference cycle, twice each way across the boundary between bands 8 and 9, whose true step is 172 LSB against SHIFT 184. With the raised ki below, no crossing slips. The first one takes the phase error to 1.2 ns and sets the step to 168, and the three later crossings leave it at 172, 171 and 172. The first three crossings still clear locked through a slewing run (the roll up of the third one costs 153 ps of phase), and the last one does not. That testbench's DCO has the same step both ways.
+
+On the model, whose DCO is the fitted table with its real fine curve, case_band_shuttle drifts the DCO so that the locked loop crosses the boundary between bands 8 and 9 up and down three times (7 % in 16 us each way, about 0.45 % a microsecond). With one step a boundary the later crossings at tt left up to 2.0 ns of phase error, because each direction inherited the step the other had learned. With a step for each direction they leave at most 70 ps at tt, 50 ps at ss and 70 ps at ff, and no crossing slips (Verilator, parameter files of the clean-clone check of a18b7ed).
 
 ## Raised ki after a roll
 
