@@ -7,7 +7,7 @@ BRINGUP_DIR ?= build/bringup/$(PROG)
 CONFIG := signoff/celtileclock.toml
 SIM_DIR = build/signoff/celtileclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: loop blocks model noise test lint signoff clean bringup crossings
+.PHONY: loop blocks model noise test lint signoff clean bringup crossings signs
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -15,6 +15,12 @@ loop:
 
 blocks:
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+# The bench's own lines follow signoff's summary, because they name the step that failed.
+signs:
+	@signoff sim $(CONFIG) signs --corner $(CORNER) -j 1; status=$$?; \
+	  cat $(call SIM_DIR,signs)/command.log || { echo "signs: no log of the bench"; exit 1; }; \
+	  exit $$status
 
 # With PARAMS the cases run from that parameter file; otherwise the blocks bench fits at CORNER first.
 model:

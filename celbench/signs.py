@@ -1,0 +1,290 @@
+"""Bench signs: every fine, dith and kp bit and pbb stepped once on cel_analog, each against the way it must move the DCO."""
+
+import re
+import resource
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import dco, measure, spice
+
+BAND = 8
+BASE_FINE = 128
+N = 8
+REF_PERIOD = 1e-9  # faster than fb at N = 8 below an 8 GHz DCO, so every decision is ref led
+REF_START = 1.0e-9
+RSTB_RISE = 0.5e-9
+SLOWEST = 2.4e9  # band 8 runs near 2.6 GHz at ss, 3.1 GHz at tt and 3.4 GHz at ff
+FASTEST = 3.6e9
+STEPS = 80  # time steps a DCO period at FASTEST
+SMALL_PERIODS = N  # whole fb cycles, because cel_mmd loads ck differently from one DCO period to the next
+LARGE_PERIODS = 2
+CODE_EDGE = 50e-12
+CODE_GUARD = 100e-12
+FIRST_GUARD = 3.0e-9  # the first ref-led decision, and the ring's start from the preset bias
+
+# DCO weights from the blocks bench (fine LSB 0.049 to 0.056 % of f over the corners, kp 0.42 LSB at tt).
+# A step passes between a quarter and four times its nominal size, so corners and the bend of the fine
+# curve leave it inside while a reversed, dead or misrouted bit falls outside.
+LSB_PCT = 0.05
+KP_UNIT_LSB = 0.42
+LOW_RATIO = 0.25
+HIGH_RATIO = 4.0
+
+LOGIC_NETS = ([f"band{bit}" for bit in range(4)] + [f"fine{bit}" for bit in range(8)]
+              + ["dith", "kp0", "kp1"] + [f"n{bit}" for bit in range(5)] + ["gate_en", "rstb"])
+OUTPUTS = ("ref_d", "fb_d", "pbb_d", "slip_r_t_d", "slip_f_t_d")
+
+
+@dataclass(frozen=True)
+class Window:
+    name: str
+    fine: int
+    dith: int
+    kp: int
+    ref: bool          # reference running, so the detector holds pbb high
+    expected: float    # step from the previous window in fine LSBs
+    periods: int
+
+
+def plan():
+    """The windows in run order. Each one changes one input of the window before it.
+
+    A window on either side of a step under four LSBs holds SMALL_PERIODS, and every other
+    window LARGE_PERIODS.
+    """
+    steps = [("base", BASE_FINE, 0, 0, True, 0.0)]
+    fine = BASE_FINE
+    for bit in range(8):
+        fine ^= 1 << bit
+        rising = (fine >> bit) & 1
+        steps.append((f"fine{bit} {'up' if rising else 'down'}", fine, 0, 0, True,
+                      (1 if rising else -1) * 2.0 ** bit))
+    steps += [("dith up", fine, 1, 0, True, 1.0),
+              ("kp0 up with pbb high", fine, 1, 1, True, KP_UNIT_LSB),
+              ("kp1 up with pbb high", fine, 1, 3, True, 2 * KP_UNIT_LSB),
+              ("pbb down with kp 3", fine, 1, 3, False, -3 * KP_UNIT_LSB)]
+    small = [index > 0 and abs(step[5]) < 4 for index, step in enumerate(steps)] + [False]
+    return [Window(*step, SMALL_PERIODS if small[index] or small[index + 1] else LARGE_PERIODS)
+            for index, step in enumerate(steps)]
+
+
+def window_bounds(windows, slowest=SLOWEST, start=REF_START):
+    """Start of every window and the end of the last, and the guard at the head of each.
+
+    A window holds its periods plus one at the slowest frequency after its guard. The guard
+    lets a code settle; where the reference stops it also waits for the fb edge that turns
+    pbb low.
+    """
+    guards, holds = [], []
+    for index, window in enumerate(windows):
+        if index == 0:
+            guard = FIRST_GUARD
+        elif window.ref != windows[index - 1].ref:
+            guard = CODE_GUARD + (N + 1) / slowest
+        else:
+            guard = CODE_GUARD + 1 / slowest
+        guards.append(guard)
+        holds.append(round((guard + (window.periods + 1) / slowest) * 1e11) / 1e11)
+    return start + np.concatenate([[0.0], np.cumsum(holds)]), np.array(guards)
+
+
+# MEASUREMENT
+
+def window_frequency(edges, bounds, guards, periods):
+    """Mean frequency over exactly periods[k] periods from the first rising edge after the guard of window k.
+
+    Window k runs from bounds[k] to bounds[k + 1].
+    """
+    edges = np.asarray(edges, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if edges.ndim != 1 or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be a strictly increasing 1-D array")
+    if bounds.size != len(guards) + 1 or len(periods) != len(guards) or np.any(np.diff(bounds) <= 0):
+        raise ValueError("one guard and one period count a window, and rising bounds")
+    freqs = np.empty(len(guards))
+    for index, (guard, count) in enumerate(zip(guards, periods)):
+        inside = edges[(edges > bounds[index] + guard) & (edges < bounds[index + 1])]
+        if inside.size < count + 1:
+            raise ValueError(f"window {index}: {inside.size} edges, need {count + 1}")
+        freqs[index] = count / (inside[count] - inside[0])
+    return freqs
+
+
+def judge(windows, freqs):
+    """Each step's size in percent of f, its ratio to nominal and a verdict.
+
+    Returns (name, expected LSBs, step in percent, ratio, verdict), one a window after the
+    first; the verdict is "ok", "against the code", "too small" or "too large".
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.size != len(windows) or freqs.size < 2:
+        raise ValueError("one frequency a window, at least two windows")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise ValueError("frequencies must be finite and positive")
+    results = []
+    for index in range(1, len(windows)):
+        window = windows[index]
+        if window.expected == 0:
+            raise ValueError(f"{window.name}: a step of no size cannot be judged")
+        step = (freqs[index] / freqs[index - 1] - 1) * 100
+        ratio = step / (window.expected * LSB_PCT)
+        if ratio < 0:
+            verdict = "against the code"
+        elif ratio < LOW_RATIO:
+            verdict = "too small"
+        elif ratio > HIGH_RATIO:
+            verdict = "too large"
+        else:
+            verdict = "ok"
+        results.append((window.name, window.expected, step, ratio, verdict))
+    return results
+
+
+def held_levels(time, value, level, bounds, guards):
+    """Lowest and highest logic level of a waveform over the measured part of every window."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    levels = []
+    for index, guard in enumerate(guards):
+        inside = (time > bounds[index] + guard) & (time < bounds[index + 1])
+        if not np.any(inside):
+            raise ValueError(f"window {index}: no samples")
+        high = value[inside] >= level
+        levels.append((int(high.min()), int(high.max())))
+    return levels
+
+
+# DECK
+
+def cpu_seconds():
+    return (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+            + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+
+
+def logic_sources(windows, bounds):
+    """Every logic output through 1 kohm and 2 fF, which stand for the logic's own driver and wire."""
+    codes = {f"band{bit}": [(dco.gray(BAND) >> bit) & 1] for bit in range(4)}
+    codes.update({f"n{bit}": [(N >> bit) & 1] for bit in range(5)})
+    codes["gate_en"] = [0]
+    for bit in range(8):
+        codes[f"fine{bit}"] = [(window.fine >> bit) & 1 for window in windows]
+    codes["dith"] = [window.dith for window in windows]
+    codes["kp0"] = [window.kp & 1 for window in windows]
+    codes["kp1"] = [(window.kp >> 1) & 1 for window in windows]
+    text = ""
+    for net in LOGIC_NETS:
+        if net == "rstb":
+            text += f"Vrstb rstb_src 0 pwl(0 0 {RSTB_RISE:.4e} 0 {RSTB_RISE + CODE_EDGE:.4e} {{vdd}})\n"
+        else:
+            levels = codes[net]
+            levels = levels + [levels[-1]] * (len(windows) - len(levels))
+            text += dco.window_source(f"{net}_src", levels, bounds, CODE_EDGE)
+        text += f"R{net} {net}_src {net}_l 1k\nC{net} {net}_l 0 2f\n"
+    return text
+
+
+def reference_source(windows, bounds):
+    """The reference through 50 ohm, from REF_START until the first window without it."""
+    stop = next(bounds[index] for index, window in enumerate(windows) if not window.ref)
+    pulses = int((stop - REF_START) / REF_PERIOD)
+    return (f"Vref ref_src 0 pulse(0 {{vdd}} {REF_START:.4e} 20p 20p {REF_PERIOD / 2 - 20e-12:.4e}"
+            f" {REF_PERIOD:.4e} {pulses})\nRref ref_src ref_in 50\n")
+
+
+VBP = re.compile(r"^v\(vbp\)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def bias_point(context):
+    """vbp of cel_bias running, from an operating point of the bias alone.
+
+    cel_analog parks the bias with the ring for its own operating point, and the bias then
+    takes some 10 ns to charge the header's gate. The run starts vbp here instead, so the
+    ring runs at its settled frequency within about 3 ns.
+    """
+    deck = ("cel_bias running\n" + context.includes()
+            + "VDD VDD 0 {vdd}\nVpd pd 0 0\nXbias VDD 0 pd vbp cel_bias\n"
+            ".control\nop\nprint v(vbp)\nlet cel_final_time = 0\nprint cel_final_time\n.endc\n.end\n")
+    text = spice.run(deck, context.folder / "bias", "bias", 0.0)
+    found = VBP.search(text)
+    if not found:
+        raise spice.SimulationError("the bias operating point printed no vbp")
+    vbp = float(found.group(1))
+    if not 0 < vbp < context.vdd:
+        raise spice.SimulationError(f"vbp {vbp} V lies outside the supply")
+    return vbp
+
+
+def deck(context, windows, bounds, vbp):
+    probes = ["v(xa.ck)", "v(pbb_d)"]
+    return ("cel_analog with each control bit stepped once\n"
+            + context.includes()
+            + f".include {spice.ROOT / 'circuits' / 'cel_analog.sp'}\n"
+            + f".ic v(xa.vbp)={vbp:.6f}\n"
+            + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
+            + logic_sources(windows, bounds)
+            + reference_source(windows, bounds)
+            # a kit flip-flop pin and its wire on each output into the logic, 50 fF on the tile clock
+            + "".join(f"Cin_{net} {net} 0 {{1f*wires + 0.6f}}\n" for net in OUTPUTS)
+            + "Cload clk_out 0 50f\n"
+            + "XA VDD 0 VDDB pd ref_in band0_l band1_l band2_l band3_l fine0_l fine1_l fine2_l fine3_l"
+            " fine4_l fine5_l fine6_l fine7_l dith_l kp0_l kp1_l n0_l n1_l n2_l n3_l n4_l gate_en_l"
+            " rstb_l ref_d fb_d pbb_d slip_r_t_d slip_f_t_d clk_out cel_analog\n"
+            + spice.control_block(f"tran 10p {bounds[-1]:.6e} 0 {1 / (FASTEST * STEPS):.4e}",
+                                  probes, "signs.txt")
+            + ".end\n")
+
+
+def run(context):
+    windows = plan()
+    bounds, guards = window_bounds(windows)
+    folder = context.folder / "signs"
+    spice.run(deck(context, windows, bounds, bias_point(context)), folder, "signs", bounds[-1])
+    data = measure.read_wrdata(folder / "signs.txt", ["v(xa.ck)", "v(pbb_d)"])
+    level = context.vdd / 2
+    edges = measure.crossings(data["time"], data["v(xa.ck)"], level, "rise")
+    freqs = window_frequency(edges, bounds, guards, [window.periods for window in windows])
+    pbb = held_levels(data["time"], data["v(pbb_d)"], level, bounds, guards)
+    return windows, freqs, pbb
+
+
+def report(windows, freqs, pbb):
+    """Print every window and step; returns the number of failed steps."""
+    for window, freq, (low, high) in zip(windows, freqs, pbb):
+        print(f"window {window.name}: fine {window.fine}, dith {window.dith}, kp {window.kp},"
+              f" pbb {low if low == high else 'changing'}, {freq / 1e9:.5f} GHz")
+    failed = 0
+    for window, (low, high) in zip(windows, pbb):
+        if (low, high) != ((1, 1) if window.ref else (0, 0)):
+            print(f"step {window.name}: pbb was not held {'high' if window.ref else 'low'},"
+                  " so the step cannot be judged")
+            failed += 1
+    for name, expected, step, ratio, verdict in judge(windows, freqs):
+        print(f"step {name}: expected {expected:+.2f} LSB, measured {step:+.4f} %,"
+              f" {ratio:.2f} of nominal: {verdict}")
+        if verdict != "ok":
+            failed += 1
+            if verdict == "against the code":
+                print(f"signs: {name} moved the DCO against the code")
+    return failed
+
+
+def main():
+    context = spice.Context.from_signoff()
+    started = cpu_seconds()
+    windows, freqs, pbb = run(context)
+    failed = report(windows, freqs, pbb)
+    print(f"sign_failures = {failed}")
+    print(f"cpu_s = {cpu_seconds() - started:.0f}")
+    if failed:
+        print(f"signs: {failed} of {len(windows) - 1} steps failed")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"signs bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
