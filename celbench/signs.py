@@ -43,7 +43,7 @@ class Window:
     fine: int
     dith: int
     kp: int
-    ref: bool          # reference running, so the detector holds pbb high
+    detector: bool     # detector running, so pbb is high; held in reset by rstb, so pbb is low
     expected: float    # step from the previous window in fine LSBs
     periods: int
 
@@ -64,7 +64,7 @@ def plan():
     steps += [("dith up", fine, 1, 0, True, 1.0),
               ("kp0 up with pbb high", fine, 1, 1, True, KP_UNIT_LSB),
               ("kp1 up with pbb high", fine, 1, 3, True, 2 * KP_UNIT_LSB),
-              ("pbb down with kp 3", fine, 1, 3, False, -3 * KP_UNIT_LSB)]
+              ("pbb down with kp 3, detector reset", fine, 1, 3, False, -3 * KP_UNIT_LSB)]
     small = [index > 0 and abs(step[5]) < 4 for index, step in enumerate(steps)] + [False]
     return [Window(*step, SMALL_PERIODS if small[index] or small[index + 1] else LARGE_PERIODS)
             for index, step in enumerate(steps)]
@@ -73,16 +73,13 @@ def plan():
 def window_bounds(windows, slowest=SLOWEST, start=REF_START):
     """Start of every window and the end of the last, and the guard at the head of each.
 
-    A window holds its periods plus one at the slowest frequency after its guard. The guard
-    lets a code settle; where the reference stops it also waits for the fb edge that turns
-    pbb low.
+    A window holds its periods plus one at the slowest frequency after its guard, which lets
+    a code settle.
     """
     guards, holds = [], []
     for index, window in enumerate(windows):
         if index == 0:
             guard = FIRST_GUARD
-        elif window.ref != windows[index - 1].ref:
-            guard = CODE_GUARD + (N + 1) / slowest
         else:
             guard = CODE_GUARD + 1 / slowest
         guards.append(guard)
@@ -175,7 +172,9 @@ def logic_sources(windows, bounds):
     text = ""
     for net in LOGIC_NETS:
         if net == "rstb":
-            text += f"Vrstb rstb_src 0 pwl(0 0 {RSTB_RISE:.4e} 0 {RSTB_RISE + CODE_EDGE:.4e} {{vdd}})\n"
+            levels = [0] + [int(window.detector) for window in windows]
+            text += dco.window_source("rstb_src", levels, np.concatenate([[0.0, RSTB_RISE], bounds[1:-1]]),
+                                      CODE_EDGE)
         else:
             levels = codes[net]
             levels = levels + [levels[-1]] * (len(windows) - len(levels))
@@ -184,12 +183,10 @@ def logic_sources(windows, bounds):
     return text
 
 
-def reference_source(windows, bounds):
-    """The reference through 50 ohm, from REF_START until the first window without it."""
-    stop = next(bounds[index] for index, window in enumerate(windows) if not window.ref)
-    pulses = int((stop - REF_START) / REF_PERIOD)
+def reference_source():
+    """The reference through 50 ohm from REF_START to the end of the run."""
     return (f"Vref ref_src 0 pulse(0 {{vdd}} {REF_START:.4e} 20p 20p {REF_PERIOD / 2 - 20e-12:.4e}"
-            f" {REF_PERIOD:.4e} {pulses})\nRref ref_src ref_in 50\n")
+            f" {REF_PERIOD:.4e})\nRref ref_src ref_in 50\n")
 
 
 VBP = re.compile(r"^v\(vbp\)\s*=\s*([-+0-9.eE]+)", re.M)
@@ -223,7 +220,7 @@ def deck(context, windows, bounds, vbp):
             + f".ic v(xa.vbp)={vbp:.6f}\n"
             + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
             + logic_sources(windows, bounds)
-            + reference_source(windows, bounds)
+            + reference_source()
             # a kit flip-flop pin and its wire on each output into the logic, 50 fF on the tile clock
             + "".join(f"Cin_{net} {net} 0 {{1f*wires + 0.6f}}\n" for net in OUTPUTS)
             + "Cload clk_out 0 50f\n"
@@ -255,8 +252,8 @@ def report(windows, freqs, pbb):
               f" pbb {low if low == high else 'changing'}, {freq / 1e9:.5f} GHz")
     failed = 0
     for window, (low, high) in zip(windows, pbb):
-        if (low, high) != ((1, 1) if window.ref else (0, 0)):
-            print(f"step {window.name}: pbb was not held {'high' if window.ref else 'low'},"
+        if (low, high) != ((1, 1) if window.detector else (0, 0)):
+            print(f"step {window.name}: pbb was not held {'high' if window.detector else 'low'},"
                   " so the step cannot be judged")
             failed += 1
     for name, expected, step, ratio, verdict in judge(windows, freqs):

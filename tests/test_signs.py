@@ -34,7 +34,7 @@ def test_every_bit_is_stepped_once_and_one_bit_at_a_time():
         names = [f"fine{bit}" for bit in range(8) if fine >> bit & 1]
         names += ["dith"] * (before.dith != after.dith)
         names += [f"kp{bit}" for bit in range(2) if (before.kp ^ after.kp) >> bit & 1]
-        names += ["pbb"] * (before.ref != after.ref)
+        names += ["pbb"] * (before.detector != after.detector)
         if after.expected != 0:
             assert len(names) == 1
         changed += names
@@ -46,7 +46,7 @@ def test_expected_signs_follow_the_code():
     steps = {window.name: window.expected for window in signs.plan()}
     assert steps["fine0 up"] == 1 and steps["fine6 up"] == 64 and steps["fine7 down"] == -128
     assert steps["kp1 up with pbb high"] == pytest.approx(2 * signs.KP_UNIT_LSB)
-    assert steps["pbb down with kp 3"] == pytest.approx(-3 * signs.KP_UNIT_LSB)
+    assert steps["pbb down with kp 3, detector reset"] == pytest.approx(-3 * signs.KP_UNIT_LSB)
     assert all(window.expected != 0 for window in signs.plan()[1:])
 
 
@@ -61,9 +61,19 @@ def test_windows_hold_their_periods_at_the_slowest_frequency():
     bounds, guards = signs.window_bounds(windows)
     spans = np.diff(bounds) - guards
     assert np.all(spans * signs.SLOWEST >= [window.periods + 1 - 1e-6 for window in windows])
-    # the pbb window waits a whole fb period longer than a code window
-    pbb = [window.name for window in windows].index("pbb down with kp 3")
-    assert guards[pbb] - guards[pbb - 1] == pytest.approx(signs.N / signs.SLOWEST)
+
+
+def test_rstb_rises_after_the_start_and_falls_for_the_last_window_only():
+    windows = signs.plan()
+    bounds, _ = signs.window_bounds(windows)
+    line = [text for text in signs.logic_sources(windows, bounds).splitlines() if text.startswith("Vrstb_src")][0]
+    words = line[line.index("(") + 1:line.index(")")].split()
+    points = [(float(time), level) for time, level in zip(words[::2], words[1::2])]
+    assert points[0] == (0.0, "{0*vdd}")
+    assert points[1:3] == [(pytest.approx(signs.RSTB_RISE), "{0*vdd}"),
+                           (pytest.approx(signs.RSTB_RISE + signs.CODE_EDGE), "{1*vdd}")]
+    assert points[3:] == [(pytest.approx(bounds[-2]), "{1*vdd}"),
+                          (pytest.approx(bounds[-2] + signs.CODE_EDGE), "{0*vdd}")]
 
 
 # FREQUENCY
@@ -129,7 +139,7 @@ def test_half_sized_steps_read_as_half():
 
 
 @pytest.mark.parametrize("name", ["fine0 up", "fine7 down", "dith up", "kp0 up with pbb high",
-                                  "pbb down with kp 3"])
+                                  "pbb down with kp 3, detector reset"])
 def test_a_reversed_step_is_against_the_code(name):
     windows = signs.plan()
     freqs = nominal_freqs(windows)
@@ -186,7 +196,7 @@ def test_report_counts_a_reversed_bit_and_an_unheld_pbb(capsys):
     freqs = nominal_freqs(windows)
     index = [window.name for window in windows].index("kp0 up with pbb high")
     freqs[index:] *= (1 - signs.KP_UNIT_LSB * signs.LSB_PCT / 100) / (1 + signs.KP_UNIT_LSB * signs.LSB_PCT / 100)
-    pbb = [(1, 1) if window.ref else (0, 0) for window in windows]
+    pbb = [(1, 1) if window.detector else (0, 0) for window in windows]
     assert signs.report(windows, freqs, pbb) == 1
     assert "signs: kp0 up with pbb high moved the DCO against the code" in capsys.readouterr().out
     pbb[3] = (0, 1)

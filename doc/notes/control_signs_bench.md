@@ -1,0 +1,46 @@
+# Signs of the DCO controls through cel_analog
+
+The loop bench scores lock_sign on the transistor run, but that run takes about 40 CPU minutes a corner, too long to rerun for a planted fault at every corner. The signs bench (`celbench/signs.py`, `make signs CORNER=tt`) checks the same class of error, a control bit inverted or dead between the logic and the DCO, in one short transistor run of cel_analog.
+
+## The run
+
+cel_analog is simulated whole on transistors (bias, DCO, cel_mmd, cel_pfd, cel_outdiv and every kit buffer), at band 8 and N = 8 with gate_en low. Each logic input is driven through 1 kohm and 2 fF, which stand for the logic's own driver and wire, with 50 ps edges. The outputs into the logic carry a kit flip-flop pin and its wire, and clk_out carries 50 fF.
+
+The reference runs at 1 GHz through 50 ohm. That is faster than fb at N = 8 for any DCO below 8 GHz, so after the first decision every decision of cel_pfd is ref led and pbb stays high. For the last window the logic's rstb is pulled low, which holds the detector in reset with pbb low. The bench reads pbb_d in every window and fails a step whose pbb was not held at the level the plan needs.
+
+The control word changes one bit a window, and each step is judged against the window before it:
+
+| step | change | expected |
+|---|---|---|
+| fine0 to fine6 up | fine 128, 129, 131, ... 255 | +1 to +64 LSB |
+| fine7 down | fine 255 to 127 | -128 LSB |
+| dith up | dith 0 to 1 | +1 LSB |
+| kp0 up with pbb high | kp 0 to 1 | +1 kp unit |
+| kp1 up with pbb high | kp 1 to 3 | +2 kp units |
+| pbb down with kp 3, detector reset | rstb low | -3 kp units |
+
+A step passes when it has the expected sign and lies between a quarter and four times its nominal size, taken as 0.05 % of f a fine LSB and 0.42 LSB a kp unit (the blocks bench at tt). The bench prints every window and step, `sign_failures` and its CPU time, and exits non-zero when a step fails. A reversed step prints "moved the DCO against the code".
+
+## Measurement
+
+- cel_mmd loads ck differently from one DCO period to the next, so single periods alternate by about 0.2 % at tt. A window around a step under four LSBs is therefore measured over exactly eight DCO periods, one fb cycle. The larger fine steps use two periods.
+- In cel_analog one pd parks both the bias and the ring for the operating point. Left alone, the bias then charges the header's gate for some 10 ns, and in the first version of the bench the ring was still 0.2 % slow 8 ns after pd fell. The bench now takes vbp from an operating point of cel_bias alone with pd low and starts the run there with `.ic`. The ring is then within 0.005 % of its final frequency about 3 ns after pd falls.
+- The time step is held to 1/80 of a period at 3.6 GHz, as in the blocks bench's fine sweep.
+
+## Results
+
+At tt the clean design passes every step, with sizes between 0.88 and 1.22 of nominal, in 420 CPU seconds.
+
+| corner | steps met | smallest and largest share of nominal | CPU |
+|---|---|---|---|
+| tt | 12 of 12 | 0.88 to 1.22 | 420 s |
+
+Two faults of this class were planted by hand at tt. With an inverter on kp0 after its buffer (`tests/faults/kp0_inverted.patch`, the project's fault_circuit_bench) the kp0 step measured -0.0315 %, -1.50 of nominal. With an inverter between cel_pfd's pbb and the DCO, the pbb step measured +0.0586 %, against the code, and the kp1 step fell to 0.08 of nominal.
+
+## The detector after the reference stops
+
+The first version of the bench turned pbb low by stopping the reference, after which the detector should make an fb-led decision at the second fb edge. At tt and ss pbb fell within about two fb periods of the last reference edge (at ss 5.96 ns after it, with fb periods of 3.17 ns). At ff (0.735 V, -40 C) pbb never fell. A run of 24 ns at ff that saved the detector's nodes showed why: on each of the six fb edges after the reference stopped, fb_set rose to about 0.3 V and fell back, because the fb latch's armed node (fb_armed, held near 0.63 V by the ratio of its pull-up stack and its keeper) discharged before the set completed. On the last fb edge before the stop, with the ref latch already set, the same latch did set.
+
+We did not look further. A latch that cannot set on a lone fb edge could make no fb-led decision at ff, while the loop bench at ff counts decision changes, so the condition may belong to this stimulus (fb at 450 MHz after a 1 GHz reference). It is worth a run of cel_pfd alone at ff with fb leading by a few tens of picoseconds. The bench now resets the detector through rstb, so its result does not depend on this.
+
+Note that kp still moves the DCO with pbb low. In the first version of the bench, with eight-period windows, switching kp from 3 to 0 with pbb low moved the DCO by -0.26 to -0.42 LSB at tt, about a quarter of the same change with pbb high. The likely cause is that an enabled kp slice joins its foot node to the data device's tail whatever pbb does, which adds load that the ring charges every cycle. The bench no longer has that step.
