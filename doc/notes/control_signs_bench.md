@@ -23,19 +23,29 @@ A step passes when it has the expected sign and lies between a quarter and four 
 
 ## Measurement
 
-- cel_mmd loads ck differently from one DCO period to the next, so single periods alternate by about 0.2 % at tt. A window around a step under four LSBs is therefore measured over exactly eight DCO periods, one fb cycle. The larger fine steps use two periods.
-- In cel_analog one pd parks both the bias and the ring for the operating point. Left alone, the bias then charges the header's gate for some 10 ns, and in the first version of the bench the ring was still 0.2 % slow 8 ns after pd fell. The bench now takes vbp from an operating point of cel_bias alone with pd low and starts the run there with `.ic`. The ring is then within 0.005 % of its final frequency about 3 ns after pd falls.
+- Single DCO periods alternate by about 0.2 % at tt, most likely because cel_mmd loads ck differently from one period to the next. A window around a step under four LSBs is therefore measured over exactly eight DCO periods, one fb cycle. The larger fine steps use two periods.
+- In cel_analog one pd parks both the bias and the ring for the operating point. Left alone, the bias then charges the header's gate for some 10 ns, and in the first version of the bench the ring was still 0.2 % slow 8 ns after pd fell. The bench now takes vbp from an operating point of cel_bias alone with pd low and starts the run there with `.ic`. The ring is then within 0.005 % of its final frequency about 4 ns after pd falls, and the first window is measured from 4 ns.
 - The time step is held to 1/80 of a period at 3.6 GHz, as in the blocks bench's fine sweep.
 
 ## Results
 
-At tt the clean design passes every step, with sizes between 0.88 and 1.22 of nominal, in 420 CPU seconds.
+The clean design passes every step at every corner (`make signs CORNER=C` on revision d4800cd, schematic):
 
 | corner | steps met | smallest and largest share of nominal | CPU |
 |---|---|---|---|
-| tt | 12 of 12 | 0.88 to 1.22 | 420 s |
+| tt | 12 of 12 | 0.88 to 1.22 | 412 s |
+| ss | 12 of 12 | 0.73 to 1.00 | 413 s |
+| ff | 12 of 12 | 0.87 to 1.59 | 416 s |
 
-Two faults of this class were planted by hand at tt. With an inverter on kp0 after its buffer (`tests/faults/kp0_inverted.patch`, the project's fault_circuit_bench) the kp0 step measured -0.0315 %, -1.50 of nominal. With an inverter between cel_pfd's pbb and the DCO, the pbb step measured +0.0586 %, against the code, and the kp1 step fell to 0.08 of nominal.
+Three faults of this class were planted at tt on the same revision, each an inverter of two FinFETs in cel_analog:
+
+| inverted | failed steps | the reversed step |
+|---|---|---|
+| kp0, after its buffer (`tests/faults/kp0_inverted.patch`) | kp0 up | -0.0315 %, -1.50 of nominal |
+| fine0, after its buffer | fine0 up | -0.0508 %, -1.02 of nominal |
+| pbb, between cel_pfd and the DCO | kp1 up (0.08 of nominal), pbb down | +0.0616 %, -0.98 of nominal |
+
+The kp0 figure comes from the previous revision (8347fdf), whose bench differed only in how it turned pbb low.
 
 ## The detector after the reference stops
 
@@ -43,4 +53,6 @@ The first version of the bench turned pbb low by stopping the reference, after w
 
 We did not look further. A latch that cannot set on a lone fb edge could make no fb-led decision at ff, while the loop bench at ff counts decision changes, so the condition may belong to this stimulus (fb at 450 MHz after a 1 GHz reference). It is worth a run of cel_pfd alone at ff with fb leading by a few tens of picoseconds. The bench now resets the detector through rstb, so its result does not depend on this.
 
-Note that kp still moves the DCO with pbb low. In the first version of the bench, with eight-period windows, switching kp from 3 to 0 with pbb low moved the DCO by -0.26 to -0.42 LSB at tt, about a quarter of the same change with pbb high. The likely cause is that an enabled kp slice joins its foot node to the data device's tail whatever pbb does, which adds load that the ring charges every cycle. The bench no longer has that step.
+## kp with pbb low
+
+kp still moves the DCO with pbb low. In the first version of the bench, with eight-period windows, switching kp from 3 to 0 with pbb low moved the DCO by -0.26 to -0.42 LSB at tt, about a quarter of the same change with pbb high. The likely cause is that an enabled kp slice joins its foot node to the data device's tail whatever pbb does, which adds load that the ring charges every cycle. The bench no longer has that step. The fault with pbb inverted shows the same effect from the other side: its kp0 step, taken with the DCO's pbb low, still measured 0.34 of nominal.
