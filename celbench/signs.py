@@ -15,7 +15,7 @@ N = 8
 REF_PERIOD = 1e-9  # faster than fb at N = 8 below an 8 GHz DCO, so every decision is ref led
 REF_START = 1.0e-9
 RSTB_RISE = 0.5e-9
-SLOWEST = 2.4e9  # band 8 runs near 2.6 GHz at ss, 3.1 GHz at tt and 3.4 GHz at ff
+SLOWEST = 2.4e9  # band 8 at fine 127 runs at 2.52 GHz at ss, 3.11 GHz at tt and 3.56 GHz at ff
 FASTEST = 3.6e9
 STEPS = 80  # time steps a DCO period at FASTEST
 SMALL_PERIODS = N  # whole fb cycles, because cel_mmd loads ck differently from one DCO period to the next
@@ -197,7 +197,7 @@ def bias_point(context):
 
     cel_analog parks the bias with the ring for its own operating point, and the bias then
     takes some 10 ns to charge the header's gate. The run starts vbp here instead, so the
-    ring runs at its settled frequency within about 3 ns.
+    ring runs within 0.005 % of its settled frequency about 4 ns after pd falls.
     """
     deck = ("cel_bias running\n" + context.includes()
             + "VDD VDD 0 {vdd}\nVpd pd 0 0\nXbias VDD 0 pd vbp cel_bias\n"

@@ -45,7 +45,7 @@ Three faults of this class were planted at tt on the same revision, each an inve
 | fine0, after its buffer | fine0 up | -0.0508 %, -1.02 of nominal |
 | pbb, between cel_pfd and the DCO | kp1 up (0.08 of nominal), pbb down | +0.0616 %, -0.98 of nominal |
 
-The kp0 figure comes from the previous revision (8347fdf), whose bench differed only in how it turned pbb low.
+The kp0 figure comes from the fault check itself (`signoff run --only faults` with fault_circuit_bench alone), which ran the clean and the planted copy in 920 s.
 
 ## The detector after the reference stops
 
