@@ -210,7 +210,9 @@ the transistor netlists, (logic) from the Icarus testbenches.
        measured DCO frequency against the decision after the latency, needs decision changes
        and fails when no cycle can be checked.
      - Bench ``loop`` at tt, ss and ff (``first_phase_error_ps``, ``decision_changes``,
-       ``sign_errors``, schematic).
+       ``sign_errors``, schematic). A planted inverted bit is caught by the shorter signs bench
+       (``celbench/signs.py``, ``tests/test_signs.py``, fault ``fault_circuit_bench``); that the
+       loop bench's sign_errors catches it too is not shown yet (pending).
    * - 5
      - dith came from the previous fraction while fine took the new integer, a 2 LSB swing.
      - widens the limit cycle

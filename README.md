@@ -76,6 +76,20 @@ The earlier time-step collapse at ff came from the kit buffers into the logic dr
 
 Both come from `signoff sim signoff/celtileclock.toml logic` and `signoff sim signoff/celtileclock.toml reset` on revision 4bdf8d6.
 
+### Control signs and faults
+
+The signs bench (`make signs CORNER=C`, schematic) steps each fine, dith and kp bit and pbb once on cel_analog on transistors and checks that each moves the DCO the right way, by a quarter to four times its nominal size. It met 12 of 12 steps at tt, ss and ff on revision d4800cd, in about 7 CPU minutes a corner (doc/notes/control_signs_bench.md).
+
+Three planted faults, each a patch in tests/faults/ that the check applies to a copy, must each fail an item that passes without it:
+
+| fault | patch | caught by | clean | with the fault |
+|---|---|---|---|---|
+| fault_logic | fine_fall left out of the loop filter's reset | row logic_reset (logic, Icarus) | 0 unknown outputs | 8 (fine 0 to 7) |
+| fault_circuit_model | fine slices sized four times too large | row jitter (model, tt) | 0.861 ps | 17.5 ps |
+| fault_circuit_bench | kp0 inverted inside cel_analog | the signs bench (schematic, tt) | 12 of 12 steps | kp0 step -0.0315 %, against the code |
+
+The clean and planted figures come from the runs on the faults' own revisions (c61f601 to d4800cd), not from a CI run.
+
 ## Running
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model, Verilator, Icarus Verilog, gcc, Python 3 with numpy, pytest and (for plots) matplotlib, the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off; the figures above come from runs that end SIGNOFF OPEN, with every row not yet met listed in `signoff/pending`.
@@ -86,6 +100,7 @@ make model                     # fits the model at CORNER (tt by default) and ru
 make model PARAMS=model/params_tt.txt   # the cases from the committed tt parameters
 make bringup PROG=ramp         # the C driver and a ramp program on the model through Verilator
 make bringup PROG=refloss      # the same code through a reference outage made by the harness
+make signs CORNER=tt           # each control bit of cel_analog stepped once on transistors
 make test                      # lint, measurement, logic, model, driver and power-up tests, as CI runs them
 ```
 
@@ -107,7 +122,7 @@ make test                      # lint, measurement, logic, model, driver and pow
 | model/ | the event-driven real-number model, one file a block, and the committed tt parameters |
 | sw/ | the C driver, the bring-up programs and the Verilator harness |
 | benches/ | the co-simulation wrapper and its smoke deck, and the reset testbench |
-| celbench/ | the bench scripts behind `blocks`, `loop` and `logic`, the model fit and runner, the noise budget and the waveform measurements |
-| tests/ | tests of the measurements, the logic, the model, the driver and the power-up run; inputs in tests/cases/ |
+| celbench/ | the bench scripts behind `blocks`, `loop`, `logic` and `signs`, the model fit and runner, the noise budget and the waveform measurements |
+| tests/ | tests of the measurements, the logic, the model, the driver and the power-up run; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits (a copy) and the pending list |
 | doc/ | design notes, the register map, the design review table, the corner crossings and plots |
