@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import cosim, dco, measure, spice
+from . import cosim, dco, fit as block_fit, measure, model, spice
 
 N = 16
 F_REF = 250e6
@@ -23,10 +23,10 @@ START_LIMIT = 10e-12
 WHOLE_RUN_BUDGET_S = 30 * 60
 PCLK_PERIOD = 0.5e-9
 PRESET_BURST = 60         # pclk cycles for the preset writes and their two crossings
-CLOSE_BURST = 40          # pclk cycles for the trimmed CODE write and the CONTROL write
+CLOSE_BURST = 12          # pclk cycles for the CONTROL write
+PRESET_BURST_END = 0.25e-9 + PRESET_BURST * PCLK_PERIOD
 SETTLE_MAX_STEP = "3p"
 TRANSISTOR_MAX_STEP = "3p"
-OPEN_SETTLE = 9.5e-9      # open loop on the preset codes, bank settled and one period measured
 GAINS = {"KI": 16, "KF": 12, "SHIFT": 161, "LOCK_WINDOW": LOCK_WINDOW, "N": N}
 ACQUISITION_KP = 3  # GAIN kp at reset, which acts until lock
 
@@ -103,26 +103,25 @@ def code_arrival(band, fine, reset_band=8, reset_fine=128):
 
 
 def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_late=False, step=0.0,
-              lock_freq=None, slope=None, arrival=None):
+              arrival=None):
     """Control block that closes the loop and places the reference while the run is stopped.
 
-    With close_late the loop first runs open: the run stops when the arrival bit
-    (net, new level) shows the preset codes at the logic's output, runs on for OPEN_SETTLE and
-    measures the last fb period, when the bank has settled on the preset band. The
-    fine code that puts the DCO at lock_freq, at slope Hz a fine LSB, goes to the
-    trim inputs (-8 to 7 LSB), and go rises with a burst of pclk: the trimmed CODE
-    and then CONTROL cross, so the loop closes about two fb periods after the trim.
-    Otherwise go is raised at once.
+    With close_late the loop first runs open on the preset codes: the run stops when
+    the arrival bit (net, new level) shows them at the logic's output, and go rises at
+    once with a short burst of pclk, so CONTROL crosses and the loop closes some three
+    fb periods later, on codes that the bank has settled on meanwhile. The last two fb
+    periods before the closing edge are measured to show that. Otherwise go is raised
+    at the start.
 
     The run then stops as the detector leaves reset, just after the fb edge that
     closed the loop. The next fb edge, one period later, is the first that the
     detector sees; the reference edge goes lead ahead of it at the detector,
     allowing for the reference buffer as measured on the fb buffer. With
     close_late the period is the last one measured before the loop closed;
-    otherwise the codes arrive with the closing edge and the fitted fb_period stands
-    for it. With a step, the run stops again in the low half of the reference after
-    STEP_AFTER cycles and delays every later reference edge by the step. The run
-    ends count and a half reference periods after the first edge.
+    otherwise the fitted fb_period stands for it. With a step, the run stops again
+    in the low half of the reference after STEP_AFTER cycles and delays every later
+    reference edge by the step. The run ends count and a half reference periods
+    after the first edge.
     """
     half = vdd / 2
     text = ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
@@ -131,28 +130,11 @@ def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_la
         text += (f"stop when v({net}) {'>' if high else '<'} {half:.4f}\n"
                  f"tran 10p 1u 0 {max_step}\n"
                  "let cel_codes = time[length(time)-1]\n"
-                 f"let cel_measure = cel_codes + {OPEN_SETTLE:.6e}\n"
                  "print cel_codes\n"
-                 "delete all\n"
-                 "stop when time > $&cel_measure\n"
-                 "resume\n"
-                 f"meas tran cel_open_last when v(xa.fb)={half:.4f} rise=last\n"
-                 f"let cel_open_before = cel_open_last - {fb_period / 2:.6e}\n"
-                 f"meas tran cel_open_previous when v(xa.fb)={half:.4f} rise=last to=$&cel_open_before\n"
-                 "let cel_open_period = cel_open_last - cel_open_previous\n"
-                 f"let cel_delta = floor(0.5 - ({N}/cel_open_period - {lock_freq:.9e})/{slope:.6e})\n"
-                 "if cel_delta gt 7\n  let cel_delta = 7\nend\n"
-                 "if cel_delta lt -8\n  let cel_delta = -8\nend\n"
-                 "print cel_open_period\nprint cel_delta\n"
-                 "let cel_code = cel_delta\n"
-                 "if cel_code lt 0\n  let cel_code = cel_code + 16\nend\n")
-        for bit in (3, 2, 1, 0):
-            text += (f"let cel_bit = floor(cel_code / {2 ** bit})\n"
-                     f"let cel_code = cel_code - {2 ** bit} * cel_bit\n"
-                     f"let cel_level = cel_bit * {vdd}\n"
-                     f"alter @vtrim{bit}[dc] = $&cel_level\n")
-        text += ("let cel_go = time[length(time)-1] + 20p\n"
+                 "let cel_go = cel_codes + 20p\n"
                  "let cel_burst = cel_go + 0.25n\n"
+                 # the two pclk sources are in series, so the closing burst waits for the first to end
+                 f"if cel_burst lt {PRESET_BURST_END:.6e}\n  let cel_burst = {PRESET_BURST_END:.6e}\nend\n"
                  "delete all\n"
                  f"alter @vgo[pulse] = [ 0 {vdd} $&cel_go 20p 20p 1 2 ]\n"
                  f"alter @vpclk_close[pulse] = [ 0 {vdd} $&cel_burst {PCLK_PULSE} {CLOSE_BURST} ]\n"
@@ -166,10 +148,16 @@ def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_la
              f"let cel_before = cel_closing - {fb_period / 2:.6e}\n"
              f"meas tran cel_previous when v(xa.fb)={half:.4f} rise=last to=$&cel_before\n"
              f"meas tran cel_buffer trig v(xa.fb) val={half:.4f} rise=last"
-             f" targ v(fb_d) val={half:.4f} rise=last\n"
-             + ("let cel_period = cel_closing - cel_previous\n" if close_late
-                else f"let cel_period = {fb_period:.6e}\n")
-             + f"let cel_first_ref = cel_closing + cel_period - {lead:.6e}\n"
+             f" targ v(fb_d) val={half:.4f} rise=last\n")
+    if close_late:
+        text += ("let cel_period = cel_closing - cel_previous\n"
+                 f"let cel_before = cel_previous - {fb_period / 2:.6e}\n"
+                 f"meas tran cel_earlier when v(xa.fb)={half:.4f} rise=last to=$&cel_before\n"
+                 "let cel_open_change = cel_period - (cel_previous - cel_earlier)\n"
+                 "print cel_open_change\n")
+    else:
+        text += f"let cel_period = {fb_period:.6e}\n"
+    text += (f"let cel_first_ref = cel_closing + cel_period - {lead:.6e}\n"
              "let cel_start = cel_first_ref - cel_buffer - 10p\n"
              f"let cel_end = cel_first_ref + {(count + 0.5) * T_REF:.6e}\n"
              "print cel_first_ref\nprint cel_buffer\nprint cel_period\n"
@@ -191,7 +179,7 @@ def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_la
 
 
 def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_probes=(),
-              max_step="5p", close_late=False, step=0.0, lock_freq=None, slope=None, arrival=None):
+              max_step="5p", close_late=False, step=0.0, arrival=None):
     if form == "behavioural":
         cells = (context.folder / "behavioural.sp").read_text()
         subckt = "cel_analog_behav"
@@ -205,20 +193,21 @@ def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_p
             + analog_instance(subckt)
             + cosim.logic_lines(library)
             + placement(context.vdd, fb_period, lead, count, data_file, probes, max_step, close_late,
-                        step, lock_freq, slope, arrival)
+                        step, arrival)
             + ".end\n")
 
 
 FIRST_REF = re.compile(r"^cel_first_ref\s*=\s*([-+0-9.eE]+)", re.M)
-TRIM = re.compile(r"^cel_delta\s*=\s*([-+0-9.eE]+)", re.M)
+OPEN_CHANGE = re.compile(r"^cel_open_change\s*=\s*([-+0-9.eE]+)", re.M)
+CODES_AT = re.compile(r"^cel_codes\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def closed_run(context, form, library, folder, fb_period, lead, count, max_step, close_late=False,
-               step=0.0, lock_freq=None, slope=None, arrival=None):
+               step=0.0, arrival=None):
     """One closed-loop run from reset, with count reference cycles after the loop closes."""
     probes = TRANSISTOR_PROBES if form == "transistor" else []
     deck = loop_deck(context, form, library, fb_period, lead, count, "run.txt", probes, max_step,
-                     close_late, step, lock_freq, slope, arrival)
+                     close_late, step, arrival)
     text = spice.run(deck, folder, "run", 0.0)
     found = FIRST_REF.search(text)
     if not found:
@@ -229,8 +218,12 @@ def closed_run(context, form, library, folder, fb_period, lead, count, max_step,
     # $& prints cel_end to six digits, so the run may stop up to a picosecond short
     if data["time"][-1] < stop - 1e-12:
         raise spice.SimulationError(f"{folder.name}: stopped at {data['time'][-1]:.4e} s of {stop:.4e} s")
-    trim = TRIM.search(text)
-    data["trim"] = int(round(float(trim.group(1)))) if trim else 0
+    if close_late:
+        found = [pattern.search(text) for pattern in (OPEN_CHANGE, CODES_AT)]
+        if not all(found):
+            raise spice.SimulationError(f"{folder.name}: the open periods before closing were not measured")
+        data["open_change"] = float(found[0].group(1))
+        data["closed_after"] = first_ref - float(found[1].group(1))
     return data, first_ref, stop
 
 
@@ -325,6 +318,125 @@ def step_response(folder):
     return record
 
 
+# OPERATING POINT IN CEL_ANALOG
+
+OPEN_SETTLE = 0.8e-9      # ring and bias settled after pd falls, as in the DCO fit
+OPEN_PERIODS = 24         # DCO periods timed in the open run
+
+
+def open_deck(context, band, fine, kp, stop, max_step, data_file):
+    """cel_analog with the loop open and its control word held as the closed loop drives it.
+
+    The detector is held in reset (rstb low), so pbb is low and the kp units are off;
+    the output divider runs (gate_en high) and every net into the logic is loaded.
+    """
+    levels = {f"band{bit}_l": (dco.gray(band) >> bit) & 1 for bit in range(4)}
+    levels.update({f"fine{bit}_l": (fine >> bit) & 1 for bit in range(8)})
+    levels.update({"dith_l": 0, "kp0_l": kp & 1, "kp1_l": (kp >> 1) & 1, "gate_en_l": 1, "rstb_l": 0})
+    levels.update({f"n{bit}_l": (N >> bit) & 1 for bit in range(5)})
+    return (f"cel_analog open at band {band}, fine {fine}\n"
+            + context.includes()
+            + f".include {spice.ROOT / 'circuits' / 'cel_analog.sp'}\n"
+            + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
+            + "".join(f"V{net} {net} 0 {{{level}*vdd}}\n" for net, level in levels.items())
+            + "Vref ref_src 0 0\nRref ref_src ref_in 50\nCload clk_out 0 50f\n"
+            + logic_load()
+            + analog_instance("cel_analog")
+            + spice.control_block(f"tran 10p {stop:.6e} 0 {max_step}", ["v(xa.ck)"], data_file)
+            + ".end\n")
+
+
+def open_frequency(context, band, fine, kp, expected):
+    """DCO frequency of cel_analog at one code, with the loop open, at the loop runs' step.
+
+    trap's period error depends on the step, so the run takes the transistor run's
+    maximum step. The two halves of the timed stretch are returned as well, to show
+    that the ring had settled.
+    """
+    stop = OPEN_SETTLE + round((OPEN_PERIODS + 2) / expected * 1e11) / 1e11
+    folder = context.folder / "open"
+    spice.run(open_deck(context, band, fine, kp, stop, TRANSISTOR_MAX_STEP, "open.txt"), folder, "open", stop)
+    data = measure.read_wrdata(folder / "open.txt", ["v(xa.ck)"])
+    edges = measure.crossings(data["time"], data["v(xa.ck)"], context.vdd / 2, "rise")
+    edges = edges[edges > OPEN_SETTLE][:OPEN_PERIODS + 1]
+    if edges.size < OPEN_PERIODS + 1:
+        raise spice.SimulationError(f"open run: {edges.size} ck edges after settling, need {OPEN_PERIODS + 1}")
+    half = OPEN_PERIODS // 2
+    halves = [half / (edges[half] - edges[0]), half / (edges[-1] - edges[half])]
+    return OPEN_PERIODS / (edges[-1] - edges[0]), halves
+
+
+# MODEL AGAINST TRANSISTORS
+
+def model_params(context, fit, command):
+    """The model's parameters from this run's own block simulations at its corner.
+
+    Only the operating band is measured. The parameter file must hold every band, so
+    the others repeat it; the step run never leaves the band, which model_step checks.
+    """
+    scalars = {"kp_weight": fit.kp_weight, "outdiv_delay_ps": block_fit.OUTDIV_DELAY_PS_DEFAULT}
+    scalars.update(block_fit.measure_pfd(context))
+    scalars.update(block_fit.measure_mmd(context))
+    table = {band: (np.array(fit.codes, float), np.array(fit.freqs, float)) for band in range(16)}
+    params = model.Params(context.corner, table, scalars)
+    path = context.folder / "model" / "params.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    model.write_params(path, params, command)
+    lines = path.read_text().splitlines()
+    lines.insert(1, f"# band {fit.band} is measured; every other band repeats it and is never entered")
+    path.write_text("\n".join(lines) + "\n")
+    return path, params
+
+
+def model_step(params_file, band, fine, kp, cycles, folder):
+    """The model's phase error per reference cycle after the transistor run's step, in s."""
+    runner = model.Runner(folder, params_file)
+    error = model.phase_step_errors(params_file, band, fine, kp, GAINS["KI"], REFERENCE_STEP, cycles,
+                                    kf=GAINS["KF"], runner=runner)
+    trace_file = folder / "case_phase_step" / "trace.txt"
+    trace = model.read_trace(trace_file, (folder / "case_phase_step" / "run.log").read_text())
+    closed = trace.state["rstb"] == 1
+    if np.any(trace.state["band"][closed] != band):
+        raise spice.SimulationError(f"the model left band {band} in the step run")
+    return error
+
+
+def save_model_step(folder, record, model_error):
+    """The model's trajectory beside the transistor record, in the same form."""
+    saved = dict(record, phase_error_ps=[round(float(error) * 1e12, 3) for error in model_error])
+    saved.pop("decision", None)
+    path = folder / "model_step_response.json"
+    path.write_text(json.dumps(saved, indent=1) + "\n")
+    return path
+
+
+def step_disagreement_pct(transistor_ps, model_ps, step_ps, step_cycle):
+    """rms difference of two phase error records from the step cycle on, in percent of the step."""
+    transistor = np.asarray(transistor_ps, dtype=float)
+    modelled = np.asarray(model_ps, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != modelled.shape:
+        raise ValueError(f"records of {transistor.size} and {modelled.size} cycles")
+    if not 0 <= step_cycle < transistor.size:
+        raise ValueError(f"step at cycle {step_cycle} of {transistor.size}")
+    if not step_ps > 0:
+        raise ValueError(f"step of {step_ps} ps")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(modelled))):
+        raise ValueError("a phase error is not a number")
+    difference = transistor[step_cycle:] - modelled[step_cycle:]
+    return float(np.sqrt(np.mean(difference ** 2)) / step_ps * 100)
+
+
+def compare_steps(transistor_folder, model_folder):
+    """model_error_pct from the two step records that the loop bench writes."""
+    transistor = step_response(transistor_folder)
+    modelled = json.loads((model_folder / "model_step_response.json").read_text())
+    for key in ("band", "fine", "n", "kp", "step_ps", "step_cycle"):
+        if modelled.get(key) != transistor[key]:
+            raise ValueError(f"model and transistor records differ in {key}")
+    return step_disagreement_pct(transistor["phase_error_ps"], modelled["phase_error_ps"],
+                                 transistor["step_ps"], transistor["step_cycle"])
+
+
 def main():
     context = spice.Context.from_signoff()
     started = cpu_seconds()
@@ -344,9 +456,24 @@ def main():
     kp_hz = kp * fit.kp_weight * slope
     # pbb is high about half the time in lock, so the code sits half a proportional step low
     lock_freq = target - kp_hz / 2
+
+    # The DCO inside cel_analog, at the loop runs' step, does not run at the stand-alone
+    # fit's frequency (1.7 LSB apart at tt), so the fit is moved onto it at this code.
+    fit_freq = float(np.interp(fine, fit.codes, fit.freqs))
+    open_freq, halves = open_frequency(context, band, fine, kp, fit_freq)
+    offset = open_freq - fit_freq
+    fit = dco.Fit(band, fit.codes, fit.freqs + offset, fit.kp_weight, fit.power_mw)
+    fit_fine = fine
+    fine = int(round(fit.code_for(lock_freq)))
+    if not 16 <= fine <= 239:
+        raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
     print(f"operating point: band {band}, fine {fine}, {slope / target * 100:.4f} % of f a fine LSB,"
           f" kp unit {fit.kp_weight:.3f} fine LSB")
     print(f"proportional gain: {kp} kp units, {kp * fit.kp_weight:.2f} fine LSB")
+    print(f"cel_analog open at fine {fit_fine}: {open_freq / 1e9:.6f} GHz, {offset / slope:+.2f} LSB from the"
+          f" stand-alone fit; halves {halves[0] / 1e9:.6f} and {halves[1] / 1e9:.6f} GHz;"
+          f" preset fine {fine}, {(float(np.interp(fine, fit.codes, fit.freqs)) - lock_freq) / slope:+.2f}"
+          " LSB from the lock frequency")
     library = cosim.build(context.folder, dict(GAINS, BAND=band, FINE=fine, KP=kp))
     (context.folder / "behavioural.sp").write_text(cosim.behavioural_analog(fit, N))
     fb_period = N / float(np.interp(fine, fit.codes, fit.freqs))
@@ -367,15 +494,25 @@ def main():
     cpu_before = cpu_seconds()
     data, first_ref, stop = closed_run(context, "transistor", library, folder, fb_period, 0.0,
                                        TRANSISTOR_CYCLES, TRANSISTOR_MAX_STEP, True,
-                                       REFERENCE_STEP, lock_freq, slope, code_arrival(band, fine))
+                                       REFERENCE_STEP, code_arrival(band, fine))
     cpu_transistor = cpu_seconds() - cpu_before
     run = cycles(data, vdd, first_ref, TRANSISTOR_CYCLES, GAINS["SHIFT"], slope, "v(xa.ck)")
     save_cycles(folder, run)
-    trimmed = fine + data["trim"]
-    save_step_response(folder, run, band, trimmed, kp)
-    if run["band"][0] != band or abs(run["fine"][0] - trimmed) > 2:
+    save_step_response(folder, run, band, fine, kp)
+    if run["band"][0] != band or abs(run["fine"][0] - fine) > 2:
         raise spice.SimulationError(f"the loop closed on band {run['band'][0]}, fine {run['fine'][0]},"
-                                    f" not on the preset band {band}, fine {trimmed}")
+                                    f" not on the preset band {band}, fine {fine}")
+
+    # MODEL FROM THIS RUN'S BLOCK FITS, SAME CODES AND STEP
+    cpu_before = cpu_seconds()
+    command = (f"python3 -m celbench.loop (signoff sim signoff/celtileclock.toml loop --corner {context.corner}):"
+               f" operating band {band} from the DCO fit moved onto cel_analog, detector and divider fits")
+    params_file, params = model_params(context, fit, command)
+    model_folder = context.folder / "model"
+    model_error = model_step(params_file, band, fine, kp, TRANSISTOR_CYCLES, model_folder)
+    save_model_step(model_folder, json.loads((folder / "step_response.json").read_text()), model_error)
+    model_error_pct = compare_steps(folder, model_folder)
+    cpu_model = cpu_seconds() - cpu_before
 
     window = (run["ref"][0], run["ref"][-1])
     inside = (run["fb"] > window[0] - T_REF / 2) & (run["fb"] < window[1] + T_REF / 2)
@@ -427,7 +564,13 @@ def main():
               f" after cycle {STEP_AFTER}")
     print("transistor phase error (ps): " + " ".join(f"{error * 1e12:.1f}" for error in run["error"]))
     print("transistor decisions: " + "".join(str(int(value)) for value in run["decision"]))
-    print(f"transistor fine trim: {data['trim']:+d} LSB, closed on fine {trimmed}")
+    print("model phase error (ps): " + " ".join(f"{error * 1e12:.1f}" for error in model_error))
+    print(f"model parameters: kp_weight {params.scalars['kp_weight']:.4f}, pfd_delay_ps"
+          f" {params.scalars['pfd_delay_ps']:.2f}, pfd_offset_ps {params.scalars['pfd_offset_ps']:.3f},"
+          f" ref_buffer_ps {params.scalars['ref_buffer_ps']:.2f}, mmd_delay_ps {params.scalars['mmd_delay_ps']:.2f}"
+          f" ({params_file})")
+    print(f"first reference edge {data['closed_after'] * 1e9:.2f} ns after the preset codes left the logic;"
+          f" last open fb period {data['open_change'] * 1e12:+.3f} ps from the one before")
     print(f"first_phase_error_ps = {abs(run['error'][0]) * 1e12:.2f}")
     print(f"decision_changes = {changes}")
     if proportional is not None:
@@ -447,6 +590,8 @@ def main():
     print(f"cpu_fit_s = {cpu_fit:.0f}")
     print(f"cpu_settle_s = {cpu_settle:.0f}")
     print(f"cpu_transistor_s = {cpu_transistor:.0f}")
+    print(f"cpu_model_s = {cpu_model:.0f}")
+    print(f"model_error_pct = {model_error_pct:.2f}")
     print(f"cpu_s = {cpu_seconds() - started:.0f}")
     if abs(run["error"][0]) > START_LIMIT:
         print(f"loop bench: the transistor run started {run['error'][0] * 1e12:.1f} ps from lock,"

@@ -98,12 +98,13 @@ def test_every_net_into_the_logic_is_loaded():
 @pytest.mark.parametrize("close_late", [False, True])
 def test_placement_closes_then_places_the_reference(close_late):
     text = loop.placement(VDD, 4e-9, 0.0, 12, "run.txt", ["v(a)"], "5p", close_late, 20e-12,
-                          4e9, 2.8e6, ("band1_l", False))
+                          ("band1_l", False))
     closing = text.index("stop when v(xa.rstb)")
     assert text.index("alter @vgo[pulse]") < closing < text.index("alter @vref[pulse]")
     assert ("stop when v(band1_l) < 0.3500" in text) == close_late
     assert ("@vpclk_close" in text) == close_late
-    assert all((f"alter @vtrim{bit}[dc]" in text) == close_late for bit in range(4))
+    assert ("print cel_open_change" in text) == close_late
+    assert "@vtrim" not in text
     assert text.count("alter @vref[pulse]") == 2
     assert "let cel_stepped = cel_start + 2.000000e-11" in text
 
@@ -146,3 +147,23 @@ def test_code_arrival_bit(band, fine, expected):
 def test_code_arrival_of_the_reset_codes_fails():
     with pytest.raises(ValueError):
         loop.code_arrival(8, 128)
+
+
+def test_closing_burst_never_overlaps_the_preset_burst():
+    text = loop.placement(VDD, 4e-9, 0.0, 12, "run.txt", ["v(a)"], "5p", True, 0.0, ("band1_l", True))
+    assert f"if cel_burst lt {loop.PRESET_BURST_END:.6e}" in text
+    assert loop.PRESET_BURST_END == pytest.approx(0.25e-9 + loop.PRESET_BURST * loop.PCLK_PERIOD)
+
+
+def test_open_deck_holds_the_closed_loop_word():
+    class Context:
+        def includes(self):
+            return ""
+    text = loop.open_deck(Context(), 11, 165, 3, 7e-9, "3p", "open.txt")
+    assert "Vband0_l band0_l 0 {0*vdd}" in text and "Vband1_l band1_l 0 {1*vdd}" in text
+    assert "Vband2_l band2_l 0 {1*vdd}" in text and "Vband3_l band3_l 0 {1*vdd}" in text
+    assert "Vfine0_l fine0_l 0 {1*vdd}" in text and "Vfine1_l fine1_l 0 {0*vdd}" in text
+    assert "Vn4_l n4_l 0 {1*vdd}" in text and "Vn0_l n0_l 0 {0*vdd}" in text
+    assert "Vrstb_l rstb_l 0 {0*vdd}" in text and "Vgate_en_l gate_en_l 0 {1*vdd}" in text
+    assert "Vkp0_l kp0_l 0 {1*vdd}" in text and "Vkp1_l kp1_l 0 {1*vdd}" in text
+    assert "tran 10p 7.000000e-09 0 3p" in text

@@ -89,7 +89,9 @@ module cel_loop_cosim
       psel <= 1'b0;
       penable <= 1'b0;
     end else if (!psel) begin
-      psel <= index < 4'(WRITES - 2) || (index < 4'(WRITES) && go_synced);
+      // a zero trim leaves CODE as preset, so CONTROL goes alone and crosses at once
+      if (index == 4'(WRITES - 2) && go_synced && trim == 4'sd0) index <= 4'(WRITES - 1);
+      else psel <= index < 4'(WRITES - 2) || (index < 4'(WRITES) && go_synced);
     end else if (!penable) begin
       penable <= 1'b1;
     end else if (pready) begin
