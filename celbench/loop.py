@@ -320,8 +320,26 @@ def step_response(folder):
 
 # OPERATING POINT IN CEL_ANALOG
 
-OPEN_SETTLE = 0.8e-9      # ring and bias settled after pd falls, as in the DCO fit
-OPEN_PERIODS = 24         # DCO periods timed in the open run
+# After pd falls the fb-long period creeps up by 0.3 ps in some 5 ns as the bias takes the
+# ring's current, then holds (tt, band 11), so the open run times the ring from 6 ns on.
+OPEN_SETTLE = 6e-9
+OPEN_PERIODS = 16         # DCO periods timed in the open run, one fb period
+
+
+def open_analog():
+    """cel_analog with its bias running from the operating point, as cel_analog_open.
+
+    In cel_analog pd powers the bias down as well, which then takes some 10 ns to
+    charge the header's gate after pd falls. In the loop runs that happens long
+    before the loop closes, so the open run keeps the bias on and parks only the DCO,
+    as the DCO fit does.
+    """
+    text = (spice.ROOT / "circuits" / "cel_analog.sp").read_text()
+    if text.count("\nXbias VDD VSS pd vbp cel_bias\n") != 1:
+        raise spice.SimulationError("cel_analog.sp: bias instance not found as expected")
+    text = text.replace("\nXbias VDD VSS pd vbp cel_bias\n", "\nXbias VDD VSS VSS vbp cel_bias\n")
+    text = text.replace(".subckt cel_analog ", ".subckt cel_analog_open ")
+    return text.replace(".ends cel_analog", ".ends cel_analog_open") + "\n"
 
 
 def open_deck(context, band, fine, kp, stop, max_step, data_file):
@@ -336,22 +354,23 @@ def open_deck(context, band, fine, kp, stop, max_step, data_file):
     levels.update({f"n{bit}_l": (N >> bit) & 1 for bit in range(5)})
     return (f"cel_analog open at band {band}, fine {fine}\n"
             + context.includes()
-            + f".include {spice.ROOT / 'circuits' / 'cel_analog.sp'}\n"
+            + open_analog()
             + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
             + "".join(f"V{net} {net} 0 {{{level}*vdd}}\n" for net, level in levels.items())
             + "Vref ref_src 0 0\nRref ref_src ref_in 50\nCload clk_out 0 50f\n"
             + logic_load()
-            + analog_instance("cel_analog")
+            + analog_instance("cel_analog_open")
             + spice.control_block(f"tran 10p {stop:.6e} 0 {max_step}", ["v(xa.ck)"], data_file)
             + ".end\n")
 
 
 def open_frequency(context, band, fine, kp, expected):
-    """DCO frequency of cel_analog at one code, with the loop open, at the loop runs' step.
+    """DCO frequency of cel_analog at one code over one fb period, loop open, at the loop runs' step.
 
     trap's period error depends on the step, so the run takes the transistor run's
-    maximum step. The two halves of the timed stretch are returned as well, to show
-    that the ring had settled.
+    maximum step. The period varies from one DCO cycle to the next with the
+    divider's state, so the frequency is timed over exactly N periods. The two
+    halves of that stretch are returned as well, to show that the ring had settled.
     """
     stop = OPEN_SETTLE + round((OPEN_PERIODS + 2) / expected * 1e11) / 1e11
     folder = context.folder / "open"
