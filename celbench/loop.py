@@ -347,6 +347,9 @@ def open_deck(context, band, fine, kp, stop, max_step, data_file):
 
     The detector is held in reset (rstb low), so pbb is low and the kp units are off;
     the output divider runs (gate_en high) and every net into the logic is loaded.
+    The word starts from 0 and takes its levels at 10 to 30 ps, while the DCO is still
+    parked, as d_cosim's outputs do in the loop runs: the operating point with the
+    word already set fails at ff.
     """
     levels = {f"band{bit}_l": (dco.gray(band) >> bit) & 1 for bit in range(4)}
     levels.update({f"fine{bit}_l": (fine >> bit) & 1 for bit in range(8)})
@@ -356,7 +359,7 @@ def open_deck(context, band, fine, kp, stop, max_step, data_file):
             + context.includes()
             + open_analog()
             + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
-            + "".join(f"V{net} {net} 0 {{{level}*vdd}}\n" for net, level in levels.items())
+            + "".join(f"V{net} {net} 0 pwl(0 0 10p 0 30p {{{level}*vdd}})\n" for net, level in levels.items())
             + "Vref ref_src 0 0\nRref ref_src ref_in 50\nCload clk_out 0 50f\n"
             + logic_load()
             + analog_instance("cel_analog_open")

@@ -160,10 +160,12 @@ def test_open_deck_holds_the_closed_loop_word():
         def includes(self):
             return ""
     text = loop.open_deck(Context(), 11, 165, 3, 7e-9, "3p", "open.txt")
-    assert "Vband0_l band0_l 0 {0*vdd}" in text and "Vband1_l band1_l 0 {1*vdd}" in text
-    assert "Vband2_l band2_l 0 {1*vdd}" in text and "Vband3_l band3_l 0 {1*vdd}" in text
-    assert "Vfine0_l fine0_l 0 {1*vdd}" in text and "Vfine1_l fine1_l 0 {0*vdd}" in text
-    assert "Vn4_l n4_l 0 {1*vdd}" in text and "Vn0_l n0_l 0 {0*vdd}" in text
-    assert "Vrstb_l rstb_l 0 {0*vdd}" in text and "Vgate_en_l gate_en_l 0 {1*vdd}" in text
-    assert "Vkp0_l kp0_l 0 {1*vdd}" in text and "Vkp1_l kp1_l 0 {1*vdd}" in text
+    def held(net, level):
+        return f"V{net} {net} 0 pwl(0 0 10p 0 30p {{{level}*vdd}})" in text
+    assert held("band0_l", 0) and held("band1_l", 1) and held("band2_l", 1) and held("band3_l", 1)
+    assert held("fine0_l", 1) and held("fine1_l", 0) and held("fine7_l", 1)
+    assert held("n4_l", 1) and held("n0_l", 0)
+    assert held("rstb_l", 0) and held("gate_en_l", 1) and held("dith_l", 0)
+    assert held("kp0_l", 1) and held("kp1_l", 1)
+    assert "Xbias VDD VSS VSS vbp cel_bias" in text and "cel_analog_open\n" in text
     assert "tran 10p 7.000000e-09 0 3p" in text

@@ -1,10 +1,10 @@
 # Co-simulation of the loop logic
 
-The loop decks run cel_logic inside ngspice through the XSPICE d_cosim model, with Verilator compiling the RTL into a shared library. cel_loop_cosim.sv wraps cel_logic for this. vlnggen reorders the ports of the top module, so the wrapper has exactly one input vector and one output vector. It also carries a small APB master that writes the presets after rst_n rises and then, once the input go is high, writes CODE again with the trim and sets manual and enable, so the loop closes on the preset band and fine without a bus in the deck. Until go rises the loop runs open on the preset codes, which the loop bench uses to let the bank settle before it closes the loop. go passes a two-flop synchroniser on pclk, so pclk must run for a few cycles after go rises; the bench stops pclk between its bursts.
+The loop decks run cel_logic inside ngspice through the XSPICE d_cosim model, with Verilator compiling the RTL into a shared library. cel_loop_cosim.sv wraps cel_logic for this. vlnggen reorders the ports of the top module, so the wrapper has exactly one input vector and one output vector. It also carries a small APB master that writes the presets after rst_n rises and then, once the input go is high, sets manual and enable, so the loop closes on the preset band and fine without a bus in the deck. A non-zero trim makes it write CODE again with the trim first, which costs a second crossing into the fb domain, so a zero trim skips that write. Until go rises the loop runs open on the preset codes, which the loop bench uses to let the bank settle before it closes the loop. go passes a two-flop synchroniser on pclk, so pclk must run for a few cycles after go rises; the bench stops pclk between its bursts.
 
 ## Ports
 
-d_cosim maps the first node of each list to the most significant bit, so nodes are listed from bit 11 (inputs) or bit 23 (outputs) down. trim is a signed number of fine LSBs that the wrapper adds to FINE in a second CODE write, made with the CONTROL write once go is high; the loop bench sets it from the DCO period it measures with the loop open.
+d_cosim maps the first node of each list to the most significant bit, so nodes are listed from bit 11 (inputs) or bit 23 (outputs) down. trim is a signed number of fine LSBs that the wrapper adds to FINE in a second CODE write, made before the CONTROL write once go is high. The loop bench ties it to 0, because it presets a fine code taken from cel_analog's own open-loop frequency.
 
 | vector | bits, most significant first |
 |---|---|
@@ -72,7 +72,7 @@ The deck prints `smoke: pass` when every check holds. It takes about 6 s.
 | check | result |
 |---|---|
 | presets before the loop closes | band 5, fine 100, n 16, kp 0 |
-| loop closes (rstb and gate_en rise) | 114 ns |
+| loop closes (rstb rises) | 134 ns |
 | kp once closed | 2 |
 | fine rise with pbb high, KI=255 | 0.99 LSB a cycle |
 | wrong-way fine steps in 137 closed cycles | 0 |

@@ -4,12 +4,14 @@ The transistor run of the loop bench runs cel_analog on transistors with the co-
 
 ## Sequence
 
+- Before the run, cel_analog runs by itself with the loop open and its control word held at the fitted code as the closed loop drives it (detector in reset, output divider running, every net into the logic loaded), at the transistor run's 3 ps maximum step. Its bias runs from the operating point and only the DCO is parked by pd, because in cel_analog pd also powers the bias down, which then takes some 10 ns to settle. After pd falls, the period over 16 DCO cycles still creeps up by about 0.3 ps for some 5 ns (0.7 LSB of frequency at tt, band 11), so the run times one fb period from 6 ns on.
+- The DCO inside cel_analog does not run at the stand-alone fit's frequency: the stand-alone runs load ck with 3 fF instead of cel_mmd and cel_outdiv and take a 5 ps step. The fit is therefore moved by the measured difference, and the preset fine is the code that puts the DCO half a proportional step below 16 times the reference on the moved fit. The settling run's behavioural oscillator and the model take the moved fit too.
 - The preset writes (GAIN, LOCK, SHIFT, CODE, TARGET, then CONTROL with manual alone) go out in the first pclk burst. The loop stays open, and with manual set the integrator drives the DCO with the CODE preset.
-- The run stops when a bit of the preset codes changes at the logic's output, and runs on for 9.5 ns. By then the bank has settled on the preset band and one full fb period has passed on it, which the run measures.
-- The DCO inside cel_analog does not run exactly at the frequency of the stand-alone fit. At tt fine 139 gave 4.0029 GHz in cel_analog against 3.9982 GHz in the fit, 1.7 LSB apart, and with an integrator step of 8/256 LSB a cycle the loop would need some 50 cycles to walk there. The run therefore converts the measured period into the fine code that puts the DCO half a proportional step below 16 times the reference, and sets the wrapper's trim inputs to the difference (-8 to 7 LSB).
-- go rises with a second pclk burst. The wrapper writes CODE with the trimmed fine and then CONTROL with manual and enable, which cross one after the other, so the loop closes some 30 ns after go, several fb periods after the trimmed code reaches the DCO.
-- The run stops again as the detector leaves reset, measures the last fb period and places the first reference edge one period after the closing edge, at the detector. The bench prints the phase error at that edge (first_phase_error_ps).
+- The run stops when a bit of the preset codes changes at the logic's output, and go rises at once. With the trim at 0 the wrapper writes CONTROL alone, which crosses into the fb domain in one handshake, so the loop closes some three fb periods later. The closing burst of pclk starts when the preset burst has ended, because the two sources are in series.
+- The run stops again as the detector leaves reset, measures the last two fb periods and places the first reference edge one period after the closing edge, at the detector. The change between the two periods shows whether the bank had settled on the preset codes, and the bench prints it with the phase error at that first edge (first_phase_error_ps).
 - After the third reference cycle the reference is delayed by 20 ps for the rest of the run, and the run goes on to twelve reference cycles.
+
+Until this change the run measured the open period itself after a fixed 9.5 ns and wrote a trimmed CODE before CONTROL, and the two crossings put the close some 40 ns after the codes arrived (65 ns into the run at tt, of 119 ns).
 
 ## Figures
 
