@@ -324,6 +324,10 @@ def step_response(folder):
 # ring's current, then holds (tt, band 11), so the open run times the ring from 6 ns on.
 OPEN_SETTLE = 6e-9
 OPEN_PERIODS = 16         # DCO periods timed in the open run, one fb period
+# The transistor run's events add steps to its 3 ps maximum, some 112 a DCO period at tt. trap's
+# period error then moves f by about 1 LSB against a 3 ps open run (83 a period), so the open run
+# takes 2.2 ps to match the transistor run's step count.
+OPEN_MAX_STEP = "2.2p"
 
 
 def open_analog():
@@ -370,14 +374,14 @@ def open_deck(context, band, fine, kp, stop, max_step, data_file):
 def open_frequency(context, band, fine, kp, expected):
     """DCO frequency of cel_analog at one code over one fb period, loop open, at the loop runs' step.
 
-    trap's period error depends on the step, so the run takes the transistor run's
-    maximum step. The period varies from one DCO cycle to the next with the
+    trap's period error depends on the step, so the run is held near the transistor
+    run's steps a DCO period. The period varies from one DCO cycle to the next with the
     divider's state, so the frequency is timed over exactly N periods. The two
     halves of that stretch are returned as well, to show that the ring had settled.
     """
     stop = OPEN_SETTLE + round((OPEN_PERIODS + 2) / expected * 1e11) / 1e11
     folder = context.folder / "open"
-    spice.run(open_deck(context, band, fine, kp, stop, TRANSISTOR_MAX_STEP, "open.txt"), folder, "open", stop)
+    spice.run(open_deck(context, band, fine, kp, stop, OPEN_MAX_STEP, "open.txt"), folder, "open", stop)
     data = measure.read_wrdata(folder / "open.txt", ["v(xa.ck)"])
     edges = measure.crossings(data["time"], data["v(xa.ck)"], context.vdd / 2, "rise")
     edges = edges[edges > OPEN_SETTLE][:OPEN_PERIODS + 1]
@@ -385,7 +389,8 @@ def open_frequency(context, band, fine, kp, expected):
         raise spice.SimulationError(f"open run: {edges.size} ck edges after settling, need {OPEN_PERIODS + 1}")
     half = OPEN_PERIODS // 2
     halves = [half / (edges[half] - edges[0]), half / (edges[-1] - edges[half])]
-    return OPEN_PERIODS / (edges[-1] - edges[0]), halves
+    steps = np.count_nonzero((data["time"] > edges[0]) & (data["time"] < edges[-1])) / OPEN_PERIODS
+    return OPEN_PERIODS / (edges[-1] - edges[0]), halves, steps
 
 
 # MODEL AGAINST TRANSISTORS
@@ -479,10 +484,10 @@ def main():
     # pbb is high about half the time in lock, so the code sits half a proportional step low
     lock_freq = target - kp_hz / 2
 
-    # The DCO inside cel_analog, at the loop runs' step, does not run at the stand-alone
-    # fit's frequency (1.7 LSB apart at tt), so the fit is moved onto it at this code.
+    # The DCO inside cel_analog, at the loop runs' step count, does not run at the stand-alone
+    # fit's frequency (some 4 LSB apart at tt), so the fit is moved onto it at this code.
     fit_freq = float(np.interp(fine, fit.codes, fit.freqs))
-    open_freq, halves = open_frequency(context, band, fine, kp, fit_freq)
+    open_freq, halves, open_steps = open_frequency(context, band, fine, kp, fit_freq)
     offset = open_freq - fit_freq
     fit = dco.Fit(band, fit.codes, fit.freqs + offset, fit.kp_weight, fit.power_mw)
     fit_fine = fine
@@ -494,6 +499,7 @@ def main():
     print(f"proportional gain: {kp} kp units, {kp * fit.kp_weight:.2f} fine LSB")
     print(f"cel_analog open at fine {fit_fine}: {open_freq / 1e9:.6f} GHz, {offset / slope:+.2f} LSB from the"
           f" stand-alone fit; halves {halves[0] / 1e9:.6f} and {halves[1] / 1e9:.6f} GHz;"
+          f" {open_steps:.1f} steps a DCO period;"
           f" preset fine {fine}, {(float(np.interp(fine, fit.codes, fit.freqs)) - lock_freq) / slope:+.2f}"
           " LSB from the lock frequency")
     library = cosim.build(context.folder, dict(GAINS, BAND=band, FINE=fine, KP=kp))
