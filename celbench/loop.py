@@ -415,17 +415,29 @@ def model_params(context, fit, command):
     return path, params
 
 
-def model_step(params_file, band, fine, kp, cycles, folder):
-    """The model's phase error per reference cycle after the transistor run's step, in s."""
+def model_step(params_file, band, fine, kp, cycles, folder, start_error):
+    """The model's phase error per reference cycle after the transistor run's step, in s.
+
+    The model closes on the same codes and gains, its reference is placed so that the
+    first phase error is start_error, the transistor run's own, and the reference is
+    then delayed by the step after the same number of cycles.
+    """
     runner = model.Runner(folder, params_file)
-    error = model.phase_step_errors(params_file, band, fine, kp, GAINS["KI"], REFERENCE_STEP, cycles,
-                                    kf=GAINS["KF"], runner=runner)
-    trace_file = folder / "case_phase_step" / "trace.txt"
-    trace = model.read_trace(trace_file, (folder / "case_phase_step" / "run.log").read_text())
+    script = model.manual_start(runner.params, N, gains={"kp": kp, "ki": GAINS["KI"], "kf": GAINS["KF"]},
+                                lock_window=LOCK_WINDOW, band=band, fine=fine)
+    script.append(f"{600 + (cycles + 8) * T_REF * 1e9:.3f} end")
+    trace = runner.run("step", script, [f"+ref_lead_ps={start_error * 1e12:.4f}",
+                                        f"+ref_step_ps={REFERENCE_STEP * 1e12:.4f}",
+                                        f"+ref_step_cycle={STEP_AFTER}"])
+    if trace.synchronous is None:
+        raise spice.SimulationError("the model's loop never closed, so its reference was not moved")
     closed = trace.state["rstb"] == 1
     if np.any(trace.state["band"][closed] != band):
         raise spice.SimulationError(f"the model left band {band} in the step run")
-    return error
+    ref = trace.ref[trace.ref >= trace.synchronous - 1e-15]
+    if ref.size < cycles:
+        raise spice.SimulationError(f"the model gave {ref.size} reference edges of {cycles}")
+    return model.phase_errors(ref[:cycles], trace.fb)
 
 
 def save_model_step(folder, record, model_error):
@@ -537,7 +549,7 @@ def main():
                f" operating band {band} from the DCO fit moved onto cel_analog, detector and divider fits")
     params_file, params = model_params(context, fit, command)
     model_folder = context.folder / "model"
-    model_error = model_step(params_file, band, fine, kp, TRANSISTOR_CYCLES, model_folder)
+    model_error = model_step(params_file, band, fine, kp, TRANSISTOR_CYCLES, model_folder, run["error"][0])
     save_model_step(model_folder, json.loads((folder / "step_response.json").read_text()), model_error)
     model_error_pct = compare_steps(folder, model_folder)
     cpu_model = cpu_seconds() - cpu_before
