@@ -18,12 +18,27 @@ Until this change the run measured the open period itself after a fixed 9.5 ns a
 
 - count_errors counts the fb periods in the reference window that are not N DCO periods.
 - lock_sign is scored on what the transistors do. The DCO frequency is measured over each fb period from the ck edges, and the frequency that the integrator's code asks for (fine and dither at the fitted LSB) is subtracted. The proportional path acts within the cycle through pbb, so at every change of decision the remainder must move the decision's way by at least half of the fitted proportional step. A run without a decision change cannot be checked and fails the bench. In the cycles without a change of decision, pbb holds still, and every step of the code must show in the measured frequency with its sign and at least half its size. The integrator's own steps are also checked against the decisions, three cycles later, from the logic's code. sign_errors is the sum of the three counts.
-- The phase error per reference cycle, with the band, the trimmed fine, N, the gains and the step, is written to transistor/step_response.json for the comparison with the model (`celbench.loop.step_response(folder)` reads it back).
+- The phase error per reference cycle, with the band, the preset fine, N, the gains and the step, is written to transistor/step_response.json (`celbench.loop.step_response(folder)` reads it back), and the model's, in the same form, to model/model_step_response.json.
 - The reference spur is measured on the output edges over the limit cycle that follows the correction, from the first cycle after which no decision repeats more than three times.
+
+## Model against transistors
+
+model_error_pct compares the two step responses cycle by cycle, from the step's cycle to the end, as the rms difference over the 20 ps step. The model's parameters come from the same bench run at the same corner:
+
+| parameter | source |
+|---|---|
+| DCO table, operating band | the stand-alone fit (fine 0, 64, 128, 192, 255 and the operating code +-8), moved onto the open cel_analog run |
+| kp_weight | the stand-alone fit, kp 3 with pbb high against kp 0 at fine 128 |
+| pfd_delay_ps, pfd_offset_ps, pfd_clear_ps, ref_buffer_ps | celbench.fit.measure_pfd |
+| mmd_delay_ps | celbench.fit.measure_mmd |
+
+The parameter file (model/params.txt in the run folder) must hold all 16 bands, so the other bands repeat the operating one. The step run never leaves that band, and the bench fails if the model's does. The model closes on the transistor run's band, fine and gains, with its first phase error set to the transistor run's own, and takes the same step after the same three cycles.
+
+Two things decided the agreement at tt, band 11. The frequency of the open run had to be taken at the transistor run's step count (see Sequence): with the open run at 3 ps the model's DCO sat 1.97 MHz (about 1 LSB) below the transistors', the transistor error after the step kept growing while the model's shrank, and the figure was 48.7 % (revision a9d59e3). With the open run at 2.2 ps it was 18.1 % (revision 7545c21), most of it from the first cycles, because the model started exactly in lock and the transistor run 1.4 ps off. Starting the model from the transistor run's first phase error gave 6.3 % on the same files.
 
 ## Limits seen so far
 
-A 20 ps step is corrected slowly. The proportional step acts only while pbb is high, so in lock the DCO sits half a step below 16 times the reference, and a fb-led error is corrected at about half the proportional step a cycle, less when the trim leaves the code off by part of an LSB. At ss the error fell from -19 to -11 ps in eight cycles; at tt it stayed near -25 ps. Twelve cycles therefore hold one change of decision and no limit cycle after the step, so the reference spur is not measured. A smaller step, or more cycles, is needed.
+A 20 ps step is corrected slowly. The proportional step acts only while pbb is high, so in lock the DCO sits half a step below 16 times the reference, and a fb-led error is corrected at about half the proportional step a cycle, less when the preset leaves the code off by part of an LSB. At ss the error fell from -19 to -11 ps in eight cycles; at tt it stayed near -25 ps. Twelve cycles therefore hold one change of decision and no limit cycle after the step, so the reference spur is not measured. A smaller step, or more cycles, is needed.
 
 ## Settling gains on the resized DCO
 
