@@ -12,7 +12,7 @@ The transistor run of the loop bench runs cel_analog on transistors with the co-
 - The run stops again as the detector leaves reset, measures the last two fb periods and places the first reference edge one period after the closing edge, at the detector. The change between the two periods shows whether the bank had settled on the preset codes, and the bench prints it with the phase error at that first edge (first_phase_error_ps).
 - After the third reference cycle the reference is delayed by 20 ps for the rest of the run, and the run goes on to twelve reference cycles.
 
-Until this change the run measured the open period itself after a fixed 9.5 ns and wrote a trimmed CODE before CONTROL, and the two crossings put the close some 40 ns after the codes arrived (65 ns into the run at tt, of 119 ns).
+Up to revision b6fa387 the run measured the open period itself after a fixed 9.5 ns and wrote a trimmed CODE before CONTROL, and the two crossings put the close some 40 ns after the codes arrived (65 ns into the run at tt, of 119 ns).
 
 ## Figures
 
