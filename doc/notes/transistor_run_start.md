@@ -34,9 +34,9 @@ model_error_pct compares the two step responses cycle by cycle, from the step's 
 
 The parameter file (model/params.txt in the run folder) must hold all 16 bands, so the other bands repeat the operating one. The step run never leaves that band, and the bench fails if the model's does. The model closes on the transistor run's band, fine and gains, with its first phase error set to the transistor run's own, and takes the same step after the same three cycles.
 
-Two things decided the agreement at tt, band 11. The frequency of the open run had to be taken at the transistor run's step count (see Sequence): with the open run at 3 ps the model's DCO sat 1.97 MHz (about 1 LSB) below the transistors', the transistor error after the step kept growing while the model's shrank, and the figure was 48.7 % (revision a9d59e3). With the open run at 2.2 ps it was 18.1 % (revision 7545c21), most of it from the first cycles, because the model started exactly in lock and the transistor run 1.4 ps off. Starting the model from the transistor run's first phase error gave 6.3 % on the same files.
+Two things decided the agreement at tt, band 11. The frequency of the open run had to be taken at the transistor run's step count (see Sequence): with the open run at 3 ps the model's DCO sat 1.97 MHz (about 1 LSB) below the transistors', the transistor error after the step kept growing while the model's shrank, and the figure was 48.7 % (revision a9d59e3). With the open run at 2.2 ps it was 18.1 % (revision 7545c21), most of it from the first cycles, because the model started exactly in lock and the transistor run 1.4 ps off. Starting the model from the transistor run's first phase error gave 6.26 % (revision 45a45d1).
 
-At ff, band 9, the figure was 49.3 % (revision 7545c21), and 53.9 % with the model started from the transistor run's first phase error on the same files. The detector is the cause. In the transistor run the first two decisions were ref led although fb led by 2.3 and 3.3 ps, and the third, at 6.2 ps, was fb led, so the detector inside cel_analog decides at an offset between -6.2 and -3.3 ps (fb against ref at the detector's inputs). The model's pfd_offset_ps of +0.11 ps comes from celbench.fit.measure_pfd, whose deck drives fb from a kit buffer, while in cel_analog cel_mmd drives it (finding 9 of the review of the first loop). With pfd_offset_ps set to -4.5 ps by hand the ff figure fell to 20.6 % on the same files. At tt the same hand change made it worse (6.3 % to 25 %), so one offset does not describe the detector at both corners. The model needs the detector's offset as cel_analog drives it, measured in the bench's own deck with cel_mmd on fb, or the circuit fix of finding 9.
+At ff, band 9, the figure was 49.3 % (revision 7545c21), and 53.9 % with the model started from the transistor run's first phase error on the same files. The detector is the cause. In the transistor run the first two decisions were ref led although fb led by 2.3 and 3.3 ps, and the third, at 6.2 ps, was fb led, so the detector inside cel_analog decides at an offset between -6.2 and -3.3 ps (fb against ref at the detector's inputs). The model's pfd_offset_ps of +0.11 ps comes from celbench.fit.measure_pfd, whose deck drives fb from a kit buffer, while in cel_analog cel_mmd drives it (finding 9 of the review of the first loop). With pfd_offset_ps set to -4.5 ps by hand the ff figure fell to 20.6 % on the same files. At tt the same hand change made it worse (6.3 % to 25 %), so one offset does not describe the detector at both corners. At ss, band 14, the figure was 69.2 % (revision 45a45d1). There the transistor error rose by about 2.8 ps a cycle after the step and the model's by 0.8 ps, so the model's DCO ran some 1 LSB fast. The ss transistor run took 99 steps a DCO period against the open run's 113, which accounts for part of that (trap's error alone gives about 0.4 LSB), and the first decisions differ as at ff. The model needs the detector's offset as cel_analog drives it, measured in the bench's own deck with cel_mmd on fb, or the circuit fix of finding 9.
 
 ## Limits seen so far
 
