@@ -98,12 +98,13 @@ def test_every_net_into_the_logic_is_loaded():
 @pytest.mark.parametrize("close_late", [False, True])
 def test_placement_closes_then_places_the_reference(close_late):
     text = loop.placement(VDD, 4e-9, 0.0, 12, "run.txt", ["v(a)"], "5p", close_late, 20e-12,
-                          4e9, 2.8e6, ("band1_l", False))
+                          ("band1_l", False))
     closing = text.index("stop when v(xa.rstb)")
     assert text.index("alter @vgo[pulse]") < closing < text.index("alter @vref[pulse]")
     assert ("stop when v(band1_l) < 0.3500" in text) == close_late
     assert ("@vpclk_close" in text) == close_late
-    assert all((f"alter @vtrim{bit}[dc]" in text) == close_late for bit in range(4))
+    assert ("print cel_open_change" in text) == close_late
+    assert "@vtrim" not in text
     assert text.count("alter @vref[pulse]") == 2
     assert "let cel_stepped = cel_start + 2.000000e-11" in text
 
@@ -146,3 +147,25 @@ def test_code_arrival_bit(band, fine, expected):
 def test_code_arrival_of_the_reset_codes_fails():
     with pytest.raises(ValueError):
         loop.code_arrival(8, 128)
+
+
+def test_closing_burst_never_overlaps_the_preset_burst():
+    text = loop.placement(VDD, 4e-9, 0.0, 12, "run.txt", ["v(a)"], "5p", True, 0.0, ("band1_l", True))
+    assert f"if cel_burst lt {loop.PRESET_BURST_END:.6e}" in text
+    assert loop.PRESET_BURST_END == pytest.approx(0.25e-9 + loop.PRESET_BURST * loop.PCLK_PERIOD)
+
+
+def test_open_deck_holds_the_closed_loop_word():
+    class Context:
+        def includes(self):
+            return ""
+    text = loop.open_deck(Context(), 11, 165, 3, 7e-9, "3p", "open.txt")
+    def held(net, level):
+        return f"V{net} {net} 0 pwl(0 0 10p 0 30p {{{level}*vdd}})" in text
+    assert held("band0_l", 0) and held("band1_l", 1) and held("band2_l", 1) and held("band3_l", 1)
+    assert held("fine0_l", 1) and held("fine1_l", 0) and held("fine7_l", 1)
+    assert held("n4_l", 1) and held("n0_l", 0)
+    assert held("rstb_l", 0) and held("gate_en_l", 1) and held("dith_l", 0)
+    assert held("kp0_l", 1) and held("kp1_l", 1)
+    assert "Xbias VDD VSS VSS vbp cel_bias" in text and "cel_analog_open\n" in text
+    assert "tran 10p 7.000000e-09 0 3p" in text

@@ -4,23 +4,43 @@ The transistor run of the loop bench runs cel_analog on transistors with the co-
 
 ## Sequence
 
+- Before the run, cel_analog runs by itself with the loop open and its control word held at the fitted code as the closed loop drives it (detector in reset, output divider running, kp bits set, every net into the logic loaded). Its bias runs from the operating point and only the DCO is parked by pd, because in cel_analog pd also powers the bias down, which then takes some 10 ns to settle. The control word starts from 0 and takes its levels at 10 to 30 ps, as d_cosim's outputs do, because the operating point with the word already set fails at ff. After pd falls, the period over 16 DCO cycles still creeps up by about 0.3 ps for some 5 ns (0.7 LSB of frequency at tt, band 11), so the run times one fb period from 6 ns on.
+- That open run is held at a 2.2 ps maximum step, about 114 steps a DCO period. The transistor run takes about 112 at tt, because its events add steps to the 3 ps maximum, and trap's period error makes the ring's frequency depend on the count: at tt, band 11, fine 162 the open run gave 3.99934 GHz at 3 ps (83 steps a period) and 4.00131 GHz at 2.2 ps, while the closed transistor run ran at 4.00109 GHz at the same code with pbb low. Other corners take other counts (97 at ss and 134 at ff on revision a18b7ed), which the one step does not follow.
+- The DCO inside cel_analog does not run at the stand-alone fit's frequency: the stand-alone runs load ck with 3 fF instead of cel_mmd and cel_outdiv and take a 5 ps step. The fit is therefore moved by the measured difference, and the preset fine is the code that puts the DCO half a proportional step below 16 times the reference on the moved fit. The settling run's behavioural oscillator and the model take the moved fit too.
 - The preset writes (GAIN, LOCK, SHIFT, CODE, TARGET, then CONTROL with manual alone) go out in the first pclk burst. The loop stays open, and with manual set the integrator drives the DCO with the CODE preset.
-- The run stops when a bit of the preset codes changes at the logic's output, and runs on for 9.5 ns. By then the bank has settled on the preset band and one full fb period has passed on it, which the run measures.
-- The DCO inside cel_analog does not run exactly at the frequency of the stand-alone fit. At tt fine 139 gave 4.0029 GHz in cel_analog against 3.9982 GHz in the fit, 1.7 LSB apart, and with an integrator step of 8/256 LSB a cycle the loop would need some 50 cycles to walk there. The run therefore converts the measured period into the fine code that puts the DCO half a proportional step below 16 times the reference, and sets the wrapper's trim inputs to the difference (-8 to 7 LSB).
-- go rises with a second pclk burst. The wrapper writes CODE with the trimmed fine and then CONTROL with manual and enable, which cross one after the other, so the loop closes some 30 ns after go, several fb periods after the trimmed code reaches the DCO.
-- The run stops again as the detector leaves reset, measures the last fb period and places the first reference edge one period after the closing edge, at the detector. The bench prints the phase error at that edge (first_phase_error_ps).
+- The run stops when a bit of the preset codes changes at the logic's output, and go rises at once. With the trim at 0 the wrapper writes CONTROL alone, which crosses into the fb domain in one handshake, so the loop closes some three fb periods later. The closing burst of pclk starts when the preset burst has ended, because the two sources are in series.
+- The run stops again as the detector leaves reset, measures the last two fb periods and places the first reference edge one period after the closing edge, at the detector. The change between the two periods shows whether the bank had settled on the preset codes, and the bench prints it with the phase error at that first edge (first_phase_error_ps).
 - After the third reference cycle the reference is delayed by 20 ps for the rest of the run, and the run goes on to twelve reference cycles.
+
+Up to revision b6fa387 the run measured the open period itself after a fixed 9.5 ns and wrote a trimmed CODE before CONTROL, and the two crossings put the close some 40 ns after the codes arrived (65 ns into the run at tt, of 119 ns).
 
 ## Figures
 
 - count_errors counts the fb periods in the reference window that are not N DCO periods.
 - lock_sign is scored on what the transistors do. The DCO frequency is measured over each fb period from the ck edges, and the frequency that the integrator's code asks for (fine and dither at the fitted LSB) is subtracted. The proportional path acts within the cycle through pbb, so at every change of decision the remainder must move the decision's way by at least half of the fitted proportional step. A run without a decision change cannot be checked and fails the bench. In the cycles without a change of decision, pbb holds still, and every step of the code must show in the measured frequency with its sign and at least half its size. The integrator's own steps are also checked against the decisions, three cycles later, from the logic's code. sign_errors is the sum of the three counts.
-- The phase error per reference cycle, with the band, the trimmed fine, N, the gains and the step, is written to transistor/step_response.json for the comparison with the model (`celbench.loop.step_response(folder)` reads it back).
+- The phase error per reference cycle, with the band, the preset fine, N, the gains and the step, is written to transistor/step_response.json (`celbench.loop.step_response(folder)` reads it back), and the model's, in the same form, to model/model_step_response.json.
 - The reference spur is measured on the output edges over the limit cycle that follows the correction, from the first cycle after which no decision repeats more than three times.
+
+## Model against transistors
+
+model_error_pct compares the two step responses cycle by cycle, from the step's cycle to the end, as the rms difference over the 20 ps step. The model's parameters come from the same bench run at the same corner:
+
+| parameter | source |
+|---|---|
+| DCO table, operating band | the stand-alone fit (fine 0, 64, 128, 192, 255 and the operating code +-8), moved onto the open cel_analog run |
+| kp_weight | the stand-alone fit, kp 3 with pbb high against kp 0 at fine 128 |
+| pfd_delay_ps, pfd_offset_ps, pfd_clear_ps, ref_buffer_ps | celbench.fit.measure_pfd |
+| mmd_delay_ps | celbench.fit.measure_mmd |
+
+The parameter file (model/params.txt in the run folder) must hold all 16 bands, so the other bands repeat the operating one. The step run never leaves that band, and the bench fails if the model's does. The model closes on the transistor run's band, fine and gains, with its first phase error set to the transistor run's own, and takes the same step after the same three cycles.
+
+Two things decided the agreement at tt, band 11. The frequency of the open run had to be taken at the transistor run's step count (see Sequence): with the open run at 3 ps the model's DCO sat 1.97 MHz (about 1 LSB) below the transistors', the transistor error after the step kept growing while the model's shrank, and the figure was 48.7 % (revision a9d59e3). With the open run at 2.2 ps it was 18.1 % (revision 7545c21), most of it from the first cycles, because the model started exactly in lock and the transistor run 1.4 ps off. Starting the model from the transistor run's first phase error gave 6.26 % (revision 45a45d1).
+
+At ff, band 9, the figure was 49.3 % (revision 7545c21), and 53.9 % with the model started from the transistor run's first phase error on the same files. The detector is the cause. In the transistor run the first two decisions were ref led although fb led by 2.3 and 3.3 ps, and the third, at 6.2 ps, was fb led, so the detector inside cel_analog decides at an offset between -6.2 and -3.3 ps (fb against ref at the detector's inputs). The model's pfd_offset_ps of +0.11 ps comes from celbench.fit.measure_pfd, whose deck drives fb from a kit buffer, while in cel_analog cel_mmd drives it (finding 9 of the review of the first loop). With pfd_offset_ps set to -4.5 ps by hand the ff figure fell to 20.6 % on the same files. At tt the same hand change made it worse (6.3 % to 25 %), so one offset does not describe the detector at both corners. At ss, band 14, the figure was 69.2 % (revision 45a45d1). There the transistor error rose by about 2.8 ps a cycle after the step and the model's by 0.8 ps, so the model's DCO ran some 1 LSB fast. The ss transistor run took 99 steps a DCO period against the open run's 113, which accounts for part of that (trap's error alone gives about 0.4 LSB), and the first decisions differ as at ff. The model needs the detector's offset as cel_analog drives it, measured in the bench's own deck with cel_mmd on fb, or the circuit fix of finding 9.
 
 ## Limits seen so far
 
-A 20 ps step is corrected slowly. The proportional step acts only while pbb is high, so in lock the DCO sits half a step below 16 times the reference, and a fb-led error is corrected at about half the proportional step a cycle, less when the trim leaves the code off by part of an LSB. At ss the error fell from -19 to -11 ps in eight cycles; at tt it stayed near -25 ps. Twelve cycles therefore hold one change of decision and no limit cycle after the step, so the reference spur is not measured. A smaller step, or more cycles, is needed.
+A 20 ps step is corrected slowly. The proportional step acts only while pbb is high, so in lock the DCO sits half a step below 16 times the reference, and a fb-led error is corrected at about half the proportional step a cycle, less when the preset leaves the code off by part of an LSB. At ss the error fell from -19 to -11 ps in eight cycles; at tt it stayed near -25 ps. Twelve cycles therefore hold one change of decision and no limit cycle after the step, so the reference spur is not measured. A smaller step, or more cycles, is needed.
 
 ## Settling gains on the resized DCO
 
