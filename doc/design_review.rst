@@ -90,7 +90,9 @@ First review
      - Model agreement was quantised by whole cycles.
      - costs margin
      - Compare phase-error trajectories cycle by cycle, rms over the step.
-     - Row model_agreement (bench ``loop``).
+     - Row model_agreement (bench ``loop``, ``tests/test_loop_model_agreement.py``): met at tt
+       (6.3 %), missed at ss and ff, where the detector's offset inside cel_analog differs from
+       the fitted one (pending).
 
 Second review
 -------------
@@ -206,7 +208,9 @@ the transistor netlists, (logic) from the Icarus testbenches.
        started 87 ps (tt) and 189 ps (ss) off lock.
      - lock_sign proved nothing
      - The codes and N are written with the loop open and the bank settles before the loop
-       closes; the reference is stepped after the third cycle; lock_sign is scored on the
+       closes, the preset taken from cel_analog's own open frequency at the run's time step,
+       and only CONTROL crosses into fb to close it; the reference is stepped after the third
+       cycle; lock_sign is scored on the
        measured DCO frequency against the decision after the latency, needs decision changes
        and fails when no cycle can be checked.
      - Bench ``loop`` at tt, ss and ff (``first_phase_error_ps``, ``decision_changes``,

@@ -51,30 +51,22 @@ After a band search or a loss of reference, the loop pulls the phase in with an 
 
 ### Closed loop at N = 16 (bench `loop`, schematic)
 
-The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. The transistor run writes the codes and N with the loop open, lets the bank settle, closes the loop within a few picoseconds of lock and delays the reference by 20 ps after the third cycle. lock_sign is scored on the measured DCO frequency against the detector's decision.
+The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. A short open run of cel_analog first times the DCO at the operating code, and the preset codes come from that frequency. The transistor run writes the codes and N with the loop open, lets the bank settle, closes the loop within a few picoseconds of lock and delays the reference by 20 ps after the third cycle. lock_sign is scored on the measured DCO frequency against the detector's decision. The bench then fits the model from its own runs at the corner, runs it from the same codes, gains, first phase error and step, and compares the two phase-error trajectories cycle by cycle (doc/notes/transistor_run_start.md).
 
-All three columns come from the check that CI runs (`bash .ci/run` on a clean clone of revision a18b7ed, bench logs under build/signoff/celtileclock/spec/loop/). An earlier tt run on revision 69710c9 settled with kp 2 and ki 8 for 100 cycles: on the resized DCO, with its finer LSB, it pulled the 50 ps error in only by cycle 85 and never declared lock, so the bench now settles with the reset gains (kp 3, ki 16) for 140 cycles.
+The tt and ss columns come from `signoff sim signoff/celtileclock.toml loop --corner C` on revision 45a45d1, the ff column from the same command on 7545c21, which differs only in where the model's step run starts.
 
 | figure | run | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling | at least 16 | 73 | 59 | 56 |
-| first phase error of the transistor run | transistor | 10 ps (design) | 1.32 ps | 0.45 ps | 2.21 ps |
+| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling | at least 16 | 65 | 64 | 60 |
+| first phase error of the transistor run | transistor | 10 ps (design) | 1.37 ps | 0.51 ps | 2.30 ps |
 | count_errors: fb periods that are not 16 DCO periods | transistor | 0 | 0 | 0 | 0 |
-| sign_errors (proportional, code steps, integral) | transistor | 0 | 0 (0, 0 of 5, 0) | 0 (0, 0 of 3, 0) | 0 (0, 0 of 3, 0) |
-| decision changes | transistor | at least 1 | 1 | 1 | 1 |
+| sign_errors (proportional, code steps, integral) | transistor | 0 | 0 (0, 0 of 2, 0) | 0 (0, 0 of 3, 0) | 0 (0, 0 of 5, 0) |
+| decision changes | transistor | at least 1 | 2 | 2 | 1 |
 | power of the analog blocks, dividers and output buffer | transistor | at most 32 mW at tt | 9.76 mW | 5.98 mW | 16.4 mW |
-| CPU time of the bench | | 25 min (design) | 42 min | 33 min | 53 min |
+| model_error_pct: rms difference of model and transistors after the step, share of the step | model against transistor | at most 20 % | 6.26 % | 69.2 % | 49.3 % |
+| CPU time of the bench | | 25 min (design) | 38 min | 31 min | 49 min |
 
-The earlier time-step collapse at ff came from the kit buffers into the logic driving unloaded nets (doc/notes/xspice_timestep_collapse.md). The reference spur is not measured yet, because the twelve transistor cycles hold no limit cycle after the step.
-
-### Logic
-
-| figure | source | limit | result |
-|---|---|---|---|
-| failed cases of the logic bench around the model (bench `logic`) | model, tt parameters | 0 | 0 of 16 |
-| outputs unknown after reset (bench `reset`) | logic, Icarus | 0 | 0 |
-
-Both come from `signoff sim signoff/celtileclock.toml logic` and `signoff sim signoff/celtileclock.toml reset` on revision 4bdf8d6.
+The model misses at ss and ff because the detector inside cel_analog decides a few picoseconds off zero (between -6.2 and -3.3 ps at ff), while the model's detector offset comes from a deck that drives fb from a kit buffer rather than from cel_mmd (finding 9 of the review of the first loop). The earlier time-step collapse at ff came from the kit buffers into the logic driving unloaded nets (doc/notes/xspice_timestep_collapse.md). The reference spur is not measured yet, because the twelve transistor cycles hold no limit cycle after the step.
 
 ### Control signs and faults
 
@@ -110,7 +102,7 @@ make test                      # lint, measurement, logic, model, driver and pow
 
 | plot | source | made by |
 |---|---|---|
-| doc/plots/lock_transient.png | settling and transistor runs at tt (schematic), from the first landing's run and not yet made again on the resized DCO | `make loop CORNER=tt` |
+| doc/plots/lock_transient.png | settling and transistor runs at tt (schematic), from the loop bench's tt run on revision 45a45d1; before the loop closes the transistor panel shows the DCO on its reset codes until the preset arrives | `make loop CORNER=tt` |
 | doc/plots/phase_noise.png | phase noise by source at tt, an estimate from device noise and the ISF (schematic), open loop | `make noise CORNER=tt` |
 
 ## Layout of the project
