@@ -53,7 +53,7 @@ After a band search or a loss of reference, the loop pulls the phase in with an 
 
 The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. A short open run of cel_analog first times the DCO at the operating code, and the preset codes come from that frequency. The transistor run writes the codes and N with the loop open, lets the bank settle, closes the loop within a few picoseconds of lock and delays the reference by 20 ps after the third cycle. lock_sign is scored on the measured DCO frequency against the detector's decision. The bench then fits the model from its own runs at the corner, runs it from the same codes, gains, first phase error and step, and compares the two phase-error trajectories cycle by cycle (doc/notes/transistor_run_start.md).
 
-The tt and ss columns come from `signoff sim signoff/celtileclock.toml loop --corner C` on revision 45a45d1, the ff column from the same command on 7545c21, which differs only in where the model's step run starts.
+All three columns come from the check that CI runs (`bash .ci/run` on a clean clone of revision f96d199, bench logs under build/signoff/celtileclock/spec/loop/).
 
 | figure | run | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -63,8 +63,8 @@ The tt and ss columns come from `signoff sim signoff/celtileclock.toml loop --co
 | sign_errors (proportional, code steps, integral) | transistor | 0 | 0 (0, 0 of 2, 0) | 0 (0, 0 of 3, 0) | 0 (0, 0 of 5, 0) |
 | decision changes | transistor | at least 1 | 2 | 2 | 1 |
 | power of the analog blocks, dividers and output buffer | transistor | at most 32 mW at tt | 9.76 mW | 5.98 mW | 16.4 mW |
-| model_error_pct: rms difference of model and transistors after the step, share of the step | model against transistor | at most 20 % | 6.26 % | 69.2 % | 49.3 % |
-| CPU time of the bench | | 25 min (design) | 38 min | 31 min | 49 min |
+| model_error_pct: rms difference of model and transistors after the step, share of the step | model against transistor | at most 20 % | 6.26 % | 69.2 % | 53.9 % |
+| CPU time of the bench | | 25 min (design) | 35 min | 30 min | 42 min |
 
 The model misses at ss and ff because the detector inside cel_analog decides a few picoseconds off zero (between -6.2 and -3.3 ps at ff), while the model's detector offset comes from a deck that drives fb from a kit buffer rather than from cel_mmd (finding 9 of the review of the first loop). The earlier time-step collapse at ff came from the kit buffers into the logic driving unloaded nets (doc/notes/xspice_timestep_collapse.md). The reference spur is not measured yet, because the twelve transistor cycles hold no limit cycle after the step.
 
