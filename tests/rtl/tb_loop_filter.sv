@@ -115,6 +115,13 @@ module tb_loop_filter;
     end
   endtask
 
+  task automatic expect_state(input string label, input int expected);
+    if (dut.state != 18'(expected)) begin
+      $display("FAIL state %0d %s, expected %0d", dut.state, label, expected);
+      errors++;
+    end
+  endtask
+
   // A word is no faster than an end if neither its band nor its fine is above that end's.
   task automatic expect_no_faster(input string label, input int b, input int f,
                                   input int b0, input int f0, input int b1, input int f1);
@@ -336,19 +343,13 @@ module tb_loop_filter;
     cycle(1'b1);
     gain_offset = 10'sd0;
     expect_word("gain offset -124", 8, 99);
-    if (dut.state != 18'sd25476) begin
-      $display("FAIL state %0d after an offset of -124, expected 25476", dut.state);
-      errors++;
-    end
+    expect_state("after an offset of -124", 25476);
     gain_offset = 10'sd124;
     cycle(1'b1);
     cycle(1'b1);
     gain_offset = 10'sd0;
     expect_word("gain offset +124 twice", 8, 100);
-    if (dut.state != 18'sd25724) begin
-      $display("FAIL state %0d after two offsets of +124, expected 25724", dut.state);
-      errors++;
-    end
+    expect_state("after two offsets of +124", 25724);
 
     // ACQUISITION STEP
     // kd 4 with ki 0 puts fine 4 LSBs above the integrator after a ref-led decision and 4 below after an fb-led
@@ -360,10 +361,7 @@ module tb_loop_filter;
     expect_word("kd 4, ref led", 8, 104);
     cycle(1'b0);
     expect_word("kd 4, fb led", 8, 96);
-    if (dut.state != 18'sd25600) begin
-      $display("FAIL state %0d with kd 4 and ki 0, expected 25600", dut.state);
-      errors++;
-    end
+    expect_state("with kd 4 and ki 0", 25600);
 
     // Half of kd narrows the roll window: at kd 32 the integrator rolls up from fine 224.
     kd = 6'd32;

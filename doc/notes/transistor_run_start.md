@@ -42,6 +42,17 @@ At ff, band 9, the figure was 49.3 % (revision 7545c21), and 53.9 % with the mod
 
 A 20 ps step is corrected slowly. The proportional step acts only while pbb is high, so in lock the DCO sits half a step below 16 times the reference, and a fb-led error is corrected at about half the proportional step a cycle, less when the preset leaves the code off by part of an LSB. At ss the error fell from -19 to -11 ps in eight cycles; at tt it stayed near -25 ps. Twelve cycles therefore hold one change of decision and no limit cycle after the step, so the reference spur is not measured. A smaller step, or more cycles, is needed.
 
+## CPU time
+
+The loop bench is still over its 25 CPU minutes at every corner. Three steps were taken against it:
+
+| revision | change | tt | ss | ff |
+|---|---|---|---|---|
+| a18b7ed | pclk in bursts, nets into the logic loaded, decks at 3 ps (clean-clone check) | 42 min | 33 min | 53 min |
+| f96d199 | preset from the open run, CONTROL crossing alone, the loop closing at 41 ns instead of 65 ns at tt (clean-clone check) | 35 min | 30 min | 42 min |
+
+The open run and the model comparison added about 4 minutes a corner to the fit, so the saving in the transistor run was larger than the totals show. What is left is mostly the twelve reference cycles after closing (the transistor run alone took 1355, 999 and 1747 CPU s at tt, ss and ff). Fewer steps a DCO period would cut it, but the frequency of the ring moves by about 1 LSB between 83 and 113 steps a period, and at ff larger steps brought back the time-step collapse, so we have not taken that route.
+
 ## Settling gains on the resized DCO
 
 After the DCO was resized (fine LSB near 0.05 % of f instead of 0.087 %), the settling run at tt with kp 2 and ki 8 pulled the 50 ps start error in only by cycle 85 of 100 and never declared lock, so lock_cycles was 0 (revision 69710c9). The bench now settles with the register block's reset gains, kp 3 and ki 16, for 140 cycles; the clean-clone check on revision a18b7ed then gave 73 (tt), 59 (ss) and 56 (ff).
