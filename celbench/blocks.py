@@ -2,6 +2,7 @@
 
 import resource
 import sys
+import time
 
 import numpy as np
 
@@ -44,24 +45,82 @@ def sweep(context, shift=SHIFT):
     Every frequency is a mean over two ring periods with dith 0 and pbb low.
     """
     fines = table_fines(shift)
-    table = np.zeros((16, len(fines)))
-    kp_weight = None
+    runs = []
     expected = FIRST_EXPECTED
     for band in range(16):
-        codes, pbb, periods = list(fines), [0] * len(fines), [2] * len(fines)
-        if band == KP_BAND:
-            # kp moves f by about 0.05 %, so its pair of windows runs longer
-            codes += [128, 128]
-            pbb += [0, 1]
-            periods += [KP_PERIODS, KP_PERIODS]
-        freqs = dco.measure_codes(context, band, codes, f"band{band}", pbb=pbb, kp=KP_UNITS,
-                                  expected=expected, periods=periods)
-        table[band] = freqs[:len(fines)]
-        if np.any(np.diff(table[band]) <= 0):
-            raise spice.SimulationError(f"band {band}: frequency not monotonic in fine: {table[band]}")
-        if band == KP_BAND:
-            kp_weight = kp_lsb(fines, table[band], freqs[-1] - freqs[-2], KP_UNITS)
-        expected = table[band, 0] * 1.02
+        freqs = band_run(context, band, fines, expected)
+        check_band(band, freqs[:len(fines)])
+        runs.append(freqs)
+        expected = freqs[0] * 1.02
+    return sweep_result(fines, runs, shift)
+
+
+def sweep_side_by_side(context, pool, shift=SHIFT):
+    """The table of sweep(), with the bands' runs side by side in pool.
+
+    Each band's time step and windows come from the fine 0 frequency of the band below.
+    A run of that first window alone, the band's own deck cut at the window's end, gives
+    it early. These short runs go one after another in one worker and queue each band's
+    full run as soon as its expected frequency is known.
+
+    Returns the sweep() dict and the largest difference of a short run's fine 0 frequency
+    from its full run's, as a share.
+    """
+    fines = table_fines(shift)
+
+    def chain():
+        jobs, heads = [], []
+        expected = FIRST_EXPECTED
+        for band in range(16):
+            jobs.append(pool.submit(band_run, context, band, fines, expected))
+            if band < 15:
+                heads.append(band_head(context, band, expected))
+                expected = heads[-1] * 1.02
+        return jobs, heads
+
+    jobs, heads = pool.submit(chain).result()
+    runs = [job.result() for job in jobs]
+    for band, freqs in enumerate(runs):
+        check_band(band, freqs[:len(fines)])
+    head_error = max(abs(head / runs[band][0] - 1) for band, head in enumerate(heads))
+    return sweep_result(fines, runs, shift), head_error
+
+
+def band_windows(band, fines):
+    """Fine codes, pbb levels and period counts of one band's windows."""
+    codes, pbb, periods = list(fines), [0] * len(fines), [2] * len(fines)
+    if band == KP_BAND:
+        # kp moves f by about 0.05 %, so its pair of windows runs longer
+        codes += [128, 128]
+        pbb += [0, 1]
+        periods += [KP_PERIODS, KP_PERIODS]
+    return codes, pbb, periods
+
+
+def band_run(context, band, fines, expected):
+    codes, pbb, periods = band_windows(band, fines)
+    return dco.measure_codes(context, band, codes, f"band{band}", pbb=pbb, kp=KP_UNITS,
+                             expected=expected, periods=periods)
+
+
+def band_head(context, band, expected):
+    """Fine 0 frequency of a band from its first window alone."""
+    codes, pbb, periods = band_windows(band, [0])
+    freqs = dco.measure_codes(context, band, codes[:1], f"band{band}_head", pbb=pbb[:1], kp=KP_UNITS,
+                              expected=expected, periods=periods[:1])
+    return float(freqs[0])
+
+
+def check_band(band, freqs):
+    if np.any(np.diff(freqs) <= 0):
+        raise spice.SimulationError(f"band {band}: frequency not monotonic in fine: {freqs}")
+
+
+def sweep_result(fines, runs, shift):
+    """The sweep dict from each band's window frequencies, in band order."""
+    table = np.array([freqs[:len(fines)] for freqs in runs])
+    freqs = runs[KP_BAND]
+    kp_weight = kp_lsb(fines, table[KP_BAND], freqs[-1] - freqs[-2], KP_UNITS)
     return {"fines": np.array(fines), "freq_hz": table, "shift": shift, "kp_band": KP_BAND,
             "kp_weight": kp_weight}
 
@@ -304,16 +363,22 @@ def report_sweep(result):
 
 def main():
     context = spice.Context.from_signoff()
-    started = cpu_seconds()
-    table = sweep(context)
+    started, wall = cpu_seconds(), time.monotonic()
+    with spice.pool() as pool:
+        settle_job = pool.submit(band_settle, context)
+        powerup_job = pool.submit(powerup, context)
+        table, head_error = sweep_side_by_side(context, pool)
+        settle, tau = settle_job.result()
+        powerup_fb = powerup_job.result()
     report_sweep(table)
-    settle, tau = band_settle(context)
+    print(f"band runs cut after fine 0 against the full runs: largest difference {head_error * 100:.2g} %")
     print(f"band_settle_ns = {settle * 1e9:.3f}")
     print(f"band_tau_ns = {tau * 1e9:.3f}")
-    print(f"powerup_fb_ns = {powerup(context) * 1e9:.2f}")
+    print(f"powerup_fb_ns = {powerup_fb * 1e9:.2f}")
     print(f"dco_cpu_s = {cpu_seconds() - started:.0f}")
-    model.bench(context, table)
+    model.bench_side_by_side(context, table)
     print(f"cpu_s = {cpu_seconds() - started:.0f}")
+    print(f"wall_s = {time.monotonic() - wall:.0f}")
     return 0
 
 

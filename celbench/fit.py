@@ -318,17 +318,33 @@ def divider_delay(time, ck, fb, vdd, n, settle):
 
 def fit(context, sweep=None):
     """Parameters of the model at this corner; sweep is the blocks bench's own DCO sweep."""
+    sweep = sweep if sweep is not None else blocks.sweep(context)
+    params = sweep_params(context, sweep)
+    params.scalars.update(measure_band_tau(context, params.table))
+    params.scalars.update(measure_pfd(context))
+    params.scalars.update(measure_mmd(context))
+    return params
+
+
+def fit_side_by_side(context, sweep, pool):
+    """fit() with its three measurements side by side in pool."""
+    params = sweep_params(context, sweep)
+    jobs = [pool.submit(measure_band_tau, context, params.table), pool.submit(measure_pfd, context),
+            pool.submit(measure_mmd, context)]
+    for job in jobs:
+        params.scalars.update(job.result())
+    return params
+
+
+def sweep_params(context, sweep):
+    """The parameters that come from the sweep alone: the DCO table and the kp weight."""
     # kp moves f by a few hundredths of a percent, so its weight comes from the sweep's long
     # windows rather than from a run of its own
-    sweep = sweep if sweep is not None else blocks.sweep(context)
     table = dco_points(sweep)
     if not isinstance(sweep, dict) or not sweep.get("kp_weight", 0) > 0:
         raise ValueError("the sweep gives no kp weight")
     scalars = {"kp_weight": float(sweep["kp_weight"]),
                "outdiv_delay_ps": OUTDIV_DELAY_PS_DEFAULT}
-    scalars.update(measure_band_tau(context, table))
-    scalars.update(measure_pfd(context))
-    scalars.update(measure_mmd(context))
     return model.Params(context.corner, table, scalars)
 
 

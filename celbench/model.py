@@ -235,6 +235,16 @@ class Runner:
         self.params = read_params(self.params_file)
         self.command = build(self.folder / "build", simulator)
 
+    @classmethod
+    def built(cls, folder, params_file, command):
+        """A runner of a build made already; command is what build() returned."""
+        runner = cls.__new__(cls)
+        runner.folder = Path(folder)
+        runner.params_file = Path(params_file).resolve()
+        runner.params = read_params(runner.params_file)
+        runner.command = list(command)
+        return runner
+
     def run(self, name, script, plusargs=()):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
@@ -882,24 +892,40 @@ def guarded(case, runner, name, **options):
         return Case(name, False, f"no figure: {error}")
 
 
+def case_plan(runner):
+    """Every case as (function, name, options), in report order."""
+    plan = [(case_ramp, "case_ramp", {}),
+            (case_cold_lock, "case_cold_lock", {}),
+            (case_cold_lock, "case_cold_lock_dco_high", {"scale": 1.1}),
+            (case_cold_lock_spread, "case_cold_lock_spread", {}),
+            (case_refloss, "case_refloss", {}),
+            (case_ramp, "case_refloss_in_ramp", {"outage": (3500.0, 2000.0)}),
+            (case_locked, "case_locked_10k", {}),
+            (case_warming_drift, "case_warming_drift", {}),
+            (case_single_missing_edge, "case_single_missing_edge", {}),
+            (case_band_edges, "case_band_edges", {}),
+            (case_band_shuttle, "case_band_shuttle", {}),
+            (case_phase_step, "case_phase_step", {})]
+    if runner.params.noise:
+        plan += [(case_bandwidth, "case_bandwidth", {}), (case_jitter, "case_jitter", {})]
+    return plan
+
+
 def run_cases(folder, params_file, simulator="verilator"):
     """Every model case from one parameter file; returns the runner, the cases and the rows."""
     runner = Runner(folder, params_file, simulator)
-    cases = [guarded(case_ramp, runner, "case_ramp"),
-             guarded(case_cold_lock, runner, "case_cold_lock"),
-             guarded(case_cold_lock, runner, "case_cold_lock_dco_high", scale=1.1),
-             guarded(case_cold_lock_spread, runner, "case_cold_lock_spread"),
-             guarded(case_refloss, runner, "case_refloss"),
-             guarded(case_ramp, runner, "case_refloss_in_ramp", outage=(3500.0, 2000.0)),
-             guarded(case_locked, runner, "case_locked_10k"),
-             guarded(case_warming_drift, runner, "case_warming_drift"),
-             guarded(case_single_missing_edge, runner, "case_single_missing_edge"),
-             guarded(case_band_edges, runner, "case_band_edges"),
-             guarded(case_band_shuttle, runner, "case_band_shuttle"),
-             guarded(case_phase_step, runner, "case_phase_step")]
-    if runner.params.noise:
-        cases += [guarded(case_bandwidth, runner, "case_bandwidth"),
-                  guarded(case_jitter, runner, "case_jitter")]
+    cases = [guarded(case, runner, name, **options) for case, name, options in case_plan(runner)]
+    return runner, cases, case_rows(runner, cases)
+
+
+def run_cases_side_by_side(runner, pool):
+    """run_cases() on a runner made already, the cases side by side in pool."""
+    jobs = [pool.submit(guarded, case, runner, name, **options) for case, name, options in case_plan(runner)]
+    cases = [job.result() for job in jobs]
+    return cases, case_rows(runner, cases)
+
+
+def case_rows(runner, cases):
     figures = {}
     for case in cases:
         figures.setdefault(case.name, case.figures)
@@ -912,7 +938,7 @@ def run_cases(folder, params_file, simulator="verilator"):
     if runner.params.noise:
         rows["bandwidth_mhz"] = figures["case_bandwidth"].get("bandwidth_mhz")
         rows["jitter_ps"] = figures["case_jitter"].get("jitter_ps")
-    return runner, cases, rows
+    return rows
 
 
 def report(runner, cases, rows, source):
@@ -943,7 +969,13 @@ def add_noise(context, params):
     from . import noise
 
     band, fine = preset(params, 16)
-    coefficients = noise.dco_noise(context, band, fine)
+    apply_noise(params, noise.dco_noise(context, band, fine), band, fine)
+
+
+def apply_noise(params, coefficients, band, fine):
+    """Put the noise budget's coefficients at band and fine into params, and print them."""
+    from . import noise
+
     missing = [key for key in NOISE_KEYS if key not in coefficients]
     if missing:
         raise ValueError(f"the noise budget gave no {', '.join(missing)}")
@@ -971,12 +1003,43 @@ def bench(context, sweep):
     add_noise(context, params)
     params_file = folder / "params.txt"
     write_params(params_file, params, f"celbench.model.bench (signoff bench at {context.corner})")
-    fitted = ", ".join(f"{key} {params.scalars[key]:.4g}" for key in SCALARS if key in params.scalars)
-    print(f"model fit at {context.corner}: {fitted}")
+    print_fit(context, params)
     runner, cases, rows = run_cases(folder, params_file)
     report(runner, cases, rows, params_file)
     print(f"model_cpu_s = {cpu_seconds() - started:.0f}")
     return rows
+
+
+def bench_side_by_side(context, sweep):
+    """bench() with its simulations side by side, at most spice.WORKERS at a time.
+
+    The noise budget needs only the sweep, so it starts with the fit's runs. The model is
+    built once the fit's runs are done, when the budget's run is the only other process.
+    """
+    from . import fit, noise
+
+    started = cpu_seconds()
+    folder = context.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    with spice.pool() as pool:
+        band, fine = preset(fit.sweep_params(context, sweep), 16)
+        noise_job = pool.submit(noise.dco_noise, context, band, fine)
+        params = fit.fit_side_by_side(context, sweep, pool)
+        build_job = pool.submit(build, folder / "build")
+        apply_noise(params, noise_job.result(), band, fine)
+        params_file = folder / "params.txt"
+        write_params(params_file, params, f"celbench.model.bench (signoff bench at {context.corner})")
+        print_fit(context, params)
+        runner = Runner.built(folder, params_file, build_job.result())
+        cases, rows = run_cases_side_by_side(runner, pool)
+    report(runner, cases, rows, params_file)
+    print(f"model_cpu_s = {cpu_seconds() - started:.0f}")
+    return rows
+
+
+def print_fit(context, params):
+    fitted = ", ".join(f"{key} {params.scalars[key]:.4g}" for key in SCALARS if key in params.scalars)
+    print(f"model fit at {context.corner}: {fitted}")
 
 
 def main(argv=None):

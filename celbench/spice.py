@@ -4,11 +4,14 @@ import os
 import re
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "celtileclock.limits.toml"
 MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+WORKERS = 4  # simulations at a time, each on one thread
 
 
 class SimulationError(RuntimeError):
@@ -136,3 +139,17 @@ def control_block(tran, vectors, data_file, extra=""):
             "let cel_final_time = time[length(time)-1]\n"
             "print cel_final_time\n"
             ".endc\n")
+
+
+@contextmanager
+def pool(workers=WORKERS):
+    """Threads that each wait on one simulation at a time.
+
+    On the way out every running simulation is waited for, so the children's CPU time is
+    complete, and a failure cancels the runs still queued rather than starting them.
+    """
+    executor = ThreadPoolExecutor(max_workers=workers)
+    try:
+        yield executor
+    finally:
+        executor.shutdown(wait=True, cancel_futures=True)
