@@ -1,8 +1,10 @@
 """Bench signs: every fine, dith and kp bit and pbb stepped once on cel_analog, each against the way it must move the DCO."""
 
+import itertools
 import re
 import resource
 import sys
+import time
 from dataclasses import dataclass
 
 import numpy as np
@@ -23,6 +25,7 @@ LARGE_PERIODS = 2
 CODE_EDGE = 50e-12
 CODE_GUARD = 100e-12
 FIRST_GUARD = 3.0e-9  # the first ref-led decision, and the ring's start from the preset bias
+DECKS = 4  # decks run side by side, each its own share of the windows
 
 # DCO weights from the blocks bench (fine LSB 0.049 to 0.056 % of f over the corners, kp 0.42 LSB at tt).
 # A step passes between a quarter and four times its nominal size, so corners and the bend of the fine
@@ -85,6 +88,25 @@ def window_bounds(windows, slowest=SLOWEST, start=REF_START):
         guards.append(guard)
         holds.append(round((guard + (window.periods + 1) / slowest) * 1e11) / 1e11)
     return start + np.concatenate([[0.0], np.cumsum(holds)]), np.array(guards)
+
+
+def split(windows, decks=DECKS, slowest=SLOWEST):
+    """Cut the windows into decks with the shortest longest run.
+
+    Each deck starts with the last window of the deck before it, so every step is measured
+    within one deck, against a window that settled from the deck's start. Returns the
+    (first, last) index of each deck's windows, both included; ties go to the earliest cuts.
+    """
+    count = len(windows)
+    decks = max(1, min(decks, count - 1))
+    best = None
+    for cuts in itertools.combinations(range(1, count - 1), decks - 1):
+        edges = (0,) + cuts + (count - 1,)
+        spans = list(zip(edges[:-1], edges[1:]))
+        longest = max(window_bounds(windows[first:last + 1], slowest)[0][-1] for first, last in spans)
+        if best is None or longest < best[0] - 1e-15:
+            best = (longest, spans)
+    return best[1]
 
 
 # MEASUREMENT
@@ -232,11 +254,13 @@ def deck(context, windows, bounds, vbp):
             + ".end\n")
 
 
-def run(context):
-    windows = plan()
+def run(context, windows=None, vbp=None, folder=None):
+    """One deck of the windows (all of the plan by default); returns windows, frequencies and pbb."""
+    windows = plan() if windows is None else windows
+    vbp = bias_point(context) if vbp is None else vbp
+    folder = context.folder / "signs" if folder is None else folder
     bounds, guards = window_bounds(windows)
-    folder = context.folder / "signs"
-    spice.run(deck(context, windows, bounds, bias_point(context)), folder, "signs", bounds[-1])
+    spice.run(deck(context, windows, bounds, vbp), folder, "signs", bounds[-1])
     data = measure.read_wrdata(folder / "signs.txt", ["v(xa.ck)", "v(pbb_d)"])
     level = context.vdd / 2
     edges = measure.crossings(data["time"], data["v(xa.ck)"], level, "rise")
@@ -245,17 +269,37 @@ def run(context):
     return windows, freqs, pbb
 
 
-def report(windows, freqs, pbb):
-    """Print every window and step; returns the number of failed steps."""
+def run_side_by_side(context, decks=DECKS):
+    """The plan cut by split() into decks that run side by side from one bias point."""
+    windows = plan()
+    vbp = bias_point(context)
+    with spice.pool() as pool:
+        jobs = [pool.submit(run, context, windows[first:last + 1], vbp,
+                            context.folder / "signs" / f"deck{index + 1}")
+                for index, (first, last) in enumerate(split(windows, decks))]
+        return [job.result() for job in jobs]
+
+
+def print_windows(windows, freqs, pbb):
     for window, freq, (low, high) in zip(windows, freqs, pbb):
         print(f"window {window.name}: fine {window.fine}, dith {window.dith}, kp {window.kp},"
               f" pbb {low if low == high else 'changing'}, {freq / 1e9:.5f} GHz")
+
+
+def unheld_pbb(windows, pbb):
+    """Print every window whose pbb was not held at its level; returns how many."""
     failed = 0
     for window, (low, high) in zip(windows, pbb):
         if (low, high) != ((1, 1) if window.detector else (0, 0)):
             print(f"step {window.name}: pbb was not held {'high' if window.detector else 'low'},"
                   " so the step cannot be judged")
             failed += 1
+    return failed
+
+
+def print_steps(windows, freqs):
+    """Print every step after the first window; returns how many failed."""
+    failed = 0
     for name, expected, step, ratio, verdict in judge(windows, freqs):
         print(f"step {name}: expected {expected:+.2f} LSB, measured {step:+.4f} %,"
               f" {ratio:.2f} of nominal: {verdict}")
@@ -266,15 +310,34 @@ def report(windows, freqs, pbb):
     return failed
 
 
+def report(windows, freqs, pbb):
+    """Print every window and step; returns the number of failed steps."""
+    print_windows(windows, freqs, pbb)
+    failed = unheld_pbb(windows, pbb)
+    return failed + print_steps(windows, freqs)
+
+
+def report_decks(decks):
+    """report() over decks of (windows, freqs, pbb) in plan order; a window shared by two
+    decks is printed and checked in both."""
+    for index, (windows, freqs, pbb) in enumerate(decks):
+        print(f"deck {index + 1} of {len(decks)}: {windows[0].name} to {windows[-1].name}")
+        print_windows(windows, freqs, pbb)
+    failed = sum(unheld_pbb(windows, pbb) for windows, _, pbb in decks)
+    return failed + sum(print_steps(windows, freqs) for windows, freqs, _ in decks)
+
+
 def main():
     context = spice.Context.from_signoff()
-    started = cpu_seconds()
-    windows, freqs, pbb = run(context)
-    failed = report(windows, freqs, pbb)
+    started, wall = cpu_seconds(), time.monotonic()
+    decks = run_side_by_side(context)
+    failed = report_decks(decks)
+    steps = sum(len(windows) - 1 for windows, _, _ in decks)
     print(f"sign_failures = {failed}")
     print(f"cpu_s = {cpu_seconds() - started:.0f}")
+    print(f"wall_s = {time.monotonic() - wall:.0f}")
     if failed:
-        print(f"signs: {failed} of {len(windows) - 1} steps failed")
+        print(f"signs: {failed} of {steps} steps failed")
         return 1
     return 0
 
