@@ -98,7 +98,9 @@ def split(windows, decks=DECKS, slowest=SLOWEST):
     (first, last) index of each deck's windows, both included; ties go to the earliest cuts.
     """
     count = len(windows)
-    decks = max(1, min(decks, count - 1))
+    if count < 2 or decks < 1:
+        raise ValueError(f"{count} windows in {decks} decks: a deck needs a step")
+    decks = min(decks, count - 1)
     best = None
     for cuts in itertools.combinations(range(1, count - 1), decks - 1):
         edges = (0,) + cuts + (count - 1,)

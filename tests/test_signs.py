@@ -202,3 +202,65 @@ def test_report_counts_a_reversed_bit_and_an_unheld_pbb(capsys):
     pbb[3] = (0, 1)
     assert signs.report(windows, nominal_freqs(windows), pbb) == 1
     assert "pbb was not held high" in capsys.readouterr().out
+
+
+# DECKS
+
+def steps_of(windows, spans):
+    return [window.name for first, last in spans for window in windows[first + 1:last + 1]]
+
+
+@pytest.mark.parametrize("decks", [1, 2, 3, 4])
+def test_decks_chain_and_judge_every_step_once(decks):
+    windows = signs.plan()
+    spans = signs.split(windows, decks)
+    assert len(spans) == decks
+    assert spans[0][0] == 0 and spans[-1][1] == len(windows) - 1
+    assert all(before[1] == after[0] for before, after in zip(spans, spans[1:]))
+    assert steps_of(windows, spans) == [window.name for window in windows[1:]]
+
+
+def test_four_decks_of_the_plan_and_their_length():
+    windows = signs.plan()
+    spans = signs.split(windows, 4)
+    assert spans == [(0, 2), (2, 7), (7, 10), (10, 12)]
+    lengths = [signs.window_bounds(windows[first:last + 1])[0][-1] for first, last in spans]
+    assert max(lengths) == pytest.approx(18.06e-9, abs=0.01e-9)
+    assert max(lengths) < signs.window_bounds(windows)[0][-1] / 2.5
+
+
+def test_the_cut_follows_the_long_windows_in_both_orders():
+    long = signs.Window("long", 128, 0, 0, True, 1.0, 8)
+    short = signs.Window("short", 128, 0, 0, True, 1.0, 2)
+    ahead = [long] * 4 + [short] * 8
+    behind = [short] * 8 + [long] * 4
+    assert signs.split(ahead, 2) == [(0, 3), (3, 11)]
+    assert signs.split(behind, 2) == [(0, 8), (8, 11)]
+
+
+def test_more_decks_than_steps_gives_one_step_a_deck():
+    windows = signs.plan()[:3]
+    assert signs.split(windows, 4) == [(0, 1), (1, 2)]
+
+
+def test_report_of_decks_prints_a_shared_window_twice_and_counts_each_failure(capsys):
+    windows = signs.plan()
+    freqs = nominal_freqs(windows)
+    index = [window.name for window in windows].index("kp1 up with pbb high")
+    freqs[index:] *= (1 - 2 * signs.KP_UNIT_LSB * signs.LSB_PCT / 100) / (1 + 2 * signs.KP_UNIT_LSB * signs.LSB_PCT / 100)
+    pbb = [(1, 1) if window.detector else (0, 0) for window in windows]
+    pbb[1] = (0, 1)
+    decks = [(windows[first:last + 1], freqs[first:last + 1], pbb[first:last + 1])
+             for first, last in signs.split(windows, 4)]
+    assert signs.report_decks(decks) == 2
+    out = capsys.readouterr().out
+    assert out.count("window fine1 up:") == 2 and out.count("step fine1 up:") == 1
+    assert "deck 4 of 4: kp0 up with pbb high to pbb down" in out
+    assert "signs: kp1 up with pbb high moved the DCO against the code" in out
+    assert "step fine0 up: pbb was not held high" in out
+
+
+@pytest.mark.parametrize("count, decks", [(1, 4), (0, 1), (13, 0)])
+def test_a_split_with_no_step_to_judge_fails(count, decks):
+    with pytest.raises(ValueError):
+        signs.split(signs.plan()[:count], decks)
