@@ -144,12 +144,17 @@ def sources():
 
 def build(folder, simulator="verilator"):
     """Compile the model and its script testbench; returns the command that runs it."""
+    return build_with_jobs(folder, simulator, 2)
+
+
+def build_with_jobs(folder, simulator, jobs):
+    """build() with Verilator's and the compiler's processes held to jobs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     files = [str(path) for path in sources()]
     log = folder / f"build_{simulator}.log"
     if simulator == "verilator":
-        command = ["verilator", "--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
+        command = ["verilator", "--binary", "--timing", "-j", str(jobs), "--timescale", "1ps/1fs",
                    "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "cel_model_bench",
                    f"-I{RTL}", "--Mdir", str(folder / "obj_dir"), "-o", "cel_model_bench"] + files
         executable = folder / "obj_dir" / "cel_model_bench"
@@ -1014,7 +1019,8 @@ def bench_side_by_side(context, sweep):
     """bench() with its simulations side by side, at most spice.WORKERS at a time.
 
     The noise budget needs only the sweep, so it starts with the fit's runs. The model is
-    built once the fit's runs are done, when the budget's run is the only other process.
+    built once the fit's runs are done, in one process, because the budget's .noise decks
+    may take the other workers while it compiles.
     """
     from . import fit, noise
 
@@ -1023,9 +1029,9 @@ def bench_side_by_side(context, sweep):
     folder.mkdir(parents=True, exist_ok=True)
     with spice.pool() as pool:
         band, fine = preset(fit.sweep_params(context, sweep), 16)
-        noise_job = pool.submit(noise.dco_noise, context, band, fine)
+        noise_job = pool.submit(noise.dco_noise_side_by_side, context, band, fine, pool)
         params = fit.fit_side_by_side(context, sweep, pool)
-        build_job = pool.submit(build, folder / "build")
+        build_job = pool.submit(build_with_jobs, folder / "build", "verilator", 1)
         apply_noise(params, noise_job.result(), band, fine)
         params_file = folder / "params.txt"
         write_params(params_file, params, f"celbench.model.bench (signoff bench at {context.corner})")

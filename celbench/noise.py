@@ -240,6 +240,13 @@ def held_deck(context, band, fine, holds, rails, devices, weights):
     turns into an output voltage (1 V a A). A sixth output sums the five node currents
     weighted by each node's impulse sensitivity at that point.
     """
+    return held_deck_of(context, band, fine, holds, rails, devices, weights, range(len(holds)))
+
+
+def held_deck_of(context, band, fine, holds, rails, devices, weights, points):
+    """held_deck() at the listed points of the cycle only, its files named by point as there."""
+    points = list(points)
+    first = points[0]
     lines = ["DCO device noise at held points of the cycle", context.includes().rstrip(),
              # KLU breaks .noise. With Sparse the held operating point meets near-singular
              # internal nodes of the bank's capacitor devices, and gmin stepping then takes some
@@ -253,16 +260,17 @@ def held_deck(context, band, fine, holds, rails, devices, weights):
     for stage in range(STAGES):
         ac = " ac 1" if stage == KICK_NODE else ""
         lines += [f"Vsense{stage} {ring('xdco', stage)} hold{stage} 0",
-                  f"Vhold{stage} hold{stage} 0 dc {holds[0][stage]:.6f}{ac}",
+                  f"Vhold{stage} hold{stage} 0 dc {holds[first][stage]:.6f}{ac}",
                   f"Hnode{stage} node{stage} 0 Vsense{stage} 1",
                   f"Hweight{stage} weight{stage} {'weight' + str(stage - 1) if stage else '0'}"
-                  f" Vsense{stage} {weights[0][stage]:.6e}"]
+                  f" Vsense{stage} {weights[first][stage]:.6e}"]
     if rails is not None:
         lines += [f"Lrail xdco.rail railhold {RAIL_HOLD_HENRY:g}",
-                  f"Vrail railhold 0 dc {rails[0]:.6f}"]
+                  f"Vrail railhold 0 dc {rails[first]:.6f}"]
     names = [f"onoise_{name}" for name, _ in devices]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
-    for point, hold in enumerate(holds):
+    for point in points:
+        hold = holds[point]
         control += [f"alter vhold{stage} dc = {hold[stage]:.6f}" for stage in range(STAGES)]
         control += [f"alter hweight{stage} gain = {weights[point][stage]:.6e}" for stage in range(STAGES)]
         if rails is not None:
@@ -320,21 +328,56 @@ def device_noise(context, band, fine, isf, phases=PHASES):
     Returns frequency, the densities (A^2/Hz) by device, node, point and frequency, the
     weighted output's densities by device, point and frequency, and the node capacitance.
     """
+    held = held_points(context, isf, phases)
+    folder = context.folder / "noise" / "held"
+    text = spice.run(held_deck(context, band, fine, *held), folder, "held", 0.0)
+    return read_held(held[2], [(folder, text)], phases)
+
+
+def device_noise_side_by_side(context, band, fine, isf, pool, decks=spice.WORKERS, phases=PHASES):
+    """device_noise() with the points of the cycle shared out over decks run side by side.
+
+    The first deck runs in the calling thread and the others in pool, so the caller
+    holds one worker of pool while it waits.
+    """
+    held = held_points(context, isf, phases)
+    shares = [[int(point) for point in points] for points in np.array_split(np.arange(phases), decks)
+              if len(points)]
+
+    def run(index):
+        folder = context.folder / "noise" / "held" / f"deck{index + 1}"
+        text = spice.run(held_deck_of(context, band, fine, *held, shares[index]), folder, "held", 0.0)
+        return folder, text
+
+    jobs = [pool.submit(run, index) for index in range(1, len(shares))]
+    runs = [run(0)] + [job.result() for job in jobs]
+    return read_held(held[2], runs, phases, shares)
+
+
+def held_points(context, isf, phases):
+    """Ring voltages, rail, devices and node weights at the points of the cycle, in held_deck()'s order."""
     data, period, rises = isf["data"], isf["period"], isf["rises"]
     start = rises[-2]
     times = start + period * np.arange(phases) / phases
     holds = np.array([[np.interp(t, data["time"], data[f"v({ring('xquiet', stage)})"])
                        for stage in range(STAGES)] for t in times])
     rails = (np.interp(times, data["time"], data["v(xquiet.rail)"]) if isf["rail"] else None)
-    point_phases = np.arange(phases) / phases
-    weights = node_weights(isf, point_phases)
-    devices = noisy_devices(context)
-    folder = context.folder / "noise" / "held"
-    text = spice.run(held_deck(context, band, fine, holds, rails, devices, weights), folder,
-                     "held", 0.0)
-    caps = np.array([float(value) for value in CAP_LINE.findall(text)])
-    if caps.size != phases:
-        raise spice.SimulationError(f"held: {caps.size} node capacitances of {phases}")
+    weights = node_weights(isf, np.arange(phases) / phases)
+    return holds, rails, noisy_devices(context), weights
+
+
+def read_held(devices, runs, phases, shares=None):
+    """The densities of device_noise() from held runs, each (folder, log text) with its points."""
+    shares = shares or [list(range(phases))]
+    folders, caps = {}, np.full(phases, np.nan)
+    for (folder, text), points in zip(runs, shares):
+        found = np.array([float(value) for value in CAP_LINE.findall(text)])
+        if found.size != len(points):
+            raise spice.SimulationError(f"{folder}: {found.size} node capacitances of {len(points)}")
+        caps[points] = found
+        folders.update({point: folder for point in points})
+    if sorted(folders) != list(range(phases)):
+        raise ValueError(f"held runs cover points {sorted(folders)} of {phases}")
 
     names = [f"onoise_{name}" for name, _ in devices]
     outputs = [f"node{stage}" for stage in range(STAGES)] + [f"weight{STAGES - 1}"]
@@ -345,7 +388,7 @@ def device_noise(context, band, fine, isf, phases=PHASES):
         for output in outputs:
             parts = []
             for part in range(0, len(names), CHUNK):
-                path = folder / f"p{point}_{output}_{part // CHUNK}.txt"
+                path = folders[point] / f"p{point}_{output}_{part // CHUNK}.txt"
                 sweep, columns = read_spectra(path, names[part:part + CHUNK])
                 if frequency is None:
                     frequency = sweep
@@ -357,7 +400,7 @@ def device_noise(context, band, fine, isf, phases=PHASES):
     # devices, outputs, points, frequencies
     density = np.transpose(np.array(blocks), (2, 1, 0, 3))
     return {"frequency": frequency, "nodes": density[:, :STAGES], "weighted": density[:, STAGES],
-            "devices": devices, "node_cap": float(np.mean(caps)), "phases": point_phases}
+            "devices": devices, "node_cap": float(np.mean(caps)), "phases": np.arange(phases) / phases}
 
 
 def node_weights(isf, point_phases):
@@ -520,10 +563,24 @@ def dco_noise(context, band, fine):
     """
     started = cpu_seconds()
     isf = measure_isf(context, band, fine, TARGET)
-    f0 = 1 / isf["period"]
     isf_cpu = cpu_seconds() - started
     noise = device_noise(context, band, fine, isf)
     noise_cpu = cpu_seconds() - started - isf_cpu
+    result = noise_coefficients(context, band, fine, isf, noise)
+    result.update({"isf_cpu_s": isf_cpu, "noise_cpu_s": noise_cpu, "cpu_s": cpu_seconds() - started})
+    return result
+
+
+def dco_noise_side_by_side(context, band, fine, pool):
+    """dco_noise() with the .noise points run side by side in pool, without the CPU entries,
+    because other runs in pool share the process's CPU count."""
+    isf = measure_isf(context, band, fine, TARGET)
+    return noise_coefficients(context, band, fine, isf, device_noise_side_by_side(context, band, fine, isf, pool))
+
+
+def noise_coefficients(context, band, fine, isf, noise):
+    """dco_noise()'s result from the kicked run and the device noise, CPU entries left out."""
+    f0 = 1 / isf["period"]
     groups = [device_group(name) for name, _ in noise["devices"]]
     white_nodes, flicker_nodes = white_flicker(noise["frequency"], noise["nodes"])
     white_weighted, _ = white_flicker(noise["frequency"], noise["weighted"])
@@ -547,8 +604,7 @@ def dco_noise(context, band, fine):
             "period_jitter_s": math.sqrt(total_c / f0), "groups": by_group,
             "isf_phase": isf["phases"], "isf_s_per_c": isf["shift_per_charge"],
             "isf_scatter_s": isf["scatter"], "node_cap_f": noise["node_cap"],
-            "gamma_rms": float(np.sqrt(np.mean(gamma ** 2))), "gamma_dc": float(np.mean(gamma)),
-            "isf_cpu_s": isf_cpu, "noise_cpu_s": noise_cpu, "cpu_s": cpu_seconds() - started}
+            "gamma_rms": float(np.sqrt(np.mean(gamma ** 2))), "gamma_dc": float(np.mean(gamma))}
 
 
 def smallest_kp(kp_weight, lsb_share, white_c, t_ref=1 / F_REF, margin=3.0, largest=3):

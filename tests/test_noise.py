@@ -383,3 +383,71 @@ def test_smallest_kp_garbled_input_fails():
     for arguments in ((-0.4, 5e-4, 1e-18), (0.4, float("nan"), 1e-18), (0.4, 5e-4, 0.0)):
         with pytest.raises(ValueError):
             noise.smallest_kp(*arguments)
+
+
+# HELD POINTS IN SEVERAL DECKS
+
+DEVICES = [("n.xdco.na", None), ("n.xdco.nb", None)]
+OUTPUTS = [f"node{stage}" for stage in range(noise.STAGES)] + [f"weight{noise.STAGES - 1}"]
+
+
+def write_held(folder, points):
+    """Noise files of the held deck at points; device d at output o and point p has density
+    (1 + p + 10 o + 100 d) 1e-12 at every frequency."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for point in points:
+        for index, output in enumerate(OUTPUTS):
+            rows = [" frequency " + " ".join(f"onoise_{name}" for name, _ in DEVICES)]
+            for frequency in (1e4, 1e6):
+                rows.append(f" {frequency:.6e} " + " ".join(
+                    f"{(1 + point + 10 * index + 100 * device) * 1e-12:.6e}" for device in range(len(DEVICES))))
+            (folder / f"p{point}_{output}_0.txt").write_text("\n".join(rows) + "\n")
+    return folder, "".join(f"cel_node_cap = {(1 + point) * 1e-15:.6e}\n" for point in points)
+
+
+def test_held_points_read_alike_from_one_deck_or_two(tmp_path):
+    whole = noise.read_held(DEVICES, [write_held(tmp_path / "one", range(4))], 4)
+    split = noise.read_held(DEVICES, [write_held(tmp_path / "a", [2, 3]), write_held(tmp_path / "b", [0, 1])],
+                            4, [[2, 3], [0, 1]])
+    for key in ("frequency", "nodes", "weighted", "phases"):
+        np.testing.assert_array_equal(split[key], whole[key])
+    assert split["node_cap"] == approx(2.5e-15)
+    # devices, nodes, points, frequencies, each density squared
+    assert whole["nodes"][1, 3, 2, 0] == approx(((1 + 2 + 30 + 100) * 1e-12) ** 2)
+    assert whole["weighted"][0, 1, 1] == approx(((1 + 1 + 50) * 1e-12) ** 2)
+
+
+def test_held_points_must_all_be_read(tmp_path):
+    with pytest.raises(ValueError, match="cover points"):
+        noise.read_held(DEVICES, [write_held(tmp_path / "a", [0, 1])], 4, [[0, 1]])
+
+
+def test_a_held_deck_short_of_capacitances_fails(tmp_path):
+    folder, text = write_held(tmp_path / "a", range(4))
+    with pytest.raises(noise.spice.SimulationError, match="node capacitances"):
+        noise.read_held(DEVICES, [(folder, text.split("\n", 1)[1])], 4)
+
+
+def test_a_held_deck_missing_a_file_fails(tmp_path):
+    folder, text = write_held(tmp_path / "a", range(4))
+    (folder / "p3_weight4_0.txt").unlink()
+    with pytest.raises(ValueError, match="cannot read"):
+        noise.read_held(DEVICES, [(folder, text)], 4)
+
+
+class HeldContext:
+    def includes(self):
+        return "* includes\n"
+
+
+def test_a_held_deck_of_some_points_starts_at_its_first():
+    holds = np.arange(4 * noise.STAGES, dtype=float).reshape(4, noise.STAGES) / 100
+    weights = np.ones((4, noise.STAGES))
+    rails = np.array([0.1, 0.2, 0.3, 0.4])
+    part = noise.held_deck_of(HeldContext(), 8, 128, holds, rails, DEVICES, weights, [2, 3])
+    assert "Vhold0 hold0 0 dc 0.100000" in part and "Vrail railhold 0 dc 0.300000" in part
+    assert "wrdata p2_node0_0.txt" in part and "wrdata p3_weight4_0.txt" in part
+    assert "p0_" not in part and "p1_" not in part
+    whole = noise.held_deck(HeldContext(), 8, 128, holds, rails, DEVICES, weights)
+    assert whole == noise.held_deck_of(HeldContext(), 8, 128, holds, rails, DEVICES, weights, range(4))
+    assert "Vhold0 hold0 0 dc 0.000000" in whole and "wrdata p0_node0_0.txt" in whole
