@@ -1016,7 +1016,7 @@ def bench(context, sweep):
 
 
 def bench_side_by_side(context, sweep):
-    """bench() with its simulations side by side, at most spice.WORKERS at a time.
+    """bench() with its simulations side by side, at most spice.workers() at a time.
 
     The noise budget needs only the sweep, so it starts with the fit's runs. The model is
     built once the fit's runs are done, in one process, because the budget's .noise decks

@@ -29,6 +29,7 @@ PHASES = 12              # 8 give the same white c within 0.1 % and flicker b wi
 NOISE_SWEEP = "dec 1 1e4 1e9"
 CAP_PROBE_HZ = 1e9
 CHUNK = 40               # vectors a wrdata line
+HELD_DECKS = 4           # decks that share the points when they run side by side
 RAIL_HOLD_HENRY = 1e3    # holds the rail's DC level, open at every noise frequency
 TARGET = 4.0e9           # DCO frequency at the operating point; kicks are spaced by its period
 F_OUT = 2.0e9
@@ -334,11 +335,12 @@ def device_noise(context, band, fine, isf, phases=PHASES):
     return read_held(held[2], [(folder, text)], phases)
 
 
-def device_noise_side_by_side(context, band, fine, isf, pool, decks=spice.WORKERS, phases=PHASES):
+def device_noise_side_by_side(context, band, fine, isf, pool, decks=HELD_DECKS, phases=PHASES):
     """device_noise() with the points of the cycle shared out over decks run side by side.
 
-    The first deck runs in the calling thread and the others in pool, so the caller
-    holds one worker of pool while it waits.
+    The first deck runs in the calling thread and the others in pool. The caller may hold a
+    worker of pool itself, so a deck that no worker has taken yet runs in the calling thread
+    too, rather than wait on a worker that may never come free.
     """
     held = held_points(context, isf, phases)
     shares = [[int(point) for point in points] for points in np.array_split(np.arange(phases), decks)
@@ -350,7 +352,9 @@ def device_noise_side_by_side(context, band, fine, isf, pool, decks=spice.WORKER
         return folder, text
 
     jobs = [pool.submit(run, index) for index in range(1, len(shares))]
-    runs = [run(0)] + [job.result() for job in jobs]
+    runs = [run(0)]
+    for index, job in enumerate(jobs, start=1):
+        runs.append(run(index) if job.cancel() else job.result())
     return read_held(held[2], runs, phases, shares)
 
 

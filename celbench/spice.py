@@ -141,14 +141,22 @@ def control_block(tran, vectors, data_file, extra=""):
             ".endc\n")
 
 
+def workers():
+    """Simulations at a time: CELBENCH_WORKERS if set, for runs that go side by side with others."""
+    text = os.environ.get("CELBENCH_WORKERS", str(WORKERS))
+    if not text.isdigit() or int(text) < 1:
+        raise SimulationError(f"CELBENCH_WORKERS must be a whole number from 1, not '{text}'")
+    return int(text)
+
+
 @contextmanager
-def pool(workers=WORKERS):
-    """Threads that each wait on one simulation at a time.
+def pool(count=None):
+    """Threads that each wait on one simulation at a time, count of them or workers().
 
     On the way out every running simulation is waited for, so the children's CPU time is
     complete, and a failure cancels the runs still queued rather than starting them.
     """
-    executor = ThreadPoolExecutor(max_workers=workers)
+    executor = ThreadPoolExecutor(max_workers=count or workers())
     try:
         yield executor
     finally:

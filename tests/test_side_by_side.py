@@ -4,7 +4,7 @@ import time
 import numpy as np
 import pytest
 
-from celbench import blocks, fit, model, spice
+from celbench import blocks, fit, model, noise, spice
 
 
 class FakeDco:
@@ -42,11 +42,12 @@ def fake_dco(monkeypatch):
 
 # SWEEP
 
-def test_side_by_side_sweep_matches_the_serial_one(fake_dco):
+@pytest.mark.parametrize("count", [1, 4])
+def test_side_by_side_sweep_matches_the_serial_one(fake_dco, count):
     serial = fake_dco()
     expected = blocks.sweep(None)
     side = fake_dco()
-    with spice.pool() as pool:
+    with spice.pool(count) as pool:
         result, head_error = blocks.sweep_side_by_side(None, pool)
     assert head_error == 0
     assert np.array_equal(result["freq_hz"], expected["freq_hz"])
@@ -105,7 +106,20 @@ def test_the_pool_runs_at_most_its_workers_at_a_time():
     with spice.pool() as pool:
         for _ in range(12):
             pool.submit(job)
-    assert most[0] == spice.WORKERS
+    assert most[0] == spice.workers() == spice.WORKERS
+
+
+@pytest.mark.parametrize("text", ["0", "two", "-1", ""])
+def test_a_garbled_worker_count_fails(monkeypatch, text):
+    monkeypatch.setenv("CELBENCH_WORKERS", text)
+    with pytest.raises(spice.SimulationError):
+        with spice.pool():
+            pass
+
+
+def test_the_worker_count_comes_from_the_environment(monkeypatch):
+    monkeypatch.setenv("CELBENCH_WORKERS", "2")
+    assert spice.workers() == 2
 
 
 # FIT
@@ -165,3 +179,26 @@ def test_a_failed_model_run_fails_the_cases(monkeypatch):
     with pytest.raises(spice.SimulationError, match="case_ramp"):
         with spice.pool() as pool:
             model.run_cases_side_by_side(Runner(), pool)
+
+
+# NOISE DECKS
+
+@pytest.mark.parametrize("count", [1, 2, 4])
+def test_held_decks_finish_when_the_caller_holds_a_worker(monkeypatch, tmp_path, count):
+    ran = []
+    monkeypatch.setattr(noise, "held_points", lambda context, isf, phases: ("holds", "rails", "devices", "weights"))
+    monkeypatch.setattr(noise, "held_deck_of", lambda context, band, fine, *held: f"deck of {held[-1]}")
+    monkeypatch.setattr(noise.spice, "run", lambda deck, folder, name, stop: ran.append(deck) or deck)
+    monkeypatch.setattr(noise, "read_held", lambda devices, runs, phases, shares: (devices, runs, shares))
+
+    class Context:
+        folder = tmp_path
+
+    with spice.pool(count) as pool:
+        job = pool.submit(noise.device_noise_side_by_side, Context(), 11, 163, None, pool)
+        devices, runs, shares = job.result(timeout=30)
+    assert devices == "devices"
+    assert shares == [[0, 1, 2], [3, 4, 5], [6, 7, 8], [9, 10, 11]]
+    assert [text for _, text in runs] == [f"deck of {share}" for share in shares]
+    assert [folder.name for folder, _ in runs] == ["deck1", "deck2", "deck3", "deck4"]
+    assert sorted(ran) == sorted(text for _, text in runs)
