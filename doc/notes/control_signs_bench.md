@@ -1,6 +1,6 @@
 # Signs of the DCO controls through cel_analog
 
-The loop bench scores lock_sign on the transistor run, but that run takes about 40 CPU minutes a corner, too long to rerun for a planted fault at every corner. The signs bench (`celbench/signs.py`, `make signs CORNER=tt`) checks the same class of error, a control bit inverted or dead between the logic and the DCO, in one short transistor run of cel_analog.
+The loop bench scores lock_sign on the transistor run, but that run takes about 40 CPU minutes a corner, too long to rerun for a planted fault at every corner. The signs bench (`celbench/signs.py`, `make signs CORNER=tt`) checks the same class of error, a control bit inverted or dead between the logic and the DCO, in four short transistor runs of cel_analog.
 
 ## The run
 
@@ -20,6 +20,21 @@ The control word changes one bit a window, and each step is judged against the w
 | pbb down with kp 3, detector reset | rstb low | -3 kp units |
 
 A step passes when it has the expected sign and lies between a quarter and four times its nominal size, taken as 0.05 % of f a fine LSB and 0.42 LSB a kp unit (the blocks bench at tt). The bench prints every window and step, `sign_failures` and its CPU time, and exits non-zero when a step fails. A reversed step prints "moved the DCO against the code".
+
+## Four decks
+
+The windows are cut into four decks that run side by side, four ngspice runs at a time, from one bias point. Each deck begins with the last window of the deck before it, held for the first window's 3 ns guard, so every step is judged within one deck. The cut is the one whose longest deck is shortest (`signs.split`):
+
+| deck | windows | simulated |
+|---|---|---|
+| 1 | base to fine1 up | 16.3 ns |
+| 2 | fine1 up to fine6 up | 16.6 ns |
+| 3 | fine6 up to kp0 up | 18.1 ns |
+| 4 | kp0 up to pbb down | 16.3 ns |
+
+The single deck simulated 46.5 ns. The decks simulate 67.2 ns between them, so the CPU time rises by about half while the wall time falls to about a third (`make signs CORNER=tt`: 175 to 215 s of wall time, 663 to 804 CPU s with other runs on the machine, against 435 CPU s for the single deck in CI).
+
+Deck 1 gives the same figures as the single deck. Against the single deck of the last CI run, the other steps moved by at most 0.10 of nominal (fine3, 1.01 to 0.91), except kp0, which moved from 1.02 to 1.41. A step in decks 2 to 4 follows that deck's start rather than the whole sequence before it. The two-period windows of fine2 to fine6 also see cel_mmd's period alternation at another phase. For scale, the single deck with only its time step cut from 1/80 to 1/100 of a period at 3.6 GHz moved kp0 from 1.02 to 1.29 and dith from 1.08 to 1.00. Every step stays well inside a quarter to four times nominal, and the kp0 fault still reads -0.0302 % (-1.44 of nominal) against -0.0315 % (-1.50) from the single deck.
 
 ## Measurement
 
