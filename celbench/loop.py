@@ -4,6 +4,7 @@ import json
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -15,7 +16,7 @@ T_REF = 1 / F_REF
 LOCK_WINDOW = 16
 PHASE_STEP = 50e-12
 LOCK_LIMIT = 10e-12
-SETTLE_CYCLES = 140
+SETTLE_CYCLES = 112       # lock comes near cycle 80 at every corner
 TRANSISTOR_CYCLES = 12
 REFERENCE_STEP = 20e-12   # reference delayed once in the transistor run
 STEP_AFTER = 3            # reference cycles before the step
@@ -200,6 +201,7 @@ def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_p
 FIRST_REF = re.compile(r"^cel_first_ref\s*=\s*([-+0-9.eE]+)", re.M)
 OPEN_CHANGE = re.compile(r"^cel_open_change\s*=\s*([-+0-9.eE]+)", re.M)
 CODES_AT = re.compile(r"^cel_codes\s*=\s*([-+0-9.eE]+)", re.M)
+CLOSING_PERIOD = re.compile(r"^cel_period\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def closed_run(context, form, library, folder, fb_period, lead, count, max_step, close_late=False,
@@ -223,6 +225,10 @@ def closed_run(context, form, library, folder, fb_period, lead, count, max_step,
         if not all(found):
             raise spice.SimulationError(f"{folder.name}: the open periods before closing were not measured")
         data["open_change"] = float(found[0].group(1))
+        period = CLOSING_PERIOD.search(text)
+        if not period:
+            raise spice.SimulationError(f"{folder.name}: the last open fb period was not printed")
+        data["open_period"] = float(period.group(1))
         data["closed_after"] = first_ref - float(found[1].group(1))
     return data, first_ref, stop
 
@@ -321,8 +327,9 @@ def step_response(folder):
 # OPERATING POINT IN CEL_ANALOG
 
 # After pd falls the fb-long period creeps up by 0.3 ps in some 5 ns as the bias takes the
-# ring's current, then holds (tt, band 11), so the open run times the ring from 6 ns on.
-OPEN_SETTLE = 6e-9
+# ring's current, then holds (tt, band 11). That is under 0.2 LSB, and the open run only chooses
+# the preset codes and the settling run's oscillator, so it times the ring from 2.5 ns on.
+OPEN_SETTLE = 2.5e-9
 OPEN_PERIODS = 16         # DCO periods timed in the open run, one fb period
 # The transistor run's events add steps to its 3 ps maximum, some 112 a DCO period at tt. trap's
 # period error then moves f by about 1 LSB against a 3 ps open run (83 a period), so the open run
@@ -393,17 +400,134 @@ def open_frequency(context, band, fine, kp, expected):
     return OPEN_PERIODS / (edges[-1] - edges[0]), halves, steps
 
 
+
+# DETECTOR AS CEL_ANALOG DRIVES IT
+
+# fb comes from cel_mmd's output stage and the reference from the kit buffer, as in cel_analog.
+# The reference runs OFFSET_STEP slower than fb, so the skew at the detector falls by that much a
+# cycle, from OFFSET_FIRST down through every decision point the corners have shown.
+OFFSET_N = 8
+OFFSET_CK = 4e9
+OFFSET_FIRST = 3e-12
+OFFSET_STEP = 0.5e-12
+OFFSET_CYCLES = 26
+OFFSET_SETTLE = 3e-9
+
+
+def offset_deck(context, ref_buffer, data_file):
+    period = 1 / OFFSET_CK
+    fb_period = OFFSET_N * period
+    ref_period = fb_period + OFFSET_STEP
+    half = context.vdd / 2
+    buffer = block_fit.BUFFER
+    text = ("detector decision point, fb from cel_mmd\n"
+            + context.includes()
+            + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\n"
+            + f"Vck ck_src 0 pulse(0 {{vdd}} 0.1n 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})\n"
+            + "Rck ck_src ck_in 50\n"
+            + f"Xb_ck 0 VDD ck_in ck {buffer}\n"
+            + "".join(f"Vn{bit} n{bit} 0 {{{(OFFSET_N >> bit) & 1}*vdd}}\n" for bit in range(5))
+            + "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb cel_mmd\n"
+            + f"Vref ref_src 0 pulse(0 {{vdd}} 1 20p 20p {ref_period / 2 - 20e-12:.6e} {ref_period:.6e})\n"
+            + "Rref ref_src ref_in 50\n"
+            + "Vrstb rstb_l 0 pulse(0 {vdd} 1 20p 20p 1 2)\n"
+            + f"Xb_ref_in 0 VDDB ref_in ref {buffer}\nXb_ref 0 VDDB ref ref_d {buffer}\n"
+            + f"Xb_fb 0 VDDB fb fb_d {buffer}\nXb_rstb 0 VDDB rstb_l rstb {buffer}\n"
+            + f"Xb_pbb 0 VDDB pbb pbb_d {buffer}\n"
+            + f"Xb_slip_r 0 VDDB slip_r_t slip_r_t_d {buffer}\nXb_slip_f 0 VDDB slip_f_t slip_f_t_d {buffer}\n"
+            + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
+            # cel_dco's kp drivers on pbb, cel_outdiv on ck
+            + "Cpbb_kp pbb 0 6f\nCck ck 0 {3f + 1f*wires}\n"
+            + "".join(f"Cw_{net} {net} 0 {{1f*wires}}\n" for net in ("fb", "ref", "pbb", "slip_r_t", "slip_f_t", "rstb"))
+            + logic_load())
+    # The operating point of divider and detector together does not converge at ss, so the run
+    # starts from zero node voltages and settles. The first reference edge reaches the detector
+    # OFFSET_FIRST ahead of the second fb edge after the stop, and rstb rises half an fb period
+    # before it.
+    control = (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+               f"stop when time > {OFFSET_SETTLE:.6e}\n"
+               "tran 10p 1u 0 3p uic\n"
+               "delete all\n"
+               f"stop when v(fb) < {half:.4f}\n"
+               "resume\n"
+               "delete all\n"
+               f"stop when v(fb) > {half:.4f}\n"
+               "resume\n"
+               "let cel_fb = time[length(time)-1]\n"
+               "print cel_fb\n"
+               f"let cel_ref = cel_fb + {2 * fb_period - OFFSET_FIRST - ref_buffer - 10e-12:.6e}\n"
+               f"let cel_rstb = cel_fb + {1.5 * fb_period:.6e}\n"
+               f"let cel_end = cel_fb + {(OFFSET_CYCLES + 2.5) * fb_period:.6e}\n"
+               "delete all\n"
+               f"alter @vref[pulse] = [ 0 {context.vdd} $&cel_ref 20p 20p {ref_period / 2 - 20e-12:.6e} {ref_period:.6e} ]\n"
+               f"alter @vrstb[pulse] = [ 0 {context.vdd} $&cel_rstb 20p 20p 1 2 ]\n"
+               "stop when time > $&cel_end\n"
+               "resume\n"
+               f"wrdata {data_file} v(ref) v(fb) v(pbb)\n"
+               "let cel_final_time = time[length(time)-1]\n"
+               "print cel_final_time\n"
+               ".endc\n")
+    return text + control + ".end\n"
+
+
+def pair_decisions(time, ref, fb, pbb, vdd, fb_period):
+    """Skew (fb minus ref) and decision for each reference edge, with the nearest fb edge.
+
+    The decision is pbb 0.4 of an fb period after the later edge: 1 where ref led.
+    """
+    ref_edges = measure.crossings(time, ref, vdd / 2, "rise")
+    fb_edges = measure.crossings(time, fb, vdd / 2, "rise")
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise ValueError("no reference or no fb edge")
+    nearest = fb_edges[np.argmin(np.abs(fb_edges[None, :] - ref_edges[:, None]), axis=1)]
+    skew = nearest - ref_edges
+    if np.any(np.abs(skew) > fb_period / 4):
+        raise ValueError("a reference edge has no fb edge near it")
+    later = np.maximum(nearest, ref_edges)
+    sample = later + 0.4 * fb_period
+    if sample[-1] > time[-1]:
+        raise ValueError("the run ends before the last decision")
+    return skew, measure.sample_logic(time, pbb, sample, vdd / 2).astype(int)
+
+
+def detector_offset(context, ref_buffer_ps):
+    """Skew at which cel_pfd's decision turns, with its inputs driven as in cel_analog, in ps."""
+    folder = context.folder / "offset"
+    fb_period = OFFSET_N / OFFSET_CK
+    text = spice.run(offset_deck(context, ref_buffer_ps * 1e-12, "offset.txt"), folder, "offset", 0.0)
+    found = FB_PLACED.search(text)
+    if not found:
+        raise spice.SimulationError("offset run: no fb edge to place the reference on")
+    data = measure.read_wrdata(folder / "offset.txt", ["v(ref)", "v(fb)", "v(pbb)"])
+    if data["time"][-1] < float(found.group(1)) + (OFFSET_CYCLES + 2.5) * fb_period - 1e-12:
+        raise spice.SimulationError(f"offset run stopped at {data['time'][-1]:.4e} s")
+    skew, decision = pair_decisions(data["time"], data["v(ref)"], data["v(fb)"], data["v(pbb)"],
+                                    context.vdd, fb_period)
+    # the first two pairs follow the detector's reset
+    return block_fit.flip_point(skew[2:], decision[2:]) * 1e12
+
+
+FB_PLACED = re.compile(r"^cel_fb\s*=\s*([-+0-9.eE]+)", re.M)
+
 # MODEL AGAINST TRANSISTORS
 
-def model_params(context, fit, command):
+def detector_scalars(context):
+    """Detector and divider figures for the model, with the decision point from detector_offset."""
+    scalars = block_fit.measure_pfd(context)
+    scalars["pfd_offset_buffered_ps"] = scalars["pfd_offset_ps"]
+    scalars["pfd_offset_ps"] = detector_offset(context, scalars["ref_buffer_ps"])
+    scalars.update(block_fit.measure_mmd(context))
+    return scalars
+
+
+def model_params(context, fit, command, measured):
     """The model's parameters from this run's own block simulations at its corner.
 
     Only the operating band is measured. The parameter file must hold every band, so
     the others repeat it; the step run never leaves the band, which model_step checks.
     """
     scalars = {"kp_weight": fit.kp_weight, "outdiv_delay_ps": block_fit.OUTDIV_DELAY_PS_DEFAULT}
-    scalars.update(block_fit.measure_pfd(context))
-    scalars.update(block_fit.measure_mmd(context))
+    scalars.update({key: value for key, value in measured.items() if key in model.SCALARS})
     table = {band: (np.array(fit.codes, float), np.array(fit.freqs, float)) for band in range(16)}
     params = model.Params(context.corner, table, scalars)
     path = context.folder / "model" / "params.txt"
@@ -519,23 +643,25 @@ def main():
     fb_period = N / float(np.interp(fine, fit.codes, fit.freqs))
     cpu_fit = cpu_seconds() - started
 
-    # SETTLING RUN, BEHAVIOURAL OSCILLATOR AND DIVIDERS
-    folder = context.folder / "settle"
-    cpu_before = cpu_seconds()
-    data, first_ref, _ = closed_run(context, "behavioural", library, folder, fb_period, -PHASE_STEP,
-                                    SETTLE_CYCLES, SETTLE_MAX_STEP)
-    settle = cycles(data, vdd, first_ref, SETTLE_CYCLES, GAINS["SHIFT"], slope)
-    save_cycles(folder, settle)
-    settled = settling_figures(settle, band)
-    cpu_settle = cpu_seconds() - cpu_before
-
-    # TRANSISTOR RUN, CLOSED ON SETTLED PRESET CODES, WITH A REFERENCE STEP
+    # SETTLING RUN, TRANSISTOR RUN AND DETECTOR FITS, SIDE BY SIDE
+    # The settling run has behavioural oscillator and dividers; the transistor run closes on the
+    # settled preset codes and steps the reference.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        settle_job = pool.submit(closed_run, context, "behavioural", library, context.folder / "settle",
+                                 fb_period, -PHASE_STEP, SETTLE_CYCLES, SETTLE_MAX_STEP)
+        transistor_job = pool.submit(closed_run, context, "transistor", library,
+                                     context.folder / "transistor", fb_period, 0.0, TRANSISTOR_CYCLES,
+                                     TRANSISTOR_MAX_STEP, True, REFERENCE_STEP, code_arrival(band, fine))
+        detector_job = pool.submit(detector_scalars, context)
+        data, first_ref, _ = settle_job.result()
+        settle = cycles(data, vdd, first_ref, SETTLE_CYCLES, GAINS["SHIFT"], slope)
+        save_cycles(context.folder / "settle", settle)
+        settled = settling_figures(settle, band)
+        data, first_ref, stop = transistor_job.result()
+        scalars = detector_job.result()
+    cpu_settle = spice.run_cpu(context.folder / "settle")
+    cpu_transistor = spice.run_cpu(context.folder / "transistor")
     folder = context.folder / "transistor"
-    cpu_before = cpu_seconds()
-    data, first_ref, stop = closed_run(context, "transistor", library, folder, fb_period, 0.0,
-                                       TRANSISTOR_CYCLES, TRANSISTOR_MAX_STEP, True,
-                                       REFERENCE_STEP, code_arrival(band, fine))
-    cpu_transistor = cpu_seconds() - cpu_before
     run = cycles(data, vdd, first_ref, TRANSISTOR_CYCLES, GAINS["SHIFT"], slope, "v(xa.ck)")
     save_cycles(folder, run)
     save_step_response(folder, run, band, fine, kp)
@@ -544,10 +670,17 @@ def main():
                                     f" not on the preset band {band}, fine {fine}")
 
     # MODEL FROM THIS RUN'S BLOCK FITS, SAME CODES AND STEP
+    # The ring's frequency in a transient depends on the time steps it gets (about 1 LSB between 83
+    # and 113 a period), so the model's band is moved onto the last open fb period of the transistor
+    # run itself, at the preset codes with kp on and pbb low, before the loop closed.
     cpu_before = cpu_seconds()
+    closing_freq = N / data["open_period"]
+    shift = closing_freq - float(np.interp(fine, fit.codes, fit.freqs))
+    model_fit = dco.Fit(band, fit.codes, fit.freqs + shift, fit.kp_weight, fit.power_mw)
     command = (f"python3 -m celbench.loop (signoff sim signoff/celtileclock.toml loop --corner {context.corner}):"
-               f" operating band {band} from the DCO fit moved onto cel_analog, detector and divider fits")
-    params_file, params = model_params(context, fit, command)
+               f" operating band {band} from the DCO fit moved onto the transistor run's last open fb period,"
+               " detector fits with fb from cel_mmd, divider fit")
+    params_file, params = model_params(context, model_fit, command, scalars)
     model_folder = context.folder / "model"
     model_error = model_step(params_file, band, fine, kp, TRANSISTOR_CYCLES, model_folder, run["error"][0])
     save_model_step(model_folder, json.loads((folder / "step_response.json").read_text()), model_error)
@@ -605,6 +738,10 @@ def main():
     print("transistor phase error (ps): " + " ".join(f"{error * 1e12:.1f}" for error in run["error"]))
     print("transistor decisions: " + "".join(str(int(value)) for value in run["decision"]))
     print("model phase error (ps): " + " ".join(f"{error * 1e12:.1f}" for error in model_error))
+    print(f"model band moved {shift / slope:+.2f} LSB onto the transistor run's last open fb period"
+          f" ({closing_freq / 1e9:.6f} GHz at fine {fine})")
+    print(f"detector decision point with fb from cel_mmd {scalars['pfd_offset_ps']:+.2f} ps,"
+          f" with fb from a kit buffer {scalars['pfd_offset_buffered_ps']:+.2f} ps")
     print(f"model parameters: kp_weight {params.scalars['kp_weight']:.4f}, pfd_delay_ps"
           f" {params.scalars['pfd_delay_ps']:.2f}, pfd_offset_ps {params.scalars['pfd_offset_ps']:.3f},"
           f" ref_buffer_ps {params.scalars['ref_buffer_ps']:.2f}, mmd_delay_ps {params.scalars['mmd_delay_ps']:.2f}"
@@ -630,6 +767,7 @@ def main():
     print(f"cpu_fit_s = {cpu_fit:.0f}")
     print(f"cpu_settle_s = {cpu_settle:.0f}")
     print(f"cpu_transistor_s = {cpu_transistor:.0f}")
+    print(f"cpu_detector_s = {sum(spice.run_cpu(context.folder / name) for name in ('fit_pfd', 'fit_mmd', 'offset')):.0f}")
     print(f"cpu_model_s = {cpu_model:.0f}")
     print(f"model_error_pct = {model_error_pct:.2f}")
     print(f"cpu_s = {cpu_seconds() - started:.0f}")

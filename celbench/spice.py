@@ -98,6 +98,17 @@ class Context:
 FINAL_TIME = re.compile(r"^cel_final_time\s*=\s*([-+0-9.eE]+)", re.M)
 
 
+# user CPU seconds of every finished run, by its folder and name; runs may go side by side in threads
+RUN_CPU = {}
+
+
+def run_cpu(folder):
+    """User CPU seconds of the runs made under folder."""
+    folder = Path(folder)
+    return sum(seconds for key, seconds in RUN_CPU.items()
+               if Path(key).parent == folder or folder in Path(key).parents)
+
+
 def run(deck, folder, name, stop_time):
     """Run one deck in batch mode; fail unless the transient reached its stop time."""
     folder = Path(folder)
@@ -109,11 +120,14 @@ def run(deck, folder, name, stop_time):
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT, env=environment)
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+    RUN_CPU[str(folder / name)] = usage.ru_utime
+    code = process.returncode = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+    if code != 0:
+        raise SimulationError(f"{name}: ngspice exit {code}, see {log_path}")
     for pattern in ("Error", "error:", "Fatal", "aborted"):
         for line in text.splitlines():
             if pattern in line and "Warning" not in line:

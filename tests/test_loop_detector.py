@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+from celbench import fit, loop, spice
+
+VDD = 0.7
+PERIOD = loop.OFFSET_N / loop.OFFSET_CK
+
+
+def square(time, rises, width):
+    value = np.zeros_like(time)
+    for rise in rises:
+        value += np.clip((time - rise) / 10e-12 + 0.5, 0, 1) - np.clip((time - rise - width) / 10e-12 + 0.5, 0, 1)
+    return VDD * value
+
+
+def sweep(skews, flip):
+    """ref and fb edges with the given skews (fb minus ref); pbb high where the skew passes flip."""
+    time = np.arange(0, (len(skews) + 2) * PERIOD, 0.25e-12)
+    fb = PERIOD * (1 + np.arange(len(skews)))
+    ref = fb - np.asarray(skews)
+    decided = np.maximum(ref, fb) + 40e-12
+    pbb = np.zeros_like(time)
+    for k, skew in enumerate(skews):
+        end = decided[k + 1] if k + 1 < len(skews) else time[-1] + 1
+        pbb[(time >= decided[k]) & (time < end)] = VDD * (skew > flip)
+    return time, square(time, ref, PERIOD / 2), square(time, fb, PERIOD / 2), pbb
+
+
+def test_pairs_give_skew_and_decision():
+    skews = [3e-12, 1e-12, -1e-12, -3e-12, -5e-12]
+    time, ref, fb, pbb = sweep(skews, -2e-12)
+    skew, decision = loop.pair_decisions(time, ref, fb, pbb, VDD, PERIOD)
+    assert skew == pytest.approx(skews, abs=0.05e-12)
+    assert list(decision) == [1, 1, 1, 0, 0]
+    assert fit.flip_point(skew, decision) == pytest.approx(-2e-12, abs=0.05e-12)
+
+
+def test_swapped_inputs_turn_the_skew_round():
+    skews = [3e-12, -4e-12]
+    time, ref, fb, pbb = sweep(skews, 0.0)
+    skew, _ = loop.pair_decisions(time, fb, ref, pbb, VDD, PERIOD)
+    assert skew == pytest.approx([-3e-12, 4e-12], abs=0.05e-12)
+
+
+def test_rising_sweep_finds_the_same_point():
+    skews = [-6e-12, -4e-12, -2e-12, 0.0, 2e-12]
+    time, ref, fb, pbb = sweep(skews, -3e-12)
+    skew, decision = loop.pair_decisions(time, ref, fb, pbb, VDD, PERIOD)
+    assert list(decision) == [0, 0, 1, 1, 1]
+    assert fit.flip_point(skew, decision) == pytest.approx(-3e-12, abs=0.05e-12)
+
+
+def test_lone_reference_edge_fails():
+    time, ref, fb, pbb = sweep([1e-12, 1e-12], 0.0)
+    ref = ref + square(time, [PERIOD * 3.2], PERIOD / 4)
+    with pytest.raises(ValueError, match="no fb edge near it"):
+        loop.pair_decisions(time, ref, fb, pbb, VDD, PERIOD)
+
+
+def test_run_cut_before_the_last_decision_fails():
+    time, ref, fb, pbb = sweep([1e-12, 1e-12, 1e-12], 0.0)
+    keep = time < PERIOD * 3 + 0.2 * PERIOD
+    with pytest.raises(ValueError, match="ends before the last decision"):
+        loop.pair_decisions(time[keep], ref[keep], fb[keep], pbb[keep], VDD, PERIOD)
+
+
+def test_flat_line_fails():
+    time = np.arange(0, 10e-9, 1e-12)
+    flat = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        loop.pair_decisions(time, flat, flat, flat, VDD, PERIOD)
+
+
+def test_offset_deck_drives_fb_from_the_divider():
+    class Context:
+        vdd = VDD
+
+        def includes(self):
+            return ""
+    text = loop.offset_deck(Context(), 20e-12, "offset.txt")
+    assert "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb cel_mmd" in text
+    assert "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd" in text
+    assert "Xb_ref_in 0 VDDB ref_in ref" in text
+    assert "Vfb" not in text and "Xb_fbsrc" not in text
+    assert "Vn3 n3 0 {1*vdd}" in text and "Vn4 n4 0 {0*vdd}" in text
+    ref_period = PERIOD + loop.OFFSET_STEP
+    assert f"{ref_period:.6e} ]" in text
+    assert text.count("delete all") == 3
+
+
+def test_run_cpu_sums_one_folder(tmp_path):
+    spice.RUN_CPU.clear()
+    spice.RUN_CPU[str(tmp_path / "settle" / "run")] = 5.0
+    spice.RUN_CPU[str(tmp_path / "transistor" / "run")] = 7.0
+    spice.RUN_CPU[str(tmp_path / "fit_pfd" / "coarse" / "pfd")] = 1.5
+    spice.RUN_CPU[str(tmp_path / "fit_pfd" / "fine" / "pfd")] = 2.5
+    assert spice.run_cpu(tmp_path / "transistor") == 7.0
+    assert spice.run_cpu(tmp_path / "fit_pfd") == 4.0
+    assert spice.run_cpu(tmp_path / "open") == 0.0
+    spice.RUN_CPU.clear()
