@@ -4,7 +4,6 @@ import json
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -646,7 +645,7 @@ def main():
     # SETTLING RUN, TRANSISTOR RUN AND DETECTOR FITS, SIDE BY SIDE
     # The settling run has behavioural oscillator and dividers; the transistor run closes on the
     # settled preset codes and steps the reference.
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with spice.pool(3) as pool:
         settle_job = pool.submit(closed_run, context, "behavioural", library, context.folder / "settle",
                                  fb_period, -PHASE_STEP, SETTLE_CYCLES, SETTLE_MAX_STEP)
         transistor_job = pool.submit(closed_run, context, "transistor", library,
