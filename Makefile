@@ -77,7 +77,7 @@ CROSSING_LOGS = build/crossings
 crossings:
 	mkdir -p $(CROSSING_LOGS)
 	git rev-parse --short HEAD > $(CROSSING_LOGS)/revision
-	@$(MAKE) --no-print-directory -j3 -k $(addprefix crossing-,$(CROSSINGS)); status=$$?; \
+	@CELBENCH_WORKERS=1 $(MAKE) --no-print-directory -j3 -k $(addprefix crossing-,$(CROSSINGS)); status=$$?; \
 	  for name in $(CROSSINGS); do \
 	    met=$$(grep -c "^row .*, met " $(CROSSING_LOGS)/$$name.log); \
 	    rows=$$(grep -c "^row " $(CROSSING_LOGS)/$$name.log); \

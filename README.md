@@ -70,7 +70,7 @@ The model misses at ss and ff because the detector inside cel_analog decides a f
 
 ### Control signs and faults
 
-The signs bench (`make signs CORNER=C`, schematic) steps each fine, dith and kp bit and pbb once on cel_analog on transistors and checks that each moves the DCO the right way, by a quarter to four times its nominal size. It met 12 of 12 steps at tt, ss and ff on revision d4800cd, in about 7 CPU minutes a corner (doc/notes/control_signs_bench.md).
+The signs bench (`make signs CORNER=C`, schematic) steps each fine, dith and kp bit and pbb once on cel_analog on transistors and checks that each moves the DCO the right way, by a quarter to four times its nominal size. It met 12 of 12 steps at tt, ss and ff on revision d4800cd (doc/notes/control_signs_bench.md). It now runs as four decks side by side, about 3.5 minutes of wall time and 11 to 14 CPU minutes at tt (revision d363e57).
 
 Three planted faults, each a patch in tests/faults/ that the check applies to a copy, must each fail an item that passes without it:
 
@@ -96,7 +96,7 @@ make signs CORNER=tt           # each control bit of cel_analog stepped once on 
 make test                      # lint, measurement, logic, model, driver and power-up tests, as CI runs them
 ```
 
-`make blocks CORNER=ss` runs the DCO sweep, the model fit and the model's cases at one corner, `make noise CORNER=tt` runs the noise budget and writes doc/plots/phase_noise.png, `make crossings` runs the blocks bench at the four corner crossings (results in doc/corners.md), and `make signoff` runs the whole check that CI runs after `make test`.
+`make blocks CORNER=ss` runs the DCO sweep, the model fit and the model's cases at one corner, `make noise CORNER=tt` runs the noise budget and writes doc/plots/phase_noise.png, `make crossings` runs the blocks bench at the four corner crossings (results in doc/corners.md), and `make signoff` runs the whole check that CI runs after `make test`. The blocks, loop and signs benches run up to four simulations at a time; `CELBENCH_WORKERS=N` sets the count for blocks and signs (the figures do not depend on it).
 
 ### Plots
 
