@@ -166,6 +166,7 @@ class Fit:
     freqs: np.ndarray
     kp_weight: float
     power_mw: float
+    kp_low_weight: float = 0.0
 
     def code_for(self, freq):
         return float(np.interp(freq, self.freqs, self.codes))
@@ -184,11 +185,17 @@ def fit_band(context, band, expected, fines=(0, 64, 128, 192, 255)):
         raise spice.SimulationError(f"band {band}: frequency not monotonic in fine: {freqs}")
     codes = np.array(fines, dtype=float)
     with_kp = measure_point(context, band, 128, f"fit_b{band}_kp3", kp=3, pbb=1, expected=expected)
+    # the kp units move the DCO a little with pbb low as well
+    kp_low = measure_point(context, band, 128, f"fit_b{band}_kp3_low", kp=3, pbb=0, expected=expected)
     slope = float(np.interp(128, codes, np.gradient(freqs, codes)))
     kp_weight = (with_kp.freq - points[fines.index(128)].freq) / slope / 3
+    kp_low_weight = (kp_low.freq - points[fines.index(128)].freq) / slope / 3
     if kp_weight <= 0:
         raise spice.SimulationError(f"band {band}: kp drive slows the DCO ({kp_weight})")
-    return Fit(band, codes, freqs, kp_weight, points[fines.index(128)].power_mw), points + [with_kp]
+    if not kp_weight > kp_low_weight:
+        raise spice.SimulationError(f"band {band}: pbb does not speed the DCO ({kp_low_weight} to {kp_weight})")
+    return (Fit(band, codes, freqs, kp_weight, points[fines.index(128)].power_mw, kp_low_weight),
+            points + [with_kp, kp_low])
 
 
 def refine(context, fit, fine, span=8):
@@ -201,4 +208,4 @@ def refine(context, fit, fine, span=8):
     order = np.argsort(codes)
     if np.any(np.diff(freqs[order]) <= 0):
         raise spice.SimulationError(f"band {fit.band}: frequency not monotonic near fine {fine}")
-    return Fit(fit.band, codes[order], freqs[order], fit.kp_weight, fit.power_mw)
+    return Fit(fit.band, codes[order], freqs[order], fit.kp_weight, fit.power_mw, fit.kp_low_weight)

@@ -15,7 +15,7 @@ T_REF = 1 / F_REF
 LOCK_WINDOW = 16
 PHASE_STEP = 50e-12
 LOCK_LIMIT = 10e-12
-SETTLE_CYCLES = 112       # lock comes near cycle 80 at every corner
+SETTLE_CYCLES = 140
 TRANSISTOR_CYCLES = 12
 REFERENCE_STEP = 20e-12   # reference delayed once in the transistor run
 STEP_AFTER = 3            # reference cycles before the step
@@ -525,7 +525,8 @@ def model_params(context, fit, command, measured):
     Only the operating band is measured. The parameter file must hold every band, so
     the others repeat it; the step run never leaves the band, which model_step checks.
     """
-    scalars = {"kp_weight": fit.kp_weight, "outdiv_delay_ps": block_fit.OUTDIV_DELAY_PS_DEFAULT}
+    scalars = {"kp_weight": fit.kp_weight, "kp_low_weight": fit.kp_low_weight,
+               "outdiv_delay_ps": block_fit.OUTDIV_DELAY_PS_DEFAULT}
     scalars.update({key: value for key, value in measured.items() if key in model.SCALARS})
     table = {band: (np.array(fit.codes, float), np.array(fit.freqs, float)) for band in range(16)}
     params = model.Params(context.corner, table, scalars)
@@ -624,7 +625,7 @@ def main():
     fit_freq = float(np.interp(fine, fit.codes, fit.freqs))
     open_freq, halves, open_steps = open_frequency(context, band, fine, kp, fit_freq)
     offset = open_freq - fit_freq
-    fit = dco.Fit(band, fit.codes, fit.freqs + offset, fit.kp_weight, fit.power_mw)
+    fit = dco.Fit(band, fit.codes, fit.freqs + offset, fit.kp_weight, fit.power_mw, fit.kp_low_weight)
     fit_fine = fine
     fine = int(round(fit.code_for(lock_freq)))
     if not 16 <= fine <= 239:
@@ -671,11 +672,12 @@ def main():
     # MODEL FROM THIS RUN'S BLOCK FITS, SAME CODES AND STEP
     # The ring's frequency in a transient depends on the time steps it gets (about 1 LSB between 83
     # and 113 a period), so the model's band is moved onto the last open fb period of the transistor
-    # run itself, at the preset codes with kp on and pbb low, before the loop closed.
+    # run itself, at the preset codes. The sequencer holds kp at 0 until the loop closes, which is
+    # where the stand-alone table stands too.
     cpu_before = cpu_seconds()
     closing_freq = N / data["open_period"]
     shift = closing_freq - float(np.interp(fine, fit.codes, fit.freqs))
-    model_fit = dco.Fit(band, fit.codes, fit.freqs + shift, fit.kp_weight, fit.power_mw)
+    model_fit = dco.Fit(band, fit.codes, fit.freqs + shift, fit.kp_weight, fit.power_mw, fit.kp_low_weight)
     command = (f"python3 -m celbench.loop (signoff sim signoff/celtileclock.toml loop --corner {context.corner}):"
                f" operating band {band} from the DCO fit moved onto the transistor run's last open fb period,"
                " detector fits with fb from cel_mmd, divider fit")
@@ -741,7 +743,8 @@ def main():
           f" ({closing_freq / 1e9:.6f} GHz at fine {fine})")
     print(f"detector decision point with fb from cel_mmd {scalars['pfd_offset_ps']:+.2f} ps,"
           f" with fb from a kit buffer {scalars['pfd_offset_buffered_ps']:+.2f} ps")
-    print(f"model parameters: kp_weight {params.scalars['kp_weight']:.4f}, pfd_delay_ps"
+    print(f"model parameters: kp_weight {params.scalars['kp_weight']:.4f}, kp_low_weight"
+          f" {params.scalars['kp_low_weight']:.4f}, pfd_delay_ps"
           f" {params.scalars['pfd_delay_ps']:.2f}, pfd_offset_ps {params.scalars['pfd_offset_ps']:.3f},"
           f" ref_buffer_ps {params.scalars['ref_buffer_ps']:.2f}, mmd_delay_ps {params.scalars['mmd_delay_ps']:.2f}"
           f" ({params_file})")

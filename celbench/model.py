@@ -47,7 +47,7 @@ def cpu_seconds():
 
 # PARAMETER FILES
 
-SCALARS = ("kp_weight", "band_delay_ps", "band_tau_ps", "pfd_delay_ps", "pfd_offset_ps", "pfd_clear_ps",
+SCALARS = ("kp_weight", "kp_low_weight", "band_delay_ps", "band_tau_ps", "pfd_delay_ps", "pfd_offset_ps", "pfd_clear_ps",
            "ref_buffer_ps", "mmd_delay_ps", "outdiv_delay_ps", "dco_white_c", "dco_flicker_b",
            "dco_noise_f0")
 REQUIRED = ("kp_weight", "pfd_delay_ps", "mmd_delay_ps")

@@ -36,7 +36,7 @@ module cel_model_dco
     real code;
     code = (^fine) === 1'bx ? 128.0 : real'(fine);
     if (dith === 1'b1) code += 1.0;
-    if (pbb === 1'b1 && (^kp) !== 1'bx) code += real'(kp) * kp_weight;
+    if ((^kp) !== 1'bx) code += real'(kp) * (pbb === 1'b1 ? kp_weight : kp_low_weight);
     return code;
   endfunction
 

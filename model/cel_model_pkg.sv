@@ -11,7 +11,8 @@ package cel_model_pkg;
   real point_freq [BANDS][POINTS_MAX];  // Hz
 
   // FITTED PARAMETERS
-  real kp_weight = 0.0;                 // fine LSBs a kp unit
+  real kp_weight = 0.0;                 // fine LSBs a kp unit, pbb high
+  real kp_low_weight = 0.0;             // fine LSBs a kp unit, pbb low; 0 where the table has the units on
   real band_tau_ps = 0.0;
   real band_delay_ps = 0.0;             // band change to the start of the bank's settling
   real pfd_delay_ps = 0.0;              // later input edge to pbb
@@ -86,6 +87,7 @@ package cel_model_pkg;
 
   function automatic void set_scalar(input string key, input real value, input int line_number);
     if (key == "kp_weight") kp_weight = value;
+    else if (key == "kp_low_weight") kp_low_weight = value;
     else if (key == "band_tau_ps") band_tau_ps = value;
     else if (key == "band_delay_ps") band_delay_ps = value;
     else if (key == "pfd_delay_ps") pfd_delay_ps = value;

@@ -156,3 +156,22 @@ def test_roll_peaks_known_answer():
     assert [direction for direction, _ in peaks] == ["up", "down"]
     assert peaks[0][1] == pytest.approx(5e-12, abs=1e-15)
     assert peaks[1][1] == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_kp_units_with_pbb_low(verilator_runner, tmp_path):
+    runner = verilator_runner
+    params_file = tmp_path / "params_kp_low.txt"
+    params_file.write_text(GOOD.read_text() + "kp_low_weight 0.5\n")
+    low = model.Runner.built(tmp_path, params_file, runner.command)
+    band, fine = model.preset(runner.params, 16, 3)
+    script = model.manual_start(runner.params, 16, gains={"kp": 3, "ki": 16, "kf": 12}, band=band, fine=fine)
+    script.append(f"{600 + 12 * 4:.3f} end")
+    periods = []
+    for each in (runner, low):
+        # fb leads by 300 ps, so every decision in the run is fb led and pbb stays low
+        trace = each.run("kp_low", script, ["+ref_lead_ps=-300"])
+        closed = trace.fb[trace.fb > trace.synchronous]
+        assert np.all(trace.state["pbb"][trace.fb > trace.synchronous][:8] == 0)
+        periods.append(np.diff(closed[:8]))
+    expected = runner.params.freq(band, fine) / runner.params.freq(band, fine + 1.5)
+    np.testing.assert_allclose(periods[1] / periods[0], expected, rtol=0.1 * (1 - expected))
