@@ -326,9 +326,9 @@ def step_response(folder):
 # OPERATING POINT IN CEL_ANALOG
 
 # After pd falls the fb-long period creeps up by 0.3 ps in some 5 ns as the bias takes the
-# ring's current, then holds (tt, band 11). That is under 0.2 LSB, and the open run only chooses
-# the preset codes and the settling run's oscillator, so it times the ring from 2.5 ns on.
-OPEN_SETTLE = 2.5e-9
+# ring's current, then holds (tt, band 11), so the open run times the ring from 6 ns on. Timed
+# from 2.5 ns it read 0.19 to 0.57 LSB fast (revision f0ec081).
+OPEN_SETTLE = 6e-9
 OPEN_PERIODS = 16         # DCO periods timed in the open run, one fb period
 # The transistor run's events add steps to its 3 ps maximum, some 112 a DCO period at tt. trap's
 # period error then moves f by about 1 LSB against a 3 ps open run (83 a period), so the open run

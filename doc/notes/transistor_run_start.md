@@ -27,16 +27,26 @@ model_error_pct compares the two step responses cycle by cycle, from the step's 
 
 | parameter | source |
 |---|---|
-| DCO table, operating band | the stand-alone fit (fine 0, 64, 128, 192, 255 and the operating code +-8), moved onto the open cel_analog run |
+| DCO table, operating band | the stand-alone fit (fine 0, 64, 128, 192, 255 and the operating code +-8), moved onto the transistor run's last open fb period at the preset codes |
 | kp_weight | the stand-alone fit, kp 3 with pbb high against kp 0 at fine 128 |
-| pfd_delay_ps, pfd_offset_ps, pfd_clear_ps, ref_buffer_ps | celbench.fit.measure_pfd |
+| kp_low_weight | the stand-alone fit, kp 3 with pbb low against kp 0 at fine 128 |
+| pfd_offset_ps | `detector_offset` in celbench/loop.py: cel_pfd with fb from cel_mmd (N = 8, ck at 4 GHz from a kit buffer) and the reference through cel_analog's kit buffer, the reference 0.5 ps a cycle slower than fb |
+| pfd_delay_ps, pfd_clear_ps, ref_buffer_ps | celbench.fit.measure_pfd |
 | mmd_delay_ps | celbench.fit.measure_mmd |
 
 The parameter file (model/params.txt in the run folder) must hold all 16 bands, so the other bands repeat the operating one. The step run never leaves that band, and the bench fails if the model's does. The model closes on the transistor run's band, fine and gains, with its first phase error set to the transistor run's own, and takes the same step after the same three cycles.
 
-Two things decided the agreement at tt, band 11. The frequency of the open run had to be taken at the transistor run's step count (see Sequence): with the open run at 3 ps the model's DCO sat 1.97 MHz (about 1 LSB) below the transistors', the transistor error after the step kept growing while the model's shrank, and the figure was 48.7 % (revision a9d59e3). With the open run at 2.2 ps it was 18.1 % (revision 7545c21), most of it from the first cycles, because the model started exactly in lock and the transistor run 1.4 ps off. Starting the model from the transistor run's first phase error gave 6.26 % (revision 45a45d1).
+### How the agreement was reached
 
-At ff, band 9, the figure was 49.3 % (revision 7545c21), and 53.9 % with the model started from the transistor run's first phase error on the same files. The detector is the cause. In the transistor run the first two decisions were ref led although fb led by 2.3 and 3.3 ps, and the third, at 6.2 ps, was fb led, so the detector inside cel_analog decides at an offset between -6.2 and -3.3 ps (fb against ref at the detector's inputs). The model's pfd_offset_ps of +0.11 ps comes from celbench.fit.measure_pfd, whose deck drives fb from a kit buffer, while in cel_analog cel_mmd drives it (finding 9 of the review of the first loop). With pfd_offset_ps set to -4.5 ps by hand the ff figure fell to 20.6 % on the same files. At tt the same hand change made it worse (6.3 % to 25 %), so one offset does not describe the detector at both corners. At ss, band 14, the figure was 69.2 % (revision 45a45d1). There the transistor error rose by about 2.8 ps a cycle after the step and the model's by 0.8 ps, so the model's DCO ran some 1 LSB fast. The ss transistor run took 99 steps a DCO period against the open run's 113, which accounts for part of that (trap's error alone gives about 0.4 LSB), and the first decisions differ as at ff. The model needs the detector's offset as cel_analog drives it, measured in the bench's own deck with cel_mmd on fb, or the circuit fix of finding 9.
+At tt the model met the row from the start of the comparison, once the open run's frequency was taken at the transistor run's step count and the model was started from the transistor run's first phase error (18.1 % at revision 7545c21, 6.26 % at 45a45d1). At ss and ff it missed by far (69.2 % and 53.9 % in the clean-clone check of f96d199). Three errors in the model's parameters were found on those runs and on short decks, and each was fixed where it arose.
+
+- The detector. Inside cel_analog fb comes from cel_mmd's output stage, whose edge is not the kit buffer's that measure_pfd puts on fb. With fb from cel_mmd the decision turns at -2.01 ps at tt, -1.34 ps at ss and -5.65 ps at ff (fb against ref at the detector's inputs), against -0.13, +0.10 and +0.11 ps with the kit buffer. The transistor runs' own decisions bracket the same points (between -3.4 and -1.4 ps at tt, between -6.2 and -3.3 ps at ff). The operating point of divider and detector together does not converge at ss, so the offset run starts from zero node voltages and settles for 3 ns.
+- The frequency at the operating code. The ring's frequency in a transient depends on the time steps it gets. The open run takes 113 steps a DCO period at every corner, while the transistor run takes 112 at tt, 99 at ss and 135 at ff, and at ss the transistor run's open period came out 2.2 LSB below the open run. The model's band is therefore moved onto the last open fb period of the transistor run itself, at the preset codes, before the loop closes. The open run still chooses the preset codes and sets the settling run's oscillator.
+- The kp units with pbb low. The sequencer holds kp at 0 until the loop closes, and the stand-alone table is measured at kp 0. With kp at 3 and pbb low the units still pull the DCO up by 0.115 (tt), 0.147 (ss) and 0.116 (ff) fine LSB each, about a quarter of their step with pbb high. The model had no term for it, so after the step, with pbb low, its DCO ran about 0.35 LSB slow. The model's DCO now adds kp_low_weight per unit while pbb is low. The blocks bench measures its table with the kp units on and pbb low and leaves kp_low_weight at 0, so its figures are unchanged.
+
+With the detector offset and the moved band, revision f0ec081 gave 6.71 % (tt), 3.63 % (ss) and 24.55 % (ff). Adding the kp term, the same transistor records gave 4.15, 5.01 and 7.22 % through the model alone (scratch runs of `celbench.loop.model_step` on the records of f0ec081).
+
+RESULT_PLACEHOLDER
 
 ## Limits seen so far
 
