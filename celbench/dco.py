@@ -96,7 +96,7 @@ def window_frequencies(edges, bounds, guard, least):
     return freqs
 
 
-def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, periods=2, steps=80):
+def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, periods=2, steps=80, kps=None):
     """Frequency at several fine codes of one band from one transistor run.
 
     Each fine code (and pbb level, if given a window) is held for one window.
@@ -106,22 +106,28 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
     interpolate better than ck's. expected must not exceed the slowest frequency
     of the codes. The time step is held to a steps-th of its period, because
     trap's period error grows as the square of the step (about 0.1 % of f at 80
-    steps a period).
+    steps a period). kps, if given, sets the kp units a window instead of kp.
     """
     fines = [int(fine) for fine in fines]
     pbb = [0] * len(fines) if pbb is None else [int(level) for level in pbb]
     periods = [periods] * len(fines) if np.isscalar(periods) else [int(count) for count in periods]
     if len(pbb) != len(fines) or len(periods) != len(fines):
         raise ValueError("one pbb level and one period count a window")
+    if kps is not None and len(kps) != len(fines):
+        raise ValueError("one kp setting a window")
     guard = 100e-12 + 1 / expected
     holds = [round((guard + (count + 1) / expected) * 1e11) / 1e11 for count in periods]
     bounds = 1.0e-9 + np.concatenate([[0.0], np.cumsum(holds)])
     stop = bounds[-1]
+    windowed = ("Vfine", "Vpbb") + (() if kps is None else ("Vkp",))
     sources = "".join(line + "\n" for line in code_sources(band, 0, kp=kp).splitlines()
-                      if not line.startswith(("Vfine", "Vpbb")))
+                      if not line.startswith(windowed))
     for bit in range(FINE_BITS):
         sources += window_source(f"fine{bit}", [(fine >> bit) & 1 for fine in fines], bounds)
     sources += window_source("pbb", pbb, bounds)
+    if kps is not None:
+        for bit in range(2):
+            sources += window_source(f"kp{bit}", [(int(units) >> bit) & 1 for units in kps], bounds)
     deck = (f"DCO at band {band}, {len(fines)} fine codes\n"
             + context.includes()
             + "VDD VDD 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\nVpd_bias pd_bias 0 0\n"
@@ -184,18 +190,48 @@ def fit_band(context, band, expected, fines=(0, 64, 128, 192, 255)):
     if np.any(np.diff(freqs) <= 0):
         raise spice.SimulationError(f"band {band}: frequency not monotonic in fine: {freqs}")
     codes = np.array(fines, dtype=float)
-    with_kp = measure_point(context, band, 128, f"fit_b{band}_kp3", kp=3, pbb=1, expected=expected)
-    # the kp units move the DCO a little with pbb low as well
-    kp_low = measure_point(context, band, 128, f"fit_b{band}_kp3_low", kp=3, pbb=0, expected=expected)
     slope = float(np.interp(128, codes, np.gradient(freqs, codes)))
-    kp_weight = (with_kp.freq - points[fines.index(128)].freq) / slope / 3
-    kp_low_weight = (kp_low.freq - points[fines.index(128)].freq) / slope / 3
-    if kp_weight <= 0:
-        raise spice.SimulationError(f"band {band}: kp drive slows the DCO ({kp_weight})")
-    if not kp_weight > kp_low_weight:
-        raise spice.SimulationError(f"band {band}: pbb does not speed the DCO ({kp_low_weight} to {kp_weight})")
-    return (Fit(band, codes, freqs, kp_weight, points[fines.index(128)].power_mw, kp_low_weight),
-            points + [with_kp, kp_low])
+    kp_weight, kp_low_weight = kp_weights(context, band, expected, slope)
+    return (Fit(band, codes, freqs, kp_weight, points[fines.index(128)].power_mw, kp_low_weight), points)
+
+
+KP_FIT_UNITS = 3
+KP_FIT_PERIODS = 16
+KP_FIT_SETTLE_PERIODS = 20
+
+
+def kp_weights(context, band, expected, slope):
+    """Fine LSBs that one kp unit adds with pbb high and with pbb low, at fine 128.
+
+    A unit moves f by some 0.01 to 0.05 %, less than the ring's own creep over the
+    first few nanoseconds after pd falls, so one run holds the settings in the order
+    off, low, high, low, off after a settling window, and each pair is averaged about
+    the middle window, which cancels a steady drift.
+    """
+    kps = [0, 0, KP_FIT_UNITS, KP_FIT_UNITS, KP_FIT_UNITS, 0]
+    pbb = [0, 0, 0, 1, 0, 0]
+    periods = [KP_FIT_SETTLE_PERIODS] + [KP_FIT_PERIODS] * 5
+    freqs = measure_codes(context, band, [128] * 6, f"fit_b{band}_kp", pbb=pbb, kps=kps,
+                          expected=0.98 * expected, periods=periods)
+    try:
+        return kp_from_windows(freqs[1:], slope, KP_FIT_UNITS)
+    except ValueError as error:
+        raise spice.SimulationError(f"band {band}: {error}") from error
+
+
+def kp_from_windows(freqs, slope, units):
+    """(pbb high, pbb low) weights of a kp unit in LSBs, from windows off, low, high, low, off."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.shape != (5,) or not np.all(np.isfinite(freqs)) or not slope > 0:
+        raise ValueError("five window frequencies and a positive slope needed")
+    off = (freqs[0] + freqs[4]) / 2
+    high = (freqs[2] - off) / slope / units
+    low = ((freqs[1] + freqs[3]) / 2 - off) / slope / units
+    if not high > 0:
+        raise ValueError(f"kp drive does not speed the DCO ({high:.3f} LSB)")
+    if not high > low:
+        raise ValueError(f"pbb does not speed the DCO ({low:.3f} to {high:.3f} LSB)")
+    return float(high), float(low)
 
 
 def refine(context, fit, fine, span=8):

@@ -99,3 +99,25 @@ def test_run_cpu_sums_one_folder(tmp_path):
     assert spice.run_cpu(tmp_path / "fit_pfd") == 4.0
     assert spice.run_cpu(tmp_path / "open") == 0.0
     spice.RUN_CPU.clear()
+
+
+def test_kp_weights_cancel_a_steady_drift():
+    from celbench import dco
+    slope = 2e6
+    drift = np.arange(5) * 0.3e6            # the ring creeping 0.15 LSB a window
+    true = np.array([0.0, 3 * 0.12, 3 * 0.5, 3 * 0.12, 0.0]) * slope
+    high, low = dco.kp_from_windows(4e9 + true + drift, slope, 3)
+    assert high == pytest.approx(0.5, abs=1e-6) and low == pytest.approx(0.12, abs=1e-6)
+
+
+def test_kp_weights_fail_on_a_kp_that_slows_or_a_short_record():
+    from celbench import dco
+    slope = 2e6
+    with pytest.raises(ValueError, match="does not speed"):
+        dco.kp_from_windows(4e9 + np.array([0, 1, -1, 1, 0]) * slope, slope, 3)
+    with pytest.raises(ValueError, match="pbb does not speed"):
+        dco.kp_from_windows(4e9 + np.array([0, 2, 1, 2, 0]) * slope, slope, 3)
+    with pytest.raises(ValueError, match="five window"):
+        dco.kp_from_windows([4e9] * 4, slope, 3)
+    with pytest.raises(ValueError, match="five window"):
+        dco.kp_from_windows([4e9, np.nan, 4e9, 4e9, 4e9], slope, 3)

@@ -2,6 +2,8 @@
 
 The loop bench scores lock_sign on the transistor run, but that run takes about 40 CPU minutes a corner, too long to rerun for a planted fault at every corner. The signs bench (`celbench/signs.py`, `make signs CORNER=tt`) checks the same class of error, a control bit inverted or dead between the logic and the DCO, in four short transistor runs of cel_analog.
 
+The loop bench's own score was tried once against the same planted fault: with tests/faults/kp0_inverted.patch applied to a copy of revision f0ec081, `signoff sim signoff/celtileclock.toml loop --corner tt` gave sign_errors 2 (two proportional steps against the decision) and model_error_pct 28.1 %, so lock_sign and model_agreement both missed. That run took 37 CPU minutes, and it was not repeated at ss and ff.
+
 ## The run
 
 cel_analog is simulated whole on transistors (bias, DCO, cel_mmd, cel_pfd, cel_outdiv and every kit buffer), at band 8 and N = 8 with gate_en low. Each logic input is driven through 1 kohm and 2 fF, which stand for the logic's own driver and wire, with 50 ps edges. The outputs into the logic carry a kit flip-flop pin and its wire, and clk_out carries 50 fF.
