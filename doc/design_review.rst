@@ -90,9 +90,12 @@ First review
      - Model agreement was quantised by whole cycles.
      - costs margin
      - Compare phase-error trajectories cycle by cycle, rms over the step.
-     - Row model_agreement (bench ``loop``, ``tests/test_loop_model_agreement.py``): met at tt
-       (6.3 %), missed at ss and ff, where the detector's offset inside cel_analog differs from
-       the fitted one (pending).
+     - Row model_agreement (bench ``loop``, ``tests/test_loop_model_agreement.py``). The model
+       takes the detector's decision point with fb from cel_mmd, its band from the transistor
+       run's last open fb period and the kp units' pull with pbb low as well as high
+       (``tests/test_loop_detector.py``, ``tests/test_model_run.py``,
+       doc/notes/transistor_run_start.md). Met at tt, ss and ff (3.99, 3.23 and
+       2.28 %, ``signoff sim`` on revision b3fda58).
 
 Second review
 -------------
@@ -247,8 +250,12 @@ the transistor netlists, (logic) from the Icarus testbenches.
    * - 9
      - The detector's systematic offset was already about 2 ps at tt.
      - pfd_offset at risk
-     - Not repaired yet: it belongs with the pfd bench.
-     - Pending (pfd bench).
+     - Not repaired in the circuit yet: it belongs with the pfd bench. The loop bench measures
+       the decision point with cel_pfd's inputs driven as in cel_analog (fb from cel_mmd): -2.01 ps
+       at tt, -1.34 ps at ss and -5.65 ps at ff, against about 0 with a kit buffer on fb, so at
+       ff the systematic part alone is past the 3 ps row. The model takes the measured point.
+     - ``celbench.loop.detector_offset`` in the loop bench (``tests/test_loop_detector.py``);
+       the circuit fix is pending (pfd bench).
    * - 10
      - Only a slip cleared locked, so a long run of equal decisions kept it high.
      - false lock

@@ -51,22 +51,22 @@ After a band search or a loss of reference, the loop pulls the phase in with an 
 
 ### Closed loop at N = 16 (bench `loop`, schematic)
 
-The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. A short open run of cel_analog first times the DCO at the operating code, and the preset codes come from that frequency. The transistor run writes the codes and N with the loop open, lets the bank settle, closes the loop within a few picoseconds of lock and delays the reference by 20 ps after the third cycle. lock_sign is scored on the measured DCO frequency against the detector's decision. The bench then fits the model from its own runs at the corner, runs it from the same codes, gains, first phase error and step, and compares the two phase-error trajectories cycle by cycle (doc/notes/transistor_run_start.md).
+The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. A short open run of cel_analog first times the DCO at the operating code, and the preset codes come from that frequency. The transistor run writes the codes and N with the loop open, lets the bank settle, closes the loop within a few picoseconds of lock and delays the reference by 20 ps after the third cycle. lock_sign is scored on the measured DCO frequency against the detector's decision. The bench then fits the model from its own runs at the corner, runs it from the same codes, gains, first phase error and step, and compares the two phase-error trajectories cycle by cycle (doc/notes/transistor_run_start.md). The model's detector offset is measured with cel_pfd's inputs driven as in cel_analog (fb from cel_mmd), its band is moved onto the transistor run's last open fb period, and its DCO carries the kp units' pull with pbb low as well as high. The settling run, the transistor run and the detector's fits run side by side.
 
-All three columns come from the check that CI runs (`bash .ci/run` on a clean clone of revision f96d199, bench logs under build/signoff/celtileclock/spec/loop/).
+All three columns come from `signoff sim signoff/celtileclock.toml loop --corner C` on revision b3fda58, the three corners run at once.
 
 | figure | run | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling | at least 16 | 65 | 64 | 60 |
-| first phase error of the transistor run | transistor | 10 ps (design) | 1.37 ps | 0.51 ps | 2.30 ps |
+| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling | at least 16 | 64 | 54 | 72 |
+| first phase error of the transistor run | transistor | 10 ps (design) | 1.40 ps | 0.51 ps | 2.30 ps |
 | count_errors: fb periods that are not 16 DCO periods | transistor | 0 | 0 | 0 | 0 |
-| sign_errors (proportional, code steps, integral) | transistor | 0 | 0 (0, 0 of 2, 0) | 0 (0, 0 of 3, 0) | 0 (0, 0 of 5, 0) |
-| decision changes | transistor | at least 1 | 2 | 2 | 1 |
+| sign_errors (proportional, code steps, integral) | transistor | 0 | 0 (0, 0 of 5, 0) | 0 (0, 0 of 3, 0) | 0 (0, 0 of 5, 0) |
+| decision changes | transistor | at least 1 | 1 | 2 | 1 |
 | power of the analog blocks, dividers and output buffer | transistor | at most 32 mW at tt | 9.76 mW | 5.98 mW | 16.4 mW |
-| model_error_pct: rms difference of model and transistors after the step, share of the step | model against transistor | at most 20 % | 6.26 % | 69.2 % | 53.9 % |
-| CPU time of the bench | | 25 min (design) | 35 min | 30 min | 42 min |
+| model_error_pct: rms difference of model and transistors after the step, share of the step | model against transistor | at most 20 % | 3.99 % | 3.23 % | 2.28 % |
+| CPU time of the bench | | 25 min (design) | 42 min | 36 min | 51 min |
 
-The model misses at ss and ff because the detector inside cel_analog decides a few picoseconds off zero (between -6.2 and -3.3 ps at ff), while the model's detector offset comes from a deck that drives fb from a kit buffer rather than from cel_mmd (finding 9 of the review of the first loop). The earlier time-step collapse at ff came from the kit buffers into the logic driving unloaded nets (doc/notes/xspice_timestep_collapse.md). The reference spur is not measured yet, because the twelve transistor cycles hold no limit cycle after the step.
+With fb from cel_mmd the detector decides at -2.01 ps (tt), -1.34 ps (ss) and -5.65 ps (ff) rather than near zero, which is finding 9 of the review of the first loop, still to be repaired in the circuit with the pfd bench. The earlier time-step collapse at ff came from the kit buffers into the logic driving unloaded nets (doc/notes/xspice_timestep_collapse.md). The reference spur is not measured yet, because the twelve transistor cycles hold no limit cycle after the step.
 
 ### Control signs and faults
 

@@ -29,8 +29,7 @@ model_error_pct compares the two step responses cycle by cycle, from the step's 
 | parameter | source |
 |---|---|
 | DCO table, operating band | the stand-alone fit (fine 0, 64, 128, 192, 255 and the operating code +-8), moved onto the transistor run's last open fb period at the preset codes |
-| kp_weight | the stand-alone fit, kp 3 with pbb high against kp 0 at fine 128 |
-| kp_low_weight | the stand-alone fit, kp 3 with pbb low against kp 0 at fine 128 |
+| kp_weight, kp_low_weight | `dco.kp_weights`: one stand-alone DCO run at fine 128 with kp off, then kp 3 with pbb low, high and low, then off again, 16 periods a window after a settling window; each weight is against kp off |
 | pfd_offset_ps | `detector_offset` in celbench/loop.py: cel_pfd with fb from cel_mmd (N = 8, ck at 4 GHz from a kit buffer) and the reference through cel_analog's kit buffer, the reference 0.5 ps a cycle slower than fb |
 | pfd_delay_ps, pfd_clear_ps, ref_buffer_ps | celbench.fit.measure_pfd |
 | mmd_delay_ps | celbench.fit.measure_mmd |
@@ -39,15 +38,16 @@ The parameter file (model/params.txt in the run folder) must hold all 16 bands, 
 
 ### How the agreement was reached
 
-At tt the model met the row from the start of the comparison, once the open run's frequency was taken at the transistor run's step count and the model was started from the transistor run's first phase error (18.1 % at revision 7545c21, 6.26 % at 45a45d1). At ss and ff it missed by far (69.2 % and 53.9 % in the clean-clone check of f96d199). Three errors in the model's parameters were found on those runs and on short decks, and each was fixed where it arose.
+At tt the model met the row from the start of the comparison, once the open run's frequency was taken at the transistor run's step count and the model was started from the transistor run's first phase error (18.1 % at revision 7545c21, 6.26 % at 45a45d1). At ss and ff it missed by far (69.2 % and 53.9 % in the clean-clone check of f96d199). Four errors in the model's parameters were found on those runs and on short decks, and each was fixed where it arose.
 
 - The detector. Inside cel_analog fb comes from cel_mmd's output stage, whose edge is not the kit buffer's that measure_pfd puts on fb. With fb from cel_mmd the decision turns at -2.01 ps at tt, -1.34 ps at ss and -5.65 ps at ff (fb against ref at the detector's inputs), against -0.13, +0.10 and +0.11 ps with the kit buffer. The transistor runs' own decisions bracket the same points (between -3.4 and -1.4 ps at tt, between -6.2 and -3.3 ps at ff). The operating point of divider and detector together does not converge at ss, so the offset run starts from zero node voltages and settles for 3 ns.
 - The frequency at the operating code. The ring's frequency in a transient depends on the time steps it gets. The open run takes 113 steps a DCO period at every corner, while the transistor run takes 112 at tt, 99 at ss and 135 at ff, and at ss the transistor run's open period came out 2.2 LSB below the open run. The model's band is therefore moved onto the last open fb period of the transistor run itself, at the preset codes, before the loop closes. The open run still chooses the preset codes and sets the settling run's oscillator.
-- The kp units with pbb low. The sequencer holds kp at 0 until the loop closes, and the stand-alone table is measured at kp 0. With kp at 3 and pbb low the units still pull the DCO up by 0.115 (tt), 0.147 (ss) and 0.116 (ff) fine LSB each, about a quarter of their step with pbb high. The model had no term for it, so after the step, with pbb low, its DCO ran about 0.35 LSB slow. The model's DCO now adds kp_low_weight per unit while pbb is low. The blocks bench measures its table with the kp units on and pbb low and leaves kp_low_weight at 0, so its figures are unchanged.
+- The kp units with pbb low. The sequencer holds kp at 0 until the loop closes, and the stand-alone table is measured at kp 0. With kp at 3 and pbb low the units still pull the DCO up, by 0.13 (tt), 0.15 (ss) and 0.12 (ff) fine LSB each, about a quarter of their pull with pbb high. The model had no term for it, so after the step, with pbb low, its DCO ran about 0.35 LSB slow. The model's DCO now adds kp_low_weight per unit while pbb is low. The blocks bench measures its table with the kp units on and pbb low and leaves kp_low_weight at 0, so its figures are unchanged.
+- The kp weights themselves. They came from single short runs (six periods at a 5 ps step, 0.8 ns after pd falls) of kp 3 against kp 0. The ring's frequency still creeps for some 5 ns after pd falls, by more than a kp unit's pull, so such runs put kp_low_weight anywhere from 0.08 to 0.22 LSB at tt and ss, and kp_weight at 0.41 instead of 0.54 at ff. One run now holds kp off, low, high, low and off after a settling window, and the pairs about the middle window cancel a steady drift.
 
-With the detector offset and the moved band, revision f0ec081 gave 6.71 % (tt), 3.63 % (ss) and 24.55 % (ff). Adding the kp term, the same transistor records gave 4.15, 5.01 and 7.22 % through the model alone (scratch runs of `celbench.loop.model_step` on the records of f0ec081).
+With the detector offset and the moved band, revision f0ec081 gave 6.71 % (tt), 3.63 % (ss) and 24.55 % (ff). Revision f614b84 added the kp term with the short-run weights and gave 13.55, 15.35 and 14.48 %. The same transistor records through the model alone, with the weights of the new run (0.49 and 0.13 LSB at tt, 0.46 and 0.15 at ss, 0.54 and 0.12 at ff), gave 2.86, 3.04 and 3.11 % (scratch runs of `celbench.loop.model_step` on the records of f614b84).
 
-RESULT_PLACEHOLDER
+Revision b3fda58 measures the weights that way in the bench and gave 3.99 % (tt), 3.23 % (ss) and 2.28 % (ff) (`signoff sim signoff/celtileclock.toml loop --corner C` at each corner). The new weights moved the preset to fine 161 at tt, so its transistor record differs from the earlier ones; ss and ff kept theirs.
 
 ## Limits seen so far
 
@@ -55,14 +55,17 @@ A 20 ps step is corrected slowly. The proportional step acts only while pbb is h
 
 ## CPU time
 
-The loop bench is still over its 25 CPU minutes at every corner. Three steps were taken against it:
+The loop bench is still over its 25 CPU minutes at every corner, after three recorded attempts:
 
 | revision | change | tt | ss | ff |
 |---|---|---|---|---|
 | a18b7ed | pclk in bursts, nets into the logic loaded, decks at 3 ps (clean-clone check) | 42 min | 33 min | 53 min |
 | f96d199 | preset from the open run, CONTROL crossing alone, the loop closing at 41 ns instead of 65 ns at tt (clean-clone check) | 35 min | 30 min | 42 min |
+| b3fda58 | settling run, transistor run and detector fits side by side; detector offset and kp weights added to the fit (`signoff sim`, three corners at once) | 42 min | 36 min | 51 min |
 
-The open run and the model comparison added about 4 minutes a corner to the fit, so the saving in the transistor run was larger than the totals show. What is left is mostly the twelve reference cycles after closing (the transistor run alone took 1355, 999 and 1747 CPU s at tt, ss and ff). Fewer steps a DCO period would cut it, but the frequency of the ring moves by about 1 LSB between 83 and 113 steps a period, and at ff larger steps brought back the time-step collapse, so we have not taken that route.
+The open run and the model comparison added about 4 minutes a corner to the fit, so the saving in the transistor run was larger than the totals show. The third step did not cut CPU time. It runs the settling run, the transistor run and the detector's fits side by side, so the bench's wall time is the fit, the transistor run and the model (34 minutes at tt and 41 at ff with the three corners sharing the machine), while the detector offset run and the kp run add some 4 CPU minutes a corner and runs that share the cores take longer each.
+
+What is left is the transistor run itself: 1500, 1079 and 1979 CPU s at tt, ss and ff on b3fda58, already past 25 minutes at ff on its own. About half of its 93 ns comes before the loop closes: the logic's reset, the preset writes and their crossings into the fb domain with the DCO at the reset band (the codes reach the DCO at the ninth fb edge, some 25 ns in), the bank's settling and the CONTROL crossing. Moving rst_n from 2 ns to 0.3 ns did not move the codes' arrival in a behavioural run. The twelve cycles after closing are what the step and its correction need, and fewer steps a DCO period move the ring's frequency by about 1 LSB between 83 and 113 steps a period, while larger steps at ff brought back the time-step collapse. We therefore leave loop_cpu_time open with these figures.
 
 ## Settling gains on the resized DCO
 
