@@ -53,7 +53,7 @@ After a band search or a loss of reference, the loop pulls the phase in with an 
 
 The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. A short open run of cel_analog first times the DCO at the operating code, and the preset codes come from that frequency. The transistor run writes the codes and N with the loop open, lets the bank settle, closes the loop within a few picoseconds of lock and delays the reference by 20 ps after the third cycle. lock_sign is scored on the measured DCO frequency against the detector's decision. The bench then fits the model from its own runs at the corner, runs it from the same codes, gains, first phase error and step, and compares the two phase-error trajectories cycle by cycle (doc/notes/transistor_run_start.md). The model's detector offset is measured with cel_pfd's inputs driven as in cel_analog (fb from cel_mmd), its band is moved onto the transistor run's last open fb period, and its DCO carries the kp units' pull with pbb low as well as high. The settling run, the transistor run and the detector's fits run side by side.
 
-All three columns come from `signoff sim signoff/celtileclock.toml loop --corner C` on revision b3fda58, the three corners run at once.
+All three columns come from `signoff sim signoff/celtileclock.toml loop --corner C` on revision b3fda58, the three corners run at once. The clean-clone check of e742a3b (`bash .ci/run`, 3226 s of wall time) gave the same figures, with 44, 39 and 54 CPU minutes.
 
 | figure | run | limit | tt | ss | ff |
 |---|---|---|---|---|---|

@@ -62,6 +62,7 @@ The loop bench is still over its 25 CPU minutes at every corner, after three rec
 | a18b7ed | pclk in bursts, nets into the logic loaded, decks at 3 ps (clean-clone check) | 42 min | 33 min | 53 min |
 | f96d199 | preset from the open run, CONTROL crossing alone, the loop closing at 41 ns instead of 65 ns at tt (clean-clone check) | 35 min | 30 min | 42 min |
 | b3fda58 | settling run, transistor run and detector fits side by side; detector offset and kp weights added to the fit (`signoff sim`, three corners at once) | 42 min | 36 min | 51 min |
+| e742a3b | the same code (clean-clone check, 3226 s of wall time) | 44 min | 39 min | 54 min |
 
 The open run and the model comparison added about 4 minutes a corner to the fit, so the saving in the transistor run was larger than the totals show. The third step did not cut CPU time. It runs the settling run, the transistor run and the detector's fits side by side, so the bench's wall time is the fit, the transistor run and the model (34 minutes at tt and 41 at ff with the three corners sharing the machine), while the detector offset run and the kp run add some 4 CPU minutes a corner and runs that share the cores take longer each.
 
