@@ -969,14 +969,6 @@ def report(runner, cases, rows, source):
 NOISE_KEYS = ("dco_white_c", "dco_flicker_b", "dco_noise_f0")
 
 
-def add_noise(context, params):
-    """DCO noise coefficients from the noise budget at the code that holds 4.0 GHz."""
-    from . import noise
-
-    band, fine = preset(params, 16)
-    apply_noise(params, noise.dco_noise(context, band, fine), band, fine)
-
-
 def apply_noise(params, coefficients, band, fine):
     """Put the noise budget's coefficients at band and fine into params, and print them."""
     from . import noise
@@ -997,26 +989,10 @@ def apply_noise(params, coefficients, band, fine):
           f" {kp if kp is not None else 'none of 1 to 3'} (kp_track resets to 1)")
 
 
-def bench(context, sweep):
-    """Fit the model at the bench's corner from its own runs and sweep, then run the cases."""
-    from . import fit
-
-    started = cpu_seconds()
-    folder = context.folder / "model"
-    folder.mkdir(parents=True, exist_ok=True)
-    params = fit.fit(context, sweep)
-    add_noise(context, params)
-    params_file = folder / "params.txt"
-    write_params(params_file, params, f"celbench.model.bench (signoff bench at {context.corner})")
-    print_fit(context, params)
-    runner, cases, rows = run_cases(folder, params_file)
-    report(runner, cases, rows, params_file)
-    print(f"model_cpu_s = {cpu_seconds() - started:.0f}")
-    return rows
-
-
 def bench_side_by_side(context, sweep):
-    """bench() with its simulations side by side, at most spice.workers() at a time.
+    """Fit the model at the bench's corner from its own runs and sweep, then run the cases.
+
+    The simulations run side by side, at most spice.workers() at a time.
 
     The noise budget needs only the sweep, so it starts with the fit's runs. The model is
     built once the fit's runs are done, in one process, because the budget's .noise decks
@@ -1034,7 +1010,7 @@ def bench_side_by_side(context, sweep):
         build_job = pool.submit(build_with_jobs, folder / "build", "verilator", 1)
         apply_noise(params, noise_job.result(), band, fine)
         params_file = folder / "params.txt"
-        write_params(params_file, params, f"celbench.model.bench (signoff bench at {context.corner})")
+        write_params(params_file, params, f"celbench.model.bench_side_by_side (signoff bench at {context.corner})")
         print_fit(context, params)
         runner = Runner.built(folder, params_file, build_job.result())
         cases, rows = run_cases_side_by_side(runner, pool)

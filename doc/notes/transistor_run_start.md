@@ -66,7 +66,7 @@ The loop bench is still over its 25 CPU minutes at every corner, after three rec
 
 The open run and the model comparison added about 4 minutes a corner to the fit, so the saving in the transistor run was larger than the totals show. The third step did not cut CPU time. It runs the settling run, the transistor run and the detector's fits side by side, so the bench's wall time is the fit, the transistor run and the model (34 minutes at tt and 41 at ff with the three corners sharing the machine), while the detector offset run and the kp run add some 4 CPU minutes a corner and runs that share the cores take longer each.
 
-What is left is the transistor run itself: 1500, 1079 and 1979 CPU s at tt, ss and ff on b3fda58, already past 25 minutes at ff on its own. About half of its 93 ns comes before the loop closes: the logic's reset, the preset writes and their crossings into the fb domain with the DCO at the reset band (the codes reach the DCO at the ninth fb edge, some 25 ns in), the bank's settling and the CONTROL crossing. Moving rst_n from 2 ns to 0.3 ns did not move the codes' arrival in a behavioural run. The twelve cycles after closing are what the step and its correction need, and fewer steps a DCO period move the ring's frequency by about 1 LSB between 83 and 113 steps a period, while larger steps at ff brought back the time-step collapse. We therefore leave loop_cpu_time open with these figures.
+What is left is the transistor run itself: 1500, 1079 and 1979 CPU s at tt, ss and ff on b3fda58, already past 25 minutes at ff on its own. About half of its 93 ns comes before the loop closes: the logic's reset, the preset writes and their crossings into the fb domain with the DCO at the reset band (the codes reach the DCO at the ninth fb edge, some 25 ns in), the bank's settling and the CONTROL crossing. Moving rst_n from 2 ns to 0.3 ns did not move the codes' arrival in a behavioural run. Two cuts elsewhere were tried and taken back on revision f0ec081: a settling run of 112 cycles instead of 140 left lock_cycles at 9 at ff (lock came near cycle 103), and timing the open run from 2.5 ns instead of 6 ns read the ring 0.19 to 0.57 LSB fast. The twelve cycles after closing are what the step and its correction need, and fewer steps a DCO period move the ring's frequency by about 1 LSB between 83 and 113 steps a period, while larger steps at ff brought back the time-step collapse. We therefore leave loop_cpu_time open with these figures.
 
 ## Settling gains on the resized DCO
 
