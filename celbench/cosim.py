@@ -22,7 +22,7 @@ def build(folder, parameters):
     arguments += [f"-G{name}={value}" for name, value in sorted(parameters.items())]
     arguments += [f"-I{RTL}", str(RTL / "cel_common_pkg.sv"), str(WRAPPER)]
     log = folder / "build.log"
-    with open(log, "w") as handle:
+    with open(log, "w") as handle, spice.core():
         subprocess.run(["ngspice", "vlnggen"] + arguments, cwd=folder,
                        stdout=handle, stderr=subprocess.STDOUT)
 

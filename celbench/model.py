@@ -166,7 +166,7 @@ def build_with_jobs(folder, simulator, jobs):
     else:
         raise ValueError(f"unknown simulator {simulator}")
     try:
-        with open(log, "w") as handle:
+        with open(log, "w") as handle, spice.core():
             result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
     except FileNotFoundError as error:
         raise spice.SimulationError(f"{simulator} is not installed ({error.filename})") from error
@@ -258,7 +258,8 @@ class Runner:
         (folder / "script.txt").write_text("\n".join(script) + "\n")
         command = self.command + [f"+params={self.params_file}", f"+script={folder / 'script.txt'}",
                                   f"+trace={folder / 'trace.txt'}"] + list(plusargs)
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        with spice.core():
+            result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
         (folder / "run.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise spice.SimulationError(f"model run {name} exited {result.returncode}, see {folder / 'run.log'}")

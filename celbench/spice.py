@@ -1,8 +1,10 @@
 """ngspice runs for the celtileclock benches."""
 
+import fcntl
 import os
 import re
 import subprocess
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
@@ -122,7 +124,7 @@ def run(deck, folder, name, stop_time):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    with open(log_path, "w") as log:
+    with open(log_path, "w") as log, core():
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT, env=environment)
         _, status, usage = os.wait4(process.pid, 0)
@@ -175,3 +177,41 @@ def pool(count=None):
         yield executor
     finally:
         executor.shutdown(wait=True, cancel_futures=True)
+
+
+SLOT_POLL_S = 0.2
+
+
+@contextmanager
+def core():
+    """Hold one of the machine's shared core slots while a simulation runs.
+
+    CELBENCH_SLOTS names a folder of slot files, one a core that the benches may use
+    together; every bench process and thread takes a free one under an exclusive flock
+    and waits while none is free. The lock goes with the process, so a crash frees it.
+    Without CELBENCH_SLOTS nothing is held, as in runs by hand.
+    """
+    folder = os.environ.get("CELBENCH_SLOTS")
+    if not folder:
+        yield
+        return
+    slots = sorted(Path(folder).glob("slot*"))
+    if not slots:
+        raise SimulationError(f"CELBENCH_SLOTS names {folder}, which holds no slot files")
+    held = None
+    while held is None:
+        for path in slots:
+            handle = open(path, "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            held = handle
+            break
+        else:
+            time.sleep(SLOT_POLL_S)
+    try:
+        yield
+    finally:
+        held.close()
