@@ -1,4 +1,5 @@
 CORNER ?= tt
+SIGNS_BENCH ?= signs
 PROG ?= ramp
 PROGRAM ?= sw/$(PROG).c
 MODEL_PACKAGE ?= $(wildcard model/cel_model_pkg.sv)
@@ -18,8 +19,8 @@ blocks:
 
 # The bench's own lines follow signoff's summary, because they name the step that failed.
 signs:
-	@signoff sim $(CONFIG) signs --corner $(CORNER) -j 1; status=$$?; \
-	  cat $(call SIM_DIR,signs)/command.log || { echo "signs: no log of the bench"; exit 1; }; \
+	@signoff sim $(CONFIG) $(SIGNS_BENCH) --corner $(CORNER) -j 1; status=$$?; \
+	  cat $(call SIM_DIR,$(SIGNS_BENCH))/command.log || { echo "signs: no log of the bench"; exit 1; }; \
 	  exit $$status
 
 # With PARAMS the cases run from that parameter file; otherwise the blocks bench fits at CORNER first.

@@ -1,5 +1,6 @@
 """Bench signs: every fine, dith and kp bit and pbb stepped once on cel_analog, each against the way it must move the DCO."""
 
+import argparse
 import itertools
 import re
 import resource
@@ -329,10 +330,24 @@ def report_decks(decks):
     return failed + sum(print_steps(windows, freqs) for windows, freqs, _ in decks)
 
 
-def main():
+def proportional_plan():
+    """The kp and pbb steps of the plan, after the window they step from."""
+    windows = plan()
+    first = next(index for index, window in enumerate(windows) if window.kp)
+    return windows[first - 1:]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="each control bit of cel_analog stepped once on transistors")
+    parser.add_argument("--proportional", action="store_true",
+                        help="only the kp and pbb steps, in one deck")
+    arguments = parser.parse_args(argv)
     context = spice.Context.from_signoff()
     started, wall = cpu_seconds(), time.monotonic()
-    decks = run_side_by_side(context)
+    if arguments.proportional:
+        decks = [run(context, proportional_plan(), folder=context.folder / "signs" / "proportional")]
+    else:
+        decks = run_side_by_side(context)
     failed = report_decks(decks)
     steps = sum(len(windows) - 1 for windows, _, _ in decks)
     print(f"sign_failures = {failed}")

@@ -264,3 +264,11 @@ def test_report_of_decks_prints_a_shared_window_twice_and_counts_each_failure(ca
 def test_a_split_with_no_step_to_judge_fails(count, decks):
     with pytest.raises(ValueError):
         signs.split(signs.plan()[:count], decks)
+
+
+def test_proportional_plan_holds_every_kp_and_pbb_step():
+    windows = signs.proportional_plan()
+    names = [window.name for window in windows]
+    assert names == ["dith up", "kp0 up with pbb high", "kp1 up with pbb high", "pbb down with kp 3, detector reset"]
+    assert windows[0].kp == 0 and all(window.kp for window in windows[1:])
+    assert windows[1:] == signs.plan()[-3:]
