@@ -64,6 +64,8 @@ Three faults of this class were planted at tt on the same revision, each an inve
 
 The kp0 figure comes from the fault check itself (`signoff run --only faults` with fault_circuit_bench alone), which ran the clean and the planted copy in 920 s.
 
+The fault check now runs only the kp and pbb steps, as the bench signs_kp (`make signs SIGNS_BENCH=signs_kp`, `python3 -m celbench.signs --proportional`): one deck from the dith window through kp0 up, kp1 up and pbb down. On revision 28e2a42 at tt it took 238 CPU s on the clean design, with every step met (kp0 1.11, kp1 1.21 and pbb 0.91 of nominal), and 279 CPU s with tests/faults/kp0_inverted.patch applied to a copy, where it failed with "kp0 up with pbb high moved the DCO against the code". The whole bench takes 11 to 14 CPU minutes, so the fault costs about a third of what it did.
+
 ## The detector after the reference stops
 
 The first version of the bench turned pbb low by stopping the reference, after which the detector should make an fb-led decision at the second fb edge. At tt and ss pbb fell within about two fb periods of the last reference edge (at ss 5.96 ns after it, with fb periods of 3.17 ns). At ff (0.735 V, -40 C) pbb never fell. A run of 24 ns at ff that saved the detector's nodes showed why: on each of the six fb edges after the reference stopped, fb_set rose to about 0.3 V and fell back, because the fb latch's armed node (fb_armed, held near 0.63 V by the ratio of its pull-up stack and its keeper) discharged before the set completed. On the last fb edge before the stop, with the ref latch already set, the same latch did set.
