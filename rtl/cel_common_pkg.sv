@@ -37,6 +37,7 @@ package cel_common_pkg;
     logic [1:0] kp_track;     // in lock
     logic [7:0] lock_window;
     logic [7:0] shift;        // fine LSBs a band step
+    logic       shift_load;   // toggles at a SHIFT write
     logic [3:0] band;
     logic [7:0] fine;
   } control_t;
@@ -53,6 +54,7 @@ package cel_common_pkg;
     2'd1,      // kp_track
     8'd64,     // lock_window
     SHIFT_RESET,
+    1'b0,      // shift_load
     BAND_RESET,
     FINE_RESET
   };

@@ -49,6 +49,8 @@ module cel_logic
   logic       slip_fb_applied;
   logic [4:0] n_previous;
   logic [4:0] target_previous;
+  logic       shift_load_previous;
+  logic       shift_reload;
   logic       n_step;
   logic       target_changed;
 
@@ -95,6 +97,11 @@ module cel_logic
   logic       lost_toggle;
   logic       settled;
   logic       rolled;
+  logic       pinned_top;
+  logic       pinned_bottom;
+  logic [7:0] pinned_count;         // fb cycles at the end of the range, unlocked
+  logic [1:0] pinned_slips;         // slips toward that end meanwhile
+  logic       out_of_reach;
   logic       cal_done;
   logic       cal_fail;
   logic [3:0] band_binary;
@@ -174,6 +181,7 @@ module cel_logic
       slip_f_previous <= 1'b0;
       n_previous <= TARGET_N_RESET;
       target_previous <= TARGET_N_RESET;
+      shift_load_previous <= 1'b0;
       ref_lost_previous <= 1'b0;
       ref_lost_toggle <= 1'b0;
     end else begin
@@ -181,6 +189,7 @@ module cel_logic
       slip_f_previous <= slip_f_synced;
       n_previous <= n;
       target_previous <= control.target_n;
+      shift_load_previous <= control.shift_load;
       ref_lost_previous <= ref_lost_now;
       if (ref_lost_now && !ref_lost_previous) ref_lost_toggle <= !ref_lost_toggle;
     end
@@ -190,6 +199,7 @@ module cel_logic
   assign slip_fb = slip_f_synced != slip_f_previous;
   assign n_step = n != n_previous;
   assign target_changed = control.target_n != target_previous;
+  assign shift_reload = control.shift_load != shift_load_previous;
 
   // REFERENCE COUNT AND MONITOR
   cel_ref_count #(.WIDTH(6)) reference_count (
@@ -323,6 +333,9 @@ module cel_logic
     .enable     (control.enable && !dco_stopped_fb),
     .manual     (control.manual),
     .gate_mode  (control.gate_mode),
+    .restart    (target_changed),
+    .out_of_reach(out_of_reach),
+    .pinned_band(band_binary),
     .kp_setting (kp_setting),
     .locked     (locked),
     .frozen     (frozen),
@@ -372,6 +385,7 @@ module cel_logic
     .ki           (ki_integrator),
     .kf           (control.kf),
     .shift        (control.shift),
+    .reload       (shift_reload),
     .kd           (kd),
     .pbb          (pbb_synced),
     .slips_ref    (slips_ref),
@@ -386,8 +400,30 @@ module cel_logic
     .fine         (fine),
     .dith         (dith),
     .code         (code),
-    .rolled       (rolled)
+    .rolled       (rolled),
+    .pinned_top   (pinned_top),
+    .pinned_bottom(pinned_bottom)
   );
+
+  // END OF RANGE
+  // A target just beyond the end band passes the search when fine reaches less far than the search allows for, and
+  // the loop then sits at the end of fine. A slip toward that end while it sits there shows that the DCO cannot
+  // catch up. The first may be the slip that brought it there, so two are needed, and a lock window as well.
+  always_ff @(posedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
+      pinned_count <= 8'd0;
+      pinned_slips <= 2'd0;
+    end else if (!closed || locked || !(pinned_top || pinned_bottom)) begin
+      pinned_count <= 8'd0;
+      pinned_slips <= 2'd0;
+    end else if (!frozen) begin
+      if (pinned_count != 8'hFF) pinned_count <= pinned_count + 8'd1;
+      if (pinned_slips != 2'd2 && (pinned_top ? slips_ref != 3'd0 : slip_fb_applied))
+        pinned_slips <= pinned_slips + 2'd1;
+    end
+  end
+
+  assign out_of_reach = pinned_count >= control.lock_window && pinned_slips == 2'd2;
 
   // LOCK DETECTOR
   cel_lock_detect lock_detect (

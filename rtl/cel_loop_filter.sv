@@ -12,6 +12,7 @@ module cel_loop_filter
   input  logic [9:0]         ki,              // 1/256 fine LSB a cycle
   input  logic [7:0]         kf,              // fine LSBs a slip
   input  logic [7:0]         shift,           // starting fine LSBs a band step
+  input  logic               reload,          // a SHIFT write, loads shift into every step
   input  logic [5:0]         kd,              // fine LSBs of proportional step in the word, 0 after acquisition
 
   input  logic               pbb,             // synchronised, 1 when ref led
@@ -28,12 +29,16 @@ module cel_loop_filter
   output logic [7:0]         fine,
   output logic               dith,
   output logic [19:0]        code,            // 1/256 fine LSB, rising with frequency
-  output logic               rolled           // the integrator changed band this cycle
+  output logic               rolled,          // the integrator changed band this cycle
+  output logic               pinned_top,      // integrator in the top 4 LSBs of band 15
+  output logic               pinned_bottom    // integrator in the bottom 4 LSBs of band 0
 );
 
   localparam logic signed [21:0] ROLL_UP_FROM    = 22'sd61440;    // fine 240
   localparam logic signed [21:0] ROLL_DOWN_BELOW = 22'sd4096;     // fine 16
   localparam logic signed [21:0] FINE_TOP        = 22'sd65535;
+  localparam logic signed [17:0] PINNED_ABOVE    = 18'sd64512;    // fine 252
+  localparam logic signed [17:0] PINNED_BELOW    = 18'sd1024;     // fine 4
   localparam logic signed [21:0] STATE_MAX       = 22'sd131071;
   localparam logic signed [21:0] STATE_MIN       = -22'sd131072;
   localparam logic signed [9:0]  LEARN_LIMIT     = 10'sd32;
@@ -250,6 +255,10 @@ module cel_loop_filter
 
   assign rolled = closed && band_next != band_state;
 
+  // END OF RANGE
+  assign pinned_top = band_state == 4'd15 && state >= PINNED_ABOVE;
+  assign pinned_bottom = band_state == 4'd0 && state < PINNED_BELOW;
+
   // ROLL-OVER TABLE
   // After a roll the loop walks fine to where the new band settles. The distance it walked,
   // read at the end of the next full lock window, is the error of that boundary's entry.
@@ -274,7 +283,7 @@ module cel_loop_filter
       learn_boundary <= 4'd0;
       learn_up <= 1'b0;
       learn_start <= 10'sd0;
-    end else if (shift != shift_loaded) begin
+    end else if (shift != shift_loaded || reload) begin
       for (int b = 0; b < 15; b++) begin
         table_up[b] <= shift;
         table_down[b] <= shift;

@@ -30,6 +30,7 @@ module cel_regs
 );
 
   logic        pending;      // fields written since the last crossing
+  logic        shift_loading;  // shift_load toggled since the last crossing
   logic        lock_lost;
   logic        ref_lost;
   logic        bad_target;
@@ -80,6 +81,7 @@ module cel_regs
   always_ff @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
       pending <= 1'b0;
+      shift_loading <= 1'b0;
       control <= CONTROL_RESET;
       lock_lost <= 1'b0;
       ref_lost <= 1'b0;
@@ -100,7 +102,12 @@ module cel_regs
           end
           ADDRESS_LOCK: control.lock_window <= pwdata[7:0];
           ADDRESS_TRACK: control.kp_track <= pwdata[1:0];
-          ADDRESS_SHIFT: control.shift <= pwdata[7:0];
+          // Writing the loaded value again must also reload the learned steps, so every write toggles
+          // shift_load. Two writes between crossings toggle it once, or the fb side would see no change.
+          ADDRESS_SHIFT: begin
+            control.shift <= pwdata[7:0];
+            if (!shift_loading || control_load) control.shift_load <= !control.shift_load;
+          end
           ADDRESS_CODE: begin
             control.band <= pwdata[3:0];
             control.fine <= pwdata[15:8];
@@ -110,6 +117,9 @@ module cel_regs
       end else if (control_load) begin
         pending <= 1'b0;
       end
+
+      if (access && control_write && word_address == ADDRESS_SHIFT) shift_loading <= 1'b1;
+      else if (control_load) shift_loading <= 1'b0;
 
       if (access && pwrite) begin
         case (word_address)

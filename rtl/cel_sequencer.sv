@@ -6,6 +6,9 @@ module cel_sequencer (
   input  logic       enable,
   input  logic       manual,
   input  logic       gate_mode,
+  input  logic       restart,        // target changed
+  input  logic       out_of_reach,   // closed loop pinned at the end of an end band
+  input  logic [3:0] pinned_band,
   input  logic [1:0] kp_setting,
   input  logic       locked,
   input  logic       frozen,
@@ -29,6 +32,7 @@ module cel_sequencer (
     LOAD,       // final band reaches the loop filter
     CLOSED,
     DRAIN,      // gate closed, loop still closed
+    ABORT,      // gate closed, loop still closed, then FAIL
     FAIL
   } phase_t;
 
@@ -54,6 +58,12 @@ module cel_sequencer (
   logic        gate_held;
   logic        gate_held_next;
   logic        gate_next;
+  logic        gate_opened;        // locked since the start
+  logic        gate_opened_next;
+  logic [1:0]  gate_quiet;         // fb cycles with gate_en low, saturating
+  logic        gate_ready;
+  logic        searching;
+  logic        restarting;
   logic        closed_next;
 
   logic [1:0]  bit_index;
@@ -119,56 +129,77 @@ module cel_sequencer (
     end
   end
 
+  // A start with gate_mode 1 waits until gate_en has been low for DRAIN_CYCLES, so an open gate stops on whole
+  // output cycles before the preset codes move.
+  assign gate_ready = !gate_mode || gate_quiet == 2'(DRAIN_CYCLES);
+
+  // A new target during the search starts it again from band 8, because n has already moved and a count
+  // window would mix two moduli.
+  assign searching = phase == SETTLE || phase == COUNT || phase == CHOOSE || phase == LOAD;
+  assign restarting = searching && enable && restart;
+
   // PHASES
   always_comb begin
     phase_next = phase;
     case (phase)
-      PRIME:   if (enable && manual) phase_next = CLOSED;
+      PRIME:   if (enable && manual && gate_ready) phase_next = CLOSED;
                else if (timer == PRIME_CYCLES) phase_next = BIAS;
-      BIAS:    if (enable && manual) phase_next = CLOSED;
+      BIAS:    if (enable && manual && gate_ready) phase_next = CLOSED;
                else if (elapsed >= BIAS_EDGES) phase_next = IDLE;
                else if (enable && timed_out) phase_next = FAIL;
-      IDLE:    if (enable && manual) phase_next = CLOSED;
-               else if (enable) phase_next = SETTLE;
+      IDLE:    if (enable && manual && gate_ready) phase_next = CLOSED;
+               else if (enable && gate_ready) phase_next = SETTLE;
       SETTLE:  if (!enable) phase_next = IDLE;
+               else if (restart) phase_next = SETTLE;
                else if (elapsed >= SETTLE_EDGES) phase_next = COUNT;
                else if (timed_out) phase_next = FAIL;
       COUNT:   if (!enable) phase_next = IDLE;
+               else if (restart) phase_next = SETTLE;
                else if (elapsed >= COUNT_EDGES && (!last_step || need_extra)) phase_next = SETTLE;
                else if (elapsed >= COUNT_EDGES) phase_next = CHOOSE;
                else if (timed_out) phase_next = FAIL;
       CHOOSE:  if (!enable) phase_next = IDLE;
+               else if (restart) phase_next = SETTLE;
                else if (search_failed) phase_next = FAIL;
                else phase_next = LOAD;
       LOAD:    if (!enable) phase_next = IDLE;
+               else if (restart) phase_next = SETTLE;
                else phase_next = CLOSED;
       CLOSED:  if (!enable) phase_next = DRAIN;
+               else if (out_of_reach) phase_next = ABORT;
       DRAIN:   if (timer == DRAIN_CYCLES && bias_done) phase_next = IDLE;
                else if (timer == DRAIN_CYCLES) phase_next = PRIME;
+      ABORT:   if (timer == DRAIN_CYCLES) phase_next = FAIL;
       FAIL:    if (!enable && bias_done) phase_next = IDLE;
                else if (!enable) phase_next = PRIME;
       default: phase_next = PRIME;
     endcase
   end
 
-  assign closed_next = phase_next == CLOSED || phase_next == DRAIN;
+  assign closed_next = phase_next == CLOSED || phase_next == DRAIN || phase_next == ABORT;
 
   // OUTPUT GATE
-  // Once closed by a disable or a failure, the gate stays closed until the next start.
+  // Once closed by a disable or a failure, the gate stays closed until the next start. With gate_mode 1 it opens
+  // at the first lock after a start and then stays open through ramps and losses of lock or reference.
   assign waiting = phase == PRIME || phase == BIAS || phase == IDLE;
   assign starting = waiting && (phase_next == SETTLE || phase_next == CLOSED);
 
   always_comb begin
     gate_held_next = gate_held;
-    if (phase_next == DRAIN || phase_next == FAIL) gate_held_next = 1'b1;
+    if (phase_next == DRAIN || phase_next == ABORT || phase_next == FAIL) gate_held_next = 1'b1;
     else if (!enable && !waiting) gate_held_next = 1'b1;
     else if (starting) gate_held_next = 1'b0;
   end
 
   always_comb begin
+    if (gate_held_next || starting) gate_opened_next = 1'b0;
+    else gate_opened_next = gate_opened || (closed && locked);
+  end
+
+  always_comb begin
     if (gate_held_next) gate_next = 1'b0;
     else if (!gate_mode) gate_next = 1'b1;
-    else gate_next = gate_en || (closed && locked);
+    else gate_next = gate_opened_next;
   end
 
   // SEQUENCE
@@ -179,6 +210,8 @@ module cel_sequencer (
       timer <= 8'd0;
       bias_done <= 1'b0;
       gate_held <= 1'b0;
+      gate_opened <= 1'b0;
+      gate_quiet <= 2'(DRAIN_CYCLES);
       bit_index <= 2'd3;
       extra_step <= 1'b0;
       have_slow <= 1'b0;
@@ -196,9 +229,12 @@ module cel_sequencer (
     end else begin
       phase <= phase_next;
       gate_held <= gate_held_next;
+      gate_opened <= gate_opened_next;
+      if (gate_en) gate_quiet <= 2'd0;
+      else if (gate_quiet != 2'(DRAIN_CYCLES)) gate_quiet <= gate_quiet + 2'd1;
 
       // every phase starts with a fresh mark and timer
-      if (phase_next != phase) begin
+      if (phase_next != phase || restarting) begin
         mark <= ref_count;
         timer <= 8'd1;
       end else if (!timed_out) begin
@@ -216,7 +252,7 @@ module cel_sequencer (
         have_fast <= 1'b0;
       end
 
-      if (phase == COUNT && (phase_next == SETTLE || phase_next == CHOOSE)) begin
+      if (phase == COUNT && !restarting && (phase_next == SETTLE || phase_next == CHOOSE)) begin
         if (too_fast) begin
           have_fast <= 1'b1;
           fast_cycles <= timer;
@@ -239,7 +275,18 @@ module cel_sequencer (
         end
       end
 
-      if (phase == CHOOSE) search_band <= final_band;
+      if (phase == CHOOSE && !restarting) search_band <= final_band;
+
+      if (restarting) begin
+        search_band <= 4'd8;
+        bit_index <= 2'd3;
+        extra_step <= 1'b0;
+        have_slow <= 1'b0;
+        have_fast <= 1'b0;
+      end
+
+      // The loop opens on the end band it is pinned to, as after a failed search.
+      if (phase == CLOSED && phase_next == ABORT) search_band <= pinned_band;
 
       // OUTPUTS
       closed <= closed_next;

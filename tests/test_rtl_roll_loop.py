@@ -1,5 +1,7 @@
 import re
 
+import pytest
+
 from rtl_bench import run
 
 SOURCES = ["cel_sync.sv", "cel_reset_sync.sv", "cel_handshake.sv", "cel_regs.sv", "cel_sequencer.sv",
@@ -20,3 +22,25 @@ def test_drift_across_a_band_boundary(tmp_path):
     up, down = int(lost.group(1)), int(lost.group(2))
     assert 140 <= up <= 165
     assert 8 <= down <= 20
+    assert "SHIFT write of the loaded 161: entries 8 are 161 up and 161 down" in output
+
+
+@pytest.mark.parametrize("case, band", [("top_short", 15), ("bottom_short", 0)])
+def test_end_band_short_of_the_target(tmp_path, case, band):
+    output = run(tmp_path, "tb_roll_loop", SOURCES, [f"case={case}"])
+    found = re.search(rf"end of band {band} 3 % short of the target: cal_fail ([\d.]+) us after enable", output)
+    assert found, output[-2000:]
+    # search about 0.8 us, pull-in to the end of fine, then a lock window with two slips
+    assert 1.0 <= float(found.group(1)) <= 2.5
+    assert f"loop open on band {band} fine 128" in output
+
+
+def test_reachable_target_at_the_top(tmp_path):
+    output = run(tmp_path, "tb_roll_loop", SOURCES, ["case=top_reachable"])
+    assert "target at band 15 fine 243:" in output
+    assert "band 15 fine 24" in output
+
+
+def test_unknown_case_fails(tmp_path):
+    with pytest.raises(AssertionError):
+        run(tmp_path, "tb_roll_loop", SOURCES, ["case=nokit"])

@@ -103,7 +103,8 @@ def test_sequencer(tmp_path):
     assert output.count("cal_fail on band") == 3
     assert "sweep of 25 targets across two band steps" in output
     for case in ("reference gone in the search", "DCO stopped in the search", "DCO dead from reset",
-                 "disable: gate fell", "gate_mode 1: gate opened", "manual: loop closed"):
+                 "disable: gate fell", "gate_mode 1: gate opened", "gate_mode 1 from an open gate: output stopped",
+                 "out of reach: gate fell", "manual: loop closed"):
         assert case in output
 
 

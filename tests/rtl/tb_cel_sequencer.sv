@@ -31,6 +31,8 @@ module tb_cel_sequencer;
   logic       enable = 1'b0;
   logic       manual = 1'b0;
   logic       gate_mode = 1'b0;
+  logic       restart = 1'b0;
+  logic       out_of_reach = 1'b0;
   logic [1:0] kp_setting = 2'd2;
   logic       locked = 1'b0;
   logic       frozen = 1'b0;
@@ -84,6 +86,9 @@ module tb_cel_sequencer;
     .enable     (enable && !dco_stopped_fb),
     .manual     (manual),
     .gate_mode  (gate_mode),
+    .restart    (restart),
+    .out_of_reach(out_of_reach),
+    .pinned_band(4'd15),
     .kp_setting (kp_setting),
     .locked     (locked),
     .frozen     (frozen),
@@ -262,6 +267,8 @@ module tb_cel_sequencer;
     int gated_at_open;
     realtime stop_time;
     realtime flag_time;
+    realtime gate_stop;
+    realtime band_move;
 
     // SEARCHES
     search_case(8, 0.0, 16, 8, 840.0);
@@ -402,6 +409,104 @@ module tb_cel_sequencer;
     frozen = 1'b0;
     repeat (3) @(posedge fb);
     $display("gate_mode 1: gate opened at the first lock and stayed open, kp 0 while frozen");
+
+    // GATE MODE 1 FROM AN OPEN GATE
+    // The gate opened at reset release with gate_mode 0. A start with gate_mode 1 stops the output before the
+    // search moves the band, keeps it stopped until lock and then keeps it open when lock falls.
+    start(4.0e9, 8, 16, 1'b0);
+    repeat (60) @(posedge fb);
+    #1;
+    if (!gate_second) fail("gate_mode 0: no output clock before the start");
+    gate_stop = 0.0;
+    band_move = 0.0;
+    gate_mode = 1'b1;
+    enable = 1'b1;
+    fork
+      begin
+        @(negedge gate_second);
+        gate_stop = $realtime;
+      end
+      begin
+        @(dco_band);
+        band_move = $realtime;
+      end
+    join_none
+    repeat (100) @(posedge fb);
+    edges_at_gate = clk_out_edges;
+    repeat (200) @(posedge fb);
+    disable fork;
+    if (band_move == 0.0 || gate_stop == 0.0 || gate_stop > band_move)
+      fail("gate_mode 1 start: output still running when the band moved");
+    wait_result(2000, done, failed);
+    repeat (50) @(posedge fb);
+    #1;
+    if (!done || gate_en || clk_out_edges != edges_at_gate)
+      fail($sformatf("gate_mode 1 start: %0d output edges before lock", clk_out_edges - edges_at_gate));
+    locked = 1'b1;
+    repeat (3) @(posedge fb);
+    #1;
+    if (!gate_en) fail("gate_mode 1 start: gate closed after lock");
+    locked = 1'b0;
+    repeat (20) @(posedge fb);
+    #1;
+    if (!gate_en) fail("gate_mode 1 start: gate closed when lock fell");
+
+    // re-enable
+    enable = 1'b0;
+    repeat (10) @(posedge fb);
+    edges_at_open = clk_out_edges;
+    enable = 1'b1;
+    wait_result(2000, done, failed);
+    repeat (20) @(posedge fb);
+    #1;
+    if (!done || gate_en || clk_out_edges != edges_at_open) fail("gate_mode 1 re-enable: output before lock");
+
+    // gate_mode written while running
+    gate_mode = 1'b0;
+    repeat (3) @(posedge fb);
+    #1;
+    if (!gate_en) fail("gate_mode 0 written before lock: gate not opened");
+    gate_mode = 1'b1;
+    repeat (3) @(posedge fb);
+    #1;
+    if (gate_en) fail("gate_mode 1 written before lock: gate not closed");
+    locked = 1'b1;
+    repeat (3) @(posedge fb);
+    locked = 1'b0;
+    gate_mode = 1'b0;
+    repeat (3) @(posedge fb);
+    gate_mode = 1'b1;
+    repeat (3) @(posedge fb);
+    #1;
+    if (!gate_en) fail("gate_mode 1 written after lock: gate closed");
+    enable = 1'b0;
+    repeat (10) @(posedge fb);
+    $display("gate_mode 1 from an open gate: output stopped %.0f ns before the band moved, no output edge until lock",
+             (band_move - gate_stop) / 1000.0);
+
+    // OUT OF REACH IN THE CLOSED LOOP
+    start(4.0e9, 8, 16, 1'b0);
+    enable = 1'b1;
+    wait_result(2000, done, failed);
+    repeat (20) @(posedge fb);
+    out_of_reach = 1'b1;
+    @(negedge gate_en);
+    edges_at_gate = out_edges;
+    @(negedge closed);
+    edges_at_open = out_edges - edges_at_gate;
+    out_of_reach = 1'b0;
+    repeat (5) @(posedge fb);
+    #1;
+    if (!cal_fail || cal_done || closed || gate_en || search_band != 4'd15)
+      fail("out of reach: not failed open on the pinned band");
+    if (edges_at_open < 3) fail($sformatf("out of reach: gate fell only %0d output cycles before the loop opened",
+                                          edges_at_open));
+    enable = 1'b0;
+    repeat (4) @(posedge fb);
+    #1;
+    if (cal_fail || closed) fail("out of reach: not idle after disable");
+    $display("out of reach: gate fell %0d output cycles before the loop opened, cal_fail set, open on band %0d", edges_at_open,
+             search_band);
 
     // MANUAL
     start(4.0e9, 8, 16, 1'b1);

@@ -8,7 +8,8 @@ module tb_logic;
   real         fb_period = 4.0;
   real         fb_wobble = 0.004;     // every other fb edge late, so the decisions alternate
   bit          fb_running = 1;
-  bit          fb_follows_band = 0;   // fb period set by the band, for the search
+  bit          fb_follows_band = 0;   // fb period set by the band and n, for the search
+  real         band_at_eight = 8.4;   // band that puts fb on the reference at N = 8
   int          skip_first = -1;       // ref edges with index in [skip_first, skip_last] are left out
   int          skip_last = -1;
   int          ref_index = 0;
@@ -80,7 +81,7 @@ module tb_logic;
         fb_edges++;
       end
       #0.6 fb = 1'b0;
-      if (fb_follows_band) fb_period = 4.0 * (1.13 ** (8.4 - real'(dut.band_binary)));
+      if (fb_follows_band) fb_period = 4.0 * (1.13 ** (band_at_eight - real'(dut.band_binary))) * real'(n) / 8.0;
       fb_index++;
       next_edge = next_edge + fb_period;
     end
@@ -175,10 +176,12 @@ module tb_logic;
     end else $display("ok %s", label);
   endtask
 
+  logic [3:0]  close_band = 4'd8;
+
   task automatic close_loop(input logic [7:0] window);
     apb_write(ADDRESS_GAIN, {8'd0, 8'd12, 8'd16, 8'd1});   // kf 12, ki 16, kp 1
     apb_write(ADDRESS_LOCK, {24'd0, window});
-    apb_write(ADDRESS_CODE, {16'd0, 8'd128, 8'd8});
+    apb_write(ADDRESS_CODE, {16'd0, 8'd128, 4'd0, close_band});
     apb_write(ADDRESS_CONTROL, 32'd3);                      // enable, manual
     wait (rstb);
   endtask
@@ -357,7 +360,10 @@ module tb_logic;
         check("no ref_lost, no rearm", !ref_lost_seen && rstb_pulses == 0);
 
       // REF-FASTER SLIPS, ONE AND SEVERAL IN AN FB CYCLE
+    // fb does not follow the code here, so the slips drive the integrator up by about 2000 LSBs. It starts in
+    // band 0 to stay clear of the top of band 15, where the pinned loop would raise cal_fail and open.
     end else if (name == "ref_faster") begin
+        close_band = 4'd0;
         fb_period = 4.2;
         #50 rst_n = 1'b1;
         close_loop(8'd16);
@@ -428,6 +434,38 @@ module tb_logic;
         check("closed on the band nearest the target with fine 128", dut.band_binary == 4'd8 && fine == 8'd128);
         apb_read(ADDRESS_STATUS, word);
         check($sformatf("STATUS 0x%08h: cal_done, no cal_fail", word), word[3] && !word[4]);
+
+    // TARGET WRITTEN DURING THE SEARCH
+    // Band 3.4 runs at the reference for N = 8 and band 9.1 for N = 16. The search starts for N = 8, where band 8
+    // is too fast, and the target becomes 16 in the second step. The search must start again and close on band 9,
+    // while the first step's verdict would lead it down to band 7.
+    end else if (name == "search_restart") begin
+        fb_follows_band = 1;
+        band_at_eight = 3.4;
+        #50 rst_n = 1'b1;
+        apb_write(ADDRESS_CONTROL, 32'd1);
+        wait (dut.sequencer.bit_index == 2'd2 && dut.sequencer.phase == dut.sequencer.COUNT);
+        apb_write(ADDRESS_TARGET, 32'd16);
+        t_missing = $realtime;
+        wait (rstb);
+        #0.5;
+        $display("target 16 written in the second search step: loop closed on band %0d fine %0d %.0f ns later",
+                 dut.band_binary, fine, $realtime - t_missing);
+        check("search restarted and closed on band 9 with fine 128", dut.band_binary == 4'd9 && fine == 8'd128);
+        check("a whole search after the write", $realtime - t_missing > 4 * 40 * ref_period);
+        apb_read(ADDRESS_STATUS, word);
+        check($sformatf("STATUS 0x%08h: cal_done, n_now 16", word), word[3] && !word[4] && word[12:8] == 5'd16);
+
+        // a target written after the search is a ramp
+        apb_write(ADDRESS_SLEW, 32'd16);
+        apb_write(ADDRESS_TARGET, 32'd15);
+        fine_low = 0;
+        repeat (60) begin
+          @(posedge fb);
+          #0.3;
+          if (!rstb || !dut.cal_done) fine_low++;
+        end
+        check("target after the search: loop kept closed, n ramped to 15", fine_low == 0 && n == 5'd15);
 
     // STOPPED DCO
     end else if (name == "dco_stopped") begin

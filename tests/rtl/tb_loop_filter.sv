@@ -40,6 +40,7 @@ module tb_loop_filter;
     .ki           (ki),
     .kf           (kf),
     .shift        (shift),
+    .reload       (1'b0),
     .kd           (kd),
     .pbb          (pbb),
     .slips_ref    (slips_ref),
@@ -54,7 +55,9 @@ module tb_loop_filter;
     .fine         (fine),
     .dith         (dith),
     .code         (code),
-    .rolled       (rolled)
+    .rolled       (rolled),
+    .pinned_top   (),
+    .pinned_bottom()
   );
 
   always #2 clk = !clk;

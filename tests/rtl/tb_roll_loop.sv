@@ -4,14 +4,15 @@ module tb_roll_loop;
   import cel_common_pkg::*;
 
   // DCO
-  // log f moves by LSB_SHARE a fine LSB, and band b + 1 at fine x runs as band b at x + STEP[b].
-  localparam real LSB_SHARE = 0.00087;
+  // log f moves by lsb_share a fine LSB, and band b + 1 at fine x runs as band b at x + STEP[b].
+  real lsb_share = 0.00087;
   localparam real KP_LSB = 1.3;             // fine LSBs of one kp unit
   localparam real REF_PERIOD = 4.0;
   localparam int  N = 16;
   int  step_lsb [15] = '{170, 175, 180, 165, 170, 200, 205, 166, 172, 175, 180, 185, 190, 195, 200};
   real band_base [16];
   real f_zero;
+  string name;
   real drift = 0.0;                          // share of f
   real drift_rate = 0.0;                     // share of f an fb cycle
 
@@ -65,7 +66,7 @@ module tb_roll_loop;
   function automatic real dco_frequency(input real band_code, input real fine_code, input logic decision);
     real code;
     code = band_code + fine_code + (decision ? 1.0 : -1.0) * real'(kp) * KP_LSB;
-    return f_zero * $exp(LSB_SHARE * code) * (1.0 + drift);
+    return f_zero * $exp(lsb_share * code) * (1.0 + drift);
   endfunction
 
   // ROLL COST
@@ -81,7 +82,21 @@ module tb_roll_loop;
     logic decision;
     band_base[0] = 0.0;
     for (int b = 1; b < 16; b++) band_base[b] = band_base[b-1] + real'(step_lsb[b-1]);
-    f_zero = 4.0 / $exp(LSB_SHARE * (band_base[8] + 200.0));
+    if (!$value$plusargs("case=%s", name)) name = "drift";
+
+    // The end cases use the LSB of the resized DCO, with fine reaching 6.4 % from mid-code.
+    if (name == "top_short") begin
+      lsb_share = 0.0005;
+      f_zero = 0.97 * 4.0 / $exp(lsb_share * (band_base[15] + 255.0));
+    end else if (name == "bottom_short") begin
+      lsb_share = 0.0005;
+      f_zero = 1.03 * 4.0 / $exp(lsb_share * band_base[0]);
+    end else if (name == "top_reachable") begin
+      lsb_share = 0.0005;
+      f_zero = 4.0 / $exp(lsb_share * (band_base[15] + 243.0));
+    end else begin
+      f_zero = 4.0 / $exp(lsb_share * (band_base[8] + 200.0));
+    end
     band_before = band_base[8];
     #1.1;
     forever begin
@@ -171,6 +186,22 @@ module tb_roll_loop;
     pwrite = 1'b0;
   endtask
 
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
+    @(posedge pclk);
+    #0.1;
+    psel = 1'b1;
+    paddr = address;
+    @(posedge pclk);
+    #0.1;
+    penable = 1'b1;
+    #0.1;
+    data = prdata;
+    @(posedge pclk);
+    #0.1;
+    psel = 1'b0;
+    penable = 1'b0;
+  endtask
+
   // ROLL RECORD
   // Slips are counted from a roll until the next roll, per boundary and crossing.
   int crossings [15];
@@ -234,6 +265,64 @@ module tb_roll_loop;
       later_slips[b] = 0;
     end
     #50 rst_n = 1'b1;
+    if (name == "drift") drift_case();
+    else if (name == "top_short" || name == "bottom_short" || name == "top_reachable") end_case();
+    else begin
+      $display("FAIL unknown case %s", name);
+      errors++;
+    end
+    if (errors == 0) $display("PASS");
+    else $display("FAIL %0d errors", errors);
+    $finish;
+  end
+
+  // TARGET AT THE END OF THE RANGE
+  // The band search closes on the end band, and the loop must either lock or, when the end of fine falls short,
+  // raise cal_fail and open on that band well within the cold-start time.
+  task automatic end_case();
+    real enabled;
+    real failed_at;
+    logic [31:0] word;
+    bit ever_locked;
+    int end_band;
+    int pinned_most;
+    end_band = name == "bottom_short" ? 0 : 15;
+    ever_locked = 1'b0;
+    failed_at = 0.0;
+    pinned_most = 0;
+    apb_write(ADDRESS_TARGET, 32'(N));
+    apb_write(ADDRESS_CONTROL, 32'd1);
+    enabled = $realtime;
+    while ($realtime - enabled < 8000.0) begin
+      @(posedge fb);
+      if (lock) ever_locked = 1'b1;
+      if (dut.cal_fail && failed_at == 0.0) failed_at = $realtime;
+      if (int'(dut.pinned_count) > pinned_most) pinned_most = int'(dut.pinned_count);
+    end
+    apb_read(ADDRESS_STATUS, word);
+    // The pull-in overshoots into the top 4 LSBs for longer than a lock window, but without a slip.
+    if (name == "top_reachable") begin
+      $display("target at band 15 fine 243: at the top for up to %0d cycles, STATUS 0x%08h, band %0d fine %0d",
+               pinned_most, word, dut.band_binary, fine);
+      if (!lock || word[4] || dut.band_binary != 4'd15 || pinned_most <= 64) begin
+        $display("FAIL reachable target at the top: not locked on band 15, cal_fail, or never a lock window at the top");
+        errors++;
+      end
+    end else begin
+      $display("end of band %0d 3 %% short of the target: cal_fail %.2f us after enable, STATUS 0x%08h, loop %0s on band %0d fine %0d",
+               end_band, (failed_at - enabled) / 1000.0, word, rstb ? "closed" : "open", dut.band_binary, fine);
+      if (failed_at == 0.0 || failed_at - enabled > 2500.0) begin
+        $display("FAIL no cal_fail within 2.5 us of enable");
+        errors++;
+      end
+      if (!word[4] || word[3] || rstb || gate_en || ever_locked || dut.band_binary != 4'(end_band) || fine != 8'd128) begin
+        $display("FAIL not failed open on band %0d with fine 128", end_band);
+        errors++;
+      end
+    end
+  endtask
+
+  task automatic drift_case();
     apb_write(ADDRESS_GAIN, {8'd0, 8'd12, 8'd16, 8'd1});
     apb_write(ADDRESS_LOCK, 32'd32);
     apb_write(ADDRESS_TARGET, 32'(N));
@@ -277,10 +366,17 @@ module tb_roll_loop;
       $display("FAIL not locked at the end");
       errors++;
     end
-    if (errors == 0) $display("PASS");
-    else $display("FAIL %0d errors", errors);
-    $finish;
-  end
+
+    // A SHIFT write of the value already loaded reloads the learned steps.
+    apb_write(ADDRESS_SHIFT, 32'(SHIFT_RESET));
+    repeat (20) @(posedge fb);
+    $display("SHIFT write of the loaded %0d: entries 8 are %0d up and %0d down", SHIFT_RESET,
+             dut.loop_filter.table_up[8], dut.loop_filter.table_down[8]);
+    if (dut.loop_filter.table_up[8] != SHIFT_RESET || dut.loop_filter.table_down[8] != SHIFT_RESET) begin
+      $display("FAIL learned steps not reloaded");
+      errors++;
+    end
+  endtask
 
   initial begin
     #2000000;
