@@ -10,6 +10,7 @@ from . import model, spice
 
 # STATUS BITS
 LOCKED, CAL_DONE, CAL_FAIL = 0x1, 0x8, 0x10
+GATE_MODE = 4
 
 
 def status_at_end(trace):
@@ -32,6 +33,34 @@ def case_calibration_dco_stopped(runner, name="case_calibration_dco_stopped"):
     script = ["0 scale 0 0", model.write(25, model.TARGET, 16),
               model.write(25, model.CONTROL, model.ENABLE), "4000 read 1c", "4100 end"]
     return calibration_verdict(runner.run(name, script), name)
+
+
+def case_calibration_end_short(runner, name="case_calibration_end_short", top=True):
+    """The end band's fine range stops 3 % short of the target, so the search passes and the loop sits at the end
+    of fine: cal_fail within the cold-start time, the loop open on the end band and the gate closed."""
+    params = runner.params
+    n, band, fine, share = (16, 15, 255, 0.97) if top else (8, 0, 0, 1.03)
+    scale = share * n / model.T_REF / params.freq(band, fine)
+    polls = [f"{at:.3f} read 1c" for at in range(500, 4000, 20)]
+    script = [f"0 scale {scale:.6f} 0", model.write(25, model.TARGET, n),
+              model.write(25, model.CONTROL, model.ENABLE)] + polls + ["4100 end"]
+    trace = runner.run(name, script)
+    verdict = calibration_verdict(trace, name)
+    notes = [] if verdict.passed else [verdict.note]
+    failed = [at for at, address, data in trace.reads if address == model.STATUS and data & CAL_FAIL]
+    figures = {}
+    if not failed:
+        notes.append("no figure: cal_fail never read")
+    else:
+        figures["cal_fail_us"] = (failed[0] - model.RESET_RELEASE) * 1e6
+        if figures["cal_fail_us"] > model.COLD_LOCK_US:
+            notes.append(f"cal_fail {figures['cal_fail_us']:.2f} us after reset release, over {model.COLD_LOCK_US:g} us")
+    if trace.state["rstb"][-1] != 0 or trace.state["band"][-1] != band:
+        notes.append(f"loop left {'closed' if trace.state['rstb'][-1] else 'open'} on band {trace.state['band'][-1]}")
+    passed = not notes
+    if failed:
+        notes.append(f"cal_fail read {figures['cal_fail_us']:.2f} us after reset release")
+    return model.Case(name, passed, "; ".join(notes), figures)
 
 
 def calibration_verdict(trace, name):
@@ -74,6 +103,61 @@ def case_target_in_ramp(runner, name="case_target_in_ramp"):
     return model.Case(name, passed, "; ".join(notes))
 
 
+def case_target_in_search(runner, name="case_target_in_search", delays_ns=(200.0, 400.0, 600.0)):
+    """TARGET written directly during the band search, at several times after enable: the search starts again,
+    and lock must come within the cold-start time of the write."""
+    times, notes = [], []
+    for delay in delays_ns:
+        at = 25.0 + delay
+        script = [model.write(25, model.CONTROL, model.ENABLE), model.write(at, model.TARGET, 16), "6000 end"]
+        trace = runner.run(f"{name}_{delay:g}", script)
+        time = model.lock_time(trace.ref, trace.fb, trace.state["lock"], at * 1e-9)
+        if trace.error_count:
+            notes.append(f"write {delay:g} ns after enable: {model.model_errors(trace)}")
+        if time is None:
+            notes.append(f"write {delay:g} ns after enable: no lock that holds within 10 ps")
+            continue
+        if trace.state["n"][-1] != 16:
+            notes.append(f"write {delay:g} ns after enable: n ended at {trace.state['n'][-1]}")
+        times.append((time * 1e6, delay))
+    if len(times) < len(delays_ns):
+        return model.Case(name, False, "; ".join(notes))
+    worst = max(times)
+    if worst[0] > model.COLD_LOCK_US:
+        notes.append(f"locked {worst[0]:.3f} us after the write, over {model.COLD_LOCK_US:g} us")
+    passed = not notes
+    listed = ", ".join(f"{delay:g} ns: {time:.3f} us" for time, delay in times)
+    return model.Case(name, passed, "; ".join(notes + [f"lock after the write, by write time after enable: {listed}"]),
+                      {"target_in_search_lock_us": worst[0]})
+
+
+def case_gate_until_lock(runner, name="case_gate_until_lock"):
+    """The gate opens at reset release with gate_mode 0, and a start with gate_mode 1 written with enable must stop
+    the output until lock. Every output period is held to the bound of the settled period at N = 16."""
+    bound = model.T_REF / 16 * 2 * model.RAMP_MIN_PCT / 100 * 1e12 * 0.999
+    start = 400.0
+    script = [f"0 bound {bound:.3f}", model.write(25, model.TARGET, 16),
+              model.write(start, model.CONTROL, model.ENABLE | GATE_MODE), "5000 end"]
+    trace = runner.run(name, script)
+    notes = []
+    rise = model.lock_rise(trace)
+    before = trace.out[trace.out < start * 1e-9]
+    if before.size == 0:
+        notes.append("no output before the start with gate_mode 0")
+    if rise is None:
+        notes.append("no lock")
+    else:
+        # the gate falls a few fb cycles after the write crosses, and cel_outdiv stops on a whole cycle
+        early = trace.out[(trace.out > (start + 100.0) * 1e-9) & (trace.out < rise)]
+        if early.size:
+            notes.append(f"{early.size} output edges between the start and lock")
+        if not np.any(trace.out > rise + 100e-9):
+            notes.append("no output after lock")
+    if trace.error_count:
+        notes.append(model.model_errors(trace))
+    return model.Case(name, not notes, "; ".join(notes) or "ok")
+
+
 def case_disable_with_gate_open(runner, name="case_disable_with_gate_open"):
     """Clearing enable with the output running must stop the clock on a whole cycle."""
     params = runner.params
@@ -98,11 +182,14 @@ def main():
     runner, cases, _ = model.run_cases(folder.resolve(), model.DEFAULT_PARAMS)
     cases += [model.guarded(case, runner, case.__name__) for case in
               (case_calibration_out_of_reach, case_calibration_dco_stopped, case_target_in_ramp,
-               case_disable_with_gate_open)]
+               case_disable_with_gate_open, case_target_in_search, case_gate_until_lock)]
+    cases += [model.guarded(case_calibration_end_short, runner, "case_calibration_top_short"),
+              model.guarded(case_calibration_end_short, runner, "case_calibration_bottom_short", top=False)]
     print(f"logic bench: the loop logic around the model, parameters {model.DEFAULT_PARAMS.name}"
           f" ({runner.params.origin})")
     for case in cases:
-        print(f"{case.name}: {'pass' if case.passed else 'FAIL'}: {case.note}")
+        figures = ", ".join(f"{key} {value:.3f}" for key, value in case.figures.items())
+        print(f"{case.name}: {'pass' if case.passed else 'FAIL'}: {case.note}" + (f" ({figures})" if figures else ""))
     print(f"failures = {sum(not case.passed for case in cases)}")
     print(f"cpu_s = {model.cpu_seconds() - started:.0f}")
     return 0
