@@ -99,7 +99,7 @@ module cel_logic
   logic       rolled;
   logic       pinned_top;
   logic       pinned_bottom;
-  logic [7:0] pinned_count;         // fb cycles at the end of the range, unlocked
+  logic [9:0] pinned_count;         // fb cycles at the end of the range, unlocked
   logic [1:0] pinned_slips;         // slips toward that end meanwhile
   logic       out_of_reach;
   logic       cal_done;
@@ -409,21 +409,26 @@ module cel_logic
   // A target just beyond the end band passes the search when fine reaches less far than the search allows for, and
   // the loop then sits at the end of fine. A slip toward that end while it sits there shows that the DCO cannot
   // catch up. The first may be the slip that brought it there, so two are needed, and a lock window as well.
+  // A target that only the proportional path reaches holds the phase without a slip and never locks, so
+  // PINNED_LIMIT cycles at the end count as well. A pull-in that overshoots to the end has left it within about 220.
+  localparam logic [9:0] PINNED_LIMIT = 10'd512;
+
   always_ff @(posedge fb or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
-      pinned_count <= 8'd0;
+      pinned_count <= 10'd0;
       pinned_slips <= 2'd0;
     end else if (!closed || locked || !(pinned_top || pinned_bottom)) begin
-      pinned_count <= 8'd0;
+      pinned_count <= 10'd0;
       pinned_slips <= 2'd0;
     end else if (!frozen) begin
-      if (pinned_count != 8'hFF) pinned_count <= pinned_count + 8'd1;
+      if (pinned_count != 10'h3FF) pinned_count <= pinned_count + 10'd1;
       if (pinned_slips != 2'd2 && (pinned_top ? slips_ref != 3'd0 : slip_fb_applied))
         pinned_slips <= pinned_slips + 2'd1;
     end
   end
 
-  assign out_of_reach = pinned_count >= control.lock_window && pinned_slips == 2'd2;
+  assign out_of_reach = pinned_count >= {2'b00, control.lock_window} && pinned_slips == 2'd2
+                     || pinned_count >= PINNED_LIMIT;
 
   // LOCK DETECTOR
   cel_lock_detect lock_detect (

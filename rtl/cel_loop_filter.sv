@@ -70,6 +70,8 @@ module cel_loop_filter
   logic signed [21:0] rolled_sum;
   logic signed [21:0] limited;
   logic signed [18:0] proportional;
+  logic signed [18:0] swing;
+  logic signed [18:0] room;
   logic signed [21:0] reach;
   logic signed [18:0] word_next;
   logic [3:0]         band_next;
@@ -155,9 +157,16 @@ module cel_loop_filter
 
   // OUTPUT WORD
   // During acquisition the word also carries a proportional step of kd LSBs, which the integrator never sees.
+  // At the end of band 15 or band 0 the step is cut to the room left to that end, both ways, because a step
+  // clipped one way only biases the word and the gear never settles (a target within 7 LSBs of the top never
+  // locked).
+  assign room = band_next == 4'd15 ? 19'(FINE_TOP) - 19'(state_next)
+              : band_next == 4'd0  ? 19'(state_next)
+              :                      19'sd65535;
+  assign swing = $signed({5'd0, kd, 8'd0}) > room ? room : $signed({5'd0, kd, 8'd0});
   assign proportional = kd == 6'd0 ? 19'sd0
-                      : pbb        ? $signed({5'd0, kd, 8'd0})
-                      :             -$signed({5'd0, kd, 8'd0});
+                      : pbb        ? swing
+                      :             -swing;
   assign word_next = 19'(state_next) + proportional;
 
   always_comb begin

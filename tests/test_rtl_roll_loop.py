@@ -37,8 +37,20 @@ def test_end_band_short_of_the_target(tmp_path, case, band):
 
 def test_reachable_target_at_the_top(tmp_path):
     output = run(tmp_path, "tb_roll_loop", SOURCES, ["case=top_reachable"])
-    assert "target at band 15 fine 243:" in output
-    assert "band 15 fine 24" in output
+    found = re.search(r"target at band 15 fine 250: at the top for up to (\d+) cycles, .* band 15 fine (\d+)", output)
+    assert found, output[-2000:]
+    # longer at the top than the lock window of 64, and settled within 2 LSBs of the target
+    assert 64 < int(found.group(1)) < 512
+    assert abs(int(found.group(2)) - 250) <= 2
+
+
+def test_target_reached_only_with_kp(tmp_path):
+    output = run(tmp_path, "tb_roll_loop", SOURCES, ["case=top_by_kp"])
+    found = re.search(r"target 3 LSBs above the top of band 15: cal_fail ([\d.]+) us after enable", output)
+    assert found, output[-2000:]
+    # pull-in, then 512 fb cycles of about 4 ns at the top
+    assert 2.5 <= float(found.group(1)) <= 5.0
+    assert "loop open on band 15 fine 128" in output
 
 
 def test_unknown_case_fails(tmp_path):

@@ -93,7 +93,10 @@ module tb_roll_loop;
       f_zero = 1.03 * 4.0 / $exp(lsb_share * band_base[0]);
     end else if (name == "top_reachable") begin
       lsb_share = 0.0005;
-      f_zero = 4.0 / $exp(lsb_share * (band_base[15] + 243.0));
+      f_zero = 4.0 / $exp(lsb_share * (band_base[15] + 250.0));
+    end else if (name == "top_by_kp") begin
+      lsb_share = 0.0005;
+      f_zero = 4.0 / $exp(lsb_share * (band_base[15] + 258.0));
     end else begin
       f_zero = 4.0 / $exp(lsb_share * (band_base[8] + 200.0));
     end
@@ -266,7 +269,7 @@ module tb_roll_loop;
     end
     #50 rst_n = 1'b1;
     if (name == "drift") drift_case();
-    else if (name == "top_short" || name == "bottom_short" || name == "top_reachable") end_case();
+    else if (name == "top_short" || name == "bottom_short" || name == "top_reachable" || name == "top_by_kp") end_case();
     else begin
       $display("FAIL unknown case %s", name);
       errors++;
@@ -302,17 +305,22 @@ module tb_roll_loop;
     apb_read(ADDRESS_STATUS, word);
     // The pull-in overshoots into the top 4 LSBs for longer than a lock window, but without a slip.
     if (name == "top_reachable") begin
-      $display("target at band 15 fine 243: at the top for up to %0d cycles, STATUS 0x%08h, band %0d fine %0d",
+      $display("target at band 15 fine 250: at the top for up to %0d cycles, STATUS 0x%08h, band %0d fine %0d",
                pinned_most, word, dut.band_binary, fine);
       if (!lock || word[4] || dut.band_binary != 4'd15 || pinned_most <= 64) begin
         $display("FAIL reachable target at the top: not locked on band 15, cal_fail, or never a lock window at the top");
         errors++;
       end
     end else begin
-      $display("end of band %0d 3 %% short of the target: cal_fail %.2f us after enable, STATUS 0x%08h, loop %0s on band %0d fine %0d",
-               end_band, (failed_at - enabled) / 1000.0, word, rstb ? "closed" : "open", dut.band_binary, fine);
-      if (failed_at == 0.0 || failed_at - enabled > 2500.0) begin
-        $display("FAIL no cal_fail within 2.5 us of enable");
+      // Fine 258 is reached only with kp added, so the phase holds without a slip and only the long count fails it.
+      if (name == "top_by_kp")
+        $display("target 3 LSBs above the top of band 15: cal_fail %.2f us after enable, STATUS 0x%08h, loop %0s on band %0d fine %0d",
+                 (failed_at - enabled) / 1000.0, word, rstb ? "closed" : "open", dut.band_binary, fine);
+      else
+        $display("end of band %0d 3 %% short of the target: cal_fail %.2f us after enable, STATUS 0x%08h, loop %0s on band %0d fine %0d",
+                 end_band, (failed_at - enabled) / 1000.0, word, rstb ? "closed" : "open", dut.band_binary, fine);
+      if (failed_at == 0.0 || failed_at - enabled > (name == "top_by_kp" ? 5000.0 : 2500.0)) begin
+        $display("FAIL no cal_fail in time");
         errors++;
       end
       if (!word[4] || word[3] || rstb || gate_en || ever_locked || dut.band_binary != 4'(end_band) || fine != 8'd128) begin
