@@ -37,14 +37,17 @@ A write of a TARGET value outside 8 to 16 leaves target_n unchanged, sets bad_ta
 ## Fields
 
 - enable and manual start the sequencer. With both set, the loop closes on the band and fine of CODE at the next fb edge. With enable alone the band search runs and the loop closes on the band it chose with fine at 128 (doc/notes/sequencer.md). cal_done is set once the loop closes.
-- cal_fail is set when the search finds the target outside every band, when a search phase gets no reference, and when the DCO stops while enable is set. The last is raised from the reference side and held on pclk until enable is written 0, because a stopped DCO also stops the fb domain.
-- gate_mode 0 opens the output gate at reset release and at every start, and 1 opens it at the first lock after a start. A disable or a cal_fail closes it until the next start.
+- cal_fail is set when the search finds the target outside every band, when a search phase gets no reference, when the closed loop sits at the end of the range without lock, and when the DCO stops while enable is set. The end of the range is the top 4 fine LSBs of band 15 or the bottom 4 of band 0. A loop that stays there unlocked for a lock window and slips twice toward that end meanwhile has a target that the end band cannot reach, which the search misses when fine reaches less far than its end-band test allows for. The gate then closes, and two fb cycles later the loop opens on that band with fine 128, as after a failed search. A DCO stop is raised from the reference side and held on pclk until enable is written 0, because a stopped DCO also stops the fb domain.
+- gate_en starts and stops clk_out in cel_outdiv, which does so only on whole output cycles. With gate_mode 0 the gate is open from reset release and opens again at every start. With gate_mode 1 it is open only from the first lock after a start, and it then stays open through ramps, new targets and losses of lock or reference. In both modes a disable or a cal_fail closes it until the next start.
+- A start with gate_mode 1 and the gate open (opened with gate_mode 0 since reset) first closes it, and the search or the manual closing begins only after gate_en has been low for two fb cycles, so the output stops before the codes move. The reset value of gate_mode is 0, so software that wants no clock before lock writes gate_mode 1 before or with enable.
+- gate_mode may be written at any time and acts at once. Writing 0 opens the gate unless a disable or a cal_fail holds it closed. Writing 1 closes it unless the loop has locked since the last start.
 - The integrator holds its preset while the loop is open, and a preset written while the loop is closed takes effect at the next start.
 - kp is applied only while the loop is closed and the reference monitor is not holding the loop. ki and kf act on the integrator, whose fraction has 8 bits below the fine LSB.
 - kp of GAIN acts while locked is clear and kp_track while it is set, so every event that clears locked (a start, a new target, a loss of lock, a loss of reference) brings back the larger kp. ki and kf act in both. Because cel_dco adds kp only while pbb is high, the integrator moves by (kp - kp_track) x 62/256 LSB at the handover, up at lock and down at a loss, so the mean code does not step.
 - slew crosses with the other control fields. While the loop is closed, n_now moves one step toward target_n every slew fb cycles. While it is open, n_now follows target_n at once.
 - A TARGET write that changes target_n clears locked, and this is not counted as a loss of lock. locked returns once n_now equals target_n and a full lock window has passed since the last N step. Writing the current value again changes nothing.
-- shift is the starting value of the 15 roll-over steps, one for each pair of adjacent bands. A SHIFT write loads every step again. The steps are then learned from settled codes (doc/notes/loop_filter.md).
+- While the band search runs, a TARGET write that changes target_n starts the search again from band 8, because n has already moved to the new value and a count window would mix two moduli. Once the search has closed the loop, a new target is a ramp at slew.
+- shift is the starting value of the 15 roll-over steps, one for each pair of adjacent bands. Every SHIFT write loads every step again, also when it writes the value already loaded. The steps are then learned from settled codes (doc/notes/loop_filter.md).
 - locked needs lock_window fb cycles with no slip and no run of more than 8 equal decisions. Once set, it is cleared by a slip, a loss of reference or a slewing run, and each of these sets lock_lost. A run of more than 8 in lock only restarts the window. A run is slewing when ki, summed over its decisions after the fourth, exceeds kp x 256, both from the gains in use (kp_track 1, ki 16: a run of 20). With kp 0 no run is slewing. The cycles held by the reference monitor neither count toward it nor clear it.
 - ref_lost_now is set when two fb cycles in a row see no reference edge while the loop is closed, and it clears when the loop resumes after 16 good reference edges. ref_lost is set with it and stays set until written 1. The ref_lost output of cel_logic is ref_lost_now.
 - CODE reads the band and fine applied to the DCO. Both lag the loop by a few fb cycles.

@@ -21,6 +21,7 @@ Two details were needed:
 
 - After a ref-faster slip the integrator is clamped against rising until the first fb-led decision. During acquisition that clamp held the integrator still for hundreds of cycles at ff, so the gear releases it.
 - kd near the top of fine saturated the word at 255 while the integrator stayed below the roll point. Half of kd now narrows the roll window. The whole of kd would leave less than the shift between the roll thresholds (240 - 16 - 161 = 63 LSBs) and roll back and forth.
+- Band 15 has no roll up and band 0 no roll down, so there the word still saturated. The step was then clipped one way only, the mean word sat below the integrator, and runs of equal decisions kept the gear in its capture stage. A target within about 7 LSBs of the top of band 15 never locked (tests/rtl/tb_roll_loop.sv, fine 248 to 253). At those ends the step is now cut to the room left between the integrator and the end of fine, the same both ways, and targets up to fine 257 lock in that testbench (Icarus, revision 8d568a7).
 
 ## Lock detector at ss
 

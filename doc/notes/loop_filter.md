@@ -40,7 +40,7 @@ The price is the time the DCO spends on a word one band step slow. In the closed
 
 ## Roll-over table
 
-The band step in fine LSBs differs from band to band and over the corners (159 to 208 LSB in the blocks bench), so one shift leaves roll-over errors of a few percent. It also differs with the direction: a roll up lands near the middle of fine and a roll down near its bottom, where the fine LSB is different, so the roll-up needs about 12 LSBs more shift than the roll-down (doc/notes/dco_range_and_rollover.md). The filter keeps one step for each direction of each of the 15 band boundaries. Every step starts at SHIFT, and a SHIFT write reloads all of them. The linear code that the ramp filter reads counts the band steps of the roll-up table.
+The band step in fine LSBs differs from band to band and over the corners (159 to 208 LSB in the blocks bench), so one shift leaves roll-over errors of a few percent. It also differs with the direction: a roll up lands near the middle of fine and a roll down near its bottom, where the fine LSB is different, so the roll-up needs about 12 LSBs more shift than the roll-down (doc/notes/dco_range_and_rollover.md). The filter keeps one step for each direction of each of the 15 band boundaries. Every step starts at SHIFT, and a SHIFT write reloads all of them. The fb side used to reload only when the crossed value changed, so writing the loaded value again kept the learned steps. A bit of the control fields now toggles at every SHIFT write (once for any number of writes between two crossings), and the filter reloads at each toggle as well. tests/rtl/tb_roll_loop.sv writes SHIFT 161 after its drift has learned 171 and 173 for boundary 8, and both entries return to 161. The linear code that the ramp filter reads counts the band steps of the roll-up table.
 
 A step is learned from the loop itself:
 

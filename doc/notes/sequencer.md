@@ -12,6 +12,8 @@ After reset the sequencer waits 25 ref edges for the bias. When enable is set wi
 
 A search that finds all four trial bands too fast measures band 0 as a fifth step, because the four steps never test band 0 itself.
 
+While the loop is open, n follows target_n at once, so a TARGET write during the search changes the modulus under the count. A change of target_n in any search phase (settle, count, choice or the cycle that loads the band) therefore starts the search again from band 8 with a fresh mark. Before this, the sequencer never saw the change, the steps already taken stood and a count window could mix two moduli. The logic bench's case_target_in_search writes N = 16 at 200, 400 and 600 ns after enable. With the restart it locks 1.62 to 1.91 us after the write (`signoff sim signoff/celtileclock.toml logic` on revision 0b8ec5c, model at the committed tt parameters), against 2.95 to 3.47 us with the RTL of revision 12e656e (the same case run through `celbench.model.Runner`). Once the loop has closed, a new target is a ramp.
+
 | step | ref edges | testbench time after reset release |
 |---|---|---|
 | bias wait | 25 | |
@@ -27,9 +29,14 @@ cal_fail is set, the loop stays open and the gate closes when:
 
 - band 15 is not too fast and its count, read one edge in its favour, is below 7/8 of the ref edges (the target lies beyond the 13.5 % that fine can add from mid-code with a 0.1 % LSB);
 - band 0 is too fast and its count, read one edge in its favour, is above 8/7 of the ref edges (beyond the 12.0 % that fine can take away);
-- a phase runs 255 fb cycles without its ref count, so a missing reference never hangs the search.
+- a phase runs 255 fb cycles without its ref count, so a missing reference never hangs the search;
+- the closed loop sits unlocked in the top 4 fine LSBs of band 15 (or the bottom 4 of band 0) for a lock window and slips twice toward that end meanwhile, or stays there unlocked for 512 fb cycles.
 
 `search_band` is left on the nearest end band. Clearing enable returns to idle and clears cal_fail.
+
+The last test covers what the end-band test of the search cannot know. That test assumes fine reaches 13.5 % above mid-code, but the real reach differs with the corner and the DCO. With the DCO scaled so that band 15 at fine 255 lies 3 % below 4 GHz, the search passed, and the loop sat at the top of fine with cal_done set and no flag, so `cel_wait_lock` ran into its time-out (case_calibration_top_short with the RTL of revision 12e656e read STATUS 0x1008 at 4 us). cel_logic now counts fb cycles while the loop filter's integrator is at the end of the range and locked is clear, and the slips toward that end in the same stretch. Only a slip shows that the end is really short of the target, because a target a few LSBs inside the range can hold the pull-in at the top for longer than a lock window while the phase comes back. The first slip may be the one that carried the integrator there, so two are needed. A target that only the kp drive reaches (a few LSBs above the top) holds the phase without a slip and never locks, so 512 cycles at the end without lock fail as well. In tests/rtl/tb_roll_loop.sv (Icarus, revision 8d568a7) a target at band 15 fine 250 keeps the integrator at the top for 140 cycles without a slip and then locks, a target at fine 258 fails 3.56 us after enable, and with band 15 at fine 255 3 % short the loop fails 1.52 us after enable.
+
+The failure leaves the closed loop through its own phase, which drops gate_en first and opens the loop two fb cycles later, as a disable does. The logic bench's case_calibration_top_short and case_calibration_bottom_short (band 15 at fine 255 3 % below 4 GHz, band 0 at fine 0 3 % above 2 GHz) read cal_fail 1.63 and 1.57 us after reset release (`signoff sim signoff/celtileclock.toml logic` on revision 8d568a7, model at the committed tt parameters).
 
 A stopped DCO stops the sequencer with it, so the failure is raised on the reference side. cel_logic keeps a flag on pclk that `fb_stopped` sets while enable is written high and that clears with enable. The flag is ORed into the STATUS cal_fail bit and, synchronised into fb, withdraws the sequencer's enable. When the DCO runs again, the sequencer closes the gate, opens the loop and waits for the next enable.
 
@@ -37,10 +44,12 @@ A stopped DCO stops the sequencer with it, so the failure is raised on the refer
 
 | gate_mode | gate opens | gate closes |
 |---|---|---|
-| 0 | at reset release, and at every start | on disable, on cal_fail |
-| 1 | at the first lock after a start | on disable, on cal_fail |
+| 0 | at reset release, at every start, and when 0 is written | on disable, on cal_fail |
+| 1 | at the first lock after a start | on a start, on disable, on cal_fail, and when 1 is written before that lock |
 
-Once closed by a disable or a failure, the gate stays closed until enable is set again. On a disable with the loop closed, gate_en falls first and the loop opens two fb cycles later. That is at least 8 output cycles at N = 8, which covers the two-flop gate synchroniser in cel_outdiv, and the preset codes reach the DCO one fb cycle later still. With manual set the loop closes on the next fb edge after enable, without waiting for the bias.
+Once closed by a disable or a failure, the gate stays closed until enable is set again. With gate_mode 1 a flag records a lock since the start, so the gate stays open through ramps and losses of lock or reference, and opens only after a start's own lock. A start with gate_mode 1 waits until gate_en has been low for two fb cycles before it begins the search or closes the loop, so an open gate stops on whole output cycles before the preset codes move. On a disable with the loop closed, gate_en falls first and the loop opens two fb cycles later. That is at least 8 output cycles at N = 8, which covers the two-flop gate synchroniser in cel_outdiv, and the preset codes reach the DCO one fb cycle later still. With manual set the loop closes on the next fb edge after enable, without waiting for the bias.
+
+The gate used to remember itself with gate_mode 1 (open if it was open, or at lock). gate_mode resets to 0, so the gate opened at reset release, and a start with gate_mode 1 never closed it. The driver's `cel_init` writes gate_mode 1 with enable. The logic bench's case_gate_until_lock makes that start 400 ns after reset release, with every output period held to 97 % of the settled period at N = 16. With the RTL of revision 12e656e it saw 3133 output edges between the start and lock and 336 periods below the bound, the first of 480.1 ps. On revision 0b8ec5c it sees none (model, tt parameters).
 
 ## Ramp filter
 
