@@ -16,7 +16,8 @@ module cel_model
   output logic        pslverr,
   output logic        clk_out,      // output divider after its gate
   output logic        lock,
-  output logic        ref_lost
+  output logic        ref_lost,
+  output int unsigned error_count   // assertion failures so far
 );
 
   logic       ref_in;
@@ -37,9 +38,16 @@ module cel_model
   // PARAMETERS
   initial begin
     string file;
+    real scale;
     if (!$value$plusargs("params=%s", file)) fail("no +params=FILE given");
     load(file);
+    if ($value$plusargs("dco_scale=%f", scale)) begin
+      if (scale <= 0.0) fail("+dco_scale must be positive");
+      dco_scale = scale;
+    end
   end
+
+  assign error_count = errors;
 
   // ANALOG BLOCKS
   cel_model_ref reference (

@@ -3,7 +3,7 @@
 module cel_model_bench;
   import cel_model_pkg::*;
 
-  localparam real PCLK_HALF_PS = 2500.0;   // 200 MHz bus clock
+  localparam real PCLK_HALF_PS = 5000.0;   // 100 MHz, the bus clock of the bring-up harness
 
   logic        rst_n;
   logic        pclk;
@@ -19,6 +19,7 @@ module cel_model_bench;
   logic        clk_out;
   logic        lock;
   logic        ref_lost;
+  int unsigned error_count;
 
   int          trace;
   int          script;
@@ -32,32 +33,27 @@ module cel_model_bench;
   end
 
   // APB
-  task automatic bus_write(input logic [7:0] address, input logic [31:0] data);
-    @(posedge pclk);
-    psel <= 1'b1;
-    pwrite <= 1'b1;
-    paddr <= address;
-    pwdata <= data;
-    @(posedge pclk);
-    penable <= 1'b1;
-    @(posedge pclk);
-    if (trace != 0 && pslverr) $fdisplay(trace, "W %0.3f %02h %08h refused", $realtime, address, data);
-    psel <= 1'b0;
-    penable <= 1'b0;
-    pwrite <= 1'b0;
-  endtask
-
-  task automatic bus_read(input logic [7:0] address);
-    @(posedge pclk);
-    psel <= 1'b1;
-    pwrite <= 1'b0;
-    paddr <= address;
-    @(posedge pclk);
-    penable <= 1'b1;
-    @(posedge pclk);
-    if (trace != 0) $fdisplay(trace, "D %0.3f %02h %08h", $realtime, address, prdata);
-    psel <= 1'b0;
-    penable <= 1'b0;
+  // As in the bring-up harness, a transfer starts at a falling edge of pclk and takes a setup and an access cycle,
+  // so back-to-back transfers are two cycles apart. The bus moves by delays only, away from the rising edge that
+  // the register block samples, because a change at that edge races the block in Verilator.
+  task automatic bus_transfer(input logic write, input logic [7:0] address, input logic [31:0] data);
+    longint phase;
+    phase = longint'($realtime) % longint'(2.0 * PCLK_HALF_PS);
+    if (phase != 0) #(2.0 * PCLK_HALF_PS - phase);
+    psel = 1'b1;
+    penable = 1'b0;
+    pwrite = write;
+    paddr = address;
+    pwdata = write ? data : 32'd0;
+    #(2.0 * PCLK_HALF_PS);
+    penable = 1'b1;
+    #1;
+    if (trace != 0 && write && pslverr) $fdisplay(trace, "W %0.3f %02h %08h refused", $realtime, address, data);
+    if (trace != 0 && !write) $fdisplay(trace, "D %0.3f %02h %08h", $realtime, address, prdata);
+    #(2.0 * PCLK_HALF_PS - 1);
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
   endtask
 
   // DCO SCALE RAMP
@@ -114,10 +110,10 @@ module cel_model_bench;
       if (at_ns * 1000.0 > $realtime) #(at_ns * 1000.0 - $realtime);
       if (command == "write") begin
         if ($fscanf(script, "%h %h", address, data) != 2) fail("bad write");
-        bus_write(address[7:0], data);
+        bus_transfer(1'b1, address[7:0], data);
       end else if (command == "read") begin
         if ($fscanf(script, "%h", address) != 1) fail("bad read");
-        bus_read(address[7:0]);
+        bus_transfer(1'b0, address[7:0], 32'd0);
       end else if (command == "ref") begin
         if ($fscanf(script, "%d", data) != 1) fail("bad ref");
         ref_enable = data[0];

@@ -21,7 +21,10 @@ module cel_model_checks
 );
 
   localparam int RESET_CYCLES = 4;       // fb edges after reset release before outputs are checked
-  localparam real GAP_WINDOW_PS = 16 * 4000.0;
+  localparam real REF_PERIOD_PS = 4000.0;
+  localparam real GAP_WINDOW_PS = 16 * REF_PERIOD_PS;
+  localparam real PERIOD_SHARE = 0.97;   // shortest clk_out period, share of the settled one
+  localparam int STEP_HOLD_CYCLES = 256; // a step of N at one a microsecond is 250 fb cycles
 
   realtime last_out;
   realtime last_gap;
@@ -29,6 +32,11 @@ module cel_model_checks
   int      cycles_out_of_reset;
   logic    rstb_previous;
   logic    ref_lost_previous;
+  bit      tracking;
+  int      n_last;
+  int      n_previous;     // N before the last step
+  int      since_step;     // fb cycles since the last step
+  int      n_high;
 
   task automatic report(input string message);
     errors++;
@@ -42,10 +50,34 @@ module cel_model_checks
     cycles_out_of_reset = 0;
     rstb_previous = 1'b0;
     ref_lost_previous = 1'b0;
+    tracking = 1'b0;
+    n_last = 0;
+    n_previous = 0;
+    since_step = STEP_HOLD_CYCLES;
+    n_high = 0;
   end
 
   // OUTPUT PERIOD
+  // From the first lock until the loop opens, every period is held to 97 % of 2 T_ref / N, with N the higher of
+  // the last step's two values for 256 fb cycles after the step, which is the settled period at the faster end
+  // of a ramp step. A testbench may add a bound of its own through period_bound_ps and period_held.
+  always @(posedge fb or negedge rst_n) begin
+    if (!rst_n || !rstb) tracking = 1'b0;
+    else if (lock) tracking = 1'b1;
+
+    if (int'(n) != n_last) begin
+      n_previous = n_last;
+      n_last = int'(n);
+      since_step = 0;
+    end else if (since_step < STEP_HOLD_CYCLES) since_step++;
+    n_high = since_step < STEP_HOLD_CYCLES && n_previous > n_last ? n_previous : n_last;
+  end
+
   always @(posedge clk_out) begin
+    if (last_out >= 0.0 && tracking && n_high > 0
+        && $realtime - last_out < PERIOD_SHARE * 2.0 * REF_PERIOD_PS / n_high)
+      report($sformatf("clk_out period %0.3f ps below %0.0f %% of the settled period at N = %0d",
+                       $realtime - last_out, PERIOD_SHARE * 100.0, n_high));
     if (last_out >= 0.0 && period_held && $realtime - last_out < period_bound_ps)
       report($sformatf("clk_out period %0.3f ps below the bound of %0.3f ps",
                        $realtime - last_out, period_bound_ps));

@@ -11,6 +11,7 @@ void cel_attach(cel_t *t, cel_read_fn read, cel_write_fn write, cel_wait_fn wait
     t->bus = bus;
     t->pclk_mhz = pclk_mhz;
     t->poll_cycles = pclk_mhz / 10u > 0u ? pclk_mhz / 10u : 1u;
+    t->access_cycles = 2;
 
     /* reset values of the register block */
     t->kp = 3;
@@ -21,6 +22,7 @@ void cel_attach(cel_t *t, cel_read_fn read, cel_write_fn write, cel_wait_fn wait
     t->gate_mode = 1;
 
     t->target_n = CEL_N_MIN;
+    t->start_pending = 0;
     t->ref_outages = 0;
     t->waited = 0;
 }
@@ -44,6 +46,20 @@ static int slew_known(unsigned slew)
     }
 }
 
+/* enable without manual starts the band search at the target already written */
+static int start(cel_t *t)
+{
+    uint32_t control = CEL_CONTROL_ENABLE;
+
+    if (t->gate_mode)
+        control |= CEL_CONTROL_GATE_MODE;
+    t->write(t->bus, CEL_CONTROL, control);
+    t->start_pending = 0;
+    if (t->read(t->bus, CEL_CONTROL) != control)
+        return CEL_ERR_REFUSED;
+    return CEL_OK;
+}
+
 int cel_init(cel_t *t)
 {
     uint32_t control;
@@ -52,6 +68,7 @@ int cel_init(cel_t *t)
         || t->gate_mode > 1u)
         return CEL_ERR_VALUE;
 
+    t->start_pending = 0;
     t->target_n = (uint8_t)(t->read(t->bus, CEL_TARGET) & 0x1Fu);
 
     /*
@@ -70,14 +87,15 @@ int cel_init(cel_t *t)
     t->write(t->bus, CEL_LOCK, t->lock_window);
     t->write(t->bus, CEL_STATUS, CEL_STATUS_LOCK_LOST | CEL_STATUS_REF_LOST);
 
-    /* enable without manual starts the band search */
-    control = CEL_CONTROL_ENABLE;
-    if (t->gate_mode)
-        control |= CEL_CONTROL_GATE_MODE;
+    /*
+     * Enable is left to the first cel_set_target, or to cel_wait_lock when no
+     * target follows, so the band search never starts on a target about to change.
+     */
+    control = t->gate_mode ? CEL_CONTROL_GATE_MODE : 0u;
     t->write(t->bus, CEL_CONTROL, control);
-
     if (t->read(t->bus, CEL_CONTROL) != control)
         return CEL_ERR_REFUSED;
+    t->start_pending = 1;
     return CEL_OK;
 }
 
@@ -94,23 +112,37 @@ int cel_set_target(cel_t *t, unsigned n, unsigned slew)
         || t->read(t->bus, CEL_TARGET) != n)
         return CEL_ERR_REFUSED;
     t->target_n = (uint8_t)n;
+
+    if (t->start_pending)
+        return start(t);
     return CEL_OK;
 }
 
 int cel_wait_lock(cel_t *t, uint32_t timeout_us)
 {
     uint64_t limit;
-    uint64_t waited = 0;
+    uint64_t spent = 0;
     int outage = 0;
+    int result;
 
     if (!attached(t))
         return CEL_ERR_VALUE;
     limit = (uint64_t)timeout_us * t->pclk_mhz;
 
+    /* no target followed cel_init, so the block starts on the one it holds */
+    if (t->start_pending) {
+        result = start(t);
+        spent += 2u * t->access_cycles;
+        if (result != CEL_OK)
+            return result;
+    }
+
+    /* The timeout counts the bus cycles of the accesses as well as the waits. */
     for (;;) {
         uint32_t status = t->read(t->bus, CEL_STATUS);
         unsigned n_now = (status >> CEL_STATUS_N_NOW_SHIFT) & CEL_STATUS_N_NOW_MASK;
 
+        spent += t->access_cycles;
         if (status & CEL_STATUS_CAL_FAIL)
             return CEL_ERR_CAL_FAIL;
 
@@ -123,16 +155,17 @@ int cel_wait_lock(cel_t *t, uint32_t timeout_us)
             outage = 1;
             t->ref_outages++;
             t->write(t->bus, CEL_STATUS, CEL_STATUS_REF_LOST);
+            spent += t->access_cycles;
         } else if (status & CEL_STATUS_REF_LOST_NOW) {
             outage = 1;
         } else if ((status & CEL_STATUS_LOCKED) && n_now == t->target_n) {
             return CEL_OK;
         }
 
-        if (waited >= limit)
+        if (spent >= limit)
             return outage ? CEL_ERR_REF_LOST : CEL_ERR_TIMEOUT;
         t->wait(t->bus, t->poll_cycles);
-        waited += t->poll_cycles;
+        spent += t->poll_cycles;
         t->waited += t->poll_cycles;
     }
 }

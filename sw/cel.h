@@ -70,6 +70,7 @@ typedef struct cel {
     void *bus;
     uint32_t pclk_mhz;      /* bus cycles a microsecond */
     uint32_t poll_cycles;   /* bus cycles between status reads */
+    uint32_t access_cycles; /* bus cycles of one register read or write */
 
     /* LOOP SETTINGS */
     uint8_t kp;             /* until lock */
@@ -81,6 +82,7 @@ typedef struct cel {
 
     /* STATE */
     uint8_t target_n;
+    uint8_t start_pending;  /* cel_init has run, enable waits for a target */
     uint32_t ref_outages;   /* reference losses met by cel_wait_lock */
     uint64_t waited;        /* bus cycles spent in waits */
 } cel_t;

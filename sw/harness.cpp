@@ -243,14 +243,15 @@ int main(int argc, char **argv)
     cel_attach(&t, bus_read, bus_write, bus_wait, nullptr, static_cast<uint32_t>(pclk_mhz));
     int result = bringup_main(&t);
 
-    std::printf("harness: %lu reads, %lu writes, %lu bus errors, %lu pin changes, finished at %.3f us\n",
-                reads, writes, bus_errors, static_cast<unsigned long>(pin_lines), now_us());
+    unsigned long model_errors = model->error_count;
+    std::printf("harness: %lu reads, %lu writes, %lu bus errors, %lu pin changes, %lu model errors, finished at %.3f us\n",
+                reads, writes, bus_errors, static_cast<unsigned long>(pin_lines), model_errors, now_us());
     bool outage_missed = outage_after_us >= 0.0 && (!outage_armed || context->time() < outage_end);
     if (outage_missed)
         std::printf("harness: the program ended before the reference outage was over\n");
     model->final();
     std::fflush(stdout);
-    if (bus_errors != 0 || outage_missed)
+    if (bus_errors != 0 || outage_missed || model_errors != 0)
         return 1;
     return result != 0 ? 1 : 0;
 }

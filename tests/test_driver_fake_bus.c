@@ -17,6 +17,7 @@ struct fake_bus {
     int write_count;
     int read_count;
     uint64_t waited;
+    uint64_t cycles;                       /* bus cycles of accesses and waits, two an access */
     int refuse_target;
     uint32_t status_script[SCRIPT_SIZE];   /* STATUS words read in turn, the last one repeats */
     int status_length;
@@ -28,6 +29,7 @@ static uint32_t fake_read(void *bus, uint32_t offset)
     struct fake_bus *fake = bus;
 
     fake->read_count++;
+    fake->cycles += 2u;
     if (offset == CEL_STATUS && fake->status_length > 0) {
         uint32_t word = fake->status_script[fake->status_index];
         if (fake->status_index < fake->status_length - 1)
@@ -46,6 +48,7 @@ static void fake_write(void *bus, uint32_t offset, uint32_t value)
         fake->writes[fake->write_count].value = value;
     }
     fake->write_count++;
+    fake->cycles += 2u;
     if (offset == CEL_STATUS)
         return;
     if (offset == CEL_TARGET && (fake->refuse_target || value < CEL_N_MIN || value > CEL_N_MAX)) {
@@ -60,6 +63,7 @@ static void fake_wait(void *bus, uint32_t cycles)
     struct fake_bus *fake = bus;
 
     fake->waited += cycles;
+    fake->cycles += cycles;
 }
 
 static void setup(cel_t *t, struct fake_bus *fake)
@@ -107,9 +111,10 @@ static void init_sequence(void)
     CHECK(fake.writes[1].offset == CEL_TRACK && fake.writes[1].value == 1u);
     CHECK(fake.writes[2].offset == CEL_LOCK && fake.writes[2].value == 64u);
     CHECK(fake.writes[3].offset == CEL_STATUS && fake.writes[3].value == 0x6u);
-    CHECK(fake.writes[4].offset == CEL_CONTROL && fake.writes[4].value == 0x5u);
+    CHECK(fake.writes[4].offset == CEL_CONTROL && fake.writes[4].value == 0x4u);
     CHECK(fake.waited == 0u);
     CHECK(t.target_n == 12);
+    CHECK(t.start_pending == 1);
 }
 
 static void init_restart(void)
@@ -124,7 +129,8 @@ static void init_restart(void)
     CHECK(fake.writes[0].offset == CEL_CONTROL && fake.writes[0].value == 0u);
     CHECK(fake.waited == 100u);
     CHECK(fake.writes[1].offset == CEL_GAIN);
-    CHECK(fake.writes[5].offset == CEL_CONTROL && fake.writes[5].value == 0x5u);
+    CHECK(fake.writes[5].offset == CEL_CONTROL && fake.writes[5].value == 0x4u);
+    CHECK(t.start_pending == 1);
 }
 
 static void init_settings(void)
@@ -143,7 +149,9 @@ static void init_settings(void)
     CHECK(fake.writes[0].value == 0x003CA503u);
     CHECK(fake.writes[1].value == 2u);
     CHECK(fake.writes[2].value == 255u);
-    CHECK(fake.writes[4].value == 0x1u);
+    CHECK(fake.writes[4].value == 0x0u);
+    CHECK(cel_set_target(&t, 9, CEL_SLEW_1US) == CEL_OK);
+    CHECK(fake.writes[7].offset == CEL_CONTROL && fake.writes[7].value == 0x1u);
 }
 
 static void init_bad_values(void)
@@ -171,6 +179,132 @@ static void init_bad_values(void)
     CHECK(cel_init(&t) == CEL_ERR_VALUE);
     CHECK(fake.write_count == 0 && fake.read_count == 0);
     CHECK(cel_init(NULL) == CEL_ERR_VALUE);
+}
+
+static void start_at_first_target(void)
+{
+    cel_t t;
+    struct fake_bus fake;
+
+    setup(&t, &fake);
+    CHECK(cel_init(&t) == CEL_OK);
+    CHECK(cel_set_target(&t, 16, CEL_SLEW_1US) == CEL_OK);
+    CHECK(fake.write_count == 8);
+    CHECK(fake.writes[5].offset == CEL_SLEW && fake.writes[5].value == 250u);
+    CHECK(fake.writes[6].offset == CEL_TARGET && fake.writes[6].value == 16u);
+    CHECK(fake.writes[7].offset == CEL_CONTROL && fake.writes[7].value == 0x5u);
+    CHECK(t.start_pending == 0 && t.target_n == 16);
+
+    /* a second target is a ramp, or a restart while the search runs */
+    CHECK(cel_set_target(&t, 12, CEL_SLEW_2US) == CEL_OK);
+    CHECK(fake.write_count == 10);
+    CHECK(fake.writes[9].offset == CEL_TARGET && fake.writes[9].value == 12u);
+
+    /* without cel_init a target never starts the block */
+    setup(&t, &fake);
+    CHECK(cel_set_target(&t, 16, CEL_SLEW_1US) == CEL_OK);
+    CHECK(fake.write_count == 2 && fake.registers[CEL_CONTROL >> 2] == 0u);
+}
+
+static void start_in_wait_lock(void)
+{
+    const uint32_t words[] = {n_now(12), CEL_STATUS_LOCKED | n_now(12)};
+    cel_t t;
+    struct fake_bus fake;
+
+    setup(&t, &fake);
+    fake.registers[CEL_TARGET >> 2] = 12;
+    CHECK(cel_init(&t) == CEL_OK);
+    script(&fake, words, 2);
+    CHECK(cel_wait_lock(&t, 4000) == CEL_OK);
+    CHECK(fake.write_count == 6);
+    CHECK(fake.writes[5].offset == CEL_CONTROL && fake.writes[5].value == 0x5u);
+    CHECK(t.start_pending == 0 && t.target_n == 12);
+
+    /* the next wait does not start it again */
+    CHECK(cel_wait_lock(&t, 4000) == CEL_OK);
+    CHECK(fake.write_count == 6);
+}
+
+static void start_after_set_target_before_init(void)
+{
+    cel_t t;
+    struct fake_bus fake;
+
+    setup(&t, &fake);
+    CHECK(cel_set_target(&t, 14, CEL_SLEW_1US) == CEL_OK);
+    CHECK(cel_init(&t) == CEL_OK);
+    CHECK(t.target_n == 14);
+    CHECK(cel_wait_lock(&t, 1) == CEL_ERR_TIMEOUT);
+    CHECK(fake.writes[7].offset == CEL_CONTROL && fake.writes[7].value == 0x5u);
+    CHECK(fake.registers[CEL_TARGET >> 2] == 14u);
+}
+
+static void reinit_while_running(void)
+{
+    cel_t t;
+    struct fake_bus fake;
+    int index;
+
+    setup(&t, &fake);
+    CHECK(cel_init(&t) == CEL_OK);
+    CHECK(cel_set_target(&t, 16, CEL_SLEW_1US) == CEL_OK);
+    CHECK(fake.registers[CEL_CONTROL >> 2] == 0x5u);
+
+    /* stopped, left disabled until the next target */
+    CHECK(cel_init(&t) == CEL_OK);
+    CHECK(fake.writes[8].offset == CEL_CONTROL && fake.writes[8].value == 0u);
+    CHECK(fake.waited == 100u);
+    CHECK(fake.registers[CEL_CONTROL >> 2] == 0x4u);
+    CHECK(t.target_n == 16 && t.start_pending == 1);
+    CHECK(cel_set_target(&t, 8, CEL_SLEW_1US) == CEL_OK);
+    for (index = 9; index < fake.write_count - 1; index++)
+        CHECK(!(fake.writes[index].offset == CEL_CONTROL && (fake.writes[index].value & CEL_CONTROL_ENABLE)));
+    CHECK(fake.writes[fake.write_count - 2].offset == CEL_TARGET);
+    CHECK(fake.writes[fake.write_count - 1].offset == CEL_CONTROL
+          && fake.writes[fake.write_count - 1].value == 0x5u);
+}
+
+static void refused_target_does_not_start(void)
+{
+    cel_t t;
+    struct fake_bus fake;
+
+    setup(&t, &fake);
+    CHECK(cel_init(&t) == CEL_OK);
+    fake.refuse_target = 1;
+    CHECK(cel_set_target(&t, 16, CEL_SLEW_1US) == CEL_ERR_REFUSED);
+    CHECK(fake.registers[CEL_CONTROL >> 2] == 0x4u);
+    CHECK(t.start_pending == 1);
+}
+
+static void wait_lock_timeout_in_bus_time(void)
+{
+    const uint32_t words[] = {n_now(16)};
+    cel_t t;
+    struct fake_bus fake;
+
+    setup(&t, &fake);
+    t.target_n = 16;
+    script(&fake, words, 1);
+    CHECK(cel_wait_lock(&t, 400) == CEL_ERR_TIMEOUT);
+    CHECK(fake.cycles >= 400u * 100u && fake.cycles <= 400u * 100u + 2u + t.poll_cycles);
+
+    /* a start made by the wait counts too */
+    setup(&t, &fake);
+    CHECK(cel_init(&t) == CEL_OK);
+    script(&fake, words, 1);
+    fake.cycles = 0;
+    CHECK(cel_wait_lock(&t, 10) == CEL_ERR_TIMEOUT);
+    CHECK(fake.cycles >= 10u * 100u && fake.cycles <= 10u * 100u + 2u + t.poll_cycles);
+
+    /* a slower bus leaves less of the timeout to the waits */
+    setup(&t, &fake);
+    t.target_n = 16;
+    t.access_cycles = 12;
+    script(&fake, words, 1);
+    CHECK(cel_wait_lock(&t, 40) == CEL_ERR_TIMEOUT);
+    CHECK(fake.waited > 40u * 100u * 4u / 10u && fake.waited < 40u * 100u * 5u / 10u);
 }
 
 static void target_sequence(void)
@@ -259,7 +393,7 @@ static void wait_lock_timeout(void)
     t.target_n = 16;
     script(&fake, words, 1);
     CHECK(cel_wait_lock(&t, 40) == CEL_ERR_TIMEOUT);
-    CHECK(fake.waited >= 40u * 100u && fake.waited < 40u * 100u + t.poll_cycles);
+    CHECK(fake.cycles >= 40u * 100u && fake.cycles < 40u * 100u + 2u + t.poll_cycles);
     CHECK(t.waited == fake.waited);
 }
 
@@ -364,12 +498,18 @@ static const struct test_case cases[] = {
     {"init_restart", init_restart},
     {"init_settings", init_settings},
     {"init_bad_values", init_bad_values},
+    {"start_at_first_target", start_at_first_target},
+    {"start_in_wait_lock", start_in_wait_lock},
+    {"start_after_set_target_before_init", start_after_set_target_before_init},
+    {"reinit_while_running", reinit_while_running},
+    {"refused_target_does_not_start", refused_target_does_not_start},
     {"target_sequence", target_sequence},
     {"target_bad_values", target_bad_values},
     {"target_refused", target_refused},
     {"wait_lock_at_target", wait_lock_at_target},
     {"wait_lock_ignores_lock_at_old_n", wait_lock_ignores_lock_at_old_n},
     {"wait_lock_timeout", wait_lock_timeout},
+    {"wait_lock_timeout_in_bus_time", wait_lock_timeout_in_bus_time},
     {"wait_lock_cal_fail", wait_lock_cal_fail},
     {"wait_lock_ref_lost", wait_lock_ref_lost},
     {"wait_lock_not_while_reference_missing", wait_lock_not_while_reference_missing},

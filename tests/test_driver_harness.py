@@ -46,6 +46,22 @@ def test_probe_reads_reset_values_and_locks(probe):
     assert pin < seen < pin + 0.3
 
 
+def test_wait_lock_timeout_is_bus_time(probe):
+    """cel_wait_lock(20) on the harness's bus, whose reads take two pclk cycles, ends within 1 % of 20 us."""
+    program, result = probe
+    assert result.returncode == 0, result.stdout + result.stderr
+    took = times(r"cel_wait_lock 16 +timeout +at +\d+\.\d+ us, took +(\d+\.\d+) us", result.stdout)
+    assert len(took) == 1, result.stdout
+    assert 20.0 <= took[0] <= 20.2
+
+
+def test_model_errors_fail_the_harness(probe):
+    program, _ = probe
+    result = subprocess.run([str(program), "+report_error"], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "1 model errors" in result.stdout
+
+
 def test_outage_follows_the_target_write(probe):
     program, _ = probe
     result = subprocess.run([str(program), "+refloss_after_us=0.1", "+refloss_us=0.2"],

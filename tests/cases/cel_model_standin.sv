@@ -14,7 +14,8 @@ module cel_model (
   output logic        pslverr,
   output logic        clk_out,
   output logic        lock,
-  output logic        ref_lost
+  output logic        ref_lost,
+  output int unsigned error_count
 );
 
   logic       ref_clk = 1'b0;
@@ -28,7 +29,13 @@ module cel_model (
   logic       gate_en;
   logic       rstb;
 
-  initial if ($test$plusargs("report_error")) $display("cel_model error at 0.000 ns: asked for by the test");
+  initial begin
+    error_count = 0;
+    if ($test$plusargs("report_error")) begin
+      $display("cel_model error at 0.000 ns: asked for by the test");
+      error_count = 1;
+    end
+  end
 
   // CLOCKS
   always begin

@@ -2,6 +2,8 @@
 
 The loop logic has a small APB register block clocked by pclk. Every register is a 32-bit word at a word-aligned byte offset, and the low two address bits are ignored. Unused bits read as 0 and writes to them are dropped.
 
+The bus timings in this project assume a pclk of 100 MHz, the bring-up harness's default. A transfer takes a setup and an access cycle with no wait states (20 ns), and the model's testbench makes its transfers the same way.
+
 Control fields reach the fb domain through a request and acknowledge handshake. Writes never stall the bus. After a write to CONTROL, TARGET, SLEW, GAIN, LOCK, SHIFT, CODE or TRACK the whole set of control fields crosses as soon as the handshake is free, so a burst of writes arrives in at most two crossings of a few fb cycles each. The fields take effect only while fb runs. Status comes back through two-flop synchronisers, and CODE and n_now are copied as one word by a second handshake, so they trail the loop by a few cycles.
 
 ## Map

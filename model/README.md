@@ -11,10 +11,11 @@ The model in this folder times every edge of the loop in real numbers and runs t
 | cel_model_mmd | Counts DCO rising edges. N is taken one ck period before a cycle ends, fb rises `mmd_delay_ps` after the ck edge that starts a cycle and stays high for two ck periods. |
 | cel_model_pfd | Edge latches on ref and fb. The later edge decides: pbb goes high `pfd_delay_ps` later when fb came more than `pfd_offset_ps` after ref, and the latches clear `pfd_clear_ps` after the later edge. A second edge of one input while its latch is set toggles its slip output. rstb low clears everything. |
 | cel_model_outdiv | Divide by two on ck rising edges, gated by gate_en through two flops on the falling edge of the divided clock, reset at power-on only. |
-| cel_model_checks | Counts errors in `cel_model_pkg::errors` and prints each one. |
+| cel_model_checks | Counts errors in `cel_model_pkg::errors` and prints each one. `cel_model` puts the count out on `error_count`, from which the bring-up harness fails its run. |
 
-The assertions are:
-- no clk_out period below `period_bound_ps` while `period_held` is set (both in `cel_model_pkg`, set by a testbench);
+The assertions are armed in every run of `cel_model`, the script testbench and the bring-up harness alike. They are:
+- from the first lock after the loop closes until it opens again, no clk_out period below 97 % of 2 T_ref / N, where N is the higher of the last ramp step's two values for 256 fb cycles after the step and the present N after that;
+- no clk_out period below `period_bound_ps` while `period_held` is set (both in `cel_model_pkg`, set by a testbench for a bound of its own);
 - no unknown value on the logic's outputs from the fifth fb edge after reset release;
 - kp is 0 while the loop is open (rstb low for more than one fb cycle) and from the cycle after ref_lost rises;
 - ref_lost rises only while a reference edge is overdue or within 16 reference periods of a gap in the reference.
@@ -50,6 +51,7 @@ kp_weight, pfd_delay_ps and mmd_delay_ps must be given; the other scalars defaul
 |---|---|
 | +params=FILE | parameter file (required) |
 | +seed=N | seed of the DCO noise (1 if not given) |
+| +dco_scale=X | multiplies the DCO table by X from the start (1 if not given) |
 | +ref_step_ps=X, +ref_step_cycle=K | the reference is X ps late from cycle K on |
 | +ref_lead_ps=X | synchronous start: when rstb first rises the reference is moved so that its next edge reaches cel_pfd X ps ahead of the next fb edge, and the reference cycles count from there |
 | +ref_pm_ps=A, +ref_pm_mhz=F | sinusoidal phase modulation of the reference, amplitude A ps at F MHz |
@@ -80,4 +82,4 @@ Trace lines, times in ps:
 | D t addr data | APB read |
 | W t addr data refused | APB write answered with pslverr |
 
-The bench pulls rst_n low at 1 ps, so Icarus and Verilator both see a reset edge, and releases it at 20 ns. Verilator starts every variable at 0 where Icarus starts it unknown, so the DCO's first edges, and the phase at which the loop closes, differ between the two.
+The bench pulls rst_n low at 1 ps, so Icarus and Verilator both see a reset edge, and releases it at 20 ns. Its pclk runs at 100 MHz with falling edges at whole multiples of 10 ns, and every read and write starts at the next falling edge and takes a setup and an access cycle, as in the bring-up harness, so back-to-back transfers are 20 ns apart and a D line carries the time of the access phase. The bus moves by delays alone, because a bus signal changed on the rising edge that the register block samples races the block in Verilator (a write was taken with the next transfer's data). Verilator starts every variable at 0 where Icarus starts it unknown, so the DCO's first edges, and the phase at which the loop closes, differ between the two.
