@@ -26,10 +26,19 @@ RESET_RELEASE = 20e-9
 OPEN_NS = 400.0            # preset held with the loop open before a manual start
 
 # REGISTERS
-CONTROL, TARGET, SLEW, GAIN, LOCK, SHIFT, CODE, STATUS = range(0, 0x20, 4)
-ENABLE, MANUAL = 1, 2
+CONTROL, TARGET, SLEW, GAIN, LOCK, SHIFT, CODE, STATUS, TRACK = range(0, 0x24, 4)
+ENABLE, MANUAL, GATE_MODE = 1, 2, 4
+LOCKED, CAL_FAIL, REF_LOST, REF_LOST_NOW = 0x1, 0x10, 0x4, 0x40
 SLEW_1US = 250
 RESET_GAINS = {"kp": 3, "ki": 16, "kf": 12}
+RESET_KP_TRACK = 1
+RESET_LOCK_WINDOW = 64
+
+# BUS
+PCLK_MHZ = 100
+ACCESS_CYCLES = 2          # setup and access cycle of one transfer
+POLL_CYCLES = 10           # cel_attach's poll_cycles at 100 MHz
+PROGRAM_START_NS = RESET_RELEASE * 1e9 + 16 * 1000 / PCLK_MHZ   # the harness calls the program 16 cycles after reset
 
 # LIMITS OF THE SPECIFICATION AND CASES
 RAMP_MIN_PCT = 97.0
@@ -267,6 +276,10 @@ class Runner:
 
 def write(at_ns, address, data):
     return f"{at_ns:.3f} write {address:02x} {data:x}"
+
+
+def read(at_ns, address):
+    return f"{at_ns:.3f} read {address:02x}"
 
 
 def gain_word(kp, ki, kf):
@@ -507,6 +520,214 @@ def manual_start(params, n, at_ns=25.0, gains=None, lock_window=None, band=None,
         lines.append(write(at_ns, LOCK, lock_window))
     # The preset drives the DCO while the loop is open, so it is settled when the loop closes.
     return lines + [write(at_ns, CONTROL, MANUAL), write(at_ns + OPEN_NS, CONTROL, ENABLE | MANUAL)]
+
+
+# DRIVER ORDER
+# The model's testbench replays the bus transfers that sw/cel.c makes, cycle for cycle at 100 MHz, rather than running
+# the driver through the bring-up harness: the harness writes no edge trace and would need a second Verilator build
+# at every corner. tests/test_model_driver_order.py holds driver_accesses to the transfers of the compiled driver.
+
+def driver_accesses(n, delay_cycles, wait_us, gate_mode=True):
+    """(bus cycle, "read" or "write", address, data) of cel_init on a block out of reset, delay_cycles of waiting,
+    cel_set_target(n, CEL_SLEW_1US) and cel_wait_lock(wait_us) that never sees lock, cycles counted from the first."""
+    accesses = []
+    cycle = 0
+
+    def access(kind, address, data=0):
+        nonlocal cycle
+        accesses.append((cycle, kind, address, data))
+        cycle += ACCESS_CYCLES
+
+    gate = GATE_MODE if gate_mode else 0
+
+    # cel_init
+    access("read", TARGET)
+    access("read", CONTROL)
+    access("write", GAIN, gain_word(RESET_GAINS["kp"], RESET_GAINS["ki"], RESET_GAINS["kf"]))
+    access("write", TRACK, RESET_KP_TRACK)
+    access("write", LOCK, RESET_LOCK_WINDOW)
+    access("write", STATUS, 0x6)
+    access("write", CONTROL, gate)
+    access("read", CONTROL)
+    cycle += delay_cycles
+
+    # cel_set_target
+    access("write", SLEW, SLEW_1US)
+    access("write", TARGET, n)
+    access("read", STATUS)
+    access("read", TARGET)
+    access("write", CONTROL, ENABLE | gate)
+    access("read", CONTROL)
+
+    # cel_wait_lock
+    limit = wait_us * PCLK_MHZ
+    spent = 0
+    while True:
+        access("read", STATUS)
+        spent += ACCESS_CYCLES
+        if spent >= limit:
+            return accesses
+        cycle += POLL_CYCLES
+        spent += POLL_CYCLES
+
+
+def driver_script(n, delay_cycles, run_us, gate_mode=True):
+    """The model testbench's script of driver_accesses from the harness's program start, polling to run_us after
+    it. Each transfer is given a quarter cycle before the falling edge at which the testbench starts it."""
+    script = []
+    for cycle, kind, address, data in driver_accesses(n, delay_cycles, run_us, gate_mode):
+        if (cycle + ACCESS_CYCLES) * 1000 / PCLK_MHZ > run_us * 1000:
+            break
+        at = PROGRAM_START_NS + (cycle - 0.25) * 1000 / PCLK_MHZ
+        script.append(write(at, address, data) if kind == "write" else read(at, address))
+    script.append(f"{PROGRAM_START_NS + run_us * 1000:.3f} end")
+    return script
+
+
+def enable_time(n, delay_cycles):
+    """Time of the access cycle of cel_set_target's CONTROL write, which starts the search, s."""
+    accesses = driver_accesses(n, delay_cycles, 0)
+    cycle = [cycle for cycle, kind, address, data in accesses if kind == "write" and address == CONTROL
+             and data & ENABLE][0]
+    return (PROGRAM_START_NS + (cycle + 1.5) * 1000 / PCLK_MHZ) * 1e-9
+
+
+def wait_lock_result(reads, target, after):
+    """What cel_wait_lock returns from the STATUS words read after the time after, and when: ("ok" | "calibration
+    failed" | "timeout", time of the deciding read or of the last read)."""
+    words = [(at, data) for at, address, data in reads if address == STATUS and at > after]
+    if not words:
+        raise ValueError("no STATUS read after the start")
+    for at, data in words:
+        if data & CAL_FAIL:
+            return "calibration failed", at
+        if data & (REF_LOST | REF_LOST_NOW):
+            continue
+        if data & LOCKED and (data >> 8) & 0x1F == target:
+            return "ok", at
+    return "timeout", words[-1][0]
+
+
+DRIVER_DELAYS = (3, 20, 40, 60)      # pclk cycles from cel_init to cel_set_target
+DRIVER_TARGETS = (8, 12, 16)
+
+
+def driver_start(runner, name, n, delay_cycles, run_us, plusargs=(), prefix=()):
+    return runner.run(name, list(prefix) + driver_script(n, delay_cycles, run_us), list(plusargs))
+
+
+def case_driver_order(runner, name="case_driver_order", run_us=4.5):
+    """cel_init, then cel_set_target(N) a number of pclk cycles later, as the driver makes them: lock, holding
+    within 10 ps, must come within the cold-start time of the first driver call."""
+    start = PROGRAM_START_NS * 1e-9
+    times, misses, waits = [], [], []
+    for n in DRIVER_TARGETS:
+        for delay in DRIVER_DELAYS:
+            trace = driver_start(runner, f"{name}_{n}_{delay}", n, delay, run_us)
+            label = f"N {n}, target {delay} cycles after cel_init"
+            if trace.error_count:
+                misses.append(f"{label}: {model_errors(trace)}")
+            time = lock_time(trace.ref, trace.fb, trace.state["lock"], start)
+            if time is None:
+                misses.append(f"{label}: no lock that holds within 10 ps in {run_us:g} us")
+                continue
+            times.append((time * 1e6, n, delay))
+            result, at = wait_lock_result(trace.reads, n, enable_time(n, delay))
+            waits.append((at - start) * 1e6 if result == "ok" else math.inf)
+            if result != "ok":
+                misses.append(f"{label}: cel_wait_lock would return {result}")
+    if not times:
+        return Case(name, False, "; ".join(misses))
+    worst = max(times)
+    if worst[0] > COLD_LOCK_US:
+        misses.append(f"N {worst[1]}, target {worst[2]} cycles after cel_init: locked {worst[0]:.3f} us after"
+                      f" the first call, over {COLD_LOCK_US:g} us")
+    passed = not misses and len(times) == len(DRIVER_TARGETS) * len(DRIVER_DELAYS)
+    note = (f"{len(times)} starts, slowest N {worst[1]} with the target {worst[2]} cycles after cel_init, timed from"
+            f" the first call ({PROGRAM_START_NS - RESET_RELEASE * 1e9:.0f} ns after reset release);"
+            f" cel_wait_lock sees lock {max(waits):.3f} us after it at the latest")
+    return Case(name, passed, "; ".join([note] + misses), {"cold_lock_us": worst[0]})
+
+
+def gate_periods(out, lock_at, n):
+    """Output edges before lock_at, and the shortest period from the first output edge as a share of 2 T_ref / N."""
+    out = np.asarray(out, dtype=float)
+    if out.size < 2:
+        raise ValueError("fewer than two output edges")
+    early = int(np.count_nonzero(out < lock_at))
+    return early, float(np.diff(out).min() / (2 * T_REF / n) * 100)
+
+
+def gate_periods_after(out, lock_at, n):
+    """The shortest period that ends after lock_at as a share of 2 T_ref / N."""
+    out = np.asarray(out, dtype=float)
+    late = out[np.searchsorted(out, lock_at) - 1:] if np.any(out < lock_at) else out[out >= lock_at]
+    if late.size < 2:
+        raise ValueError("fewer than two output edges after lock")
+    return float(np.diff(late).min() / (2 * T_REF / n) * 100)
+
+
+def case_driver_gate(runner, name="case_driver_gate", delay_cycles=20, run_us=6.0):
+    """The driver's start with gate_mode 1: no output edge from reset release until lock, and no output period
+    from the first edge on below 97 % of the settled period at the target."""
+    shortest, after_lock, notes = [], [], []
+    edges_before = 0
+    for n in DRIVER_TARGETS:
+        trace = driver_start(runner, f"{name}_{n}", n, delay_cycles, run_us)
+        rise = lock_rise(trace)
+        if rise is None:
+            notes.append(f"N {n}: no lock in {run_us:g} us")
+            continue
+        early, share = gate_periods(trace.out, rise, n)
+        edges_before += early
+        shortest.append((share, n))
+        after_lock.append(gate_periods_after(trace.out, rise, n))
+        if early:
+            started = int(np.count_nonzero(trace.out < enable_time(n, delay_cycles)))
+            notes.append(f"N {n}: {early} output edges before lock ({started} before the enabling write), the first"
+                         f" {(trace.out[0] - RESET_RELEASE) * 1e6:.3f} us after reset release, the last"
+                         f" {(trace.out[early - 1] - RESET_RELEASE) * 1e6:.3f} us after it")
+        if share < RAMP_MIN_PCT:
+            notes.append(f"N {n}: shortest period {share:.2f} % of the settled one")
+        if trace.error_count:
+            notes.append(f"N {n}: {model_errors(trace)}")
+    if not shortest:
+        return Case(name, False, "; ".join(notes))
+    worst = min(shortest)
+    passed = not notes and len(shortest) == len(DRIVER_TARGETS)
+    summary = f"shortest period at N {worst[1]}, from the first output edge"
+    return Case(name, passed, "; ".join([summary] + notes),
+                {"gate_min_period_pct": worst[0], "gate_min_period_after_lock_pct": min(after_lock),
+                 "gate_edges_before_lock": float(edges_before)})
+
+
+def case_unreachable_target(runner, name="case_unreachable_target", delay_cycles=20, run_us=4.0):
+    """The DCO scaled so that band 15 at fine 255 lies 3 % below 4 GHz, and the driver's start at N = 16: cal_fail
+    within the cold-start time of the first call, so that cel_wait_lock returns the calibration failure."""
+    params = runner.params
+    n = 16
+    scale = 0.97 * n / T_REF / params.freq(15, 255)
+    trace = driver_start(runner, name, n, delay_cycles, run_us, prefix=[f"0 scale {scale:.6f} 0"])
+    start = PROGRAM_START_NS * 1e-9
+    result, at = wait_lock_result(trace.reads, n, enable_time(n, delay_cycles))
+    notes = []
+    figures = {}
+    if result == "calibration failed":
+        figures["cal_fail_us"] = (at - start) * 1e6
+        if figures["cal_fail_us"] > COLD_LOCK_US:
+            notes.append(f"cal_fail read {figures['cal_fail_us']:.3f} us after the first call, over {COLD_LOCK_US:g} us")
+    else:
+        notes.append(f"cel_wait_lock would return {result} (no cal_fail read in {run_us:g} us)")
+    if np.any(trace.state["lock"] == 1):
+        notes.append("lock set")
+    late = trace.out[trace.out > enable_time(n, delay_cycles)]
+    if late.size:
+        notes.append(f"{late.size} output edges after the start")
+    if trace.error_count:
+        notes.append(model_errors(trace))
+    passed = not notes
+    summary = f"DCO x{scale:.4f}, cel_wait_lock would return {result}, timed from the first call"
+    return Case(name, passed, "; ".join([summary] + notes), figures)
 
 
 def lock_rise(trace):
@@ -910,7 +1131,10 @@ def case_plan(runner):
             (case_single_missing_edge, "case_single_missing_edge", {}),
             (case_band_edges, "case_band_edges", {}),
             (case_band_shuttle, "case_band_shuttle", {}),
-            (case_phase_step, "case_phase_step", {})]
+            (case_phase_step, "case_phase_step", {}),
+            (case_driver_order, "case_driver_order", {}),
+            (case_driver_gate, "case_driver_gate", {}),
+            (case_unreachable_target, "case_unreachable_target", {})]
     if runner.params.noise:
         plan += [(case_bandwidth, "case_bandwidth", {}), (case_jitter, "case_jitter", {})]
     return plan
@@ -936,7 +1160,7 @@ def case_rows(runner, cases):
         figures.setdefault(case.name, case.figures)
     rows = {"ramp_min_period_pct": figures["case_ramp"].get("ramp_min_period_pct")}
     cold = [figures[name].get("cold_lock_us")
-            for name in ("case_cold_lock", "case_cold_lock_dco_high", "case_cold_lock_spread")]
+            for name in ("case_cold_lock", "case_cold_lock_dco_high", "case_cold_lock_spread", "case_driver_order")]
     rows["cold_lock_us"] = None if None in cold else max(cold)
     rows["refloss_flag_cycles"] = figures["case_refloss"].get("refloss_flag_cycles")
     rows["refloss_hold_pct"] = figures["case_refloss"].get("refloss_hold_pct")

@@ -151,10 +151,11 @@ def test_side_by_side_fit_matches_the_serial_one(monkeypatch):
 def test_side_by_side_cases_keep_the_plan_order(monkeypatch):
     def case(runner, name, delay):
         time.sleep(delay)
-        return model.Case(name, True, "ok", {"cold_lock_us": delay} if "cold" in name else {})
+        return model.Case(name, True, "ok", {"cold_lock_us": delay} if "cold" in name or "driver" in name else {})
 
     plan = [(case, name, {"delay": 0.002 * (8 - index)}) for index, name in enumerate(
-        ["case_ramp", "case_cold_lock", "case_cold_lock_dco_high", "case_cold_lock_spread", "case_refloss"])]
+        ["case_driver_order", "case_ramp", "case_cold_lock", "case_cold_lock_dco_high", "case_cold_lock_spread",
+         "case_refloss"])]
     monkeypatch.setattr(model, "case_plan", lambda runner: plan)
 
     class Runner:
@@ -163,7 +164,7 @@ def test_side_by_side_cases_keep_the_plan_order(monkeypatch):
     with spice.pool() as pool:
         cases, rows = model.run_cases_side_by_side(Runner(), pool)
     assert [case.name for case in cases] == [name for _, name, _ in plan]
-    assert rows["cold_lock_us"] == pytest.approx(0.014)
+    assert rows["cold_lock_us"] == pytest.approx(0.016)
     assert rows["ramp_min_period_pct"] is None
 
 

@@ -1,0 +1,134 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from celbench import model
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+NS = 1e-9
+PS = 1e-12
+
+
+@pytest.fixture(scope="module")
+def driver_log(tmp_path_factory):
+    if shutil.which("gcc") is None:
+        pytest.fail("gcc is not installed")
+    program = tmp_path_factory.mktemp("driver_log") / "driver_log"
+    result = subprocess.run(["gcc", "-std=c11", "-Wall", "-Wextra", "-Werror", "-O1", f"-I{ROOT / 'sw'}",
+                             str(ROOT / "sw" / "cel.c"), str(CASES / "driver_log.c"), "-o", str(program)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return program
+
+
+def logged(program, n, delay, wait_us):
+    result = subprocess.run([str(program), str(n), str(delay), str(wait_us)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout
+    accesses = []
+    for line in result.stdout.splitlines():
+        cycle, kind, offset, value = line.split()
+        accesses.append((int(cycle), kind, int(offset), int(value)))
+    return accesses
+
+
+@pytest.mark.parametrize("n, delay, wait_us", [(16, 20, 1), (8, 3, 2), (12, 60, 1)])
+def test_driver_accesses_follow_the_driver(driver_log, n, delay, wait_us):
+    assert model.driver_accesses(n, delay, wait_us) == logged(driver_log, n, delay, wait_us)
+
+
+def test_enable_follows_the_target_write():
+    accesses = model.driver_accesses(12, 20, 0)
+    kinds = [(kind, address, data) for _, kind, address, data in accesses]
+    assert kinds.index(("write", model.TARGET, 12)) < kinds.index(("write", model.CONTROL, 5))
+    assert ("write", model.CONTROL, 4) in kinds
+    # eight accesses of cel_init, 20 cycles, two writes: the enable's access edge falls 1.5 cycles into its transfer
+    assert model.enable_time(12, 20) == pytest.approx(model.PROGRAM_START_NS * NS + (16 + 20 + 8 + 1.5) * 10 * NS)
+
+
+def test_transfers_land_on_the_harness_bus_times(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed")
+    runner = model.Runner(tmp_path, CASES / "model_params_good.txt")
+    trace = runner.run("driver", model.driver_script(12, 3, 0.6))
+    reads = [(cycle, address) for cycle, kind, address, _ in model.driver_accesses(12, 3, 0.6)
+             if kind == "read" and cycle + 2 <= 60]
+    assert len(trace.reads) == len(reads) > 6
+    for (cycle, address), (at, read_address, _) in zip(reads, trace.reads):
+        assert read_address == address
+        # the testbench samples a read 1 ps into its access cycle
+        assert at == pytest.approx((model.PROGRAM_START_NS + cycle * 10 + 10) * NS + 1 * PS, abs=0.01 * PS)
+    words = {address: data for _, address, data in trace.reads}
+    assert words[model.TARGET] == 12 and words[model.CONTROL] == 5
+    assert trace.error_count == 0
+
+
+def status(n, *bits):
+    return (n << 8) | sum(bits)
+
+
+def test_wait_lock_result_known():
+    reads = [(1 * NS, model.STATUS, status(8)), (2 * NS, model.STATUS, status(16, model.LOCKED)),
+             (3 * NS, model.STATUS, status(16, model.LOCKED))]
+    assert model.wait_lock_result(reads, 16, 0.0) == ("ok", 2 * NS)
+    assert model.wait_lock_result(reads, 12, 0.0) == ("timeout", 3 * NS)
+    assert model.wait_lock_result(reads, 16, 2.5 * NS) == ("ok", 3 * NS)
+
+
+def test_wait_lock_result_takes_the_first_of_fail_and_lock_in_both_orders():
+    fail = status(16, model.CAL_FAIL)
+    lock = status(16, model.LOCKED)
+    assert model.wait_lock_result([(1 * NS, model.STATUS, fail), (2 * NS, model.STATUS, lock)], 16, 0.0) == (
+        "calibration failed", 1 * NS)
+    assert model.wait_lock_result([(1 * NS, model.STATUS, lock), (2 * NS, model.STATUS, fail)], 16, 0.0) == (
+        "ok", 1 * NS)
+
+
+def test_wait_lock_result_ignores_lock_with_the_reference_lost_and_other_registers():
+    reads = [(1 * NS, model.STATUS, status(16, model.LOCKED, model.REF_LOST)),
+             (2 * NS, model.STATUS, status(16, model.LOCKED, model.REF_LOST_NOW)),
+             (3 * NS, model.CONTROL, 0x5), (4 * NS, model.STATUS, status(16, model.LOCKED))]
+    assert model.wait_lock_result(reads, 16, 0.0) == ("ok", 4 * NS)
+
+
+def test_wait_lock_result_needs_a_read():
+    with pytest.raises(ValueError, match="no STATUS read"):
+        model.wait_lock_result([(1 * NS, model.CONTROL, 5)], 16, 0.0)
+    with pytest.raises(ValueError, match="no STATUS read"):
+        model.wait_lock_result([(1 * NS, model.STATUS, status(16, model.LOCKED))], 16, 2 * NS)
+
+
+def test_gate_periods_known():
+    # 1000 ps at N = 8 with one period of 960 ps
+    out = np.cumsum([1000.0] * 5 + [960.0] + [1000.0] * 5) * PS
+    early, share = model.gate_periods(out, out[3], 8)
+    assert early == 3
+    assert share == pytest.approx(96.0)
+    # the same edges judged at N = 16 are twice the settled period
+    assert model.gate_periods(out, 0.0, 16) == (0, pytest.approx(192.0))
+
+
+def test_gate_periods_finds_the_short_period_anywhere():
+    for index in (0, 5, 9):
+        periods = [1000.0] * 10
+        periods[index] = 900.0
+        out = np.cumsum([0.0] + periods) * PS
+        assert model.gate_periods(out, out[-1] + 1, 8) == (11, pytest.approx(90.0))
+
+
+def test_gate_periods_needs_two_edges():
+    with pytest.raises(ValueError, match="fewer than two"):
+        model.gate_periods(np.array([1 * NS]), 0.0, 8)
+
+
+def test_gate_periods_after_lock_include_the_period_across_it():
+    out = np.cumsum([0.0, 1000.0, 1000.0, 950.0, 1000.0, 1000.0]) * PS
+    # lock between the edges at 2000 and 2950 ps: the 950 ps period ends after it
+    assert model.gate_periods_after(out, 2500 * PS, 8) == pytest.approx(95.0)
+    assert model.gate_periods_after(out, 3500 * PS, 8) == pytest.approx(100.0)
+    assert model.gate_periods_after(out, -1 * NS, 8) == pytest.approx(95.0)
+    with pytest.raises(ValueError, match="after lock"):
+        model.gate_periods_after(out, 6 * NS, 8)
