@@ -38,3 +38,27 @@ An outage in the middle of the ramp (from 3.5 us after the ramp starts, for 2 us
 ## Simulators
 
 Verilator runs all cases in about 40 CPU seconds. Icarus is about fifteen times slower (2.3 minutes for the 10,000-cycle case alone). The figures agree between them except where the power-on state matters (Verilator starts every variable at 0), for example the slip count of the band-edge case.
+
+## Starts in the driver's order
+
+The model's testbench replays the bus transfers of `sw/cel.c` at 100 MHz from the bring-up harness's program start, 16 pclk cycles after reset release: cel_init's eight transfers, a wait of 3 to 60 pclk cycles, cel_set_target's six and then cel_wait_lock's polls. A test holds the replayed transfers to those of the compiled driver (`tests/test_model_driver_order.py`). We replay rather than run the driver through the harness because the harness writes no edge trace and would cost a second Verilator build at every corner. Lock in these starts is timed from the first driver call, because the time from reset release to that call belongs to the software that boots the tile, while the delay between cel_init and the target, which the driver's order used to turn into a second search, stays inside the figure.
+
+We met these failures on the way:
+
+- cel_init set enable at once, so a target written a few pclk cycles later arrived during the band search. The sequencer did not see it, a count window mixed two moduli, and the loop closed on a far band. The driver now leaves enable to the first accepted cel_set_target, or to cel_wait_lock when no target follows, and the logic also restarts the search on a TARGET write for software that writes the registers directly.
+- cel_wait_lock counted only its waits, so on the harness each 0.1 us poll cost 0.12 us of bus time and a timeout ran 20 % long. The timeout now counts the bus cycles of the wait's own transfers (`t.access_cycles`, 2 for APB without wait states), and a wait of 20 us on the harness ends between 20.0 and 20.2 us (`tests/test_driver_harness.py`).
+- The period assertion was armed only by the testbench's `bound` command, so no bring-up run could fail on a short period. `cel_model_checks` now holds every period from the first lock against 97 % of the settled period at the faster end of the last step, and the harness fails on the model's error count (`tests/cases/short_output_period.patch` shows a bring-up run failing on it).
+- The testbench changed the bus on the rising edge of pclk that the register block samples, and Verilator took a TARGET write with the data of the read that followed it (TARGET read back 0 after a write of 16). The testbench now moves the bus by delays from the falling edge, as the harness does.
+- gate_mode resets to 0, so the gate opens at reset release and stays open until cel_init's CONTROL write with gate_mode 1 has crossed. The tile gets the reset code's clock (band 8, fine 128) for about 0.32 us before the search, which at tt is 64.2 % of the settled period at N = 8. The fix belongs in the logic (a gate closed from reset release until the first start, or gate_mode reset to 1) and is not made yet. From the start on, the gate stays closed until lock.
+
+From `make model PARAMS=model/params_tt.txt` on revision a526618 (model, committed tt parameters):
+
+| case | result | figure |
+|---|---|---|
+| driver order, N = 8, 12, 16, target 3, 20, 40 and 60 cycles after cel_init | pass | slowest lock 2.61 us after the first call (N = 8, 60 cycles), cel_wait_lock sees it by 2.72 us |
+| gate, N = 8, 12, 16, target 20 cycles after cel_init | fail | 496 output edges before lock, all before the start; shortest period 64.2 % (N = 8), 99.93 % after lock |
+| unreachable target, DCO x0.6818, N = 16 | pass | cal_fail read 2.05 us after the first call, so cel_wait_lock returns CEL_ERR_CAL_FAIL |
+
+The compiled driver returns CEL_ERR_CAL_FAIL on the same start through the bring-up harness (`make bringup PROG=coldlock` with `+dco_scale`, in `tests/test_driver_bringup.py`).
+
+Moving the testbench's bus to 100 MHz and the harness's timing alone moved case_bandwidth at tt from 10.5 to 12.4 MHz and case_jitter from 0.92 to 0.74 ps (the same command on 12e656e and on a526618), because the loop closes at another phase and the noise draws fall on other edges. One run's bandwidth figure can therefore move by about 20 % with the start alone.
