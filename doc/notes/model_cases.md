@@ -59,6 +59,20 @@ From `make model PARAMS=model/params_tt.txt` on revision a526618 (model, committ
 | gate, N = 8, 12, 16, target 20 cycles after cel_init | fail | 496 output edges before lock, all before the start; shortest period 64.2 % (N = 8), 99.93 % after lock |
 | unreachable target, DCO x0.6818, N = 16 | pass | cal_fail read 2.05 us after the first call, so cel_wait_lock returns CEL_ERR_CAL_FAIL |
 
+The blocks bench runs the three cases at every corner on its own fit (`signoff sim signoff/celtileclock.toml blocks --corner C` on a526618, model). The cold_lock row takes the slowest driver-order start with the other cold starts.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| slowest driver-order lock after the first call | 2.61 us (N = 8, 60 cycles) | 2.59 us (N = 8, 60 cycles) | 2.70 us (N = 16, 60 cycles) |
+| cold_lock row | 2.61 us | 2.59 us | 2.70 us |
+| output edges before lock, each N (all before the start) | 496 | 400 | 568 |
+| shortest period from the first edge, N = 8 | 64.2 % | 79.3 % | 56.2 % |
+| shortest period from the first edge, N = 12 | 96.3 % | above 97 % | 84.3 % |
+| shortest period after lock | 99.93 % | 99.93 % | 99.93 % |
+| cal_fail with the end band 3 % short, after the first call | 2.05 us (DCO x0.6818) | 2.05 us (DCO x0.8754) | 2.05 us (DCO x0.5665) |
+
+The gate case fails at every corner on the edges before the start alone, and it also fails the logic bench (`signoff sim signoff/celtileclock.toml logic` on a526618, row logic_bench, one case missed).
+
 The compiled driver returns CEL_ERR_CAL_FAIL on the same start through the bring-up harness (`make bringup PROG=coldlock` with `+dco_scale`, in `tests/test_driver_bringup.py`).
 
 Moving the testbench's bus to 100 MHz and the harness's timing alone moved case_bandwidth at tt from 10.5 to 12.4 MHz and case_jitter from 0.92 to 0.74 ps (the same command on 12e656e and on a526618), because the loop closes at another phase and the noise draws fall on other edges. One run's bandwidth figure can therefore move by about 20 % with the start alone.
