@@ -121,3 +121,19 @@ def test_unreachable_target_fails_calibration(tmp_path):
     first = float(re.search(r"first call at (\d+\.\d+) us", text).group(1))
     assert calls[2][2] - first < 3.0
     assert statuses(text)[-1]["cal_fail"] == 1 and statuses(text)[-1]["locked"] == 0
+
+
+def test_other_orders_of_calls(tmp_path):
+    """Two targets in the search, re-init while locked with no new target, re-init in a ramp."""
+    code, text = bringup(tmp_path, "orders")
+    assert code == 0, text
+    calls = results(text)
+    assert [name for name, _, _ in calls] == [
+        "cel_init", "cel_set_target 16", "cel_set_target 12", "cel_wait_lock", "cel_init", "cel_wait_lock",
+        "cel_set_target 9", "cel_init", "cel_set_target 14", "cel_wait_lock"]
+    assert all(result == "ok" for _, result, _ in calls)
+    after = statuses(text)
+    assert [after[index]["n_now"] for index in (3, 5, 9)] == [12, 12, 14]
+    # the search restarted on 12 and locked within the cold-start time of the first call
+    assert calls[3][2] - calls[0][2] < 3.0
+    assert "orders: no errors" in text and "0 model errors" in text

@@ -69,3 +69,5 @@ More plusargs reach the harness and the model through `BRINGUP_ARGS=` (for examp
 `PROG=refloss` runs the same calls as `ramp` with `+refloss_write=2 +refloss_after_us=4 +refloss_us=2`, so the reference drops out halfway through the ramp from 16 back to 8 at one step a microsecond. The ramp down is used because it always starts from lock, whereas a target written during the band search may be searched for directly with no ramp. It fails unless the driver saw the outage in STATUS and still locked at both targets, and the harness fails if the program ends before the outage is over.
 
 `PROG=coldlock` makes one cold start in the driver's order: it calls `cel_init`, waits `+start_cycles=K` pclk cycles (0 by default), sets the target `+target=N` (16 by default) at one step a microsecond and waits for lock for `+timeout_us=T` (4000 by default), then prints the time from its first call to the lock read. A program reads such plusargs with `bringup_plusarg`, for example `make bringup PROG=coldlock BRINGUP_ARGS="+target=8 +start_cycles=3"`.
+
+`PROG=orders` runs the other orders of calls on one block: two targets during the search, `cel_init` while locked followed by `cel_wait_lock` alone, and `cel_init` in the middle of a ramp followed by a new target. It fails unless every wait ends locked at the last target.
