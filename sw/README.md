@@ -16,9 +16,16 @@ It is built with gcc, `-std=c11 -Wall -Wextra -Werror`.
 
 SLEW is written before TARGET so that the ramp uses the new slew from its first step. A wait that sees locked with n_now still at the old N keeps waiting.
 
+| slew | fb cycles a step of N |
+|---|---|
+| CEL_SLEW_1US | 250 |
+| CEL_SLEW_2US | 500 |
+| CEL_SLEW_5US | 1250 |
+| CEL_SLEW_10US | 2500 |
+
 ## Order of calls
 
-Every start through the driver begins its band search with the target already in TARGET, because the search measures the bands against the modulus it is given.
+Every start through the driver begins its band search with the target already in TARGET, because the search measures the bands against the modulus it is given. With gate_mode 1 the output gate stays closed from the start until the first lock. Note that gate_mode resets to 0, so the gate is open from reset release until cel_init's CONTROL write has crossed (about 0.32 us in the harness, doc/notes/model_cases.md).
 
 | calls | what the block does |
 |---|---|
@@ -28,16 +35,9 @@ Every start through the driver begins its band search with the target already in
 | `cel_set_target` again while the search runs | the logic restarts the search at the new target |
 | `cel_set_target` again once the loop is closed | a ramp at the given slew, with the output gate open |
 | `cel_init` while locked or ramping | the block is stopped, the gate closes, and it stays disabled until the next `cel_set_target` or `cel_wait_lock` |
-| `cel_set_target` that is refused | nothing is started; the block waits for an accepted target |
+| `cel_set_target` that is refused | nothing is started, and the block waits for an accepted target |
 
 Without `cel_init` no call sets enable.
-
-| slew | fb cycles a step of N |
-|---|---|
-| CEL_SLEW_1US | 250 |
-| CEL_SLEW_2US | 500 |
-| CEL_SLEW_5US | 1250 |
-| CEL_SLEW_10US | 2500 |
 
 ## Results
 
