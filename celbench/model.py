@@ -620,7 +620,7 @@ def case_driver_order(runner, name="case_driver_order", run_us=4.5):
     """cel_init, then cel_set_target(N) a number of pclk cycles later, as the driver makes them: lock, holding
     within 10 ps, must come within the cold-start time of the first driver call."""
     start = PROGRAM_START_NS * 1e-9
-    times, misses, waits = [], [], []
+    times, shares, after_start, misses, waits = [], [], [], [], []
     for n in DRIVER_TARGETS:
         for delay in DRIVER_DELAYS:
             trace = driver_start(runner, f"{name}_{n}_{delay}", n, delay, run_us)
@@ -632,6 +632,9 @@ def case_driver_order(runner, name="case_driver_order", run_us=4.5):
                 misses.append(f"{label}: no lock that holds within 10 ps in {run_us:g} us")
                 continue
             times.append((time * 1e6, n, delay))
+            share, late = period_shares(trace.out, enable_time(n, delay), n)
+            shares.append((share, n, delay))
+            after_start.append(late)
             result, at = wait_lock_result(trace.reads, n, enable_time(n, delay))
             waits.append((at - start) * 1e6 if result == "ok" else math.inf)
             if result != "ok":
@@ -642,11 +645,28 @@ def case_driver_order(runner, name="case_driver_order", run_us=4.5):
     if worst[0] > COLD_LOCK_US:
         misses.append(f"N {worst[1]}, target {worst[2]} cycles after cel_init: locked {worst[0]:.3f} us after"
                       f" the first call, over {COLD_LOCK_US:g} us")
+    shortest = min(shares)
+    if shortest[0] < RAMP_MIN_PCT:
+        misses.append(f"shortest period from the first output edge {shortest[0]:.2f} % of the settled one (N"
+                      f" {shortest[1]}, target {shortest[2]} cycles after cel_init), {min(after_start):.2f} % at least"
+                      " from the start on")
     passed = not misses and len(times) == len(DRIVER_TARGETS) * len(DRIVER_DELAYS)
     note = (f"{len(times)} starts, slowest N {worst[1]} with the target {worst[2]} cycles after cel_init, timed from"
             f" the first call ({PROGRAM_START_NS - RESET_RELEASE * 1e9:.0f} ns after reset release);"
             f" cel_wait_lock sees lock {max(waits):.3f} us after it at the latest")
-    return Case(name, passed, "; ".join([note] + misses), {"cold_lock_us": worst[0]})
+    return Case(name, passed, "; ".join([note] + misses),
+                {"cold_lock_us": worst[0], "min_period_pct": shortest[0]})
+
+
+def period_shares(out, start, n):
+    """The shortest output period from the first edge, and the shortest of those that end after start, each as
+    a share of 2 T_ref / N (infinite when there is no such period)."""
+    out = np.asarray(out, dtype=float)
+    if out.size < 2:
+        return math.inf, math.inf
+    periods = np.diff(out) / (2 * T_REF / n) * 100
+    late = periods[out[1:] > start]
+    return float(periods.min()), float(late.min()) if late.size else math.inf
 
 
 def gate_periods(out, lock_at, n):
@@ -723,6 +743,11 @@ def case_unreachable_target(runner, name="case_unreachable_target", delay_cycles
     late = trace.out[trace.out > enable_time(n, delay_cycles)]
     if late.size:
         notes.append(f"{late.size} output edges after the start")
+    share, _ = period_shares(trace.out, enable_time(n, delay_cycles), n)
+    if math.isfinite(share):
+        figures["min_period_pct"] = share
+        if share < RAMP_MIN_PCT:
+            notes.append(f"shortest period from the first output edge {share:.2f} % of the settled one at N = 16")
     if trace.error_count:
         notes.append(model_errors(trace))
     passed = not notes

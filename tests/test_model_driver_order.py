@@ -132,3 +132,13 @@ def test_gate_periods_after_lock_include_the_period_across_it():
     assert model.gate_periods_after(out, -1 * NS, 8) == pytest.approx(95.0)
     with pytest.raises(ValueError, match="after lock"):
         model.gate_periods_after(out, 6 * NS, 8)
+
+
+def test_period_shares_known_and_split_at_the_start():
+    out = np.cumsum([0.0, 1000.0, 900.0, 1000.0, 980.0, 1000.0]) * PS
+    assert model.period_shares(out, 0.0, 8) == (pytest.approx(90.0), pytest.approx(90.0))
+    # from 2.5 ns on only the 980 ps period is short
+    assert model.period_shares(out, 2.5 * NS, 8) == (pytest.approx(90.0), pytest.approx(98.0))
+    assert model.period_shares(out, 2.5 * NS, 16) == (pytest.approx(180.0), pytest.approx(196.0))
+    assert model.period_shares(out, 10 * NS, 8)[1] == float("inf")
+    assert model.period_shares(np.array([1 * NS]), 0.0, 8) == (float("inf"), float("inf"))

@@ -55,7 +55,7 @@ From `make model PARAMS=model/params_tt.txt` on revision a526618 (model, committ
 
 | case | result | figure |
 |---|---|---|
-| driver order, N = 8, 12, 16, target 3, 20, 40 and 60 cycles after cel_init | pass | slowest lock 2.61 us after the first call (N = 8, 60 cycles), cel_wait_lock sees it by 2.72 us |
+| driver order, N = 8, 12, 16, target 3, 20, 40 and 60 cycles after cel_init | lock met | slowest lock 2.61 us after the first call (N = 8, 60 cycles), cel_wait_lock sees it by 2.72 us |
 | gate, N = 8, 12, 16, target 20 cycles after cel_init | fail | 496 output edges before lock, all before the start; shortest period 64.2 % (N = 8), 99.93 % after lock |
 | unreachable target, DCO x0.6818, N = 16 | pass | cal_fail read 2.05 us after the first call, so cel_wait_lock returns CEL_ERR_CAL_FAIL |
 
@@ -71,7 +71,7 @@ The blocks bench runs the three cases at every corner on its own fit (`signoff s
 | shortest period after lock | 99.93 % | 99.93 % | 99.93 % |
 | cal_fail with the end band 3 % short, after the first call | 2.05 us (DCO x0.6818) | 2.05 us (DCO x0.8754) | 2.05 us (DCO x0.5665) |
 
-The gate case fails at every corner on the edges before the start alone, and it also fails the logic bench (`signoff sim signoff/celtileclock.toml logic` on a526618, row logic_bench, one case missed).
+Every case checks every output period from the first output edge against the settled period at its target. The gate case fails at every corner on the edges before the start alone, and it also fails the logic bench (`signoff sim signoff/celtileclock.toml logic` on a526618, row logic_bench, one case missed).
 
 The compiled driver returns CEL_ERR_CAL_FAIL on the same start through the bring-up harness (`make bringup PROG=coldlock` with `+dco_scale`, in `tests/test_driver_bringup.py`).
 
