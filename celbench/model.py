@@ -639,7 +639,8 @@ def case_driver_order(runner, name="case_driver_order", run_us=4.5):
             waits.append((at - start) * 1e6 if result == "ok" else math.inf)
             if result != "ok":
                 misses.append(f"{label}: cel_wait_lock would return {result}")
-    if not times:
+    # a start with no lock leaves the row with no figure, so that a slower start cannot hide behind it
+    if len(times) < len(DRIVER_TARGETS) * len(DRIVER_DELAYS):
         return Case(name, False, "; ".join(misses))
     worst = max(times)
     if worst[0] > COLD_LOCK_US:
@@ -650,7 +651,7 @@ def case_driver_order(runner, name="case_driver_order", run_us=4.5):
         misses.append(f"shortest period from the first output edge {shortest[0]:.2f} % of the settled one (N"
                       f" {shortest[1]}, target {shortest[2]} cycles after cel_init), {min(after_start):.2f} % at least"
                       " from the start on")
-    passed = not misses and len(times) == len(DRIVER_TARGETS) * len(DRIVER_DELAYS)
+    passed = not misses
     note = (f"{len(times)} starts, slowest N {worst[1]} with the target {worst[2]} cycles after cel_init, timed from"
             f" the first call ({PROGRAM_START_NS - RESET_RELEASE * 1e9:.0f} ns after reset release);"
             f" cel_wait_lock sees lock {max(waits):.3f} us after it at the latest")
