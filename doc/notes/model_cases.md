@@ -51,27 +51,20 @@ We met these failures on the way:
 - The testbench changed the bus on the rising edge of pclk that the register block samples, and Verilator took a TARGET write with the data of the read that followed it (TARGET read back 0 after a write of 16). The testbench now moves the bus by delays from the falling edge, as the harness does.
 - gate_mode resets to 0, so the gate opens at reset release and stays open until cel_init's CONTROL write with gate_mode 1 has crossed. The tile gets the reset code's clock (band 8, fine 128) for about 0.32 us before the search, which at tt is 64.2 % of the settled period at N = 8. The fix belongs in the logic (a gate closed from reset release until the first start, or gate_mode reset to 1) and is not made yet. From the start on, the gate stays closed until lock. With gate_mode's reset value set to 1 in a copy of a526618 (one line of `rtl/cel_common_pkg.sv`), case_driver_gate passed at tt on the committed parameters with no edge before lock and 99.93 % as its shortest period; no other test was run on that copy.
 
-From `make model PARAMS=model/params_tt.txt` on revision a526618 (model, committed tt parameters):
+The blocks bench runs the three cases at every corner on its own fit (`CELBENCH_WORKERS=2 signoff sim signoff/celtileclock.toml blocks --corner C` on 61ce857, model). Every case checks every output period from the first output edge against the settled period at its target, and the cold_lock row takes the slowest driver-order start with the other cold starts.
 
-| case | result | figure |
-|---|---|---|
-| driver order, N = 8, 12, 16, target 3, 20, 40 and 60 cycles after cel_init | lock met | slowest lock 2.61 us after the first call (N = 8, 60 cycles), cel_wait_lock sees it by 2.72 us |
-| gate, N = 8, 12, 16, target 20 cycles after cel_init | fail | 496 output edges before lock, all before the start; shortest period 64.2 % (N = 8), 99.93 % after lock |
-| unreachable target, DCO x0.6818, N = 16 | pass | cal_fail read 2.05 us after the first call, so cel_wait_lock returns CEL_ERR_CAL_FAIL |
+| case | figure | tt | ss | ff |
+|---|---|---|---|---|
+| driver order (fails on the periods before the start) | slowest lock after the first call | 2.61 us (N = 8, 60 cycles) | 2.59 us (N = 8, 60 cycles) | 2.70 us (N = 16, 60 cycles) |
+| | cel_wait_lock sees lock, latest | 2.72 us | 2.69 us | 2.81 us |
+| | cold_lock row | 2.61 us | 2.59 us | 2.70 us |
+| gate (fails on the edges before the start) | output edges before lock, each N, all before the start | 496 | 400 | 568 |
+| | shortest period from the first edge, N = 8 | 64.2 % | 79.3 % | 56.2 % |
+| | shortest period from the first edge, N = 12 | 96.3 % | above 97 % | 84.3 % |
+| | shortest period after lock | 99.93 % | 99.93 % | 99.93 % |
+| unreachable target (passes) | cal_fail read after the first call | 2.05 us (DCO x0.6818) | 2.05 us (DCO x0.8754) | 2.05 us (DCO x0.5665) |
 
-The blocks bench runs the three cases at every corner on its own fit (`signoff sim signoff/celtileclock.toml blocks --corner C` on a526618, model). The cold_lock row takes the slowest driver-order start with the other cold starts.
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| slowest driver-order lock after the first call | 2.61 us (N = 8, 60 cycles) | 2.59 us (N = 8, 60 cycles) | 2.70 us (N = 16, 60 cycles) |
-| cold_lock row | 2.61 us | 2.59 us | 2.70 us |
-| output edges before lock, each N (all before the start) | 496 | 400 | 568 |
-| shortest period from the first edge, N = 8 | 64.2 % | 79.3 % | 56.2 % |
-| shortest period from the first edge, N = 12 | 96.3 % | above 97 % | 84.3 % |
-| shortest period after lock | 99.93 % | 99.93 % | 99.93 % |
-| cal_fail with the end band 3 % short, after the first call | 2.05 us (DCO x0.6818) | 2.05 us (DCO x0.8754) | 2.05 us (DCO x0.5665) |
-
-Every case checks every output period from the first output edge against the settled period at its target. The gate case fails at every corner on the edges before the start alone, and it also fails the logic bench (`signoff sim signoff/celtileclock.toml logic` on a526618, row logic_bench, one case missed).
+The same cases at the committed tt parameters (`make model PARAMS=model/params_tt.txt`) give the tt column. Both failing cases also fail the logic bench, which runs every model case (`signoff sim signoff/celtileclock.toml logic` on 61ce857, row logic_bench, two cases missed).
 
 The compiled driver returns CEL_ERR_CAL_FAIL on the same start through the bring-up harness (`make bringup PROG=coldlock` with `+dco_scale`, in `tests/test_driver_bringup.py`).
 
