@@ -56,13 +56,14 @@ BLOCK_LINES = ("Xbias ", "Xdco ", "+ dith kp0 kp1 pbb ck cel_dco", "Xmmd ", "Xou
 def behavioural_analog(fit, n):
     """cel_analog with the oscillator and dividers behavioural, fitted at this corner.
 
-    The detector and its buffers and wires are those of cel_analog itself; the
-    control word is read straight from the logic's outputs. The DCO is a
-    phase integrator, in fb cycles, driven by the fitted frequency over n; fb is
-    high while the phase lies within one DCO period of a whole cycle, two DCO
-    periods in all, as cel_mmd holds it. The simulator so meets no DCO edge. The
-    output divider is not part of the settling run, and the band inputs are left
-    to the bench, which checks that the band stays at the fitted one.
+    The detector and its buffers and wires are those of cel_analog itself, fb's
+    input buffer included; the control word is read straight from the logic's
+    outputs. The DCO is a phase integrator, in fb cycles, driven by the fitted
+    frequency over n; the divider's output (fb_mmd) is high while the phase lies
+    within one DCO period of a whole cycle, two DCO periods in all, as cel_mmd
+    holds it. The simulator so meets no DCO edge. The output divider is not part
+    of the settling run, and the band inputs are left to the bench, which checks
+    that the band stays at the fitted one.
     """
     text = (spice.ROOT / "circuits" / "cel_analog.sp").read_text()
     lines = [line for line in text.splitlines() if not line.startswith(BLOCK_LINES)]
@@ -77,6 +78,6 @@ def behavioural_analog(fit, n):
         f"Bphase VSS phase I = time > 0 ? pwl(v(code), {table}) : 0\n"
         "Cphase phase VSS 1p\n"
         "Rphase phase VSS 1e15\n"
-        f"Bfb fb VSS V = vdd/2*(1 + tanh(500*(cos(2*pi*v(phase)) - cos(2*pi/{n}))))\n"
+        f"Bfb fb_mmd VSS V = vdd/2*(1 + tanh(500*(cos(2*pi*v(phase)) - cos(2*pi/{n}))))\n"
         "Rclk_out clk_out VSS 1k\n")
     return text.replace("* LOGIC TO ANALOG", blocks + "\n* LOGIC TO ANALOG") + "\n"

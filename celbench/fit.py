@@ -138,10 +138,10 @@ def measure_band_tau(context, table, target=16 * 250e6):
 # DETECTOR
 
 def pfd_deck(context, skews, data_file):
-    """cel_pfd with its reference input buffer and the loads of cel_analog.
+    """cel_pfd with its input buffers and the loads of cel_analog.
 
-    The reference comes through 50 ohm and the kit buffer, as in cel_analog; fb comes from a
-    kit buffer standing in for cel_mmd's output stage. Cycle k puts the fb source skews[k]
+    Both inputs come through 50 ohm and the kit buffer that cel_analog puts before each of
+    them; the fb source stands for cel_mmd's output stage. Cycle k puts the fb source skews[k]
     after the reference source.
     """
     vdd = "{vdd}"
@@ -156,11 +156,11 @@ def pfd_deck(context, skews, data_file):
                   + context.includes()
                   + "VDD VDD 0 {vdd}\n"
                   + f"Vref ref_src 0 pwl({' '.join(ref_points)})\nRref ref_src ref_in 50\n"
-                  + f"Vfb fb_src 0 pwl({' '.join(fb_points)})\nRfb fb_src fb_in 50\n"
+                  + f"Vfb fb_src 0 pwl({' '.join(fb_points)})\nRfb fb_src fb_mmd 50\n"
                   + "Vrstb rstb_l 0 pwl(0 0 0.5n 0 0.52n {vdd})\n"
                   + f"Xb_ref_in 0 VDD ref_in ref {BUFFER}\n"
                   + f"Xb_ref 0 VDD ref ref_d {BUFFER}\n"
-                  + f"Xb_fbsrc 0 VDD fb_in fb {BUFFER}\n"
+                  + f"Xb_fb_mmd 0 VDD fb_mmd fb {BUFFER}\n"
                   + f"Xb_fb 0 VDD fb fb_d {BUFFER}\n"
                   + f"Xb_rstb 0 VDD rstb_l rstb {BUFFER}\n"
                   + f"Xb_pbb 0 VDD pbb pbb_d {BUFFER}\n"
@@ -169,6 +169,7 @@ def pfd_deck(context, skews, data_file):
                   + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
                   # cel_dco's kp drivers on pbb
                   + "Cpbb_kp pbb 0 6f\n"
+                  + "Cw_fb_mmd fb_mmd 0 {1f*wires}\n"
                   + "Cw_ref ref 0 {1f*wires}\nCw_fb fb 0 {1f*wires}\nCw_pbb pbb 0 {1f*wires}\n"
                   + "Cw_slip_r slip_r_t 0 {1f*wires}\nCw_slip_f slip_f_t 0 {1f*wires}\n"
                   + "Cw_rstb rstb 0 {1f*wires}\n"

@@ -402,7 +402,8 @@ def open_frequency(context, band, fine, kp, expected):
 
 # DETECTOR AS CEL_ANALOG DRIVES IT
 
-# fb comes from cel_mmd's output stage and the reference from the kit buffer, as in cel_analog.
+# fb comes from cel_mmd through its kit buffer and the reference through the same buffer, as in
+# cel_analog.
 # The reference runs OFFSET_STEP slower than fb, so the skew at the detector falls by that much a
 # cycle, from OFFSET_FIRST down through every decision point the corners have shown.
 OFFSET_N = 8
@@ -419,25 +420,27 @@ def offset_deck(context, ref_buffer, data_file):
     ref_period = fb_period + OFFSET_STEP
     half = context.vdd / 2
     buffer = block_fit.BUFFER
-    text = ("detector decision point, fb from cel_mmd\n"
+    text = ("detector decision point, fb from cel_mmd through its buffer\n"
             + context.includes()
             + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\n"
             + f"Vck ck_src 0 pulse(0 {{vdd}} 0.1n 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})\n"
             + "Rck ck_src ck_in 50\n"
             + f"Xb_ck 0 VDD ck_in ck {buffer}\n"
             + "".join(f"Vn{bit} n{bit} 0 {{{(OFFSET_N >> bit) & 1}*vdd}}\n" for bit in range(5))
-            + "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb cel_mmd\n"
+            + "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb_mmd cel_mmd\n"
             + f"Vref ref_src 0 pulse(0 {{vdd}} 1 20p 20p {ref_period / 2 - 20e-12:.6e} {ref_period:.6e})\n"
             + "Rref ref_src ref_in 50\n"
             + "Vrstb rstb_l 0 pulse(0 {vdd} 1 20p 20p 1 2)\n"
-            + f"Xb_ref_in 0 VDDB ref_in ref {buffer}\nXb_ref 0 VDDB ref ref_d {buffer}\n"
+            + f"Xb_ref_in 0 VDDB ref_in ref {buffer}\nXb_fb_mmd 0 VDDB fb_mmd fb {buffer}\n"
+            + f"Xb_ref 0 VDDB ref ref_d {buffer}\n"
             + f"Xb_fb 0 VDDB fb fb_d {buffer}\nXb_rstb 0 VDDB rstb_l rstb {buffer}\n"
             + f"Xb_pbb 0 VDDB pbb pbb_d {buffer}\n"
             + f"Xb_slip_r 0 VDDB slip_r_t slip_r_t_d {buffer}\nXb_slip_f 0 VDDB slip_f_t slip_f_t_d {buffer}\n"
             + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
             # cel_dco's kp drivers on pbb, cel_outdiv on ck
             + "Cpbb_kp pbb 0 6f\nCck ck 0 {3f + 1f*wires}\n"
-            + "".join(f"Cw_{net} {net} 0 {{1f*wires}}\n" for net in ("fb", "ref", "pbb", "slip_r_t", "slip_f_t", "rstb"))
+            + "".join(f"Cw_{net} {net} 0 {{1f*wires}}\n"
+                      for net in ("fb_mmd", "fb", "ref", "pbb", "slip_r_t", "slip_f_t", "rstb"))
             + logic_load())
     # The operating point of divider and detector together does not converge at ss, so the run
     # starts from zero node voltages and settles. The first reference edge reaches the detector
@@ -490,7 +493,8 @@ def pair_decisions(time, ref, fb, pbb, vdd, fb_period):
 
 
 def detector_offset(context, ref_buffer_ps):
-    """Skew at which cel_pfd's decision turns, with its inputs driven as in cel_analog, in ps."""
+    """Skew at which cel_pfd's decision turns, with its inputs driven as in cel_analog (fb from
+    cel_mmd through its kit buffer), in ps."""
     folder = context.folder / "offset"
     fb_period = OFFSET_N / OFFSET_CK
     text = spice.run(offset_deck(context, ref_buffer_ps * 1e-12, "offset.txt"), folder, "offset", 0.0)
@@ -741,8 +745,8 @@ def main():
     print("model phase error (ps): " + " ".join(f"{error * 1e12:.1f}" for error in model_error))
     print(f"model band moved {shift / slope:+.2f} LSB onto the transistor run's last open fb period"
           f" ({closing_freq / 1e9:.6f} GHz at fine {fine})")
-    print(f"detector decision point with fb from cel_mmd {scalars['pfd_offset_ps']:+.2f} ps,"
-          f" with fb from a kit buffer {scalars['pfd_offset_buffered_ps']:+.2f} ps")
+    print(f"detector decision point with fb from cel_mmd through its buffer {scalars['pfd_offset_ps']:+.2f} ps,"
+          f" with fb from a pulse source through the buffer {scalars['pfd_offset_buffered_ps']:+.2f} ps")
     print(f"model parameters: kp_weight {params.scalars['kp_weight']:.4f}, kp_low_weight"
           f" {params.scalars['kp_low_weight']:.4f}, pfd_delay_ps"
           f" {params.scalars['pfd_delay_ps']:.2f}, pfd_offset_ps {params.scalars['pfd_offset_ps']:.3f},"

@@ -7,7 +7,7 @@
 Xbias VDD VSS pd vbp cel_bias
 Xdco VDD VSS vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + dith kp0 kp1 pbb ck cel_dco
-Xmmd VDD VSS ck n0 n1 n2 n3 n4 fb cel_mmd
+Xmmd VDD VSS ck n0 n1 n2 n3 n4 fb_mmd cel_mmd
 Xpfd VDD VSS ref fb rstb pbb slip_r_t slip_f_t cel_pfd
 Xoutdiv VDD VSS ck pd gate_en clk_out cel_outdiv
 
@@ -35,8 +35,12 @@ Xb_n4 VSS VDDB n4_l n4 BUFx2_ASAP7_75t_L
 Xb_gate VSS VDDB gate_en_l gate_en BUFx2_ASAP7_75t_L
 Xb_rstb VSS VDDB rstb_l rstb BUFx2_ASAP7_75t_L
 
-* ANALOG TO LOGIC
+* DETECTOR INPUTS
+* fb is buffered like the reference, so both detector inputs have the same driver, load and wire.
 Xb_ref_in VSS VDDB ref_in ref BUFx2_ASAP7_75t_L
+Xb_fb_mmd VSS VDDB fb_mmd fb BUFx2_ASAP7_75t_L
+
+* ANALOG TO LOGIC
 Xb_ref VSS VDDB ref ref_d BUFx2_ASAP7_75t_L
 Xb_fb VSS VDDB fb fb_d BUFx2_ASAP7_75t_L
 Xb_pbb VSS VDDB pbb pbb_d BUFx2_ASAP7_75t_L
@@ -46,6 +50,7 @@ Xb_slip_f VSS VDDB slip_f_t slip_f_t_d BUFx2_ASAP7_75t_L
 * WIRES BETWEEN BLOCKS
 Cw_vbp vbp VSS {1f*wires}
 Cw_ck ck VSS {1f*wires}
+Cw_fb_mmd fb_mmd VSS {1f*wires}
 Cw_fb fb VSS {1f*wires}
 Cw_ref ref VSS {1f*wires}
 Cw_pbb pbb VSS {1f*wires}

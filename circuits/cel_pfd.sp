@@ -5,12 +5,21 @@ Nreset_p reset rstb VDD VDD pmos_lvt nfin=1 l=20n
 Nreset_n reset rstb VSS VSS nmos_lvt nfin=1 l=20n
 
 * REF EDGE LATCH
-* Armed while ref is low and the latch is clear; disarmed by its own set, so a clear that
-* lands while ref is still high cannot set it again.
+* Armed while ref is low and the latch is clear, and held by a weak keeper while ref is high.
+* The disarm comes two gates after the set, from ref_sel_b, so armed stays high until the set
+* has completed; a clear that lands while ref is still high then cannot set the latch again.
+* Reset holds the latch disarmed, so an input that is high when rstb rises waits for its next edge.
 Narm_ref_p1 ref_arm_s ref VDD VDD pmos_lvt nfin=2 l=20n
-Narm_ref_p2 ref_armed ref_set ref_arm_s VDD pmos_lvt nfin=2 l=20n
-Narm_ref_n ref_armed ref_set VSS VSS nmos_lvt nfin=1 l=20n
-Narm_ref_k ref_armed ref_sel_b VSS VSS nmos_lvt nfin=1 l=200n  $ weak hold, loses to the pull-up stack
+Narm_ref_p2 ref_armed ref_disarm ref_arm_s VDD pmos_lvt nfin=2 l=20n   $ two in series still beat the keeper
+Narm_ref_n ref_armed ref_disarm VSS VSS nmos_lvt nfin=1 l=20n          $ beats the long keeper
+Narm_ref_ip ref_armed_b ref_armed VDD VDD pmos_lvt nfin=1 l=20n        $ smallest, keeper only
+Narm_ref_in ref_armed_b ref_armed VSS VSS nmos_lvt nfin=1 l=20n
+Narm_ref_kp ref_armed ref_armed_b VDD VDD pmos_lvt nfin=1 l=100n       $ weak keeper, loses to the disarm
+Narm_ref_kn ref_armed ref_armed_b VSS VSS nmos_lvt nfin=1 l=100n       $ weak keeper, loses to the arm stack
+Ndisarm_ref_p1 ref_disarm ref_sel_b VDD VDD pmos_lvt nfin=1 l=20n      $ one gate load, timing not critical
+Ndisarm_ref_p2 ref_disarm rstb VDD VDD pmos_lvt nfin=1 l=20n
+Ndisarm_ref_n1 ref_disarm ref_sel_b ref_disarm_s VSS nmos_lvt nfin=1 l=20n   $ re-arm has half a period
+Ndisarm_ref_n2 ref_disarm_s rstb VSS VSS nmos_lvt nfin=1 l=20n
 Nset_ref_n1 ref_set_b ref ref_set_s VSS nmos_lvt nfin=3 l=20n   $ clock on top, fastest edge
 Nset_ref_n2 ref_set_s ref_armed VSS VSS nmos_lvt nfin=3 l=20n   $ short set delay keeps the offset small
 Nclr_ref ref_set_b clear_b VDD VDD pmos_lvt nfin=2 l=20n         $ beats the keeper
@@ -23,9 +32,16 @@ Nsel_ref_n ref_sel_b ref_set VSS VSS nmos_lvt nfin=1 l=20n
 
 * FB EDGE LATCH
 Narm_fb_p1 fb_arm_s fb VDD VDD pmos_lvt nfin=2 l=20n
-Narm_fb_p2 fb_armed fb_set fb_arm_s VDD pmos_lvt nfin=2 l=20n
-Narm_fb_n fb_armed fb_set VSS VSS nmos_lvt nfin=1 l=20n
-Narm_fb_k fb_armed fb_sel_b VSS VSS nmos_lvt nfin=1 l=200n
+Narm_fb_p2 fb_armed fb_disarm fb_arm_s VDD pmos_lvt nfin=2 l=20n
+Narm_fb_n fb_armed fb_disarm VSS VSS nmos_lvt nfin=1 l=20n
+Narm_fb_ip fb_armed_b fb_armed VDD VDD pmos_lvt nfin=1 l=20n
+Narm_fb_in fb_armed_b fb_armed VSS VSS nmos_lvt nfin=1 l=20n
+Narm_fb_kp fb_armed fb_armed_b VDD VDD pmos_lvt nfin=1 l=100n
+Narm_fb_kn fb_armed fb_armed_b VSS VSS nmos_lvt nfin=1 l=100n
+Ndisarm_fb_p1 fb_disarm fb_sel_b VDD VDD pmos_lvt nfin=1 l=20n
+Ndisarm_fb_p2 fb_disarm rstb VDD VDD pmos_lvt nfin=1 l=20n
+Ndisarm_fb_n1 fb_disarm fb_sel_b fb_disarm_s VSS nmos_lvt nfin=1 l=20n
+Ndisarm_fb_n2 fb_disarm_s rstb VSS VSS nmos_lvt nfin=1 l=20n
 Nset_fb_n1 fb_set_b fb fb_set_s VSS nmos_lvt nfin=3 l=20n
 Nset_fb_n2 fb_set_s fb_armed VSS VSS nmos_lvt nfin=3 l=20n
 Nclr_fb fb_set_b clear_b VDD VDD pmos_lvt nfin=2 l=20n
@@ -55,17 +71,19 @@ Nfilter_fb_p fb_first fb_early_b ref_early_b VDD pmos_lvt nfin=2 l=20n
 Nfilter_fb_n fb_first fb_early_b VSS VSS nmos_lvt nfin=2 l=20n
 
 * SELF-TIMED CLEAR
-* The clear is asserted when the later latch is set and the mutex has named the other side,
-* or on reset. It waits for the mutex to resolve, so the decision is stored before the latches
-* drop, and it ends by itself once both latches read clear.
-Nclear_n1 clear_b fb_set clear_n1 VSS nmos_lvt nfin=1 l=20n
+* The clear is asserted when the later latch has disarmed and the mutex has named the other
+* side, or on reset. It waits for the mutex to resolve, so the decision is stored before the
+* latches drop. Taking the later latch's disarm rather than its output keeps its set stack from
+* holding it against the clear, so both latches drop together, and the clear ends by itself
+* once both read clear.
+Nclear_n1 clear_b fb_disarm clear_n1 VSS nmos_lvt nfin=1 l=20n
 Nclear_n2 clear_n1 ref_first VSS VSS nmos_lvt nfin=1 l=20n
-Nclear_n3 clear_b ref_set clear_n2 VSS nmos_lvt nfin=1 l=20n
+Nclear_n3 clear_b ref_disarm clear_n2 VSS nmos_lvt nfin=1 l=20n
 Nclear_n4 clear_n2 fb_first VSS VSS nmos_lvt nfin=1 l=20n
 Nclear_n5 clear_b reset VSS VSS nmos_lvt nfin=1 l=20n
-Nclear_p1 clear_p1 fb_set VDD VDD pmos_lvt nfin=1 l=20n
+Nclear_p1 clear_p1 fb_disarm VDD VDD pmos_lvt nfin=1 l=20n
 Nclear_p2 clear_p1 ref_first VDD VDD pmos_lvt nfin=1 l=20n
-Nclear_p3 clear_p2 ref_set clear_p1 VDD pmos_lvt nfin=1 l=20n
+Nclear_p3 clear_p2 ref_disarm clear_p1 VDD pmos_lvt nfin=1 l=20n
 Nclear_p4 clear_p2 fb_first clear_p1 VDD pmos_lvt nfin=1 l=20n
 Nclear_p5 clear_b reset clear_p2 VDD pmos_lvt nfin=1 l=20n
 
@@ -138,12 +156,18 @@ Cw_clear_p1 clear_p1 VSS {cwire*wires}
 Cw_clear_p2 clear_p2 VSS {cwire*wires}
 Cw_ref_arm_s ref_arm_s VSS {cwire*wires}
 Cw_ref_armed ref_armed VSS {cwire*wires}
+Cw_ref_armed_b ref_armed_b VSS {cwire*wires}
+Cw_ref_disarm ref_disarm VSS {cwire*wires}
+Cw_ref_disarm_s ref_disarm_s VSS {cwire*wires}
 Cw_ref_set_s ref_set_s VSS {cwire*wires}
 Cw_ref_set_b ref_set_b VSS {cwire*wires}
 Cw_ref_set ref_set VSS {cwire*wires}
 Cw_ref_sel_b ref_sel_b VSS {cwire*wires}
 Cw_fb_arm_s fb_arm_s VSS {cwire*wires}
 Cw_fb_armed fb_armed VSS {cwire*wires}
+Cw_fb_armed_b fb_armed_b VSS {cwire*wires}
+Cw_fb_disarm fb_disarm VSS {cwire*wires}
+Cw_fb_disarm_s fb_disarm_s VSS {cwire*wires}
 Cw_fb_set_s fb_set_s VSS {cwire*wires}
 Cw_fb_set_b fb_set_b VSS {cwire*wires}
 Cw_fb_set fb_set VSS {cwire*wires}

@@ -72,16 +72,18 @@ def test_flat_line_fails():
         loop.pair_decisions(time, flat, flat, flat, VDD, PERIOD)
 
 
-def test_offset_deck_drives_fb_from_the_divider():
+def test_offset_deck_drives_fb_from_the_divider_through_its_buffer():
     class Context:
         vdd = VDD
 
         def includes(self):
             return ""
     text = loop.offset_deck(Context(), 20e-12, "offset.txt")
-    assert "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb cel_mmd" in text
+    assert "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb_mmd cel_mmd" in text
     assert "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd" in text
     assert "Xb_ref_in 0 VDDB ref_in ref" in text
+    assert "Xb_fb_mmd 0 VDDB fb_mmd fb" in text
+    assert "Cw_fb_mmd fb_mmd 0 {1f*wires}" in text
     assert "Vfb" not in text and "Xb_fbsrc" not in text
     assert "Vn3 n3 0 {1*vdd}" in text and "Vn4 n4 0 {0*vdd}" in text
     ref_period = PERIOD + loop.OFFSET_STEP
