@@ -7,7 +7,7 @@ BRINGUP_DIR ?= build/bringup/$(PROG)
 CONFIG := signoff/celtileclock.toml
 SIM_DIR = build/signoff/celtileclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: loop blocks model noise test lint signoff clean bringup crossings signs
+.PHONY: loop blocks model noise test lint signoff clean bringup crossings signs pfd
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -20,6 +20,12 @@ blocks:
 signs:
 	@signoff sim $(CONFIG) signs --corner $(CORNER) -j 1; status=$$?; \
 	  cat $(call SIM_DIR,signs)/command.log || { echo "signs: no log of the bench"; exit 1; }; \
+	  exit $$status
+
+# The detector over the mismatch seeds, with the bench's own lines after signoff's summary.
+pfd:
+	@signoff sim $(CONFIG) pfd --corner $(CORNER) -j 1; status=$$?; \
+	  cat $(call SIM_DIR,pfd)/command.log || { echo "pfd: no log of the bench"; exit 1; }; \
 	  exit $$status
 
 # With PARAMS the cases run from that parameter file; otherwise the blocks bench fits at CORNER first.
@@ -66,7 +72,8 @@ bringup:
 	  exit $$status
 
 # CROSSINGS
-# The blocks bench at the corners the limits file leaves out, three at a time. A recorded sweep, not a CI step.
+# The blocks and pfd benches at the corners the limits file leaves out, three crossings at a time.
+# A recorded sweep, not a CI step.
 CROSSINGS = ss_cold ff_hot_low_supply ss_fast_passives ff_slow_passives
 CROSSING_ss_cold = --corner ss --at vdd=0.665 --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2
 CROSSING_ff_hot_low_supply = --corner ff --at vdd=0.665 --at temp=125 --at res_scale=0.8 --at cap_scale=0.8
@@ -82,12 +89,19 @@ crossings:
 	    met=$$(grep -c "^row .*, met " $(CROSSING_LOGS)/$$name.log); \
 	    rows=$$(grep -c "^row " $(CROSSING_LOGS)/$$name.log); \
 	    echo "$$name: $$met of $$rows rows met, $(CROSSING_LOGS)/$$name.log, build/signoff/cross_$$name/spec/blocks"; \
+	    grep -h "^row .*pfd_offset" $(CROSSING_LOGS)/pfd_$$name.log | sed "s/^/$$name pfd: /"; \
 	  done; \
 	  exit $$status
 
 crossing-%:
 	echo "signoff sim $(CONFIG) blocks -j 1 $(CROSSING_$*) --out build/signoff/cross_$*" > $(CROSSING_LOGS)/$*.command
-	signoff sim $(CONFIG) blocks -j 1 $(CROSSING_$*) --out build/signoff/cross_$* > $(CROSSING_LOGS)/$*.log 2>&1
+	signoff sim $(CONFIG) blocks -j 1 $(CROSSING_$*) --out build/signoff/cross_$* > $(CROSSING_LOGS)/$*.log 2>&1; \
+	  status=$$?; $(MAKE) --no-print-directory crossing-pfd-$* || exit 1; exit $$status
+
+crossing-pfd-%:
+	mkdir -p $(CROSSING_LOGS)
+	echo "signoff sim $(CONFIG) pfd -j 1 $(CROSSING_$*) --out build/signoff/cross_pfd_$*" > $(CROSSING_LOGS)/pfd_$*.command
+	signoff sim $(CONFIG) pfd -j 1 $(CROSSING_$*) --out build/signoff/cross_pfd_$* > $(CROSSING_LOGS)/pfd_$*.log 2>&1
 
 signoff:
 	signoff run $(CONFIG)
