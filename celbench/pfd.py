@@ -416,9 +416,8 @@ def judge(results, cycles, run=""):
 
 # RUNS
 
-def run_round(context, cells, seed, cycles, index):
+def run_round(context, cells, seed, cycles, name):
     folder = context.folder / (f"seed{seed}" if seed else "nominal")
-    name = f"run{index}"
     spice.run(deck(context, cells, seed, cycles, f"{name}.txt"), folder, name, stop_time(cycles))
     data = measure.read_wrdata(folder / f"{name}.txt", [f"v(xstage.{probe})" for probe in PROBES])
     return data
@@ -433,7 +432,7 @@ def seed_run(context, netlist_text, seed, sigma):
     rounds = 0
     while True:
         rounds += 1
-        data = run_round(context, cells, seed, cycles, rounds)
+        data = run_round(context, cells, seed, cycles, f"run{rounds}")
         results = cycle_results(data, cycles, context.vdd)
         failures += judge(results, cycles, f"run {rounds}, ")
         if reset_release_sets(data, context.vdd):
@@ -457,7 +456,7 @@ def check_run(context, netlist_text):
     """The circuit without mismatch through check_round(); returns its failures and the slowest
     decision of its pairs."""
     cycles = check_round()
-    data = run_round(context, seed_cells(netlist_text, 0, 0.0), 0, cycles, 1)
+    data = run_round(context, seed_cells(netlist_text, 0, 0.0), 0, cycles, "check")
     results = cycle_results(data, cycles, context.vdd)
     failures = judge(results, cycles)
     if reset_release_sets(data, context.vdd):

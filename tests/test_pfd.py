@@ -85,7 +85,7 @@ def waveforms(cycles, decide, *, drop=None, extra=None, no_clear=(), slow_set=()
 
 def rounds_through(decide, monkeypatch):
     """seed_run with run_round answered by a synthetic detector."""
-    def fake_run(context, cells, seed, cycles, index):
+    def fake_run(context, cells, seed, cycles, name):
         return waveforms(cycles, decide)
     monkeypatch.setattr(pfd, "run_round", fake_run)
     monkeypatch.setattr(pfd, "seed_cells", lambda text, seed, sigma: "")
