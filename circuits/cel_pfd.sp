@@ -13,11 +13,11 @@ Narm_ref_p1 ref_arm_s ref VDD VDD pmos_lvt nfin=2 l=20n
 Narm_ref_p2 ref_armed ref_disarm ref_arm_s VDD pmos_lvt nfin=2 l=20n   $ two in series still beat the keeper
 Narm_ref_n ref_armed ref_disarm VSS VSS nmos_lvt nfin=1 l=20n          $ beats the long keeper
 Narm_ref_ip ref_armed_b ref_armed VDD VDD pmos_lvt nfin=1 l=20n        $ smallest, keeper only
-Narm_ref_in ref_armed_b ref_armed VSS VSS nmos_lvt nfin=1 l=20n
+Narm_ref_in ref_armed_b ref_armed VSS VSS nmos_lvt nfin=1 l=20n        $ drives two long gates only
 Narm_ref_kp ref_armed ref_armed_b VDD VDD pmos_lvt nfin=1 l=100n       $ weak keeper, loses to the disarm
 Narm_ref_kn ref_armed ref_armed_b VSS VSS nmos_lvt nfin=1 l=100n       $ weak keeper, loses to the arm stack
-Ndisarm_ref_p1 ref_disarm ref_sel_b VDD VDD pmos_lvt nfin=1 l=20n      $ one gate load, timing not critical
-Ndisarm_ref_p2 ref_disarm rstb VDD VDD pmos_lvt nfin=1 l=20n
+Ndisarm_ref_p1 ref_disarm ref_sel_b VDD VDD pmos_lvt nfin=1 l=20n      $ smallest, the disarm only trails the set
+Ndisarm_ref_p2 ref_disarm rstb VDD VDD pmos_lvt nfin=1 l=20n           $ reset has nanoseconds
 Ndisarm_ref_n1 ref_disarm ref_sel_b ref_disarm_s VSS nmos_lvt nfin=1 l=20n   $ re-arm has half a period
 Ndisarm_ref_n2 ref_disarm_s rstb VSS VSS nmos_lvt nfin=1 l=20n
 Nset_ref_n1 ref_set_b ref ref_set_s VSS nmos_lvt nfin=3 l=20n   $ clock on top, fastest edge
@@ -31,6 +31,7 @@ Nsel_ref_p ref_sel_b ref_set VDD VDD pmos_lvt nfin=1 l=20n      $ late complemen
 Nsel_ref_n ref_sel_b ref_set VSS VSS nmos_lvt nfin=1 l=20n
 
 * FB EDGE LATCH
+* Sized as the ref latch, so the two inputs load their buffers alike.
 Narm_fb_p1 fb_arm_s fb VDD VDD pmos_lvt nfin=2 l=20n
 Narm_fb_p2 fb_armed fb_disarm fb_arm_s VDD pmos_lvt nfin=2 l=20n
 Narm_fb_n fb_armed fb_disarm VSS VSS nmos_lvt nfin=1 l=20n
