@@ -270,7 +270,8 @@ def measure_pfd(context):
 # DIVIDER
 
 def measure_mmd(context):
-    """ck to fb delay of cel_mmd at N = 8, ck from a kit buffer and fb loaded as in cel_analog."""
+    """ck to fb delay of cel_mmd and the buffer behind it at N = 8, ck from a kit buffer and fb
+    loaded as in cel_analog, where fb is the detector's input."""
     folder = context.folder / "fit_mmd"
     period = 1 / MMD_CK
     n_sources = "".join(f"Vn{bit} n{bit} 0 {{{(MMD_N >> bit) & 1}*vdd}}\n" for bit in range(5))
@@ -281,11 +282,13 @@ def measure_mmd(context):
             + "Rck ck_src ck_in 50\n"
             + f"Xb_ck 0 VDD ck_in ck {BUFFER}\n"
             + n_sources
-            + "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb cel_mmd\n"
+            + "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb_mmd cel_mmd\n"
+            + f"Xb_fb_mmd 0 VDD fb_mmd fb {BUFFER}\n"
             + "Vrstb rstb 0 0\nVref ref 0 0\n"
             + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
             + f"Xb_fb 0 VDD fb fb_d {BUFFER}\n"
-            + "Cck ck 0 {3f + 1f*wires}\nCw_fb fb 0 {1f*wires}\n"
+            + "Cck ck 0 {3f + 1f*wires}\nCw_fb_mmd fb_mmd 0 {1f*wires}\nCw_fb fb 0 {1f*wires}\n"
+            + "Cin_fb fb_d 0 {1f*wires + 0.6f}\n"
             + spice.control_block(f"tran 5p {MMD_STOP:.4e} 0 3p", ["v(ck)", "v(fb)"], "mmd.txt")
             + ".end\n")
     spice.run(deck, folder, "mmd", MMD_STOP)

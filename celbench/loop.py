@@ -405,10 +405,11 @@ def open_frequency(context, band, fine, kp, expected):
 # fb comes from cel_mmd through its kit buffer and the reference through the same buffer, as in
 # cel_analog.
 # The reference runs OFFSET_STEP slower than fb, so the skew at the detector falls by that much a
-# cycle, from OFFSET_FIRST down through every decision point the corners have shown.
+# cycle from OFFSET_FIRST. The first two pairs follow the reset and the placement can miss by up
+# to a time step, so the ramp starts 6 ps up to keep a decision point near zero inside it.
 OFFSET_N = 8
 OFFSET_CK = 4e9
-OFFSET_FIRST = 3e-12
+OFFSET_FIRST = 6e-12
 OFFSET_STEP = 0.5e-12
 OFFSET_CYCLES = 26
 OFFSET_SETTLE = 3e-9

@@ -123,3 +123,14 @@ def test_kp_weights_fail_on_a_kp_that_slows_or_a_short_record():
         dco.kp_from_windows([4e9] * 4, slope, 3)
     with pytest.raises(ValueError, match="five window"):
         dco.kp_from_windows([4e9, np.nan, 4e9, 4e9, 4e9], slope, 3)
+
+
+def test_settling_run_drives_the_detector_through_fb_buffer():
+    from celbench import cosim, dco
+    fit = dco.Fit(8, [0, 128, 255], [3.5e9, 3.7e9, 3.9e9], 0.5, 10.0, 0.1)
+    text = cosim.behavioural_analog(fit, 16)
+    assert "Bfb fb_mmd VSS V =" in text
+    assert "Xb_fb_mmd VSS VDDB fb_mmd fb BUFx2_ASAP7_75t_L" in text
+    assert "Cw_fb_mmd fb_mmd VSS {1f*wires}" in text
+    assert "Xpfd VDD VSS ref fb rstb pbb slip_r_t slip_f_t cel_pfd" in text
+    assert "Xmmd " not in text and "Bfb fb VSS" not in text

@@ -55,3 +55,22 @@ signoff takes several `--at` options in one run and sets parameters such as res_
 ## Earlier run
 
 The same four crossings on revision 70cfbe9, before the acquisition gear and before the detector fit's maximum step was cut to 3 ps, gave no model rows at ss cold and at ff with slow passives (the detector fit stopped: at ss cold its coarse sweep decided the wrong sign at plus and minus 2.18 ps, and at ff a time step collapsed at ref_in), and missed ramp_min_period_pct (the ramp case slipped 83 and 97 times and did not finish the ramp) and cold_lock_us (3.62 us nominal, no lock with the DCO 10 % high) at the other two.
+
+## The detector at the crossings
+
+`make crossings` also runs the pfd bench at each crossing after the blocks bench (target `crossing-pfd-NAME`, output under build/signoff/cross_pfd_NAME/). We ran it at ff hot, low supply, where the weak keepers on cel_pfd's arm nodes are most at risk, on revision fe04e86 with CELBENCH_WORKERS=2:
+
+```
+signoff sim signoff/celtileclock.toml pfd -j 1 --corner ff --at vdd=0.665 --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 --out build/signoff/cross_pfd_ff_hot_low_supply
+```
+
+| figure (schematic) | limit | ff hot, low supply |
+|---|---|---|
+| offset_max_ps, worst of seeds 1 to 20 | at most 3 ps | 2.157 (seed 8) |
+| mean offset over the seeds | | -0.214 ps |
+| decision point without mismatch | | +0.005 ps |
+| slowest decision | | 80.5 ps |
+| sign, lone-edge, slip, clear and reset checks failed | | 0 |
+| CPU time | | 460 s |
+
+The row is met there, and every lone fb and reference edge set its latch. ss cold was not run with the pfd bench. The two passives crossings would repeat the ss and ff decks, because nothing in the detector's stage reads res_scale or cap_scale either.

@@ -12,7 +12,7 @@ The pfd bench (`celbench/pfd.py`, `make pfd CORNER=tt`) writes its own decks aro
 signoff sim signoff/celtileclock.toml pfd --corner tt
 cd build/signoff/celtileclock.sim.pfd/spec/pfd/tt
 printf 'set num_threads=1\nosdi %s\n' $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi > .spiceinit
-ngspice ../../../../../../benches/pfd/pfd.sp
+ngspice -b ../../../../../../benches/pfd/pfd.sp
 ```
 
-The deck prints the two decisions (pbb after the first cycle is 0.7 V, ref led, and after the second 0 V), the fb latch after the lone edge and the fb slip toggle after the second one. Keep the maximum step at 3 ps or less. Larger steps end in a time step collapse while a latch or the mutex regenerates.
+The deck prints pbb after the first and the second decision (at tt 0.70 V, ref led, then 0 V), fb_set after the lone fb edge (0.70 V) and slip_f_t before and after the second fb edge (0 and 0.70 V). Keep the maximum step at 3 ps or less. Larger steps end in a time step collapse while a latch or the mutex regenerates.

@@ -30,7 +30,7 @@ model_error_pct compares the two step responses cycle by cycle, from the step's 
 |---|---|
 | DCO table, operating band | the stand-alone fit (fine 0, 64, 128, 192, 255 and the operating code +-8), moved onto the transistor run's last open fb period at the preset codes |
 | kp_weight, kp_low_weight | `dco.kp_weights`: one stand-alone DCO run at fine 128 with kp off, then kp 3 with pbb low, high and low, then off again, 16 periods a window after a settling window; each weight is against kp off |
-| pfd_offset_ps | `detector_offset` in celbench/loop.py: cel_pfd with fb from cel_mmd (N = 8, ck at 4 GHz from a kit buffer) and the reference through cel_analog's kit buffer, the reference 0.5 ps a cycle slower than fb |
+| pfd_offset_ps | `detector_offset` in celbench/loop.py: cel_pfd with fb from cel_mmd (N = 8, ck at 4 GHz from a kit buffer) and the reference, each through its kit buffer in cel_analog, the reference 0.5 ps a cycle slower than fb |
 | pfd_delay_ps, pfd_clear_ps, ref_buffer_ps | celbench.fit.measure_pfd |
 | mmd_delay_ps | celbench.fit.measure_mmd |
 
