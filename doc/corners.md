@@ -58,19 +58,20 @@ The same four crossings on revision 70cfbe9, before the acquisition gear and bef
 
 ## The detector at the crossings
 
-`make crossings` also runs the pfd bench at each crossing after the blocks bench (target `crossing-pfd-NAME`, output under build/signoff/cross_pfd_NAME/). We ran it at ff hot, low supply, where the weak keepers on cel_pfd's arm nodes are most at risk, on revision fe04e86 with CELBENCH_WORKERS=2:
+`make crossings` also runs the pfd bench at each crossing after the blocks bench (target `crossing-pfd-NAME`, output under build/signoff/cross_pfd_NAME/). We ran it at ff hot, low supply, where the weak keepers on cel_pfd's arm nodes are most at risk, and at ss cold, each through `make crossing-pfd-NAME` with CELBENCH_WORKERS=2 (ff hot on revision fe04e86, ss cold on a436fdd, whose cel_pfd and pfd bench are the same):
 
 ```
 signoff sim signoff/celtileclock.toml pfd -j 1 --corner ff --at vdd=0.665 --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 --out build/signoff/cross_pfd_ff_hot_low_supply
+signoff sim signoff/celtileclock.toml pfd -j 1 --corner ss --at vdd=0.665 --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 --out build/signoff/cross_pfd_ss_cold
 ```
 
-| figure (schematic) | limit | ff hot, low supply |
-|---|---|---|
-| offset_max_ps, worst of seeds 1 to 20 | at most 3 ps | 2.157 (seed 8) |
-| mean offset over the seeds | | -0.214 ps |
-| decision point without mismatch | | +0.005 ps |
-| slowest decision | | 80.5 ps |
-| sign, lone-edge, slip, clear and reset checks failed | | 0 |
-| CPU time | | 460 s |
+| figure (schematic) | limit | ff hot, low supply | ss cold |
+|---|---|---|---|
+| offset_max_ps, worst of seeds 1 to 20 | at most 3 ps | 2.157 (seed 8) | 2.719 (seed 6) |
+| mean offset over the seeds | | -0.214 ps | -0.149 ps |
+| decision point without mismatch | | +0.005 ps | +0.005 ps |
+| slowest decision | | 80.5 ps | 91.6 ps |
+| sign, lone-edge, slip, clear and reset checks failed | | 0 | 0 |
+| CPU time | | 460 s | 387 s |
 
-The row is met there, and every lone fb and reference edge set its latch. ss cold was not run with the pfd bench. The two passives crossings would repeat the ss and ff decks, because nothing in the detector's stage reads res_scale or cap_scale either.
+The row is met at both, and every lone fb and reference edge set its latch. The two passives crossings were not run with the pfd bench: they would repeat the ss and ff decks, because nothing in the detector's stage reads res_scale or cap_scale either.
