@@ -40,6 +40,8 @@ The loop bench's detector fit, run alone (scratch runs of `loop.detector_scalars
 - The ramp of `loop.offset_deck` used to start 3 ps above the old points. With the point near zero it fell among the two pairs after reset that the fit leaves out, and the fit failed at ff with "the skews do not bracket the decision point". The ramp now starts at 6 ps.
 - `fit.measure_mmd` loaded cel_mmd's output with cel_pfd directly, and with the repaired cel_pfd there its operating point failed at ss. It now loads cel_mmd as cel_analog does, through the buffer, and times ck to the detector's fb input, so mmd_delay_ps includes the buffer: 34.7 ps (tt), 47.5 ps (ss) and 26.0 ps (ff), against 18.8 ps at tt and 14.1 ps at ff without it.
 
+The blocks bench, whose model takes these fits, met every row at ss on revision cf2f494 (`signoff sim signoff/celtileclock.toml blocks --corner ss -j 1`, CELBENCH_WORKERS=2). Its model figures moved against those of revision 81aff2a: ramp_min_period_pct 98.69 against 99.40 %, cold_lock_us 2.45 against 2.27 us, bandwidth_mhz 7.76 against 9.4 MHz and jitter_ps 2.37 against 1.92 ps. The loop bench and the blocks bench at tt and ff were not run after the change.
+
 ## The pfd bench
 
 `celbench/pfd.py` (`make pfd CORNER=C`) runs cel_pfd in the stage of benches/pfd, which drives and loads it as cel_analog does, with 50 ohm sources and 20 ps edges.
