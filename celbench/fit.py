@@ -138,10 +138,10 @@ def measure_band_tau(context, table, target=16 * 250e6):
 # DETECTOR
 
 def pfd_deck(context, skews, data_file):
-    """cel_pfd with its reference input buffer and the loads of cel_analog.
+    """cel_pfd with its input buffers and the loads of cel_analog.
 
-    The reference comes through 50 ohm and the kit buffer, as in cel_analog; fb comes from a
-    kit buffer standing in for cel_mmd's output stage. Cycle k puts the fb source skews[k]
+    Both inputs come through 50 ohm and the kit buffer that cel_analog puts before each of
+    them; the fb source stands for cel_mmd's output stage. Cycle k puts the fb source skews[k]
     after the reference source.
     """
     vdd = "{vdd}"
@@ -156,11 +156,11 @@ def pfd_deck(context, skews, data_file):
                   + context.includes()
                   + "VDD VDD 0 {vdd}\n"
                   + f"Vref ref_src 0 pwl({' '.join(ref_points)})\nRref ref_src ref_in 50\n"
-                  + f"Vfb fb_src 0 pwl({' '.join(fb_points)})\nRfb fb_src fb_in 50\n"
+                  + f"Vfb fb_src 0 pwl({' '.join(fb_points)})\nRfb fb_src fb_mmd 50\n"
                   + "Vrstb rstb_l 0 pwl(0 0 0.5n 0 0.52n {vdd})\n"
                   + f"Xb_ref_in 0 VDD ref_in ref {BUFFER}\n"
                   + f"Xb_ref 0 VDD ref ref_d {BUFFER}\n"
-                  + f"Xb_fbsrc 0 VDD fb_in fb {BUFFER}\n"
+                  + f"Xb_fb_mmd 0 VDD fb_mmd fb {BUFFER}\n"
                   + f"Xb_fb 0 VDD fb fb_d {BUFFER}\n"
                   + f"Xb_rstb 0 VDD rstb_l rstb {BUFFER}\n"
                   + f"Xb_pbb 0 VDD pbb pbb_d {BUFFER}\n"
@@ -169,6 +169,7 @@ def pfd_deck(context, skews, data_file):
                   + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
                   # cel_dco's kp drivers on pbb
                   + "Cpbb_kp pbb 0 6f\n"
+                  + "Cw_fb_mmd fb_mmd 0 {1f*wires}\n"
                   + "Cw_ref ref 0 {1f*wires}\nCw_fb fb 0 {1f*wires}\nCw_pbb pbb 0 {1f*wires}\n"
                   + "Cw_slip_r slip_r_t 0 {1f*wires}\nCw_slip_f slip_f_t 0 {1f*wires}\n"
                   + "Cw_rstb rstb 0 {1f*wires}\n"
@@ -269,7 +270,8 @@ def measure_pfd(context):
 # DIVIDER
 
 def measure_mmd(context):
-    """ck to fb delay of cel_mmd at N = 8, ck from a kit buffer and fb loaded as in cel_analog."""
+    """ck to fb delay of cel_mmd and the buffer behind it at N = 8, ck from a kit buffer and fb
+    loaded as in cel_analog, where fb is the detector's input."""
     folder = context.folder / "fit_mmd"
     period = 1 / MMD_CK
     n_sources = "".join(f"Vn{bit} n{bit} 0 {{{(MMD_N >> bit) & 1}*vdd}}\n" for bit in range(5))
@@ -280,11 +282,13 @@ def measure_mmd(context):
             + "Rck ck_src ck_in 50\n"
             + f"Xb_ck 0 VDD ck_in ck {BUFFER}\n"
             + n_sources
-            + "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb cel_mmd\n"
+            + "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb_mmd cel_mmd\n"
+            + f"Xb_fb_mmd 0 VDD fb_mmd fb {BUFFER}\n"
             + "Vrstb rstb 0 0\nVref ref 0 0\n"
             + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
             + f"Xb_fb 0 VDD fb fb_d {BUFFER}\n"
-            + "Cck ck 0 {3f + 1f*wires}\nCw_fb fb 0 {1f*wires}\n"
+            + "Cck ck 0 {3f + 1f*wires}\nCw_fb_mmd fb_mmd 0 {1f*wires}\nCw_fb fb 0 {1f*wires}\n"
+            + "Cin_fb fb_d 0 {1f*wires + 0.6f}\n"
             + spice.control_block(f"tran 5p {MMD_STOP:.4e} 0 3p", ["v(ck)", "v(fb)"], "mmd.txt")
             + ".end\n")
     spice.run(deck, folder, "mmd", MMD_STOP)
