@@ -132,11 +132,11 @@ def case_target_in_search(runner, name="case_target_in_search", delays_ns=(200.0
 
 
 def case_gate_until_lock(runner, name="case_gate_until_lock"):
-    """The gate opens at reset release with gate_mode 0, and a start with gate_mode 1 written with enable must stop
-    the output until lock. Every output period is held to the bound of the settled period at N = 16."""
+    """A gate_mode 0 write opens the gate before any start, and a start with gate_mode 1 written with enable must
+    stop the output until lock. Every output period is held to the bound of the settled period at N = 16."""
     bound = model.T_REF / 16 * 2 * model.RAMP_MIN_PCT / 100 * 1e12 * 0.999
     start = 400.0
-    script = [f"0 bound {bound:.3f}", model.write(25, model.TARGET, 16),
+    script = [f"0 bound {bound:.3f}", model.write(25, model.TARGET, 16), model.write(25, model.CONTROL, 0),
               model.write(start, model.CONTROL, model.ENABLE | GATE_MODE), "5000 end"]
     trace = runner.run(name, script)
     notes = []

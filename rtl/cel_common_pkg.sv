@@ -45,7 +45,7 @@ package cel_common_pkg;
   localparam control_t CONTROL_RESET = {
     1'b0,      // enable
     1'b0,      // manual
-    1'b0,      // gate_mode
+    1'b1,      // gate_mode, so the output waits for the first lock
     TARGET_N_RESET,
     SLEW_RESET,
     2'd3,      // kp

@@ -25,7 +25,7 @@ SLEW is written before TARGET so that the ramp uses the new slew from its first 
 
 ## Order of calls
 
-Every start through the driver begins its band search with the target already in TARGET, because the search measures the bands against the modulus it is given. With gate_mode 1 the output gate stays closed from the start until the first lock. Note that gate_mode resets to 0, so the gate is open from reset release until cel_init's CONTROL write has crossed (about 0.32 us in the harness, doc/notes/model_cases.md).
+Every start through the driver begins its band search with the target already in TARGET, because the search measures the bands against the modulus it is given. With gate_mode 1 the output gate stays closed from the start until the first lock. gate_mode resets to 1, so the gate is also closed from reset release until then.
 
 | calls | what the block does |
 |---|---|

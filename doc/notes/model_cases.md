@@ -49,7 +49,7 @@ We met these failures on the way:
 - cel_wait_lock counted only its waits, so on the harness each 0.1 us poll cost 0.12 us of bus time and a timeout ran 20 % long. The timeout now counts the bus cycles of the wait's own transfers (`t.access_cycles`, 2 for APB without wait states), and a wait of 20 us on the harness ends between 20.0 and 20.2 us (`tests/test_driver_harness.py`).
 - The period assertion was armed only by the testbench's `bound` command, so no bring-up run could fail on a short period. `cel_model_checks` now holds every period from the first lock against 97 % of the settled period at the faster end of the last step, and the harness fails on the model's error count (`tests/cases/short_output_period.patch` shows a bring-up run failing on it).
 - The testbench changed the bus on the rising edge of pclk that the register block samples, and Verilator took a TARGET write with the data of the read that followed it (TARGET read back 0 after a write of 16). The testbench now moves the bus by delays from the falling edge, as the harness does.
-- gate_mode resets to 0, so the gate opens at reset release and stays open until cel_init's CONTROL write with gate_mode 1 has crossed. The tile gets the reset code's clock (band 8, fine 128) for about 0.32 us before the search, which at tt is 64.2 % of the settled period at N = 8. The fix belongs in the logic (a gate closed from reset release until the first start, or gate_mode reset to 1) and is not made yet. From the start on, the gate stays closed until lock. With gate_mode's reset value set to 1 in a copy of a526618 (one line of `rtl/cel_common_pkg.sv`), case_driver_gate passed at tt on the committed parameters with no edge before lock and 99.93 % as its shortest period; no other test was run on that copy.
+- gate_mode reset to 0, so the gate opened at reset release and stayed open until cel_init's CONTROL write with gate_mode 1 had crossed. The tile got the reset code's clock (band 8, fine 128) for about 0.32 us before the search, which at tt was 64.2 % of the settled period at N = 8 (case_driver_gate and case_driver_order failed at every corner on 61ce857). gate_mode now resets to 1 (`rtl/cel_common_pkg.sv`, and the default of cel_logic's RESET_GATE_MODE), so the gate stays closed from reset release until the first lock. With that, case_driver_gate and case_driver_order pass on the committed tt parameters with no output edge before lock and 99.93 % as the shortest period (logic bench on the integration of the start, logic and detector changes).
 
 The blocks bench runs the three cases at every corner on its own fit (`CELBENCH_WORKERS=2 signoff sim signoff/celtileclock.toml blocks --corner C` on 61ce857, model). Every case checks every output period from the first output edge against the settled period at its target, and the cold_lock row takes the slowest driver-order start with the other cold starts.
 

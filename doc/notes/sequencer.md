@@ -49,7 +49,7 @@ A stopped DCO stops the sequencer with it, so the failure is raised on the refer
 
 Once closed by a disable or a failure, the gate stays closed until enable is set again. With gate_mode 1 a flag records a lock since the start, so the gate stays open through ramps and losses of lock or reference, and opens only after a start's own lock. A start with gate_mode 1 waits until gate_en has been low for two fb cycles before it begins the search or closes the loop, so an open gate stops on whole output cycles before the preset codes move. On a disable with the loop closed, gate_en falls first and the loop opens two fb cycles later. That is at least 8 output cycles at N = 8, which covers the two-flop gate synchroniser in cel_outdiv, and the preset codes reach the DCO one fb cycle later still. With manual set the loop closes on the next fb edge after enable, without waiting for the bias.
 
-The gate used to remember itself with gate_mode 1 (open if it was open, or at lock). gate_mode resets to 0, so the gate opened at reset release, and a start with gate_mode 1 never closed it. The driver's `cel_init` writes gate_mode 1 with enable. The logic bench's case_gate_until_lock makes that start 400 ns after reset release, with every output period held to 97 % of the settled period at N = 16. With the RTL of revision 12e656e it saw 3133 output edges between the start and lock and 336 periods below the bound, the first of 480.1 ps. On revision 0b8ec5c it sees none (model, tt parameters).
+The gate used to remember itself with gate_mode 1 (open if it was open, or at lock). gate_mode resets to 0, so the gate opened at reset release, and a start with gate_mode 1 never closed it. The driver's `cel_init` writes gate_mode 1 with enable. The logic bench's case_gate_until_lock makes that start 400 ns after reset release, with every output period held to 97 % of the settled period at N = 16. With the RTL of revision 12e656e it saw 3133 output edges between the start and lock and 336 periods below the bound, the first of 480.1 ps. On revision 0b8ec5c it sees none (model, tt parameters). The driver's own order still left the gate open from reset release until cel_init's write crossed, because gate_mode reset to 0, so gate_mode now resets to 1 and the gate waits for the first lock unless software writes gate_mode 0. case_gate_until_lock therefore writes gate_mode 0 first to open the gate before its start.
 
 ## Ramp filter
 
