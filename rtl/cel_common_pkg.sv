@@ -23,6 +23,11 @@ package cel_common_pkg;
   localparam logic [3:0]  BAND_RESET = 4'd8;
   localparam logic [7:0]  FINE_RESET = 8'd128;
   localparam logic [7:0]  SHIFT_RESET = 8'd161;  // least worst roll-over step of cel_dco over the corners
+  localparam logic [1:0]  KP_RESET = 2'd3;
+  localparam logic [7:0]  KI_RESET = 8'd16;
+  localparam logic [7:0]  KF_RESET = 8'd12;
+  localparam logic [1:0]  KP_TRACK_RESET = 2'd1;
+  localparam logic [7:0]  LOCK_WINDOW_RESET = 8'd64;
 
   // CONTROL FIELDS, PCLK TO FB
   typedef struct packed {
@@ -47,11 +52,11 @@ package cel_common_pkg;
     1'b0,      // gate_mode
     TARGET_N_RESET,
     SLEW_RESET,
-    2'd3,      // kp
-    8'd16,     // ki
-    8'd12,     // kf
-    2'd1,      // kp_track
-    8'd64,     // lock_window
+    KP_RESET,
+    KI_RESET,
+    KF_RESET,
+    KP_TRACK_RESET,
+    LOCK_WINDOW_RESET,
     SHIFT_RESET,
     BAND_RESET,
     FINE_RESET
@@ -63,7 +68,5 @@ package cel_common_pkg;
     logic [7:0] fine;
     logic [4:0] n_now;
   } state_t;
-
-  localparam state_t STATE_RESET = {BAND_RESET, FINE_RESET, TARGET_N_RESET};
 
 endpackage

@@ -1,7 +1,22 @@
 // Loop logic of the celtileclock PLL.
 module cel_logic
   import cel_common_pkg::*;
-(
+#(
+  // register reset values, which a testbench may set to start from a preset state
+  parameter logic        RESET_ENABLE      = 1'b0,
+  parameter logic        RESET_MANUAL      = 1'b0,
+  parameter logic        RESET_GATE_MODE   = 1'b0,
+  parameter logic [4:0]  RESET_TARGET_N    = TARGET_N_RESET,
+  parameter logic [15:0] RESET_SLEW        = SLEW_RESET,
+  parameter logic [1:0]  RESET_KP          = KP_RESET,
+  parameter logic [7:0]  RESET_KI          = KI_RESET,
+  parameter logic [7:0]  RESET_KF          = KF_RESET,
+  parameter logic [1:0]  RESET_KP_TRACK    = KP_TRACK_RESET,
+  parameter logic [7:0]  RESET_LOCK_WINDOW = LOCK_WINDOW_RESET,
+  parameter logic [7:0]  RESET_SHIFT       = SHIFT_RESET,
+  parameter logic [3:0]  RESET_BAND        = BAND_RESET,
+  parameter logic [7:0]  RESET_FINE        = FINE_RESET
+) (
   input  logic        fb,
   input  logic        ref_clk,
   input  logic        pclk,
@@ -29,6 +44,12 @@ module cel_logic
   output logic        lock,
   output logic        ref_lost
 );
+
+  localparam control_t RESET_CONTROL = {
+    RESET_ENABLE, RESET_MANUAL, RESET_GATE_MODE, RESET_TARGET_N, RESET_SLEW, RESET_KP, RESET_KI, RESET_KF,
+    RESET_KP_TRACK, RESET_LOCK_WINDOW, RESET_SHIFT, RESET_BAND, RESET_FINE
+  };
+  localparam state_t RESET_STATE = {RESET_BAND, RESET_FINE, RESET_TARGET_N};
 
   logic       pclk_rst_n;
   logic       fb_rst_n;
@@ -123,7 +144,9 @@ module cel_logic
   );
 
   // REGISTERS
-  cel_regs regs (
+  cel_regs #(
+    .RESET_CONTROL(RESET_CONTROL)
+  ) regs (
     .pclk            (pclk),
     .rst_n           (pclk_rst_n),
     .psel            (psel),
@@ -148,7 +171,7 @@ module cel_logic
 
   cel_handshake #(
     .WIDTH      ($bits(control_t)),
-    .RESET_VALUE(CONTROL_RESET)
+    .RESET_VALUE(RESET_CONTROL)
   ) control_crossing (
     .source_clk       (pclk),
     .source_rst_n     (pclk_rst_n),
@@ -172,8 +195,8 @@ module cel_logic
     if (!fb_rst_n) begin
       slip_r_previous <= 1'b0;
       slip_f_previous <= 1'b0;
-      n_previous <= TARGET_N_RESET;
-      target_previous <= TARGET_N_RESET;
+      n_previous <= RESET_TARGET_N;
+      target_previous <= RESET_TARGET_N;
       ref_lost_previous <= 1'b0;
       ref_lost_toggle <= 1'b0;
     end else begin
@@ -362,7 +385,11 @@ module cel_logic
   assign preset_band = control.manual ? control.band : search_band;
   assign preset_fine = control.manual ? control.fine : FINE_RESET;
 
-  cel_loop_filter loop_filter (
+  cel_loop_filter #(
+    .RESET_BAND (RESET_BAND),
+    .RESET_FINE (RESET_FINE),
+    .RESET_SHIFT(RESET_SHIFT)
+  ) loop_filter (
     .clk          (fb),
     .rst_n        (fb_rst_n),
     .closed       (closed),
@@ -420,7 +447,7 @@ module cel_logic
 
   cel_handshake #(
     .WIDTH      ($bits(state_t)),
-    .RESET_VALUE(STATE_RESET)
+    .RESET_VALUE(RESET_STATE)
   ) state_crossing (
     .source_clk       (fb),
     .source_rst_n     (fb_rst_n),

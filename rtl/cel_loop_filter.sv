@@ -1,7 +1,11 @@
 // Integrator of the PI loop filter with slip steps, sequenced band roll-over and fine dither.
 module cel_loop_filter
   import cel_common_pkg::*;
-(
+#(
+  parameter logic [3:0] RESET_BAND  = BAND_RESET,
+  parameter logic [7:0] RESET_FINE  = FINE_RESET,
+  parameter logic [7:0] RESET_SHIFT = SHIFT_RESET
+) (
   input  logic               clk,
   input  logic               rst_n,
 
@@ -192,14 +196,14 @@ module cel_loop_filter
   // INTEGRATOR
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      band_state <= BAND_RESET;
-      state <= $signed({2'b00, FINE_RESET, 8'd0});
-      band_final <= BAND_RESET;
-      fine_final <= FINE_RESET;
+      band_state <= RESET_BAND;
+      state <= $signed({2'b00, RESET_FINE, 8'd0});
+      band_final <= RESET_BAND;
+      fine_final <= RESET_FINE;
       dith_final <= 1'b0;
-      band_rise <= BAND_RESET;
-      gray_rise <= BAND_RESET ^ (BAND_RESET >> 1);
-      fine_rise <= FINE_RESET;
+      band_rise <= RESET_BAND;
+      gray_rise <= RESET_BAND ^ (RESET_BAND >> 1);
+      fine_rise <= RESET_FINE;
       dith_rise <= 1'b0;
       dither_sum <= 8'd0;
       clamped <= 1'b0;
@@ -266,10 +270,10 @@ module cel_loop_filter
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int b = 0; b < 15; b++) begin
-        table_up[b] <= SHIFT_RESET;
-        table_down[b] <= SHIFT_RESET;
+        table_up[b] <= RESET_SHIFT;
+        table_down[b] <= RESET_SHIFT;
       end
-      shift_loaded <= SHIFT_RESET;
+      shift_loaded <= RESET_SHIFT;
       learning <= 1'b0;
       learn_boundary <= 4'd0;
       learn_up <= 1'b0;

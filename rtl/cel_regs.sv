@@ -1,7 +1,9 @@
 // APB register block of the loop, in the pclk domain.
 module cel_regs
   import cel_common_pkg::*;
-(
+#(
+  parameter control_t RESET_CONTROL = CONTROL_RESET
+) (
   input  logic        pclk,
   input  logic        rst_n,
 
@@ -80,7 +82,7 @@ module cel_regs
   always_ff @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
       pending <= 1'b0;
-      control <= CONTROL_RESET;
+      control <= RESET_CONTROL;
       lock_lost <= 1'b0;
       ref_lost <= 1'b0;
       bad_target <= 1'b0;
