@@ -18,7 +18,10 @@ def build(folder, parameters):
     """Verilate the wrapper and logic into a d_cosim library in the run folder."""
     folder = Path(folder) / "cosim"
     folder.mkdir(parents=True, exist_ok=True)
-    arguments = ["--", "--build-jobs", "1", "--top-module", "cel_loop_cosim"]
+    # The presets are the logic's reset values. Verilator starts every flop at 0 with no edge, so
+    # the fb domain would reset only on the first fb edge and the DCO would run on a zero word
+    # until then; with initial edges the resets act at the first evaluation instead.
+    arguments = ["--", "--build-jobs", "1", "--x-initial-edge", "--top-module", "cel_loop_cosim"]
     arguments += [f"-G{name}={value}" for name, value in sorted(parameters.items())]
     arguments += [f"-I{RTL}", str(RTL / "cel_common_pkg.sv"), str(WRAPPER)]
     log = folder / "build.log"

@@ -4,6 +4,7 @@ import json
 import re
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -21,10 +22,7 @@ REFERENCE_STEP = 20e-12   # reference delayed once in the transistor run
 STEP_AFTER = 3            # reference cycles before the step
 START_LIMIT = 10e-12
 WHOLE_RUN_BUDGET_S = 30 * 60
-PCLK_PERIOD = 0.5e-9
-PRESET_BURST = 60         # pclk cycles for the preset writes and their two crossings
-CLOSE_BURST = 12          # pclk cycles for the CONTROL write
-PRESET_BURST_END = 0.25e-9 + PRESET_BURST * PCLK_PERIOD
+SETTLE_RELEASE = 2e-9     # rst_n rises; the loop closes on the third fb edge after it
 SETTLE_MAX_STEP = "3p"
 TRANSISTOR_MAX_STEP = "3p"
 GAINS = {"KI": 16, "KF": 12, "SHIFT": 161, "LOCK_WINDOW": LOCK_WINDOW, "N": N}
@@ -47,27 +45,23 @@ def cpu_seconds():
 
 
 REF_PULSE = f"20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e}"
-PCLK_PULSE = f"20p 20p {PCLK_PERIOD / 2 - 20e-12:.6e} {PCLK_PERIOD:.6e}"
 
 
 LOGIC_INPUTS = ("ref_d", "fb_d", "pbb_d", "slip_r_t_d", "slip_f_t_d")
 
 
-def sources():
-    """Bench stimulus: supplies, reset, bus clock, go and the reference through 50 ohm.
+def sources(release):
+    """Bench stimulus: supplies, reset, and the reference through 50 ohm.
 
     pd holds the DCO parked for the operating point, which does not converge with
-    the ring running, and releases it at 50 ps. pclk runs in bursts, because a bus
-    clock left running costs the simulator steps at every edge: one for the preset
-    writes and their crossings, and one that the run places for the CONTROL write
-    when it closes the loop late (Vpclk_close, idle until then). go and the
-    reference stay low until the run places them.
+    the ring running, and releases it at 50 ps. The presets are the logic's reset
+    values, so the control word takes them at once and the loop closes on the
+    third fb edge after rst_n rises at release, with no bus write: pclk, go and the
+    trim stay low. The reference stays low until the run places it.
     """
     return ("VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
-            "Vrst rst_n 0 pwl(0 0 2n 0 2.02n {vdd})\n"
-            f"Vpclk pclk pclk_close pulse(0 {{vdd}} 0.25n {PCLK_PULSE} {PRESET_BURST})\n"
-            f"Vpclk_close pclk_close 0 pulse(0 {{vdd}} 1 {PCLK_PULSE} {CLOSE_BURST})\n"
-            "Vgo go 0 pulse(0 {vdd} 1 20p 20p 1 2)\n"
+            f"Vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})\n"
+            "Vpclk pclk 0 0\nVgo go 0 0\n"
             + "".join(f"Vtrim{bit} trim{bit} 0 0\n" for bit in range(4))
             + f"Vref ref_src 0 pulse(0 {{vdd}} 1 {REF_PULSE})\n"
             "Rref ref_src ref_in 50\n"
@@ -91,65 +85,30 @@ def analog_instance(subckt):
             f" rstb_l ref_d fb_d pbb_d slip_r_t_d slip_f_t_d clk_out {subckt}\n")
 
 
-def code_arrival(band, fine, reset_band=8, reset_fine=128):
-    """A logic output bit whose change shows that the preset codes reached the DCO, and its new level."""
-    before = [(f"band{bit}_l", (dco.gray(reset_band) >> bit) & 1) for bit in range(4)]
-    before += [(f"fine{bit}_l", (reset_fine >> bit) & 1) for bit in range(8)]
-    after = [(dco.gray(band) >> bit) & 1 for bit in range(4)] + [(fine >> bit) & 1 for bit in range(8)]
-    for (net, old), new in zip(before, after):
-        if old != new:
-            return net, bool(new)
-    raise ValueError(f"band {band}, fine {fine} equal the reset codes, so their arrival cannot be seen")
+def placement(vdd, fb_period, lead, count, data_file, probes, max_step, measured=False, step=0.0):
+    """Control block that places the reference once the loop has closed.
 
-
-def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_late=False, step=0.0,
-              arrival=None):
-    """Control block that closes the loop and places the reference while the run is stopped.
-
-    With close_late the loop first runs open on the preset codes: the run stops when
-    the arrival bit (net, new level) shows them at the logic's output, and go rises at
-    once with a short burst of pclk, so CONTROL crosses and the loop closes some three
-    fb periods later, on codes that the bank has settled on meanwhile. The last two fb
-    periods before the closing edge are measured to show that. Otherwise go is raised
-    at the start.
-
-    The run then stops as the detector leaves reset, just after the fb edge that
-    closed the loop. The next fb edge, one period later, is the first that the
-    detector sees; the reference edge goes lead ahead of it at the detector,
-    allowing for the reference buffer as measured on the fb buffer. With
-    close_late the period is the last one measured before the loop closed;
-    otherwise the fitted fb_period stands for it. With a step, the run stops again
-    in the low half of the reference after STEP_AFTER cycles and delays every later
-    reference edge by the step. The run ends count and a half reference periods
-    after the first edge.
+    The run stops as the detector leaves reset, just after the fb edge that closed
+    the loop. The next fb edge, one period later, is the first that the detector
+    sees; the reference edge goes lead ahead of it at the detector, allowing for the
+    reference buffer as measured on the fb buffer. With measured, the period is the
+    last open one before the closing edge, and the change from the one before it
+    shows whether the ring had settled on the preset codes; otherwise the fitted
+    fb_period stands for it. With a step, the run stops again in the low half of
+    the reference after STEP_AFTER cycles and delays every later reference edge by
+    the step. The run ends count and a half reference periods after the first edge.
     """
     half = vdd / 2
-    text = ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
-    if close_late:
-        net, high = arrival
-        text += (f"stop when v({net}) {'>' if high else '<'} {half:.4f}\n"
-                 f"tran 10p 1u 0 {max_step}\n"
-                 "let cel_codes = time[length(time)-1]\n"
-                 "print cel_codes\n"
-                 "let cel_go = cel_codes + 20p\n"
-                 "let cel_burst = cel_go + 0.25n\n"
-                 # the two pclk sources are in series, so the closing burst waits for the first to end
-                 f"if cel_burst lt {PRESET_BURST_END:.6e}\n  let cel_burst = {PRESET_BURST_END:.6e}\nend\n"
-                 "delete all\n"
-                 f"alter @vgo[pulse] = [ 0 {vdd} $&cel_go 20p 20p 1 2 ]\n"
-                 f"alter @vpclk_close[pulse] = [ 0 {vdd} $&cel_burst {PCLK_PULSE} {CLOSE_BURST} ]\n"
-                 f"stop when v(xa.rstb) > {half:.4f}\n"
-                 "resume\n")
-    else:
-        text += (f"alter @vgo[pulse] = [ 0 {vdd} 0 20p 20p 1 2 ]\n"
-                 f"stop when v(xa.rstb) > {half:.4f}\n"
-                 f"tran 10p 1u 0 {max_step}\n")
-    text += (f"meas tran cel_closing when v(xa.fb)={half:.4f} rise=last\n"
-             f"let cel_before = cel_closing - {fb_period / 2:.6e}\n"
-             f"meas tran cel_previous when v(xa.fb)={half:.4f} rise=last to=$&cel_before\n"
-             f"meas tran cel_buffer trig v(xa.fb) val={half:.4f} rise=last"
-             f" targ v(fb_d) val={half:.4f} rise=last\n")
-    if close_late:
+    text = (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+            f"stop when v(xa.rstb) > {half:.4f}\n"
+            f"tran 10p 1u 0 {max_step}\n"
+            f"meas tran cel_closing when v(xa.fb)={half:.4f} rise=last\n"
+            f"let cel_before = cel_closing - {fb_period / 2:.6e}\n"
+            f"meas tran cel_previous when v(xa.fb)={half:.4f} rise=last to=$&cel_before\n"
+            f"meas tran cel_buffer trig v(xa.fb) val={half:.4f} rise=last"
+            f" targ v(fb_d) val={half:.4f} rise=last\n"
+            "print cel_closing\n")
+    if measured:
         text += ("let cel_period = cel_closing - cel_previous\n"
                  f"let cel_before = cel_previous - {fb_period / 2:.6e}\n"
                  f"meas tran cel_earlier when v(xa.fb)={half:.4f} rise=last to=$&cel_before\n"
@@ -179,56 +138,52 @@ def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_la
 
 
 def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_probes=(),
-              max_step="5p", close_late=False, step=0.0, arrival=None):
+              max_step="5p", measured=False, step=0.0, release=SETTLE_RELEASE):
     if form == "behavioural":
         cells = (context.folder / "behavioural.sp").read_text()
         subckt = "cel_analog_behav"
     else:
-        cells = f".include {spice.ROOT / 'circuits' / 'cel_analog.sp'}\n"
-        subckt = "cel_analog"
+        cells = biased_analog()
+        subckt = "cel_analog_biased"
     probes = list(PROBES.values()) + CODE_PROBES + list(extra_probes)
     return (f"closed loop, {form} oscillator and dividers\n"
             + context.includes() + cells
-            + sources()
+            + sources(release)
             + analog_instance(subckt)
             + cosim.logic_lines(library)
-            + placement(context.vdd, fb_period, lead, count, data_file, probes, max_step, close_late,
-                        step, arrival)
+            + placement(context.vdd, fb_period, lead, count, data_file, probes, max_step, measured, step)
             + ".end\n")
 
 
 FIRST_REF = re.compile(r"^cel_first_ref\s*=\s*([-+0-9.eE]+)", re.M)
 OPEN_CHANGE = re.compile(r"^cel_open_change\s*=\s*([-+0-9.eE]+)", re.M)
-CODES_AT = re.compile(r"^cel_codes\s*=\s*([-+0-9.eE]+)", re.M)
+CLOSING = re.compile(r"^cel_closing\s*=\s*([-+0-9.eE]+)", re.M)
 CLOSING_PERIOD = re.compile(r"^cel_period\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def closed_run(context, form, library, folder, fb_period, lead, count, max_step, close_late=False,
-               step=0.0, arrival=None):
+def closed_run(context, form, library, folder, fb_period, lead, count, max_step, measured=False,
+               step=0.0, release=SETTLE_RELEASE):
     """One closed-loop run from reset, with count reference cycles after the loop closes."""
     probes = TRANSISTOR_PROBES if form == "transistor" else []
     deck = loop_deck(context, form, library, fb_period, lead, count, "run.txt", probes, max_step,
-                     close_late, step, arrival)
+                     measured, step, release)
     text = spice.run(deck, folder, "run", 0.0)
-    found = FIRST_REF.search(text)
-    if not found:
+    found = [pattern.search(text) for pattern in (FIRST_REF, CLOSING)]
+    if not all(found):
         raise spice.SimulationError(f"{folder.name}: the loop did not close")
-    first_ref = float(found.group(1))
+    first_ref = float(found[0].group(1))
     stop = first_ref + (count + 0.5) * T_REF
     data = read_run(folder, "run.txt", probes)
     # $& prints cel_end to six digits, so the run may stop up to a picosecond short
     if data["time"][-1] < stop - 1e-12:
         raise spice.SimulationError(f"{folder.name}: stopped at {data['time'][-1]:.4e} s of {stop:.4e} s")
-    if close_late:
-        found = [pattern.search(text) for pattern in (OPEN_CHANGE, CODES_AT)]
+    data["closed_at"] = float(found[1].group(1))
+    if measured:
+        found = [pattern.search(text) for pattern in (OPEN_CHANGE, CLOSING_PERIOD)]
         if not all(found):
             raise spice.SimulationError(f"{folder.name}: the open periods before closing were not measured")
         data["open_change"] = float(found[0].group(1))
-        period = CLOSING_PERIOD.search(text)
-        if not period:
-            raise spice.SimulationError(f"{folder.name}: the last open fb period was not printed")
-        data["open_period"] = float(period.group(1))
-        data["closed_after"] = first_ref - float(found[1].group(1))
+        data["open_period"] = float(found[1].group(1))
     return data, first_ref, stop
 
 
@@ -334,22 +289,26 @@ OPEN_PERIODS = 16         # DCO periods timed in the open run, one fb period
 # period error then moves f by about 1 LSB against a 3 ps open run (83 a period), so the open run
 # takes 2.2 ps to match the transistor run's step count.
 OPEN_MAX_STEP = "2.2p"
+# The transistor run releases the logic's reset once the ring has settled as in the open run, so
+# the two open fb periods measured before the closing edge lie after OPEN_SETTLE.
+TRANSISTOR_RELEASE = OPEN_SETTLE
 
 
-def open_analog():
-    """cel_analog with its bias running from the operating point, as cel_analog_open.
+def biased_analog():
+    """cel_analog with its bias running from the operating point, as cel_analog_biased.
 
     In cel_analog pd powers the bias down as well, which then takes some 10 ns to
-    charge the header's gate after pd falls. In the loop runs that happens long
-    before the loop closes, so the open run keeps the bias on and parks only the DCO,
-    as the DCO fit does.
+    charge the header's gate after pd falls. The open run and the transistor run
+    therefore keep the bias on and park only the DCO, as the DCO fit does, so both
+    start from the same operating point. Once pd is low the two circuits are the
+    same.
     """
     text = (spice.ROOT / "circuits" / "cel_analog.sp").read_text()
     if text.count("\nXbias VDD VSS pd vbp cel_bias\n") != 1:
         raise spice.SimulationError("cel_analog.sp: bias instance not found as expected")
     text = text.replace("\nXbias VDD VSS pd vbp cel_bias\n", "\nXbias VDD VSS VSS vbp cel_bias\n")
-    text = text.replace(".subckt cel_analog ", ".subckt cel_analog_open ")
-    return text.replace(".ends cel_analog", ".ends cel_analog_open") + "\n"
+    text = text.replace(".subckt cel_analog ", ".subckt cel_analog_biased ")
+    return text.replace(".ends cel_analog", ".ends cel_analog_biased") + "\n"
 
 
 def open_deck(context, band, fine, kp, stop, max_step, data_file):
@@ -367,12 +326,12 @@ def open_deck(context, band, fine, kp, stop, max_step, data_file):
     levels.update({f"n{bit}_l": (N >> bit) & 1 for bit in range(5)})
     return (f"cel_analog open at band {band}, fine {fine}\n"
             + context.includes()
-            + open_analog()
+            + biased_analog()
             + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
             + "".join(f"V{net} {net} 0 pwl(0 0 10p 0 30p {{{level}*vdd}})\n" for net, level in levels.items())
             + "Vref ref_src 0 0\nRref ref_src ref_in 50\nCload clk_out 0 50f\n"
             + logic_load()
-            + analog_instance("cel_analog_open")
+            + analog_instance("cel_analog_biased")
             + spice.control_block(f"tran 10p {stop:.6e} 0 {max_step}", ["v(xa.ck)"], data_file)
             + ".end\n")
 
@@ -600,59 +559,74 @@ def compare_steps(transistor_folder, model_folder):
                                  transistor["step_ps"], transistor["step_cycle"])
 
 
+def check_start(error):
+    """Fail unless the transistor run's first phase error lies within START_LIMIT of lock.
+
+    The figures come from a run started in lock, so a start further off fails the
+    bench rather than leaving them to stand.
+    """
+    error = float(error)
+    if not np.isfinite(error):
+        raise spice.SimulationError("the transistor run's first phase error is not a number")
+    if abs(error) > START_LIMIT:
+        raise spice.SimulationError(f"the transistor run started {error * 1e12:+.2f} ps from lock,"
+                                    f" outside {START_LIMIT * 1e12:.0f} ps")
+
+
 def main():
     context = spice.Context.from_signoff()
     started = cpu_seconds()
     target = N * F_REF
     vdd = context.vdd
 
-    # DCO FIT AT THE OPERATING BAND
-    band, middle = dco.search_band(context, target)
-    fit, points = dco.fit_band(context, band, middle[band])
-    # kp units come on only while pbb is high, so in lock the code sits half a step below the target
-    kp = ACQUISITION_KP
-    fine = int(round(fit.code_for(target) - kp * fit.kp_weight / 2))
-    if not 16 <= fine <= 239:
-        raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
-    fit = dco.refine(context, fit, fine)
-    slope = fit.lsb_hz(fine)
-    kp_hz = kp * fit.kp_weight * slope
-    # pbb is high about half the time in lock, so the code sits half a proportional step low
-    lock_freq = target - kp_hz / 2
+    # The detector's fits need nothing from the DCO's, so they start at once beside them.
+    with spice.pool() as pool:
+        detector_job = pool.submit(detector_scalars, context)
 
-    # The DCO inside cel_analog, at the loop runs' step count, does not run at the stand-alone
-    # fit's frequency (some 4 LSB apart at tt), so the fit is moved onto it at this code.
-    fit_freq = float(np.interp(fine, fit.codes, fit.freqs))
-    open_freq, halves, open_steps = open_frequency(context, band, fine, kp, fit_freq)
-    offset = open_freq - fit_freq
-    fit = dco.Fit(band, fit.codes, fit.freqs + offset, fit.kp_weight, fit.power_mw, fit.kp_low_weight)
-    fit_fine = fine
-    fine = int(round(fit.code_for(lock_freq)))
-    if not 16 <= fine <= 239:
-        raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
-    print(f"operating point: band {band}, fine {fine}, {slope / target * 100:.4f} % of f a fine LSB,"
-          f" kp unit {fit.kp_weight:.3f} fine LSB")
-    print(f"proportional gain: {kp} kp units, {kp * fit.kp_weight:.2f} fine LSB")
-    print(f"cel_analog open at fine {fit_fine}: {open_freq / 1e9:.6f} GHz, {offset / slope:+.2f} LSB from the"
-          f" stand-alone fit; halves {halves[0] / 1e9:.6f} and {halves[1] / 1e9:.6f} GHz;"
-          f" {open_steps:.1f} steps a DCO period;"
-          f" preset fine {fine}, {(float(np.interp(fine, fit.codes, fit.freqs)) - lock_freq) / slope:+.2f}"
-          " LSB from the lock frequency")
-    library = cosim.build(context.folder, dict(GAINS, BAND=band, FINE=fine, KP=kp))
-    (context.folder / "behavioural.sp").write_text(cosim.behavioural_analog(fit, N))
-    fb_period = N / float(np.interp(fine, fit.codes, fit.freqs))
-    cpu_fit = cpu_seconds() - started
+        # DCO FIT AT THE OPERATING BAND
+        band, middle = dco.search_band(context, target)
+        fit, points = dco.fit_band(context, band, middle[band])
+        # kp units come on only while pbb is high, so in lock the code sits half a step below the target
+        kp = ACQUISITION_KP
+        fine = int(round(fit.code_for(target) - kp * fit.kp_weight / 2))
+        if not 16 <= fine <= 239:
+            raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
+        fit = dco.refine(context, fit, fine)
+        slope = fit.lsb_hz(fine)
+        kp_hz = kp * fit.kp_weight * slope
+        # pbb is high about half the time in lock, so the code sits half a proportional step low
+        lock_freq = target - kp_hz / 2
 
-    # SETTLING RUN, TRANSISTOR RUN AND DETECTOR FITS, SIDE BY SIDE
-    # The settling run has behavioural oscillator and dividers; the transistor run closes on the
-    # settled preset codes and steps the reference.
-    with spice.pool(3) as pool:
-        settle_job = pool.submit(closed_run, context, "behavioural", library, context.folder / "settle",
-                                 fb_period, -PHASE_STEP, SETTLE_CYCLES, SETTLE_MAX_STEP)
+        # The DCO inside cel_analog, at the loop runs' step count, does not run at the stand-alone
+        # fit's frequency (some 4 LSB apart at tt), so the fit is moved onto it at this code.
+        fit_freq = float(np.interp(fine, fit.codes, fit.freqs))
+        open_freq, halves, open_steps = open_frequency(context, band, fine, kp, fit_freq)
+        offset = open_freq - fit_freq
+        fit = dco.Fit(band, fit.codes, fit.freqs + offset, fit.kp_weight, fit.power_mw, fit.kp_low_weight)
+        fit_fine = fine
+        fine = int(round(fit.code_for(lock_freq)))
+        if not 16 <= fine <= 239:
+            raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
+        print(f"operating point: band {band}, fine {fine}, {slope / target * 100:.4f} % of f a fine LSB,"
+              f" kp unit {fit.kp_weight:.3f} fine LSB")
+        print(f"proportional gain: {kp} kp units, {kp * fit.kp_weight:.2f} fine LSB")
+        print(f"cel_analog open at fine {fit_fine}: {open_freq / 1e9:.6f} GHz, {offset / slope:+.2f} LSB from the"
+              f" stand-alone fit; halves {halves[0] / 1e9:.6f} and {halves[1] / 1e9:.6f} GHz;"
+              f" {open_steps:.1f} steps a DCO period;"
+              f" preset fine {fine}, {(float(np.interp(fine, fit.codes, fit.freqs)) - lock_freq) / slope:+.2f}"
+              " LSB from the lock frequency")
+        library = cosim.build(context.folder, dict(GAINS, BAND=band, FINE=fine, KP=kp, ENABLE=1))
+        (context.folder / "behavioural.sp").write_text(cosim.behavioural_analog(fit, N))
+        fb_period = N / float(np.interp(fine, fit.codes, fit.freqs))
+
+        # SETTLING RUN AND TRANSISTOR RUN, SIDE BY SIDE WITH THE DETECTOR FITS
+        # The settling run has behavioural oscillator and dividers; the transistor run starts open on
+        # the preset codes, closes once the ring has settled and steps the reference.
         transistor_job = pool.submit(closed_run, context, "transistor", library,
                                      context.folder / "transistor", fb_period, 0.0, TRANSISTOR_CYCLES,
-                                     TRANSISTOR_MAX_STEP, True, REFERENCE_STEP, code_arrival(band, fine))
-        detector_job = pool.submit(detector_scalars, context)
+                                     TRANSISTOR_MAX_STEP, True, REFERENCE_STEP, TRANSISTOR_RELEASE)
+        settle_job = pool.submit(closed_run, context, "behavioural", library, context.folder / "settle",
+                                 fb_period, -PHASE_STEP, SETTLE_CYCLES, SETTLE_MAX_STEP)
         data, first_ref, _ = settle_job.result()
         settle = cycles(data, vdd, first_ref, SETTLE_CYCLES, GAINS["SHIFT"], slope)
         save_cycles(context.folder / "settle", settle)
@@ -748,8 +722,9 @@ def main():
           f" {params.scalars['pfd_delay_ps']:.2f}, pfd_offset_ps {params.scalars['pfd_offset_ps']:.3f},"
           f" ref_buffer_ps {params.scalars['ref_buffer_ps']:.2f}, mmd_delay_ps {params.scalars['mmd_delay_ps']:.2f}"
           f" ({params_file})")
-    print(f"first reference edge {data['closed_after'] * 1e9:.2f} ns after the preset codes left the logic;"
-          f" last open fb period {data['open_change'] * 1e12:+.3f} ps from the one before")
+    print(f"transistor run: loop closed at {data['closed_at'] * 1e9:.2f} ns on the preset codes;"
+          f" last open fb period {data['open_period'] * 1e9:.6f} ns, {data['open_change'] * 1e12:+.3f} ps"
+          " from the one before")
     print(f"first_phase_error_ps = {abs(run['error'][0]) * 1e12:.2f}")
     print(f"decision_changes = {changes}")
     if proportional is not None:
@@ -766,20 +741,26 @@ def main():
         print(f"ref_spur_dbc = {spur:.2f}")
     print(f"steps_per_dco_period = {steps_per_period:.1f}")
     print(f"whole_run_estimate_min = {whole_estimate / 60:.1f}")
-    print(f"cpu_fit_s = {cpu_fit:.0f}")
+    cpu_total = cpu_seconds() - started
+    cpu_detector = sum(spice.run_cpu(context.folder / name) for name in ("fit_pfd", "fit_mmd", "offset"))
+    cpu_dco = spice.run_cpu(context.folder / "dco")
+    cpu_open = spice.run_cpu(context.folder / "open")
+    print(f"cpu_fit_s = {cpu_total - cpu_settle - cpu_transistor - cpu_detector - cpu_model:.0f}")
+    print(f"cpu_dco_fit_s = {cpu_dco:.0f}")
+    print(f"cpu_open_s = {cpu_open:.0f}")
     print(f"cpu_settle_s = {cpu_settle:.0f}")
     print(f"cpu_transistor_s = {cpu_transistor:.0f}")
-    print(f"cpu_detector_s = {sum(spice.run_cpu(context.folder / name) for name in ('fit_pfd', 'fit_mmd', 'offset')):.0f}")
+    print(f"cpu_detector_s = {cpu_detector:.0f}")
     print(f"cpu_model_s = {cpu_model:.0f}")
     print(f"model_error_pct = {model_error_pct:.2f}")
-    print(f"cpu_s = {cpu_seconds() - started:.0f}")
-    if abs(run["error"][0]) > START_LIMIT:
-        print(f"loop bench: the transistor run started {run['error'][0] * 1e12:.1f} ps from lock,"
-              f" outside {START_LIMIT * 1e12:.0f} ps", file=sys.stderr)
+    print(f"cpu_s = {cpu_total:.0f}")
+    print("cpu by run (s): " + ", ".join(f"{Path(key).relative_to(context.folder)} {seconds:.0f}"
+                                         for key, seconds in sorted(spice.RUN_CPU.items())))
     # A figure that could not be measured is left out, so its row fails as not measured; the
     # simulations themselves ran, so the other figures stand.
     for failure in failures:
         print(f"loop bench: {failure}", file=sys.stderr)
+    check_start(run["error"][0])
     return 0
 
 

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from celbench import dco, loop, measure
+from celbench import dco, loop, measure, spice
 
 VDD = 0.7
 T = loop.T_REF
@@ -82,29 +82,27 @@ def test_missing_probe_fails():
         loop.cycles(data, VDD, START, COUNT, 144, 0.0)
 
 
-def test_sources_hold_go_and_the_closing_burst_idle():
-    text = loop.sources()
-    assert "Vgo go 0 pulse(0 {vdd} 1 " in text
-    assert f"pulse(0 {{vdd}} 1 {loop.PCLK_PULSE} {loop.CLOSE_BURST})" in text
-    assert f"pulse(0 {{vdd}} 0.25n {loop.PCLK_PULSE} {loop.PRESET_BURST})" in text
+def test_sources_release_reset_and_hold_the_bus_idle():
+    text = loop.sources(6e-9)
+    assert "Vrst rst_n 0 pwl(0 0 6.000000e-09 0 6.020000e-09 {vdd})" in text
+    assert "Vpclk pclk 0 0\n" in text and "Vgo go 0 0\n" in text
+    assert "Vref ref_src 0 pulse(0 {vdd} 1 " in text
 
 
 def test_every_net_into_the_logic_is_loaded():
-    text = loop.sources()
+    text = loop.sources(2e-9)
     for net in ("ref_d", "fb_d", "pbb_d", "slip_r_t_d", "slip_f_t_d"):
         assert f"Cin_{net} {net} 0 {{1f*wires + 0.6f}}" in text
 
 
-@pytest.mark.parametrize("close_late", [False, True])
-def test_placement_closes_then_places_the_reference(close_late):
-    text = loop.placement(VDD, 4e-9, 0.0, 12, "run.txt", ["v(a)"], "5p", close_late, 20e-12,
-                          ("band1_l", False))
+@pytest.mark.parametrize("measured", [False, True])
+def test_placement_closes_then_places_the_reference(measured):
+    text = loop.placement(VDD, 4e-9, 0.0, 12, "run.txt", ["v(a)"], "5p", measured, 20e-12)
     closing = text.index("stop when v(xa.rstb)")
-    assert text.index("alter @vgo[pulse]") < closing < text.index("alter @vref[pulse]")
-    assert ("stop when v(band1_l) < 0.3500" in text) == close_late
-    assert ("@vpclk_close" in text) == close_late
-    assert ("print cel_open_change" in text) == close_late
-    assert "@vtrim" not in text
+    assert closing < text.index("tran 10p 1u 0 5p") < text.index("alter @vref[pulse]")
+    assert ("print cel_open_change" in text) == measured
+    assert ("let cel_period = 4.000000e-09" in text) != measured
+    assert "@vtrim" not in text and "@vgo" not in text and "@vpclk" not in text
     assert text.count("alter @vref[pulse]") == 2
     assert "let cel_stepped = cel_start + 2.000000e-11" in text
 
@@ -136,23 +134,15 @@ def test_step_response_rejects_bad_records(tmp_path, edit):
         loop.step_response(tmp_path)
 
 
-@pytest.mark.parametrize("band, fine, expected", [
-    (10, 139, ("band0_l", True)), (12, 156, ("band1_l", True)), (9, 95, ("band0_l", True)),
-    (8, 139, ("fine0_l", True)), (8, 120, ("fine3_l", True)), (0, 128, ("band2_l", False)),
-])
-def test_code_arrival_bit(band, fine, expected):
-    assert loop.code_arrival(band, fine) == expected
+@pytest.mark.parametrize("error", [0.0, 9.9e-12, -9.9e-12])
+def test_start_within_the_limit_passes(error):
+    loop.check_start(error)
 
 
-def test_code_arrival_of_the_reset_codes_fails():
-    with pytest.raises(ValueError):
-        loop.code_arrival(8, 128)
-
-
-def test_closing_burst_never_overlaps_the_preset_burst():
-    text = loop.placement(VDD, 4e-9, 0.0, 12, "run.txt", ["v(a)"], "5p", True, 0.0, ("band1_l", True))
-    assert f"if cel_burst lt {loop.PRESET_BURST_END:.6e}" in text
-    assert loop.PRESET_BURST_END == pytest.approx(0.25e-9 + loop.PRESET_BURST * loop.PCLK_PERIOD)
+@pytest.mark.parametrize("error", [10.2e-12, -10.2e-12, 20e-12, float("nan")])
+def test_start_off_lock_fails(error):
+    with pytest.raises(spice.SimulationError):
+        loop.check_start(error)
 
 
 def test_open_deck_holds_the_closed_loop_word():
@@ -167,5 +157,5 @@ def test_open_deck_holds_the_closed_loop_word():
     assert held("n4_l", 1) and held("n0_l", 0)
     assert held("rstb_l", 0) and held("gate_en_l", 1) and held("dith_l", 0)
     assert held("kp0_l", 1) and held("kp1_l", 1)
-    assert "Xbias VDD VSS VSS vbp cel_bias" in text and "cel_analog_open\n" in text
+    assert "Xbias VDD VSS VSS vbp cel_bias" in text and "cel_analog_biased\n" in text
     assert "tran 10p 7.000000e-09 0 3p" in text

@@ -1,4 +1,4 @@
-// Loop logic with a preset APB master, for co-simulation in ngspice.
+// Loop logic preset through its reset values, with the APB master that closes the loop, for co-simulation in ngspice.
 module cel_loop_cosim
   import cel_common_pkg::*;
 #(
@@ -10,13 +10,12 @@ module cel_loop_cosim
   parameter int KF          = 12,
   parameter int LOCK_WINDOW = 64,
   parameter int SHIFT       = 161,
-  parameter int GATE_MODE   = 0
+  parameter int GATE_MODE   = 0,
+  parameter int ENABLE      = 0   // 1 closes the loop as the logic leaves reset, with no write
 ) (
   input  logic [11:0] in,    // trim[3:0] go rst_n pclk ref fb pbb slip_r_t slip_f_t
   output logic [23:0] out    // band fine dith kp n gate_en rstb lock ref_lost
 );
-
-  localparam int WRITES = 8;
 
   logic signed [3:0] trim;  // fine LSBs added to FINE in the write that go starts
   logic        go;
@@ -30,7 +29,8 @@ module cel_loop_cosim
 
   logic        bus_rst_n;
   logic        go_synced;
-  logic [3:0]  index;
+  logic        index;        // 0: CODE with the trim, 1: CONTROL
+  logic        done;
   logic        psel;
   logic        penable;
   logic [7:0]  paddr;
@@ -51,20 +51,12 @@ module cel_loop_cosim
   assign {trim, go, rst_n, pclk, ref_clk, fb, pbb, slip_r_t, slip_f_t} = in;
   assign out = {band, fine, dith, kp, n, gate_en, rstb, lock, ref_lost};
 
-  // PRESET WRITES
+  // CLOSING WRITES
+  // The presets are the logic's reset values, so the loop runs open on them from reset (manual set,
+  // enable clear) and only these writes wait for go.
   always_comb begin
-    case (index)
-      // N after the codes, so fb runs at the reset N, twice as fast, while the fields cross
-      4'd0:    {paddr, pwdata} = {ADDRESS_GAIN, 8'd0, 8'(KF), 8'(KI), 8'(KP)};
-      4'd1:    {paddr, pwdata} = {ADDRESS_LOCK, 32'(LOCK_WINDOW)};
-      4'd2:    {paddr, pwdata} = {ADDRESS_SHIFT, 32'(SHIFT)};
-      4'd3:    {paddr, pwdata} = {ADDRESS_CODE, 16'd0, 8'(FINE), 8'(BAND)};
-      4'd4:    {paddr, pwdata} = {ADDRESS_TARGET, 32'(N)};
-      // manual alone makes the integrator drive the DCO with CODE while the loop is open
-      4'd5:    {paddr, pwdata} = {ADDRESS_CONTROL, 29'd0, 1'(GATE_MODE), 2'b10};
-      4'd6:    {paddr, pwdata} = {ADDRESS_CODE, 16'd0, 8'(FINE) + 8'(trim), 8'(BAND)};
-      default: {paddr, pwdata} = {ADDRESS_CONTROL, 29'd0, 1'(GATE_MODE), 2'b11};  // manual, enable
-    endcase
+    if (index == 1'b0) {paddr, pwdata} = {ADDRESS_CODE, 16'd0, 8'(FINE) + 8'(trim), 8'(BAND)};
+    else {paddr, pwdata} = {ADDRESS_CONTROL, 29'd0, 1'(GATE_MODE), 2'b11};  // manual, enable
   end
 
   // APB MASTER
@@ -74,8 +66,6 @@ module cel_loop_cosim
     .rst_n_out(bus_rst_n)
   );
 
-  // The last CODE write and the CONTROL write wait for go, so the loop can run open
-  // on the preset codes, take a trimmed fine, and be closed by one later burst of pclk.
   cel_sync go_sync (
     .clk  (pclk),
     .rst_n(bus_rst_n),
@@ -85,18 +75,20 @@ module cel_loop_cosim
 
   always_ff @(posedge pclk or negedge bus_rst_n) begin
     if (!bus_rst_n) begin
-      index <= 4'd0;
+      index <= 1'b0;
+      done <= 1'b0;
       psel <= 1'b0;
       penable <= 1'b0;
     end else if (!psel) begin
       // a zero trim leaves CODE as preset, so CONTROL goes alone and crosses at once
-      if (index == 4'(WRITES - 2) && go_synced && trim == 4'sd0) index <= 4'(WRITES - 1);
-      else psel <= index < 4'(WRITES - 2) || (index < 4'(WRITES) && go_synced);
+      if (index == 1'b0 && go_synced && trim == 4'sd0) index <= 1'b1;
+      else psel <= go_synced && !done;
     end else if (!penable) begin
       penable <= 1'b1;
     end else if (pready) begin
-      if (pslverr) $display("cel_loop_cosim: preset write to 0x%02h refused", paddr);
-      index <= index + 4'd1;
+      if (pslverr) $display("cel_loop_cosim: write to 0x%02h refused", paddr);
+      if (index == 1'b1) done <= 1'b1;
+      index <= 1'b1;
       psel <= 1'b0;
       penable <= 1'b0;
     end
@@ -104,7 +96,19 @@ module cel_loop_cosim
 
   // LOGIC
   /* verilator lint_off PINCONNECTEMPTY */
-  cel_logic logic_block (
+  cel_logic #(
+    .RESET_ENABLE     (1'(ENABLE)),
+    .RESET_MANUAL     (1'b1),
+    .RESET_GATE_MODE  (1'(GATE_MODE)),
+    .RESET_TARGET_N   (5'(N)),
+    .RESET_KP         (2'(KP)),
+    .RESET_KI         (8'(KI)),
+    .RESET_KF         (8'(KF)),
+    .RESET_LOCK_WINDOW(8'(LOCK_WINDOW)),
+    .RESET_SHIFT      (8'(SHIFT)),
+    .RESET_BAND       (4'(BAND)),
+    .RESET_FINE       (8'(FINE))
+  ) logic_block (
     .fb      (fb),
     .ref_clk (ref_clk),
     .pclk    (pclk),

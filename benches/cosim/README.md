@@ -1,6 +1,8 @@
 # Co-simulation of the loop logic
 
-The loop decks run cel_logic inside ngspice through the XSPICE d_cosim model, with Verilator compiling the RTL into a shared library. cel_loop_cosim.sv wraps cel_logic for this. vlnggen reorders the ports of the top module, so the wrapper has exactly one input vector and one output vector. It also carries a small APB master that writes the presets after rst_n rises and then, once the input go is high, sets manual and enable, so the loop closes on the preset band and fine without a bus in the deck. A non-zero trim makes it write CODE again with the trim first, which costs a second crossing into the fb domain, so a zero trim skips that write. Until go rises the loop runs open on the preset codes, which the loop bench uses to let the bank settle before it closes the loop. go passes a two-flop synchroniser on pclk, so pclk must run for a few cycles after go rises; the bench stops pclk between its bursts.
+The loop decks run cel_logic inside ngspice through the XSPICE d_cosim model, with Verilator compiling the RTL into a shared library. cel_loop_cosim.sv wraps cel_logic for this. vlnggen reorders the ports of the top module, so the wrapper has exactly one input vector and one output vector.
+
+ngspice's Verilator shim builds its context without command-line arguments, so no plusarg reaches the RTL. The presets are therefore cel_logic's register reset values (its RESET_ parameters), set from the wrapper's own parameters, with manual set and enable clear. From reset the loop runs open on the preset band, fine and N, with no bus write and no crossing. Once the input go is high, a small APB master writes CONTROL with enable, which crosses into the fb domain in one handshake and closes the loop. A non-zero trim makes it write CODE again with the trim first, which costs a second crossing, so a zero trim skips that write. go passes a two-flop synchroniser on pclk, so pclk must run for a few cycles after go rises; the loop bench runs pclk only then.
 
 ## Ports
 
@@ -15,7 +17,7 @@ d_cosim maps the first node of each list to the most significant bit, so nodes a
 
 Verilator fixes parameters at build time, so every preset set is its own library, given with `-G`.
 
-| parameter | register field | default |
+| parameter | register field (reset value in cel_logic) | default |
 |---|---|---|
 | BAND, FINE | CODE band, fine | 8, 128 |
 | N | TARGET target_n | 16 |
@@ -24,7 +26,7 @@ Verilator fixes parameters at build time, so every preset set is its own library
 | SHIFT | SHIFT shift | 161 |
 | GATE_MODE | CONTROL gate_mode | 0 |
 
-A refused preset is reported on standard output by the wrapper.
+A refused write is reported on standard output by the wrapper.
 
 ## Build
 
@@ -72,12 +74,12 @@ The deck prints `smoke: pass` when every check holds. It takes about 6 s.
 | check | result |
 |---|---|
 | presets before the loop closes | band 5, fine 100, n 16, kp 0 |
-| loop closes (rstb rises) | 134 ns |
+| loop closes (rstb rises) | 65.6 ns |
 | kp once closed | 2 |
 | fine rise with pbb high, KI=255 | 0.99 LSB a cycle |
-| wrong-way fine steps in 137 closed cycles | 0 |
-| closed cycles with fine unchanged | 2 (the first step, and the clamp after the slip) |
-| fine at the slip, KF=12 | 139 to 151 |
+| wrong-way fine steps in 174 closed cycles | 0 |
+| closed cycles with fine unchanged | 1 |
+| fine at the slip, KF=12 | 181 to 193 |
 | lock after pbb starts alternating | 17.1 fb cycles |
 | lock drop after the slip | same fb edge |
 | relock after the slip, LOCK_WINDOW=16 | 16.0 fb cycles |
