@@ -131,14 +131,21 @@ def placement(vdd, fb_period, lead, count, data_file, probes, max_step, measured
                  f"alter @vref[pulse] = [ 0 {vdd} $&cel_stepped {REF_PULSE} ]\n")
     return text + ("stop when time > $&cel_end\n"
                    "resume\n"
+                   "rusage all\n"
                    f"wrdata {data_file} {' '.join(probes)}\n"
                    "let cel_final_time = time[length(time)-1]\n"
                    "print cel_final_time\n"
                    ".endc\n")
 
 
+# ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices. In the transistor run that nearly
+# doubled the time points (113 a DCO period against 84, with 1867 rejected in 13 ns at tt), and no
+# bridge or logic event needs them, so the loop decks keep trtol at 7 as every other deck has it.
+LOOP_OPTIONS = ".options xtrtol=7\n"
+
+
 def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_probes=(),
-              max_step="5p", measured=False, step=0.0, release=SETTLE_RELEASE):
+              max_step="5p", measured=False, step=0.0, release=SETTLE_RELEASE, nodeset=None):
     if form == "behavioural":
         cells = (context.folder / "behavioural.sp").read_text()
         subckt = "cel_analog_behav"
@@ -147,7 +154,8 @@ def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_p
         subckt = "cel_analog_biased"
     probes = list(PROBES.values()) + CODE_PROBES + list(extra_probes)
     return (f"closed loop, {form} oscillator and dividers\n"
-            + context.includes() + cells
+            + context.includes() + LOOP_OPTIONS + cells
+            + (f".include {nodeset}\n" if nodeset else "")
             + sources(release)
             + analog_instance(subckt)
             + cosim.logic_lines(library)
@@ -162,11 +170,11 @@ CLOSING_PERIOD = re.compile(r"^cel_period\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def closed_run(context, form, library, folder, fb_period, lead, count, max_step, measured=False,
-               step=0.0, release=SETTLE_RELEASE):
+               step=0.0, release=SETTLE_RELEASE, nodeset=None):
     """One closed-loop run from reset, with count reference cycles after the loop closes."""
     probes = TRANSISTOR_PROBES if form == "transistor" else []
     deck = loop_deck(context, form, library, fb_period, lead, count, "run.txt", probes, max_step,
-                     measured, step, release)
+                     measured, step, release, nodeset)
     text = spice.run(deck, folder, "run", 0.0)
     found = [pattern.search(text) for pattern in (FIRST_REF, CLOSING)]
     if not all(found):
@@ -285,10 +293,10 @@ def step_response(folder):
 # from 2.5 ns it read 0.19 to 0.57 LSB fast (revision f0ec081).
 OPEN_SETTLE = 6e-9
 OPEN_PERIODS = 16         # DCO periods timed in the open run, one fb period
-# The transistor run's events add steps to its 3 ps maximum, some 112 a DCO period at tt. trap's
-# period error then moves f by about 1 LSB against a 3 ps open run (83 a period), so the open run
-# takes 2.2 ps to match the transistor run's step count.
-OPEN_MAX_STEP = "2.2p"
+# trap's period error moves f by about 1 LSB between 83 and 113 steps a DCO period, so the open run
+# takes the transistor run's maximum step, and the loop decks keep trtol at 7 (LOOP_OPTIONS), which
+# gives both some 84 steps a period.
+OPEN_MAX_STEP = "3p"
 # The transistor run releases the logic's reset once the ring has settled as in the open run, so
 # the two open fb periods measured before the closing edge lie after OPEN_SETTLE.
 TRANSISTOR_RELEASE = OPEN_SETTLE
@@ -311,7 +319,7 @@ def biased_analog():
     return text.replace(".ends cel_analog", ".ends cel_analog_biased") + "\n"
 
 
-def open_deck(context, band, fine, kp, stop, max_step, data_file):
+def open_circuit(context, band, fine, kp):
     """cel_analog with the loop open and its control word held as the closed loop drives it.
 
     The detector is held in reset (rstb low), so pbb is low and the kp units are off;
@@ -331,12 +339,61 @@ def open_deck(context, band, fine, kp, stop, max_step, data_file):
             + "".join(f"V{net} {net} 0 pwl(0 0 10p 0 30p {{{level}*vdd}})\n" for net, level in levels.items())
             + "Vref ref_src 0 0\nRref ref_src ref_in 50\nCload clk_out 0 50f\n"
             + logic_load()
-            + analog_instance("cel_analog_biased")
+            + analog_instance("cel_analog_biased"))
+
+
+def open_deck(context, band, fine, kp, stop, max_step, data_file, nodeset=None):
+    return (open_circuit(context, band, fine, kp)
+            + (f".include {nodeset}\n" if nodeset else "")
             + spice.control_block(f"tran 10p {stop:.6e} 0 {max_step}", ["v(xa.ck)"], data_file)
             + ".end\n")
 
 
-def open_frequency(context, band, fine, kp, expected):
+# SHARED OPERATING POINT
+
+def nodeset_lines(text):
+    """.nodeset lines for the nodes inside cel_analog (instance XA) from wrnodev's .ic lines."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic v\((\S+)\) = (\S+)", line.strip())
+        if not found:
+            raise ValueError(f"unreadable node voltage line '{line.strip()}'")
+        value = float(found.group(2))
+        if not np.isfinite(value):
+            raise ValueError(f"node {found.group(1)} at {found.group(2)}")
+        if found.group(1).startswith("xa."):
+            lines.append(f".nodeset v({found.group(1)})={found.group(2)}")
+    if not lines:
+        raise ValueError("no node of cel_analog in the operating point")
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(context):
+    """cel_analog's operating point with the DCO parked and the word at 0, as a .nodeset file.
+
+    Every cel_analog deck of the bench (the open run and the transistor run) starts
+    from this same point, so it is solved once here. From scratch it takes dynamic
+    gmin stepping, some 6300 Newton iterations and 50 CPU s at tt; from the nodeset
+    it takes a few.
+    """
+    folder = context.folder / "op"
+    deck = (open_circuit(context, 0, 0, 0)
+            + ".control\nop\nwrnodev op.ic\nlet cel_final_time = 0\nprint cel_final_time\n.endc\n.end\n")
+    spice.run(deck, folder, "op", 0.0)
+    if not (folder / "op.ic").is_file():
+        raise spice.SimulationError("operating point: wrnodev wrote no file")
+    try:
+        lines = nodeset_lines((folder / "op.ic").read_text())
+    except ValueError as error:
+        raise spice.SimulationError(f"operating point: {error}") from error
+    path = folder / "cel_analog.nodeset"
+    path.write_text(lines)
+    return path
+
+
+def open_frequency(context, band, fine, kp, expected, nodeset):
     """DCO frequency of cel_analog at one code over one fb period, loop open, at the loop runs' step.
 
     trap's period error depends on the step, so the run is held near the transistor
@@ -346,7 +403,8 @@ def open_frequency(context, band, fine, kp, expected):
     """
     stop = OPEN_SETTLE + round((OPEN_PERIODS + 2) / expected * 1e11) / 1e11
     folder = context.folder / "open"
-    spice.run(open_deck(context, band, fine, kp, stop, OPEN_MAX_STEP, "open.txt"), folder, "open", stop)
+    spice.run(open_deck(context, band, fine, kp, stop, OPEN_MAX_STEP, "open.txt", nodeset), folder, "open",
+              stop)
     data = measure.read_wrdata(folder / "open.txt", ["v(xa.ck)"])
     edges = measure.crossings(data["time"], data["v(xa.ck)"], context.vdd / 2, "rise")
     edges = edges[edges > OPEN_SETTLE][:OPEN_PERIODS + 1]
@@ -582,6 +640,7 @@ def main():
     # The detector's fits need nothing from the DCO's, so they start at once beside them.
     with spice.pool() as pool:
         detector_job = pool.submit(detector_scalars, context)
+        nodeset_job = pool.submit(operating_point, context)
 
         # DCO FIT AT THE OPERATING BAND
         band, middle = dco.search_band(context, target)
@@ -600,7 +659,8 @@ def main():
         # The DCO inside cel_analog, at the loop runs' step count, does not run at the stand-alone
         # fit's frequency (some 4 LSB apart at tt), so the fit is moved onto it at this code.
         fit_freq = float(np.interp(fine, fit.codes, fit.freqs))
-        open_freq, halves, open_steps = open_frequency(context, band, fine, kp, fit_freq)
+        nodeset = nodeset_job.result()
+        open_freq, halves, open_steps = open_frequency(context, band, fine, kp, fit_freq, nodeset)
         offset = open_freq - fit_freq
         fit = dco.Fit(band, fit.codes, fit.freqs + offset, fit.kp_weight, fit.power_mw, fit.kp_low_weight)
         fit_fine = fine
@@ -624,7 +684,7 @@ def main():
         # the preset codes, closes once the ring has settled and steps the reference.
         transistor_job = pool.submit(closed_run, context, "transistor", library,
                                      context.folder / "transistor", fb_period, 0.0, TRANSISTOR_CYCLES,
-                                     TRANSISTOR_MAX_STEP, True, REFERENCE_STEP, TRANSISTOR_RELEASE)
+                                     TRANSISTOR_MAX_STEP, True, REFERENCE_STEP, TRANSISTOR_RELEASE, nodeset)
         settle_job = pool.submit(closed_run, context, "behavioural", library, context.folder / "settle",
                                  fb_period, -PHASE_STEP, SETTLE_CYCLES, SETTLE_MAX_STEP)
         data, first_ref, _ = settle_job.result()
@@ -696,7 +756,7 @@ def main():
     if whole_estimate <= WHOLE_RUN_BUDGET_S:
         folder = context.folder / "whole"
         data, first_ref, _ = closed_run(context, "transistor", library, folder, fb_period,
-                                        -PHASE_STEP, SETTLE_CYCLES, TRANSISTOR_MAX_STEP)
+                                        -PHASE_STEP, SETTLE_CYCLES, TRANSISTOR_MAX_STEP, nodeset=nodeset)
         whole = cycles(data, vdd, first_ref, SETTLE_CYCLES, GAINS["SHIFT"], slope, "v(xa.ck)")
         save_cycles(folder, whole)
         settled = settling_figures(whole, band)
@@ -744,7 +804,7 @@ def main():
     cpu_total = cpu_seconds() - started
     cpu_detector = sum(spice.run_cpu(context.folder / name) for name in ("fit_pfd", "fit_mmd", "offset"))
     cpu_dco = spice.run_cpu(context.folder / "dco")
-    cpu_open = spice.run_cpu(context.folder / "open")
+    cpu_open = spice.run_cpu(context.folder / "open") + spice.run_cpu(context.folder / "op")
     print(f"cpu_fit_s = {cpu_total - cpu_settle - cpu_transistor - cpu_detector - cpu_model:.0f}")
     print(f"cpu_dco_fit_s = {cpu_dco:.0f}")
     print(f"cpu_open_s = {cpu_open:.0f}")

@@ -159,3 +159,28 @@ def test_open_deck_holds_the_closed_loop_word():
     assert held("kp0_l", 1) and held("kp1_l", 1)
     assert "Xbias VDD VSS VSS vbp cel_bias" in text and "cel_analog_biased\n" in text
     assert "tran 10p 7.000000e-09 0 3p" in text
+
+
+NODE_VOLTAGES = """* Intermediate Transient Solution
+* Circuit: cel_analog open at band 0, fine 0
+* Recorded at simulation time: 0
+.ic v(vdd) = 0.7
+.ic v(xa.vbp) = 0.178481
+.ic v(xa.xdco.ring0) = 0.000179286
+.ic v(band0_l) = 0
+"""
+
+
+def test_nodeset_keeps_the_nodes_of_cel_analog():
+    text = loop.nodeset_lines(NODE_VOLTAGES)
+    assert text == ".nodeset v(xa.vbp)=0.178481\n.nodeset v(xa.xdco.ring0)=0.000179286\n"
+
+
+@pytest.mark.parametrize("text", [
+    NODE_VOLTAGES.replace(".ic v(xa.vbp) = 0.178481", ".ic v(xa.vbp) 0.178481"),
+    NODE_VOLTAGES.replace("0.178481", "nan"),
+    ".ic v(vdd) = 0.7\n", "",
+])
+def test_nodeset_of_a_garbled_or_empty_point_fails(text):
+    with pytest.raises(ValueError):
+        loop.nodeset_lines(text)
