@@ -38,16 +38,16 @@ class Point:
     power_mw: float
 
 
-def measure_point(context, band, fine, name, dith=0, kp=0, pbb=0, expected=1e9):
+def measure_point(context, band, fine, name, dith=0, kp=0, pbb=0, expected=1e9, periods=6):
     """One transistor run of bias and DCO at a fixed code, ck loaded as by its two blocks.
 
     The bias runs from the operating point, whose DCO is parked by pd, so the ring
     settles within two periods of pd falling instead of waiting some 10 ns for the
-    bias to charge the header's gate. The run lasts six periods at 0.8 times the
-    expected frequency after 0.8 ns of settling.
+    bias to charge the header's gate. The run lasts the given periods at 0.8 times
+    the expected frequency after 0.8 ns of settling.
     """
     settle = 0.8e-9
-    stop = settle + round(6 / (0.8 * expected) * 1e10) / 1e10
+    stop = settle + round(periods / (0.8 * expected) * 1e10) / 1e10
     deck = (f"DCO at band {band} fine {fine}\n"
             + context.includes()
             + "VDD VDD 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\nVpd_bias pd_bias 0 0\n"
@@ -147,14 +147,17 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
     return window_frequencies(edges, bounds, guard, [count + 1 for count in periods])
 
 
-def search_band(context, target):
+SEARCH_PERIODS = 6
+
+
+def search_band(context, target, periods=SEARCH_PERIODS):
     """Binary search for the band whose mid code lies nearest the target, as the sequencer does."""
     middle = {}
 
     def mid(band):
         if band not in middle:
             middle[band] = measure_point(context, band, 128, f"search_b{band}",
-                                         expected=target / 2).freq
+                                         expected=target / 2, periods=periods).freq
         return middle[band]
 
     band = 0
@@ -232,6 +235,47 @@ def kp_from_windows(freqs, slope, units):
     if not high > low:
         raise ValueError(f"pbb does not speed the DCO ({low:.3f} to {high:.3f} LSB)")
     return float(high), float(low)
+
+
+FIT_FINES = (0, 32, 64, 96, 160, 192, 224, 255)
+FIT_PERIODS = 3
+
+
+def fit_band_one_run(context, band, expected):
+    """The fit of fit_band from one transistor run: the kp windows, then one window a fine code.
+
+    The run holds the settling and kp windows of kp_weights at fine 128, then each
+    code of FIT_FINES for FIT_PERIODS periods; fine 128 itself is the mean of the two
+    windows with kp off. expected is the frequency at fine 128, and the windows are
+    sized for 0.9 of it, because fine 0 runs some 6 % slower. The supply power is
+    not measured (power_mw is NaN).
+    """
+    fines = [128] * 6 + list(FIT_FINES)
+    kps = [0, 0, KP_FIT_UNITS, KP_FIT_UNITS, KP_FIT_UNITS, 0] + [0] * len(FIT_FINES)
+    pbb = [0, 0, 0, 1, 0, 0] + [0] * len(FIT_FINES)
+    periods = [KP_FIT_SETTLE_PERIODS] + [KP_FIT_PERIODS] * 5 + [FIT_PERIODS] * len(FIT_FINES)
+    freqs = measure_codes(context, band, fines, f"fit_b{band}", pbb=pbb, kps=kps,
+                          expected=0.9 * expected, periods=periods)
+    try:
+        return fit_from_windows(band, freqs)
+    except ValueError as error:
+        raise spice.SimulationError(f"band {band}: {error}") from error
+
+
+def fit_from_windows(band, freqs):
+    """Fit of one band from the window frequencies of fit_band_one_run."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.shape != (6 + len(FIT_FINES),) or not np.all(np.isfinite(freqs)):
+        raise ValueError(f"{freqs.size} window frequencies, need {6 + len(FIT_FINES)}")
+    codes = np.array(sorted(FIT_FINES + (128,)), dtype=float)
+    table = dict(zip(FIT_FINES, freqs[6:]))
+    table[128] = (freqs[1] + freqs[5]) / 2
+    table = np.array([table[int(code)] for code in codes])
+    if np.any(np.diff(table) <= 0):
+        raise ValueError(f"frequency not monotonic in fine: {table}")
+    slope = float(np.interp(128, codes, np.gradient(table, codes)))
+    kp_weight, kp_low_weight = kp_from_windows(freqs[1:6], slope, KP_FIT_UNITS)
+    return Fit(band, codes, table, kp_weight, float("nan"), kp_low_weight)
 
 
 def refine(context, fit, fine, span=8):

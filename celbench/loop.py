@@ -16,13 +16,14 @@ T_REF = 1 / F_REF
 LOCK_WINDOW = 16
 PHASE_STEP = 50e-12
 LOCK_LIMIT = 10e-12
-SETTLE_CYCLES = 140
-TRANSISTOR_CYCLES = 12
+SETTLE_CYCLES = 120
+TRANSISTOR_CYCLES = 10
 REFERENCE_STEP = 20e-12   # reference delayed once in the transistor run
 STEP_AFTER = 3            # reference cycles before the step
 START_LIMIT = 10e-12
 WHOLE_RUN_BUDGET_S = 30 * 60
 SETTLE_RELEASE = 2e-9     # rst_n rises; the loop closes on the third fb edge after it
+SEARCH_PERIODS = 3
 SETTLE_MAX_STEP = "3p"
 TRANSISTOR_MAX_STEP = "3p"
 GAINS = {"KI": 16, "KF": 12, "SHIFT": 161, "LOCK_WINDOW": LOCK_WINDOW, "N": N}
@@ -374,12 +375,14 @@ def operating_point(context):
     """cel_analog's operating point with the DCO parked and the word at 0, as a .nodeset file.
 
     Every cel_analog deck of the bench (the open run and the transistor run) starts
-    from this same point, so it is solved once here. From scratch it takes dynamic
-    gmin stepping, some 6300 Newton iterations and 50 CPU s at tt; from the nodeset
-    it takes a few.
+    from this same point, so it is solved once here, and from the nodeset each deck
+    takes a few Newton iterations instead of 6300 (50 CPU s at tt).
     """
     folder = context.folder / "op"
+    # Plain Newton and both gmin steppings fail on this point at ff, and source stepping alone
+    # finds the same point (to wrnodev's six digits at tt and ff) in 2 CPU s instead of 31 to 72.
     deck = (open_circuit(context, 0, 0, 0)
+            + ".options noopiter gminsteps=0\n"
             + ".control\nop\nwrnodev op.ic\nlet cel_final_time = 0\nprint cel_final_time\n.endc\n.end\n")
     spice.run(deck, folder, "op", 0.0)
     if not (folder / "op.ic").is_file():
@@ -643,14 +646,14 @@ def main():
         nodeset_job = pool.submit(operating_point, context)
 
         # DCO FIT AT THE OPERATING BAND
-        band, middle = dco.search_band(context, target)
-        fit, points = dco.fit_band(context, band, middle[band])
+        # bands lie some 14 % apart, so three periods place the target well enough
+        band, middle = dco.search_band(context, target, SEARCH_PERIODS)
+        fit = dco.fit_band_one_run(context, band, middle[band])
         # kp units come on only while pbb is high, so in lock the code sits half a step below the target
         kp = ACQUISITION_KP
         fine = int(round(fit.code_for(target) - kp * fit.kp_weight / 2))
         if not 16 <= fine <= 239:
             raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
-        fit = dco.refine(context, fit, fine)
         slope = fit.lsb_hz(fine)
         kp_hz = kp * fit.kp_weight * slope
         # pbb is high about half the time in lock, so the code sits half a proportional step low
