@@ -5,15 +5,17 @@ The transistor run of the loop bench runs cel_analog on transistors with the co-
 ## Sequence
 
 - Before the run, cel_analog runs by itself with the loop open and its control word held at the fitted code as the closed loop drives it (detector in reset, output divider running, kp bits set, every net into the logic loaded). Its bias runs from the operating point and only the DCO is parked by pd, because in cel_analog pd also powers the bias down, which then takes some 10 ns to settle. The control word starts from 0 and takes its levels at 10 to 30 ps, as d_cosim's outputs do, because the operating point with the word already set fails at ff. After pd falls, the period over 16 DCO cycles still creeps up by about 0.3 ps for some 5 ns (0.7 LSB of frequency at tt, band 11), so the run times one fb period from 6 ns on.
-- That open run is held at a 2.2 ps maximum step, about 114 steps a DCO period. The transistor run takes about 112 at tt, because its events add steps to the 3 ps maximum, and trap's period error makes the ring's frequency depend on the count: at tt, band 11, fine 162 the open run gave 3.99934 GHz at 3 ps (83 steps a period) and 4.00131 GHz at 2.2 ps, while the closed transistor run ran at 4.00109 GHz at the same code with pbb low. Other corners take other counts (97 at ss and 134 at ff on revision a18b7ed), which the one step does not follow.
-- The DCO inside cel_analog does not run at the stand-alone fit's frequency: the stand-alone runs load ck with 3 fF instead of cel_mmd and cel_outdiv and take a 5 ps step. The fit is therefore moved by the measured difference, and the preset fine is the code that puts the DCO half a proportional step below 16 times the reference on the moved fit. The settling run's behavioural oscillator takes the moved fit too. The model is moved once more, onto the transistor run's own last open fb period (see Model against transistors).
-- The preset writes (GAIN, LOCK, SHIFT, CODE, TARGET, then CONTROL with manual alone) go out in the first pclk burst. The loop stays open, and with manual set the integrator drives the DCO with the CODE preset.
-- The run stops when a bit of the preset codes changes at the logic's output, and go rises at once. With the trim at 0 the wrapper writes CONTROL alone, which crosses into the fb domain in one handshake, so the loop closes some three fb periods later. The closing burst of pclk starts when the preset burst has ended, because the two sources are in series.
-- The run stops again as the detector leaves reset, measures the last two fb periods and places the first reference edge one period after the closing edge, at the detector. The change between the two periods shows whether the bank had settled on the preset codes, and the bench prints it with the phase error at that first edge (first_phase_error_ps).
-- After the third reference cycle the reference is delayed by 20 ps for the rest of the run, and the run goes on to twelve reference cycles.
-- The settling run, the transistor run and the detector's fits run side by side, each ngspice run on one thread, so the bench's wall time is the fit, the transistor run and the model.
+- The open run and the transistor run share one operating point (cel_analog with the DCO parked and the word at 0), solved once by source stepping and written as a nodeset.
+- The open run and the transistor run both take a 3 ps maximum step and trtol 7, about 83 steps a DCO period, because trap's period error makes the ring's frequency depend on the count (about 1 LSB between 83 and 113 steps a period). ngspice cuts trtol to 1 in a deck with XSPICE devices, so the loop decks set `xtrtol=7`.
+- The DCO inside cel_analog does not run at the stand-alone fit's frequency: the stand-alone runs load ck with 3 fF instead of cel_mmd and cel_outdiv and take another step. The fit is therefore moved by the measured difference, and the preset fine is the code that puts the DCO half a proportional step below 16 times the reference on the moved fit. The settling run's behavioural oscillator takes the moved fit too. The model is moved once more, onto the transistor run's own last open fb period (see Model against transistors).
+- The transistor run is cel_analog with the bias on from the same operating point, as in the open run. The presets (band, fine, N, gains, lock window, SHIFT, manual and enable) are the logic's register reset values, given to cel_logic's RESET_ parameters through the co-simulation wrapper, because ngspice's Verilator shim passes no plusarg. The library is built with Verilator's initial edges, so the logic resets at its first evaluation and the word takes the preset codes 25 ps into the run, as in the open run. There is no bus write and no crossing.
+- The loop stays open, with the fb domain in reset, until rst_n rises at 6 ns, once the ring has settled as in the open run. With manual and enable set, the sequencer closes the loop on the third fb edge after that, some 14 to 18 ns into the run.
+- The run stops as the detector leaves reset, measures the last two open fb periods and places the first reference edge one period after the closing edge, at the detector. The change between the two periods shows whether the ring had settled on the preset codes, and the bench prints it with the phase error at that first edge (first_phase_error_ps). A first phase error beyond 10 ps fails the bench.
+- After the third reference cycle the reference is delayed by 20 ps for the rest of the run, and the run goes on to ten reference cycles.
+- The settling run closes in the same way, on the third fb edge after rst_n rises at 2 ns, and runs 120 reference cycles.
+- The detector's fits and the operating point start with the DCO fit, and the settling run and the transistor run run beside them, each ngspice run on one thread, with at most CELBENCH_WORKERS runs in the pool.
 
-Up to revision b6fa387 the run measured the open period itself after a fixed 9.5 ns and wrote a trimmed CODE before CONTROL, and the two crossings put the close some 40 ns after the codes arrived (65 ns into the run at tt, of 119 ns).
+Up to revision b6fa387 the run measured the open period itself after a fixed 9.5 ns and wrote a trimmed CODE before CONTROL, and the two crossings put the close some 40 ns after the codes arrived (65 ns into the run at tt, of 119 ns). Up to revision 12e656e the presets went out as six bus writes after reset, with the DCO on the reset codes until they crossed, and a closing write crossed after them, so the loop closed some 41 ns into the run at tt.
 
 ## Figures
 
@@ -51,7 +53,7 @@ Revision b3fda58 measures the weights that way in the bench and gave 3.99 % (tt)
 
 ## Limits seen so far
 
-A 20 ps step is corrected slowly. The proportional step acts only while pbb is high, so in lock the DCO sits half a step below 16 times the reference, and a fb-led error is corrected at about half the proportional step a cycle, less when the preset leaves the code off by part of an LSB. At ss the error fell from -19 to -11 ps in eight cycles; at tt it stayed near -25 ps. Twelve cycles therefore hold one change of decision and no limit cycle after the step, so the reference spur is not measured. A smaller step, or more cycles, is needed.
+A 20 ps step is corrected slowly. The proportional step acts only while pbb is high, so in lock the DCO sits half a step below 16 times the reference, and a fb-led error is corrected at about half the proportional step a cycle, less when the preset leaves the code off by part of an LSB. At ss the error fell from -19 to -11 ps in eight cycles; at tt it stayed near -25 ps. Ten cycles therefore hold one or two changes of decision and no limit cycle after the step, so the reference spur is not measured. A smaller step, or more cycles, is needed.
 
 ## CPU time
 

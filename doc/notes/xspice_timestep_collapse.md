@@ -25,3 +25,12 @@ These settings were tried on the short deck before the load was found, and only 
 ## The detector fit of the blocks bench
 
 The model's detector fit (celbench/fit.py) drives cel_pfd through the same kit buffers, and its first version left their outputs into the logic unloaded. At ff it collapsed at 8.04 ns with "trouble with node ref_in", and so did the ss crossing at -40 C. With the same loads as the loop decks it still collapsed at a 5 ps maximum step and ran through at 3 ps, so the detector and divider fits now run at 3 ps, which costs a few CPU seconds each.
+
+## Larger steps with trtol kept at 7
+
+ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, so up to revision 405acf6 the loop decks ran with trtol 1. The loop decks now set `xtrtol=7`, which halved the transistor run's time points and ran clean at every corner at a 3 ps maximum step. A larger step still fails at ff:
+
+- The ff settling deck of revision b0174cb at a 4 ps and at a 5 ps maximum step collapsed at 79.83 ns ("Timestep too small", cause unrecorded).
+- The ff transistor deck of revision b0174cb at a 4 ps maximum step collapsed at 16.75 ns, just as the loop closed, with "trouble with node fb_d".
+
+Both decks therefore keep the 3 ps maximum step.
