@@ -237,47 +237,6 @@ def kp_from_windows(freqs, slope, units):
     return float(high), float(low)
 
 
-FIT_FINES = (0, 32, 64, 96, 160, 192, 224, 255)
-FIT_PERIODS = 3
-
-
-def fit_band_one_run(context, band, expected):
-    """The fit of fit_band from one transistor run: the kp windows, then one window a fine code.
-
-    The run holds the settling and kp windows of kp_weights at fine 128, then each
-    code of FIT_FINES for FIT_PERIODS periods; fine 128 itself is the mean of the two
-    windows with kp off. expected is the frequency at fine 128, and the windows are
-    sized for 0.9 of it, because fine 0 runs some 6 % slower. The supply power is
-    not measured (power_mw is NaN).
-    """
-    fines = [128] * 6 + list(FIT_FINES)
-    kps = [0, 0, KP_FIT_UNITS, KP_FIT_UNITS, KP_FIT_UNITS, 0] + [0] * len(FIT_FINES)
-    pbb = [0, 0, 0, 1, 0, 0] + [0] * len(FIT_FINES)
-    periods = [KP_FIT_SETTLE_PERIODS] + [KP_FIT_PERIODS] * 5 + [FIT_PERIODS] * len(FIT_FINES)
-    freqs = measure_codes(context, band, fines, f"fit_b{band}", pbb=pbb, kps=kps,
-                          expected=0.9 * expected, periods=periods)
-    try:
-        return fit_from_windows(band, freqs)
-    except ValueError as error:
-        raise spice.SimulationError(f"band {band}: {error}") from error
-
-
-def fit_from_windows(band, freqs):
-    """Fit of one band from the window frequencies of fit_band_one_run."""
-    freqs = np.asarray(freqs, dtype=float)
-    if freqs.shape != (6 + len(FIT_FINES),) or not np.all(np.isfinite(freqs)):
-        raise ValueError(f"{freqs.size} window frequencies, need {6 + len(FIT_FINES)}")
-    codes = np.array(sorted(FIT_FINES + (128,)), dtype=float)
-    table = dict(zip(FIT_FINES, freqs[6:]))
-    table[128] = (freqs[1] + freqs[5]) / 2
-    table = np.array([table[int(code)] for code in codes])
-    if np.any(np.diff(table) <= 0):
-        raise ValueError(f"frequency not monotonic in fine: {table}")
-    slope = float(np.interp(128, codes, np.gradient(table, codes)))
-    kp_weight, kp_low_weight = kp_from_windows(freqs[1:6], slope, KP_FIT_UNITS)
-    return Fit(band, codes, table, kp_weight, float("nan"), kp_low_weight)
-
-
 def refine(context, fit, fine, span=8):
     """Add points either side of the operating code, where the loop will sit."""
     extra = [code for code in (fine - span, fine + span) if code not in fit.codes]

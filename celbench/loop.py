@@ -634,26 +634,34 @@ def check_start(error):
                                     f" outside {START_LIMIT * 1e12:.0f} ps")
 
 
+def fit_operating_band(context, target):
+    """The stand-alone DCO fit at the band that holds the target, and the code of lock on it."""
+    # bands lie some 14 % apart, so three periods place the target well enough
+    band, middle = dco.search_band(context, target, SEARCH_PERIODS)
+    fit, _ = dco.fit_band(context, band, middle[band])
+    # kp units come on only while pbb is high, so in lock the code sits half a step below the target
+    fine = int(round(fit.code_for(target) - ACQUISITION_KP * fit.kp_weight / 2))
+    if not 16 <= fine <= 239:
+        raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
+    return dco.refine(context, fit, fine), fine
+
+
 def main():
     context = spice.Context.from_signoff()
     started = cpu_seconds()
     target = N * F_REF
     vdd = context.vdd
 
-    # The detector's fits need nothing from the DCO's, so they start at once beside them.
+    # Every simulation goes through the pool, so CELBENCH_WORKERS caps the runs at a time. The
+    # detector's fits and the operating point need nothing from the DCO's fit, so they start with it.
     with spice.pool() as pool:
         detector_job = pool.submit(detector_scalars, context)
         nodeset_job = pool.submit(operating_point, context)
 
         # DCO FIT AT THE OPERATING BAND
-        # bands lie some 14 % apart, so three periods place the target well enough
-        band, middle = dco.search_band(context, target, SEARCH_PERIODS)
-        fit = dco.fit_band_one_run(context, band, middle[band])
-        # kp units come on only while pbb is high, so in lock the code sits half a step below the target
+        fit, fine = pool.submit(fit_operating_band, context, target).result()
+        band = fit.band
         kp = ACQUISITION_KP
-        fine = int(round(fit.code_for(target) - kp * fit.kp_weight / 2))
-        if not 16 <= fine <= 239:
-            raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
         slope = fit.lsb_hz(fine)
         kp_hz = kp * fit.kp_weight * slope
         # pbb is high about half the time in lock, so the code sits half a proportional step low
@@ -663,7 +671,8 @@ def main():
         # fit's frequency (some 4 LSB apart at tt), so the fit is moved onto it at this code.
         fit_freq = float(np.interp(fine, fit.codes, fit.freqs))
         nodeset = nodeset_job.result()
-        open_freq, halves, open_steps = open_frequency(context, band, fine, kp, fit_freq, nodeset)
+        open_freq, halves, open_steps = pool.submit(open_frequency, context, band, fine, kp, fit_freq,
+                                                    nodeset).result()
         offset = open_freq - fit_freq
         fit = dco.Fit(band, fit.codes, fit.freqs + offset, fit.kp_weight, fit.power_mw, fit.kp_low_weight)
         fit_fine = fine

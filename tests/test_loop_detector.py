@@ -122,37 +122,3 @@ def test_kp_weights_fail_on_a_kp_that_slows_or_a_short_record():
     with pytest.raises(ValueError, match="five window"):
         dco.kp_from_windows([4e9, np.nan, 4e9, 4e9, 4e9], slope, 3)
 
-
-def one_run_windows(slope=2e6, drift=0.0):
-    """Window frequencies of fit_band_one_run for a ring of f = 4 GHz + slope * (fine - 128)
-    with kp units of 0.5 (pbb high) and 0.12 LSB (pbb low), drifting by drift a window."""
-    from celbench import dco
-    kp = np.array([0, 0, 3 * 0.12, 3 * 0.5, 3 * 0.12, 0])
-    fines = np.array([128] * 6 + list(dco.FIT_FINES), dtype=float)
-    extra = np.concatenate([kp, np.zeros(len(dco.FIT_FINES))])
-    return 4e9 + slope * (fines - 128 + extra) + drift * np.arange(fines.size)
-
-
-def test_one_run_fit_reads_codes_and_kp_weights():
-    from celbench import dco
-    fit = dco.fit_from_windows(11, one_run_windows())
-    assert list(fit.codes) == [0, 32, 64, 96, 128, 160, 192, 224, 255]
-    assert fit.freqs[0] == pytest.approx(4e9 - 128 * 2e6)
-    assert fit.freqs[4] == pytest.approx(4e9)
-    assert fit.code_for(4e9 + 33 * 2e6) == pytest.approx(161)
-    assert fit.kp_weight == pytest.approx(0.5) and fit.kp_low_weight == pytest.approx(0.12)
-    assert fit.lsb_hz(161) == pytest.approx(2e6)
-
-
-def test_one_run_fit_fails_on_a_short_or_garbled_record():
-    from celbench import dco
-    windows = one_run_windows()
-    with pytest.raises(ValueError):
-        dco.fit_from_windows(11, windows[:-1])
-    windows[8] = np.nan
-    with pytest.raises(ValueError):
-        dco.fit_from_windows(11, windows)
-    backwards = one_run_windows()
-    backwards[6:] = backwards[6:][::-1]
-    with pytest.raises(ValueError, match="monotonic"):
-        dco.fit_from_windows(11, backwards)
