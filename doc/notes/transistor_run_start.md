@@ -57,18 +57,49 @@ A 20 ps step is corrected slowly. The proportional step acts only while pbb is h
 
 ## CPU time
 
-The loop bench is still over its 25 CPU minutes at every corner, after three recorded attempts:
+The loop bench aims at 25 CPU minutes a corner. Every figure below is the bench's own print (`cpu_s` and its parts) from `signoff sim signoff/celtileclock.toml loop --corner C` on the revision named, unless the row says scratch. The machine was shared with other benches during these runs, which moves a figure by some 15 % from one run to the next (the same offset run took 208 and 248 CPU s at ff).
 
 | revision | change | tt | ss | ff |
 |---|---|---|---|---|
 | a18b7ed | pclk in bursts, nets into the logic loaded, decks at 3 ps (clean-clone check) | 42 min | 33 min | 53 min |
 | f96d199 | preset from the open run, CONTROL crossing alone, the loop closing at 41 ns instead of 65 ns at tt (clean-clone check) | 35 min | 30 min | 42 min |
-| b3fda58 | settling run, transistor run and detector fits side by side; detector offset and kp weights added to the fit (`signoff sim`, three corners at once) | 42 min | 36 min | 51 min |
+| b3fda58 | settling run, transistor run and detector fits side by side; detector offset and kp weights added to the fit (three corners at once) | 42 min | 36 min | 51 min |
 | e742a3b | the same code (clean-clone check, 3226 s of wall time) | 44 min | 39 min | 54 min |
+| 405acf6 | presets as the logic's reset values, loop closed by releasing reset at 6 ns, bias from the operating point; transistor run 70.8 ns instead of 93 | 53.7 min | | |
+| b0174cb | trtol kept at 7 in the loop decks, one shared operating point as a nodeset, open run at 3 ps | | | 36.8 min |
+| 849a39c | DCO fit in one run, band search on three periods, operating point by source stepping, ten transistor and 120 settling cycles | | | 35.1 min |
+| b9d07fc | one-run DCO fit taken back, every run through the CELBENCH_WORKERS pool (CELBENCH_WORKERS=1) | TT4 | SS4 | |
+| 294b24e | b9d07fc with the detector of the pfd branch merged (CELBENCH_WORKERS=1) | TT5 | | |
 
-The open run and the model comparison added about 4 minutes a corner to the fit, so the saving in the transistor run was larger than the totals show. The third step did not cut CPU time. It runs the settling run, the transistor run and the detector's fits side by side, so the bench's wall time is the fit, the transistor run and the model (34 minutes at tt and 41 at ff with the three corners sharing the machine), while the detector offset run and the kp run add some 4 CPU minutes a corner and runs that share the cores take longer each.
+The parts, in CPU s:
 
-What is left is the transistor run itself: 1500, 1079 and 1979 CPU s at tt, ss and ff on b3fda58, already past 25 minutes at ff on its own. About half of its 93 ns comes before the loop closes: the logic's reset, the preset writes and their crossings into the fb domain with the DCO at the reset band (the codes reach the DCO at the ninth fb edge, some 25 ns in), the bank's settling and the CONTROL crossing. Moving rst_n from 2 ns to 0.3 ns did not move the codes' arrival in a behavioural run. Two cuts elsewhere were tried and taken back on revision f0ec081: a settling run of 112 cycles instead of 140 left lock_cycles at 9 at ff (lock came near cycle 103), and timing the open run from 2.5 ns instead of 6 ns read the ring 0.19 to 0.57 LSB fast. The twelve cycles after closing are what the step and its correction need, and fewer steps a DCO period move the ring's frequency by about 1 LSB between 83 and 113 steps a period, while larger steps at ff brought back the time-step collapse. We therefore leave loop_cpu_time open with these figures.
+| part | e742a3b ff | 405acf6 tt | b0174cb ff | 849a39c ff | b9d07fc tt | b9d07fc ss |
+|---|---|---|---|---|---|---|
+| DCO fit (band search, fit, kp run) | | 275 | 293 | 283 | TT4DCO | SS4DCO |
+| operating point and open run | | 254 | 205 (72 and 133) | 158 (2 and 156) | TT4OPEN | SS4OPEN |
+| detector fits (pfd, mmd, offset) | | 325 | 322 | 362 | TT4DET | SS4DET |
+| settling run | about 450 | 692 | 499 | 491 | TT4SET | SS4SET |
+| transistor run | 2067 | 1629 | 845 | 775 | TT4TR | SS4TR |
+| model | | 23 | 23 | 17 | TT4MOD | SS4MOD |
+| whole bench | 3240 | 3223 | 2209 | 2103 | TT4TOT | SS4TOT |
+
+What each change did:
+
+- Presets as reset values (405acf6). The logic leaves reset on the preset codes, N and gains, so the run no longer spends some 25 ns on the reset codes while six writes and a crossing go through, nor a further crossing to close. The loop closes on the third fb edge after rst_n rises at 6 ns (16.8 ns into the run at tt and ff), after two measured open fb periods, which differed by +0.042 ps (tt) and -0.022 ps (ff). The first phase error was 1.29 ps at tt. The run took 70.8 ns instead of 93, but its CPU time per ns rose (23 s against 16 s on b3fda58), so the transistor run still took 1629 CPU s at tt.
+- trtol (b0174cb). ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. On 13 ns of the tt transistor deck (scratch, 405acf6) this took 7402 time points and rejected 1867 (325 CPU s), against 4357 and 1 (153 CPU s) with `xtrtol=7`, and moved the open ring from 3.99876 to 3.99691 GHz (about 1 LSB, from 113 to 84 steps a period). The open run at 3 ps takes 83 steps a period, so it matches again. The ff transistor run fell from 2067 to 845 CPU s.
+- Shared operating point (b0174cb, 849a39c). cel_analog's operating point took 6289 Newton iterations (50 CPU s at tt) through dynamic gmin stepping, and at ff gmin stepping failed and source stepping found it (72 CPU s). It is now solved once, by source stepping alone (1.3 CPU s at tt, 1.9 at ff, the same point to six digits), and the open and transistor runs start from it as a nodeset (4 iterations).
+- Band search on three periods (849a39c): 48 CPU s at ff against 84.
+- Ten transistor cycles (849a39c). The specification asks for ten; the step still comes after the third, and seven cycles follow it. The transistor run fell from 845 to 775 CPU s at ff.
+- 120 settling cycles (849a39c). lock_cycles was 46 at ff, against 71 with 140 cycles.
+
+Tried and taken back:
+
+- DCO fit in one run (849a39c, taken back in b9d07fc). The kp windows and eight fine windows in one stand-alone run took 233 CPU s at ff, against 209 for the kp run and the seven single-code runs on b0174cb, because the windows are sized for fine 0 and take a smaller step.
+- A 4 ps maximum step in the transistor run at ff (scratch on b0174cb) collapsed at 16.75 ns, as the loop closed ("trouble with node fb_d"). A 4 or 5 ps step in the settling run at ff (scratch on b0174cb) collapsed at 79.83 ns (doc/notes/xspice_timestep_collapse.md).
+
+Not tried: a transistor run at N = 8. At 2 GHz the ring switches half as often, but the maximum step still sets most of the time points, so we expect well under half the saving. The power row must be measured locked at 2.0 GHz output, which at N = 8 only an extra run at 4 GHz could give, and the band at 2 GHz would need its own DCO fit and open run (about 450 CPU s more at ff), so the lever costs more than it saves.
+
+What is left at ff is the transistor run (775 CPU s for 72 ns, about 84 steps a DCO period at the 3 ps that the time-step collapse allows), the settling run (491 CPU s for 120 cycles at 3 ps) and the detector's fits (362 CPU s, of which the offset run took 248). SUMMARY
 
 ## Settling gains on the resized DCO
 
