@@ -25,6 +25,7 @@ Verilator fixes parameters at build time, so every preset set is its own library
 | LOCK_WINDOW | LOCK lock_window | 64 |
 | SHIFT | SHIFT shift | 161 |
 | GATE_MODE | CONTROL gate_mode | 0 |
+| ENABLE | CONTROL enable; with 1 the loop closes as the logic leaves reset, with no write | 0 |
 
 A refused write is reported on standard output by the wrapper.
 
@@ -33,10 +34,10 @@ A refused write is reported on standard output by the wrapper.
 From the repository root, with the presets of the smoke test:
 
 ```
-mkdir -p build/cosim && cd build/cosim && ngspice vlnggen -- --build-jobs 2 --top-module cel_loop_cosim -GBAND=5 -GFINE=100 -GN=16 -GKP=2 -GKI=255 -GKF=12 -GLOCK_WINDOW=16 -GSHIFT=144 -GGATE_MODE=0 -I../../rtl ../../rtl/cel_common_pkg.sv ../../benches/cosim/cel_loop_cosim.sv && mv .so cel_loop_cosim.so
+mkdir -p build/cosim && cd build/cosim && ngspice vlnggen -- --build-jobs 2 --x-initial-edge --top-module cel_loop_cosim -GBAND=5 -GFINE=100 -GN=16 -GKP=2 -GKI=255 -GKF=12 -GLOCK_WINDOW=16 -GSHIFT=144 -GGATE_MODE=0 -I../../rtl ../../rtl/cel_common_pkg.sv ../../benches/cosim/cel_loop_cosim.sv && mv .so cel_loop_cosim.so
 ```
 
-The `--` keeps ngspice from reading Verilator's options as its own. vlnggen names the library after the first source ending in `.v` and writes `.so` when every source is `.sv`, so the library is renamed after the build. vlnggen exits with 0 even when Verilator fails, and the rename then fails for want of `.so`, which stops the build. The package must come before the wrapper on the command line. The build takes about 10 s.
+The `--` keeps ngspice from reading Verilator's options as its own. Verilator starts every flop at 0 with no edge, so without `--x-initial-edge` the fb domain resets only on the first fb edge and the word stays at 0 until then; with it the presets reach the outputs at the first evaluation (25 ps into the loop runs). vlnggen names the library after the first source ending in `.v` and writes `.so` when every source is `.sv`, so the library is renamed after the build. vlnggen exits with 0 even when Verilator fails, and the rename then fails for want of `.so`, which stops the build. The package must come before the wrapper on the command line. The build takes about 10 s.
 
 ## Netlist
 

@@ -12,7 +12,7 @@ The transistor run of the loop bench runs cel_analog on transistors with the co-
 - The loop stays open, with the fb domain in reset, until rst_n rises at 6 ns, once the ring has settled as in the open run. With manual and enable set, the sequencer closes the loop on the third fb edge after that, some 14 to 18 ns into the run.
 - The run stops as the detector leaves reset, measures the last two open fb periods and places the first reference edge one period after the closing edge, at the detector. The change between the two periods shows whether the ring had settled on the preset codes, and the bench prints it with the phase error at that first edge (first_phase_error_ps). A first phase error beyond 10 ps fails the bench.
 - After the third reference cycle the reference is delayed by 20 ps for the rest of the run, and the run goes on to ten reference cycles.
-- The settling run closes in the same way, on the third fb edge after rst_n rises at 2 ns, and runs 120 reference cycles.
+- The settling run closes in the same way, on the third fb edge after rst_n rises at 2 ns, and runs 140 reference cycles.
 - Every simulation of the bench goes through one pool of CELBENCH_WORKERS runs (4 if unset), each ngspice run on one thread. The detector's fits and the operating point start with the DCO fit, and the settling run and the transistor run go beside them.
 
 Up to revision b6fa387 the run measured the open period itself after a fixed 9.5 ns and wrote a trimmed CODE before CONTROL, and the two crossings put the close some 40 ns after the codes arrived (65 ns into the run at tt, of 119 ns). Up to revision 12e656e the presets went out as six bus writes after reset, with the DCO on the reset codes until they crossed, and a closing write crossed after them, so the loop closed some 41 ns into the run at tt.
@@ -68,20 +68,21 @@ The loop bench aims at 25 CPU minutes a corner. Every figure below is the bench'
 | 405acf6 | presets as the logic's reset values, loop closed by releasing reset at 6 ns, bias from the operating point; transistor run 70.8 ns instead of 93 | 53.7 min | | |
 | b0174cb | trtol kept at 7 in the loop decks, one shared operating point as a nodeset, open run at 3 ps | | | 36.8 min |
 | 849a39c | DCO fit in one run, band search on three periods, operating point by source stepping, ten transistor and 120 settling cycles | | | 35.1 min |
-| b9d07fc | one-run DCO fit taken back, every run through the CELBENCH_WORKERS pool (CELBENCH_WORKERS=1) | TT4 | SS4 | |
-| 294b24e | b9d07fc with the detector of the pfd branch merged (CELBENCH_WORKERS=1) | TT5 | | |
+| b9d07fc | one-run DCO fit taken back, every run through the CELBENCH_WORKERS pool (tt and ss at once, CELBENCH_WORKERS=1 each) | 32.4 min | 31.4 min | |
+| 294b24e | b9d07fc with the buffered fb into cel_pfd merged (CELBENCH_WORKERS=1, beside the two above) | 34.7 min | | |
+| 7d324d9 | settling run back to 140 cycles | | SS6 | |
 
 The parts, in CPU s:
 
-| part | e742a3b ff | 405acf6 tt | b0174cb ff | 849a39c ff | b9d07fc tt | b9d07fc ss |
-|---|---|---|---|---|---|---|
-| DCO fit (band search, fit, kp run) | | 275 | 293 | 283 | TT4DCO | SS4DCO |
-| operating point and open run | | 254 | 205 (72 and 133) | 158 (2 and 156) | TT4OPEN | SS4OPEN |
-| detector fits (pfd, mmd, offset) | | 325 | 322 | 362 | TT4DET | SS4DET |
-| settling run | about 450 | 692 | 499 | 491 | TT4SET | SS4SET |
-| transistor run | 2067 | 1629 | 845 | 775 | TT4TR | SS4TR |
-| model | | 23 | 23 | 17 | TT4MOD | SS4MOD |
-| whole bench | 3240 | 3223 | 2209 | 2103 | TT4TOT | SS4TOT |
+| part | e742a3b ff | 405acf6 tt | b0174cb ff | 849a39c ff | b9d07fc tt | b9d07fc ss | 294b24e tt |
+|---|---|---|---|---|---|---|---|
+| DCO fit (band search, fit, kp run) | | 275 | 293 | 283 | 211 | 211 | 206 |
+| operating point and open run | | 254 | 205 (72 and 133) | 158 (2 and 156) | 120 | 115 | 142 |
+| detector fits (pfd, mmd, offset) | | 325 | 322 | 362 | 387 | 360 | 417 |
+| settling run | about 450 | 692 | 499 | 491 | 397 | 404 | 477 |
+| transistor run | 2067 | 1629 | 845 | 775 | 796 | 756 | 803 |
+| model | | 23 | 23 | 17 | 17 | 22 | 19 |
+| whole bench | 3240 | 3223 | 2209 | 2103 | 1945 | 1884 | 2082 |
 
 What each change did:
 
@@ -90,16 +91,29 @@ What each change did:
 - Shared operating point (b0174cb, 849a39c). cel_analog's operating point took 6289 Newton iterations (50 CPU s at tt) through dynamic gmin stepping, and at ff gmin stepping failed and source stepping found it (72 CPU s). It is now solved once, by source stepping alone (1.3 CPU s at tt, 1.9 at ff, the same point to six digits), and the open and transistor runs start from it as a nodeset (4 iterations).
 - Band search on three periods (849a39c): 48 CPU s at ff against 84.
 - Ten transistor cycles (849a39c). The specification asks for ten; the step still comes after the third, and seven cycles follow it. The transistor run fell from 845 to 775 CPU s at ff.
-- 120 settling cycles (849a39c). lock_cycles was 46 at ff, against 71 with 140 cycles.
 
 Tried and taken back:
 
+- 120 settling cycles (849a39c, taken back in 7d324d9). lock_cycles was 46 at ff (71 with 140 cycles on b0174cb) and 44 at tt, but 22 at ss on b9d07fc, where lock came near cycle 98, which leaves too little margin on a row of 16.
 - DCO fit in one run (849a39c, taken back in b9d07fc). The kp windows and eight fine windows in one stand-alone run took 233 CPU s at ff, against 209 for the kp run and the seven single-code runs on b0174cb, because the windows are sized for fine 0 and take a smaller step.
 - A 4 ps maximum step in the transistor run at ff (scratch on b0174cb) collapsed at 16.75 ns, as the loop closed ("trouble with node fb_d"). A 4 or 5 ps step in the settling run at ff (scratch on b0174cb) collapsed at 79.83 ns (doc/notes/xspice_timestep_collapse.md).
 
 Not tried: a transistor run at N = 8. At 2 GHz the ring switches half as often, but the maximum step still sets most of the time points, so we expect well under half the saving. The power row must be measured locked at 2.0 GHz output, which at N = 8 only an extra run at 4 GHz could give, and the band at 2 GHz would need its own DCO fit and open run (about 450 CPU s more at ff), so the lever costs more than it saves.
 
-What is left at ff is the transistor run (775 CPU s for 72 ns, about 84 steps a DCO period at the 3 ps that the time-step collapse allows), the settling run (491 CPU s for 120 cycles at 3 ps) and the detector's fits (362 CPU s, of which the offset run took 248). SUMMARY
+What is left at ff is the transistor run (775 CPU s for 72 ns, about 84 steps a DCO period at the 3 ps that the time-step collapse allows), the settling run (491 CPU s for 120 cycles at 3 ps) and the detector's fits (362 CPU s, of which the offset run took 248). Together with the open run and the DCO fit that is some 33 CPU minutes at ff and 31 to 35 at tt and ss, so loop_cpu_time stays open. The time-step collapse at ff is what holds the two loop runs at 3 ps.
+
+The rows of these runs (schematic; lock_cycles from the settling run, the rest from the transistor run; model_error_pct model against schematic):
+
+| revision, corner | lock_cycles | count_errors | sign_errors (decision changes) | power_mw | model_error_pct | first phase error |
+|---|---|---|---|---|---|---|
+| 405acf6 tt | 62 | 0 | 0 (1) | 9.76 | 1.39 % | 1.29 ps |
+| b0174cb ff | 71 | 0 | 0 (2) | 16.43 | 6.10 % | 2.30 ps |
+| 849a39c ff | 46 | 0 | 0 (1) | 16.43 | 5.03 % | 2.30 ps |
+| b9d07fc tt | 44 | 0 | 0 (1) | 9.76 | 5.40 % | 1.20 ps |
+| b9d07fc ss | 22 | 0 | 0 (1) | 5.98 | 1.31 % | 0.66 ps |
+| 294b24e tt | 47 | 0 | 0 (2) | 9.75 | 4.03 % | 2.11 ps |
+
+With fb buffered into cel_pfd (294b24e) the detector decides at -0.03 ps at tt, with its inputs driven as in cel_analog, against -2.01 ps before.
 
 ## Settling gains on the resized DCO
 

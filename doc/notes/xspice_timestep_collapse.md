@@ -28,7 +28,7 @@ The model's detector fit (celbench/fit.py) drives cel_pfd through the same kit b
 
 ## Larger steps with trtol kept at 7
 
-ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, so up to revision 405acf6 the loop decks ran with trtol 1. The loop decks now set `xtrtol=7`, which halved the transistor run's time points and ran clean at every corner at a 3 ps maximum step. A larger step still fails at ff:
+ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, so up to revision 405acf6 the loop decks ran with trtol 1. The loop decks now set `xtrtol=7`, which halved the transistor run's time points; the loop runs at a 3 ps maximum step went through at tt, ss and ff with it. A larger step still fails at ff:
 
 - The ff settling deck of revision b0174cb at a 4 ps and at a 5 ps maximum step collapsed at 79.83 ns ("Timestep too small", cause unrecorded).
 - The ff transistor deck of revision b0174cb at a 4 ps maximum step collapsed at 16.75 ns, just as the loop closed, with "trouble with node fb_d".
