@@ -70,7 +70,7 @@ smoke.sp drives ref and pclk from one 250 MHz pulse and fb from a 248 MHz pulse,
 cd build/cosim && printf 'set num_threads=1\nset norefvalue\n' > .spiceinit && ngspice -b ../../benches/cosim/smoke.sp
 ```
 
-The deck prints `smoke: pass` when every check holds. It takes about 6 s.
+The deck prints `smoke: pass` when every check holds. It takes about 6 s. The table gives its figures on revision 21bfe10 (logic only, Verilator through d_cosim).
 
 | check | result |
 |---|---|

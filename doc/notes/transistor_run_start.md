@@ -70,19 +70,19 @@ The loop bench aims at 25 CPU minutes a corner. Every figure below is the bench'
 | 849a39c | DCO fit in one run, band search on three periods, operating point by source stepping, ten transistor and 120 settling cycles | | | 35.1 min |
 | b9d07fc | one-run DCO fit taken back, every run through the CELBENCH_WORKERS pool (tt and ss at once, CELBENCH_WORKERS=1 each) | 32.4 min | 31.4 min | |
 | 294b24e | b9d07fc with the buffered fb into cel_pfd merged (CELBENCH_WORKERS=1, beside the two above) | 34.7 min | | |
-| 7d324d9 | settling run back to 140 cycles | | SS6 | |
+| 7d324d9 | settling run back to 140 cycles, with the pfd branch merged (CELBENCH_WORKERS=3) | | 40.4 min | |
 
 The parts, in CPU s:
 
-| part | e742a3b ff | 405acf6 tt | b0174cb ff | 849a39c ff | b9d07fc tt | b9d07fc ss | 294b24e tt |
-|---|---|---|---|---|---|---|---|
-| DCO fit (band search, fit, kp run) | | 275 | 293 | 283 | 211 | 211 | 206 |
-| operating point and open run | | 254 | 205 (72 and 133) | 158 (2 and 156) | 120 | 115 | 142 |
-| detector fits (pfd, mmd, offset) | | 325 | 322 | 362 | 387 | 360 | 417 |
-| settling run | about 450 | 692 | 499 | 491 | 397 | 404 | 477 |
-| transistor run | 2067 | 1629 | 845 | 775 | 796 | 756 | 803 |
-| model | | 23 | 23 | 17 | 17 | 22 | 19 |
-| whole bench | 3240 | 3223 | 2209 | 2103 | 1945 | 1884 | 2082 |
+| part | e742a3b ff | 405acf6 tt | b0174cb ff | 849a39c ff | b9d07fc tt | b9d07fc ss | 294b24e tt | 7d324d9 ss |
+|---|---|---|---|---|---|---|---|---|
+| DCO fit (band search, fit, kp run) | | 275 | 293 | 283 | 211 | 211 | 206 | 263 |
+| operating point and open run | | 254 | 205 (72 and 133) | 158 (2 and 156) | 120 | 115 | 142 | 143 |
+| detector fits (pfd, mmd, offset) | | 325 | 322 | 362 | 387 | 360 | 417 | 375 |
+| settling run | about 450 | 692 | 499 | 491 | 397 | 404 | 477 | 763 |
+| transistor run | 2067 | 1629 | 845 | 775 | 796 | 756 | 803 | 839 |
+| model | | 23 | 23 | 17 | 17 | 22 | 19 | 16 |
+| whole bench | 3240 | 3223 | 2209 | 2103 | 1945 | 1884 | 2082 | 2421 |
 
 What each change did:
 
@@ -100,7 +100,7 @@ Tried and taken back:
 
 Not tried: a transistor run at N = 8. At 2 GHz the ring switches half as often, but the maximum step still sets most of the time points, so we expect well under half the saving. The power row must be measured locked at 2.0 GHz output, which at N = 8 only an extra run at 4 GHz could give, and the band at 2 GHz would need its own DCO fit and open run (about 450 CPU s more at ff), so the lever costs more than it saves.
 
-What is left at ff is the transistor run (775 CPU s for 72 ns, about 84 steps a DCO period at the 3 ps that the time-step collapse allows), the settling run (491 CPU s for 120 cycles at 3 ps) and the detector's fits (362 CPU s, of which the offset run took 248). Together with the open run and the DCO fit that is some 33 CPU minutes at ff and 31 to 35 at tt and ss, so loop_cpu_time stays open. The time-step collapse at ff is what holds the two loop runs at 3 ps.
+What is left at ff is the transistor run (775 CPU s for 72 ns, about 84 steps a DCO period at the 3 ps that the time-step collapse allows), the settling run (491 CPU s for 120 cycles at 3 ps) and the detector's fits (362 CPU s, of which the offset run took 248). Together with the open run and the DCO fit that came to 35 CPU minutes at ff with 120 settling cycles, and to 31 to 35 at tt and ss, so loop_cpu_time stays open. With 140 settling cycles the ss run of 7d324d9 took 40.4 CPU minutes, three runs of its own at once beside other benches: its settling run took 192880 time points against 166175 for 120 cycles on b9d07fc (16 % more), but 763 CPU s against 404. The time-step collapse at ff is what holds the two loop runs at 3 ps.
 
 The rows of these runs (schematic; lock_cycles from the settling run, the rest from the transistor run; model_error_pct model against schematic):
 
@@ -112,8 +112,9 @@ The rows of these runs (schematic; lock_cycles from the settling run, the rest f
 | b9d07fc tt | 44 | 0 | 0 (1) | 9.76 | 5.40 % | 1.20 ps |
 | b9d07fc ss | 22 | 0 | 0 (1) | 5.98 | 1.31 % | 0.66 ps |
 | 294b24e tt | 47 | 0 | 0 (2) | 9.75 | 4.03 % | 2.11 ps |
+| 7d324d9 ss | 59 | 0 | 0 (2) | 5.97 | 1.68 % | 0.61 ps |
 
-With fb buffered into cel_pfd (294b24e) the detector decides at -0.03 ps at tt, with its inputs driven as in cel_analog, against -2.01 ps before.
+With fb buffered into cel_pfd (294b24e, 7d324d9) the detector decides at -0.03 ps at tt and -0.06 ps at ss, with its inputs driven as in cel_analog, against -2.01 and -1.34 ps before.
 
 ## Settling gains on the resized DCO
 
