@@ -38,16 +38,16 @@ class Point:
     power_mw: float
 
 
-def measure_point(context, band, fine, name, dith=0, kp=0, pbb=0, expected=1e9):
+def measure_point(context, band, fine, name, dith=0, kp=0, pbb=0, expected=1e9, periods=6):
     """One transistor run of bias and DCO at a fixed code, ck loaded as by its two blocks.
 
     The bias runs from the operating point, whose DCO is parked by pd, so the ring
     settles within two periods of pd falling instead of waiting some 10 ns for the
-    bias to charge the header's gate. The run lasts six periods at 0.8 times the
-    expected frequency after 0.8 ns of settling.
+    bias to charge the header's gate. The run lasts the given periods at 0.8 times
+    the expected frequency after 0.8 ns of settling.
     """
     settle = 0.8e-9
-    stop = settle + round(6 / (0.8 * expected) * 1e10) / 1e10
+    stop = settle + round(periods / (0.8 * expected) * 1e10) / 1e10
     deck = (f"DCO at band {band} fine {fine}\n"
             + context.includes()
             + "VDD VDD 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\nVpd_bias pd_bias 0 0\n"
@@ -147,14 +147,17 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
     return window_frequencies(edges, bounds, guard, [count + 1 for count in periods])
 
 
-def search_band(context, target):
+SEARCH_PERIODS = 6
+
+
+def search_band(context, target, periods=SEARCH_PERIODS):
     """Binary search for the band whose mid code lies nearest the target, as the sequencer does."""
     middle = {}
 
     def mid(band):
         if band not in middle:
             middle[band] = measure_point(context, band, 128, f"search_b{band}",
-                                         expected=target / 2).freq
+                                         expected=target / 2, periods=periods).freq
         return middle[band]
 
     band = 0

@@ -4,6 +4,7 @@ import json
 import re
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -16,15 +17,13 @@ LOCK_WINDOW = 16
 PHASE_STEP = 50e-12
 LOCK_LIMIT = 10e-12
 SETTLE_CYCLES = 140
-TRANSISTOR_CYCLES = 12
+TRANSISTOR_CYCLES = 10
 REFERENCE_STEP = 20e-12   # reference delayed once in the transistor run
 STEP_AFTER = 3            # reference cycles before the step
 START_LIMIT = 10e-12
 WHOLE_RUN_BUDGET_S = 30 * 60
-PCLK_PERIOD = 0.5e-9
-PRESET_BURST = 60         # pclk cycles for the preset writes and their two crossings
-CLOSE_BURST = 12          # pclk cycles for the CONTROL write
-PRESET_BURST_END = 0.25e-9 + PRESET_BURST * PCLK_PERIOD
+SETTLE_RELEASE = 2e-9     # rst_n rises; the loop closes on the third fb edge after it
+SEARCH_PERIODS = 3
 SETTLE_MAX_STEP = "3p"
 TRANSISTOR_MAX_STEP = "3p"
 GAINS = {"KI": 16, "KF": 12, "SHIFT": 161, "LOCK_WINDOW": LOCK_WINDOW, "N": N}
@@ -47,27 +46,23 @@ def cpu_seconds():
 
 
 REF_PULSE = f"20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e}"
-PCLK_PULSE = f"20p 20p {PCLK_PERIOD / 2 - 20e-12:.6e} {PCLK_PERIOD:.6e}"
 
 
 LOGIC_INPUTS = ("ref_d", "fb_d", "pbb_d", "slip_r_t_d", "slip_f_t_d")
 
 
-def sources():
-    """Bench stimulus: supplies, reset, bus clock, go and the reference through 50 ohm.
+def sources(release):
+    """Bench stimulus: supplies, reset, and the reference through 50 ohm.
 
     pd holds the DCO parked for the operating point, which does not converge with
-    the ring running, and releases it at 50 ps. pclk runs in bursts, because a bus
-    clock left running costs the simulator steps at every edge: one for the preset
-    writes and their crossings, and one that the run places for the CONTROL write
-    when it closes the loop late (Vpclk_close, idle until then). go and the
-    reference stay low until the run places them.
+    the ring running, and releases it at 50 ps. The presets are the logic's reset
+    values, so the control word takes them at once and the loop closes on the
+    third fb edge after rst_n rises at release, with no bus write: pclk, go and the
+    trim stay low. The reference stays low until the run places it.
     """
     return ("VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
-            "Vrst rst_n 0 pwl(0 0 2n 0 2.02n {vdd})\n"
-            f"Vpclk pclk pclk_close pulse(0 {{vdd}} 0.25n {PCLK_PULSE} {PRESET_BURST})\n"
-            f"Vpclk_close pclk_close 0 pulse(0 {{vdd}} 1 {PCLK_PULSE} {CLOSE_BURST})\n"
-            "Vgo go 0 pulse(0 {vdd} 1 20p 20p 1 2)\n"
+            f"Vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})\n"
+            "Vpclk pclk 0 0\nVgo go 0 0\n"
             + "".join(f"Vtrim{bit} trim{bit} 0 0\n" for bit in range(4))
             + f"Vref ref_src 0 pulse(0 {{vdd}} 1 {REF_PULSE})\n"
             "Rref ref_src ref_in 50\n"
@@ -91,65 +86,30 @@ def analog_instance(subckt):
             f" rstb_l ref_d fb_d pbb_d slip_r_t_d slip_f_t_d clk_out {subckt}\n")
 
 
-def code_arrival(band, fine, reset_band=8, reset_fine=128):
-    """A logic output bit whose change shows that the preset codes reached the DCO, and its new level."""
-    before = [(f"band{bit}_l", (dco.gray(reset_band) >> bit) & 1) for bit in range(4)]
-    before += [(f"fine{bit}_l", (reset_fine >> bit) & 1) for bit in range(8)]
-    after = [(dco.gray(band) >> bit) & 1 for bit in range(4)] + [(fine >> bit) & 1 for bit in range(8)]
-    for (net, old), new in zip(before, after):
-        if old != new:
-            return net, bool(new)
-    raise ValueError(f"band {band}, fine {fine} equal the reset codes, so their arrival cannot be seen")
+def placement(vdd, fb_period, lead, count, data_file, probes, max_step, measured=False, step=0.0):
+    """Control block that places the reference once the loop has closed.
 
-
-def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_late=False, step=0.0,
-              arrival=None):
-    """Control block that closes the loop and places the reference while the run is stopped.
-
-    With close_late the loop first runs open on the preset codes: the run stops when
-    the arrival bit (net, new level) shows them at the logic's output, and go rises at
-    once with a short burst of pclk, so CONTROL crosses and the loop closes some three
-    fb periods later, on codes that the bank has settled on meanwhile. The last two fb
-    periods before the closing edge are measured to show that. Otherwise go is raised
-    at the start.
-
-    The run then stops as the detector leaves reset, just after the fb edge that
-    closed the loop. The next fb edge, one period later, is the first that the
-    detector sees; the reference edge goes lead ahead of it at the detector,
-    allowing for the reference buffer as measured on the fb buffer. With
-    close_late the period is the last one measured before the loop closed;
-    otherwise the fitted fb_period stands for it. With a step, the run stops again
-    in the low half of the reference after STEP_AFTER cycles and delays every later
-    reference edge by the step. The run ends count and a half reference periods
-    after the first edge.
+    The run stops as the detector leaves reset, just after the fb edge that closed
+    the loop. The next fb edge, one period later, is the first that the detector
+    sees; the reference edge goes lead ahead of it at the detector, allowing for the
+    reference buffer as measured on the fb buffer. With measured, the period is the
+    last open one before the closing edge, and the change from the one before it
+    shows whether the ring had settled on the preset codes; otherwise the fitted
+    fb_period stands for it. With a step, the run stops again in the low half of
+    the reference after STEP_AFTER cycles and delays every later reference edge by
+    the step. The run ends count and a half reference periods after the first edge.
     """
     half = vdd / 2
-    text = ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
-    if close_late:
-        net, high = arrival
-        text += (f"stop when v({net}) {'>' if high else '<'} {half:.4f}\n"
-                 f"tran 10p 1u 0 {max_step}\n"
-                 "let cel_codes = time[length(time)-1]\n"
-                 "print cel_codes\n"
-                 "let cel_go = cel_codes + 20p\n"
-                 "let cel_burst = cel_go + 0.25n\n"
-                 # the two pclk sources are in series, so the closing burst waits for the first to end
-                 f"if cel_burst lt {PRESET_BURST_END:.6e}\n  let cel_burst = {PRESET_BURST_END:.6e}\nend\n"
-                 "delete all\n"
-                 f"alter @vgo[pulse] = [ 0 {vdd} $&cel_go 20p 20p 1 2 ]\n"
-                 f"alter @vpclk_close[pulse] = [ 0 {vdd} $&cel_burst {PCLK_PULSE} {CLOSE_BURST} ]\n"
-                 f"stop when v(xa.rstb) > {half:.4f}\n"
-                 "resume\n")
-    else:
-        text += (f"alter @vgo[pulse] = [ 0 {vdd} 0 20p 20p 1 2 ]\n"
-                 f"stop when v(xa.rstb) > {half:.4f}\n"
-                 f"tran 10p 1u 0 {max_step}\n")
-    text += (f"meas tran cel_closing when v(xa.fb)={half:.4f} rise=last\n"
-             f"let cel_before = cel_closing - {fb_period / 2:.6e}\n"
-             f"meas tran cel_previous when v(xa.fb)={half:.4f} rise=last to=$&cel_before\n"
-             f"meas tran cel_buffer trig v(xa.fb) val={half:.4f} rise=last"
-             f" targ v(fb_d) val={half:.4f} rise=last\n")
-    if close_late:
+    text = (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+            f"stop when v(xa.rstb) > {half:.4f}\n"
+            f"tran 10p 1u 0 {max_step}\n"
+            f"meas tran cel_closing when v(xa.fb)={half:.4f} rise=last\n"
+            f"let cel_before = cel_closing - {fb_period / 2:.6e}\n"
+            f"meas tran cel_previous when v(xa.fb)={half:.4f} rise=last to=$&cel_before\n"
+            f"meas tran cel_buffer trig v(xa.fb) val={half:.4f} rise=last"
+            f" targ v(fb_d) val={half:.4f} rise=last\n"
+            "print cel_closing\n")
+    if measured:
         text += ("let cel_period = cel_closing - cel_previous\n"
                  f"let cel_before = cel_previous - {fb_period / 2:.6e}\n"
                  f"meas tran cel_earlier when v(xa.fb)={half:.4f} rise=last to=$&cel_before\n"
@@ -172,63 +132,67 @@ def placement(vdd, fb_period, lead, count, data_file, probes, max_step, close_la
                  f"alter @vref[pulse] = [ 0 {vdd} $&cel_stepped {REF_PULSE} ]\n")
     return text + ("stop when time > $&cel_end\n"
                    "resume\n"
+                   "rusage all\n"
                    f"wrdata {data_file} {' '.join(probes)}\n"
                    "let cel_final_time = time[length(time)-1]\n"
                    "print cel_final_time\n"
                    ".endc\n")
 
 
+# ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices. In the transistor run that nearly
+# doubled the time points (113 a DCO period against 84, with 1867 rejected in 13 ns at tt), and no
+# bridge or logic event needs them, so the loop decks keep trtol at 7 as every other deck has it.
+LOOP_OPTIONS = ".options xtrtol=7\n"
+
+
 def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_probes=(),
-              max_step="5p", close_late=False, step=0.0, arrival=None):
+              max_step="5p", measured=False, step=0.0, release=SETTLE_RELEASE, nodeset=None):
     if form == "behavioural":
         cells = (context.folder / "behavioural.sp").read_text()
         subckt = "cel_analog_behav"
     else:
-        cells = f".include {spice.ROOT / 'circuits' / 'cel_analog.sp'}\n"
-        subckt = "cel_analog"
+        cells = biased_analog()
+        subckt = "cel_analog_biased"
     probes = list(PROBES.values()) + CODE_PROBES + list(extra_probes)
     return (f"closed loop, {form} oscillator and dividers\n"
-            + context.includes() + cells
-            + sources()
+            + context.includes() + LOOP_OPTIONS + cells
+            + (f".include {nodeset}\n" if nodeset else "")
+            + sources(release)
             + analog_instance(subckt)
             + cosim.logic_lines(library)
-            + placement(context.vdd, fb_period, lead, count, data_file, probes, max_step, close_late,
-                        step, arrival)
+            + placement(context.vdd, fb_period, lead, count, data_file, probes, max_step, measured, step)
             + ".end\n")
 
 
 FIRST_REF = re.compile(r"^cel_first_ref\s*=\s*([-+0-9.eE]+)", re.M)
 OPEN_CHANGE = re.compile(r"^cel_open_change\s*=\s*([-+0-9.eE]+)", re.M)
-CODES_AT = re.compile(r"^cel_codes\s*=\s*([-+0-9.eE]+)", re.M)
+CLOSING = re.compile(r"^cel_closing\s*=\s*([-+0-9.eE]+)", re.M)
 CLOSING_PERIOD = re.compile(r"^cel_period\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def closed_run(context, form, library, folder, fb_period, lead, count, max_step, close_late=False,
-               step=0.0, arrival=None):
+def closed_run(context, form, library, folder, fb_period, lead, count, max_step, measured=False,
+               step=0.0, release=SETTLE_RELEASE, nodeset=None):
     """One closed-loop run from reset, with count reference cycles after the loop closes."""
     probes = TRANSISTOR_PROBES if form == "transistor" else []
     deck = loop_deck(context, form, library, fb_period, lead, count, "run.txt", probes, max_step,
-                     close_late, step, arrival)
+                     measured, step, release, nodeset)
     text = spice.run(deck, folder, "run", 0.0)
-    found = FIRST_REF.search(text)
-    if not found:
+    found = [pattern.search(text) for pattern in (FIRST_REF, CLOSING)]
+    if not all(found):
         raise spice.SimulationError(f"{folder.name}: the loop did not close")
-    first_ref = float(found.group(1))
+    first_ref = float(found[0].group(1))
     stop = first_ref + (count + 0.5) * T_REF
     data = read_run(folder, "run.txt", probes)
     # $& prints cel_end to six digits, so the run may stop up to a picosecond short
     if data["time"][-1] < stop - 1e-12:
         raise spice.SimulationError(f"{folder.name}: stopped at {data['time'][-1]:.4e} s of {stop:.4e} s")
-    if close_late:
-        found = [pattern.search(text) for pattern in (OPEN_CHANGE, CODES_AT)]
+    data["closed_at"] = float(found[1].group(1))
+    if measured:
+        found = [pattern.search(text) for pattern in (OPEN_CHANGE, CLOSING_PERIOD)]
         if not all(found):
             raise spice.SimulationError(f"{folder.name}: the open periods before closing were not measured")
         data["open_change"] = float(found[0].group(1))
-        period = CLOSING_PERIOD.search(text)
-        if not period:
-            raise spice.SimulationError(f"{folder.name}: the last open fb period was not printed")
-        data["open_period"] = float(period.group(1))
-        data["closed_after"] = first_ref - float(found[1].group(1))
+        data["open_period"] = float(found[1].group(1))
     return data, first_ref, stop
 
 
@@ -330,29 +294,33 @@ def step_response(folder):
 # from 2.5 ns it read 0.19 to 0.57 LSB fast (revision f0ec081).
 OPEN_SETTLE = 6e-9
 OPEN_PERIODS = 16         # DCO periods timed in the open run, one fb period
-# The transistor run's events add steps to its 3 ps maximum, some 112 a DCO period at tt. trap's
-# period error then moves f by about 1 LSB against a 3 ps open run (83 a period), so the open run
-# takes 2.2 ps to match the transistor run's step count.
-OPEN_MAX_STEP = "2.2p"
+# trap's period error moves f by about 1 LSB between 83 and 113 steps a DCO period, so the open run
+# takes the transistor run's maximum step, and the loop decks keep trtol at 7 (LOOP_OPTIONS), which
+# gives both some 84 steps a period.
+OPEN_MAX_STEP = "3p"
+# The transistor run releases the logic's reset once the ring has settled as in the open run, so
+# the two open fb periods measured before the closing edge lie after OPEN_SETTLE.
+TRANSISTOR_RELEASE = OPEN_SETTLE
 
 
-def open_analog():
-    """cel_analog with its bias running from the operating point, as cel_analog_open.
+def biased_analog():
+    """cel_analog with its bias running from the operating point, as cel_analog_biased.
 
     In cel_analog pd powers the bias down as well, which then takes some 10 ns to
-    charge the header's gate after pd falls. In the loop runs that happens long
-    before the loop closes, so the open run keeps the bias on and parks only the DCO,
-    as the DCO fit does.
+    charge the header's gate after pd falls. The open run and the transistor run
+    therefore keep the bias on and park only the DCO, as the DCO fit does, so both
+    start from the same operating point. Once pd is low the two circuits are the
+    same.
     """
     text = (spice.ROOT / "circuits" / "cel_analog.sp").read_text()
     if text.count("\nXbias VDD VSS pd vbp cel_bias\n") != 1:
         raise spice.SimulationError("cel_analog.sp: bias instance not found as expected")
     text = text.replace("\nXbias VDD VSS pd vbp cel_bias\n", "\nXbias VDD VSS VSS vbp cel_bias\n")
-    text = text.replace(".subckt cel_analog ", ".subckt cel_analog_open ")
-    return text.replace(".ends cel_analog", ".ends cel_analog_open") + "\n"
+    text = text.replace(".subckt cel_analog ", ".subckt cel_analog_biased ")
+    return text.replace(".ends cel_analog", ".ends cel_analog_biased") + "\n"
 
 
-def open_deck(context, band, fine, kp, stop, max_step, data_file):
+def open_circuit(context, band, fine, kp):
     """cel_analog with the loop open and its control word held as the closed loop drives it.
 
     The detector is held in reset (rstb low), so pbb is low and the kp units are off;
@@ -367,17 +335,68 @@ def open_deck(context, band, fine, kp, stop, max_step, data_file):
     levels.update({f"n{bit}_l": (N >> bit) & 1 for bit in range(5)})
     return (f"cel_analog open at band {band}, fine {fine}\n"
             + context.includes()
-            + open_analog()
+            + biased_analog()
             + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
             + "".join(f"V{net} {net} 0 pwl(0 0 10p 0 30p {{{level}*vdd}})\n" for net, level in levels.items())
             + "Vref ref_src 0 0\nRref ref_src ref_in 50\nCload clk_out 0 50f\n"
             + logic_load()
-            + analog_instance("cel_analog_open")
+            + analog_instance("cel_analog_biased"))
+
+
+def open_deck(context, band, fine, kp, stop, max_step, data_file, nodeset=None):
+    return (open_circuit(context, band, fine, kp)
+            + (f".include {nodeset}\n" if nodeset else "")
             + spice.control_block(f"tran 10p {stop:.6e} 0 {max_step}", ["v(xa.ck)"], data_file)
             + ".end\n")
 
 
-def open_frequency(context, band, fine, kp, expected):
+# SHARED OPERATING POINT
+
+def nodeset_lines(text):
+    """.nodeset lines for the nodes inside cel_analog (instance XA) from wrnodev's .ic lines."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic v\((\S+)\) = (\S+)", line.strip())
+        if not found:
+            raise ValueError(f"unreadable node voltage line '{line.strip()}'")
+        value = float(found.group(2))
+        if not np.isfinite(value):
+            raise ValueError(f"node {found.group(1)} at {found.group(2)}")
+        if found.group(1).startswith("xa."):
+            lines.append(f".nodeset v({found.group(1)})={found.group(2)}")
+    if not lines:
+        raise ValueError("no node of cel_analog in the operating point")
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(context):
+    """cel_analog's operating point with the DCO parked and the word at 0, as a .nodeset file.
+
+    Every cel_analog deck of the bench (the open run and the transistor run) starts
+    from this same point, so it is solved once here, and from the nodeset each deck
+    takes a few Newton iterations instead of 6300 (50 CPU s at tt).
+    """
+    folder = context.folder / "op"
+    # Plain Newton and both gmin steppings fail on this point at ff, and source stepping alone
+    # finds the same point (to wrnodev's six digits at tt and ff) in 2 CPU s instead of 31 to 72.
+    deck = (open_circuit(context, 0, 0, 0)
+            + ".options noopiter gminsteps=0\n"
+            + ".control\nop\nwrnodev op.ic\nlet cel_final_time = 0\nprint cel_final_time\n.endc\n.end\n")
+    spice.run(deck, folder, "op", 0.0)
+    if not (folder / "op.ic").is_file():
+        raise spice.SimulationError("operating point: wrnodev wrote no file")
+    try:
+        lines = nodeset_lines((folder / "op.ic").read_text())
+    except ValueError as error:
+        raise spice.SimulationError(f"operating point: {error}") from error
+    path = folder / "cel_analog.nodeset"
+    path.write_text(lines)
+    return path
+
+
+def open_frequency(context, band, fine, kp, expected, nodeset):
     """DCO frequency of cel_analog at one code over one fb period, loop open, at the loop runs' step.
 
     trap's period error depends on the step, so the run is held near the transistor
@@ -387,7 +406,8 @@ def open_frequency(context, band, fine, kp, expected):
     """
     stop = OPEN_SETTLE + round((OPEN_PERIODS + 2) / expected * 1e11) / 1e11
     folder = context.folder / "open"
-    spice.run(open_deck(context, band, fine, kp, stop, OPEN_MAX_STEP, "open.txt"), folder, "open", stop)
+    spice.run(open_deck(context, band, fine, kp, stop, OPEN_MAX_STEP, "open.txt", nodeset), folder, "open",
+              stop)
     data = measure.read_wrdata(folder / "open.txt", ["v(xa.ck)"])
     edges = measure.crossings(data["time"], data["v(xa.ck)"], context.vdd / 2, "rise")
     edges = edges[edges > OPEN_SETTLE][:OPEN_PERIODS + 1]
@@ -605,59 +625,85 @@ def compare_steps(transistor_folder, model_folder):
                                  transistor["step_ps"], transistor["step_cycle"])
 
 
+def check_start(error):
+    """Fail unless the transistor run's first phase error lies within START_LIMIT of lock.
+
+    The figures come from a run started in lock, so a start further off fails the
+    bench rather than leaving them to stand.
+    """
+    error = float(error)
+    if not np.isfinite(error):
+        raise spice.SimulationError("the transistor run's first phase error is not a number")
+    if abs(error) > START_LIMIT:
+        raise spice.SimulationError(f"the transistor run started {error * 1e12:+.2f} ps from lock,"
+                                    f" outside {START_LIMIT * 1e12:.0f} ps")
+
+
+def fit_operating_band(context, target):
+    """The stand-alone DCO fit at the band that holds the target, and the code of lock on it."""
+    # bands lie some 14 % apart, so three periods place the target well enough
+    band, middle = dco.search_band(context, target, SEARCH_PERIODS)
+    fit, _ = dco.fit_band(context, band, middle[band])
+    # kp units come on only while pbb is high, so in lock the code sits half a step below the target
+    fine = int(round(fit.code_for(target) - ACQUISITION_KP * fit.kp_weight / 2))
+    if not 16 <= fine <= 239:
+        raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
+    return dco.refine(context, fit, fine), fine
+
+
 def main():
     context = spice.Context.from_signoff()
     started = cpu_seconds()
     target = N * F_REF
     vdd = context.vdd
 
-    # DCO FIT AT THE OPERATING BAND
-    band, middle = dco.search_band(context, target)
-    fit, points = dco.fit_band(context, band, middle[band])
-    # kp units come on only while pbb is high, so in lock the code sits half a step below the target
-    kp = ACQUISITION_KP
-    fine = int(round(fit.code_for(target) - kp * fit.kp_weight / 2))
-    if not 16 <= fine <= 239:
-        raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
-    fit = dco.refine(context, fit, fine)
-    slope = fit.lsb_hz(fine)
-    kp_hz = kp * fit.kp_weight * slope
-    # pbb is high about half the time in lock, so the code sits half a proportional step low
-    lock_freq = target - kp_hz / 2
+    # Every simulation goes through the pool, so CELBENCH_WORKERS caps the runs at a time. The
+    # detector's fits and the operating point need nothing from the DCO's fit, so they start with it.
+    with spice.pool() as pool:
+        detector_job = pool.submit(detector_scalars, context)
+        nodeset_job = pool.submit(operating_point, context)
 
-    # The DCO inside cel_analog, at the loop runs' step count, does not run at the stand-alone
-    # fit's frequency (some 4 LSB apart at tt), so the fit is moved onto it at this code.
-    fit_freq = float(np.interp(fine, fit.codes, fit.freqs))
-    open_freq, halves, open_steps = open_frequency(context, band, fine, kp, fit_freq)
-    offset = open_freq - fit_freq
-    fit = dco.Fit(band, fit.codes, fit.freqs + offset, fit.kp_weight, fit.power_mw, fit.kp_low_weight)
-    fit_fine = fine
-    fine = int(round(fit.code_for(lock_freq)))
-    if not 16 <= fine <= 239:
-        raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
-    print(f"operating point: band {band}, fine {fine}, {slope / target * 100:.4f} % of f a fine LSB,"
-          f" kp unit {fit.kp_weight:.3f} fine LSB")
-    print(f"proportional gain: {kp} kp units, {kp * fit.kp_weight:.2f} fine LSB")
-    print(f"cel_analog open at fine {fit_fine}: {open_freq / 1e9:.6f} GHz, {offset / slope:+.2f} LSB from the"
-          f" stand-alone fit; halves {halves[0] / 1e9:.6f} and {halves[1] / 1e9:.6f} GHz;"
-          f" {open_steps:.1f} steps a DCO period;"
-          f" preset fine {fine}, {(float(np.interp(fine, fit.codes, fit.freqs)) - lock_freq) / slope:+.2f}"
-          " LSB from the lock frequency")
-    library = cosim.build(context.folder, dict(GAINS, BAND=band, FINE=fine, KP=kp))
-    (context.folder / "behavioural.sp").write_text(cosim.behavioural_analog(fit, N))
-    fb_period = N / float(np.interp(fine, fit.codes, fit.freqs))
-    cpu_fit = cpu_seconds() - started
+        # DCO FIT AT THE OPERATING BAND
+        fit, fine = pool.submit(fit_operating_band, context, target).result()
+        band = fit.band
+        kp = ACQUISITION_KP
+        slope = fit.lsb_hz(fine)
+        kp_hz = kp * fit.kp_weight * slope
+        # pbb is high about half the time in lock, so the code sits half a proportional step low
+        lock_freq = target - kp_hz / 2
 
-    # SETTLING RUN, TRANSISTOR RUN AND DETECTOR FITS, SIDE BY SIDE
-    # The settling run has behavioural oscillator and dividers; the transistor run closes on the
-    # settled preset codes and steps the reference.
-    with spice.pool(3) as pool:
-        settle_job = pool.submit(closed_run, context, "behavioural", library, context.folder / "settle",
-                                 fb_period, -PHASE_STEP, SETTLE_CYCLES, SETTLE_MAX_STEP)
+        # The DCO inside cel_analog, at the loop runs' step count, does not run at the stand-alone
+        # fit's frequency (some 4 LSB apart at tt), so the fit is moved onto it at this code.
+        fit_freq = float(np.interp(fine, fit.codes, fit.freqs))
+        nodeset = nodeset_job.result()
+        open_freq, halves, open_steps = pool.submit(open_frequency, context, band, fine, kp, fit_freq,
+                                                    nodeset).result()
+        offset = open_freq - fit_freq
+        fit = dco.Fit(band, fit.codes, fit.freqs + offset, fit.kp_weight, fit.power_mw, fit.kp_low_weight)
+        fit_fine = fine
+        fine = int(round(fit.code_for(lock_freq)))
+        if not 16 <= fine <= 239:
+            raise spice.SimulationError(f"target lies at fine {fine} of band {band}, outside 16..239")
+        print(f"operating point: band {band}, fine {fine}, {slope / target * 100:.4f} % of f a fine LSB,"
+              f" kp unit {fit.kp_weight:.3f} fine LSB")
+        print(f"proportional gain: {kp} kp units, {kp * fit.kp_weight:.2f} fine LSB")
+        print(f"cel_analog open at fine {fit_fine}: {open_freq / 1e9:.6f} GHz, {offset / slope:+.2f} LSB from the"
+              f" stand-alone fit; halves {halves[0] / 1e9:.6f} and {halves[1] / 1e9:.6f} GHz;"
+              f" {open_steps:.1f} steps a DCO period;"
+              f" preset fine {fine}, {(float(np.interp(fine, fit.codes, fit.freqs)) - lock_freq) / slope:+.2f}"
+              " LSB from the lock frequency")
+        library = cosim.build(context.folder, dict(GAINS, BAND=band, FINE=fine, KP=kp, ENABLE=1))
+        (context.folder / "behavioural.sp").write_text(cosim.behavioural_analog(fit, N))
+        fb_period = N / float(np.interp(fine, fit.codes, fit.freqs))
+
+        # SETTLING RUN AND TRANSISTOR RUN, SIDE BY SIDE WITH THE DETECTOR FITS
+        # The settling run has behavioural oscillator and dividers; the transistor run starts open on
+        # the preset codes, closes once the ring has settled and steps the reference.
         transistor_job = pool.submit(closed_run, context, "transistor", library,
                                      context.folder / "transistor", fb_period, 0.0, TRANSISTOR_CYCLES,
-                                     TRANSISTOR_MAX_STEP, True, REFERENCE_STEP, code_arrival(band, fine))
-        detector_job = pool.submit(detector_scalars, context)
+                                     TRANSISTOR_MAX_STEP, True, REFERENCE_STEP, TRANSISTOR_RELEASE, nodeset)
+        settle_job = pool.submit(closed_run, context, "behavioural", library, context.folder / "settle",
+                                 fb_period, -PHASE_STEP, SETTLE_CYCLES, SETTLE_MAX_STEP)
         data, first_ref, _ = settle_job.result()
         settle = cycles(data, vdd, first_ref, SETTLE_CYCLES, GAINS["SHIFT"], slope)
         save_cycles(context.folder / "settle", settle)
@@ -727,7 +773,7 @@ def main():
     if whole_estimate <= WHOLE_RUN_BUDGET_S:
         folder = context.folder / "whole"
         data, first_ref, _ = closed_run(context, "transistor", library, folder, fb_period,
-                                        -PHASE_STEP, SETTLE_CYCLES, TRANSISTOR_MAX_STEP)
+                                        -PHASE_STEP, SETTLE_CYCLES, TRANSISTOR_MAX_STEP, nodeset=nodeset)
         whole = cycles(data, vdd, first_ref, SETTLE_CYCLES, GAINS["SHIFT"], slope, "v(xa.ck)")
         save_cycles(folder, whole)
         settled = settling_figures(whole, band)
@@ -753,8 +799,9 @@ def main():
           f" {params.scalars['pfd_delay_ps']:.2f}, pfd_offset_ps {params.scalars['pfd_offset_ps']:.3f},"
           f" ref_buffer_ps {params.scalars['ref_buffer_ps']:.2f}, mmd_delay_ps {params.scalars['mmd_delay_ps']:.2f}"
           f" ({params_file})")
-    print(f"first reference edge {data['closed_after'] * 1e9:.2f} ns after the preset codes left the logic;"
-          f" last open fb period {data['open_change'] * 1e12:+.3f} ps from the one before")
+    print(f"transistor run: loop closed at {data['closed_at'] * 1e9:.2f} ns on the preset codes;"
+          f" last open fb period {data['open_period'] * 1e9:.6f} ns, {data['open_change'] * 1e12:+.3f} ps"
+          " from the one before")
     print(f"first_phase_error_ps = {abs(run['error'][0]) * 1e12:.2f}")
     print(f"decision_changes = {changes}")
     if proportional is not None:
@@ -771,20 +818,26 @@ def main():
         print(f"ref_spur_dbc = {spur:.2f}")
     print(f"steps_per_dco_period = {steps_per_period:.1f}")
     print(f"whole_run_estimate_min = {whole_estimate / 60:.1f}")
-    print(f"cpu_fit_s = {cpu_fit:.0f}")
+    cpu_total = cpu_seconds() - started
+    cpu_detector = sum(spice.run_cpu(context.folder / name) for name in ("fit_pfd", "fit_mmd", "offset"))
+    cpu_dco = spice.run_cpu(context.folder / "dco")
+    cpu_open = spice.run_cpu(context.folder / "open") + spice.run_cpu(context.folder / "op")
+    print(f"cpu_fit_s = {cpu_total - cpu_settle - cpu_transistor - cpu_detector - cpu_model:.0f}")
+    print(f"cpu_dco_fit_s = {cpu_dco:.0f}")
+    print(f"cpu_open_s = {cpu_open:.0f}")
     print(f"cpu_settle_s = {cpu_settle:.0f}")
     print(f"cpu_transistor_s = {cpu_transistor:.0f}")
-    print(f"cpu_detector_s = {sum(spice.run_cpu(context.folder / name) for name in ('fit_pfd', 'fit_mmd', 'offset')):.0f}")
+    print(f"cpu_detector_s = {cpu_detector:.0f}")
     print(f"cpu_model_s = {cpu_model:.0f}")
     print(f"model_error_pct = {model_error_pct:.2f}")
-    print(f"cpu_s = {cpu_seconds() - started:.0f}")
-    if abs(run["error"][0]) > START_LIMIT:
-        print(f"loop bench: the transistor run started {run['error'][0] * 1e12:.1f} ps from lock,"
-              f" outside {START_LIMIT * 1e12:.0f} ps", file=sys.stderr)
+    print(f"cpu_s = {cpu_total:.0f}")
+    print("cpu by run (s): " + ", ".join(f"{Path(key).relative_to(context.folder)} {seconds:.0f}"
+                                         for key, seconds in sorted(spice.RUN_CPU.items())))
     # A figure that could not be measured is left out, so its row fails as not measured; the
     # simulations themselves ran, so the other figures stand.
     for failure in failures:
         print(f"loop bench: {failure}", file=sys.stderr)
+    check_start(run["error"][0])
     return 0
 
 

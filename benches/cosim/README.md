@@ -1,6 +1,8 @@
 # Co-simulation of the loop logic
 
-The loop decks run cel_logic inside ngspice through the XSPICE d_cosim model, with Verilator compiling the RTL into a shared library. cel_loop_cosim.sv wraps cel_logic for this. vlnggen reorders the ports of the top module, so the wrapper has exactly one input vector and one output vector. It also carries a small APB master that writes the presets after rst_n rises and then, once the input go is high, sets manual and enable, so the loop closes on the preset band and fine without a bus in the deck. A non-zero trim makes it write CODE again with the trim first, which costs a second crossing into the fb domain, so a zero trim skips that write. Until go rises the loop runs open on the preset codes, which the loop bench uses to let the bank settle before it closes the loop. go passes a two-flop synchroniser on pclk, so pclk must run for a few cycles after go rises; the bench stops pclk between its bursts.
+The loop decks run cel_logic inside ngspice through the XSPICE d_cosim model, with Verilator compiling the RTL into a shared library. cel_loop_cosim.sv wraps cel_logic for this. vlnggen reorders the ports of the top module, so the wrapper has exactly one input vector and one output vector.
+
+ngspice's Verilator shim builds its context without command-line arguments, so no plusarg reaches the RTL. The presets are therefore cel_logic's register reset values (its RESET_ parameters), set from the wrapper's own parameters, with manual set and enable clear. From reset the loop runs open on the preset band, fine and N, with no bus write and no crossing. Once the input go is high, a small APB master writes CONTROL with enable, which crosses into the fb domain in one handshake and closes the loop. A non-zero trim makes it write CODE again with the trim first, which costs a second crossing, so a zero trim skips that write. go passes a two-flop synchroniser on pclk, so pclk must run for a few cycles after go rises; the loop bench runs pclk only then.
 
 ## Ports
 
@@ -15,7 +17,7 @@ d_cosim maps the first node of each list to the most significant bit, so nodes a
 
 Verilator fixes parameters at build time, so every preset set is its own library, given with `-G`.
 
-| parameter | register field | default |
+| parameter | register field (reset value in cel_logic) | default |
 |---|---|---|
 | BAND, FINE | CODE band, fine | 8, 128 |
 | N | TARGET target_n | 16 |
@@ -23,18 +25,19 @@ Verilator fixes parameters at build time, so every preset set is its own library
 | LOCK_WINDOW | LOCK lock_window | 64 |
 | SHIFT | SHIFT shift | 161 |
 | GATE_MODE | CONTROL gate_mode | 0 |
+| ENABLE | CONTROL enable; with 1 the loop closes as the logic leaves reset, with no write | 0 |
 
-A refused preset is reported on standard output by the wrapper.
+A refused write is reported on standard output by the wrapper.
 
 ## Build
 
 From the repository root, with the presets of the smoke test:
 
 ```
-mkdir -p build/cosim && cd build/cosim && ngspice vlnggen -- --build-jobs 2 --top-module cel_loop_cosim -GBAND=5 -GFINE=100 -GN=16 -GKP=2 -GKI=255 -GKF=12 -GLOCK_WINDOW=16 -GSHIFT=144 -GGATE_MODE=0 -I../../rtl ../../rtl/cel_common_pkg.sv ../../benches/cosim/cel_loop_cosim.sv && mv .so cel_loop_cosim.so
+mkdir -p build/cosim && cd build/cosim && ngspice vlnggen -- --build-jobs 2 --x-initial-edge --top-module cel_loop_cosim -GBAND=5 -GFINE=100 -GN=16 -GKP=2 -GKI=255 -GKF=12 -GLOCK_WINDOW=16 -GSHIFT=144 -GGATE_MODE=0 -I../../rtl ../../rtl/cel_common_pkg.sv ../../benches/cosim/cel_loop_cosim.sv && mv .so cel_loop_cosim.so
 ```
 
-The `--` keeps ngspice from reading Verilator's options as its own. vlnggen names the library after the first source ending in `.v` and writes `.so` when every source is `.sv`, so the library is renamed after the build. vlnggen exits with 0 even when Verilator fails, and the rename then fails for want of `.so`, which stops the build. The package must come before the wrapper on the command line. The build takes about 10 s.
+The `--` keeps ngspice from reading Verilator's options as its own. Verilator starts every flop at 0 with no edge, so without `--x-initial-edge` the fb domain resets only on the first fb edge and the word stays at 0 until then; with it the presets reach the outputs at the first evaluation (25 ps into the loop runs). vlnggen names the library after the first source ending in `.v` and writes `.so` when every source is `.sv`, so the library is renamed after the build. vlnggen exits with 0 even when Verilator fails, and the rename then fails for want of `.so`, which stops the build. The package must come before the wrapper on the command line. The build takes about 10 s.
 
 ## Netlist
 
@@ -67,17 +70,17 @@ smoke.sp drives ref and pclk from one 250 MHz pulse and fb from a 248 MHz pulse,
 cd build/cosim && printf 'set num_threads=1\nset norefvalue\n' > .spiceinit && ngspice -b ../../benches/cosim/smoke.sp
 ```
 
-The deck prints `smoke: pass` when every check holds. It takes about 6 s.
+The deck prints `smoke: pass` when every check holds. It takes about 6 s. The table gives its figures on revision 21bfe10 (logic only, Verilator through d_cosim).
 
 | check | result |
 |---|---|
 | presets before the loop closes | band 5, fine 100, n 16, kp 0 |
-| loop closes (rstb rises) | 134 ns |
+| loop closes (rstb rises) | 65.6 ns |
 | kp once closed | 2 |
 | fine rise with pbb high, KI=255 | 0.99 LSB a cycle |
-| wrong-way fine steps in 137 closed cycles | 0 |
-| closed cycles with fine unchanged | 2 (the first step, and the clamp after the slip) |
-| fine at the slip, KF=12 | 139 to 151 |
+| wrong-way fine steps in 174 closed cycles | 0 |
+| closed cycles with fine unchanged | 1 |
+| fine at the slip, KF=12 | 181 to 193 |
 | lock after pbb starts alternating | 17.1 fb cycles |
 | lock drop after the slip | same fb edge |
 | relock after the slip, LOCK_WINDOW=16 | 16.0 fb cycles |

@@ -5,15 +5,17 @@ The transistor run of the loop bench runs cel_analog on transistors with the co-
 ## Sequence
 
 - Before the run, cel_analog runs by itself with the loop open and its control word held at the fitted code as the closed loop drives it (detector in reset, output divider running, kp bits set, every net into the logic loaded). Its bias runs from the operating point and only the DCO is parked by pd, because in cel_analog pd also powers the bias down, which then takes some 10 ns to settle. The control word starts from 0 and takes its levels at 10 to 30 ps, as d_cosim's outputs do, because the operating point with the word already set fails at ff. After pd falls, the period over 16 DCO cycles still creeps up by about 0.3 ps for some 5 ns (0.7 LSB of frequency at tt, band 11), so the run times one fb period from 6 ns on.
-- That open run is held at a 2.2 ps maximum step, about 114 steps a DCO period. The transistor run takes about 112 at tt, because its events add steps to the 3 ps maximum, and trap's period error makes the ring's frequency depend on the count: at tt, band 11, fine 162 the open run gave 3.99934 GHz at 3 ps (83 steps a period) and 4.00131 GHz at 2.2 ps, while the closed transistor run ran at 4.00109 GHz at the same code with pbb low. Other corners take other counts (97 at ss and 134 at ff on revision a18b7ed), which the one step does not follow.
-- The DCO inside cel_analog does not run at the stand-alone fit's frequency: the stand-alone runs load ck with 3 fF instead of cel_mmd and cel_outdiv and take a 5 ps step. The fit is therefore moved by the measured difference, and the preset fine is the code that puts the DCO half a proportional step below 16 times the reference on the moved fit. The settling run's behavioural oscillator takes the moved fit too. The model is moved once more, onto the transistor run's own last open fb period (see Model against transistors).
-- The preset writes (GAIN, LOCK, SHIFT, CODE, TARGET, then CONTROL with manual alone) go out in the first pclk burst. The loop stays open, and with manual set the integrator drives the DCO with the CODE preset.
-- The run stops when a bit of the preset codes changes at the logic's output, and go rises at once. With the trim at 0 the wrapper writes CONTROL alone, which crosses into the fb domain in one handshake, so the loop closes some three fb periods later. The closing burst of pclk starts when the preset burst has ended, because the two sources are in series.
-- The run stops again as the detector leaves reset, measures the last two fb periods and places the first reference edge one period after the closing edge, at the detector. The change between the two periods shows whether the bank had settled on the preset codes, and the bench prints it with the phase error at that first edge (first_phase_error_ps).
-- After the third reference cycle the reference is delayed by 20 ps for the rest of the run, and the run goes on to twelve reference cycles.
-- The settling run, the transistor run and the detector's fits run side by side, each ngspice run on one thread, so the bench's wall time is the fit, the transistor run and the model.
+- The open run and the transistor run share one operating point (cel_analog with the DCO parked and the word at 0), solved once by source stepping and written as a nodeset.
+- The open run and the transistor run both take a 3 ps maximum step and trtol 7, about 83 steps a DCO period, because trap's period error makes the ring's frequency depend on the count (about 1 LSB between 83 and 113 steps a period). ngspice cuts trtol to 1 in a deck with XSPICE devices, so the loop decks set `xtrtol=7`.
+- The DCO inside cel_analog does not run at the stand-alone fit's frequency: the stand-alone runs load ck with 3 fF instead of cel_mmd and cel_outdiv and take another step. The fit is therefore moved by the measured difference, and the preset fine is the code that puts the DCO half a proportional step below 16 times the reference on the moved fit. The settling run's behavioural oscillator takes the moved fit too. The model is moved once more, onto the transistor run's own last open fb period (see Model against transistors).
+- The transistor run is cel_analog with the bias on from the same operating point, as in the open run. The presets (band, fine, N, gains, lock window, SHIFT, manual and enable) are the logic's register reset values, given to cel_logic's RESET_ parameters through the co-simulation wrapper, because ngspice's Verilator shim passes no plusarg. The library is built with Verilator's initial edges, so the logic resets at its first evaluation and the word takes the preset codes 25 ps into the run, as in the open run. There is no bus write and no crossing.
+- The loop stays open, with the fb domain in reset, until rst_n rises at 6 ns, once the ring has settled as in the open run. With manual and enable set, the sequencer closes the loop on the third fb edge after that, some 14 to 18 ns into the run.
+- The run stops as the detector leaves reset, measures the last two open fb periods and places the first reference edge one period after the closing edge, at the detector. The change between the two periods shows whether the ring had settled on the preset codes, and the bench prints it with the phase error at that first edge (first_phase_error_ps). A first phase error beyond 10 ps fails the bench.
+- After the third reference cycle the reference is delayed by 20 ps for the rest of the run, and the run goes on to ten reference cycles.
+- The settling run closes in the same way, on the third fb edge after rst_n rises at 2 ns, and runs 140 reference cycles.
+- Every simulation of the bench goes through one pool of CELBENCH_WORKERS runs (4 if unset), each ngspice run on one thread. The detector's fits and the operating point start with the DCO fit, and the settling run and the transistor run go beside them.
 
-Up to revision b6fa387 the run measured the open period itself after a fixed 9.5 ns and wrote a trimmed CODE before CONTROL, and the two crossings put the close some 40 ns after the codes arrived (65 ns into the run at tt, of 119 ns).
+Up to revision b6fa387 the run measured the open period itself after a fixed 9.5 ns and wrote a trimmed CODE before CONTROL, and the two crossings put the close some 40 ns after the codes arrived (65 ns into the run at tt, of 119 ns). Up to revision 12e656e the presets went out as six bus writes after reset, with the DCO on the reset codes until they crossed, and a closing write crossed after them, so the loop closed some 41 ns into the run at tt.
 
 ## Figures
 
@@ -51,22 +53,68 @@ Revision b3fda58 measures the weights that way in the bench and gave 3.99 % (tt)
 
 ## Limits seen so far
 
-A 20 ps step is corrected slowly. The proportional step acts only while pbb is high, so in lock the DCO sits half a step below 16 times the reference, and a fb-led error is corrected at about half the proportional step a cycle, less when the preset leaves the code off by part of an LSB. At ss the error fell from -19 to -11 ps in eight cycles; at tt it stayed near -25 ps. Twelve cycles therefore hold one change of decision and no limit cycle after the step, so the reference spur is not measured. A smaller step, or more cycles, is needed.
+A 20 ps step is corrected slowly. The proportional step acts only while pbb is high, so in lock the DCO sits half a step below 16 times the reference, and a fb-led error is corrected at about half the proportional step a cycle, less when the preset leaves the code off by part of an LSB. At ss the error fell from -19 to -11 ps in eight cycles; at tt it stayed near -25 ps. Ten cycles therefore hold one or two changes of decision and no limit cycle after the step, so the reference spur is not measured. A smaller step, or more cycles, is needed.
 
 ## CPU time
 
-The loop bench is still over its 25 CPU minutes at every corner, after three recorded attempts:
+The loop bench aims at 25 CPU minutes a corner. Every figure below is the bench's own print (`cpu_s` and its parts) from `signoff sim signoff/celtileclock.toml loop --corner C` on the revision named, unless the row says scratch. The machine was shared with other benches during these runs, which moves a figure by some 15 % from one run to the next (the same offset run took 208 and 248 CPU s at ff).
 
 | revision | change | tt | ss | ff |
 |---|---|---|---|---|
 | a18b7ed | pclk in bursts, nets into the logic loaded, decks at 3 ps (clean-clone check) | 42 min | 33 min | 53 min |
 | f96d199 | preset from the open run, CONTROL crossing alone, the loop closing at 41 ns instead of 65 ns at tt (clean-clone check) | 35 min | 30 min | 42 min |
-| b3fda58 | settling run, transistor run and detector fits side by side; detector offset and kp weights added to the fit (`signoff sim`, three corners at once) | 42 min | 36 min | 51 min |
+| b3fda58 | settling run, transistor run and detector fits side by side; detector offset and kp weights added to the fit (three corners at once) | 42 min | 36 min | 51 min |
 | e742a3b | the same code (clean-clone check, 3226 s of wall time) | 44 min | 39 min | 54 min |
+| 405acf6 | presets as the logic's reset values, loop closed by releasing reset at 6 ns, bias from the operating point; transistor run 70.8 ns instead of 93 | 53.7 min | | |
+| b0174cb | trtol kept at 7 in the loop decks, one shared operating point as a nodeset, open run at 3 ps | | | 36.8 min |
+| 849a39c | DCO fit in one run, band search on three periods, operating point by source stepping, ten transistor and 120 settling cycles | | | 35.1 min |
+| b9d07fc | one-run DCO fit taken back, every run through the CELBENCH_WORKERS pool (tt and ss at once, CELBENCH_WORKERS=1 each) | 32.4 min | 31.4 min | |
+| 294b24e | b9d07fc with the buffered fb into cel_pfd merged (CELBENCH_WORKERS=1, beside the two above) | 34.7 min | | |
+| 7d324d9 | settling run back to 140 cycles, with the pfd branch merged (CELBENCH_WORKERS=3) | | 40.4 min | |
 
-The open run and the model comparison added about 4 minutes a corner to the fit, so the saving in the transistor run was larger than the totals show. The third step did not cut CPU time. It runs the settling run, the transistor run and the detector's fits side by side, so the bench's wall time is the fit, the transistor run and the model (34 minutes at tt and 41 at ff with the three corners sharing the machine), while the detector offset run and the kp run add some 4 CPU minutes a corner and runs that share the cores take longer each.
+The parts, in CPU s:
 
-What is left is the transistor run itself: 1500, 1079 and 1979 CPU s at tt, ss and ff on b3fda58, already past 25 minutes at ff on its own. About half of its 93 ns comes before the loop closes: the logic's reset, the preset writes and their crossings into the fb domain with the DCO at the reset band (the codes reach the DCO at the ninth fb edge, some 25 ns in), the bank's settling and the CONTROL crossing. Moving rst_n from 2 ns to 0.3 ns did not move the codes' arrival in a behavioural run. Two cuts elsewhere were tried and taken back on revision f0ec081: a settling run of 112 cycles instead of 140 left lock_cycles at 9 at ff (lock came near cycle 103), and timing the open run from 2.5 ns instead of 6 ns read the ring 0.19 to 0.57 LSB fast. The twelve cycles after closing are what the step and its correction need, and fewer steps a DCO period move the ring's frequency by about 1 LSB between 83 and 113 steps a period, while larger steps at ff brought back the time-step collapse. We therefore leave loop_cpu_time open with these figures.
+| part | e742a3b ff | 405acf6 tt | b0174cb ff | 849a39c ff | b9d07fc tt | b9d07fc ss | 294b24e tt | 7d324d9 ss |
+|---|---|---|---|---|---|---|---|---|
+| DCO fit (band search, fit, kp run) | | 275 | 293 | 283 | 211 | 211 | 206 | 263 |
+| operating point and open run | | 254 | 205 (72 and 133) | 158 (2 and 156) | 120 | 115 | 142 | 143 |
+| detector fits (pfd, mmd, offset) | | 325 | 322 | 362 | 387 | 360 | 417 | 375 |
+| settling run | about 450 | 692 | 499 | 491 | 397 | 404 | 477 | 763 |
+| transistor run | 2067 | 1629 | 845 | 775 | 796 | 756 | 803 | 839 |
+| model | | 23 | 23 | 17 | 17 | 22 | 19 | 16 |
+| whole bench | 3240 | 3223 | 2209 | 2103 | 1945 | 1884 | 2082 | 2421 |
+
+What each change did:
+
+- Presets as reset values (405acf6). The logic leaves reset on the preset codes, N and gains, so the run no longer spends some 25 ns on the reset codes while six writes and a crossing go through, nor a further crossing to close. The loop closes on the third fb edge after rst_n rises at 6 ns (16.8 ns into the run at tt and ff), after two measured open fb periods, which differed by +0.042 ps (tt) and -0.022 ps (ff). The first phase error was 1.29 ps at tt. The run took 70.8 ns instead of 93, but its CPU time per ns rose (23 s against 16 s on b3fda58), so the transistor run still took 1629 CPU s at tt.
+- trtol (b0174cb). ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. On 13 ns of the tt transistor deck (scratch, 405acf6) this took 7402 time points and rejected 1867 (325 CPU s), against 4357 and 1 (153 CPU s) with `xtrtol=7`, and moved the open ring from 3.99876 to 3.99691 GHz (about 1 LSB, from 113 to 84 steps a period). The open run at 3 ps takes 83 steps a period, so it matches again. The ff transistor run fell from 2067 to 845 CPU s.
+- Shared operating point (b0174cb, 849a39c). cel_analog's operating point took 6289 Newton iterations (50 CPU s at tt) through dynamic gmin stepping, and at ff gmin stepping failed and source stepping found it (72 CPU s). It is now solved once, by source stepping alone (1.3 CPU s at tt, 1.9 at ff, the same point to six digits), and the open and transistor runs start from it as a nodeset (4 iterations).
+- Band search on three periods (849a39c): 48 CPU s at ff against 84.
+- Ten transistor cycles (849a39c). The specification asks for ten; the step still comes after the third, and seven cycles follow it. The transistor run fell from 845 to 775 CPU s at ff.
+
+Tried and taken back:
+
+- 120 settling cycles (849a39c, taken back in 7d324d9). lock_cycles was 46 at ff (71 with 140 cycles on b0174cb) and 44 at tt, but 22 at ss on b9d07fc, where lock came near cycle 98, which leaves too little margin on a row of 16.
+- DCO fit in one run (849a39c, taken back in b9d07fc). The kp windows and eight fine windows in one stand-alone run took 233 CPU s at ff, against 209 for the kp run and the seven single-code runs on b0174cb, because the windows are sized for fine 0 and take a smaller step.
+- A 4 ps maximum step in the transistor run at ff (scratch on b0174cb) collapsed at 16.75 ns, as the loop closed ("trouble with node fb_d"). A 4 or 5 ps step in the settling run at ff (scratch on b0174cb) collapsed at 79.83 ns (doc/notes/xspice_timestep_collapse.md).
+
+Not tried: a transistor run at N = 8. At 2 GHz the ring switches half as often, but the maximum step still sets most of the time points, so we expect well under half the saving. The power row must be measured locked at 2.0 GHz output, which at N = 8 only an extra run at 4 GHz could give, and the band at 2 GHz would need its own DCO fit and open run (about 450 CPU s more at ff), so the lever costs more than it saves.
+
+What is left at ff is the transistor run (775 CPU s for 72 ns, about 84 steps a DCO period at the 3 ps that the time-step collapse allows), the settling run (491 CPU s for 120 cycles at 3 ps) and the detector's fits (362 CPU s, of which the offset run took 248). Together with the open run and the DCO fit that came to 35 CPU minutes at ff with 120 settling cycles, and to 31 to 35 at tt and ss, so loop_cpu_time stays open. With 140 settling cycles the ss run of 7d324d9 took 40.4 CPU minutes, three runs of its own at once beside other benches: its settling run took 192880 time points against 166175 for 120 cycles on b9d07fc (16 % more), but 763 CPU s against 404. The time-step collapse at ff is what holds the two loop runs at 3 ps.
+
+The rows of these runs (schematic; lock_cycles from the settling run, the rest from the transistor run; model_error_pct model against schematic):
+
+| revision, corner | lock_cycles | count_errors | sign_errors (decision changes) | power_mw | model_error_pct | first phase error |
+|---|---|---|---|---|---|---|
+| 405acf6 tt | 62 | 0 | 0 (1) | 9.76 | 1.39 % | 1.29 ps |
+| b0174cb ff | 71 | 0 | 0 (2) | 16.43 | 6.10 % | 2.30 ps |
+| 849a39c ff | 46 | 0 | 0 (1) | 16.43 | 5.03 % | 2.30 ps |
+| b9d07fc tt | 44 | 0 | 0 (1) | 9.76 | 5.40 % | 1.20 ps |
+| b9d07fc ss | 22 | 0 | 0 (1) | 5.98 | 1.31 % | 0.66 ps |
+| 294b24e tt | 47 | 0 | 0 (2) | 9.75 | 4.03 % | 2.11 ps |
+| 7d324d9 ss | 59 | 0 | 0 (2) | 5.97 | 1.68 % | 0.61 ps |
+
+With fb buffered into cel_pfd (294b24e, 7d324d9) the detector decides at -0.03 ps at tt and -0.06 ps at ss, with its inputs driven as in cel_analog, against -2.01 and -1.34 ps before.
 
 ## Settling gains on the resized DCO
 
