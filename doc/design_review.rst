@@ -250,12 +250,11 @@ the transistor netlists, (logic) from the Icarus testbenches.
    * - 9
      - The detector's systematic offset was already about 2 ps at tt.
      - pfd_offset at risk
-     - Not repaired in the circuit yet: it belongs with the pfd bench. The loop bench measures
-       the decision point with cel_pfd's inputs driven as in cel_analog (fb from cel_mmd): -2.01 ps
-       at tt, -1.34 ps at ss and -5.65 ps at ff, against about 0 with a kit buffer on fb, so at
-       ff the systematic part alone is past the 3 ps row. The model takes the measured point.
-     - ``celbench.loop.detector_offset`` in the loop bench (``tests/test_loop_detector.py``);
-       the circuit fix is pending (pfd bench).
+     - fb from cel_mmd decided at -2.01 ps (tt), -1.34 ps (ss) and -5.65 ps (ff). fb now
+       reaches cel_pfd through a kit buffer with the reference's load and wire (finding 2 of
+       the next review), and the model takes the decision point measured that way.
+     - Bench ``pfd`` (decision point without mismatch +0.005 ps at every corner);
+       ``celbench.loop.detector_offset`` in the loop bench (``tests/test_loop_detector.py``).
    * - 10
      - Only a slip cleared locked, so a long run of equal decisions kept it high.
      - false lock
@@ -284,3 +283,142 @@ the transistor netlists, (logic) from the Icarus testbenches.
      - The README gives the shift the logic uses; n_now resets to 8; decks follow the .sp pin
        order (VSS VDD A Y), which tool notes record.
      - ``tests/rtl/tb_logic.sv`` (n_now after reset).
+
+Review of the landed logic, model and corners
+---------------------------------------------
+
+The landed logic, model and three corners were read again (netlists, decks, logic, model,
+bench scripts, tests and a full ``.ci/run``), with short decks of the blocks and bring-up
+programs of the C driver in call orders the project's own cases did not make. Figures marked
+(model) come from the event-driven model, (schematic) from ngspice on the transistor
+netlists, (logic) from the RTL testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - cel_pfd's edge latches barely set at ff: the armed node idled at 0.63 V against the
+       always-on hold and the latch's own output disarmed it at the trip point. In cel_analog
+       at ff (band 8, fine 255, N = 8, reference stopped after six edges, 3.47 ps step) fb_set
+       peaked at 0.30 and 0.27 V.
+     - wrong-sign decisions and false slips
+     - Each latch is disarmed by a NAND of its sel_b and rstb, two gates after the set and held
+       in reset; a weak keeper on armed replaces the hold; the clear follows the later latch's
+       disarm (``circuits/cel_pfd.sp``, doc/notes/detector.md).
+     - Bench ``pfd`` at tt, ss and ff and at the ff hot low-supply and ss cold crossings: every
+       lone fb and reference edge sets its latch, signs right from 3 to 200 ps, slips toggle
+       only on a real slip, no set at reset release (schematic). ``make signs CORNER=ff``: 12 of
+       12 steps.
+   * - 2
+     - ref reached cel_pfd through a kit buffer and fb straight from cel_mmd's TSPC stage, so
+       the decision turned at -5.80 ps at ff before mismatch.
+     - misses pfd_offset at ff
+     - fb passes a BUFx2 with the reference's load and wire in cel_analog; the loop bench's
+       detector and divider fits and the settling run's divider follow it.
+     - Row pfd_offset: 2.110, 2.812 and 1.828 ps over 20 seeds at tt, ss and ff, +0.005 ps
+       without mismatch (schematic); the loop bench's detector fit, -0.03, -0.06 and -0.24 ps.
+   * - 3
+     - gate_mode reset to 0 and a start never closed an open gate, so with the driver's calls
+       the tile got 336 periods of 2.126 GHz during the band search.
+     - overclocks the tile before lock
+     - gate_mode resets to 1, so the gate is closed from reset release until the first lock; a
+       start with gate_mode 1 closes an open gate on whole cycles and waits two fb cycles with
+       the gate low before the codes move; once locked the gate stays open through ramps and
+       losses of lock or reference.
+     - ``tests/rtl/tb_cel_sequencer.sv`` (logic); blocks-bench case ``case_driver_gate`` at
+       every corner and logic-bench case ``case_gate_until_lock`` (model, every output period
+       from the first edge).
+   * - 4
+     - ``cel_init`` then ``cel_set_target(16)`` 20 pclk cycles later locked 4.06 us after the
+       first call: the search started before the target and never restarted.
+     - misses cold_lock
+     - The driver leaves enable to the first accepted target, or to ``cel_wait_lock``; the
+       logic restarts the search when TARGET changes during it, for direct register writes.
+     - Blocks-bench case ``case_driver_order`` at every corner (N = 8, 12 and 16, target 3 to
+       60 pclk cycles after ``cel_init``, included in cold_lock); logic-bench case
+       ``case_target_in_search``; ``tests/rtl/tb_logic.sv`` case ``search_restart``; the
+       fake-bus driver cases and ``make bringup PROG=orders``.
+   * - 5
+     - With band 15 at fine 255 3 % below 4 GHz the search passed, the loop sat at fine 255
+       with no flag and ``cel_wait_lock(400)`` timed out.
+     - no error for an unreachable target
+     - cal_fail when the closed loop sits unlocked within 4 LSBs of the end of band 15 or band
+       0 for a lock window with two slips toward that end, or for 512 fb cycles; the loop then
+       opens on that band. The acquisition step is cut to the room left at the band ends.
+     - Blocks-bench case ``case_unreachable_target`` at every corner (cal_fail 2.05 us after the
+       first call, model); ``tests/rtl/tb_roll_loop.sv`` cases ``top_short``,
+       ``bottom_short``, ``top_reachable`` and ``top_by_kp`` (logic); the real driver returns
+       CEL_ERR_CAL_FAIL through the bring-up harness (``tests/test_driver_bringup.py``).
+   * - 6
+     - The model's period assertion was armed only by the model bench's own command, so no
+       bring-up program could fail on a short period.
+     - a check that cannot fail
+     - cel_model_checks holds every output period from the first lock to 97 % of the settled
+       period at the faster end of the last step, in every run; the harness exits non-zero on
+       the model's error count.
+     - ``tests/test_driver_bringup.py``: a planted short period
+       (``tests/cases/short_output_period.patch``, applied to a copy) fails ``make bringup``,
+       the clean copy passes.
+   * - 7
+     - Most of the transistor run's CPU time went before the loop closed, and CI took 54
+       minutes.
+     - CI past its time
+     - The preset is cel_logic's register and crossing reset values (RESET_ parameters, passed
+       with -G), so no bus write or crossing comes before the loop closes; the loop closes on
+       releasing reset after two measured open fb periods; the bias starts from the open run's
+       operating point; XSPICE decks keep trtol at 7; every simulation takes a shared core slot.
+     - Bench ``loop`` prints ``cpu_s`` and its parts at every corner: 32.4 (tt), 31.4 to 40.4 (ss)
+       and 35.1 (ff) CPU minutes, still over 25 (``loop_cpu_time`` in ``signoff/pending``);
+       ``tests/test_logic_cosim.py`` (preset start).
+   * - 8
+     - The model agreement row moves the model's DCO onto the transistor run it judges.
+     - model_agreement overstated
+     - Not repaired yet: the in-circuit offset is to come from a separate open run.
+     - Pending (``model_agreement_shift`` in ``signoff/pending``).
+   * - 9
+     - The jitter row leaves out every block but the DCO.
+     - jitter understated
+     - Not repaired yet: each block's edge jitter is to be estimated from its own noise.
+     - Pending (``jitter_sources`` in ``signoff/pending``).
+   * - 10
+     - ``.ci/run`` assumed its simulators and kit without checking them.
+     - a fresh machine fails late
+     - ``.ci/check_tools`` runs first and names the first missing tool: ngspice 45 with OSDI
+       (one FinFET's operating point) and d_cosim, Verilator, Icarus, the asap7 kit files,
+       ``signoff``, Python 3.11 and numpy 2.
+     - ``tests/test_ci_machine.py``: with verilator, ngspice, signoff or iverilog left off PATH,
+       or PDK_ROOT unset or wrong, the check fails within seconds naming it.
+   * - lesser
+     - A transistor run that started more than 10 ps from lock only printed to stderr.
+     - a check that cannot fail
+     - ``celbench.loop.check_start`` fails the bench with the start error.
+     - ``tests/test_loop_cycles.py`` (9.9 ps passes; 10.2 ps, 20 ps and a missing value fail);
+       first phase errors of the loop bench 1.20 (tt), 0.61 (ss) and 2.30 ps (ff).
+   * - lesser
+     - A SHIFT write of the value already loaded did not reload the learned roll-over steps.
+     - learned steps cannot be cleared
+     - Every SHIFT write toggles a crossed control bit, and the loop filter reloads at each
+       toggle.
+     - ``tests/rtl/tb_roll_loop.sv`` drift case (entries 171 and 173 back to 161, logic).
+   * - lesser
+     - ``cel_wait_lock(400)`` took 480 us of bus time, because its status reads were not
+       counted.
+     - timeout off by a fifth
+     - The wait counts its own bus accesses (``t.access_cycles``).
+     - Fake-bus case ``wait_lock_timeout_in_bus_time``; ``tests/test_driver_bringup.py`` (a
+       20 us wait ends within 20.0 to 20.2 us of bus time).
+   * - lesser
+     - The power-up test, the cold-lock worst pick and hold_error_pct are tested in ways that
+       cannot fail; the bank settling is fitted one way at one band; the DCO sweeps and the
+       settling run do not load each block with its next stage; the DCO's white-noise estimate
+       needs a cross-check.
+     - weak tests and loads
+     - Not repaired yet.
+     - Pending (``weak_tests``, ``block_loads``, ``bank_settling_fit`` and
+       ``dco_noise_cross_check`` in ``signoff/pending``).
