@@ -175,6 +175,9 @@ def case_disable_with_gate_open(runner, name="case_disable_with_gate_open"):
 
 
 def main():
+    # The bench's model runs take a few seconds each, so they wait on the core slots in the short
+    # turn and a slot that frees goes to them first; CI runs this bench beside long simulations.
+    spice.SLOT_POLL_S = spice.SHORT_POLL_S
     started = model.cpu_seconds()
     folder = spice.ROOT / "build" / "logic"
     if os.environ.get("SIGNOFF_DIR"):

@@ -180,10 +180,11 @@ def pool(count=None):
 
 
 SLOT_POLL_S = 0.2
+SHORT_POLL_S = 0.02  # for a bench of short runs, so that the long simulations of others do not starve it
 
 
 @contextmanager
-def core():
+def core(poll_s=None):
     """Hold one of the machine's shared core slots while a simulation runs.
 
     CELBENCH_SLOTS names a folder of slot files, one a core that the benches may use
@@ -210,7 +211,7 @@ def core():
             held = handle
             break
         else:
-            time.sleep(SLOT_POLL_S)
+            time.sleep(SLOT_POLL_S if poll_s is None else poll_s)
     try:
         yield
     finally:

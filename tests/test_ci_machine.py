@@ -58,6 +58,27 @@ def test_core_slots_free_after_a_failure(monkeypatch, tmp_path):
         pass
 
 
+def test_core_slots_go_first_to_the_short_poll(monkeypatch, tmp_path):
+    (tmp_path / "slot0").touch()
+    monkeypatch.setenv("CELBENCH_SLOTS", str(tmp_path))
+    order = []
+
+    def wait(name, poll_s):
+        with spice.core(poll_s):
+            order.append(name)
+            time.sleep(0.05)
+
+    with spice.core():
+        waiters = [threading.Thread(target=wait, args=("long", 1.0)),
+                   threading.Thread(target=wait, args=("short", 0.01))]
+        for waiter in waiters:
+            waiter.start()
+        time.sleep(0.3)
+    for waiter in waiters:
+        waiter.join()
+    assert order == ["short", "long"]
+
+
 def test_core_slots_without_files_fail(monkeypatch, tmp_path):
     monkeypatch.setenv("CELBENCH_SLOTS", str(tmp_path / "missing"))
     with pytest.raises(spice.SimulationError, match="no slot files"):

@@ -21,7 +21,7 @@ Every figure names its source: (schematic) is ngspice on the transistor netlists
 
 ### DCO (bench `blocks`, schematic)
 
-The tt and ss columns come from `signoff sim signoff/celtileclock.toml blocks --corner C` on revisions 70cfbe9 (tt) and bbe644b (ss), the ff column from the same command on 461a331; the DCO netlist is the same in all three.
+All three columns come from the blocks bench in the clean-clone check of fdfdbde (`bash .ci/run`), and agree with the earlier runs of 70cfbe9, bbe644b and 461a331; the DCO netlist has not changed since.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -34,43 +34,71 @@ The tt and ss columns come from `signoff sim signoff/celtileclock.toml blocks --
 | bank settling to 0.1 % after a band change | | 1.76 ns | 2.04 ns | 1.72 ns |
 | fb toggling after a supply ramp (third edge) | 200 ns | 3.8 ns | 5.8 ns | 5.7 ns |
 
-### Loop rows on the model (bench `blocks`, model)
+### Detector (bench `pfd`, schematic)
 
-All three columns come from `signoff sim signoff/celtileclock.toml blocks --corner C` on revision 81aff2a, each fitting the model at its own corner. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on. Cold lock is the slowest of 26 starts: N = 16 with the DCO as fitted and 10 % high, and N = 8, 12 and 16 with the DCO as fitted and 10 % high, each enabled at four times 20 ns apart.
+cel_pfd with its two input buffers, driven through 50 ohm and loaded as in cel_analog, over seeds 1 to 20 with a 15 mV-sigma delvtrand on every FinFET of cel_pfd and of its buffers. The skew is taken at the buffers' inputs and each seed's decision point is bracketed to 0.1 ps, untrimmed. The same run checks the decision's sign with fb leading and lagging by 3 to 200 ps, a lone fb or reference edge with the other input stopped, the slip toggles across the skew sweep and on a real slip, and an input held high at reset release (doc/notes/detector.md). All three columns come from the clean-clone check of fdfdbde.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| shortest output period in a ramp 8 to 16 and back, one step a microsecond | at least 97 % | 99.20 % | 99.40 % | 99.05 % |
-| cold lock from reset release, band search included, slowest start | at most 3 us | 2.37 us | 2.27 us | 2.10 us |
+| largest untrimmed offset over seeds 1 to 20 | at most 3 ps | 2.110 ps | 2.812 ps | 1.828 ps |
+| decision point without mismatch | | +0.005 ps | +0.005 ps | +0.005 ps |
+| slowest decision, later edge to the clear | | 69.8 ps | 92.9 ps | 51.6 ps |
+| failed sign, lone-edge, slip and reset checks | 0 | 0 | 0 | 0 |
+| CPU time of the bench | 6 min (design) | 619 s | 621 s | 630 s |
+
+fb reaches the detector through a kit buffer with the reference's load and wire, so both inputs are driven alike, and each edge latch is disarmed two gates after its set and held disarmed in reset.
+
+### Loop rows on the model (bench `blocks`, model)
+
+All three columns come from the blocks bench in the clean-clone check of fdfdbde, each fitting the model at its own corner. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on. Cold lock is the slowest of 38 starts: N = 16 with the DCO as fitted and 10 % high; N = 8, 12 and 16 with the DCO as fitted and 10 % high, each enabled at four times 20 ns apart; and twelve starts in the C driver's order of calls, N = 8, 12 and 16 with the target written 3 to 60 pclk cycles after `cel_init`, timed from `cel_init`. The slowest start at ff is of that last kind (N = 16, target 60 cycles after `cel_init`), with 66 ns of margin.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| shortest output period in a ramp 8 to 16 and back, one step a microsecond | at least 97 % | 98.58 % | 99.35 % | 99.10 % |
+| cold lock, band search included, slowest start | at most 3 us | 2.59 us | 2.71 us | 2.93 us |
 | loss of reference flagged | at most 16 periods | 5.0 | 5.0 | 5.0 |
-| output held while the reference is missing | within 1 % | 0.066 % | 0.050 % | 0.041 % |
-| jitter-transfer bandwidth, noise on, 1 ps modulation | below 25 MHz | 10.9 MHz | 9.4 MHz | 14.2 MHz |
-| jitter 1 to 100 MHz at 2.0 GHz output (estimate from device noise) | at most 5 ps at tt | 0.86 ps | 1.92 ps | 0.67 ps |
+| output held while the reference is missing | within 1 % | 0.059 % | 0.037 % | 0.053 % |
+| jitter-transfer bandwidth, noise on, 1 ps modulation | below 25 MHz | 10.9 MHz | 8.6 MHz | 14.9 MHz |
+| jitter 1 to 100 MHz at 2.0 GHz output (estimate from device noise) | at most 5 ps at tt | 0.85 ps | 1.56 ps | 0.66 ps |
+
+### Starting through the driver (bench `blocks`, model)
+
+The register writes of these cases are those of `sw/cel.c`, in its order, at the 100 MHz bus clock that doc/registers.md states (a test compiles cel.c with a logging bus and compares). `cel_init` leaves enable to the first accepted `cel_set_target`, or to `cel_wait_lock`, so every search starts on the target. gate_mode resets to 1, so the output gate stays closed from reset release until the first lock. Every output period is checked from the first output edge. The figures come from the clean-clone check of fdfdbde.
+
+| case | figure | tt | ss | ff |
+|---|---|---|---|---|
+| case_driver_order | slowest lock of the twelve starts after `cel_init` | 2.59 us | 2.71 us | 2.93 us |
+| case_driver_gate | output edges before lock | 0 | 0 | 0 |
+| case_driver_gate | shortest output period, share of the settled one | 99.93 % | 99.93 % | 99.93 % |
+| case_unreachable_target | cal_fail after `cel_init`, band 15 at fine 255 3 % below 4 GHz | 2.05 us | 2.05 us | 2.05 us |
+
+The logic also restarts the search when software writes TARGET directly during it (logic bench, case_target_in_search), and raises cal_fail when the closed loop sits unlocked at the end of band 15 or band 0 (doc/registers.md).
 
 After a band search or a loss of reference, the loop pulls the phase in with an acquisition gear: a proportional step of 32 fine LSBs in the code word, halved in five stages of 16 cycles, with ki scaled to it (doc/notes/acquisition.md). kp_track, the proportional setting in lock, is the smallest whose phase step a reference cycle is three times the DCO's random walk in that cycle (one unit at every corner, from the noise budget).
 
 ### Closed loop at N = 16 (bench `loop`, schematic)
 
-The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. A short open run of cel_analog first times the DCO at the operating code, and the preset codes come from that frequency. The transistor run writes the codes and N with the loop open, lets the bank settle, closes the loop within a few picoseconds of lock and delays the reference by 20 ps after the third cycle. lock_sign is scored on the measured DCO frequency against the detector's decision. The bench then fits the model from its own runs at the corner, runs it from the same codes, gains, first phase error and step, and compares the two phase-error trajectories cycle by cycle (doc/notes/transistor_run_start.md). The model's detector offset is measured with cel_pfd's inputs driven as in cel_analog (fb from cel_mmd), its band is moved onto the transistor run's last open fb period, and its DCO carries the kp units' pull with pbb low as well as high. The settling run, the transistor run and the detector's fits run side by side.
+The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. A short open run of cel_analog first times the DCO at the operating code, and the preset codes come from that frequency. The transistor run starts with the logic in its preset state, because the preset is the logic's register and crossing reset values (cel_logic's RESET_ parameters, set with -G), so no bus write or crossing comes first. The bias starts from the open run's operating point, the loop closes on releasing reset after two measured open fb periods, within a few picoseconds of lock, and the reference is delayed by 20 ps after the third of ten cycles. The bench fails when the run starts more than 10 ps from lock. lock_sign is scored on the measured DCO frequency against the detector's decision. The bench then fits the model from its own runs at the corner, runs it from the same codes, gains, first phase error and step, and compares the two phase-error trajectories cycle by cycle (doc/notes/transistor_run_start.md). The model's detector offset is measured with cel_pfd's inputs driven as in cel_analog, its band is moved onto the transistor run's last open fb period, and its DCO carries the kp units' pull with pbb low as well as high. Every simulation of the bench goes through its pool of CELBENCH_WORKERS.
 
-All three columns come from `signoff sim signoff/celtileclock.toml loop --corner C` on revision b3fda58, the three corners run at once. The clean-clone check of e742a3b (`bash .ci/run`, 3226 s of wall time) gave the same figures, with 44, 39 and 54 CPU minutes.
+All three columns come from the loop bench in the clean-clone check of fdfdbde, with the machine fully loaded by the other benches.
 
 | figure | run | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling | at least 16 | 64 | 54 | 72 |
-| first phase error of the transistor run | transistor | 10 ps (design) | 1.40 ps | 0.51 ps | 2.30 ps |
+| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling | at least 16 | 67 | 59 | 68 |
+| first phase error of the transistor run | transistor | 10 ps | 2.11 ps | 0.61 ps | 2.95 ps |
 | count_errors: fb periods that are not 16 DCO periods | transistor | 0 | 0 | 0 | 0 |
-| sign_errors (proportional, code steps, integral) | transistor | 0 | 0 (0, 0 of 5, 0) | 0 (0, 0 of 3, 0) | 0 (0, 0 of 5, 0) |
-| decision changes | transistor | at least 1 | 1 | 2 | 1 |
-| power of the analog blocks, dividers and output buffer | transistor | at most 32 mW at tt | 9.76 mW | 5.98 mW | 16.4 mW |
-| model_error_pct: rms difference of model and transistors after the step, share of the step | model against transistor | at most 20 % | 3.99 % | 3.23 % | 2.28 % |
-| CPU time of the bench | | 25 min (design) | 42 min | 36 min | 51 min |
+| sign_errors (proportional, code steps, integral) | transistor | 0 | 0 (0, 0 of 4, 0) | 0 (0, 0 of 3, 0) | 0 (0, 0 of 3, 0) |
+| decision changes | transistor | at least 1 | 2 | 2 | 2 |
+| power of the analog blocks, dividers and output buffer | transistor | at most 32 mW at tt | 9.75 mW | 5.97 mW | 16.4 mW |
+| model_error_pct: rms difference of model and transistors after the step, share of the step | model against transistor | at most 20 % | 4.03 % | 1.68 % | 3.15 % |
+| detector decision point in the fit | | | -0.03 ps | -0.06 ps | -0.24 ps |
+| CPU time of the bench | | 25 min (design) | 48 min | 45 min | 45 min |
 
-With fb from cel_mmd the detector decides at -2.01 ps (tt), -1.34 ps (ss) and -5.65 ps (ff) rather than near zero, which is finding 9 of the review of the first loop, still to be repaired in the circuit with the pfd bench. The earlier time-step collapse at ff came from the kit buffers into the logic driving unloaded nets (doc/notes/xspice_timestep_collapse.md). The reference spur is not measured yet, because the twelve transistor cycles hold no limit cycle after the step.
+The bench's CPU time grows by a third or more on a loaded machine. Run beside other work it took 32.4 (tt), 31.4 to 40.4 (ss) and 35.1 (ff) CPU minutes on revisions b9d07fc to 849a39c, still over its 25 minutes (loop_cpu_time in the pending list). The reference spur is not measured yet, because the ten transistor cycles hold no limit cycle after the step.
 
 ### Control signs and faults
 
-The signs bench (`make signs CORNER=C`, schematic) steps each fine, dith and kp bit and pbb once on cel_analog on transistors and checks that each moves the DCO the right way, by a quarter to four times its nominal size. It met 12 of 12 steps at tt, ss and ff on revision d4800cd (doc/notes/control_signs_bench.md). It now runs as four decks side by side, about 3.5 minutes of wall time and 11 to 14 CPU minutes at tt (revision d363e57).
+The signs bench (`make signs CORNER=C`, schematic) steps each fine, dith and kp bit and pbb once on cel_analog on transistors and checks that each moves the DCO the right way, by a quarter to four times its nominal size. It met 12 of 12 steps at tt, ss and ff on revision d4800cd, and 12 of 12 at ff with the repaired detector (doc/notes/control_signs_bench.md). It runs as four decks side by side, about 3.5 minutes of wall time and 11 to 14 CPU minutes at tt (revision d363e57). `make signs SIGNS_BENCH=signs_kp` runs only the kp and pbb steps, in one deck of about 4 CPU minutes.
 
 Three planted faults, each a patch in tests/faults/ that the check applies to a copy, must each fail an item that passes without it:
 
@@ -78,9 +106,9 @@ Three planted faults, each a patch in tests/faults/ that the check applies to a 
 |---|---|---|---|---|
 | fault_logic | fine_fall left out of the loop filter's reset | row logic_reset (logic, Icarus) | 0 unknown outputs | 8 (fine 0 to 7) |
 | fault_circuit_model | fine slices sized four times too large | row jitter (model, tt) | 0.861 ps | 17.5 ps |
-| fault_circuit_bench | kp0 inverted inside cel_analog | the signs bench (schematic, tt) | 12 of 12 steps | kp0 step -0.0315 %, against the code |
+| fault_circuit_bench | kp0 inverted inside cel_analog | the signs bench's kp steps (schematic, tt) | 3 of 3 steps | kp0 step against the code |
 
-The clean and planted figures come from the runs on the faults' own revisions (c61f601 to d4800cd), not from a CI run.
+The first two rows' figures come from the runs on the faults' own revisions (c61f601 to d4800cd), not from a CI run. The third comes from `make signs SIGNS_BENCH=signs_kp` on 28e2a42, clean and with the patch applied to a copy.
 
 ## Running
 
@@ -93,10 +121,12 @@ make model PARAMS=model/params_tt.txt   # the cases from the committed tt parame
 make bringup PROG=ramp         # the C driver and a ramp program on the model through Verilator
 make bringup PROG=refloss      # the same code through a reference outage made by the harness
 make signs CORNER=tt           # each control bit of cel_analog stepped once on transistors
+make pfd CORNER=ff             # the detector over 20 mismatch seeds at one corner
+make bringup PROG=orders       # the driver's other orders of calls on the model
 make test                      # lint, measurement, logic, model, driver and power-up tests, as CI runs them
 ```
 
-`make blocks CORNER=ss` runs the DCO sweep, the model fit and the model's cases at one corner, `make noise CORNER=tt` runs the noise budget and writes doc/plots/phase_noise.png, `make crossings` runs the blocks bench at the four corner crossings (results in doc/corners.md), and `make signoff` runs the whole check that CI runs after `make test`. The blocks, loop and signs benches run up to four simulations at a time; `CELBENCH_WORKERS=N` sets the count for blocks and signs (the figures do not depend on it).
+`make blocks CORNER=ss` runs the DCO sweep, the model fit and the model's cases at one corner, `make noise CORNER=tt` runs the noise budget and writes doc/plots/phase_noise.png, `make crossings` runs the blocks and pfd benches at the four corner crossings (results in doc/corners.md), and `make signoff` runs the whole check that CI runs beside `make test`. The blocks, loop, pfd and signs benches run up to four simulations at a time; `CELBENCH_WORKERS=N` sets the count (the figures do not depend on it). With `CELBENCH_SLOTS` naming a folder of slot files, every simulation of every bench first takes a free slot, so benches run side by side never run more simulations than there are slots. `.ci/run` makes one slot a core, checks the simulators, the kit and `signoff` first (`.ci/check_tools`), and prints its wall and CPU time (doc/notes/ci_time.md).
 
 ### Plots
 
@@ -113,8 +143,8 @@ make test                      # lint, measurement, logic, model, driver and pow
 | rtl/ | the loop logic in SystemVerilog, one module a file |
 | model/ | the event-driven real-number model, one file a block, and the committed tt parameters |
 | sw/ | the C driver, the bring-up programs and the Verilator harness |
-| benches/ | the co-simulation wrapper and its smoke deck, and the reset testbench |
-| celbench/ | the bench scripts behind `blocks`, `loop`, `logic` and `signs`, the model fit and runner, the noise budget and the waveform measurements |
+| benches/ | the co-simulation wrapper and its smoke deck, the pfd deck, and the reset testbench |
+| celbench/ | the bench scripts behind `blocks`, `loop`, `pfd`, `logic` and `signs`, the model fit and runner, the noise budget and the waveform measurements |
 | tests/ | tests of the measurements, the logic, the model, the driver and the power-up run; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits (a copy) and the pending list |
 | doc/ | design notes, the register map, the design review table, the corner crossings and plots |
