@@ -93,19 +93,23 @@ def test_a_failure_cancels_the_runs_still_queued():
 
 
 def test_the_pool_runs_at_most_its_workers_at_a_time():
+    # The jobs meet at a barrier of the worker count, so on a loaded machine a late thread
+    # start cannot read as fewer workers; a pool of fewer breaks the barrier.
     running, most, lock = [0], [0], threading.Lock()
+    barrier = threading.Barrier(spice.WORKERS, timeout=30)
 
     def job():
         with lock:
             running[0] += 1
             most[0] = max(most[0], running[0])
-        time.sleep(0.02)
+        barrier.wait()
         with lock:
             running[0] -= 1
 
     with spice.pool() as pool:
-        for _ in range(12):
-            pool.submit(job)
+        jobs = [pool.submit(job) for _ in range(3 * spice.WORKERS)]
+        for finished in jobs:
+            finished.result()
     assert most[0] == spice.workers() == spice.WORKERS
 
 

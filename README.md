@@ -21,7 +21,7 @@ Every figure names its source: (schematic) is ngspice on the transistor netlists
 
 ### DCO (bench `blocks`, schematic)
 
-All three columns come from the blocks bench in the clean-clone check of fdfdbde (`bash .ci/run`), and agree with the earlier runs of 70cfbe9, bbe644b and 461a331; the DCO netlist has not changed since.
+All three columns come from the blocks bench in the clean-clone check of 7146672 (`bash .ci/run`; the check of fdfdbde gave the same figures), and agree with the earlier runs of 70cfbe9, bbe644b and 461a331; the DCO netlist has not changed since.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ All three columns come from the blocks bench in the clean-clone check of fdfdbde
 
 ### Detector (bench `pfd`, schematic)
 
-cel_pfd with its two input buffers, driven through 50 ohm and loaded as in cel_analog, over seeds 1 to 20 with a 15 mV-sigma delvtrand on every FinFET of cel_pfd and of its buffers. The skew is taken at the buffers' inputs and each seed's decision point is bracketed to 0.1 ps, untrimmed. The same run checks the decision's sign with fb leading and lagging by 3 to 200 ps, a lone fb or reference edge with the other input stopped, the slip toggles across the skew sweep and on a real slip, and an input held high at reset release (doc/notes/detector.md). All three columns come from the clean-clone check of fdfdbde.
+cel_pfd with its two input buffers, driven through 50 ohm and loaded as in cel_analog, over seeds 1 to 20 with a 15 mV-sigma delvtrand on every FinFET of cel_pfd and of its buffers. The skew is taken at the buffers' inputs and each seed's decision point is bracketed to 0.1 ps, untrimmed. The same run checks the decision's sign with fb leading and lagging by 3 to 200 ps, a lone fb or reference edge with the other input stopped, the slip toggles across the skew sweep and on a real slip, and an input held high at reset release (doc/notes/detector.md). All three columns come from the clean-clone check of 7146672 (the check of fdfdbde gave the same figures).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -44,13 +44,13 @@ cel_pfd with its two input buffers, driven through 50 ohm and loaded as in cel_a
 | decision point without mismatch | | +0.005 ps | +0.005 ps | +0.005 ps |
 | slowest decision, later edge to the clear | | 69.8 ps | 92.9 ps | 51.6 ps |
 | failed sign, lone-edge, slip and reset checks | 0 | 0 | 0 | 0 |
-| CPU time of the bench | 6 min (design) | 619 s | 621 s | 630 s |
+| CPU time of the bench | 6 min (design) | 574 s | 600 s | 568 s |
 
 fb reaches the detector through a kit buffer with the reference's load and wire, so both inputs are driven alike, and each edge latch is disarmed two gates after its set and held disarmed in reset.
 
 ### Loop rows on the model (bench `blocks`, model)
 
-All three columns come from the blocks bench in the clean-clone check of fdfdbde, each fitting the model at its own corner. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on. Cold lock is the slowest of 38 starts: N = 16 with the DCO as fitted and 10 % high; N = 8, 12 and 16 with the DCO as fitted and 10 % high, each enabled at four times 20 ns apart; and twelve starts in the C driver's order of calls, N = 8, 12 and 16 with the target written 3 to 60 pclk cycles after `cel_init`, timed from `cel_init`. The slowest start at ff is of that last kind (N = 16, target 60 cycles after `cel_init`), with 66 ns of margin.
+All three columns come from the blocks bench in the clean-clone check of 7146672 (the check of fdfdbde gave the same figures), each fitting the model at its own corner. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on. Cold lock is the slowest of 38 starts: N = 16 with the DCO as fitted and 10 % high; N = 8, 12 and 16 with the DCO as fitted and 10 % high, each enabled at four times 20 ns apart; and twelve starts in the C driver's order of calls, N = 8, 12 and 16 with the target written 3 to 60 pclk cycles after `cel_init`, timed from `cel_init`. The slowest start at ff is of that last kind (N = 16, target 60 cycles after `cel_init`), with 66 ns of margin.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ All three columns come from the blocks bench in the clean-clone check of fdfdbde
 
 ### Starting through the driver (bench `blocks`, model)
 
-The register writes of these cases are those of `sw/cel.c`, in its order, at the 100 MHz bus clock that doc/registers.md states (a test compiles cel.c with a logging bus and compares). `cel_init` leaves enable to the first accepted `cel_set_target`, or to `cel_wait_lock`, so every search starts on the target. gate_mode resets to 1, so the output gate stays closed from reset release until the first lock. Every output period is checked from the first output edge. The figures come from the clean-clone check of fdfdbde.
+The register writes of these cases are those of `sw/cel.c`, in its order, at the 100 MHz bus clock that doc/registers.md states (a test compiles cel.c with a logging bus and compares). `cel_init` leaves enable to the first accepted `cel_set_target`, or to `cel_wait_lock`, so every search starts on the target. gate_mode resets to 1, so the output gate stays closed from reset release until the first lock. Every output period is checked from the first output edge. The figures come from the clean-clone check of 7146672 (the check of fdfdbde gave the same figures).
 
 | case | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ After a band search or a loss of reference, the loop pulls the phase in with an 
 
 The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. A short open run of cel_analog first times the DCO at the operating code, and the preset codes come from that frequency. The transistor run starts with the logic in its preset state, because the preset is the logic's register and crossing reset values (cel_logic's RESET_ parameters, set with -G), so no bus write or crossing comes first. The bias starts from the open run's operating point, the loop closes on releasing reset after two measured open fb periods, within a few picoseconds of lock, and the reference is delayed by 20 ps after the third of ten cycles. The bench fails when the run starts more than 10 ps from lock. lock_sign is scored on the measured DCO frequency against the detector's decision. The bench then fits the model from its own runs at the corner, runs it from the same codes, gains, first phase error and step, and compares the two phase-error trajectories cycle by cycle (doc/notes/transistor_run_start.md). The model's detector offset is measured with cel_pfd's inputs driven as in cel_analog, its band is moved onto the transistor run's last open fb period, and its DCO carries the kp units' pull with pbb low as well as high. Every simulation of the bench goes through its pool of CELBENCH_WORKERS.
 
-All three columns come from the loop bench in the clean-clone check of fdfdbde, with the machine fully loaded by the other benches.
+All three columns come from the loop bench in the clean-clone check of 7146672, with the machine fully loaded by the other benches (the check of fdfdbde gave the same figures, with 48, 45 and 45 CPU minutes).
 
 | figure | run | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ All three columns come from the loop bench in the clean-clone check of fdfdbde, 
 | power of the analog blocks, dividers and output buffer | transistor | at most 32 mW at tt | 9.75 mW | 5.97 mW | 16.4 mW |
 | model_error_pct: rms difference of model and transistors after the step, share of the step | model against transistor | at most 20 % | 4.03 % | 1.68 % | 3.15 % |
 | detector decision point in the fit | | | -0.03 ps | -0.06 ps | -0.24 ps |
-| CPU time of the bench | | 25 min (design) | 48 min | 45 min | 45 min |
+| CPU time of the bench | | 25 min (design) | 37 min | 36 min | 38 min |
 
 The bench's CPU time grows by a third or more on a loaded machine. Run beside other work it took 32.4 (tt), 31.4 to 40.4 (ss) and 35.1 (ff) CPU minutes on revisions b9d07fc to 849a39c, still over its 25 minutes (loop_cpu_time in the pending list). The reference spur is not measured yet, because the ten transistor cycles hold no limit cycle after the step.
 

@@ -72,6 +72,7 @@ The loop bench aims at 25 CPU minutes a corner. Every figure below is the bench'
 | 294b24e | b9d07fc with the buffered fb into cel_pfd merged (CELBENCH_WORKERS=1, beside the two above) | 34.7 min | | |
 | 7d324d9 | settling run back to 140 cycles, with the pfd branch merged (CELBENCH_WORKERS=3) | | 40.4 min | |
 | fdfdbde | the same loop bench with the logic, driver and CI changes merged (clean-clone check, every core busy for the whole rows phase) | 48.1 min | 45.3 min | 45.3 min |
+| 7146672 | the same loop bench (clean-clone check, 2376 s of wall time) | 37.3 min | 36.2 min | 38.1 min |
 
 The parts, in CPU s:
 
