@@ -28,7 +28,7 @@ def busiest(slot_count, threads, monkeypatch, tmp_path):
             with lock:
                 inside[0] += 1
                 most[0] = max(most[0], inside[0])
-            time.sleep(0.05)
+            time.sleep(0.3)
             with lock:
                 inside[0] -= 1
 
