@@ -23,6 +23,7 @@ package cel_common_pkg;
   localparam logic [3:0]  BAND_RESET = 4'd8;
   localparam logic [7:0]  FINE_RESET = 8'd128;
   localparam logic [7:0]  SHIFT_RESET = 8'd161;  // least worst roll-over step of cel_dco over the corners
+  localparam logic        GATE_MODE_RESET = 1'b1;  // the output waits for the first lock
   localparam logic [1:0]  KP_RESET = 2'd3;
   localparam logic [7:0]  KI_RESET = 8'd16;
   localparam logic [7:0]  KF_RESET = 8'd12;
@@ -50,7 +51,7 @@ package cel_common_pkg;
   localparam control_t CONTROL_RESET = {
     1'b0,      // enable
     1'b0,      // manual
-    1'b1,      // gate_mode, so the output waits for the first lock
+    GATE_MODE_RESET,
     TARGET_N_RESET,
     SLEW_RESET,
     KP_RESET,

@@ -5,7 +5,7 @@ module cel_logic
   // register reset values, which a testbench may set to start from a preset state
   parameter logic        RESET_ENABLE      = 1'b0,
   parameter logic        RESET_MANUAL      = 1'b0,
-  parameter logic        RESET_GATE_MODE   = 1'b1,
+  parameter logic        RESET_GATE_MODE   = GATE_MODE_RESET,
   parameter logic [4:0]  RESET_TARGET_N    = TARGET_N_RESET,
   parameter logic [15:0] RESET_SLEW        = SLEW_RESET,
   parameter logic [1:0]  RESET_KP          = KP_RESET,
