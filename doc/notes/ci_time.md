@@ -39,4 +39,5 @@ The check took 2376 s of wall time: 1830 s for the rows, set by the loop benches
 - The blocks bench has grown from 12 to about 23 CPU minutes a corner under load: about 15 minutes of DCO sweep, settling and noise runs, and 9 minutes of model cases, of which the driver-order, gate and unreachable-target starts added about 4. The fault on the jitter row reruns the whole bench at tt, and a shorter command that still moves a model row would save most of it.
 - The pfd bench takes about 10 minutes a corner under load against 6. Its 3 ps maximum step is set by the latches' regeneration, which collapses the time step at 5 ps.
 - The logic bench's model build and runs took 8.3 minutes of wall time beside the rows, with its short turn for the slots, so its time-out is 20 minutes.
+- In the check of 7146672 `make test` failed once: test_the_pool_runs_at_most_its_workers_at_a_time saw only 3 of its 4 workers at once, because on the loaded machine a thread started after the 20 ms jobs of the others had ended. The test's jobs now meet at a barrier of the worker count, and the slot tests hold each slot for 0.3 s, so a late thread still overlaps.
 - Each bench's `minutes` holds with its three corners sharing 2 cores only if the other benches leave it a core: on 2 cores signoff runs four bench processes at once and the slots share the two cores among them.
