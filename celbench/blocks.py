@@ -285,13 +285,13 @@ def band_settle(context, fine=128):
             "Vband1 band1_source 0 0\nVband2 band2_source 0 0\nVband3 band3_source 0 0\n"
             # 1 kohm and 2 fF stand for the logic's output. A source straight on the kit
             # buffer's input, even through the resistor alone, collapses the time step at an edge.
-            + "".join(f"Rband{bit} band{bit}_source band{bit}_l 1k\nCband{bit} band{bit}_l 0 2f\n"
+            + "".join(f"Rband{bit} band{bit}_source band{bit}_l {{1k*res_scale}}\nCband{bit} band{bit}_l 0 2f\n"
                       f"Xb_band{bit} 0 VDDB band{bit}_l band{bit} BUFx2_ASAP7_75t_L\n"
-                      f"Cw_band{bit} band{bit} 0 {{1f*wires}}\n" for bit in range(4))
+                      f"Cw_band{bit} band{bit} 0 {{1f*wires*cap_scale}}\n" for bit in range(4))
             + "Xbias VDD 0 pd_bias vbp cel_bias\n"
             "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
             " dith kp0 kp1 pbb ck cel_dco\n"
-            "Cck ck 0 {3f + 1f*wires}\nCvbp vbp 0 {1f*wires}\n"
+            "Cck ck 0 {3f + 1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\n"
             + spice.control_block(f"tran 10p {stop:.4e} 0 8p", ["v(band0)"] + ring, "settle.txt")
             + ".end\n")
     folder = context.folder / "settle"
@@ -323,7 +323,7 @@ def powerup(context):
             "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
             " dith kp0 kp1 pbb ck cel_dco\n"
             "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb cel_mmd\n"
-            "Cck ck 0 {1f*wires}\nCvbp vbp 0 {1f*wires}\nCfb fb 0 {3f*wires}\n"
+            "Cck ck 0 {1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\nCfb fb 0 {3f*wires*cap_scale}\n"
             + spice.control_block(f"tran 10p {POWERUP_STOP:.4g} 0 2p", ["v(fb)"], "powerup.txt")
             + ".end\n")
     folder = context.folder / "powerup"

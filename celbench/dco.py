@@ -56,7 +56,7 @@ def measure_point(context, band, fine, name, dith=0, kp=0, pbb=0, expected=1e9, 
             "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
             " dith kp0 kp1 pbb ck cel_dco\n"
             # cel_mmd's and cel_outdiv's clock inputs, about 3 fF, and the wire
-            "Cck ck 0 {3f + 1f*wires}\nCvbp vbp 0 {1f*wires}\n"
+            "Cck ck 0 {3f + 1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\n"
             + spice.control_block(f"tran 10p {stop:.4g} 0 5p", ["v(ck)", "vdd#branch"], "dco.txt")
             + ".end\n")
     folder = context.folder / "dco" / name
@@ -136,7 +136,7 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
             "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
             " dith kp0 kp1 pbb ck cel_dco\n"
             # cel_mmd's and cel_outdiv's clock inputs, about 3 fF, and the wire
-            "Cck ck 0 {3f + 1f*wires}\nCvbp vbp 0 {1f*wires}\n"
+            "Cck ck 0 {3f + 1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\n"
             + spice.control_block(f"tran 10p {stop:.6e} 0 {1 / (expected * steps):.4e}",
                                   ["v(xdco.ring4)"], "dco.txt")
             + ".end\n")

@@ -66,7 +66,7 @@ def band_deck(context, band, fine, data_file):
             lines.append(f"Vband{bit} band{bit}_l 0 pwl(0 {start} {BAND_SWITCH_AT:.4e} {start}"
                          f" {BAND_SWITCH_AT + 20e-12:.4e} {end})")
         lines.append(f"Xb_band{bit} 0 VDD band{bit}_l band{bit} {BUFFER}")
-        lines.append(f"Cw_band{bit} band{bit} 0 {{1f*wires}}")
+        lines.append(f"Cw_band{bit} band{bit} 0 {{1f*wires*cap_scale}}")
     held = "".join(line for line in dco.code_sources(band, fine).splitlines(keepends=True)
                    if not line.startswith("Vband"))
     return ("DCO across a band step\n"
@@ -76,7 +76,7 @@ def band_deck(context, band, fine, data_file):
             + "Xbias VDD 0 pd_bias vbp cel_bias\n"
             "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
             " dith kp0 kp1 pbb ck cel_dco\n"
-            "Cck ck 0 {3f + 1f*wires}\nCvbp vbp 0 {1f*wires}\n"
+            "Cck ck 0 {3f + 1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\n"
             + spice.control_block(f"tran 5p {BAND_STOP:.4e} 0 2p", ["v(ck)"], data_file)
             + ".end\n")
 
@@ -155,8 +155,8 @@ def pfd_deck(context, skews, data_file):
     return stop, ("detector delay and offset\n"
                   + context.includes()
                   + "VDD VDD 0 {vdd}\n"
-                  + f"Vref ref_src 0 pwl({' '.join(ref_points)})\nRref ref_src ref_in 50\n"
-                  + f"Vfb fb_src 0 pwl({' '.join(fb_points)})\nRfb fb_src fb_mmd 50\n"
+                  + f"Vref ref_src 0 pwl({' '.join(ref_points)})\nRref ref_src ref_in {{50*res_scale}}\n"
+                  + f"Vfb fb_src 0 pwl({' '.join(fb_points)})\nRfb fb_src fb_mmd {{50*res_scale}}\n"
                   + "Vrstb rstb_l 0 pwl(0 0 0.5n 0 0.52n {vdd})\n"
                   + f"Xb_ref_in 0 VDD ref_in ref {BUFFER}\n"
                   + f"Xb_ref 0 VDD ref ref_d {BUFFER}\n"
@@ -169,13 +169,13 @@ def pfd_deck(context, skews, data_file):
                   + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
                   # cel_dco's kp drivers on pbb
                   + "Cpbb_kp pbb 0 6f\n"
-                  + "Cw_fb_mmd fb_mmd 0 {1f*wires}\n"
-                  + "Cw_ref ref 0 {1f*wires}\nCw_fb fb 0 {1f*wires}\nCw_pbb pbb 0 {1f*wires}\n"
-                  + "Cw_slip_r slip_r_t 0 {1f*wires}\nCw_slip_f slip_f_t 0 {1f*wires}\n"
-                  + "Cw_rstb rstb 0 {1f*wires}\n"
+                  + "Cw_fb_mmd fb_mmd 0 {1f*wires*cap_scale}\n"
+                  + "Cw_ref ref 0 {1f*wires*cap_scale}\nCw_fb fb 0 {1f*wires*cap_scale}\nCw_pbb pbb 0 {1f*wires*cap_scale}\n"
+                  + "Cw_slip_r slip_r_t 0 {1f*wires*cap_scale}\nCw_slip_f slip_f_t 0 {1f*wires*cap_scale}\n"
+                  + "Cw_rstb rstb 0 {1f*wires*cap_scale}\n"
                   # a kit flip-flop pin and a wire on each net into the logic; an unloaded buffer
                   # output rings at ff and collapses the time step
-                  + "".join(f"Cin_{net} {net} 0 {{1f*wires + 0.6f}}\n"
+                  + "".join(f"Cin_{net} {net} 0 {{1f*wires*cap_scale + 0.6f}}\n"
                             for net in ("ref_d", "fb_d", "pbb_d", "slip_r_d", "slip_f_d"))
                   # a 5 ps step still collapses at ff at a reference edge, as in the loop decks
                   + spice.control_block(f"tran 5p {stop:.4e} 0 3p",
@@ -279,7 +279,7 @@ def measure_mmd(context):
             + context.includes()
             + "VDD VDD 0 {vdd}\n"
             + f"Vck ck_src 0 pulse(0 {{vdd}} 0.1n 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})\n"
-            + "Rck ck_src ck_in 50\n"
+            + "Rck ck_src ck_in {50*res_scale}\n"
             + f"Xb_ck 0 VDD ck_in ck {BUFFER}\n"
             + n_sources
             + "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb_mmd cel_mmd\n"
@@ -287,8 +287,8 @@ def measure_mmd(context):
             + "Vrstb rstb 0 0\nVref ref 0 0\n"
             + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
             + f"Xb_fb 0 VDD fb fb_d {BUFFER}\n"
-            + "Cck ck 0 {3f + 1f*wires}\nCw_fb_mmd fb_mmd 0 {1f*wires}\nCw_fb fb 0 {1f*wires}\n"
-            + "Cin_fb fb_d 0 {1f*wires + 0.6f}\n"
+            + "Cck ck 0 {3f + 1f*wires*cap_scale}\nCw_fb_mmd fb_mmd 0 {1f*wires*cap_scale}\nCw_fb fb 0 {1f*wires*cap_scale}\n"
+            + "Cin_fb fb_d 0 {1f*wires*cap_scale + 0.6f}\n"
             + spice.control_block(f"tran 5p {MMD_STOP:.4e} 0 3p", ["v(ck)", "v(fb)"], "mmd.txt")
             + ".end\n")
     spice.run(deck, folder, "mmd", MMD_STOP)

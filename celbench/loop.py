@@ -65,7 +65,7 @@ def sources(release):
             "Vpclk pclk 0 0\nVgo go 0 0\n"
             + "".join(f"Vtrim{bit} trim{bit} 0 0\n" for bit in range(4))
             + f"Vref ref_src 0 pulse(0 {{vdd}} 1 {REF_PULSE})\n"
-            "Rref ref_src ref_in 50\n"
+            "Rref ref_src ref_in {50*res_scale}\n"
             "Cload clk_out 0 50f\n"
             + logic_load())
 
@@ -77,7 +77,7 @@ def logic_load():
     the transient collapses (doc/notes/xspice_timestep_collapse.md). A flip-flop pin
     of the kit is about 0.6 fF.
     """
-    return "".join(f"Cin_{net} {net} 0 {{1f*wires + 0.6f}}\n" for net in LOGIC_INPUTS)
+    return "".join(f"Cin_{net} {net} 0 {{1f*wires*cap_scale + 0.6f}}\n" for net in LOGIC_INPUTS)
 
 
 def analog_instance(subckt):
@@ -338,7 +338,7 @@ def open_circuit(context, band, fine, kp):
             + biased_analog()
             + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
             + "".join(f"V{net} {net} 0 pwl(0 0 10p 0 30p {{{level}*vdd}})\n" for net, level in levels.items())
-            + "Vref ref_src 0 0\nRref ref_src ref_in 50\nCload clk_out 0 50f\n"
+            + "Vref ref_src 0 0\nRref ref_src ref_in {50*res_scale}\nCload clk_out 0 50f\n"
             + logic_load()
             + analog_instance("cel_analog_biased"))
 
@@ -445,12 +445,12 @@ def offset_deck(context, ref_buffer, data_file):
             + context.includes()
             + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\n"
             + f"Vck ck_src 0 pulse(0 {{vdd}} 0.1n 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})\n"
-            + "Rck ck_src ck_in 50\n"
+            + "Rck ck_src ck_in {50*res_scale}\n"
             + f"Xb_ck 0 VDD ck_in ck {buffer}\n"
             + "".join(f"Vn{bit} n{bit} 0 {{{(OFFSET_N >> bit) & 1}*vdd}}\n" for bit in range(5))
             + "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb_mmd cel_mmd\n"
             + f"Vref ref_src 0 pulse(0 {{vdd}} 1 20p 20p {ref_period / 2 - 20e-12:.6e} {ref_period:.6e})\n"
-            + "Rref ref_src ref_in 50\n"
+            + "Rref ref_src ref_in {50*res_scale}\n"
             + "Vrstb rstb_l 0 pulse(0 {vdd} 1 20p 20p 1 2)\n"
             + f"Xb_ref_in 0 VDDB ref_in ref {buffer}\nXb_fb_mmd 0 VDDB fb_mmd fb {buffer}\n"
             + f"Xb_ref 0 VDDB ref ref_d {buffer}\n"
@@ -459,8 +459,8 @@ def offset_deck(context, ref_buffer, data_file):
             + f"Xb_slip_r 0 VDDB slip_r_t slip_r_t_d {buffer}\nXb_slip_f 0 VDDB slip_f_t slip_f_t_d {buffer}\n"
             + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
             # cel_dco's kp drivers on pbb, cel_outdiv on ck
-            + "Cpbb_kp pbb 0 6f\nCck ck 0 {3f + 1f*wires}\n"
-            + "".join(f"Cw_{net} {net} 0 {{1f*wires}}\n"
+            + "Cpbb_kp pbb 0 6f\nCck ck 0 {3f + 1f*wires*cap_scale}\n"
+            + "".join(f"Cw_{net} {net} 0 {{1f*wires*cap_scale}}\n"
                       for net in ("fb_mmd", "fb", "ref", "pbb", "slip_r_t", "slip_f_t", "rstb"))
             + logic_load())
     # The operating point of divider and detector together does not converge at ss, so the run

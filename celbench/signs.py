@@ -204,14 +204,14 @@ def logic_sources(windows, bounds):
             levels = codes[net]
             levels = levels + [levels[-1]] * (len(windows) - len(levels))
             text += dco.window_source(f"{net}_src", levels, bounds, CODE_EDGE)
-        text += f"R{net} {net}_src {net}_l 1k\nC{net} {net}_l 0 2f\n"
+        text += f"R{net} {net}_src {net}_l {{1k*res_scale}}\nC{net} {net}_l 0 2f\n"
     return text
 
 
 def reference_source():
     """The reference through 50 ohm from REF_START to the end of the run."""
     return (f"Vref ref_src 0 pulse(0 {{vdd}} {REF_START:.4e} 20p 20p {REF_PERIOD / 2 - 20e-12:.4e}"
-            f" {REF_PERIOD:.4e})\nRref ref_src ref_in 50\n")
+            f" {REF_PERIOD:.4e})\nRref ref_src ref_in {{50*res_scale}}\n")
 
 
 VBP = re.compile(r"^v\(vbp\)\s*=\s*([-+0-9.eE]+)", re.M)
@@ -247,7 +247,7 @@ def deck(context, windows, bounds, vbp):
             + logic_sources(windows, bounds)
             + reference_source()
             # a kit flip-flop pin and its wire on each output into the logic, 50 fF on the tile clock
-            + "".join(f"Cin_{net} {net} 0 {{1f*wires + 0.6f}}\n" for net in OUTPUTS)
+            + "".join(f"Cin_{net} {net} 0 {{1f*wires*cap_scale + 0.6f}}\n" for net in OUTPUTS)
             + "Cload clk_out 0 50f\n"
             + "XA VDD 0 VDDB pd ref_in band0_l band1_l band2_l band3_l fine0_l fine1_l fine2_l fine3_l"
             " fine4_l fine5_l fine6_l fine7_l dith_l kp0_l kp1_l n0_l n1_l n2_l n3_l n4_l gate_en_l"

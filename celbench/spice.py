@@ -87,17 +87,31 @@ class Context:
         vdd = corner_table()[corner]["vdd"]
         return cls(corner, folder, header, netlist, vdd)
 
-    def includes(self, wires=1):
+    def includes(self, wires=None):
         # The kit cells' milliohm parasitics make the default current tolerance cost some
         # twenty Newton iterations a step; 100 pA is far below every signal here. The operating
         # point of the loop at ff converges only with a shunt on every node; 1e9 ohm leaks
         # under 1 nA a node.
+        if wires is None:
+            wires = wire_scale()
         lines = [f".param wires={wires}",
                  ".options klu abstol=1e-10 itl1=500 itl2=500 rshunt=1e9",
                  f".include {self.header}"]
         if self.netlist:
             lines.append(f".include {self.netlist}")
         return "\n".join(lines) + "\n"
+
+
+def wire_scale():
+    """The wire-load factor of this run: 1, or CELBENCH_WIRES for the doubled-load study."""
+    text = os.environ.get("CELBENCH_WIRES", "1")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"CELBENCH_WIRES must be a number, not {text!r}")
+    if not 1 <= value <= 4:
+        raise SystemExit(f"CELBENCH_WIRES {value} is outside 1 to 4")
+    return f"{value:g}"
 
 
 FINAL_TIME = re.compile(r"^cel_final_time\s*=\s*([-+0-9.eE]+)", re.M)

@@ -48,35 +48,35 @@ Xb_slip_r VSS VDDB slip_r_t slip_r_t_d BUFx2_ASAP7_75t_L
 Xb_slip_f VSS VDDB slip_f_t slip_f_t_d BUFx2_ASAP7_75t_L
 
 * WIRES BETWEEN BLOCKS
-Cw_vbp vbp VSS {1f*wires}
-Cw_ck ck VSS {1f*wires}
-Cw_fb_mmd fb_mmd VSS {1f*wires}
-Cw_fb fb VSS {1f*wires}
-Cw_ref ref VSS {1f*wires}
-Cw_pbb pbb VSS {1f*wires}
-Cw_slip_r slip_r_t VSS {1f*wires}
-Cw_slip_f slip_f_t VSS {1f*wires}
-Cw_band0 band0 VSS {1f*wires}
-Cw_band1 band1 VSS {1f*wires}
-Cw_band2 band2 VSS {1f*wires}
-Cw_band3 band3 VSS {1f*wires}
-Cw_fine0 fine0 VSS {1f*wires}
-Cw_fine1 fine1 VSS {1f*wires}
-Cw_fine2 fine2 VSS {1f*wires}
-Cw_fine3 fine3 VSS {1f*wires}
-Cw_fine4 fine4 VSS {1f*wires}
-Cw_fine5 fine5 VSS {1f*wires}
-Cw_fine6 fine6 VSS {1f*wires}
-Cw_fine7 fine7 VSS {1f*wires}
-Cw_dith dith VSS {1f*wires}
-Cw_kp0 kp0 VSS {1f*wires}
-Cw_kp1 kp1 VSS {1f*wires}
-Cw_n0 n0 VSS {1f*wires}
-Cw_n1 n1 VSS {1f*wires}
-Cw_n2 n2 VSS {1f*wires}
-Cw_n3 n3 VSS {1f*wires}
-Cw_n4 n4 VSS {1f*wires}
-Cw_gate gate_en VSS {1f*wires}
-Cw_rstb rstb VSS {1f*wires}
-Cw_clk_out clk_out VSS {1f*wires}
+Cw_vbp vbp VSS {1f*wires*cap_scale}
+Cw_ck ck VSS {1f*wires*cap_scale}
+Cw_fb_mmd fb_mmd VSS {1f*wires*cap_scale}
+Cw_fb fb VSS {1f*wires*cap_scale}
+Cw_ref ref VSS {1f*wires*cap_scale}
+Cw_pbb pbb VSS {1f*wires*cap_scale}
+Cw_slip_r slip_r_t VSS {1f*wires*cap_scale}
+Cw_slip_f slip_f_t VSS {1f*wires*cap_scale}
+Cw_band0 band0 VSS {1f*wires*cap_scale}
+Cw_band1 band1 VSS {1f*wires*cap_scale}
+Cw_band2 band2 VSS {1f*wires*cap_scale}
+Cw_band3 band3 VSS {1f*wires*cap_scale}
+Cw_fine0 fine0 VSS {1f*wires*cap_scale}
+Cw_fine1 fine1 VSS {1f*wires*cap_scale}
+Cw_fine2 fine2 VSS {1f*wires*cap_scale}
+Cw_fine3 fine3 VSS {1f*wires*cap_scale}
+Cw_fine4 fine4 VSS {1f*wires*cap_scale}
+Cw_fine5 fine5 VSS {1f*wires*cap_scale}
+Cw_fine6 fine6 VSS {1f*wires*cap_scale}
+Cw_fine7 fine7 VSS {1f*wires*cap_scale}
+Cw_dith dith VSS {1f*wires*cap_scale}
+Cw_kp0 kp0 VSS {1f*wires*cap_scale}
+Cw_kp1 kp1 VSS {1f*wires*cap_scale}
+Cw_n0 n0 VSS {1f*wires*cap_scale}
+Cw_n1 n1 VSS {1f*wires*cap_scale}
+Cw_n2 n2 VSS {1f*wires*cap_scale}
+Cw_n3 n3 VSS {1f*wires*cap_scale}
+Cw_n4 n4 VSS {1f*wires*cap_scale}
+Cw_gate gate_en VSS {1f*wires*cap_scale}
+Cw_rstb rstb VSS {1f*wires*cap_scale}
+Cw_clk_out clk_out VSS {1f*wires*cap_scale}
 .ends cel_analog

@@ -10,5 +10,5 @@ Npark vbp pd_n VDD VDD pmos_lvt nfin=1 l=20n  $ header off in power-down
 Nfilter VDD vbp VDD VDD pmos_lvt nfin=8 l=100n  $ gate capacitor against ring supply kicks
 
 * WIRES
-Cw_pd_n pd_n VSS {cwire*wires}
+Cw_pd_n pd_n VSS {cwire*wires*cap_scale}
 .ends

@@ -80,20 +80,20 @@ Nbank14_n line14 out line14 VSS nmos_lvt nfin=122 l=200n
 Nbank14_p line14_b out line14_b VDD pmos_lvt nfin=128 l=200n
 
 * WIRE LOAD
-Cw_out out VSS {cwire*wires}
-Cw_fine_tail0 fine_tail0 VSS {cwire*wires}
-Cw_fine_tail1 fine_tail1 VSS {cwire*wires}
-Cw_fine_tail2 fine_tail2 VSS {cwire*wires}
-Cw_fine_tail3 fine_tail3 VSS {cwire*wires}
-Cw_fine_tail4 fine_tail4 VSS {cwire*wires}
-Cw_fine_tail5 fine_tail5 VSS {cwire*wires}
-Cw_fine_tail6 fine_tail6 VSS {cwire*wires}
-Cw_fine_tail7 fine_tail7 VSS {cwire*wires}
-Cw_dith_tail dith_tail VSS {cwire*wires}
-Cw_kp_tail0 kp_tail0 VSS {cwire*wires}
-Cw_kp_foot0 kp_foot0 VSS {cwire*wires}
-Cw_kp_tail1 kp_tail1 VSS {cwire*wires}
-Cw_kp_foot1 kp_foot1 VSS {cwire*wires}
+Cw_out out VSS {cwire*wires*cap_scale}
+Cw_fine_tail0 fine_tail0 VSS {cwire*wires*cap_scale}
+Cw_fine_tail1 fine_tail1 VSS {cwire*wires*cap_scale}
+Cw_fine_tail2 fine_tail2 VSS {cwire*wires*cap_scale}
+Cw_fine_tail3 fine_tail3 VSS {cwire*wires*cap_scale}
+Cw_fine_tail4 fine_tail4 VSS {cwire*wires*cap_scale}
+Cw_fine_tail5 fine_tail5 VSS {cwire*wires*cap_scale}
+Cw_fine_tail6 fine_tail6 VSS {cwire*wires*cap_scale}
+Cw_fine_tail7 fine_tail7 VSS {cwire*wires*cap_scale}
+Cw_dith_tail dith_tail VSS {cwire*wires*cap_scale}
+Cw_kp_tail0 kp_tail0 VSS {cwire*wires*cap_scale}
+Cw_kp_foot0 kp_foot0 VSS {cwire*wires*cap_scale}
+Cw_kp_tail1 kp_tail1 VSS {cwire*wires*cap_scale}
+Cw_kp_foot1 kp_foot1 VSS {cwire*wires*cap_scale}
 .ends cel_dco_stage
 
 .subckt cel_dco VDD VSS vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 dith kp0 kp1 pbb ck
@@ -265,71 +265,71 @@ Nck_p ck ck_b VDD VDD pmos_lvt nfin=8 l=20n $ drives 3 fF
 Nck_n ck ck_b VSS VSS nmos_lvt nfin=8 l=20n
 
 * WIRE LOAD
-Cw_rail rail VSS {cwire*wires}
-Cw_pd_stack pd_stack VSS {cwire*wires}
-Cw_band0_b band0_b VSS {cwire*wires}
-Cw_band1_b band1_b VSS {cwire*wires}
-Cw_band2_b band2_b VSS {cwire*wires}
-Cw_band3_b band3_b VSS {cwire*wires}
-Cw_pair_ge1_nor_stack pair_ge1_nor_stack VSS {cwire*wires}
-Cw_pair_ge3_nand_stack pair_ge3_nand_stack VSS {cwire*wires}
-Cw_pair_ge1_b pair_ge1_b VSS {cwire*wires}
-Cw_pair_ge1 pair_ge1 VSS {cwire*wires}
-Cw_pair_ge3_b pair_ge3_b VSS {cwire*wires}
-Cw_pair_ge3 pair_ge3 VSS {cwire*wires}
-Cw_triple_ge1_nand_stack triple_ge1_nand_stack VSS {cwire*wires}
-Cw_triple_ge5_nor_stack triple_ge5_nor_stack VSS {cwire*wires}
-Cw_triple_ge1 triple_ge1 VSS {cwire*wires}
-Cw_triple_ge5 triple_ge5 VSS {cwire*wires}
-Cw_triple_ge2_nand_stack triple_ge2_nand_stack VSS {cwire*wires}
-Cw_triple_ge6_nor_stack triple_ge6_nor_stack VSS {cwire*wires}
-Cw_triple_ge2 triple_ge2 VSS {cwire*wires}
-Cw_triple_ge6 triple_ge6 VSS {cwire*wires}
-Cw_triple_ge3_nand_stack triple_ge3_nand_stack VSS {cwire*wires}
-Cw_triple_ge7_nor_stack triple_ge7_nor_stack VSS {cwire*wires}
-Cw_triple_ge3 triple_ge3 VSS {cwire*wires}
-Cw_triple_ge7 triple_ge7 VSS {cwire*wires}
-Cw_line0_b_nor_stack line0_b_nor_stack VSS {cwire*wires}
-Cw_line0_b line0_b VSS {cwire*wires}
-Cw_line0 line0 VSS {cwire*wires}
-Cw_line1_b_nor_stack line1_b_nor_stack VSS {cwire*wires}
-Cw_line1_b line1_b VSS {cwire*wires}
-Cw_line1 line1 VSS {cwire*wires}
-Cw_line2_b_nor_stack line2_b_nor_stack VSS {cwire*wires}
-Cw_line2_b line2_b VSS {cwire*wires}
-Cw_line2 line2 VSS {cwire*wires}
-Cw_line3_b_nor_stack line3_b_nor_stack VSS {cwire*wires}
-Cw_line3_b line3_b VSS {cwire*wires}
-Cw_line3 line3 VSS {cwire*wires}
-Cw_line4_b_nor_stack line4_b_nor_stack VSS {cwire*wires}
-Cw_line4_b line4_b VSS {cwire*wires}
-Cw_line4 line4 VSS {cwire*wires}
-Cw_line5_b_nor_stack line5_b_nor_stack VSS {cwire*wires}
-Cw_line5_b line5_b VSS {cwire*wires}
-Cw_line5 line5 VSS {cwire*wires}
-Cw_line6_b_nor_stack line6_b_nor_stack VSS {cwire*wires}
-Cw_line6_b line6_b VSS {cwire*wires}
-Cw_line6 line6 VSS {cwire*wires}
-Cw_line7 line7 VSS {cwire*wires}
-Cw_line8_nor_stack line8_nor_stack VSS {cwire*wires}
-Cw_line8_b line8_b VSS {cwire*wires}
-Cw_line8 line8 VSS {cwire*wires}
-Cw_line9_nor_stack line9_nor_stack VSS {cwire*wires}
-Cw_line9_b line9_b VSS {cwire*wires}
-Cw_line9 line9 VSS {cwire*wires}
-Cw_line10_nor_stack line10_nor_stack VSS {cwire*wires}
-Cw_line10_b line10_b VSS {cwire*wires}
-Cw_line10 line10 VSS {cwire*wires}
-Cw_line11_nor_stack line11_nor_stack VSS {cwire*wires}
-Cw_line11_b line11_b VSS {cwire*wires}
-Cw_line11 line11 VSS {cwire*wires}
-Cw_line12_nor_stack line12_nor_stack VSS {cwire*wires}
-Cw_line12_b line12_b VSS {cwire*wires}
-Cw_line12 line12 VSS {cwire*wires}
-Cw_line13_nor_stack line13_nor_stack VSS {cwire*wires}
-Cw_line13_b line13_b VSS {cwire*wires}
-Cw_line13 line13 VSS {cwire*wires}
-Cw_line14_nor_stack line14_nor_stack VSS {cwire*wires}
-Cw_line14_b line14_b VSS {cwire*wires}
-Cw_line14 line14 VSS {cwire*wires}
+Cw_rail rail VSS {cwire*wires*cap_scale}
+Cw_pd_stack pd_stack VSS {cwire*wires*cap_scale}
+Cw_band0_b band0_b VSS {cwire*wires*cap_scale}
+Cw_band1_b band1_b VSS {cwire*wires*cap_scale}
+Cw_band2_b band2_b VSS {cwire*wires*cap_scale}
+Cw_band3_b band3_b VSS {cwire*wires*cap_scale}
+Cw_pair_ge1_nor_stack pair_ge1_nor_stack VSS {cwire*wires*cap_scale}
+Cw_pair_ge3_nand_stack pair_ge3_nand_stack VSS {cwire*wires*cap_scale}
+Cw_pair_ge1_b pair_ge1_b VSS {cwire*wires*cap_scale}
+Cw_pair_ge1 pair_ge1 VSS {cwire*wires*cap_scale}
+Cw_pair_ge3_b pair_ge3_b VSS {cwire*wires*cap_scale}
+Cw_pair_ge3 pair_ge3 VSS {cwire*wires*cap_scale}
+Cw_triple_ge1_nand_stack triple_ge1_nand_stack VSS {cwire*wires*cap_scale}
+Cw_triple_ge5_nor_stack triple_ge5_nor_stack VSS {cwire*wires*cap_scale}
+Cw_triple_ge1 triple_ge1 VSS {cwire*wires*cap_scale}
+Cw_triple_ge5 triple_ge5 VSS {cwire*wires*cap_scale}
+Cw_triple_ge2_nand_stack triple_ge2_nand_stack VSS {cwire*wires*cap_scale}
+Cw_triple_ge6_nor_stack triple_ge6_nor_stack VSS {cwire*wires*cap_scale}
+Cw_triple_ge2 triple_ge2 VSS {cwire*wires*cap_scale}
+Cw_triple_ge6 triple_ge6 VSS {cwire*wires*cap_scale}
+Cw_triple_ge3_nand_stack triple_ge3_nand_stack VSS {cwire*wires*cap_scale}
+Cw_triple_ge7_nor_stack triple_ge7_nor_stack VSS {cwire*wires*cap_scale}
+Cw_triple_ge3 triple_ge3 VSS {cwire*wires*cap_scale}
+Cw_triple_ge7 triple_ge7 VSS {cwire*wires*cap_scale}
+Cw_line0_b_nor_stack line0_b_nor_stack VSS {cwire*wires*cap_scale}
+Cw_line0_b line0_b VSS {cwire*wires*cap_scale}
+Cw_line0 line0 VSS {cwire*wires*cap_scale}
+Cw_line1_b_nor_stack line1_b_nor_stack VSS {cwire*wires*cap_scale}
+Cw_line1_b line1_b VSS {cwire*wires*cap_scale}
+Cw_line1 line1 VSS {cwire*wires*cap_scale}
+Cw_line2_b_nor_stack line2_b_nor_stack VSS {cwire*wires*cap_scale}
+Cw_line2_b line2_b VSS {cwire*wires*cap_scale}
+Cw_line2 line2 VSS {cwire*wires*cap_scale}
+Cw_line3_b_nor_stack line3_b_nor_stack VSS {cwire*wires*cap_scale}
+Cw_line3_b line3_b VSS {cwire*wires*cap_scale}
+Cw_line3 line3 VSS {cwire*wires*cap_scale}
+Cw_line4_b_nor_stack line4_b_nor_stack VSS {cwire*wires*cap_scale}
+Cw_line4_b line4_b VSS {cwire*wires*cap_scale}
+Cw_line4 line4 VSS {cwire*wires*cap_scale}
+Cw_line5_b_nor_stack line5_b_nor_stack VSS {cwire*wires*cap_scale}
+Cw_line5_b line5_b VSS {cwire*wires*cap_scale}
+Cw_line5 line5 VSS {cwire*wires*cap_scale}
+Cw_line6_b_nor_stack line6_b_nor_stack VSS {cwire*wires*cap_scale}
+Cw_line6_b line6_b VSS {cwire*wires*cap_scale}
+Cw_line6 line6 VSS {cwire*wires*cap_scale}
+Cw_line7 line7 VSS {cwire*wires*cap_scale}
+Cw_line8_nor_stack line8_nor_stack VSS {cwire*wires*cap_scale}
+Cw_line8_b line8_b VSS {cwire*wires*cap_scale}
+Cw_line8 line8 VSS {cwire*wires*cap_scale}
+Cw_line9_nor_stack line9_nor_stack VSS {cwire*wires*cap_scale}
+Cw_line9_b line9_b VSS {cwire*wires*cap_scale}
+Cw_line9 line9 VSS {cwire*wires*cap_scale}
+Cw_line10_nor_stack line10_nor_stack VSS {cwire*wires*cap_scale}
+Cw_line10_b line10_b VSS {cwire*wires*cap_scale}
+Cw_line10 line10 VSS {cwire*wires*cap_scale}
+Cw_line11_nor_stack line11_nor_stack VSS {cwire*wires*cap_scale}
+Cw_line11_b line11_b VSS {cwire*wires*cap_scale}
+Cw_line11 line11 VSS {cwire*wires*cap_scale}
+Cw_line12_nor_stack line12_nor_stack VSS {cwire*wires*cap_scale}
+Cw_line12_b line12_b VSS {cwire*wires*cap_scale}
+Cw_line12 line12 VSS {cwire*wires*cap_scale}
+Cw_line13_nor_stack line13_nor_stack VSS {cwire*wires*cap_scale}
+Cw_line13_b line13_b VSS {cwire*wires*cap_scale}
+Cw_line13 line13 VSS {cwire*wires*cap_scale}
+Cw_line14_nor_stack line14_nor_stack VSS {cwire*wires*cap_scale}
+Cw_line14_b line14_b VSS {cwire*wires*cap_scale}
+Cw_line14 line14 VSS {cwire*wires*cap_scale}
 .ends cel_dco

@@ -181,90 +181,90 @@ Nfb_qc fb ck fb_qs VSS nmos_lvt nfin=2 l=20n
 Nfb_qn fb_qs fb_y VSS VSS nmos_lvt nfin=2 l=20n
 
 * WIRES
-Cw_div1_xs1 div1_xs1 VSS {cwire*wires}
-Cw_div1 div1 VSS {cwire*wires}
-Cw_div1_xs2 div1_xs2 VSS {cwire*wires}
-Cw_mod1 mod1 VSS {cwire*wires}
-Cw_div1_x div1_x VSS {cwire*wires}
-Cw_div1_xs3 div1_xs3 VSS {cwire*wires}
-Cw_div1_y div1_y VSS {cwire*wires}
-Cw_div1_ys div1_ys VSS {cwire*wires}
-Cw_div1_qs div1_qs VSS {cwire*wires}
-Cw_last1_xs last1_xs VSS {cwire*wires}
-Cw_last1_x last1_x VSS {cwire*wires}
-Cw_last1_y last1_y VSS {cwire*wires}
-Cw_last1_ys last1_ys VSS {cwire*wires}
-Cw_last1_n last1_n VSS {cwire*wires}
-Cw_last1_qs last1_qs VSS {cwire*wires}
-Cw_mod1_s1 mod1_s1 VSS {cwire*wires}
-Cw_mod2_n mod2_n VSS {cwire*wires}
-Cw_mod1_s2 mod1_s2 VSS {cwire*wires}
-Cw_mod1_n mod1_n VSS {cwire*wires}
-Cw_div2_xs1 div2_xs1 VSS {cwire*wires}
-Cw_div2 div2 VSS {cwire*wires}
-Cw_div2_xs2 div2_xs2 VSS {cwire*wires}
-Cw_mod2 mod2 VSS {cwire*wires}
-Cw_bit2 bit2 VSS {cwire*wires}
-Cw_div2_x div2_x VSS {cwire*wires}
-Cw_div2_xs3 div2_xs3 VSS {cwire*wires}
-Cw_div2_y div2_y VSS {cwire*wires}
-Cw_div2_ys div2_ys VSS {cwire*wires}
-Cw_div2_qs div2_qs VSS {cwire*wires}
-Cw_last2_xs last2_xs VSS {cwire*wires}
-Cw_last2_x last2_x VSS {cwire*wires}
-Cw_last2_y last2_y VSS {cwire*wires}
-Cw_last2_ys last2_ys VSS {cwire*wires}
-Cw_last2_n last2_n VSS {cwire*wires}
-Cw_last2_qs last2_qs VSS {cwire*wires}
-Cw_mod2_s1 mod2_s1 VSS {cwire*wires}
-Cw_mod3_n mod3_n VSS {cwire*wires}
-Cw_mod2_s2 mod2_s2 VSS {cwire*wires}
-Cw_div3_xs1 div3_xs1 VSS {cwire*wires}
-Cw_div3 div3 VSS {cwire*wires}
-Cw_div3_xs2 div3_xs2 VSS {cwire*wires}
-Cw_mod3 mod3 VSS {cwire*wires}
-Cw_bit3 bit3 VSS {cwire*wires}
-Cw_div3_x div3_x VSS {cwire*wires}
-Cw_div3_xs3 div3_xs3 VSS {cwire*wires}
-Cw_div3_y div3_y VSS {cwire*wires}
-Cw_div3_ys div3_ys VSS {cwire*wires}
-Cw_div3_qs div3_qs VSS {cwire*wires}
-Cw_last3_xs last3_xs VSS {cwire*wires}
-Cw_last3_x last3_x VSS {cwire*wires}
-Cw_last3_y last3_y VSS {cwire*wires}
-Cw_last3_ys last3_ys VSS {cwire*wires}
-Cw_last3_n last3_n VSS {cwire*wires}
-Cw_last3_qs last3_qs VSS {cwire*wires}
-Cw_mod3_s1 mod3_s1 VSS {cwire*wires}
-Cw_mod3_s2 mod3_s2 VSS {cwire*wires}
-Cw_extend extend VSS {cwire*wires}
-Cw_div4 div4 VSS {cwire*wires}
-Cw_mod3_s3 mod3_s3 VSS {cwire*wires}
-Cw_div4_xs1 div4_xs1 VSS {cwire*wires}
-Cw_div4_xs2 div4_xs2 VSS {cwire*wires}
-Cw_extend_n extend_n VSS {cwire*wires}
-Cw_div4_x div4_x VSS {cwire*wires}
-Cw_div4_y div4_y VSS {cwire*wires}
-Cw_div4_ys div4_ys VSS {cwire*wires}
-Cw_div4_qs div4_qs VSS {cwire*wires}
-Cw_bit2_n bit2_n VSS {cwire*wires}
-Cw_bit3_n bit3_n VSS {cwire*wires}
-Cw_mark_xs mark_xs VSS {cwire*wires}
-Cw_mark_x mark_x VSS {cwire*wires}
-Cw_mark_y mark_y VSS {cwire*wires}
-Cw_mark_ys mark_ys VSS {cwire*wires}
-Cw_mark mark VSS {cwire*wires}
-Cw_mark_qs mark_qs VSS {cwire*wires}
-Cw_stretch_xs1 stretch_xs1 VSS {cwire*wires}
-Cw_stretch_xs2 stretch_xs2 VSS {cwire*wires}
-Cw_stretch_x stretch_x VSS {cwire*wires}
-Cw_stretch_y stretch_y VSS {cwire*wires}
-Cw_stretch_ys stretch_ys VSS {cwire*wires}
-Cw_stretch_n stretch_n VSS {cwire*wires}
-Cw_stretch_qs stretch_qs VSS {cwire*wires}
-Cw_fb_xs fb_xs VSS {cwire*wires}
-Cw_fb_x fb_x VSS {cwire*wires}
-Cw_fb_y fb_y VSS {cwire*wires}
-Cw_fb_ys fb_ys VSS {cwire*wires}
-Cw_fb_qs fb_qs VSS {cwire*wires}
+Cw_div1_xs1 div1_xs1 VSS {cwire*wires*cap_scale}
+Cw_div1 div1 VSS {cwire*wires*cap_scale}
+Cw_div1_xs2 div1_xs2 VSS {cwire*wires*cap_scale}
+Cw_mod1 mod1 VSS {cwire*wires*cap_scale}
+Cw_div1_x div1_x VSS {cwire*wires*cap_scale}
+Cw_div1_xs3 div1_xs3 VSS {cwire*wires*cap_scale}
+Cw_div1_y div1_y VSS {cwire*wires*cap_scale}
+Cw_div1_ys div1_ys VSS {cwire*wires*cap_scale}
+Cw_div1_qs div1_qs VSS {cwire*wires*cap_scale}
+Cw_last1_xs last1_xs VSS {cwire*wires*cap_scale}
+Cw_last1_x last1_x VSS {cwire*wires*cap_scale}
+Cw_last1_y last1_y VSS {cwire*wires*cap_scale}
+Cw_last1_ys last1_ys VSS {cwire*wires*cap_scale}
+Cw_last1_n last1_n VSS {cwire*wires*cap_scale}
+Cw_last1_qs last1_qs VSS {cwire*wires*cap_scale}
+Cw_mod1_s1 mod1_s1 VSS {cwire*wires*cap_scale}
+Cw_mod2_n mod2_n VSS {cwire*wires*cap_scale}
+Cw_mod1_s2 mod1_s2 VSS {cwire*wires*cap_scale}
+Cw_mod1_n mod1_n VSS {cwire*wires*cap_scale}
+Cw_div2_xs1 div2_xs1 VSS {cwire*wires*cap_scale}
+Cw_div2 div2 VSS {cwire*wires*cap_scale}
+Cw_div2_xs2 div2_xs2 VSS {cwire*wires*cap_scale}
+Cw_mod2 mod2 VSS {cwire*wires*cap_scale}
+Cw_bit2 bit2 VSS {cwire*wires*cap_scale}
+Cw_div2_x div2_x VSS {cwire*wires*cap_scale}
+Cw_div2_xs3 div2_xs3 VSS {cwire*wires*cap_scale}
+Cw_div2_y div2_y VSS {cwire*wires*cap_scale}
+Cw_div2_ys div2_ys VSS {cwire*wires*cap_scale}
+Cw_div2_qs div2_qs VSS {cwire*wires*cap_scale}
+Cw_last2_xs last2_xs VSS {cwire*wires*cap_scale}
+Cw_last2_x last2_x VSS {cwire*wires*cap_scale}
+Cw_last2_y last2_y VSS {cwire*wires*cap_scale}
+Cw_last2_ys last2_ys VSS {cwire*wires*cap_scale}
+Cw_last2_n last2_n VSS {cwire*wires*cap_scale}
+Cw_last2_qs last2_qs VSS {cwire*wires*cap_scale}
+Cw_mod2_s1 mod2_s1 VSS {cwire*wires*cap_scale}
+Cw_mod3_n mod3_n VSS {cwire*wires*cap_scale}
+Cw_mod2_s2 mod2_s2 VSS {cwire*wires*cap_scale}
+Cw_div3_xs1 div3_xs1 VSS {cwire*wires*cap_scale}
+Cw_div3 div3 VSS {cwire*wires*cap_scale}
+Cw_div3_xs2 div3_xs2 VSS {cwire*wires*cap_scale}
+Cw_mod3 mod3 VSS {cwire*wires*cap_scale}
+Cw_bit3 bit3 VSS {cwire*wires*cap_scale}
+Cw_div3_x div3_x VSS {cwire*wires*cap_scale}
+Cw_div3_xs3 div3_xs3 VSS {cwire*wires*cap_scale}
+Cw_div3_y div3_y VSS {cwire*wires*cap_scale}
+Cw_div3_ys div3_ys VSS {cwire*wires*cap_scale}
+Cw_div3_qs div3_qs VSS {cwire*wires*cap_scale}
+Cw_last3_xs last3_xs VSS {cwire*wires*cap_scale}
+Cw_last3_x last3_x VSS {cwire*wires*cap_scale}
+Cw_last3_y last3_y VSS {cwire*wires*cap_scale}
+Cw_last3_ys last3_ys VSS {cwire*wires*cap_scale}
+Cw_last3_n last3_n VSS {cwire*wires*cap_scale}
+Cw_last3_qs last3_qs VSS {cwire*wires*cap_scale}
+Cw_mod3_s1 mod3_s1 VSS {cwire*wires*cap_scale}
+Cw_mod3_s2 mod3_s2 VSS {cwire*wires*cap_scale}
+Cw_extend extend VSS {cwire*wires*cap_scale}
+Cw_div4 div4 VSS {cwire*wires*cap_scale}
+Cw_mod3_s3 mod3_s3 VSS {cwire*wires*cap_scale}
+Cw_div4_xs1 div4_xs1 VSS {cwire*wires*cap_scale}
+Cw_div4_xs2 div4_xs2 VSS {cwire*wires*cap_scale}
+Cw_extend_n extend_n VSS {cwire*wires*cap_scale}
+Cw_div4_x div4_x VSS {cwire*wires*cap_scale}
+Cw_div4_y div4_y VSS {cwire*wires*cap_scale}
+Cw_div4_ys div4_ys VSS {cwire*wires*cap_scale}
+Cw_div4_qs div4_qs VSS {cwire*wires*cap_scale}
+Cw_bit2_n bit2_n VSS {cwire*wires*cap_scale}
+Cw_bit3_n bit3_n VSS {cwire*wires*cap_scale}
+Cw_mark_xs mark_xs VSS {cwire*wires*cap_scale}
+Cw_mark_x mark_x VSS {cwire*wires*cap_scale}
+Cw_mark_y mark_y VSS {cwire*wires*cap_scale}
+Cw_mark_ys mark_ys VSS {cwire*wires*cap_scale}
+Cw_mark mark VSS {cwire*wires*cap_scale}
+Cw_mark_qs mark_qs VSS {cwire*wires*cap_scale}
+Cw_stretch_xs1 stretch_xs1 VSS {cwire*wires*cap_scale}
+Cw_stretch_xs2 stretch_xs2 VSS {cwire*wires*cap_scale}
+Cw_stretch_x stretch_x VSS {cwire*wires*cap_scale}
+Cw_stretch_y stretch_y VSS {cwire*wires*cap_scale}
+Cw_stretch_ys stretch_ys VSS {cwire*wires*cap_scale}
+Cw_stretch_n stretch_n VSS {cwire*wires*cap_scale}
+Cw_stretch_qs stretch_qs VSS {cwire*wires*cap_scale}
+Cw_fb_xs fb_xs VSS {cwire*wires*cap_scale}
+Cw_fb_x fb_x VSS {cwire*wires*cap_scale}
+Cw_fb_y fb_y VSS {cwire*wires*cap_scale}
+Cw_fb_ys fb_ys VSS {cwire*wires*cap_scale}
+Cw_fb_qs fb_qs VSS {cwire*wires*cap_scale}
 .ends

@@ -86,34 +86,34 @@ Ndrive3_p clk_out drive2 VDD VDD pmos_lvt nfin=90 l=20n  $ edges near 22 ps into
 Ndrive3_n clk_out drive2 VSS VSS nmos_lvt nfin=64 l=20n
 
 * WIRES
-Cw_reset_n reset_n VSS {cwire*wires}
-Cw_ck_n ck_n VSS {cwire*wires}
-Cw_half_master half_master VSS {cwire*wires}
-Cw_half_n half_n VSS {cwire*wires}
-Cw_half_master_n half_master_n VSS {cwire*wires}
-Cw_half_mr_s half_mr_s VSS {cwire*wires}
-Cw_half_master_loop half_master_loop VSS {cwire*wires}
-Cw_half_slave half_slave VSS {cwire*wires}
-Cw_half_sr_s half_sr_s VSS {cwire*wires}
-Cw_half half VSS {cwire*wires}
-Cw_sync1_master sync1_master VSS {cwire*wires}
-Cw_sync1_master_n sync1_master_n VSS {cwire*wires}
-Cw_sync1_mr_s sync1_mr_s VSS {cwire*wires}
-Cw_sync1_master_loop sync1_master_loop VSS {cwire*wires}
-Cw_sync1_slave sync1_slave VSS {cwire*wires}
-Cw_sync1_sr_s sync1_sr_s VSS {cwire*wires}
-Cw_sync1 sync1 VSS {cwire*wires}
-Cw_sync1_n sync1_n VSS {cwire*wires}
-Cw_sync2_master sync2_master VSS {cwire*wires}
-Cw_sync2_master_n sync2_master_n VSS {cwire*wires}
-Cw_sync2_mr_s sync2_mr_s VSS {cwire*wires}
-Cw_sync2_master_loop sync2_master_loop VSS {cwire*wires}
-Cw_sync2_slave sync2_slave VSS {cwire*wires}
-Cw_sync2_sr_s sync2_sr_s VSS {cwire*wires}
-Cw_enable enable VSS {cwire*wires}
-Cw_enable_n enable_n VSS {cwire*wires}
-Cw_gated_n gated_n VSS {cwire*wires}
-Cw_gate_s gate_s VSS {cwire*wires}
-Cw_drive1 drive1 VSS {cwire*wires}
-Cw_drive2 drive2 VSS {cwire*wires}
+Cw_reset_n reset_n VSS {cwire*wires*cap_scale}
+Cw_ck_n ck_n VSS {cwire*wires*cap_scale}
+Cw_half_master half_master VSS {cwire*wires*cap_scale}
+Cw_half_n half_n VSS {cwire*wires*cap_scale}
+Cw_half_master_n half_master_n VSS {cwire*wires*cap_scale}
+Cw_half_mr_s half_mr_s VSS {cwire*wires*cap_scale}
+Cw_half_master_loop half_master_loop VSS {cwire*wires*cap_scale}
+Cw_half_slave half_slave VSS {cwire*wires*cap_scale}
+Cw_half_sr_s half_sr_s VSS {cwire*wires*cap_scale}
+Cw_half half VSS {cwire*wires*cap_scale}
+Cw_sync1_master sync1_master VSS {cwire*wires*cap_scale}
+Cw_sync1_master_n sync1_master_n VSS {cwire*wires*cap_scale}
+Cw_sync1_mr_s sync1_mr_s VSS {cwire*wires*cap_scale}
+Cw_sync1_master_loop sync1_master_loop VSS {cwire*wires*cap_scale}
+Cw_sync1_slave sync1_slave VSS {cwire*wires*cap_scale}
+Cw_sync1_sr_s sync1_sr_s VSS {cwire*wires*cap_scale}
+Cw_sync1 sync1 VSS {cwire*wires*cap_scale}
+Cw_sync1_n sync1_n VSS {cwire*wires*cap_scale}
+Cw_sync2_master sync2_master VSS {cwire*wires*cap_scale}
+Cw_sync2_master_n sync2_master_n VSS {cwire*wires*cap_scale}
+Cw_sync2_mr_s sync2_mr_s VSS {cwire*wires*cap_scale}
+Cw_sync2_master_loop sync2_master_loop VSS {cwire*wires*cap_scale}
+Cw_sync2_slave sync2_slave VSS {cwire*wires*cap_scale}
+Cw_sync2_sr_s sync2_sr_s VSS {cwire*wires*cap_scale}
+Cw_enable enable VSS {cwire*wires*cap_scale}
+Cw_enable_n enable_n VSS {cwire*wires*cap_scale}
+Cw_gated_n gated_n VSS {cwire*wires*cap_scale}
+Cw_gate_s gate_s VSS {cwire*wires*cap_scale}
+Cw_drive1 drive1 VSS {cwire*wires*cap_scale}
+Cw_drive2 drive2 VSS {cwire*wires*cap_scale}
 .ends

@@ -149,48 +149,48 @@ Nslip_f_p slip_f_t fb_count_b VDD VDD pmos_lvt nfin=1 l=20n
 Nslip_f_n slip_f_t fb_count_b VSS VSS nmos_lvt nfin=1 l=20n
 
 * WIRES
-Cw_reset reset VSS {cwire*wires}
-Cw_clear_b clear_b VSS {cwire*wires}
-Cw_clear_n1 clear_n1 VSS {cwire*wires}
-Cw_clear_n2 clear_n2 VSS {cwire*wires}
-Cw_clear_p1 clear_p1 VSS {cwire*wires}
-Cw_clear_p2 clear_p2 VSS {cwire*wires}
-Cw_ref_arm_s ref_arm_s VSS {cwire*wires}
-Cw_ref_armed ref_armed VSS {cwire*wires}
-Cw_ref_armed_b ref_armed_b VSS {cwire*wires}
-Cw_ref_disarm ref_disarm VSS {cwire*wires}
-Cw_ref_disarm_s ref_disarm_s VSS {cwire*wires}
-Cw_ref_set_s ref_set_s VSS {cwire*wires}
-Cw_ref_set_b ref_set_b VSS {cwire*wires}
-Cw_ref_set ref_set VSS {cwire*wires}
-Cw_ref_sel_b ref_sel_b VSS {cwire*wires}
-Cw_fb_arm_s fb_arm_s VSS {cwire*wires}
-Cw_fb_armed fb_armed VSS {cwire*wires}
-Cw_fb_armed_b fb_armed_b VSS {cwire*wires}
-Cw_fb_disarm fb_disarm VSS {cwire*wires}
-Cw_fb_disarm_s fb_disarm_s VSS {cwire*wires}
-Cw_fb_set_s fb_set_s VSS {cwire*wires}
-Cw_fb_set_b fb_set_b VSS {cwire*wires}
-Cw_fb_set fb_set VSS {cwire*wires}
-Cw_fb_sel_b fb_sel_b VSS {cwire*wires}
-Cw_ref_early_b ref_early_b VSS {cwire*wires}
-Cw_fb_early_b fb_early_b VSS {cwire*wires}
-Cw_ref_mutex_s ref_mutex_s VSS {cwire*wires}
-Cw_fb_mutex_s fb_mutex_s VSS {cwire*wires}
-Cw_ref_first ref_first VSS {cwire*wires}
-Cw_fb_first fb_first VSS {cwire*wires}
-Cw_hold hold VSS {cwire*wires}
-Cw_hold_b hold_b VSS {cwire*wires}
-Cw_ref_b ref_b VSS {cwire*wires}
-Cw_ref_next ref_next VSS {cwire*wires}
-Cw_ref_master ref_master VSS {cwire*wires}
-Cw_ref_master_b ref_master_b VSS {cwire*wires}
-Cw_ref_count ref_count VSS {cwire*wires}
-Cw_ref_count_b ref_count_b VSS {cwire*wires}
-Cw_fb_b fb_b VSS {cwire*wires}
-Cw_fb_next fb_next VSS {cwire*wires}
-Cw_fb_master fb_master VSS {cwire*wires}
-Cw_fb_master_b fb_master_b VSS {cwire*wires}
-Cw_fb_count fb_count VSS {cwire*wires}
-Cw_fb_count_b fb_count_b VSS {cwire*wires}
+Cw_reset reset VSS {cwire*wires*cap_scale}
+Cw_clear_b clear_b VSS {cwire*wires*cap_scale}
+Cw_clear_n1 clear_n1 VSS {cwire*wires*cap_scale}
+Cw_clear_n2 clear_n2 VSS {cwire*wires*cap_scale}
+Cw_clear_p1 clear_p1 VSS {cwire*wires*cap_scale}
+Cw_clear_p2 clear_p2 VSS {cwire*wires*cap_scale}
+Cw_ref_arm_s ref_arm_s VSS {cwire*wires*cap_scale}
+Cw_ref_armed ref_armed VSS {cwire*wires*cap_scale}
+Cw_ref_armed_b ref_armed_b VSS {cwire*wires*cap_scale}
+Cw_ref_disarm ref_disarm VSS {cwire*wires*cap_scale}
+Cw_ref_disarm_s ref_disarm_s VSS {cwire*wires*cap_scale}
+Cw_ref_set_s ref_set_s VSS {cwire*wires*cap_scale}
+Cw_ref_set_b ref_set_b VSS {cwire*wires*cap_scale}
+Cw_ref_set ref_set VSS {cwire*wires*cap_scale}
+Cw_ref_sel_b ref_sel_b VSS {cwire*wires*cap_scale}
+Cw_fb_arm_s fb_arm_s VSS {cwire*wires*cap_scale}
+Cw_fb_armed fb_armed VSS {cwire*wires*cap_scale}
+Cw_fb_armed_b fb_armed_b VSS {cwire*wires*cap_scale}
+Cw_fb_disarm fb_disarm VSS {cwire*wires*cap_scale}
+Cw_fb_disarm_s fb_disarm_s VSS {cwire*wires*cap_scale}
+Cw_fb_set_s fb_set_s VSS {cwire*wires*cap_scale}
+Cw_fb_set_b fb_set_b VSS {cwire*wires*cap_scale}
+Cw_fb_set fb_set VSS {cwire*wires*cap_scale}
+Cw_fb_sel_b fb_sel_b VSS {cwire*wires*cap_scale}
+Cw_ref_early_b ref_early_b VSS {cwire*wires*cap_scale}
+Cw_fb_early_b fb_early_b VSS {cwire*wires*cap_scale}
+Cw_ref_mutex_s ref_mutex_s VSS {cwire*wires*cap_scale}
+Cw_fb_mutex_s fb_mutex_s VSS {cwire*wires*cap_scale}
+Cw_ref_first ref_first VSS {cwire*wires*cap_scale}
+Cw_fb_first fb_first VSS {cwire*wires*cap_scale}
+Cw_hold hold VSS {cwire*wires*cap_scale}
+Cw_hold_b hold_b VSS {cwire*wires*cap_scale}
+Cw_ref_b ref_b VSS {cwire*wires*cap_scale}
+Cw_ref_next ref_next VSS {cwire*wires*cap_scale}
+Cw_ref_master ref_master VSS {cwire*wires*cap_scale}
+Cw_ref_master_b ref_master_b VSS {cwire*wires*cap_scale}
+Cw_ref_count ref_count VSS {cwire*wires*cap_scale}
+Cw_ref_count_b ref_count_b VSS {cwire*wires*cap_scale}
+Cw_fb_b fb_b VSS {cwire*wires*cap_scale}
+Cw_fb_next fb_next VSS {cwire*wires*cap_scale}
+Cw_fb_master fb_master VSS {cwire*wires*cap_scale}
+Cw_fb_master_b fb_master_b VSS {cwire*wires*cap_scale}
+Cw_fb_count fb_count VSS {cwire*wires*cap_scale}
+Cw_fb_count_b fb_count_b VSS {cwire*wires*cap_scale}
 .ends

@@ -92,7 +92,7 @@ def test_sources_release_reset_and_hold_the_bus_idle():
 def test_every_net_into_the_logic_is_loaded():
     text = loop.sources(2e-9)
     for net in ("ref_d", "fb_d", "pbb_d", "slip_r_t_d", "slip_f_t_d"):
-        assert f"Cin_{net} {net} 0 {{1f*wires + 0.6f}}" in text
+        assert f"Cin_{net} {net} 0 {{1f*wires*cap_scale + 0.6f}}" in text
 
 
 @pytest.mark.parametrize("measured", [False, True])

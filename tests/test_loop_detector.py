@@ -83,7 +83,7 @@ def test_offset_deck_drives_fb_from_the_divider_through_its_buffer():
     assert "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd" in text
     assert "Xb_ref_in 0 VDDB ref_in ref" in text
     assert "Xb_fb_mmd 0 VDDB fb_mmd fb" in text
-    assert "Cw_fb_mmd fb_mmd 0 {1f*wires}" in text
+    assert "Cw_fb_mmd fb_mmd 0 {1f*wires*cap_scale}" in text
     assert "Vfb" not in text and "Xb_fbsrc" not in text
     assert "Vn3 n3 0 {1*vdd}" in text and "Vn4 n4 0 {0*vdd}" in text
     ref_period = PERIOD + loop.OFFSET_STEP
@@ -131,6 +131,6 @@ def test_settling_run_drives_the_detector_through_fb_buffer():
     text = cosim.behavioural_analog(fit, 16)
     assert "Bfb fb_mmd VSS V =" in text
     assert "Xb_fb_mmd VSS VDDB fb_mmd fb BUFx2_ASAP7_75t_L" in text
-    assert "Cw_fb_mmd fb_mmd VSS {1f*wires}" in text
+    assert "Cw_fb_mmd fb_mmd VSS {1f*wires*cap_scale}" in text
     assert "Xpfd VDD VSS ref fb rstb pbb slip_r_t slip_f_t cel_pfd" in text
     assert "Xmmd " not in text and "Bfb fb VSS" not in text

@@ -2,8 +2,8 @@
 
 * SOURCES
 * The reference source through 50 ohm as in the loop bench, and fb likewise in place of cel_mmd.
-Rref ref_src ref_in 50
-Rfb fb_src fb_mmd 50
+Rref ref_src ref_in {50*res_scale}
+Rfb fb_src fb_mmd {50*res_scale}
 
 * DETECTOR AND ITS INPUT BUFFERS
 Xb_ref_in VSS VDD ref_in ref BUFx2_ASAP7_75t_L
@@ -21,16 +21,16 @@ Cpbb_kp pbb VSS 6f  $ cel_dco's kp drivers
 
 * WIRES AND LOGIC INPUTS
 * Each net into the logic carries a kit flip-flop pin (about 0.6 fF) and its wire.
-Cw_fb_mmd fb_mmd VSS {1f*wires}
-Cw_ref ref VSS {1f*wires}
-Cw_fb fb VSS {1f*wires}
-Cw_rstb rstb VSS {1f*wires}
-Cw_pbb pbb VSS {1f*wires}
-Cw_slip_r slip_r_t VSS {1f*wires}
-Cw_slip_f slip_f_t VSS {1f*wires}
-Cin_ref ref_d VSS {1f*wires + 0.6f}
-Cin_fb fb_d VSS {1f*wires + 0.6f}
-Cin_pbb pbb_d VSS {1f*wires + 0.6f}
-Cin_slip_r slip_r_t_d VSS {1f*wires + 0.6f}
-Cin_slip_f slip_f_t_d VSS {1f*wires + 0.6f}
+Cw_fb_mmd fb_mmd VSS {1f*wires*cap_scale}
+Cw_ref ref VSS {1f*wires*cap_scale}
+Cw_fb fb VSS {1f*wires*cap_scale}
+Cw_rstb rstb VSS {1f*wires*cap_scale}
+Cw_pbb pbb VSS {1f*wires*cap_scale}
+Cw_slip_r slip_r_t VSS {1f*wires*cap_scale}
+Cw_slip_f slip_f_t VSS {1f*wires*cap_scale}
+Cin_ref ref_d VSS {1f*wires*cap_scale + 0.6f}
+Cin_fb fb_d VSS {1f*wires*cap_scale + 0.6f}
+Cin_pbb pbb_d VSS {1f*wires*cap_scale + 0.6f}
+Cin_slip_r slip_r_t_d VSS {1f*wires*cap_scale + 0.6f}
+Cin_slip_f slip_f_t_d VSS {1f*wires*cap_scale + 0.6f}
 .ends pfd_stage
