@@ -92,7 +92,8 @@ def test_a_failure_cancels_the_runs_still_queued():
     assert ran == []
 
 
-def test_the_pool_runs_at_most_its_workers_at_a_time():
+def test_the_pool_runs_at_most_its_workers_at_a_time(monkeypatch):
+    monkeypatch.delenv("CELBENCH_WORKERS", raising=False)
     # The jobs meet at a barrier of the worker count, so on a loaded machine a late thread
     # start cannot read as fewer workers; a pool of fewer breaks the barrier.
     running, most, lock = [0], [0], threading.Lock()
