@@ -8,7 +8,7 @@ BRINGUP_DIR ?= build/bringup/$(PROG)
 CONFIG := signoff/celtileclock.toml
 SIM_DIR = build/signoff/celtileclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: loop blocks model noise test lint signoff clean bringup crossings signs pfd
+.PHONY: loop blocks model noise test lint signoff clean bringup crossings signs pfd wires
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -103,6 +103,39 @@ crossing-pfd-%:
 	mkdir -p $(CROSSING_LOGS)
 	echo "signoff sim $(CONFIG) pfd -j 1 $(CROSSING_$*) --out build/signoff/cross_pfd_$*" > $(CROSSING_LOGS)/pfd_$*.command
 	signoff sim $(CONFIG) pfd -j 1 $(CROSSING_$*) --out build/signoff/cross_pfd_$* > $(CROSSING_LOGS)/pfd_$*.log 2>&1
+
+# WIRES
+# Every bench with a schematic or model row, at the estimated wire loads and doubled, at each
+# corner where one of its rows is judged; the table goes to doc/wires.md. A recorded study, not a
+# CI step. WIRES_BENCHES and WIRES_CORNERS narrow it for a trial.
+WIRES_BENCHES ?=
+WIRES_CORNERS ?=
+WIRES_CORES ?= $(shell nproc)
+WIRES_LOGS = build/wires
+WIRES_SLOTS ?= $(or $(CELBENCH_SLOTS),$(CURDIR)/$(WIRES_LOGS)/slots)
+
+# The table is written even when runs fail, and the target then fails after it.
+wires:
+	rm -rf $(WIRES_LOGS)
+	mkdir -p $(WIRES_LOGS)
+	@if [ "$(WIRES_SLOTS)" = "$(CURDIR)/$(WIRES_LOGS)/slots" ]; then \
+	  mkdir -p $(WIRES_SLOTS); \
+	  for index in $$(seq 0 $$(( $(WIRES_CORES) - 1 ))); do : > $(WIRES_SLOTS)/slot$$index; done; \
+	fi
+	@runs=$$(python3 -m celbench.wires plan --benches "$(WIRES_BENCHES)" --corners "$(WIRES_CORNERS)") || exit 1; \
+	  echo "wires: $$runs"; \
+	  $(MAKE) --no-print-directory -j$(WIRES_CORES) -k $$(for run in $$runs; do echo wires-run-$$run; done); \
+	  status=$$?; python3 -m celbench.wires table || status=1; exit $$status
+
+# One run of the study, named WIRES-BENCH-CORNER; the study reads its log, status and times.
+wires-run-%:
+	@set -- $(subst -, ,$*); name=$$1_$$2_$$3; \
+	  command="signoff sim $(CONFIG) $$2 --corner $$3 -j 1 --out build/signoff/wires_$$name"; \
+	  echo "CELBENCH_WIRES=$$1 $$command" > $(WIRES_LOGS)/$$name.command; \
+	  echo "wires: start $$name"; \
+	  CELBENCH_WIRES=$$1 CELBENCH_WORKERS=1 CELBENCH_SLOTS=$(WIRES_SLOTS) $$command > $(WIRES_LOGS)/$$name.log 2>&1; \
+	  echo $$? > $(WIRES_LOGS)/$$name.status; times > $(WIRES_LOGS)/$$name.times; \
+	  echo "wires: end $$name, exit $$(cat $(WIRES_LOGS)/$$name.status)"
 
 signoff:
 	signoff run $(CONFIG)
