@@ -105,9 +105,8 @@ crossing-pfd-%:
 	signoff sim $(CONFIG) pfd -j 1 $(CROSSING_$*) --out build/signoff/cross_pfd_$* > $(CROSSING_LOGS)/pfd_$*.log 2>&1
 
 # WIRES
-# Every bench with a schematic or model row, at the estimated wire loads and doubled, at each
-# corner where one of its rows is judged; the table goes to doc/wires.md. A recorded study, not a
-# CI step. WIRES_BENCHES and WIRES_CORNERS narrow it for a trial.
+# Every bench with a schematic or model row at the estimated and at doubled wire loads, with the
+# margins in doc/wires.md. A recorded study, not a CI step.
 WIRES_BENCHES ?=
 WIRES_CORNERS ?=
 WIRES_CORES ?= $(shell nproc)
@@ -122,12 +121,13 @@ wires:
 	  mkdir -p $(WIRES_SLOTS); \
 	  for index in $$(seq 0 $$(( $(WIRES_CORES) - 1 ))); do : > $(WIRES_SLOTS)/slot$$index; done; \
 	fi
-	@runs=$$(python3 -m celbench.wires plan --benches "$(WIRES_BENCHES)" --corners "$(WIRES_CORNERS)") || exit 1; \
+	@runs=$$(python3 -m celbench.wires plan --benches "$(WIRES_BENCHES)" --corners "$(WIRES_CORNERS)" --cores $(WIRES_CORES)) || exit 1; \
 	  echo "wires: $$runs"; \
 	  $(MAKE) --no-print-directory -j$(WIRES_CORES) -k $$(for run in $$runs; do echo wires-run-$$run; done); \
 	  status=$$?; python3 -m celbench.wires table || status=1; exit $$status
 
-# One run of the study, named WIRES-BENCH-CORNER; the study reads its log, status and times.
+# One run, named WIRES-BENCH-CORNER. Each run holds one simulation at a time and the runs go
+# WIRES_CORES at a time, so no run waits for a core slot and runs past its bench's minutes.
 wires-run-%:
 	@set -- $(subst -, ,$*); name=$$1_$$2_$$3; \
 	  command="signoff sim $(CONFIG) $$2 --corner $$3 -j 1 --out build/signoff/wires_$$name"; \
