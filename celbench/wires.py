@@ -339,6 +339,13 @@ def decimals(text):
     return min(len(mantissa.split(".")[1]) if "." in mantissa else 0, 6)
 
 
+def signed(value, texts):
+    """value with as many decimals as the figures it comes from, or four figures beside an exponent."""
+    if any("e" in text.lower() for text in texts):
+        return f"{value:+.4g}"
+    return f"{value:+.{max(decimals(text) for text in texts)}f}"
+
+
 def limit_text(row):
     parts = []
     if row.low is not None:
@@ -368,13 +375,12 @@ def table_lines(found):
             if text is None:
                 cells += [entry.notes[wires], ""]
             else:
-                cells += [text, f"{entry.margin(wires):+.{decimals(text)}f}"]
+                cells += [text, signed(entry.margin(wires), [text])]
         change = entry.change()
-        places = max((decimals(entry.figures[wires]) for wires in LOADS
-                      if entry.figures[wires] is not None), default=0)
+        change = "" if change is None else signed(change, [entry.figures[wires] for wires in LOADS])
         name = entry.row.name + (" (stretch)" if entry.row.stretch else "")
         lines.append(f"| {name} | {source_text(entry.row)} | {entry.corner} | {limit_text(entry.row)} | "
-                     + " | ".join(cells) + f" | {'' if change is None else f'{change:+.{places}f}'} |")
+                     + " | ".join(cells) + f" | {change} |")
     return lines
 
 
@@ -460,8 +466,8 @@ def document(plan, runs, found, written=None):
         "",
         f"Each run is `CELBENCH_WIRES=W {run_command(plan['config'], 'BENCH', 'C', 'W')}` with one"
         f" simulation at a time (CELBENCH_WORKERS=1). WIRES_CORES was {plan['cores']}, so at most"
-        f" {count(plan['cores'], 'run')} went at once, sharing {count(plan['cores'], 'core slot')}"
-        " through CELBENCH_SLOTS. CPU is the user and system time of signoff sim and its children."
+        f" {count(plan['cores'], 'run')} went at once, and every simulation took a core slot of"
+        " CELBENCH_SLOTS. CPU is the user and system time of signoff sim and its children."
         f" The {count(len(runs), 'run')} took {sum(known) / 60:.1f} CPU minutes in all"
         + (f", without the {len(runs) - len(known)} that left no time." if len(known) < len(runs) else "."),
         "",

@@ -230,3 +230,11 @@ def test_a_stretch_row_without_a_figure_does_not_fail():
     notes = {1: "no figure", 2: "no figure"}
     assert not wires.owed(wires.Entry(spur, "tt", {1: None, 2: None}, notes, {}))
     assert wires.owed(wires.Entry(lock, "tt", {1: "67", 2: None}, {1: None, 2: "no figure"}, {}))
+
+
+def test_a_margin_keeps_the_digits_of_its_figures():
+    row = wires.Row("tiny", "blocks", "tiny_s", "s", "(schematic)", ["tt"], high=3e-6)
+    entry = wires.Entry(row, "tt", {1: "1.5e-06", 2: "2.5e-06"}, {}, {})
+    assert "| 1.5e-06 | +1.5e-06 | 2.5e-06 | +5e-07 | -1e-06 |" in wires.table_lines([entry])[2]
+    entry = wires.Entry(pfd_row(), "tt", {1: "2.1", 2: "2.529"}, {}, {})
+    assert "| 2.1 | +0.9 | 2.529 | +0.471 | -0.429 |" in wires.table_lines([entry])[2]
