@@ -287,7 +287,7 @@ class Entry:
 
 
 def judge(row, run):
-    """(figure text, None) of the row from the run, or (None, why) with what signoff said."""
+    """(figure text, None, None) of the row from the run, or (None, why, what signoff printed)."""
     if run is None:
         return None, "not run", "no run in the plan"
     if run.failure:
