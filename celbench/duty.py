@@ -21,10 +21,10 @@ LOWER_FINES = (0, 64, 128)
 UPPER_FINES = (128, 192, 255)
 FREQUENCY_TOLERANCE = 0.01   # ck of the nominal run against the target
 
-# GATE_OPEN and GATE_CLOSE sit at odd fractions of the output period, so the gate's edges
-# fall at no fixed phase of the clock.
-# The first pulse comes one to two output periods after the gate opens, and the last one to
-# two after it closes, so the close leaves at least five pulses and the stop a quiet period.
+# STIMULUS
+# The gate's edges sit at odd fractions of the output period, so they hold no fixed phase of
+# the clock. The first pulse comes one to two output periods after the gate opens and the last
+# one to two after it closes, so every run has five or six pulses and ends on a quiet period.
 GATE_EDGE = 50e-12
 GATE_OPEN = 0.163e-9
 GATE_CLOSE = 3.271e-9
@@ -235,8 +235,15 @@ def gate_source():
             f" {GATE_CLOSE:.6e} {{vdd}} {GATE_CLOSE + GATE_EDGE:.6e} 0)\n")
 
 
-def modulus_sources(n=N):
-    return "".join(f"Vn{bit} n{bit} 0 {{{(n >> bit) & 1}*vdd}}\n" for bit in range(5))
+def code_sources(band, fine, n=N):
+    """The control word and modulus at the block pins, pbb and kp at 0. Each starts from 0 and
+    takes its level at 10 to 30 ps, while the ring is still parked, because the operating point
+    with the word already set fails at tt."""
+    levels = {f"band{bit}": (dco.gray(band) >> bit) & 1 for bit in range(4)}
+    levels.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(dco.FINE_BITS)})
+    levels.update({"dith": 0, "kp0": 0, "kp1": 0, "pbb": 0})
+    levels.update({f"n{bit}": (n >> bit) & 1 for bit in range(5)})
+    return "".join(f"V{net} {net} 0 pwl(0 0 10p 0 30p {{{level}*vdd}})\n" for net, level in levels.items())
 
 
 def circuit(context, cells, seed, band, fine):
@@ -246,8 +253,7 @@ def circuit(context, cells, seed, band, fine):
             + context.includes()
             + cells
             + "VDD VDD 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\nVpd_bias pd_bias 0 0\n"
-            + dco.code_sources(band, fine)
-            + modulus_sources()
+            + code_sources(band, fine)
             + gate_source()
             + f"Xstage VDD 0 {ports} duty_stage_s{seed}\n")
 
@@ -282,11 +288,12 @@ def nodeset_lines(text, prefix="xstage."):
 
 
 def operating_point(context, netlist_text, band, fine):
-    """The stage's operating point without mismatch, pd high, as a .nodeset file for every run.
+    """The stage's operating point without mismatch, pd high and the word at 0, as a .nodeset
+    file for every run.
 
     From plain Newton, with gmin stepping failing on cel_mmd's floating nodes, each run spent
     some 4000 iterations on its operating point (about 25 CPU s at ss); from the nodeset it
-    takes a few. Source stepping alone finds the point here.
+    takes a few. Source stepping alone finds the point here, as it does for the loop bench.
     """
     folder = context.folder / "op"
     deck_text = (circuit(context, seed_cells(netlist_text, 0, 0.0), 0, band, fine)

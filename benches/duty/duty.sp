@@ -7,20 +7,22 @@ cel_outdiv driven by cel_dco at 4.0 GHz, no mismatch, clock gate opened and clos
 
 * CODE
 * Band and fine as the duty bench's DCO search prints them at the corner (band 14, fine 180 at ss).
+* The word starts from 0 and takes its levels at 10 to 30 ps, because the operating point with
+* the word already set fails at tt.
 .param band=14 fine=180
 .func bit(value, k) {floor(value/pwr(2, k)) - 2*floor(value/pwr(2, k + 1))}
-Vband0 band0 0 {abs(bit(band, 0) - bit(band, 1))*vdd}
-Vband1 band1 0 {abs(bit(band, 1) - bit(band, 2))*vdd}
-Vband2 band2 0 {abs(bit(band, 2) - bit(band, 3))*vdd}
-Vband3 band3 0 {bit(band, 3)*vdd}
-Vfine0 fine0 0 {bit(fine, 0)*vdd}
-Vfine1 fine1 0 {bit(fine, 1)*vdd}
-Vfine2 fine2 0 {bit(fine, 2)*vdd}
-Vfine3 fine3 0 {bit(fine, 3)*vdd}
-Vfine4 fine4 0 {bit(fine, 4)*vdd}
-Vfine5 fine5 0 {bit(fine, 5)*vdd}
-Vfine6 fine6 0 {bit(fine, 6)*vdd}
-Vfine7 fine7 0 {bit(fine, 7)*vdd}
+Vband0 band0 0 pwl(0 0 10p 0 30p {abs(bit(band, 0) - bit(band, 1))*vdd})
+Vband1 band1 0 pwl(0 0 10p 0 30p {abs(bit(band, 1) - bit(band, 2))*vdd})
+Vband2 band2 0 pwl(0 0 10p 0 30p {abs(bit(band, 2) - bit(band, 3))*vdd})
+Vband3 band3 0 pwl(0 0 10p 0 30p {bit(band, 3)*vdd})
+Vfine0 fine0 0 pwl(0 0 10p 0 30p {bit(fine, 0)*vdd})
+Vfine1 fine1 0 pwl(0 0 10p 0 30p {bit(fine, 1)*vdd})
+Vfine2 fine2 0 pwl(0 0 10p 0 30p {bit(fine, 2)*vdd})
+Vfine3 fine3 0 pwl(0 0 10p 0 30p {bit(fine, 3)*vdd})
+Vfine4 fine4 0 pwl(0 0 10p 0 30p {bit(fine, 4)*vdd})
+Vfine5 fine5 0 pwl(0 0 10p 0 30p {bit(fine, 5)*vdd})
+Vfine6 fine6 0 pwl(0 0 10p 0 30p {bit(fine, 6)*vdd})
+Vfine7 fine7 0 pwl(0 0 10p 0 30p {bit(fine, 7)*vdd})
 Vdith dith 0 0
 Vkp0 kp0 0 0
 Vkp1 kp1 0 0
@@ -29,7 +31,7 @@ Vn0 n0 0 0
 Vn1 n1 0 0
 Vn2 n2 0 0
 Vn3 n3 0 0
-Vn4 n4 0 {vdd}
+Vn4 n4 0 pwl(0 0 10p 0 30p {vdd})
 
 * STIMULUS
 * pd releases the ring and the divider, then the gate opens and closes at times that hold no
