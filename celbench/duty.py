@@ -25,9 +25,11 @@ FREQUENCY_TOLERANCE = 0.01   # ck of the nominal run against the target
 # The gate's edges sit at odd fractions of the output period, so they hold no fixed phase of
 # the clock. The first pulse comes one to two output periods after the gate opens and the last
 # one to two after it closes, so every run has five or six pulses and ends on a quiet period.
+# The ring's first periods after pd falls run up to 80 % long at ss, so the gate opens late
+# enough for the first pulse to find it settled.
 GATE_EDGE = 50e-12
-GATE_OPEN = 0.163e-9
-GATE_CLOSE = 3.271e-9
+GATE_OPEN = 0.413e-9
+GATE_CLOSE = 3.521e-9
 STOP = GATE_CLOSE + 3.2 * OUT_PERIOD
 # 10 ps ends in a time step collapse at ss
 MAX_STEP = "5p"
@@ -157,7 +159,7 @@ def seed_result(time, value, vdd, gate_open, gate_close, period=OUT_PERIOD):
 
     duty = duty_cycle(rises[1:-1], falls[1:-2])
     return {"duty": duty, "error": abs(duty - 50.0), "pulses": int(count),
-            "settled_period": settled_period,
+            "settled_period": settled_period, "settled": (float(rises[1]), float(rises[-2])),
             "cycle_duties": 100.0 * highs[1:-2] / periods[1:-1],
             "first": (float(highs[0] / settled_high), float(periods[0] / settled_period)),
             "last": (float(highs[-1] / settled_high), float(periods[-1] / settled_period)),
@@ -337,9 +339,10 @@ def seed_run(context, netlist_text, seed, sigma, band, fine, nodeset):
     data = measure.read_wrdata(folder / "duty.txt", [f"v({probe})" for probe in PROBES])
     result = seed_result(data["time"], data["v(clk_out)"], context.vdd, GATE_OPEN, GATE_CLOSE)
     edges = measure.crossings(data["time"], data["v(xstage.ck)"], context.vdd / 2, "rise")
-    edges = edges[edges > GATE_OPEN]
+    low, high = result["settled"]
+    edges = edges[(edges >= low) & (edges <= high)]
     if edges.size < 4:
-        raise spice.SimulationError(f"seed {seed}: ck did not run ({edges.size} edges)")
+        raise spice.SimulationError(f"seed {seed}: {edges.size} ck edges over the settled cycles")
     result["ck"] = (edges.size - 1) / (edges[-1] - edges[0])
     result["seed"] = seed
     return result

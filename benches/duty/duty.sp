@@ -39,12 +39,12 @@ Vn4 n4 0 pwl(0 0 10p 0 30p {vdd})
 VDD VDD 0 {vdd}
 Vpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)
 Vpd_bias pd_bias 0 0
-Vgate gate_src 0 pwl(0 0 0.163n 0 0.213n {vdd} 3.271n {vdd} 3.321n 0)
+Vgate gate_src 0 pwl(0 0 0.413n 0 0.463n {vdd} 3.521n {vdd} 3.571n 0)
 Xstage VDD 0 pd pd_bias gate_src band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5
 + fine6 fine7 dith kp0 kp1 pbb n0 n1 n2 n3 n4 clk_out duty_stage
 
 .control
-tran 10p 4.871n 0 5p
+tran 10p 5.121n 0 5p
 let level = v(vdd)[0]/2
 meas tran rise2 when v(clk_out)=$&level rise=2
 meas tran fall2 when v(clk_out)=$&level fall=2

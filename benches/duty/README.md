@@ -11,7 +11,7 @@ The duty bench (`celbench/duty.py`, `make duty CORNER=ss`) finds the DCO's code 
 | gate_failures | failed whole-pulse checks at the gate's opening and closing, every run |
 | cpu_s | CPU time of the bench and its simulations |
 
-In every run the gate opens at 0.163 ns and closes at 3.271 ns, asynchronously to the output, so each run has five or six pulses. The duty cycle is the high time over the period at vdd / 2, summed over the settled cycles between the first pulse and the last. The first pulse after the gate opens and the last before it closes must each be whole: their period, high phase and low phase at least 97 % of the settled ones, and no runt (an excursion past 10 % of vdd that does not reach 90 %, or the reverse). The output must also stay low before the gate opens and after it closes. The bench fails on any failed check, and on a run whose pulses cannot be measured.
+In every run the gate opens at 0.413 ns and closes at 3.521 ns, asynchronously to the output, so each run has five or six pulses. The duty cycle is the high time over the period at vdd / 2, summed over the settled cycles between the first pulse and the last. The first pulse after the gate opens and the last before it closes must each be whole: their period, high phase and low phase at least 97 % of the settled ones, and no runt (an excursion past 10 % of vdd that does not reach 90 %, or the reverse). The output must also stay low before the gate opens and after it closes. The bench fails on any failed check, and on a run whose pulses cannot be measured.
 
 ## Running the deck by hand
 
