@@ -31,8 +31,9 @@ GATE_EDGE = 50e-12
 GATE_OPEN = 0.413e-9
 GATE_CLOSE = 3.521e-9
 STOP = GATE_CLOSE + 3.2 * OUT_PERIOD
-# 10 ps ends in a time step collapse at ss
-MAX_STEP = "5p"
+# 10 ps ends in a time step collapse at ss, and 5 ps at ff (at 1.5 ns, "trouble with node
+# xstage.xbias.pd_n"), so ff takes the loop's transistor run's 3 ps.
+MAX_STEP = {"tt": "5p", "ss": "5p", "ff": "3p"}
 
 # CHECKS
 WHOLE = 0.97           # least share of the settled period, high phase or low phase
@@ -263,7 +264,7 @@ def circuit(context, cells, seed, band, fine):
 def deck(context, cells, seed, band, fine, data_file, nodeset):
     return (circuit(context, cells, seed, band, fine)
             + f".include {nodeset}\n"
-            + spice.control_block(f"tran 10p {STOP:.6e} 0 {MAX_STEP}",
+            + spice.control_block(f"tran 10p {STOP:.6e} 0 {MAX_STEP[context.corner]}",
                                   [f"v({probe})" for probe in PROBES], data_file)
             + ".end\n")
 
