@@ -29,7 +29,8 @@ pfd:
 	  cat $(call SIM_DIR,pfd)/command.log || { echo "pfd: no log of the bench"; exit 1; }; \
 	  exit $$status
 
-# The output stage's duty cycle and clock gate; the mismatch seeds run at ss only.
+# The output stage's duty cycle and clock gate over the mismatch seeds, at ss unless CORNER is given.
+duty: CORNER = ss
 duty:
 	@signoff sim $(CONFIG) duty --corner $(CORNER) -j 1; status=$$?; \
 	  cat $(call SIM_DIR,duty)/command.log || { echo "duty: no log of the bench"; exit 1; }; \

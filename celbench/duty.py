@@ -15,7 +15,6 @@ TARGET = 4.0e9         # ck, so a 2.0 GHz output
 N = 16                 # cel_mmd's modulus at 4.0 GHz
 OUT_PERIOD = 2 / TARGET
 SEEDS = range(1, 21)
-JUDGED = "ss"
 SEARCH_PERIODS = 3
 LOWER_FINES = (0, 64, 128)
 UPPER_FINES = (128, 192, 255)
@@ -356,8 +355,7 @@ def main():
     if not np.isfinite(sigma):
         raise spice.SimulationError("SIGNOFF_VT_SIGMA is not set")
     netlist_text = pfd.read_netlist(context.netlist)
-    # the row is judged at the slow corner alone, so the seeds run there only
-    seeds = (0,) + (tuple(SEEDS) if context.corner == JUDGED else ())
+    seeds = (0,) + tuple(SEEDS)
 
     with spice.pool() as pool:
         band, fine, codes, freqs = pool.submit(operating_code, context).result()
@@ -390,15 +388,11 @@ def main():
             duties[record["seed"]] = record["duty"]
     for failure in failures:
         print(failure)
+    seed, error = worst(duties)
+    print(f"threshold shifts of {sigma * 1e3:.1f} mV sigma on every FinFET of cel_outdiv and cel_dco,"
+          f" seeds {SEEDS[0]} to {SEEDS[-1]}, worst seed {seed} at {duties[seed]:.3f} %")
     print(f"duty_error_nominal_pct = {nominal['error']:.3f}")
-    if duties:
-        seed, error = worst(duties)
-        print(f"threshold shifts of {sigma * 1e3:.1f} mV sigma on every FinFET of cel_outdiv and cel_dco,"
-              f" seeds {SEEDS[0]} to {SEEDS[-1]}, worst seed {seed} at {duties[seed]:.3f} %")
-        print(f"duty_error_max_pct = {error:.3f}")
-    else:
-        print(f"at {context.corner} the circuit without mismatch alone is run; the seeds run at {JUDGED},"
-              " where the row is judged")
+    print(f"duty_error_max_pct = {error:.3f}")
     print(f"gate_failures = {len(failures)}")
     print(f"cpu_s = {cpu_seconds() - started:.0f}")
     print(f"sim_cpu_s = {spice.run_cpu(context.folder):.0f}")
