@@ -8,7 +8,7 @@ BRINGUP_DIR ?= build/bringup/$(PROG)
 CONFIG := signoff/celtileclock.toml
 SIM_DIR = build/signoff/celtileclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: loop blocks model noise test lint signoff clean bringup crossings signs pfd
+.PHONY: loop blocks model noise test lint signoff clean bringup crossings signs pfd bandswitch
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -27,6 +27,12 @@ signs:
 pfd:
 	@signoff sim $(CONFIG) pfd --corner $(CORNER) -j 1; status=$$?; \
 	  cat $(call SIM_DIR,pfd)/command.log || { echo "pfd: no log of the bench"; exit 1; }; \
+	  exit $$status
+
+# The worst band roll-over each way on transistors, with the bench's own lines after signoff's summary.
+bandswitch:
+	@signoff sim $(CONFIG) bandswitch --corner $(CORNER) -j 1; status=$$?; \
+	  cat $(call SIM_DIR,bandswitch)/command.log || { echo "bandswitch: no log of the bench"; exit 1; }; \
 	  exit $$status
 
 # With PARAMS the cases run from that parameter file; otherwise the blocks bench fits at CORNER first.
@@ -73,7 +79,7 @@ bringup:
 	  exit $$status
 
 # CROSSINGS
-# The blocks and pfd benches at the corners the limits file leaves out, three crossings at a time.
+# The blocks, pfd and bandswitch benches at the corners the limits file leaves out, three crossings at a time.
 # A recorded sweep, not a CI step.
 CROSSINGS = ss_cold ff_hot_low_supply ss_fast_passives ff_slow_passives
 CROSSING_ss_cold = --corner ss --at vdd=0.665 --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2
@@ -91,18 +97,25 @@ crossings:
 	    rows=$$(grep -c "^row " $(CROSSING_LOGS)/$$name.log); \
 	    echo "$$name: $$met of $$rows rows met, $(CROSSING_LOGS)/$$name.log, build/signoff/cross_$$name/spec/blocks"; \
 	    grep -h "^row .*pfd_offset" $(CROSSING_LOGS)/pfd_$$name.log | sed "s/^/$$name pfd: /"; \
+	    grep -h "^row .*band_switch_period" $(CROSSING_LOGS)/bandswitch_$$name.log | sed "s/^/$$name bandswitch: /"; \
 	  done; \
 	  exit $$status
 
 crossing-%:
 	echo "signoff sim $(CONFIG) blocks -j 1 $(CROSSING_$*) --out build/signoff/cross_$*" > $(CROSSING_LOGS)/$*.command
 	signoff sim $(CONFIG) blocks -j 1 $(CROSSING_$*) --out build/signoff/cross_$* > $(CROSSING_LOGS)/$*.log 2>&1; \
-	  status=$$?; $(MAKE) --no-print-directory crossing-pfd-$* || exit 1; exit $$status
+	  status=$$?; $(MAKE) --no-print-directory crossing-pfd-$* || exit 1; \
+	  $(MAKE) --no-print-directory crossing-bandswitch-$* || exit 1; exit $$status
 
 crossing-pfd-%:
 	mkdir -p $(CROSSING_LOGS)
 	echo "signoff sim $(CONFIG) pfd -j 1 $(CROSSING_$*) --out build/signoff/cross_pfd_$*" > $(CROSSING_LOGS)/pfd_$*.command
 	signoff sim $(CONFIG) pfd -j 1 $(CROSSING_$*) --out build/signoff/cross_pfd_$* > $(CROSSING_LOGS)/pfd_$*.log 2>&1
+
+crossing-bandswitch-%:
+	mkdir -p $(CROSSING_LOGS)
+	echo "signoff sim $(CONFIG) bandswitch -j 1 $(CROSSING_$*) --out build/signoff/cross_bandswitch_$*" > $(CROSSING_LOGS)/bandswitch_$*.command
+	signoff sim $(CONFIG) bandswitch -j 1 $(CROSSING_$*) --out build/signoff/cross_bandswitch_$* > $(CROSSING_LOGS)/bandswitch_$*.log 2>&1
 
 signoff:
 	signoff run $(CONFIG)

@@ -96,7 +96,8 @@ def window_frequencies(edges, bounds, guard, least):
     return freqs
 
 
-def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, periods=2, steps=80, kps=None):
+def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, periods=2, steps=80, kps=None,
+                  lead=1.0e-9):
     """Frequency at several fine codes of one band from one transistor run.
 
     Each fine code (and pbb level, if given a window) is held for one window.
@@ -106,7 +107,8 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
     interpolate better than ck's. expected must not exceed the slowest frequency
     of the codes. The time step is held to a steps-th of its period, because
     trap's period error grows as the square of the step (about 0.1 % of f at 80
-    steps a period). kps, if given, sets the kp units a window instead of kp.
+    steps a period). kps, if given, sets the kp units a window instead of kp. The first
+    window starts lead after the run, pd falling at 70 ps.
     """
     fines = [int(fine) for fine in fines]
     pbb = [0] * len(fines) if pbb is None else [int(level) for level in pbb]
@@ -117,7 +119,7 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
         raise ValueError("one kp setting a window")
     guard = 100e-12 + 1 / expected
     holds = [round((guard + (count + 1) / expected) * 1e11) / 1e11 for count in periods]
-    bounds = 1.0e-9 + np.concatenate([[0.0], np.cumsum(holds)])
+    bounds = lead + np.concatenate([[0.0], np.cumsum(holds)])
     stop = bounds[-1]
     windowed = ("Vfine", "Vpbb") + (() if kps is None else ("Vkp",))
     sources = "".join(line + "\n" for line in code_sources(band, 0, kp=kp).splitlines()
