@@ -43,6 +43,7 @@ AFTER_PERIODS = 3.2        # output periods on the landing code after SETTLE_AFT
 STEPS = 50
 MAX_STEP = 5e-12
 SWEEP_STEPS = 50
+SWEEP_MAX_STEP = 8e-12     # a 16.7 ps step collapsed at the bias's pd_n node at ff
 SWEEP_PERIODS = 1
 SWEEP_LEAD = 0.5e-9
 SWEEP_FIRST = 1.2e9        # below band 0 at every corner, for a first run of one code
@@ -228,8 +229,9 @@ def sweep(context, rolls, kp):
     codes = sweep_codes(rolls)
 
     def run(band, fines, expected, name):
+        steps = max(SWEEP_STEPS, 1 / (expected * SWEEP_MAX_STEP))
         measured = dco.measure_codes(context, band, fines, name, kp=kp, expected=expected,
-                                     periods=SWEEP_PERIODS, steps=SWEEP_STEPS, lead=SWEEP_LEAD)
+                                     periods=SWEEP_PERIODS, steps=steps, lead=SWEEP_LEAD)
         return {(band, fine): float(freq) for fine, freq in zip(fines, measured)}
 
     head = run(0, codes[0][:1], SWEEP_FIRST, "sweep_b0_head")
@@ -341,14 +343,16 @@ def control(roll, skew, arm, end_offset, max_step, data_file):
                    "let cel_final_time = time[length(time)-1]\nprint cel_final_time\n.endc\n")
 
 
-OPTIONS = (".csparam vdd={vdd}\n"
-           # Plain Newton and gmin stepping fail on this point, and source stepping alone finds it.
-           ".options noopiter gminsteps=0\n")
+# gmin stepping fails on these points and takes some 35 CPU s to do so, and source stepping then finds
+# them. Source stepping straight from the first Newton pass failed once (band 12 at tt), so a run whose
+# operating point fails is made again with ngspice's whole sequence.
+QUICK_OPERATING_POINT = ".options gminsteps=0\n"
+OPERATING_POINT_FAILED = ("operating point could not be simulated", "Transient op failed")
 
 
-def deck(includes, roll, kp, n, skew, arm, end_offset, max_step, data_file):
+def deck(includes, roll, kp, n, skew, arm, end_offset, max_step, data_file, quick=True):
     return (f"band roll {roll.direction} from band {roll.band}, DCO, dividers and output stage\n"
-            + includes + OPTIONS
+            + includes + ".csparam vdd={vdd}\n" + (QUICK_OPERATING_POINT if quick else "")
             + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\n"
             + code_sources(roll.start, kp, n)
             + STAGE_INSTANCE
@@ -473,8 +477,15 @@ def switch_run(context, roll, kp, freqs, skew, name):
     start, land = freqs[(roll.start.band, roll.start.fine)], freqs[(roll.land.band, roll.land.fine)]
     n, arm, end_offset, max_step = timing(start, land, skew)
     folder = context.folder / name
-    text = spice.run(deck(bench_includes(context), roll, kp, n, skew, arm, end_offset, max_step, "switch.txt"),
-                     folder, "switch", 0.0)
+    arguments = (bench_includes(context), roll, kp, n, skew, arm, end_offset, max_step, "switch.txt")
+    try:
+        text = spice.run(deck(*arguments), folder, "switch", 0.0)
+    except spice.SimulationError:
+        log = (folder / "switch.log").read_text(errors="replace")
+        if not any(sign in log for sign in OPERATING_POINT_FAILED):
+            raise
+        print(f"{name}: the quick operating point failed, so the run is made again with gmin stepping")
+        text = spice.run(deck(*arguments, quick=False), folder, "switch", 0.0)
 
     plan = schedule(roll, skew)
     edges = {int(index): float(value) for index, value in AT.findall(text)}

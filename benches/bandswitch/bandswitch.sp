@@ -8,7 +8,7 @@ band roll down from band 9, DCO, dividers and output stage
 .include bandswitch_stage.sp
 .include vbp.ic
 .csparam vdd={vdd}
-.options noopiter gminsteps=0
+.options gminsteps=0
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
 Vpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)
@@ -41,8 +41,8 @@ set wr_vecnames
 option numdgt=10
 let cel_half = vdd/2
 let cel_high = vdd
-stop when time > 2.666667e-09
-tran 10p 1.026667e-07 0 5.0000e-12
+stop when time > 3.133333e-09
+tran 10p 1.031333e-07 0 5.0000e-12
 delete all
 stop when v(fb_d) < $&cel_half
 resume
@@ -85,7 +85,7 @@ alter @vfine5[pwl] = [ 0 0 $&cel_fine5_1a 0 $&cel_fine5_1b $&cel_high ]
 let cel_fine7_1a = cel_edge2 + 7.0000e-11
 let cel_fine7_1b = cel_fine7_1a + 2.0000e-11
 alter @vfine7[pwl] = [ 0 0 $&cel_fine7_1a 0 $&cel_fine7_1b $&cel_high ]
-let cel_end = cel_edge2 + 3.766667e-09
+let cel_end = cel_edge2 + 4.233333e-09
 print cel_end
 delete all
 stop when time > $&cel_end
