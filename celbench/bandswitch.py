@@ -41,7 +41,7 @@ AFTER_PERIODS = 3.2        # output periods on the landing code after SETTLE_AFT
 # Every figure compares periods of one run, so trap's period error, which grows with the step, mostly
 # cancels, and 50 steps a DCO period serve.
 STEPS = 50
-MAX_STEP = 5e-12
+MAX_STEP = 3e-12        # 5 ps collapsed the time step at ff (band1_l, roll down from band 1)
 SWEEP_STEPS = 50
 SWEEP_MAX_STEP = 8e-12     # a 16.7 ps step collapsed at the bias's pd_n node at ff
 SWEEP_PERIODS = 1

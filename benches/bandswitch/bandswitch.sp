@@ -42,7 +42,7 @@ option numdgt=10
 let cel_half = vdd/2
 let cel_high = vdd
 stop when time > 3.133333e-09
-tran 10p 1.031333e-07 0 5.0000e-12
+tran 10p 1.031333e-07 0 3.0000e-12
 delete all
 stop when v(fb_d) < $&cel_half
 resume
