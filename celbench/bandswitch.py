@@ -37,11 +37,12 @@ CODE_EDGE = 20e-12
 SETTLE_BEFORE = 1e-9
 SETTLE_AFTER = 2e-9        # the bank settles to 0.1 % within about 2 ns of a band change
 BEFORE_PERIODS = 3.2       # output periods on the starting code before the run looks for the roll's edge
+GATE_OPENING = 3           # output periods from pd falling to the first clk_out edge, 2.4 at ff
 AFTER_PERIODS = 3.2        # output periods on the landing code after SETTLE_AFTER
 # Every figure compares periods of one run, so trap's period error, which grows with the step, mostly
 # cancels, and 50 steps a DCO period serve.
 STEPS = 50
-MAX_STEP = 3e-12        # 5 ps collapsed the time step at ff (band1_l, roll down from band 1)
+MAX_STEP = 3e-12          # 5 ps collapsed the time step at ff (band1_l, roll down from band 1)
 SWEEP_STEPS = 50
 SWEEP_MAX_STEP = 8e-12     # a 16.7 ps step collapsed at the bias's pd_n node at ff
 SWEEP_PERIODS = 1
@@ -381,7 +382,7 @@ def write_bias(context, vbp):
 def timing(start, land, skew):
     """N, arm time, end after the last edge and maximum step of a run between two frequencies."""
     n = divider_ratio(start)
-    arm = SETTLE_BEFORE + BEFORE_PERIODS * 2 / start
+    arm = max(SETTLE_BEFORE, GATE_OPENING * 2 / start) + BEFORE_PERIODS * 2 / start
     end_offset = CLOCK_TO_OUTPUT + skew + SETTLE_AFTER + AFTER_PERIODS * 2 / land
     return n, arm, end_offset, min(MAX_STEP, 1 / (STEPS * max(start, land)))
 

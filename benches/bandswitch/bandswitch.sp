@@ -41,8 +41,8 @@ set wr_vecnames
 option numdgt=10
 let cel_half = vdd/2
 let cel_high = vdd
-stop when time > 3.133333e-09
-tran 10p 1.031333e-07 0 3.0000e-12
+stop when time > 4.133333e-09
+tran 10p 1.041333e-07 0 3.0000e-12
 delete all
 stop when v(fb_d) < $&cel_half
 resume
