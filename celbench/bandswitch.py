@@ -587,6 +587,8 @@ def main():
             raise BenchError(f"roll {direction}: the transient's step is {switches[direction].step_pct:+.3f} %"
                              f" against {step:+.3f} % in the sweep")
     worst_switch = min(switches.values(), key=lambda switch: switch.figures["min_period_pct"])
+    print(f"CPU s of the runs: sweep {spice.run_cpu(context.folder / 'dco'):.0f}, roll down"
+          f" {spice.run_cpu(context.folder / 'switch_down'):.0f}, roll up {spice.run_cpu(context.folder / 'switch_up'):.0f}")
     for direction in DIRECTIONS:
         print(f"min_period_{direction}_pct = {switches[direction].figures['min_period_pct']:.3f}")
     print(f"worst_roll_step_pct = {max(step for _, step in worst.values()):.3f}")
