@@ -178,3 +178,15 @@ def test_garbled_roll_sequence_fails():
         bandswitch.read_sequences(text.replace("finished", ""))
     with pytest.raises(bandswitch.BenchError):
         bandswitch.read_sequences("\n".join(line for line in text.splitlines() if "word up 3 " not in line))
+
+
+def test_roll_sequences_from_the_loop_filter(tmp_path):
+    rolls, shift, kp = bandswitch.logic_sequences(tmp_path)
+    assert len(rolls) == 30
+    for (direction, band), roll in rolls.items():
+        if direction == "down":
+            assert (roll.start.fine, roll.land.band, roll.land.fine) == (15, band - 1, 15 + shift)
+        else:
+            assert (roll.start.fine, roll.land.band, roll.land.fine) == (240, band + 1, 240 - shift)
+        # exactly one Gray bit of the band moves
+        assert sum(change.net.startswith("band") for change in roll.changes()) == 1
