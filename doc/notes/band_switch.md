@@ -45,9 +45,9 @@ The row is met at every corner with about 2.9 points of margin. Every worst roll
 
 At tt and ff the worst leftover step sits at band 1 going down (1.7 and 1.9 GHz) and at band 14 going up (5.2 and 6.2 GHz), outside the 2.0 to 4.0 GHz that the loop uses there. At ss the sweep picked band 15 going down and band 3 going up, whose steps lie within 0.1 point of the next bands'. The top bands give the bank the least time before the speeding half, which the ss roll down from band 15 (2.0 GHz output) covers. We also ran the roll down from band 15 at tt (5.0 GHz, 395 ps output period) by hand with the bench's own functions on the sweep of a tt run: its shortest output period was 99.96 % of the settled landing period (revision 24b45e3, 5 ps maximum step).
 
-The skew budget costs almost nothing. The same tt run with no skew (`python3 -m celbench.bandswitch --skew-ps 0` on the tt run's header and cells, revision 29e2bad) gave 99.939 % down and 99.975 % up, against 99.933 % and 99.975 % with 30 ps.
+The skew budget costs almost nothing. The same tt run with no skew (`python3 -m celbench.bandswitch --skew-ps 0` on the tt run's header and cells, revision 108ccc5) gave 99.939 % down and 99.975 % up, against 99.933 % and 99.975 % with 30 ps.
 
-The bench sees the fault that the two halves repair. A scratch copy of the project whose loop filter sends every roll whole on the rising edge, band and fine together, gave 96.71 % at tt on the roll down from band 1 (1123.15 ps against 1161.33 ps settled), so the row is missed (revision cd20d78 with that loop filter, 622 CPU s).
+The bench sees the fault that the two halves repair. A scratch copy of the project whose loop filter sends every roll whole on the rising edge, band and fine together, gave 96.71 % at tt on the roll down from band 1 (1123.15 ps against 1161.33 ps settled), so the row is missed (revision 108ccc5 with that loop filter, 622 CPU s).
 
 The bench follows the loop filter's order with no edit. A scratch copy of the project whose loop filter launches a roll up whole on the rising edge of fb (rtl/cel_loop_filter.sv of revision f54fa6c) gave at tt the same picks, the band bit of the roll up on the rising edge beside fine, and 99.98 % for that roll (min_period_pct 99.933 %, 644 CPU s, the bench of revision dcca948).
 
