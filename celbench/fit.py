@@ -2,14 +2,22 @@
 
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import blocks, dco, measure, model, spice
 
-BAND_SWITCH_AT = 1.5e-9
-BAND_STOP = 4.5e-9
+SETTLE_BANDS = (1, 8, 14)    # lower band of each step
+SETTLE_LEAD = 2.2e-9         # the ring and bias settle from pd within about 1.5 ns
+SETTLE_UP_HOLD = 2.2e-9
+SETTLE_FINE_HOLD = 1.2e-9
+SETTLE_DOWN_HOLD = 2.8e-9    # the bank turns on with a longer tail than it turns off
+SETTLE_EDGE = 20e-12
+SETTLE_BEFORE = 0.8e-9       # settled span fitted before a switch
+SETTLE_TAIL = 0.8e-9         # settled span fitted at the end of a hold
+SETTLE_STEP_MATCH = 0.15     # share by which a run's band step may differ from the sweep's
 # A constant delay to clk_out moves no period, so the output divider's delay is not measured.
 OUTDIV_DELAY_PS_DEFAULT = 0.0
 
@@ -51,25 +59,40 @@ def dco_points(sweep):
 
 # BANK SETTLING
 
-def band_deck(context, band, fine, data_file):
-    """cel_bias and cel_dco stepping from band to band + 1 through the kit buffers that drive
-    the band lines in cel_analog; fine and the other inputs are held."""
-    vdd = "{vdd}"
-    before, after = dco.gray(band), dco.gray(band + 1)
-    lines = []
+def band_deck(context, band, data_file):
+    """cel_bias and cel_dco stepped from band to band + 1 at the fine code a roll up lands on,
+    then back down at the fine code a roll down leaves from, with the band and fine lines
+    driven through the kit buffers and the logic's output stand-in as in cel_analog.
+
+    Returns the deck, the times of the up and the down switch (middle of the source edge),
+    the time fine changes in between, and the stop time.
+    """
+    up_at = SETTLE_LEAD
+    fine_at = up_at + SETTLE_UP_HOLD
+    down_at = fine_at + SETTLE_FINE_HOLD
+    stop = down_at + SETTLE_DOWN_HOLD
+    edge = SETTLE_EDGE
+    points = {}
     for bit in range(4):
-        low, high = (before >> bit) & 1, (after >> bit) & 1
-        if low == high:
-            lines.append(f"Vband{bit} band{bit}_l 0 {{{low}*vdd}}")
-        else:
-            start, end = (vdd, 0) if low else (0, vdd)
-            lines.append(f"Vband{bit} band{bit}_l 0 pwl(0 {start} {BAND_SWITCH_AT:.4e} {start}"
-                         f" {BAND_SWITCH_AT + 20e-12:.4e} {end})")
-        lines.append(f"Xb_band{bit} 0 VDD band{bit}_l band{bit} {BUFFER}")
-        lines.append(f"Cw_band{bit} band{bit} 0 {{1f*wires*cap_scale}}")
-    held = "".join(line for line in dco.code_sources(band, fine).splitlines(keepends=True)
-                   if not line.startswith("Vband"))
-    return ("DCO across a band step\n"
+        levels = [(dco.gray(band) >> bit) & 1, (dco.gray(band + 1) >> bit) & 1, (dco.gray(band) >> bit) & 1]
+        points[f"band{bit}"] = [(0.0, levels[0]), (up_at - edge / 2, levels[0]), (up_at + edge / 2, levels[1]),
+                                (down_at - edge / 2, levels[1]), (down_at + edge / 2, levels[2])]
+    high, low = blocks.ROLL_HIGH - blocks.SHIFT, blocks.ROLL_LOW
+    for bit in range(dco.FINE_BITS):
+        before, after = (high >> bit) & 1, (low >> bit) & 1
+        points[f"fine{bit}"] = [(0.0, before), (fine_at - edge / 2, before), (fine_at + edge / 2, after)]
+    lines = []
+    for net, pairs in points.items():
+        wave = " ".join(f"{at:.4e} {{{level}*vdd}}" for at, level in pairs)
+        lines += [f"V{net} {net}_source 0 pwl({wave})",
+                  # 1 kohm and 2 fF stand for the logic's output; a source straight on the
+                  # buffer's input collapses the time step at its edge
+                  f"R{net} {net}_source {net}_l {{1k*res_scale}}", f"C{net} {net}_l 0 2f",
+                  f"Xb_{net} 0 VDD {net}_l {net} {BUFFER}", f"Cw_{net} {net} 0 {{1f*wires*cap_scale}}"]
+    held = "".join(line + "\n" for line in dco.code_sources(band, high).splitlines()
+                   if not line.startswith(("Vband", "Vfine")))
+    ring = [f"v(xdco.ring{stage})" for stage in range(5)]
+    deck = ("DCO across a band step up and down\n"
             + context.includes()
             + "VDD VDD 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\nVpd_bias pd_bias 0 0\n"
             + "\n".join(lines) + "\n" + held
@@ -77,8 +100,10 @@ def band_deck(context, band, fine, data_file):
             "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
             " dith kp0 kp1 pbb ck cel_dco\n"
             "Cck ck 0 {3f + 1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\n"
-            + spice.control_block(f"tran 5p {BAND_STOP:.4e} 0 2p", ["v(ck)"], data_file)
+            # a 4 ps step gives the fits of a 2 ps one within 3 ps in 60 % of the time
+            + spice.control_block(f"tran 5p {stop:.4e} 0 4p", ring, data_file)
             + ".end\n")
+    return deck, (up_at, down_at), fine_at, stop
 
 
 def settled_edges(first, stop, f0, f1, switch, delay, tau):
@@ -86,53 +111,168 @@ def settled_edges(first, stop, f0, f1, switch, delay, tau):
     approaches f1 with the time constant tau."""
     start = switch + delay
     time = np.arange(first, stop, 0.25e-12)
-    late = np.maximum(time - start, 0.0)
-    phase = f0 * (np.minimum(time, start) - first) + f1 * late + (f0 - f1) * tau * (1 - np.exp(-late / tau))
+    phase = settled_phase(time, first, f0, f1, start, tau)
     return np.interp(np.arange(1, int(phase[-1]) + 1), phase, time)
 
 
-def settling_fit(edges, switch, settle=0.8e-9, tail=0.8e-9):
+def settled_phase(time, first, f0, f1, start, tau):
+    """Cycles of that clock since first; start and tau may be arrays that broadcast with time."""
+    late = np.maximum(time - start, 0.0)
+    return f0 * (np.minimum(time, start) - first) + f1 * late + (f0 - f1) * tau * (1 - np.exp(-late / tau))
+
+
+@dataclass
+class Settling:
+    band: int             # band the change leaves
+    direction: str
+    delay_ps: float
+    tau_ps: float
+    scatter_ps: float     # spread of delay plus tau over the ring stages fitted alone
+    step: float           # fractional frequency step
+
+    @property
+    def phase_ps(self):
+        return self.delay_ps + self.tau_ps
+
+
+def band_steps(context, band):
+    """The bank's settling up from band and back down from band + 1, from one run, each fitted
+    to the five ring stages together; the scatter is the spread of delay plus tau over the
+    stages fitted alone. The split between delay and time constant is looser than their sum,
+    which sets the phase that a change leaves."""
+    folder = context.folder / "fit_band"
+    name = f"band{band}"
+    deck, (up_at, down_at), fine_at, stop = band_deck(context, band, f"{name}.txt")
+    spice.run(deck, folder, name, stop)
+    nodes = [f"v(xdco.ring{stage})" for stage in range(5)]
+    data = measure.read_wrdata(folder / f"{name}.txt", nodes)
+    stages = [measure.crossings(data["time"], data[node], context.vdd / 2, "rise") for node in nodes]
+    spans = {"up": (up_at, up_at - SETTLE_BEFORE, fine_at), "down": (down_at, down_at - SETTLE_BEFORE, stop)}
+    result = {}
+    for direction, (switch, begin, end) in spans.items():
+        records = [stage[(stage > begin) & (stage < end)] for stage in stages]
+        before = pooled_frequency([record[record <= switch] for record in records])
+        after = pooled_frequency([record[record > end - SETTLE_TAIL] for record in records])
+        delay, tau = settling_fit(records, switch, settle=begin, tail=SETTLE_TAIL)
+        alone = np.array([settling_fit(record, switch, settle=begin, tail=SETTLE_TAIL, frequencies=(before, after))
+                          for record in records])
+        result[direction] = Settling(band if direction == "up" else band + 1, direction, delay * 1e12, tau * 1e12,
+                                     np.ptp(alone.sum(axis=1)) * 1e12, after / before - 1)
+    return result
+
+
+SETTLE_GRID_PS = 2.5
+SETTLE_PASSES = 3
+SETTLE_DELAYS = np.arange(0, 800e-12, SETTLE_GRID_PS * 1e-12)
+SETTLE_TAUS = np.arange(10e-12, 800e-12, SETTLE_GRID_PS * 1e-12)
+
+
+def pooled_frequency(records):
+    """Mean frequency over the whole periods of every record, or None under two periods."""
+    periods = sum(max(record.size - 1, 0) for record in records)
+    if periods < 2:
+        return None
+    return periods / sum(record[-1] - record[0] for record in records if record.size > 1)
+
+
+def settling_fit(edges, switch, settle=0.8e-9, tail=0.8e-9, frequencies=None):
     """Delay and first-order time constant of the frequency after a switch, from clock edges.
 
-    The frequencies before (periods from settle to the switch) and after (the last tail
-    seconds) are means; delay and time constant are chosen on a grid so that the edges of
-    settled_edges, started from the last edge before the switch, lie nearest the measured
-    ones in the rms.
+    edges holds the rising edges of one clock, or a list of such records of clocks at one
+    frequency (the stages of a ring), fitted together. The frequencies before (periods from
+    settle to the switch) and after (the last tail seconds) are means over the records; delay
+    and time constant are chosen on a grid so that each record's edges, counted from its last
+    edge before the switch, lie nearest the settled_phase of that start in the rms.
+    frequencies, a pair, stands in for the two means.
     """
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 8 or np.any(np.diff(edges) <= 0) or not np.all(np.isfinite(edges)):
-        raise ValueError("need at least 8 increasing edges")
-    before = edges[(edges > settle) & (edges <= switch)]
-    after = edges[edges > edges[-1] - tail]
-    if before.size < 3 or after.size < 3:
+    several = isinstance(edges, (list, tuple)) and len(edges) > 0 and np.ndim(edges[0]) == 1
+    records = list(edges) if several else [edges]
+    befores, afters, measured = [], [], []
+    for record in records:
+        record = np.asarray(record, dtype=float)
+        if record.ndim != 1 or record.size < 4 or np.any(np.diff(record) <= 0) or not np.all(np.isfinite(record)):
+            raise ValueError("need at least 4 increasing edges")
+        before = record[(record > settle) & (record <= switch)]
+        if before.size == 0:
+            raise ValueError("too few edges before the switch")
+        befores.append(before)
+        afters.append(record[record > record[-1] - tail])
+        measured.append(record[record > before[-1]])
+    f0, f1 = frequencies or (pooled_frequency(befores), pooled_frequency(afters))
+    if f0 is None or f1 is None:
         raise ValueError("too few edges before the switch or at the end")
-    f0 = (before.size - 1) / (before[-1] - before[0])
-    f1 = (after.size - 1) / (after[-1] - after[0])
-    measured = edges[edges > before[-1]]
-    best = None
-    for delay in np.arange(0, 600e-12, 5e-12):
-        for tau in np.arange(10e-12, 600e-12, 5e-12):
-            predicted = settled_edges(before[-1], edges[-1] + 1e-9, f0, f1, switch, delay, tau)
-            if predicted.size < measured.size:
-                continue
-            error = np.sqrt(np.mean((predicted[:measured.size] - measured) ** 2))
-            if best is None or error < best[0]:
-                best = (error, delay, tau)
-    if best is None:
-        raise ValueError("no settling fits the edges")
-    return best[1], best[2]
+    tail_mean = f1
+    tail_span = (min(after[0] for after in afters), max(after[-1] for after in afters))
+    delays, taus = np.meshgrid(SETTLE_DELAYS, SETTLE_TAUS, indexing="ij")
+    for _ in range(1 if frequencies else SETTLE_PASSES):
+        square = np.zeros(delays.shape)
+        for before, later in zip(befores, measured):
+            phase = settled_phase(later[None, None, :], before[-1], f0, f1, switch + delays[..., None],
+                                  taus[..., None])
+            square += np.sum((phase - np.arange(1, later.size + 1)) ** 2, axis=-1)
+        best = np.unravel_index(np.argmin(square), square.shape)
+        delay, tau = delays[best], taus[best]
+
+        # A slow tail leaves the end mean short of the final frequency, so the final frequency
+        # is taken back out of that mean at the fitted settling before the next pass.
+        start = switch + delay
+        owed = tau / (tail_span[1] - tail_span[0]) * (np.exp(-(tail_span[0] - start) / tau)
+                                                       - np.exp(-(tail_span[1] - start) / tau))
+        f1 = (tail_mean - f0 * owed) / (1 - owed)
+    return float(delay), float(tau)
 
 
-def measure_band_tau(context, table, target=16 * 250e6):
-    """Delay and time constant of the bank's settling at the band that holds target, one band
-    up at fine 128, from the middle of the band line's source edge."""
-    band = min(range(15), key=lambda b: abs(np.interp(128, *table[b]) - target))
-    folder = context.folder / "fit_band"
-    spice.run(band_deck(context, band, 128, "band.txt"), folder, "band", BAND_STOP)
-    data = measure.read_wrdata(folder / "band.txt", ["v(ck)"])
-    edges = measure.crossings(data["time"], data["v(ck)"], context.vdd / 2, "rise")
-    delay, tau = settling_fit(edges, BAND_SWITCH_AT + 10e-12)
-    return {"band_delay_ps": delay * 1e12, "band_tau_ps": tau * 1e12}
+def bank_settling(fits):
+    """The model's bank settling from the fits of band_steps.
+
+    Delay plus time constant is what a change leaves in phase, and the fit holds it to within
+    a few ps while the split between the two trades much more. When that sum differs between
+    the fits by more than the largest scatter of one fit, every fit goes into a table by band
+    and direction; otherwise the slowest fit serves for every change. The slowest fit is also
+    the value for a direction the table leaves out.
+    """
+    fits = list(fits)
+    if not fits:
+        raise ValueError("no bank settling fits")
+    scatter = max(max(fit.scatter_ps for fit in fits), 2 * SETTLE_GRID_PS)
+    slowest = max(fits, key=lambda fit: fit.phase_ps)
+    sums = [fit.phase_ps for fit in fits]
+    spread = max(sums) - min(sums)
+    scalars = {"band_delay_ps": slowest.delay_ps, "band_tau_ps": slowest.tau_ps}
+    fitted = ", ".join(f"{fit.direction} from band {fit.band} {fit.delay_ps:.1f} + {fit.tau_ps:.1f} ps"
+                       for fit in fits)
+    if spread > scatter:
+        scalars[model.SETTLE_KEY] = tuple((fit.direction, fit.band, round(fit.delay_ps, 2), round(fit.tau_ps, 2))
+                                          for fit in sorted(fits, key=lambda fit: (fit.direction, fit.band)))
+        reason = (f"bank settling by band and direction: delay plus tau spans {spread:.1f} ps over the fits,"
+                  f" more than the largest scatter of one fit ({scatter:.1f} ps)")
+    else:
+        reason = (f"bank settling of the slowest fit ({slowest.direction} from band {slowest.band}) for every"
+                  f" change: delay plus tau spans {spread:.1f} ps over the fits, within the largest scatter of"
+                  f" one fit ({scatter:.1f} ps)")
+    scalars[model.SETTLE_NOTE] = (reason, f"fits (delay + tau): {fitted}")
+    return scalars
+
+
+def measure_band_tau(context, table):
+    """The bank's settling up and down at a low, a middle and a high band, for the model.
+
+    Each run's frequency step must match the sweep's table at the same codes, which catches a
+    deck that switched the wrong lines.
+    """
+    fits = []
+    for band in SETTLE_BANDS:
+        steps = band_steps(context, band)
+        high, low = blocks.ROLL_HIGH - blocks.SHIFT, blocks.ROLL_LOW
+        expected = {"up": np.interp(high, *table[band + 1]) / np.interp(high, *table[band]) - 1,
+                    "down": np.interp(low, *table[band]) / np.interp(low, *table[band + 1]) - 1}
+        for direction, fit in steps.items():
+            if abs(fit.step / expected[direction] - 1) > SETTLE_STEP_MATCH:
+                raise spice.SimulationError(
+                    f"band settling run at band {band}: {direction} step {fit.step * 100:+.2f} % against"
+                    f" {expected[direction] * 100:+.2f} % in the sweep")
+            fits.append(fit)
+    return bank_settling(fits)
 
 
 # DETECTOR

@@ -60,6 +60,21 @@ SCALARS = ("kp_weight", "kp_low_weight", "band_delay_ps", "band_tau_ps", "pfd_de
            "ref_buffer_ps", "mmd_delay_ps", "outdiv_delay_ps", "dco_white_c", "dco_flicker_b",
            "dco_noise_f0")
 REQUIRED = ("kp_weight", "pfd_delay_ps", "mmd_delay_ps")
+# The bank settling table rides in the scalars as (direction, band left, delay ps, tau ps)
+# entries, and the fit's reason for it as comment lines.
+SETTLE_KEY = "band_settle"
+SETTLE_NOTE = "band_settle_note"
+
+
+def settle_entry(words):
+    """(direction, band, delay, tau) of a band_settle line's words after the key."""
+    if len(words) != 4 or words[0] not in ("up", "down"):
+        raise ValueError
+    direction, band, delay, tau = words[0], int(words[1]), float(words[2]), float(words[3])
+    low, high = (0, 14) if direction == "up" else (1, 15)
+    if not low <= band <= high or not delay >= 0 or not tau > 0 or not math.isfinite(delay + tau):
+        raise ValueError
+    return direction, band, delay, tau
 
 
 @dataclass
@@ -88,11 +103,15 @@ class Params:
 
 
 def write_params(path, params, command):
-    lines = [f"# {command}", f"corner {params.corner}"]
+    lines = [f"# {command}"]
+    lines += [f"# {comment}" for comment in params.scalars.get(SETTLE_NOTE, ())]
+    lines.append(f"corner {params.corner}")
     for band in range(16):
         codes, freqs = params.table[band]
         lines += [f"dco {band} {code:g} {freq:.9e}" for code, freq in zip(codes, freqs)]
     lines += [f"{key} {params.scalars[key]:.6g}" for key in SCALARS if key in params.scalars]
+    lines += [f"{SETTLE_KEY} {direction} {band} {delay:.6g} {tau:.6g}"
+              for direction, band, delay, tau in params.scalars.get(SETTLE_KEY, ())]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -124,6 +143,12 @@ def read_params(path):
                 points[band].append((fine, freq))
             elif words[0] in SCALARS and len(words) == 2:
                 scalars[words[0]] = float(words[1])
+            elif words[0] == SETTLE_KEY:
+                entry = settle_entry(words[1:])
+                entries = scalars.setdefault(SETTLE_KEY, ())
+                if any(entry[:2] == given[:2] for given in entries):
+                    raise ValueError
+                scalars[SETTLE_KEY] = entries + (entry,)
             else:
                 raise ValueError
         except ValueError:
@@ -1273,6 +1298,8 @@ def bench_side_by_side(context, sweep):
 def print_fit(context, params):
     fitted = ", ".join(f"{key} {params.scalars[key]:.4g}" for key in SCALARS if key in params.scalars)
     print(f"model fit at {context.corner}: {fitted}")
+    for note in params.scalars.get(SETTLE_NOTE, ()):
+        print(f"model fit at {context.corner}: {note}")
 
 
 def main(argv=None):

@@ -18,6 +18,8 @@ module cel_model_dco
   real     code_used;                    // fine code the ring sees
   real     settle;                       // fractional frequency still owed to the last band change
   realtime settle_time;                  // start of that approach
+  real     settle_tau;                   // its time constant, ps
+  real     settle_delay;
   real     flicker [FLICKER_POLES];
   real     flicker_rate [FLICKER_POLES];
   real     flicker_sigma;
@@ -43,8 +45,8 @@ module cel_model_dco
   // settle_time is where the approach starts, band_delay_ps after the change
   function automatic real settle_at(input realtime when);
     if (when < settle_time) return settle;
-    if (band_tau_ps <= 0.0) return 0.0;
-    return settle * $exp(-(when - settle_time) / band_tau_ps);
+    if (settle_tau <= 0.0) return 0.0;
+    return settle * $exp(-(when - settle_time) / settle_tau);
   endfunction
 
   function automatic real flicker_sum();
@@ -120,8 +122,9 @@ module cel_model_dco
   end
 
   // INPUTS
-  // The bank holds the old frequency for band_delay_ps and then approaches the new one with
-  // band_tau_ps, as a ratio at the fine code of the moment; fine, dith and kp act at once.
+  // The bank holds the old frequency for the delay and then approaches the new one with the time
+  // constant of the band left and the direction, as a ratio at the fine code of the moment; fine,
+  // dith and kp act at once.
   always @(band or fine or dith or kp or pbb) begin
     if (running) begin
       advance();
@@ -130,9 +133,11 @@ module cel_model_dco
         if (band_new != band_now) begin
           frequency_before = table_freq(band_now, code_used) * (1.0 + settle_at($realtime));
           code_used = code_now();
-          settle = band_tau_ps > 0.0 || band_delay_ps > 0.0
+          settle_delay = settle_value(band_new > band_now, band_now, 1'b0);
+          settle_tau = settle_value(band_new > band_now, band_now, 1'b1);
+          settle = settle_tau > 0.0 || settle_delay > 0.0
                  ? frequency_before / table_freq(band_new, code_used) - 1.0 : 0.0;
-          settle_time = $realtime + band_delay_ps;
+          settle_time = $realtime + settle_delay;
           band_now = band_new;
         end
       end
@@ -147,6 +152,8 @@ module cel_model_dco
     code_used = 128.0;
     settle = 0.0;
     settle_time = 0.0;
+    settle_tau = 0.0;
+    settle_delay = 0.0;
     for (int pole = 0; pole < FLICKER_POLES; pole++) begin
       flicker[pole] = 0.0;
       flicker_rate[pole] = TWO_PI * 1e4 * $pow(10.0, 0.5 * pole);

@@ -15,6 +15,14 @@ package cel_model_pkg;
   real kp_low_weight = 0.0;             // fine LSBs a kp unit, pbb low; 0 where the table has the units on
   real band_tau_ps = 0.0;
   real band_delay_ps = 0.0;             // band change to the start of the bank's settling
+
+  // BANK SETTLING TABLE
+  // Entry [direction][band] is the settling of a change that leaves band, direction 1 up and 0
+  // down. Between the bands given, delay and time constant are linear in band; beyond them they
+  // hold the nearest entry. A direction with no entry takes band_delay_ps and band_tau_ps.
+  bit  settle_given [2][BANDS];
+  real settle_delay_ps [2][BANDS];
+  real settle_tau_ps [2][BANDS];
   real pfd_delay_ps = 0.0;              // later input edge to pbb
   real pfd_offset_ps = 0.0;             // fb minus ref skew at which the decision flips
   real pfd_clear_ps = 0.0;              // later input edge to latches clear
@@ -75,6 +83,28 @@ package cel_model_pkg;
     return f0 + (f1 - f0) * (fine - x0) / (x1 - x0);
   endfunction
 
+  // want_tau picks the time constant, else the delay; Icarus takes no output port on a function
+  function automatic real settle_value(input bit up, input int band, input bit want_tau);
+    int below;
+    int above;
+    real low;
+    real high;
+    below = -1;
+    above = -1;
+    for (int b = 0; b < BANDS; b++)
+      if (settle_given[up][b]) begin
+        if (b <= band) below = b;
+        if (b >= band && above < 0) above = b;
+      end
+    if (below < 0 && above < 0) return want_tau ? band_tau_ps : band_delay_ps;
+    if (below < 0) below = above;
+    if (above < 0) above = below;
+    low = want_tau ? settle_tau_ps[up][below] : settle_delay_ps[up][below];
+    high = want_tau ? settle_tau_ps[up][above] : settle_delay_ps[up][above];
+    if (below == above) return low;
+    return low + (high - low) * real'(band - below) / real'(above - below);
+  endfunction
+
   function automatic int gray_to_binary(input logic [3:0] gray);
     return int'({28'd0, gray ^ (gray >> 1) ^ (gray >> 2) ^ (gray >> 3)});
   endfunction
@@ -113,13 +143,20 @@ package cel_model_pkg;
     string word;
     real fine;
     real value;
+    real tau;
+    string direction;
+    bit  up;
     bit  seen_kp;
     bit  seen_mmd;
     bit  seen_pfd;
 
     handle = $fopen(file, "r");
     if (handle == 0) fail($sformatf("cannot open parameter file %s", file));
-    for (band = 0; band < BANDS; band++) points[band] = 0;
+    for (band = 0; band < BANDS; band++) begin
+      points[band] = 0;
+      settle_given[0][band] = 0;
+      settle_given[1][band] = 0;
+    end
     line_number = 0;
     seen_kp = 0;
     seen_mmd = 0;
@@ -143,6 +180,20 @@ package cel_model_pkg;
         point_fine[band][points[band]] = fine;
         point_freq[band][points[band]] = value;
         points[band]++;
+        continue;
+      end
+
+      if (key == "band_settle") begin
+        fields = $sscanf(line, "%s %s %d %f %f", word, direction, band, value, tau);
+        if (fields != 5 || !(direction == "up" || direction == "down"))
+          fail($sformatf("bad band_settle line %0d", line_number));
+        up = direction == "up";
+        if (band < (up ? 0 : 1) || band > (up ? BANDS - 2 : BANDS - 1) || value < 0.0 || tau <= 0.0)
+          fail($sformatf("bad band_settle line %0d", line_number));
+        if (settle_given[up][band]) fail($sformatf("second band_settle %s %0d on line %0d", direction, band, line_number));
+        settle_given[up][band] = 1;
+        settle_delay_ps[up][band] = value;
+        settle_tau_ps[up][band] = tau;
         continue;
       end
 

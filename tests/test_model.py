@@ -39,7 +39,23 @@ def test_write_params_round_trip(tmp_path):
         np.testing.assert_allclose(again.table[band][1], params.table[band][1], rtol=1e-9)
 
 
+def test_bank_settling_table_round_trip(tmp_path):
+    params = model.read_params(CASES / "model_params_settle_table.txt")
+    assert params.scalars["band_settle"] == (("up", 5, 200.0, 100.0), ("down", 6, 50.0, 300.0))
+    assert params.scalars["band_delay_ps"] == 400
+    params.scalars["band_settle_note"] = ("bank settling by band and direction",)
+    model.write_params(tmp_path / "p.txt", params, "made by the round-trip test")
+    text = (tmp_path / "p.txt").read_text()
+    assert text.splitlines()[1] == "# bank settling by band and direction"
+    assert "band_settle down 6 50 300\n" in text
+    again = model.read_params(tmp_path / "p.txt")
+    assert again.scalars["band_settle"] == params.scalars["band_settle"]
+
+
 @pytest.mark.parametrize("name, message", [
+    ("model_params_settle_bad_band.txt", "cannot read 'band_settle down 0 50 300'"),
+    ("model_params_settle_garbled.txt", "cannot read 'band_settle sideways 6 50 300'"),
+    ("model_params_settle_twice.txt", "cannot read 'band_settle up 5 210 100'"),
     ("model_params_garbled.txt", "cannot read 'dco 4 128 fast'"),
     ("model_params_short_band.txt", "band 7 has 1 fine codes"),
     ("model_params_not_monotonic.txt", "band 3 is not increasing"),

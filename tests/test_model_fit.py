@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -100,7 +102,169 @@ def test_settling_fit_known():
 
 
 def test_settling_fit_rejects_short_record():
-    with pytest.raises(ValueError, match="at least 8"):
-        fit.settling_fit(np.arange(5) * 250 * PS, 0.5 * NS)
+    with pytest.raises(ValueError, match="at least 4"):
+        fit.settling_fit(np.arange(3) * 250 * PS, 0.5 * NS)
     with pytest.raises(ValueError, match="before the switch"):
         fit.settling_fit(np.arange(40) * 250 * PS, 0.3 * NS)
+
+
+# BANK SETTLING
+
+def ring_records(first, stop, f0, f1, switch, delay, tau, stages=5):
+    """Rising edges of each stage of a ring settling as settled_edges, stage k a fifth of a
+    period after stage k - 1."""
+    return [fit.settled_edges(first + stage / (5 * f0), stop, f0, f1, switch, delay, tau) for stage in range(stages)]
+
+
+@pytest.mark.parametrize("f0, f1, delay, tau", [
+    (1.80e9, 1.95e9, 200 * PS, 300 * PS),     # up at a low band, few edges in the settling
+    (1.95e9, 1.80e9, 220 * PS, 370 * PS),     # down
+    (5.0e9, 5.4e9, 120 * PS, 90 * PS),
+    (5.4e9, 5.0e9, 110 * PS, 140 * PS),
+])
+def test_settling_fit_ring_stages_known(f0, f1, delay, tau):
+    # the holds of band_deck: a slow down step is still 0.5 % short of its end at the stop
+    records = ring_records(0.1 * NS, 5.0 * NS, f0, f1, 2.2 * NS, delay, tau)
+    fitted = fit.settling_fit(records, 2.2 * NS, settle=1.4 * NS, tail=0.8 * NS)
+    assert fitted[0] == pytest.approx(delay, abs=5 * PS)
+    assert fitted[1] == pytest.approx(tau, abs=5 * PS)
+
+
+def test_settling_fit_rejects_nan_edges():
+    edges = fit.settled_edges(0.3 * NS, 4.5 * NS, 3.9e9, 4.5e9, 1.51 * NS, 200 * PS, 100 * PS)
+    edges[10] = np.nan
+    with pytest.raises(ValueError, match="increasing edges"):
+        fit.settling_fit(edges, 1.51 * NS)
+
+
+def ring_waveforms(path, records, stop, vdd=VDD):
+    """A wrdata file of the five ring nodes, each a square wave with the given rising edges and
+    a half-period high time."""
+    time = np.arange(0, stop, 2 * PS)
+    columns = {"time": time}
+    for stage, rises in enumerate(records):
+        falls = (rises[:-1] + rises[1:]) / 2
+        value = np.zeros_like(time)
+        for rise, fall in zip(rises[:-1], falls):
+            value += np.clip((time - rise) / (10 * PS) + 0.5, 0, 1) - np.clip((time - fall) / (10 * PS) + 0.5, 0, 1)
+        columns[f"v(xdco.ring{stage})"] = value * vdd
+    names = list(columns)
+    lines = [" ".join(names)] + [" ".join(f"{columns[name][row]:.10e}" for name in names) for row in range(time.size)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+class FakeSettlingRun:
+    """spice.run for band_deck: a ring at f(band) that steps up at the first switch and down at
+    the second with the settling given per direction."""
+
+    def __init__(self, up, down, f_low=3.0e9, ratio=1.08, garbled=False):
+        self.up, self.down, self.f_low, self.ratio, self.garbled = up, down, f_low, ratio, garbled
+        self.decks = []
+
+    def __call__(self, deck, folder, name, stop):
+        self.decks.append(deck)
+        up_at, fine_at = fit.SETTLE_LEAD, fit.SETTLE_LEAD + fit.SETTLE_UP_HOLD
+        down_at = fine_at + fit.SETTLE_FINE_HOLD
+        low, high = self.f_low, self.f_low * self.ratio
+        records = []
+        for stage in range(5):
+            first = 0.05 * NS + stage / (5 * low)
+            rises = fit.settled_edges(first, fine_at, low, high, up_at, *self.up)
+            # the second half starts from the last edge of the first at the settled frequency
+            rises = np.concatenate([rises, fit.settled_edges(rises[-1], stop, high, low, down_at, *self.down)])
+            records.append(rises)
+        path = Path(folder) / f"{name}.txt"
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        ring_waveforms(path, records, stop)
+        if self.garbled:
+            path.write_text(path.read_text().replace("e-", "x-", 1))
+        return ""
+
+
+class Context:
+    corner = "tt"
+    vdd = VDD
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def includes(self):
+        return "* corner\n"
+
+
+def test_band_steps_known_up_and_down(tmp_path, monkeypatch):
+    fake = FakeSettlingRun(up=(180 * PS, 140 * PS), down=(60 * PS, 300 * PS))
+    monkeypatch.setattr(fit.spice, "run", fake)
+    steps = fit.band_steps(Context(tmp_path), 8)
+    up, down = steps["up"], steps["down"]
+    assert (up.band, up.direction, down.band, down.direction) == (8, "up", 9, "down")
+    assert up.delay_ps == pytest.approx(180, abs=5) and up.tau_ps == pytest.approx(140, abs=5)
+    assert down.delay_ps == pytest.approx(60, abs=5) and down.tau_ps == pytest.approx(300, abs=5)
+    assert up.step == pytest.approx(0.08, rel=1e-3) and down.step == pytest.approx(1 / 1.08 - 1, rel=1e-3)
+    assert up.scatter_ps < 10 and down.scatter_ps < 10
+    # the deck steps band 8 to 9 at the roll-up landing code and back at the roll-down code
+    deck = fake.decks[0]
+    assert "Xb_band0 0 VDD band0_l band0 BUFx2_ASAP7_75t_L" in deck
+    assert "Rband0 band0_source band0_l {1k*res_scale}" in deck
+
+
+def test_band_steps_garbled_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit.spice, "run", FakeSettlingRun(up=(180 * PS, 140 * PS), down=(60 * PS, 300 * PS),
+                                                           garbled=True))
+    with pytest.raises(ValueError, match="not a number"):
+        fit.band_steps(Context(tmp_path), 8)
+
+
+def test_band_deck_levels():
+    deck, (up_at, down_at), fine_at, stop = fit.band_deck(Context(Path(".")), 8, "band8.txt")
+    assert up_at < fine_at < down_at < stop
+    # Gray 8 is 1100 and 9 is 1101: only line 0 moves, up and back down
+    assert f"Vband0 band0_source 0 pwl(0.0000e+00 {{0*vdd}} {up_at - 10e-12:.4e} {{0*vdd}}" in deck
+    assert "Vband3 band3_source 0 pwl(0.0000e+00 {1*vdd}" in deck and "{0*vdd}" not in deck.split("Vband3")[1].split("\n")[0]
+    # fine 79 for the roll up, 15 for the roll down: only bit 6 moves
+    moving = [bit for bit in range(8) if "{0*vdd}" in deck.split(f"Vfine{bit} ")[1].split("\n")[0]
+              and "{1*vdd}" in deck.split(f"Vfine{bit} ")[1].split("\n")[0]]
+    assert moving == [6]
+
+
+def settling(band, direction, delay, tau, scatter=2.0):
+    return fit.Settling(band, direction, delay, tau, scatter, 0.08 if direction == "up" else -0.074)
+
+
+def test_bank_settling_table_in_both_orders():
+    fits = [settling(1, "up", 200, 307.5), settling(2, "down", 217.5, 367.5), settling(8, "up", 182.5, 142.5),
+            settling(9, "down", 145, 237.5), settling(14, "up", 127.5, 90), settling(15, "down", 117.5, 142.5)]
+    for order in (fits, fits[::-1]):
+        scalars = fit.bank_settling(order)
+        table = scalars["band_settle"]
+        assert ("down", 2, 217.5, 367.5) in table and ("up", 14, 127.5, 90) in table and len(table) == 6
+        assert (scalars["band_delay_ps"], scalars["band_tau_ps"]) == (217.5, 367.5)
+        assert "by band and direction" in scalars["band_settle_note"][0]
+
+
+def test_bank_settling_worst_within_scatter_in_both_orders():
+    fits = [settling(1, "up", 200, 100, scatter=8), settling(2, "down", 150, 155), settling(8, "up", 100, 200)]
+    for order in (fits, fits[::-1]):
+        scalars = fit.bank_settling(order)
+        assert "band_settle" not in scalars
+        assert (scalars["band_delay_ps"], scalars["band_tau_ps"]) == (150, 155)
+        assert "slowest fit (down from band 2)" in scalars["band_settle_note"][0]
+
+
+def test_bank_settling_needs_fits():
+    with pytest.raises(ValueError, match="no bank settling"):
+        fit.bank_settling([])
+
+
+def test_measure_band_tau_checks_the_step_against_the_sweep(tmp_path, monkeypatch):
+    fake = FakeSettlingRun(up=(180 * PS, 140 * PS), down=(60 * PS, 300 * PS), ratio=1.08)
+    monkeypatch.setattr(fit.spice, "run", fake)
+    fines = np.array([0, 15, 79, 176, 240, 255], float)
+    sweep = {band: (fines, 3.0e9 * 1.08 ** (band - 8) * (1 + fines / 1e4)) for band in range(16)}
+    scalars = fit.measure_band_tau(Context(tmp_path), sweep)
+    assert len(scalars["band_settle"]) == 6 or "band_settle" not in scalars
+    # a run whose step is two bands fails
+    monkeypatch.setattr(fit.spice, "run", FakeSettlingRun(up=(180 * PS, 140 * PS), down=(60 * PS, 300 * PS),
+                                                           ratio=1.08 ** 2))
+    with pytest.raises(RuntimeError, match="against"):
+        fit.measure_band_tau(Context(tmp_path), sweep)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from celbench import model, spice
+from celbench import fit, model, spice
 
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "model_params_good.txt"
@@ -141,6 +141,59 @@ def test_bank_settling_delay_and_time_constant(verilator_runner, tmp_path):
     assert delay + tau == pytest.approx(300 * PS, abs=10 * PS)
     assert delay == pytest.approx(200 * PS, abs=30 * PS)
     assert tau == pytest.approx(100 * PS, abs=30 * PS)
+
+
+def band_change_fits(runner, params_file, name):
+    """Open loop at band 5, fine 100, then band 6 and back to 5 through CODE; the delay and
+    time constant fitted to clk_out around each change."""
+    runner.params_file = params_file
+    try:
+        script = open_loop_script(5, 100, 12)[:-1] + [model.write(1000, model.CODE, 6 | (100 << 8)),
+                                                      model.write(2000, model.CODE, 5 | (100 << 8)), "3000 end"]
+        trace = runner.run(name, script)
+    finally:
+        runner.params_file = GOOD
+    change = np.flatnonzero(np.diff(trace.state["band"]) != 0)
+    fits = []
+    for index in change[-2:]:
+        switch = trace.fb[index]
+        out = trace.out[(trace.out > switch - 8e-9) & (trace.out < switch + 8e-9)]
+        fits.append(fit.settling_fit(out - (switch - 8e-9), 8e-9, settle=0.2e-9, tail=4e-9))
+    assert list(trace.state["band"][change[-2:] + 1]) == [6, 5]
+    return fits
+
+
+def test_bank_settling_down_takes_the_down_figures(verilator_runner):
+    # up from 5 delay 200, tau 100; down from 6 delay 50, tau 300; 400 and 400 otherwise
+    (up_delay, up_tau), (down_delay, down_tau) = band_change_fits(
+        verilator_runner, CASES / "model_params_settle_table.txt", "settle_table")
+    assert up_delay + up_tau == pytest.approx(300 * PS, abs=10 * PS)
+    assert up_delay == pytest.approx(200 * PS, abs=30 * PS)
+    assert down_delay + down_tau == pytest.approx(350 * PS, abs=10 * PS)
+    assert down_tau == pytest.approx(300 * PS, abs=30 * PS)
+
+
+def test_bank_settling_between_bands_and_without_a_direction(verilator_runner, tmp_path):
+    # up entries at bands 1 and 9 give band 5 their mean; with no down entry the scalars serve
+    params = tmp_path / "between.txt"
+    params.write_text(GOOD.read_text() + "band_delay_ps 60\nband_tau_ps 40\n"
+                      "band_settle up 1 300 300\nband_settle up 9 100 100\n")
+    (up_delay, up_tau), (down_delay, down_tau) = band_change_fits(verilator_runner, params, "settle_between")
+    assert up_delay + up_tau == pytest.approx(400 * PS, abs=10 * PS)
+    assert up_tau == pytest.approx(200 * PS, abs=30 * PS)
+    assert down_delay + down_tau == pytest.approx(100 * PS, abs=10 * PS)
+
+
+@pytest.mark.parametrize("name", ["model_params_settle_garbled.txt", "model_params_settle_bad_band.txt",
+                                  "model_params_settle_twice.txt"])
+def test_garbled_settling_table_stops_the_run(verilator_runner, name):
+    runner = verilator_runner
+    runner.params_file = CASES / name
+    try:
+        with pytest.raises(spice.SimulationError, match="exited"):
+            runner.run(f"garbled_{name[:-4]}", open_loop_script(5, 100, 12))
+    finally:
+        runner.params_file = GOOD
 
 
 def test_roll_peaks_known_answer():
