@@ -228,10 +228,154 @@ def test_hold_error_known_both_signs():
         assert hold == pytest.approx(abs(deviation) * 100, rel=0.02)
 
 
+def drifting_clock(deviation, stop, period=500 * PS):
+    """Edges of a clock whose fractional frequency deviation is deviation(t)."""
+    edges, t = [], 0.0
+    while t < stop:
+        edges.append(t)
+        t += period / (1 + deviation(t))
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("start, end", [(0.0, 0.0005), (0.0005, 0.0), (0.0, -0.0004), (-0.0004, 0.0)])
+def test_hold_error_of_a_drift_both_ways(start, end):
+    # a linear drift over the 400 ns hold: the largest window is the one at the far end
+    hold = (1000 * NS, 1400 * NS)
+
+    def deviation(t):
+        if not hold[0] <= t < hold[1]:
+            return 0.0
+        return start + (end - start) * (t - hold[0]) / (hold[1] - hold[0])
+
+    edges = drifting_clock(deviation, 2000 * NS)
+    error = model.hold_error_pct(edges, (500 * NS, 1000 * NS), hold)
+    largest = max(abs(start), abs(end)) * (1 - T_REF / 2 / (hold[1] - hold[0]))
+    assert error == pytest.approx(largest * 100, rel=0.02)
+
+
+@pytest.mark.parametrize("excursion_at", [1020 * NS, 1360 * NS])
+def test_hold_error_of_one_excursion_early_or_late(excursion_at):
+    # 0.02 % held, with 20 ns at 0.06 % near the start or near the end of the hold
+    def deviation(t):
+        if excursion_at <= t < excursion_at + 20 * NS:
+            return 0.0006
+        return 0.0002 if 1000 * NS <= t < 1400 * NS else 0.0
+
+    edges = drifting_clock(deviation, 2000 * NS)
+    error = model.hold_error_pct(edges, (500 * NS, 1000 * NS), (1000 * NS, 1400 * NS))
+    assert error == pytest.approx(0.06, rel=0.02)
+
+
 def test_hold_error_rejects_short_span():
     edges = held_clock(0.0, 0, 0, 100 * NS)
     with pytest.raises(ValueError):
         model.hold_error_pct(edges, (10 * NS, 50 * NS), (50 * NS, 52 * NS))
+
+
+# COLD LOCK
+
+class FakeStarts:
+    """Lock times of the cold starts, by start: slow names the one start that is slow, and
+    missing one that never locks."""
+
+    def __init__(self, slow=None, slow_us=2.95, usual_us=2.10, missing=None):
+        self.slow, self.slow_us, self.usual_us, self.missing = slow, slow_us, usual_us, missing
+        self.starts = []
+
+    def time_us(self, start):
+        self.starts.append(start)
+        return self.slow_us if start == self.slow else self.usual_us
+
+    def cold_lock(self, runner, name="case_cold_lock", scale=1.0, run_us=6.0, n=16, at_ns=25.0):
+        time_us = self.time_us(name)
+        if name == self.missing:
+            return model.Case(name, False, "no figure: no lock within the run")
+        return model.Case(name, True, "ok", {"cold_lock_us": time_us})
+
+    def install(self, monkeypatch):
+        # a driver start's trace is its name, which the lock time reads back
+        monkeypatch.setattr(model, "case_cold_lock", self.cold_lock)
+        monkeypatch.setattr(model, "driver_start", lambda runner, name, n, delay_cycles, run_us: DriverTrace(name))
+        monkeypatch.setattr(model, "lock_time", lambda ref, fb, lock, start: self.time_us(fb) * 1e-6)
+        monkeypatch.setattr(model, "period_shares", lambda out, start, n: (99.9, 99.9))
+        monkeypatch.setattr(model, "wait_lock_result", lambda reads, target, after: ("ok", after))
+
+
+class DriverTrace:
+    def __init__(self, name):
+        self.ref, self.fb, self.state, self.out, self.reads = None, name, {"lock": None}, None, []
+        self.error_count = 0
+
+
+def every_start():
+    """Every start that the cold_lock row takes, by its run's name."""
+    spread = [f"case_cold_lock_spread_{n}_{scale:g}_{at_ns:g}" for n in model.COLD_SPREAD["n"]
+              for scale in model.COLD_SPREAD["scale"] for at_ns in model.COLD_SPREAD["at_ns"]]
+    driver = [f"case_driver_order_{n}_{delay}" for n in model.DRIVER_TARGETS for delay in model.DRIVER_DELAYS]
+    return ["case_cold_lock", "case_cold_lock_dco_high"] + spread + driver
+
+
+def cold_lock_row(monkeypatch, fake):
+    """The cases of the cold_lock row and the row, with the fake's lock times."""
+    fake.install(monkeypatch)
+
+    class Runner:
+        params = model.Params("tt", {}, {})
+
+    runner = Runner()
+    cases = [model.Case("case_ramp", True, "ok", {"ramp_min_period_pct": 98.5}),
+             model.case_cold_lock(runner, "case_cold_lock"),
+             model.case_cold_lock(runner, "case_cold_lock_dco_high", scale=1.1),
+             model.case_cold_lock_spread(runner),
+             model.Case("case_refloss", True, "ok", {}),
+             model.case_driver_order(runner)]
+    return cases, model.case_rows(runner, cases)
+
+
+def test_cold_lock_takes_every_start():
+    assert len(every_start()) == len(set(every_start())) == 38
+
+
+@pytest.mark.parametrize("position", [0, 1, 2, 13, 25, 26, 37])
+def test_cold_lock_reports_one_slow_start_among_many(monkeypatch, position):
+    slow = every_start()[position]
+    fake = FakeStarts(slow=slow)
+    cases, rows = cold_lock_row(monkeypatch, fake)
+    assert sorted(fake.starts) == sorted(every_start())
+    assert rows["cold_lock_us"] == pytest.approx(2.95, abs=1e-9)
+    # the case that holds the slow start reports it, and the others the usual time
+    holding = next(name for name in ("case_cold_lock_spread", "case_driver_order", "case_cold_lock_dco_high",
+                                     "case_cold_lock") if slow.startswith(name))
+    for case in cases:
+        if "cold_lock_us" in case.figures:
+            expected = 2.95 if case.name == holding else 2.10
+            assert case.figures["cold_lock_us"] == pytest.approx(expected, abs=1e-9), case.name
+    if holding == "case_cold_lock_spread":
+        n, scale, at_ns = slow.split("_")[-3:]
+        assert f"slowest N {n}, DCO x{scale}, start {at_ns} ns" in cases[3].note
+    if holding == "case_driver_order":
+        n, delay = slow.split("_")[-2:]
+        assert f"slowest N {n} with the target {delay} cycles after cel_init" in cases[5].note
+
+
+def test_cold_lock_row_picks_the_worst_case_in_both_orders():
+    names = ("case_cold_lock", "case_cold_lock_dco_high", "case_cold_lock_spread", "case_driver_order")
+
+    class Runner:
+        params = model.Params("tt", {}, {})
+
+    for times in ((2.1, 2.9, 2.3, 2.5), (2.5, 2.3, 2.9, 2.1)):
+        cases = [model.Case("case_ramp", True, "ok", {}), model.Case("case_refloss", True, "ok", {})]
+        cases += [model.Case(name, True, "ok", {"cold_lock_us": time}) for name, time in zip(names, times)]
+        assert model.case_rows(Runner(), cases)["cold_lock_us"] == 2.9
+        assert model.case_rows(Runner(), cases[::-1])["cold_lock_us"] == 2.9
+
+
+def test_cold_lock_start_without_a_figure_leaves_no_row(monkeypatch):
+    fake = FakeStarts(slow="case_cold_lock_spread_8_1.1_45", missing="case_cold_lock_spread_12_1_65")
+    cases, rows = cold_lock_row(monkeypatch, fake)
+    assert "cold_lock_us" not in cases[3].figures
+    assert rows["cold_lock_us"] is None
 
 
 # BANDWIDTH

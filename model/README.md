@@ -7,7 +7,7 @@ The model in this folder times every edge of the loop in real numbers and runs t
 | module | behaviour |
 |---|---|
 | cel_model_ref | 250 MHz edges at the IP's input (`ref_in`) and, `ref_buffer_ps` later, at cel_pfd. A cycle whose edge falls while `ref_enable` is low has no edge. |
-| cel_model_dco | The ring's phase advances at the table's frequency for the band and the code fine + dith + kp * kp_weight (kp only while pbb is high), interpolated linearly in fine, and ck toggles at every half cycle. The phase is brought up to date at every input change and at least four times a half period. A band change holds the old band's frequency for `band_delay_ps` and then approaches the new one with the time constant `band_tau_ps`. White and flicker FM are added per half period from a seeded generator. |
+| cel_model_dco | The ring's phase advances at the table's frequency for the band and the code fine + dith + kp * kp_weight (kp only while pbb is high), interpolated linearly in fine, and ck toggles at every half cycle. The phase is brought up to date at every input change and at least four times a half period. A band change holds the old band's frequency for a delay and then approaches the new one with a time constant, both taken from the `band_settle` entries of its direction at the band it leaves (linear in band between entries, the nearest entry beyond them), or from `band_delay_ps` and `band_tau_ps` when its direction has no entry. White and flicker FM are added per half period from a seeded generator. |
 | cel_model_mmd | Counts DCO rising edges. N is taken one ck period before a cycle ends, fb rises `mmd_delay_ps` after the ck edge that starts a cycle and stays high for two ck periods. |
 | cel_model_pfd | Edge latches on ref and fb. The later edge decides: pbb goes high `pfd_delay_ps` later when fb came more than `pfd_offset_ps` after ref, and the latches clear `pfd_clear_ps` after the later edge. A second edge of one input while its latch is set toggles its slip output. rstb low clears everything. |
 | cel_model_outdiv | Divide by two on ck rising edges, gated by gate_en through two flops on the falling edge of the divided clock, reset at power-on only. |
@@ -31,6 +31,7 @@ The assertions are armed in every run of `cel_model`, the script testbench and t
 | kp_weight | fine LSBs of one kp unit while pbb is high |
 | band_delay_ps | band change at the logic's output to the start of the bank's settling |
 | band_tau_ps | time constant of the bank's settling (0 with no delay: at once) |
+| band_settle DIR BAND DELAY TAU | delay and time constant in ps of a change that leaves BAND, DIR up (BAND 0 to 14) or down (1 to 15); at most one line a direction and band |
 | pfd_delay_ps | later input edge at cel_pfd to pbb |
 | pfd_offset_ps | fb-minus-ref skew at cel_pfd's inputs at which the decision flips |
 | pfd_clear_ps | later input edge to the latches' clear |
@@ -43,7 +44,7 @@ The assertions are armed in every run of `cel_model`, the script testbench and t
 
 kp_weight, pfd_delay_ps and mmd_delay_ps must be given; the other scalars default to 0, which turns the noise and the bank settling off. An unknown key, a malformed line or a band that is not monotonic in fine stops the run. Flicker FM is a sum of eleven first-order processes, two a decade from 10 kHz to 1 GHz, which gives S_y(f) = 2 b / (f0^2 f) over that range.
 
-`model/params_tt.txt` is the default set at tt, written by `python3 -m celbench.fit`, for runs that make no fit of their own.
+`model/params_tt.txt` is the default set at tt, written by the blocks bench at tt (its first line gives the command), for runs that make no fit of their own.
 
 ## Plusargs
 
