@@ -56,6 +56,21 @@ The band settling run switches band 0 to 1 and back (line 0, the largest element
 
 A PWL source placed straight on the kit buffer's input collapsed the time step at its edge (at tt, and at ff even through 1 kohm), so the bench drives each buffer through 1 kohm with 2 fF at its input, which stand for the logic's output.
 
+The model's bank settling is fitted from three more runs of cel_bias and cel_dco, one for each of the band pairs 1 and 2, 8 and 9, 14 and 15. Each run steps up from the lower band at fine 79, where a roll up lands at SHIFT 161, then moves fine to 15 and steps back down, which is the code a roll down leaves from. The band and fine lines are driven as in cel_analog (1 kohm and 2 fF, the kit buffer, the wire). The rising edges of the five ring stages are fitted together to a delay, counted from the middle of the source edge, and a first-order approach to the new frequency. The fit then takes the end frequency back out of the last 0.8 ns, where a slow tail still sits, and fits again.
+
+The sum of delay and time constant sets the phase that a change leaves. Fitted stage by stage, it moves by at most 7.5 ps at tt, while in a trial run the split between the two moved by about 100 ps on the step up from band 8, whose approach is closer to a ramp than to an exponential. Every run must show the sweep's band step within 15 %, which catches a deck that switched the wrong lines.
+
+| change | delay, tt | time constant, tt | sum, tt |
+|---|---|---|---|
+| up from band 1 | 187.5 ps | 337.5 ps | 525 ps |
+| down from band 2 | 207.5 ps | 390.0 ps | 597.5 ps |
+| up from band 8 | 182.5 ps | 142.5 ps | 325 ps |
+| down from band 9 | 145.0 ps | 237.5 ps | 382.5 ps |
+| up from band 14 | 127.5 ps | 90.0 ps | 217.5 ps |
+| down from band 15 | 117.5 ps | 142.5 ps | 260 ps |
+
+The figures are from the blocks bench on the schematic (`signoff sim signoff/celtileclock.toml blocks --corner tt` on cd0e55a). The sums span 380 ps against the 7.5 ps scatter, so the model carries the six fits as a table by band and direction (`band_settle` in the parameter file) and interpolates in band between them. Steps down leave 15 to 20 % more phase than steps up at the same pair, and the low bands, with the largest elements, about twice as much as the high ones. The single fit used before (one step up near 4 GHz at fine 128, source straight on the buffer) gave 125 ps and 125 ps, which understates the low bands by a factor of two. The three runs took 182 s on one core at tt, against an estimated 50 s for the single run they replace (4.5 ns at a 2 ps step, against 8.4 ns at 4 ps for each of the three).
+
 ## Measurement
 
 A sweep run holds each fine code for one window of one transient, and the frequency comes from two ring periods after one period and 100 ps of settling. Trap's period error grows as the square of the time step: at 80 steps a period it is about 0.1 % of f (frequencies read low), against 0.3 % at 50 steps. Steps of 50 were therefore not used even though they are faster. The error is nearly the same at the two codes of a roll, and we estimate the bias it leaves in a roll step at under 0.02 %. Fine codes switch with 50 ps edges, because 20 ps edges with six bits changing at once collapsed the time step at the bias's pd_n node at ff.
