@@ -10,13 +10,13 @@ import numpy as np
 from . import blocks, dco, measure, model, spice
 
 SETTLE_BANDS = (1, 8, 14)    # lower band of each step
-SETTLE_LEAD = 2.2e-9         # the ring and bias settle from pd within about 1.5 ns
-SETTLE_UP_HOLD = 2.2e-9
-SETTLE_FINE_HOLD = 1.2e-9
-SETTLE_DOWN_HOLD = 2.8e-9    # the bank turns on with a longer tail than it turns off
+SETTLE_START = 1.4e-9        # the ring and bias settle from pd within about this
+SETTLE_UP = 1.4e-9           # a step up settles within about this
+SETTLE_FINE = 0.4e-9
+SETTLE_DOWN = 2.0e-9         # the bank turns on with a longer tail than it turns off
 SETTLE_EDGE = 20e-12
-SETTLE_BEFORE = 0.8e-9       # settled span fitted before a switch
-SETTLE_TAIL = 0.8e-9         # settled span fitted at the end of a hold
+SETTLE_SPAN = 0.8e-9         # settled span fitted before a switch and at the end of a hold,
+SETTLE_SPAN_PERIODS = 2      # and at least this many periods of the lower band
 SETTLE_STEP_MATCH = 0.15     # share by which a run's band step may differ from the sweep's
 # A constant delay to clk_out moves no period, so the output divider's delay is not measured.
 OUTDIV_DELAY_PS_DEFAULT = 0.0
@@ -59,18 +59,30 @@ def dco_points(sweep):
 
 # BANK SETTLING
 
-def band_deck(context, band, data_file):
+@dataclass
+class SettleTiming:
+    span: float          # fitted before each switch and at the end of each hold
+    up_at: float         # middle of the source edges
+    fine_at: float
+    down_at: float
+    stop: float
+
+
+def settle_timing(freq):
+    """Times of band_deck for a lower band that runs near freq."""
+    span = max(SETTLE_SPAN, SETTLE_SPAN_PERIODS / freq)
+    up_at = SETTLE_START + span
+    fine_at = up_at + SETTLE_UP + span
+    down_at = fine_at + SETTLE_FINE + span
+    return SettleTiming(span, up_at, fine_at, down_at, down_at + SETTLE_DOWN + span)
+
+
+def band_deck(context, band, data_file, timing):
     """cel_bias and cel_dco stepped from band to band + 1 at the fine code a roll up lands on,
     then back down at the fine code a roll down leaves from, with the band and fine lines
-    driven through the kit buffers and the logic's output stand-in as in cel_analog.
-
-    Returns the deck, the times of the up and the down switch (middle of the source edge),
-    the time fine changes in between, and the stop time.
-    """
-    up_at = SETTLE_LEAD
-    fine_at = up_at + SETTLE_UP_HOLD
-    down_at = fine_at + SETTLE_FINE_HOLD
-    stop = down_at + SETTLE_DOWN_HOLD
+    driven through the kit buffers and the logic's output stand-in as in cel_analog, at the
+    times of timing."""
+    up_at, fine_at, down_at, stop = timing.up_at, timing.fine_at, timing.down_at, timing.stop
     edge = SETTLE_EDGE
     points = {}
     for bit in range(4):
@@ -103,7 +115,7 @@ def band_deck(context, band, data_file):
             # a 4 ps step gives the fits of a 2 ps one within 3 ps in 60 % of the time
             + spice.control_block(f"tran 5p {stop:.4e} 0 4p", ring, data_file)
             + ".end\n")
-    return deck, (up_at, down_at), fine_at, stop
+    return deck
 
 
 def settled_edges(first, stop, f0, f1, switch, delay, tau):
@@ -135,26 +147,28 @@ class Settling:
         return self.delay_ps + self.tau_ps
 
 
-def band_steps(context, band):
+def band_steps(context, band, freq):
     """The bank's settling up from band and back down from band + 1, from one run, each fitted
     to the five ring stages together; the scatter is the spread of delay plus tau over the
     stages fitted alone. The split between delay and time constant is looser than their sum,
     which sets the phase that a change leaves."""
     folder = context.folder / "fit_band"
     name = f"band{band}"
-    deck, (up_at, down_at), fine_at, stop = band_deck(context, band, f"{name}.txt")
-    spice.run(deck, folder, name, stop)
+    timing = settle_timing(freq)
+    spice.run(band_deck(context, band, f"{name}.txt", timing), folder, name, timing.stop)
     nodes = [f"v(xdco.ring{stage})" for stage in range(5)]
     data = measure.read_wrdata(folder / f"{name}.txt", nodes)
     stages = [measure.crossings(data["time"], data[node], context.vdd / 2, "rise") for node in nodes]
-    spans = {"up": (up_at, up_at - SETTLE_BEFORE, fine_at), "down": (down_at, down_at - SETTLE_BEFORE, stop)}
+    span = timing.span
+    spans = {"up": (timing.up_at, timing.up_at - span, timing.fine_at),
+             "down": (timing.down_at, timing.down_at - span, timing.stop)}
     result = {}
     for direction, (switch, begin, end) in spans.items():
         records = [stage[(stage > begin) & (stage < end)] for stage in stages]
         before = pooled_frequency([record[record <= switch] for record in records])
-        after = pooled_frequency([record[record > end - SETTLE_TAIL] for record in records])
-        delay, tau = settling_fit(records, switch, settle=begin, tail=SETTLE_TAIL)
-        alone = np.array([settling_fit(record, switch, settle=begin, tail=SETTLE_TAIL, frequencies=(before, after))
+        after = pooled_frequency([record[record > end - span] for record in records])
+        delay, tau = settling_fit(records, switch, settle=begin, tail=span)
+        alone = np.array([settling_fit(record, switch, settle=begin, tail=span, frequencies=(before, after))
                           for record in records])
         result[direction] = Settling(band if direction == "up" else band + 1, direction, delay * 1e12, tau * 1e12,
                                      np.ptp(alone.sum(axis=1)) * 1e12, after / before - 1)
@@ -262,8 +276,8 @@ def measure_band_tau(context, table):
     """
     fits = []
     for band in SETTLE_BANDS:
-        steps = band_steps(context, band)
         high, low = blocks.ROLL_HIGH - blocks.SHIFT, blocks.ROLL_LOW
+        steps = band_steps(context, band, np.interp(high, *table[band]))
         expected = {"up": np.interp(high, *table[band + 1]) / np.interp(high, *table[band]) - 1,
                     "down": np.interp(low, *table[band]) / np.interp(low, *table[band + 1]) - 1}
         for direction, fit in steps.items():

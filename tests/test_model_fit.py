@@ -143,9 +143,9 @@ def ring_waveforms(path, records, stop, vdd=VDD):
     time = np.arange(0, stop, 2 * PS)
     columns = {"time": time}
     for stage, rises in enumerate(records):
-        falls = (rises[:-1] + rises[1:]) / 2
+        falls = np.append((rises[:-1] + rises[1:]) / 2, rises[-1] + (rises[-1] - rises[-2]) / 2)
         value = np.zeros_like(time)
-        for rise, fall in zip(rises[:-1], falls):
+        for rise, fall in zip(rises, falls):
             value += np.clip((time - rise) / (10 * PS) + 0.5, 0, 1) - np.clip((time - fall) / (10 * PS) + 0.5, 0, 1)
         columns[f"v(xdco.ring{stage})"] = value * vdd
     names = list(columns)
@@ -163,9 +163,11 @@ class FakeSettlingRun:
 
     def __call__(self, deck, folder, name, stop):
         self.decks.append(deck)
-        up_at, fine_at = fit.SETTLE_LEAD, fit.SETTLE_LEAD + fit.SETTLE_UP_HOLD
-        down_at = fine_at + fit.SETTLE_FINE_HOLD
-        low, high = self.f_low, self.f_low * self.ratio
+        # f_low may give the lower band's frequency by band, as the sweep does
+        f_low = self.f_low(int(name[4:])) if callable(self.f_low) else self.f_low
+        timing = fit.settle_timing(f_low)
+        up_at, fine_at, down_at = timing.up_at, timing.fine_at, timing.down_at
+        low, high = f_low, f_low * self.ratio
         records = []
         for stage in range(5):
             first = 0.05 * NS + stage / (5 * low)
@@ -195,7 +197,7 @@ class Context:
 def test_band_steps_known_up_and_down(tmp_path, monkeypatch):
     fake = FakeSettlingRun(up=(180 * PS, 140 * PS), down=(60 * PS, 300 * PS))
     monkeypatch.setattr(fit.spice, "run", fake)
-    steps = fit.band_steps(Context(tmp_path), 8)
+    steps = fit.band_steps(Context(tmp_path), 8, 3.0e9)
     up, down = steps["up"], steps["down"]
     assert (up.band, up.direction, down.band, down.direction) == (8, "up", 9, "down")
     assert up.delay_ps == pytest.approx(180, abs=5) and up.tau_ps == pytest.approx(140, abs=5)
@@ -212,11 +214,21 @@ def test_band_steps_garbled_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(fit.spice, "run", FakeSettlingRun(up=(180 * PS, 140 * PS), down=(60 * PS, 300 * PS),
                                                            garbled=True))
     with pytest.raises(ValueError, match="not a number"):
-        fit.band_steps(Context(tmp_path), 8)
+        fit.band_steps(Context(tmp_path), 8, 3.0e9)
+
+
+def test_settle_timing_spans_two_periods_of_a_slow_band():
+    fast, slow = fit.settle_timing(3.0e9), fit.settle_timing(1.4e9)
+    assert fast.span == pytest.approx(0.8 * NS)
+    assert slow.span == pytest.approx(2 / 1.4e9)
+    assert slow.down_at - slow.fine_at == pytest.approx(fit.SETTLE_FINE + 2 / 1.4e9)
+    assert slow.stop - slow.down_at > fast.stop - fast.down_at
 
 
 def test_band_deck_levels():
-    deck, (up_at, down_at), fine_at, stop = fit.band_deck(Context(Path(".")), 8, "band8.txt")
+    timing = fit.settle_timing(3.0e9)
+    up_at, fine_at, down_at, stop = timing.up_at, timing.fine_at, timing.down_at, timing.stop
+    deck = fit.band_deck(Context(Path(".")), 8, "band8.txt", timing)
     assert up_at < fine_at < down_at < stop
     # Gray 8 is 1100 and 9 is 1101: only line 0 moves, up and back down
     assert f"Vband0 band0_source 0 pwl(0.0000e+00 {{0*vdd}} {up_at - 10e-12:.4e} {{0*vdd}}" in deck
@@ -257,14 +269,19 @@ def test_bank_settling_needs_fits():
 
 
 def test_measure_band_tau_checks_the_step_against_the_sweep(tmp_path, monkeypatch):
-    fake = FakeSettlingRun(up=(180 * PS, 140 * PS), down=(60 * PS, 300 * PS), ratio=1.08)
-    monkeypatch.setattr(fit.spice, "run", fake)
     fines = np.array([0, 15, 79, 176, 240, 255], float)
     sweep = {band: (fines, 3.0e9 * 1.08 ** (band - 8) * (1 + fines / 1e4)) for band in range(16)}
+
+    def f_low(band):
+        return float(np.interp(79, *sweep[band]))
+
+    fake = FakeSettlingRun(up=(180 * PS, 140 * PS), down=(60 * PS, 300 * PS), f_low=f_low, ratio=1.08)
+    monkeypatch.setattr(fit.spice, "run", fake)
     scalars = fit.measure_band_tau(Context(tmp_path), sweep)
-    assert len(scalars["band_settle"]) == 6 or "band_settle" not in scalars
+    assert len(fake.decks) == 3
+    assert scalars["band_delay_ps"] == pytest.approx(60, abs=5) and scalars["band_tau_ps"] == pytest.approx(300, abs=5)
     # a run whose step is two bands fails
     monkeypatch.setattr(fit.spice, "run", FakeSettlingRun(up=(180 * PS, 140 * PS), down=(60 * PS, 300 * PS),
-                                                           ratio=1.08 ** 2))
+                                                           f_low=f_low, ratio=1.08 ** 2))
     with pytest.raises(RuntimeError, match="against"):
         fit.measure_band_tau(Context(tmp_path), sweep)
