@@ -56,7 +56,7 @@ The band settling run switches band 0 to 1 and back (line 0, the largest element
 
 A PWL source placed straight on the kit buffer's input collapsed the time step at its edge (at tt, and at ff even through 1 kohm), so the bench drives each buffer through 1 kohm with 2 fF at its input, which stand for the logic's output.
 
-The model's bank settling is fitted from three more runs of cel_bias and cel_dco, one for each of the band pairs 1 and 2, 8 and 9, 14 and 15. Each run steps up from the lower band at fine 79, where a roll up lands at SHIFT 161, then moves fine to 15 and steps back down, which is the code a roll down leaves from. The band and fine lines are driven as in cel_analog (1 kohm and 2 fF, the kit buffer, the wire). The rising edges of the five ring stages are fitted together to a delay, counted from the middle of the source edge, and a first-order approach to the new frequency. The fit then takes the end frequency back out of the last 0.8 ns, where a slow tail still sits, and fits again.
+The model's bank settling is fitted from three more runs of cel_bias and cel_dco, one for each of the band pairs 1 and 2, 8 and 9, 14 and 15. Each run steps up from the lower band at fine 79, where a roll up lands at SHIFT 161, then moves fine to 15 and steps back down, which is the code a roll down leaves from. The band and fine lines are driven as in cel_analog (1 kohm and 2 fF, the kit buffer, the wire). The rising edges of the five ring stages are fitted together to a delay, counted from the middle of the source edge, and a first-order approach to the new frequency. The frequencies before and after come from spans of at least 0.8 ns and two periods of the lower band, before each switch and at the end of each hold. The fit then takes the end frequency back out of the end span, where a slow tail still sits, and fits again.
 
 The sum of delay and time constant sets the phase that a change leaves. Fitted stage by stage, it moves by at most 7.5 ps at tt, while in a trial run the split between the two moved by about 100 ps on the step up from band 8, whose approach is closer to a ramp than to an exponential. Every run must show the sweep's band step within 15 %, which catches a deck that switched the wrong lines.
 
@@ -69,7 +69,7 @@ The sum of delay and time constant sets the phase that a change leaves. Fitted s
 | up from band 14 | 127.5 ps | 90.0 ps | 217.5 ps |
 | down from band 15 | 117.5 ps | 142.5 ps | 260 ps |
 
-The figures are from the blocks bench on the schematic (`signoff sim signoff/celtileclock.toml blocks --corner tt` on cd0e55a). The sums span 380 ps against the 7.5 ps scatter, so the model carries the six fits as a table by band and direction (`band_settle` in the parameter file) and interpolates in band between them. Steps down leave 15 to 20 % more phase than steps up at the same pair, and the low bands, with the largest elements, about twice as much as the high ones. The single fit used before (one step up near 4 GHz at fine 128, source straight on the buffer) gave 125 ps and 125 ps, which understates the low bands by a factor of two. The three runs took 182 s on one core at tt, against an estimated 50 s for the single run they replace (4.5 ns at a 2 ps step, against 8.4 ns at 4 ps for each of the three).
+The figures are from the blocks bench on the schematic (`signoff sim signoff/celtileclock.toml blocks --corner tt` on cd0e55a), whose spans were a fixed 0.8 ns. That left band 1 at ss with too few edges and failed the bench, so the spans now cover two periods of the lower band. A run of the band 1 pair alone at tt with the longer spans (`fit.band_steps` on 31f764c, outside the bench) gave 182.5 + 347.5 ps up and 210.0 + 382.5 ps down, within 5 ps of the sums above. The sums span 380 ps against the 7.5 ps scatter, so the model carries the six fits as a table by band and direction (`band_settle` in the parameter file) and interpolates in band between them. Steps down leave 15 to 20 % more phase than steps up at the same pair, and the low bands, with the largest elements, about twice as much as the high ones. The single fit used before (one step up near 4 GHz at fine 128, source straight on the buffer) gave 125 ps and 125 ps, which understates the low bands by a factor of two. The three runs took 182 s on one core at tt, against an estimated 50 s for the single run they replace (4.5 ns at a 2 ps step, against 8.4 ns at 4 ps for each of the three).
 
 ## Measurement
 
