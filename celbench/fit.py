@@ -248,16 +248,16 @@ def bank_settling(fits):
     fits = list(fits)
     if not fits:
         raise ValueError("no bank settling fits")
-    scatter = max(max(fit.scatter_ps for fit in fits), 2 * SETTLE_GRID_PS)
-    slowest = max(fits, key=lambda fit: fit.phase_ps)
-    sums = [fit.phase_ps for fit in fits]
+    scatter = max(max(entry.scatter_ps for entry in fits), 2 * SETTLE_GRID_PS)
+    slowest = max(fits, key=lambda entry: entry.phase_ps)
+    sums = [entry.phase_ps for entry in fits]
     spread = max(sums) - min(sums)
     scalars = {"band_delay_ps": slowest.delay_ps, "band_tau_ps": slowest.tau_ps}
-    fitted = ", ".join(f"{fit.direction} from band {fit.band} {fit.delay_ps:.1f} + {fit.tau_ps:.1f} ps"
-                       for fit in fits)
+    fitted = ", ".join(f"{entry.direction} from band {entry.band} {entry.delay_ps:.1f} + {entry.tau_ps:.1f} ps"
+                       for entry in fits)
     if spread > scatter:
-        scalars[model.SETTLE_KEY] = tuple((fit.direction, fit.band, round(fit.delay_ps, 2), round(fit.tau_ps, 2))
-                                          for fit in sorted(fits, key=lambda fit: (fit.direction, fit.band)))
+        scalars[model.SETTLE_KEY] = tuple((entry.direction, entry.band, round(entry.delay_ps, 2), round(entry.tau_ps, 2))
+                                          for entry in sorted(fits, key=lambda entry: (entry.direction, entry.band)))
         reason = (f"bank settling by band and direction: delay plus tau spans {spread:.1f} ps over the fits,"
                   f" more than the largest scatter of one fit ({scatter:.1f} ps)")
     else:
@@ -280,12 +280,12 @@ def measure_band_tau(context, table):
         steps = band_steps(context, band, np.interp(high, *table[band]))
         expected = {"up": np.interp(high, *table[band + 1]) / np.interp(high, *table[band]) - 1,
                     "down": np.interp(low, *table[band]) / np.interp(low, *table[band + 1]) - 1}
-        for direction, fit in steps.items():
-            if abs(fit.step / expected[direction] - 1) > SETTLE_STEP_MATCH:
+        for direction, entry in steps.items():
+            if abs(entry.step / expected[direction] - 1) > SETTLE_STEP_MATCH:
                 raise spice.SimulationError(
-                    f"band settling run at band {band}: {direction} step {fit.step * 100:+.2f} % against"
+                    f"band settling run at band {band}: {direction} step {entry.step * 100:+.2f} % against"
                     f" {expected[direction] * 100:+.2f} % in the sweep")
-            fits.append(fit)
+            fits.append(entry)
     return bank_settling(fits)
 
 
