@@ -231,7 +231,7 @@ def test_band_deck_levels():
     deck = fit.band_deck(Context(Path(".")), 8, "band8.txt", timing)
     assert up_at < fine_at < down_at < stop
     # Gray 8 is 1100 and 9 is 1101: only line 0 moves, up and back down
-    assert f"Vband0 band0_source 0 pwl(0.0000e+00 {{0*vdd}} {up_at - 10e-12:.4e} {{0*vdd}}" in deck
+    assert f"Vband0 band0_source 0 pwl(0.0000e+00 {{0*vdd}} {up_at - fit.SETTLE_EDGE / 2:.4e} {{0*vdd}}" in deck
     assert "Vband3 band3_source 0 pwl(0.0000e+00 {1*vdd}" in deck and "{0*vdd}" not in deck.split("Vband3")[1].split("\n")[0]
     # fine 79 for the roll up, 15 for the roll down: only bit 6 moves
     moving = [bit for bit in range(8) if "{0*vdd}" in deck.split(f"Vfine{bit} ")[1].split("\n")[0]
