@@ -58,18 +58,26 @@ A PWL source placed straight on the kit buffer's input collapsed the time step a
 
 The model's bank settling is fitted from three more runs of cel_bias and cel_dco, one for each of the band pairs 1 and 2, 8 and 9, 14 and 15. Each run steps up from the lower band at fine 79, where a roll up lands at SHIFT 161, then moves fine to 15 and steps back down, which is the code a roll down leaves from. The band and fine lines are driven as in cel_analog (1 kohm and 2 fF, the kit buffer, the wire). The rising edges of the five ring stages are fitted together to a delay, counted from the middle of the source edge, and a first-order approach to the new frequency. The frequencies before and after come from spans of at least 0.8 ns and two periods of the lower band, before each switch and at the end of each hold. The fit then takes the end frequency back out of the end span, where a slow tail still sits, and fits again.
 
-The sum of delay and time constant sets the phase that a change leaves. Fitted stage by stage, it moves by at most 7.5 ps at tt, while in a trial run the split between the two moved by about 100 ps on the step up from band 8, whose approach is closer to a ramp than to an exponential. Every run must show the sweep's band step within 15 %, which catches a deck that switched the wrong lines.
+The sum of delay and time constant sets the phase that a change leaves. Fitted stage by stage, it moves by at most 10 ps, while in a trial run the split between the two moved by about 100 ps on the step up from band 8, whose approach is closer to a ramp than to an exponential. Every run must show the sweep's band step within 15 %, which catches a deck that switched the wrong lines.
 
-| change | delay, tt | time constant, tt | sum, tt |
+| change | tt | ss | ff |
 |---|---|---|---|
-| up from band 1 | 187.5 ps | 337.5 ps | 525 ps |
-| down from band 2 | 207.5 ps | 390.0 ps | 597.5 ps |
-| up from band 8 | 182.5 ps | 142.5 ps | 325 ps |
-| down from band 9 | 145.0 ps | 237.5 ps | 382.5 ps |
-| up from band 14 | 127.5 ps | 90.0 ps | 217.5 ps |
-| down from band 15 | 117.5 ps | 142.5 ps | 260 ps |
+| up from band 1 | 187.5 + 337.5 ps | 205.0 + 435.0 ps | 172.5 + 322.5 ps |
+| down from band 2 | 207.5 + 390.0 ps | 262.5 + 462.5 ps | 182.5 + 367.5 ps |
+| up from band 8 | 182.5 + 142.5 ps | 217.5 + 185.0 ps | 160.0 + 135.0 ps |
+| down from band 9 | 145.0 + 237.5 ps | 167.5 + 290.0 ps | 127.5 + 227.5 ps |
+| up from band 14 | 127.5 + 90.0 ps | 160.0 + 110.0 ps | 120.0 + 67.5 ps |
+| down from band 15 | 117.5 + 142.5 ps | 140.0 + 175.0 ps | 107.5 + 132.5 ps |
+| largest scatter of delay plus time constant | 7.5 ps | 10.0 ps | 7.5 ps |
 
-The figures are from the blocks bench on the schematic (`signoff sim signoff/celtileclock.toml blocks --corner tt` on cd0e55a), whose spans were a fixed 0.8 ns. That left band 1 at ss with too few edges and failed the bench, so the spans now cover two periods of the lower band. A run of the band 1 pair alone at tt with the longer spans (`fit.band_steps` on 31f764c, outside the bench) gave 182.5 + 347.5 ps up and 210.0 + 382.5 ps down, within 5 ps of the sums above. The sums span 380 ps against the 7.5 ps scatter, so the model carries the six fits as a table by band and direction (`band_settle` in the parameter file) and interpolates in band between them. Steps down leave 15 to 20 % more phase than steps up at the same pair, and the low bands, with the largest elements, about twice as much as the high ones. The single fit used before (one step up near 4 GHz at fine 128, source straight on the buffer) gave 125 ps and 125 ps, which understates the low bands by a factor of two. The three runs took 182 s on one core at tt, against an estimated 50 s for the single run they replace (4.5 ns at a 2 ps step, against 8.4 ns at 4 ps for each of the three).
+Each entry is delay plus time constant, on the schematic. The tt column is from the blocks bench (`signoff sim signoff/celtileclock.toml blocks --corner tt` on cd0e55a), the ss column from the same bench at ss on 31f764c, and the ff column from the three runs alone (`fit.band_steps` on f91f723, outside the bench).
+
+The sums span 380 ps at tt, 455 ps at ss and 362.5 ps at ff, against a scatter of 10 ps at most, so the model carries the six fits as a table by band and direction (`band_settle` in the parameter file) and interpolates in band between them. Steps down leave 11 to 28 % more phase than steps up at the same pair, and the low bands, with the largest elements, 2.4 to 2.6 times as much as the high ones. The single fit used before (one step up near 4 GHz at fine 128, source straight on the buffer) gave 125 ps and 125 ps, which understates the low bands by more than a factor of two. The three runs took 182 s on one core at tt and 169 s at ss, against an estimated 50 s for the single run they replace (4.5 ns at a 2 ps step, against 8.4 to 10.6 ns at 4 ps for each of the three).
+
+Two faults of the settling runs were met and mended:
+
+- The spans were first a fixed 0.8 ns. At ss, band 1 runs at 1.47 GHz, so a span held too few ring edges and the bench failed. The spans now cover at least two periods of the lower band. The band 1 pair alone at tt with the longer spans (`fit.band_steps` on 31f764c) gave 182.5 + 347.5 ps up and 210.0 + 382.5 ps down, within 5 ps of the bench's sums with the fixed spans.
+- Source edges of 20 ps collapsed the time step at band0_l at ff (at the step down of the band 1 pair), even through the 1 kohm and 2 fF. The sources now switch in 50 ps, as the band settling run's do. The tt and ss columns above were made with 20 ps edges.
 
 ## Measurement
 
