@@ -77,7 +77,7 @@ The sums span 380 ps at tt, 455 ps at ss and 362.5 ps at ff, against a scatter o
 Two faults of the settling runs were met and mended:
 
 - The spans were first a fixed 0.8 ns. At ss, band 1 runs at 1.47 GHz, so a span held too few ring edges and the bench failed. The spans now cover at least two periods of the lower band. The band 1 pair alone at tt with the longer spans (`fit.band_steps` on 31f764c) gave 182.5 + 347.5 ps up and 210.0 + 382.5 ps down, within 5 ps of the bench's sums with the fixed spans.
-- Source edges of 20 ps collapsed the time step at band0_l at ff (at the step down of the band 1 pair), even through the 1 kohm and 2 fF. The sources now switch in 50 ps, as the band settling run's do. The tt and ss columns above were made with 20 ps edges.
+- Source edges of 20 ps collapsed the time step at band0_l at ff (at the step down of the band 1 pair), even through the 1 kohm and 2 fF. The sources now switch in 50 ps, as the band settling run's do. The tt and ss columns above were made with 20 ps edges. The three runs alone at tt with 50 ps edges and the longer spans (`fit.band_steps` on f91f723) gave sums within 10 ps of the tt column (535, 597.5, 330, 387.5, 222.5 and 265 ps in its order), in 146 CPU seconds.
 
 ## Measurement
 
