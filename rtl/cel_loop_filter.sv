@@ -183,17 +183,17 @@ module cel_loop_filter
   assign dither_next = {1'b0, dither_sum} + {1'b0, fraction_next};
 
   // SEQUENCED WORD
-  // A band change reaches the DCO in two halves, because the bank settles about ten times slower than the
-  // fine drivers. The slowing half leaves on the rising edge of fb and the speeding half on the falling edge,
-  // two DCO periods later: on a roll down the band moves first and fine follows, on a roll up fine moves
-  // first and the band follows. Every other change leaves whole on the rising edge.
+  // A roll down reaches the DCO in two halves, because the bank settles about ten times slower than the
+  // fine drivers: the band leaves on the rising edge of fb and fine follows on the falling edge, two DCO
+  // periods later, so the slowing half always leads. A roll up leaves whole on the rising edge. Its speeding
+  // half is the bank itself, which only starts to remove capacitance after its own delay and settles with
+  // tau near 0.4 ns, so fine still leads it at the ring. Holding the band for the falling edge as well cost
+  // the high time of fb on a word one band step slow.
   always_comb begin
     band_first = band_next;
     fine_first = fine_next;
     dith_first = dither_next[8];
-    if (band_next > band_state) begin
-      band_first = band_final;
-    end else if (band_next < band_state) begin
+    if (band_next < band_state) begin
       fine_first = fine_final;
       dith_first = 1'b0;
     end

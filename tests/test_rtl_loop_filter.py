@@ -4,5 +4,5 @@ from rtl_bench import run
 def test_loop_filter(tmp_path):
     output = run(tmp_path, "tb_loop_filter", ["cel_loop_filter.sv"])
     assert "roll-down words: (9,17) (9,16) rising (8,16) falling (8,199) (8,198)" in output
-    assert "roll-up words: (8,239) rising (8,56) falling (9,56) (9,57)" in output
-    assert "feed-forward cycle 1: rising-edge word band 9 fine 232" in output
+    assert "roll-up words: (8,239) rising (9,56) falling (9,56) (9,57)" in output
+    assert "feed-forward cycle 1: rising-edge word band 10 fine 232" in output

@@ -14,13 +14,13 @@ def test_drift_across_a_band_boundary(tmp_path):
     assert "crossings 4, " in output
     # ki raised after each roll keeps even the first crossing, with the step 12 LSB off, from slipping
     assert "rolls 4, slips 0;" in output
-    # A roll up is about 15 % slow for the 0.6 ns high time plus the 0.5 ns bank delay (about
-    # 153 ps), a roll down for the 0.1 ns between them (about 14 ps); a whole fb cycle would be
-    # about 650 ps.
+    # A roll up leaves whole and is about 14 % slow for the 0.5 ns bank delay (about 70 ps), a roll
+    # down for the 0.1 ns between the bank and the falling edge (about 13 ps). Holding the band of a
+    # roll up for the falling edge gave about 153 ps, and a roll down on one edge would gain phase.
     lost = re.search(r"phase lost a roll: up (\d+) ps, down (\d+) ps at most", output)
     assert lost, output[-2000:]
     up, down = int(lost.group(1)), int(lost.group(2))
-    assert 140 <= up <= 165
+    assert 60 <= up <= 80
     assert 8 <= down <= 20
     assert "SHIFT write of the loaded 161: entries 8 are 161 up and 161 down" in output
 

@@ -180,7 +180,7 @@ module tb_loop_filter;
 
     // ROLL-UP, KI 255
     // fine 238 rises to 61693 in band 8 and rolls to band 9 at 61693 - 47104 = 14589 (fine 56)
-    // fine 56 leaves on the rising edge with band 8 held, and band 9 follows on the falling edge
+    // band 9 and fine 56 leave together on the rising edge
     open_and_preset(4'd8, 8'd238);
     for (int i = 0; i < 6; i++) begin
       cycle(1'b1);
@@ -192,7 +192,7 @@ module tb_loop_filter;
     begin
       int b[6]; int f[6]; int bb[6];
       b = '{8, 8, 9, 9, 9, 9};
-      bb = '{8, 8, 8, 9, 9, 9};
+      bb = '{8, 8, 9, 9, 9, 9};
       f = '{238, 239, 56, 57, 58, 59};
       for (int i = 0; i < 6; i++)
         if (roll_bands[i] != b[i] || roll_fines[i] != f[i] || roll_first_bands[i] != bb[i]
@@ -323,17 +323,17 @@ module tb_loop_filter;
 
     // FEED-FORWARD
     // +500 LSB from band 8 fine 100 needs two rolls, one a cycle: 600 - 184 = 416 in band 9, then
-    // 232 in band 10. The band waits while fine falls, so no word is faster than the end.
+    // 232 in band 10. Each roll up leaves whole on the rising edge, and no word is faster than the end.
     ki = 10'd0;
     open_and_preset(4'd8, 8'd100);
     feed_forward = 20'sd128000;
     step = 1'b1;
     cycle(1'b1);
     step = 1'b0;
-    expect_first("feed-forward cycle 0", 8, 255);
+    expect_first("feed-forward cycle 0", 9, 255);
     expect_word("feed-forward cycle 0", 9, 255);
     cycle(1'b1);
-    expect_first("feed-forward cycle 1", 9, 232);
+    expect_first("feed-forward cycle 1", 10, 232);
     expect_word("feed-forward cycle 1", 10, 232);
     cycle(1'b1);
     expect_first("feed-forward cycle 2", 10, 232);
