@@ -975,29 +975,45 @@ def case_single_missing_edge(runner, name="case_single_missing_edge"):
     return Case(name, not notes, "; ".join(notes) or "ok")
 
 
-def case_band_edges(runner, name="case_band_edges", rate=0.004):
-    """The DCO drifts so that the locked loop rolls through every band; no slip."""
+def case_band_edges(runner, name="case_band_edges", rate=0.004, down_first=False):
+    """The DCO drifts so that the locked loop rolls through every band up and back down (or down
+    and back up); no slip."""
     params = runner.params
     target = 16 / T_REF
     ratios = [target / params.freq(band, 128) for band in range(16)]
-    script = manual_start(params, 16, lock_window=16, band=0, fine=128)
-    script.insert(0, f"0 scale {ratios[0]:.6f} 0")
+    path = list(range(16)) + list(range(14, -1, -1))
+    if down_first:
+        path = list(range(15, -1, -1)) + list(range(1, 16))
+    here = path[0]
+    script = manual_start(params, 16, lock_window=16, band=here, fine=128)
+    script.insert(0, f"0 scale {ratios[here]:.6f} 0")
     at = 3000.0
-    for band in range(1, 16):
-        span = math.log(ratios[band - 1] / ratios[band]) / rate * 1000.0
+    for band in path[1:]:
+        span = abs(math.log(ratios[here] / ratios[band])) / rate * 1000.0
         script.append(f"{at:.3f} scale {ratios[band]:.6f} {span:.0f}")
         at += span
+        here = band
     script.append(f"{at + 2000:.3f} end")
     trace = runner.run(name, script, ["+ref_lead_ps=0"])
     notes = quiet_lock_notes(trace, 2.9e-6, judge_lock=False)
     visited = set(trace.state["band"][trace.fb > 2.9e-6])
     if visited != set(range(16)):
         notes.append(f"bands visited: {sorted(visited)}")
+    peaks = roll_peaks(trace, after=2.9e-6)
+    ups = [peak for direction, peak in peaks if direction == "up"]
+    downs = [peak for direction, peak in peaks if direction == "down"]
+    if len(ups) != 15 or len(downs) != 15:
+        notes.append(f"{len(ups)} rolls up and {len(downs)} down, 15 each expected")
     passed = not notes
     drops = lock_drops(trace, 2.9e-6)
     if drops:
         notes.append(f"lock dropped {drops} times while following the drift")
-    return Case(name, passed, "; ".join(notes) or "ok")
+    figures = {}
+    if ups:
+        figures["band_edges_up_peak_ps"] = max(ups) * 1e12
+    if downs:
+        figures["band_edges_down_peak_ps"] = max(downs) * 1e12
+    return Case(name, passed, "; ".join(notes) or "ok", figures)
 
 
 def roll_peaks(trace, window=200 * T_REF, after=0.0):

@@ -118,6 +118,7 @@ module cel_logic
   logic       lost_toggle;
   logic       settled;
   logic       rolled;
+  logic       rolled_blind;
   logic       pinned_top;
   logic       pinned_bottom;
   logic [9:0] pinned_count;         // fb cycles at the end of the range, unlocked
@@ -284,13 +285,41 @@ module cel_logic
   // so the integrator takes over the frequency within a stage. A stage moves on after GEAR_CYCLES + 1 cycles
   // without a slip or a run of more than GEAR_RUN equal decisions. A roll-over, whose step may not be learned
   // yet, enters the gear at kd = 4. A manual start closes on codes the writer has settled and skips the gear.
+  //
+  // A roll on a step still at its SHIFT load can land 26 LSBs (1.3 %) fast, as at ss and -40 C. With kd 4 and a
+  // quarter LSB a cycle fb then leads by more than its own high time, the reference monitor reads an empty
+  // cycle, and its detector reset pairs the edges the wrong way round, so the loop runs away fast. A run of
+  // ROLL_RUN fb-led decisions in the gear of such a roll therefore moves it one stage back, down to kd 16 and one
+  // LSB a cycle, until the gear first moves on; the stages then advance as usual. Rolls on learned or seeded steps never move back, because
+  // their limit cycle already makes runs of that length. Rolls within STEP_QUIET cycles of an N step never move
+  // back either, because there the runs come from the step's residual, and kd 16 on top of the feed-forward
+  // gave a 96.96 % period in the ramp at tt.
   localparam logic [2:0] GEAR_OFF     = 3'd6;
   localparam logic [5:0] GEAR_CYCLES  = 6'd15;
   localparam logic [3:0] GEAR_RUN     = 4'd8;
   localparam logic [9:0] CAPTURE_KI   = 10'd128;
   localparam logic [2:0] ROLL_GEAR    = 3'd3;     // kd 4 after a roll-over
+  localparam logic [2:0] ROLL_FLOOR   = 3'd1;     // kd 16, the largest a roll can reach
+  localparam logic [3:0] ROLL_RUN     = 4'd6;
+  localparam logic [7:0] STEP_QUIET   = 8'd255;
 
   logic [3:0] gear_run;
+  logic [7:0] since_step;                         // fb cycles since the last N step, saturating
+  logic       gear_rolled;                        // the gear was entered by a blind roll away from an N step
+  logic       roll_back;
+
+  always_ff @(posedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) since_step <= STEP_QUIET;
+    else if (n_step) since_step <= 8'd0;
+    else if (since_step != STEP_QUIET) since_step <= since_step + 8'd1;
+  end
+
+  always_ff @(posedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) gear_rolled <= 1'b0;
+    else if (!closed || acquire_start || n_step || since_step != STEP_QUIET) gear_rolled <= 1'b0;
+    else if (rolled && gear > ROLL_GEAR) gear_rolled <= rolled_blind;
+    else if (gear_count == GEAR_CYCLES) gear_rolled <= 1'b0;
+  end
 
   always_ff @(posedge fb or negedge fb_rst_n) begin
     if (!fb_rst_n) closed_previous <= 1'b0;
@@ -319,9 +348,12 @@ module cel_logic
       gear_run <= 4'd0;
     end else if (gear != GEAR_OFF && !frozen) begin
       pbb_gear <= pbb_synced;
-      if (pbb_synced != pbb_gear) gear_run <= 4'd1;
-      else if (gear_run <= GEAR_RUN) gear_run <= gear_run + 4'd1;
-      if (slips_ref != 3'd0 || slip_fb_applied || gear_run > GEAR_RUN) gear_count <= 6'd0;
+      if (roll_back || pbb_synced != pbb_gear) gear_run <= 4'd1;
+      else if (gear_run != 4'd15) gear_run <= gear_run + 4'd1;
+      if (roll_back) begin
+        gear <= gear - 3'd1;
+        gear_count <= 6'd0;
+      end else if (slips_ref != 3'd0 || slip_fb_applied || gear_run > GEAR_RUN) gear_count <= 6'd0;
       else if (gear_count == GEAR_CYCLES) begin
         gear <= gear + 3'd1;
         gear_count <= 6'd0;
@@ -329,6 +361,8 @@ module cel_logic
     end
   end
 
+  assign roll_back = gear_rolled && gear != GEAR_OFF && gear > ROLL_FLOOR && !pbb_synced && !pbb_gear
+                   && gear_run >= ROLL_RUN - 4'd1;
   assign acquiring = gear != GEAR_OFF;
   assign kd = !acquiring || frozen ? 6'd0 : 6'(6'd32 >> gear);
   assign ki_gear = gear == 3'd0 ? CAPTURE_KI : {kd, 4'd0};
@@ -428,6 +462,7 @@ module cel_logic
     .dith         (dith),
     .code         (code),
     .rolled       (rolled),
+    .rolled_blind (rolled_blind),
     .pinned_top   (pinned_top),
     .pinned_bottom(pinned_bottom)
   );

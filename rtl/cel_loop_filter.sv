@@ -34,6 +34,7 @@ module cel_loop_filter
   output logic               dith,
   output logic [19:0]        code,            // 1/256 fine LSB, rising with frequency
   output logic               rolled,          // the integrator changed band this cycle
+  output logic               rolled_blind,    // a roll on a step still at its SHIFT load
   output logic               pinned_top,      // integrator in the top 4 LSBs of band 15
   output logic               pinned_bottom    // integrator in the bottom 4 LSBs of band 0
 );
@@ -48,6 +49,7 @@ module cel_loop_filter
   localparam logic signed [9:0]  LEARN_LIMIT     = 10'sd32;
   localparam logic [7:0]         SHIFT_MIN       = 8'd32;
   localparam logic [7:0]         SHIFT_MAX       = 8'd224;
+  localparam logic signed [9:0]  ROLL_GAP        = 10'sd13;      // up step less down step, every band and corner
 
   // Integrator state in 1/256 fine LSB. It may leave the fine range for a few cycles after a large
   // step, because only one band is rolled a cycle.
@@ -61,6 +63,11 @@ module cel_loop_filter
   // two directions need steps about 12 LSBs apart and each keeps its own.
   logic [7:0]         table_up [15];
   logic [7:0]         table_down [15];
+  logic [14:0]        learned_up;         // entry learned from its own direction since the last reload
+  logic [14:0]        learned_down;
+  logic [14:0]        own_down;           // down entry learned or seeded at its own boundary
+  logic [14:0]        informed_up;        // entry written since the last reload
+  logic [14:0]        informed_down;
   logic [7:0]         shift_loaded;
 
   logic               learning;
@@ -104,6 +111,9 @@ module cel_loop_filter
   logic signed [9:0]  learn_correction;
   logic signed [9:0]  learn_entry;
   logic [7:0]         learn_value;
+  logic signed [9:0]  seed_entry;
+  logic [7:0]         seed_value;
+  logic [7:0]         down_value;
   logic [21:0]        band_base;
   logic signed [22:0] code_sum;
 
@@ -267,6 +277,7 @@ module cel_loop_filter
   end
 
   assign rolled = closed && band_next != band_state;
+  assign rolled_blind = rolled && (roll_up ? !informed_up[band_state] : !informed_down[band_state - 4'd1]);
 
   // END OF RANGE
   assign pinned_top = band_state == 4'd15 && state >= PINNED_ABOVE;
@@ -285,6 +296,18 @@ module cel_loop_filter
                      : learn_entry < $signed({2'b00, SHIFT_MIN}) ? SHIFT_MIN
                      : learn_entry[7:0];
 
+  // A step learned one way also seeds the other way of the same boundary until that one is learned itself,
+  // because the two differ by a near constant ROLL_GAP while SHIFT can be 25 LSBs off at a corner.
+  assign seed_entry = learn_up ? $signed({2'b00, learn_value}) - ROLL_GAP : $signed({2'b00, learn_value}) + ROLL_GAP;
+  assign seed_value = seed_entry > $signed({2'b00, SHIFT_MAX}) ? SHIFT_MAX
+                    : seed_entry < $signed({2'b00, SHIFT_MIN}) ? SHIFT_MIN
+                    : seed_entry[7:0];
+
+  // Down entries that nothing at their own boundary has set take the latest down step learned or seeded
+  // anywhere, so a corner whose steps all sit far from SHIFT pays for that only once. Up entries are left
+  // alone, because they form the linear code and the ramp's settled codes would no longer match it.
+  assign down_value = learn_up ? seed_value : learn_value;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int b = 0; b < 15; b++) begin
@@ -292,6 +315,11 @@ module cel_loop_filter
         table_down[b] <= RESET_SHIFT;
       end
       shift_loaded <= RESET_SHIFT;
+      learned_up <= 15'd0;
+      learned_down <= 15'd0;
+      own_down <= 15'd0;
+      informed_up <= 15'd0;
+      informed_down <= 15'd0;
       learning <= 1'b0;
       learn_boundary <= 4'd0;
       learn_up <= 1'b0;
@@ -302,6 +330,11 @@ module cel_loop_filter
         table_down[b] <= shift;
       end
       shift_loaded <= shift;
+      learned_up <= 15'd0;
+      learned_down <= 15'd0;
+      own_down <= 15'd0;
+      informed_up <= 15'd0;
+      informed_down <= 15'd0;
       learning <= 1'b0;
     end else if (!closed || step) begin
       learning <= 1'b0;
@@ -312,8 +345,23 @@ module cel_loop_filter
       learn_start <= state_next[17:8];
     end else if (learning && settled) begin
       learning <= 1'b0;
-      if (learn_up) table_up[learn_boundary] <= learn_value;
-      else table_down[learn_boundary] <= learn_value;
+      for (int b = 0; b < 15; b++)
+        if (!own_down[b]) table_down[b] <= down_value;
+      informed_down <= 15'h7FFF;
+      informed_up[learn_boundary] <= 1'b1;
+      if (learn_up) begin
+        table_up[learn_boundary] <= learn_value;
+        learned_up[learn_boundary] <= 1'b1;
+        if (!learned_down[learn_boundary]) begin
+          table_down[learn_boundary] <= seed_value;
+          own_down[learn_boundary] <= 1'b1;
+        end
+      end else begin
+        table_down[learn_boundary] <= learn_value;
+        learned_down[learn_boundary] <= 1'b1;
+        own_down[learn_boundary] <= 1'b1;
+        if (!learned_up[learn_boundary]) table_up[learn_boundary] <= seed_value;
+      end
     end
   end
 

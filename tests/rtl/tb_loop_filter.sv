@@ -232,11 +232,13 @@ module tb_loop_filter;
         $display("FAIL up entry 8 after a roll-up and +10: %0d, expected 174", dut.table_up[8]);
         errors++;
       end else $display("up entry 8 after a roll-up and a walk of +10 LSB: 174");
-      if (dut.table_up[7] != 8'd184 || dut.table_up[9] != 8'd184 || dut.table_down[8] != 8'd184) begin
-        $display("FAIL neighbours or the down entry of boundary 8 moved: %0d %0d %0d", dut.table_up[7],
-                 dut.table_up[9], dut.table_down[8]);
+      // the down entry of boundary 8 is seeded 13 below, and every other down entry follows it
+      if (dut.table_up[7] != 8'd184 || dut.table_up[9] != 8'd184 || dut.table_down[8] != 8'd161
+          || dut.table_down[7] != 8'd161 || dut.table_down[14] != 8'd161) begin
+        $display("FAIL up entries 7 and 9 %0d %0d (expected 184), down entries 8, 7 and 14 %0d %0d %0d (expected 161)",
+                 dut.table_up[7], dut.table_up[9], dut.table_down[8], dut.table_down[7], dut.table_down[14]);
         errors++;
-      end
+      end else $display("down entries after the up entry 8 learned 174: 161 at boundary 8 and elsewhere");
       // code dropped by 10 LSB (less the one decision step of 128)
       if (int'(code_before) - int'(code) != 10 * 256 + 128) begin
         $display("FAIL code moved by %0d, expected %0d", int'(code_before) - int'(code), 10 * 256 + 128);
@@ -253,27 +255,29 @@ module tb_loop_filter;
       errors++;
     end
 
-    // Roll down across boundary 8 with the down entry still at 184, and walk fine up by 40 (to 239,
-    // short of a roll up): the correction is bounded to 32 and the up entry keeps 174.
+    // Roll down across boundary 8 on the seeded down entry 161, and walk fine up by 40 (to 216, short
+    // of a roll up): the correction is bounded to 32, the up entry keeps its own 174, and the down
+    // entries seeded from elsewhere follow.
     open_and_preset(4'd9, 8'd16);
     ki = 10'd255;
     while (!(band == 4'd8)) cycle(1'b0);
     begin
       int start;
       start = dut.state[17:8];
-      if (start != 15 + 184) begin
-        $display("FAIL roll-down with down entry 184 landed at fine %0d, expected %0d", start, 15 + 184);
+      if (start != 15 + 161) begin
+        $display("FAIL roll-down with down entry 161 landed at fine %0d, expected %0d", start, 15 + 161);
         errors++;
       end
       while (dut.state[17:8] < start + 40) cycle(1'b1);
       settled = 1'b1;
       cycle(1'b0);
       settled = 1'b0;
-      if (dut.table_down[8] != 8'd216 || dut.table_up[8] != 8'd174) begin
-        $display("FAIL entries of boundary 8 after a roll-down and +40: down %0d (expected 216), up %0d (expected 174)",
-                 dut.table_down[8], dut.table_up[8]);
+      if (dut.table_down[8] != 8'd193 || dut.table_up[8] != 8'd174 || dut.table_down[3] != 8'd193
+          || dut.table_up[3] != 8'd184) begin
+        $display("FAIL after a roll-down and +40: down entries 8 and 3 %0d %0d (expected 193), up entries 8 and 3 %0d %0d (expected 174, 184)",
+                 dut.table_down[8], dut.table_down[3], dut.table_up[8], dut.table_up[3]);
         errors++;
-      end else $display("down entry 8 after a roll-down and a walk of +40 LSB: 216 (bounded)");
+      end else $display("down entry 8 after a roll-down and a walk of +40 LSB: 193 (bounded)");
     end
 
     // An N step between the roll and the end of the window cancels the correction.
@@ -286,7 +290,7 @@ module tb_loop_filter;
     settled = 1'b1;
     cycle(1'b0);
     settled = 1'b0;
-    if (dut.table_down[8] != 8'd216) begin
+    if (dut.table_down[8] != 8'd193) begin
       $display("FAIL down entry 8 learned across an N step: %0d", dut.table_down[8]);
       errors++;
     end
