@@ -289,8 +289,8 @@ module cel_logic
   // A roll on a step still at its SHIFT load can land 26 LSBs (1.3 %) fast, as at ss and -40 C. With kd 4 and a
   // quarter LSB a cycle fb then leads by more than its own high time, the reference monitor reads an empty
   // cycle, and its detector reset pairs the edges the wrong way round, so the loop runs away fast. A run of
-  // ROLL_RUN fb-led decisions in the gear of such a roll therefore moves it one stage back, down to kd 16 and one
-  // LSB a cycle, until the gear first moves on; the stages then advance as usual. Rolls on learned or seeded steps never move back, because
+  // ROLL_RUN fb-led decisions in the gear of such a roll therefore moves it back to kd 16 and one LSB a cycle,
+  // and the stages then advance as usual. Rolls on learned or seeded steps never move back, because
   // their limit cycle already makes runs of that length. Rolls within STEP_QUIET cycles of an N step never move
   // back either, because there the runs come from the step's residual, and kd 16 on top of the feed-forward
   // gave a 96.96 % period in the ramp at tt.
@@ -300,7 +300,7 @@ module cel_logic
   localparam logic [9:0] CAPTURE_KI   = 10'd128;
   localparam logic [2:0] ROLL_GEAR    = 3'd3;     // kd 4 after a roll-over
   localparam logic [2:0] ROLL_FLOOR   = 3'd1;     // kd 16, the largest a roll can reach
-  localparam logic [3:0] ROLL_RUN     = 4'd6;
+  localparam logic [3:0] ROLL_RUN     = 4'd4;
   localparam logic [7:0] STEP_QUIET   = 8'd255;
 
   logic [3:0] gear_run;
@@ -351,7 +351,7 @@ module cel_logic
       if (roll_back || pbb_synced != pbb_gear) gear_run <= 4'd1;
       else if (gear_run != 4'd15) gear_run <= gear_run + 4'd1;
       if (roll_back) begin
-        gear <= gear - 3'd1;
+        gear <= ROLL_FLOOR;
         gear_count <= 6'd0;
       end else if (slips_ref != 3'd0 || slip_fb_applied || gear_run > GEAR_RUN) gear_count <= 6'd0;
       else if (gear_count == GEAR_CYCLES) begin
