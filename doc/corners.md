@@ -30,7 +30,7 @@ Figures are as the bench printed them in each run's command.log, on revision 8dd
 | bandwidth_mhz | model | at most 25 MHz | 5.93 | 12.88 | 9.44 | 14.22 |
 | jitter_ps, 1 to 100 MHz | model, estimate from device noise | at most 5 ps (typical corner) | 0.655 | 1.354 | 1.923 | 0.672 |
 
-Every model case passed at every crossing except case_band_shuttle at ss cold. There the first roll down across the boundary between bands 8 and 9, still on SHIFT 161 against band steps of 135 to 155 LSBs, slipped once with 1.97 ns of phase error. The later crossings, on learned steps, left at most 128 ps.
+Every model case passed at every crossing except case_band_shuttle at ss cold. There the first roll down across the boundary between bands 8 and 9, still on SHIFT 161 against band steps of 135 to 155 LSBs, slipped once with 1.97 ns of phase error. The later crossings, on learned steps, left at most 128 ps. The logic of 8862ac0 follows that roll without a slip, at 71 ps on the same crossing's fitted parameters rerun on the model (doc/notes/loop_filter.md, "First roll on an unlearned step").
 
 ## Runs
 

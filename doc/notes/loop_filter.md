@@ -27,16 +27,27 @@ The slewing run follows from the gains. In lock the integrator sits within one p
 
 ## Band roll-over
 
-A bank line settles in about 0.5 ns against about 50 ps for a fine bit, so a band and a fine change that leave on the same fb edge make short periods. The integrator state moves at once, but the outputs are sequenced so that the slowing half reaches the DCO first. It leaves on the rising edge of fb, and the speeding half follows on the falling edge, which comes two DCO periods later because cel_mmd holds fb high for two periods:
+A bank line settles in about 0.5 ns against about 50 ps for a fine bit, so a band and a fine change that leave on the same fb edge make short periods when the fast fine change is the speeding half. The integrator state moves at once, but the outputs are sequenced so that the slowing half reaches the ring first:
 
 | roll | rising edge of fb | falling edge of fb |
 |---|---|---|
-| down (band b to b - 1, fine 15 to about 199) | band b - 1, fine held, dith 0 | fine and dith of the new state |
-| up (band b to b + 1, fine 240 to about 56) | fine and dith of the new state, band held | band b + 1 |
+| down (band b to b - 1, fine 15 to about 176) | band b - 1, fine held, dith 0 | fine and dith of the new state |
+| up (band b to b + 1, fine 240 to about 79) | band b + 1, fine and dith of the new state | nothing |
 
-Every other change leaves whole on the rising edge. The word in between is never faster than either end, because its band and its fine are each no higher than those of one end. Each output bit is the XOR of a rising-edge and a falling-edge flop, and only one of the two changes at an edge, so no bit glitches. band_gray has its own pair, and a roll changes exactly one of its bits. tests/rtl/tb_loop_filter.sv checks both words of each roll and of a feed-forward step that needs two rolls.
+On a roll down the speeding half is fine, which would act at once, so it waits for the falling edge, two DCO periods later because cel_mmd holds fb high for two periods. On a roll up the speeding half is the band itself. The bank removes capacitance only after its own delay and then settles with a time constant of 0.33 to 0.41 ns (blocks bench), most of it in the tail, so fine leads it at the ring although both leave on one edge. Every other change leaves whole on the rising edge. No word between the ends is faster than both, so the DCO never runs faster than the final word during a roll. Each output bit is the XOR of a rising-edge and a falling-edge flop, and only one of the two changes at an edge, so no bit glitches. band_gray has its own pair, and a roll changes exactly one of its bits. tests/rtl/tb_loop_filter.sv checks both words of each roll and of a feed-forward step that needs two rolls.
 
-The price is the time the DCO spends on a word one band step slow. In the closed-loop testbench (tests/rtl/tb_roll_loop.sv, behavioural DCO with a 0.087 % LSB and band steps of 166 to 205 LSB, N = 16, kp 1, ki 16, fb high for 0.6 ns, a band change taking effect 0.5 ns after it leaves the logic) a roll down now costs at most 13 ps of phase and a roll up at most 153 ps, against about 650 ps for either when the speeding half waited a whole fb cycle. The roll down loses only the 0.1 ns between the bank taking effect and the falling edge, on a word about 15 % slow. The roll up pays the high time of fb and the bank's delay, because its speeding half is the slow band. Launching that band on the rising edge with fine would cut the roll up to the bank's delay alone (about 80 ps in the testbench) and still let fine arrive first, but only by the bank's own delay, so we keep the order set by the logic.
+Note that the roll up now relies on the bank's delay for its order, so a retiming stage or a routed skew must never bring a band bit to the DCO ahead of the fine bits by a large part of that delay. The roll down keeps its two edges, so its order does not depend on the bank.
+
+The price is the time the DCO spends on a word one band step slow. The closed-loop testbench (tests/rtl/tb_roll_loop.sv, Icarus) has a behavioural DCO with a 0.087 % LSB and band steps of 166 to 205 LSB (about 15 %), N = 16, fb high for 0.6 ns, and a band change that takes effect 0.5 ns after it leaves the logic. Its drift case prints the largest phase a roll costs against a cycle run wholly on the final word:
+
+| roll | 9b3c07e, band of a roll up on the falling edge | f54fa6c and later, roll up whole on the rising edge |
+|---|---|---|
+| up | 153 ps | 69 ps |
+| down | 14 ps | 13 to 14 ps |
+
+The roll up used to pay the high time of fb and the bank's delay. It now pays the bank's delay alone, about 14 % of 0.5 ns in the testbench. The roll down pays the 0.1 ns between the bank taking effect and the falling edge. On the resized DCO the band step is about 7.5 % and the model's bank holds for 120 to 215 ps and then settles with 55 to 125 ps (the fits at tt, ss cold and ff hot), so the same arithmetic gives about 15 to 20 ps for a roll up against about 55 ps before. That is an estimate from the fitted numbers, not a measured figure.
+
+We kept the order rather than adding a fine boost to repay the phase. A boost on the rising edge that ends at the falling edge overruns the bank whenever two DCO periods (0.5 to 1.0 ns over the range) outlast its delay, so the DCO runs fast by the boost. A boost in the next fb cycle needs about 16 LSB (0.8 %) for a whole cycle to repay 30 ps, and that comes straight off the ramp's period margin. Either trades period for phase.
 
 ## Roll-over table
 
@@ -49,11 +60,47 @@ A step is learned from the loop itself:
 - One correction is limited to 32 LSB, and a step is kept within 32 to 224 LSB, so a roll can never land outside the other roll threshold.
 - A new roll, an N step or an open loop cancels a pending correction. A freeze by the reference monitor does not, because the integrator does not move while frozen and the walked distance is still that of the roll.
 
-The bang-bang limit cycle leaves about 1 to 2 LSB of noise in each correction. Drift that continues between the roll and the end of the lock window also enters it, always in the sense that makes the step too small, because a drift causes the roll. tests/rtl/tb_loop_filter.sv checks a roll up with a walk of +10 LSB (up step 184 to 174, down step kept), a roll down with a walk of +40 LSB (down step bounded to 184 + 32, up step kept), a correction cancelled by an N step and a SHIFT reload of both tables.
+A learned step also fills in entries that nothing else has set:
 
-In the closed-loop testbench the DCO drifts by 7 % at 0.001 % a reference cycle, twice each way across the boundary between bands 8 and 9, whose true step is 172 LSB against SHIFT 184. With the raised ki below, no crossing slips. The first one takes the phase error to 1.2 ns and sets the step to 168, and the three later crossings leave it at 172, 171 and 172. The first three crossings still clear locked through a slewing run (the roll up of the third one costs 153 ps of phase), and the last one does not. That testbench's DCO has the same step both ways.
+- The other direction of the same boundary takes the learned step less 13 LSB (a roll up) or plus 13 LSB (a roll down), until it is learned itself. The blocks bench gives a difference of 12 to 13 LSB at tt, 13 at ss cold and 9 to 11 at ff hot, low supply, nearly the same at every band.
+- Every down entry that was neither learned nor seeded at its own boundary takes the latest down step learned or seeded anywhere, so a corner whose steps all lie far from SHIFT pays for that at one boundary only. Up entries are never filled this way, because they make up the linear code, and a change of many of them at once would leave the ramp filter's settled codes of other N in a different scale (a feed-forward error of their sum).
+
+The bang-bang limit cycle leaves about 1 to 2 LSB of noise in each correction. Drift that continues between the roll and the end of the lock window also enters it, always in the sense that makes the step too small, because a drift causes the roll. tests/rtl/tb_loop_filter.sv checks a roll up with a walk of +10 LSB (up step 184 to 174, its down entry and the other down entries seeded to 161, the other up entries kept), a roll down on that seeded entry with a walk of +40 LSB (down step bounded to 161 + 32, the down entries of other boundaries following it, up step kept), a correction cancelled by an N step and a SHIFT reload of both tables.
+
+In the closed-loop testbench the DCO drifts by 7 % at 0.001 % a reference cycle, twice each way across the boundary between bands 8 and 9, whose true step is 172 LSB against SHIFT 161. No crossing slips, and after the four crossings both entries hold 172. That testbench's DCO has the same step both ways, so its first roll down lands 13 LSB off on the seeded entry.
 
 On the model, whose DCO is the fitted table with its real fine curve, case_band_shuttle drifts the DCO so that the locked loop crosses the boundary between bands 8 and 9 up and down three times (7 % in 16 us each way, about 0.45 % a microsecond). With one step a boundary the later crossings at tt left up to 2.0 ns of phase error, because each direction inherited the step the other had learned. With a step for each direction they leave at most 70 ps at tt, 50 ps at ss and 70 ps at ff, and no crossing slips (Verilator, parameter files of the clean-clone check of a18b7ed).
+
+## First roll on an unlearned step
+
+At the ss cold crossing (ss, 0.665 V, -40 C) the band steps are 148 to 155 LSB up and 135 to 142 LSB down, so a roll down on SHIFT 161 lands 19 to 26 LSB (0.9 to 1.3 %) fast. At the ff hot, low supply crossing the up steps are 172 to 187 LSB, and a roll up lands up to 26 LSB fast. With kd 4 and ki 64 after the roll, fb then walks ahead of the reference by about 50 ps a cycle for some 60 cycles.
+
+The limit is not the half reference period. The reference monitor samples its Gray count on the falling edge of fb, two DCO periods (about 0.5 ns at N = 16) after the rising edge. Once fb leads by more than that, the ref edge of the cycle falls after the sample and the cycle reads as empty. The monitor holds the loop and pulses rstb, and the detector comes out of reset between the fb edge and the late ref edge, so it pairs that ref edge with the next fb edge and decides "ref led" from then on. The loop then drives the DCO faster until the model's period assertion fires (485 ps against 500 ps at N = 16). An intermediate revision of this change showed exactly that in case_band_edges at ss cold, after a roll down on SHIFT, and the slip of case_band_shuttle at ss cold in doc/corners.md followed the same kind of roll.
+
+The logic now keeps fb well inside that margin:
+
+- The loop filter flags a roll whose step is still at its SHIFT load (a blind roll). In the gear of a blind roll, four fb-led decisions in a row move the gear straight to kd 16 and ki 256 (one LSB a cycle), and the stages then advance as usual. Only fb-led runs count, because a roll that lands slow has the whole half reference period of margin, and a roll back after a slow landing made the learned step less accurate.
+- Rolls within 255 fb cycles of an N step never move back. In the ramp the runs come from the step's residual, and kd 16 on top of the feed-forward gave a 96.96 % period at tt.
+- A learned step seeds the other direction and the unset down entries (the roll-over table above), so at most the first roll of a direction at a corner is blind.
+
+A roll back at every run of six equal decisions, without the blind and fb-led conditions, kept the gear at kd 8 to 16 from one roll to the next and left 140 to 290 ps after every roll at ss cold. A run of six at ff hot, low supply let the 26 LSB roll up reach 2.0 ns before kd 16 took hold.
+
+case_band_edges now rolls through every band up and back down, and a down-first variant (`case_band_edges(..., down_first=True)`, in tests/test_model_ss_cold.py) makes every roll down a first crossing, starting on SHIFT. Figures are the largest phase error in the 200 reference cycles after each band change. They come from the model (Verilator), each case function of celbench.model run on its own from the parameter files below. The 9b3c07e columns use the logic and model of 9b3c07e with the case code of 8862ac0.
+
+| case | figure | tt, 9b3c07e | tt, 8862ac0 | ss cold, 9b3c07e | ss cold, 8862ac0 | ff hot low, 9b3c07e | ff hot low, 8862ac0 |
+|---|---|---|---|---|---|---|---|
+| case_band_shuttle | first up, first down (ps) | 58, 124 | 144, 52 | 133, 1299 | 143, 71 | 1984, 259 | 301, 168 |
+| case_band_shuttle | later crossings, worst (ps) | 57 | 43 | 207 | 58 | 158 | 71 |
+| case_band_edges, up then down | worst up, worst down (ps) | 83, 286 | 158, 80 | 481, 1977, 8 slips | 457, 112 | 1990, 802 | 438, 264 |
+| case_band_edges, down first | worst down, worst up (ps) | 353, 102 | 119, 43 | 1973, 400, 7 slips | 262, 61 | 799, 1992 | 799, 105 |
+| case_ramp | shortest period | 99.20 % | 99.11 % | 99.18 % | 98.95 % | 99.07 % | 99.07 % |
+| case_refloss_in_ramp | shortest period | 98.66 % | 98.71 % | 98.57 % | 98.70 % | 98.49 % | 97.84 % |
+
+Every 8862ac0 entry passed with no slip and no model assertion. A phase error near 2 ns, as in the 9b3c07e runs at ff hot, is a whole half period, one step from a slip. The shortest ramp periods of 8862ac0 fall in the pull-in after an N step or after the outage's resume, on one band and with no roll, and move by a few tenths of a point with any change of the trajectory. The ff hot refloss_in_ramp figure (97.84 % against 98.49 %) lies in the acquisition gear's pull-in about 0.3 us after the reference returns. The parameter files are model/params_tt.txt and the fits of two blocks runs on the circuits of 9b3c07e: `signoff sim signoff/celtileclock.toml blocks -j 1 --corner ss --at vdd=0.665 --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 --out build/signoff/cross_ss_cold` (kept as tests/cases/model_params_ss_cold.txt) and the same with `--corner ff --at vdd=0.665 --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 --out build/signoff/cross_ff_hot_low_supply` (stopped after its fit, not kept). The model cases that those two blocks runs printed themselves were built while the logic was being changed and are not quoted.
+
+The price is paid at tt, where a blind roll lands only 1 to 5 LSB fast and still moves the gear to kd 16 for a few stages: the first crossings of case_band_edges rose from at most 83 to at most 158 ps going up, and the shuttle's first roll up from 58 to 144 ps. Later crossings are not blind and stay near 40 to 70 ps.
+
+The lock flag still drops at most rolls (45 to 158 times over the 30 rolls of case_band_edges), through the slewing-run rule while the gear walks the step off. That rule was left as it is.
 
 ## Raised ki after a roll
 
