@@ -100,6 +100,8 @@ Every 8862ac0 entry passed with no slip and no model assertion. A phase error ne
 
 The price is paid at tt, where a blind roll lands only 1 to 5 LSB fast and still moves the gear to kd 16 for a few stages: the first crossings of case_band_edges rose from at most 83 to at most 158 ps going up, and the shuttle's first roll up from 58 to 144 ps. Later crossings are not blind and stay near 40 to 70 ps.
 
+The whole case plan (`python3 -m celbench.model --params FILE`, 8862ac0, Verilator) passed every case at tt (model/params_tt.txt, 116 CPU s) and at ss cold (tests/cases/model_params_ss_cold.txt, 104 CPU s). At ff hot, low supply every case passed except case_driver_order, whose slowest start (N = 12, target written 60 pclk cycles after cel_init) locked 3.27 us after the first call, over the 3 us row. The logic of 9b3c07e misses it there too, at 3.19 us. The slowest driver-order start at ss cold moved from 2.94 to 2.99 us.
+
 The lock flag still drops at most rolls (45 to 158 times over the 30 rolls of case_band_edges), through the slewing-run rule while the gear walks the step off. That rule was left as it is.
 
 ## Raised ki after a roll
