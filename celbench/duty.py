@@ -1,6 +1,5 @@
 """Bench duty: the tile clock's duty cycle at 2.0 GHz over the mismatch seeds, with whole pulses at the clock gate."""
 
-import os
 import re
 import resource
 import sys
@@ -208,26 +207,9 @@ def seed_cells(netlist_text, seed, sigma):
             if words and words[0] == instance:
                 ring_copy[index] = " ".join(name if word.lower() == "cel_dco_stage" else word for word in words)
     text += ring_copy
-    text += stage(STAGE.read_text(), f"duty_stage_s{seed}",
-                  {"Xdco": f"cel_dco_s{seed}", "Xoutdiv": f"cel_outdiv_s{seed}"})
+    text += pfd.stage(STAGE.read_text(), f"duty_stage_s{seed}",
+                      {"Xdco": f"cel_dco_s{seed}", "Xoutdiv": f"cel_outdiv_s{seed}"}, "duty_stage")
     return "\n".join(text) + "\n"
-
-
-def stage(text, new_name, names):
-    """The stage subcircuit under new_name, with the instances in names taking their new cells."""
-    lines = pfd.subckt(text, "duty_stage")
-    words = lines[0].split()
-    lines[0] = " ".join([words[0], new_name] + words[2:])
-    lines[-1] = f".ends {new_name}"
-    found = set()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words and words[0] in names:
-            lines[index] = " ".join(words[:-1] + [names[words[0]]])
-            found.add(words[0])
-    if found != set(names):
-        raise ValueError(f"the stage has no instance {', '.join(sorted(set(names) - found))}")
-    return lines
 
 
 # DECK
@@ -298,19 +280,8 @@ def operating_point(context, netlist_text, band, fine):
     takes a few. Source stepping alone finds the point here, as it does for the loop bench.
     """
     folder = context.folder / "op"
-    deck_text = (circuit(context, seed_cells(netlist_text, 0, 0.0), 0, band, fine)
-                 + ".options noopiter gminsteps=0\n"
-                 + ".control\nop\nwrnodev op.ic\nlet cel_final_time = 0\nprint cel_final_time\n.endc\n.end\n")
-    spice.run(deck_text, folder, "op", 0.0)
-    if not (folder / "op.ic").is_file():
-        raise spice.SimulationError("operating point: wrnodev wrote no file")
-    try:
-        lines = nodeset_lines((folder / "op.ic").read_text())
-    except ValueError as error:
-        raise spice.SimulationError(f"operating point: {error}") from error
-    path = folder / "duty_stage.nodeset"
-    path.write_text(lines)
-    return path
+    return spice.nodeset_file(circuit(context, seed_cells(netlist_text, 0, 0.0), 0, band, fine), folder,
+                              "duty_stage.nodeset", nodeset_lines)
 
 
 # RUNS
@@ -351,9 +322,7 @@ def seed_run(context, netlist_text, seed, sigma, band, fine, nodeset):
 def main():
     context = spice.Context.from_signoff()
     started, wall = cpu_seconds(), time.monotonic()
-    sigma = float(os.environ.get("SIGNOFF_VT_SIGMA", "nan"))
-    if not np.isfinite(sigma):
-        raise spice.SimulationError("SIGNOFF_VT_SIGMA is not set")
+    sigma = pfd.vt_sigma()
     netlist_text = pfd.read_netlist(context.netlist)
     seeds = (0,) + tuple(SEEDS)
 

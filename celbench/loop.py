@@ -381,19 +381,7 @@ def operating_point(context):
     folder = context.folder / "op"
     # Plain Newton and both gmin steppings fail on this point at ff, and source stepping alone
     # finds the same point (to wrnodev's six digits at tt and ff) in 2 CPU s instead of 31 to 72.
-    deck = (open_circuit(context, 0, 0, 0)
-            + ".options noopiter gminsteps=0\n"
-            + ".control\nop\nwrnodev op.ic\nlet cel_final_time = 0\nprint cel_final_time\n.endc\n.end\n")
-    spice.run(deck, folder, "op", 0.0)
-    if not (folder / "op.ic").is_file():
-        raise spice.SimulationError("operating point: wrnodev wrote no file")
-    try:
-        lines = nodeset_lines((folder / "op.ic").read_text())
-    except ValueError as error:
-        raise spice.SimulationError(f"operating point: {error}") from error
-    path = folder / "cel_analog.nodeset"
-    path.write_text(lines)
-    return path
+    return spice.nodeset_file(open_circuit(context, 0, 0, 0), folder, "cel_analog.nodeset", nodeset_lines)
 
 
 def open_frequency(context, band, fine, kp, expected, nodeset):

@@ -136,9 +136,9 @@ def seed_cells(netlist_text, seed, sigma):
     return "\n".join(text) + "\n"
 
 
-def stage(text, new_name, names):
-    """The stage subcircuit under new_name, with the instances in names taking their new cells."""
-    lines = subckt(text, "pfd_stage")
+def stage(text, new_name, names, name="pfd_stage"):
+    """The stage subcircuit name under new_name, with the instances in names taking their new cells."""
+    lines = subckt(text, name)
     words = lines[0].split()
     lines[0] = " ".join([words[0], new_name] + words[2:])
     lines[-1] = f".ends {new_name}"
@@ -485,12 +485,18 @@ def decision_times(records):
     return spans
 
 
-def main():
-    context = spice.Context.from_signoff()
-    started, wall = cpu_seconds(), time.monotonic()
+def vt_sigma():
+    """The corner's one-sigma threshold offset, which signoff passes as SIGNOFF_VT_SIGMA."""
     sigma = float(os.environ.get("SIGNOFF_VT_SIGMA", "nan"))
     if not np.isfinite(sigma):
         raise spice.SimulationError("SIGNOFF_VT_SIGMA is not set")
+    return sigma
+
+
+def main():
+    context = spice.Context.from_signoff()
+    started, wall = cpu_seconds(), time.monotonic()
+    sigma = vt_sigma()
     netlist_text = read_netlist(context.netlist)
     with spice.pool() as pool:
         check = pool.submit(check_run, context, netlist_text)

@@ -114,6 +114,24 @@ def wire_scale():
     return f"{value:g}"
 
 
+def nodeset_file(circuit_text, folder, name, convert):
+    """Solve circuit_text's operating point by source stepping alone and write convert() of it
+    to folder/name as a .nodeset file; plain Newton and gmin stepping fail on these decks."""
+    folder = Path(folder)
+    deck = (circuit_text + ".options noopiter gminsteps=0\n"
+            + ".control\nop\nwrnodev op.ic\nlet cel_final_time = 0\nprint cel_final_time\n.endc\n.end\n")
+    run(deck, folder, "op", 0.0)
+    if not (folder / "op.ic").is_file():
+        raise SimulationError("operating point: wrnodev wrote no file")
+    try:
+        lines = convert((folder / "op.ic").read_text())
+    except ValueError as error:
+        raise SimulationError(f"operating point: {error}") from error
+    path = folder / name
+    path.write_text(lines)
+    return path
+
+
 FINAL_TIME = re.compile(r"^cel_final_time\s*=\s*([-+0-9.eE]+)", re.M)
 
 

@@ -183,9 +183,12 @@ the transistor netlists, (logic) from the Icarus testbenches.
      - The slowing half of a roll leaves on the rising edge of fb and the speeding half on the
        falling edge (``rtl/cel_loop_filter.sv``); the model's DCO carries the bank's measured
        delay and time constant.
-     - ``tests/rtl/tb_loop_filter.sv`` (word order of every roll) and ``tests/rtl/tb_roll_loop.sv``
-       (phase lost at most 13 ps down and 153 ps up, logic); model case ``case_ramp``. The
-       transistor bandswitch bench is not built yet (pending).
+     - Bench ``bandswitch`` at every corner, in the logic's own word order read from an Icarus run
+       of ``cel_loop_filter`` and with a 30 ps band-to-fine skew against the slowing half:
+       99.933, 99.976 and 99.907 % at tt, ss and ff (schematic, dcca948); the same bench with
+       band and fine on one edge reads 96.71 % at tt. ``tests/rtl/tb_loop_filter.sv`` (word
+       order of every roll), ``tests/rtl/tb_roll_loop.sv`` (phase lost 8 to 20 ps down and 60 to
+       80 ps up, logic); model case ``case_ramp``.
    * - 2
      - One shift left a roll-over step of about 2 %, which the loop walked off with a slip.
      - slips in lock, misses ramp_period
@@ -195,7 +198,8 @@ the transistor netlists, (logic) from the Icarus testbenches.
        fb cycles after a roll and enters the acquisition gear at kd 4 (doc/notes/acquisition.md).
      - Bench ``blocks`` (``rollover_step_max_pct``, schematic); model case ``case_band_edges``;
        ``tests/rtl/tb_roll_loop.sv``; model case ``case_band_shuttle`` (the roll-up needs about
-       12 LSB more shift than the roll-down, so each direction learns its own step).
+       12 LSB more shift than the roll-down, so each direction learns its own step). The first
+       roll on an unlearned step is row 14.
    * - 3
      - Opening the loop reset cel_outdiv mid-cycle and cut a high phase short; with enable set
        and manual clear, gate_mode 0 gave no clock.
@@ -204,8 +208,9 @@ the transistor netlists, (logic) from the Icarus testbenches.
        closes the gate two fb cycles (at least 8 output cycles) before it opens the loop;
        gate_mode 0 gives a clock from reset release.
      - ``tests/test_rtl_seq.py`` (disable case), logic bench case ``case_disable_with_gate_open``
-       (model), ``tests/test_loop_outdiv.py``. The duty bench's gate case on transistors is not
-       built yet.
+       (model), ``tests/test_loop_outdiv.py``. Bench ``duty``: gate_en opened and closed through
+       its buffer once in each of 21 runs a corner, first and last pulses 99.7 to 100.3 % of the
+       settled phases, no runt, gate_failures 0 at tt, ss and ff (schematic, aa4d27f).
    * - 4
      - The transistor sign test could not fail for a sign fault inside cel_analog, and the run
        started 87 ps (tt) and 189 ps (ss) off lock.
@@ -237,7 +242,9 @@ the transistor netlists, (logic) from the Icarus testbenches.
        margin.
      - dco_band_overlap at risk
      - Bank resized around one stage subcircuit placed five times, with an always-on trim pair.
-     - Rows dco_fmin, dco_fmax and dco_band_overlap (bench ``blocks``, schematic).
+     - Rows dco_fmin, dco_fmax and dco_band_overlap (bench ``blocks``, schematic). At doubled
+       wire loads through ``make wires`` (doc/wires.md); the full study is not run yet
+       (``wire_load_study`` in ``signoff/pending``).
    * - 8
      - The limit cycle was about plus or minus 4 ps at tt.
      - jitter at risk
@@ -283,6 +290,31 @@ the transistor netlists, (logic) from the Icarus testbenches.
      - The README gives the shift the logic uses; n_now resets to 8; decks follow the .sp pin
        order (VSS VDD A Y), which tool notes record.
      - ``tests/rtl/tb_logic.sv`` (n_now after reset).
+   * - 14
+     - The first roll across a boundary runs on SHIFT 161. At ss, 0.665 V, -40 C the band step
+       is 135 to 155 LSBs, so a roll down lands up to 26 LSBs (1.3 %) fast; fb then leads by
+       more than its high time, the reference monitor reads an empty cycle and pulses the
+       detector's reset, and case_band_shuttle slipped (doc/corners.md).
+     - slips in lock at a crossing
+     - The loop filter flags a roll on an unlearned step; four fb-led decisions after it take
+       the acquisition gear to kd 16, never within 255 cycles of an N step. A learned step
+       seeds the other direction of its boundary 13 LSBs apart and every unset down entry
+       (doc/notes/loop_filter.md).
+     - ``tests/test_model_ss_cold.py`` on parameters fitted at ss cold
+       (``tests/cases/model_params_ss_cold.txt``): the shuttle's first roll down peaks at 71 ps,
+       model cases ``case_band_edges`` up and back down and its down-first variant pass at tt,
+       ss cold and ff hot low supply (model, 8862ac0). The slowest driver-order start at ff hot
+       low supply locks at 3.27 us (3.19 us before), pending as
+       ``cold_lock_ff_hot_low_supply``.
+   * - 15
+     - A roll up left fine on the rising edge of fb and the band on the falling edge, so the
+       DCO ran one band step slow through fb's high time and the bank's delay: 153 ps of phase.
+     - phase lost at every roll up
+     - A roll up leaves whole on the rising edge; fine still reaches the ring first, because
+       the bank holds 120 to 215 ps before it moves. A roll down keeps band first and fine on
+       the falling edge.
+     - ``tests/rtl/tb_roll_loop.sv`` (69 ps up, 13 to 14 ps down, logic); bench ``bandswitch``
+       (roll up 99.98 % at tt with the 30 ps skew budget, schematic).
 
 Review of the landed logic, model and corners
 ---------------------------------------------
@@ -369,7 +401,7 @@ netlists, (logic) from the RTL testbenches.
      - Most of the transistor run's CPU time went before the loop closed, and CI took 54
        minutes.
      - CI past its time
-     - The preset is cel_logic's register and crossing reset values (RESET_ parameters, passed
+     - The preset is cel_logic's register and crossing reset values (``RESET_`` parameters, passed
        with -G), so no bus write or crossing comes before the loop closes; the loop closes on
        releasing reset after two measured open fb periods; the bias starts from the open run's
        operating point; XSPICE decks keep trtol at 7; every simulation takes a shared core slot.
@@ -379,8 +411,14 @@ netlists, (logic) from the RTL testbenches.
    * - 8
      - The model agreement row moves the model's DCO onto the transistor run it judges.
      - model_agreement overstated
-     - Not repaired yet: the in-circuit offset is to come from a separate open run.
-     - Pending (``model_agreement_shift`` in ``signoff/pending``).
+     - Not repaired yet. A trial judged the model on the stand-alone fit moved by an open run
+       held at the transistor run's word (kp 0) and step control, and read 6.56 % at tt and
+       11.7 % at ss. It also found that the settling run's behavioural DCO leaves out the kp
+       drivers' pull with pbb low, so the proportional step there is overstated (0.88 LSB at
+       ss instead of 1.34), and with the measured step the ss settling run did not lock in 140
+       cycles. The two land together once the loop holds lock on the measured step.
+     - Pending (``model_agreement_shift`` and ``settling_proportional_step`` in
+       ``signoff/pending``).
    * - 9
      - The jitter row leaves out every block but the DCO.
      - jitter understated
@@ -414,11 +452,93 @@ netlists, (logic) from the RTL testbenches.
      - Fake-bus case ``wait_lock_timeout_in_bus_time``; ``tests/test_driver_bringup.py`` (a
        20 us wait ends within 20.0 to 20.2 us of bus time).
    * - lesser
-     - The power-up test, the cold-lock worst pick and hold_error_pct are tested in ways that
-       cannot fail; the bank settling is fitted one way at one band; the DCO sweeps and the
-       settling run do not load each block with its next stage; the DCO's white-noise estimate
-       needs a cross-check.
-     - weak tests and loads
-     - Not repaired yet.
-     - Pending (``weak_tests``, ``block_loads``, ``bank_settling_fit`` and
-       ``dco_noise_cross_check`` in ``signoff/pending``).
+     - The power-up test bounded 200 ns where the bench raises past 8 ns; the cold-lock worst
+       pick was tested in one order only and the full set of starts not at all;
+       hold_error_pct was tested with one constant deviation.
+     - tests that cannot fail
+     - The power-up test holds the third fb edge to 3.8 +- 0.6 ns at tt; the cold-lock row is
+       tested over its 38 starts with one slow start first, in the middle and last, and the
+       pick in both orders; hold_error_pct is tested with a drift both ways and one excursion
+       early and late.
+     - ``tests/test_powerup.py`` (3.79 ns at tt, schematic), ``tests/test_model.py``; two
+       planted mutations of the pick (min for max, the driver starts left out) each fail them.
+   * - lesser
+     - The model's bank settling was fitted at one band, upward only.
+     - ramps cross bands the fit never saw
+     - The blocks bench fits delay and time constant up and down at band pairs 1/2, 8/9 and
+       14/15, at the codes a roll uses, with band and fine driven through the kit buffer. The
+       sums span 362 to 455 ps against a scatter of 10 ps at most, so the model carries a
+       table by band and direction, interpolated in band (doc/notes/dco_range_and_rollover.md).
+     - ``tests/test_model_fit.py`` (known answers up and down, garbled records),
+       ``tests/test_model_run.py`` (a step down settles with the down figures); the blocks
+       bench at every corner (schematic).
+   * - lesser
+     - The DCO sweeps load ck with 3 fF instead of cel_mmd and cel_outdiv, and cel_mmd is
+       benched at 4 GHz and N = 8 only; the settling run drives fb_mmd from a source with no
+       impedance, and pbb carries no load of cel_dco's kp drivers.
+     - loads not as built
+     - Not repaired yet. A checked ck equivalent (1.9 fF) and count runs at the DCO's lowest
+       and highest frequency found no count error up to 6.85 GHz at ff, but the comparison deck
+       with the real blocks on ck failed its operating point at ff; the settling run's
+       source and load repair waits with row 8.
+     - Pending (``block_loads`` and ``settling_proportional_step`` in ``signoff/pending``).
+   * - lesser
+     - The DCO's white-noise estimate gives a figure of merit near -167 dB.
+     - jitter estimate unchecked
+     - Not repaired yet: a transient with seeded noise currents is to cross-check it.
+     - Pending (``dco_noise_cross_check`` in ``signoff/pending``).
+   * - lesser
+     - No element read res_scale or cap_scale, so the passives crossings repeated the ss and ff
+       decks.
+     - passives spread not simulated
+     - Every estimated wire load is written ``{1f*wires*cap_scale}`` or ``{cwire*wires*cap_scale}``
+       and every bench source resistor ``{R*res_scale}``.
+     - ``tests/test_loop_cycles.py`` and ``tests/test_loop_detector.py`` (deck text); every
+       bench at ss and ff.
+
+Review of the repair plan
+-------------------------
+
+The plan for these repairs and for the rest of the specification was worked through by one
+further reader against the project's recorded times and the bring-up model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The benches and faults through the release came to more than 40 minutes on 8 cores.
+     - CI past its time
+     - doc/notes/ci_time.md keeps a CPU and wall-time table of every bench and fault; each fault
+       is aimed at the shortest command that catches it; in CI every bench may queue a
+       simulation a core, so the faults, which run alone after the rows, use every core.
+     - ``.ci/run`` prints its wall and CPU time; the CPU total is still over 200 minutes
+       (``ci_cpu_total`` in ``signoff/pending``).
+   * - 2
+     - One retiming stage for band and fine at the DCO would land both halves of a roll on one
+       edge.
+     - short cycles at a roll
+     - No retiming at the DCO. The logic keeps each half on its own edge, and
+       doc/notes/band_switch.md states a 30 ps band-to-fine skew budget for the routed logic.
+     - Bench ``bandswitch`` applies the 30 ps in the worst direction at every corner; the flow
+       that must hold the logic's outputs to it is not built (``case_band_bit_skew``).
+   * - 3
+     - A search restart alone left the driver's order 0.2 us of cold-start margin.
+     - misses cold_lock
+     - ``cel_init`` leaves enable to the first accepted target or to ``cel_wait_lock``.
+     - Blocks-bench case ``case_driver_order`` at every corner at 100 MHz pclk (in cold_lock).
+   * - 4
+     - The doubled-wire table would be made before every noise source is in the model.
+     - stale margins
+     - ``make wires`` runs again on the release revision.
+     - ``make wires``, doc/wires.md (``wire_load_study`` in ``signoff/pending``).
+   * - 5
+     - The start cases would run in the logic bench at one corner on committed parameters.
+     - corners not covered
+     - They are blocks-bench cases at every corner on that run's own fit.
+     - ``case_driver_order``, ``case_driver_gate`` and ``case_unreachable_target``.

@@ -208,3 +208,30 @@ def test_held_decks_finish_when_the_caller_holds_a_worker(monkeypatch, tmp_path,
     assert [text for _, text in runs] == [f"deck of {share}" for share in shares]
     assert [folder.name for folder, _ in runs] == ["deck1", "deck2", "deck3", "deck4"]
     assert sorted(ran) == sorted(text for _, text in runs)
+
+
+def test_the_operating_point_becomes_a_nodeset_file(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(deck, folder, name, stop_time):
+        decks.append(deck)
+        (folder / "op.ic").write_text(".ic v(xa.ck)=0.35\n")
+        return ""
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    path = spice.nodeset_file("circuit\n", tmp_path, "cel.nodeset", lambda text: text.replace(".ic", ".nodeset"))
+    assert path.read_text() == ".nodeset v(xa.ck)=0.35\n"
+    assert decks[0].startswith("circuit\n.options noopiter gminsteps=0\n.control\nop\nwrnodev op.ic\n")
+
+
+def test_an_operating_point_without_a_file_or_a_node_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name, stop_time: "")
+    with pytest.raises(spice.SimulationError, match="wrote no file"):
+        spice.nodeset_file("circuit\n", tmp_path, "cel.nodeset", lambda text: text)
+    (tmp_path / "op.ic").write_text("garbled\n")
+
+    def refuse(text):
+        raise ValueError("no node")
+
+    with pytest.raises(spice.SimulationError, match="no node"):
+        spice.nodeset_file("circuit\n", tmp_path, "cel.nodeset", refuse)

@@ -33,6 +33,7 @@ All three columns come from the blocks bench in the clean-clone check of 7146672
 | largest roll-over step at SHIFT 161 | | 0.56 % | 0.52 % | 0.78 % |
 | bank settling to 0.1 % after a band change | | 1.76 ns | 2.04 ns | 1.72 ns |
 | fb toggling after a supply ramp (third edge) | 200 ns | 3.8 ns | 5.8 ns | 5.7 ns |
+| bank settling for the model, delay plus time constant, slowest (down from band 2) and fastest (up from band 14) | | 597.5 and 217.5 ps | 725 and 270 ps | 550 and 187.5 ps |
 
 ### Detector (bench `pfd`, schematic)
 
@@ -47,6 +48,30 @@ cel_pfd with its two input buffers, driven through 50 ohm and loaded as in cel_a
 | CPU time of the bench | 6 min (design) | 574 s | 600 s | 568 s |
 
 fb reaches the detector through a kit buffer with the reference's load and wire, so both inputs are driven alike, and each edge latch is disarmed two gates after its set and held disarmed in reset.
+
+### Output stage (bench `duty`, schematic)
+
+cel_outdiv driven by cel_dco at 4.0 GHz (a 2.0 GHz output), with cel_mmd on ck, cel_bias, the buffers and wires of cel_analog and the 50 fF tile clock, over seeds 1 to 20 with a 15 mV-sigma delvtrand on every FinFET of cel_outdiv and cel_dco. The bench finds the code for 4.0 GHz in its own sweep. In each of the 21 runs (no mismatch, then the seeds) gate_en is opened and closed once through its buffer, at times not aligned to the clock, and the first and last pulses must keep their period and both phases at 97 % of the settled ones with no runt (doc/notes/output_duty.md). signoff judges the row at ss alone and runs the bench only there; the tt and ff columns come from `signoff sim ... duty --corner tt` and `--corner ff` on aa4d27f.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| largest distance of the duty cycle from 50 % over 20 seeds | at most 2 % at ss | 0.439 % | 0.830 % | 0.293 % |
+| the same without mismatch | | 0.166 % | 0.466 % | 0.110 % |
+| gate check failures in 21 runs | 0 | 0 | 0 | 0 |
+| CPU time of the bench | 4 min (design) | 844 s | 767 s | 1306 s |
+
+### Band switch (bench `bandswitch`, schematic)
+
+cel_analog on transistors with every logic output driven through 1 kohm and 2 fF, from locked codes, across the worst roll-over each way: the bench sweeps the roll points of every band, takes the roll that lands fastest in each direction, and moves the bits at the fb edges and in the order that an Icarus run of `cel_loop_filter` gives, with the logic's own SHIFT. Every change that slows the DCO arrives 30 ps after every change that speeds it, the band-to-fine skew budget that the routed logic must hold (doc/notes/band_switch.md). The figure is the shortest output period across the switch, as a share of the settled period at the higher frequency. The columns come from `signoff sim ... bandswitch` on dcca948; with band and fine on one edge (a patched copy) the same bench reads 96.71 % at tt.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| shortest output period across the worst roll down | | 99.93 % (band 1) | 99.98 % (band 15) | 99.91 % (band 1) |
+| shortest output period across the worst roll up | | 99.97 % (band 14) | 99.98 % (band 3) | 99.93 % (band 14) |
+| band_switch_period, the lower of the two | at least 97 % | 99.933 % | 99.976 % | 99.907 % |
+| CPU time of the bench | 8 min (design) | 701 s | 681 s | 745 s |
+
+A roll down moves the band on the rising edge of fb and fine on the falling edge; a roll up leaves whole on the rising edge, since the bank holds 120 to 215 ps before it moves and fine reaches the ring first (doc/notes/loop_filter.md).
 
 ### Loop rows on the model (bench `blocks`, model)
 
@@ -122,11 +147,14 @@ make bringup PROG=ramp         # the C driver and a ramp program on the model th
 make bringup PROG=refloss      # the same code through a reference outage made by the harness
 make signs CORNER=tt           # each control bit of cel_analog stepped once on transistors
 make pfd CORNER=ff             # the detector over 20 mismatch seeds at one corner
+make duty                      # the output stage over 20 mismatch seeds at ss (CORNER=tt or ff for the others)
+make bandswitch CORNER=tt      # the worst roll-over each way on transistors
+make wires                     # every bench with a schematic or model row at the estimated and doubled wire loads
 make bringup PROG=orders       # the driver's other orders of calls on the model
 make test                      # lint, measurement, logic, model, driver and power-up tests, as CI runs them
 ```
 
-`make blocks CORNER=ss` runs the DCO sweep, the model fit and the model's cases at one corner, `make noise CORNER=tt` runs the noise budget and writes doc/plots/phase_noise.png, `make crossings` runs the blocks and pfd benches at the four corner crossings (results in doc/corners.md), and `make signoff` runs the whole check that CI runs beside `make test`. The blocks, loop, pfd and signs benches run up to four simulations at a time; `CELBENCH_WORKERS=N` sets the count (the figures do not depend on it). With `CELBENCH_SLOTS` naming a folder of slot files, every simulation of every bench first takes a free slot, so benches run side by side never run more simulations than there are slots. `.ci/run` makes one slot a core, checks the simulators, the kit and `signoff` first (`.ci/check_tools`), and prints its wall and CPU time (doc/notes/ci_time.md).
+`make blocks CORNER=ss` runs the DCO sweep, the model fit and the model's cases at one corner, `make noise CORNER=tt` runs the noise budget and writes doc/plots/phase_noise.png, `make crossings` runs the blocks, pfd, duty and bandswitch benches at the four corner crossings (results in doc/corners.md), `make wires` runs every bench with a schematic or model row at its corners twice, at the estimated wire loads and doubled (CELBENCH_WIRES=1 and 2), and writes each row's margins to doc/wires.md (WIRES_BENCHES and WIRES_CORNERS narrow it, WIRES_CORES sets the runs at once), and `make signoff` runs the whole check that CI runs beside `make test`. The blocks, loop, pfd and signs benches run up to four simulations at a time; `CELBENCH_WORKERS=N` sets the count (the figures do not depend on it). With `CELBENCH_SLOTS` naming a folder of slot files, every simulation of every bench first takes a free slot, so benches run side by side never run more simulations than there are slots. `.ci/run` makes one slot a core, checks the simulators, the kit and `signoff` first (`.ci/check_tools`), and prints its wall and CPU time (doc/notes/ci_time.md).
 
 ### Plots
 
@@ -143,8 +171,8 @@ make test                      # lint, measurement, logic, model, driver and pow
 | rtl/ | the loop logic in SystemVerilog, one module a file |
 | model/ | the event-driven real-number model, one file a block, and the committed tt parameters |
 | sw/ | the C driver, the bring-up programs and the Verilator harness |
-| benches/ | the co-simulation wrapper and its smoke deck, the pfd deck, and the reset testbench |
-| celbench/ | the bench scripts behind `blocks`, `loop`, `pfd`, `logic` and `signs`, the model fit and runner, the noise budget and the waveform measurements |
+| benches/ | the co-simulation wrapper and its smoke deck, the pfd, duty and bandswitch decks, and the reset testbench |
+| celbench/ | the bench scripts behind `blocks`, `loop`, `pfd`, `duty`, `bandswitch`, `logic` and `signs`, the model fit and runner, the noise budget, the wire-load study and the waveform measurements |
 | tests/ | tests of the measurements, the logic, the model, the driver and the power-up run; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits (a copy) and the pending list |
 | doc/ | design notes, the register map, the design review table, the corner crossings and plots |

@@ -24,11 +24,11 @@ CPU minutes a corner, measured in the clean-clone check of 7146672 (`bash .ci/ru
 | `make test` | beside the rows | once | about 17 min of wall time on the loaded machine, 5.7 CPU min run alone | about 6 min | |
 | the three faults | faults | tt | 535 s of wall time in all | about 30 min | |
 | measured in all (`times` in `.ci/run`) | | | | 250.8 min | 200 min |
-| duty (not built) | rows | ss | 4 min (estimate) | 4 min | |
-| bandswitch (not built) | rows | tt, ss, ff | 8 min (estimate) | 24 min | |
+| duty | rows | ss | 12.8 to 14.1 min (767 and 844 s on aa4d27f and cf7517f, one worker, shared machine) | about 14 min | 4 min |
+| bandswitch | rows | tt, ss, ff | 11.7, 11.4, 12.4 min (dcca948, one worker, shared machine) | 35.5 min | 8 min a corner |
 | flow (not built) | rows | once | 14 min (estimate) | 14 min | |
 | fault_layout (not built) | faults | once | 5 min (estimate) | 5 min | |
-| through the release | | | | about 298 min | 200 min |
+| through the release | | | | about 330 min | 200 min |
 
 The check took 2376 s of wall time: 1830 s for the rows, set by the loop benches, and 535 s for the faults. The faults are fault_logic (the reset bench on the planted copy), fault_circuit_model (the blocks bench at tt on the planted copy, about 22 CPU minutes) and fault_circuit_bench (signs_kp at tt on the clean and the planted copy, about 4 CPU minutes each).
 
@@ -41,3 +41,7 @@ The check took 2376 s of wall time: 1830 s for the rows, set by the loop benches
 - The logic bench's model build and runs took 8.3 minutes of wall time beside the rows, with its short turn for the slots, so its time-out is 20 minutes.
 - In the check of 7146672 `make test` failed once: test_the_pool_runs_at_most_its_workers_at_a_time saw only 3 of its 4 workers at once, because on the loaded machine a thread started after the 20 ms jobs of the others had ended. The test's jobs now meet at a barrier of the worker count, and the slot tests hold each slot for 0.3 s, so a late thread still overlaps.
 - Each bench's `minutes` holds with its three corners sharing 2 cores only if the other benches leave it a core: on 2 cores signoff runs four bench processes at once and the slots share the two cores among them.
+- signoff runs a command bench only at the corners its rows name, so the duty bench runs at ss alone in CI; `signoff sim --corner tt` still runs it there by hand.
+- The duty bench's 21 runs each carry cel_dco and cel_mmd on transistors beside cel_outdiv (about 35 ms a step), and the bandswitch bench spends about 300 s on its sweep of every band's roll points and about 250 s on the roll down from band 1 at 1.7 GHz. Both are over their design figures.
+- The blocks bench's three bank settling runs (both directions at bands 1, 8 and 14) take about 3 CPU minutes a corner, against under 1 for the single run they replace, and the model's case_band_edges now rolls up and back down, about 25 CPU s more.
+- `make wires` is a recorded study, not a CI step. Its trial (pfd at tt at both loads) took 21.9 CPU minutes on b3de6f0 and 22.9 on 55a1e1e. The full study is about 480 CPU minutes, and some 60 to 75 minutes of wall time on 8 cores, because each run holds one simulation at a time and the longest, a loop run, takes 40 to 50 minutes.
