@@ -1,6 +1,7 @@
 """The model's parameters from this corner's own transistor runs."""
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -70,7 +71,8 @@ class SettleTiming:
 
 def settle_timing(freq):
     """Times of band_deck for a lower band that runs near freq."""
-    span = max(SETTLE_SPAN, SETTLE_SPAN_PERIODS / freq)
+    # Whole picoseconds, so that the stop time the deck prints is the one the run is held to.
+    span = math.ceil(max(SETTLE_SPAN, SETTLE_SPAN_PERIODS / freq) * 1e12) / 1e12
     up_at = SETTLE_START + span
     fine_at = up_at + SETTLE_UP + span
     down_at = fine_at + SETTLE_FINE + span
@@ -113,7 +115,7 @@ def band_deck(context, band, data_file, timing):
             " dith kp0 kp1 pbb ck cel_dco\n"
             "Cck ck 0 {3f + 1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\n"
             # a 4 ps step gives the fits of a 2 ps one within 3 ps in 60 % of the time
-            + spice.control_block(f"tran 5p {stop:.4e} 0 4p", ring, data_file)
+            + spice.control_block(f"tran 5p {stop:.6e} 0 4p", ring, data_file)
             + ".end\n")
     return deck
 

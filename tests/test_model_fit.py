@@ -220,9 +220,18 @@ def test_band_steps_garbled_record_fails(tmp_path, monkeypatch):
 def test_settle_timing_spans_two_periods_of_a_slow_band():
     fast, slow = fit.settle_timing(3.0e9), fit.settle_timing(1.4e9)
     assert fast.span == pytest.approx(0.8 * NS)
-    assert slow.span == pytest.approx(2 / 1.4e9)
-    assert slow.down_at - slow.fine_at == pytest.approx(fit.SETTLE_FINE + 2 / 1.4e9)
+    assert slow.span == pytest.approx(2 / 1.4e9, abs=1e-12)
+    assert slow.down_at - slow.fine_at == pytest.approx(fit.SETTLE_FINE + 2 / 1.4e9, abs=1e-12)
     assert slow.stop - slow.down_at > fast.stop - fast.down_at
+
+
+def test_band_deck_stops_where_the_run_is_held():
+    # A stop printed to fewer digits than the run's own stop time read as a run cut short at ff.
+    for freq in (1.47e9, 1.73e9, 3.0e9):
+        timing = fit.settle_timing(freq)
+        deck = fit.band_deck(Context(Path(".")), 1, "band1.txt", timing)
+        printed = float(deck.split("tran 5p ")[1].split()[0])
+        assert printed == pytest.approx(timing.stop, rel=1e-9)
 
 
 def test_band_deck_levels():
