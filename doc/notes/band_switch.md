@@ -1,11 +1,13 @@
 # Band switch
 
-A band roll-over changes the bank and fine together, and the bank settles about ten times slower than the fine drivers. The loop filter therefore sends a roll in two halves, the slowing half first (rtl/cel_loop_filter.sv). Each output bit is the XOR of a rising-edge and a falling-edge flop of fb, so a bit changes on one edge only and carries no glitch. With SHIFT 161 the rolls that the loop filter makes today are:
+A band roll-over changes the bank and fine together, and the bank settles about ten times slower than the fine drivers. The loop filter therefore sends a roll down in two halves, the slowing band first, and a roll up whole, because there the slowing half is fine and the bank holds 120 to 215 ps before it moves (rtl/cel_loop_filter.sv, doc/notes/loop_filter.md). Each output bit is the XOR of a rising-edge and a falling-edge flop of fb, so a bit changes on one edge only and carries no glitch. With SHIFT 161 the rolls that the loop filter makes are:
 
 | roll | word before | rising edge of fb | falling edge, two DCO periods later |
 |---|---|---|---|
 | down from band b | (b, 15) | band to b-1, slows | fine to 176, speeds |
-| up from band b | (b, 240) | fine to 79, slows | band to b+1, speeds |
+| up from band b | (b, 240) | fine to 79, slows, and band to b+1, speeds | |
+
+The runs below that name dcca948 were made with the earlier roll up, fine on the rising edge and the band on the falling edge; the roll up as it is now was run at tt as the scratch copy of f54fa6c below.
 
 The specification's row band_switch_period asks that no output period across one band switch falls below 97 % of the settled period at the higher of the two frequencies, at every corner, on transistors.
 
