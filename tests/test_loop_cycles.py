@@ -105,6 +105,9 @@ def test_placement_closes_then_places_the_reference(measured):
     assert "@vtrim" not in text and "@vgo" not in text and "@vpclk" not in text
     assert text.count("alter @vref[pulse]") == 2
     assert "let cel_stepped = cel_start + 2.000000e-11" in text
+    # the transistor run stops a quarter of the way up rstb, the settling run half way
+    level = VDD / 4 if measured else VDD / 2
+    assert f"stop when v(xa.rstb) > {level:.4f}\n" in text
 
 
 def step_record(folder):
