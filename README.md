@@ -33,7 +33,7 @@ All three columns come from the blocks bench in the clean-clone check of 7146672
 | largest roll-over step at SHIFT 161 | | 0.56 % | 0.52 % | 0.78 % |
 | bank settling to 0.1 % after a band change | | 1.76 ns | 2.04 ns | 1.72 ns |
 | fb toggling after a supply ramp (third edge) | 200 ns | 3.8 ns | 5.8 ns | 5.7 ns |
-| bank settling for the model, delay plus time constant, slowest (down from band 2) and fastest (up from band 14) | | 597.5 and 217.5 ps | 725 and 270 ps | 550 and 187.5 ps |
+| bank settling for the model, delay plus time constant, slowest (down from band 2) and fastest (up from band 14); blocks bench on cd0e55a, 31f764c and eb585c6 | | 597.5 and 217.5 ps | 725 and 270 ps | 550 and 187.5 ps |
 
 ### Detector (bench `pfd`, schematic)
 
