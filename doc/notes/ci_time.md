@@ -45,3 +45,18 @@ The check took 2376 s of wall time: 1830 s for the rows, set by the loop benches
 - The duty bench's 21 runs each carry cel_dco and cel_mmd on transistors beside cel_outdiv (about 35 ms a step), and the bandswitch bench spends about 300 s on its sweep of every band's roll points and about 250 s on the roll down from band 1 at 1.7 GHz. Both are over their design figures.
 - The blocks bench's three bank settling runs (both directions at bands 1, 8 and 14) take about 3 CPU minutes a corner, against under 1 for the single run they replace, and the model's case_band_edges now rolls up and back down, about 25 CPU s more.
 - `make wires` is a recorded study, not a CI step. Its trial (pfd at tt at both loads) took 21.9 CPU minutes on b3de6f0 and 22.9 on 55a1e1e. The full study is about 480 CPU minutes, and some 60 to 75 minutes of wall time on 8 cores, because each run holds one simulation at a time and the longest, a loop run, takes 40 to 50 minutes.
+
+## Clean-clone check of bbdbc66
+
+`bash .ci/run` on a fresh clone of bbdbc66 with an empty HOME, 8 cores, with the duty and bandswitch benches in the configuration, the bank settling runs in the blocks bench and every bench queuing up to a simulation a core. The rows took 2371 s of wall time, so the check passed 40 minutes before its faults. CPU a corner as each bench printed it:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| blocks | 1577 s | 1363 s | 1512 s |
+| loop | 2252 s | 2223 s | 2352 s |
+| pfd | 570 s | 586 s | 559 s |
+| duty | | 758 s | |
+| bandswitch | 560 s | 601 s | past its 25-minute time-out |
+| logic | 116 s once | | |
+
+The bandswitch bench at ff waited for core slots long enough to pass 25 minutes of wall time, and the pfd bench took up to 1217 s of wall time against its 25 minutes, so both now have longer time-outs. The check did not pass: the pfd bench failed one of its own sign checks at ss (signoff/pending, pfd_ss_passives) and the bandswitch bench at ff gave no figure.

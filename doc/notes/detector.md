@@ -70,3 +70,7 @@ Schematic, `signoff sim signoff/celtileclock.toml pfd --corner C` with CELBENCH_
 The offsets are midpoints of brackets 0.094 ps wide or narrower, so seeds whose points fall in the same bracket print the same figure. The two thresholds, after an fb-led and after a ref-led decision, fell in the same bracket or in adjacent ones (seeds 8 and 9 at tt, 17 at ss and 8 at ff, at most 0.095 ps apart), so the decision hardly depends on the one before it. The row is met at every corner, at ss with 0.19 ps to spare. The architecture's design target of 1.5 ps is missed at every corner. The slowest decision is under a tenth of the 4 ns reference period.
 
 The bench takes 7.4 to 8 CPU minutes a corner against the 6 minutes planned. A seed needs three runs of 4.9 and 3.2 ns (about 11 ns) at some 400 time steps a nanosecond, held by the 3 ps step.
+
+## Offset at ss with the passives spread
+
+With the bench's 50 ohm sources and the estimated wire loads following the corner's spread (+20 % at ss), the clean-clone check of bbdbc66 gave a largest offset of 2.913 ps over seeds 1 to 20 at ss (seed 6), against 2.812 ps with both at their nominal values. Seed 6 then sits within the 0.1 ps bracket of the 3 ps sign check, and one decision with fb leading by 3 ps read ref led, so the bench failed at ss. The row still holds, but the margin that the design target of 1.5 ps was meant to keep is gone at ss. Not repaired yet.
