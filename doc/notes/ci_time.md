@@ -59,4 +59,4 @@ The check took 2376 s of wall time: 1830 s for the rows, set by the loop benches
 | bandswitch | 560 s | 601 s | past its 25-minute time-out |
 | logic | 116 s once | | |
 
-The bandswitch bench at ff waited for core slots long enough to pass 25 minutes of wall time, and the pfd bench took up to 1217 s of wall time against its 25 minutes, so both now have longer time-outs. The check did not pass: the pfd bench failed one of its own sign checks at ss (signoff/pending, pfd_ss_passives) and the bandswitch bench at ff gave no figure.
+The bandswitch bench at ff waited for core slots long enough to pass 25 minutes of wall time, and the pfd bench took up to 1217 s of wall time against its 25 minutes, so both now have longer time-outs. The faults took 632 s (3 of 3 passed) and `make test` passed 637 tests in 1894 s beside the rows. The whole check took 3011 s of wall time and 304.7 CPU minutes (user and system, `times`), both past their budgets (ci_wall_time and ci_cpu_total in signoff/pending). Its verdict was SIGNOFF FAIL: the pfd bench failed one of its own sign checks at ss (pfd_ss_passives) and the bandswitch bench at ff gave no figure, so 18 of 23 spec items passed.
