@@ -73,6 +73,8 @@ cel_analog on transistors with every logic output driven through 1 kohm and 2 fF
 
 A roll down moves the band on the rising edge of fb and fine on the falling edge; a roll up leaves whole on the rising edge, since the bank holds 120 to 215 ps before it moves and fine reaches the ring first (doc/notes/loop_filter.md).
 
+With the roll up as the logic now makes it, the clean-clone check of bbdbc66 gave 99.933 % at tt and 99.976 % at ss, and `signoff sim ... bandswitch --corner ff` on 29db851 gave 99.907 % down and 99.936 % up at ff (477 CPU s); the bench at ff in that check passed its time-out while waiting for core slots.
+
 ### Loop rows on the model (bench `blocks`, model)
 
 All three columns come from the blocks bench in the clean-clone check of 7146672 (the check of fdfdbde gave the same figures), each fitting the model at its own corner. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on. Cold lock is the slowest of 38 starts: N = 16 with the DCO as fitted and 10 % high; N = 8, 12 and 16 with the DCO as fitted and 10 % high, each enabled at four times 20 ns apart; and twelve starts in the C driver's order of calls, N = 8, 12 and 16 with the target written 3 to 60 pclk cycles after `cel_init`, timed from `cel_init`. The slowest start at ff is of that last kind (N = 16, target 60 cycles after `cel_init`), with 66 ns of margin.
