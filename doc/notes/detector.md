@@ -76,3 +76,5 @@ The bench takes 7.4 to 8 CPU minutes a corner against the 6 minutes planned. A s
 With the bench's 50 ohm sources and the estimated wire loads following the corner's spread (+20 % at ss), the clean-clone check of bbdbc66 gave a largest offset of 2.913 ps over seeds 1 to 20 at ss (seed 6), against 2.812 ps with both at their nominal values. Seed 6 then sits within the 0.1 ps bracket of the 3 ps sign check, and one decision with fb leading by 3 ps read ref led, so the bench failed at ss. The row still holds, but the margin that the design target of 1.5 ps was meant to keep is gone at ss. Not repaired yet.
 
 The same bench at ss with res_scale and cap_scale held at 1 (`signoff sim signoff/celtileclock.toml pfd --corner ss --at res_scale=1.0 --at cap_scale=1.0`, revision 906d3b6, 546 CPU s) gave 2.812 ps and no check failure, so the spread of the wire loads and source resistors alone moves the worst seed by 0.1 ps. Doubled wire loads moved the tt figure from 2.110 to 2.529 ps (doc/wires.md), and a like rise at ss would pass 3 ps (an estimate; ss at doubled loads has not run); the detector needs a larger margin against its input loads before the wire-load study can hold at ss.
+
+One attempt so far: the set stacks of both latches at 5 fins instead of 3 (a faster set against the same mutex) left seed 12 at ss with no clear after the later edge at a skew of -0.491 ps (`signoff sim signoff/celtileclock.toml pfd --corner ss`, a scratch copy of 08bcd0f with that change), so the clear path must grow with the set. The netlist stays as it was.
