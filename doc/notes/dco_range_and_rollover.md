@@ -84,3 +84,5 @@ Two faults of the settling runs were met and mended:
 A sweep run holds each fine code for one window of one transient, and the frequency comes from two ring periods after one period and 100 ps of settling. Trap's period error grows as the square of the time step: at 80 steps a period it is about 0.1 % of f (frequencies read low), against 0.3 % at 50 steps. Steps of 50 were therefore not used even though they are faster. The error is nearly the same at the two codes of a roll, and we estimate the bias it leaves in a roll step at under 0.02 %. Fine codes switch with 50 ps edges, because 20 ps edges with six bits changing at once collapsed the time step at the bias's pd_n node at ff.
 
 The DCO part of the blocks bench (sweep, settling run and power-up run) took 633 CPU seconds at tt, 648 at ss and 705 at ff, with the machine fully loaded. CPU seconds grow with the load, so the 12-minute budget has little margin at ff.
+
+The first blocks run at ff after the settling spans grew to two periods of the lower band failed with "band1: stopped at 9.2716000000e-09 s of 9.27163493830549e-09 s": the deck printed its stop to five digits while the run was held to the unrounded time. The spans are now whole picoseconds and the stop is printed in full (tests/test_model_fit.py); the blocks bench at ff then met every row (revision eb585c6).
