@@ -23,6 +23,7 @@ SETTLE_STEP_MATCH = 0.15     # share by which a run's band step may differ from 
 OUTDIV_DELAY_PS_DEFAULT = 0.0
 
 BUFFER = "BUFx2_ASAP7_75t_L"
+INPUT_BUFFER = "BUFx6f_ASAP7_75t_L"   # the detector's two input buffers in cel_analog
 PFD_PERIOD = 1e-9
 PFD_EDGE = 20e-12
 MMD_CK = 4e9
@@ -314,9 +315,9 @@ def pfd_deck(context, skews, data_file):
                   + f"Vref ref_src 0 pwl({' '.join(ref_points)})\nRref ref_src ref_in {{50*res_scale}}\n"
                   + f"Vfb fb_src 0 pwl({' '.join(fb_points)})\nRfb fb_src fb_mmd {{50*res_scale}}\n"
                   + "Vrstb rstb_l 0 pwl(0 0 0.5n 0 0.52n {vdd})\n"
-                  + f"Xb_ref_in 0 VDD ref_in ref {BUFFER}\n"
+                  + f"Xb_ref_in 0 VDD ref_in ref {INPUT_BUFFER}\n"
                   + f"Xb_ref 0 VDD ref ref_d {BUFFER}\n"
-                  + f"Xb_fb_mmd 0 VDD fb_mmd fb {BUFFER}\n"
+                  + f"Xb_fb_mmd 0 VDD fb_mmd fb {INPUT_BUFFER}\n"
                   + f"Xb_fb 0 VDD fb fb_d {BUFFER}\n"
                   + f"Xb_rstb 0 VDD rstb_l rstb {BUFFER}\n"
                   + f"Xb_pbb 0 VDD pbb pbb_d {BUFFER}\n"
@@ -325,7 +326,7 @@ def pfd_deck(context, skews, data_file):
                   + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
                   # cel_dco's kp drivers on pbb
                   + "Cpbb_kp pbb 0 6f\n"
-                  + "Cw_fb_mmd fb_mmd 0 {1f*wires*cap_scale}\n"
+                  + "Cw_ref_in ref_in 0 {1f*wires*cap_scale}\nCw_fb_mmd fb_mmd 0 {1f*wires*cap_scale}\n"
                   + "Cw_ref ref 0 {1f*wires*cap_scale}\nCw_fb fb 0 {1f*wires*cap_scale}\nCw_pbb pbb 0 {1f*wires*cap_scale}\n"
                   + "Cw_slip_r slip_r_t 0 {1f*wires*cap_scale}\nCw_slip_f slip_f_t 0 {1f*wires*cap_scale}\n"
                   + "Cw_rstb rstb 0 {1f*wires*cap_scale}\n"
@@ -439,7 +440,7 @@ def measure_mmd(context):
             + f"Xb_ck 0 VDD ck_in ck {BUFFER}\n"
             + n_sources
             + "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb_mmd cel_mmd\n"
-            + f"Xb_fb_mmd 0 VDD fb_mmd fb {BUFFER}\n"
+            + f"Xb_fb_mmd 0 VDD fb_mmd fb {INPUT_BUFFER}\n"
             + "Vrstb rstb 0 0\nVref ref 0 0\n"
             + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
             + f"Xb_fb 0 VDD fb fb_d {BUFFER}\n"

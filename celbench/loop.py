@@ -444,7 +444,7 @@ def offset_deck(context, ref_buffer, data_file):
             + f"Vref ref_src 0 pulse(0 {{vdd}} 1 20p 20p {ref_period / 2 - 20e-12:.6e} {ref_period:.6e})\n"
             + "Rref ref_src ref_in {50*res_scale}\n"
             + "Vrstb rstb_l 0 pulse(0 {vdd} 1 20p 20p 1 2)\n"
-            + f"Xb_ref_in 0 VDDB ref_in ref {buffer}\nXb_fb_mmd 0 VDDB fb_mmd fb {buffer}\n"
+            + f"Xb_ref_in 0 VDDB ref_in ref {block_fit.INPUT_BUFFER}\nXb_fb_mmd 0 VDDB fb_mmd fb {block_fit.INPUT_BUFFER}\n"
             + f"Xb_ref 0 VDDB ref ref_d {buffer}\n"
             + f"Xb_fb 0 VDDB fb fb_d {buffer}\nXb_rstb 0 VDDB rstb_l rstb {buffer}\n"
             + f"Xb_pbb 0 VDDB pbb pbb_d {buffer}\n"
@@ -453,7 +453,7 @@ def offset_deck(context, ref_buffer, data_file):
             # cel_dco's kp drivers on pbb, cel_outdiv on ck
             + "Cpbb_kp pbb 0 6f\nCck ck 0 {3f + 1f*wires*cap_scale}\n"
             + "".join(f"Cw_{net} {net} 0 {{1f*wires*cap_scale}}\n"
-                      for net in ("fb_mmd", "fb", "ref", "pbb", "slip_r_t", "slip_f_t", "rstb"))
+                      for net in ("ref_in", "fb_mmd", "fb", "ref", "pbb", "slip_r_t", "slip_f_t", "rstb"))
             + logic_load())
     # The operating point of divider and detector together does not converge at ss, so the run
     # starts from zero node voltages and settles. The first reference edge reaches the detector

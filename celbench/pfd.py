@@ -14,9 +14,10 @@ from . import measure, spice
 
 STAGE = spice.ROOT / "benches" / "pfd" / "pfd_stage.sp"
 BUFFER = "BUFx2_ASAP7_75t_L"
+INPUT_BUFFER = "BUFx6f_ASAP7_75t_L"
 SEEDS = range(1, 21)
 # instance in the stage and the subcircuit whose devices carry a seed's mismatch
-MISMATCHED = (("Xpfd", "cel_pfd"), ("Xb_ref_in", BUFFER), ("Xb_fb_mmd", BUFFER))
+MISMATCHED = (("Xpfd", "cel_pfd"), ("Xb_ref_in", INPUT_BUFFER), ("Xb_fb_mmd", INPUT_BUFFER))
 
 SHORT = 0.33e-9        # cycle of a small skew or a lone edge
 LONG = 0.7e-9          # cycle of a skew of LONG_SKEW or more
@@ -127,7 +128,7 @@ def seed_cells(netlist_text, seed, sigma):
     counts = [len(finfets(block)) for block in blocks]
     draws = seed_shifts(seed, sum(counts), sigma) if seed else np.zeros(sum(counts))
     shifts = np.split(draws, np.cumsum(counts)[:-1])
-    names = {instance: f"{cell}_s{seed}" if instance == "Xpfd" else f"{BUFFER}_{instance[3:]}_s{seed}"
+    names = {instance: f"{cell}_s{seed}" if instance == "Xpfd" else f"{cell}_{instance[3:]}_s{seed}"
              for instance, cell in MISMATCHED}
     text = []
     for (instance, _), block, draw in zip(MISMATCHED, blocks, shifts):

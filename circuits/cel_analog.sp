@@ -37,8 +37,10 @@ Xb_rstb VSS VDDB rstb_l rstb BUFx2_ASAP7_75t_L
 
 * DETECTOR INPUTS
 * fb is buffered like the reference, so both detector inputs have the same driver, load and wire.
-Xb_ref_in VSS VDDB ref_in ref BUFx2_ASAP7_75t_L
-Xb_fb_mmd VSS VDDB fb_mmd fb BUFx2_ASAP7_75t_L
+* BUFx6f rather than BUFx2: its first stage is two devices and it drives the set stacks with a
+* faster edge, so its mismatch moves the decision point less.
+Xb_ref_in VSS VDDB ref_in ref BUFx6f_ASAP7_75t_L
+Xb_fb_mmd VSS VDDB fb_mmd fb BUFx6f_ASAP7_75t_L
 
 * ANALOG TO LOGIC
 Xb_ref VSS VDDB ref ref_d BUFx2_ASAP7_75t_L
@@ -48,6 +50,7 @@ Xb_slip_r VSS VDDB slip_r_t slip_r_t_d BUFx2_ASAP7_75t_L
 Xb_slip_f VSS VDDB slip_f_t slip_f_t_d BUFx2_ASAP7_75t_L
 
 * WIRES BETWEEN BLOCKS
+Cw_ref_in ref_in VSS {1f*wires*cap_scale}
 Cw_vbp vbp VSS {1f*wires*cap_scale}
 Cw_ck ck VSS {1f*wires*cap_scale}
 Cw_fb_mmd fb_mmd VSS {1f*wires*cap_scale}

@@ -23,7 +23,7 @@ Ndisarm_ref_n2 ref_disarm_s rstb VSS VSS nmos_lvt nfin=1 l=20n
 Nset_ref_n1 ref_set_b ref ref_set_s VSS nmos_lvt nfin=3 l=20n   $ clock on top, fastest edge
 Nset_ref_n2 ref_set_s ref_armed VSS VSS nmos_lvt nfin=3 l=20n   $ short set delay keeps the offset small
 Nclr_ref ref_set_b clear_b VDD VDD pmos_lvt nfin=2 l=20n         $ beats the keeper
-Nout_ref_p ref_set ref_set_b VDD VDD pmos_lvt nfin=3 l=20n       $ mutex, clear, mux and keeper load
+Nout_ref_p ref_set ref_set_b VDD VDD pmos_lvt nfin=3 l=20n       $ mutex, select, mux and keeper load
 Nout_ref_n ref_set ref_set_b VSS VSS nmos_lvt nfin=3 l=20n
 Nkeep_ref_p ref_set_b ref_set VDD VDD pmos_lvt nfin=1 l=40n     $ keeper, long so the set and clear win
 Nkeep_ref_n ref_set_b ref_set VSS VSS nmos_lvt nfin=1 l=40n
@@ -105,10 +105,10 @@ Npbb_n pbb hold_b VSS VSS nmos_lvt nfin=6 l=20n
 * after ref_b has closed the master, so a first edge never reaches it.
 Nref_b_p ref_b ref VDD VDD pmos_lvt nfin=2 l=20n                 $ closes the master before ref_set moves
 Nref_b_n ref_b ref VSS VSS nmos_lvt nfin=2 l=20n
-Nnext_ref_n1 ref_next ref_set slip_r_t VSS nmos_lvt nfin=2 l=20n
-Nnext_ref_p1 ref_next ref_sel_b slip_r_t VDD pmos_lvt nfin=2 l=20n
-Nnext_ref_n2 ref_next ref_sel_b ref_count_b VSS nmos_lvt nfin=2 l=20n
-Nnext_ref_p2 ref_next ref_set ref_count_b VDD pmos_lvt nfin=2 l=20n
+Nnext_ref_n1 ref_next ref_set slip_r_t VSS nmos_lvt nfin=1 l=20n   $ smallest, ref_set's edge sets the decision
+Nnext_ref_p1 ref_next ref_sel_b slip_r_t VDD pmos_lvt nfin=1 l=20n
+Nnext_ref_n2 ref_next ref_sel_b ref_count_b VSS nmos_lvt nfin=1 l=20n
+Nnext_ref_p2 ref_next ref_set ref_count_b VDD pmos_lvt nfin=1 l=20n
 Nmaster_ref_n ref_master ref_b ref_next VSS nmos_lvt nfin=2 l=20n   $ two pass gates in series beat the keeper
 Nmaster_ref_p ref_master ref ref_next VDD pmos_lvt nfin=2 l=20n
 Nmaster_ref_ip ref_master_b ref_master VDD VDD pmos_lvt nfin=2 l=20n
@@ -128,10 +128,10 @@ Nslip_r_n slip_r_t ref_count_b VSS VSS nmos_lvt nfin=1 l=20n
 * FB SLIP TOGGLE
 Nfb_b_p fb_b fb VDD VDD pmos_lvt nfin=2 l=20n
 Nfb_b_n fb_b fb VSS VSS nmos_lvt nfin=2 l=20n
-Nnext_fb_n1 fb_next fb_set slip_f_t VSS nmos_lvt nfin=2 l=20n
-Nnext_fb_p1 fb_next fb_sel_b slip_f_t VDD pmos_lvt nfin=2 l=20n
-Nnext_fb_n2 fb_next fb_sel_b fb_count_b VSS nmos_lvt nfin=2 l=20n
-Nnext_fb_p2 fb_next fb_set fb_count_b VDD pmos_lvt nfin=2 l=20n
+Nnext_fb_n1 fb_next fb_set slip_f_t VSS nmos_lvt nfin=1 l=20n
+Nnext_fb_p1 fb_next fb_sel_b slip_f_t VDD pmos_lvt nfin=1 l=20n
+Nnext_fb_n2 fb_next fb_sel_b fb_count_b VSS nmos_lvt nfin=1 l=20n
+Nnext_fb_p2 fb_next fb_set fb_count_b VDD pmos_lvt nfin=1 l=20n
 Nmaster_fb_n fb_master fb_b fb_next VSS nmos_lvt nfin=2 l=20n
 Nmaster_fb_p fb_master fb fb_next VDD pmos_lvt nfin=2 l=20n
 Nmaster_fb_ip fb_master_b fb_master VDD VDD pmos_lvt nfin=2 l=20n

@@ -81,8 +81,8 @@ def test_offset_deck_drives_fb_from_the_divider_through_its_buffer():
     text = loop.offset_deck(Context(), 20e-12, "offset.txt")
     assert "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb_mmd cel_mmd" in text
     assert "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd" in text
-    assert "Xb_ref_in 0 VDDB ref_in ref" in text
-    assert "Xb_fb_mmd 0 VDDB fb_mmd fb" in text
+    assert "Xb_ref_in 0 VDDB ref_in ref BUFx6f_ASAP7_75t_L" in text
+    assert "Xb_fb_mmd 0 VDDB fb_mmd fb BUFx6f_ASAP7_75t_L" in text
     assert "Cw_fb_mmd fb_mmd 0 {1f*wires*cap_scale}" in text
     assert "Vfb" not in text and "Xb_fbsrc" not in text
     assert "Vn3 n3 0 {1*vdd}" in text and "Vn4 n4 0 {0*vdd}" in text
@@ -130,7 +130,7 @@ def test_settling_run_drives_the_detector_through_fb_buffer():
     fit = dco.Fit(8, [0, 128, 255], [3.5e9, 3.7e9, 3.9e9], 0.5, 10.0, 0.1)
     text = cosim.behavioural_analog(fit, 16)
     assert "Bfb fb_mmd VSS V =" in text
-    assert "Xb_fb_mmd VSS VDDB fb_mmd fb BUFx2_ASAP7_75t_L" in text
+    assert "Xb_fb_mmd VSS VDDB fb_mmd fb BUFx6f_ASAP7_75t_L" in text
     assert "Cw_fb_mmd fb_mmd VSS {1f*wires*cap_scale}" in text
     assert "Xpfd VDD VSS ref fb rstb pbb slip_r_t slip_f_t cel_pfd" in text
     assert "Xmmd " not in text and "Bfb fb VSS" not in text

@@ -349,15 +349,16 @@ def test_draws_repeat_by_seed_and_have_the_corner_sigma():
 def test_seed_cells_draw_for_the_detector_then_each_input_buffer():
     text = pfd.read_netlist(CASES / "pfd_cells.sp")
     cells = pfd.seed_cells(text, 5, 0.015)
-    draws = pfd.seed_shifts(5, 7, 0.015)
+    draws = pfd.seed_shifts(5, 9, 0.015)
     shifts = [float(word.split("=")[1]) for word in cells.split() if word.startswith("delvtrand=")]
     assert shifts == pytest.approx(draws, abs=1e-8)
-    assert ".subckt cel_pfd_s5 " in cells and f".subckt {pfd.BUFFER}_ref_in_s5 " in cells
-    assert f".subckt {pfd.BUFFER}_fb_mmd_s5 " in cells
+    assert ".subckt cel_pfd_s5 " in cells and f".subckt {pfd.INPUT_BUFFER}_ref_in_s5 " in cells
+    assert f".subckt {pfd.INPUT_BUFFER}_fb_mmd_s5 " in cells
+    assert f".subckt {pfd.BUFFER}_" not in cells
     stage = cells[cells.index(".subckt pfd_stage_s5"):]
     assert "Xpfd VDD VSS ref fb rstb pbb slip_r_t slip_f_t cel_pfd_s5" in stage
-    assert f"Xb_ref_in VSS VDD ref_in ref {pfd.BUFFER}_ref_in_s5" in stage
-    assert f"Xb_fb_mmd VSS VDD fb_mmd fb {pfd.BUFFER}_fb_mmd_s5" in stage
+    assert f"Xb_ref_in VSS VDD ref_in ref {pfd.INPUT_BUFFER}_ref_in_s5" in stage
+    assert f"Xb_fb_mmd VSS VDD fb_mmd fb {pfd.INPUT_BUFFER}_fb_mmd_s5" in stage
     # the next stages keep the kit's own buffer
     assert f"Xb_pbb VSS VDD pbb pbb_d {pfd.BUFFER}" in stage
     nominal = pfd.seed_cells(text, 0, 0.0)

@@ -17,7 +17,7 @@ Cgate gate_en_l VSS 2f
 Xb_gate VSS VDD gate_en_l gate_en BUFx2_ASAP7_75t_L
 
 * NEXT STAGES OF FB
-Xb_fb_mmd VSS VDD fb_mmd fb BUFx2_ASAP7_75t_L
+Xb_fb_mmd VSS VDD fb_mmd fb BUFx6f_ASAP7_75t_L
 Xb_fb VSS VDD fb fb_d BUFx2_ASAP7_75t_L
 
 Cin_fb fb_d VSS {1f*wires*cap_scale + 0.6f}

@@ -6,8 +6,8 @@ Rref ref_src ref_in {50*res_scale}
 Rfb fb_src fb_mmd {50*res_scale}
 
 * DETECTOR AND ITS INPUT BUFFERS
-Xb_ref_in VSS VDD ref_in ref BUFx2_ASAP7_75t_L
-Xb_fb_mmd VSS VDD fb_mmd fb BUFx2_ASAP7_75t_L
+Xb_ref_in VSS VDD ref_in ref BUFx6f_ASAP7_75t_L
+Xb_fb_mmd VSS VDD fb_mmd fb BUFx6f_ASAP7_75t_L
 Xb_rstb VSS VDD rstb_l rstb BUFx2_ASAP7_75t_L
 Xpfd VDD VSS ref fb rstb pbb slip_r_t slip_f_t cel_pfd
 
@@ -21,6 +21,7 @@ Cpbb_kp pbb VSS 6f  $ cel_dco's kp drivers
 
 * WIRES AND LOGIC INPUTS
 * Each net into the logic carries a kit flip-flop pin (about 0.6 fF) and its wire.
+Cw_ref_in ref_in VSS {1f*wires*cap_scale}
 Cw_fb_mmd fb_mmd VSS {1f*wires*cap_scale}
 Cw_ref ref VSS {1f*wires*cap_scale}
 Cw_fb fb VSS {1f*wires*cap_scale}

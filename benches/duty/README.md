@@ -1,6 +1,6 @@
 # Duty-cycle bench
 
-`duty_stage.sp` holds cel_outdiv as cel_analog drives and loads it. cel_dco, with cel_bias, drives ck, which also clocks cel_mmd at N = 16. gate_en comes from a 1 kohm and 2 fF stand-in for the logic's output through cel_analog's BUFx2, fb_mmd goes through its BUFx2 into a second one that stands for the detector and the logic, and clk_out drives the tile clock's 50 fF. Every net between blocks carries cel_analog's 1 fF wire. The code inputs are sources at the block pins, with pbb and kp at 0, and the word takes its levels at 10 to 30 ps while the ring is still parked, because the operating point with the word already set fails at tt. The bias has its own pd, held low, so it starts settled and the ring runs at its frequency within a few periods of pd falling.
+`duty_stage.sp` holds cel_outdiv as cel_analog drives and loads it. cel_dco, with cel_bias, drives ck, which also clocks cel_mmd at N = 16. gate_en comes from a 1 kohm and 2 fF stand-in for the logic's output through cel_analog's BUFx2, fb_mmd goes through its BUFx6f into a BUFx2 that stands for the detector and the logic, and clk_out drives the tile clock's 50 fF. Every net between blocks carries cel_analog's 1 fF wire. The code inputs are sources at the block pins, with pbb and kp at 0, and the word takes its levels at 10 to 30 ps while the ring is still parked, because the operating point with the word already set fails at tt. The bias has its own pd, held low, so it starts settled and the ring runs at its frequency within a few periods of pd falling.
 
 The duty bench (`celbench/duty.py`, `make duty`, at ss unless CORNER is given) finds the DCO's code for 4.0 GHz from a band search and a fine sweep of its own, and then runs the stage once without mismatch and once for each of seeds 1 to 20. Each seed gets its own copies of cel_outdiv, cel_dco and each of the ring's five stages, with a `delvtrand` on every FinFET. `signoff run` calls the bench at ss alone, because the row names only that corner.
 

@@ -1,6 +1,6 @@
 # Detector bench
 
-`pfd_stage.sp` holds cel_pfd as cel_analog drives and loads it. Both inputs come through 50 ohm and a kit BUFx2 (fb_mmd stands for cel_mmd's output and carries its 1 fF wire), rstb comes through a BUFx2, and pbb, the slip toggles and the detector's inputs each drive 1 fF of wire and a BUFx2 into a flip-flop pin of the logic (0.6 fF and 1 fF of wire). pbb also carries the 6 fF of cel_dco's kp drivers.
+`pfd_stage.sp` holds cel_pfd as cel_analog drives and loads it. Both inputs come through 50 ohm and a kit BUFx6f (fb_mmd stands for cel_mmd's output and carries its 1 fF wire), rstb comes through a BUFx2, and pbb, the slip toggles and the detector's inputs each drive 1 fF of wire and a BUFx2 into a flip-flop pin of the logic (0.6 fF and 1 fF of wire). pbb also carries the 6 fF of cel_dco's kp drivers.
 
 The pfd bench (`celbench/pfd.py`, `make pfd CORNER=tt`) writes its own decks around this stage. Each mismatch seed gets its own copies of cel_pfd and of the two input buffers, with a `delvtrand` on every FinFET, because the kit has no mismatch models.
 

@@ -1,6 +1,6 @@
 # The detector: lost sets at ff, input symmetry and the pfd bench
 
-cel_pfd decides from two edge latches and a mutex which input rose first. Each latch is armed while its input is low and the latch is clear, sets on the input's rising edge through a two-device stack (input on top, armed below), and is cleared by the self-timed clear once the later latch has set and the mutex has named the earlier side. The decision hold then drives pbb, high when ref led. In cel_analog both inputs now arrive through a kit BUFx2 with the same 1 fF wire, and each also drives the BUFx2 into the logic (ref_d, fb_d).
+cel_pfd decides from two edge latches and a mutex which input rose first. Each latch is armed while its input is low and the latch is clear, sets on the input's rising edge through a two-device stack (input on top, armed below), and is cleared by the self-timed clear once the later latch has set and the mutex has named the earlier side. The decision hold then drives pbb, high when ref led. In cel_analog both inputs now arrive through a kit BUFx6f with the same 1 fF wire before and after it, and each also drives the BUFx2 into the logic (ref_d, fb_d).
 
 ## Lost sets at ff
 
@@ -73,8 +73,53 @@ The bench takes 7.4 to 8 CPU minutes a corner against the 6 minutes planned. A s
 
 ## Offset at ss with the passives spread
 
-With the bench's 50 ohm sources and the estimated wire loads following the corner's spread (+20 % at ss), the clean-clone check of bbdbc66 gave a largest offset of 2.913 ps over seeds 1 to 20 at ss (seed 6), against 2.812 ps with both at their nominal values. Seed 6 then sits within the 0.1 ps bracket of the 3 ps sign check, and one decision with fb leading by 3 ps read ref led, so the bench failed at ss. The row still holds, but the margin that the design target of 1.5 ps was meant to keep is gone at ss. Not repaired yet.
+With the bench's 50 ohm sources and the estimated wire loads following the corner's spread (+20 % at ss), the clean-clone check of bbdbc66 gave a largest offset of 2.913 ps over seeds 1 to 20 at ss (seed 6), against 2.812 ps with both at their nominal values. Seed 6 then sits within the 0.1 ps bracket of the 3 ps sign check, and one decision with fb leading by 3 ps read ref led, so the bench failed at ss. The row still holds, but the margin that the design target of 1.5 ps was meant to keep is gone at ss. The repair is below.
 
 The same bench at ss with res_scale and cap_scale held at 1 (`signoff sim signoff/celtileclock.toml pfd --corner ss --at res_scale=1.0 --at cap_scale=1.0`, revision 906d3b6, 546 CPU s) gave 2.812 ps and no check failure, so the spread of the wire loads and source resistors alone moves the worst seed by 0.1 ps. Doubled wire loads moved the tt figure from 2.110 to 2.529 ps (doc/wires.md), and a like rise at ss would pass 3 ps (an estimate; ss at doubled loads has not run); the detector needs a larger margin against its input loads before the wire-load study can hold at ss.
 
-One attempt so far: the set stacks of both latches at 5 fins instead of 3 (a faster set against the same mutex) left seed 12 at ss with no clear after the later edge at a skew of -0.491 ps (`signoff sim signoff/celtileclock.toml pfd --corner ss`, a scratch copy of 08bcd0f with that change), so the clear path must grow with the set. The netlist stays as it was.
+The first attempt: the set stacks of both latches at 5 fins instead of 3 (a faster set against the same mutex) left seed 12 at ss with no clear after the later edge at a skew of -0.491 ps (`signoff sim signoff/celtileclock.toml pfd --corner ss`, a scratch copy of 08bcd0f with that change), so the clear path must grow with the set. The netlist stays as it was.
+
+## Where the offset comes from
+
+To see which devices set the offset, a scratch copy of 6a363a2 replaced each seed's draws by a single FinFET at +15 mV, one run of the bench's bracket search per FinFET (127 of them: 115 in cel_pfd and 6 in each input BUFx2), at ss with the passives spread (`signoff sim signoff/celtileclock.toml pfd --corner ss`, 3373 CPU s). The shifts add linearly: their sum with seed 6's draws predicts -2.856 ps, against -2.812 ps (passives at 1) and -2.913 ps (spread) measured. Their root sum of squares is 1.60 ps for a 15 mV sigma.
+
+| device, ref side and fb side | shift for +15 mV |
+|---|---|
+| Nset_ref_n1, Nset_fb_n1 (input on top of the set stack) | -0.659, +0.559 ps |
+| input BUFx2, first-stage NMOS | -0.566, +0.559 ps |
+| Nout_ref_p, Nout_fb_p (set_b to set) | -0.471, +0.465 ps |
+| Nmutex_ref_n2, Nmutex_fb_n2 (gate on the latch's set) | -0.377, +0.279 ps |
+| input BUFx2, each second-stage PMOS | -0.283, +0.279 ps |
+| Nmutex_ref_n1, Nmutex_fb_n1 | -0.236, +0.186 ps |
+| Nkeep_fb_p, Nkeep_ref_p | -0.189, +0.140 ps |
+
+The ten largest make 86 % of the variance, and the two input buffers 39 %. Each of these devices sets the speed of an edge on the way into the mutex, so the offset falls with a faster edge from the input buffer and a lighter set node.
+
+## Repair
+
+- The detector's two input buffers in cel_analog are BUFx6f instead of BUFx2. Its first stage is two 3-fin devices a polarity and its second six, and it drives the set stacks with a faster edge. The reference input ref_in now carries the 1 fF wire that fb_mmd already had.
+- The slip toggle's input mux is 1 fin instead of 2, which takes 4 fins of gate off each latch's set node.
+
+Results on the netlists of the commit that carries this section (`signoff sim signoff/celtileclock.toml pfd --corner C`, three workers; tt on that commit, ss and ff on a scratch tree with the same netlists just before it):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| offset_max_ps, worst of seeds 1 to 20 (limit 3 ps) | 2.015 (seed 4) | 2.396 (seed 13) | 1.452 (seed 4) |
+| root mean square over the seeds | 0.94 ps | 1.15 ps | 0.69 ps |
+| slowest decision | 67.8 ps | 93.1 ps | 48.3 ps |
+| failed checks | 0 | 0 | 0 |
+| CPU time (cpu_s) | 648 s | 721 s | 664 s |
+
+The worst seed at ss has 0.6 ps to spare, against 0.1 ps before, and the sign checks at 3 ps no longer sit inside a seed's bracket. The design target of 1.5 ps is still missed at tt and ss. Seeds 4 and 13 set the worst figure at tt and ss: in seed 4 the set-node pull-up Nout_ref_p sits 1.9 sigma low, and seed 13 draws a large part of its offset in the input buffers. The buffers add some 20 kit devices to each pfd deck, and the bench takes about 10 % more CPU time.
+
+Attempts on the way, each a scratch run at ss over seeds 1 to 20 on 6a363a2 with the change:
+
+| change | worst seed | root mean square |
+|---|---|---|
+| none | 2.913 ps | 1.60 ps (from the sums above) |
+| BUFx6f input buffers alone | 2.466 ps | 1.19 ps |
+| the toggle mux's select from an inverter on sel_b (ref_late), off the set node | 2.605 ps | 1.32 ps |
+| both | 1.617 ps | 1.00 ps |
+
+The select from its own inverter gave the most, but at ff every run of the bench with it (four runs, with BUFx2, BUFx4f or BUFx6f input buffers, and with a BUFx2 driving each input) ended in "Timestep too small" at one or two seeds, while the circuit before it passed at ff over seeds 21 to 40 as well (1.201 ps). Five of those failing decks ran through at a 2.5 ps maximum step and failed at 3 and 4 ps, and none ran through with Sparse in place of KLU, a tighter reltol or abstol, or itl4 = 100 (two of five with gear). A 2.5 ps step in every deck that holds cel_pfd would cost some 20 % more CPU time in the pfd, loop and signs benches, so the select stays on the set node and the mux is made smaller instead.
+
