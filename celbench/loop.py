@@ -46,6 +46,8 @@ def cpu_seconds():
 
 
 REF_PULSE = f"20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e}"
+REF_EDGE = 20e-12
+REF_SOURCE = f"Vref ref_src 0 pulse(0 {{vdd}} 1 {REF_PULSE})\n"
 
 
 LOGIC_INPUTS = ("ref_d", "fb_d", "pbb_d", "slip_r_t_d", "slip_f_t_d")
@@ -64,8 +66,8 @@ def sources(release):
             f"Vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})\n"
             "Vpclk pclk 0 0\nVgo go 0 0\n"
             + "".join(f"Vtrim{bit} trim{bit} 0 0\n" for bit in range(4))
-            + f"Vref ref_src 0 pulse(0 {{vdd}} 1 {REF_PULSE})\n"
-            "Rref ref_src ref_in {50*res_scale}\n"
+            + REF_SOURCE
+            + "Rref ref_src ref_in {50*res_scale}\n"
             "Cload clk_out 0 50f\n"
             + logic_load())
 
@@ -86,7 +88,8 @@ def analog_instance(subckt):
             f" rstb_l ref_d fb_d pbb_d slip_r_t_d slip_f_t_d clk_out {subckt}\n")
 
 
-def placement(vdd, fb_period, lead, count, data_file, probes, max_step, measured=False, step=0.0):
+def placement(vdd, fb_period, lead, count, data_file, probes, max_step, measured=False, step=0.0,
+              locate=False):
     """Control block that places the reference once the loop has closed.
 
     The run stops as the detector leaves reset, just after the fb edge that closed
@@ -98,11 +101,12 @@ def placement(vdd, fb_period, lead, count, data_file, probes, max_step, measured
     fb_period stands for it. With a step, the run stops again in the low half of
     the reference after STEP_AFTER cycles and delays every later reference edge by
     the step. The run ends count and a half reference periods after the first edge.
+    With locate, the run ends at the first stop, once it has printed where the
+    reference goes.
     """
     half = vdd / 2
-    # The transistor run stops a quarter of the way up rstb's edge. At ff its resume from a stop at
-    # half of vdd met a singular matrix inside the DCO and the time step collapsed
-    # (doc/notes/xspice_timestep_collapse.md).
+    # The transistor run's locating transient stops a quarter of the way up rstb's edge, where the
+    # run used to resume (doc/notes/xspice_timestep_collapse.md).
     stop_level = vdd / 4 if measured else half
     text = (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
             f"stop when v(xa.rstb) > {stop_level:.4f}\n"
@@ -124,8 +128,13 @@ def placement(vdd, fb_period, lead, count, data_file, probes, max_step, measured
     text += (f"let cel_first_ref = cel_closing + cel_period - {lead:.6e}\n"
              "let cel_start = cel_first_ref - cel_buffer - 10p\n"
              f"let cel_end = cel_first_ref + {(count + 0.5) * T_REF:.6e}\n"
-             "print cel_first_ref\nprint cel_buffer\nprint cel_period\n"
-             "delete all\n"
+             "print cel_first_ref\nprint cel_buffer\nprint cel_period\n")
+    if locate:
+        return text + ("print cel_start\n"
+                       "let cel_final_time = time[length(time)-1]\n"
+                       "print cel_final_time\n"
+                       ".endc\n")
+    text += ("delete all\n"
              f"alter @vref[pulse] = [ 0 {vdd} $&cel_start {REF_PULSE} ]\n")
     if step:
         text += (f"let cel_step_time = cel_first_ref + {(STEP_AFTER - 0.25) * T_REF:.6e}\n"
@@ -150,7 +159,10 @@ LOOP_OPTIONS = ".options xtrtol=7\n"
 
 
 def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_probes=(),
-              max_step="5p", measured=False, step=0.0, release=SETTLE_RELEASE, nodeset=None):
+              max_step="5p", measured=False, step=0.0, release=SETTLE_RELEASE, nodeset=None,
+              locate=False, placed=None):
+    """A closed-loop deck. With placed, a (reference source, stop time) pair, the reference is
+    that source from the start and the run goes to the stop time in one transient."""
     if form == "behavioural":
         cells = (context.folder / "behavioural.sp").read_text()
         subckt = "cel_analog_behav"
@@ -158,13 +170,23 @@ def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_p
         cells = biased_analog()
         subckt = "cel_analog_biased"
     probes = list(PROBES.values()) + CODE_PROBES + list(extra_probes)
+    stimulus = sources(release)
+    if placed:
+        reference, stop = placed
+        if REF_SOURCE not in stimulus:
+            raise ValueError("the stimulus has no reference source to replace")
+        stimulus = stimulus.replace(REF_SOURCE, reference)
+        control = spice.control_block(f"tran 10p {stop:.6e} 0 {max_step}", probes, data_file, "rusage all\n")
+    else:
+        control = placement(context.vdd, fb_period, lead, count, data_file, probes, max_step, measured, step,
+                            locate)
     return (f"closed loop, {form} oscillator and dividers\n"
             + context.includes() + LOOP_OPTIONS + cells
             + (f".include {nodeset}\n" if nodeset else "")
-            + sources(release)
+            + stimulus
             + analog_instance(subckt)
             + cosim.logic_lines(library)
-            + placement(context.vdd, fb_period, lead, count, data_file, probes, max_step, measured, step)
+            + control
             + ".end\n")
 
 
@@ -172,12 +194,35 @@ FIRST_REF = re.compile(r"^cel_first_ref\s*=\s*([-+0-9.eE]+)", re.M)
 OPEN_CHANGE = re.compile(r"^cel_open_change\s*=\s*([-+0-9.eE]+)", re.M)
 CLOSING = re.compile(r"^cel_closing\s*=\s*([-+0-9.eE]+)", re.M)
 CLOSING_PERIOD = re.compile(r"^cel_period\s*=\s*([-+0-9.eE]+)", re.M)
+REF_START = re.compile(r"^cel_start\s*=\s*([-+0-9.eE]+)", re.M)
+CLOSING_MATCH = 1e-12      # the placed run must reproduce the located closing edge this closely
+
+
+def reference_source(start, stop, step=0.0):
+    """The reference as a PWL source: edges every T_REF from start, each from the STEP_AFTER-th
+    on delayed by step, until stop. Its edges are those of the pulse source that the stop and
+    resume placement sets."""
+    high = T_REF / 2 - REF_EDGE
+    points = [(0.0, 0)]
+    edge = 0
+    while True:
+        at = start + edge * T_REF + (step if edge >= STEP_AFTER else 0.0)
+        if at >= stop:
+            break
+        points += [(at, 0), (at + REF_EDGE, 1), (at + REF_EDGE + high, 1), (at + 2 * REF_EDGE + high, 0)]
+        edge += 1
+    if edge == 0:
+        raise ValueError("the reference has no edge before the stop")
+    return "Vref ref_src 0 pwl(" + " ".join(f"{at:.9e} {{{level}*vdd}}" for at, level in points) + ")\n"
 
 
 def closed_run(context, form, library, folder, fb_period, lead, count, max_step, measured=False,
                step=0.0, release=SETTLE_RELEASE, nodeset=None):
     """One closed-loop run from reset, with count reference cycles after the loop closes."""
     probes = TRANSISTOR_PROBES if form == "transistor" else []
+    if measured:
+        return placed_run(context, form, library, folder, fb_period, lead, count, max_step, probes,
+                          step, release, nodeset)
     deck = loop_deck(context, form, library, fb_period, lead, count, "run.txt", probes, max_step,
                      measured, step, release, nodeset)
     text = spice.run(deck, folder, "run", 0.0)
@@ -198,6 +243,45 @@ def closed_run(context, form, library, folder, fb_period, lead, count, max_step,
         data["open_change"] = float(found[0].group(1))
         data["open_period"] = float(found[1].group(1))
     return data, first_ref, stop
+
+
+def located_values(text, folder_name):
+    """Where the locating run put the closing edge and the reference, from its log."""
+    names = {"first_ref": FIRST_REF, "closing": CLOSING, "start": REF_START, "open_change": OPEN_CHANGE,
+             "open_period": CLOSING_PERIOD}
+    values = {}
+    for name, pattern in names.items():
+        found = pattern.search(text)
+        if not found:
+            raise spice.SimulationError(f"{folder_name}: the locating run printed no cel_{name}")
+        values[name] = float(found.group(1))
+    return values
+
+
+def placed_run(context, form, library, folder, fb_period, lead, count, max_step, probes, step, release,
+               nodeset):
+    """The transistor run in two transients from reset. The first stops as the loop closes and
+    measures where the reference goes, and the second runs from reset again with the reference
+    already placed, so it never resumes from a stop at the closing, where the time step
+    collapsed at ff (doc/notes/xspice_timestep_collapse.md). The second must reproduce the
+    closing edge of the first."""
+    deck = loop_deck(context, form, library, fb_period, lead, count, "locate.txt", probes, max_step,
+                     True, step, release, nodeset, locate=True)
+    values = located_values(spice.run(deck, folder, "locate", 0.0), folder.name)
+    stop = values["first_ref"] + (count + 0.5) * T_REF
+    placed = (reference_source(values["start"], stop, step), stop)
+    deck = loop_deck(context, form, library, fb_period, lead, count, "run.txt", probes, max_step,
+                     release=release, nodeset=nodeset, placed=placed)
+    spice.run(deck, folder, "run", stop)
+    data = read_run(folder, "run.txt", probes)
+    closing = rising(data, "fb", context.vdd)
+    if closing.size == 0 or np.min(np.abs(closing - values["closing"])) > CLOSING_MATCH:
+        raise spice.SimulationError(f"{folder.name}: the placed run did not reproduce the closing fb edge"
+                                    f" at {values['closing'] * 1e9:.6f} ns")
+    data["closed_at"] = values["closing"]
+    data["open_change"] = values["open_change"]
+    data["open_period"] = values["open_period"]
+    return data, values["first_ref"], stop
 
 
 def read_run(folder, data_file, extra=()):

@@ -187,3 +187,56 @@ def test_nodeset_keeps_the_nodes_of_cel_analog():
 def test_nodeset_of_a_garbled_or_empty_point_fails(text):
     with pytest.raises(ValueError):
         loop.nodeset_lines(text)
+
+
+def test_locating_run_ends_at_its_stop_with_the_placement_printed():
+    text = loop.placement(VDD, 4e-9, 0.0, 12, "run.txt", ["v(a)"], "3p", True, 20e-12, locate=True)
+    assert f"stop when v(xa.rstb) > {VDD / 4:.4f}\n" in text
+    assert "print cel_start" in text and "print cel_open_change" in text
+    assert "alter" not in text and "resume" not in text and "wrdata" not in text
+    assert text.rstrip().endswith(".endc")
+
+
+def test_reference_source_places_edges_and_delays_from_the_step_on():
+    start, step = 20e-9, 20e-12
+    stop = start + 5.5 * loop.T_REF
+    text = loop.reference_source(start, stop, step)
+    words = text[text.index("pwl(") + 4:text.rindex(")")].split()
+    times = np.array([float(word) for word in words[0::2]])
+    levels = words[1::2]
+    rises = times[1:][np.array([a == "{0*vdd}" and b == "{1*vdd}" for a, b in zip(levels, levels[1:])])] - loop.REF_EDGE
+    expected = start + np.arange(6) * loop.T_REF + np.where(np.arange(6) >= loop.STEP_AFTER, step, 0.0)
+    assert rises == pytest.approx(expected, abs=1e-15)
+    assert np.all(np.diff(times) > 0)
+    # every edge before the stop, none after, and the low level first
+    assert levels[0] == "{0*vdd}" and times[0] == 0.0
+    assert loop.reference_source(start, start + 0.5 * loop.T_REF).count("{1*vdd}") == 2
+
+
+def test_reference_source_needs_an_edge():
+    with pytest.raises(ValueError, match="no edge"):
+        loop.reference_source(20e-9, 19e-9)
+
+
+def test_placed_deck_replaces_the_pulse_reference():
+    class Context:
+        vdd = VDD
+
+        def includes(self):
+            return ""
+
+    source = loop.reference_source(20e-9, 30e-9)
+    text = loop.loop_deck(Context(), "transistor", "lib.so", 4e-9, 0.0, 2, "run.txt", (), "3p",
+                          placed=(source, 30e-9))
+    assert source in text and loop.REF_SOURCE not in text
+    assert "tran 10p 3.000000e-08 0 3p" in text
+    assert "stop when" not in text and "alter" not in text
+
+
+def test_located_values_fail_on_a_missing_print():
+    text = ("cel_first_ref = 2.0e-08\ncel_closing = 1.6e-08\ncel_start = 1.99e-08\n"
+            "cel_open_change = 4.0e-14\ncel_period = 4.0e-09\n")
+    values = loop.located_values(text, "transistor")
+    assert values["start"] == 1.99e-08 and values["open_period"] == 4.0e-09
+    with pytest.raises(Exception, match="cel_start"):
+        loop.located_values(text.replace("cel_start", "cel_begin"), "transistor")
