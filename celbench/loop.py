@@ -418,12 +418,14 @@ def open_frequency(context, band, fine, kp, expected, nodeset):
 # cel_analog.
 # The reference runs OFFSET_STEP slower than fb, so the skew at the detector falls by that much a
 # cycle from OFFSET_FIRST. The first two pairs follow the reset and the placement can miss by up
-# to a time step, so the ramp starts 6 ps up to keep a decision point near zero inside it.
+# to a time step, so the ramp starts 6 ps up to keep a decision point near zero inside it. Sixteen
+# cycles end the ramp 2 to 5 ps below zero; the decision turned within 0.3 ps of zero at every
+# corner, and the 26 cycles run up to revision 6a363a2 only added pairs further below it.
 OFFSET_N = 8
 OFFSET_CK = 4e9
 OFFSET_FIRST = 6e-12
 OFFSET_STEP = 0.5e-12
-OFFSET_CYCLES = 26
+OFFSET_CYCLES = 16
 OFFSET_SETTLE = 3e-9
 
 
@@ -478,7 +480,7 @@ def offset_deck(context, ref_buffer, data_file):
                f"alter @vrstb[pulse] = [ 0 {context.vdd} $&cel_rstb 20p 20p 1 2 ]\n"
                "stop when time > $&cel_end\n"
                "resume\n"
-               f"wrdata {data_file} v(ref) v(fb) v(pbb)\n"
+               f"wrdata {data_file} v(ref) v(fb) v(pbb) v(ck)\n"
                "let cel_final_time = time[length(time)-1]\n"
                "print cel_final_time\n"
                ".endc\n")
@@ -505,22 +507,32 @@ def pair_decisions(time, ref, fb, pbb, vdd, fb_period):
     return skew, measure.sample_logic(time, pbb, sample, vdd / 2).astype(int)
 
 
+def divider_delay_in_reset(time, ck, fb, vdd, reset_end):
+    """cel_mmd's ck to fb delay over the offset run's stretch with the detector in reset and the
+    reference idle, from OFFSET_SETTLE to reset_end, as celbench.fit.measure_mmd has them."""
+    before = time < reset_end
+    return block_fit.divider_delay(time[before], ck[before], fb[before], vdd, OFFSET_N, OFFSET_SETTLE)
+
+
 def detector_offset(context, ref_buffer_ps):
     """Skew at which cel_pfd's decision turns, with its inputs driven as in cel_analog (fb from
-    cel_mmd through its kit buffer), in ps."""
+    cel_mmd through its kit buffer), and cel_mmd's delay before the detector leaves reset, in ps."""
     folder = context.folder / "offset"
     fb_period = OFFSET_N / OFFSET_CK
     text = spice.run(offset_deck(context, ref_buffer_ps * 1e-12, "offset.txt"), folder, "offset", 0.0)
     found = FB_PLACED.search(text)
     if not found:
         raise spice.SimulationError("offset run: no fb edge to place the reference on")
-    data = measure.read_wrdata(folder / "offset.txt", ["v(ref)", "v(fb)", "v(pbb)"])
-    if data["time"][-1] < float(found.group(1)) + (OFFSET_CYCLES + 2.5) * fb_period - 1e-12:
+    placed = float(found.group(1))
+    data = measure.read_wrdata(folder / "offset.txt", ["v(ref)", "v(fb)", "v(pbb)", "v(ck)"])
+    if data["time"][-1] < placed + (OFFSET_CYCLES + 2.5) * fb_period - 1e-12:
         raise spice.SimulationError(f"offset run stopped at {data['time'][-1]:.4e} s")
     skew, decision = pair_decisions(data["time"], data["v(ref)"], data["v(fb)"], data["v(pbb)"],
                                     context.vdd, fb_period)
+    delay = divider_delay_in_reset(data["time"], data["v(ck)"], data["v(fb)"], context.vdd,
+                                   placed + 1.5 * fb_period)
     # the first two pairs follow the detector's reset
-    return block_fit.flip_point(skew[2:], decision[2:]) * 1e12
+    return block_fit.flip_point(skew[2:], decision[2:]) * 1e12, delay * 1e12
 
 
 FB_PLACED = re.compile(r"^cel_fb\s*=\s*([-+0-9.eE]+)", re.M)
@@ -528,11 +540,11 @@ FB_PLACED = re.compile(r"^cel_fb\s*=\s*([-+0-9.eE]+)", re.M)
 # MODEL AGAINST TRANSISTORS
 
 def detector_scalars(context):
-    """Detector and divider figures for the model, with the decision point from detector_offset."""
+    """Detector and divider figures for the model, with the decision point and the divider's
+    delay from detector_offset."""
     scalars = block_fit.measure_pfd(context)
     scalars["pfd_offset_buffered_ps"] = scalars["pfd_offset_ps"]
-    scalars["pfd_offset_ps"] = detector_offset(context, scalars["ref_buffer_ps"])
-    scalars.update(block_fit.measure_mmd(context))
+    scalars["pfd_offset_ps"], scalars["mmd_delay_ps"] = detector_offset(context, scalars["ref_buffer_ps"])
     return scalars
 
 
@@ -723,7 +735,7 @@ def main():
     model_fit = dco.Fit(band, fit.codes, fit.freqs + shift, fit.kp_weight, fit.power_mw, fit.kp_low_weight)
     command = (f"python3 -m celbench.loop (signoff sim signoff/celtileclock.toml loop --corner {context.corner}):"
                f" operating band {band} from the DCO fit moved onto the transistor run's last open fb period,"
-               " detector fits with fb from cel_mmd, divider fit")
+               " detector fits with fb from cel_mmd, divider delay from the detector offset run")
     params_file, params = model_params(context, model_fit, command, scalars)
     model_folder = context.folder / "model"
     model_error = model_step(params_file, band, fine, kp, TRANSISTOR_CYCLES, model_folder, run["error"][0])
@@ -811,7 +823,7 @@ def main():
     print(f"steps_per_dco_period = {steps_per_period:.1f}")
     print(f"whole_run_estimate_min = {whole_estimate / 60:.1f}")
     cpu_total = cpu_seconds() - started
-    cpu_detector = sum(spice.run_cpu(context.folder / name) for name in ("fit_pfd", "fit_mmd", "offset"))
+    cpu_detector = sum(spice.run_cpu(context.folder / name) for name in ("fit_pfd", "offset"))
     cpu_dco = spice.run_cpu(context.folder / "dco")
     cpu_open = spice.run_cpu(context.folder / "open") + spice.run_cpu(context.folder / "op")
     print(f"cpu_fit_s = {cpu_total - cpu_settle - cpu_transistor - cpu_detector - cpu_model:.0f}")

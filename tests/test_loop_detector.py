@@ -134,3 +134,45 @@ def test_settling_run_drives_the_detector_through_fb_buffer():
     assert "Cw_fb_mmd fb_mmd VSS {1f*wires*cap_scale}" in text
     assert "Xpfd VDD VSS ref fb rstb pbb slip_r_t slip_f_t cel_pfd" in text
     assert "Xmmd " not in text and "Bfb fb VSS" not in text
+
+
+def ramp_wave(time, edges, width):
+    value = np.zeros_like(time)
+    for edge in edges:
+        value += np.clip((time - edge) / 10e-12 + 0.5, 0, 1) - np.clip((time - edge - width) / 10e-12 + 0.5, 0, 1)
+    return VDD * value
+
+
+def divider_run(delay_in_reset, delay_after, reset_end):
+    """ck at 4 GHz and fb every eighth ck edge, delayed by one figure before reset_end and by
+    another after it."""
+    time = np.arange(0, 20e-9, 1e-12)
+    ck_edges = np.arange(0.1e-9, 20e-9, 250e-12)
+    starts = ck_edges[4::8]
+    fb_edges = starts + np.where(starts < reset_end - 50e-12, delay_in_reset, delay_after)
+    return time, ramp_wave(time, ck_edges, 125e-12), ramp_wave(time, fb_edges, 500e-12)
+
+
+def test_divider_delay_is_taken_in_reset_alone():
+    time, ck, fb = divider_run(19e-12, 31e-12, 7.9e-9)
+    delay = loop.divider_delay_in_reset(time, ck, fb, VDD, 7.9e-9)
+    assert delay == pytest.approx(19e-12, abs=0.3e-12)
+    time, ck, fb = divider_run(31e-12, 19e-12, 7.9e-9)
+    assert loop.divider_delay_in_reset(time, ck, fb, VDD, 7.9e-9) == pytest.approx(31e-12, abs=0.3e-12)
+
+
+def test_divider_delay_with_one_edge_in_reset_fails():
+    time, ck, fb = divider_run(19e-12, 19e-12, 7.9e-9)
+    with pytest.raises(spice.SimulationError, match="fb edges"):
+        loop.divider_delay_in_reset(time, ck, fb, VDD, 4.5e-9)
+
+
+def test_offset_run_keeps_ck_for_the_divider_delay():
+    class Context:
+        vdd = VDD
+
+        def includes(self):
+            return ""
+    text = loop.offset_deck(Context(), 20e-12, "offset.txt")
+    assert "wrdata offset.txt v(ref) v(fb) v(pbb) v(ck)" in text
+    assert f"let cel_rstb = cel_fb + {1.5 * PERIOD:.6e}" in text

@@ -32,9 +32,9 @@ model_error_pct compares the two step responses cycle by cycle, from the step's 
 |---|---|
 | DCO table, operating band | the stand-alone fit (fine 0, 64, 128, 192, 255 and the operating code +-8), moved onto the transistor run's last open fb period at the preset codes |
 | kp_weight, kp_low_weight | `dco.kp_weights`: one stand-alone DCO run at fine 128 with kp off, then kp 3 with pbb low, high and low, then off again, 16 periods a window after a settling window; each weight is against kp off |
-| pfd_offset_ps | `detector_offset` in celbench/loop.py: cel_pfd with fb from cel_mmd (N = 8, ck at 4 GHz from a kit buffer) and the reference, each through its kit buffer in cel_analog, the reference 0.5 ps a cycle slower than fb |
+| pfd_offset_ps | `detector_offset` in celbench/loop.py: cel_pfd with fb from cel_mmd (N = 8, ck at 4 GHz from a kit buffer) and the reference, each through its kit buffer in cel_analog, the reference 0.5 ps a cycle slower than fb for 16 cycles |
 | pfd_delay_ps, pfd_clear_ps, ref_buffer_ps | celbench.fit.measure_pfd |
-| mmd_delay_ps | celbench.fit.measure_mmd |
+| mmd_delay_ps | the same offset run, ck to fb over the two fb edges before the detector leaves reset, as celbench.fit.measure_mmd has them (ref idle, rstb low) |
 
 The parameter file (model/params.txt in the run folder) must hold all 16 bands, so the other bands repeat the operating one. The step run never leaves that band, and the bench fails if the model's does. The model closes on the transistor run's band, fine and gains, with its first phase error set to the transistor run's own, and takes the same step after the same three cycles.
 
