@@ -17,6 +17,7 @@ LOCK_WINDOW = 16
 PHASE_STEP = 50e-12
 LOCK_LIMIT = 10e-12
 SETTLE_CYCLES = 140
+SETTLE_HOLD = 2 * LOCK_WINDOW  # cycles the settling run goes on after lock_l rises
 TRANSISTOR_CYCLES = 10
 REFERENCE_STEP = 20e-12   # reference delayed once in the transistor run
 STEP_AFTER = 3            # reference cycles before the step
@@ -86,7 +87,8 @@ def analog_instance(subckt):
             f" rstb_l ref_d fb_d pbb_d slip_r_t_d slip_f_t_d clk_out {subckt}\n")
 
 
-def placement(vdd, fb_period, lead, count, data_file, probes, max_step, measured=False, step=0.0):
+def placement(vdd, fb_period, lead, count, data_file, probes, max_step, measured=False, step=0.0,
+              hold=0):
     """Control block that places the reference once the loop has closed.
 
     The run stops as the detector leaves reset, just after the fb edge that closed
@@ -134,13 +136,39 @@ def placement(vdd, fb_period, lead, count, data_file, probes, max_step, measured
                  "resume\n"
                  "delete all\n"
                  f"alter @vref[pulse] = [ 0 {vdd} $&cel_stepped {REF_PULSE} ]\n")
-    return text + ("stop when time > $&cel_end\n"
-                   "resume\n"
-                   "rusage all\n"
+    return text + (run_to_end(half, hold)
+                   + "rusage all\n"
                    f"wrdata {data_file} {' '.join(probes)}\n"
                    "let cel_final_time = time[length(time)-1]\n"
                    "print cel_final_time\n"
                    ".endc\n")
+
+
+def run_to_end(half, hold=0):
+    """Control lines that resume the run to cel_end and print the reference cycles it holds.
+
+    With hold, the run also stops where lock_l rises and then ends hold reference
+    cycles after the next reference edge, if that comes before cel_end.
+    """
+    text = "stop when time > $&cel_end\n"
+    if hold:
+        text += (f"stop when v(lock_l) > {half:.4f}\n"
+                 "resume\n"
+                 "let cel_stopped = time[length(time)-1]\n"
+                 f"let cel_hold_end = cel_first_ref + (ceil((cel_stopped - cel_first_ref) / {T_REF:.6e})"
+                 f" + {hold} + 0.5) * {T_REF:.6e}\n"
+                 "if cel_hold_end lt cel_end\n"
+                 "let cel_end = cel_hold_end\n"
+                 "end\n"
+                 "if cel_stopped lt cel_end\n"
+                 "delete all\n"
+                 "stop when time > $&cel_end\n"
+                 "resume\n"
+                 "end\n")
+    else:
+        text += "resume\n"
+    return text + (f"let cel_cycles = (cel_end - cel_first_ref) / {T_REF:.6e} - 0.5\n"
+                   "print cel_cycles\n")
 
 
 # ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices. In the transistor run that nearly
@@ -150,7 +178,7 @@ LOOP_OPTIONS = ".options xtrtol=7\n"
 
 
 def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_probes=(),
-              max_step="5p", measured=False, step=0.0, release=SETTLE_RELEASE, nodeset=None):
+              max_step="5p", measured=False, step=0.0, release=SETTLE_RELEASE, nodeset=None, hold=0):
     if form == "behavioural":
         cells = (context.folder / "behavioural.sp").read_text()
         subckt = "cel_analog_behav"
@@ -164,7 +192,8 @@ def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_p
             + sources(release)
             + analog_instance(subckt)
             + cosim.logic_lines(library)
-            + placement(context.vdd, fb_period, lead, count, data_file, probes, max_step, measured, step)
+            + placement(context.vdd, fb_period, lead, count, data_file, probes, max_step, measured, step,
+                        hold)
             + ".end\n")
 
 
@@ -172,25 +201,44 @@ FIRST_REF = re.compile(r"^cel_first_ref\s*=\s*([-+0-9.eE]+)", re.M)
 OPEN_CHANGE = re.compile(r"^cel_open_change\s*=\s*([-+0-9.eE]+)", re.M)
 CLOSING = re.compile(r"^cel_closing\s*=\s*([-+0-9.eE]+)", re.M)
 CLOSING_PERIOD = re.compile(r"^cel_period\s*=\s*([-+0-9.eE]+)", re.M)
+RUN_CYCLES = re.compile(r"^cel_cycles\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run_cycles(text, count):
+    """Reference cycles that a closed-loop run printed as held, at most count."""
+    found = RUN_CYCLES.search(text)
+    if not found:
+        raise spice.SimulationError("the run printed no cycle count")
+    value = float(found.group(1))
+    cycles = int(round(value))
+    if abs(value - cycles) > 1e-3 or not 1 <= cycles <= count:
+        raise spice.SimulationError(f"the run held {found.group(1)} reference cycles, not 1 to {count}")
+    return cycles
 
 
 def closed_run(context, form, library, folder, fb_period, lead, count, max_step, measured=False,
-               step=0.0, release=SETTLE_RELEASE, nodeset=None):
-    """One closed-loop run from reset, with count reference cycles after the loop closes."""
+               step=0.0, release=SETTLE_RELEASE, nodeset=None, hold=0):
+    """One closed-loop run from reset, with count reference cycles after the loop closes.
+
+    With hold, the run ends hold cycles after lock if that comes first, and
+    data["cycles"] gives the cycles it holds.
+    """
     probes = TRANSISTOR_PROBES if form == "transistor" else []
     deck = loop_deck(context, form, library, fb_period, lead, count, "run.txt", probes, max_step,
-                     measured, step, release, nodeset)
+                     measured, step, release, nodeset, hold)
     text = spice.run(deck, folder, "run", 0.0)
     found = [pattern.search(text) for pattern in (FIRST_REF, CLOSING)]
     if not all(found):
         raise spice.SimulationError(f"{folder.name}: the loop did not close")
     first_ref = float(found[0].group(1))
+    count = run_cycles(text, count)
     stop = first_ref + (count + 0.5) * T_REF
     data = read_run(folder, "run.txt", probes)
     # $& prints cel_end to six digits, so the run may stop up to a picosecond short
     if data["time"][-1] < stop - 1e-12:
         raise spice.SimulationError(f"{folder.name}: stopped at {data['time'][-1]:.4e} s of {stop:.4e} s")
     data["closed_at"] = float(found[1].group(1))
+    data["cycles"] = count
     if measured:
         found = [pattern.search(text) for pattern in (OPEN_CHANGE, CLOSING_PERIOD)]
         if not all(found):
@@ -707,9 +755,10 @@ def main():
                                      context.folder / "transistor", fb_period, 0.0, TRANSISTOR_CYCLES,
                                      TRANSISTOR_MAX_STEP, True, REFERENCE_STEP, TRANSISTOR_RELEASE, nodeset)
         settle_job = pool.submit(closed_run, context, "behavioural", library, context.folder / "settle",
-                                 fb_period, -PHASE_STEP, SETTLE_CYCLES, SETTLE_MAX_STEP)
+                                 fb_period, -PHASE_STEP, SETTLE_CYCLES, SETTLE_MAX_STEP, hold=SETTLE_HOLD)
         data, first_ref, _ = settle_job.result()
-        settle = cycles(data, vdd, first_ref, SETTLE_CYCLES, GAINS["SHIFT"], slope)
+        settle_count = data["cycles"]
+        settle = cycles(data, vdd, first_ref, settle_count, GAINS["SHIFT"], slope)
         save_cycles(context.folder / "settle", settle)
         settled = settling_figures(settle, band)
         data, first_ref, stop = transistor_job.result()
@@ -781,13 +830,15 @@ def main():
         whole = cycles(data, vdd, first_ref, SETTLE_CYCLES, GAINS["SHIFT"], slope, "v(xa.ck)")
         save_cycles(folder, whole)
         settled = settling_figures(whole, band)
+        settle_count = SETTLE_CYCLES
         print("run: whole transistor loop (cel_analog with the co-simulated logic, from a"
               f" {PHASE_STEP * 1e12:.0f} ps phase error, {SETTLE_CYCLES} reference cycles)")
     else:
         print(f"run: two-run form. The whole transistor loop would take about {whole_estimate / 60:.0f}"
               " CPU minutes, so lock_cycles comes from the settling run with behavioural oscillator"
-              f" and dividers fitted at this corner ({SETTLE_CYCLES} reference cycles from a"
-              f" {PHASE_STEP * 1e12:.0f} ps phase error), and count, sign, power and spur from"
+              f" and dividers fitted at this corner ({settle_count} reference cycles from a"
+              f" {PHASE_STEP * 1e12:.0f} ps phase error, ending {SETTLE_HOLD} cycles after lock_l rose"
+              f" or at {SETTLE_CYCLES}), and count, sign, power and spur from"
               f" {TRANSISTOR_CYCLES} reference cycles of cel_analog on transistors, closed on the"
               f" settled preset codes, with the reference delayed by {REFERENCE_STEP * 1e12:.0f} ps"
               f" after cycle {STEP_AFTER}")
@@ -813,6 +864,7 @@ def main():
     print(f"code_step_errors = {code_steps} of {code_checked} code steps")
     print(f"integral_sign_errors = {integral}")
     print(f"lock_cycles = {settled}")
+    print(f"settle_cycles = {settle_count}")
     print(f"count_errors = {count}")
     if proportional is not None:
         print(f"sign_errors = {proportional + code_steps + integral}")
