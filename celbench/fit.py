@@ -388,8 +388,11 @@ def decision_delay(later, pbb_edges, decision):
     return float(np.mean(delays))
 
 
-def measure_pfd(context):
-    """Delay, offset and clear time of cel_pfd, and the reference buffer's delay."""
+def measure_pfd(context, fine=True):
+    """Delay, offset and clear time of cel_pfd, and the reference buffer's delay.
+
+    Without fine, the offset is the coarse sweep's, to 2 ps steps.
+    """
     folder = context.folder / "fit_pfd"
     vdd = context.vdd
     result = {}
@@ -408,6 +411,9 @@ def measure_pfd(context):
     result["ref_buffer_ps"] = float(np.mean(cycles["ref"] - cycles["ref_in"]) * 1e12)
     cleared = [cycles["cleared"][cycles["cleared"] > later][0] - later for later in cycles["later"][:4]]
     result["pfd_clear_ps"] = float(np.mean(cleared) * 1e12)
+    if not fine:
+        result["pfd_offset_ps"] = coarse_flip * 1e12
+        return result
 
     # fine: quarter-picosecond steps around the coarse point, source skew offset by the
     # difference between the source skew and the skew at the detector

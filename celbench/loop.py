@@ -590,7 +590,9 @@ FB_PLACED = re.compile(r"^cel_fb\s*=\s*([-+0-9.eE]+)", re.M)
 def detector_scalars(context):
     """Detector and divider figures for the model, with the decision point and the divider's
     delay from detector_offset."""
-    scalars = block_fit.measure_pfd(context)
+    # The model takes its offset from detector_offset, so the buffered sweep's own offset is
+    # only printed, and its coarse 2 ps sweep serves.
+    scalars = block_fit.measure_pfd(context, fine=False)
     scalars["pfd_offset_buffered_ps"] = scalars["pfd_offset_ps"]
     scalars["pfd_offset_ps"], scalars["mmd_delay_ps"] = detector_offset(context, scalars["ref_buffer_ps"])
     return scalars
@@ -848,7 +850,8 @@ def main():
     print(f"model band moved {shift / slope:+.2f} LSB onto the transistor run's last open fb period"
           f" ({closing_freq / 1e9:.6f} GHz at fine {fine})")
     print(f"detector decision point with fb from cel_mmd through its buffer {scalars['pfd_offset_ps']:+.2f} ps,"
-          f" with fb from a pulse source through the buffer {scalars['pfd_offset_buffered_ps']:+.2f} ps")
+          f" with fb from a pulse source through the buffer {scalars['pfd_offset_buffered_ps']:+.2f} ps"
+          " (2 ps sweep)")
     print(f"model parameters: kp_weight {params.scalars['kp_weight']:.4f}, kp_low_weight"
           f" {params.scalars['kp_low_weight']:.4f}, pfd_delay_ps"
           f" {params.scalars['pfd_delay_ps']:.2f}, pfd_offset_ps {params.scalars['pfd_offset_ps']:.3f},"

@@ -176,3 +176,43 @@ def test_offset_run_keeps_ck_for_the_divider_delay():
     text = loop.offset_deck(Context(), 20e-12, "offset.txt")
     assert "wrdata offset.txt v(ref) v(fb) v(pbb) v(ck)" in text
     assert f"let cel_rstb = cel_fb + {1.5 * PERIOD:.6e}" in text
+
+
+def fake_pfd_runs(monkeypatch, flip, bias):
+    """measure_pfd's runs replaced by decisions at the detector: skew plus bias, ref led past flip."""
+    runs = []
+
+    def deck(context, skews, data_file):
+        runs.append(list(skews))
+        return 1e-9, "deck"
+
+    def decided(data, vdd, count):
+        skews = np.array(runs[-1]) + bias
+        ref = np.arange(count) * 4e-9 + 1e-9
+        fb = ref + skews
+        later = np.maximum(ref, fb)
+        return {"ref": ref, "ref_in": ref - 15e-12, "fb": fb, "later": later,
+                "decision": (skews > flip).astype(int), "cleared": later + 30e-12,
+                "pbb_edges": later + 40e-12}
+
+    monkeypatch.setattr(fit, "pfd_deck", deck)
+    monkeypatch.setattr(fit.spice, "run", lambda *arguments: "")
+    monkeypatch.setattr(fit.measure, "read_wrdata", lambda *arguments: {})
+    monkeypatch.setattr(fit, "decisions", decided)
+    return runs
+
+
+def test_coarse_detector_fit_takes_one_run(monkeypatch, tmp_path):
+    class Context:
+        folder = tmp_path
+        vdd = VDD
+    runs = fake_pfd_runs(monkeypatch, 1.3e-12, 0.5e-12)
+    coarse = fit.measure_pfd(Context(), fine=False)
+    assert len(runs) == 1
+    # the coarse sweep's skews at the detector sit 2 ps apart, 0.5 ps up: 0.5 gives fb led, 2.5 ref led
+    assert coarse["pfd_offset_ps"] == pytest.approx(1.5)
+    assert coarse["ref_buffer_ps"] == pytest.approx(15.0)
+    runs.clear()
+    full = fit.measure_pfd(Context())
+    assert len(runs) == 2
+    assert full["pfd_offset_ps"] == pytest.approx(1.375)
