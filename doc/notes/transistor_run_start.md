@@ -12,7 +12,7 @@ The transistor run of the loop bench runs cel_analog on transistors with the co-
 - The loop stays open, with the fb domain in reset, until rst_n rises at 6 ns, once the ring has settled as in the open run. With manual and enable set, the sequencer closes the loop on the third fb edge after that, some 14 to 18 ns into the run.
 - The run stops as the detector leaves reset, measures the last two open fb periods and places the first reference edge one period after the closing edge, at the detector. The change between the two periods shows whether the ring had settled on the preset codes, and the bench prints it with the phase error at that first edge (first_phase_error_ps). A first phase error beyond 10 ps fails the bench.
 - After the third reference cycle the reference is delayed by 20 ps for the rest of the run, and the run goes on to ten reference cycles.
-- The settling run closes in the same way, on the third fb edge after rst_n rises at 2 ns, and runs 140 reference cycles.
+- The settling run closes in the same way, on the third fb edge after rst_n rises at 2 ns. It stops where lock_l rises and then runs on for two lock windows (32 reference cycles) from the next reference edge, to at most 140 cycles, and prints the cycles it ran (settle_cycles).
 - Every simulation of the bench goes through one pool of CELBENCH_WORKERS runs (4 if unset), each ngspice run on one thread. The detector's fits and the operating point start with the DCO fit, and the settling run and the transistor run go beside them.
 
 Up to revision b6fa387 the run measured the open period itself after a fixed 9.5 ns and wrote a trimmed CODE before CONTROL, and the two crossings put the close some 40 ns after the codes arrived (65 ns into the run at tt, of 119 ns). Up to revision 12e656e the presets went out as six bus writes after reset, with the DCO on the reset codes until they crossed, and a closing write crossed after them, so the loop closed some 41 ns into the run at tt.
@@ -33,7 +33,7 @@ model_error_pct compares the two step responses cycle by cycle, from the step's 
 | DCO table, operating band | the stand-alone fit (fine 0, 64, 128, 192, 255 and the operating code +-8), moved onto the transistor run's last open fb period at the preset codes |
 | kp_weight, kp_low_weight | `dco.kp_weights`: one stand-alone DCO run at fine 128 with kp off, then kp 3 with pbb low, high and low, then off again, 16 periods a window after a settling window; each weight is against kp off |
 | pfd_offset_ps | `detector_offset` in celbench/loop.py: cel_pfd with fb from cel_mmd (N = 8, ck at 4 GHz from a kit buffer) and the reference, each through its kit buffer in cel_analog, the reference 0.5 ps a cycle slower than fb for 16 cycles |
-| pfd_delay_ps, pfd_clear_ps, ref_buffer_ps | celbench.fit.measure_pfd |
+| pfd_delay_ps, pfd_clear_ps, ref_buffer_ps | the coarse sweep of celbench.fit.measure_pfd |
 | mmd_delay_ps | the same offset run, ck to fb over the two fb edges before the detector leaves reset, as celbench.fit.measure_mmd has them (ref idle, rstb low) |
 
 The parameter file (model/params.txt in the run folder) must hold all 16 bands, so the other bands repeat the operating one. The step run never leaves that band, and the bench fails if the model's does. The model closes on the transistor run's band, fine and gains, with its first phase error set to the transistor run's own, and takes the same step after the same three cycles.
@@ -117,6 +117,39 @@ The rows of these runs (schematic; lock_cycles from the settling run, the rest f
 | 7d324d9 ss | 59 | 0 | 0 (2) | 5.97 | 1.68 % | 0.61 ps |
 
 With fb buffered into cel_pfd (294b24e, 7d324d9) the detector decides at -0.03 ps at tt and -0.06 ps at ss, with its inputs driven as in cel_analog, against -2.01 and -1.34 ps before.
+
+### Settling end and the detector runs
+
+Revisions e5d034c, 4679269 and 71f59bc cut three runs that hold no row's resolution, and leave the transistor run and the open run as they were:
+
+- The detector offset run takes 16 cycles instead of 26 (e5d034c). Its ramp now ends 2 to 5 ps below zero, where the 26 cycles only added pairs further below a decision point that lies within 0.3 ps of zero. The point is the same: +0.142 ps at ff (a scratch run of `detector_offset` on the ff decks of int14) and -0.046 ps at ss (the first 17 pairs of the ss run of 6a363a2, which are the pairs that 16 cycles give).
+- cel_mmd's delay comes from the same run (e5d034c), over the two fb edges between the 3 ns settling and the detector leaving reset, with the reference idle as in the divider fit's own run. It gave 24.69 ps at ff and 50.51 ps at ss, as the divider fit had, so that run (55 CPU s at ff, 49 at ss) is gone.
+- The settling run stops where lock_l rises and ends two lock windows (32 cycles) after the next reference edge, at most at 140 cycles (4679269). At ff it ran 107 cycles with 148807 time points instead of 192851, and its phase error was the same as the 140-cycle run's, cycle for cycle. lock_cycles now reads 32 or 33 where lock holds, and a loop that locks late still gets its two lock windows, which the fixed 120 cycles tried on 849a39c did not give.
+- The loop bench takes the buffered detector offset from the coarse 2 ps sweep alone (71f59bc). The model takes its offset from the offset run, so the fine sweep (20 CPU s at ff, 41 at ss) only gave a printed figure, which is now -1.01 ps at ff and -0.91 ps at ss against +0.13 and -0.03 ps from the fine sweep.
+
+The whole bench before and after, `signoff sim signoff/celtileclock.toml loop --corner C -j 1` with CELBENCH_WORKERS=3 and three core slots, which the runs listed together shared, beside the other benches of the machine (schematic; CPU s as the bench prints it):
+
+| corner, revision | DCO fit | open run | detector runs | settling run | transistor run | model | whole bench |
+|---|---|---|---|---|---|---|---|
+| ss, 6a363a2 | 282 | 151 | 423 | 792 (140 cycles) | 864 | 34 | 2568 |
+| ff, int14 (2b85c12 or later), run alone before this round | 258 | 150 | 331 | 507 (140 cycles) | 734 | 33 | 2031 |
+| ff, 6a363a2, beside the next row | 273 | 166 | 364 | 895 (140 cycles) | 1044 | 34 | 2797 |
+| ff, 71f59bc, beside the row above | 323 | 176 | 205 | 668 (107 cycles) | 1037 | 34 | 2467 |
+| tt, 71f59bc, three corners side by side | 311 | 155 | 238 | 558 (106 cycles) | 926 | 33 | 2244 |
+| ss, 71f59bc, three corners side by side | 284 | 153 | 240 | 662 (114 cycles) | 901 | 35 | 2299 |
+| ff, 71f59bc, three corners side by side | 327 | 168 | 226 | 665 (107 cycles) | 974 | 33 | 2416 |
+
+The other runs of the table were made at a load average of 6 to 8. Under load every run takes more CPU, so only runs made side by side compare closely. The two ff runs side by side gave 330 CPU s less for the whole bench, 159 s less in the detector runs and 227 s less in the settling run, while the unchanged transistor run moved by 7 s and the DCO fit by 50 s. At ss, before and after one another, the whole bench took 269 s less, the detector runs and the settling run 313 s less, and the unchanged transistor run moved by 37 s. Some 5 CPU minutes a corner is short of the 8 aimed at, and the transistor run and the settling run at 3 ps remain the bulk of the bench.
+
+The rows of these runs were the same before and after except lock_cycles: at ss 0 count errors, 0 sign errors (2 decision changes), 5.9738 mW, 2.36 % model error and a first phase error of 0.37 ps; at ff 0, 0 (2), 16.409 mW, 1.81 % and 2.87 ps. lock_cycles went from 59 to 33 at ss and from 66 to 33 at ff. At tt, with no run before the change in this round, 71f59bc gave lock_cycles 33, 0 count errors, 0 sign errors (2), 9.75 mW, 4.03 % and 2.11 ps.
+
+Tried and not taken:
+
+- A larger maximum step in the settling run at ff (scratch on the ff settling deck of int14). At 4 ps it collapsed at 63.84 ns, at 5 ps at 15.78 ns near the first reference edge, at 8 ps at 0.266 ns near the first fall of fb and at 12 ps at 11.83 ns just after the stop at the closing ("Timestep too small", cause unrecorded), so the settling run keeps 3 ps. tt and ss were not tried, because a step that holds at those corners alone saves nothing at ff.
+- The kp run at 50 steps a DCO period instead of 80 (scratch at ff): kp_weight 0.718 and kp_low_weight 0.184 LSB against 0.531 and 0.109, for 123 CPU s against 144. The weights depend on the step, so the run keeps 80.
+- The kp run with windows of 12 periods instead of 16 (scratch at ff and ss): 0.528 and 0.107 LSB at ff against 0.531 and 0.109, 0.448 and 0.161 at ss against 0.447 and 0.155, for a run some 17 % shorter (about 25 CPU s). Not taken yet, because it was not run in the whole bench at every corner.
+- The open run timed from 4 ns instead of 6 ns (its own records at ff and ss, no new run). At ff the frequency moved by 0.05 LSB, but at ss by 0.22 LSB, and still by 0.09 LSB when timed from 5 ns, so the open run keeps 6 ns.
+- vntol at 100 uV in the ff open deck (scratch): 13101 Newton iterations against 13695 and 148 CPU s against 161, but the ring ran 0.33 LSB slower (4.003111 against 4.003810 GHz), so the loop decks keep the default.
 
 ## Settling gains on the resized DCO
 
