@@ -17,6 +17,7 @@ LOCK_WINDOW = 16
 PHASE_STEP = 50e-12
 LOCK_LIMIT = 10e-12
 SETTLE_CYCLES = 140
+SETTLE_HOLD = 2 * LOCK_WINDOW  # cycles the settling run goes on after lock_l rises
 TRANSISTOR_CYCLES = 10
 REFERENCE_STEP = 20e-12   # reference delayed once in the transistor run
 STEP_AFTER = 3            # reference cycles before the step
@@ -89,7 +90,7 @@ def analog_instance(subckt):
 
 
 def placement(vdd, fb_period, lead, count, data_file, probes, max_step, measured=False, step=0.0,
-              locate=False):
+              hold=0, locate=False):
     """Control block that places the reference once the loop has closed.
 
     The run stops as the detector leaves reset, just after the fb edge that closed
@@ -143,13 +144,39 @@ def placement(vdd, fb_period, lead, count, data_file, probes, max_step, measured
                  "resume\n"
                  "delete all\n"
                  f"alter @vref[pulse] = [ 0 {vdd} $&cel_stepped {REF_PULSE} ]\n")
-    return text + ("stop when time > $&cel_end\n"
-                   "resume\n"
-                   "rusage all\n"
+    return text + (run_to_end(half, hold)
+                   + "rusage all\n"
                    f"wrdata {data_file} {' '.join(probes)}\n"
                    "let cel_final_time = time[length(time)-1]\n"
                    "print cel_final_time\n"
                    ".endc\n")
+
+
+def run_to_end(half, hold=0):
+    """Control lines that resume the run to cel_end and print the reference cycles it holds.
+
+    With hold, the run also stops where lock_l rises and then ends hold reference
+    cycles after the next reference edge, if that comes before cel_end.
+    """
+    text = "stop when time > $&cel_end\n"
+    if hold:
+        text += (f"stop when v(lock_l) > {half:.4f}\n"
+                 "resume\n"
+                 "let cel_stopped = time[length(time)-1]\n"
+                 f"let cel_hold_end = cel_first_ref + (ceil((cel_stopped - cel_first_ref) / {T_REF:.6e})"
+                 f" + {hold} + 0.5) * {T_REF:.6e}\n"
+                 "if cel_hold_end lt cel_end\n"
+                 "let cel_end = cel_hold_end\n"
+                 "end\n"
+                 "if cel_stopped lt cel_end\n"
+                 "delete all\n"
+                 "stop when time > $&cel_end\n"
+                 "resume\n"
+                 "end\n")
+    else:
+        text += "resume\n"
+    return text + (f"let cel_cycles = (cel_end - cel_first_ref) / {T_REF:.6e} - 0.5\n"
+                   "print cel_cycles\n")
 
 
 # ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices. In the transistor run that nearly
@@ -159,7 +186,7 @@ LOOP_OPTIONS = ".options xtrtol=7\n"
 
 
 def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_probes=(),
-              max_step="5p", measured=False, step=0.0, release=SETTLE_RELEASE, nodeset=None,
+              max_step="5p", measured=False, step=0.0, release=SETTLE_RELEASE, nodeset=None, hold=0,
               locate=False, placed=None):
     """A closed-loop deck. With placed, a (reference source, stop time) pair, the reference is
     that source from the start and the run goes to the stop time in one transient."""
@@ -179,7 +206,7 @@ def loop_deck(context, form, library, fb_period, lead, count, data_file, extra_p
         control = spice.control_block(f"tran 10p {stop:.6e} 0 {max_step}", probes, data_file, "rusage all\n")
     else:
         control = placement(context.vdd, fb_period, lead, count, data_file, probes, max_step, measured, step,
-                            locate)
+                            hold, locate)
     return (f"closed loop, {form} oscillator and dividers\n"
             + context.includes() + LOOP_OPTIONS + cells
             + (f".include {nodeset}\n" if nodeset else "")
@@ -194,6 +221,21 @@ FIRST_REF = re.compile(r"^cel_first_ref\s*=\s*([-+0-9.eE]+)", re.M)
 OPEN_CHANGE = re.compile(r"^cel_open_change\s*=\s*([-+0-9.eE]+)", re.M)
 CLOSING = re.compile(r"^cel_closing\s*=\s*([-+0-9.eE]+)", re.M)
 CLOSING_PERIOD = re.compile(r"^cel_period\s*=\s*([-+0-9.eE]+)", re.M)
+RUN_CYCLES = re.compile(r"^cel_cycles\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run_cycles(text, count):
+    """Reference cycles that a closed-loop run printed as held, at most count."""
+    found = RUN_CYCLES.search(text)
+    if not found:
+        raise spice.SimulationError("the run printed no cycle count")
+    value = float(found.group(1))
+    cycles = int(round(value))
+    if abs(value - cycles) > 1e-3 or not 1 <= cycles <= count:
+        raise spice.SimulationError(f"the run held {found.group(1)} reference cycles, not 1 to {count}")
+    return cycles
+
+
 REF_START = re.compile(r"^cel_start\s*=\s*([-+0-9.eE]+)", re.M)
 CLOSING_MATCH = 1e-12      # the placed run must reproduce the located closing edge this closely
 
@@ -217,31 +259,31 @@ def reference_source(start, stop, step=0.0):
 
 
 def closed_run(context, form, library, folder, fb_period, lead, count, max_step, measured=False,
-               step=0.0, release=SETTLE_RELEASE, nodeset=None):
-    """One closed-loop run from reset, with count reference cycles after the loop closes."""
+               step=0.0, release=SETTLE_RELEASE, nodeset=None, hold=0):
+    """One closed-loop run from reset, with count reference cycles after the loop closes.
+
+    With hold, the run ends hold cycles after lock if that comes first, and
+    data["cycles"] gives the cycles it holds.
+    """
     probes = TRANSISTOR_PROBES if form == "transistor" else []
     if measured:
         return placed_run(context, form, library, folder, fb_period, lead, count, max_step, probes,
                           step, release, nodeset)
     deck = loop_deck(context, form, library, fb_period, lead, count, "run.txt", probes, max_step,
-                     measured, step, release, nodeset)
+                     measured, step, release, nodeset, hold)
     text = spice.run(deck, folder, "run", 0.0)
     found = [pattern.search(text) for pattern in (FIRST_REF, CLOSING)]
     if not all(found):
         raise spice.SimulationError(f"{folder.name}: the loop did not close")
     first_ref = float(found[0].group(1))
+    count = run_cycles(text, count)
     stop = first_ref + (count + 0.5) * T_REF
     data = read_run(folder, "run.txt", probes)
     # $& prints cel_end to six digits, so the run may stop up to a picosecond short
     if data["time"][-1] < stop - 1e-12:
         raise spice.SimulationError(f"{folder.name}: stopped at {data['time'][-1]:.4e} s of {stop:.4e} s")
     data["closed_at"] = float(found[1].group(1))
-    if measured:
-        found = [pattern.search(text) for pattern in (OPEN_CHANGE, CLOSING_PERIOD)]
-        if not all(found):
-            raise spice.SimulationError(f"{folder.name}: the open periods before closing were not measured")
-        data["open_change"] = float(found[0].group(1))
-        data["open_period"] = float(found[1].group(1))
+    data["cycles"] = count
     return data, first_ref, stop
 
 
@@ -279,6 +321,7 @@ def placed_run(context, form, library, folder, fb_period, lead, count, max_step,
         raise spice.SimulationError(f"{folder.name}: the placed run did not reproduce the closing fb edge"
                                     f" at {values['closing'] * 1e9:.6f} ns")
     data["closed_at"] = values["closing"]
+    data["cycles"] = count
     data["open_change"] = values["open_change"]
     data["open_period"] = values["open_period"]
     return data, values["first_ref"], stop
@@ -502,12 +545,14 @@ def open_frequency(context, band, fine, kp, expected, nodeset):
 # cel_analog.
 # The reference runs OFFSET_STEP slower than fb, so the skew at the detector falls by that much a
 # cycle from OFFSET_FIRST. The first two pairs follow the reset and the placement can miss by up
-# to a time step, so the ramp starts 6 ps up to keep a decision point near zero inside it.
+# to a time step, so the ramp starts 6 ps up to keep a decision point near zero inside it. Sixteen
+# cycles end the ramp 2 to 5 ps below zero; the decision turned within 0.3 ps of zero at every
+# corner, and the 26 cycles run up to revision 6a363a2 only added pairs further below it.
 OFFSET_N = 8
 OFFSET_CK = 4e9
 OFFSET_FIRST = 6e-12
 OFFSET_STEP = 0.5e-12
-OFFSET_CYCLES = 26
+OFFSET_CYCLES = 16
 OFFSET_SETTLE = 3e-9
 
 
@@ -562,7 +607,7 @@ def offset_deck(context, ref_buffer, data_file):
                f"alter @vrstb[pulse] = [ 0 {context.vdd} $&cel_rstb 20p 20p 1 2 ]\n"
                "stop when time > $&cel_end\n"
                "resume\n"
-               f"wrdata {data_file} v(ref) v(fb) v(pbb)\n"
+               f"wrdata {data_file} v(ref) v(fb) v(pbb) v(ck)\n"
                "let cel_final_time = time[length(time)-1]\n"
                "print cel_final_time\n"
                ".endc\n")
@@ -589,22 +634,32 @@ def pair_decisions(time, ref, fb, pbb, vdd, fb_period):
     return skew, measure.sample_logic(time, pbb, sample, vdd / 2).astype(int)
 
 
+def divider_delay_in_reset(time, ck, fb, vdd, reset_end):
+    """cel_mmd's ck to fb delay over the offset run's stretch with the detector in reset and the
+    reference idle, from OFFSET_SETTLE to reset_end, as celbench.fit.measure_mmd has them."""
+    before = time < reset_end
+    return block_fit.divider_delay(time[before], ck[before], fb[before], vdd, OFFSET_N, OFFSET_SETTLE)
+
+
 def detector_offset(context, ref_buffer_ps):
     """Skew at which cel_pfd's decision turns, with its inputs driven as in cel_analog (fb from
-    cel_mmd through its kit buffer), in ps."""
+    cel_mmd through its kit buffer), and cel_mmd's delay before the detector leaves reset, in ps."""
     folder = context.folder / "offset"
     fb_period = OFFSET_N / OFFSET_CK
     text = spice.run(offset_deck(context, ref_buffer_ps * 1e-12, "offset.txt"), folder, "offset", 0.0)
     found = FB_PLACED.search(text)
     if not found:
         raise spice.SimulationError("offset run: no fb edge to place the reference on")
-    data = measure.read_wrdata(folder / "offset.txt", ["v(ref)", "v(fb)", "v(pbb)"])
-    if data["time"][-1] < float(found.group(1)) + (OFFSET_CYCLES + 2.5) * fb_period - 1e-12:
+    placed = float(found.group(1))
+    data = measure.read_wrdata(folder / "offset.txt", ["v(ref)", "v(fb)", "v(pbb)", "v(ck)"])
+    if data["time"][-1] < placed + (OFFSET_CYCLES + 2.5) * fb_period - 1e-12:
         raise spice.SimulationError(f"offset run stopped at {data['time'][-1]:.4e} s")
     skew, decision = pair_decisions(data["time"], data["v(ref)"], data["v(fb)"], data["v(pbb)"],
                                     context.vdd, fb_period)
+    delay = divider_delay_in_reset(data["time"], data["v(ck)"], data["v(fb)"], context.vdd,
+                                   placed + 1.5 * fb_period)
     # the first two pairs follow the detector's reset
-    return block_fit.flip_point(skew[2:], decision[2:]) * 1e12
+    return block_fit.flip_point(skew[2:], decision[2:]) * 1e12, delay * 1e12
 
 
 FB_PLACED = re.compile(r"^cel_fb\s*=\s*([-+0-9.eE]+)", re.M)
@@ -612,11 +667,13 @@ FB_PLACED = re.compile(r"^cel_fb\s*=\s*([-+0-9.eE]+)", re.M)
 # MODEL AGAINST TRANSISTORS
 
 def detector_scalars(context):
-    """Detector and divider figures for the model, with the decision point from detector_offset."""
-    scalars = block_fit.measure_pfd(context)
+    """Detector and divider figures for the model, with the decision point and the divider's
+    delay from detector_offset."""
+    # The model takes its offset from detector_offset, so the buffered sweep's own offset is
+    # only printed, and its coarse 2 ps sweep serves.
+    scalars = block_fit.measure_pfd(context, fine=False)
     scalars["pfd_offset_buffered_ps"] = scalars["pfd_offset_ps"]
-    scalars["pfd_offset_ps"] = detector_offset(context, scalars["ref_buffer_ps"])
-    scalars.update(block_fit.measure_mmd(context))
+    scalars["pfd_offset_ps"], scalars["mmd_delay_ps"] = detector_offset(context, scalars["ref_buffer_ps"])
     return scalars
 
 
@@ -779,9 +836,10 @@ def main():
                                      context.folder / "transistor", fb_period, 0.0, TRANSISTOR_CYCLES,
                                      TRANSISTOR_MAX_STEP, True, REFERENCE_STEP, TRANSISTOR_RELEASE, nodeset)
         settle_job = pool.submit(closed_run, context, "behavioural", library, context.folder / "settle",
-                                 fb_period, -PHASE_STEP, SETTLE_CYCLES, SETTLE_MAX_STEP)
+                                 fb_period, -PHASE_STEP, SETTLE_CYCLES, SETTLE_MAX_STEP, hold=SETTLE_HOLD)
         data, first_ref, _ = settle_job.result()
-        settle = cycles(data, vdd, first_ref, SETTLE_CYCLES, GAINS["SHIFT"], slope)
+        settle_count = data["cycles"]
+        settle = cycles(data, vdd, first_ref, settle_count, GAINS["SHIFT"], slope)
         save_cycles(context.folder / "settle", settle)
         settled = settling_figures(settle, band)
         data, first_ref, stop = transistor_job.result()
@@ -807,7 +865,7 @@ def main():
     model_fit = dco.Fit(band, fit.codes, fit.freqs + shift, fit.kp_weight, fit.power_mw, fit.kp_low_weight)
     command = (f"python3 -m celbench.loop (signoff sim signoff/celtileclock.toml loop --corner {context.corner}):"
                f" operating band {band} from the DCO fit moved onto the transistor run's last open fb period,"
-               " detector fits with fb from cel_mmd, divider fit")
+               " detector fits with fb from cel_mmd, divider delay from the detector offset run")
     params_file, params = model_params(context, model_fit, command, scalars)
     model_folder = context.folder / "model"
     model_error = model_step(params_file, band, fine, kp, TRANSISTOR_CYCLES, model_folder, run["error"][0])
@@ -853,13 +911,15 @@ def main():
         whole = cycles(data, vdd, first_ref, SETTLE_CYCLES, GAINS["SHIFT"], slope, "v(xa.ck)")
         save_cycles(folder, whole)
         settled = settling_figures(whole, band)
+        settle_count = SETTLE_CYCLES
         print("run: whole transistor loop (cel_analog with the co-simulated logic, from a"
               f" {PHASE_STEP * 1e12:.0f} ps phase error, {SETTLE_CYCLES} reference cycles)")
     else:
         print(f"run: two-run form. The whole transistor loop would take about {whole_estimate / 60:.0f}"
               " CPU minutes, so lock_cycles comes from the settling run with behavioural oscillator"
-              f" and dividers fitted at this corner ({SETTLE_CYCLES} reference cycles from a"
-              f" {PHASE_STEP * 1e12:.0f} ps phase error), and count, sign, power and spur from"
+              f" and dividers fitted at this corner ({settle_count} reference cycles from a"
+              f" {PHASE_STEP * 1e12:.0f} ps phase error, ending {SETTLE_HOLD} cycles after lock_l rose"
+              f" or at {SETTLE_CYCLES}), and count, sign, power and spur from"
               f" {TRANSISTOR_CYCLES} reference cycles of cel_analog on transistors, closed on the"
               f" settled preset codes, with the reference delayed by {REFERENCE_STEP * 1e12:.0f} ps"
               f" after cycle {STEP_AFTER}")
@@ -869,7 +929,8 @@ def main():
     print(f"model band moved {shift / slope:+.2f} LSB onto the transistor run's last open fb period"
           f" ({closing_freq / 1e9:.6f} GHz at fine {fine})")
     print(f"detector decision point with fb from cel_mmd through its buffer {scalars['pfd_offset_ps']:+.2f} ps,"
-          f" with fb from a pulse source through the buffer {scalars['pfd_offset_buffered_ps']:+.2f} ps")
+          f" with fb from a pulse source through the buffer {scalars['pfd_offset_buffered_ps']:+.2f} ps"
+          " (2 ps sweep)")
     print(f"model parameters: kp_weight {params.scalars['kp_weight']:.4f}, kp_low_weight"
           f" {params.scalars['kp_low_weight']:.4f}, pfd_delay_ps"
           f" {params.scalars['pfd_delay_ps']:.2f}, pfd_offset_ps {params.scalars['pfd_offset_ps']:.3f},"
@@ -885,6 +946,7 @@ def main():
     print(f"code_step_errors = {code_steps} of {code_checked} code steps")
     print(f"integral_sign_errors = {integral}")
     print(f"lock_cycles = {settled}")
+    print(f"settle_cycles = {settle_count}")
     print(f"count_errors = {count}")
     if proportional is not None:
         print(f"sign_errors = {proportional + code_steps + integral}")
@@ -895,7 +957,7 @@ def main():
     print(f"steps_per_dco_period = {steps_per_period:.1f}")
     print(f"whole_run_estimate_min = {whole_estimate / 60:.1f}")
     cpu_total = cpu_seconds() - started
-    cpu_detector = sum(spice.run_cpu(context.folder / name) for name in ("fit_pfd", "fit_mmd", "offset"))
+    cpu_detector = sum(spice.run_cpu(context.folder / name) for name in ("fit_pfd", "offset"))
     cpu_dco = spice.run_cpu(context.folder / "dco")
     cpu_open = spice.run_cpu(context.folder / "open") + spice.run_cpu(context.folder / "op")
     print(f"cpu_fit_s = {cpu_total - cpu_settle - cpu_transistor - cpu_detector - cpu_model:.0f}")

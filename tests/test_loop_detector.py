@@ -134,3 +134,85 @@ def test_settling_run_drives_the_detector_through_fb_buffer():
     assert "Cw_fb_mmd fb_mmd VSS {1f*wires*cap_scale}" in text
     assert "Xpfd VDD VSS ref fb rstb pbb slip_r_t slip_f_t cel_pfd" in text
     assert "Xmmd " not in text and "Bfb fb VSS" not in text
+
+
+def ramp_wave(time, edges, width):
+    value = np.zeros_like(time)
+    for edge in edges:
+        value += np.clip((time - edge) / 10e-12 + 0.5, 0, 1) - np.clip((time - edge - width) / 10e-12 + 0.5, 0, 1)
+    return VDD * value
+
+
+def divider_run(delay_in_reset, delay_after, reset_end):
+    """ck at 4 GHz and fb every eighth ck edge, delayed by one figure before reset_end and by
+    another after it."""
+    time = np.arange(0, 20e-9, 1e-12)
+    ck_edges = np.arange(0.1e-9, 20e-9, 250e-12)
+    starts = ck_edges[4::8]
+    fb_edges = starts + np.where(starts < reset_end - 50e-12, delay_in_reset, delay_after)
+    return time, ramp_wave(time, ck_edges, 125e-12), ramp_wave(time, fb_edges, 500e-12)
+
+
+def test_divider_delay_is_taken_in_reset_alone():
+    time, ck, fb = divider_run(19e-12, 31e-12, 7.9e-9)
+    delay = loop.divider_delay_in_reset(time, ck, fb, VDD, 7.9e-9)
+    assert delay == pytest.approx(19e-12, abs=0.3e-12)
+    time, ck, fb = divider_run(31e-12, 19e-12, 7.9e-9)
+    assert loop.divider_delay_in_reset(time, ck, fb, VDD, 7.9e-9) == pytest.approx(31e-12, abs=0.3e-12)
+
+
+def test_divider_delay_with_one_edge_in_reset_fails():
+    time, ck, fb = divider_run(19e-12, 19e-12, 7.9e-9)
+    with pytest.raises(spice.SimulationError, match="fb edges"):
+        loop.divider_delay_in_reset(time, ck, fb, VDD, 4.5e-9)
+
+
+def test_offset_run_keeps_ck_for_the_divider_delay():
+    class Context:
+        vdd = VDD
+
+        def includes(self):
+            return ""
+    text = loop.offset_deck(Context(), 20e-12, "offset.txt")
+    assert "wrdata offset.txt v(ref) v(fb) v(pbb) v(ck)" in text
+    assert f"let cel_rstb = cel_fb + {1.5 * PERIOD:.6e}" in text
+
+
+def fake_pfd_runs(monkeypatch, flip, bias):
+    """measure_pfd's runs replaced by decisions at the detector: skew plus bias, ref led past flip."""
+    runs = []
+
+    def deck(context, skews, data_file):
+        runs.append(list(skews))
+        return 1e-9, "deck"
+
+    def decided(data, vdd, count):
+        skews = np.array(runs[-1]) + bias
+        ref = np.arange(count) * 4e-9 + 1e-9
+        fb = ref + skews
+        later = np.maximum(ref, fb)
+        return {"ref": ref, "ref_in": ref - 15e-12, "fb": fb, "later": later,
+                "decision": (skews > flip).astype(int), "cleared": later + 30e-12,
+                "pbb_edges": later + 40e-12}
+
+    monkeypatch.setattr(fit, "pfd_deck", deck)
+    monkeypatch.setattr(fit.spice, "run", lambda *arguments: "")
+    monkeypatch.setattr(fit.measure, "read_wrdata", lambda *arguments: {})
+    monkeypatch.setattr(fit, "decisions", decided)
+    return runs
+
+
+def test_coarse_detector_fit_takes_one_run(monkeypatch, tmp_path):
+    class Context:
+        folder = tmp_path
+        vdd = VDD
+    runs = fake_pfd_runs(monkeypatch, 1.3e-12, 0.5e-12)
+    coarse = fit.measure_pfd(Context(), fine=False)
+    assert len(runs) == 1
+    # the coarse sweep's skews at the detector sit 2 ps apart, 0.5 ps up: 0.5 gives fb led, 2.5 ref led
+    assert coarse["pfd_offset_ps"] == pytest.approx(1.5)
+    assert coarse["ref_buffer_ps"] == pytest.approx(15.0)
+    runs.clear()
+    full = fit.measure_pfd(Context())
+    assert len(runs) == 2
+    assert full["pfd_offset_ps"] == pytest.approx(1.375)

@@ -49,4 +49,10 @@ The ff transistor run of revision 14c2c2f, and of a trial revision of the loop b
 | stop at rstb = vdd/4 | clean to 18 ns |
 | no stop, one transient to 18 ns | clean to 18 ns |
 
-So the stop and resume at that point, not the wire scaling, the step or the alter of the reference, sets off the collapse, and it depends on the state of the circuit at the stop (revision 7146672 passed the same script at ff with other codes). The transistor run now stops a quarter of the way up rstb's edge, which passed on this deck. That is a workaround found on one state, not a cure. A transistor run that never stops at the closing would be one, but placing the reference without that stop is not worked out yet.
+So the stop and resume at that point, not the wire scaling, the step or the alter of the reference, sets off the collapse, and it depends on the state of the circuit at the stop (revision 7146672 passed the same script at ff with other codes). The transistor run then stopped a quarter of the way up rstb's edge, which passed on this deck. That was a workaround found on one state, not a cure.
+
+## The transistor run without a resume
+
+The workaround did not hold. With BUFx6f input buffers and the smaller toggle mux in the detector (doc/notes/detector.md), the ff transistor run collapsed again one step after its resume from the stop at a quarter of rstb's edge, at 16.744 ns ("Timestep too small", cause unrecorded; `signoff sim signoff/celtileclock.toml loop --corner ff` on fd4b4e6).
+
+The transistor run now never resumes from that stop. It runs twice from reset. The first transient stops as rstb rises and prints where the closing fb edge fell, the last open period and where the reference goes, and ends there. The second runs from reset to the end in one transient, with the reference a PWL source whose edges are those that the stop used to set, the 20 ps step included. ngspice repeats the same deck exactly up to the first reference edge, and the bench fails unless the second run's closing fb edge lies within 1 ps of the first's. The first transient costs about a quarter of the transistor run's CPU time again (16.7 of 72 ns). The settling run keeps its stop, alter and resume, which have not collapsed.
