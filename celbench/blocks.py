@@ -2,7 +2,9 @@
 
 import resource
 import sys
+import threading
 import time
+from concurrent.futures import Future
 
 import numpy as np
 
@@ -15,9 +17,12 @@ KP_BAND = 8
 KP_UNITS = 3
 KP_PERIODS = 8
 FIRST_EXPECTED = 1.2e9  # below band 0 at fine 0 at every corner
+BAND_RATIO_FLOOR = 1.02
 SETTLE_TOLERANCE = 1e-3
 SETTLE_HOLD = 3.5e-9
 POWERUP_STOP = 8e-9
+POWERUP_STEP = "2p"
+GUARD_PERIODS = 1.0
 
 
 def cpu_seconds():
@@ -51,39 +56,57 @@ def sweep(context, shift=SHIFT):
         freqs = band_run(context, band, fines, expected)
         check_band(band, freqs[:len(fines)])
         runs.append(freqs)
-        expected = freqs[0] * 1.02
+        expected = freqs[0] * BAND_RATIO_FLOOR
     return sweep_result(fines, runs, shift)
 
 
-def sweep_side_by_side(context, pool, shift=SHIFT):
+def sweep_side_by_side(context, pool, shift=SHIFT, done=None):
     """The table of sweep(), with the bands' runs side by side in pool.
 
-    Each band's time step and windows come from the fine 0 frequency of the band below.
-    A run of that first window alone, the band's own deck cut at the window's end, gives
-    it early. These short runs go one after another in one worker and queue each band's
-    full run as soon as its expected frequency is known.
+    Each band's time step and windows come from the fine 0 frequency of the band below. Every
+    run reports its first window (fine 0) as soon as ngspice has passed it, and the next band's
+    run is queued then, so the chain costs no runs of its own. done, if given, is called with
+    each band and its frequencies as its run ends, in whatever order the runs end.
 
-    Returns the sweep() dict and the largest difference of a short run's fine 0 frequency
-    from its full run's, as a share.
+    Returns the sweep() dict and the largest difference of a fine 0 frequency read during a
+    run from the same run's final one, as a share.
     """
     fines = table_fines(shift)
-
-    def chain():
-        jobs, heads = [], []
-        expected = FIRST_EXPECTED
-        for band in range(16):
-            jobs.append(pool.submit(band_run, context, band, fines, expected))
-            if band < 15:
-                heads.append(band_head(context, band, expected))
-                expected = heads[-1] * 1.02
-        return jobs, heads
-
-    jobs, heads = pool.submit(chain).result()
+    jobs, firsts = [], []
+    expected = FIRST_EXPECTED
+    for band in range(16):
+        first = Future()
+        job = pool.submit(band_run_reporting, context, band, fines, expected, first)
+        if done is not None:
+            job.add_done_callback(lambda job, band=band: band_finished(job, band, fines, done))
+        jobs.append(job)
+        if band < 15:
+            try:
+                firsts.append(first.result())
+            except spice.SimulationError:
+                job.result()
+                raise
+            expected = firsts[-1] * BAND_RATIO_FLOOR
     runs = [job.result() for job in jobs]
     for band, freqs in enumerate(runs):
         check_band(band, freqs[:len(fines)])
-    head_error = max(abs(head / runs[band][0] - 1) for band, head in enumerate(heads))
-    return sweep_result(fines, runs, shift), head_error
+    first_error = max(abs(value / runs[band][0] - 1) for band, value in enumerate(firsts))
+    return sweep_result(fines, runs, shift), first_error
+
+
+def band_finished(job, band, fines, done):
+    if not job.cancelled() and job.exception() is None:
+        done(band, fines, job.result())
+
+
+def band_run_reporting(context, band, fines, expected, first):
+    """band_run() that sets the future first to the fine 0 frequency during the run, or to an
+    error if the run ends without it."""
+    try:
+        return band_run(context, band, fines, expected, first=first.set_result)
+    finally:
+        if not first.done():
+            first.set_exception(spice.SimulationError(f"band{band}: the run ended without its fine 0 window"))
 
 
 def band_windows(band, fines):
@@ -97,18 +120,10 @@ def band_windows(band, fines):
     return codes, pbb, periods
 
 
-def band_run(context, band, fines, expected):
+def band_run(context, band, fines, expected, first=None):
     codes, pbb, periods = band_windows(band, fines)
     return dco.measure_codes(context, band, codes, f"band{band}", pbb=pbb, kp=KP_UNITS,
-                             expected=expected, periods=periods)
-
-
-def band_head(context, band, expected):
-    """Fine 0 frequency of a band from its first window alone."""
-    codes, pbb, periods = band_windows(band, [0])
-    freqs = dco.measure_codes(context, band, codes[:1], f"band{band}_head", pbb=pbb[:1], kp=KP_UNITS,
-                              expected=expected, periods=periods[:1])
-    return float(freqs[0])
+                             expected=expected, periods=periods, first=first, guard_periods=GUARD_PERIODS)
 
 
 def check_band(band, freqs):
@@ -151,6 +166,72 @@ def figures(fines, table):
     lsb = (high - low) / dco.FINE_TOP
     return {"dco_fmin_ghz": low.min() / 1e9, "dco_fmax_ghz": high.max() / 1e9,
             "dco_overlap_min_pct": overlap.min(), "fine_lsb_max_pct": (lsb / low).max() * 100}
+
+
+# NOISE BUDGET BESIDE THE SWEEP
+
+class NoiseRuns:
+    """The noise budget at the loop's operating point for N = 16, started in pool as soon as the
+    sweep's runs fix that point: every band from 0 up to one whose mid code reaches 16 reference
+    periods' frequency, and the kp band."""
+
+    def __init__(self, context, pool, n=16):
+        self.context, self.pool, self.n = context, pool, n
+        self.rows, self.point, self.job = {}, None, None
+        self.lock = threading.Lock()
+
+    def band_done(self, band, fines, freqs):
+        """Take one band's run (every window's frequency) as it ends."""
+        with self.lock:
+            self.rows[band] = np.array(freqs, float)
+            if self.job is None:
+                point = early_point(fines, self.rows, self.n)
+                if point is not None:
+                    self.start(point)
+
+    def start(self, point):
+        from . import noise
+
+        self.point = point
+        self.job = self.pool.submit(noise.dco_noise_side_by_side, self.context, *point, self.pool)
+
+    def result(self, sweep):
+        """Band, fine and the budget's coefficients; the point must be the one the whole sweep gives."""
+        point = model.preset(model.Params(self.context.corner, table_rows(sweep["fines"], sweep["freq_hz"]),
+                                          {"kp_weight": sweep["kp_weight"]}), self.n)
+        with self.lock:
+            if self.job is None:
+                self.start(point)
+        if point != self.point:
+            raise spice.SimulationError(f"the noise budget started at band {self.point[0]}, fine {self.point[1]},"
+                                        f" but the whole sweep puts N = {self.n} at band {point[0]}, fine {point[1]}")
+        return (*point, self.job.result())
+
+
+def table_rows(fines, table):
+    return {band: (np.array(fines, float), np.array(row, float)) for band, row in enumerate(table)}
+
+
+def early_point(fines, runs, n):
+    """The preset band and fine for N from the band runs ended so far (band to every window's
+    frequency), or None while those runs cannot fix it.
+
+    Mid-code frequency rises with band, so once every band up to one whose mid code reaches the
+    target is in, no band above can lie nearer.
+    """
+    count = len(fines)
+    known = 0
+    while known in runs:
+        known += 1
+    if known == 0 or KP_BAND not in runs:
+        return None
+    table = table_rows(fines, [runs[band][:count] for band in range(known)])
+    params = model.Params("", table, {})
+    if known < 16 and params.freq(known - 1, 128) < n / model.T_REF:
+        return None
+    kp = runs[KP_BAND]
+    params.scalars["kp_weight"] = kp_lsb(fines, kp[:count], kp[-1] - kp[-2], KP_UNITS)
+    return model.preset(params, n)
 
 
 # ROLL-OVER
@@ -324,7 +405,7 @@ def powerup(context):
             " dith kp0 kp1 pbb ck cel_dco\n"
             "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb cel_mmd\n"
             "Cck ck 0 {1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\nCfb fb 0 {3f*wires*cap_scale}\n"
-            + spice.control_block(f"tran 10p {POWERUP_STOP:.4g} 0 2p", ["v(fb)"], "powerup.txt")
+            + spice.control_block(f"tran 10p {POWERUP_STOP:.4g} 0 {POWERUP_STEP}", ["v(fb)"], "powerup.txt")
             + ".end\n")
     folder = context.folder / "powerup"
     spice.run(deck, folder, "powerup", POWERUP_STOP)
@@ -362,22 +443,36 @@ def report_sweep(result):
 
 
 def main():
+    from . import fit
+
     context = spice.Context.from_signoff()
     started, wall = cpu_seconds(), time.monotonic()
     with spice.pool() as pool:
+        build_job = pool.submit(model.build_with_jobs, context.folder / "model" / "build", "verilator", 1)
+        fit_runs = fit.FitRuns(context, pool)
+        noise_runs = NoiseRuns(context, pool)
         settle_job = pool.submit(band_settle, context)
         powerup_job = pool.submit(powerup, context)
-        table, head_error = sweep_side_by_side(context, pool)
+
+        def done(band, fines, freqs):
+            noise_runs.band_done(band, fines, freqs)
+            fit_runs.band_done(band, fines, freqs[:len(fines)])
+
+        table, first_error = sweep_side_by_side(context, pool, done=done)
         settle, tau = settle_job.result()
         powerup_fb = powerup_job.result()
-    report_sweep(table)
-    print(f"band runs cut after fine 0 against the full runs: largest difference {head_error * 100:.2g} %")
-    print(f"band_settle_ns = {settle * 1e9:.3f}")
-    print(f"band_tau_ns = {tau * 1e9:.3f}")
-    print(f"powerup_fb_ns = {powerup_fb * 1e9:.2f}")
-    print(f"dco_cpu_s = {cpu_seconds() - started:.0f}")
-    model.bench_side_by_side(context, table)
-    print(f"cpu_s = {cpu_seconds() - started:.0f}")
+        report_sweep(table)
+        print(f"fine 0 read during each band run against the run's final figure: largest difference"
+              f" {first_error * 100:.2g} %")
+        print(f"band_settle_ns = {settle * 1e9:.3f}")
+        print(f"band_tau_ns = {tau * 1e9:.3f}")
+        print(f"powerup_fb_ns = {powerup_fb * 1e9:.2f}")
+        dco_cpu = sum(spice.run_cpu(context.folder / part) for part in ("dco", "settle", "powerup"))
+        print(f"dco_cpu_s = {dco_cpu:.0f}")
+        model.bench_side_by_side(context, table, pool, fit_runs, build_job, noise_runs)
+    cpu = cpu_seconds() - started
+    print(f"model_cpu_s = {cpu - dco_cpu:.0f}")
+    print(f"cpu_s = {cpu:.0f}")
     print(f"wall_s = {time.monotonic() - wall:.0f}")
     return 0
 

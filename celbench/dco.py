@@ -1,6 +1,8 @@
 """Transistor DCO runs: frequency at a code, band search, local fit."""
 
+import threading
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -97,18 +99,21 @@ def window_frequencies(edges, bounds, guard, least):
 
 
 def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, periods=2, steps=80, kps=None,
-                  lead=1.0e-9):
+                  lead=1.0e-9, first=None, guard_periods=1.0):
     """Frequency at several fine codes of one band from one transistor run.
 
     Each fine code (and pbb level, if given a window) is held for one window.
-    Fine reaches the ring within about 50 ps, so the first 100 ps and one period
-    of each window are left out, and the frequency comes from the next periods
+    Fine reaches the ring within about 50 ps, so the first 100 ps and guard_periods
+    periods of each window are left out, and the frequency comes from the next periods
     (a count, or one count a window), timed on a ring node, whose slower edges
     interpolate better than ck's. expected must not exceed the slowest frequency
     of the codes. The time step is held to a steps-th of its period, because
     trap's period error grows as the square of the step (about 0.1 % of f at 80
     steps a period). kps, if given, sets the kp units a window instead of kp. The first
     window starts lead after the run, pd falling at 70 ps.
+
+    first, if given, is called with the first window's frequency while the run goes on, as
+    soon as ngspice has passed that window's end (see first_window).
     """
     fines = [int(fine) for fine in fines]
     pbb = [0] * len(fines) if pbb is None else [int(level) for level in pbb]
@@ -117,7 +122,7 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
         raise ValueError("one pbb level and one period count a window")
     if kps is not None and len(kps) != len(fines):
         raise ValueError("one kp setting a window")
-    guard = 100e-12 + 1 / expected
+    guard = 100e-12 + guard_periods / expected
     holds = [round((guard + (count + 1) / expected) * 1e11) / 1e11 for count in periods]
     bounds = lead + np.concatenate([[0.0], np.cumsum(holds)])
     stop = bounds[-1]
@@ -130,6 +135,10 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
     if kps is not None:
         for bit in range(2):
             sources += window_source(f"kp{bit}", [(int(units) >> bit) & 1 for units in kps], bounds)
+    least = [count + 1 for count in periods]
+    tran = f"tran 10p {stop:.6e} 0 {1 / (expected * steps):.4e}"
+    control = (spice.control_block(tran, ["v(xdco.ring4)"], "dco.txt") if first is None
+               else first_window_control(tran, bounds[1], "dco.txt"))
     deck = (f"DCO at band {band}, {len(fines)} fine codes\n"
             + context.includes()
             + "VDD VDD 0 {vdd}\nVpd pd 0 pwl(0 {vdd} 50p {vdd} 70p 0)\nVpd_bias pd_bias 0 0\n"
@@ -139,14 +148,93 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
             " dith kp0 kp1 pbb ck cel_dco\n"
             # cel_mmd's and cel_outdiv's clock inputs, about 3 fF, and the wire
             "Cck ck 0 {3f + 1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\n"
-            + spice.control_block(f"tran 10p {stop:.6e} 0 {1 / (expected * steps):.4e}",
-                                  ["v(xdco.ring4)"], "dco.txt")
+            + control
             + ".end\n")
     folder = context.folder / "dco" / name
-    spice.run(deck, folder, "dco", stop)
-    data = measure.read_wrdata(folder / "dco.txt", ["v(xdco.ring4)"])
-    edges = measure.crossings(data["time"], data["v(xdco.ring4)"], context.vdd / 2, "rise")
-    return window_frequencies(edges, bounds, guard, [count + 1 for count in periods])
+
+    def frequencies(path, windows):
+        data = measure.read_wrdata(path, ["v(xdco.ring4)"])
+        edges = measure.crossings(data["time"], data["v(xdco.ring4)"], context.vdd / 2, "rise")
+        return window_frequencies(edges, bounds[:windows + 1], guard, least[:windows])
+
+    if first is None:
+        spice.run(deck, folder, "dco", stop)
+    else:
+        first_window(lambda: spice.run(deck, folder, "dco", stop), folder,
+                     lambda path: frequencies(path, 1)[0], first)
+    return frequencies(folder / "dco.txt", len(fines))
+
+
+# FIRST WINDOW DURING THE RUN
+
+FIRST_FILE = "first.txt"
+FIRST_DONE = "first_done.txt"
+FIRST_POLL_S = 0.05
+
+
+def first_window_control(tran, at, data_file):
+    """A control block that writes the ring node to FIRST_FILE, then FIRST_DONE, once the run has
+    passed at, and then finishes the same transient.
+
+    The halt puts a breakpoint at at. A window's end is a breakpoint of the sources already when
+    the next window changes fine or pbb, and then the run's time points are exactly those of a run
+    without the halt.
+    """
+    return (".control\n"
+            "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+            f"stop when time > {at:.6e}\n"
+            f"{tran}\n"
+            f"wrdata {FIRST_FILE} v(xdco.ring4)\n"
+            f"wrdata {FIRST_DONE} v(xdco.ring4)\n"
+            "delete all\nresume\n"
+            f"wrdata {data_file} v(xdco.ring4)\n"
+            "let cel_final_time = time[length(time)-1]\n"
+            "print cel_final_time\n"
+            ".endc\n")
+
+
+def first_window(run, folder, read, report):
+    """Call run() and, while it goes on, report(read(folder / FIRST_FILE)) once FIRST_DONE appears.
+
+    report is called exactly once when run() returns; a first window that cannot be read, or
+    a run that ends without one, raises SimulationError.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in (FIRST_FILE, FIRST_DONE):
+        (folder / stale).unlink(missing_ok=True)
+    ended = threading.Event()
+    outcome = {}
+
+    def take():
+        try:
+            outcome["value"] = read(folder / FIRST_FILE)
+        except (ValueError, spice.SimulationError) as error:
+            outcome["error"] = error
+            return
+        report(outcome["value"])
+
+    def watch():
+        while not ended.is_set():
+            if (folder / FIRST_DONE).exists():
+                take()
+                return
+            ended.wait(FIRST_POLL_S)
+
+    watcher = threading.Thread(target=watch, daemon=True)
+    watcher.start()
+    try:
+        result = run()
+    finally:
+        ended.set()
+        watcher.join()
+    if not outcome and (folder / FIRST_DONE).exists():
+        take()
+    if "error" in outcome:
+        raise spice.SimulationError(f"{folder}: first window: {outcome['error']}")
+    if "value" not in outcome:
+        raise spice.SimulationError(f"{folder}: the run wrote no first window")
+    return result
 
 
 SEARCH_PERIODS = 6

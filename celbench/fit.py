@@ -3,6 +3,7 @@
 import argparse
 import math
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -276,19 +277,23 @@ def measure_band_tau(context, table):
     Each run's frequency step must match the sweep's table at the same codes, which catches a
     deck that switched the wrong lines.
     """
-    fits = []
-    for band in SETTLE_BANDS:
-        high, low = blocks.ROLL_HIGH - blocks.SHIFT, blocks.ROLL_LOW
-        steps = band_steps(context, band, np.interp(high, *table[band]))
-        expected = {"up": np.interp(high, *table[band + 1]) / np.interp(high, *table[band]) - 1,
-                    "down": np.interp(low, *table[band]) / np.interp(low, *table[band + 1]) - 1}
-        for direction, entry in steps.items():
-            if abs(entry.step / expected[direction] - 1) > SETTLE_STEP_MATCH:
-                raise spice.SimulationError(
-                    f"band settling run at band {band}: {direction} step {entry.step * 100:+.2f} % against"
-                    f" {expected[direction] * 100:+.2f} % in the sweep")
-            fits.append(entry)
-    return bank_settling(fits)
+    return bank_settling([entry for band in SETTLE_BANDS
+                          for entry in band_pair(context, band, table[band], table[band + 1])])
+
+
+def band_pair(context, band, lower, upper):
+    """The settling fits up from band and back down, checked against the sweep's rows of band
+    and band + 1, each (fine codes, frequencies)."""
+    high, low = blocks.ROLL_HIGH - blocks.SHIFT, blocks.ROLL_LOW
+    steps = band_steps(context, band, np.interp(high, *lower))
+    expected = {"up": np.interp(high, *upper) / np.interp(high, *lower) - 1,
+                "down": np.interp(low, *lower) / np.interp(low, *upper) - 1}
+    for direction, entry in steps.items():
+        if abs(entry.step / expected[direction] - 1) > SETTLE_STEP_MATCH:
+            raise spice.SimulationError(
+                f"band settling run at band {band}: {direction} step {entry.step * 100:+.2f} % against"
+                f" {expected[direction] * 100:+.2f} % in the sweep")
+    return list(steps.values())
 
 
 # DETECTOR
@@ -487,13 +492,43 @@ def fit(context, sweep=None):
 
 
 def fit_side_by_side(context, sweep, pool):
-    """fit() with its three measurements side by side in pool."""
-    params = sweep_params(context, sweep)
-    jobs = [pool.submit(measure_band_tau, context, params.table), pool.submit(measure_pfd, context),
-            pool.submit(measure_mmd, context)]
-    for job in jobs:
-        params.scalars.update(job.result())
-    return params
+    """fit() with its runs side by side in pool."""
+    return FitRuns(context, pool).params(sweep)
+
+
+class FitRuns:
+    """The fit's runs in pool, started beside the sweep: the detector and the divider at once,
+    and each bank settling pair as soon as the sweep holds both of its bands."""
+
+    def __init__(self, context, pool):
+        self.context, self.pool = context, pool
+        self.pfd = pool.submit(measure_pfd, context)
+        self.mmd = pool.submit(measure_mmd, context)
+        self.rows, self.pairs = {}, {}
+        self.lock = threading.Lock()
+
+    def band_done(self, band, fines, freqs):
+        """Take one band's row of the sweep (fine codes and frequencies) as its run ends."""
+        with self.lock:
+            self.rows[band] = (np.array(fines, float), np.array(freqs, float))
+            for low in SETTLE_BANDS:
+                if low not in self.pairs and low in self.rows and low + 1 in self.rows:
+                    self.pairs[low] = self.pool.submit(band_pair, self.context, low, self.rows[low],
+                                                       self.rows[low + 1])
+
+    def params(self, sweep):
+        """fit()'s parameters from these runs and the whole sweep; a pair that no band_done
+        started goes now."""
+        params = sweep_params(self.context, sweep)
+        with self.lock:
+            for low in SETTLE_BANDS:
+                if low not in self.pairs:
+                    self.pairs[low] = self.pool.submit(band_pair, self.context, low, params.table[low],
+                                                       params.table[low + 1])
+        params.scalars.update(bank_settling([entry for low in SETTLE_BANDS for entry in self.pairs[low].result()]))
+        params.scalars.update(self.pfd.result())
+        params.scalars.update(self.mmd.result())
+        return params
 
 
 def sweep_params(context, sweep):

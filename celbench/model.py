@@ -94,8 +94,8 @@ class Params:
         return float(np.interp(freq, freqs, codes))
 
     def band_for(self, freq):
-        """The band whose mid code lies nearest freq, as the band search aims."""
-        return min(range(16), key=lambda band: abs(self.freq(band, 128) - freq))
+        """The band whose mid code lies nearest freq, as the band search aims, of the bands in the table."""
+        return min(self.table, key=lambda band: abs(self.freq(band, 128) - freq))
 
     @property
     def noise(self):
@@ -1215,10 +1215,17 @@ def run_cases(folder, params_file, simulator="verilator"):
     return runner, cases, case_rows(runner, cases)
 
 
+# cases of several model runs or one long one, queued first so that none of them starts last
+LONG_CASES = ("case_band_edges", "case_cold_lock_spread", "case_bandwidth", "case_driver_order", "case_band_shuttle")
+
+
 def run_cases_side_by_side(runner, pool):
-    """run_cases() on a runner made already, the cases side by side in pool."""
-    jobs = [pool.submit(guarded, case, runner, name, **options) for case, name, options in case_plan(runner)]
-    cases = [job.result() for job in jobs]
+    """run_cases() on a runner made already, the cases side by side in pool, the long ones queued first."""
+    plan = case_plan(runner)
+    order = sorted(range(len(plan)), key=lambda index: (LONG_CASES.index(plan[index][1])
+                                                        if plan[index][1] in LONG_CASES else len(LONG_CASES), index))
+    jobs = {index: pool.submit(guarded, plan[index][0], runner, plan[index][1], **plan[index][2]) for index in order}
+    cases = [jobs[index].result() for index in range(len(plan))]
     return cases, case_rows(runner, cases)
 
 
@@ -1281,33 +1288,23 @@ def apply_noise(params, coefficients, band, fine):
           f" {kp if kp is not None else 'none of 1 to 3'} (kp_track resets to 1)")
 
 
-def bench_side_by_side(context, sweep):
+def bench_side_by_side(context, sweep, pool, fit_runs, build_job, noise_runs):
     """Fit the model at the bench's corner from its own runs and sweep, then run the cases.
 
-    The simulations run side by side, at most spice.workers() at a time.
-
-    The noise budget needs only the sweep, so it starts with the fit's runs. The model is
-    built once the fit's runs are done, in one process, because the budget's .noise decks
-    may take the other workers while it compiles.
+    The simulations run side by side in pool. fit_runs (fit.FitRuns), build_job, the model's
+    build, and noise_runs (blocks.NoiseRuns), the noise budget, were started beside the sweep.
     """
-    from . import fit, noise
-
-    started = cpu_seconds()
     folder = context.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    with spice.pool() as pool:
-        band, fine = preset(fit.sweep_params(context, sweep), 16)
-        noise_job = pool.submit(noise.dco_noise_side_by_side, context, band, fine, pool)
-        params = fit.fit_side_by_side(context, sweep, pool)
-        build_job = pool.submit(build_with_jobs, folder / "build", "verilator", 1)
-        apply_noise(params, noise_job.result(), band, fine)
-        params_file = folder / "params.txt"
-        write_params(params_file, params, f"celbench.model.bench_side_by_side (signoff bench at {context.corner})")
-        print_fit(context, params)
-        runner = Runner.built(folder, params_file, build_job.result())
-        cases, rows = run_cases_side_by_side(runner, pool)
+    band, fine, coefficients = noise_runs.result(sweep)
+    params = fit_runs.params(sweep)
+    apply_noise(params, coefficients, band, fine)
+    params_file = folder / "params.txt"
+    write_params(params_file, params, f"celbench.model.bench_side_by_side (signoff bench at {context.corner})")
+    print_fit(context, params)
+    runner = Runner.built(folder, params_file, build_job.result())
+    cases, rows = run_cases_side_by_side(runner, pool)
     report(runner, cases, rows, params_file)
-    print(f"model_cpu_s = {cpu_seconds() - started:.0f}")
     return rows
 
 
