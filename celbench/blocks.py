@@ -21,7 +21,7 @@ BAND_RATIO_FLOOR = 1.02
 SETTLE_TOLERANCE = 1e-3
 SETTLE_HOLD = 3.5e-9
 POWERUP_STOP = 8e-9
-POWERUP_STEP = "2p"
+POWERUP_STEP = "4p"  # the run counts fb edges; 2 ps gave the same third edge within 10 ps at tt, in twice the time
 GUARD_PERIODS = 1.0
 
 
