@@ -22,7 +22,9 @@ SETTLE_TOLERANCE = 1e-3
 SETTLE_HOLD = 3.5e-9
 POWERUP_STOP = 8e-9
 POWERUP_STEP = "4p"  # the run counts fb edges; 2 ps gave the same third edge within 10 ps at tt, in twice the time
-GUARD_PERIODS = 1.0
+# Half a period of guard after each fine change moved the window frequencies by under 1e-4 against a
+# whole period at tt (bands 3 and 12) and cut 10 to 18 % of each run.
+GUARD_PERIODS = 0.5
 
 
 def cpu_seconds():
