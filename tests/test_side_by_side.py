@@ -357,9 +357,9 @@ def test_held_decks_finish_when_the_caller_holds_a_worker(monkeypatch, tmp_path,
         job = pool.submit(noise.device_noise_side_by_side, Context(), 11, 163, None, pool)
         devices, runs, shares = job.result(timeout=30)
     assert devices == "devices"
-    assert shares == [[0, 1], [2, 3], [4, 5], [6, 7]]
+    assert shares == [[point] for point in range(8)]
     assert [text for _, text in runs] == [f"deck of {share}" for share in shares]
-    assert [folder.name for folder, _ in runs] == ["deck1", "deck2", "deck3", "deck4"]
+    assert [folder.name for folder, _ in runs] == [f"deck{deck}" for deck in range(1, 9)]
     assert sorted(ran) == sorted(text for _, text in runs)
 
 
