@@ -17,9 +17,7 @@ KP_BAND = 8
 KP_UNITS = 3
 KP_PERIODS = 8
 FIRST_EXPECTED = 1.2e9  # below band 0 at fine 0 at every corner
-# A band's fine 0 lies 1.076 to 1.091 times the band below's over the corners, and a band run's windows
-# and step follow the expected frequency, so it is set that much below the next band's fine 0.
-BAND_RATIO_FLOOR = 1.05
+BAND_RATIO_FLOOR = 1.02
 SETTLE_TOLERANCE = 1e-3
 SETTLE_HOLD = 3.5e-9
 POWERUP_STOP = 8e-9

@@ -64,7 +64,7 @@ def test_side_by_side_sweep_matches_the_serial_one(fake_dco, count):
         assert side.expected[f"band{band}"] == serial.expected[f"band{band}"]
         assert rows[band][0] == list(result["fines"])
         assert rows[band][1][:len(result["fines"])] == list(result["freq_hz"][band])
-    assert side.expected["band1"] == pytest.approx(1.6e9 * 1.05)
+    assert side.expected["band1"] == pytest.approx(1.6e9 * 1.02)
 
 
 @pytest.mark.parametrize("scale", [1.001, 0.998])
@@ -73,7 +73,7 @@ def test_sweep_reports_how_far_the_first_window_lies_from_the_final_one(fake_dco
     with spice.pool() as pool:
         _, first_error = blocks.sweep_side_by_side(None, pool)
     assert first_error == pytest.approx(abs(scale - 1))
-    assert side.expected["band2"] == pytest.approx(1.6e9 * 1.08 * scale * 1.05)
+    assert side.expected["band2"] == pytest.approx(1.6e9 * 1.08 * scale * 1.02)
 
 
 def test_a_failed_band_run_fails_the_sweep(fake_dco):
