@@ -22,9 +22,11 @@ SETTLE_TOLERANCE = 1e-3
 SETTLE_HOLD = 3.5e-9
 POWERUP_STOP = 8e-9
 POWERUP_STEP = "4p"  # the run counts fb edges; 2 ps gave the same third edge within 10 ps at tt, in twice the time
-# Half a period of guard after each fine change moved the window frequencies by under 1e-4 against a
-# whole period at tt (bands 3 and 12) and cut 10 to 18 % of each run.
-GUARD_PERIODS = 0.5
+# Periods left out at the start of each window beyond its 100 ps. The first window keeps one, because the
+# ring is still settling from pd there. After a fine change none moved the frequencies by under 1.5e-4
+# against one period at tt (bands 3 and 12), and took 10 to 12 % of the time points off each run.
+FIRST_GUARD_PERIODS = 1.0
+GUARD_PERIODS = 0.0
 
 
 def cpu_seconds():
@@ -122,10 +124,15 @@ def band_windows(band, fines):
     return codes, pbb, periods
 
 
+def window_guards(count):
+    return [FIRST_GUARD_PERIODS] + [GUARD_PERIODS] * (count - 1)
+
+
 def band_run(context, band, fines, expected, first=None):
     codes, pbb, periods = band_windows(band, fines)
     return dco.measure_codes(context, band, codes, f"band{band}", pbb=pbb, kp=KP_UNITS,
-                             expected=expected, periods=periods, first=first, guard_periods=GUARD_PERIODS)
+                             expected=expected, periods=periods, first=first,
+                             guard_periods=window_guards(len(codes)))
 
 
 def check_band(band, freqs):

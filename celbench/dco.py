@@ -86,11 +86,13 @@ def window_source(node, levels, bounds, edge=50e-12):
 def window_frequencies(edges, bounds, guard, least):
     """Mean frequency in each window, from its guard time to its end.
 
-    Window k runs from bounds[k] to bounds[k + 1] and must hold least[k] edges.
+    Window k runs from bounds[k] to bounds[k + 1] and must hold least[k] edges. guard is one
+    time for every window or one a window.
     """
     freqs = np.empty(len(bounds) - 1)
+    guards = np.broadcast_to(np.asarray(guard, dtype=float), freqs.shape)
     for window in range(freqs.size):
-        inside = edges[(edges > bounds[window] + guard) & (edges < bounds[window + 1])]
+        inside = edges[(edges > bounds[window] + guards[window]) & (edges < bounds[window + 1])]
         if inside.size < least[window]:
             raise spice.SimulationError(f"{inside.size} ring edges in window {window},"
                                         f" need {least[window]}")
@@ -104,7 +106,8 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
 
     Each fine code (and pbb level, if given a window) is held for one window.
     Fine reaches the ring within about 50 ps, so the first 100 ps and guard_periods
-    periods of each window are left out, and the frequency comes from the next periods
+    periods (one count, or one a window) of each window are left out, and the frequency
+    comes from the next periods
     (a count, or one count a window), timed on a ring node, whose slower edges
     interpolate better than ck's. expected must not exceed the slowest frequency
     of the codes. The time step is held to a steps-th of its period, because
@@ -122,8 +125,8 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
         raise ValueError("one pbb level and one period count a window")
     if kps is not None and len(kps) != len(fines):
         raise ValueError("one kp setting a window")
-    guard = 100e-12 + guard_periods / expected
-    holds = [round((guard + (count + 1) / expected) * 1e11) / 1e11 for count in periods]
+    guard = 100e-12 + np.broadcast_to(np.asarray(guard_periods, dtype=float), (len(fines),)) / expected
+    holds = [round((wait + (count + 1) / expected) * 1e11) / 1e11 for wait, count in zip(guard, periods)]
     bounds = lead + np.concatenate([[0.0], np.cumsum(holds)])
     stop = bounds[-1]
     windowed = ("Vfine", "Vpbb") + (() if kps is None else ("Vkp",))
@@ -155,7 +158,7 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
     def frequencies(path, windows):
         data = measure.read_wrdata(path, ["v(xdco.ring4)"])
         edges = measure.crossings(data["time"], data["v(xdco.ring4)"], context.vdd / 2, "rise")
-        return window_frequencies(edges, bounds[:windows + 1], guard, least[:windows])
+        return window_frequencies(edges, bounds[:windows + 1], guard[:windows], least[:windows])
 
     if first is None:
         spice.run(deck, folder, "dco", stop)

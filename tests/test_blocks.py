@@ -199,6 +199,19 @@ def test_window_frequencies_leave_out_the_guard():
         dco.window_frequencies(edges, [1e-9, 3e-9, 5e-9], 0.3e-9, [3, 9])
 
 
+def test_each_window_leaves_out_its_own_guard():
+    # window 0 starts with one long period, window 1 with one short one; each guard leaves out only its own
+    first = np.concatenate([[1.05e-9], 1.9e-9 + np.arange(0, 1.1e-9, 400e-12)])
+    second = np.concatenate([[3.05e-9], 3.1e-9 + np.arange(0, 1.9e-9, 250e-12)])
+    edges = np.concatenate([first, second])
+    freqs = dco.window_frequencies(edges, [0.95e-9, 3e-9, 5e-9], [0.5e-9, 0.08e-9], [3, 3])
+    assert freqs == pytest.approx([2.5e9, 4e9])
+    swapped = dco.window_frequencies(edges, [0.95e-9, 3e-9, 5e-9], [0.08e-9, 0.5e-9], [3, 3])
+    assert swapped[0] < 2.4e9 and swapped[1] == pytest.approx(4e9)
+    with pytest.raises(ValueError):
+        dco.window_frequencies(edges, [0.95e-9, 3e-9, 5e-9], [0.5e-9, 0.08e-9, 0.1e-9], [3, 3])
+
+
 # BAND CODE
 
 @pytest.mark.parametrize("band,code", [(0, 0), (1, 1), (2, 3), (7, 4), (8, 12), (15, 8)])

@@ -21,7 +21,7 @@ class FakeDco:
 
     def __call__(self, context, band, fines, name, pbb=None, kp=0, expected=1e9, periods=2, steps=80,
                  first=None, guard_periods=1.0):
-        assert guard_periods == blocks.GUARD_PERIODS
+        assert list(guard_periods) == [1.0] + [0.0] * (len(fines) - 1)
         pbb = [0] * len(fines) if pbb is None else pbb
         freqs = np.array([1.6e9 * 1.08 ** band * (1150 + fine + 0.4 * kp * level) / 1150
                           for fine, level in zip(fines, pbb)])
