@@ -21,7 +21,7 @@ class FakeDco:
 
     def __call__(self, context, band, fines, name, pbb=None, kp=0, expected=1e9, periods=2, steps=80,
                  first=None, guard_periods=1.0):
-        assert list(guard_periods) == [1.0] + [0.0] * (len(fines) - 1)
+        assert list(guard_periods) == [1.0] + [0.0] * 5 + ([1.0, 1.0] if band == blocks.KP_BAND else [])
         pbb = [0] * len(fines) if pbb is None else pbb
         freqs = np.array([1.6e9 * 1.08 ** band * (1150 + fine + 0.4 * kp * level) / 1150
                           for fine, level in zip(fines, pbb)])
@@ -102,7 +102,7 @@ def band_runs(scale=1.0):
     fines = blocks.table_fines()
     runs = {}
     for band in range(16):
-        codes, pbb, _ = blocks.band_windows(band, fines)
+        codes, pbb, _, _ = blocks.band_windows(band, fines)
         runs[band] = np.array([1.6e9 * scale * 1.08 ** band * (1150 + fine + 0.4 * blocks.KP_UNITS * level) / 1150
                                for fine, level in zip(codes, pbb)])
     return fines, runs
