@@ -21,14 +21,8 @@ BAND_RATIO_FLOOR = 1.02
 SETTLE_TOLERANCE = 1e-3
 SETTLE_HOLD = 3.5e-9
 POWERUP_STOP = 8e-9
-POWERUP_STEP = "4p"  # the run counts fb edges; 2 ps gave the same third edge within 10 ps at tt, in twice the time
-# Periods left out at the start of each window beyond its 100 ps. The first window keeps one, because the
-# ring is still settling from pd there, and so do the kp windows, whose step of about 5e-4 of f moved by
-# 1.4 % without it. After a fine change none moved the frequencies by under 1.5e-4 against one period at
-# tt (bands 3 and 12), and took 10 to 12 % of the time points off each run.
-FIRST_GUARD_PERIODS = 1.0
-KP_GUARD_PERIODS = 1.0
-GUARD_PERIODS = 0.0
+POWERUP_STEP = "2p"
+GUARD_PERIODS = 1.0
 
 
 def cpu_seconds():
@@ -116,22 +110,20 @@ def band_run_reporting(context, band, fines, expected, first):
 
 
 def band_windows(band, fines):
-    """Fine codes, pbb levels, period counts and guard periods of one band's windows."""
+    """Fine codes, pbb levels and period counts of one band's windows."""
     codes, pbb, periods = list(fines), [0] * len(fines), [2] * len(fines)
-    guards = [FIRST_GUARD_PERIODS] + [GUARD_PERIODS] * (len(fines) - 1)
     if band == KP_BAND:
         # kp moves f by about 0.05 %, so its pair of windows runs longer
         codes += [128, 128]
         pbb += [0, 1]
         periods += [KP_PERIODS, KP_PERIODS]
-        guards += [KP_GUARD_PERIODS, KP_GUARD_PERIODS]
-    return codes, pbb, periods, guards
+    return codes, pbb, periods
 
 
 def band_run(context, band, fines, expected, first=None):
-    codes, pbb, periods, guards = band_windows(band, fines)
+    codes, pbb, periods = band_windows(band, fines)
     return dco.measure_codes(context, band, codes, f"band{band}", pbb=pbb, kp=KP_UNITS,
-                             expected=expected, periods=periods, first=first, guard_periods=guards)
+                             expected=expected, periods=periods, first=first, guard_periods=GUARD_PERIODS)
 
 
 def check_band(band, freqs):

@@ -25,11 +25,11 @@ KICK_WIDTH = 10e-12
 FIRST_KICK = 1.0e-9      # pd falls at 70 ps; both copies settle alike
 ISF_MAX_STEP = "2.5p"    # 100 steps a cycle; the ISF rms at 5 ps lies 1.7 % higher at tt
 SETTLE_PERIODS = 0.8     # edges this soon after a kick still carry its transient
-PHASES = 8               # 8 of 16 gave the same white c within 0.1 % and flicker b within 1.2 % at tt
+PHASES = 12              # 8 give the same white c within 0.1 % and flicker b within 1.2 % at tt
 NOISE_SWEEP = "dec 1 1e4 1e9"
 CAP_PROBE_HZ = 1e9
 CHUNK = 40               # vectors a wrdata line
-HELD_DECKS = 8           # decks that share the points when they run side by side, one point each
+HELD_DECKS = 4           # decks that share the points when they run side by side
 RAIL_HOLD_HENRY = 1e3    # holds the rail's DC level, open at every noise frequency
 TARGET = 4.0e9           # DCO frequency at the operating point; kicks are spaced by its period
 F_OUT = 2.0e9
@@ -549,7 +549,7 @@ def dco_noise(context, band, fine):
     One transient of cel_bias and cel_dco kicks ring2 with 20 charges of 10 fC, one every
     1.5 periods, at phases 1/20 of a cycle apart, against an unkicked copy in the same deck.
     The lasting edge shifts give ring2's impulse sensitivity, and the stages being alike give
-    the other nodes'. ngspice .noise at 8 points of the cycle, with the ring nodes held at the
+    the other nodes'. ngspice .noise at 12 points of the cycle, with the ring nodes held at the
     unkicked copy's voltages, gives each device's noise current into each node.
 
     Returns a dict:

@@ -21,7 +21,7 @@ class FakeDco:
 
     def __call__(self, context, band, fines, name, pbb=None, kp=0, expected=1e9, periods=2, steps=80,
                  first=None, guard_periods=1.0):
-        assert list(guard_periods) == [1.0] + [0.0] * 5 + ([1.0, 1.0] if band == blocks.KP_BAND else [])
+        assert guard_periods == blocks.GUARD_PERIODS
         pbb = [0] * len(fines) if pbb is None else pbb
         freqs = np.array([1.6e9 * 1.08 ** band * (1150 + fine + 0.4 * kp * level) / 1150
                           for fine, level in zip(fines, pbb)])
@@ -102,7 +102,7 @@ def band_runs(scale=1.0):
     fines = blocks.table_fines()
     runs = {}
     for band in range(16):
-        codes, pbb, _, _ = blocks.band_windows(band, fines)
+        codes, pbb, _ = blocks.band_windows(band, fines)
         runs[band] = np.array([1.6e9 * scale * 1.08 ** band * (1150 + fine + 0.4 * blocks.KP_UNITS * level) / 1150
                                for fine, level in zip(codes, pbb)])
     return fines, runs
@@ -357,9 +357,9 @@ def test_held_decks_finish_when_the_caller_holds_a_worker(monkeypatch, tmp_path,
         job = pool.submit(noise.device_noise_side_by_side, Context(), 11, 163, None, pool)
         devices, runs, shares = job.result(timeout=30)
     assert devices == "devices"
-    assert shares == [[point] for point in range(8)]
+    assert shares == [[0, 1, 2], [3, 4, 5], [6, 7, 8], [9, 10, 11]]
     assert [text for _, text in runs] == [f"deck of {share}" for share in shares]
-    assert [folder.name for folder, _ in runs] == [f"deck{deck}" for deck in range(1, 9)]
+    assert [folder.name for folder, _ in runs] == ["deck1", "deck2", "deck3", "deck4"]
     assert sorted(ran) == sorted(text for _, text in runs)
 
 

@@ -24,8 +24,8 @@ The ISF moves by 1 % over a fourfold range of charge, so the kicks are in the li
 
 ## Device noise through the cycle
 
-- At 8 points of one period, the five ring nodes are held at the unkicked copy's voltages through zero-volt sense sources, and the header's rail is held at its DC level through 1 kH, which is open at every noise frequency.
-- Each sense current is turned into an output voltage by a current-controlled source, and `.noise` (Sparse, not KLU, with source stepping for the operating point) gives each device's noise current into each node from 10 kHz to 1 GHz. A fit of S = a + b/f gives its white and flicker parts. Taking 8 of 16 points gave the same white coefficient within 0.1 % and the flicker one within 1.2 %, so the bench takes 8 points, each in its own deck (it took 12 in four decks before 7acd47d).
+- At 12 points of one period, the five ring nodes are held at the unkicked copy's voltages through zero-volt sense sources, and the header's rail is held at its DC level through 1 kH, which is open at every noise frequency.
+- Each sense current is turned into an output voltage by a current-controlled source, and `.noise` (Sparse, not KLU, with source stepping for the operating point) gives each device's noise current into each node from 10 kHz to 1 GHz. A fit of S = a + b/f gives its white and flicker parts. Taking 8 of 16 points gave the same white coefficient within 0.1 % and the flicker one within 1.2 %, so 12 points are enough.
 - A sixth output sums the five node currents weighted by their ISFs at that point. It gives the white FM coefficient with exact signs, and the sum by nodes agrees with it within 0.1 %.
 - Flicker noise is slow, so only the cycle's mean of ISF times noise modulation acts on it. Its sign across nodes follows a rule: the header, the bias and the bank lines feed every node the same way, and any other device feeds its own node and, through the shared rail, the others with the opposite sign.
 

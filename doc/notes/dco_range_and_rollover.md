@@ -81,7 +81,7 @@ Two faults of the settling runs were met and mended:
 
 ## Measurement
 
-A sweep run holds each fine code for one window of one transient, and the frequency comes from two ring periods after 100 ps of settling, plus one period in the first window, where the ring is still settling from pd. Each window after the first left out one more period up to 6a363a2, which took 10 to 12 % more time points (doc/notes/blocks_cpu.md). Trap's period error grows as the square of the time step: at 80 steps a period it is about 0.1 % of f (frequencies read low), against 0.3 % at 50 steps. Steps of 50 were therefore not used even though they are faster. The error is nearly the same at the two codes of a roll, and we estimate the bias it leaves in a roll step at under 0.02 %. Fine codes switch with 50 ps edges, because 20 ps edges with six bits changing at once collapsed the time step at the bias's pd_n node at ff.
+A sweep run holds each fine code for one window of one transient, and the frequency comes from two ring periods after one period and 100 ps of settling. Trap's period error grows as the square of the time step: at 80 steps a period it is about 0.1 % of f (frequencies read low), against 0.3 % at 50 steps. Steps of 50 were therefore not used even though they are faster. The error is nearly the same at the two codes of a roll, and we estimate the bias it leaves in a roll step at under 0.02 %. Fine codes switch with 50 ps edges, because 20 ps edges with six bits changing at once collapsed the time step at the bias's pd_n node at ff.
 
 The DCO part of the blocks bench (sweep, settling run and power-up run) took 633 CPU seconds at tt, 648 at ss and 705 at ff, with the machine fully loaded. CPU seconds grow with the load, so the 12-minute budget has little margin at ff.
 
