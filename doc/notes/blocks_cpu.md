@@ -25,12 +25,12 @@ All runs are `signoff sim signoff/celtileclock.toml blocks --corner C -j 1` with
 | tt, 3ddc26e | the same, less guard | 1316 | 718 | 674 | 642 |
 | ss, 6a363a2 | before | 1727 | 1490 | 1005 | 722 |
 | ss, d07f383 | with the cuts below not kept | 1191 | 710 | 590 | 601 |
-| ss, 1baaf9c | kept | | | | |
+| ss, 1baaf9c | kept | 1441 | 816 | 746 | 695 |
 | ff, 6a363a2 (8 workers, from the integration's own run) | before | 1522 | 429 | 962 | 560 |
 
 The ss run of 6a363a2 shared its two core slots with another bench for most of its time, so its wall time is long. The tt run of 3ddc26e shared them with hand runs of the model.
 
-The fifteen short runs that the chain no longer needs took 161 s at tt (8573 time points), 166 s at ss and 178 s at ff. This is the CPU that 1baaf9c saves against 6a363a2, about 10 % of the bench. It falls short of the 6 minutes a corner aimed at. The cuts that would have made it up moved the model's parameters and were taken back, as below.
+The fifteen short runs that the chain no longer needs took 161 s at tt (8573 time points), 166 s at ss and 178 s at ff. This is the CPU that 1baaf9c saves against 6a363a2, about 10 % of the bench. The ss run of 1baaf9c printed every figure of the ss run of 6a363a2 unchanged and wrote the same model parameter file, so every row at ss was met with the same figures (cold_lock 2.646 us, jitter 2.198 ps, model estimate from device noise). It falls short of the 6 minutes a corner aimed at. The cuts that would have made it up moved the model's parameters and were taken back, as below.
 
 ## Cuts measured and not kept
 
