@@ -345,8 +345,10 @@ def control(roll, skew, arm, end_offset, max_step, data_file):
 
 
 # gmin stepping fails on these points and takes some 35 CPU s to do so, and source stepping then finds
-# them. Source stepping straight from the first Newton pass failed once (band 12 at tt), so a run whose
-# operating point fails is made again with ngspice's whole sequence.
+# them. With the .ic on vbp, source stepping straight from the first Newton pass failed on some points
+# (band 12 at tt, and the roll up from band 14 at tt and ff once the detector's input buffers were
+# BUFx6f), while the same circuit's point without the .ic converged. A run whose operating point fails
+# is therefore made again from that point as a .nodeset, and then with ngspice's whole sequence.
 QUICK_OPERATING_POINT = ".options gminsteps=0\n"
 OPERATING_POINT_FAILED = ("operating point could not be simulated", "Transient op failed")
 
@@ -473,6 +475,29 @@ class Switch:
     arrivals: list   # (change, arrival after its fb edge at cel_dco's input)
 
 
+def operating_point_failed(folder):
+    log = (Path(folder) / "switch.log").read_text(errors="replace")
+    return any(sign in log for sign in OPERATING_POINT_FAILED)
+
+
+def stage_nodeset_lines(text):
+    """.nodeset lines from wrnodev's .ic lines, for every node but vbp, which keeps its .ic."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic v\((\S+)\) = (\S+)", line.strip())
+        if not found:
+            raise ValueError(f"unreadable node voltage line '{line.strip()}'")
+        if not np.isfinite(float(found.group(2))):
+            raise ValueError(f"node {found.group(1)} at {found.group(2)}")
+        if found.group(1) != "xstage.xa.vbp":
+            lines.append(f".nodeset v({found.group(1)})={found.group(2)}")
+    if not lines:
+        raise ValueError("no node in the operating point")
+    return "\n".join(lines) + "\n"
+
+
 def switch_run(context, roll, kp, freqs, skew, name):
     """One transient across the roll, with the changes timed on the run's own fb edges."""
     start, land = freqs[(roll.start.band, roll.start.fine)], freqs[(roll.land.band, roll.land.fine)]
@@ -482,11 +507,22 @@ def switch_run(context, roll, kp, freqs, skew, name):
     try:
         text = spice.run(deck(*arguments), folder, "switch", 0.0)
     except spice.SimulationError:
-        log = (folder / "switch.log").read_text(errors="replace")
-        if not any(sign in log for sign in OPERATING_POINT_FAILED):
+        if not operating_point_failed(folder):
             raise
-        print(f"{name}: the quick operating point failed, so the run is made again with gmin stepping")
-        text = spice.run(deck(*arguments, quick=False), folder, "switch", 0.0)
+        text = None
+    if text is None:
+        print(f"{name}: the quick operating point failed, so the run is made again from the point"
+              " without the .ic on vbp as a .nodeset")
+        circuit = deck(*arguments)
+        nodeset = spice.nodeset_file(circuit[:circuit.index(".control")], folder, "switch.nodeset",
+                                     stage_nodeset_lines)
+        try:
+            text = spice.run(deck(arguments[0] + f".include {nodeset}\n", *arguments[1:]), folder, "switch", 0.0)
+        except spice.SimulationError:
+            if not operating_point_failed(folder):
+                raise
+            print(f"{name}: that failed as well, so the run is made again with gmin stepping")
+            text = spice.run(deck(*arguments, quick=False), folder, "switch", 0.0)
 
     plan = schedule(roll, skew)
     edges = {int(index): float(value) for index, value in AT.findall(text)}

@@ -190,3 +190,24 @@ def test_roll_sequences_from_the_loop_filter(tmp_path):
             assert (roll.start.fine, roll.land.band, roll.land.fine) == (240, band + 1, 240 - shift)
         # exactly one Gray bit of the band moves
         assert sum(change.net.startswith("band") for change in roll.changes()) == 1
+
+
+def test_stage_nodeset_keeps_every_node_but_vbp():
+    text = ("* operating point\n.ic v(xstage.xa.vbp) = 3.1e-01\n.ic v(xstage.xa.ck) = 7.0e-01\n"
+            ".ic v(fb_d) = 0.0e+00\n")
+    lines = bandswitch.stage_nodeset_lines(text).splitlines()
+    assert lines == [".nodeset v(xstage.xa.ck)=7.0e-01", ".nodeset v(fb_d)=0.0e+00"]
+
+
+@pytest.mark.parametrize("text", [".ic v(ck) 0.7\n", ".ic v(ck) = nan\n", "* nothing\n",
+                                  ".ic v(xstage.xa.vbp) = 0.3\n"])
+def test_stage_nodeset_fails_on_a_garbled_or_empty_point(text):
+    with pytest.raises(ValueError):
+        bandswitch.stage_nodeset_lines(text)
+
+
+def test_operating_point_failure_is_read_from_the_log(tmp_path):
+    (tmp_path / "switch.log").write_text("Note: Transient op started\nError: Transient op failed, timestep too small\n")
+    assert bandswitch.operating_point_failed(tmp_path)
+    (tmp_path / "switch.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert not bandswitch.operating_point_failed(tmp_path)
