@@ -513,9 +513,10 @@ def switch_run(context, roll, kp, freqs, skew, name):
     if text is None:
         print(f"{name}: the quick operating point failed, so the run is made again from the point"
               " without the .ic on vbp as a .nodeset")
-        circuit = deck(*arguments)
+        # source stepping alone failed on this point at ff, and the whole sequence takes some 200 CPU s
+        circuit = deck(*arguments, quick=False)
         nodeset = spice.nodeset_file(circuit[:circuit.index(".control")], folder, "switch.nodeset",
-                                     stage_nodeset_lines)
+                                     stage_nodeset_lines, options="")
         try:
             text = spice.run(deck(arguments[0] + f".include {nodeset}\n", *arguments[1:]), folder, "switch", 0.0)
         except spice.SimulationError:

@@ -114,11 +114,15 @@ def wire_scale():
     return f"{value:g}"
 
 
-def nodeset_file(circuit_text, folder, name, convert):
-    """Solve circuit_text's operating point by source stepping alone and write convert() of it
-    to folder/name as a .nodeset file; plain Newton and gmin stepping fail on these decks."""
+SOURCE_STEPPING = ".options noopiter gminsteps=0\n"
+
+
+def nodeset_file(circuit_text, folder, name, convert, options=SOURCE_STEPPING):
+    """Solve circuit_text's operating point and write convert() of it to folder/name as a
+    .nodeset file. By default the point is found by source stepping alone, because plain
+    Newton and gmin stepping fail on the loop decks; options="" runs ngspice's whole sequence."""
     folder = Path(folder)
-    deck = (circuit_text + ".options noopiter gminsteps=0\n"
+    deck = (circuit_text + options
             + ".control\nop\nwrnodev op.ic\nlet cel_final_time = 0\nprint cel_final_time\n.endc\n.end\n")
     run(deck, folder, "op", 0.0)
     if not (folder / "op.ic").is_file():

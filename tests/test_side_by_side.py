@@ -375,6 +375,8 @@ def test_the_operating_point_becomes_a_nodeset_file(monkeypatch, tmp_path):
     path = spice.nodeset_file("circuit\n", tmp_path, "cel.nodeset", lambda text: text.replace(".ic", ".nodeset"))
     assert path.read_text() == ".nodeset v(xa.ck)=0.35\n"
     assert decks[0].startswith("circuit\n.options noopiter gminsteps=0\n.control\nop\nwrnodev op.ic\n")
+    spice.nodeset_file("circuit\n", tmp_path, "cel.nodeset", lambda text: text, options="")
+    assert decks[1].startswith("circuit\n.control\nop\nwrnodev op.ic\n")
 
 
 def test_an_operating_point_without_a_file_or_a_node_fails(monkeypatch, tmp_path):
