@@ -37,17 +37,17 @@ All three columns come from the blocks bench in the clean-clone check of 7146672
 
 ### Detector (bench `pfd`, schematic)
 
-cel_pfd with its two input buffers, driven through 50 ohm and loaded as in cel_analog, over seeds 1 to 20 with a 15 mV-sigma delvtrand on every FinFET of cel_pfd and of its buffers. The skew is taken at the buffers' inputs and each seed's decision point is bracketed to 0.1 ps, untrimmed. The same run checks the decision's sign with fb leading and lagging by 3 to 200 ps, a lone fb or reference edge with the other input stopped, the slip toggles across the skew sweep and on a real slip, and an input held high at reset release (doc/notes/detector.md). All three columns come from the clean-clone check of 7146672 (the check of fdfdbde gave the same figures).
+cel_pfd with its two input buffers (kit BUFx6f), driven through 50 ohm and loaded as in cel_analog, over seeds 1 to 20 with a 15 mV-sigma delvtrand on every FinFET of cel_pfd and of its buffers. The skew is taken at the buffers' inputs and each seed's decision point is bracketed to 0.1 ps, untrimmed. The same run checks the decision's sign with fb leading and lagging by 3 to 200 ps, a lone fb or reference edge with the other input stopped, the slip toggles across the skew sweep and on a real slip, and an input held high at reset release (doc/notes/detector.md). All three columns come from the clean-clone check of 1b4f6e2.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| largest untrimmed offset over seeds 1 to 20 | at most 3 ps | 2.110 ps | 2.812 ps | 1.828 ps |
+| largest untrimmed offset over seeds 1 to 20 | at most 3 ps | 2.015 ps | 2.396 ps | 1.452 ps |
 | decision point without mismatch | | +0.005 ps | +0.005 ps | +0.005 ps |
-| slowest decision, later edge to the clear | | 69.8 ps | 92.9 ps | 51.6 ps |
+| slowest decision, later edge to the clear | | 67.8 ps | 93.1 ps | 48.3 ps |
 | failed sign, lone-edge, slip and reset checks | 0 | 0 | 0 | 0 |
-| CPU time of the bench | 6 min (design) | 574 s | 600 s | 568 s |
+| CPU time of the bench | 6 min (design) | 702 s | 682 s | 672 s |
 
-fb reaches the detector through a kit buffer with the reference's load and wire, so both inputs are driven alike, and each edge latch is disarmed two gates after its set and held disarmed in reset.
+fb reaches the detector through a kit buffer with the reference's load and wire, so both inputs are driven alike, and each edge latch is disarmed two gates after its set and held disarmed in reset. The input buffers are BUFx6f and the slip toggle's mux is 1 fin, which took the worst seed at ss from 2.81 to 2.40 ps; the design target of 1.5 ps is still missed at tt and ss (doc/notes/detector.md).
 
 ### Output stage (bench `duty`, schematic)
 
@@ -77,26 +77,26 @@ With the roll up as the logic now makes it, the clean-clone check of bbdbc66 gav
 
 ### Loop rows on the model (bench `blocks`, model)
 
-All three columns come from the blocks bench in the clean-clone check of 7146672 (the check of fdfdbde gave the same figures), each fitting the model at its own corner. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on. Cold lock is the slowest of 38 starts: N = 16 with the DCO as fitted and 10 % high; N = 8, 12 and 16 with the DCO as fitted and 10 % high, each enabled at four times 20 ns apart; and twelve starts in the C driver's order of calls, N = 8, 12 and 16 with the target written 3 to 60 pclk cycles after `cel_init`, timed from `cel_init`. The slowest start at ff is of that last kind (N = 16, target 60 cycles after `cel_init`), with 66 ns of margin.
+All three columns come from the blocks bench in the clean-clone check of 1b4f6e2, each fitting the model at its own corner. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on. Cold lock is the slowest of 38 starts: N = 16 with the DCO as fitted and 10 % high; N = 8, 12 and 16 with the DCO as fitted and 10 % high, each enabled at four times 20 ns apart; and twelve starts in the C driver's order of calls, N = 8, 12 and 16 with the target written 3 to 60 pclk cycles after `cel_init`, timed from `cel_init`. The slowest start at every corner is of that last kind, with the target 60 cycles after `cel_init` (N = 8 at tt and ss, N = 16 at ff).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| shortest output period in a ramp 8 to 16 and back, one step a microsecond | at least 97 % | 98.58 % | 99.35 % | 99.10 % |
-| cold lock, band search included, slowest start | at most 3 us | 2.59 us | 2.71 us | 2.93 us |
+| shortest output period in a ramp 8 to 16 and back, one step a microsecond | at least 97 % | 99.20 % | 99.36 % | 99.10 % |
+| cold lock, band search included, slowest start | at most 3 us | 2.65 us | 2.69 us | 2.77 us |
 | loss of reference flagged | at most 16 periods | 5.0 | 5.0 | 5.0 |
-| output held while the reference is missing | within 1 % | 0.059 % | 0.037 % | 0.053 % |
-| jitter-transfer bandwidth, noise on, 1 ps modulation | below 25 MHz | 10.9 MHz | 8.6 MHz | 14.9 MHz |
-| jitter 1 to 100 MHz at 2.0 GHz output (estimate from device noise) | at most 5 ps at tt | 0.85 ps | 1.56 ps | 0.66 ps |
+| output held while the reference is missing | within 1 % | 0.057 % | 0.051 % | 0.055 % |
+| jitter-transfer bandwidth, noise on, 1 ps modulation | below 25 MHz | 10.8 MHz | 11.6 MHz | 15.0 MHz |
+| jitter 1 to 100 MHz at 2.0 GHz output (estimate from device noise) | at most 5 ps at tt | 0.82 ps | 2.79 ps | 0.68 ps |
 
 ### Starting through the driver (bench `blocks`, model)
 
-The register writes of these cases are those of `sw/cel.c`, in its order, at the 100 MHz bus clock that doc/registers.md states (a test compiles cel.c with a logging bus and compares). `cel_init` leaves enable to the first accepted `cel_set_target`, or to `cel_wait_lock`, so every search starts on the target. gate_mode resets to 1, so the output gate stays closed from reset release until the first lock. Every output period is checked from the first output edge. The figures come from the clean-clone check of 7146672 (the check of fdfdbde gave the same figures).
+The register writes of these cases are those of `sw/cel.c`, in its order, at the 100 MHz bus clock that doc/registers.md states (a test compiles cel.c with a logging bus and compares). `cel_init` leaves enable to the first accepted `cel_set_target`, or to `cel_wait_lock`, so every search starts on the target. gate_mode resets to 1, so the output gate stays closed from reset release until the first lock. Every output period is checked from the first output edge. The figures come from the clean-clone check of 1b4f6e2.
 
 | case | figure | tt | ss | ff |
 |---|---|---|---|---|
-| case_driver_order | slowest lock of the twelve starts after `cel_init` | 2.59 us | 2.71 us | 2.93 us |
+| case_driver_order | slowest lock of the twelve starts after `cel_init` | 2.65 us | 2.69 us | 2.77 us |
 | case_driver_gate | output edges before lock | 0 | 0 | 0 |
-| case_driver_gate | shortest output period, share of the settled one | 99.93 % | 99.93 % | 99.93 % |
+| case_driver_gate | shortest output period, share of the settled one | 99.93 % | 99.92 % | 99.93 % |
 | case_unreachable_target | cal_fail after `cel_init`, band 15 at fine 255 3 % below 4 GHz | 2.05 us | 2.05 us | 2.05 us |
 
 The logic also restarts the search when software writes TARGET directly during it (logic bench, case_target_in_search), and raises cal_fail when the closed loop sits unlocked at the end of band 15 or band 0 (doc/registers.md).
@@ -105,23 +105,23 @@ After a band search or a loss of reference, the loop pulls the phase in with an 
 
 ### Closed loop at N = 16 (bench `loop`, schematic)
 
-The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. A short open run of cel_analog first times the DCO at the operating code, and the preset codes come from that frequency. The transistor run starts with the logic in its preset state, because the preset is the logic's register and crossing reset values (cel_logic's RESET_ parameters, set with -G), so no bus write or crossing comes first. The bias starts from the open run's operating point, the loop closes on releasing reset after two measured open fb periods, within a few picoseconds of lock, and the reference is delayed by 20 ps after the third of ten cycles. The bench fails when the run starts more than 10 ps from lock. lock_sign is scored on the measured DCO frequency against the detector's decision. The bench then fits the model from its own runs at the corner, runs it from the same codes, gains, first phase error and step, and compares the two phase-error trajectories cycle by cycle (doc/notes/transistor_run_start.md). The model's detector offset is measured with cel_pfd's inputs driven as in cel_analog, its band is moved onto the transistor run's last open fb period, and its DCO carries the kp units' pull with pbb low as well as high. Every simulation of the bench goes through its pool of CELBENCH_WORKERS.
+The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. A short open run of cel_analog first times the DCO at the operating code, and the preset codes come from that frequency. The transistor run starts with the logic in its preset state, because the preset is the logic's register and crossing reset values (cel_logic's RESET_ parameters, set with -G), so no bus write or crossing comes first. The bias starts from the open run's operating point, the loop closes on releasing reset after two measured open fb periods, within a few picoseconds of lock, and the reference is delayed by 20 ps after the third of ten cycles. The transistor run goes twice from reset: once to the closing, to measure where the reference goes, and once to the end with the reference placed from the start, so it never resumes from a stop (doc/notes/xspice_timestep_collapse.md). The settling run ends 32 cycles after lock_l rises, or at 140 cycles. The bench fails when the run starts more than 10 ps from lock. lock_sign is scored on the measured DCO frequency against the detector's decision. The bench then fits the model from its own runs at the corner, runs it from the same codes, gains, first phase error and step, and compares the two phase-error trajectories cycle by cycle (doc/notes/transistor_run_start.md). The model's detector offset is measured with cel_pfd's inputs driven as in cel_analog, its band is moved onto the transistor run's last open fb period, and its DCO carries the kp units' pull with pbb low as well as high. Every simulation of the bench goes through its pool of CELBENCH_WORKERS.
 
-All three columns come from the loop bench in the clean-clone check of 7146672, with the machine fully loaded by the other benches (the check of fdfdbde gave the same figures, with 48, 45 and 45 CPU minutes).
+All three columns come from the loop bench in the clean-clone check of 1b4f6e2, with the machine fully loaded by the other benches.
 
 | figure | run | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling | at least 16 | 67 | 59 | 68 |
-| first phase error of the transistor run | transistor | 10 ps | 2.11 ps | 0.61 ps | 2.95 ps |
+| lock_cycles: cycles at the end with lock high, no slip, phase error within 10 ps | settling | at least 16 | 33 of 108 cycles | 33 of 110 | 33 of 102 |
+| first phase error of the transistor run | transistor | 10 ps | 0.78 ps | 3.24 ps | 1.19 ps |
 | count_errors: fb periods that are not 16 DCO periods | transistor | 0 | 0 | 0 | 0 |
-| sign_errors (proportional, code steps, integral) | transistor | 0 | 0 (0, 0 of 4, 0) | 0 (0, 0 of 3, 0) | 0 (0, 0 of 3, 0) |
-| decision changes | transistor | at least 1 | 2 | 2 | 2 |
+| sign_errors (proportional, code steps, integral) | transistor | 0 | 0 (0, 0 of 3, 0) | 0 (0, 0 of 2, 0) | 0 (0, 0 of 3, 0) |
+| decision changes | transistor | at least 1 | 1 | 1 | 2 |
 | power of the analog blocks, dividers and output buffer | transistor | at most 32 mW at tt | 9.75 mW | 5.97 mW | 16.4 mW |
-| model_error_pct: rms difference of model and transistors after the step, share of the step | model against transistor | at most 20 % | 4.03 % | 1.68 % | 3.15 % |
-| detector decision point in the fit | | | -0.03 ps | -0.06 ps | -0.24 ps |
-| CPU time of the bench | | 25 min (design) | 37 min | 36 min | 38 min |
+| model_error_pct: rms difference of model and transistors after the step, share of the step | model against transistor | at most 20 % | 7.56 % | 2.23 % | 4.44 % |
+| detector decision point in the fit | | | -0.28 ps | -0.40 ps | +0.11 ps |
+| CPU time of the bench | | 25 min (design) | 45 min | 43 min | 46 min |
 
-The bench's CPU time grows by a third or more on a loaded machine. Run beside other work it took 32.4 (tt), 31.4 to 40.4 (ss) and 35.1 (ff) CPU minutes on revisions b9d07fc to 849a39c, still over its 25 minutes (loop_cpu_time in the pending list). The reference spur is not measured yet, because the ten transistor cycles hold no limit cycle after the step.
+The bench's CPU time grows by a third or more on a loaded machine. With three corners sharing three slots it took 2244 (tt), 2299 (ss) and 2416 (ff) CPU s on 71f59bc, before the transistor run went twice from reset, still over its 25 minutes (loop_cpu_time in the pending list). The reference spur is not measured yet, because the ten transistor cycles hold no limit cycle after the step.
 
 ### Control signs and faults
 

@@ -60,3 +60,18 @@ The check took 2376 s of wall time: 1830 s for the rows, set by the loop benches
 | logic | 116 s once | | |
 
 The bandswitch bench at ff waited for core slots long enough to pass 25 minutes of wall time, and the pfd bench took up to 1217 s of wall time against its 25 minutes, so both now have longer time-outs. The faults took 632 s (3 of 3 passed) and `make test` passed 637 tests in 1894 s beside the rows. The whole check took 3011 s of wall time and 304.7 CPU minutes (user and system, `times`), both past their budgets (ci_wall_time and ci_cpu_total in signoff/pending). Its verdict was SIGNOFF FAIL: the pfd bench failed one of its own sign checks at ss (pfd_ss_passives) and the bandswitch bench at ff gave no figure, so 18 of 23 spec items passed.
+
+## Clean-clone check of 26c9931
+
+The next check ran on 26c9931, with the detector's BUFx6f input buffers, the transistor run in two transients from reset, the loop bench's shorter settling and offset runs and the blocks bench's band chain without its short runs. It was stopped in its faults phase, at about 58 minutes of wall time, after the bandswitch bench had failed at tt and ff: the operating point of the roll up from band 14 failed with the new input buffers (doc/notes/band_switch.md). CPU a corner as each bench printed it:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| blocks | 1450 s | 1487 s | 1555 s |
+| loop | 2686 s | 2574 s | 2743 s |
+| pfd | 702 s | 682 s | 672 s |
+| duty | | 702 s | |
+| bandswitch | failed | 557 s | failed |
+| logic | 144 s once | | |
+
+Under the full load the blocks bench took about the same CPU as in the check of bbdbc66, although it took 161 to 178 s less a corner run alone (doc/notes/blocks_cpu.md). The loop bench took 5.5 to 7.3 minutes a corner more than in that check: its transistor run now goes twice to the closing (1083 to 1267 s against 756 to 1017 s), and its settling run, now ending 32 cycles after lock, still took 660 to 743 s under load.
