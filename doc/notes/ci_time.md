@@ -75,3 +75,7 @@ The next check ran on 26c9931, with the detector's BUFx6f input buffers, the tra
 | logic | 144 s once | | |
 
 Under the full load the blocks bench took about the same CPU as in the check of bbdbc66, although it took 161 to 178 s less a corner run alone (doc/notes/blocks_cpu.md). The loop bench took 5.5 to 7.3 minutes a corner more than in that check: its transistor run now goes twice to the closing (1083 to 1267 s against 756 to 1017 s), and its settling run, now ending 32 cycles after lock, still took 660 to 743 s under load.
+
+## Clean-clone check of 1b4f6e2
+
+The check of 1b4f6e2 adds the bandswitch bench's fallback operating point. It gave the same figures as the check of 26c9931 for the pfd, duty, blocks and loop benches, the bandswitch bench met its row at tt (99.934 %, after the fallback) and ss (99.978 %), and failed at ff, where the fallback's operating point failed too (doc/notes/band_switch.md). CPU a corner: pfd 676, 694 and 676 s, duty 757 s at ss, bandswitch 667 and 599 s at tt and ss, blocks 1466, 1450 and 1629 s, loop 2751 s at tt and 2792 s at ff. Its rows were still running after 45 minutes of wall time.
