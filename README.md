@@ -107,7 +107,7 @@ After a band search or a loss of reference, the loop pulls the phase in with an 
 
 The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. A short open run of cel_analog first times the DCO at the operating code, and the preset codes come from that frequency. The transistor run starts with the logic in its preset state, because the preset is the logic's register and crossing reset values (cel_logic's RESET_ parameters, set with -G), so no bus write or crossing comes first. The bias starts from the open run's operating point, the loop closes on releasing reset after two measured open fb periods, within a few picoseconds of lock, and the reference is delayed by 20 ps after the third of ten cycles. The transistor run goes twice from reset: once to the closing, to measure where the reference goes, and once to the end with the reference placed from the start, so it never resumes from a stop (doc/notes/xspice_timestep_collapse.md). The settling run ends 32 cycles after lock_l rises, or at 140 cycles. The bench fails when the run starts more than 10 ps from lock. lock_sign is scored on the measured DCO frequency against the detector's decision. The bench then fits the model from its own runs at the corner, runs it from the same codes, gains, first phase error and step, and compares the two phase-error trajectories cycle by cycle (doc/notes/transistor_run_start.md). The model's detector offset is measured with cel_pfd's inputs driven as in cel_analog, its band is moved onto the transistor run's last open fb period, and its DCO carries the kp units' pull with pbb low as well as high. Every simulation of the bench goes through its pool of CELBENCH_WORKERS.
 
-All three columns come from the loop bench in the clean-clone check of 1b4f6e2, with the machine fully loaded by the other benches.
+All three columns come from the loop bench in the clean-clone check of 26c9931, with the machine fully loaded by the other benches; the check of 1b4f6e2 gave the same figures at tt and ff.
 
 | figure | run | limit | tt | ss | ff |
 |---|---|---|---|---|---|
