@@ -482,20 +482,7 @@ def operating_point_failed(folder):
 
 def stage_nodeset_lines(text):
     """.nodeset lines from wrnodev's .ic lines, for every node but vbp, which keeps its .ic."""
-    lines = []
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        found = re.fullmatch(r"\.ic v\((\S+)\) = (\S+)", line.strip())
-        if not found:
-            raise ValueError(f"unreadable node voltage line '{line.strip()}'")
-        if not np.isfinite(float(found.group(2))):
-            raise ValueError(f"node {found.group(1)} at {found.group(2)}")
-        if found.group(1) != "xstage.xa.vbp":
-            lines.append(f".nodeset v({found.group(1)})={found.group(2)}")
-    if not lines:
-        raise ValueError("no node in the operating point")
-    return "\n".join(lines) + "\n"
+    return spice.nodeset_lines(text, lambda node: node != "xstage.xa.vbp")
 
 
 def switch_run(context, roll, kp, freqs, skew, name):

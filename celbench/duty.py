@@ -250,25 +250,11 @@ def deck(context, cells, seed, band, fine, data_file, nodeset):
             + ".end\n")
 
 
-NODE_LINE = re.compile(r"\.ic v\((\S+)\) = (\S+)")
 
 
 def nodeset_lines(text, prefix="xstage."):
     """.nodeset lines for the nodes under prefix, from wrnodev's .ic lines."""
-    lines = []
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        found = NODE_LINE.fullmatch(line.strip())
-        if not found:
-            raise ValueError(f"unreadable node voltage line '{line.strip()}'")
-        if not np.isfinite(float(found.group(2))):
-            raise ValueError(f"node {found.group(1)} at {found.group(2)}")
-        if found.group(1).startswith(prefix):
-            lines.append(f".nodeset v({found.group(1)})={found.group(2)}")
-    if not lines:
-        raise ValueError(f"no node under {prefix} in the operating point")
-    return "\n".join(lines) + "\n"
+    return spice.nodeset_lines(text, lambda node: node.startswith(prefix), f"node under {prefix}")
 
 
 def operating_point(context, netlist_text, band, fine):

@@ -485,21 +485,7 @@ def open_deck(context, band, fine, kp, stop, max_step, data_file, nodeset=None):
 
 def nodeset_lines(text):
     """.nodeset lines for the nodes inside cel_analog (instance XA) from wrnodev's .ic lines."""
-    lines = []
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        found = re.fullmatch(r"\.ic v\((\S+)\) = (\S+)", line.strip())
-        if not found:
-            raise ValueError(f"unreadable node voltage line '{line.strip()}'")
-        value = float(found.group(2))
-        if not np.isfinite(value):
-            raise ValueError(f"node {found.group(1)} at {found.group(2)}")
-        if found.group(1).startswith("xa."):
-            lines.append(f".nodeset v({found.group(1)})={found.group(2)}")
-    if not lines:
-        raise ValueError("no node of cel_analog in the operating point")
-    return "\n".join(lines) + "\n"
+    return spice.nodeset_lines(text, lambda node: node.startswith("xa."), "node of cel_analog")
 
 
 def operating_point(context):

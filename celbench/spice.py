@@ -1,6 +1,7 @@
 """ngspice runs for the celtileclock benches."""
 
 import fcntl
+import math
 import os
 import re
 import subprocess
@@ -134,6 +135,27 @@ def nodeset_file(circuit_text, folder, name, convert, options=SOURCE_STEPPING):
     path = folder / name
     path.write_text(lines)
     return path
+
+
+NODE_LINE = re.compile(r"\.ic v\((\S+)\) = (\S+)")
+
+
+def nodeset_lines(text, keep, what="node"):
+    """.nodeset lines from wrnodev's .ic lines, for the nodes whose name keep() accepts."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = NODE_LINE.fullmatch(line.strip())
+        if not found:
+            raise ValueError(f"unreadable node voltage line '{line.strip()}'")
+        if not math.isfinite(float(found.group(2))):
+            raise ValueError(f"node {found.group(1)} at {found.group(2)}")
+        if keep(found.group(1)):
+            lines.append(f".nodeset v({found.group(1)})={found.group(2)}")
+    if not lines:
+        raise ValueError(f"no {what} in the operating point")
+    return "\n".join(lines) + "\n"
 
 
 FINAL_TIME = re.compile(r"^cel_final_time\s*=\s*([-+0-9.eE]+)", re.M)
