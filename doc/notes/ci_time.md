@@ -78,4 +78,4 @@ Under the full load the blocks bench took about the same CPU as in the check of 
 
 ## Clean-clone check of 1b4f6e2
 
-The check of 1b4f6e2 adds the bandswitch bench's fallback operating point. It gave the same figures as the check of 26c9931 for the pfd, duty, blocks and loop benches, the bandswitch bench met its row at tt (99.934 %, after the fallback) and ss (99.978 %), and failed at ff, where the fallback's operating point failed too (doc/notes/band_switch.md). CPU a corner: pfd 676, 694 and 676 s, duty 757 s at ss, bandswitch 667 and 599 s at tt and ss, blocks 1466, 1450 and 1629 s, loop 2751, 2689 and 2792 s. The rows took 2870 s of wall time, and 19 of 23 spec items passed: band_switch_period failed at ff and the three flow rows are not built. The faults phase was still running when this note was written.
+The check of 1b4f6e2 adds the bandswitch bench's fallback operating point. It gave the same figures as the check of 26c9931 for the pfd, duty, blocks and loop benches, the bandswitch bench met its row at tt (99.934 %, after the fallback) and ss (99.978 %), and failed at ff, where the fallback's operating point failed too (doc/notes/band_switch.md). CPU a corner: pfd 676, 694 and 676 s, duty 757 s at ss, bandswitch 667 and 599 s at tt and ss, blocks 1466, 1450 and 1629 s, loop 2751, 2689 and 2792 s. The rows took 2870 s of wall time, and 19 of 23 spec items passed: band_switch_period failed at ff and the three flow rows are not built. The faults then took 634 s (3 of 3 passed), and `make test` passed 680 tests beside the rows. The whole check took 3514 s of wall time and 347.8 CPU minutes (user and system, `times`), and its verdict was SIGNOFF FAIL on band_switch_period at ff.
