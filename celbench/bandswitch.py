@@ -502,11 +502,12 @@ def switch_run(context, roll, kp, freqs, skew, name):
               " without the .ic on vbp as a .nodeset")
         # source stepping alone failed on this point at ff, and the whole sequence takes some 200 CPU s
         circuit = deck(*arguments, quick=False)
-        nodeset = spice.nodeset_file(circuit[:circuit.index(".control")], folder, "switch.nodeset",
-                                     stage_nodeset_lines, options="")
         try:
+            nodeset = spice.nodeset_file(circuit[:circuit.index(".control")], folder, "switch.nodeset",
+                                         stage_nodeset_lines, options="")
             text = spice.run(deck(arguments[0] + f".include {nodeset}\n", *arguments[1:]), folder, "switch", 0.0)
         except spice.SimulationError:
+            # a failed point without the .ic leaves switch.log as the quick run wrote it
             if not operating_point_failed(folder):
                 raise
             print(f"{name}: that failed as well, so the run is made again with gmin stepping")

@@ -1,4 +1,5 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -211,3 +212,33 @@ def test_operating_point_failure_is_read_from_the_log(tmp_path):
     assert bandswitch.operating_point_failed(tmp_path)
     (tmp_path / "switch.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
     assert not bandswitch.operating_point_failed(tmp_path)
+
+
+def test_a_failed_nodeset_point_falls_back_to_gmin_stepping(monkeypatch, tmp_path):
+    class Context:
+        folder = tmp_path
+
+        def includes(self):
+            return ""
+
+    from celbench import spice
+    calls = []
+
+    def fake_run(deck, folder, name, stop_time):
+        calls.append((name, ".options gminsteps=0" in deck))
+        folder.mkdir(parents=True, exist_ok=True)
+        if len(calls) == 1:
+            (folder / "switch.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise spice.SimulationError("switch: op failed")
+        if name == "op":
+            raise spice.SimulationError("op: ngspice exit 1")
+        return ""
+
+    monkeypatch.setattr(bandswitch.spice, "run", fake_run)
+    monkeypatch.setattr(bandswitch, "timing", lambda start, land, skew: (16, 0, 1e-9, 3e-12))
+    monkeypatch.setattr(bandswitch, "deck", lambda *arguments, quick=True: f"deck {quick}\n.control\n.endc\n")
+    with pytest.raises(Exception):
+        code = SimpleNamespace(band=14, fine=240)
+        roll = SimpleNamespace(start=code, land=SimpleNamespace(band=15, fine=79), direction="up", band=14)
+        bandswitch.switch_run(Context(), roll, 1, {(14, 240): 4e9, (15, 79): 4e9}, 0.0, "switch_up")
+    assert [name for name, _ in calls] == ["switch", "op", "switch"]
