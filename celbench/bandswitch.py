@@ -277,14 +277,32 @@ def divider_ratio(freq):
 
 # DECK
 
+# The operating point of cel_analog with the divider's ratio at 16 is not found at ff, where Newton
+# steps on cel_mmd's fourth stage turn singular, while at 8 source stepping finds it at every corner.
+# Every run therefore takes its point at N_MIN and moves the ratio bits to N while pd holds the ring
+# parked (pd falls from 50 ps).
+RATIO_MOVE = (10e-12, 30e-12)
+
+
+def ratio_source(net, start, level):
+    """A ratio bit's source: its level at N_MIN for the operating point, then its level at N."""
+    if start == level:
+        return f"V{net} {net}_src 0 {{{level}*vdd}}\n"
+    return (f"V{net} {net}_src 0 pwl(0 {{{start}*vdd}} {RATIO_MOVE[0]:.4e} {{{start}*vdd}}"
+            f" {RATIO_MOVE[1]:.4e} {{{level}*vdd}})\n")
+
+
 def code_sources(word, kp, n):
     """The logic's outputs at the starting word, each a source behind its stand-in in the stage."""
+    if not N_MIN <= n <= N_MAX:
+        raise BenchError(f"divider ratio {n} outside {N_MIN} to {N_MAX}")
     levels = word.levels()
     text = "".join(f"V{net} {net}_src 0 pwl(0 {{{levels[net]}*vdd}} 1 {{{levels[net]}*vdd}})\n"
                    for net in CODE_NETS)
     static = {"kp0": kp & 1, "kp1": (kp >> 1) & 1, "gate_en": 1, "rstb": 0}
-    static.update({f"n{bit}": (n >> bit) & 1 for bit in range(5)})
-    return text + "".join(f"V{net} {net}_src 0 {{{static[net]}*vdd}}\n" for net in STATIC_NETS)
+    text += "".join(f"V{net} {net}_src 0 {{{static[net]}*vdd}}\n" for net in ("kp0", "kp1"))
+    text += "".join(ratio_source(f"n{bit}", (N_MIN >> bit) & 1, (n >> bit) & 1) for bit in range(5))
+    return text + "".join(f"V{net} {net}_src 0 {{{static[net]}*vdd}}\n" for net in ("gate_en", "rstb"))
 
 
 STAGE_INSTANCE = ("Xstage VDD 0 VDDB pd " + " ".join(f"{net}_src" for net in CODE_NETS + list(STATIC_NETS))
@@ -345,10 +363,8 @@ def control(roll, skew, arm, end_offset, max_step, data_file):
 
 
 # gmin stepping fails on these points and takes some 35 CPU s to do so, and source stepping then finds
-# them. With the .ic on vbp, source stepping straight from the first Newton pass failed on some points
-# (band 12 at tt, and the roll up from band 14 at tt and ff once the detector's input buffers were
-# BUFx6f), while the same circuit's point without the .ic converged. A run whose operating point fails
-# is therefore made again from that point as a .nodeset, and then with ngspice's whole sequence.
+# them, so the decks skip gmin stepping, and a run whose operating point still fails is made again
+# with ngspice's whole sequence.
 QUICK_OPERATING_POINT = ".options gminsteps=0\n"
 OPERATING_POINT_FAILED = ("operating point could not be simulated", "Transient op failed")
 
@@ -480,11 +496,6 @@ def operating_point_failed(folder):
     return any(sign in log for sign in OPERATING_POINT_FAILED)
 
 
-def stage_nodeset_lines(text):
-    """.nodeset lines from wrnodev's .ic lines, for every node but vbp, which keeps its .ic."""
-    return spice.nodeset_lines(text, lambda node: node != "xstage.xa.vbp")
-
-
 def switch_run(context, roll, kp, freqs, skew, name):
     """One transient across the roll, with the changes timed on the run's own fb edges."""
     start, land = freqs[(roll.start.band, roll.start.fine)], freqs[(roll.land.band, roll.land.fine)]
@@ -498,20 +509,8 @@ def switch_run(context, roll, kp, freqs, skew, name):
             raise
         text = None
     if text is None:
-        print(f"{name}: the quick operating point failed, so the run is made again from the point"
-              " without the .ic on vbp as a .nodeset")
-        # source stepping alone failed on this point at ff, and the whole sequence takes some 200 CPU s
-        circuit = deck(*arguments, quick=False)
-        try:
-            nodeset = spice.nodeset_file(circuit[:circuit.index(".control")], folder, "switch.nodeset",
-                                         stage_nodeset_lines, options="")
-            text = spice.run(deck(arguments[0] + f".include {nodeset}\n", *arguments[1:]), folder, "switch", 0.0)
-        except spice.SimulationError:
-            # a failed point without the .ic leaves switch.log as the quick run wrote it
-            if not operating_point_failed(folder):
-                raise
-            print(f"{name}: that failed as well, so the run is made again with gmin stepping")
-            text = spice.run(deck(*arguments, quick=False), folder, "switch", 0.0)
+        print(f"{name}: the quick operating point failed, so the run is made again with gmin stepping")
+        text = spice.run(deck(*arguments, quick=False), folder, "switch", 0.0)
 
     plan = schedule(roll, skew)
     edges = {int(index): float(value) for index, value in AT.findall(text)}

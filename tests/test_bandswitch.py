@@ -193,18 +193,24 @@ def test_roll_sequences_from_the_loop_filter(tmp_path):
         assert sum(change.net.startswith("band") for change in roll.changes()) == 1
 
 
-def test_stage_nodeset_keeps_every_node_but_vbp():
-    text = ("* operating point\n.ic v(xstage.xa.vbp) = 3.1e-01\n.ic v(xstage.xa.ck) = 7.0e-01\n"
-            ".ic v(fb_d) = 0.0e+00\n")
-    lines = bandswitch.stage_nodeset_lines(text).splitlines()
-    assert lines == [".nodeset v(xstage.xa.ck)=7.0e-01", ".nodeset v(fb_d)=0.0e+00"]
+def test_ratio_bits_move_from_the_operating_point_ratio_while_pd_is_high():
+    word = SimpleNamespace(levels=lambda: {net: 0 for net in bandswitch.CODE_NETS})
+    text = bandswitch.code_sources(word, 1, 16)
+    # 16 is n4 alone and N_MIN = 8 is n3 alone: n3 falls and n4 rises, the other bits stay DC at 0
+    assert "Vn3 n3_src 0 pwl(0 {1*vdd} 1.0000e-11 {1*vdd} 3.0000e-11 {0*vdd})" in text
+    assert "Vn4 n4_src 0 pwl(0 {0*vdd} 1.0000e-11 {0*vdd} 3.0000e-11 {1*vdd})" in text
+    assert "Vn0 n0_src 0 {0*vdd}" in text and "Vkp0 kp0_src 0 {1*vdd}" in text
+    at_eight = bandswitch.code_sources(word, 1, 8)
+    assert "Vn3 n3_src 0 {1*vdd}" in at_eight and "pwl(0 {0*vdd} 1.0000e-11" not in at_eight
+    # the move ends before pd starts to fall in the deck
+    assert bandswitch.RATIO_MOVE[1] < 50e-12
 
 
-@pytest.mark.parametrize("text", [".ic v(ck) 0.7\n", ".ic v(ck) = nan\n", "* nothing\n",
-                                  ".ic v(xstage.xa.vbp) = 0.3\n"])
-def test_stage_nodeset_fails_on_a_garbled_or_empty_point(text):
-    with pytest.raises(ValueError):
-        bandswitch.stage_nodeset_lines(text)
+@pytest.mark.parametrize("n", [7, 17])
+def test_ratio_outside_the_divider_fails(n):
+    word = SimpleNamespace(levels=lambda: {net: 0 for net in bandswitch.CODE_NETS})
+    with pytest.raises(bandswitch.BenchError):
+        bandswitch.code_sources(word, 1, n)
 
 
 def test_operating_point_failure_is_read_from_the_log(tmp_path):
@@ -214,7 +220,7 @@ def test_operating_point_failure_is_read_from_the_log(tmp_path):
     assert not bandswitch.operating_point_failed(tmp_path)
 
 
-def test_a_failed_nodeset_point_falls_back_to_gmin_stepping(monkeypatch, tmp_path):
+def test_a_failed_quick_point_is_made_again_with_gmin_stepping(monkeypatch, tmp_path):
     class Context:
         folder = tmp_path
 
@@ -225,13 +231,11 @@ def test_a_failed_nodeset_point_falls_back_to_gmin_stepping(monkeypatch, tmp_pat
     calls = []
 
     def fake_run(deck, folder, name, stop_time):
-        calls.append((name, ".options gminsteps=0" in deck))
+        calls.append((name, deck.startswith("deck True")))
         folder.mkdir(parents=True, exist_ok=True)
         if len(calls) == 1:
             (folder / "switch.log").write_text("Error: Transient op failed, timestep too small\n")
             raise spice.SimulationError("switch: op failed")
-        if name == "op":
-            raise spice.SimulationError("op: ngspice exit 1")
         return ""
 
     monkeypatch.setattr(bandswitch.spice, "run", fake_run)
@@ -241,4 +245,4 @@ def test_a_failed_nodeset_point_falls_back_to_gmin_stepping(monkeypatch, tmp_pat
         code = SimpleNamespace(band=14, fine=240)
         roll = SimpleNamespace(start=code, land=SimpleNamespace(band=15, fine=79), direction="up", band=14)
         bandswitch.switch_run(Context(), roll, 1, {(14, 240): 4e9, (15, 79): 4e9}, 0.0, "switch_up")
-    assert [name for name, _ in calls] == ["switch", "op", "switch"]
+    assert calls == [("switch", True), ("switch", False)]
