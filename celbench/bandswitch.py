@@ -277,8 +277,8 @@ def divider_ratio(freq):
 
 # DECK
 
-# The operating point of cel_analog with the divider's ratio at 16 is not found at ff, where Newton
-# steps on cel_mmd's fourth stage turn singular, while at 8 source stepping finds it at every corner.
+# The operating point of cel_analog with the divider's ratio at 16 is not found at ff (source stepping
+# fails), while at 8 source stepping finds it at every corner.
 # Every run therefore takes its point at N_MIN and moves the ratio bits to N while pd holds the ring
 # parked (pd falls from 50 ps).
 RATIO_MOVE = (10e-12, 30e-12)

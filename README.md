@@ -73,7 +73,7 @@ cel_analog on transistors with every logic output driven through 1 kohm and 2 fF
 
 A roll down moves the band on the rising edge of fb and fine on the falling edge; a roll up leaves whole on the rising edge, since the bank holds 120 to 215 ps before it moves and fine reaches the ring first (doc/notes/loop_filter.md).
 
-With the roll up as the logic now makes it, the clean-clone check of bbdbc66 gave 99.933 % at tt and 99.976 % at ss, and `signoff sim ... bandswitch --corner ff` on 29db851 gave 99.907 % down and 99.936 % up at ff (477 CPU s); the bench at ff in that check passed its time-out while waiting for core slots. With the detector's BUFx6f input buffers, the clean-clone check of 1b4f6e2 gave 99.934 % at tt and 99.978 % at ss, and the bench failed at ff, where cel_analog's operating point in the roll up from band 14 is not found (doc/notes/band_switch.md).
+With the roll up as the logic now makes it, the clean-clone check of bbdbc66 gave 99.933 % at tt and 99.976 % at ss, and `signoff sim ... bandswitch --corner ff` on 29db851 gave 99.907 % down and 99.936 % up at ff (477 CPU s); the bench at ff in that check passed its time-out while waiting for core slots. With the detector's BUFx6f input buffers, the clean-clone check of 1b4f6e2 gave 99.934 % at tt and 99.978 % at ss, and the bench failed at ff, where cel_analog's operating point in the roll up from band 14 (N = 16) was not found. Every switch run now takes its operating point at N = 8 and moves the ratio bits while pd holds the ring parked: `signoff sim ... bandswitch` on d920759 gave 99.934 %, 99.978 % and 99.907 % at tt, ss and ff (doc/notes/band_switch.md).
 
 ### Loop rows on the model (bench `blocks`, model)
 

@@ -61,7 +61,9 @@ The bench takes about 300 CPU s for the sweep and 130 to 270 s for each transien
 - The sweep's first run of band 0 expects 1.2 GHz and took a 16.7 ps step, which collapsed at the bias's pd_n node at ff. The sweep's step is now at most 8 ps.
 - The operating point of cel_analog with the word set and the ring parked fails in plain Newton and in gmin stepping, which costs some 35 CPU s, and source stepping then finds it. Source stepping alone failed once (the word of band 12 at tt). The decks skip gmin stepping, and a run whose operating point fails is made again.
 - With the detector's BUFx6f input buffers, the roll up from band 14 failed its operating point at tt and ff in both forms, with gmin stepping, source stepping and the transient op all failing (clean-clone check of 26c9931). The same circuit's point without the `.ic` on vbp converged, by source stepping once gmin stepping had failed, in some 200 CPU s at ff (scratch runs of that deck). A run whose quick operating point fails is now made again from that point as a `.nodeset` for every node but vbp, and only then with ngspice's whole sequence. At tt that start found the roll's point at once (`signoff sim signoff/celtileclock.toml bandswitch --corner tt` on ae3c0a6: 99.934 %); at ff source stepping alone then failed as well, so the point is solved with ngspice's whole sequence.
-- That did not hold at ff. In the clean-clone check of 1b4f6e2 the whole sequence failed on the roll up from band 14 at ff as well (gmin stepping, source stepping and the transient op), and a hand run of the same op deck failed the same way, although a hand run of a deck of the same roll on ae3c0a6 with the same options had converged by source stepping after some 200 CPU s. Further hand runs of that op deck at ff all failed: source stepping alone with 50 steps, the whole sequence with gmin at 1e-10, and source stepping alone with the whole word at 0. So at ff cel_analog's operating point in this stage is not found with the BUFx6f input buffers, and the bandswitch bench fails at ff. A start that needs no operating point (a supply ramp from 0, as the pfd bench has, or initial conditions from a converged neighbouring point) is the next thing to try.
+- That did not hold at ff. In the clean-clone check of 1b4f6e2 the whole sequence failed on the roll up from band 14 at ff as well (gmin stepping, source stepping and the transient op), and a hand run of the same op deck failed the same way, although a hand run of a deck of the same roll on ae3c0a6 with the same options had converged by source stepping after some 200 CPU s. Further hand runs of that op deck at ff all failed: source stepping alone with 50 steps, the whole sequence with gmin at 1e-10, and source stepping alone with the whole word at 0.
+- Two starts that need no operating point ran through at ff but do not serve: a supply ramp from 0 (pd high through the ramp, with or without the code sources ramped beside it) and `uic` with only the `.ic` on vbp. In both the output period drifted from 348 to 319 ps over some 4 ns, so the starting window would not settle before the roll (hand runs of the ff deck of 1b4f6e2).
+- What differs between the rolls is the divider's ratio: the roll down from band 1 runs at N = 8 and its point is found at every corner, the roll up from band 14 at N = 16, where source stepping failed after singular-matrix warnings on nodes of cel_mmd and of the DCO's bank (the ff log of that check). The same ff deck with the ratio bits at 8 for the operating point, moved to 16 between 10 and 30 ps while pd still holds the ring parked, found its point by source stepping and gave 99.934 % with a starting window settled from 1 ns (hand run, 135 CPU s). Every switch run now takes its point at N = 8 this way (`RATIO_MOVE` in celbench/bandswitch.py, tests in tests/test_bandswitch.py), and the nodeset fallback is gone; a point that still fails is made again with ngspice's whole sequence. `signoff sim signoff/celtileclock.toml bandswitch --corner C` on d920759 with three workers a corner, the three corners at once: 99.934 / 99.978 / 99.907 % at tt / ss / ff, no run needed the fallback, 576 / 537 / 582 CPU s.
 - A collapse that aborts the transient makes the next `resume` start a new run from 0. The bench fails on the "aborted" line and on an fb edge that comes before the arm time.
 
 ## Limits of the bench
