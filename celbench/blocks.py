@@ -6,7 +6,7 @@ import time
 
 import numpy as np
 
-from . import dco, measure, model, spice
+from . import dco, divider, measure, model, spice
 
 ROLL_LOW = 15  # fine below 16 rolls the band down
 ROLL_HIGH = 240  # fine above 239 rolls the band up
@@ -322,8 +322,9 @@ def powerup(context):
             + "Xbias VDD 0 pd vbp cel_bias\n"
             "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
             " dith kp0 kp1 pbb ck cel_dco\n"
-            "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb cel_mmd\n"
-            "Cck ck 0 {1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\nCfb fb 0 {3f*wires*cap_scale}\n"
+            # gate_mode resets to 1, so the output gate is closed
+            + dco.divider_load("VDD", gate_en="0")
+            + "Cw_ck ck 0 {1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\n"
             + spice.control_block(f"tran 10p {POWERUP_STOP:.4g} 0 2p", ["v(fb)"], "powerup.txt")
             + ".end\n")
     folder = context.folder / "powerup"
@@ -368,6 +369,7 @@ def main():
         settle_job = pool.submit(band_settle, context)
         powerup_job = pool.submit(powerup, context)
         table, head_error = sweep_side_by_side(context, pool)
+        divider.check(context, table["freq_hz"], pool)
         settle, tau = settle_job.result()
         powerup_fb = powerup_job.result()
     report_sweep(table)

@@ -8,7 +8,46 @@ from . import measure, spice
 
 FINE_BITS = 8
 FINE_TOP = 2 ** FINE_BITS - 1
-CK_LOAD = "cel_mmd and cel_outdiv"
+BUFFER = "BUFx2_ASAP7_75t_L"
+CK_EQUIVALENT_F = 2.2e-15  # cel_mmd's and cel_outdiv's clock inputs, from the ck edges of ck_load("blocks")
+
+
+# CK LOAD
+
+def ck_load(kind="equivalent", n=16, node="ck"):
+    """Deck lines that load the DCO's ck as cel_analog does, with its wire.
+
+    "blocks" places cel_mmd (at modulus n, its kit buffer and the detector's input behind
+    it) and cel_outdiv (gate open, into the 50 fF clock root) on ck, on their own supply
+    VDDL so that the DCO's supply current stays its own. "equivalent" stands for their
+    clock inputs by one capacitor, which the blocks bench holds to the blocks at every
+    corner (celbench/divider.py). node names the clock net of an equivalent load.
+    """
+    wire = f"Cw_{node} {node} 0 {{1f*wires*cap_scale}}\n"
+    if kind == "equivalent":
+        return wire + f"C{node}_load {node} 0 {CK_EQUIVALENT_F:.4g}\n"
+    if kind != "blocks" or node != "ck":
+        raise ValueError(f"unknown ck load {kind!r}")
+    if not 8 <= n <= 16:
+        raise ValueError(f"modulus {n} outside 8 to 16")
+    return (wire + "VDDL VDDL 0 {vdd}\n"
+            + "".join(f"Vn{bit} n{bit} 0 {{{(n >> bit) & 1}*vdd}}\n" for bit in range(5))
+            + divider_load())
+
+
+def divider_load(supply="VDDL", gate_en="{vdd}"):
+    """cel_mmd and cel_outdiv on ck with their own loads, as in cel_analog; n0 to n4 and pd come
+    from the deck, and gate_en is held at the given level."""
+    return (f"Xmmd {supply} 0 ck n0 n1 n2 n3 n4 fb_mmd cel_mmd\n"
+            f"Xb_fb_mmd 0 {supply} fb_mmd fb {BUFFER}\n"
+            "Cw_fb_mmd fb_mmd 0 {1f*wires*cap_scale}\n"
+            # cel_pfd's fb input, the buffer into the logic and the wire
+            f"Xb_fb 0 {supply} fb fb_d {BUFFER}\n"
+            "Cpfd_fb fb 0 {1f*wires*cap_scale + 0.8f}\n"
+            "Cin_fb fb_d 0 {1f*wires*cap_scale + 0.6f}\n"
+            f"Vgate_en gate_en 0 {gate_en}\n"
+            f"Xoutdiv {supply} 0 ck pd gate_en clk_out cel_outdiv\n"
+            "Cload clk_out 0 {50f + 1f*wires*cap_scale}\n")
 
 
 def gray(band):
@@ -38,7 +77,7 @@ class Point:
     power_mw: float
 
 
-def measure_point(context, band, fine, name, dith=0, kp=0, pbb=0, expected=1e9, periods=6):
+def measure_point(context, band, fine, name, dith=0, kp=0, pbb=0, expected=1e9, periods=6, load="equivalent"):
     """One transistor run of bias and DCO at a fixed code, ck loaded as by its two blocks.
 
     The bias runs from the operating point, whose DCO is parked by pd, so the ring
@@ -55,8 +94,7 @@ def measure_point(context, band, fine, name, dith=0, kp=0, pbb=0, expected=1e9, 
             + "Xbias VDD 0 pd_bias vbp cel_bias\n"
             "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
             " dith kp0 kp1 pbb ck cel_dco\n"
-            # cel_mmd's and cel_outdiv's clock inputs, about 3 fF, and the wire
-            "Cck ck 0 {3f + 1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\n"
+            + ck_load(load) + "Cvbp vbp 0 {1f*wires*cap_scale}\n"
             + spice.control_block(f"tran 10p {stop:.4g} 0 5p", ["v(ck)", "vdd#branch"], "dco.txt")
             + ".end\n")
     folder = context.folder / "dco" / name
@@ -96,7 +134,8 @@ def window_frequencies(edges, bounds, guard, least):
     return freqs
 
 
-def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, periods=2, steps=80, kps=None):
+def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, periods=2, steps=80, kps=None,
+                  load="equivalent", probes=()):
     """Frequency at several fine codes of one band from one transistor run.
 
     Each fine code (and pbb level, if given a window) is held for one window.
@@ -106,7 +145,8 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
     interpolate better than ck's. expected must not exceed the slowest frequency
     of the codes. The time step is held to a steps-th of its period, because
     trap's period error grows as the square of the step (about 0.1 % of f at 80
-    steps a period). kps, if given, sets the kp units a window instead of kp.
+    steps a period). kps, if given, sets the kp units a window instead of kp. load
+    is the ck load of ck_load(), and probes are further vectors for the run's data file.
     """
     fines = [int(fine) for fine in fines]
     pbb = [0] * len(fines) if pbb is None else [int(level) for level in pbb]
@@ -135,10 +175,9 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
             + "Xbias VDD 0 pd_bias vbp cel_bias\n"
             "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
             " dith kp0 kp1 pbb ck cel_dco\n"
-            # cel_mmd's and cel_outdiv's clock inputs, about 3 fF, and the wire
-            "Cck ck 0 {3f + 1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\n"
+            + ck_load(load) + "Cvbp vbp 0 {1f*wires*cap_scale}\n"
             + spice.control_block(f"tran 10p {stop:.6e} 0 {1 / (expected * steps):.4e}",
-                                  ["v(xdco.ring4)"], "dco.txt")
+                                  ["v(xdco.ring4)"] + list(probes), "dco.txt")
             + ".end\n")
     folder = context.folder / "dco" / name
     spice.run(deck, folder, "dco", stop)

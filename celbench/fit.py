@@ -270,8 +270,8 @@ def measure_pfd(context):
 # DIVIDER
 
 def measure_mmd(context):
-    """ck to fb delay of cel_mmd and the buffer behind it at N = 8, ck from a kit buffer and fb
-    loaded as in cel_analog, where fb is the detector's input."""
+    """ck to fb delay of cel_mmd and the buffer behind it at N = 8, ck from a kit buffer with
+    cel_outdiv beside cel_mmd, and fb loaded as in cel_analog, where fb is the detector's input."""
     folder = context.folder / "fit_mmd"
     period = 1 / MMD_CK
     n_sources = "".join(f"Vn{bit} n{bit} 0 {{{(MMD_N >> bit) & 1}*vdd}}\n" for bit in range(5))
@@ -287,7 +287,9 @@ def measure_mmd(context):
             + "Vrstb rstb 0 0\nVref ref 0 0\n"
             + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
             + f"Xb_fb 0 VDD fb fb_d {BUFFER}\n"
-            + "Cck ck 0 {3f + 1f*wires*cap_scale}\nCw_fb_mmd fb_mmd 0 {1f*wires*cap_scale}\nCw_fb fb 0 {1f*wires*cap_scale}\n"
+            + "Vpd pd 0 0\nVgate_en gate_en 0 {vdd}\nXoutdiv VDD 0 ck pd gate_en clk_out cel_outdiv\n"
+            + "Cload clk_out 0 {50f + 1f*wires*cap_scale}\n"
+            + "Cw_ck ck 0 {1f*wires*cap_scale}\nCw_fb_mmd fb_mmd 0 {1f*wires*cap_scale}\nCw_fb fb 0 {1f*wires*cap_scale}\n"
             + "Cin_fb fb_d 0 {1f*wires*cap_scale + 0.6f}\n"
             + spice.control_block(f"tran 5p {MMD_STOP:.4e} 0 3p", ["v(ck)", "v(fb)"], "mmd.txt")
             + ".end\n")
@@ -311,10 +313,9 @@ def divider_delay(time, ck, fb, vdd, n, settle):
         if before.size == 0:
             raise spice.SimulationError("an fb edge with no ck edge before it")
         delays.append(edge - before[-1])
-    ck_period = np.diff(ck_edges).mean()
-    counts = np.round(np.diff(fb_edges) / ck_period)
-    if np.any(counts != n):
-        raise spice.SimulationError(f"fb periods of {counts} ck periods at N = {n}")
+    errors = measure.count_errors(ck_edges, fb_edges, n)
+    if errors:
+        raise spice.SimulationError(f"{errors} of {fb_edges.size - 1} fb periods do not hold {n} ck periods")
     return float(np.mean(delays))
 
 

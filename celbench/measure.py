@@ -145,11 +145,16 @@ def pair_phase_error(ref_edges, fb_edges):
 
 
 def count_errors(ck_edges, fb_edges, n):
-    """Number of complete fb periods that do not hold exactly n ck rising edges."""
+    """Number of complete fb periods that do not hold exactly n ck rising edges.
+
+    n is one modulus for every period, or one a period (fb_edges.size - 1 of them).
+    """
     ck = _edges(ck_edges, "ck edges")
     fb = _edges(fb_edges, "fb edges")
     if fb.size < 2:
         raise ValueError("need at least two fb edges")
+    if np.ndim(n) and np.size(n) != fb.size - 1:
+        raise ValueError(f"{np.size(n)} moduli for {fb.size - 1} fb periods")
     if ck.size < 2:
         raise ValueError("need at least two ck edges")
     grid = np.append(ck, 2 * ck[-1] - ck[-2])

@@ -87,10 +87,10 @@ def isf_deck(context, band, fine, kicks, charge, stop, rail, max_step=ISF_MAX_ST
             + dco.code_sources(band, fine)
             + "Xbias VDD 0 pd_bias vbp cel_bias\n"
             + "Xdco " + DCO_PORTS.format(vbp="vbp", ck="ck") + "\n"
-            + "Cck ck 0 {3f + 1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\n"
+            + dco.ck_load() + "Cvbp vbp 0 {1f*wires*cap_scale}\n"
             + "Xbiasq VDD 0 pd_bias vbpq cel_bias\n"
             + "Xquiet " + DCO_PORTS.format(vbp="vbpq", ck="ckq") + "\n"
-            + "Cckq ckq 0 {3f + 1f*wires*cap_scale}\nCvbpq vbpq 0 {1f*wires*cap_scale}\n"
+            + dco.ck_load(node="ckq") + "Cvbpq vbpq 0 {1f*wires*cap_scale}\n"
             + f"Ikick 0 {ring('xdco', node)} pwl({kick_pwl(kicks, charge, KICK_WIDTH)})\n"
             + spice.control_block(f"tran 10p {stop:.6e} 0 {max_step}", probes, "isf.txt")
             + ".end\n")
@@ -257,7 +257,7 @@ def held_deck_of(context, band, fine, holds, rails, devices, weights, points):
              dco.code_sources(band, fine).rstrip(),
              "Xbias VDD 0 pd_bias vbp cel_bias",
              "Xdco " + DCO_PORTS.format(vbp="vbp", ck="ck"),
-             "Cck ck 0 {3f + 1f*wires*cap_scale}", "Cvbp vbp 0 {1f*wires*cap_scale}"]
+             dco.ck_load().rstrip(), "Cvbp vbp 0 {1f*wires*cap_scale}"]
     for stage in range(STAGES):
         ac = " ac 1" if stage == KICK_NODE else ""
         lines += [f"Vsense{stage} {ring('xdco', stage)} hold{stage} 0",
