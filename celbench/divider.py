@@ -14,6 +14,8 @@ MODULI = (16, 8, 8, 16, 9, 15)
 SETTLE = 2e-9
 N_CHANGE_PERIODS = 2  # n moves this many ck periods after an fb edge, as the fb-clocked logic moves it
 CK_EDGE = 20e-12
+SUPPLY_RAMP = 0.5e-9
+MAX_STEP = 3e-12  # as the divider fit; 8 ps collapses at a clock edge on ck_in
 BUFFER = dco.BUFFER
 
 EQUIVALENCE_BAND = 15
@@ -39,7 +41,9 @@ def count_deck(context, freq, moduli, data_file):
     levels = [[(modulus >> bit) & 1 for modulus in moduli] for bit in range(5)]
     deck = (f"cel_mmd counting at {freq / 1e9:.4g} GHz\n"
             + context.includes()
-            + "VDD VDD 0 {vdd}\nVDDB VDDB 0 {vdd}\nVpd pd 0 0\n"
+            # the supplies ramp, because a step onto zero node voltages collapses the time step
+            + f"VDD VDD 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})\nVDDB VDDB 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})\n"
+            + "Vpd pd 0 0\n"
             + f"Vck ck_src 0 pulse(0 {{vdd}} 0.1n {CK_EDGE:.3g} {CK_EDGE:.3g} {period / 2 - CK_EDGE:.6e}"
             f" {period:.6e})\n"
             + "Rck ck_src ck_in {50*res_scale}\n"
@@ -51,9 +55,9 @@ def count_deck(context, freq, moduli, data_file):
                       f"Cw_n{bit} n{bit} 0 {{1f*wires*cap_scale}}\n" for bit in range(5))
             + dco.divider_load("VDD"))
     # The operating point of the divider does not converge at every corner, so the run starts
-    # from zero node voltages and settles first.
+    # from zero node voltages on a supply ramp and settles first.
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-               f"stop when time > {SETTLE:.6e}", f"tran 10p 1u 0 {period / 40:.4e} uic",
+               f"stop when time > {SETTLE:.6e}", f"tran 10p 1u 0 {min(period / 40, MAX_STEP):.4e} uic",
                "delete all", f"stop when v(fb) < {half:.4f}", "resume",
                "delete all", f"stop when v(fb) > {half:.4f}", "resume",
                "let cel_fb = time[length(time)-1]", "print cel_fb"]
@@ -103,8 +107,9 @@ def check_counts(time, ck, fb, vdd, first, moduli):
     ck periods. A missing fb edge counts as an error of every period it takes."""
     ck_edges = measure.crossings(time, ck, vdd / 2, "rise")
     fb_edges = measure.crossings(time, fb, vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges > first - 1e-12]
-    if fb_edges.size < 2 or abs(fb_edges[0] - first) > 2e-12:
+    # the run stops at the first time point past the crossing, up to one step after it
+    fb_edges = fb_edges[fb_edges > first - 2 * MAX_STEP]
+    if fb_edges.size < 2 or abs(fb_edges[0] - first) > 2 * MAX_STEP:
         raise ValueError("no fb edge where the run placed the schedule")
     periods = min(fb_edges.size - 1, len(moduli))
     errors = len(moduli) - periods
@@ -193,6 +198,9 @@ def check(context, table, pool):
           f" {differences['freq'] * 100:.4f} %, ck rise {differences['rise'] * 100:.1f} %, fall"
           f" {differences['fall'] * 100:.1f} %, ring to ck delay {differences['delay'] * 1e12:.2f} ps (schematic)")
     count = results["low"][0] + results["high"][0]
+    cpu = spice.run_cpu(context.folder / "divider") + sum(spice.run_cpu(context.folder / "dco" / f"load_{load}")
+                                                          for load in ("blocks", "equivalent"))
+    print(f"divider and ck load runs: {cpu:.0f} CPU s")
     print(f"mmd_count_errors = {count}")
     print(f"mmd_top_ghz = {high / 1e9:.4f}")
     print(f"ck_load_freq_pct = {differences['freq'] * 100:.5f}")
