@@ -9,7 +9,7 @@ from . import measure, spice
 FINE_BITS = 8
 FINE_TOP = 2 ** FINE_BITS - 1
 BUFFER = "BUFx2_ASAP7_75t_L"
-CK_EQUIVALENT_F = 2.2e-15  # cel_mmd's and cel_outdiv's clock inputs, from the ck edges of ck_load("blocks")
+CK_EQUIVALENT_F = 1.9e-15  # cel_mmd's and cel_outdiv's clock inputs, set between the ck edges of ck_load("blocks") at tt and ss
 
 
 # CK LOAD

@@ -60,7 +60,7 @@ def counted(moduli, delay=25e-12, drop=None):
 
 def test_equivalent_and_blocks_loads():
     equivalent = dco.ck_load()
-    assert "Cck_load ck 0 2.2e-15" in equivalent and "Cw_ck ck 0 {1f*wires*cap_scale}" in equivalent
+    assert "Cck_load ck 0 1.9e-15" in equivalent and "Cw_ck ck 0 {1f*wires*cap_scale}" in equivalent
     assert "3f" not in equivalent and "cel_mmd" not in equivalent
     blocks_load = dco.ck_load("blocks", n=9)
     for line in CK_LOAD_BLOCKS:
@@ -93,7 +93,7 @@ def test_dco_decks_carry_the_load(tmp_path, decks, load):
 def test_noise_decks_carry_the_equivalent_on_both_rings(tmp_path):
     text = noise.isf_deck(Context(tmp_path), 8, 128, [1e-9, 2e-9], 1e-15, 3e-9, rail=False)
     assert dco.ck_load() in text and dco.ck_load(node="ckq") in text
-    assert "Cckq_load ckq 0 2.2e-15" in text and "3f" not in text
+    assert "Cckq_load ckq 0 1.9e-15" in text and "3f" not in text
     held = noise.held_deck(Context(tmp_path), 8, 128, [[0.0] * 5], None, [], [[0.0] * 5])
     assert dco.ck_load().rstrip() in held and "Cck ck 0" not in held
 
