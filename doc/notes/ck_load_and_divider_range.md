@@ -27,7 +27,7 @@ The first equivalent, 2.2 fF, was set from the ck edges at band 8, tt. It held t
 | tt | 1.9 fF | | 4.8 % faster | 1.5 % faster | 0.22 ps late |
 | ss | 1.9 fF | | 0.2 % faster | 2.3 % slower | 0.49 ps late |
 
-The ff comparison did not finish in time to be recorded here, so the equivalent is not yet shown within its margins at ff.
+At ff the comparison does not run yet. The DCO deck with the blocks on ck fails its operating point ("timestep too small" at the initial time point, node xbias.pd_n), so the ff blocks bench of e75fe99 failed there, after its sweep and count runs. The count runs themselves had finished and counted right. The blocks' deck needs a start that converges at ff (a supply ramp on VDDL, or node sets from the open run), which has not been tried.
 ## Counting at the DCO's own frequencies
 
 The blocks bench counts cel_mmd, with cel_outdiv beside it on ck, at the DCO's lowest frequency (band 0, fine 0) and its highest (band 15, fine 255) from that run's own sweep. ck comes from 50 ohm through a kit buffer. n comes from the logic's stand-in (1 kohm and 2 fF) through the kit buffers of cel_analog, and steps through the moduli 16, 8, 8, 16, 9 and 15. Each change is placed two ck periods after an fb edge, as the fb-clocked logic places it. Every fb period must hold its own modulus in ck periods, and one count error fails the bench. The band search's frequencies lie between the two ends. The ck to fb delay for the model is still fitted at 4 GHz, N = 8, where the loop runs.
