@@ -4,11 +4,11 @@ import resource
 import sys
 import threading
 import time
-from concurrent.futures import Future
+from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
 
-from . import dco, measure, model, spice
+from . import dco, divider, measure, model, spice
 
 ROLL_LOW = 15  # fine below 16 rolls the band down
 ROLL_HIGH = 240  # fine above 239 rolls the band up
@@ -372,7 +372,7 @@ def band_settle(context, fine=128):
             + "Xbias VDD 0 pd_bias vbp cel_bias\n"
             "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
             " dith kp0 kp1 pbb ck cel_dco\n"
-            "Cck ck 0 {3f + 1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\n"
+            + dco.ck_load() + "Cvbp vbp 0 {1f*wires*cap_scale}\n"
             + spice.control_block(f"tran 10p {stop:.4e} 0 8p", ["v(band0)"] + ring, "settle.txt")
             + ".end\n")
     folder = context.folder / "settle"
@@ -403,8 +403,9 @@ def powerup(context):
             + "Xbias VDD 0 pd vbp cel_bias\n"
             "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
             " dith kp0 kp1 pbb ck cel_dco\n"
-            "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb cel_mmd\n"
-            "Cck ck 0 {1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\nCfb fb 0 {3f*wires*cap_scale}\n"
+            # gate_mode resets to 1, so the output gate is closed
+            + dco.divider_load("VDD", gate_en="0")
+            + "Cw_ck ck 0 {1f*wires*cap_scale}\nCvbp vbp 0 {1f*wires*cap_scale}\n"
             + spice.control_block(f"tran 10p {POWERUP_STOP:.4g} 0 {POWERUP_STEP}", ["v(fb)"], "powerup.txt")
             + ".end\n")
     folder = context.folder / "powerup"
@@ -459,6 +460,10 @@ def main():
             fit_runs.band_done(band, fines, freqs[:len(fines)])
 
         table, first_error = sweep_side_by_side(context, pool, done=done)
+        # the count and ck load runs go beside the model's fits and cases; check() waits on its own
+        # runs in a thread of its own, so it holds no worker of the pool
+        divider_thread = ThreadPoolExecutor(1)
+        divider_job = divider_thread.submit(divider.check, context, table["freq_hz"], pool)
         settle, tau = settle_job.result()
         powerup_fb = powerup_job.result()
         report_sweep(table)
@@ -470,6 +475,8 @@ def main():
         dco_cpu = sum(spice.run_cpu(context.folder / part) for part in ("dco", "settle", "powerup"))
         print(f"dco_cpu_s = {dco_cpu:.0f}")
         model.bench_side_by_side(context, table, pool, fit_runs, build_job, noise_runs)
+        divider_job.result()
+        divider_thread.shutdown()
     cpu = cpu_seconds() - started
     print(f"model_cpu_s = {cpu - dco_cpu:.0f}")
     print(f"cpu_s = {cpu:.0f}")

@@ -565,8 +565,10 @@ def offset_deck(context, ref_buffer, data_file):
             + f"Xb_pbb 0 VDDB pbb pbb_d {buffer}\n"
             + f"Xb_slip_r 0 VDDB slip_r_t slip_r_t_d {buffer}\nXb_slip_f 0 VDDB slip_f_t slip_f_t_d {buffer}\n"
             + "Xpfd VDD 0 ref fb rstb pbb slip_r_t slip_f_t cel_pfd\n"
-            # cel_dco's kp drivers on pbb, cel_outdiv on ck
-            + "Cpbb_kp pbb 0 6f\nCck ck 0 {3f + 1f*wires*cap_scale}\n"
+            # cel_dco's kp drivers on pbb, cel_outdiv beside cel_mmd on ck into the clock root
+            + "Cpbb_kp pbb 0 6f\nCw_ck ck 0 {1f*wires*cap_scale}\n"
+            + "Vpd pd 0 0\nVgate_en gate_en 0 {vdd}\nXoutdiv VDD 0 ck pd gate_en clk_out cel_outdiv\n"
+            + "Cload clk_out 0 {50f + 1f*wires*cap_scale}\n"
             + "".join(f"Cw_{net} {net} 0 {{1f*wires*cap_scale}}\n"
                       for net in ("ref_in", "fb_mmd", "fb", "ref", "pbb", "slip_r_t", "slip_f_t", "rstb"))
             + logic_load())
