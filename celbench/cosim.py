@@ -56,17 +56,22 @@ BLOCK_LINES = ("Xbias ", "Xdco ", "+ dith kp0 kp1 pbb ck cel_dco", "Xmmd ", "Xou
                "Cw_fine", "Cw_dith", "Cw_kp", "Cw_n", "Cw_gate")
 
 
+PBB_LOAD = "6f"  # gates of cel_dco's kp drivers
+
+
 def behavioural_analog(fit, n):
     """cel_analog with the oscillator and dividers behavioural, fitted at this corner.
 
     The detector and its buffers and wires are those of cel_analog itself, fb's
     input buffer included; the control word is read straight from the logic's
     outputs. The DCO is a phase integrator, in fb cycles, driven by the fitted
-    frequency over n; the divider's output (fb_mmd) is high while the phase lies
-    within one DCO period of a whole cycle, two DCO periods in all, as cel_mmd
-    holds it. The simulator so meets no DCO edge. The output divider is not part
-    of the settling run, and the band inputs are left to the bench, which checks
-    that the band stays at the fitted one.
+    frequency over n, with the kp units' pull of the fit for pbb high and low; the
+    divider's output is high while the phase lies within one DCO period of a whole
+    cycle, two DCO periods in all, as cel_mmd holds it, and reaches fb_mmd through
+    50 ohm as a clock source does. The simulator so meets no DCO edge. pbb carries
+    cel_dco's kp drivers. The output divider is not part of the settling run, and
+    the band inputs are left to the bench, which checks that the band stays at the
+    fitted one.
     """
     text = (spice.ROOT / "circuits" / "cel_analog.sp").read_text()
     lines = [line for line in text.splitlines() if not line.startswith(BLOCK_LINES)]
@@ -75,12 +80,16 @@ def behavioural_analog(fit, n):
     # 1 pF keeps the integrator's current near a signal's, so the tolerances still mean something
     table = ", ".join(f"{code:g}, {freq / n * 1e-12:.9e}" for code, freq in zip(fit.codes, fit.freqs))
     fine = " + ".join(f"{2 ** bit}*v(fine{bit}_l)" for bit in range(8))
+    units = "(v(kp0_l) + 2*v(kp1_l))"
     blocks = (
         "* BEHAVIOURAL OSCILLATOR AND DIVIDERS\n"
-        f"Bcode code VSS V = ({fine} + v(dith_l) + {fit.kp_weight:.4f}*(v(kp0_l) + 2*v(kp1_l))*v(pbb)/vdd)/vdd\n"
+        f"Bcode code VSS V = ({fine} + v(dith_l) + {fit.kp_weight:.4f}*{units}*v(pbb)/vdd"
+        f" + {fit.kp_low_weight:.4f}*{units}*(1 - v(pbb)/vdd))/vdd\n"
         f"Bphase VSS phase I = time > 0 ? pwl(v(code), {table}) : 0\n"
         "Cphase phase VSS 1p\n"
         "Rphase phase VSS 1e15\n"
-        f"Bfb fb_mmd VSS V = vdd/2*(1 + tanh(500*(cos(2*pi*v(phase)) - cos(2*pi/{n}))))\n"
+        f"Bfb fb_source VSS V = vdd/2*(1 + tanh(500*(cos(2*pi*v(phase)) - cos(2*pi/{n}))))\n"
+        "Rfb fb_source fb_mmd {50*res_scale}\n"
+        f"Cpbb_kp pbb VSS {PBB_LOAD}\n"
         "Rclk_out clk_out VSS 1k\n")
     return text.replace("* LOGIC TO ANALOG", blocks + "\n* LOGIC TO ANALOG") + "\n"

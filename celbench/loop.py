@@ -297,7 +297,7 @@ OPEN_PERIODS = 16         # DCO periods timed in the open run, one fb period
 # trap's period error moves f by about 1 LSB between 83 and 113 steps a DCO period, so the open run
 # takes the transistor run's maximum step, and the loop decks keep trtol at 7 (LOOP_OPTIONS), which
 # gives both some 84 steps a period.
-OPEN_MAX_STEP = "3p"
+OPEN_MAX_STEP = TRANSISTOR_MAX_STEP
 # The transistor run releases the logic's reset once the ring has settled as in the open run, so
 # the two open fb periods measured before the closing edge lie after OPEN_SETTLE.
 TRANSISTOR_RELEASE = OPEN_SETTLE
@@ -320,14 +320,15 @@ def biased_analog():
     return text.replace(".ends cel_analog", ".ends cel_analog_biased") + "\n"
 
 
-def open_circuit(context, band, fine, kp):
-    """cel_analog with the loop open and its control word held as the closed loop drives it.
+def open_circuit(context, band, fine, kp=0):
+    """cel_analog with the loop open and its control word held at band and fine.
 
-    The detector is held in reset (rstb low), so pbb is low and the kp units are off;
-    the output divider runs (gate_en high) and every net into the logic is loaded.
-    The word starts from 0 and takes its levels at 10 to 30 ps, while the DCO is still
-    parked, as d_cosim's outputs do in the loop runs: the operating point with the
-    word already set fails at ff.
+    The word is the one that the transistor run holds before its loop closes: the
+    detector in reset (rstb low, so pbb low), dith 0, and kp 0, because the sequencer
+    forces kp to 0 while the loop is open. The output divider runs (gate_en high) and
+    every net into the logic is loaded. The word starts from 0 and takes its levels
+    at 10 to 30 ps, while the DCO is still parked, as d_cosim's outputs do in the loop
+    runs: the operating point with the word already set fails at ff.
     """
     levels = {f"band{bit}_l": (dco.gray(band) >> bit) & 1 for bit in range(4)}
     levels.update({f"fine{bit}_l": (fine >> bit) & 1 for bit in range(8)})
@@ -343,8 +344,9 @@ def open_circuit(context, band, fine, kp):
             + analog_instance("cel_analog_biased"))
 
 
-def open_deck(context, band, fine, kp, stop, max_step, data_file, nodeset=None):
-    return (open_circuit(context, band, fine, kp)
+def open_deck(context, band, fine, stop, max_step, data_file, nodeset=None):
+    return (open_circuit(context, band, fine)
+            + LOOP_OPTIONS
             + (f".include {nodeset}\n" if nodeset else "")
             + spice.control_block(f"tran 10p {stop:.6e} 0 {max_step}", ["v(xa.ck)"], data_file)
             + ".end\n")
@@ -396,18 +398,18 @@ def operating_point(context):
     return path
 
 
-def open_frequency(context, band, fine, kp, expected, nodeset):
+def open_frequency(context, band, fine, expected, nodeset):
     """DCO frequency of cel_analog at one code over one fb period, loop open, at the loop runs' step.
 
-    trap's period error depends on the step, so the run is held near the transistor
-    run's steps a DCO period. The period varies from one DCO cycle to the next with the
-    divider's state, so the frequency is timed over exactly N periods. The two
-    halves of that stretch are returned as well, to show that the ring had settled.
+    trap's period error depends on the step, so the run takes the transistor run's
+    maximum step, trtol and nodeset, and its word is the one that the transistor run
+    holds open. The period varies from one DCO cycle to the next with the divider's
+    state, so the frequency is timed over exactly N periods. The two halves of that
+    stretch are returned as well, to show that the ring had settled.
     """
     stop = OPEN_SETTLE + round((OPEN_PERIODS + 2) / expected * 1e11) / 1e11
     folder = context.folder / "open"
-    spice.run(open_deck(context, band, fine, kp, stop, OPEN_MAX_STEP, "open.txt", nodeset), folder, "open",
-              stop)
+    spice.run(open_deck(context, band, fine, stop, OPEN_MAX_STEP, "open.txt", nodeset), folder, "open", stop)
     data = measure.read_wrdata(folder / "open.txt", ["v(xa.ck)"])
     edges = measure.crossings(data["time"], data["v(xa.ck)"], context.vdd / 2, "rise")
     edges = edges[edges > OPEN_SETTLE][:OPEN_PERIODS + 1]
@@ -544,8 +546,8 @@ def detector_scalars(context):
     return scalars
 
 
-def model_params(context, fit, command, measured):
-    """The model's parameters from this run's own block simulations at its corner.
+def model_params(context, fit, command, measured, folder):
+    """The model's parameters from this run's own block simulations at its corner, in folder.
 
     Only the operating band is measured. The parameter file must hold every band, so
     the others repeat it; the step run never leaves the band, which model_step checks.
@@ -555,7 +557,7 @@ def model_params(context, fit, command, measured):
     scalars.update({key: value for key, value in measured.items() if key in model.SCALARS})
     table = {band: (np.array(fit.codes, float), np.array(fit.freqs, float)) for band in range(16)}
     params = model.Params(context.corner, table, scalars)
-    path = context.folder / "model" / "params.txt"
+    path = Path(folder) / "params.txt"
     path.parent.mkdir(parents=True, exist_ok=True)
     model.write_params(path, params, command)
     lines = path.read_text().splitlines()
@@ -564,14 +566,15 @@ def model_params(context, fit, command, measured):
     return path, params
 
 
-def model_step(params_file, band, fine, kp, cycles, folder, start_error):
+def model_step(params_file, band, fine, kp, cycles, folder, start_error, build_command):
     """The model's phase error per reference cycle after the transistor run's step, in s.
 
     The model closes on the same codes and gains, its reference is placed so that the
     first phase error is start_error, the transistor run's own, and the reference is
-    then delayed by the step after the same number of cycles.
+    then delayed by the step after the same number of cycles. build_command is what
+    model.build returned.
     """
-    runner = model.Runner(folder, params_file)
+    runner = model.Runner.built(folder, params_file, build_command)
     script = model.manual_start(runner.params, N, gains={"kp": kp, "ki": GAINS["KI"], "kf": GAINS["KF"]},
                                 lock_window=LOCK_WINDOW, band=band, fine=fine)
     script.append(f"{600 + (cycles + 8) * T_REF * 1e9:.3f} end")
@@ -612,6 +615,34 @@ def step_disagreement_pct(transistor_ps, model_ps, step_ps, step_cycle):
         raise ValueError("a phase error is not a number")
     difference = transistor[step_cycle:] - modelled[step_cycle:]
     return float(np.sqrt(np.mean(difference ** 2)) / step_ps * 100)
+
+
+def moved_fit(fit, offset):
+    """The fit with every frequency moved by offset, in Hz."""
+    return dco.Fit(fit.band, np.asarray(fit.codes, float), np.asarray(fit.freqs, float) + offset,
+                   fit.kp_weight, fit.power_mw, fit.kp_low_weight)
+
+
+def closing_shift(fit, fine, open_period):
+    """Hz from the fit at fine to the frequency of the transistor run's last open fb period."""
+    if not open_period > 0:
+        raise ValueError(f"open fb period of {open_period} s")
+    return N / open_period - float(np.interp(fine, fit.codes, fit.freqs))
+
+
+def model_agreement(fit, fine, open_period, transistor_folder, model_folder, run_model):
+    """model_error_pct of the model on the block fit, then the same with the model's band moved
+    onto the transistor run's last open fb period, and that move in Hz.
+
+    Only the first is the row's figure. The second takes the DCO's frequency from the
+    run it is compared with, so an error of the fitted table cannot show in it, and it
+    is printed for diagnosis only. run_model(fit, folder) runs the model on fit and
+    writes its step record into folder.
+    """
+    judged = compare_steps(transistor_folder, run_model(fit, Path(model_folder)))
+    shift = closing_shift(fit, fine, open_period)
+    diagnosis = compare_steps(transistor_folder, run_model(moved_fit(fit, shift), Path(model_folder) / "diagnosis"))
+    return judged, diagnosis, shift
 
 
 def compare_steps(transistor_folder, model_folder):
@@ -669,17 +700,19 @@ def main():
         kp = ACQUISITION_KP
         slope = fit.lsb_hz(fine)
         kp_hz = kp * fit.kp_weight * slope
-        # pbb is high about half the time in lock, so the code sits half a proportional step low
-        lock_freq = target - kp_hz / 2
+        # The table holds the kp units off. In lock pbb is high about half the time, so the code
+        # sits below the target by half the units' pull with pbb high and with pbb low.
+        lock_freq = target - kp * (fit.kp_weight + fit.kp_low_weight) * slope / 2
 
         # The DCO inside cel_analog, at the loop runs' step count, does not run at the stand-alone
-        # fit's frequency (some 4 LSB apart at tt), so the fit is moved onto it at this code.
+        # fit's frequency (some 4 LSB apart at tt), so the fit is moved onto it at this code. The
+        # model, the preset and the settling run all take this moved fit.
         fit_freq = float(np.interp(fine, fit.codes, fit.freqs))
         nodeset = nodeset_job.result()
-        open_freq, halves, open_steps = pool.submit(open_frequency, context, band, fine, kp, fit_freq,
+        open_freq, halves, open_steps = pool.submit(open_frequency, context, band, fine, fit_freq,
                                                     nodeset).result()
         offset = open_freq - fit_freq
-        fit = dco.Fit(band, fit.codes, fit.freqs + offset, fit.kp_weight, fit.power_mw, fit.kp_low_weight)
+        fit = moved_fit(fit, offset)
         fit_fine = fine
         fine = int(round(fit.code_for(lock_freq)))
         if not 16 <= fine <= 239:
@@ -721,22 +754,31 @@ def main():
                                     f" not on the preset band {band}, fine {fine}")
 
     # MODEL FROM THIS RUN'S BLOCK FITS, SAME CODES AND STEP
-    # The ring's frequency in a transient depends on the time steps it gets (about 1 LSB between 83
-    # and 113 a period), so the model's band is moved onto the last open fb period of the transistor
-    # run itself, at the preset codes. The sequencer holds kp at 0 until the loop closes, which is
-    # where the stand-alone table stands too.
+    # The model's band is the stand-alone fit moved by the open run, which times cel_analog at the
+    # transistor run's step control on the word that the transistor run holds open. A second model
+    # run, moved onto the transistor run's own last open fb period, is printed as a diagnosis only.
     cpu_before = cpu_seconds()
-    closing_freq = N / data["open_period"]
-    shift = closing_freq - float(np.interp(fine, fit.codes, fit.freqs))
-    model_fit = dco.Fit(band, fit.codes, fit.freqs + shift, fit.kp_weight, fit.power_mw, fit.kp_low_weight)
-    command = (f"python3 -m celbench.loop (signoff sim signoff/celtileclock.toml loop --corner {context.corner}):"
-               f" operating band {band} from the DCO fit moved onto the transistor run's last open fb period,"
-               " detector fits with fb from cel_mmd, divider fit")
-    params_file, params = model_params(context, model_fit, command, scalars)
     model_folder = context.folder / "model"
-    model_error = model_step(params_file, band, fine, kp, TRANSISTOR_CYCLES, model_folder, run["error"][0])
-    save_model_step(model_folder, json.loads((folder / "step_response.json").read_text()), model_error)
-    model_error_pct = compare_steps(folder, model_folder)
+    build_command = model.build(model_folder / "build")
+    record = json.loads((folder / "step_response.json").read_text())
+    trajectories = {}
+
+    def run_model(model_fit, destination):
+        origin = ("moved onto the transistor run's last open fb period (diagnosis only)"
+                  if destination != model_folder else "moved by the open run of cel_analog")
+        command = (f"python3 -m celbench.loop (signoff sim signoff/celtileclock.toml loop --corner {context.corner}):"
+                   f" operating band {band} from the DCO fit {origin}, detector fits with fb from cel_mmd,"
+                   " divider fit")
+        params_file, params = model_params(context, model_fit, command, scalars, destination)
+        trajectories[destination] = (model_step(params_file, band, fine, kp, TRANSISTOR_CYCLES, destination,
+                                                run["error"][0], build_command), params_file, params)
+        save_model_step(destination, record, trajectories[destination][0])
+        return destination
+
+    model_error_pct, diagnosis_pct, shift = model_agreement(fit, fine, data["open_period"], folder,
+                                                            model_folder, run_model)
+    model_error, params_file, params = trajectories[model_folder]
+    diagnosis_error = trajectories[model_folder / "diagnosis"][0]
     cpu_model = cpu_seconds() - cpu_before
 
     window = (run["ref"][0], run["ref"][-1])
@@ -790,8 +832,11 @@ def main():
     print("transistor phase error (ps): " + " ".join(f"{error * 1e12:.1f}" for error in run["error"]))
     print("transistor decisions: " + "".join(str(int(value)) for value in run["decision"]))
     print("model phase error (ps): " + " ".join(f"{error * 1e12:.1f}" for error in model_error))
-    print(f"model band moved {shift / slope:+.2f} LSB onto the transistor run's last open fb period"
-          f" ({closing_freq / 1e9:.6f} GHz at fine {fine})")
+    print(f"model band moved {offset / slope:+.2f} LSB from the stand-alone fit by the open run of cel_analog")
+    print(f"diagnosis only: the transistor run's last open fb period lies {shift / slope:+.2f} LSB from the"
+          f" model's band ({N / data['open_period'] / 1e9:.6f} GHz at fine {fine}); with its band moved onto"
+          f" that period the model differs from the transistors by {diagnosis_pct:.2f} %, phase error (ps): "
+          + " ".join(f"{error * 1e12:.1f}" for error in diagnosis_error))
     print(f"detector decision point with fb from cel_mmd through its buffer {scalars['pfd_offset_ps']:+.2f} ps,"
           f" with fb from a pulse source through the buffer {scalars['pfd_offset_buffered_ps']:+.2f} ps")
     print(f"model parameters: kp_weight {params.scalars['kp_weight']:.4f}, kp_low_weight"

@@ -145,20 +145,23 @@ def test_start_off_lock_fails(error):
         loop.check_start(error)
 
 
-def test_open_deck_holds_the_closed_loop_word():
+def test_open_deck_holds_the_word_of_the_open_transistor_run():
     class Context:
         def includes(self):
             return ""
-    text = loop.open_deck(Context(), 11, 165, 3, 7e-9, "3p", "open.txt")
+    text = loop.open_deck(Context(), 11, 165, 7e-9, loop.OPEN_MAX_STEP, "open.txt")
     def held(net, level):
         return f"V{net} {net} 0 pwl(0 0 10p 0 30p {{{level}*vdd}})" in text
     assert held("band0_l", 0) and held("band1_l", 1) and held("band2_l", 1) and held("band3_l", 1)
     assert held("fine0_l", 1) and held("fine1_l", 0) and held("fine7_l", 1)
     assert held("n4_l", 1) and held("n0_l", 0)
     assert held("rstb_l", 0) and held("gate_en_l", 1) and held("dith_l", 0)
-    assert held("kp0_l", 1) and held("kp1_l", 1)
+    # the sequencer forces kp to 0 while the loop is open
+    assert held("kp0_l", 0) and held("kp1_l", 0)
     assert "Xbias VDD VSS VSS vbp cel_bias" in text and "cel_analog_biased\n" in text
-    assert "tran 10p 7.000000e-09 0 3p" in text
+    assert loop.OPEN_MAX_STEP == loop.TRANSISTOR_MAX_STEP
+    assert f"tran 10p 7.000000e-09 0 {loop.TRANSISTOR_MAX_STEP}" in text
+    assert loop.LOOP_OPTIONS in text
 
 
 NODE_VOLTAGES = """* Intermediate Transient Solution

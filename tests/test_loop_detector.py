@@ -125,12 +125,66 @@ def test_kp_weights_fail_on_a_kp_that_slows_or_a_short_record():
         dco.kp_from_windows([4e9, np.nan, 4e9, 4e9, 4e9], slope, 3)
 
 
-def test_settling_run_drives_the_detector_through_fb_buffer():
+def subckt_nodes(text, name):
+    """Element names on each node of one subcircuit, continuation lines joined."""
+    body = text[text.index(f".subckt {name} "):text.index(f".ends {name}")]
+    lines = []
+    for line in body.splitlines()[1:]:
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    nodes = {}
+    for line in lines:
+        fields = line.split(" = ")[0].split()
+        count = 2 if fields[0][0] in "BRC" else len(fields) - 1
+        for node in fields[1:1 + count]:
+            nodes.setdefault(node, []).append(fields[0])
+    return nodes
+
+
+def behavioural_deck():
     from celbench import cosim, dco
     fit = dco.Fit(8, [0, 128, 255], [3.5e9, 3.7e9, 3.9e9], 0.5, 10.0, 0.1)
-    text = cosim.behavioural_analog(fit, 16)
-    assert "Bfb fb_mmd VSS V =" in text
+    return cosim.behavioural_analog(fit, 16)
+
+
+def test_settling_run_drives_the_detector_through_fb_buffer():
+    text = behavioural_deck()
+    nodes = subckt_nodes(text, "cel_analog_behav")
+    assert "Xmmd " not in text and "Bfb fb VSS" not in text and "Bfb fb_mmd" not in text
+
+    # the behavioural divider reaches fb_mmd through 50 ohm, as the reference reaches ref_in
+    assert "Rfb fb_source fb_mmd {50*res_scale}" in text
+    assert sorted(nodes["fb_source"]) == ["Bfb", "Rfb"]
+    assert sorted(nodes["fb_mmd"]) == ["Cw_fb_mmd", "Rfb", "Xb_fb_mmd"]
     assert "Xb_fb_mmd VSS VDDB fb_mmd fb BUFx2_ASAP7_75t_L" in text
-    assert "Cw_fb_mmd fb_mmd VSS {1f*wires*cap_scale}" in text
+    assert "Xb_ref_in VSS VDDB ref_in ref BUFx2_ASAP7_75t_L" in text
+
+    # fb and ref at the detector: same driver cell, same wire, same loads
+    assert sorted(nodes["fb"]) == ["Cw_fb", "Xb_fb", "Xb_fb_mmd", "Xpfd"]
+    assert sorted(nodes["ref"]) == ["Cw_ref", "Xb_ref", "Xb_ref_in", "Xpfd"]
+    assert "Cw_fb fb VSS {1f*wires*cap_scale}" in text and "Cw_ref ref VSS {1f*wires*cap_scale}" in text
+    assert "Xb_fb fb VSS VDDB" not in text
+    assert "Xb_fb VSS VDDB fb fb_d BUFx2_ASAP7_75t_L" in text
+    assert "Xb_ref VSS VDDB ref ref_d BUFx2_ASAP7_75t_L" in text
     assert "Xpfd VDD VSS ref fb rstb pbb slip_r_t slip_f_t cel_pfd" in text
-    assert "Xmmd " not in text and "Bfb fb VSS" not in text
+
+
+def test_settling_run_loads_every_detector_output_with_its_next_stage():
+    text = behavioural_deck()
+    nodes = subckt_nodes(text, "cel_analog_behav")
+    assert "Cpbb_kp" in nodes["pbb"] and "Xb_pbb" in nodes["pbb"] and "Bcode" in nodes["code"]
+    assert "Cpbb_kp pbb VSS 6f" in text
+    assert "Xb_slip_r" in nodes["slip_r_t"] and "Xb_slip_f" in nodes["slip_f_t"]
+    # the buffers into the logic end at the bench's logic load, in the loop decks' top level
+    load = loop.logic_load()
+    for net in loop.LOGIC_INPUTS:
+        assert f"Cin_{net} {net} 0 " in load
+
+
+def test_settling_run_dco_pulls_with_the_kp_units_for_pbb_high_and_low():
+    text = behavioural_deck()
+    line = next(line for line in text.splitlines() if line.startswith("Bcode "))
+    assert "0.5000*(v(kp0_l) + 2*v(kp1_l))*v(pbb)/vdd" in line
+    assert "0.1000*(v(kp0_l) + 2*v(kp1_l))*(1 - v(pbb)/vdd)" in line
