@@ -320,7 +320,7 @@ def biased_analog():
     return text.replace(".ends cel_analog", ".ends cel_analog_biased") + "\n"
 
 
-def open_circuit(context, band, fine, kp=0):
+def open_circuit(context, band, fine):
     """cel_analog with the loop open and its control word held at band and fine.
 
     The word is the one that the transistor run holds before its loop closes: the
@@ -332,7 +332,7 @@ def open_circuit(context, band, fine, kp=0):
     """
     levels = {f"band{bit}_l": (dco.gray(band) >> bit) & 1 for bit in range(4)}
     levels.update({f"fine{bit}_l": (fine >> bit) & 1 for bit in range(8)})
-    levels.update({"dith_l": 0, "kp0_l": kp & 1, "kp1_l": (kp >> 1) & 1, "gate_en_l": 1, "rstb_l": 0})
+    levels.update({"dith_l": 0, "kp0_l": 0, "kp1_l": 0, "gate_en_l": 1, "rstb_l": 0})
     levels.update({f"n{bit}_l": (N >> bit) & 1 for bit in range(5)})
     return (f"cel_analog open at band {band}, fine {fine}\n"
             + context.includes()
@@ -383,7 +383,7 @@ def operating_point(context):
     folder = context.folder / "op"
     # Plain Newton and both gmin steppings fail on this point at ff, and source stepping alone
     # finds the same point (to wrnodev's six digits at tt and ff) in 2 CPU s instead of 31 to 72.
-    deck = (open_circuit(context, 0, 0, 0)
+    deck = (open_circuit(context, 0, 0)
             + ".options noopiter gminsteps=0\n"
             + ".control\nop\nwrnodev op.ic\nlet cel_final_time = 0\nprint cel_final_time\n.endc\n.end\n")
     spice.run(deck, folder, "op", 0.0)

@@ -4,10 +4,10 @@ The transistor run of the loop bench runs cel_analog on transistors with the co-
 
 ## Sequence
 
-- Before the run, cel_analog runs by itself with the loop open and its control word held at the fitted code as the closed loop drives it (detector in reset, output divider running, kp bits set, every net into the logic loaded). Its bias runs from the operating point and only the DCO is parked by pd, because in cel_analog pd also powers the bias down, which then takes some 10 ns to settle. The control word starts from 0 and takes its levels at 10 to 30 ps, as d_cosim's outputs do, because the operating point with the word already set fails at ff. After pd falls, the period over 16 DCO cycles still creeps up by about 0.3 ps for some 5 ns (0.7 LSB of frequency at tt, band 11), so the run times one fb period from 6 ns on.
+- Before the run, cel_analog runs by itself with the loop open and its control word held at the fitted code as the transistor run holds it before its loop closes (detector in reset, dith 0, kp 0 because the sequencer forces kp to 0 while the loop is open, output divider running, every net into the logic loaded). Its bias runs from the operating point and only the DCO is parked by pd, because in cel_analog pd also powers the bias down, which then takes some 10 ns to settle. The control word starts from 0 and takes its levels at 10 to 30 ps, as d_cosim's outputs do, because the operating point with the word already set fails at ff. After pd falls, the period over 16 DCO cycles still creeps up by about 0.3 ps for some 5 ns (0.7 LSB of frequency at tt, band 11), so the run times one fb period from 6 ns on.
 - The open run and the transistor run share one operating point (cel_analog with the DCO parked and the word at 0), solved once by source stepping and written as a nodeset.
 - The open run and the transistor run both take a 3 ps maximum step and trtol 7, about 83 steps a DCO period, because trap's period error makes the ring's frequency depend on the count (about 1 LSB between 83 and 113 steps a period). ngspice cuts trtol to 1 in a deck with XSPICE devices, so the loop decks set `xtrtol=7`.
-- The DCO inside cel_analog does not run at the stand-alone fit's frequency: the stand-alone runs load ck with 3 fF instead of cel_mmd and cel_outdiv and take another step. The fit is therefore moved by the measured difference, and the preset fine is the code that puts the DCO half a proportional step below 16 times the reference on the moved fit. The settling run's behavioural oscillator takes the moved fit too. The model is moved once more, onto the transistor run's own last open fb period (see Model against transistors).
+- The DCO inside cel_analog does not run at the stand-alone fit's frequency: the stand-alone runs load ck with 3 fF instead of cel_mmd and cel_outdiv and take another step. The fit is therefore moved by the measured difference. The table holds the kp units off, so the preset fine is the code that puts the DCO below 16 times the reference by half the kp units' pull with pbb high and with pbb low. The settling run's behavioural oscillator and the model take the moved fit too (see Model against transistors).
 - The transistor run is cel_analog with the bias on from the same operating point, as in the open run. The presets (band, fine, N, gains, lock window, SHIFT, manual and enable) are the logic's register reset values, given to cel_logic's RESET_ parameters through the co-simulation wrapper, because ngspice's Verilator shim passes no plusarg. The library is built with Verilator's initial edges, so the logic resets at its first evaluation and the word takes the preset codes 25 ps into the run, as in the open run. There is no bus write and no crossing.
 - The loop stays open, with the fb domain in reset, until rst_n rises at 6 ns, once the ring has settled as in the open run. With manual and enable set, the sequencer closes the loop on the third fb edge after that, some 14 to 18 ns into the run.
 - The run stops as the detector leaves reset, measures the last two open fb periods and places the first reference edge one period after the closing edge, at the detector. The change between the two periods shows whether the ring had settled on the preset codes, and the bench prints it with the phase error at that first edge (first_phase_error_ps). A first phase error beyond 10 ps fails the bench.
@@ -30,11 +30,13 @@ model_error_pct compares the two step responses cycle by cycle, from the step's 
 
 | parameter | source |
 |---|---|
-| DCO table, operating band | the stand-alone fit (fine 0, 64, 128, 192, 255 and the operating code +-8), moved onto the transistor run's last open fb period at the preset codes |
+| DCO table, operating band | the stand-alone fit (fine 0, 64, 128, 192, 255 and the operating code +-8), moved by the open run of cel_analog at the stand-alone lock code |
 | kp_weight, kp_low_weight | `dco.kp_weights`: one stand-alone DCO run at fine 128 with kp off, then kp 3 with pbb low, high and low, then off again, 16 periods a window after a settling window; each weight is against kp off |
 | pfd_offset_ps | `detector_offset` in celbench/loop.py: cel_pfd with fb from cel_mmd (N = 8, ck at 4 GHz from a kit buffer) and the reference, each through its kit buffer in cel_analog, the reference 0.5 ps a cycle slower than fb |
 | pfd_delay_ps, pfd_clear_ps, ref_buffer_ps | celbench.fit.measure_pfd |
 | mmd_delay_ps | celbench.fit.measure_mmd |
+
+No parameter comes from the transistor run that the row judges. The bench runs the model a second time with its band moved onto that run's own last open fb period, and prints the move in LSB and that model's figure on a diagnosis line, which is not a figure of the row. A wide gap between the two figures points at the DCO table or at the open run, and a large diagnosis figure at the model itself.
 
 The parameter file (model/params.txt in the run folder) must hold all 16 bands, so the other bands repeat the operating one. The step run never leaves that band, and the bench fails if the model's does. The model closes on the transistor run's band, fine and gains, with its first phase error set to the transistor run's own, and takes the same step after the same three cycles.
 
@@ -50,6 +52,22 @@ At tt the model met the row from the start of the comparison, once the open run'
 With the detector offset and the moved band, revision f0ec081 gave 6.71 % (tt), 3.63 % (ss) and 24.55 % (ff). Revision f614b84 added the kp term with the short-run weights and gave 13.55, 15.35 and 14.48 %. The same transistor records through the model alone, with the weights of the new run (0.49 and 0.13 LSB at tt, 0.46 and 0.15 at ss, 0.54 and 0.12 at ff), gave 2.86, 3.04 and 3.11 % (scratch runs of `celbench.loop.model_step` on the records of f614b84).
 
 Revision b3fda58 measures the weights that way in the bench and gave 3.99 % (tt), 3.23 % (ss) and 2.28 % (ff) (`signoff sim signoff/celtileclock.toml loop --corner C` at each corner). The new weights moved the preset to fine 161 at tt, so its transistor record differs from the earlier ones; ss and ff kept theirs.
+
+### Judged on the block fit
+
+Until revision 9b3c07e the model's band was moved onto the transistor run's own last open fb period, so the row could not show an error of the open run or of the fitted table. The open run also held kp at 3 with pbb low, while the sequencer holds kp at 0 until the loop closes, so the moved table carried the kp units' pull with pbb low (3 times 0.13 LSB at tt) and the model added it a second time. The move onto the judged run hid both.
+
+The model is now judged on the stand-alone fit moved by the open run alone, and the open run holds the word that the transistor run holds open (kp 0, dith 0, detector in reset) with the same netlist, nodeset, 3 ps maximum step and trtol 7 (83.2 to 83.3 steps a DCO period against 83.7 to 83.9 in the transistor run). The figures of `signoff sim signoff/celtileclock.toml loop --corner C -j 1` on revision df1bb3d (CELBENCH_WORKERS=2, two core slots):
+
+| corner | model_error_pct (row) | diagnosis, band moved onto the judged run | judged run's last open period against the model's band |
+|---|---|---|---|
+| tt | 6.56 % | 4.03 % | -0.04 LSB |
+| ss | 11.7 % | 2.36 % | -0.18 LSB |
+| ff | not measured, the transistor run's time step collapsed as the loop closed | | |
+
+The gap at ss comes from the ring's creep after pd falls, which at ss has not ended when the open run times it. Timed over 16 DCO periods, the ring of the ss transistor run slows by 0.19 MHz from 6.2 to 8.2 ns and by another 0.09 MHz to 10.2 ns, and its last open period (10.2 to 14.2 ns) lies 0.18 LSB below the open run's period of 6.2 to 10.2 ns. The model then runs 0.18 LSB fast, about 0.3 ps a reference cycle, and after the step it falls behind the transistors by 3 ps in seven cycles. At tt the creep is done by 6 ns and the two periods agree within 0.04 LSB. At ff the same windows of the transistor run differ by 0.2 LSB (3.997574 GHz at 6.2 ns, 3.997151 GHz at 12.2 ns).
+
+The cure is to time the open run over the window of the transistor run's last open period, the fb period that ends on the third fb edge after rst_n rises. That lengthens the open run from about 10.5 ns to about 18 ns, some 100 to 150 CPU s at each corner, so it is not in the bench while the bench is over its CPU time.
 
 ## Limits seen so far
 
