@@ -100,8 +100,12 @@ def placement(vdd, fb_period, lead, count, data_file, probes, max_step, measured
     the step. The run ends count and a half reference periods after the first edge.
     """
     half = vdd / 2
+    # The transistor run stops a quarter of the way up rstb's edge. At ff its resume from a stop at
+    # half of vdd met a singular matrix inside the DCO and the time step collapsed
+    # (doc/notes/xspice_timestep_collapse.md).
+    stop_level = vdd / 4 if measured else half
     text = (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
-            f"stop when v(xa.rstb) > {half:.4f}\n"
+            f"stop when v(xa.rstb) > {stop_level:.4f}\n"
             f"tran 10p 1u 0 {max_step}\n"
             f"meas tran cel_closing when v(xa.fb)={half:.4f} rise=last\n"
             f"let cel_before = cel_closing - {fb_period / 2:.6e}\n"

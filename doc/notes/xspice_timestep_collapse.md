@@ -34,3 +34,19 @@ ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, so up to revisio
 - The ff transistor deck of revision b0174cb at a 4 ps maximum step collapsed at 16.75 ns, just as the loop closed, with "trouble with node fb_d".
 
 Both decks therefore keep the 3 ps maximum step.
+
+## Collapse on resuming at the loop's closing
+
+The ff transistor run of revision df1bb3d stopped at 16.7501 ns with "Timestep too small" (trouble with node pbb_d), one step after it resumed from the stop at which the bench measures the closing edge and places the reference (rstb crossing half of vdd at 16.75 ns). Every resume first printed a singular matrix at the internal drain node of an off device in the DCO (xa.xdco.xstage3.ntrim_n#di and the like). The settling run of the same bench ran its 140 cycles clean. We reran the transistor deck to 18 ns (scratch, CELBENCH_SLOTS held to two cores):
+
+| variant | result |
+|---|---|
+| as run (stop at rstb = vdd/2, reference altered, resume) | collapse at 16.7501 ns |
+| res_scale and cap_scale at 1, as before revision 9b3c07e | collapse at 16.7500 ns (clk_out) |
+| maximum step 2.5 ps | collapse at 16.7435 ns (cause unrecorded) |
+| stop at rstb = vdd/2, resume with no alter | collapse at 16.7501 ns (pbb_d) |
+| stop at rstb = 0.95 vdd | collapse at 16.7531 ns (clk_out) |
+| stop at rstb = vdd/4 | clean to 18 ns |
+| no stop, one transient to 18 ns | clean to 18 ns |
+
+So the stop and resume at that point, not the wire scaling, the step or the alter of the reference, sets off the collapse, and it depends on the state of the circuit at the stop (revision 7146672 passed the same script at ff with other codes). The transistor run now stops a quarter of the way up rstb's edge, which passed on this deck. That is a workaround found on one state, not a cure. A transistor run that never stops at the closing would be one, but placing the reference without that stop is not worked out yet.
