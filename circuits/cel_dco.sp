@@ -31,12 +31,14 @@ Ndith_data out in dith_tail VSS nmos_lvt nfin=1 l=40n $ one fine unit
 Ndith_enable dith_tail dith VSS VSS nmos_lvt nfin=1 l=40n
 
 * KP SLICE
+* A unit also pulls with pbb low, as its tail and foot take charge from out each cycle, so the
+* proportional step is the pull with pbb high less the pull with pbb low (dco.kp_weights).
 Nkp_data0 out in kp_tail0 VSS nmos_lvt nfin=1 l=40n $ short data device, so pbb switches little gate load on the ring
-Nkp_enable0 kp_tail0 kp0 kp_foot0 VSS nmos_lvt nfin=1 l=100n $ long foot devices set about a quarter of a fine unit
-Nkp_pbb0 kp_foot0 pbb VSS VSS nmos_lvt nfin=1 l=100n
+Nkp_enable0 kp_tail0 kp0 kp_foot0 VSS nmos_lvt nfin=1 l=60n $ 60 nm feet: a step of 0.53 / 0.47 / 0.55 LSB a unit at tt / ss / ff (100 nm: 0.38 / 0.29 / 0.42)
+Nkp_pbb0 kp_foot0 pbb VSS VSS nmos_lvt nfin=1 l=60n
 Nkp_data1 out in kp_tail1 VSS nmos_lvt nfin=2 l=40n
-Nkp_enable1 kp_tail1 kp1 kp_foot1 VSS nmos_lvt nfin=2 l=100n
-Nkp_pbb1 kp_foot1 pbb VSS VSS nmos_lvt nfin=2 l=100n
+Nkp_enable1 kp_tail1 kp1 kp_foot1 VSS nmos_lvt nfin=2 l=60n
+Nkp_pbb1 kp_foot1 pbb VSS VSS nmos_lvt nfin=2 l=60n
 
 * BANK SLICE
 * Each element is an NMOS capacitor, which loads the upper half of the swing, beside a PMOS capacitor
