@@ -144,6 +144,12 @@ def window_frequencies(edges, bounds, guard, least):
     return freqs
 
 
+# The band 0 run at ff (expected 1.2 GHz, 10.4 ps at 80 steps) collapsed its time step at the bias's
+# pd_n node once cel_dco's kp feet were 60 nm and ck carried its equivalent load, as a 16.7 ps step
+# had in the bandswitch bench's sweep, so no run takes more than 8 ps.
+CODES_MAX_STEP = 8e-12
+
+
 def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, periods=2, steps=80, kps=None,
                   lead=1.0e-9, first=None, guard_periods=1.0, load="equivalent", probes=()):
     """Frequency at several fine codes of one band from one transistor run.
@@ -184,7 +190,7 @@ def measure_codes(context, band, fines, name, pbb=None, kp=0, expected=1e9, peri
         for bit in range(2):
             sources += window_source(f"kp{bit}", [(int(units) >> bit) & 1 for units in kps], bounds)
     least = [count + 1 for count in periods]
-    tran = f"tran 10p {stop:.6e} 0 {1 / (expected * steps):.4e}"
+    tran = f"tran 10p {stop:.6e} 0 {min(1 / (expected * steps), CODES_MAX_STEP):.4e}"
     if first is not None and probes:
         raise ValueError("a run that reports its first window writes the ring node alone")
     control = (spice.control_block(tran, ["v(xdco.ring4)"] + list(probes), "dco.txt") if first is None

@@ -225,3 +225,11 @@ def test_each_margin_is_held_both_ways(sign):
 def test_count_frequencies_are_the_table_ends():
     table = np.linspace(1.5e9, 6.0e9, 16 * 6).reshape(16, 6)
     assert divider.count_frequencies(table) == (1.5e9, 6.0e9)
+
+
+@pytest.mark.parametrize("expected, step", [(1.2e9, "8.0000e-12"), (4.0e9, "3.1250e-12")])
+def test_dco_runs_take_at_most_8_ps(tmp_path, decks, expected, step):
+    # 80 steps a period at 1.2 GHz would be 10.4 ps, which collapsed at ff; at 4 GHz 80 steps give 3.125 ps
+    with pytest.raises(Captured):
+        dco.measure_codes(Context(tmp_path), 0, [0, 15], "codes", expected=expected)
+    assert f"0 {step}\n" in decks[-1]
