@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -98,22 +99,30 @@ def test_noise_decks_carry_the_equivalent_on_both_rings(tmp_path):
     assert dco.ck_load().rstrip() in held and "Cck ck 0" not in held
 
 
+def assert_both_blocks_on_ck(deck):
+    assert "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb_mmd cel_mmd" in deck
+    assert "Xoutdiv VDD 0 ck pd gate_en clk_out cel_outdiv" in deck
+
+
 def test_divider_fit_has_cel_outdiv_beside_cel_mmd(tmp_path, decks):
     with pytest.raises(Captured):
         fit.measure_mmd(Context(tmp_path))
-    deck = decks[0]
-    assert "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb_mmd cel_mmd" in deck
-    assert "Xoutdiv VDD 0 ck pd gate_en clk_out cel_outdiv" in deck
-    assert "Cload clk_out 0 {50f + 1f*wires*cap_scale}" in deck and "3f" not in deck
+    assert_both_blocks_on_ck(decks[0])
+    assert "Cload clk_out 0 {50f + 1f*wires*cap_scale}" in decks[0] and "3f" not in decks[0]
+
+
+def test_loop_offset_run_has_cel_outdiv_beside_cel_mmd():
+    from celbench import loop
+    deck = loop.offset_deck(Context(Path(".")), 20e-12, "offset.txt")
+    assert_both_blocks_on_ck(deck)
+    assert "Cload clk_out 0 {50f + 1f*wires*cap_scale}" in deck and "Cck ck 0" not in deck
 
 
 def test_powerup_has_both_blocks_on_ck_with_the_gate_closed(tmp_path, decks):
     with pytest.raises(Captured):
         blocks.powerup(Context(tmp_path))
-    deck = decks[0]
-    assert "Xmmd VDD 0 ck n0 n1 n2 n3 n4 fb_mmd cel_mmd" in deck
-    assert "Xoutdiv VDD 0 ck pd gate_en clk_out cel_outdiv" in deck
-    assert "Vgate_en gate_en 0 0\n" in deck
+    assert_both_blocks_on_ck(decks[0])
+    assert "Vgate_en gate_en 0 0\n" in decks[0]
 
 
 def test_count_deck_places_each_change_after_its_fb_edge(tmp_path):
