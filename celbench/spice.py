@@ -191,16 +191,35 @@ def run(deck, folder, name, stop_time):
     text = log_path.read_text(errors="replace")
     if code != 0:
         raise SimulationError(f"{name}: ngspice exit {code}, see {log_path}")
+    check_log(text, name, log_path, stop_time)
+    return text
+
+
+# After a stop and resume, ngspice can end a transient that has reached its stop time with a last
+# step of some 1e-23 s, which it reports as a collapse at the stop time and an abort.
+STEP_COLLAPSE = re.compile(r"Timestep too small; time = ([-+0-9.eE]+), timestep = ([-+0-9.eE]+)")
+END_REMAINDER = 1e-18
+
+
+def aborted_at_stop(text, stop_time):
+    """True when every time-step collapse in the log lies at the stop time with a remainder step."""
+    collapses = STEP_COLLAPSE.findall(text)
+    return bool(collapses) and stop_time > 0 and all(
+        abs(float(at) - stop_time) <= stop_time * 1e-9 and float(step) < END_REMAINDER for at, step in collapses)
+
+
+def check_log(text, name, log_path, stop_time):
+    """Fail on an error, an abort short of the stop time, or a run that stopped early."""
+    at_stop = aborted_at_stop(text, stop_time)
     for pattern in ("Error", "error:", "Fatal", "aborted"):
         for line in text.splitlines():
-            if pattern in line and "Warning" not in line:
+            if pattern in line and "Warning" not in line and not (at_stop and line.strip() == "simulation aborted"):
                 raise SimulationError(f"{name}: '{line.strip()}' in {log_path}")
     found = FINAL_TIME.search(text)
     if not found:
         raise SimulationError(f"{name}: no final time in {log_path}")
     if float(found.group(1)) < stop_time * (1 - 1e-6):
         raise SimulationError(f"{name}: stopped at {found.group(1)} s of {stop_time} s")
-    return text
 
 
 def control_block(tran, vectors, data_file, extra=""):

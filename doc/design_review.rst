@@ -411,14 +411,17 @@ netlists, (logic) from the RTL testbenches.
    * - 8
      - The model agreement row moves the model's DCO onto the transistor run it judges.
      - model_agreement overstated
-     - Not repaired yet. A trial judged the model on the stand-alone fit moved by an open run
-       held at the transistor run's word (kp 0) and step control, and read 6.56 % at tt and
-       11.7 % at ss. It also found that the settling run's behavioural DCO leaves out the kp
-       drivers' pull with pbb low, so the proportional step there is overstated (0.88 LSB at
-       ss instead of 1.34), and with the measured step the ss settling run did not lock in 140
-       cycles. The two land together once the loop holds lock on the measured step.
-     - Pending (``model_agreement_shift`` and ``settling_proportional_step`` in
-       ``signoff/pending``).
+     - model_error_pct is taken on the stand-alone fit moved by an open run of cel_analog held at
+       the transistor run's word (kp 0) and step control; the figure with the model moved onto
+       the transistor run's own last open fb period is printed as a diagnosis only. The
+       settling run's behavioural DCO pulls with the kp units' measured weights for pbb high
+       and low, fb_mmd comes through 50 ohm and pbb carries the kp drivers. That step was
+       too small to lock at ss (settling_proportional_step.md), so cel_dco's kp feet are
+       now 60 nm, which raises the step to 0.53 / 0.47 / 0.55 LSB a unit at tt / ss / ff.
+     - Bench ``loop`` at every corner in the clean-clone check of 0c18cf4: model_error_pct
+       5.28 / 11.18 / 3.88 % (diagnosis 6.92 / 1.99 / 1.69 %), lock_cycles 33 at every
+       corner (schematic settling runs); ``tests/test_loop_model_agreement.py``,
+       ``tests/test_loop_detector.py`` (the settling deck's fb source, pbb load and kp pulls).
    * - 9
      - The jitter row leaves out every block but the DCO.
      - jitter understated
@@ -477,11 +480,15 @@ netlists, (logic) from the RTL testbenches.
        benched at 4 GHz and N = 8 only; the settling run drives fb_mmd from a source with no
        impedance, and pbb carries no load of cel_dco's kp drivers.
      - loads not as built
-     - Not repaired yet. A checked ck equivalent (1.9 fF) and count runs at the DCO's lowest
-       and highest frequency found no count error up to 6.85 GHz at ff, but the comparison deck
-       with the real blocks on ck failed its operating point at ff; the settling run's
-       source and load repair waits with row 8.
-     - Pending (``block_loads`` and ``settling_proportional_step`` in ``signoff/pending``).
+     - Every DCO deck loads ck through ``dco.ck_load()``: a 1.9 fF equivalent that the blocks
+       bench holds to cel_mmd and cel_outdiv at its own corner (ring frequency, ck edges and
+       ring-to-ck delay), or the two blocks themselves in the power-up run, the divider fit
+       and the loop's offset run. The blocks bench counts cel_mmd through six moduli at the
+       DCO's lowest and highest frequency. The comparison holds cel_mmd at modulus 8, where
+       its operating point is found at ff. The settling run's fb_mmd comes through 50 ohm and
+       pbb carries the kp drivers.
+     - Bench ``blocks`` at every corner (``mmd_count_errors``, ``ck_load_freq_pct``; schematic),
+       ``tests/test_divider.py``, ``tests/test_loop_detector.py``; doc/notes/ck_load_and_divider_range.md.
    * - lesser
      - The DCO's white-noise estimate gives a figure of merit near -167 dB.
      - jitter estimate unchecked

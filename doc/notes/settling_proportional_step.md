@@ -40,9 +40,29 @@ So the earlier lock figures came from a proportional step that the transistors d
 
 ## Fix
 
-Not made yet. Either of these restores the damping, and each needs the blocks and loop benches at every corner again:
+What damps the loop is the step itself, kp times the pull with pbb high less the pull with pbb low. We weighed three ways to restore it:
 
-- Cut the kp units' pull with pbb low in cel_dco, so that kp_low_weight falls well below a tenth of kp_weight.
-- Lower ki for a manual start (ki 8 locks at ss on the model by cycle 108), or let a manual start run the acquisition gear's last stages, which damp the same pull-in after a band search.
+- Cut the pull with pbb low. Moving the pbb device to the top of the stack, next to out, left the units no pull with pbb low (-0.04 LSB a unit at tt, band 11), but the pull with pbb high fell to 0.11, so the step fell to 0.15 LSB a unit against 0.38. Three times the fins (3 and 6) brought the step to 0.65, with a pull of -0.21 with pbb low from the data devices' gate load that the enable switches (scratch runs of `dco.kp_weights`, tt, band 11).
+- Lower ki or run the acquisition gear's last stages on a manual start: a change to the logic, its model and every bench of the logic, for a loop whose step still falls short.
+- Make the step larger with the same stack. Shorter enable and pbb devices raise the pull with pbb high and lower the pull with pbb low, because the charge that the tail and foot take from out each cycle falls with their gate length.
 
-Until then lock_every_corner is missed at ss on the settling run.
+We took the third. `dco.kp_weights` at the loop's bands, scratch runs on the netlist of 4d82f38 with the feet changed (fine LSBs a unit, pull with pbb high, pull with pbb low, step):
+
+| feet | tt, band 11 | ss, band 14 | ff, band 9 |
+|---|---|---|---|
+| 100 nm (before) | 0.519, 0.138, 0.381 | 0.447, 0.155, 0.292 (loop bench) | 0.555, 0.138, 0.416 |
+| 70 nm | 0.599, 0.112, 0.487 | 0.567, 0.142, 0.425 | 0.630, 0.115, 0.515 |
+| 60 nm | 0.632, 0.102, 0.530 | 0.605, 0.133, 0.472 | 0.653, 0.105, 0.548 |
+
+The step of 60 nm feet is 1.39, 1.62 and 1.32 times the old one at tt, ss and ff, and near or above the pull with pbb high that the settling run had taken for the whole step before (0.500, 0.447, 0.531), with which it had locked at every corner. cel_dco's kp feet are now 60 nm (cel_dco.sp). Their gates load pbb by 1.35 fF against 2.01 fF at 100 nm (charge on pbb's source over one edge, cel_dco running at band 11, fine 128, kp 3, tt, scratch), so the 6 fF that the detector decks and the settling run hang on pbb for them stays a bound from above.
+
+The loop bench with the settling run's measured step, the judged model agreement and the 60 nm feet (clean-clone check of 0c18cf4, schematic for the runs, model for model_error_pct):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pull with pbb high and low in the loop bench's fit (LSB a unit) | 0.609, 0.097 | 0.562, 0.123 | 0.633, 0.070 |
+| lock_cycles (at least 16), cycles of the settling run | 33 of 102 | 33 of 117 | 33 of 99 |
+| model_error_pct (at most 20 %), on the fit moved by the open run | 5.28 % | 11.18 % | 3.88 % |
+| the same with the model moved onto the transistor run's last open fb period (diagnosis only) | 6.92 % | 1.99 % | 1.69 % |
+
+The larger step also moves the model rows that the blocks bench fits (its kp_weight is the same difference, at band 8): the jitter-transfer bandwidth rose from 10.8 to 15.5 MHz at tt, and the jitter estimate fell from 0.82 to 0.69 ps (blocks bench, check of 0c18cf4, tt).
