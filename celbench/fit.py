@@ -116,8 +116,9 @@ def band_deck(context, band, data_file, timing):
             "Xdco VDD 0 vbp pd band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
             " dith kp0 kp1 pbb ck cel_dco\n"
             + dco.ck_load() + "Cvbp vbp 0 {1f*wires*cap_scale}\n"
-            # a 4 ps step gives the fits of a 2 ps one within 3 ps in 60 % of the time
-            + spice.control_block(f"tran 5p {stop:.6e} 0 4p", ring, data_file)
+            # a 4 ps step gave the fits of a 2 ps one within 3 ps in 60 % of the time, but collapsed at
+            # band0_l's edge at ff (band 14, 60 nm kp feet and the ck equivalent), where 3 ps ran through
+            + spice.control_block(f"tran 5p {stop:.6e} 0 3p", ring, data_file)
             + ".end\n")
     return deck
 
