@@ -20,7 +20,8 @@ FIRST_EXPECTED = 1.2e9  # below band 0 at fine 0 at every corner
 BAND_RATIO_FLOOR = 1.02
 SETTLE_TOLERANCE = 1e-3
 SETTLE_HOLD = 3.5e-9
-POWERUP_STOP = 8e-9
+# fb's third edge came at 7.95 ns at ff in the clean-clone check of b7dcc4d, so the run goes to 12 ns
+POWERUP_STOP = 12e-9
 POWERUP_STEP = "2p"
 GUARD_PERIODS = 1.0
 

@@ -48,7 +48,8 @@ class Context:
         return "* corner\n"
 
 
-@pytest.mark.parametrize("rises, third", [([1.0, 2.5, 3.8, 5.0], 3.8), ([0.6, 1.1, 1.9, 2.8, 3.7], 1.9)])
+@pytest.mark.parametrize("rises, third", [([1.0, 2.5, 3.8, 5.0], 3.8), ([0.6, 1.1, 1.9, 2.8, 3.7], 1.9),
+                                          ([3.0, 6.0, 9.0], 9.0)])
 def test_powerup_reports_the_third_fb_rise(tmp_path, monkeypatch, rises, third):
     monkeypatch.setattr(blocks.spice, "run", FakePowerup(np.array(rises) * NS))
     assert blocks.powerup(Context(tmp_path)) == pytest.approx(third * NS, abs=5e-12)
@@ -56,7 +57,7 @@ def test_powerup_reports_the_third_fb_rise(tmp_path, monkeypatch, rises, third):
 
 def test_powerup_with_two_fb_rises_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks.spice, "run", FakePowerup(np.array([2.0, 6.0]) * NS))
-    with pytest.raises(spice.SimulationError, match="fb rose 2 times in 8 ns"):
+    with pytest.raises(spice.SimulationError, match="fb rose 2 times in 12 ns"):
         blocks.powerup(Context(tmp_path))
 
 
