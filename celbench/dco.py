@@ -11,7 +11,11 @@ from . import measure, spice
 FINE_BITS = 8
 FINE_TOP = 2 ** FINE_BITS - 1
 BUFFER = "BUFx2_ASAP7_75t_L"
-CK_EQUIVALENT_F = 1.9e-15  # cel_mmd's and cel_outdiv's clock inputs, set between the ck edges of ck_load("blocks") at tt and ss
+# cel_mmd's and cel_outdiv's clock inputs stand as the gates of one NMOS and one PMOS of this many fins,
+# whose capacitance follows the corner as the blocks' clock gates do. A fixed 1.9 fF held the ck edges
+# within 5 % at tt and ss but was 16.5 % fast at ff; 20 fins held them within 7.1 % at all three
+# (doc/notes/ck_load_and_divider_range.md).
+CK_EQUIVALENT_FINS = 20
 
 
 # CK LOAD
@@ -28,12 +32,14 @@ def ck_load(kind="equivalent", n=CK_LOAD_MODULUS, node="ck"):
     "blocks" places cel_mmd (at modulus n, its kit buffer and the detector's input behind
     it) and cel_outdiv (gate open, into the 50 fF clock root) on ck, on their own supply
     VDDL so that the DCO's supply current stays its own. "equivalent" stands for their
-    clock inputs by one capacitor, which the blocks bench holds to the blocks at every
-    corner (celbench/divider.py). node names the clock net of an equivalent load.
+    clock inputs by the gates of an NMOS to ground and a PMOS to VDD, which the blocks
+    bench holds to the blocks at every corner (celbench/divider.py); a deck with it names
+    its supply VDD. node names the clock net of an equivalent load.
     """
     wire = f"Cw_{node} {node} 0 {{1f*wires*cap_scale}}\n"
     if kind == "equivalent":
-        return wire + f"C{node}_load {node} 0 {CK_EQUIVALENT_F:.4g}\n"
+        return (wire + f"N{node}_load_n 0 {node} 0 0 nmos_lvt nfin={CK_EQUIVALENT_FINS} l=20n\n"
+                f"N{node}_load_p VDD {node} VDD VDD pmos_lvt nfin={CK_EQUIVALENT_FINS} l=20n\n")
     if kind != "blocks" or node != "ck":
         raise ValueError(f"unknown ck load {kind!r}")
     if not 8 <= n <= 16:

@@ -194,7 +194,7 @@ def check(context, table, pool):
               f" {errors} count errors in {len(MODULI)} fb periods, ck to fb {delay * 1e12:.1f} ps (schematic)")
     differences, misses = compare_loads(results["blocks"], results["equivalent"])
     print(f"ck load at band {EQUIVALENCE_BAND}, fine {', '.join(map(str, EQUIVALENCE_FINES))}: equivalent"
-          f" {dco.CK_EQUIVALENT_F * 1e15:.2f} fF against cel_mmd and cel_outdiv, ring frequency within"
+          f" of {dco.CK_EQUIVALENT_FINS} fins of NMOS and PMOS gate against cel_mmd and cel_outdiv, ring frequency within"
           f" {differences['freq'] * 100:.4f} %, ck rise {differences['rise'] * 100:.1f} %, fall"
           f" {differences['fall'] * 100:.1f} %, ring to ck delay {differences['delay'] * 1e12:.2f} ps (schematic)")
     count = results["low"][0] + results["high"][0]

@@ -61,7 +61,8 @@ def counted(moduli, delay=25e-12, drop=None):
 
 def test_equivalent_and_blocks_loads():
     equivalent = dco.ck_load()
-    assert "Cck_load ck 0 1.9e-15" in equivalent and "Cw_ck ck 0 {1f*wires*cap_scale}" in equivalent
+    assert "Nck_load_n 0 ck 0 0 nmos_lvt nfin=20 l=20n" in equivalent
+    assert "Nck_load_p VDD ck VDD VDD pmos_lvt nfin=20 l=20n" in equivalent and "Cw_ck ck 0 {1f*wires*cap_scale}" in equivalent
     assert "3f" not in equivalent and "cel_mmd" not in equivalent
     blocks_load = dco.ck_load("blocks", n=9)
     for line in CK_LOAD_BLOCKS:
@@ -70,7 +71,7 @@ def test_equivalent_and_blocks_loads():
     assert "Vn1 n1 0 {0*vdd}" in blocks_load and "Vn4 n4 0 {0*vdd}" in blocks_load
     assert "Xb_fb_mmd 0 VDDL fb_mmd fb BUFx2_ASAP7_75t_L" in blocks_load
     assert "Cload clk_out 0 {50f + 1f*wires*cap_scale}" in blocks_load
-    assert "Cck_load" not in blocks_load
+    assert "Nck_load" not in blocks_load
 
 
 @pytest.mark.parametrize("kind, n", [("nothing", 16), ("blocks", 7), ("blocks", 17)])
@@ -94,7 +95,7 @@ def test_dco_decks_carry_the_load(tmp_path, decks, load):
 def test_noise_decks_carry_the_equivalent_on_both_rings(tmp_path):
     text = noise.isf_deck(Context(tmp_path), 8, 128, [1e-9, 2e-9], 1e-15, 3e-9, rail=False)
     assert dco.ck_load() in text and dco.ck_load(node="ckq") in text
-    assert "Cckq_load ckq 0 1.9e-15" in text and "3f" not in text
+    assert "Nckq_load_n 0 ckq 0 0 nmos_lvt nfin=20 l=20n" in text and "3f" not in text
     held = noise.held_deck(Context(tmp_path), 8, 128, [[0.0] * 5], None, [], [[0.0] * 5])
     assert dco.ck_load().rstrip() in held and "Cck ck 0" not in held
 
