@@ -4,7 +4,7 @@ cel_dco drives ck from its two-inverter tap on ring4 (4 fins, then 8 fins). In c
 
 ## The DCO decks
 
-The DCO sweeps, the band search and fit of the loop bench, the kp runs and the noise budget's decks all load ck through `dco.ck_load()`. By default this is an input equivalent of the two blocks, 1.9 fF and the wire. `ck_load("blocks")` places the two blocks themselves, with their own loads, on a separate supply so that the DCO's supply current stays its own. The power-up run and the divider fit carry the blocks themselves.
+The DCO sweeps, the band search and fit of the loop bench, the kp runs and the noise budget's decks all load ck through `dco.ck_load()`. By default this is an input equivalent of the two blocks: the gates of a 20-fin NMOS to ground and a 20-fin PMOS to VDD, and the wire. `ck_load("blocks")` places the two blocks themselves, with their own loads, on a separate supply so that the DCO's supply current stays its own. The power-up run and the divider fit carry the blocks themselves.
 
 We use the equivalent because the blocks add about 240 devices to a DCO deck of about 350. At tt a band run with the blocks took 84 CPU s against 26 s with the equivalent. The ring sees ck only through the tap, so its frequency hardly depends on the load. Between the old 3 fF and the blocks it moved by under 1e-5 at band 8, tt.
 
@@ -27,7 +27,21 @@ The first equivalent, 2.2 fF, was set from the ck edges at band 8, tt. It held t
 | tt | 1.9 fF | | 4.8 % faster | 1.5 % faster | 0.22 ps late |
 | ss | 1.9 fF | | 0.2 % faster | 2.3 % slower | 0.49 ps late |
 
-At ff the comparison does not run yet. The DCO deck with the blocks on ck fails its operating point ("timestep too small" at the initial time point, node xbias.pd_n), so the ff blocks bench of e75fe99 failed there, after its sweep and count runs. The count runs themselves had finished and counted right. The blocks' deck needs a start that converges at ff (a supply ramp on VDDL, or node sets from the open run), which has not been tried.
+At ff the comparison did not run at first: the DCO deck with the blocks on ck failed its operating point ("timestep too small" at the initial time point, node xbias.pd_n) with cel_mmd at modulus 16. The same point with the divider's ratio at 16 failed in the bandswitch bench, and at 8 it is found at every corner (doc/notes/band_switch.md), so the comparison now holds cel_mmd at modulus 8; cel_mmd's first stage takes ck at every modulus. At ff it then ran, and the 1.9 fF equivalent failed its margin: ck rose in 4.49 ps against 5.37 ps with the blocks, 16.5 % fast, and fell 7.1 % fast (`signoff sim signoff/celtileclock.toml blocks --corner ff` on 9e0e5bd, beside a CI check). A fixed capacitor does not follow the blocks' clock gates over the corners, so the equivalent is now a gate load itself, one NMOS and one PMOS with source, drain and body on their rails. Against the blocks runs of the same netlist (the tt and ss runs of the clean-clone check of 0c18cf4 and the ff run above), scratch runs of `divider.load_run` with the gate load gave:
+
+| fins of each | corner | ck rise | ck fall | ring4 to ck delay |
+|---|---|---|---|---|
+| 16 | tt | 12.9 % fast | 8.8 % fast | 0.27 ps early |
+| 24 | tt | 4.5 % slow | 7.9 % slow | 0.68 ps late |
+| 32 | tt | 23.9 % slow | 24.2 % slow | 1.65 ps late |
+| 20 | tt | 3.0 % fast | 0.2 % slow | 0.18 ps late |
+| 20 | ss | 3.1 % fast | 0.0 % | 0.01 ps early |
+| 20 | ff | 7.1 % fast | 1.9 % slow | 0.22 ps late |
+| 24 | ss | 4.6 % slow | 7.0 % slow | 0.60 ps late |
+| 24 | ff | 3.3 % slow | 9.1 % slow | 0.60 ps late |
+
+The equivalent is 20 fins of each. The blocks bench repeats the comparison at its own corner in every run and fails past the margins.
+
 ## Counting at the DCO's own frequencies
 
 The blocks bench counts cel_mmd, with cel_outdiv beside it on ck, at the DCO's lowest frequency (band 0, fine 0) and its highest (band 15, fine 255) from that run's own sweep. ck comes from 50 ohm through a kit buffer. n comes from the logic's stand-in (1 kohm and 2 fF) through the kit buffers of cel_analog, and steps through the moduli 16, 8, 8, 16, 9 and 15. Each change is placed two ck periods after an fb edge, as the fb-clocked logic places it. Every fb period must hold its own modulus in ck periods, and one count error fails the bench. The band search's frequencies lie between the two ends. The ck to fb delay for the model is still fitted at 4 GHz, N = 8, where the loop runs.
