@@ -27,7 +27,7 @@ The first equivalent, 2.2 fF, was set from the ck edges at band 8, tt. It held t
 | tt | 1.9 fF | | 4.8 % faster | 1.5 % faster | 0.22 ps late |
 | ss | 1.9 fF | | 0.2 % faster | 2.3 % slower | 0.49 ps late |
 
-At ff the comparison did not run at first: the DCO deck with the blocks on ck failed its operating point ("timestep too small" at the initial time point, node xbias.pd_n) with cel_mmd at modulus 16. The same point with the divider's ratio at 16 failed in the bandswitch bench, and at 8 it is found at every corner (doc/notes/band_switch.md), so the comparison now holds cel_mmd at modulus 8; cel_mmd's first stage takes ck at every modulus. At ff it then ran, and the 1.9 fF equivalent failed its margin: ck rose in 4.49 ps against 5.37 ps with the blocks, 16.5 % fast, and fell 7.1 % fast (`signoff sim signoff/celtileclock.toml blocks --corner ff` on 9e0e5bd, beside a CI check). A fixed capacitor does not follow the blocks' clock gates over the corners, so the equivalent is now a gate load itself, one NMOS and one PMOS with source, drain and body on their rails. Against the blocks runs of the same netlist (the tt and ss runs of the clean-clone check of 0c18cf4 and the ff run above), scratch runs of `divider.load_run` with the gate load gave:
+At ff the comparison did not run at first: the DCO deck with the blocks on ck failed its operating point ("timestep too small" at the initial time point, node xbias.pd_n) with cel_mmd at modulus 16. The same point with the divider's ratio at 16 failed in the bandswitch bench, and at 8 it is found at every corner (doc/notes/band_switch.md), so the comparison now holds cel_mmd at modulus 8; cel_mmd's first stage takes ck at every modulus. At ff it then ran, and the 1.9 fF equivalent failed its margin: ck rose in 4.49 ps against 5.37 ps with the blocks, 16.5 % fast, and fell 7.1 % fast (`signoff sim signoff/celtileclock.toml blocks --corner ff` on 63ccc0f, beside a CI check). A fixed capacitor does not follow the blocks' clock gates over the corners, so the equivalent is now a gate load itself, one NMOS and one PMOS with source, drain and body on their rails. Against the blocks runs of the same netlist (the tt and ss runs of the clean-clone check of 0c18cf4 and the ff run above), scratch runs of `divider.load_run` with the gate load gave:
 
 | fins of each | corner | ck rise | ck fall | ring4 to ck delay |
 |---|---|---|---|---|
