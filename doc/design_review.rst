@@ -480,10 +480,10 @@ netlists, (logic) from the RTL testbenches.
        benched at 4 GHz and N = 8 only; the settling run drives fb_mmd from a source with no
        impedance, and pbb carries no load of cel_dco's kp drivers.
      - loads not as built
-     - Every DCO deck loads ck through ``dco.ck_load()``: a 1.9 fF equivalent that the blocks
-       bench holds to cel_mmd and cel_outdiv at its own corner (ring frequency, ck edges and
-       ring-to-ck delay), or the two blocks themselves in the power-up run, the divider fit
-       and the loop's offset run. The blocks bench counts cel_mmd through six moduli at the
+     - Every DCO deck loads ck through ``dco.ck_load()``: an equivalent, the gates of a 20-fin
+       NMOS and PMOS, that the blocks bench holds to cel_mmd and cel_outdiv at its own corner
+       (ring frequency, ck edges and ring-to-ck delay), or the two blocks themselves in the
+       power-up run, the divider fit and the loop's offset run. The blocks bench counts cel_mmd through six moduli at the
        DCO's lowest and highest frequency. The comparison holds cel_mmd at modulus 8, where
        its operating point is found at ff. The settling run's fb_mmd comes through 50 ohm and
        pbb carries the kp drivers.
