@@ -79,3 +79,32 @@ Under the full load the blocks bench took about the same CPU as in the check of 
 ## Clean-clone check of 1b4f6e2
 
 The check of 1b4f6e2 adds the bandswitch bench's fallback operating point. It gave the same figures as the check of 26c9931 for the pfd, duty, blocks and loop benches, the bandswitch bench met its row at tt (99.934 %, after the fallback) and ss (99.978 %), and failed at ff, where the fallback's operating point failed too (doc/notes/band_switch.md). CPU a corner: pfd 676, 694 and 676 s, duty 757 s at ss, bandswitch 667 and 599 s at tt and ss, blocks 1466, 1450 and 1629 s, loop 2751, 2689 and 2792 s. The rows took 2870 s of wall time, and 19 of 23 spec items passed: band_switch_period failed at ff and the three flow rows are not built. The faults then took 634 s (3 of 3 passed), and `make test` passed 680 tests beside the rows. The whole check took 3514 s of wall time and 347.8 CPU minutes (user and system, `times`), and its verdict was SIGNOFF FAIL on band_switch_period at ff.
+
+## Clean-clone check of 4d82f38
+
+The check of 4d82f38 adds the bandswitch bench's operating point at N = 8 (doc/notes/band_switch.md). It ran on a machine that other runs shared for part of its rows phase (the full test suite of a work branch, eleven DCO runs of the kp feet and a pbb load run, about 45 CPU minutes by our estimate, not measured), and was stopped in its faults phase at about 60 minutes. The blocks bench passed its 40-minute time-out at all three corners and gave no figure, so 11 of 23 spec items passed. The other benches met their rows: pfd 2.015 / 2.396 / 1.452 ps, bandswitch 99.934 / 99.978 / 99.907 % (tt / ss / ff, no run needed the fallback), duty 0.830 % at ss, loop lock_cycles 33 and model_error_pct 7.56 / 2.23 / 4.44 % at every corner. CPU and wall time a corner as each bench printed them:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| pfd | 653 s CPU, 2268 s wall | 680 s, 1576 s | 656 s, 1382 s |
+| bandswitch | 653 s, 2276 s | 607 s, 1885 s | 669 s, 1311 s |
+| duty | | 778 s, 1164 s | |
+| loop | 2723 s CPU | 2518 s | 2851 s |
+| blocks | past 40 minutes of wall time | past 40 minutes | past 40 minutes |
+
+In the checks of bbdbc66 to 1b4f6e2 the blocks bench took 1949 to 2189 s of wall time beside the other benches, so the 40 minutes held some 10 % of headroom. The bench now has 60 minutes (signoff/celtileclock.toml).
+
+## Clean-clone check of b7dcc4d
+
+The check of b7dcc4d adds the blocks bench's 60-minute time-out. A blocks run of a work branch at ff (two workers at nice 5) and eight short DCO runs shared the machine for most of its rows phase. The rows took 2620 s of wall time and 20 of 23 spec items passed (the three flow rows are not built), the faults took 612 s (3 of 3 passed), `make test` passed 679 tests beside the rows, and the whole check took 3243 s of wall time and 327.9 CPU minutes (user and system, `times`). Its verdict was SIGNOFF OPEN. CPU and wall time a corner as each bench printed them:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| pfd | 585 s CPU, 977 s wall | 587 s, 938 s | 593 s, 1246 s |
+| bandswitch | 621 s, 1623 s | 618 s, 1955 s | 638 s, 1446 s |
+| duty | | 682 s, 914 s | |
+| blocks | 1403 s, 2142 s | 1364 s, 2287 s | 1517 s, 2142 s |
+| loop | 2728 s CPU | 2649 s | 2717 s |
+| logic | 108 s once | | |
+
+The wall time is still past 40 minutes and the CPU time past 200 minutes (ci_wall_time and ci_cpu_total in signoff/pending).
