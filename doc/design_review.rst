@@ -420,7 +420,8 @@ netlists, (logic) from the RTL testbenches.
        now 60 nm, which raises the step to 0.53 / 0.47 / 0.55 LSB a unit at tt / ss / ff.
      - Bench ``loop`` at every corner in the clean-clone check of 0c18cf4: model_error_pct
        5.28 / 11.18 / 3.88 % (diagnosis 6.92 / 1.99 / 1.69 %), lock_cycles 33 at every
-       corner (schematic settling runs); ``tests/test_loop_model_agreement.py``,
+       corner (schematic settling runs); check of f72ddb9: 5.10 / 11.73 / 1.08 %, lock_cycles 33
+       (its ff diagnosis read 405.96 %, ``model_diagnosis_ff`` in ``signoff/pending``); ``tests/test_loop_model_agreement.py``,
        ``tests/test_loop_detector.py`` (the settling deck's fb source, pbb load and kp pulls).
    * - 9
      - The jitter row leaves out every block but the DCO.
@@ -487,7 +488,8 @@ netlists, (logic) from the RTL testbenches.
        DCO's lowest and highest frequency. The comparison holds cel_mmd at modulus 8, where
        its operating point is found at ff. The settling run's fb_mmd comes through 50 ohm and
        pbb carries the kp drivers.
-     - Bench ``blocks`` at every corner (``mmd_count_errors``, ``ck_load_freq_pct``; schematic),
+     - Bench ``blocks`` at every corner (``mmd_count_errors``, ``ck_load_freq_pct``; schematic):
+       check of f72ddb9, 0 count errors, ring frequency within 0.0006 %, ck edges within 7.1 %;
        ``tests/test_divider.py``, ``tests/test_loop_detector.py``; doc/notes/ck_load_and_divider_range.md.
    * - lesser
      - The DCO's white-noise estimate gives a figure of merit near -167 dB.

@@ -108,3 +108,17 @@ The check of b7dcc4d adds the blocks bench's 60-minute time-out. A blocks run of
 | logic | 108 s once | | |
 
 The wall time is still past 40 minutes and the CPU time past 200 minutes (ci_wall_time and ci_cpu_total in signoff/pending).
+
+## Clean-clone check of f72ddb9
+
+The check of f72ddb9 adds the block loads (the ck equivalent as a gate load, cel_mmd's count runs and the load comparison in the blocks bench), the judged model agreement with the settling run's measured proportional step, and cel_dco's 60 nm kp feet. Nothing else ran on the machine. The rows took 2845 s of wall time and 20 of 23 spec items passed (the three flow rows are not built), the faults took 517 s (3 of 3 passed), `make test` passed 721 tests beside the rows, and the whole check took 3370 s of wall time and 362.4 CPU minutes (user and system, `times`). Its verdict was SIGNOFF OPEN. CPU and wall time a corner as each bench printed them:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| pfd | 712 s CPU, 1539 s wall | 711 s, 1650 s | 699 s, 1710 s |
+| bandswitch | 602 s, 2218 s | 558 s, 1539 s | 659 s, 2108 s |
+| duty | | 807 s, 1137 s | |
+| blocks | 1894 s, 2412 s | 2012 s, 2350 s | 2026 s, 2360 s |
+| loop | 2602 s CPU | 2728 s | 2747 s |
+
+The blocks bench grew by about 8 CPU minutes a corner: the divider's count runs and the load comparison take about 6 (286 to 364 s), and the DCO code runs held to 8 ps and the band step fit to 3 ps the rest. At tt it took 2412 s of wall time, past the old 40-minute time-out.

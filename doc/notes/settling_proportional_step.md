@@ -66,3 +66,5 @@ The loop bench with the settling run's measured step, the judged model agreement
 | the same with the model moved onto the transistor run's last open fb period (diagnosis only) | 6.92 % | 1.99 % | 1.69 % |
 
 The larger step also moves the model rows that the blocks bench fits (its kp_weight is the same difference, at band 8): the jitter-transfer bandwidth rose from 10.8 to 15.5 MHz at tt, and the jitter estimate fell from 0.82 to 0.69 ps (blocks bench, check of 0c18cf4, tt).
+
+With the ck equivalent as the gates of a 20-fin NMOS and PMOS (doc/notes/ck_load_and_divider_range.md) the clean-clone check of f72ddb9 gave lock_cycles 33 at every corner (33 of 102, 128 and 96 cycles) and model_error_pct 5.10 / 11.73 / 1.08 %. Its diagnosis at ff read 405.96 %: the model moved by -0.02 LSB onto the transistor run's last open fb period drifted some 22 ps a cycle after the step, which the judged model, 0.02 LSB away, does not. The cause is not found yet (model_diagnosis_ff in signoff/pending).
