@@ -185,7 +185,9 @@ the transistor netlists, (logic) from the Icarus testbenches.
        delay and time constant.
      - Bench ``bandswitch`` at every corner, in the logic's own word order read from an Icarus run
        of ``cel_loop_filter`` and with a 30 ps band-to-fine skew against the slowing half:
-       99.933, 99.976 and 99.907 % at tt, ss and ff (schematic, dcca948); the same bench with
+       99.933, 99.976 and 99.907 % at tt, ss and ff (schematic, dcca948), and 99.934, 99.978
+       and 99.860 % in the clean-clone check of f72ddb9, each run taking its operating point at
+       N = 8 (doc/notes/band_switch.md); the same bench with
        band and fine on one edge reads 96.71 % at tt. ``tests/rtl/tb_loop_filter.sv`` (word
        order of every roll), ``tests/rtl/tb_roll_loop.sv`` (phase lost 8 to 20 ps down and 60 to
        80 ps up, logic); model case ``case_ramp``.
