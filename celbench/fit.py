@@ -30,6 +30,7 @@ PFD_EDGE = 20e-12
 MMD_CK = 4e9
 MMD_N = 8
 MMD_STOP = 8e-9
+MMD_POWER_UP = 50e-12   # the supply ramps from 0, because the operating point fails at ss, 0.665 V, -40 C
 
 
 # DCO TABLE
@@ -446,7 +447,7 @@ def measure_mmd(context):
     n_sources = "".join(f"Vn{bit} n{bit} 0 {{{(MMD_N >> bit) & 1}*vdd}}\n" for bit in range(5))
     deck = ("divider delay\n"
             + context.includes()
-            + "VDD VDD 0 {vdd}\n"
+            + f"VDD VDD 0 pwl(0 0 {MMD_POWER_UP:.4e} {{vdd}})\n"
             + f"Vck ck_src 0 pulse(0 {{vdd}} 0.1n 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})\n"
             + "Rck ck_src ck_in {50*res_scale}\n"
             + f"Xb_ck 0 VDD ck_in ck {BUFFER}\n"

@@ -243,3 +243,10 @@ def test_dco_runs_take_at_most_8_ps(tmp_path, decks, expected, step):
     with pytest.raises(Captured):
         dco.measure_codes(Context(tmp_path), 0, [0, 15], "codes", expected=expected)
     assert f"0 {step}\n" in decks[-1]
+
+
+def test_divider_fit_ramps_the_supply_from_zero(tmp_path, decks):
+    with pytest.raises(Captured):
+        fit.measure_mmd(Context(tmp_path))
+    assert "VDD VDD 0 pwl(0 0 5.0000e-11 {vdd})\n" in decks[0]
+    assert "VDD VDD 0 {vdd}" not in decks[0]

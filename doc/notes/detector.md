@@ -123,3 +123,21 @@ Attempts on the way, each a scratch run at ss over seeds 1 to 20 on 6a363a2 with
 
 The select from its own inverter gave the most, but at ff every run of the bench with it (four runs, with BUFx2, BUFx4f or BUFx6f input buffers, and with a BUFx2 driving each input) ended in "Timestep too small" at one or two seeds, while the circuit before it passed at ff over seeds 21 to 40 as well (1.201 ps). Five of those failing decks ran through at a 2.5 ps maximum step and failed at 3 and 4 ps, and none ran through with Sparse in place of KLU, a tighter reltol or abstol, or itl4 = 100 (two of five with gear). A 2.5 ps step in every deck that holds cel_pfd would cost some 20 % more CPU time in the pfd, loop and signs benches, so the select stays on the set node and the mux is made smaller instead.
 
+
+## Slip toggles at ss cold
+
+At the ss cold crossing (ss, 0.665 V, -40 C, passives at +20 %) the pfd bench's check run without mismatch failed twice: a second fb edge before the next reference edge left slip_f_t unchanged, and the same with the inputs swapped left slip_r_t unchanged (`signoff sim signoff/celtileclock.toml pfd --corner ss --at vdd=0.665 --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2`, revision 26d901e, 275 CPU s). The offset row itself was met (2.673 ps).
+
+Cause: each toggle's master is written from the 1-fin input mux through a 2-fin pass gate, while its always-on keeper (1 fin, 100 nm) holds the old state. Since the mux went down to 1 fin, the write path has lost that ratio fight at ss cold, where the master stopped near 0.28 V and the slave never loaded the new value.
+
+Fix (circuits/cel_pfd.sp): the master keepers are clocked. A 1-fin device in series with each keeper device, gated by ref and ref_b (fb and fb_b), turns the keeper off while the master is open, so the write path no longer fights it. The four devices sit after the latches, the mutex and the hold in the draw order, so those draws are unchanged, but the later toggle devices and both input buffers take draws four places further on.
+
+Results on the repaired netlist (`signoff sim signoff/celtileclock.toml pfd --corner C`, CELBENCH_WORKERS=4, schematic):
+
+| figure | tt | ss | ff | ss cold |
+|---|---|---|---|---|
+| offset_max_ps (limit 3 ps) | 1.172 (seed 18) | 1.733 (seed 4) | 0.891 (seed 4) | 1.731 (seed 4) |
+| failed checks | 0 | 0 | 0 | 0 |
+| CPU time (cpu_s) | 251 s | 255 s | 274 s | 296 s |
+
+The worst figures were 2.015, 2.396 and 1.452 ps before. The toggles load the set nodes as before, so the fall most likely comes from the buffers' new draws (39 % of the variance) rather than from a faster detector; we did not rerun the old draws on the new netlist to separate the two. The design target of 1.5 ps is met at tt and ff on this sample and missed by 0.23 ps at ss.
