@@ -109,14 +109,14 @@ Nnext_ref_n1 ref_next ref_set slip_r_t VSS nmos_lvt nfin=1 l=20n   $ smallest, r
 Nnext_ref_p1 ref_next ref_sel_b slip_r_t VDD pmos_lvt nfin=1 l=20n
 Nnext_ref_n2 ref_next ref_sel_b ref_count_b VSS nmos_lvt nfin=1 l=20n
 Nnext_ref_p2 ref_next ref_set ref_count_b VDD pmos_lvt nfin=1 l=20n
-Nmaster_ref_n ref_master ref_b ref_next VSS nmos_lvt nfin=2 l=20n   $ open while ref is low, with the keeper off
+Nmaster_ref_n ref_master ref_b ref_next VSS nmos_lvt nfin=2 l=20n
 Nmaster_ref_p ref_master ref ref_next VDD pmos_lvt nfin=2 l=20n
 Nmaster_ref_ip ref_master_b ref_master VDD VDD pmos_lvt nfin=2 l=20n
 Nmaster_ref_in ref_master_b ref_master VSS VSS nmos_lvt nfin=2 l=20n
-Nmaster_ref_kp ref_master ref_master_b ref_master_kp VDD pmos_lvt nfin=1 l=100n   $ weak keeper
-Nmaster_ref_kn ref_master ref_master_b ref_master_kn VSS nmos_lvt nfin=1 l=100n
-Nmaster_ref_cp ref_master_kp ref_b VDD VDD pmos_lvt nfin=1 l=20n   $ keeper off while the master is open
-Nmaster_ref_cn ref_master_kn ref VSS VSS nmos_lvt nfin=1 l=20n
+Nmaster_ref_kp1 ref_master ref_master_b ref_master_kp VDD pmos_lvt nfin=1 l=100n   $ two long devices in series, weaker than the write path
+Nmaster_ref_kp2 ref_master_kp ref_master_b VDD VDD pmos_lvt nfin=1 l=100n
+Nmaster_ref_kn1 ref_master ref_master_b ref_master_kn VSS nmos_lvt nfin=1 l=100n
+Nmaster_ref_kn2 ref_master_kn ref_master_b VSS VSS nmos_lvt nfin=1 l=100n
 Nslave_ref_n ref_count ref ref_master_b VSS nmos_lvt nfin=2 l=20n
 Nslave_ref_p ref_count ref_b ref_master_b VDD pmos_lvt nfin=2 l=20n
 Nslave_ref_ip ref_count_b ref_count VDD VDD pmos_lvt nfin=1 l=20n
@@ -138,10 +138,10 @@ Nmaster_fb_n fb_master fb_b fb_next VSS nmos_lvt nfin=2 l=20n
 Nmaster_fb_p fb_master fb fb_next VDD pmos_lvt nfin=2 l=20n
 Nmaster_fb_ip fb_master_b fb_master VDD VDD pmos_lvt nfin=2 l=20n
 Nmaster_fb_in fb_master_b fb_master VSS VSS nmos_lvt nfin=2 l=20n
-Nmaster_fb_kp fb_master fb_master_b fb_master_kp VDD pmos_lvt nfin=1 l=100n
-Nmaster_fb_kn fb_master fb_master_b fb_master_kn VSS nmos_lvt nfin=1 l=100n
-Nmaster_fb_cp fb_master_kp fb_b VDD VDD pmos_lvt nfin=1 l=20n
-Nmaster_fb_cn fb_master_kn fb VSS VSS nmos_lvt nfin=1 l=20n
+Nmaster_fb_kp1 fb_master fb_master_b fb_master_kp VDD pmos_lvt nfin=1 l=100n
+Nmaster_fb_kp2 fb_master_kp fb_master_b VDD VDD pmos_lvt nfin=1 l=100n
+Nmaster_fb_kn1 fb_master fb_master_b fb_master_kn VSS nmos_lvt nfin=1 l=100n
+Nmaster_fb_kn2 fb_master_kn fb_master_b VSS VSS nmos_lvt nfin=1 l=100n
 Nslave_fb_n fb_count fb fb_master_b VSS nmos_lvt nfin=2 l=20n
 Nslave_fb_p fb_count fb_b fb_master_b VDD pmos_lvt nfin=2 l=20n
 Nslave_fb_ip fb_count_b fb_count VDD VDD pmos_lvt nfin=1 l=20n

@@ -128,16 +128,10 @@ The select from its own inverter gave the most, but at ff every run of the bench
 
 At the ss cold crossing (ss, 0.665 V, -40 C, passives at +20 %) the pfd bench's check run without mismatch failed twice: a second fb edge before the next reference edge left slip_f_t unchanged, and the same with the inputs swapped left slip_r_t unchanged (`signoff sim signoff/celtileclock.toml pfd --corner ss --at vdd=0.665 --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2`, revision 26d901e, 275 CPU s). The offset row itself was met (2.673 ps).
 
-Cause: each toggle's master is written from the 1-fin input mux through a 2-fin pass gate, while its always-on keeper (1 fin, 100 nm) holds the old state. Since the mux went down to 1 fin, the write path has lost that ratio fight at ss cold, where the master stopped near 0.28 V and the slave never loaded the new value.
+Cause: each toggle's master is written from the 1-fin input mux through a 2-fin pass gate, while its always-on keeper (1 fin, 100 nm) holds the old state. Since the mux went down to 1 fin, the write path loses that ratio fight at ss cold, where the master stopped near 0.28 V and the slave never loaded the new value.
 
-Fix (circuits/cel_pfd.sp): the master keepers are clocked. A 1-fin device in series with each keeper device, gated by ref and ref_b (fb and fb_b), turns the keeper off while the master is open, so the write path no longer fights it. The four devices sit after the latches, the mutex and the hold in the draw order, so those draws are unchanged, but the later toggle devices and both input buffers take draws four places further on.
+Fix (circuits/cel_pfd.sp): each master keeper device is now two 1-fin, 100 nm devices in series, which halves the keeper's strength against the write path and keeps the set nodes' load as it was. The same bench at ss cold then passed with 0 failed checks and 1.731 ps (seed 4).
 
-Results on the repaired netlist (`signoff sim signoff/celtileclock.toml pfd --corner C`, CELBENCH_WORKERS=4, schematic):
+Two stronger fixes passed the pfd bench at ss cold as well (1.731 ps, 0 failed checks) but were dropped: a keeper clocked off by ref and ref_b while the master is open (revision 8286cfb), and a transmission-gate feedback closed by ref. With either, the loop bench's settling run at ff stopped with "Timestep too small" at 123.83 ns, where ref and fb reach the detector within a picosecond of each other, while the same deck with the always-on keeper ran through to lock (scratch reruns of the settling deck of `make wires` run wires_1_loop_ff on 8286cfb, with only cel_pfd swapped).
 
-| figure | tt | ss | ff | ss cold |
-|---|---|---|---|---|
-| offset_max_ps (limit 3 ps) | 1.172 (seed 18) | 1.733 (seed 4) | 0.891 (seed 4) | 1.731 (seed 4) |
-| failed checks | 0 | 0 | 0 | 0 |
-| CPU time (cpu_s) | 251 s | 255 s | 274 s | 296 s |
-
-The worst figures were 2.015, 2.396 and 1.452 ps before. The toggles load the set nodes as before, so the fall most likely comes from the buffers' new draws (39 % of the variance) rather than from a faster detector; we did not rerun the old draws on the new netlist to separate the two. The design target of 1.5 ps is met at tt and ff on this sample and missed by 0.23 ps at ss.
+The four extra devices sit after the latches, the mutex and the hold in the draw order, so those draws are unchanged, but the later toggle devices and both input buffers take draws four places further on, and seeds 1 to 20 are a new sample for the buffers.
