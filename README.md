@@ -110,7 +110,7 @@ After a band search or a loss of reference, the loop pulls the phase in with an 
 
 ### Closed loop at N = 16 (bench `loop`, schematic)
 
-The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. A short open run of cel_analog first times the DCO at the operating code, and the preset codes come from that frequency. The transistor run starts with the logic in its preset state, because the preset is the logic's register and crossing reset values (cel_logic's RESET_ parameters, set with -G), so no bus write or crossing comes first. The bias starts from the open run's operating point, the loop closes on releasing reset after two measured open fb periods, within a few picoseconds of lock, and the reference is delayed by 20 ps after the third of ten cycles. The transistor run goes twice from reset: once to the closing, to measure where the reference goes, and once to the end with the reference placed from the start, so it never resumes from a stop (doc/notes/xspice_timestep_collapse.md). The settling run ends 32 cycles after lock_l rises, or at 140 cycles. The bench fails when the run starts more than 10 ps from lock. lock_sign is scored on the measured DCO frequency against the detector's decision. The bench then fits the model from its own runs at the corner, runs it from the same codes, gains, first phase error and step, and compares the two phase-error trajectories cycle by cycle (doc/notes/transistor_run_start.md). The model's detector offset is measured with cel_pfd's inputs driven as in cel_analog, its band is the stand-alone DCO fit moved by the open run of cel_analog (held at the transistor run's word, kp 0, and step control), and its DCO carries the kp units' pull with pbb low as well as high. The same comparison with the model moved onto the transistor run's own last open fb period is printed as a diagnosis only. The settling run's behavioural divider reaches fb_mmd through 50 ohm, pbb carries the kp drivers' gates, and its DCO pulls with the measured weights for pbb high and low (doc/notes/settling_proportional_step.md). Every simulation of the bench goes through its pool of CELBENCH_WORKERS.
+The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. A short open run of cel_analog first times the DCO at the operating code, and the preset codes come from that frequency. The transistor run starts with the logic in its preset state, because the preset is the logic's register and crossing reset values (cel_logic's RESET_ parameters, set with -G), so no bus write or crossing comes first. The bias starts from the open run's operating point, the loop closes on releasing reset after two measured open fb periods, within a few picoseconds of lock, and the reference is delayed by 20 ps after the third of ten cycles. The transistor run goes twice from reset: once to the closing, to measure where the reference goes, and once to the end with the reference placed from the start, so it never resumes from a stop (doc/notes/xspice_timestep_collapse.md). The settling run ends 32 cycles after lock_l rises, or at 180 cycles. The bench fails when the run starts more than 10 ps from lock. lock_sign is scored on the measured DCO frequency against the detector's decision. The bench then fits the model from its own runs at the corner, runs it from the same codes, gains, first phase error and step, and compares the two phase-error trajectories cycle by cycle (doc/notes/transistor_run_start.md). The model's detector offset is measured with cel_pfd's inputs driven as in cel_analog, its band is the stand-alone DCO fit moved by the open run of cel_analog (held at the transistor run's word, kp 0, and step control), and its DCO carries the kp units' pull with pbb low as well as high. The same comparison with the model moved onto the transistor run's own last open fb period is printed as a diagnosis only. The settling run's behavioural divider reaches fb_mmd through 50 ohm, pbb carries the kp drivers' gates, and its DCO pulls with the measured weights for pbb high and low (doc/notes/settling_proportional_step.md). Every simulation of the bench goes through its pool of CELBENCH_WORKERS.
 
 All three columns come from the loop bench in the clean-clone check of f72ddb9, with the machine fully loaded by the other benches.
 

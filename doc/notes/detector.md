@@ -130,7 +130,15 @@ At the ss cold crossing (ss, 0.665 V, -40 C, passives at +20 %) the pfd bench's 
 
 Cause: each toggle's master is written from the 1-fin input mux through a 2-fin pass gate, while its always-on keeper (1 fin, 100 nm) holds the old state. Since the mux went down to 1 fin, the write path loses that ratio fight at ss cold, where the master stopped near 0.28 V and the slave never loaded the new value.
 
-Fix (circuits/cel_pfd.sp): each master keeper device is now two 1-fin, 100 nm devices in series, which halves the keeper's strength against the write path and keeps the set nodes' load as it was. The same bench at ss cold then passed with 0 failed checks and 1.731 ps (seed 4).
+Fix (circuits/cel_pfd.sp): each master keeper device is now two 1-fin, 100 nm devices in series, which halves the keeper's strength against the write path and keeps the set nodes' load as it was. The same bench at ss cold then passed with 0 failed checks and 1.731 ps (seed 4). At the locked corners (`make wires` run wires_1_pfd_C on 3a919ab, one worker, schematic):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| offset_max_ps (limit 3 ps) | 1.172 (seed 18) | 1.733 (seed 4) | 0.891 (seed 18) |
+| failed checks | 0 | 0 | 0 |
+| CPU time (cpu_s) | 273 s | 268 s | 282 s |
+
+The worst figures were 2.015, 2.396 and 1.452 ps before. The toggles load the set nodes as before, so the fall most likely comes from the input buffers' new draws (below) rather than from a faster detector; we did not rerun the old draws on the new netlist to separate the two. The design target of 1.5 ps is met at tt and ff on this sample and missed by 0.23 ps at ss.
 
 Two stronger fixes passed the pfd bench at ss cold as well (1.731 ps, 0 failed checks) but were dropped: a keeper clocked off by ref and ref_b while the master is open (revision 8286cfb), and a transmission-gate feedback closed by ref. With either, the loop bench's settling run at ff stopped with "Timestep too small" at 123.83 ns, where ref and fb reach the detector within a picosecond of each other, while the same deck with the always-on keeper ran through to lock (scratch reruns of the settling deck of `make wires` run wires_1_loop_ff on 8286cfb, with only cel_pfd swapped).
 

@@ -12,7 +12,7 @@ The transistor run of the loop bench runs cel_analog on transistors with the co-
 - The loop stays open, with the fb domain in reset, until rst_n rises at 6 ns, once the ring has settled as in the open run. With manual and enable set, the sequencer closes the loop on the third fb edge after that, some 14 to 18 ns into the run.
 - The run stops as the detector leaves reset, measures the last two open fb periods and places the first reference edge one period after the closing edge, at the detector. The change between the two periods shows whether the ring had settled on the preset codes, and the bench prints it with the phase error at that first edge (first_phase_error_ps). A first phase error beyond 10 ps fails the bench.
 - After the third reference cycle the reference is delayed by 20 ps for the rest of the run, and the run goes on to ten reference cycles.
-- The settling run closes in the same way, on the third fb edge after rst_n rises at 2 ns. It stops where lock_l rises and then runs on for two lock windows (32 reference cycles) from the next reference edge, to at most 140 cycles, and prints the cycles it ran (settle_cycles).
+- The settling run closes in the same way, on the third fb edge after rst_n rises at 2 ns. It stops where lock_l rises and then runs on for two lock windows (32 reference cycles) from the next reference edge, to at most 180 cycles (140 until lock came at cycle 128 at ss with doubled wire loads), and prints the cycles it ran (settle_cycles).
 - Every simulation of the bench goes through one pool of CELBENCH_WORKERS runs (4 if unset), each ngspice run on one thread. The detector's fits and the operating point start with the DCO fit, and the settling run and the transistor run go beside them.
 
 Up to revision b6fa387 the run measured the open period itself after a fixed 9.5 ns and wrote a trimmed CODE before CONTROL, and the two crossings put the close some 40 ns after the codes arrived (65 ns into the run at tt, of 119 ns). Up to revision 12e656e the presets went out as six bus writes after reset, with the DCO on the reset codes until they crossed, and a closing write crossed after them, so the loop closed some 41 ns into the run at tt.
