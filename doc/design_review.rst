@@ -407,8 +407,8 @@ netlists, (logic) from the RTL testbenches.
        with -G), so no bus write or crossing comes before the loop closes; the loop closes on
        releasing reset after two measured open fb periods; the bias starts from the open run's
        operating point; XSPICE decks keep trtol at 7; every simulation takes a shared core slot.
-     - Bench ``loop`` prints ``cpu_s`` and its parts at every corner: 32.4 (tt), 31.4 to 40.4 (ss)
-       and 35.1 (ff) CPU minutes, still over 25 (``loop_cpu_time`` in ``signoff/pending``);
+     - Bench ``loop`` prints ``cpu_s`` and its parts at every corner: 20.1 (tt), 19.8 (ss) and
+       19.9 (ff) CPU minutes in the quiet clean-clone check of 3320f95;
        ``tests/test_logic_cosim.py`` (preset start).
    * - 8
      - The model agreement row moves the model's DCO onto the transistor run it judges.
@@ -528,8 +528,8 @@ further reader against the project's recorded times and the bring-up model.
      - doc/notes/ci_time.md keeps a CPU and wall-time table of every bench and fault; each fault
        is aimed at the shortest command that catches it; in CI every bench may queue a
        simulation a core, so the faults, which run alone after the rows, use every core.
-     - ``.ci/run`` prints its wall and CPU time; the CPU total is still over 200 minutes
-       (``ci_cpu_total`` in ``signoff/pending``).
+     - ``.ci/run`` prints its wall and CPU time: 1508 s and 163.8 CPU minutes in the quiet
+       clean-clone check of 3320f95, with the flow still to add (doc/notes/ci_time.md).
    * - 2
      - One retiming stage for band and fine at the DCO would land both halves of a roll on one
        edge.
