@@ -27,7 +27,7 @@ CI's wall time is a design figure: at most 40 minutes on 8 cores (30 aimed at), 
 | flow (not built) | rows | | | | 30 to 45 min (estimate) | |
 | fault_layout (not built) | faults | | | | 5 min (estimate) | |
 
-The rows took 1228 s of wall time (20 of 23 spec items passed, the three flow rows are not built), the faults 276 s (3 of 3 passed), and `make test` passed 723 tests in 1068 s beside the rows. The whole check took 1508 s of wall time and 163.8 CPU minutes, and its verdict was SIGNOFF OPEN.
+The rows took 1228 s of wall time (20 of 23 spec items passed, the three flow rows are not built), the faults 276 s (3 of 3 passed), and `make test` passed 723 tests in 1068 s beside the rows. The whole check took 1508 s of wall time and 163.8 CPU minutes, and its verdict was SIGNOFF OPEN. A second quiet check, of 795c09b (the same circuits and benches, with this note, the README and the pending list changed), gave the same verdict and items in 1398 s and 157.7 CPU minutes (rows 1093 s, faults 300 s, `make test` 723 passed in 810 s).
 
 ## What the figures say
 

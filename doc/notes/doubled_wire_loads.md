@@ -8,7 +8,7 @@ The first study (revision 8286cfb) missed lock_every_corner at ss with doubled l
 
 ## Band switch at ff
 
-wires_2_bandswitch_ff failed its own check that clk_out has settled before the roll up from band 14: the periods from 1.0 to 2.92 ns spread by 0.21 % against the 0.2 % it accepts (320.45 to 321.13 ps, with no trend), so the bench printed no figure for either direction (the first study, on 8286cfb, failed the same way). The spread is a scatter of about 0.7 ps at a 3 ps maximum step rather than a settling transient. The check stays as it is; the run is listed in signoff/pending (wires_bandswitch_ff).
+wires_2_bandswitch_ff failed its own check that clk_out has settled before the roll up from band 14: the periods from 1.0 to 2.92 ns spread by 0.21 % against the 0.2 % it accepts (320.45 to 321.13 ps, with no trend), so the bench printed no figure for either direction (the first study, on 8286cfb, failed the same way). The spread is a scatter of about 0.7 ps at a 3 ps maximum step rather than a settling transient; at the estimated loads the same window of the same roll spread 0.122 % (320.62 to 321.02 ps, the bandswitch bench at ff in the clean-clone check of 3320f95). The check stays as it is; the run is listed in signoff/pending (wires_bandswitch_ff).
 
 ## Detector at ss
 
