@@ -21,7 +21,7 @@ Every figure names its source: (schematic) is ngspice on the transistor netlists
 
 ### DCO (bench `blocks`, schematic)
 
-All three columns come from the blocks bench in the clean-clone check of 3320f95 (`bash .ci/run`), which gave the same figures as that of f72ddb9, with cel_dco's kp feet at 60 nm and ck loaded by the equivalent of cel_mmd and cel_outdiv described below, unless the row names another run.
+All three columns come from the blocks bench in the clean-clone check of 3320f95 (`bash .ci/run`), with cel_dco's kp feet at 60 nm and ck loaded by the equivalent of cel_mmd and cel_outdiv described below, unless the row names another run.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ All three columns come from the blocks bench in the clean-clone check of 3320f95
 | proportional step, one kp unit with pbb high against pbb low (band 8) | | 0.557 LSB | 0.523 LSB | 0.571 LSB |
 | fb toggling after a supply ramp (third edge) | 200 ns | 3.8 ns | 5.8 ns | 7.96 ns |
 | cel_mmd count errors through moduli 16, 8, 8, 16, 9, 15 at the DCO's lowest and highest frequency | 0 | 0 | 0 | 0 |
-| ring frequency with the ck equivalent against cel_mmd and cel_outdiv (band 15) | 0.02 % | 0.0001 % | 0.0003 % | 0.0006 % |
+| ring frequency with the ck equivalent against cel_mmd and cel_outdiv (band 15) | 0.02 % | 0.0002 % | 0.0003 % | 0.0006 % |
 | bank settling for the model, delay plus time constant, slowest (down from band 2) and fastest (up from band 14); blocks bench on cd0e55a, 31f764c and eb585c6 | | 597.5 and 217.5 ps | 725 and 270 ps | 550 and 187.5 ps |
 
 Every DCO deck loads ck as cel_analog does: the power-up run, the divider fit and the loop's offset run carry cel_mmd and cel_outdiv themselves, and the sweeps, fits and noise decks carry their equivalent, the gates of a 20-fin NMOS and PMOS and the wire. Each blocks run compares the equivalent with the two blocks at its corner (ck's edges within 7.1 % and its delay within 0.22 ps in that check) and counts cel_mmd at the DCO's lowest and highest frequency (doc/notes/ck_load_and_divider_range.md).
@@ -134,7 +134,7 @@ The bench's CPU time grows by half or more on a loaded machine (43 to 46 minutes
 
 `make crossings` on 3a919ab ran the blocks, pfd, duty and bandswitch benches at ss cold, ff hot with low supply, and ss and ff with the passives against the transistors (schematic and model, doc/corners.md). Every row was met at every crossing except cold_lock at ff, 0.665 V, 125 C, where the driver-order start at N = 12 locked at 3.158 us (model; cold_lock_ff_hot_low_supply in the pending list).
 
-`make wires` on 3a919ab ran every bench with a schematic or model row at its corners with the estimated and with doubled wire loads (doc/wires.md, doc/notes/doubled_wire_loads.md). Every row that gave a figure at both loads held its limit at both. The largest losses were the detector's offset at tt (1.172 to 1.545 ps), the duty cycle at ss (0.830 to 1.015 %) and cold lock at tt (2.52 to 2.69 us). The pfd bench at ss and the bandswitch bench at ff gave no figure at doubled loads, and both are in the pending list (wires_pfd_ss, wires_bandswitch_ff).
+`make wires` on 3a919ab ran every bench with a schematic or model row at its corners with the estimated and with doubled wire loads (doc/wires.md, doc/notes/doubled_wire_loads.md). Every row that gave a figure at both loads held its limit at both. The largest losses were the detector's offset at tt (1.172 to 1.545 ps, schematic), the duty cycle at ss (0.830 to 1.015 %, schematic) and cold lock at tt (2.52 to 2.69 us, model refitted at each load). The pfd bench at ss and the bandswitch bench at ff gave no figure at doubled loads, and both are in the pending list (wires_pfd_ss, wires_bandswitch_ff).
 
 ### Control signs and faults
 

@@ -55,3 +55,7 @@ The blocks bench counts cel_mmd, with cel_outdiv beside it on ck, at the DCO's l
 Above the DCO's top we ran the same count run (`celbench.divider.count_run`) by hand (schematic, e75fe99): no count error at 7.5 GHz (tt), 6.0 GHz (ss) and 8.5 GHz (ff), which is 1.32, 1.35 and 1.24 times each corner's top. No faster run was made, so the frequency at which cel_mmd first miscounts is not known. It lies above those figures, and cel_mmd needed no repair.
 
 The delay is taken from the kit buffer's output, whose edges are slower than the DCO's own ck driver, so it is larger than in cel_analog. The model's fit at 4 GHz (tt, with cel_outdiv beside cel_mmd) gave 33.8 ps.
+
+## The divider fit at ss cold
+
+At the ss cold crossing (ss, 0.665 V, -40 C, passives at +20 %) the divider fit (`fit.measure_mmd`, cel_mmd and cel_outdiv on ck, the detector's input buffer and cel_pfd on fb) found no operating point: ngspice stopped with "Timestep too small; initial timepoint", trouble with node ck_in, and the blocks bench gave no model rows (revision 26d901e). The latches of cel_mmd and cel_pfd have no defined state with the supply on at time 0. The deck's supply now ramps from 0 over 50 ps, as the pfd bench's does, so the run starts from an all-zero point. The fit then gave 40.4 ps of ck to fb delay at ss cold, against 40.7 to 40.9 ps in the blocks bench's own count runs there, and the blocks bench met its rows at ss cold on 3a919ab (doc/corners.md). tests/test_divider.py checks the ramp in the deck.
