@@ -12,9 +12,9 @@ wires_2_bandswitch_ff failed its own check that clk_out has settled before the r
 
 ## Detector at ss
 
-wires_2_pfd_ss failed at seed 1: at a skew of +0.373 ps the decision took 122 ps and the clear ended 228 ps after the later edge, while the bench's short test cycle of 0.33 ns closes its window 230 ps after that edge (clear_b crossed half the supply at 1.168 ns against the window's end at 1.17 ns). The decision itself falls inside the bench's 150 ps read point, and the loop gives the detector a 4 ns reference period. The bench stops at the first such seed, so the doubled-load figure at ss is missing. It is listed in signoff/pending (wires_pfd_ss) until the bench's short cycles leave room for the slowest clear, or the clear is made faster.
+wires_2_pfd_ss failed at seed 1: at a skew of +0.373 ps the clear fell 103 ps after the later edge at the detector and rose again 208 ps after it, while the bench's short test cycle of 0.33 ns closes that pair's window 200 ps after the edge (clear_b crossed half the supply at 1.168 ns against the window's end at 1.16 ns). The decision itself falls well inside the bench's 150 ps read point, and the loop gives the detector a 4 ns reference period. The bench stops at the first such seed, so the doubled-load figure at ss is missing. It is listed in signoff/pending (wires_pfd_ss) until the bench's short cycles leave room for the slowest clear, or the clear is made faster.
 
-Attempt 1, not landed: the clear's five pull-up devices at 2 fins instead of 1 (`CELBENCH_WIRES=2 signoff sim signoff/celtileclock.toml pfd --corner ss`, a scratch copy of 61cebdd, eight workers). The clear pulse shortened from 105 to 94 ps, but the larger gates on the disarm and first nodes slowed that decision from 122 to 131 ps, so the clear still ended 226 ps after the later edge, and seed 1 failed the same way.
+Attempt 1, not landed: the clear's five pull-up devices at 2 fins instead of 1 (`CELBENCH_WIRES=2 signoff sim signoff/celtileclock.toml pfd --corner ss`, a scratch copy of 61cebdd, eight workers). The clear pulse shortened from 105 to 94 ps, but the larger gates on the disarm and first nodes slowed that decision from 103 to 112 ps, so the clear still ended 206 ps after the later edge, and seed 1 failed the same way, at this and three more pairs of +0.47 and +0.56 ps. The windows were read by replaying the bench's own cycle_results on the run's waveforms.
 
 ## Commands
 
