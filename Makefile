@@ -8,7 +8,7 @@ BRINGUP_DIR ?= build/bringup/$(PROG)
 CONFIG := signoff/celtileclock.toml
 SIM_DIR = build/signoff/celtileclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: loop blocks model noise test lint signoff clean bringup crossings signs pfd duty bandswitch wires
+.PHONY: loop blocks model noise test lint signoff clean bringup crossings signs pfd duty bandswitch wires timing
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -54,7 +54,11 @@ noise:
 	python3 -m celbench.noise --corner $(CORNER) --lines build/noise/$(CORNER)/lines.csv
 	python3 -m celbench.noise_plot build/noise/$(CORNER)/lines.csv doc/plots/phase_noise.png
 
-test: lint
+# rtl/ through the stock flow's synthesis, then OpenSTA at the slow and fast Liberty corners
+timing:
+	python3 -m celbench.timing
+
+test: lint timing
 	python3 -m pytest -q tests
 
 lint:

@@ -29,7 +29,7 @@ OPEN_NS = 400.0            # preset held with the loop open before a manual star
 CONTROL, TARGET, SLEW, GAIN, LOCK, SHIFT, CODE, STATUS, TRACK = range(0, 0x24, 4)
 ENABLE, MANUAL, GATE_MODE = 1, 2, 4
 LOCKED, CAL_FAIL, REF_LOST, REF_LOST_NOW = 0x1, 0x10, 0x4, 0x40
-SLEW_1US = 250
+SLEW_1US, SLEW_2US, SLEW_10US = 250, 500, 2500
 RESET_GAINS = {"kp": 3, "ki": 16, "kf": 12}
 RESET_KP_TRACK = 1
 RESET_LOCK_WINDOW = 64
@@ -43,6 +43,9 @@ PROGRAM_START_NS = RESET_RELEASE * 1e9 + 16 * 1000 / PCLK_MHZ   # the harness ca
 # LIMITS OF THE SPECIFICATION AND CASES
 RAMP_MIN_PCT = 97.0
 COLD_LOCK_US = 3.0
+# Lock after a ramp's last step is held to the cold-start time, because the loop starts there on a
+# settled band and needs no search.
+RAMP_LOCK_US = 3.0
 REFLOSS_FLAG_CYCLES = 16
 REFLOSS_HOLD_PCT = 1.0
 LOCK_LIMIT = 10e-12
@@ -348,6 +351,24 @@ def step_times(fb, n):
     return fb[index], n[index - 1], n[index]
 
 
+def settled_levels(out, steps, settle_fraction):
+    """Settled period at each N of a stepped record, and the dwell bounds (first edge, steps, last edge)."""
+    if len(steps) < 1:
+        raise ValueError("no ramp steps")
+    times = [step[0] for step in steps]
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("step times must increase")
+    if any(step[1] != before[2] for before, step in zip(steps[:-1], steps[1:])):
+        raise ValueError("each step must start at the N that the one before it ended on")
+    bounds = [out[0]] + times + [out[-1]]
+    levels = [steps[0][1]] + [step[2] for step in steps]
+    settled = {}
+    for level, start, stop in zip(levels, bounds[:-1], bounds[1:]):
+        begin = stop - settle_fraction * (stop - start)
+        settled.setdefault(level, []).append(settled_period(out, begin, stop))
+    return {level: float(np.mean(values)) for level, values in settled.items()}, bounds
+
+
 def ramp_min_period_pct(out_edges, steps, settle_fraction=0.3):
     """Shortest output period in each step as a share of the settled period at the step's higher
     frequency, worst over the steps.
@@ -357,18 +378,7 @@ def ramp_min_period_pct(out_edges, steps, settle_fraction=0.3):
     dwell at N, so the first and last steps need a dwell on either side.
     """
     out = _edges(out_edges, "clk_out", 3)
-    if len(steps) < 1:
-        raise ValueError("no ramp steps")
-    times = [step[0] for step in steps]
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("step times must increase")
-    bounds = [out[0]] + times + [out[-1]]
-    levels = [steps[0][1]] + [step[2] for step in steps]
-    settled = {}
-    for level, start, stop in zip(levels, bounds[:-1], bounds[1:]):
-        begin = stop - settle_fraction * (stop - start)
-        settled.setdefault(level, []).append(settled_period(out, begin, stop))
-    settled = {level: float(np.mean(values)) for level, values in settled.items()}
+    settled, bounds = settled_levels(out, steps, settle_fraction)
     worst = math.inf
     for index, (time, before, after) in enumerate(steps):
         stop = bounds[index + 2]
@@ -379,6 +389,45 @@ def ramp_min_period_pct(out_edges, steps, settle_fraction=0.3):
         reference = settled[max(before, after)]
         worst = min(worst, shortest / reference * 100)
     return worst
+
+
+def ramp_periods(out_edges, steps, settle_fraction=0.3, share=RAMP_MIN_PCT):
+    """Every output period of a stepped record as a share (%) of the settled period at the higher
+    frequency of the step before it, or at the first N for the periods before the first step.
+
+    Returns the shortest share, the step (time, n_before, n_after) whose window holds it (None
+    before the first step) and the number of periods below share. Settled periods and windows are
+    those of ramp_min_period_pct.
+    """
+    out = _edges(out_edges, "clk_out", 3)
+    settled, bounds = settled_levels(out, steps, settle_fraction)
+    ends, lengths = out[1:], np.diff(out)
+    windows = [(None, steps[0][1], ends <= steps[0][0])]
+    windows += [(step, max(step[1], step[2]), (ends > step[0]) & (ends <= bounds[index + 2]))
+                for index, step in enumerate(steps)]
+    worst, where, below = math.inf, None, 0
+    for step, level, inside in windows:
+        if not np.any(inside):
+            continue
+        shares = lengths[inside] / settled[level] * 100
+        below += int(np.count_nonzero(shares < share))
+        if shares.min() < worst:
+            worst, where = float(shares.min()), step
+    return worst, where, below
+
+
+def lock_after(fb, lock, start):
+    """Time from start to the first fb edge after it with lock high, and how often lock falls
+    from that edge on; (None, 0) when lock is not high after start."""
+    fb = _edges(fb, "fb", 1)
+    lock = np.asarray(lock)
+    if lock.shape != fb.shape or not np.all((lock == 0) | (lock == 1)):
+        raise ValueError("lock must be one 0 or 1 a fb edge")
+    high = np.flatnonzero((fb > start) & (lock == 1))
+    if high.size == 0:
+        return None, 0
+    drops = int(np.count_nonzero(np.diff(lock[high[0]:]) == -1))
+    return float(fb[high[0]] - start), drops
 
 
 def phase_errors(ref, fb):
@@ -843,6 +892,118 @@ def case_ramp(runner, name="case_ramp", outage=None):
     return Case(name, passed, "; ".join(notes), figures)
 
 
+# RAMPS FROM A COLD LOCK
+
+RAMP_START_NS = 4000.0                          # first ramp write, after a cold lock of at most 3 us
+RAMP_DWELL_NS = (RAMP_LOCK_US + 1.0) * 1000     # lock bound and a microsecond of held lock after a ramp arrives
+COLD_TARGET = 16
+DOWN = list(range(COLD_TARGET, 7, -1))          # 16 to 8
+UP = list(range(9, COLD_TARGET + 1))            # 9 to 16
+
+
+def cold_ramp(runner, name, moves, levels, stop_ns, waits=()):
+    """A cold lock at N = 16 through the band search, then the register writes of moves.
+
+    levels holds every N that the writes send n through, from 16 on, and waits the places in levels
+    where the case lets the loop lock before the next write. Every output period from the first
+    edge is judged, and lock must come within RAMP_LOCK_US of the last step and hold to the end.
+    """
+    start_ns = min(float(line.split()[0]) for line in moves)
+    # gate_mode stays 1, as the driver starts the block, so the output starts at the first lock
+    script = ([write(25.0, TARGET, COLD_TARGET), write(25.0, CONTROL, ENABLE | GATE_MODE)] + list(moves)
+              + [f"{stop_ns:.3f} end"])
+    trace = runner.run(name, script)
+    start = start_ns * 1e-9
+    misses, locks = [], []
+    rise = lock_rise(trace)
+    if rise is None or rise > start:
+        misses.append(f"no lock at N = {COLD_TARGET} before the first ramp write")
+    if trace.error_count:
+        misses.append(model_errors(trace))
+
+    times, before, after = step_times(trace.fb, trace.state["n"])
+    steps = [step for step in zip(times, before, after) if step[0] > start]
+    if not steps:
+        return Case(name, False, "; ".join(["n never moved"] + misses))
+    made = [int(steps[0][1])] + [int(step[2]) for step in steps]
+    shortest, where, below = ramp_periods(trace.out, steps)
+    place = f"after the step {where[1]} to {where[2]} at {where[0] * 1e6:.3f} us" if where else "before the first step"
+    summary = (f"shortest period {shortest:.2f} % {place}, {below} periods below {RAMP_MIN_PCT:g} %,"
+               f" {slips(trace, start)} slips in the ramp")
+    if made != list(levels):
+        misses.insert(0, f"no figure, the ramp was not made as written: n went {' '.join(map(str, made))}, the"
+                         f" writes send it {' '.join(map(str, levels))}")
+        return Case(name, False, "; ".join([summary] + misses))
+    figures = {"ramp_min_period_pct": shortest}
+    if shortest < RAMP_MIN_PCT:
+        misses.append(f"shortest period below {RAMP_MIN_PCT:g} %")
+
+    # lock at each wait
+    for place_index in waits:
+        arrived, leaves = steps[place_index - 1][0], steps[place_index][0]
+        kept = trace.fb < leaves
+        time, _ = lock_after(trace.fb[kept], trace.state["lock"][kept], arrived)
+        if time is None:
+            misses.append(f"no lock at N = {levels[place_index]} before the ramp went on")
+        else:
+            locks.append(f"locked {time * 1e6:.3f} us after arriving at N = {levels[place_index]}")
+
+    # lock after the last step
+    time, drops = lock_after(trace.fb, trace.state["lock"], steps[-1][0])
+    if time is None or time * 1e6 > RAMP_LOCK_US:
+        misses.append(f"no lock within {RAMP_LOCK_US:g} us of the last step")
+    else:
+        figures["ramp_lock_us"] = time * 1e6
+        locks.append(f"locked {time * 1e6:.3f} us after the last step")
+    if drops:
+        misses.append(f"lock dropped {drops} times after the last step")
+    return Case(name, not misses, "; ".join([summary] + locks + misses), figures)
+
+
+def case_ramp_back(runner, name="case_ramp_back_1us", slew=SLEW_1US):
+    """A cold lock at N = 16, a ramp to 8 and, once locked there, back to 16."""
+    step = slew * T_REF * 1e9
+    down = RAMP_START_NS
+    back = down + 8 * step + RAMP_DWELL_NS
+    moves = [write(down, SLEW, slew), write(down, TARGET, 8), write(back, TARGET, COLD_TARGET)]
+    return cold_ramp(runner, name, moves, DOWN + UP, back + 8 * step + RAMP_DWELL_NS, waits=(8,))
+
+
+def case_ramp_reversal(runner, name="case_ramp_reversal"):
+    """A ramp from a cold lock at N = 16 toward 8, turned back up at 12, down again at 14 and up at 11 to 16, each
+    target written half a step after n arrived."""
+    step = SLEW_1US * T_REF * 1e9
+    down = RAMP_START_NS
+    moves = [write(down, SLEW, SLEW_1US), write(down, TARGET, 8), write(down + 4.5 * step, TARGET, COLD_TARGET),
+             write(down + 6.5 * step, TARGET, 8), write(down + 9.5 * step, TARGET, COLD_TARGET)]
+    levels = [16, 15, 14, 13, 12, 13, 14, 13, 12, 11, 12, 13, 14, 15, 16]
+    return cold_ramp(runner, name, moves, levels, down + 14 * step + RAMP_DWELL_NS)
+
+
+def case_ramp_slew_write(runner, name="case_ramp_slew_write"):
+    """A ramp from a cold lock at N = 16 toward 8 at 1 us a step, slowed to 2 us a step at 11 and turned back up at
+    9, then on to 16 at 2 us a step."""
+    down = RAMP_START_NS
+    moves = [write(down, SLEW, SLEW_1US), write(down, TARGET, 8), write(down + 5500.0, SLEW, SLEW_2US),
+             write(down + 10000.0, TARGET, COLD_TARGET)]
+    levels = [16, 15, 14, 13, 12, 11, 10, 9, 10, 11, 12, 13, 14, 15, 16]
+    return cold_ramp(runner, name, moves, levels, down + 23000.0 + RAMP_DWELL_NS)
+
+
+RAMP_GAINS = ({"kp": 2, "ki": 8, "kf": 8}, RESET_GAINS)     # every field lower on the way down, the reset word back up
+
+
+def case_ramp_gain_write(runner, name="case_ramp_gain_write"):
+    """case_ramp_back at 1 us a step with GAIN written halfway down and halfway back up."""
+    step = SLEW_1US * T_REF * 1e9
+    down = RAMP_START_NS
+    back = down + 8 * step + RAMP_DWELL_NS
+    lower, upper = (gain_word(gains["kp"], gains["ki"], gains["kf"]) for gains in RAMP_GAINS)
+    moves = [write(down, SLEW, SLEW_1US), write(down, TARGET, 8), write(down + 4.5 * step, GAIN, lower),
+             write(back, TARGET, COLD_TARGET), write(back + 4.5 * step, GAIN, upper)]
+    return cold_ramp(runner, name, moves, DOWN + UP, back + 8 * step + RAMP_DWELL_NS, waits=(8,))
+
+
 def case_cold_lock(runner, name="case_cold_lock", scale=1.0, run_us=6.0, n=16, at_ns=25.0):
     """Reset release, enable with manual clear: time to a lock that holds within 10 ps."""
     script = [write(at_ns, TARGET, n), write(at_ns, CONTROL, ENABLE)]
@@ -1189,6 +1350,11 @@ def guarded(case, runner, name, **options):
 def case_plan(runner):
     """Every case as (function, name, options), in report order."""
     plan = [(case_ramp, "case_ramp", {}),
+            (case_ramp_back, "case_ramp_back_1us", {}),
+            (case_ramp_back, "case_ramp_back_10us", {"slew": SLEW_10US}),
+            (case_ramp_reversal, "case_ramp_reversal", {}),
+            (case_ramp_slew_write, "case_ramp_slew_write", {}),
+            (case_ramp_gain_write, "case_ramp_gain_write", {}),
             (case_cold_lock, "case_cold_lock", {}),
             (case_cold_lock, "case_cold_lock_dco_high", {"scale": 1.1}),
             (case_cold_lock_spread, "case_cold_lock_spread", {}),
@@ -1216,7 +1382,10 @@ def run_cases(folder, params_file, simulator="verilator"):
 
 
 # cases of several model runs or one long one, queued first so that none of them starts last
-LONG_CASES = ("case_band_edges", "case_cold_lock_spread", "case_bandwidth", "case_driver_order", "case_band_shuttle")
+LONG_CASES = ("case_band_edges", "case_cold_lock_spread", "case_bandwidth", "case_driver_order", "case_band_shuttle",
+              "case_ramp_back_10us")
+RAMP_CASES = ("case_ramp", "case_ramp_back_1us", "case_ramp_back_10us", "case_ramp_reversal", "case_ramp_slew_write",
+              "case_ramp_gain_write")
 
 
 def run_cases_side_by_side(runner, pool):
@@ -1233,7 +1402,8 @@ def case_rows(runner, cases):
     figures = {}
     for case in cases:
         figures.setdefault(case.name, case.figures)
-    rows = {"ramp_min_period_pct": figures["case_ramp"].get("ramp_min_period_pct")}
+    ramp = [figures.get(name, {}).get("ramp_min_period_pct") for name in RAMP_CASES]
+    rows = {"ramp_min_period_pct": None if None in ramp else min(ramp)}
     cold = [figures[name].get("cold_lock_us")
             for name in ("case_cold_lock", "case_cold_lock_dco_high", "case_cold_lock_spread", "case_driver_order")]
     rows["cold_lock_us"] = None if None in cold else max(cold)

@@ -554,3 +554,50 @@ further reader against the project's recorded times and the bring-up model.
      - corners not covered
      - They are blocks-bench cases at every corner on that run's own fit.
      - ``case_driver_order``, ``case_driver_gate`` and ``case_unreachable_target``.
+
+Review of the detector, output stage and band switch
+----------------------------------------------------
+
+This review read the landings up to 26d901e: cel_pfd and its bench, cel_outdiv, the DCO's control
+path, the duty and bandswitch decks, the lock detector, sequencer, loop filter, the model and the C
+driver. It found the transistor benches sound and seven faults in the logic, the driver and the
+model. The rows below are the two in the loop's datapath; findings 1 to 5 and the lesser items are
+entered when their repairs land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 6
+     - A cold lock at 16, a ramp to 8 and back to 16 gave output periods down to 91.7 % (fitted ss
+       and ff parameters): the ramp filter stored each N's settled code as the loop filter's linear
+       code, which moves when a roll-over step is learned, only N = 8 and 16 stored a code, and
+       the default step assumed a 0.1 % LSB, so rolls came while the step was still closing and
+       were learned with its leftover.
+     - misses ramp_period
+     - Each N's word is stored as band and state at the first full lock window after its step
+       (or while locked), and a step to it crosses the boundaries between the present band and the
+       word's band with the present table of its direction. A roll between a ramp step and the
+       next full lock window is not learned. Without a stored word a step takes ln((N + 1) / N)
+       over the fine LSB fitted at tt (doc/notes/ramp_feed_forward.md).
+     - Blocks-bench cases ``case_ramp_back_1us``, ``case_ramp_back_10us``, ``case_ramp_reversal``,
+       ``case_ramp_slew_write`` and ``case_ramp_gain_write`` at every corner (in ramp_period);
+       ``tests/rtl/tb_cel_ramp_filter.sv`` (a step learned between storing a word and using it).
+   * - 7
+     - The loop logic could not meet timing at the fb rates the DCO can produce: a trial of the
+       stock flow gave -3.08 ns of setup slack at slow with fb at 1.17 ns, through band_base, a
+       chain of 15 adders summing the roll-over table every cycle, into the ramp filter's
+       feed-forward.
+     - fails the flow rows
+     - The table's sums are registers swept again after a change; the stored word and its sums
+       are taken a cycle ahead of a step; the integrator forms its sums and threshold tests side by
+       side with the late slip step added last; the kit's LVT cells; no full-adder cell mapping;
+       band leaves on rising-edge flops only; the reference monitor's edge count is registered
+       (doc/notes/loop_logic_timing.md).
+     - ``make timing``: synthesis and OpenSTA at slow (fb 1805 ps) and fast (fb 1168 ps) with the
+       5 % derate. The flow rows stay pending until the flow is built.

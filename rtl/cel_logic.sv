@@ -89,7 +89,14 @@ module cel_logic
   logic       ref_lost_previous;
   logic       ref_lost_toggle;
 
-  logic [19:0] code;
+  logic [3:0]  integrator_band;
+  logic signed [17:0] integrator_state;
+  logic [3:0]  query_band;
+  logic [11:0] base_up_now;
+  logic [11:0] base_down_now;
+  logic [11:0] base_up_query;
+  logic [11:0] base_down_query;
+  logic        bases_ready;
   logic       ramp_step;
   logic signed [19:0] feed_forward;
   logic [3:0] search_band;
@@ -378,10 +385,14 @@ module cel_logic
   end
 
   assign kp_difference = $signed({1'b0, control.kp}) - $signed({1'b0, control.kp_track});
-  assign gain_offset = !closed                       ? 10'sd0
-                     : locked && !locked_previous    ? 10'(kp_difference * KP_MEAN)
-                     : !locked && locked_previous    ? -10'(kp_difference * KP_MEAN)
-                     : 10'sd0;
+  // The integrator takes it a cycle after the change, which keeps the lock flag out of its sums' cycle.
+  always_ff @(posedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) gain_offset <= 10'sd0;
+    else if (!closed) gain_offset <= 10'sd0;
+    else if (locked && !locked_previous) gain_offset <= 10'(kp_difference * KP_MEAN);
+    else if (!locked && locked_previous) gain_offset <= -10'(kp_difference * KP_MEAN);
+    else gain_offset <= 10'sd0;
+  end
 
   // SEQUENCER
   cel_sequencer sequencer (
@@ -422,7 +433,15 @@ module cel_logic
     .target_n    (control.target_n),
     .slew        (control.slew),
     .locked      (locked),
-    .code        (code),
+    .settled     (settled),
+    .band        (integrator_band),
+    .state       (integrator_state),
+    .base_up_now (base_up_now),
+    .base_down_now(base_down_now),
+    .base_up_query(base_up_query),
+    .base_down_query(base_down_query),
+    .bases_ready (bases_ready),
+    .query_band  (query_band),
     .n           (n_ramp),
     .step        (ramp_step),
     .feed_forward(feed_forward)
@@ -456,11 +475,18 @@ module cel_logic
     .feed_forward (feed_forward),
     .gain_offset  (gain_offset),
     .settled      (settled),
+    .query_band   (query_band),
     .band         (band_binary),
     .band_gray    (band),
     .fine         (fine),
     .dith         (dith),
-    .code         (code),
+    .band_now     (integrator_band),
+    .state_now    (integrator_state),
+    .base_up_now  (base_up_now),
+    .base_down_now(base_down_now),
+    .base_up_query(base_up_query),
+    .base_down_query(base_down_query),
+    .bases_ready  (bases_ready),
     .rolled       (rolled),
     .rolled_blind (rolled_blind),
     .pinned_top   (pinned_top),

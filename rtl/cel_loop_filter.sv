@@ -27,12 +27,19 @@ module cel_loop_filter
   input  logic signed [19:0] feed_forward,    // 1/256 fine LSB
   input  logic signed [9:0]  gain_offset,     // 1/256 fine LSB, at a change of kp
   input  logic               settled,         // a full lock window since the last roll
+  input  logic [3:0]          query_band,      // band of a stored word, for the ramp filter
 
   output logic [3:0]         band,            // binary, as applied to the DCO
   output logic [3:0]         band_gray,
   output logic [7:0]         fine,
   output logic               dith,
-  output logic [19:0]        code,            // 1/256 fine LSB, rising with frequency
+  output logic [3:0]         band_now,        // integrator band and state, for the ramp filter
+  output logic signed [17:0] state_now,
+  output logic [11:0]        base_up_now,     // roll-over sums below band_now and query_band, fine LSBs
+  output logic [11:0]        base_down_now,
+  output logic [11:0]        base_up_query,
+  output logic [11:0]        base_down_query,
+  output logic               bases_ready,     // every sum matches the tables
   output logic               rolled,          // the integrator changed band this cycle
   output logic               rolled_blind,    // a roll on a step still at its SHIFT load
   output logic               pinned_top,      // integrator in the top 4 LSBs of band 15
@@ -74,34 +81,55 @@ module cel_loop_filter
   logic [3:0]         learn_boundary;
   logic               learn_up;
   logic signed [9:0]  learn_start;
+  logic               step_open;          // a ramp step the loop has not settled since
+  logic               rolled_previous;
+  logic               rolled_up_previous;
 
-  logic signed [21:0] slip_step;
-  logic signed [21:0] integral_step;
+  // sums of the tables below each band, entry 0 is always 0
+  logic [11:0]        base_up [16];
+  logic [11:0]        base_down [16];
+  logic               tables_changed;
+  logic               bases_stale;
+  logic               sweeping;
+  logic [3:0]         sweep_index;
+  logic [11:0]        sweep_up;
+  logic [11:0]        sweep_down;
+
+  logic signed [21:0] slip_moves [16];
+  logic signed [21:0] move;
+  logic signed [21:0] step_term;
+  logic signed [21:0] table_up_step;
+  logic signed [21:0] table_down_step;
+  (* keep *) logic signed [21:0] partial;
+  (* keep *) logic signed [21:0] partial_up;
+  (* keep *) logic signed [21:0] partial_down;
+  (* keep *) logic signed [21:0] partial_up_test;
+  (* keep *) logic signed [21:0] partial_down_test;
   logic signed [21:0] sum;
+  logic signed [21:0] sum_up;
+  logic signed [21:0] sum_down;
+  logic signed [21:0] up_test;
+  logic signed [21:0] down_test;
   logic signed [21:0] rolled_sum;
   logic signed [21:0] limited;
   logic signed [18:0] proportional;
   logic signed [18:0] swing;
   logic signed [18:0] room;
   logic signed [21:0] reach;
-  logic signed [18:0] word_next;
+  logic signed [18:0] word;
   logic [3:0]         band_next;
   logic signed [17:0] state_next;
-  logic [7:0]         fine_next;
-  logic [7:0]         fraction_next;
+  logic [7:0]         fine_word;
+  logic [7:0]         fraction_word;
   logic [8:0]         dither_next;
-  logic [3:0]         band_first;
   logic [7:0]         fine_first;
   logic               dith_first;
-  logic [3:0]         band_final;         // the whole word after the falling edge
-  logic [7:0]         fine_final;
+  logic [7:0]         fine_final;         // the whole word after the falling edge
   logic               dith_final;
   logic [3:0]         band_rise;
   logic [3:0]         gray_rise;
   logic [7:0]         fine_rise;
   logic               dith_rise;
-  logic [3:0]         band_fall;
-  logic [3:0]         gray_fall;
   logic [7:0]         fine_fall;
   logic               dith_fall;
   logic               roll_up;
@@ -114,48 +142,60 @@ module cel_loop_filter
   logic signed [9:0]  seed_entry;
   logic [7:0]         seed_value;
   logic [7:0]         down_value;
-  logic [21:0]        band_base;
-  logic signed [22:0] code_sum;
 
   // STEP
-  // kf times the slip count by shifts, so no multiplier is built
-  assign slip_step = (slips_ref[0] ? $signed({6'd0, kf, 8'd0}) : 22'sd0)
-                   + (slips_ref[1] ? $signed({5'd0, kf, 9'd0}) : 22'sd0)
-                   + (slips_ref[2] ? $signed({4'd0, kf, 10'd0}) : 22'sd0)
-                   - (slip_fb ? $signed({6'd0, kf, 8'd0}) : 22'sd0);
+  // Every slip count's step is formed from kf alone, so the late slip flags only select one. Entry
+  // {slips_ref, slip_fb} moves by kf times the ref-faster count less the fb-faster slip.
+  always_comb begin
+    for (int i = 0; i < 16; i++)
+      slip_moves[i] = 22'($signed({1'b0, kf}) * (i >> 1) * 256 - ((i & 1) != 0 ? $signed({1'b0, kf}) * 256 : 0));
+  end
 
   // While clamped after a ref-faster slip, upward integral steps are dropped.
   always_comb begin
-    if (frozen) integral_step = 22'sd0;
-    else if (!pbb) integral_step = -$signed({12'd0, ki});
-    else if (clamped) integral_step = 22'sd0;
-    else integral_step = $signed({12'd0, ki});
-  end
-
-  always_comb begin
-    sum = 22'(state);
-    if (slips_ref != 3'd0 || slip_fb) sum = sum + slip_step;
-    else sum = sum + integral_step;
-    if (step) sum = sum + 22'(feed_forward);
-    sum = sum + 22'(gain_offset);
+    if (slips_ref != 3'd0 || slip_fb) move = slip_moves[{slips_ref, slip_fb}];
+    else if (frozen) move = 22'sd0;
+    else if (!pbb) move = -$signed({12'd0, ki});
+    else if (clamped) move = 22'sd0;
+    else move = $signed({12'd0, ki});
   end
 
   // BAND ROLL-OVER
   // Half the proportional step of acquisition narrows the window, so the word does not stick at an end of fine.
   // The whole step would leave less than the shift between the two thresholds and roll back and forth.
+  // The sum, both rolled sums and both threshold tests are formed side by side, so the roll only selects
+  // among them at the end of the cycle.
   assign reach = $signed({9'd0, kd, 7'd0});
-  assign roll_up = sum + reach >= ROLL_UP_FROM && band_state != 4'd15;
-  assign roll_down = sum - reach < ROLL_DOWN_BELOW && band_state != 4'd0;
+  assign step_term = step ? 22'(feed_forward) : 22'sd0;
+  assign table_up_step = band_state == 4'd15 ? 22'sd0 : $signed({6'd0, table_up[band_state], 8'd0});
+  assign table_down_step = band_state == 4'd0 ? 22'sd0 : $signed({6'd0, table_down[band_state - 4'd1], 8'd0});
+
+  // The step arrives late, after the reference monitor, so every other term is summed first and each
+  // result takes the step in one last adder.
+  assign partial           = 22'(state) + step_term + 22'(gain_offset);
+  assign partial_up        = 22'(state) + step_term + 22'(gain_offset) - table_up_step;
+  assign partial_down      = 22'(state) + step_term + 22'(gain_offset) + table_down_step;
+  assign partial_up_test   = 22'(state) + step_term + 22'(gain_offset) + reach - ROLL_UP_FROM;
+  assign partial_down_test = 22'(state) + step_term + 22'(gain_offset) - reach - ROLL_DOWN_BELOW;
+
+  assign sum       = partial + move;
+  assign sum_up    = partial_up + move;
+  assign sum_down  = partial_down + move;
+  assign up_test   = partial_up_test + move;
+  assign down_test = partial_down_test + move;
+
+  assign roll_up = up_test >= 22'sd0 && band_state != 4'd15;
+  assign roll_down = down_test < 22'sd0 && band_state != 4'd0;
 
   always_comb begin
     band_next = band_state;
     rolled_sum = sum;
     if (roll_up) begin
       band_next = band_state + 4'd1;
-      rolled_sum = sum - $signed({6'd0, table_up[band_state], 8'd0});
+      rolled_sum = sum_up;
     end else if (roll_down) begin
       band_next = band_state - 4'd1;
-      rolled_sum = sum + $signed({6'd0, table_down[band_state - 4'd1], 8'd0});
+      rolled_sum = sum_down;
     end
   end
 
@@ -173,24 +213,25 @@ module cel_loop_filter
   // During acquisition the word also carries a proportional step of kd LSBs, which the integrator never sees.
   // At the end of band 15 or band 0 the step is cut to the room left to that end, both ways, because a step
   // clipped one way only biases the word and the gear never settles (a target within 7 LSBs of the top never
-  // locked).
-  assign room = band_next == 4'd15 ? 19'(FINE_TOP) - 19'(state_next)
-              : band_next == 4'd0  ? 19'(state_next)
-              :                      19'sd65535;
+  // locked). The room is read from the registered state, a cycle and one integral step old, which keeps its
+  // subtraction out of the integrator's cycle.
+  assign room = band_state == 4'd15 ? 19'(FINE_TOP) - 19'(state)
+              : band_state == 4'd0  ? 19'(state)
+              :                       19'sd65535;
   assign swing = $signed({5'd0, kd, 8'd0}) > room ? room : $signed({5'd0, kd, 8'd0});
   assign proportional = kd == 6'd0 ? 19'sd0
                       : pbb        ? swing
                       :             -swing;
-  assign word_next = 19'(state_next) + proportional;
+  assign word = 19'(state_next) + proportional;
 
   always_comb begin
-    if (word_next < 19'sd0) {fine_next, fraction_next} = 16'h0000;
-    else if (word_next > 19'sd65535) {fine_next, fraction_next} = 16'hFF00;
-    else {fine_next, fraction_next} = word_next[15:0];
+    if (word < 19'sd0) {fine_word, fraction_word} = 16'h0000;
+    else if (word > 19'sd65535) {fine_word, fraction_word} = 16'hFF00;
+    else {fine_word, fraction_word} = word[15:0];
   end
 
   // The dither carries the fraction of the word that goes out with it.
-  assign dither_next = {1'b0, dither_sum} + {1'b0, fraction_next};
+  assign dither_next = {1'b0, dither_sum} + {1'b0, fraction_word};
 
   // SEQUENCED WORD
   // A roll down reaches the DCO in two halves, because the bank settles about ten times slower than the
@@ -200,8 +241,7 @@ module cel_loop_filter
   // tau near 0.4 ns, so fine still leads it at the ring. Holding the band for the falling edge as well cost
   // the high time of fb on a word one band step slow.
   always_comb begin
-    band_first = band_next;
-    fine_first = fine_next;
+    fine_first = fine_word;
     dith_first = dither_next[8];
     if (band_next < band_state) begin
       fine_first = fine_final;
@@ -209,11 +249,12 @@ module cel_loop_filter
     end
   end
 
-  // Each output bit is the XOR of a rising-edge and a falling-edge flop, and only one of the two changes at
-  // an edge, so the bit is free of glitches. The rising-edge flop carries the first word and the falling-edge
-  // flop then turns it into the final word.
-  assign band = band_rise ^ band_fall;
-  assign band_gray = gray_rise ^ gray_fall;
+  // Each fine and dither bit is the XOR of a rising-edge and a falling-edge flop, and only one of the two
+  // changes at an edge, so the bit is free of glitches. The rising-edge flop carries the first word and the
+  // falling-edge flop then turns it into the final word. The band only ever leaves on the rising edge, so it
+  // comes straight from its rising-edge flops.
+  assign band = band_rise;
+  assign band_gray = gray_rise;
   assign fine = fine_rise ^ fine_fall;
   assign dith = dith_rise ^ dith_fall;
 
@@ -222,7 +263,6 @@ module cel_loop_filter
     if (!rst_n) begin
       band_state <= RESET_BAND;
       state <= $signed({2'b00, RESET_FINE, 8'd0});
-      band_final <= RESET_BAND;
       fine_final <= RESET_FINE;
       dith_final <= 1'b0;
       band_rise <= RESET_BAND;
@@ -234,11 +274,10 @@ module cel_loop_filter
     end else if (!closed) begin
       band_state <= preset_band;
       state <= $signed({2'b00, preset_fine, 8'd0});
-      band_final <= preset_band;
       fine_final <= preset_fine;
       dith_final <= 1'b0;
-      band_rise <= preset_band ^ band_fall;
-      gray_rise <= (preset_band ^ (preset_band >> 1)) ^ gray_fall;
+      band_rise <= preset_band;
+      gray_rise <= preset_band ^ (preset_band >> 1);
       fine_rise <= preset_fine ^ fine_fall;
       dith_rise <= dith_fall;
       dither_sum <= 8'd0;
@@ -246,11 +285,10 @@ module cel_loop_filter
     end else begin
       band_state <= band_next;
       state <= state_next;
-      band_final <= band_next;
-      fine_final <= fine_next;
+      fine_final <= fine_word;
       {dith_final, dither_sum} <= dither_next;
-      band_rise <= band_first ^ band_fall;
-      gray_rise <= (band_first ^ (band_first >> 1)) ^ gray_fall;
+      band_rise <= band_next;
+      gray_rise <= band_next ^ (band_next >> 1);
       fine_rise <= fine_first ^ fine_fall;
       dith_rise <= dith_first ^ dith_fall;
 
@@ -264,13 +302,9 @@ module cel_loop_filter
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      band_fall <= 4'd0;
-      gray_fall <= 4'd0;
       fine_fall <= 8'd0;
       dith_fall <= 1'b0;
     end else begin
-      band_fall <= band_final ^ band_rise;
-      gray_fall <= (band_final ^ (band_final >> 1)) ^ gray_rise;
       fine_fall <= fine_final ^ fine_rise;
       dith_fall <= dith_final ^ dith_rise;
     end
@@ -286,6 +320,9 @@ module cel_loop_filter
   // ROLL-OVER TABLE
   // After a roll the loop walks fine to where the new band settles. The distance it walked,
   // read at the end of the next full lock window, is the error of that boundary's entry.
+  // A roll between a ramp step and the loop's next full lock window is not learned, because the
+  // integrator is still closing the step and the walk would hold the rest of it. The distance is counted
+  // from the registered state after the roll.
   assign learn_distance = state[17:8] - learn_start;
   assign learn_correction = learn_distance > LEARN_LIMIT  ? LEARN_LIMIT
                           : learn_distance < -LEARN_LIMIT ? -LEARN_LIMIT
@@ -304,9 +341,28 @@ module cel_loop_filter
                     : seed_entry[7:0];
 
   // Down entries that nothing at their own boundary has set take the latest down step learned or seeded
-  // anywhere, so a corner whose steps all sit far from SHIFT pays for that only once. Up entries are left
-  // alone, because they form the linear code and the ramp's settled codes would no longer match it.
+  // anywhere, so a corner whose steps all sit far from SHIFT pays for that only once.
   assign down_value = learn_up ? seed_value : learn_value;
+
+  assign tables_changed = shift != shift_loaded || reload || (closed && !step && learning && settled);
+
+  // A roll is taken into the table a cycle later, from the registered state it landed on.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rolled_previous <= 1'b0;
+      rolled_up_previous <= 1'b0;
+    end else begin
+      rolled_previous <= rolled;
+      rolled_up_previous <= roll_up;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) step_open <= 1'b0;
+    else if (!closed) step_open <= 1'b0;
+    else if (step) step_open <= 1'b1;
+    else if (settled) step_open <= 1'b0;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -338,11 +394,13 @@ module cel_loop_filter
       learning <= 1'b0;
     end else if (!closed || step) begin
       learning <= 1'b0;
-    end else if (rolled) begin
+    end else if (rolled_previous && step_open && !settled) begin
+      learning <= 1'b0;
+    end else if (rolled_previous) begin
       learning <= 1'b1;
-      learn_boundary <= roll_up ? band_state : band_state - 4'd1;
-      learn_up <= roll_up;
-      learn_start <= state_next[17:8];
+      learn_boundary <= rolled_up_previous ? band_state - 4'd1 : band_state;
+      learn_up <= rolled_up_previous;
+      learn_start <= state[17:8];
     end else if (learning && settled) begin
       learning <= 1'b0;
       for (int b = 0; b < 15; b++)
@@ -365,14 +423,49 @@ module cel_loop_filter
     end
   end
 
-  // LINEAR CODE
-  always_comb begin
-    band_base = 22'd0;
-    for (int b = 0; b < 15; b++)
-      if (4'(b) < band_state) band_base = band_base + {6'd0, table_up[b], 8'd0};
+  // ROLL-OVER SUMS
+  // The feed-forward of a ramp step crosses the boundaries between the present band and a stored word's band,
+  // so it needs the table summed below each band. The sums are swept again, one entry a cycle, after every
+  // change of the tables, and the ramp filter holds its steps until they are in.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int b = 0; b < 16; b++) begin
+        base_up[b] <= 12'(b * RESET_SHIFT);
+        base_down[b] <= 12'(b * RESET_SHIFT);
+      end
+      bases_stale <= 1'b0;
+      sweeping <= 1'b0;
+      sweep_index <= 4'd0;
+      sweep_up <= 12'd0;
+      sweep_down <= 12'd0;
+    end else begin
+      if (tables_changed) bases_stale <= 1'b1;
+      else if (!sweeping) bases_stale <= 1'b0;
+
+      if (!sweeping && bases_stale && !tables_changed) begin
+        sweeping <= 1'b1;
+        sweep_index <= 4'd0;
+        sweep_up <= 12'd0;
+        sweep_down <= 12'd0;
+      end else if (sweeping) begin
+        base_up[sweep_index + 4'd1] <= sweep_up + 12'(table_up[sweep_index]);
+        base_down[sweep_index + 4'd1] <= sweep_down + 12'(table_down[sweep_index]);
+        sweep_up <= sweep_up + 12'(table_up[sweep_index]);
+        sweep_down <= sweep_down + 12'(table_down[sweep_index]);
+        sweep_index <= sweep_index + 4'd1;
+        if (sweep_index == 4'd14) sweeping <= 1'b0;
+      end
+    end
   end
 
-  assign code_sum = $signed({1'b0, band_base}) + 23'(state);
-  assign code = code_sum < 23'sd0 ? 20'd0 : code_sum > 23'sd1048575 ? 20'hFFFFF : code_sum[19:0];
+  assign bases_ready = !bases_stale && !sweeping && !tables_changed;
+
+  // RAMP FILTER VIEW
+  assign band_now = band_state;
+  assign state_now = state;
+  assign base_up_now = base_up[band_state];
+  assign base_down_now = base_down[band_state];
+  assign base_up_query = base_up[query_band];
+  assign base_down_query = base_down[query_band];
 
 endmodule

@@ -32,7 +32,9 @@ module cel_ref_monitor #(
   // with the toggle.
   logic [WIDTH-1:0] ref_count_previous;
 
-  logic [WIDTH-1:0] edges_fall;
+  logic [WIDTH-1:0] edges_fall;       // edge_count less edge_count_previous
+  logic [WIDTH-1:0] needed;         // ref edges that end a loss
+  logic             returned;
   logic [WIDTH-1:0] edges_rise;
   logic             empty;
   logic [1:0]       armed;          // cycles since the loop closed, up to 2
@@ -59,24 +61,29 @@ module cel_ref_monitor #(
     if (!rst_n) begin
       edge_count <= '0;
       edge_count_previous <= '0;
+      edges_fall <= '0;
       ref_count_previous <= '0;
     end else begin
       edge_count <= binary(sample_fall);
       edge_count_previous <= edge_count;
+      edges_fall <= binary(sample_fall) - edge_count;
       ref_count_previous <= ref_count;
     end
   end
 
-  assign edges_fall = edge_count - edge_count_previous;
+  // The falling-edge rearm reads these in half a cycle, so the count of edges is registered with the count
+  // itself, and the edges still needed are formed from good alone.
+  assign needed = WIDTH'(GOOD_EDGES - good);
+  assign returned = edges_fall >= needed;
   assign edges_rise = ref_count - ref_count_previous;
   // The two counts that end on or before the closing edge belong to the open loop. The count
   // misses the first two ref edges after reset, which release its reset synchroniser, so cycles
   // are judged only once it has moved.
-  assign empty = armed == 2'd2 && ref_seen && edges_fall == '0;
+  assign empty = armed == 2'd2 && ref_seen && edge_count == edge_count_previous;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) ref_seen <= 1'b0;
-    else if (edges_fall != '0) ref_seen <= 1'b1;
+    else if (edge_count != edge_count_previous) ref_seen <= 1'b1;
   end
 
   // MULTIPLE REF SLIPS
@@ -134,7 +141,7 @@ module cel_ref_monitor #(
         end
       end else if (empty) begin
         good <= 5'd0;
-      end else if (good + 5'(edges_fall) >= GOOD_EDGES) begin
+      end else if (returned) begin
         ref_lost <= 1'b0;
         mask <= REARM_MASK;
       end else begin
@@ -147,7 +154,7 @@ module cel_ref_monitor #(
   // rstb is released on the falling edge of fb, half a cycle from the edges it pairs.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) rearm <= 1'b0;
-    else rearm <= closed && (rearm_request || (ref_lost && !empty && good + 5'(edges_fall) >= GOOD_EDGES));
+    else rearm <= closed && (rearm_request || (ref_lost && !empty && returned));
   end
 
 endmodule

@@ -157,6 +157,50 @@ def test_ramp_min_period_rejects():
         model.ramp_min_period_pct(edges, steps + steps)
 
 
+def test_ramp_periods_known():
+    edges, steps = ramp_clock([8, 9, 10, 9, 8], 200 * NS)
+    shortest, where, below = model.ramp_periods(edges, steps)
+    assert shortest == pytest.approx(100.0, abs=1e-6) and below == 0
+    edges, steps = ramp_clock([8, 9, 10, 9, 8], 200 * NS, {2: 0.95})
+    assert model.ramp_periods(edges, steps) == (pytest.approx(95.0, abs=1e-6), steps[1], 1)
+    edges, steps = ramp_clock([8, 9, 10, 9, 8], 200 * NS, {2: 0.475})
+    assert model.ramp_periods(edges, steps)[0] == pytest.approx(47.5, abs=1e-6)
+
+
+def test_ramp_periods_judge_the_periods_before_the_first_step():
+    edges, steps = ramp_clock([16, 15, 16], 200 * NS, {0: 0.96})
+    assert model.ramp_periods(edges, steps) == (pytest.approx(96.0, abs=1e-6), None, 1)
+    assert model.ramp_min_period_pct(edges, steps) == pytest.approx(100.0, abs=1e-6)
+
+
+def test_ramp_periods_higher_frequency_reference_and_count():
+    # after the step from 10 down to 9 the reference is the settled period at N = 10
+    edges, steps = ramp_clock([8, 9, 10, 9, 8], 200 * NS, {1: 0.98, 3: 0.96 * 9 / 10})
+    assert model.ramp_periods(edges, steps) == (pytest.approx(96.0, abs=1e-6), steps[2], 1)
+    assert model.ramp_periods(edges, steps, share=98.5)[2] == 2
+
+
+def test_ramp_periods_worst_in_both_orders():
+    for shorts, worst in (({0: 0.95, 4: 0.96 * 8 / 9}, 0), ({0: 0.96, 4: 0.95 * 8 / 9}, 4)):
+        edges, steps = ramp_clock([8, 9, 10, 9, 8], 200 * NS, shorts)
+        expected = steps[worst - 1] if worst else None
+        assert model.ramp_periods(edges, steps) == (pytest.approx(95.0, abs=1e-6), expected, 2)
+
+
+def test_ramp_periods_rejects():
+    edges, steps = ramp_clock([8, 9, 10], 200 * NS)
+    with pytest.raises(ValueError, match="no ramp steps"):
+        model.ramp_periods(edges, [])
+    with pytest.raises(ValueError, match="increasing"):
+        model.ramp_periods(edges[::-1], steps)
+    with pytest.raises(ValueError, match="step times"):
+        model.ramp_periods(edges, steps[::-1])
+    with pytest.raises(ValueError, match="each step must start"):
+        model.ramp_periods(edges, [steps[0], (steps[1][0], 12, 10)])
+    with pytest.raises(ValueError, match="fewer than three"):
+        model.ramp_periods(edges, steps + [(edges[-1] + 10 * NS, 10, 9)])
+
+
 def test_step_times():
     fb = np.arange(6) * T_REF
     times, before, after = model.step_times(fb, [8, 8, 9, 9, 10, 9])
@@ -200,6 +244,36 @@ def test_lock_time_needs_error_within_limit_and_a_held_flag():
     assert model.lock_time(ref, fb, lock, 0.0) is None
     with pytest.raises(ValueError, match="lock must be"):
         model.lock_time(ref, fb, lock * 2, 0.0)
+
+
+def test_lock_after_known():
+    fb = np.arange(200) * T_REF
+    lock = (fb >= 100 * T_REF).astype(int)
+    assert model.lock_after(fb, lock, 10 * T_REF) == (pytest.approx(90 * T_REF), 0)
+    assert model.lock_after(fb, lock, 150.5 * T_REF) == (pytest.approx(0.5 * T_REF), 0)
+    lock[20:30] = 1
+    assert model.lock_after(fb, lock, 10 * T_REF) == (pytest.approx(10 * T_REF), 1)
+    assert model.lock_after(fb, lock, 40 * T_REF) == (pytest.approx(60 * T_REF), 0)
+
+
+def test_lock_after_counts_the_drops():
+    fb = np.arange(200) * T_REF
+    lock = (fb >= 100 * T_REF).astype(int)
+    lock[150:160] = 0
+    lock[180:] = 0
+    assert model.lock_after(fb, lock, 0.0) == (pytest.approx(100 * T_REF), 2)
+    assert model.lock_after(fb, lock, 185 * T_REF) == (None, 0)
+
+
+def test_lock_after_rejects():
+    fb = np.arange(20) * T_REF
+    lock = np.ones(20, dtype=int)
+    with pytest.raises(ValueError, match="lock must be"):
+        model.lock_after(fb, lock * 2, 0.0)
+    with pytest.raises(ValueError, match="lock must be"):
+        model.lock_after(fb, lock[:-1], 0.0)
+    with pytest.raises(ValueError, match="increasing"):
+        model.lock_after(fb[::-1], lock, 0.0)
 
 
 def test_flag_cycles():

@@ -112,6 +112,8 @@ def test_ramp_filter(tmp_path):
     output = run_bench("tb_cel_ramp_filter", tmp_path)
     assert "ramp 8 to 16: 8 steps every 4 cycles" in output
     assert "ramp 16 to 8: 8 steps every 4 cycles" in output
-    assert "8 to 9 is 32000, 16 to 15 is -17066" in output
-    assert "learned steps: 13 to 12 by -25000, 12 to 13 by 24500" in output
+    assert "8 to 9 is 61535, 16 to 15 is -33718" in output
+    assert "learned steps: 13 to 12 by -25600, 12 to 13 by 27904" in output
+    assert "learned between store and use: 12 to 13 by 29440, held while the sums were swept" in output
+    assert "settled pulse: 16 to 15 by -35840 onto the stored word" in output
     assert "freeze: n held at 10" in output

@@ -1,4 +1,4 @@
-// Testbench of the loop filter: roll-over sequence, roll-over table and dither.
+// Testbench of the loop filter: roll-over sequence, roll-over table, its sums and dither.
 `timescale 1ns / 1ps
 module tb_loop_filter;
   import cel_common_pkg::*;
@@ -25,7 +25,7 @@ module tb_loop_filter;
   logic [3:0]         band_gray;
   logic [7:0]         fine;
   logic               dith;
-  logic [19:0]        code;
+  logic               bases_ready;
   logic               rolled;
 
   int                 errors = 0;
@@ -50,11 +50,18 @@ module tb_loop_filter;
     .feed_forward (feed_forward),
     .gain_offset  (gain_offset),
     .settled      (settled),
+    .query_band   (4'd0),
     .band         (band),
     .band_gray    (band_gray),
     .fine         (fine),
     .dith         (dith),
-    .code         (code),
+    .band_now     (),
+    .state_now    (),
+    .base_up_now  (),
+    .base_down_now(),
+    .base_up_query(),
+    .base_down_query(),
+    .bases_ready  (bases_ready),
     .rolled       (rolled),
     .pinned_top   (),
     .pinned_bottom()
@@ -141,7 +148,6 @@ module tb_loop_filter;
   int roll_first_fines[6];
   int expected_dith[19];
   int expected_fine[19];
-  logic [19:0] code_before;
 
   initial begin
     #3 rst_n = 1'b1;
@@ -211,7 +217,7 @@ module tb_loop_filter;
     // ROLL-OVER TABLE
     // Roll up across boundary 8 (fine 56 in band 9 with the entry at 184), then walk fine up by
     // 10 LSB as a loop would if the band step were 174, and end the lock window. The entry drops
-    // to 174, so the linear code of the same state drops by 10 LSB.
+    // to 174, and the sums above boundary 8 follow once swept.
     ki = 10'd128;
     open_and_preset(4'd8, 8'd239);
     cycle(1'b1);
@@ -224,7 +230,6 @@ module tb_loop_filter;
       while (dut.state[17:8] < start + 10) cycle(1'b1);
       cycle(1'b0);
       cycle(1'b1);
-      code_before = code;
       settled = 1'b1;
       cycle(1'b0);
       settled = 1'b0;
@@ -239,11 +244,17 @@ module tb_loop_filter;
                  dut.table_up[7], dut.table_up[9], dut.table_down[8], dut.table_down[7], dut.table_down[14]);
         errors++;
       end else $display("down entries after the up entry 8 learned 174: 161 at boundary 8 and elsewhere");
-      // code dropped by 10 LSB (less the one decision step of 128)
-      if (int'(code_before) - int'(code) != 10 * 256 + 128) begin
-        $display("FAIL code moved by %0d, expected %0d", int'(code_before) - int'(code), 10 * 256 + 128);
+      if (bases_ready) begin
+        $display("FAIL the sums read as ready right after a change of the tables");
         errors++;
       end
+      for (int i = 0; i < 17 && !bases_ready; i++) cycle(1'b0);
+      if (!bases_ready || dut.base_up[8] != 12'(8 * 184) || dut.base_up[9] != 12'(8 * 184 + 174)
+          || dut.base_up[15] != 12'(14 * 184 + 174) || dut.base_down[9] != 12'(9 * 161)) begin
+        $display("FAIL sums after the sweep: ready %0d, up 8, 9 and 15 %0d %0d %0d, down 9 %0d", bases_ready,
+                 dut.base_up[8], dut.base_up[9], dut.base_up[15], dut.base_down[9]);
+        errors++;
+      end else $display("sums after the sweep: up 1472 1646 2750, down 1449");
     end
 
     // A second settled pulse without a new roll changes nothing.

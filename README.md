@@ -86,7 +86,7 @@ All three columns come from the blocks bench in the clean-clone check of 3320f95
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| shortest output period in a ramp 8 to 16 and back, one step a microsecond | at least 97 % | 98.92 % | 99.47 % | 98.98 % |
+| shortest output period over six ramps: 8 to 16 and back at 1 us a step; from a cold lock at 16 to 8 and back at 1 and 10 us a step; reversals; SLEW and GAIN writes mid-ramp | at least 97 % | 98.92 % | 99.47 % | 98.98 % |
 | cold lock, band search included, slowest start | at most 3 us | 2.52 us | 2.63 us | 2.86 us |
 | loss of reference flagged | at most 16 periods | 5.0 | 5.0 | 5.0 |
 | output held while the reference is missing | within 1 % | 0.062 % | 0.052 % | 0.048 % |
@@ -166,7 +166,8 @@ make duty                      # the output stage over 20 mismatch seeds at ss (
 make bandswitch CORNER=tt      # the worst roll-over each way on transistors
 make wires                     # every bench with a schematic or model row at the estimated and doubled wire loads
 make bringup PROG=orders       # the driver's other orders of calls on the model
-make test                      # lint, measurement, logic, model, driver and power-up tests, as CI runs them
+make timing                    # rtl/ through the stock flow's synthesis and OpenSTA at slow and fast (doc/notes/loop_logic_timing.md)
+make test                      # lint, timing, measurement, logic, model, driver and power-up tests, as CI runs them
 ```
 
 `make blocks CORNER=ss` runs the DCO sweep, the model fit and the model's cases at one corner, `make noise CORNER=tt` runs the noise budget and writes doc/plots/phase_noise.png, `make crossings` runs the blocks, pfd, duty and bandswitch benches at the four corner crossings (results in doc/corners.md), `make wires` runs every bench with a schematic or model row at its corners twice, at the estimated wire loads and doubled (CELBENCH_WIRES=1 and 2), and writes each row's margins to doc/wires.md (WIRES_BENCHES and WIRES_CORNERS narrow it, WIRES_CORES sets the runs at once), and `make signoff` runs the whole check that CI runs beside `make test`. The blocks, loop, pfd and signs benches run up to four simulations at a time; `CELBENCH_WORKERS=N` sets the count (the figures do not depend on it). With `CELBENCH_SLOTS` naming a folder of slot files, every simulation of every bench first takes a free slot, so benches run side by side never run more simulations than there are slots. `.ci/run` makes one slot a core, checks the simulators, the kit and `signoff` first (`.ci/check_tools`), and prints its wall and CPU time (doc/notes/ci_time.md).
@@ -186,8 +187,9 @@ make test                      # lint, measurement, logic, model, driver and pow
 | rtl/ | the loop logic in SystemVerilog, one module a file |
 | model/ | the event-driven real-number model, one file a block, and the committed tt parameters |
 | sw/ | the C driver, the bring-up programs and the Verilator harness |
+| flow/ | the stock flow's config of the logic, its constraints and the OpenSTA script of `make timing` |
 | benches/ | the co-simulation wrapper and its smoke deck, the pfd, duty and bandswitch decks, and the reset testbench |
-| celbench/ | the bench scripts behind `blocks`, `loop`, `pfd`, `duty`, `bandswitch`, `logic` and `signs`, the model fit and runner, the noise budget, the wire-load study and the waveform measurements |
+| celbench/ | the bench scripts behind `blocks`, `loop`, `pfd`, `duty`, `bandswitch`, `logic` and `signs`, the model fit and runner, the noise budget, the wire-load study, the timing check and the waveform measurements |
 | tests/ | tests of the measurements, the logic, the model, the driver and the power-up run; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits (a copy) and the pending list |
 | doc/ | design notes, the register map, the design review table, the corner crossings and plots |

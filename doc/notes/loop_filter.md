@@ -1,6 +1,6 @@
 # Loop filter and reference monitor
 
-The integrator holds a band and a fine code with 8 fraction bits. Each fb cycle it moves by ki with the synchronised decision, by kf for each slip, and by the ramp filter's feed-forward at an N step. When fine leaves 16 to 239 the band moves by one and fine by that boundary's roll-over step. The integrator may sit outside 0 to 255 for a few cycles after a large step, because it rolls one band a cycle; the DCO then gets fine clamped to the range. The filter also exposes a linear code (the sum of the roll-over steps below the band, plus fine and fraction) for the ramp filter.
+The integrator holds a band and a fine code with 8 fraction bits. Each fb cycle it moves by ki with the synchronised decision, by kf for each slip, and by the ramp filter's feed-forward at an N step. When fine leaves 16 to 239 the band moves by one and fine by that boundary's roll-over step. The integrator may sit outside 0 to 255 for a few cycles after a large step, because it rolls one band a cycle; the DCO then gets fine clamped to the range. The filter also gives the ramp filter its band, its state and the roll-over table summed below any band, in registers swept again one entry a cycle after each change of the table.
 
 ## Acquisition and tracking gains
 
@@ -51,7 +51,7 @@ We kept the order rather than adding a fine boost to repay the phase. A boost on
 
 ## Roll-over table
 
-The band step in fine LSBs differs from band to band and over the corners (159 to 208 LSB in the blocks bench), so one shift leaves roll-over errors of a few percent. It also differs with the direction: a roll up lands near the middle of fine and a roll down near its bottom, where the fine LSB is different, so the roll-up needs about 12 LSBs more shift than the roll-down (doc/notes/dco_range_and_rollover.md). The filter keeps one step for each direction of each of the 15 band boundaries. Every step starts at SHIFT, and a SHIFT write reloads all of them. The fb side used to reload only when the crossed value changed, so writing the loaded value again kept the learned steps. A bit of the control fields now toggles at every SHIFT write (once for any number of writes between two crossings), and the filter reloads at each toggle as well. tests/rtl/tb_roll_loop.sv writes SHIFT 161 after its drift has learned 171 and 173 for boundary 8, and both entries return to 161. The linear code that the ramp filter reads counts the band steps of the roll-up table.
+The band step in fine LSBs differs from band to band and over the corners (159 to 208 LSB in the blocks bench), so one shift leaves roll-over errors of a few percent. It also differs with the direction: a roll up lands near the middle of fine and a roll down near its bottom, where the fine LSB is different, so the roll-up needs about 12 LSBs more shift than the roll-down (doc/notes/dco_range_and_rollover.md). The filter keeps one step for each direction of each of the 15 band boundaries. Every step starts at SHIFT, and a SHIFT write reloads all of them. The fb side used to reload only when the crossed value changed, so writing the loaded value again kept the learned steps. A bit of the control fields now toggles at every SHIFT write (once for any number of writes between two crossings), and the filter reloads at each toggle as well. tests/rtl/tb_roll_loop.sv writes SHIFT 161 after its drift has learned 171 and 173 for boundary 8, and both entries return to 161.
 
 A step is learned from the loop itself:
 
@@ -63,7 +63,7 @@ A step is learned from the loop itself:
 A learned step also fills in entries that nothing else has set:
 
 - The other direction of the same boundary takes the learned step less 13 LSB (a roll up) or plus 13 LSB (a roll down), until it is learned itself. The blocks bench gives a difference of 12 to 13 LSB at tt, 13 at ss cold and 9 to 11 at ff hot, low supply, nearly the same at every band.
-- Every down entry that was neither learned nor seeded at its own boundary takes the latest down step learned or seeded anywhere, so a corner whose steps all lie far from SHIFT pays for that at one boundary only. Up entries are never filled this way, because they make up the linear code, and a change of many of them at once would leave the ramp filter's settled codes of other N in a different scale (a feed-forward error of their sum).
+- Every down entry that was neither learned nor seeded at its own boundary takes the latest down step learned or seeded anywhere, so a corner whose steps all lie far from SHIFT pays for that at one boundary only. Up entries are never filled this way, so an up entry always comes from a roll across its own boundary.
 
 The bang-bang limit cycle leaves about 1 to 2 LSB of noise in each correction. Drift that continues between the roll and the end of the lock window also enters it, always in the sense that makes the step too small, because a drift causes the roll. tests/rtl/tb_loop_filter.sv checks a roll up with a walk of +10 LSB (up step 184 to 174, its down entry and the other down entries seeded to 161, the other up entries kept), a roll down on that seeded entry with a walk of +40 LSB (down step bounded to 161 + 32, the down entries of other boundaries following it, up step kept), a correction cancelled by an N step and a SHIFT reload of both tables.
 

@@ -55,10 +55,12 @@ The gate used to remember itself with gate_mode 1 (open if it was open, or at lo
 
 While the loop is open, n follows target_n. While it is closed and not frozen, n moves one step toward target_n when slew fb cycles have passed since the last step, since the target changed or since the freeze ended. `step` is high in the cycle n changes, and `feed_forward` carries the code change for that step (0 in every other cycle).
 
-The filter stores the integrator code at each N while locked, starting 8 fb cycles after a step. A step to an N with a stored code moves the integrator to that code. Otherwise it moves by (1/N)/0.001 fine LSBs for a step between N and N + 1, with the sign of the frequency change. With the largest fine LSB of 0.1 % of f this is the least any corner needs, so the feed-forward falls short rather than overshoots.
+The filter stores the integrator's band and state for each N at the end of the first full lock window after a step, and keeps it fresh while locked, starting 8 fb cycles after a step. A step to an N with a stored word crosses the band boundaries between the present band and the word's band with the present roll-over table of that direction, so the integrator lands on the stored word however the table has been learned since (doc/notes/ramp_feed_forward.md). Otherwise it moves by ln((N + 1)/N) over the fine LSB fitted at tt (0.049 % of f) for a step between N and N + 1, with the sign of the frequency change.
 
 | step | default feed_forward, 1/256 LSB |
 |---|---|
-| 8 to 9 | +32000 |
-| 12 to 13 | +21333 |
-| 16 to 15 | -17066 |
+| 8 to 9 | +61535 |
+| 12 to 13 | +41818 |
+| 16 to 15 | -33718 |
+
+The stored word of the N that the next step goes to, and the table's sums at its band, are taken into registers a cycle ahead, so a step that falls due in the cycle after a new target waits one cycle. A step also waits while the loop filter sweeps its sums after a change of the table (at most 17 cycles).
