@@ -69,3 +69,15 @@ The same cases at the committed tt parameters (`make model PARAMS=model/params_t
 The compiled driver returns CEL_ERR_CAL_FAIL on the same start through the bring-up harness (`make bringup PROG=coldlock` with `+dco_scale`, in `tests/test_driver_bringup.py`).
 
 Moving the testbench's bus to 100 MHz and the harness's timing alone moved case_bandwidth at tt from 10.5 to 12.4 MHz and case_jitter from 0.92 to 0.74 ps (the same command on 12e656e and on a526618), because the loop closes at another phase and the noise draws fall on other edges. One run's bandwidth figure can therefore move by about 20 % with the start alone.
+
+## Ramps back and writes during a ramp
+
+The ramp row takes the worst of six cases, and each judges every output period from the first output edge and requires lock within 3 us of its last step (RAMP_LOCK_US, the cold-start time, since the loop already sits on a settled band), with no drop afterwards:
+
+- case_ramp: a locked start at N = 8, up to 16 and back at 1 us a step.
+- case_ramp_back_1us and case_ramp_back_10us: a cold lock at 16 with the band search, down to 8, lock there, and back to 16 at 1 and at 10 us a step (SLEW 250 and 2500).
+- case_ramp_reversal: from a cold lock at 16 down to 12, up to 14, down to 11 and up to 16, each turn half a step after arriving.
+- case_ramp_slew_write: down at 1 us a step, SLEW 500 written at 11, target 16 written at 9, then up at 2 us a step.
+- case_ramp_gain_write: the 1 us ramp back with GAIN (kp 2, ki 8, kf 8) written halfway down and the reset word halfway up.
+
+The cold-lock starts keep gate_mode 1, so the gate stays closed through the band search. On the logic of d7ad21a the ten-microsecond ramp back missed the row at every corner (down to 91.67 % at ff), and the SLEW and GAIN writes missed it at ff; the figures on the repaired logic are in doc/notes/ramp_feed_forward.md. The five cases add about 8 CPU seconds a corner.
