@@ -46,7 +46,7 @@ A write of a TARGET value outside 8 to 16 leaves target_n unchanged, sets bad_ta
 - The integrator holds its preset while the loop is open, and a preset written while the loop is closed takes effect at the next start.
 - kp is applied only while the loop is closed and the reference monitor is not holding the loop. ki and kf act on the integrator, whose fraction has 8 bits below the fine LSB.
 - kp of GAIN acts while locked is clear and kp_track while it is set, so every event that clears locked (a start, a new target, a loss of lock, a loss of reference) brings back the larger kp. ki and kf act in both. Because cel_dco adds kp only while pbb is high, the integrator moves by (kp - kp_track) x 62/256 LSB at the handover, up at lock and down at a loss, so the mean code does not step.
-- slew crosses with the other control fields. While the loop is closed, n_now moves one step toward target_n every slew fb cycles. While it is open, n_now follows target_n at once.
+- slew crosses with the other control fields. While the loop is closed, n_now moves one step toward target_n every slew fb cycles. While it is open, n_now follows target_n at once. Each step moves the integrator onto the word stored for the new N at its last settled visit, or by the fitted step size where none is stored yet (doc/notes/ramp_feed_forward.md). A step waits one fb cycle when it falls due right after a new target, and up to 17 while a learned roll-over step is summed into the table.
 - A TARGET write that changes target_n clears locked, and this is not counted as a loss of lock. locked returns once n_now equals target_n and a full lock window has passed since the last N step. Writing the current value again changes nothing.
 - While the band search runs, a TARGET write that changes target_n starts the search again from band 8, because n has already moved to the new value and a count window would mix two moduli. Once the search has closed the loop, a new target is a ramp at slew.
 - shift is the starting value of the 15 roll-over steps, one for each pair of adjacent bands and each direction. Every SHIFT write loads every step again, also when it writes the value already loaded. The steps are then learned from settled codes, and a learned step also seeds the other direction of its boundary and the down steps not yet set (doc/notes/loop_filter.md).
