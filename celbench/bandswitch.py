@@ -39,9 +39,10 @@ SETTLE_AFTER = 2e-9        # the bank settles to 0.1 % within about 2 ns of a ba
 BEFORE_PERIODS = 3.2       # output periods on the starting code before the run looks for the roll's edge
 GATE_OPENING = 3           # output periods from pd falling to the first clk_out edge, 2.4 at ff
 AFTER_PERIODS = 3.2        # output periods on the landing code after SETTLE_AFTER
-# Every figure compares periods of one run, so trap's period error, which grows with the step, mostly
-# cancels, and 50 steps a DCO period serve.
-STEPS = 50
+# Every figure compares periods of one run, so trap's mean period error mostly cancels, but its scatter
+# from edge to edge does not. At 53 steps a DCO period (ff, roll up from band 14) clk_out's periods
+# scattered by 0.2 %, at 107 by 0.013 %, so the step is held to a hundredth of the faster period.
+STEPS = 100
 MAX_STEP = 3e-12          # 5 ps collapsed the time step at ff (band1_l, roll down from band 1)
 SWEEP_STEPS = 50
 SWEEP_PERIODS = 1

@@ -137,6 +137,17 @@ def test_roll_steps_from_the_sweep():
     assert steps[("down", 9)] == pytest.approx(0.5, abs=1e-9)
 
 
+# TIME STEP
+
+def test_transient_step_is_a_hundredth_of_the_faster_period():
+    # the roll up from band 14 at ff, 6.24 to 6.28 GHz, where 3 ps scattered clk_out's periods by 0.2 %
+    _, _, _, step = bandswitch.timing(6.24e9, 6.28e9, 30e-12)
+    assert step == pytest.approx(1 / (100 * 6.28e9))
+    # a roll near 2 GHz keeps the 3 ps cap
+    _, _, _, step = bandswitch.timing(1.92e9, 1.90e9, 30e-12)
+    assert step == pytest.approx(bandswitch.MAX_STEP)
+
+
 # ROLL SEQUENCE
 
 def test_roll_sequence_of_the_loop_filter():
