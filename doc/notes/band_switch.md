@@ -57,7 +57,7 @@ The bench takes about 300 CPU s for the sweep and 130 to 270 s for each transien
 
 ## Faults met in the bench
 
-- A 5 ps maximum step collapsed the time step at ff on the stand-in node band1_l of the roll down from band 1 ("timestep too small", 1.4 ns into the run). The transients now take 3 ps, as the loop bench's cel_analog runs do.
+- A 5 ps maximum step collapsed the time step at ff on the stand-in node band1_l of the roll down from band 1 ("timestep too small", 1.4 ns into the run). The transients now take 3 ps, as the loop bench's cel_analog runs do, or 100 steps of the faster DCO period where that is shorter, because 53 steps scattered the settled periods at ff by 0.2 % (doc/notes/doubled_wire_loads.md).
 - The sweep's first run of band 0 expects 1.2 GHz and took a 16.7 ps step, which collapsed at the bias's pd_n node at ff. The sweep's step is now at most 8 ps.
 - The operating point of cel_analog with the word set and the ring parked fails in plain Newton and in gmin stepping, which costs some 35 CPU s, and source stepping then finds it. Source stepping alone failed once (the word of band 12 at tt). The decks skip gmin stepping, and a run whose operating point fails is made again.
 - With the detector's BUFx6f input buffers, the roll up from band 14 failed its operating point at tt and ff in both forms, with gmin stepping, source stepping and the transient op all failing (clean-clone check of 26c9931). The same circuit's point without the `.ic` on vbp converged, by source stepping once gmin stepping had failed, in some 200 CPU s at ff (scratch runs of that deck). A run whose quick operating point fails is now made again from that point as a `.nodeset` for every node but vbp, and only then with ngspice's whole sequence. At tt that start found the roll's point at once (`signoff sim signoff/celtileclock.toml bandswitch --corner tt` on ae3c0a6: 99.934 %); at ff source stepping alone then failed as well, so the point is solved with ngspice's whole sequence.

@@ -8,7 +8,29 @@ The first study (revision 8286cfb) missed lock_every_corner at ss with doubled l
 
 ## Band switch at ff
 
-wires_2_bandswitch_ff failed its own check that clk_out has settled before the roll up from band 14: the periods from 1.0 to 2.92 ns spread by 0.21 % against the 0.2 % it accepts (320.45 to 321.13 ps, with no trend), so the bench printed no figure for either direction (the first study, on 8286cfb, failed the same way). The spread is a scatter of about 0.7 ps at a 3 ps maximum step rather than a settling transient; at the estimated loads the same window of the same roll spread 0.122 % (320.62 to 321.02 ps, the bandswitch bench at ff in the clean-clone check of 3320f95). The check stays as it is; the run is listed in signoff/pending (wires_bandswitch_ff).
+wires_2_bandswitch_ff failed the bench's own check that clk_out has settled before the roll up from band 14: the periods from 1.0 to 2.92 ns spread by 0.21 % against 0.2 % (0.122 % at the estimated loads). The scatter was trap's error at the 3 ps step, 53 steps of the DCO's 160 ps period. That roll's deck from the failed run (d7ad21a, ff, doubled loads, schematic), run by hand (`ngspice -b`) with only the maximum step changed, gave:
+
+| maximum step | 3 ps | 2 ps | 1.5 ps | 0.75 ps |
+|---|---|---|---|---|
+| spread before the roll | 0.213 % | 0.050 % | 0.013 % | 0.005 % |
+| shortest period, check lifted | 99.924 % | 99.977 % | 99.975 % | 99.976 % |
+
+- Cubic edge interpolation left the 3 ps spread at 0.206 %, so the error is in the waveform, not in reading the crossings.
+- With the code held for 8 ns at 3 ps, the ring's own periods spread by 0.033 %, while the delays through the ck buffer and the output divider scattered by 0.19 and 0.25 ps with no pattern over the divider's cycle. Bias and DCO alone on the static ck load scattered the same way (two ck periods over 0.49 ps at 3 ps, 0.05 ps at 1.5 ps).
+- The one real modulation is small. At 1.5 ps the ck edge one output period after fb_mmd rises is 0.06 to 0.08 ps late in every divider cycle, from cel_mmd's load, which moves clk_out's periods by 0.06 % peak to peak.
+
+The transients now take at least 100 steps of the faster DCO period, still capped at 3 ps (`STEPS` in celbench/bandswitch.py, 61c1751). The roll up takes 1.59 ps at ff and 2.06 ps at tt, the roll down at ss 2.51 ps, and the rest 3 ps. At 80 steps the spread was still ten times the converged one. The check is unchanged.
+
+`signoff sim signoff/celtileclock.toml bandswitch --corner C` with CELBENCH_WORKERS=2 (and CELBENCH_WIRES=2 for the doubled loads) on 61c1751, schematic, with d7ad21a run beside it for the CPU time on the same shared machine:
+
+| corner, wire loads | min_period_pct (roll down) | roll up | CPU s | CPU s on d7ad21a |
+|---|---|---|---|---|
+| tt, estimated | 99.934 % | 99.991 % | 322 | 326 |
+| ss, estimated | 99.982 % | 99.994 % | 280 | 303 |
+| ff, estimated | 99.907 % | 99.985 % | 319 | 352 |
+| ff, doubled | 99.902 % | 99.973 % | 366 | failed |
+
+The finer roll ups cost 8 and 13 CPU s at tt and ff, less than the unchanged runs moved between the two revisions. The run stays in signoff/pending (wires_bandswitch_ff) until `make wires` replaces the failed run in doc/wires.md.
 
 ## Detector at ss
 
