@@ -26,6 +26,7 @@ module cel_model_ref
   real     retimed_start_ps;
   bit      synchronous;
   bit      retime;
+  bit      moved;           // retime as the edge left ref_in
   realtime fb_last;
   realtime fb_period;
 
@@ -36,7 +37,8 @@ module cel_model_ref
 
   // SYNCHRONOUS START
   // When the loop closes, the reference is moved so that its next edge reaches cel_pfd lead_ps
-  // ahead of the next fb edge; an edge of the old grid that falls before it is dropped.
+  // ahead of the next fb edge. Every edge of the old grid that would reach cel_pfd after the
+  // close is dropped, including one already inside the input buffer.
   always @(posedge rstb) begin
     if (synchronous && !retime) begin
       retimed_start_ps = fb_last + fb_period - lead_ps - ref_buffer_ps;
@@ -81,9 +83,11 @@ module cel_model_ref
       end
 
       if (ref_enable === 1'b1) begin
+        moved = retime;
         ref_in = 1'b1;
-        ref_clk <= #(ref_buffer_ps) 1'b1;
-        #(PERIOD_PS / 2.0);
+        #(ref_buffer_ps);
+        if (retime == moved) ref_clk <= 1'b1;
+        #(PERIOD_PS / 2.0 - ref_buffer_ps);
         ref_in = 1'b0;
         ref_clk <= #(ref_buffer_ps) 1'b0;
       end

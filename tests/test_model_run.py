@@ -228,3 +228,55 @@ def test_kp_units_with_pbb_low(verilator_runner, tmp_path):
         periods.append(np.diff(closed[:8]))
     expected = runner.params.freq(band, fine) / runner.params.freq(band, fine + 1.5)
     np.testing.assert_allclose(periods[1] / periods[0], expected, rtol=0.1 * (1 - expected))
+
+
+# SYNCHRONOUS START
+
+BUFFER_PS = 18.0
+PULSE_NS = (160.0, 360.0)   # after the preset reaches the DCO at about 140 ns
+
+
+def start_run(runner, name, shift_lsb, lead_ps, advance_ps=0.0):
+    """A manual start with the band moved by shift_lsb and the reference moved lead_ps ahead of fb at the close;
+    a pulse of DCO speed with the loop open brings every later fb edge advance_ps earlier. Returns the trace,
+    the index of the first fb edge after the close and the time from the closing fb edge to the next edge of the
+    free-running reference at cel_pfd, in ps."""
+    params = runner.params
+    band, fine = model.preset(params, 16)
+    begin, end = PULSE_NS
+    script = model.manual_start(params, 16, band=band, fine=fine) + [
+        f"{begin} scale {1 + advance_ps * 1e-3 / (end - begin):.9f} 0", f"{end} scale 1 0", "640 end"]
+    scale = params.freq(band, fine + shift_lsb) / params.freq(band, fine)
+    trace = runner.run(name, script, [f"+ref_lead_ps={lead_ps}", f"+dco_scale={scale:.9f}"])
+    first = np.flatnonzero(trace.state["rstb"] == 1)[0]
+    closing = trace.fb[first - 1]
+    free_running = trace.ref[trace.ref < closing]
+    return trace, first, (free_running[-1] + model.T_REF - closing) / PS
+
+
+def test_start_phase_sweep_makes_no_slip(verilator_runner, tmp_path):
+    # An edge of the free-running reference that leaves ref_in just before the closing fb edge reaches cel_pfd
+    # after rstb rises. Each band shift is timed once, then the closing edge is placed at every 250 ps of the
+    # period and every 3 ps from 6 ps before the buffer's delay to 6 ps beyond it.
+    params_file = tmp_path / "buffered.txt"
+    params_file.write_text(GOOD.read_text() + f"ref_buffer_ps {BUFFER_PS}\npfd_clear_ps 60\n")
+    runner = model.Runner.built(tmp_path, params_file, verilator_runner.command)
+    phases = list(np.arange(0.0, 4000.0, 250.0)) + list(np.arange(-6.0, BUFFER_PS + 6.1, 3.0))
+    misses = []
+    in_buffer = 0
+    for shift in (-0.5, -0.25, 0.0, 0.25, 0.5):
+        _, _, free = start_run(runner, "timing", shift, 2.0)
+        for index, phase in enumerate(phases):
+            lead = 2.0 if index % 2 else -2.0
+            trace, first, start = start_run(runner, "start", shift, lead, (phase - free) % 4000.0)
+            assert abs((start - phase + 2000.0) % 4000.0 - 2000.0) < 4.0
+            in_buffer += 0.0 < start <= BUFFER_PS
+            slips = np.count_nonzero(np.diff(trace.state["slip_r"][first - 1:])) + \
+                np.count_nonzero(np.diff(trace.state["slip_f"][first - 1:]))
+            # the first pair's decision is read at the second fb edge after the close
+            decision = trace.state["pbb"][first + 1]
+            if slips or trace.error_count or decision != (lead > 0):
+                misses.append(f"shift {shift:+.2f} LSB, lead {lead:+.0f} ps, start {start:.1f} ps: {slips} slips,"
+                              f" first decision {decision}, {trace.error_count} errors")
+    assert in_buffer >= 20
+    assert not misses, "; ".join(misses)
