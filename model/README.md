@@ -54,7 +54,7 @@ kp_weight, pfd_delay_ps and mmd_delay_ps must be given; the other scalars defaul
 | +seed=N | seed of the DCO noise (1 if not given) |
 | +dco_scale=X | multiplies the DCO table by X from the start (1 if not given) |
 | +ref_step_ps=X, +ref_step_cycle=K | the reference is X ps late from cycle K on |
-| +ref_lead_ps=X | synchronous start: when rstb first rises the reference is moved so that its next edge reaches cel_pfd X ps ahead of the next fb edge, and the reference cycles count from there |
+| +ref_lead_ps=X | synchronous start: when rstb first rises the reference is moved so that its next edge reaches cel_pfd X ps ahead of the next fb edge, and the reference cycles count from there. An edge of the old reference that would reach cel_pfd after rstb rises is dropped, including one that left `ref_in` within `ref_buffer_ps` before, so the detector's first pair is the moved edge and the next fb edge |
 | +ref_pm_ps=A, +ref_pm_mhz=F | sinusoidal phase modulation of the reference, amplitude A ps at F MHz |
 
 Verilator runs the cases about fifteen times faster than Icarus, so the benches use Verilator and Icarus serves as a check (`python3 -m celbench.model --simulator icarus`).
