@@ -69,6 +69,12 @@ The gap at ss comes from the ring's creep after pd falls, which at ss has not en
 
 The cure is to time the open run over the window of the transistor run's last open period, the fb period that ends on the third fb edge after rst_n rises. That lengthens the open run from about 10.5 ns to about 18 ns, some 100 to 150 CPU s at each corner, so it is not in the bench while the bench is over its CPU time.
 
+### The diagnosis at ff
+
+The diagnosis at ff read 405.95 % in the clean-clone checks of f72ddb9 and 3320f95 and in `make wires` on 3a53bf9 (estimated loads, build/signoff/wires_1_loop_ff), while the judged figure was 1.08 %. The fault was in the model's synchronous start. When rstb rose, the reference generator dropped the old reference's edges by their time at ref_in, although they reach cel_pfd ref_buffer_ps (11.60 ps at ff) later. In the diagnosis run the last old edge left ref_in 2.7 ps before the closing fb edge and reached cel_pfd 8.9 ps after it, so it set the reference latch, the moved reference's first edge toggled slip_r, and the integrator took kf (12 LSB, about 0.5 %) at once. The model then ran some 20 ps a cycle fast. In the judged run the same edge left ref_in 0.9 ps after the close and was dropped, which is why only the diagnosis drifted.
+
+The generator now drops every old edge that would reach cel_pfd after rstb rises. `signoff sim signoff/celtileclock.toml loop --corner ff` (CELBENCH_WORKERS=2) on c3b8580 gives model_error_pct 1.08 % and a diagnosis of 1.83 %, on the same operating point and transistor record as the run of 3a53bf9. tests/test_model_run.py sweeps the closing phase over a reference period and band shifts of -0.5 to +0.5 LSB and requires no slip and a first decision that follows the lead.
+
 ## Limits seen so far
 
 A 20 ps step is corrected slowly. The proportional step acts only while pbb is high, so in lock the DCO sits half a step below 16 times the reference, and a fb-led error is corrected at about half the proportional step a cycle, less when the preset leaves the code off by part of an LSB. At ss the error fell from -19 to -11 ps in eight cycles; at tt it stayed near -25 ps. Ten cycles therefore hold one or two changes of decision and no limit cycle after the step, so the reference spur is not measured. A smaller step, or more cycles, is needed.
