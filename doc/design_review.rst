@@ -561,8 +561,8 @@ Review of the detector, output stage and band switch
 This review read the landings up to 26d901e: cel_pfd and its bench, cel_outdiv, the DCO's control
 path, the duty and bandswitch decks, the lock detector, sequencer, loop filter, the model and the C
 driver. It found the transistor benches sound and seven faults in the logic, the driver and the
-model. The rows below are the two in the loop's datapath; findings 1 to 5 and the lesser items are
-entered when their repairs land.
+model. Each finding is entered when its repair lands; those not entered yet are on the pending
+list with the lesser items.
 
 .. list-table::
    :header-rows: 1
@@ -601,3 +601,14 @@ entered when their repairs land.
        (doc/notes/loop_logic_timing.md).
      - ``make timing``: synthesis and OpenSTA at slow (fb 1805 ps) and fast (fb 1168 ps) with the
        5 % derate. The flow rows stay pending until the flow is built.
+   * - 5
+     - The model's synchronous start dropped the old reference edges by their time at ref_in, not
+       by their arrival at cel_pfd ref_buffer_ps later, so an edge still in the input buffer as
+       rstb rose set the latch and toggled slip_r (kf 12 LSB, about 0.5 %). It made the loop
+       bench's 405.95 % diagnosis at ff.
+     - model figures wrong
+     - cel_model_ref drops every old edge that would reach cel_pfd after rstb rises.
+     - ``tests/test_model_run.py::test_start_phase_sweep_makes_no_slip`` (the closing phase over
+       a reference period, band shifts of -0.5 to +0.5 LSB; 25 of 130 starts slipped on
+       3a53bf9); the loop bench at ff on 8604549: diagnosis 1.83 % against 405.95 % on 3a53bf9
+       from the same transistor record.

@@ -123,7 +123,7 @@ All three columns come from the loop bench in the clean-clone check of 3320f95, 
 | decision changes | transistor | at least 1 | 1 | 1 | 2 |
 | power of the analog blocks, dividers and output buffer | transistor | at most 32 mW at tt | 9.75 mW | 5.97 mW | 16.4 mW |
 | model_error_pct: rms difference of model and transistors after the step, share of the step, model on the stand-alone fit moved by the open run | model against transistor | at most 20 % | 5.11 % | 11.72 % | 1.08 % |
-| the same with the model moved onto the transistor run's last open fb period (diagnosis only) | model against transistor | | 6.79 % | 1.10 % | 405.95 % (the model drifted some 22 ps a cycle after the step; not explained yet) |
+| the same with the model moved onto the transistor run's last open fb period (diagnosis only) | model against transistor | | 6.79 % | 1.10 % | 1.83 % (`signoff sim ... loop --corner ff` on 8604549; 405.95 % before the model's start was repaired) |
 | detector decision point in the fit | | | -0.11 ps | -0.25 ps | -0.17 ps |
 | proportional step in the fit, pull with pbb high and low (LSB a unit) | | | 0.608, 0.096 | 0.558, 0.121 | 0.628, 0.070 |
 | CPU time of the bench | | 25 min (design) | 20.1 min | 19.8 min | 19.9 min |
