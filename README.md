@@ -134,7 +134,7 @@ The bench's CPU time grows by half or more on a loaded machine (43 to 46 minutes
 
 `make crossings` on 3a919ab ran the blocks, pfd, duty and bandswitch benches at ss cold, ff hot with low supply, and ss and ff with the passives against the transistors (schematic and model, doc/corners.md). Every row was met at every crossing except cold_lock at ff, 0.665 V, 125 C, where the driver-order start at N = 12 locked at 3.158 us (model; cold_lock_ff_hot_low_supply in the pending list).
 
-`make wires` on 3a919ab ran every bench with a schematic or model row at its corners with the estimated and with doubled wire loads (doc/wires.md, doc/notes/doubled_wire_loads.md). Every row that gave a figure at both loads held its limit at both. The largest losses were the detector's offset at tt (1.172 to 1.545 ps, schematic), the duty cycle at ss (0.830 to 1.015 %, schematic) and cold lock at tt (2.52 to 2.69 us, model refitted at each load). The pfd bench at ss and the bandswitch bench at ff gave no figure at doubled loads, and both are in the pending list (wires_pfd_ss, wires_bandswitch_ff).
+`make wires` on 3a53bf9 ran every bench with a schematic or model row at its corners with the estimated and with doubled wire loads (doc/wires.md, doc/notes/doubled_wire_loads.md). Every row that gave a figure held its limit at both loads. The largest losses were the detector's offset at tt (1.172 to 1.545 ps, schematic), the duty cycle at ss (0.830 to 1.015 %, schematic), cold lock at tt (2.52 to 2.69 us, model refitted at each load) and model_agreement at ff (1.08 to 2.82 %). The bandswitch bench at ff read 99.902 % with doubled loads (schematic). The pfd bench at ss gave no figure at doubled loads, because the detector's clear ends past the bench's own window, and it stays in the pending list after three attempts on the clear (wires_pfd_ss).
 
 ### Control signs and faults
 
