@@ -107,7 +107,6 @@ module cel_logic
   logic       closed;
   logic       locked;
   logic [1:0] kp_setting;
-  logic [7:0] ki_setting;
   logic       locked_previous;
   logic [6:0] raise_count;          // fb cycles of raised ki left after a roll
   logic [9:0] ki_integrator;
@@ -266,12 +265,10 @@ module cel_logic
   // clears locked. Lock is declared on alternating decisions, so the phase is then inside the limit cycle and
   // the smaller kp_track takes over without a step.
   assign kp_setting = locked ? control.kp_track : control.kp;
-  assign ki_setting = control.ki;
 
   // RAISED KI AFTER A ROLL
   // A roll-over step that is not learned yet leaves the DCO up to about 1 % off, which ki alone walks off too
   // slowly to stop a slip. The integrator takes at least RAISED_KI for RAISE_CYCLES fb cycles after a roll.
-  // The lock detector keeps the plain ki, so the raise does not shorten the slewing run.
   localparam logic [6:0] RAISE_CYCLES = 7'd64;
   localparam logic [7:0] RAISED_KI = 8'd64;           // a quarter LSB a cycle
 
@@ -526,13 +523,12 @@ module cel_logic
     .hold       (frozen),
     .pbb        (pbb_synced),
     .slip       (slips_ref != 3'd0 || slip_fb_applied),
+    .pinned     (pinned_top || pinned_bottom),
     .restart    (n_step || rolled),
     .qualify    (n == control.target_n && !acquiring),
     .clear      (target_changed),
     .drop       (ref_lost_now),
     .lock_window(control.lock_window),
-    .kp         (kp_setting),
-    .ki         (ki_setting),
     .locked     (locked),
     .lost_toggle(lost_toggle),
     .settled    (settled)

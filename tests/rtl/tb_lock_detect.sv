@@ -8,13 +8,12 @@ module tb_lock_detect;
   logic       hold = 1'b0;
   logic       pbb = 1'b0;
   logic       slip = 1'b0;
+  logic       pinned = 1'b0;
   logic       restart = 1'b0;
   logic       qualify = 1'b1;
   logic       clear = 1'b0;
   logic       drop = 1'b0;
   logic [7:0] lock_window = 8'd16;
-  logic [1:0] kp = 2'd1;
-  logic [7:0] ki = 8'd16;
   logic       locked;
   logic       lost_toggle;
   logic       settled;
@@ -58,13 +57,17 @@ module tb_lock_detect;
       errors++;
     end
 
-    // In lock, kp 1 and ki 16 allow a run of 4 + 384 / 16 = 28 decisions; a run of 29 is a loss.
-    cycles(27, 0);
-    expect_state("run of 28 in lock", 1, 0);
-    cycles(1, 0);
-    expect_state("run of 29 in lock", 0, 1);
+    // Runs of equal decisions never end lock, however long; slip stays low from here to the slip case.
+    cycles(29, 0);
+    expect_state("run of 29 in lock", 1, 0);
+    cycles(971, 0);
+    expect_state("run of 1000 in lock", 1, 0);
 
-    // before lock a run of 9 restarts the window without a loss
+    // before lock a run of 9 restarts the window
+    drop = 1'b1;
+    cycles(1, 1);
+    drop = 1'b0;
+    expect_state("drop", 0, 1);
     cycles(4, 1);
     cycles(8, 0);
     cycles(7, 1);
@@ -72,29 +75,33 @@ module tb_lock_detect;
     cycles(9, 1);
     expect_state("16 alternating after the run", 1, 1);
 
-    // kp 2 doubles the allowed integral movement: 4 + 768 / 16 = 52
-    kp = 2'd2;
-    cycles(51, 0);
-    expect_state("run of 52 at kp 2", 1, 1);
+    // an end of the range ends lock on the 256th pinned cycle in a row, and an unpinned cycle starts the count again
+    pinned = 1'b1;
+    cycles(255, 1);
+    pinned = 1'b0;
+    cycles(1, 1);
+    pinned = 1'b1;
+    cycles(255, 0);
+    expect_state("pinned 255, free 1, pinned 255", 1, 1);
     cycles(1, 0);
-    expect_state("run of 53 at kp 2", 0, 0);
-    kp = 2'd1;
+    expect_state("pinned 256 in a row", 0, 0);
 
-    // ki 32 halves it: 4 + 384 / 32 = 16
-    ki = 8'd32;
-    cycles(16, 1);
-    cycles(15, 0);
-    expect_state("run of 16 at ki 32", 1, 0);
-    cycles(1, 0);
-    expect_state("run of 17 at ki 32", 0, 1);
-    ki = 8'd16;
-
-    // kp 0 turns the run rule off
-    kp = 2'd0;
-    cycles(16, 1);
-    cycles(99, 0);
-    expect_state("run of 100 at kp 0", 1, 1);
-    kp = 2'd1;
+    // no lock while pinned, held cycles pause the count, and lock comes at the first free cycle
+    cycles(40, 1);
+    expect_state("40 alternating cycles pinned", 0, 0);
+    pinned = 1'b0;
+    cycles(1, 1);
+    expect_state("first free cycle", 1, 0);
+    pinned = 1'b1;
+    cycles(200, 1);
+    hold = 1'b1;
+    cycles(100, 1);
+    hold = 1'b0;
+    cycles(55, 1);
+    expect_state("pinned 200, held 100, pinned 55", 1, 0);
+    cycles(1, 1);
+    expect_state("pinned 256 counted", 0, 1);
+    pinned = 1'b0;
     cycles(16, 1);
 
     // relock, then a slip drops it

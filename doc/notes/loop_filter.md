@@ -21,9 +21,7 @@ cel_dco adds kp only while pbb is high, so the mean proportional drive is about 
 
 ## Lock rule
 
-Lock is declared after lock_window cycles with no slip and no run of more than 8 equal decisions, so a slewing loop is never declared locked. In lock, a run longer than 8 only restarts the window (which also delays learning the roll-over table), and locked is cleared only by a slip, a loss of reference or a slewing run.
-
-The slewing run follows from the gains. In lock the integrator sits within one proportional swing (kp units, at most 0.5 LSB each) of the code that holds the phase, or the proportional step could not turn the phase. The proportional path acts at once, and a decision reaches the fine code about three fb cycles later (two synchroniser flops and the integrator), so we allow four. A run whose integral movement after its fourth decision exceeds two swings (kp LSBs, kp x 256 in the integrator's units) has taken the integrator more than one swing past where it started, and the phase is no longer held. With kp_track 1 and ki 8 this is a run of 36 (4 + 256/8). A phase that walks out and back in one run of 36 needs a frequency error of about 1 LSB (0.09 %) at its start, and a pure phase step of about 100 ps, while a walk of a whole reference period needs a run of about 540, so the rule fires well before a slip.
+Lock is declared after lock_window cycles with no slip and no run of more than 8 equal decisions, so a slewing loop is never declared locked. In lock, a run longer than 8 only restarts the window (which also delays learning the roll-over table). locked is cleared only by a slip, a loss of reference or 256 cycles in a row at the end of the range, and it is not declared while the integrator sits there. Runs of equal decisions in lock are not a loss, because the DCO's flicker wander makes them in a quiet loop (doc/notes/lock_hold.md).
 
 ## Band roll-over
 
@@ -106,7 +104,7 @@ The lock flag still drops at most rolls (45 to 158 times over the 30 rolls of ca
 
 ## Raised ki after a roll
 
-Until a boundary has been crossed once, its step is SHIFT, which leaves about 12 LSB (1 %) at tt. At ki 8 the integrator takes about 380 cycles to walk that off, and the phase slips on the way. For 64 fb cycles after every roll the integrator therefore takes ki 64 (a quarter LSB a cycle) when ki is lower, which walks 12 LSB off in about 48 cycles. Cycles held by the reference monitor do not count. The lock detector keeps the plain ki, so the raise does not shorten the slewing run. The raise also acts at the rolls of a ramp step, where it makes the overshoot smaller, not larger: the shortest ramp period in the model at tt rises from 99.42 % to 99.75 %.
+Until a boundary has been crossed once, its step is SHIFT, which leaves about 12 LSB (1 %) at tt. At ki 8 the integrator takes about 380 cycles to walk that off, and the phase slips on the way. For 64 fb cycles after every roll the integrator therefore takes ki 64 (a quarter LSB a cycle) when ki is lower, which walks 12 LSB off in about 48 cycles. Cycles held by the reference monitor do not count. The raise also acts at the rolls of a ramp step, where it makes the overshoot smaller, not larger: the shortest ramp period in the model at tt rises from 99.42 % to 99.75 %.
 
 ## Dither
 
