@@ -8,7 +8,7 @@ BRINGUP_DIR ?= build/bringup/$(PROG)
 CONFIG := signoff/celtileclock.toml
 SIM_DIR = build/signoff/celtileclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: loop blocks model noise test lint signoff clean bringup crossings signs pfd duty bandswitch wires timing
+.PHONY: loop blocks model noise test lint signoff clean bringup crossings signs pfd duty bandswitch wires timing lock-hold
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -49,6 +49,12 @@ ifdef PARAMS
 else
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 endif
+
+# Lock held with the DCO noise on over HOLD_CYCLES reference cycles, from PARAMS or the committed tt parameters.
+HOLD_CYCLES ?= 2000000
+
+lock-hold:
+	python3 -m celbench.model --params $(or $(PARAMS),model/params_tt.txt) --folder build/lock_hold --hold $(HOLD_CYCLES)
 
 noise:
 	python3 -m celbench.noise --corner $(CORNER) --lines build/noise/$(CORNER)/lines.csv

@@ -1076,11 +1076,11 @@ def case_refloss(runner, name="case_refloss", outage_us=2.0):
     return Case(name, passed, "; ".join(notes) or "ok", figures)
 
 
-def locked_run(runner, name, cycles, extra=(), n=16):
+def locked_run(runner, name, cycles, extra=(), n=16, plusargs=()):
     params = runner.params
     stop = 2000.0 + cycles * T_REF * 1e9
     script = manual_start(params, n, lock_window=16) + list(extra) + [f"{stop:.3f} end"]
-    return runner.run(name, script, ["+ref_lead_ps=0"])
+    return runner.run(name, script, ["+ref_lead_ps=0"] + list(plusargs))
 
 
 def lock_drops(trace, after):
@@ -1118,12 +1118,88 @@ def case_warming_drift(runner, name="case_warming_drift", drift=0.03, ramp_us=20
     late = trace.ref > (2 + ramp_us) * 1e-6
     if np.any(np.abs(error[late]) > LOCK_LIMIT):
         notes.append("phase error above 10 ps after the drift")
-    passed = not notes
-    # the lock detector reads a long run of equal decisions as slewing, so drops are counted
+    rise = lock_rise(trace)
+    if rise is None or rise > 2e-6:
+        notes.append("not locked when the drift starts")
     drops = lock_drops(trace, 1.9e-6)
     if drops:
         notes.append(f"lock dropped {drops} times while following the drift")
-    return Case(name, passed, "; ".join(notes) or "ok")
+    return Case(name, not notes, "; ".join(notes) or "ok")
+
+
+# LOCK HELD IN NOISE
+# The seeds run as separate cases, so that a pool runs them side by side.
+HOLD_SEEDS = (2, 3, 4, 5)
+HOLD_CYCLES = 25_000
+END_REGION = 4               # fine LSBs at the top of band 15 and the bottom of band 0, as cel_loop_filter pins them
+PINNED_LIMIT = 256           # pinned fb cycles in a row that end lock in cel_lock_detect
+OLD_RUN_LIMIT = 29           # run that the slewing rule took as a loss at kp 1 and ki 16
+
+
+def longest_run(values):
+    """Length of the longest run of equal values."""
+    values = np.asarray(values)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("runs need a non-empty sequence")
+    changes = np.flatnonzero(np.diff(values) != 0)
+    bounds = np.concatenate([[-1], changes, [values.size - 1]])
+    return int(np.diff(bounds).max())
+
+
+def longest_stay(inside):
+    """Length of the longest stretch of True in a sequence of 0 and 1."""
+    inside = np.asarray(inside)
+    if inside.ndim != 1 or not np.all((inside == 0) | (inside == 1)):
+        raise ValueError("a stay needs a sequence of 0 and 1")
+    if not np.any(inside):
+        return 0
+    padded = np.concatenate([[0], inside.astype(int), [0]])
+    edges = np.diff(padded)
+    return int((np.flatnonzero(edges == -1) - np.flatnonzero(edges == 1)).max())
+
+
+def end_margin(band, fine):
+    """Fine LSBs from the nearest end region (top of band 15, bottom of band 0), zero or less inside one, and
+    None when neither end band is visited."""
+    band, fine = np.asarray(band), np.asarray(fine)
+    if band.shape != fine.shape or band.ndim != 1:
+        raise ValueError("one band and one fine code a cycle needed")
+    if np.any((band < 0) | (band > 15)) or np.any((fine < 0) | (fine > 255)):
+        raise ValueError("band or fine code out of range")
+    margins = np.concatenate([(256 - END_REGION) - fine[band == 15], fine[band == 0] - (END_REGION - 1)])
+    return int(margins.min()) if margins.size else None
+
+
+def hold_figures(trace, after):
+    """Longest run of equal decisions, longest stay in an end region and the nearest approach to one, from after."""
+    kept = trace.fb > after
+    band, fine = trace.state["band"][kept], trace.state["fine"][kept]
+    pinned = ((band == 15) & (fine >= 256 - END_REGION)) | ((band == 0) & (fine < END_REGION))
+    return longest_run(trace.state["pbb"][kept]), longest_stay(pinned), end_margin(band, fine)
+
+
+def case_lock_hold(runner, name="case_lock_hold_2", seed=2, cycles=HOLD_CYCLES):
+    """Lock at N = 16 with the DCO noise of the corner from one noise seed, held for cycles reference cycles with no
+    loss, slip or ref_lost."""
+    if not runner.params.noise:
+        return Case(name, False, "no figure: the parameters carry no DCO noise")
+    trace = locked_run(runner, name, cycles + 500, plusargs=[f"+seed={seed}"])
+    rise = lock_rise(trace)
+    if rise is None:
+        return Case(name, False, "never locked")
+    notes = quiet_lock_notes(trace, rise)
+    held = (trace.fb[-1] - rise) / T_REF
+    if held < cycles:
+        notes.append(f"lock held {held:.0f} reference cycles of {cycles}")
+    run, stay, margin = hold_figures(trace, rise)
+    if stay >= PINNED_LIMIT:
+        notes.append(f"{stay} cycles in a row at an end of the range")
+    nearest = "no cycle in band 0 or 15" if margin is None else f"nearest an end region {margin} LSB"
+    summary = (f"seed {seed}, {held:.0f} reference cycles from lock, longest run of equal decisions {run} (the"
+               f" slewing rule ended lock at {OLD_RUN_LIMIT}), longest stay at an end of the range {stay} cycles of"
+               f" {PINNED_LIMIT}, {nearest}")
+    return Case(name, not notes, "; ".join([summary] + notes),
+                {"hold_cycles": float(held), "hold_longest_run": float(run)})
 
 
 def case_single_missing_edge(runner, name="case_single_missing_edge"):
@@ -1369,6 +1445,7 @@ def case_plan(runner):
             (case_driver_order, "case_driver_order", {}),
             (case_driver_gate, "case_driver_gate", {}),
             (case_unreachable_target, "case_unreachable_target", {})]
+    plan += [(case_lock_hold, f"case_lock_hold_{seed}", {"seed": seed}) for seed in HOLD_SEEDS]
     if runner.params.noise:
         plan += [(case_bandwidth, "case_bandwidth", {}), (case_jitter, "case_jitter", {})]
     return plan
@@ -1485,13 +1562,49 @@ def print_fit(context, params):
         print(f"model fit at {context.corner}: {note}")
 
 
+# LONG HOLD
+# Runs of 250,000 cycles from seeds above the bench's own; each trace (about 45 MB) goes once it has been read.
+LONG_HOLD_RUN = 250_000
+LONG_HOLD_FIRST_SEED = 101
+
+
+def long_hold(runner, cycles):
+    """Lock held in noise over at least cycles reference cycles in runs of LONG_HOLD_RUN; returns the cases."""
+    cases = []
+    for index in range(math.ceil(cycles / LONG_HOLD_RUN)):
+        seed = LONG_HOLD_FIRST_SEED + index
+        name = f"lock_hold_{seed}"
+        started = cpu_seconds()
+        case = guarded(case_lock_hold, runner, name, seed=seed, cycles=LONG_HOLD_RUN)
+        (runner.folder / name / "trace.txt").unlink(missing_ok=True)
+        print(f"lock-hold {name}: {'pass' if case.passed else 'FAIL'}: {case.note}"
+              f" ({cpu_seconds() - started:.0f} CPU s)", flush=True)
+        cases.append(case)
+    held = sum(case.figures.get("hold_cycles", 0.0) for case in cases)
+    longest = max((case.figures.get("hold_longest_run", 0.0) for case in cases), default=0.0)
+    failed = [case.name for case in cases if not case.passed]
+    print(f"lock-hold: {len(cases)} runs, {held:.0f} reference cycles held, longest run of equal decisions"
+          f" {longest:.0f}, {'every run held lock' if not failed else 'failed: ' + ', '.join(failed)}")
+    return cases
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the model's cases from a parameter file.")
     parser.add_argument("--params", default=str(DEFAULT_PARAMS))
     parser.add_argument("--folder", default=str(ROOT / "build" / "model"))
     parser.add_argument("--simulator", choices=("verilator", "icarus"), default="verilator")
+    parser.add_argument("--hold", type=int, metavar="CYCLES",
+                        help="run only the long hold of lock in noise over CYCLES reference cycles")
     arguments = parser.parse_args(argv)
     started = cpu_seconds()
+    if arguments.hold:
+        folder = Path(arguments.folder).resolve()
+        runner = Runner(folder, arguments.params, arguments.simulator)
+        print(f"lock-hold: parameters from {arguments.params} ({runner.params.origin or 'no origin line'}),"
+              f" corner {runner.params.corner}")
+        cases = long_hold(runner, arguments.hold)
+        print(f"cpu_s = {cpu_seconds() - started:.0f}")
+        return 0 if all(case.passed for case in cases) else 1
     runner, cases, rows = run_cases(Path(arguments.folder).resolve(), arguments.params,
                                     arguments.simulator)
     report(runner, cases, rows, arguments.params)

@@ -513,3 +513,146 @@ def test_slips_skip_a_span():
     trace = model.Trace(np.arange(8) * T_REF, np.arange(8) * T_REF, state, np.zeros(0))
     assert model.slips(trace) == 5
     assert model.slips(trace, skip=(2.5 * T_REF, 5.5 * T_REF)) == 2
+
+
+# LOCK HELD IN NOISE
+
+def test_longest_run_known():
+    assert model.longest_run([1, 0, 0, 0, 1, 1, 0]) == 3
+    assert model.longest_run([0, 1, 1, 1, 1, 0, 0, 0]) == 4
+    assert model.longest_run([0, 1, 1, 1, 1, 0, 0, 0][::-1]) == 4
+    assert model.longest_run([1] * 30) == 30
+    assert model.longest_run([1]) == 1
+
+
+def test_longest_run_rejects():
+    for values in ([], [[0, 1], [1, 0]]):
+        with pytest.raises(ValueError):
+            model.longest_run(values)
+
+
+def test_longest_stay_known_both_orders():
+    inside = [0, 1, 1, 0, 1, 1, 1, 1, 0]
+    assert model.longest_stay(inside) == 4
+    assert model.longest_stay(inside[::-1]) == 4
+    assert model.longest_stay([1, 1, 1]) == 3
+    assert model.longest_stay([0, 0]) == 0
+
+
+def test_longest_stay_rejects():
+    for inside in ([0, 2, 1], [[0, 1]]):
+        with pytest.raises(ValueError):
+            model.longest_stay(inside)
+
+
+def test_end_margin_known():
+    # band 15 at fine 240 is 12 LSBs below fine 252, band 0 at fine 10 is 7 above fine 3
+    assert model.end_margin([15, 15, 14], [240, 230, 255]) == 12
+    assert model.end_margin([0, 0, 1], [10, 20, 0]) == 7
+    assert model.end_margin([0, 15], [10, 240]) == 7
+    assert model.end_margin([15, 0], [240, 10]) == 7
+    assert model.end_margin([15], [253]) == -1
+    assert model.end_margin([0], [2]) == -1
+    assert model.end_margin([8, 9], [0, 255]) is None
+
+
+def test_end_margin_rejects():
+    for band, fine in (([16], [10]), ([15], [256]), ([15, 14], [10])):
+        with pytest.raises(ValueError):
+            model.end_margin(band, fine)
+
+
+class HoldRunner:
+    def __init__(self, noise=True):
+        scalars = {"dco_white_c": 1e-18, "dco_flicker_b": 1e7, "dco_noise_f0": 4e9} if noise else {}
+        self.params = model.Params("tt", {}, scalars)
+
+
+def held_trace(cycles, lock_from=100, drop_at=None, slip_at=None, pinned=(0, 0), band=8, fine=128):
+    """A locked trace of one fb edge a reference cycle with alternating decisions."""
+    state = {name: np.zeros(cycles, dtype=int) for name in model.STATE_FIELDS}
+    state["rstb"][:] = 1
+    state["pbb"][:] = np.arange(cycles) % 2
+    state["band"][:] = band
+    state["fine"][:] = fine
+    state["lock"][lock_from:] = 1
+    if drop_at is not None:
+        state["lock"][drop_at:drop_at + 20] = 0
+    if slip_at is not None:
+        state["slip_r"][slip_at:] = 1
+    first, length = pinned
+    state["fine"][first:first + length] = 253
+    edges = (np.arange(cycles) + 1) * T_REF
+    return model.Trace(edges, edges, state, np.zeros(0))
+
+
+def hold_case(monkeypatch, trace, noise=True, cycles=1000):
+    monkeypatch.setattr(model, "locked_run", lambda runner, name, count, plusargs=(): trace)
+    return model.case_lock_hold(HoldRunner(noise), "case_lock_hold_2", seed=2, cycles=cycles)
+
+
+def test_lock_hold_passes_a_quiet_lock(monkeypatch):
+    trace = held_trace(1200)
+    trace.state["pbb"][300:340] = 1
+    case = hold_case(monkeypatch, trace)
+    assert case.passed, case.note
+    assert case.figures == pytest.approx({"hold_cycles": 1099.0, "hold_longest_run": 41.0})
+    assert "longest run of equal decisions 41" in case.note
+    assert "no cycle in band 0 or 15" in case.note
+
+
+@pytest.mark.parametrize("fault, says", [({"drop_at": 600}, "lock dropped 1 times"), ({"slip_at": 700}, "1 slips"),
+                                         ({"lock_from": 300}, "lock held 899 reference cycles of 1000")])
+def test_lock_hold_fails_a_drop_a_slip_or_a_short_hold(monkeypatch, fault, says):
+    case = hold_case(monkeypatch, held_trace(1200, **fault))
+    assert not case.passed
+    assert says in case.note
+
+
+def test_lock_hold_reads_the_end_of_the_range(monkeypatch):
+    case = hold_case(monkeypatch, held_trace(1200, band=15, fine=240, pinned=(500, 255)))
+    assert case.passed, case.note
+    assert "longest stay at an end of the range 255 cycles of 256, nearest an end region -1 LSB" in case.note
+    case = hold_case(monkeypatch, held_trace(1200, band=15, fine=240, pinned=(500, 256)))
+    assert not case.passed
+    assert "256 cycles in a row at an end of the range" in case.note
+
+
+def test_lock_hold_without_noise_fails(monkeypatch):
+    case = hold_case(monkeypatch, held_trace(1200), noise=False)
+    assert not case.passed
+    assert case.note.startswith("no figure")
+
+
+def test_lock_hold_never_locked_fails(monkeypatch):
+    case = hold_case(monkeypatch, held_trace(1200, lock_from=1200))
+    assert not case.passed
+    assert case.note == "never locked"
+
+
+def test_every_hold_seed_is_planned_once():
+    class Runner:
+        params = HoldRunner(noise=False).params
+
+    planned = [(name, options) for _, name, options in model.case_plan(Runner())]
+    holds = [(name, options["seed"]) for name, options in planned if name.startswith("case_lock_hold")]
+    assert len({seed for _, seed in holds}) == len(holds) == len(model.HOLD_SEEDS)
+    assert len(holds) * model.HOLD_CYCLES >= 100_000
+
+
+def test_warming_drift_judges_lock_drops(monkeypatch):
+    cycles = int(24e-6 / T_REF)
+    quiet = held_trace(cycles)
+    monkeypatch.setattr(model, "locked_run", lambda runner, name, count, extra=(): quiet)
+    monkeypatch.setattr(model, "phase_errors", lambda ref, fb: np.zeros(ref.size))
+    assert model.case_warming_drift(HoldRunner()).passed
+    dropped = held_trace(cycles, drop_at=2000)
+    monkeypatch.setattr(model, "locked_run", lambda runner, name, count, extra=(): dropped)
+    case = model.case_warming_drift(HoldRunner())
+    assert not case.passed
+    assert "lock dropped 1 times" in case.note
+    late = held_trace(cycles, lock_from=600)
+    monkeypatch.setattr(model, "locked_run", lambda runner, name, count, extra=(): late)
+    case = model.case_warming_drift(HoldRunner())
+    assert not case.passed
+    assert "not locked when the drift starts" in case.note
