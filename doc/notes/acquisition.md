@@ -25,7 +25,7 @@ Two details were needed:
 
 ## Lock detector at ss
 
-With the gear in place the ss cold start still lost lock about a microsecond after declaring it. In lock at ss (kp_track 1, ki 16) the natural limit cycle makes runs of up to 23 equal decisions (model, 3000 locked cycles at the parameters of the clean-clone check of a18b7ed), while the slewing rule took an integral movement of one kp LSB past the latency (a run of 21) as a loss. The rule now allows 1.5 kp LSBs (a run of 28). Twice that also passed at ss but let the first crossing of an unlearned boundary in `tests/rtl/tb_roll_loop.sv` slip, because lock was not dropped soon enough to raise kp; the roll gear above now covers that case at either setting.
+With the gear in place the ss cold start still lost lock about a microsecond after declaring it. In lock at ss (kp_track 1, ki 16) the natural limit cycle makes runs of up to 23 equal decisions (model, 3000 locked cycles at the parameters of the clean-clone check of a18b7ed), while the slewing rule took an integral movement of one kp LSB past the latency (a run of 21) as a loss. The rule now allows 1.5 kp LSBs (a run of 28). Twice that also passed at ss but let the first crossing of an unlearned boundary in `tests/rtl/tb_roll_loop.sv` slip, because lock was not dropped soon enough to raise kp; the roll gear above now covers that case at either setting. The slewing rule was later removed altogether (doc/notes/lock_hold.md).
 
 ## Figures
 

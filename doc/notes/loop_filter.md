@@ -100,7 +100,7 @@ The price is paid at tt, where a blind roll lands only 1 to 5 LSB fast and still
 
 The whole case plan (`python3 -m celbench.model --params FILE`, 8862ac0, Verilator) passed every case at tt (model/params_tt.txt, 116 CPU s) and at ss cold (tests/cases/model_params_ss_cold.txt, 104 CPU s). At ff hot, low supply every case passed except case_driver_order, whose slowest start (N = 12, target written 60 pclk cycles after cel_init) locked 3.27 us after the first call, over the 3 us row. The logic of 9b3c07e misses it there too, at 3.19 us. The slowest driver-order start at ss cold moved from 2.94 to 2.99 us.
 
-The lock flag still drops at most rolls (45 to 158 times over the 30 rolls of case_band_edges), through the slewing-run rule while the gear walks the step off. That rule was left as it is.
+The lock flag then still dropped at most rolls (45 to 158 times over the 30 rolls of case_band_edges), through the slewing-run rule while the gear walked the step off. Since that rule was removed (5cdb16b) the flag holds through all 30 rolls at tt (`python3 -m celbench.model --params model/params_tt.txt`, model).
 
 ## Raised ki after a roll
 

@@ -1,0 +1,38 @@
+# Lock held in noise
+
+The lock detector (rtl/cel_lock_detect.sv) declares lock after lock_window fb cycles with no slip and no run of more than 8 equal decisions. Once lock is set, it ends only on an event that a loop in lock cannot produce:
+
+| criterion | threshold | reason |
+|---|---|---|
+| slip (ref-faster or fb-faster, from cel_pfd) | one slip | the phase has passed a whole reference period, while in lock it stays inside the limit cycle |
+| loss of reference (ref_lost_now, the `drop` input) | the monitor's own rule, two fb cycles in a row without a reference edge | the loop is held and compares no phase |
+| integrator at the end of the range (pinned_top or pinned_bottom of cel_loop_filter, the top 4 fine LSBs of band 15 or the bottom 4 of band 0) | 256 fb cycles in a row | the integrator can follow no further and only kp holds the phase |
+
+Cycles held by the reference monitor neither count toward the 256 nor start the count again. The end-of-range count is about ten times the longest run of equal decisions that noise made in lock (28, below), so a lock point just short of the end region, which the limit cycle dips into for about a run at a time, keeps lock. Lock is also not declared while the integrator is in an end region. Without that, a loop parked there would lock after every lock window and lose lock 256 cycles later, and the unlocked count that raises cal_fail (512 cycles) would never finish.
+
+## Runs of equal decisions
+
+Until 5cdb16b a run whose integral movement passed 1.5 kp LSBs was taken as slewing and ended lock, which at kp 1 and ki 16 is a run of 29. In lock the decisions follow the DCO's flicker wander, so long runs come in clusters. The design review found runs of 23 to 25 over 1.11 M locked cycles at ss, -40 C, and the project's own ss runs had lost lock within 10,000 cycles in 2 of 7 parameter sets (pending row lock_drop_in_quiet_loop). Each such drop sets lock_lost and brings back the kp of GAIN. The long run below reached a run of 28 at the ss cold crossing, one short of the old limit.
+
+We use no window rule on the integral code either. Such a rule would have to sit above the noise (0.31 to 0.44 LSB over 256 to 1,024 cycles) and above the fastest drift that the loop follows without a slip (case_warming_drift, 3 % in 20 us: 3.4 LSB over 256 cycles and 12.9 over 1,024), figures from the design review's model runs at tt and at ss, -40 C. A loop that follows a faster change without a slip still holds its phase within a reference period, and one that cannot follow it slips, so a rule above the drift would flag no loop that the slip rule misses.
+
+## Tests
+
+| test | what it checks |
+|---|---|
+| tests/rtl/tb_lock_detect.sv | with slip low: runs of 29 and 1,000 keep lock, 255 cycles in an end region keep it and the 256th in a row ends it, one free cycle starts the count again, held cycles pause it, no lock is declared in an end region, and the drop input ends lock at once |
+| case_lock_hold_2 to case_lock_hold_5 (blocks bench, every corner) | lock at N = 16 with the corner's DCO noise, one noise seed each, 25,000 reference cycles from lock each (100,000 in all); any lock drop, slip, ref_lost or model error fails, and so do parameters without DCO noise. Each prints its longest run of equal decisions and its longest stay in an end region against 256 |
+| case_warming_drift (blocks bench, every corner) | fails on any lock drop while the DCO drifts 3 % in 20 us, and when lock has not come before the drift |
+| `make lock-hold PARAMS=FILE` | eight runs of 250,000 reference cycles (noise seeds 101 to 108) from FILE, the committed tt parameters by default, about 10 CPU minutes |
+
+## Results
+
+All runs are of the model with Verilator.
+
+| run | parameters | revision | reference cycles held | longest run | drops and slips | CPU |
+|---|---|---|---|---|---|---|
+| `make lock-hold` | tt, model/params_tt.txt | f3a8ba5 | 2,006,920 | 20 | 0 | 613 s |
+| `python3 -m celbench.model --hold 2000000` | ss cold crossing, tests/cases/model_params_ss_cold.txt | f3a8ba5 | 2,006,920 | 28 | 0 | 658 s |
+| the same on the detector of 3a53bf9 | ss cold crossing | 3a53bf9 | 2,006,920 | 28 | 0 | 714 s |
+
+The long runs follow the same trajectories on both detectors, because no run reached 29 and the old detector then acts as the new one. So these seeds do not tell the two apart, and the unit bench is what holds the rule. At the ss cold crossing a run of 28 came once in 2 M cycles.
