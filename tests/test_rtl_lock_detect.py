@@ -8,3 +8,5 @@ def test_lock_detect(tmp_path):
     assert "pinned 256 in a row: locked 0 lost_toggle 0" in output
     assert "40 alternating cycles pinned: locked 0 lost_toggle 0" in output
     assert "pinned 256 counted: locked 0 lost_toggle 1" in output
+    assert "holds begun 1025 cycles apart: locked 1 lost_toggle 1" in output
+    assert "holds begun 1024 cycles apart: locked 0 lost_toggle 0" in output

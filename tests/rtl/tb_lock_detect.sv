@@ -104,6 +104,31 @@ module tb_lock_detect;
     pinned = 1'b0;
     cycles(16, 1);
 
+    // a hold that begins within 1024 cycles of the last one's beginning ends lock
+    hold = 1'b1;
+    cycles(3, 1);
+    hold = 1'b0;
+    cycles(1022, 1);
+    hold = 1'b1;
+    cycles(1, 1);
+    hold = 1'b0;
+    expect_state("holds begun 1025 cycles apart", 1, 1);
+    cycles(1023, 1);
+    hold = 1'b1;
+    cycles(1, 1);
+    hold = 1'b0;
+    expect_state("holds begun 1024 cycles apart", 0, 0);
+    cycles(16, 1);
+    hold = 1'b1;
+    cycles(1, 1);
+    hold = 1'b0;
+    cycles(1, 1);
+    hold = 1'b1;
+    cycles(1, 1);
+    hold = 1'b0;
+    expect_state("holds begun 2 cycles apart", 0, 1);
+    cycles(16, 1);
+
     // relock, then a slip drops it
     cycles(16, 1);
     expect_state("relock", 1, 1);
