@@ -1127,6 +1127,48 @@ def case_warming_drift(runner, name="case_warming_drift", drift=0.03, ramp_us=20
     return Case(name, not notes, "; ".join(notes) or "ok")
 
 
+def step_lock_fall(runner, name, step, at_ns=2000.0, run_us=6.0):
+    """The DCO stepped by step in lock at N = 16: reference cycles from the step to the fall of lock (None when lock
+    holds), slips up to the fall, the time from the step to the next lock (None when none comes) and the trace."""
+    cycles = int((run_us * 1000 - at_ns) / (T_REF * 1e9))
+    trace = locked_run(runner, name, cycles, [f"{at_ns:.0f} scale {1 + step} 0"])
+    at = at_ns * 1e-9
+    rise = lock_rise(trace)
+    if rise is None or rise > at:
+        raise ValueError("not locked before the step")
+    falls = trace.fb[1:][np.diff(trace.state["lock"]) == -1]
+    falls = falls[falls > at]
+    if falls.size == 0:
+        return None, slips(trace, at), None, trace
+    back, _ = lock_after(trace.fb, trace.state["lock"], falls[0])
+    return ((falls[0] - at) / T_REF, slips(trace, at, skip=(falls[0], trace.fb[-1])),
+            None if back is None else falls[0] + back - at, trace)
+
+
+STEP_SIZES = (0.01, 0.02, -0.02)    # within the model's 97 % period bound
+STEP_DROP_CYCLES = 256
+
+
+def case_frequency_step(runner, name="case_frequency_step"):
+    """The DCO steps 1 and 2 % faster and 2 % slower in lock at N = 16: lock must fall within STEP_DROP_CYCLES reference
+    cycles of each step. The relock is reported, not judged."""
+    notes, misses = [], []
+    for step in STEP_SIZES:
+        fall, slipped, back, trace = step_lock_fall(runner, f"{name}_{step * 100:+g}", step)
+        label = f"{step * 100:+g} %"
+        if trace.error_count:
+            misses.append(f"{label}: {model_errors(trace)}")
+        if fall is None:
+            misses.append(f"{label}: lock held through the step ({slipped} slips)")
+            continue
+        relock = "no lock to the end" if back is None else f"lock again {back * 1e6:.3f} us after the step"
+        notes.append(f"{label}: lock fell {fall:.0f} reference cycles after the step, {slipped} slips before it,"
+                     f" {relock}")
+        if fall > STEP_DROP_CYCLES:
+            misses.append(f"{label}: lock fell over {STEP_DROP_CYCLES} reference cycles after the step")
+    return Case(name, not misses, "; ".join(notes + misses))
+
+
 # LOCK HELD IN NOISE
 # The seeds run as separate cases, so that a pool runs them side by side.
 HOLD_SEEDS = (2, 3, 4, 5)
@@ -1438,6 +1480,7 @@ def case_plan(runner):
             (case_ramp, "case_refloss_in_ramp", {"outage": (3500.0, 2000.0)}),
             (case_locked, "case_locked_10k", {}),
             (case_warming_drift, "case_warming_drift", {}),
+            (case_frequency_step, "case_frequency_step", {}),
             (case_single_missing_edge, "case_single_missing_edge", {}),
             (case_band_edges, "case_band_edges", {}),
             (case_band_shuttle, "case_band_shuttle", {}),

@@ -656,3 +656,51 @@ def test_warming_drift_judges_lock_drops(monkeypatch):
     case = model.case_warming_drift(HoldRunner())
     assert not case.passed
     assert "not locked when the drift starts" in case.note
+
+
+def step_trace(fall_after, relock_after=None, slip_after=None):
+    """A trace locked from 0.5 us with a DCO step at 2 us, lock falling fall_after reference cycles later."""
+    cycles = 1500
+    trace = held_trace(cycles, lock_from=125)
+    at = round(2e-6 / T_REF) - 1
+    if fall_after is not None:
+        trace.state["lock"][at + fall_after:] = 0
+        if relock_after is not None:
+            trace.state["lock"][at + relock_after:] = 1
+    if slip_after is not None:
+        trace.state["slip_f"][at + slip_after:] = 1
+    return trace
+
+
+def step_case(monkeypatch, traces):
+    monkeypatch.setattr(model, "locked_run", lambda runner, name, cycles, extra=(): traces.pop(0))
+    return model.case_frequency_step(HoldRunner())
+
+
+def test_frequency_step_known(monkeypatch):
+    traces = [step_trace(100), step_trace(60, relock_after=800), step_trace(50, slip_after=20)]
+    case = step_case(monkeypatch, traces)
+    assert case.passed, case.note
+    assert "+1 %: lock fell 100 reference cycles after the step, 0 slips before it, no lock to the end" in case.note
+    assert "+2 %: lock fell 60 reference cycles after the step, 0 slips before it, lock again 3.200 us" in case.note
+    assert "-2 %: lock fell 50 reference cycles after the step, 1 slips before it" in case.note
+
+
+@pytest.mark.parametrize("late", [0, 1, 2])
+def test_frequency_step_fails_a_late_fall_or_a_held_lock(monkeypatch, late):
+    for fall, says in ((257, "lock fell over 256 reference cycles"), (None, "lock held through the step")):
+        traces = [step_trace(100), step_trace(100), step_trace(100)]
+        traces[late] = step_trace(fall)
+        case = step_case(monkeypatch, traces)
+        assert not case.passed
+        assert says in case.note
+    assert model.case_frequency_step.__doc__ and model.STEP_DROP_CYCLES == 256
+
+
+def test_frequency_step_needs_lock_before_the_step(monkeypatch):
+    trace = step_trace(100)
+    trace.state["lock"][:] = 0
+    monkeypatch.setattr(model, "locked_run", lambda runner, name, cycles, extra=(): trace)
+    case = model.guarded(model.case_frequency_step, HoldRunner(), "case_frequency_step")
+    assert not case.passed
+    assert "not locked before the step" in case.note
