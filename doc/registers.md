@@ -50,6 +50,6 @@ A write of a TARGET value outside 8 to 16 leaves target_n unchanged, sets bad_ta
 - A TARGET write that changes target_n clears locked, and this is not counted as a loss of lock. locked returns once n_now equals target_n and a full lock window has passed since the last N step. Writing the current value again changes nothing.
 - While the band search runs, a TARGET write that changes target_n starts the search again from band 8, because n has already moved to the new value and a count window would mix two moduli. Once the search has closed the loop, a new target is a ramp at slew.
 - shift is the starting value of the 15 roll-over steps, one for each pair of adjacent bands and each direction. Every SHIFT write loads every step again, also when it writes the value already loaded. The steps are then learned from settled codes, and a learned step also seeds the other direction of its boundary and the down steps not yet set (doc/notes/loop_filter.md).
-- locked needs lock_window fb cycles with no slip and no run of more than 8 equal decisions, and it is not set while the integrator is at the end of the range. Once set, it is cleared by a slip, a loss of reference, or 256 fb cycles in a row at the end of the range, and each of these sets lock_lost. Runs of equal decisions never clear it, and in lock a run of more than 8 only restarts the window. The cycles held by the reference monitor neither count toward the window or the 256 cycles nor clear them (doc/notes/lock_hold.md).
+- locked needs lock_window fb cycles with no slip and no run of more than 8 equal decisions, and it is not set while the integrator is at the end of the range. Once set, it is cleared by a slip, a loss of reference, a missing reference edge within 1,024 fb cycles of the one before, or 256 fb cycles in a row at the end of the range, and each of these sets lock_lost. A single missing edge keeps it. Runs of equal decisions never clear it, and in lock a run of more than 8 only restarts the window. The cycles held by the reference monitor neither count toward the window or the 256 cycles nor clear them (doc/notes/lock_hold.md).
 - ref_lost_now is set when two fb cycles in a row see no reference edge while the loop is closed, and it clears when the loop resumes after 16 good reference edges. ref_lost is set with it and stays set until written 1. The ref_lost output of cel_logic is ref_lost_now.
 - CODE reads the band and fine applied to the DCO. Both lag the loop by a few fb cycles.

@@ -21,7 +21,7 @@ cel_dco adds kp only while pbb is high, so the mean proportional drive is about 
 
 ## Lock rule
 
-Lock is declared after lock_window cycles with no slip and no run of more than 8 equal decisions, so a slewing loop is never declared locked. In lock, a run longer than 8 only restarts the window (which also delays learning the roll-over table). locked is cleared only by a slip, a loss of reference or 256 cycles in a row at the end of the range, and it is not declared while the integrator sits there. Runs of equal decisions in lock are not a loss, because the DCO's flicker wander makes them in a quiet loop (doc/notes/lock_hold.md).
+Lock is declared after lock_window cycles with no slip and no run of more than 8 equal decisions, so a slewing loop is never declared locked. In lock, a run longer than 8 only restarts the window (which also delays learning the roll-over table). locked is cleared only by a slip, a loss of reference, a second missing reference edge within 1,024 cycles or 256 cycles in a row at the end of the range, and it is not declared while the integrator sits there. Runs of equal decisions in lock are not a loss, because the DCO's flicker wander makes them in a quiet loop (doc/notes/lock_hold.md).
 
 ## Band roll-over
 
