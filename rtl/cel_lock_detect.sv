@@ -19,7 +19,7 @@ module cel_lock_detect (
   output logic       settled        // one cycle at the end of a full window
 );
 
-  localparam logic [3:0] RUN_LIMIT    = 4'd8;     // longest run inside a lock window
+  localparam logic [3:0]  RUN_LIMIT     = 4'd8;       // longest run inside a lock window
   localparam logic [8:0]  PINNED_LIMIT  = 9'd256;     // fb cycles at an end of the range that end lock
   localparam logic [10:0] MISSING_LIMIT = 11'd1024;   // fb cycles within which a second missing edge ends lock
 
@@ -42,7 +42,7 @@ module cel_lock_detect (
   assign window_full = count + 8'd1 >= lock_window;
 
   // END OF RANGE
-  // In lock the limit cycle takes the integrator about a run (up to 25 cycles in noise) either side of the
+  // In lock the limit cycle takes the integrator about a run (up to 28 cycles in noise) either side of the
   // code that holds the phase, so a lock point just short of an end region only dips into it. A stay of
   // PINNED_LIMIT cycles means the integrator can follow no further and only the proportional path holds the phase.
   assign pinned_long = pinned && pinned_count + 9'd1 >= PINNED_LIMIT;
@@ -90,7 +90,7 @@ module cel_lock_detect (
       else if (hold && !hold_previous) since_missing <= 11'd0;
       else if (since_missing != MISSING_LIMIT) since_missing <= since_missing + 11'd1;
 
-      // Runs of equal decisions are no loss. The DCO's flicker wander makes runs of 25 in a quiet loop, and
+      // Runs of equal decisions are no loss. The DCO's flicker wander makes runs of 28 in a quiet loop, and
       // drift, a missing edge or a roll-over make longer ones, while a loop that cannot follow slips.
       if (drop || (!hold && (slip || (locked && pinned_long))) || (locked && missing_again)) begin
         count <= 8'd0;
