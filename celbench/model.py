@@ -1503,7 +1503,7 @@ def run_cases(folder, params_file, simulator="verilator"):
 
 # cases of several model runs or one long one, queued first so that none of them starts last
 LONG_CASES = ("case_band_edges", "case_cold_lock_spread", "case_bandwidth", "case_driver_order", "case_band_shuttle",
-              "case_ramp_back_10us")
+              "case_ramp_back_10us") + tuple(f"case_lock_hold_{seed}" for seed in HOLD_SEEDS)
 RAMP_CASES = ("case_ramp", "case_ramp_back_1us", "case_ramp_back_10us", "case_ramp_reversal", "case_ramp_slew_write",
               "case_ramp_gain_write")
 

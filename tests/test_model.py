@@ -638,6 +638,7 @@ def test_every_hold_seed_is_planned_once():
     holds = [(name, options["seed"]) for name, options in planned if name.startswith("case_lock_hold")]
     assert len({seed for _, seed in holds}) == len(holds) == len(model.HOLD_SEEDS)
     assert len(holds) * model.HOLD_CYCLES >= 100_000
+    assert all(name in model.LONG_CASES for name, _ in holds)
 
 
 def test_warming_drift_judges_lock_drops(monkeypatch):
