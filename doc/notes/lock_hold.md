@@ -39,6 +39,7 @@ All runs are of the model with Verilator. The ss and ff parameters are the block
 | `python3 -m celbench.model --hold 2000000` | ss cold crossing | f3a8ba5 | 2,006,920 | 28 | 0 | 658 s |
 | the same on the detector of 3a53bf9 | ss cold crossing | 3a53bf9 | 2,006,920 | 28 | 0 | 714 s |
 | the same | ss cold crossing | ee558f1 | 2,006,920 | 28 | 0 | 649 s |
+| `make lock-hold PARAMS=...` | ff | ee558f1 | 2,006,920 | 12 | 0 | 619 s |
 
 f3a8ba5 lacks the missing-edge rule of 6a6645c. On ee558f1 the ss cold crossing gave the same runs as on f3a8ba5, because a quiet loop gives the monitor no hold. The long runs follow the same trajectories on both detectors, because no run reached 29 and the old detector then acts as the new one. So these seeds do not tell the two apart, and the unit bench is what holds the rule. At the ss cold crossing a run of 28 came once in 2 M cycles.
 
