@@ -1175,6 +1175,7 @@ HOLD_SEEDS = (2, 3, 4, 5)
 HOLD_CYCLES = 25_000
 END_REGION = 4               # fine LSBs at the top of band 15 and the bottom of band 0, as cel_loop_filter pins them
 PINNED_LIMIT = 256           # pinned fb cycles in a row that end lock in cel_lock_detect
+END_MARGIN_CYCLES = 64      # the pinned count pauses in held cycles and restarts when the limit cycle dips out
 OLD_RUN_LIMIT = 29           # run that the slewing rule took as a loss at kp 1 and ki 16
 
 
@@ -1218,6 +1219,41 @@ def hold_figures(trace, after):
     band, fine = trace.state["band"][kept], trace.state["fine"][kept]
     pinned = ((band == 15) & (fine >= 256 - END_REGION)) | ((band == 0) & (fine < END_REGION))
     return longest_run(trace.state["pbb"][kept]), longest_stay(pinned), end_margin(band, fine)
+
+
+def case_range_end(runner, name="case_range_end", ramp_us=6.0):
+    """Locked at band 15, fine 230, the DCO slows over ramp_us until the target lies 0.2 % past fine 255: lock must
+    fall within PINNED_LIMIT + END_MARGIN_CYCLES fb cycles of the integrator's entry into the end region, and
+    not before it."""
+    params = runner.params
+    target = 16 / T_REF
+    start = target / params.freq(15, 230)
+    end = target / params.freq(15, 255) * 0.998
+    script = manual_start(params, 16, lock_window=16, band=15, fine=230)
+    script.insert(0, f"0 scale {start:.6f} 0")
+    script += [f"2000 scale {end:.6f} {ramp_us * 1000:.0f}", f"{2000 + ramp_us * 1000 + 4000:.0f} end"]
+    trace = runner.run(name, script, ["+ref_lead_ps=0"])
+    rise = lock_rise(trace)
+    if rise is None or rise > 2e-6:
+        return Case(name, False, "not locked before the drift")
+    band, fine, lock = trace.state["band"], trace.state["fine"], trace.state["lock"]
+    inside = np.flatnonzero((trace.fb > rise) & (band == 15) & (fine >= 256 - END_REGION))
+    falls = np.flatnonzero((np.diff(lock) == -1) & (trace.fb[1:] > rise)) + 1
+    notes = []
+    if inside.size == 0:
+        return Case(name, False, f"the integrator never reached the end region (fine {fine.max()} at most)")
+    if falls.size == 0:
+        return Case(name, False, "lock held at the end of the range")
+    late = int(falls[0] - inside[0])
+    if late < 0:
+        notes.append(f"lock fell {-late} fb cycles before the end region")
+    elif late > PINNED_LIMIT + END_MARGIN_CYCLES:
+        notes.append(f"lock fell {late} fb cycles after the end region, over {PINNED_LIMIT + END_MARGIN_CYCLES}")
+    if trace.error_count:
+        notes.append(model_errors(trace))
+    summary = (f"lock fell {late} fb cycles after the integrator reached fine {256 - END_REGION} of band 15,"
+               f" {slips(trace, rise, skip=(trace.fb[falls[0]], trace.fb[-1]))} slips before it")
+    return Case(name, not notes, "; ".join([summary] + notes))
 
 
 def case_lock_hold(runner, name="case_lock_hold_2", seed=2, cycles=HOLD_CYCLES):
@@ -1481,6 +1517,7 @@ def case_plan(runner):
             (case_locked, "case_locked_10k", {}),
             (case_warming_drift, "case_warming_drift", {}),
             (case_frequency_step, "case_frequency_step", {}),
+            (case_range_end, "case_range_end", {}),
             (case_single_missing_edge, "case_single_missing_edge", {}),
             (case_band_edges, "case_band_edges", {}),
             (case_band_shuttle, "case_band_shuttle", {}),

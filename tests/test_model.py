@@ -705,3 +705,43 @@ def test_frequency_step_needs_lock_before_the_step(monkeypatch):
     case = model.guarded(model.case_frequency_step, HoldRunner(), "case_frequency_step")
     assert not case.passed
     assert "not locked before the step" in case.note
+
+
+class EndRunner:
+    def __init__(self, trace):
+        codes = np.array([0.0, 255.0])
+        self.params = model.Params("tt", {15: (codes, np.array([3.5e9, 4.2e9]))}, {})
+        self.trace = trace
+
+    def run(self, name, script, plusargs=()):
+        return self.trace
+
+
+def end_trace(fall_at, enter_at=1000):
+    trace = held_trace(2500, band=15, fine=230)
+    trace.state["fine"][enter_at:] = 252
+    if fall_at is not None:
+        trace.state["lock"][fall_at:] = 0
+    return trace
+
+
+def test_range_end_known():
+    case = model.case_range_end(EndRunner(end_trace(1256)))
+    assert case.passed, case.note
+    assert case.note.startswith("lock fell 256 fb cycles after the integrator reached fine 252 of band 15, 0 slips")
+    assert model.case_range_end(EndRunner(end_trace(1320))).passed
+
+
+@pytest.mark.parametrize("fall_at, says", [(1321, "lock fell 321 fb cycles after the end region, over 320"),
+                                           (990, "lock fell 10 fb cycles before the end region"),
+                                           (None, "lock held at the end of the range")])
+def test_range_end_fails(fall_at, says):
+    case = model.case_range_end(EndRunner(end_trace(fall_at)))
+    assert not case.passed
+    assert says in case.note
+
+
+def test_range_end_needs_the_end_region():
+    case = model.case_range_end(EndRunner(end_trace(1256, enter_at=2500)))
+    assert not case.passed
+    assert "never reached the end region" in case.note
