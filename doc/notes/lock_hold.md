@@ -45,6 +45,6 @@ All runs are of the model with Verilator. The ss and ff parameters are the block
 
 f3a8ba5 lacks the missing-edge rule of 6a6645c. On ee558f1 the ss cold crossing gave the same runs as on f3a8ba5, because a quiet loop gives the monitor no hold. The long runs follow the same trajectories on both detectors, because no run reached 29 and the old detector then acts as the new one. So these seeds do not tell the two apart, and the unit bench is what holds the rule. At the ss cold crossing a run of 28 came once in 2 M cycles.
 
-The blocks bench's cases on ee558f1 (`python3 -m celbench.model --params FILE`) passed at tt, ss and ff, with the longest runs of equal decisions in case_lock_hold at 15 to 18 (tt), 12 to 14 (ss) and 9 to 11 (ff). The four hold cases take 32 to 38 CPU s a corner, case_frequency_step about 1.5 s and case_range_end about 1 s. In case_range_end lock fell 264, 262 and 256 fb cycles after the integrator reached the end region at tt, ss and ff (270 at the ss cold crossing), with no slip, and the detector of 3a53bf9 dropped it there too, after 235 cycles at tt, through its slewing rule.
+The blocks bench's cases (`python3 -m celbench.model --params FILE`) passed at tt, ss and ff on ee558f1, and all 28 again on 2eae9a3 (175, 180 and 200 CPU s with the build), with the longest runs of equal decisions in case_lock_hold at 15 to 18 (tt), 12 to 14 (ss) and 9 to 11 (ff). The four hold cases take 32 to 38 CPU s a corner, case_frequency_step about 1.5 s and case_range_end about 1 s. In case_range_end lock fell 264, 262 and 256 fb cycles after the integrator reached the end region at tt, ss and ff (270 at the ss cold crossing), with no slip, and the detector of 3a53bf9 dropped it there too, after 235 cycles at tt, through its slewing rule.
 
 In case_frequency_step lock fell 110, 59 and 56 reference cycles after the +1, +2 and -2 % steps at tt, and the same within one cycle at ss and ff. The relock after such a loss is slow, because a loss of lock does not start the acquisition gear and the phase circles for microseconds, as the cold start did before the gear. Lock came back 3.58 us after the -2 % step at tt and 3.46 us after the +1 % step at ff, and not within the 4 us left in the other runs. The case reports the relock and does not judge it.
