@@ -23,7 +23,7 @@ We use no window rule on the integral code either. Such a rule would have to sit
 
 | test | what it checks |
 |---|---|
-| tests/rtl/tb_lock_detect.sv | with slip low: runs of 29 and 1,000 keep lock, 255 cycles in an end region keep it and the 256th in a row ends it, one free cycle starts the count again, held cycles pause it, no lock is declared in an end region, and the drop input ends lock at once |
+| tests/rtl/tb_lock_detect.sv | with slip low: runs of 29 and 1,000 keep lock, 255 cycles in an end region keep it and the 256th in a row ends it, one free cycle starts the count again, held cycles pause it, no lock is declared in an end region, a hold begun 1,024 cycles after the last one's beginning ends lock and one begun 1,025 cycles after does not, and the drop input ends lock at once |
 | case_lock_hold_2 to case_lock_hold_5 (blocks bench, every corner) | lock at N = 16 with the corner's DCO noise, one noise seed each, 25,000 reference cycles from lock each (100,000 in all); any lock drop, slip, ref_lost or model error fails, and so do parameters without DCO noise. Each prints its longest run of equal decisions and its longest stay in an end region against 256 |
 | case_frequency_step (blocks bench, every corner) | the DCO steps 1 and 2 % faster and 2 % slower in lock, and lock must fall within 256 reference cycles of each step |
 | case_range_end (blocks bench, every corner) | locked at band 15, fine 230, the DCO slows until the target lies 0.2 % past fine 255, and lock must fall within 320 fb cycles of the integrator's entry into the end region and not before it |
@@ -45,6 +45,6 @@ All runs are of the model with Verilator. The ss and ff parameters are the block
 
 f3a8ba5 lacks the missing-edge rule of 6a6645c. On ee558f1 the ss cold crossing gave the same runs as on f3a8ba5, because a quiet loop gives the monitor no hold. The long runs follow the same trajectories on both detectors, because no run reached 29 and the old detector then acts as the new one. So these seeds do not tell the two apart, and the unit bench is what holds the rule. At the ss cold crossing a run of 28 came once in 2 M cycles.
 
-The blocks bench's cases (`python3 -m celbench.model --params FILE`) passed at tt, ss and ff on ee558f1, and all 28 again on 2eae9a3 (175, 180 and 200 CPU s with the build), with the longest runs of equal decisions in case_lock_hold at 15 to 18 (tt), 12 to 14 (ss) and 9 to 11 (ff). The four hold cases take 32 to 38 CPU s a corner, case_frequency_step about 1.5 s and case_range_end about 1 s. In case_range_end lock fell 264, 262 and 256 fb cycles after the integrator reached the end region at tt, ss and ff (270 at the ss cold crossing), with no slip, and the detector of 3a53bf9 dropped it there too, after 235 cycles at tt, through its slewing rule.
+The blocks bench's cases (`python3 -m celbench.model --params FILE`) passed at tt, ss and ff on ee558f1, and all 28 again on 2eae9a3 (175, 180 and 200 CPU s with the build), with the longest runs of equal decisions in case_lock_hold at 15 to 18 (tt), 12 to 14 (ss) and 9 to 11 (ff). The four hold cases take 32 to 38 CPU s a corner, case_frequency_step about 1.5 s and case_range_end about 1 s. In case_range_end lock fell 264, 262 and 256 fb cycles after the integrator reached the end region at tt, ss and ff (270 at the ss cold crossing), with no slip. The detector of 3a53bf9 dropped it there too, after 235 cycles at tt and with no slip, so through its slewing rule.
 
 In case_frequency_step lock fell 110, 59 and 56 reference cycles after the +1, +2 and -2 % steps at tt, and the same within one cycle at ss and ff. The relock after such a loss is slow, because a loss of lock does not start the acquisition gear and the phase circles for microseconds, as the cold start did before the gear. Lock came back 3.58 us after the -2 % step at tt and 3.46 us after the +1 % step at ff, and not within the 4 us left in the other runs. The case reports the relock and does not judge it.
