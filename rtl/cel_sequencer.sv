@@ -63,6 +63,7 @@ module cel_sequencer (
   logic [1:0]  gate_quiet;         // fb cycles with gate_en low, saturating
   logic        gate_ready;
   logic        searching;
+  logic        acquiring;          // closed after a search, no lock since the start
   logic        restarting;
   logic        closed_next;
 
@@ -134,9 +135,12 @@ module cel_sequencer (
   assign gate_ready = !gate_mode || gate_quiet == 2'(DRAIN_CYCLES);
 
   // A new target during the search starts it again from band 8, because n has already moved and a count
-  // window would mix two moduli.
+  // window would mix two moduli. So does a new target after the search and before the start's first lock,
+  // which would otherwise be a ramp of several microseconds with no output for the slew to protect. The lock
+  // seen on this edge counts, because a restart on it would open the gate onto the new search.
   assign searching = phase == SETTLE || phase == COUNT || phase == CHOOSE || phase == LOAD;
-  assign restarting = searching && enable && restart;
+  assign acquiring = phase == CLOSED && !manual && !locked && !gate_opened;
+  assign restarting = (searching || acquiring) && enable && restart;
 
   // PHASES
   always_comb begin
@@ -166,6 +170,7 @@ module cel_sequencer (
                else if (restart) phase_next = SETTLE;
                else phase_next = CLOSED;
       CLOSED:  if (!enable) phase_next = DRAIN;
+               else if (restarting) phase_next = SETTLE;
                else if (out_of_reach) phase_next = ABORT;
       DRAIN:   if (timer == DRAIN_CYCLES && bias_done) phase_next = IDLE;
                else if (timer == DRAIN_CYCLES) phase_next = PRIME;
@@ -192,7 +197,7 @@ module cel_sequencer (
   end
 
   always_comb begin
-    if (gate_held_next || starting) gate_opened_next = 1'b0;
+    if (gate_held_next || starting || restarting) gate_opened_next = 1'b0;
     else gate_opened_next = gate_opened || (closed && locked);
   end
 

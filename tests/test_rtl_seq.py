@@ -104,7 +104,7 @@ def test_sequencer(tmp_path):
     assert "sweep of 25 targets across two band steps" in output
     for case in ("reference gone in the search", "DCO stopped in the search", "DCO dead from reset",
                  "disable: gate fell", "gate_mode 1: gate opened", "gate_mode 1 from an open gate: output stopped",
-                 "out of reach: gate fell", "manual: loop closed"):
+                 "out of reach: gate fell", "manual: loop closed", "new target before the first lock: search started"):
         assert case in output
 
 

@@ -484,6 +484,57 @@ module tb_cel_sequencer;
     $display("gate_mode 1 from an open gate: output stopped %.0f ns before the band moved, no output edge until lock",
              (band_move - gate_stop) / 1000.0);
 
+    // NEW TARGET BEFORE THE FIRST LOCK
+    // The closed loop has not locked, so a new target starts the search again with the gate kept closed. Once
+    // locked, a new target leaves the loop closed. With gate_mode 0 the gate stays open through the new search.
+    start(4.0e9, 8, 16, 1'b1);
+    enable = 1'b1;
+    wait_result(2000, done, failed);
+    repeat (30) @(posedge fb);
+    @(negedge fb);
+    restart = 1'b1;
+    @(negedge fb);
+    restart = 1'b0;
+    repeat (3) @(posedge fb);
+    #1;
+    if (closed || cal_done || gate_en || search_band != 4'd8 || dut.phase != dut.SETTLE)
+      fail("new target before lock: search not started again from band 8");
+    wait_result(2000, done, failed);
+    if (!done || gate_en) fail("new target before lock: no second closing, or the gate open");
+    locked = 1'b1;
+    repeat (3) @(posedge fb);
+    #1;
+    if (!gate_en) fail("new target before lock: gate not opened at the lock");
+    @(negedge fb);
+    restart = 1'b1;
+    locked = 1'b0;
+    @(negedge fb);
+    restart = 1'b0;
+    repeat (20) @(posedge fb);
+    #1;
+    if (!closed || !gate_en) fail("new target after lock: loop opened or gate closed");
+    enable = 1'b0;
+    repeat (10) @(posedge fb);
+
+    start(4.0e9, 8, 16, 1'b0);
+    enable = 1'b1;
+    wait_result(2000, done, failed);
+    repeat (30) @(posedge fb);
+    @(negedge fb);
+    restart = 1'b1;
+    @(negedge fb);
+    restart = 1'b0;
+    edges_at_gate = 0;
+    repeat (100) begin
+      @(posedge fb);
+      #1;
+      if (!gate_en) edges_at_gate++;
+    end
+    if (closed || edges_at_gate != 0) fail("gate_mode 0, new target before lock: search not restarted or gate closed");
+    enable = 1'b0;
+    repeat (10) @(posedge fb);
+    $display("new target before the first lock: search started again, gate closed with gate_mode 1 and open with 0");
+
     // OUT OF REACH IN THE CLOSED LOOP
     start(4.0e9, 8, 16, 1'b0);
     enable = 1'b1;
