@@ -456,16 +456,21 @@ module tb_logic;
         apb_read(ADDRESS_STATUS, word);
         check($sformatf("STATUS 0x%08h: cal_done, n_now 16", word), word[3] && !word[4] && word[12:8] == 5'd16);
 
-        // a target written after the search is a ramp
+        // A target written after the search but before the first lock starts the search again. With gate_mode 0
+        // the gate stays open through it, as through the first search.
+        check("not locked after the search", !lock);
         apb_write(ADDRESS_SLEW, 32'd16);
         apb_write(ADDRESS_TARGET, 32'd15);
         fine_low = 0;
+        fine_high = 0;
         repeat (60) begin
           @(posedge fb);
           #0.3;
-          if (!rstb || !dut.cal_done) fine_low++;
+          if (!rstb && !dut.cal_done && dut.sequencer.phase == dut.sequencer.SETTLE) fine_low++;
+          if (!gate_en) fine_high++;
         end
-        check("target after the search: loop kept closed, n ramped to 15", fine_low == 0 && n == 5'd15);
+        check($sformatf("target after the search, before lock: search started again at N %0d, gate closed %0d cycles",
+                        n, fine_high), fine_low > 0 && n == 5'd15 && fine_high == 0);
 
     // STOPPED DCO
     end else if (name == "dco_stopped") begin
@@ -545,6 +550,62 @@ module tb_logic;
         end
         $display("n %0d one fb edge before the closing edge, %0d at it", fine_low, fine_high);
         check("n at 16 an fb cycle before the loop closes", fine_low == 16);
+
+    // TARGET LANDING AROUND THE FIRST LOCK
+    // A search start with gate_mode 1 at N = 8, and TARGET 16 written write_delay ns after fb edge write_edge.
+    // Without write_edge the run gives the edge at which lock first rises. pclk_half moves the bus clock against
+    // fb, so that the landings reach every fb edge near the lock edge. A target that lands before that edge restarts
+    // the search with the gate closed, and one that lands on it or later is a ramp with the gate open.
+    end else if (name == "target_on_lock") begin
+        int write_edge;
+        int lock_edge;
+        int landed;
+        int opened_open;
+        int closed_falls;
+        real write_delay;
+        if (!$value$plusargs("write_edge=%d", write_edge)) write_edge = -1;
+        if (!$value$plusargs("write_delay=%f", write_delay)) write_delay = 0.0;
+        if ($value$plusargs("pclk_half=%f", pclk_half)) $display("pclk half period %.2f ns", pclk_half);
+        if (!$value$plusargs("lock_edge=%d", lock_edge)) lock_edge = -1;
+        #50 rst_n = 1'b1;
+        apb_write(ADDRESS_LOCK, 32'd16);
+        apb_write(ADDRESS_CONTROL, 32'd5);                      // enable, gate_mode 1, search
+        if (write_edge < 0) begin
+          wait (lock);
+          $display("lock edge %0d", fb_edges);
+          check("gate closed until lock", !gate_en);
+        end else begin
+          wait (fb_edges == write_edge);
+          #(write_delay);
+          fork
+            apb_write(ADDRESS_TARGET, 32'd16);
+          join_none
+          @(dut.control.target_n);
+          landed = fb_edges;
+          opened_open = 0;
+          closed_falls = 0;
+          repeat (40) begin
+            @(posedge fb);
+            #0.3;
+            if (gate_en && !dut.closed) opened_open++;
+            if (!dut.closed) closed_falls++;
+          end
+          if (landed < lock_edge) begin
+            $display("target landed at offset %0d from the lock edge: search restarted", landed - lock_edge);
+            check("loop opened for the new search", closed_falls > 30);
+            check("gate closed through the restart", !gate_en && opened_open == 0);
+            wait (lock);
+            check("locked at the new target after the new search", n == 5'd16 && !gate_en);
+            fb_cycles(3);
+            check("gate opened at the new lock", gate_en);
+          end else begin
+            $display("target landed at offset %0d from the lock edge: ramp", landed - lock_edge);
+            check("loop kept closed", closed_falls == 0);
+            check("gate open from the lock on", gate_en && opened_open == 0);
+            wait (n == 5'd9);
+            check("n ramping toward the new target with the gate open", gate_en && dut.closed);
+          end
+        end
 
     // NO REFERENCE FROM RESET ON
     end else if (name == "no_reference") begin
