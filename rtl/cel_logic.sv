@@ -81,6 +81,8 @@ module cel_logic
   logic       fb_stopped_pclk;
   logic       dco_stopped;          // pclk flag, set by a stopped DCO while enabled
   logic       dco_stopped_fb;
+  logic       stopped;              // enable seen low, loop open, gate closed
+  logic       stopped_pclk;
   logic       frozen;
   logic       discard;
   logic [2:0] extra_slips;
@@ -178,6 +180,8 @@ module cel_logic
     .locked          (locked_pclk),
     .cal_done        (cal_done_pclk),
     .cal_fail        (cal_fail_pclk || dco_stopped),
+    .stopped         (stopped_pclk),
+    .fb_stopped      (fb_stopped_pclk),
     .lock_lost_toggle(lost_toggle_pclk),
     .ref_lost_now    (ref_lost_pclk),
     .ref_lost_toggle (ref_lost_toggle_pclk)
@@ -559,7 +563,8 @@ module cel_logic
 
   // STOPPED DCO
   // A stopped DCO also stops the sequencer, so the failure is taken from the reference side and
-  // kept on pclk until enable is cleared. It withdraws the sequencer's enable once fb runs again.
+  // kept on pclk until enable is cleared and fb runs again. It withdraws the sequencer's enable once
+  // fb runs. Holding it while fb is stopped lets a driver that has just cleared enable still read it.
   cel_sync fb_stopped_sync (
     .clk  (pclk),
     .rst_n(pclk_rst_n),
@@ -569,7 +574,8 @@ module cel_logic
 
   always_ff @(posedge pclk or negedge pclk_rst_n) begin
     if (!pclk_rst_n) dco_stopped <= 1'b0;
-    else dco_stopped <= control_pclk.enable && (dco_stopped || fb_stopped_pclk);
+    else dco_stopped <= fb_stopped_pclk && (control_pclk.enable || dco_stopped)
+                     || dco_stopped && control_pclk.enable;
   end
 
   cel_sync dco_stopped_sync (
@@ -579,11 +585,19 @@ module cel_logic
     .q    (dco_stopped_fb)
   );
 
-  cel_sync #(.WIDTH(6)) status_sync (
+  // STOP STATUS
+  // Registered after cal_fail falls, so a read that sees the stop also sees cal_fail of the same cycle.
+  always_ff @(posedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) stopped <= 1'b0;
+    else stopped <= !control.enable && !closed && !gate_en && !cal_fail;
+  end
+
+  cel_sync #(.WIDTH(7)) status_sync (
     .clk  (pclk),
     .rst_n(pclk_rst_n),
-    .d    ({locked, cal_done, cal_fail, lost_toggle, ref_lost_now, ref_lost_toggle}),
-    .q    ({locked_pclk, cal_done_pclk, cal_fail_pclk, lost_toggle_pclk, ref_lost_pclk, ref_lost_toggle_pclk})
+    .d    ({locked, cal_done, cal_fail, lost_toggle, ref_lost_now, ref_lost_toggle, stopped}),
+    .q    ({locked_pclk, cal_done_pclk, cal_fail_pclk, lost_toggle_pclk, ref_lost_pclk, ref_lost_toggle_pclk,
+            stopped_pclk})
   );
 
 endmodule

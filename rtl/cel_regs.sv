@@ -28,7 +28,9 @@ module cel_regs
   input  logic        cal_fail,          // synchronised
   input  logic        lock_lost_toggle,  // synchronised
   input  logic        ref_lost_now,      // synchronised
-  input  logic        ref_lost_toggle    // synchronised
+  input  logic        ref_lost_toggle,   // synchronised
+  input  logic        stopped,           // synchronised
+  input  logic        fb_stopped         // synchronised
 );
 
   logic        pending;      // fields written since the last crossing
@@ -46,6 +48,7 @@ module cel_regs
   logic        control_write;
   logic        target_valid;
   logic        window_valid;
+  logic        stop_taken;
 
   // DECODE
   assign word_address = {paddr[7:2], 2'b00};
@@ -142,6 +145,12 @@ module cel_regs
     end
   end
 
+  // STOP STATUS
+  // The fb side's stop counts only once every control write has crossed, so a stop read just after enable
+  // was cleared cannot be one from before enable last crossed. A stopped fb cannot answer, so the reference
+  // side's watch stands in for it.
+  assign stop_taken = fb_stopped || stopped && !pending && !control_busy;
+
   // READS
   always_comb begin
     case (word_address)
@@ -153,7 +162,7 @@ module cel_regs
       ADDRESS_TRACK:   prdata = {30'd0, control.kp_track};
       ADDRESS_SHIFT:   prdata = {24'd0, control.shift};
       ADDRESS_CODE:    prdata = {16'd0, state.fine, 4'd0, state.band};
-      ADDRESS_STATUS:  prdata = {19'd0, state.n_now, 1'b0, ref_lost_now, bad_target, cal_fail, cal_done,
+      ADDRESS_STATUS:  prdata = {19'd0, state.n_now, stop_taken, ref_lost_now, bad_target, cal_fail, cal_done,
                                  ref_lost, lock_lost, locked};
       default:         prdata = 32'd0;
     endcase

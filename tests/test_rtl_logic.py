@@ -10,7 +10,7 @@ SOURCES = ["cel_sync.sv", "cel_reset_sync.sv", "cel_handshake.sv", "cel_regs.sv"
 
 
 @pytest.mark.parametrize("case", ["reset", "single_missing_edge", "outage", "fb_faster", "ref_faster",
-                                  "wait_lock_target", "search", "search_restart", "dco_stopped",
+                                  "wait_lock_target", "search", "search_restart", "dco_stopped", "stop_status",
                                   "late_reference", "no_reference", "close_with_target"])
 def test_logic_case(tmp_path, case):
     output = run(tmp_path, "tb_logic", SOURCES, [f"case={case}"])

@@ -110,8 +110,7 @@ module tb_cel_sequencer;
 
   always_ff @(posedge pclk or negedge pclk_rst_n) begin
     if (!pclk_rst_n) dco_stopped <= 1'b0;
-    else if (!enable) dco_stopped <= 1'b0;
-    else if (fb_stopped_pclk) dco_stopped <= 1'b1;
+    else dco_stopped <= fb_stopped_pclk && (enable || dco_stopped) || dco_stopped && enable;
   end
 
   cel_sync to_fb (

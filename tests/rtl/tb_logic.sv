@@ -244,7 +244,8 @@ module tb_logic;
         fb_cycles(3);
         check_known("after reset");
         apb_read(ADDRESS_STATUS, word);
-        check($sformatf("STATUS after reset 0x%08h: n_now 8, flags 0", word), word == 32'h0000_0800);
+        check($sformatf("STATUS after reset 0x%08h: n_now 8, flags 0 or stopped", word), word == 32'h0000_0800
+              || word == 32'h0000_0880);
         apb_read(ADDRESS_CODE, word);
         check($sformatf("CODE after reset 0x%08h: band 8, fine 128", word), word == 32'h0000_8008);
         apb_write(ADDRESS_SLEW, 32'd1234);
@@ -490,10 +491,50 @@ module tb_logic;
         apb_write(ADDRESS_CONTROL, 32'd0);
         fb_cycles(20);
         apb_read(ADDRESS_STATUS, word);
-        check($sformatf("STATUS 0x%08h after enable cleared: no cal_fail", word), !word[4]);
+        check($sformatf("STATUS 0x%08h after enable cleared: no cal_fail, stopped", word), !word[4] && word[7]);
         apb_write(ADDRESS_CONTROL, 32'd3);
         fb_cycles(20);
         check("loop closes again", rstb);
+
+        // enable cleared while fb is stopped: stopped from the reference side, cal_fail held until fb runs
+        apb_read(ADDRESS_STATUS, word);
+        check($sformatf("STATUS 0x%08h closed: not stopped", word), !word[7] && !word[4]);
+        fb_running = 0;
+        #(20 * ref_period);
+        apb_write(ADDRESS_CONTROL, 32'd0);
+        apb_read(ADDRESS_STATUS, word);
+        check($sformatf("STATUS 0x%08h enable cleared with fb stopped: stopped and cal_fail", word), word[7] && word[4]);
+        fb_running = 1;
+        fb_cycles(20);
+        apb_read(ADDRESS_STATUS, word);
+        check($sformatf("STATUS 0x%08h fb running again: stopped, no cal_fail", word), word[7] && !word[4]);
+
+    // STOP STATUS
+    // A read right after an enabling write must not see the stop from before it, and a disable shows within
+    // a few reads, with the loop open and the gate closed.
+    end else if (name == "stop_status") begin
+        #50 rst_n = 1'b1;
+        fb_cycles(20);
+        apb_read(ADDRESS_STATUS, word);
+        check($sformatf("STATUS 0x%08h idle after reset: stopped", word), word[7]);
+        apb_write(ADDRESS_GAIN, {8'd0, 8'd12, 8'd16, 8'd1});
+        apb_write(ADDRESS_LOCK, 32'd16);
+        apb_write(ADDRESS_CODE, {16'd0, 8'd128, 4'd0, 4'd8});
+        apb_write(ADDRESS_CONTROL, 32'd7);                      // enable, manual, gate_mode 1
+        apb_read(ADDRESS_STATUS, word);
+        check($sformatf("STATUS 0x%08h at once after the enabling write: not stopped", word), !word[7]);
+        fb_cycles(60);
+        check("closed and locked", rstb && lock && gate_en);
+        apb_write(ADDRESS_CONTROL, 32'd0);
+        edges_at = 0;
+        word = 32'd0;
+        while (!word[7] && edges_at < 100) begin
+          apb_read(ADDRESS_STATUS, word);
+          edges_at++;
+        end
+        $display("stopped read at the %0d. read after the disable", edges_at);
+        check("stopped within 4 reads", word[7] && edges_at <= 4);
+        check("loop open and gate closed when the stop is read", !dut.closed && !gate_en);
 
     // LOOP CLOSED AROUND THE START OF THE REFERENCE
     end else if (name == "late_reference") begin
