@@ -60,9 +60,29 @@ static int start(cel_t *t)
     return CEL_OK;
 }
 
+/*
+ * Clears enable and reads STATUS back to back until the stop has taken
+ * effect. stopped also sets when fb has stopped, and cal_fail read with it
+ * then means a stopped DCO. The reads are bounded by count.
+ */
+static int stop(cel_t *t)
+{
+    uint32_t reads;
+
+    t->write(t->bus, CEL_CONTROL, 0u);
+    for (reads = 0; reads < t->pclk_mhz; reads++) {
+        uint32_t status = t->read(t->bus, CEL_STATUS);
+
+        if (status & CEL_STATUS_STOPPED)
+            return (status & CEL_STATUS_CAL_FAIL) ? CEL_ERR_CAL_FAIL : CEL_OK;
+    }
+    return CEL_ERR_TIMEOUT;
+}
+
 int cel_init(cel_t *t)
 {
     uint32_t control;
+    int result;
 
     if (!attached(t) || t->kp > CEL_KP_MAX || t->kp_track > CEL_KP_MAX || t->lock_window < CEL_LOCK_WINDOW_MIN
         || t->gate_mode > 1u)
@@ -72,14 +92,14 @@ int cel_init(cel_t *t)
     t->target_n = (uint8_t)(t->read(t->bus, CEL_TARGET) & 0x1Fu);
 
     /*
-     * A running block is stopped first, and the wait lets the stop cross to the
-     * fb domain before the new start, so the sequencer sees enable fall. The
-     * write of 0 also clears a cal_fail held on pclk after a stopped DCO.
+     * A running block is stopped first, so the sequencer sees enable fall
+     * before the new start. On a stopped DCO nothing else is written, and
+     * enable stays clear, so a later cel_init starts afresh.
      */
     if (t->read(t->bus, CEL_CONTROL) & CEL_CONTROL_ENABLE) {
-        t->write(t->bus, CEL_CONTROL, 0u);
-        t->wait(t->bus, t->pclk_mhz);
-        t->waited += t->pclk_mhz;
+        result = stop(t);
+        if (result != CEL_OK)
+            return result;
     }
 
     t->write(t->bus, CEL_GAIN, (uint32_t)t->kp | (uint32_t)t->ki << 8 | (uint32_t)t->kf << 16);

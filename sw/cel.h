@@ -31,6 +31,7 @@ extern "C" {
 #define CEL_STATUS_CAL_FAIL    (1u << 4)
 #define CEL_STATUS_BAD_TARGET  (1u << 5)
 #define CEL_STATUS_REF_LOST_NOW (1u << 6)
+#define CEL_STATUS_STOPPED     (1u << 7)
 #define CEL_STATUS_N_NOW_SHIFT 8
 #define CEL_STATUS_N_NOW_MASK  0x1Fu
 

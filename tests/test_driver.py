@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "tests" / "test_driver_fake_bus.c"
 FLAGS = ["-std=c11", "-Wall", "-Wextra", "-Werror", "-pedantic", "-O1"]
-CASES = ["init_sequence", "init_restart", "init_settings", "init_bad_values", "start_at_first_target",
+CASES = ["init_sequence", "init_restart", "init_stop_never_seen", "init_on_stopped_dco", "init_settings", "init_bad_values", "start_at_first_target",
          "start_in_wait_lock", "start_after_set_target_before_init", "reinit_while_running",
          "refused_target_does_not_start", "target_sequence", "target_bad_values", "target_refused",
          "wait_lock_at_target", "wait_lock_ignores_lock_at_old_n", "wait_lock_timeout",

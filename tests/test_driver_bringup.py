@@ -136,4 +136,7 @@ def test_other_orders_of_calls(tmp_path):
     assert [after[index]["n_now"] for index in (3, 5, 9)] == [12, 12, 14]
     # the search restarted on 12 and locked within the cold-start time of the first call
     assert calls[3][2] - calls[0][2] < 3.0
+    # each re-init locked within the cold-start time of the call, which began after the last report's reads
+    assert calls[5][2] - calls[3][2] < 3.0
+    assert calls[9][2] - (calls[6][2] + 1.0) < 3.0
     assert "orders: no errors" in text and "0 model errors" in text

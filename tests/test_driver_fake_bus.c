@@ -22,6 +22,9 @@ struct fake_bus {
     uint32_t status_script[SCRIPT_SIZE];   /* STATUS words read in turn, the last one repeats */
     int status_length;
     int status_index;
+    int stop_reads;                        /* STATUS reads after enable falls before stopped sets, -1 never */
+    int stop_count;
+    int dco_stopped;                       /* stopped comes with cal_fail */
 };
 
 static uint32_t fake_read(void *bus, uint32_t offset)
@@ -34,6 +37,12 @@ static uint32_t fake_read(void *bus, uint32_t offset)
         uint32_t word = fake->status_script[fake->status_index];
         if (fake->status_index < fake->status_length - 1)
             fake->status_index++;
+        return word;
+    }
+    if (offset == CEL_STATUS && !(fake->registers[CEL_CONTROL >> 2] & CEL_CONTROL_ENABLE)) {
+        uint32_t word = fake->registers[CEL_STATUS >> 2];
+        if (fake->stop_reads >= 0 && fake->stop_count++ >= fake->stop_reads)
+            word |= CEL_STATUS_STOPPED | (fake->dco_stopped ? CEL_STATUS_CAL_FAIL : 0u);
         return word;
     }
     return fake->registers[(offset >> 2) & 15u];
@@ -51,6 +60,8 @@ static void fake_write(void *bus, uint32_t offset, uint32_t value)
     fake->cycles += 2u;
     if (offset == CEL_STATUS)
         return;
+    if (offset == CEL_CONTROL)
+        fake->stop_count = 0;
     if (offset == CEL_TARGET && (fake->refuse_target || value < CEL_N_MIN || value > CEL_N_MAX)) {
         fake->registers[CEL_STATUS >> 2] |= CEL_STATUS_BAD_TARGET;
         return;
@@ -124,13 +135,63 @@ static void init_restart(void)
 
     setup(&t, &fake);
     fake.registers[CEL_CONTROL >> 2] = 0x5u;
+    fake.stop_reads = 2;
     CHECK(cel_init(&t) == CEL_OK);
     CHECK(fake.write_count == 6);
     CHECK(fake.writes[0].offset == CEL_CONTROL && fake.writes[0].value == 0u);
-    CHECK(fake.waited == 100u);
     CHECK(fake.writes[1].offset == CEL_GAIN);
     CHECK(fake.writes[5].offset == CEL_CONTROL && fake.writes[5].value == 0x4u);
     CHECK(t.start_pending == 1);
+
+    /* TARGET, CONTROL and three STATUS reads, back to back, then the read-back of CONTROL */
+    CHECK(fake.waited == 0u);
+    CHECK(fake.read_count == 6);
+    CHECK(fake.cycles == 2u * (6u + 6u));
+}
+
+static void init_stop_never_seen(void)
+{
+    cel_t t;
+    struct fake_bus fake;
+
+    setup(&t, &fake);
+    fake.registers[CEL_CONTROL >> 2] = 0x5u;
+    fake.stop_reads = -1;
+    CHECK(cel_init(&t) == CEL_ERR_TIMEOUT);
+    CHECK(fake.write_count == 1);
+    CHECK(fake.writes[0].offset == CEL_CONTROL && fake.writes[0].value == 0u);
+    CHECK(fake.read_count == 2 + 100);
+    CHECK(t.start_pending == 0);
+
+    /* enable was left clear, so the next init writes its registers and the target starts the block */
+    CHECK(cel_init(&t) == CEL_OK);
+    CHECK(fake.registers[CEL_CONTROL >> 2] == 0x4u);
+    CHECK(cel_set_target(&t, 12, CEL_SLEW_1US) == CEL_OK);
+    CHECK(fake.registers[CEL_CONTROL >> 2] == 0x5u);
+}
+
+static void init_on_stopped_dco(void)
+{
+    cel_t t;
+    struct fake_bus fake;
+
+    setup(&t, &fake);
+    fake.registers[CEL_CONTROL >> 2] = 0x5u;
+    fake.dco_stopped = 1;
+    CHECK(cel_init(&t) == CEL_ERR_CAL_FAIL);
+    CHECK(fake.write_count == 1);
+    CHECK(fake.registers[CEL_CONTROL >> 2] == 0u);
+    CHECK(fake.read_count == 3);
+    CHECK(t.start_pending == 0);
+    /* a wait starts nothing and sees the failure held */
+    CHECK(cel_wait_lock(&t, 1) == CEL_ERR_CAL_FAIL);
+    CHECK(fake.registers[CEL_CONTROL >> 2] == 0u);
+
+    /* the DCO runs again */
+    fake.dco_stopped = 0;
+    CHECK(cel_init(&t) == CEL_OK);
+    CHECK(cel_set_target(&t, 16, CEL_SLEW_1US) == CEL_OK);
+    CHECK(fake.registers[CEL_CONTROL >> 2] == 0x5u);
 }
 
 static void init_settings(void)
@@ -254,7 +315,7 @@ static void reinit_while_running(void)
     /* stopped, left disabled until the next target */
     CHECK(cel_init(&t) == CEL_OK);
     CHECK(fake.writes[8].offset == CEL_CONTROL && fake.writes[8].value == 0u);
-    CHECK(fake.waited == 100u);
+    CHECK(fake.waited == 0u);
     CHECK(fake.registers[CEL_CONTROL >> 2] == 0x4u);
     CHECK(t.target_n == 16 && t.start_pending == 1);
     CHECK(cel_set_target(&t, 8, CEL_SLEW_1US) == CEL_OK);
@@ -496,6 +557,8 @@ struct test_case {
 static const struct test_case cases[] = {
     {"init_sequence", init_sequence},
     {"init_restart", init_restart},
+    {"init_stop_never_seen", init_stop_never_seen},
+    {"init_on_stopped_dco", init_on_stopped_dco},
     {"init_settings", init_settings},
     {"init_bad_values", init_bad_values},
     {"start_at_first_target", start_at_first_target},

@@ -9,7 +9,7 @@ It is built with gcc, `-std=c11 -Wall -Wextra -Werror`.
 | call | action |
 |---|---|
 | `cel_attach(&t, read, write, wait, bus, pclk_mhz)` | fills the handle, no bus access |
-| `cel_init(&t)` | writes GAIN (kp, ki, kf), TRACK (kp_track), LOCK (lock_window), clears lock_lost and ref_lost in STATUS and writes CONTROL with gate_mode alone (1 unless the caller clears `t.gate_mode`). Enable is left to the next call. A block that is already enabled is first stopped by a CONTROL write of 0 and a wait of 1 us |
+| `cel_init(&t)` | writes GAIN (kp, ki, kf), TRACK (kp_track), LOCK (lock_window), clears lock_lost and ref_lost in STATUS and writes CONTROL with gate_mode alone (1 unless the caller clears `t.gate_mode`). Enable is left to the next call. A block that is already enabled is first stopped by a CONTROL write of 0, after which STATUS is read back to back until stopped is set, at most `pclk_mhz` times. If cal_fail is read with stopped (a stopped DCO), or stopped never sets, nothing more is written and enable stays clear |
 | `cel_set_target(&t, n, slew)` | writes SLEW, then TARGET, then checks bad_target in STATUS and reads TARGET back. The first accepted target after `cel_init` then sets enable in CONTROL with manual clear, which starts the band search |
 | `cel_wait_lock(&t, timeout_us)` | sets enable if `cel_init` is still waiting for a target, so the block starts on the target it holds, then polls STATUS every `t.poll_cycles` bus cycles (0.1 us by default) until locked is set and n_now equals the target |
 | `cel_status(&t, &status)` | reads STATUS and CODE into `cel_status_t` |
@@ -33,7 +33,8 @@ Every start through the driver begins its band search with the target already in
 | `cel_init`, `cel_wait_lock` | the search starts at the target the block holds (8 after reset, or the last accepted one) |
 | `cel_set_target(n)`, `cel_init`, `cel_wait_lock` | as above, at n |
 | `cel_set_target` again while the search runs | the logic restarts the search at the new target |
-| `cel_set_target` again once the loop is closed | a ramp at the given slew, with the output gate open |
+| `cel_set_target` again after the search, before the first lock | the logic restarts the search at the new target, with the output gate still closed |
+| `cel_set_target` again once the start has locked | a ramp at the given slew, with the output gate open |
 | `cel_init` while locked or ramping | the block is stopped, the gate closes, and it stays disabled until the next `cel_set_target` or `cel_wait_lock` |
 | `cel_set_target` that is refused | nothing is started, and the block waits for an accepted target |
 
@@ -45,9 +46,9 @@ Without `cel_init` no call sets enable.
 |---|---|---|
 | CEL_OK | 0 | done |
 | CEL_ERR_VALUE | -1 | N outside 8 to 16, an unknown slew, a bad loop setting (kp_track above 3 among them) or an empty handle; nothing was written |
-| CEL_ERR_TIMEOUT | -2 | no lock at the target within the timeout |
+| CEL_ERR_TIMEOUT | -2 | no lock at the target within the timeout, or from `cel_init` no stop read back |
 | CEL_ERR_REF_LOST | -3 | no lock within the timeout, and the reference was lost during the wait |
-| CEL_ERR_CAL_FAIL | -4 | cal_fail is set, so the band search found no band for the target |
+| CEL_ERR_CAL_FAIL | -4 | cal_fail is set, so the band search found no band for the target, or from `cel_init` the DCO has stopped |
 | CEL_ERR_REFUSED | -5 | the block refused the target (bad_target) or a write did not read back |
 
 The logic holds its code through a reference outage and resumes by itself, so `cel_wait_lock` does not return at the first sight of ref_lost. It counts the outage in `t.ref_outages`, clears the sticky bit and goes on waiting. A locked bit read in the same word as ref_lost, or while ref_lost_now is set, is ignored. The timeout counts the bus cycles of the waits and of the wait's own accesses (`t.access_cycles` each), so on the bring-up harness a wait that times out ends within one poll (0.12 us) after the timeout.
