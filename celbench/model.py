@@ -28,7 +28,8 @@ OPEN_NS = 400.0            # preset held with the loop open before a manual star
 # REGISTERS
 CONTROL, TARGET, SLEW, GAIN, LOCK, SHIFT, CODE, STATUS, TRACK = range(0, 0x24, 4)
 ENABLE, MANUAL, GATE_MODE = 1, 2, 4
-LOCKED, CAL_FAIL, REF_LOST, REF_LOST_NOW = 0x1, 0x10, 0x4, 0x40
+LOCKED, CAL_FAIL, REF_LOST, REF_LOST_NOW, STOPPED = 0x1, 0x10, 0x4, 0x40, 0x80
+CAL_DONE = 0x8
 SLEW_1US, SLEW_2US, SLEW_10US = 250, 500, 2500
 RESET_GAINS = {"kp": 3, "ki": 16, "kf": 12}
 RESET_KP_TRACK = 1
@@ -223,6 +224,7 @@ class Trace:
     errors: list = field(default_factory=list)
     error_count: int = 0
     synchronous: float = None        # start of the moved reference in a synchronous start, s
+    polls: list = field(default_factory=list)   # (end of a poll, s; reads it made)
 
 
 STATE_FIELDS = ("band", "fine", "dith", "kp", "n", "lock", "ref_lost", "pbb", "slip_r", "slip_f",
@@ -236,7 +238,7 @@ def read_trace(path, log_text):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise ValueError(f"{path}: cannot read ({error.strerror})") from error
-    ref, fb, out, states, reads, refused, synchronous = [], [], [], [], [], [], []
+    ref, fb, out, states, reads, refused, synchronous, polls = [], [], [], [], [], [], [], []
     for number, line in enumerate(lines, start=1):
         words = line.split()
         try:
@@ -253,6 +255,8 @@ def read_trace(path, log_text):
                 synchronous.append(float(words[1]) * 1e-12)
             elif words[0] == "W" and len(words) == 5:
                 refused.append((float(words[1]) * 1e-12, int(words[2], 16)))
+            elif words[0] == "P" and len(words) == 3:
+                polls.append((float(words[1]) * 1e-12, int(words[2])))
             else:
                 raise ValueError
         except (ValueError, IndexError):
@@ -265,7 +269,7 @@ def read_trace(path, log_text):
     return Trace(np.array(ref) * 1e-12, np.array(fb) * 1e-12,
                  {name: state[:, column] for column, name in enumerate(STATE_FIELDS)},
                  np.array(out) * 1e-12, reads, refused, errors, int(summary[0].split("=")[1]),
-                 synchronous[0] if synchronous else None)
+                 synchronous[0] if synchronous else None, polls)
 
 
 class Runner:
@@ -602,61 +606,113 @@ def manual_start(params, n, at_ns=25.0, gains=None, lock_window=None, band=None,
 # the driver through the bring-up harness: the harness writes no edge trace and would need a second Verilator build
 # at every corner. tests/test_model_driver_order.py holds driver_accesses to the transfers of the compiled driver.
 
+class DriverProgram:
+    """The bus accesses of driver calls made one after another, (bus cycle, kind, address, data) counted from the
+    first, as sw/cel.c makes them. A poll of cel_init's stop is one entry, which the testbench repeats until the
+    block answers; the accesses after it are counted as if it took one read."""
+
+    def __init__(self, gate_mode=True):
+        self.accesses = []
+        self.cycle = 0
+        self.gate = GATE_MODE if gate_mode else 0
+        self.enabled = False
+        self.start_pending = False
+
+    def access(self, kind, address, data=0):
+        self.accesses.append((self.cycle, kind, address, data))
+        self.cycle += ACCESS_CYCLES
+
+    def wait(self, cycles):
+        self.cycle += cycles
+
+    def wait_until(self, cycle):
+        if cycle < self.cycle:
+            raise ValueError(f"bus cycle {cycle} has passed (the program is at {self.cycle})")
+        self.cycle = cycle
+
+    def init(self):
+        self.access("read", TARGET)
+        self.access("read", CONTROL)
+        if self.enabled:
+            self.access("write", CONTROL, 0)
+            self.access("poll", STATUS, STOPPED)
+        self.access("write", GAIN, gain_word(RESET_GAINS["kp"], RESET_GAINS["ki"], RESET_GAINS["kf"]))
+        self.access("write", TRACK, RESET_KP_TRACK)
+        self.access("write", LOCK, RESET_LOCK_WINDOW)
+        self.access("write", STATUS, 0x6)
+        self.access("write", CONTROL, self.gate)
+        self.access("read", CONTROL)
+        self.enabled = False
+        self.start_pending = True
+
+    def start(self):
+        self.access("write", CONTROL, ENABLE | self.gate)
+        self.access("read", CONTROL)
+        self.enabled = True
+        self.start_pending = False
+
+    def set_target(self, n, slew=SLEW_1US):
+        self.access("write", SLEW, slew)
+        self.access("write", TARGET, n)
+        self.access("read", STATUS)
+        self.access("read", TARGET)
+        if self.start_pending:
+            self.start()
+
+    def wait_lock(self, wait_us):
+        """cel_wait_lock(wait_us) that never sees lock."""
+        limit = wait_us * PCLK_MHZ
+        spent = 0
+        if self.start_pending:
+            self.start()
+            spent += 2 * ACCESS_CYCLES
+        while True:
+            self.access("read", STATUS)
+            spent += ACCESS_CYCLES
+            if spent >= limit:
+                return
+            self.cycle += POLL_CYCLES
+            spent += POLL_CYCLES
+
+
 def driver_accesses(n, delay_cycles, wait_us, gate_mode=True):
     """(bus cycle, "read" or "write", address, data) of cel_init on a block out of reset, delay_cycles of waiting,
     cel_set_target(n, CEL_SLEW_1US) and cel_wait_lock(wait_us) that never sees lock, cycles counted from the first."""
-    accesses = []
-    cycle = 0
+    program = DriverProgram(gate_mode)
+    program.init()
+    program.wait(delay_cycles)
+    program.set_target(n)
+    program.wait_lock(wait_us)
+    return program.accesses
 
-    def access(kind, address, data=0):
-        nonlocal cycle
-        accesses.append((cycle, kind, address, data))
-        cycle += ACCESS_CYCLES
 
-    gate = GATE_MODE if gate_mode else 0
+def access_time(cycle):
+    """Start of the transfer of an access at cycle: a quarter cycle before the falling edge at which the testbench
+    starts it, ns."""
+    return PROGRAM_START_NS + (cycle - 0.25) * 1000 / PCLK_MHZ
 
-    # cel_init
-    access("read", TARGET)
-    access("read", CONTROL)
-    access("write", GAIN, gain_word(RESET_GAINS["kp"], RESET_GAINS["ki"], RESET_GAINS["kf"]))
-    access("write", TRACK, RESET_KP_TRACK)
-    access("write", LOCK, RESET_LOCK_WINDOW)
-    access("write", STATUS, 0x6)
-    access("write", CONTROL, gate)
-    access("read", CONTROL)
-    cycle += delay_cycles
 
-    # cel_set_target
-    access("write", SLEW, SLEW_1US)
-    access("write", TARGET, n)
-    access("read", STATUS)
-    access("read", TARGET)
-    access("write", CONTROL, ENABLE | gate)
-    access("read", CONTROL)
-
-    # cel_wait_lock
-    limit = wait_us * PCLK_MHZ
-    spent = 0
-    while True:
-        access("read", STATUS)
-        spent += ACCESS_CYCLES
-        if spent >= limit:
-            return accesses
-        cycle += POLL_CYCLES
-        spent += POLL_CYCLES
+def program_script(accesses, run_us):
+    """The model testbench's script of accesses from the harness's program start, to run_us after it."""
+    script = []
+    for cycle, kind, address, data in accesses:
+        if (cycle + ACCESS_CYCLES) * 1000 / PCLK_MHZ > run_us * 1000:
+            break
+        at = access_time(cycle)
+        if kind == "write":
+            script.append(write(at, address, data))
+        elif kind == "poll":
+            script.append(f"{at:.3f} poll {address:02x} {data:x} {PCLK_MHZ}")
+        else:
+            script.append(read(at, address))
+    script.append(f"{PROGRAM_START_NS + run_us * 1000:.3f} end")
+    return script
 
 
 def driver_script(n, delay_cycles, run_us, gate_mode=True):
     """The model testbench's script of driver_accesses from the harness's program start, polling to run_us after
-    it. Each transfer is given a quarter cycle before the falling edge at which the testbench starts it."""
-    script = []
-    for cycle, kind, address, data in driver_accesses(n, delay_cycles, run_us, gate_mode):
-        if (cycle + ACCESS_CYCLES) * 1000 / PCLK_MHZ > run_us * 1000:
-            break
-        at = PROGRAM_START_NS + (cycle - 0.25) * 1000 / PCLK_MHZ
-        script.append(write(at, address, data) if kind == "write" else read(at, address))
-    script.append(f"{PROGRAM_START_NS + run_us * 1000:.3f} end")
-    return script
+    it."""
+    return program_script(driver_accesses(n, delay_cycles, run_us, gate_mode), run_us)
 
 
 def enable_time(n, delay_cycles):
@@ -831,6 +887,176 @@ def case_unreachable_target(runner, name="case_unreachable_target", delay_cycles
     return Case(name, passed, "; ".join([summary] + notes), figures)
 
 
+# SECOND TARGET AND RE-INITIALISATION
+# Driver programs beyond the cold start, each judged from a write or a call that comes while the loop is in a
+# given state. A case whose write missed that state reports it rather than a figure.
+
+SECOND_TARGETS = ((8, 16), (16, 8))
+SECOND_AFTER_US = (0.1, 0.6)              # second cel_set_target after cal_done is read, while the loop acquires
+REINIT_AT_US = 4.5                        # cel_init again, after a cold lock of at most 3 us
+REINIT_RAMP_US = 1.5                      # into a ramp of one step a microsecond
+REINIT_SEARCH_CYCLES = 40                 # pclk cycles after the enabling write, while the search runs
+REINIT_RUN_US = 3.5                       # run after the call
+
+
+def call_time(accesses, index, polls=()):
+    """Time of the access cycle of accesses[index], moved by the reads after the first of the polls before it, s."""
+    cycle = accesses[index][0]
+    before = [entry for entry in accesses[:index] if entry[1] == "poll"]
+    extra = sum(reads - 1 for _, reads in list(polls)[:len(before)])
+    return (PROGRAM_START_NS + (cycle + 1.5 + extra * ACCESS_CYCLES) * 1000 / PCLK_MHZ) * 1e-9
+
+
+def polled(trace, mask, which=0):
+    """Whether a poll of the record ended on a read with a bit of mask set."""
+    if len(trace.polls) <= which:
+        return False
+    end = trace.polls[which][0]
+    words = [data for at, address, data in trace.reads if address == STATUS and at <= end]
+    return bool(words) and bool(words[-1] & mask)
+
+
+def state_at(trace, at):
+    """The logic's outputs at the first fb edge after at, as a dict, or None past the record."""
+    index = int(np.searchsorted(trace.fb, at))
+    if index >= trace.fb.size:
+        return None
+    return {key: int(values[index]) for key, values in trace.state.items()}
+
+
+def judge_start(trace, label, start, n, misses, limit_us=COLD_LOCK_US):
+    """Lock within limit_us of start and every output period after start at least 97 % of 2 T_ref / n (n the
+    highest N of the output after start); the lock time in us, or None."""
+    time = lock_time(trace.ref, trace.fb, trace.state["lock"], start)
+    if time is None or time <= 0:
+        misses.append(f"{label}: no lock after it that holds within 10 ps")
+        return None
+    if time * 1e6 > limit_us:
+        misses.append(f"{label}: locked {time * 1e6:.3f} us after it, over {limit_us:g} us")
+    _, late = period_shares(trace.out, start, n)
+    if late < RAMP_MIN_PCT:
+        misses.append(f"{label}: output period {late:.2f} % of the settled one after it")
+    if trace.error_count:
+        misses.append(f"{label}: {model_errors(trace)}")
+    return time * 1e6
+
+
+def case_second_target(runner, name="case_second_target"):
+    """cel_init, cel_set_target(N1), STATUS read until cal_done and, while the loop acquires after the search,
+    cel_set_target(N2): lock within the cold-start time of the second TARGET write, with no output edge before
+    that lock and every output period from the first edge at least 97 % of the settled one at N2."""
+    times, misses, notes = [], [], []
+    for first, second in SECOND_TARGETS:
+        for after_us in SECOND_AFTER_US:
+            program = DriverProgram()
+            program.init()
+            program.wait(20)
+            program.set_target(first)
+            program.access("poll", STATUS, CAL_DONE)
+            program.wait(round(after_us * PCLK_MHZ))
+            index = len(program.accesses) + 1                 # TARGET follows SLEW
+            program.set_target(second)
+            # the poll ends about half a microsecond after the enabling write
+            run_us = program.cycle / PCLK_MHZ + 0.6 + COLD_LOCK_US + 0.5
+            program.wait_lock(run_us)
+            trace = runner.run(f"{name}_{first}_{second}_{after_us:g}", program_script(program.accesses, run_us))
+            label = f"N {first} then {second} {after_us:g} us after cal_done"
+            if not polled(trace, CAL_DONE):
+                misses.append(f"{label}: cal_done never read")
+                continue
+            at = call_time(program.accesses, index, trace.polls)
+            state = state_at(trace, at)
+            if state is None or state["kp"] == 0 or state["lock"] == 1 or lock_rise(trace) is not None \
+                    and lock_rise(trace) < at:
+                misses.append(f"{label}: the write did not come while the loop acquired (kp"
+                              f" {state and state['kp']}, lock {state and state['lock']})")
+            time = judge_start(trace, f"{label}, from the second write", at, second, misses)
+            if time is None:
+                continue
+            times.append((time, first, second, after_us))
+            share, _ = period_shares(trace.out, at, second)
+            early = int(np.count_nonzero(trace.out < at + time * 1e-6))
+            if early:
+                misses.append(f"{label}: {early} output edges before the lock")
+            if share < RAMP_MIN_PCT:
+                misses.append(f"{label}: output period {share:.2f} % of the settled one at N {second}")
+            result, _ = wait_lock_result(trace.reads, second, at)
+            if result != "ok":
+                misses.append(f"{label}: cel_wait_lock would return {result}")
+            notes.append(f"{label}: {time:.3f} us, {slips(trace, at)} slips")
+    if len(times) < len(SECOND_TARGETS) * len(SECOND_AFTER_US):
+        return Case(name, False, "; ".join(notes + misses))
+    worst = max(times)
+    return Case(name, not misses, "; ".join([f"slowest N {worst[1]} then {worst[2]} {worst[3]:g} us after"
+                                             " cal_done, timed from the second TARGET write"] + notes + misses),
+                {"cold_lock_us": worst[0]})
+
+
+def reinit_program(where):
+    """The driver program of a re-initialisation, the index of its cel_init's first access and the target."""
+    program = DriverProgram()
+    program.init()
+    program.wait(20)
+    program.set_target(16)
+    if where == "search":
+        program.wait(REINIT_SEARCH_CYCLES)
+    else:
+        program.wait_until(round(REINIT_AT_US * PCLK_MHZ))
+    target = 16
+    if where == "ramp":
+        program.set_target(8)
+        program.wait(round(REINIT_RAMP_US * PCLK_MHZ))
+        target = 8
+    index = len(program.accesses)
+    program.init()
+    if where == "search":
+        target = 12
+    if where != "locked":
+        program.set_target(target)
+    return program, index, target
+
+
+def case_reinit(runner, name="case_reinit"):
+    """cel_init on a running block while locked at 16 (then cel_wait_lock alone), in a ramp from 16 to 8 (then
+    cel_set_target(8)) and during the band search for 16 (then cel_set_target(12)): lock at the target within the
+    cold-start time of the call, with every output period after it at least 97 % of the settled one."""
+    times, misses, notes = [], [], []
+    for where in ("locked", "ramp", "search"):
+        program, index, target = reinit_program(where)
+        start_us = program.accesses[index][0] / PCLK_MHZ
+        run_us = start_us + REINIT_RUN_US
+        program.wait_lock(run_us)
+        trace = runner.run(f"{name}_{where}", program_script(program.accesses, run_us))
+        label = f"cel_init {'while locked' if where == 'locked' else 'in the ' + where}"
+        if not polled(trace, STOPPED):
+            misses.append(f"{label}: the stop was never read")
+            continue
+        at = call_time(program.accesses, index) - 1.5e-6 / PCLK_MHZ
+        state = state_at(trace, at)
+        rise = lock_rise(trace)
+        expected = {"locked": state is not None and state["lock"] == 1 and state["n"] == 16,
+                    "ramp": state is not None and state["kp"] != 0 and 8 < state["n"] < 16,
+                    "search": state is not None and state["rstb"] == 0 and (rise is None or rise > at)}
+        if not expected[where]:
+            misses.append(f"{label}: the call did not come in that state ({state})")
+        stop_end, reads = trace.polls[0]
+        # the output runs on at the N of the call until the gate closes
+        time = judge_start(trace, label, at, max(target, state["n"]) if state else target, misses)
+        if time is None:
+            continue
+        times.append((time, where))
+        result, _ = wait_lock_result(trace.reads, target, stop_end)
+        if result != "ok":
+            misses.append(f"{label}: cel_wait_lock would return {result}")
+        notes.append(f"{label}: {time:.3f} us, the stop seen at the {reads}. read"
+                     f" {(stop_end - at) * 1e9:.0f} ns after the call began")
+    if len(times) < 3:
+        return Case(name, False, "; ".join(notes + misses))
+    worst = max(times)
+    return Case(name, not misses, "; ".join([f"slowest {worst[1]}, timed from the start of cel_init"] + notes
+                                            + misses), {"cold_lock_us": worst[0]})
+
+
 def lock_rise(trace):
     """Time of the first fb edge with lock high, or None."""
     index = np.flatnonzero(trace.state["lock"] == 1)
@@ -884,11 +1110,17 @@ def case_ramp(runner, name="case_ramp", outage=None):
         during = trace.state["n"][(trace.fb > start + 16 * T_REF) & (trace.fb < stop)]
         if during.size and during.min() != during.max():
             notes.append(f"n stepped in the outage ({during.min()} to {during.max()})")
-    passed = not notes and figures["ramp_min_period_pct"] >= RAMP_MIN_PCT
-    # slips are the loop's frequency path in a ramp step, so they are counted, not judged;
-    # the detector's toggles while the reference is missing are left out
+    # A ramp from lock steps by the stored or fitted word, so a slip means a step the feed-forward missed. The
+    # detector's toggles while the reference is missing are left out, and the pull-in after an outage may slip,
+    # so there the slips are counted only.
     skip = (start, stop + 32 * T_REF) if outage else None
-    notes.append(f"{slips(trace, up_at * 1e-9, skip)} slips in the ramp")
+    slipped = slips(trace, up_at * 1e-9, skip)
+    figures["ramp_slips"] = float(slipped)
+    if slipped and not outage:
+        notes.append(f"{slipped} slips in the ramp after lock")
+    passed = not notes and figures.get("ramp_min_period_pct", 0.0) >= RAMP_MIN_PCT
+    if outage or not slipped:
+        notes.append(f"{slipped} slips in the ramp")
     return Case(name, passed, "; ".join(notes), figures)
 
 
@@ -1524,7 +1756,9 @@ def case_plan(runner):
             (case_phase_step, "case_phase_step", {}),
             (case_driver_order, "case_driver_order", {}),
             (case_driver_gate, "case_driver_gate", {}),
-            (case_unreachable_target, "case_unreachable_target", {})]
+            (case_unreachable_target, "case_unreachable_target", {}),
+            (case_second_target, "case_second_target", {}),
+            (case_reinit, "case_reinit", {})]
     plan += [(case_lock_hold, f"case_lock_hold_{seed}", {"seed": seed}) for seed in HOLD_SEEDS]
     if runner.params.noise:
         plan += [(case_bandwidth, "case_bandwidth", {}), (case_jitter, "case_jitter", {})]
@@ -1540,7 +1774,8 @@ def run_cases(folder, params_file, simulator="verilator"):
 
 # cases of several model runs or one long one, queued first so that none of them starts last
 LONG_CASES = ("case_band_edges", "case_cold_lock_spread", "case_bandwidth", "case_driver_order", "case_band_shuttle",
-              "case_ramp_back_10us") + tuple(f"case_lock_hold_{seed}" for seed in HOLD_SEEDS)
+              "case_ramp_back_10us", "case_second_target", "case_reinit") + tuple(f"case_lock_hold_{seed}" for seed in HOLD_SEEDS)
+LATER_STARTS = ("case_second_target", "case_reinit")
 RAMP_CASES = ("case_ramp", "case_ramp_back_1us", "case_ramp_back_10us", "case_ramp_reversal", "case_ramp_slew_write",
               "case_ramp_gain_write")
 
@@ -1563,6 +1798,8 @@ def case_rows(runner, cases):
     rows = {"ramp_min_period_pct": None if None in ramp else min(ramp)}
     cold = [figures[name].get("cold_lock_us")
             for name in ("case_cold_lock", "case_cold_lock_dco_high", "case_cold_lock_spread", "case_driver_order")]
+    # the later starts of a driver program count where they ran
+    cold += [figures[name].get("cold_lock_us") for name in LATER_STARTS if name in figures]
     rows["cold_lock_us"] = None if None in cold else max(cold)
     rows["refloss_flag_cycles"] = figures["case_refloss"].get("refloss_flag_cycles")
     rows["refloss_hold_pct"] = figures["case_refloss"].get("refloss_hold_pct")

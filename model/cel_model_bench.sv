@@ -23,6 +23,8 @@ module cel_model_bench;
 
   int          trace;
   int          script;
+  logic [31:0] last_read;
+  real         shift_ps;             // added to every later script time by polls
 
   cel_model dut (.*);
 
@@ -50,6 +52,7 @@ module cel_model_bench;
     #1;
     if (trace != 0 && write && pslverr) $fdisplay(trace, "W %0.3f %02h %08h refused", $realtime, address, data);
     if (trace != 0 && !write) $fdisplay(trace, "D %0.3f %02h %08h", $realtime, address, prdata);
+    if (!write) last_read = prdata;
     #(2.0 * PCLK_HALF_PS - 1);
     psel = 1'b0;
     penable = 1'b0;
@@ -70,8 +73,8 @@ module cel_model_bench;
   endtask
 
   // SCRIPT
-  // Each line is a time in ns and a command, started then or when the one before ends: write ADDR DATA, read ADDR, ref 0|1,
-  // scale VALUE RAMP_NS, bound PS (0 releases it) or end.
+  // Each line is a time in ns and a command, started then or when the one before ends: write ADDR DATA, read ADDR,
+  // poll ADDR MASK COUNT, ref 0|1, scale VALUE RAMP_NS, bound PS (0 releases it) or end.
   initial begin
     string file;
     string command;
@@ -79,6 +82,8 @@ module cel_model_bench;
     real value;
     real ramp_ns;
     int fields;
+    int reads;
+    int count;
     logic [31:0] address;
     logic [31:0] data;
 
@@ -91,6 +96,8 @@ module cel_model_bench;
     paddr = 8'd0;
     pwdata = 32'd0;
     trace = 0;
+    shift_ps = 0.0;
+    last_read = 32'd0;
     if ($value$plusargs("trace=%s", file)) begin
       trace = $fopen(file, "w");
       if (trace == 0) fail($sformatf("cannot write trace %s", file));
@@ -107,13 +114,24 @@ module cel_model_bench;
     forever begin
       fields = $fscanf(script, "%f %s", at_ns, command);
       if (fields != 2) fail("script ended without end");
-      if (at_ns * 1000.0 > $realtime) #(at_ns * 1000.0 - $realtime);
+      if (at_ns * 1000.0 + shift_ps > $realtime) #(at_ns * 1000.0 + shift_ps - $realtime);
       if (command == "write") begin
         if ($fscanf(script, "%h %h", address, data) != 2) fail("bad write");
         bus_transfer(1'b1, address[7:0], data);
       end else if (command == "read") begin
         if ($fscanf(script, "%h", address) != 1) fail("bad read");
         bus_transfer(1'b0, address[7:0], 32'd0);
+      end else if (command == "poll") begin
+        // reads back to back until a bit of MASK is set, as a driver's bounded poll; later lines move by the
+        // reads after the first
+        if ($fscanf(script, "%h %h %d", address, data, count) != 3 || count < 1) fail("bad poll");
+        reads = 0;
+        do begin
+          bus_transfer(1'b0, address[7:0], 32'd0);
+          reads++;
+        end while ((last_read & data) == 0 && reads < count);
+        shift_ps += real'(reads - 1) * 4.0 * PCLK_HALF_PS;
+        if (trace != 0) $fdisplay(trace, "P %0.3f %0d", $realtime, reads);
       end else if (command == "ref") begin
         if ($fscanf(script, "%d", data) != 1) fail("bad ref");
         ref_enable = data[0];

@@ -25,8 +25,9 @@ def driver_log(tmp_path_factory):
     return program
 
 
-def logged(program, n, delay, wait_us):
-    result = subprocess.run([str(program), str(n), str(delay), str(wait_us)], capture_output=True, text=True)
+def logged(program, n, delay, wait_us, *reinit):
+    result = subprocess.run([str(program), str(n), str(delay), str(wait_us), *map(str, reinit)], capture_output=True,
+                            text=True)
     assert result.returncode == 0, result.stdout
     accesses = []
     for line in result.stdout.splitlines():
@@ -35,9 +36,48 @@ def logged(program, n, delay, wait_us):
     return accesses
 
 
+def folded(accesses):
+    """accesses with each run of STATUS reads after a CONTROL write of 0 made one poll, as DriverProgram gives it."""
+    result = []
+    stopping = False
+    for cycle, kind, address, data in accesses:
+        if stopping and kind == "read" and address == model.STATUS:
+            result.append((cycle, "poll", address, model.STOPPED))
+            continue
+        stopping = kind == "write" and address == model.CONTROL and data == 0
+        result.append((cycle, kind, address, data))
+    return result
+
+
 @pytest.mark.parametrize("n, delay, wait_us", [(16, 20, 1), (8, 3, 2), (12, 60, 1)])
 def test_driver_accesses_follow_the_driver(driver_log, n, delay, wait_us):
     assert model.driver_accesses(n, delay, wait_us) == logged(driver_log, n, delay, wait_us)
+
+
+@pytest.mark.parametrize("n, delay, reinit, last", [(16, 20, 150, 8), (8, 3, 40, 12)])
+def test_reinit_program_follows_the_driver(driver_log, n, delay, reinit, last):
+    program = model.DriverProgram()
+    program.init()
+    program.wait(delay)
+    program.set_target(n)
+    program.wait(reinit)
+    program.init()
+    program.set_target(last)
+    program.wait_lock(1)
+    logged_accesses = logged(driver_log, n, delay, 1, reinit, last)
+    assert program.accesses == folded(logged_accesses)
+    # the log bus answers the stop at the first read, so the poll is one read
+    assert len([entry for entry in program.accesses if entry[1] == "poll"]) == 1
+    assert len(program.accesses) == len(logged_accesses)
+
+
+def test_poll_script_line():
+    program = model.DriverProgram()
+    program.enabled = True
+    program.init()
+    script = model.program_script(program.accesses, 1.0)
+    assert script[3] == f"{model.access_time(6):.3f} poll 1c 80 {model.PCLK_MHZ}"
+    assert script[2].split()[1:] == ["write", "00", "0"]
 
 
 def test_enable_follows_the_target_write():
@@ -49,10 +89,14 @@ def test_enable_follows_the_target_write():
     assert model.enable_time(12, 20) == pytest.approx(model.PROGRAM_START_NS * NS + (16 + 20 + 8 + 1.5) * 10 * NS)
 
 
-def test_transfers_land_on_the_harness_bus_times(tmp_path):
+@pytest.fixture(scope="module")
+def runner(tmp_path_factory):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed")
-    runner = model.Runner(tmp_path, CASES / "model_params_good.txt")
+    return model.Runner(tmp_path_factory.mktemp("model"), CASES / "model_params_good.txt")
+
+
+def test_transfers_land_on_the_harness_bus_times(runner):
     trace = runner.run("driver", model.driver_script(12, 3, 0.6))
     reads = [(cycle, address) for cycle, kind, address, _ in model.driver_accesses(12, 3, 0.6)
              if kind == "read" and cycle + 2 <= 60]
@@ -142,3 +186,87 @@ def test_period_shares_known_and_split_at_the_start():
     assert model.period_shares(out, 2.5 * NS, 16) == (pytest.approx(180.0), pytest.approx(196.0))
     assert model.period_shares(out, 10 * NS, 8)[1] == float("inf")
     assert model.period_shares(np.array([1 * NS]), 0.0, 8) == (float("inf"), float("inf"))
+
+
+# LATER STARTS
+
+def reinit_accesses():
+    program = model.DriverProgram()
+    program.enabled = True
+    program.init()
+    program.set_target(12)
+    return program.accesses
+
+
+def test_call_time_moves_by_the_reads_after_the_first_of_a_poll():
+    accesses = reinit_accesses()
+    poll = [entry[1] for entry in accesses].index("poll")
+    base = model.call_time(accesses, poll + 1)
+    assert base == pytest.approx((model.PROGRAM_START_NS + (accesses[poll + 1][0] + 1.5) * 10) * NS)
+    # three reads: two more than counted, four cycles each pair
+    assert model.call_time(accesses, poll + 1, [(1e-6, 3)]) == pytest.approx(base + 40 * NS)
+    assert model.call_time(accesses, poll + 1, [(1e-6, 1)]) == pytest.approx(base)
+    # an access before the poll does not move
+    assert model.call_time(accesses, poll - 1, [(1e-6, 9)]) == model.call_time(accesses, poll - 1)
+
+
+class Polls:
+    def __init__(self, reads, polls):
+        self.reads, self.polls = reads, polls
+
+
+def test_polled_reads_the_last_status_word_of_the_poll():
+    stopped = status(8, model.STOPPED)
+    reads = [(1 * NS, model.STATUS, status(8)), (2 * NS, model.STATUS, stopped), (3 * NS, model.CONTROL, 0),
+             (4 * NS, model.STATUS, status(8))]
+    assert model.polled(Polls(reads, [(2 * NS, 2)]), model.STOPPED)
+    assert model.polled(Polls(reads, [(3.5 * NS, 2)]), model.STOPPED)
+    assert not model.polled(Polls(reads, [(1.5 * NS, 1)]), model.STOPPED)
+    assert not model.polled(Polls(reads, [(4 * NS, 3)]), model.STOPPED)
+    assert not model.polled(Polls(reads, [(2 * NS, 2)]), model.CAL_DONE)
+    assert not model.polled(Polls(reads, []), model.STOPPED)
+    assert not model.polled(Polls([], [(2 * NS, 2)]), model.STOPPED)
+
+
+def test_state_at_takes_the_first_fb_edge_after_the_time():
+    fb = np.array([1.0, 2.0, 3.0]) * NS
+    trace = model.Trace(fb, fb, {"n": np.array([8, 9, 10]), "lock": np.array([0, 0, 1])}, np.zeros(0))
+    assert model.state_at(trace, 1.5 * NS) == {"n": 9, "lock": 0}
+    assert model.state_at(trace, 0.0) == {"n": 8, "lock": 0}
+    assert model.state_at(trace, 3.5 * NS) is None
+
+
+def test_cold_lock_row_takes_the_later_starts_that_ran():
+    class Runner:
+        params = model.Params("tt", {}, {})
+
+    first = ["case_cold_lock", "case_cold_lock_dco_high", "case_cold_lock_spread", "case_driver_order"]
+    base = [model.Case("case_ramp", True, "ok", {}), model.Case("case_refloss", True, "ok", {})]
+    base += [model.Case(name, True, "ok", {"cold_lock_us": 2.0}) for name in first]
+    assert model.case_rows(Runner(), base)["cold_lock_us"] == 2.0
+    later = [model.Case("case_second_target", True, "ok", {"cold_lock_us": 2.7}),
+             model.Case("case_reinit", True, "ok", {"cold_lock_us": 2.4})]
+    assert model.case_rows(Runner(), base + later)["cold_lock_us"] == 2.7
+    assert model.case_rows(Runner(), later[::-1] + base)["cold_lock_us"] == 2.7
+    missing = [model.Case("case_second_target", False, "no lock", {}), later[1]]
+    assert model.case_rows(Runner(), base + missing)["cold_lock_us"] is None
+
+
+def test_stop_poll_moves_the_later_transfers(runner):
+    program = model.DriverProgram()
+    program.init()
+    program.set_target(12)
+    program.wait_until(100)
+    program.init()
+    trace = runner.run("reinit", model.program_script(program.accesses, 1.4))
+    assert trace.error_count == 0
+    assert len(trace.polls) == 1
+    end, reads = trace.polls[0]
+    assert reads >= 2 and model.polled(trace, model.STOPPED)
+    status_reads = [at for at, address, _ in trace.reads if address == model.STATUS and at <= end]
+    assert len(status_reads) == reads + 1                    # cel_set_target's own read first
+    # the closing read of CONTROL comes six transfers after the last poll read, which ends the poll
+    last = [(at, data) for at, address, data in trace.reads if address == model.CONTROL][-1]
+    assert last[0] == pytest.approx(status_reads[-1] + 6 * 20 * NS, abs=0.01 * PS)
+    assert end == pytest.approx(status_reads[-1] + 10 * NS, abs=2 * PS)
+    assert last[1] == model.GATE_MODE

@@ -131,3 +131,44 @@ def test_every_ramp_case_is_planned_and_the_slow_one_starts_early():
     planned = [name for _, name, _ in model.case_plan(Runner())]
     assert all(name in planned for name in model.RAMP_CASES)
     assert "case_ramp_back_10us" in model.LONG_CASES
+
+
+# CASE_RAMP SLIPS
+
+class SlipRunner(FakeRunner):
+    """FakeRunner's ramp with the detector's ref slip output toggled at the times in slip_us."""
+
+    def __init__(self, slip_us, **options):
+        levels = list(range(8, 17)) + list(range(15, 7, -1))
+        times = [0.0] + [6.5 + k for k in range(8)] + [18.5 + k for k in range(8)]
+        super().__init__(levels, times, [(2.0, 31.0)], 31.0, **options)
+        self.slip_us = slip_us
+
+    def run(self, name, script, plusargs=()):
+        trace = super().run(name, script)
+        toggles = np.zeros(trace.fb.size, dtype=int)
+        for time in self.slip_us:
+            toggles[trace.fb >= time * US] += 1
+        trace.state["slip_r"] = toggles % 2
+        return trace
+
+
+@pytest.mark.parametrize("slip_us, passed", [((), True), ((10.2,), False), ((10.2, 20.3, 20.7), False),
+                                              ((3.0,), True)])
+def test_case_ramp_fails_on_a_slip_after_the_ramp_starts(monkeypatch, slip_us, passed):
+    monkeypatch.setattr(model, "manual_start", lambda params, n: [])
+    case = model.case_ramp(SlipRunner(slip_us))
+    assert case.passed == passed, case.note
+    # a slip before the first ramp write is the cold start's
+    assert case.figures["ramp_slips"] == len([time for time in slip_us if time > 6.0])
+    if not passed:
+        assert f"{len(slip_us)} slips in the ramp after lock" in case.note
+
+
+def test_case_ramp_with_an_outage_counts_its_slips_only(monkeypatch):
+    monkeypatch.setattr(model, "manual_start", lambda params, n: [])
+    monkeypatch.setattr(model, "flag_cycles", lambda ref, start, flags: 3)
+    monkeypatch.setattr(model, "hold_error_pct", lambda out, locked, hold: 0.1)
+    case = model.case_ramp(SlipRunner((12.0,)), outage=(3500.0, 2000.0))
+    assert case.figures["ramp_slips"] == 1
+    assert "1 slips in the ramp" in case.note

@@ -14,6 +14,8 @@ static uint32_t log_read(void *bus, uint32_t offset)
 
     printf("%lu read %u %u\n", log->cycle, (unsigned)offset, 0u);
     log->cycle += 2u;
+    if (offset == CEL_STATUS && !(log->registers[CEL_CONTROL >> 2] & CEL_CONTROL_ENABLE))
+        return log->registers[CEL_STATUS >> 2] | CEL_STATUS_STOPPED;
     return log->registers[(offset >> 2) & 15u];
 }
 
@@ -34,13 +36,16 @@ static void log_wait(void *bus, uint32_t cycles)
     log->cycle += cycles;
 }
 
-/* cel_init, a wait, cel_set_target and cel_wait_lock on a block out of reset that never locks */
+/*
+ * cel_init, a wait, cel_set_target and cel_wait_lock on a block out of reset that never locks, or with two more
+ * arguments a second cel_init that many cycles after the target and cel_set_target to the last one before the wait
+ */
 int main(int argc, char **argv)
 {
     struct log_bus log = {{0}, 0};
     cel_t t;
 
-    if (argc != 4)
+    if (argc != 4 && argc != 6)
         return 2;
     log.registers[CEL_TARGET >> 2] = 8;
     log.registers[CEL_SLEW >> 2] = 250;
@@ -52,5 +57,10 @@ int main(int argc, char **argv)
     t.wait(t.bus, (uint32_t)atoi(argv[2]));
     if (cel_set_target(&t, (unsigned)atoi(argv[1]), CEL_SLEW_1US) != CEL_OK)
         return 1;
+    if (argc == 6) {
+        t.wait(t.bus, (uint32_t)atoi(argv[4]));
+        if (cel_init(&t) != CEL_OK || cel_set_target(&t, (unsigned)atoi(argv[5]), CEL_SLEW_1US) != CEL_OK)
+            return 1;
+    }
     return cel_wait_lock(&t, (uint32_t)atoi(argv[3])) == CEL_ERR_TIMEOUT ? 0 : 1;
 }

@@ -67,6 +67,7 @@ Verilator runs the cases about fifteen times faster than Icarus, so the benches 
 |---|---|
 | write ADDR DATA | APB write, hex |
 | read ADDR | APB read, hex, written to the trace |
+| poll ADDR MASK COUNT | APB reads back to back until one has a bit of MASK set, at most COUNT; every later line moves by the reads after the first |
 | ref 0 or 1 | ref_enable |
 | scale VALUE RAMP_NS | multiply the DCO's frequency by VALUE, reached linearly over RAMP_NS (0 stops the DCO) |
 | bound PS | hold clk_out periods at PS or longer (0 releases the bound) |
@@ -82,5 +83,6 @@ Trace lines, times in ps:
 | S t | in a synchronous start, the time of the first edge of the moved reference at cel_pfd's input buffer |
 | D t addr data | APB read |
 | W t addr data refused | APB write answered with pslverr |
+| P t reads | end of a poll and the reads it made |
 
 The bench pulls rst_n low at 1 ps, so Icarus and Verilator both see a reset edge, and releases it at 20 ns. Its pclk runs at 100 MHz with falling edges at whole multiples of 10 ns, and every read and write starts at the next falling edge and takes a setup and an access cycle, as in the bring-up harness, so back-to-back transfers are 20 ns apart and a D line carries the time of the access phase. The bus moves by delays alone, because a bus signal changed on the rising edge that the register block samples races the block in Verilator (a write was taken with the next transfer's data). Verilator starts every variable at 0 where Icarus starts it unknown, so the DCO's first edges, and the phase at which the loop closes, differ between the two.
