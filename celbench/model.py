@@ -1040,15 +1040,16 @@ def case_reinit(runner, name="case_reinit"):
         if not expected[where]:
             misses.append(f"{label}: the call did not come in that state ({state})")
         stop_end, reads = trace.polls[0]
-        # the output runs on at the N of the call until the gate closes
-        time = judge_start(trace, label, at, max(target, state["n"]) if state else target, misses)
+        # an open gate runs on at the N of the call until the stop closes it
+        running = state is not None and state["gate_en"] == 1
+        time = judge_start(trace, label, at, max(target, state["n"]) if running else target, misses)
         if time is None:
             continue
         times.append((time, where))
         result, _ = wait_lock_result(trace.reads, target, stop_end)
         if result != "ok":
             misses.append(f"{label}: cel_wait_lock would return {result}")
-        notes.append(f"{label}: {time:.3f} us, the stop seen at the {reads}. read"
+        notes.append(f"{label}: {time:.3f} us, the stop read back at read {reads} of the poll,"
                      f" {(stop_end - at) * 1e9:.0f} ns after the call began")
     if len(times) < 3:
         return Case(name, False, "; ".join(notes + misses))

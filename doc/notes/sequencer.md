@@ -12,7 +12,9 @@ After reset the sequencer waits 25 ref edges for the bias. When enable is set wi
 
 A search that finds all four trial bands too fast measures band 0 as a fifth step, because the four steps never test band 0 itself.
 
-While the loop is open, n follows target_n at once, so a TARGET write during the search changes the modulus under the count. A change of target_n in any search phase (settle, count, choice or the cycle that loads the band) therefore starts the search again from band 8 with a fresh mark. Before this, the sequencer never saw the change, the steps already taken stood and a count window could mix two moduli. The logic bench's case_target_in_search writes N = 16 at 200, 400 and 600 ns after enable. With the restart it locks 1.62 to 1.91 us after the write (`signoff sim signoff/celtileclock.toml logic` on revision 0b8ec5c, model at the committed tt parameters), against 2.95 to 3.47 us with the RTL of revision 12e656e (the same case run through `celbench.model.Runner`). Once the loop has closed, a new target is a ramp.
+While the loop is open, n follows target_n at once, so a TARGET write during the search changes the modulus under the count. A change of target_n in any search phase (settle, count, choice or the cycle that loads the band) therefore starts the search again from band 8 with a fresh mark. Before this, the sequencer never saw the change, the steps already taken stood and a count window could mix two moduli. The logic bench's case_target_in_search writes N = 16 at 200, 400 and 600 ns after enable. With the restart it locks 1.62 to 1.91 us after the write (`signoff sim signoff/celtileclock.toml logic` on revision 0b8ec5c, model at the committed tt parameters), against 2.95 to 3.47 us with the RTL of revision 12e656e (the same case run through `celbench.model.Runner`).
+
+A new target after the search and before the start's first lock also starts the search again. n follows the ramp once the loop is closed, so a second target written while the loop acquired used to become a ramp of eight steps at one step a microsecond with the gate shut, and no output ran for the slew to protect. The restart is taken from the closed phase only while neither locked nor the gate's opened state is set, and the opened state is cleared on a restarting edge. A write that reaches the fb domain on the edge where lock is declared finds locked set on the next edge, which opens the gate and makes the write a ramp. Keying the restart on the opened state alone would open the gate onto the new search there. The logic bench's target-landing case (`tests/test_rtl_logic.py`) moves the write across the lock edge and checks the landings one fb cycle before, on and after it. The restart applies with gate_mode 0 as well, with the gate left open through the new search as through the first one, because that mode gives no period promise before the first lock and a ramp would only delay the lock. A manual start never searches, so a new target there stays a ramp.
 
 | step | ref edges | testbench time after reset release |
 |---|---|---|
@@ -38,7 +40,13 @@ The last test covers what the end-band test of the search cannot know. That test
 
 The failure leaves the closed loop through its own phase, which drops gate_en first and opens the loop two fb cycles later, as a disable does. The logic bench's case_calibration_top_short and case_calibration_bottom_short (band 15 at fine 255 3 % below 4 GHz, band 0 at fine 0 3 % above 2 GHz) read cal_fail 1.63 and 1.57 us after reset release (`signoff sim signoff/celtileclock.toml logic` on revision 8d568a7, model at the committed tt parameters).
 
-A stopped DCO stops the sequencer with it, so the failure is raised on the reference side. cel_logic keeps a flag on pclk that `fb_stopped` sets while enable is written high and that clears with enable. The flag is ORed into the STATUS cal_fail bit and, synchronised into fb, withdraws the sequencer's enable. When the DCO runs again, the sequencer closes the gate, opens the loop and waits for the next enable.
+A stopped DCO stops the sequencer with it, so the failure is raised on the reference side. cel_logic keeps a flag on pclk that `fb_stopped` sets while enable is written high and that clears once enable is clear and fb runs again. The flag is ORed into the STATUS cal_fail bit and, synchronised into fb, withdraws the sequencer's enable. When the DCO runs again, the sequencer closes the gate, opens the loop and waits for the next enable. The flag outlives the write of enable 0 while fb is stopped so that `cel_init`, which clears enable first, can still read the failure.
+
+## Stop status
+
+`cel_init` on a running block clears enable and must know that the sequencer has seen it fall before the new start. It used to wait a fixed microsecond (pclk_mhz bus cycles), which put re-initialisations at 3.0 to 3.24 us from the call to lock against the 3 us cold-start time. STATUS bit 7 (stopped) now reads back the stop itself. The fb side registers enable clear, loop open, gate closed and cal_fail clear, one cycle after the sequencer's outputs, so a read that sees stopped also sees the cal_fail of that cycle. On pclk the bit counts only when no control write is waiting or crossing, because the fb side's value from before the last enable crossed would otherwise read as a stop. `fb_stopped` sets it as well, since a stopped fb domain cannot set anything. The bit is not the sequencer's idle phase: a start that failed for lack of reference leaves the sequencer waiting for the bias count, and stopped is set there too.
+
+`cel_init` reads STATUS back to back after the write of 0, at most pclk_mhz reads. On the logic bench the stop reads back at the second read (`tb_logic`, case stop_status), and on the bring-up harness `cel_init` on a locked block takes 0.24 us in all (`make bringup PROG=orders` at the committed tt parameters). cal_fail in the word that shows stopped means a stopped DCO, and `cel_init` then returns CEL_ERR_CAL_FAIL with enable clear and nothing else written, so a later `cel_init` starts afresh. A stop that never reads back returns CEL_ERR_TIMEOUT the same way (`tests/test_driver_fake_bus.c`).
 
 ## Output gate
 
