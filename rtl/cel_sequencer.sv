@@ -137,9 +137,10 @@ module cel_sequencer (
   // A new target during the search starts it again from band 8, because n has already moved and a count
   // window would mix two moduli. So does a new target after the search and before the start's first lock,
   // which would otherwise be a ramp of several microseconds with no output for the slew to protect. The lock
-  // seen on this edge counts, because a restart on it would open the gate onto the new search.
+  // seen on this edge counts, because a restart on it would open the gate onto the new search. While the
+  // reference monitor holds the loop the target stays a ramp, because a search without reference fails.
   assign searching = phase == SETTLE || phase == COUNT || phase == CHOOSE || phase == LOAD;
-  assign acquiring = phase == CLOSED && !manual && !locked && !gate_opened;
+  assign acquiring = phase == CLOSED && !manual && !frozen && !locked && !gate_opened;
   assign restarting = (searching || acquiring) && enable && restart;
 
   // PHASES

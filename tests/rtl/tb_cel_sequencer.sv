@@ -485,7 +485,8 @@ module tb_cel_sequencer;
 
     // NEW TARGET BEFORE THE FIRST LOCK
     // The closed loop has not locked, so a new target starts the search again with the gate kept closed. Once
-    // locked, a new target leaves the loop closed. With gate_mode 0 the gate stays open through the new search.
+    // locked, or while the reference monitor holds the loop, a new target leaves the loop closed. With gate_mode 0
+    // the gate stays open through the new search.
     start(4.0e9, 8, 16, 1'b1);
     enable = 1'b1;
     wait_result(2000, done, failed);
@@ -500,6 +501,17 @@ module tb_cel_sequencer;
       fail("new target before lock: search not started again from band 8");
     wait_result(2000, done, failed);
     if (!done || gate_en) fail("new target before lock: no second closing, or the gate open");
+    @(negedge fb);
+    frozen = 1'b1;
+    @(negedge fb);
+    restart = 1'b1;
+    @(negedge fb);
+    restart = 1'b0;
+    repeat (5) @(posedge fb);
+    #1;
+    if (!closed || !cal_done) fail("new target while the loop is held: loop opened");
+    @(negedge fb);
+    frozen = 1'b0;
     locked = 1'b1;
     repeat (3) @(posedge fb);
     #1;
