@@ -46,7 +46,7 @@ A stopped DCO stops the sequencer with it, so the failure is raised on the refer
 
 `cel_init` on a running block clears enable and must know that the sequencer has seen it fall before the new start. It used to wait a fixed microsecond (pclk_mhz bus cycles), which put re-initialisations at 3.0 to 3.24 us from the call to lock against the 3 us cold-start time. STATUS bit 7 (stopped) now reads back the stop itself. The fb side registers enable clear, loop open, gate closed and cal_fail clear, one cycle after the sequencer's outputs, so a read that sees stopped also sees the cal_fail of that cycle. On pclk the bit counts only when no control write is waiting or crossing, because the fb side's value from before the last enable crossed would otherwise read as a stop. `fb_stopped` sets it as well, since a stopped fb domain cannot set anything. The bit is not the sequencer's idle phase: a start that failed for lack of reference leaves the sequencer waiting for the bias count, and stopped is set there too.
 
-`cel_init` reads STATUS back to back after the write of 0, at most pclk_mhz reads. On the logic bench the stop reads back at the second read (`tb_logic`, case stop_status), and on the bring-up harness `cel_init` on a locked block takes 0.24 us in all (`make bringup PROG=orders` at the committed tt parameters). cal_fail in the word that shows stopped means a stopped DCO, and `cel_init` then returns CEL_ERR_CAL_FAIL with enable clear and nothing else written, so a later `cel_init` starts afresh. A stop that never reads back returns CEL_ERR_TIMEOUT the same way (`tests/test_driver_fake_bus.c`).
+`cel_init` reads STATUS back to back after the write of 0, at most pclk_mhz reads. On the logic bench the stop reads back at the second read after the write (`tb_logic`, case stop_status, Icarus), and on the bring-up harness `cel_init` on a locked block takes 0.24 us in all (`make bringup PROG=orders` on 4e87775, model at the committed tt parameters), where the design review measured 1.18 us with the fixed wait. cal_fail in the word that shows stopped means a stopped DCO, and `cel_init` then returns CEL_ERR_CAL_FAIL with enable clear and nothing else written, so a later `cel_init` starts afresh. A stop that never reads back returns CEL_ERR_TIMEOUT the same way (`tests/test_driver_fake_bus.c`).
 
 ## Output gate
 
