@@ -81,3 +81,25 @@ The ramp row takes the worst of six cases, and each judges every output period f
 - case_ramp_gain_write: the 1 us ramp back with GAIN (kp 2, ki 8, kf 8) written halfway down and the reset word halfway up.
 
 The cold-lock starts keep gate_mode 1, so the gate stays closed through the band search. On the logic of d7ad21a the ten-microsecond ramp back missed the row at every corner (down to 91.67 % at ff), and the SLEW and GAIN writes missed it at ff; the figures on the repaired logic are in doc/notes/ramp_feed_forward.md. The five cases add about 8 CPU seconds a corner.
+
+## Later starts in the driver's order
+
+Two more cases replay driver programs past the cold start, and both take part in the cold_lock row, timed from the write or call that begins the new start.
+
+- case_second_target: `cel_init`, `cel_set_target(N1)`, STATUS read until cal_done and, 0.1 or 0.6 us later, `cel_set_target(N2)`, for 8 then 16 and 16 then 8. The case checks that the write came while the loop acquired (closed, no lock yet), that lock came within 3 us of the second TARGET write, that no output edge came before it and that every output period from the first edge is at least 97 % of the settled one at N2.
+- case_reinit: a cold start at 16, then `cel_init` while locked (then `cel_wait_lock` alone), 1.5 us into a ramp to 8 (then `cel_set_target(8)`) and 0.4 us into the band search (then `cel_set_target(12)`). Each must lock within 3 us of the start of `cel_init`. The output periods after the call are judged against the faster of the call's N and the target.
+
+`cel_init` now reads STATUS until stopped sets, so the testbench takes a `poll` command, which repeats the read and moves every later line of the script by the extra reads. The replayed transfers are held to those of the compiled driver with a logging bus that answers the stop at once (`tests/test_model_driver_order.py`).
+
+Before these changes the second target became a ramp of eight steps at one step a microsecond with the gate shut. With the sequencer of 3a53bf9 none of the four starts of case_second_target had locked 4.16 us after the second write at tt, when the runs ended with n at 12 halfway through the ramp and no slip, and the design review's re-initialisations took 3.0 to 3.24 us with the fixed microsecond of waiting.
+
+| case | tt | ss | ff |
+|---|---|---|---|
+| second target, slowest lock after the write | 1.919 us (8 then 16, 0.1 us) | 1.859 us (16 then 8, 0.1 us) | 2.015 us (8 then 16, 0.1 us) |
+| re-init while locked | 2.038 us | 2.126 us | 1.878 us |
+| re-init in a ramp | 1.974 us | 1.942 us | 2.282 us |
+| re-init in the search | 2.610 us | 2.410 us | 1.878 us |
+| stop read back after the call began | 120 ns | 120 ns | 120 ns |
+| case_ramp slips after lock | 0 | 0 | 0 |
+
+The tt column comes from `python3 -m celbench.model --params model/params_tt.txt` on 8a6986e, and the ss and ff columns from the same command with the parameter files that the blocks bench fitted in `make wires` at single wire loads on 3a53bf9. case_ramp now fails on a slip after its ramp starts, because with the feed-forward sized from the fitted LSB a ramp from lock needs none. The ramp with an outage only counts its slips, since the pull-in after the reference returns may slip. The two new cases add about 3 CPU seconds a corner (1.1 to 1.6 s and 1.2 to 1.7 s over tt, ss and ff, Verilator). Every other case still passes at the three corners.
