@@ -138,9 +138,10 @@ module cel_sequencer (
   // window would mix two moduli. So does a new target after the search and before the start's first lock,
   // which would otherwise be a ramp of several microseconds with no output for the slew to protect. The lock
   // seen on this edge counts, because a restart on it would open the gate onto the new search. While the
-  // reference monitor holds the loop the target stays a ramp, because a search without reference fails.
+  // reference monitor holds the loop the target stays a ramp, because a search without reference fails, and
+  // so it does while a gate closed by a gate_mode 1 write is still stopping, as a start would wait for it.
   assign searching = phase == SETTLE || phase == COUNT || phase == CHOOSE || phase == LOAD;
-  assign acquiring = phase == CLOSED && !manual && !frozen && !locked && !gate_opened;
+  assign acquiring = phase == CLOSED && !manual && !frozen && !locked && !gate_opened && gate_ready;
   assign restarting = (searching || acquiring) && enable && restart;
 
   // PHASES

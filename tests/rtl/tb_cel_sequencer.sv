@@ -542,6 +542,18 @@ module tb_cel_sequencer;
       if (!gate_en) edges_at_gate++;
     end
     if (closed || edges_at_gate != 0) fail("gate_mode 0, new target before lock: search not restarted or gate closed");
+
+    // gate_mode 1 written with the new target: the gate is still stopping, so the loop stays closed
+    wait_result(2000, done, failed);
+    repeat (30) @(posedge fb);
+    @(negedge fb);
+    gate_mode = 1'b1;
+    restart = 1'b1;
+    @(negedge fb);
+    restart = 1'b0;
+    repeat (5) @(posedge fb);
+    #1;
+    if (!closed || gate_en) fail("gate_mode 1 with a new target while the gate was open: loop opened or gate open");
     enable = 1'b0;
     repeat (10) @(posedge fb);
     $display("new target before the first lock: search started again, gate closed with gate_mode 1 and open with 0");

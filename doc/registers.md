@@ -49,7 +49,7 @@ A write of a TARGET value outside 8 to 16 leaves target_n unchanged, sets bad_ta
 - kp of GAIN acts while locked is clear and kp_track while it is set, so every event that clears locked (a start, a new target, a loss of lock, a loss of reference) brings back the larger kp. ki and kf act in both. Because cel_dco adds kp only while pbb is high, the integrator moves by (kp - kp_track) x 62/256 LSB at the handover, up at lock and down at a loss, so the mean code does not step.
 - slew crosses with the other control fields. While the loop is closed, n_now moves one step toward target_n every slew fb cycles. While it is open, n_now follows target_n at once. Each step moves the integrator onto the word stored for the new N at its last settled visit, or by the fitted step size where none is stored yet (doc/notes/ramp_feed_forward.md). A step waits one fb cycle when it falls due right after a new target, and up to 17 while a learned roll-over step is summed into the table.
 - A TARGET write that changes target_n clears locked, and this is not counted as a loss of lock. locked returns once n_now equals target_n and a full lock window has passed since the last N step. Writing the current value again changes nothing.
-- While the band search runs, a TARGET write that changes target_n starts the search again from band 8, because n has already moved to the new value and a count window would mix two moduli. So does a TARGET write after the search and before the first lock of the start (manual clear), because a ramp there takes several microseconds and no output needs it. The gate stays as it was through the new search: closed with gate_mode 1, open with gate_mode 0. A write that reaches the fb domain on the edge where lock is declared finds locked set and is a ramp, and so is a write while the reference monitor holds the loop, because a search needs the reference. Once the start has locked, a new target is a ramp at slew.
+- While the band search runs, a TARGET write that changes target_n starts the search again from band 8, because n has already moved to the new value and a count window would mix two moduli. So does a TARGET write after the search and before the first lock of the start (manual clear), because a ramp there takes several microseconds and no output needs it. The gate stays as it was through the new search: closed with gate_mode 1, open with gate_mode 0. A write that reaches the fb domain on the edge where lock is declared finds locked set and is a ramp, and so is a write while the reference monitor holds the loop, because a search needs the reference, or while a gate closed by a gate_mode 1 write has not been low for two fb cycles, as a start would wait for it. Once the start has locked, a new target is a ramp at slew.
 - shift is the starting value of the 15 roll-over steps, one for each pair of adjacent bands and each direction. Every SHIFT write loads every step again, also when it writes the value already loaded. The steps are then learned from settled codes, and a learned step also seeds the other direction of its boundary and the down steps not yet set (doc/notes/loop_filter.md).
 - locked needs lock_window fb cycles with no slip and no run of more than 8 equal decisions, and it is not set while the integrator is at the end of the range. Once set, it is cleared by a slip, a loss of reference, a missing reference edge within 1,024 fb cycles of the one before, or 256 fb cycles in a row at the end of the range, and each of these sets lock_lost. A single missing edge keeps it. Runs of equal decisions never clear it, and in lock a run of more than 8 only restarts the window. The cycles held by the reference monitor neither count toward the window or the 256 cycles nor clear them (doc/notes/lock_hold.md).
 - stopped is set when the fb domain has taken every control write, sees enable clear, and has the loop open, the gate closed and cal_fail clear. It is also set while the reference side sees fb stopped, because then the fb domain cannot answer. A stop therefore reads back a few fb cycles after enable is written 0, and cal_fail read in the same word then means a stopped DCO. stopped says nothing about the sequencer's phase: after a start that failed for lack of reference the sequencer waits for the bias count, and stopped is still set.

@@ -14,7 +14,7 @@ A search that finds all four trial bands too fast measures band 0 as a fifth ste
 
 While the loop is open, n follows target_n at once, so a TARGET write during the search changes the modulus under the count. A change of target_n in any search phase (settle, count, choice or the cycle that loads the band) therefore starts the search again from band 8 with a fresh mark. Before this, the sequencer never saw the change, the steps already taken stood and a count window could mix two moduli. The logic bench's case_target_in_search writes N = 16 at 200, 400 and 600 ns after enable. With the restart it locks 1.62 to 1.91 us after the write (`signoff sim signoff/celtileclock.toml logic` on revision 0b8ec5c, model at the committed tt parameters), against 2.95 to 3.47 us with the RTL of revision 12e656e (the same case run through `celbench.model.Runner`).
 
-A new target after the search and before the start's first lock also starts the search again. n follows the ramp once the loop is closed, so a second target written while the loop acquired used to become a ramp of eight steps at one step a microsecond with the gate shut, and no output ran for the slew to protect. The restart is taken from the closed phase only while neither locked nor the gate's opened state is set, and the opened state is cleared on a restarting edge. A write that reaches the fb domain on the edge where lock is declared finds locked set on the next edge, which opens the gate and makes the write a ramp. Keying the restart on the opened state alone would open the gate onto the new search there. The logic bench's target-landing case (`tests/test_rtl_logic.py`) moves the write across the lock edge and checks the landings one fb cycle before, on and after it. The restart applies with gate_mode 0 as well, with the gate left open through the new search as through the first one, because that mode gives no period promise before the first lock and a ramp would only delay the lock. A manual start never searches, so a new target there stays a ramp, as does one while the reference monitor holds the loop, since a search without reference ends in cal_fail.
+A new target after the search and before the start's first lock also starts the search again. n follows the ramp once the loop is closed, so a second target written while the loop acquired used to become a ramp of eight steps at one step a microsecond with the gate shut, and no output ran for the slew to protect. The restart is taken from the closed phase only while neither locked nor the gate's opened state is set, and the opened state is cleared on a restarting edge. A write that reaches the fb domain on the edge where lock is declared finds locked set on the next edge, which opens the gate and makes the write a ramp. Keying the restart on the opened state alone would open the gate onto the new search there. The logic bench's target-landing case (`tests/test_rtl_logic.py`) moves the write across the lock edge and checks the landings one fb cycle before, on and after it. The restart applies with gate_mode 0 as well, with the gate left open through the new search as through the first one, because that mode gives no period promise before the first lock and a ramp would only delay the lock. A manual start never searches, so a new target there stays a ramp, as does one while the reference monitor holds the loop, since a search without reference ends in cal_fail, and one while a gate just closed by a gate_mode 1 write is still stopping, since the codes must not move before the output stops.
 
 | step | ref edges | testbench time after reset release |
 |---|---|---|
