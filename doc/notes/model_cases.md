@@ -102,4 +102,4 @@ Before these changes the second target became a ramp of eight steps at one step 
 | stop read back after the call began | 120 ns | 120 ns | 120 ns |
 | case_ramp slips after lock | 0 | 0 | 0 |
 
-The tt column comes from `python3 -m celbench.model --params model/params_tt.txt` on 8a6986e, and the ss and ff columns from the same command with the parameter files that the blocks bench fitted in `make wires` at single wire loads on 3a53bf9. case_ramp now fails on a slip after its ramp starts, because with the feed-forward sized from the fitted LSB a ramp from lock needs none. The ramp with an outage only counts its slips, since the pull-in after the reference returns may slip. The two new cases add about 3 CPU seconds a corner (1.1 to 1.6 s and 1.2 to 1.7 s over tt, ss and ff, Verilator). Every other case still passes at the three corners.
+The tt column comes from `python3 -m celbench.model --params model/params_tt.txt` on 755315f, and the ss and ff columns from the same command with the parameter files that the blocks bench fitted in `make wires` at single wire loads on 3a53bf9. case_ramp now fails on a slip after its ramp starts, because with the feed-forward sized from the fitted LSB a ramp from lock needs none. The ramp with an outage only counts its slips, since the pull-in after the reference returns may slip. The two new cases add about 3 CPU seconds a corner (1.1 to 1.6 s and 1.2 to 1.7 s over tt, ss and ff, Verilator). Every other case still passes at the three corners.
