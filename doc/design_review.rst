@@ -573,6 +573,43 @@ list with the lesser items.
      - Severity
      - Fix
      - Test or run
+   * - 1
+     - The lock detector ended lock on a run of 29 equal decisions, which the DCO's flicker wander
+       makes in a quiet loop (runs up to 28 over 2 M cycles at ss, -40 C; two of seven ss
+       parameter sets dropped lock within 10,000 cycles). Repairing it showed a second fault: a
+       DCO step up in lock ran away with lock held, because the reference monitor reads every
+       fb-faster slip in lock as a missing edge and drops it (fine 163 to 201 after +0.5 %, tt).
+     - false loss of lock, and a false lock
+     - Lock ends on a slip, a loss of reference, a second missing edge within 1,024 fb cycles of
+       the one before, or 256 fb cycles in a row at an end of the range, and is not declared at
+       an end of the range. Runs of equal decisions never end it (doc/notes/lock_hold.md).
+     - ``tests/rtl/tb_lock_detect.sv`` (each criterion at its threshold and one below, runs of 29
+       and 1,000 kept); blocks-bench ``case_lock_hold_2`` to ``_5`` (100,000 locked cycles with
+       noise), ``case_frequency_step``, ``case_range_end`` and ``case_warming_drift`` at every
+       corner; ``make lock-hold`` (2 M cycles at tt, ss, ff and the ss cold crossing, no drop).
+   * - 2
+     - A second target 1.3 to 2.0 us after the first, before the first lock, locked 9.7 to 12.2
+       us after the second write with 24 to 33 slips, because after the search n followed the
+       ramp with the gate still closed.
+     - misses cold_lock
+     - Until the first lock of a start the sequencer restarts the search on a new target, only
+       while neither locked nor the gate's opened state is set and the reference monitor is not
+       holding the loop, and keeps the gate closed on a restarting edge. The ramp's default step
+       is sized from the fitted LSB (finding 6).
+     - Blocks-bench ``case_second_target`` (8 to 16 and 16 to 8, in the driver's order) at every
+       corner, in cold_lock; ``tests/rtl/tb_logic.sv`` case ``target_on_lock`` (the write one fb
+       cycle before, on and after the lock edge); ``case_ramp`` fails on any slip after lock.
+   * - 3
+     - ``cel_init`` on a running block waited a fixed microsecond for the stop, so
+       re-initialisations locked 3.0 to 3.24 us after the call.
+     - misses cold_lock
+     - STATUS bit ``stopped``, set once the fb domain has taken every control write and sees
+       enable clear with the loop open and the gate closed, or while the reference side sees fb
+       stopped; ``cel_init`` polls it with a bound and returns CEL_ERR_CAL_FAIL on a stopped
+       DCO.
+     - Blocks-bench ``case_reinit`` (while locked, mid-ramp and in the search) at every corner,
+       in cold_lock; fake-bus cases ``init_stop_never_seen`` and ``init_on_stopped_dco``;
+       ``tests/rtl/tb_logic.sv`` cases ``stop_status`` and ``dco_stopped``.
    * - 6
      - A cold lock at 16, a ramp to 8 and back to 16 gave output periods down to 91.7 % (fitted ss
        and ff parameters): the ramp filter stored each N's settled code as the loop filter's linear

@@ -24,10 +24,10 @@ def test_unknown_case_fails(tmp_path):
 
 def test_target_landing_around_the_first_lock(tmp_path):
     """TARGET landing one fb cycle before the lock edge restarts the search with the gate closed; landing on the
-    lock edge or one cycle after is a ramp with the gate open. Two bus clocks against fb reach every landing."""
+    lock edge or one cycle after is a ramp with the gate open. Three bus clocks against fb reach every landing."""
     image = build(tmp_path, "tb_logic", SOURCES)
     landings = {}
-    for pclk_half in (4.3, 5.3):
+    for pclk_half in (4.3, 4.8, 5.3):
         probe = run_image(image, ["case=target_on_lock", f"pclk_half={pclk_half}"])
         lock_edge = int(re.search(r"^lock edge (\d+)$", probe, re.M).group(1))
         for write_edge in range(lock_edge - 14, lock_edge - 5):
