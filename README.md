@@ -167,6 +167,7 @@ make bandswitch CORNER=tt      # the worst roll-over each way on transistors
 make wires                     # every bench with a schematic or model row at the estimated and doubled wire loads
 make bringup PROG=orders       # the driver's other orders of calls on the model
 make timing                    # rtl/ through the stock flow's synthesis and OpenSTA at slow and fast (doc/notes/loop_logic_timing.md)
+make lock-hold PARAMS=FILE     # lock held with the DCO noise on over 2 M reference cycles, tt unless PARAMS (doc/notes/lock_hold.md)
 make test                      # lint, timing, measurement, logic, model, driver and power-up tests, as CI runs them
 ```
 
