@@ -217,7 +217,7 @@ def build_with_jobs(folder, simulator, jobs):
 class Trace:
     ref: np.ndarray                  # reference edges at cel_pfd, s
     fb: np.ndarray                   # fb edges at cel_pfd, s
-    state: dict                      # per fb edge: band, fine, dith, kp, n, lock, ref_lost, pbb, ...
+    state: dict                      # per fb edge: band, fine, dith, kp, n, lock, ref_lost, pbb, ..., gear
     out: np.ndarray                  # clk_out rising edges, s
     reads: list = field(default_factory=list)
     refused: list = field(default_factory=list)
@@ -228,7 +228,7 @@ class Trace:
 
 
 STATE_FIELDS = ("band", "fine", "dith", "kp", "n", "lock", "ref_lost", "pbb", "slip_r", "slip_f",
-                "rstb", "gate_en")
+                "rstb", "gate_en", "gear")
 
 
 def read_trace(path, log_text):
@@ -246,7 +246,7 @@ def read_trace(path, log_text):
                 ref.append(float(words[1]))
             elif words[0] == "O" and len(words) == 2:
                 out.append(float(words[1]))
-            elif words[0] == "F" and len(words) == 14:
+            elif words[0] == "F" and len(words) == 2 + len(STATE_FIELDS):
                 fb.append(float(words[1]))
                 states.append([int(word) for word in words[2:]])
             elif words[0] == "D" and len(words) == 4:
@@ -762,7 +762,7 @@ def case_driver_order(runner, name="case_driver_order", run_us=4.5):
             if time is None:
                 misses.append(f"{label}: no lock that holds within 10 ps in {run_us:g} us")
                 continue
-            times.append((time * 1e6, n, delay))
+            times.append((time * 1e6, n, delay, start_phases(trace, start, start + time)))
             share, late = period_shares(trace.out, enable_time(n, delay), n)
             shares.append((share, n, delay))
             after_start.append(late)
@@ -784,7 +784,7 @@ def case_driver_order(runner, name="case_driver_order", run_us=4.5):
                       " from the start on")
     passed = not misses
     note = (f"{len(times)} starts, slowest N {worst[1]} with the target {worst[2]} cycles after cel_init, timed from"
-            f" the first call ({PROGRAM_START_NS - RESET_RELEASE * 1e9:.0f} ns after reset release);"
+            f" the first call ({PROGRAM_START_NS - RESET_RELEASE * 1e9:.0f} ns after reset release: {worst[3]});"
             f" cel_wait_lock sees lock {max(waits):.3f} us after it at the latest")
     return Case(name, passed, "; ".join([note] + misses),
                 {"cold_lock_us": worst[0], "min_period_pct": shortest[0]})
@@ -1064,6 +1064,58 @@ def lock_rise(trace):
     return trace.fb[index[0]] if index.size else None
 
 
+GEAR_OFF = 6
+
+
+@dataclass
+class Phases:
+    """Spans of a cold start, s: to the loop closing, through the capture stage, through the later stages and rolls
+    of the gear, and on to lock; with the band it closed on and the band and fine it locked on."""
+    search: float
+    capture: float
+    gear: float
+    lock: float
+    closed_band: int
+    locked_band: int
+    locked_fine: int
+
+    def __str__(self):
+        return (f"search {self.search * 1e6:.3f}, capture {self.capture * 1e6:.3f}, gear {self.gear * 1e6:.3f},"
+                f" lock {self.lock * 1e6:.3f} us, closed on band {self.closed_band}, locked on band"
+                f" {self.locked_band} at fine {self.locked_fine}")
+
+
+def start_phases(trace, start, locked_at):
+    """Phases of a start from start to locked_at. The loop closes on the first fb edge after start with the gear
+    on, capture ends at the first edge with the gear past its first stage, and the gear ends at the last edge on
+    which it turns off before locked_at (a roll can enter it again)."""
+    fb = _edges(trace.fb, "fb", 2)
+    gear = np.asarray(trace.state["gear"])
+    band = np.asarray(trace.state["band"])
+    fine = np.asarray(trace.state["fine"])
+    if not gear.shape == band.shape == fine.shape == fb.shape:
+        raise ValueError("gear, band and fine must be one a fb edge")
+    if not start < locked_at <= fb[-1]:
+        raise ValueError("lock must come after the start and within the record")
+    span = np.flatnonzero((fb > start) & (fb <= locked_at))
+    on = span[gear[span] != GEAR_OFF]
+    if on.size == 0:
+        raise ValueError("the gear never ran between the start and lock")
+    close = on[0]
+    past = span[(span > close) & (gear[span] != 0)]
+    if past.size == 0:
+        raise ValueError("the capture stage did not end before lock")
+    capture_end = past[0]
+    after = span[span >= capture_end]
+    offs = after[(gear[after] == GEAR_OFF) & (gear[after - 1] != GEAR_OFF)]
+    if offs.size == 0 or np.any(gear[offs[-1]:span[-1] + 1] != GEAR_OFF):
+        raise ValueError("the gear was still on at lock")
+    gear_end = offs[-1]
+    locked = np.searchsorted(fb, locked_at, side="right") - 1
+    return Phases(fb[close] - start, fb[capture_end] - fb[close], fb[gear_end] - fb[capture_end],
+                  locked_at - fb[gear_end], int(band[close]), int(band[locked]), int(fine[locked]))
+
+
 def model_errors(trace):
     return f"{trace.error_count} assertion errors" + (f" (first: {trace.errors[0]})" if trace.errors else "")
 
@@ -1257,7 +1309,8 @@ def case_cold_lock(runner, name="case_cold_lock", scale=1.0, run_us=6.0, n=16, a
     figures = {"cold_lock_us": time * 1e6}
     if time * 1e6 > COLD_LOCK_US:
         notes.append(f"locked after {time * 1e6:.3f} us, over {COLD_LOCK_US:g} us")
-    return Case(name, not notes, "; ".join(notes) or "ok", figures)
+    phases = start_phases(trace, RESET_RELEASE, RESET_RELEASE + time)
+    return Case(name, not notes, "; ".join([f"from reset release: {phases}"] + notes), figures)
 
 
 COLD_SPREAD = {"n": (8, 12, 16), "scale": (1.0, 1.1), "at_ns": (25.0, 45.0, 65.0, 85.0)}
@@ -1272,13 +1325,13 @@ def case_cold_lock_spread(runner, name="case_cold_lock_spread"):
             for at_ns in COLD_SPREAD["at_ns"]:
                 case = case_cold_lock(runner, f"{name}_{n}_{scale:g}_{at_ns:g}", scale=scale, n=n, at_ns=at_ns)
                 if "cold_lock_us" in case.figures:
-                    times.append((case.figures["cold_lock_us"], n, scale, at_ns))
+                    times.append((case.figures["cold_lock_us"], n, scale, at_ns, case.note.split("; ")[0]))
                 if not case.passed:
                     misses.append(f"N {n}, DCO x{scale:g}, start {at_ns:g} ns: {case.note}")
     if len(times) < len(COLD_SPREAD["n"]) * len(COLD_SPREAD["scale"]) * len(COLD_SPREAD["at_ns"]):
         return Case(name, False, "; ".join(misses) or "a start gave no figure")
     worst = max(times)
-    note = f"{len(times)} starts, slowest N {worst[1]}, DCO x{worst[2]:g}, start {worst[3]:g} ns"
+    note = f"{len(times)} starts, slowest N {worst[1]}, DCO x{worst[2]:g}, start {worst[3]:g} ns ({worst[4]})"
     return Case(name, not misses, "; ".join([note] + misses), {"cold_lock_us": worst[0]})
 
 

@@ -159,9 +159,9 @@ module cel_model_bench;
 
   always @(posedge dut.fb)
     if (trace != 0)
-      $fdisplay(trace, "F %0.3f %0d %0d %0d %0d %0d %b %b %b %b %b %b %b", $realtime,
+      $fdisplay(trace, "F %0.3f %0d %0d %0d %0d %0d %b %b %b %b %b %b %b %0d", $realtime,
                 gray_to_binary(dut.band), dut.fine, dut.dith, dut.kp, dut.n, dut.lock, dut.ref_lost,
-                dut.pbb, dut.slip_r_t, dut.slip_f_t, dut.rstb, dut.gate_en);
+                dut.pbb, dut.slip_r_t, dut.slip_f_t, dut.rstb, dut.gate_en, dut.logic_block.gear);
 
   always @(posedge clk_out) if (trace != 0) $fdisplay(trace, "O %0.3f", $realtime);
 

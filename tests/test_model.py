@@ -84,6 +84,7 @@ def test_read_trace_good():
     assert list(trace.state["fine"]) == [128, 129]
     assert list(trace.state["lock"]) == [0, 1]
     assert list(trace.state["pbb"]) == [1, 0]
+    assert list(trace.state["gear"]) == [6, 2]
     assert trace.reads == [(pytest.approx(3 * NS), 0x1C, 0x1009)]
     assert trace.refused == [(pytest.approx(7 * NS), 0x04)]
     assert trace.error_count == 2
@@ -276,6 +277,58 @@ def test_lock_after_rejects():
         model.lock_after(fb[::-1], lock, 0.0)
 
 
+def gear_record(stages):
+    """A trace of one fb edge a reference period, from (gear, band, fine, edges) runs."""
+    gear, band, fine = [], [], []
+    for value, band_value, fine_value, edges in stages:
+        gear += [value] * edges
+        band += [band_value] * edges
+        fine += [fine_value] * edges
+    fb = np.arange(len(gear)) * T_REF
+    state = {name: np.zeros(fb.size, dtype=int) for name in model.STATE_FIELDS}
+    state.update(gear=np.array(gear), band=np.array(band), fine=np.array(fine))
+    return model.Trace(fb, fb, state, np.zeros(0))
+
+
+def test_start_phases_known():
+    trace = gear_record([(6, 8, 128, 100), (0, 1, 128, 200), (1, 1, 140, 16), (2, 1, 150, 16), (3, 1, 160, 16),
+                         (4, 1, 170, 16), (5, 1, 180, 16), (6, 1, 190, 40)])
+    phases = model.start_phases(trace, 10 * T_REF, 400 * T_REF)
+    assert phases.search == pytest.approx(90 * T_REF)
+    assert phases.capture == pytest.approx(200 * T_REF)
+    assert phases.gear == pytest.approx(80 * T_REF)
+    assert phases.lock == pytest.approx(20 * T_REF)
+    assert (phases.closed_band, phases.locked_band, phases.locked_fine) == (1, 1, 190)
+    assert "search 0.360, capture 0.800, gear 0.320, lock 0.080 us, closed on band 1" in str(phases)
+
+
+def test_start_phases_take_the_gear_after_a_roll():
+    # a roll after the gear turned off enters it again at its fourth stage, and the gear ends when that stage does
+    trace = gear_record([(6, 8, 128, 50), (0, 2, 128, 100), (1, 2, 200, 50), (6, 2, 224, 30), (3, 3, 60, 20),
+                         (6, 3, 75, 50)])
+    phases = model.start_phases(trace, 0.0, 290 * T_REF)
+    assert phases.search == pytest.approx(50 * T_REF)
+    assert phases.capture == pytest.approx(100 * T_REF)
+    assert phases.gear == pytest.approx(100 * T_REF)
+    assert phases.lock == pytest.approx(40 * T_REF)
+    assert (phases.closed_band, phases.locked_band, phases.locked_fine) == (2, 3, 75)
+
+
+def test_start_phases_reject():
+    trace = gear_record([(6, 8, 128, 50), (0, 2, 128, 100), (1, 2, 128, 50), (6, 2, 128, 50)])
+    with pytest.raises(ValueError, match="still on"):
+        model.start_phases(trace, 0.0, 180 * T_REF)
+    with pytest.raises(ValueError, match="capture stage"):
+        model.start_phases(trace, 0.0, 120 * T_REF)
+    with pytest.raises(ValueError, match="never ran"):
+        model.start_phases(trace, 0.0, 40 * T_REF)
+    with pytest.raises(ValueError, match="after the start"):
+        model.start_phases(trace, 220 * T_REF, 210 * T_REF)
+    trace.state["gear"] = trace.state["gear"][:-1]
+    with pytest.raises(ValueError, match="one a fb edge"):
+        model.start_phases(trace, 0.0, 220 * T_REF)
+
+
 def test_flag_cycles():
     ref = np.concatenate([np.arange(100) * T_REF, 200 * T_REF + np.arange(10) * T_REF])
     outage = 99.5 * T_REF
@@ -371,6 +424,7 @@ class FakeStarts:
         monkeypatch.setattr(model, "case_cold_lock", self.cold_lock)
         monkeypatch.setattr(model, "driver_start", lambda runner, name, n, delay_cycles, run_us: DriverTrace(name))
         monkeypatch.setattr(model, "lock_time", lambda ref, fb, lock, start: self.time_us(fb) * 1e-6)
+        monkeypatch.setattr(model, "start_phases", lambda trace, start, locked_at: "phases of the fake")
         monkeypatch.setattr(model, "period_shares", lambda out, start, n: (99.9, 99.9))
         monkeypatch.setattr(model, "wait_lock_result", lambda reads, target, after: ("ok", after))
 
