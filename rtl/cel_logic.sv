@@ -102,6 +102,7 @@ module cel_logic
   logic       ramp_step;
   logic signed [19:0] feed_forward;
   logic [3:0] search_band;
+  logic [7:0] search_fine;
   logic [4:0] n_ramp;
   logic [3:0] preset_band;
   logic [7:0] preset_fine;
@@ -411,6 +412,7 @@ module cel_logic
     .ref_count  (ref_count),
     .closed     (closed),
     .search_band(search_band),
+    .search_fine(search_fine),
     .kp         (kp),
     .gate_en    (gate_en),
     .cal_done   (cal_done),
@@ -450,7 +452,7 @@ module cel_logic
 
   // LOOP FILTER
   assign preset_band = control.manual ? control.band : search_band;
-  assign preset_fine = control.manual ? control.fine : FINE_RESET;
+  assign preset_fine = control.manual ? control.fine : search_fine;
 
   cel_loop_filter #(
     .RESET_BAND (RESET_BAND),

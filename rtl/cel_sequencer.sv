@@ -16,6 +16,7 @@ module cel_sequencer (
 
   output logic       closed,
   output logic [3:0] search_band,    // binary
+  output logic [7:0] search_fine,
   output logic [1:0] kp,
   output logic       gate_en,
   output logic       cal_done,
@@ -37,14 +38,26 @@ module cel_sequencer (
   } phase_t;
 
   localparam logic [5:0] BIAS_EDGES   = 6'd25;
-  localparam logic [5:0] SETTLE_EDGES = 6'd8;
-  localparam logic [5:0] COUNT_EDGES  = 6'd32;
   localparam logic [7:0] PRIME_CYCLES = 8'd3;
   localparam logic [7:0] TIMER_LIMIT  = 8'd255;
 
   // The gate leads the loop opening by two fb cycles, at least 8 output cycles, which covers the two-flop
   // synchroniser of cel_outdiv with whole output cycles to spare.
   localparam logic [7:0] DRAIN_CYCLES = 8'd2;
+
+  // SEARCH WINDOWS
+  // The band reaches the DCO one fb cycle after search_band and the bank settles within about 2 ns, so a window that
+  // starts four fb cycles after the band change counts no cycle of the old band even at the fastest fb (1.17 ns).
+  localparam logic [7:0] SETTLE_CYCLES = 8'd4;
+  localparam logic [6:0] COUNT_EDGES   = 7'd32;
+  localparam logic [6:0] LAST_EDGES    = 7'd64;   // last step, one count good to 1.6 %
+  localparam logic [7:0] MOVE_EDGES    = 8'd3;    // 3 edges in 64, about half a band step
+
+  // FINE ESTIMATE
+  localparam logic [7:0]         MID_FINE  = 8'd128;
+  localparam logic signed [14:0] STEP_FINE = 15'sd164;   // a band step in fine LSBs at tt
+  localparam logic signed [14:0] LOW_FINE  = 15'sd48;
+  localparam logic signed [14:0] HIGH_FINE = 15'sd208;
 
   phase_t      phase;
   phase_t      phase_next;
@@ -75,10 +88,21 @@ module cel_sequencer (
   logic        too_fast;
   logic        have_slow;
   logic        have_fast;
+  logic [5:0]  ref_last;
+  logic [5:0]  ref_step;
+  logic [6:0]  window_edges;       // ref edges of the count window up to the last fb edge
+  logic [6:0]  window;
+  logic [6:0]  window_length;
+  logic [7:0]  excess;
+  logic        last_fast;          // the last count was too fast
+  logic        last_far;
+  logic signed [14:0] last_error;  // edges of the last count, positive when too fast
+  logic signed [14:0] fine_guess;
+  logic [7:0]  final_fine;
   logic [7:0]  slow_cycles;
-  logic [5:0]  slow_edges;
+  logic [6:0]  slow_edges;
   logic [7:0]  fast_cycles;
-  logic [5:0]  fast_edges;
+  logic [6:0]  fast_edges;
   logic [7:0]  fast_excess;
   logic [7:0]  slow_deficit;
   logic        beyond_top;
@@ -90,12 +114,17 @@ module cel_sequencer (
   assign timed_out = timer == TIMER_LIMIT;
 
   // MEASUREMENT
-  // timer holds the fb cycles since the mark, so at the end of COUNT it is the fb count of the window.
-  assign too_fast = timer > {2'b00, elapsed};
+  // timer holds the fb cycles since the mark, so at the end of COUNT it is the fb count of the window. The last
+  // window is longer than the 6-bit ref count, so the window's edges are summed from its steps.
+  assign ref_step = ref_count - ref_last;
+  assign window = window_edges + {1'b0, ref_step};
+  assign window_length = last_step ? LAST_EDGES : COUNT_EDGES;
+  assign too_fast = timer > {1'b0, window};
+  assign excess = timer - {1'b0, window};
 
   // SEARCH STEP
   assign last_step = bit_index == 2'd0;
-  assign need_extra = last_step && !extra_step && !have_slow && too_fast;
+  assign need_extra = last_step && !extra_step && !have_slow && too_fast && excess >= MOVE_EDGES;
 
   always_comb begin
     band_next = search_band;
@@ -107,14 +136,16 @@ module cel_sequencer (
   // From mid-code the fine code reaches 13.5 % up and 12.0 % down with the largest LSB (0.1 % of f). A count is good
   // to one edge, so an end band fails only when its count, read one edge in its favour, is still below 7/8 of the
   // edges (band 15) or above 8/7 of them (band 0).
-  assign beyond_top = {slow_cycles, 3'b000} < 11'(({5'd0, slow_edges} - 11'd1) * 11'd7);
-  assign beyond_bottom = 11'({3'd0, fast_cycles} * 11'd7) > 11'(({5'd0, fast_edges} + 11'd1) * 11'd8);
+  assign beyond_top = {slow_cycles, 3'b000} < 11'(({4'd0, slow_edges} - 11'd1) * 11'd7);
+  assign beyond_bottom = 11'({3'd0, fast_cycles} * 11'd7) > 11'(({4'd0, fast_edges} + 11'd1) * 11'd8);
 
-  // The search ends on the highest band that is not too fast. The band above it was measured too, and is taken
-  // when its excess is the smaller, so the loop starts at most about half a band step away. Both windows end at 32
-  // or 33 edges once the two bands bracket the target, so the counts are compared without scaling.
-  assign fast_excess = fast_cycles - {2'b00, fast_edges};
-  assign slow_deficit = {2'b00, slow_edges} - slow_cycles;
+  // The search ends on the highest band that is not too fast, and the band above it was measured too. Those two
+  // counts come from different steps and each is good to one edge in 32 (3.1 %), so comparing them can keep the
+  // farther band. Only the last band's long count decides: that band is kept unless it is off by half a band step
+  // or more, and then its neighbour in the pair is the nearer.
+  assign fast_excess = fast_cycles - {1'b0, fast_edges};
+  assign slow_deficit = {1'b0, slow_edges} - slow_cycles;
+  assign last_far = (last_fast ? fast_excess : slow_deficit) >= MOVE_EDGES;
 
   always_comb begin
     search_failed = 1'b0;
@@ -122,13 +153,26 @@ module cel_sequencer (
     if (!have_fast) begin
       final_band = 4'd15;
       search_failed = beyond_top;
-    end else if (!have_slow) begin
+    end else if (!have_slow && extra_step) begin
       final_band = 4'd0;
       search_failed = beyond_bottom;
-    end else if (fast_excess < slow_deficit) begin
+    end else if (last_fast != last_far) begin
       final_band = search_band + 4'd1;
     end
   end
+
+  // The loop starts on the fine code that the last count points to, so the capture stage need not walk the
+  // integrator across most of half a band step. One edge in 64 is 32 LSBs of the 0.049 % fitted at tt. A move to
+  // the neighbour adds a band step at tt, and the clamp keeps 16 LSBs inside the capture stage's roll window.
+  assign last_error = last_fast ? $signed({7'd0, fast_excess}) : -$signed({7'd0, slow_deficit});
+
+  always_comb begin
+    fine_guess = $signed({7'd0, MID_FINE}) - (last_error <<< 5);
+    if (have_fast && !last_fast && last_far) fine_guess = fine_guess - STEP_FINE;
+    if (have_slow && last_fast && last_far) fine_guess = fine_guess + STEP_FINE;
+  end
+
+  assign final_fine = fine_guess < LOW_FINE ? 8'(LOW_FINE) : fine_guess > HIGH_FINE ? 8'(HIGH_FINE) : 8'(fine_guess);
 
   // A start with gate_mode 1 waits until gate_en has been low for DRAIN_CYCLES, so an open gate stops on whole
   // output cycles before the preset codes move.
@@ -157,12 +201,11 @@ module cel_sequencer (
                else if (enable && gate_ready) phase_next = SETTLE;
       SETTLE:  if (!enable) phase_next = IDLE;
                else if (restart) phase_next = SETTLE;
-               else if (elapsed >= SETTLE_EDGES) phase_next = COUNT;
-               else if (timed_out) phase_next = FAIL;
+               else if (timer >= SETTLE_CYCLES) phase_next = COUNT;
       COUNT:   if (!enable) phase_next = IDLE;
                else if (restart) phase_next = SETTLE;
-               else if (elapsed >= COUNT_EDGES && (!last_step || need_extra)) phase_next = SETTLE;
-               else if (elapsed >= COUNT_EDGES) phase_next = CHOOSE;
+               else if (window >= window_length && (!last_step || need_extra)) phase_next = SETTLE;
+               else if (window >= window_length) phase_next = CHOOSE;
                else if (timed_out) phase_next = FAIL;
       CHOOSE:  if (!enable) phase_next = IDLE;
                else if (restart) phase_next = SETTLE;
@@ -223,11 +266,15 @@ module cel_sequencer (
       extra_step <= 1'b0;
       have_slow <= 1'b0;
       have_fast <= 1'b0;
+      ref_last <= 6'd0;
+      window_edges <= 7'd0;
+      last_fast <= 1'b0;
       slow_cycles <= 8'd0;
-      slow_edges <= 6'd0;
+      slow_edges <= 7'd0;
       fast_cycles <= 8'd0;
-      fast_edges <= 6'd0;
+      fast_edges <= 7'd0;
       search_band <= 4'd8;
+      search_fine <= MID_FINE;
       closed <= 1'b0;
       kp <= 2'd0;
       gate_en <= 1'b0;
@@ -259,18 +306,22 @@ module cel_sequencer (
         have_fast <= 1'b0;
       end
 
+      ref_last <= ref_count;
+      window_edges <= phase == COUNT && phase_next == COUNT ? window : 7'd0;
+
       if (phase == COUNT && !restarting && (phase_next == SETTLE || phase_next == CHOOSE)) begin
+        last_fast <= too_fast;
         if (too_fast) begin
           have_fast <= 1'b1;
           fast_cycles <= timer;
-          fast_edges <= elapsed;
+          fast_edges <= window;
         end else begin
           have_slow <= 1'b1;
           slow_cycles <= timer;
-          slow_edges <= elapsed;
+          slow_edges <= window;
         end
 
-        // A search that finds every band too fast measures band 0 as a fifth step.
+        // A search that ends on band 1 too fast by half a band step measures band 0 as a fifth step.
         if (!last_step) begin
           search_band <= band_next;
           bit_index <= bit_index - 2'd1;
@@ -282,7 +333,11 @@ module cel_sequencer (
         end
       end
 
-      if (phase == CHOOSE && !restarting) search_band <= final_band;
+      if (phase == CHOOSE && !restarting) begin
+        search_band <= final_band;
+        search_fine <= final_fine;
+      end
+      if (phase_next == SETTLE) search_fine <= MID_FINE;
 
       if (restarting) begin
         search_band <= 4'd8;

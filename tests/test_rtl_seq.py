@@ -99,9 +99,10 @@ def test_ref_count(tmp_path):
 
 def test_sequencer(tmp_path):
     output = run_bench("tb_cel_sequencer", tmp_path)
-    assert output.count("search N") == 12
+    assert output.count("search N") == 17
     assert output.count("cal_fail on band") == 3
     assert "sweep of 25 targets across two band steps" in output
+    assert "tie of the short counts: band 6," in output
     for case in ("reference gone in the search", "DCO stopped in the search", "DCO dead from reset",
                  "disable: gate fell", "gate_mode 1: gate opened", "gate_mode 1 from an open gate: output stopped",
                  "out of reach: gate fell", "manual: loop closed", "new target before the first lock: search started"):

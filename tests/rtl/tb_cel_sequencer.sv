@@ -3,7 +3,8 @@
 module tb_cel_sequencer;
 
   localparam real REF_HALF = 2000.0;
-  localparam real BAND_RATIO = 1.1328;    // frequency step between band mid-codes
+  localparam real BAND_RATIO = 1.08;      // frequency step between band mid-codes, as the resized DCO at tt
+  localparam real FINE_LSB = 0.000488;    // relative step of one fine LSB at tt
 
   // REFERENCE AND RESETS
   logic       ref_clk = 1'b0;
@@ -41,6 +42,7 @@ module tb_cel_sequencer;
   logic       fb_stopped;
   logic       closed;
   logic [3:0] search_band;
+  logic [7:0] search_fine;
   logic [1:0] kp;
   logic       gate_en;
   logic       cal_done;
@@ -95,6 +97,7 @@ module tb_cel_sequencer;
     .ref_count  (ref_count),
     .closed     (closed),
     .search_band(search_band),
+    .search_fine(search_fine),
     .kp         (kp),
     .gate_en    (gate_en),
     .cal_done   (cal_done),
@@ -222,20 +225,33 @@ module tb_cel_sequencer;
   endtask
 
   // A target at offset times the anchor band's mid-code frequency, with N = n.
+  // The fine code of the target on band, held to the sequencer's clamp.
+  function automatic real target_fine(input int band, input int n);
+    real fine;
+    fine = 128.0 + (250.0e6 * n / band_frequency(band) - 1.0) / FINE_LSB;
+    return fine < 48.0 ? 48.0 : fine > 208.0 ? 208.0 : fine;
+  endfunction
+
+  // The fine estimate is good to one edge of the last count (32 LSBs) and the rounding of the band step.
   task automatic search_case(input int band, input real offset, input int n, input int expected, input real limit_ns);
     bit done;
     bit failed;
     real took;
+    real fine_error;
     start(250.0e6 * n / (1.0 + offset), band, n, 1'b0);
     enable = 1'b1;
     wait_result(2000, done, failed);
     took = ($realtime - release_time) / 1000.0;
-    if (!done || failed) fail($sformatf("search for band %0d at %+.0f %%: no cal_done", band, 100.0 * offset));
+    fine_error = real'(search_fine) - target_fine(int'(search_band), n);
+    if (!done || failed) fail($sformatf("search for band %0d at %+.1f %%: no cal_done", band, 100.0 * offset));
     else if (search_band != 4'(expected) || !closed)
-      fail($sformatf("search for band %0d at %+.0f %%: closed on band %0d", band, 100.0 * offset, search_band));
+      fail($sformatf("search for band %0d at %+.1f %%: closed on band %0d", band, 100.0 * offset, search_band));
     else if (took > limit_ns) fail($sformatf("search for band %0d took %.0f ns", band, took));
-    $display("search N %0d, band %2d mid %+3.0f %% from target: band %2d in %.0f ns", n, band, 100.0 * offset,
-             search_band, took);
+    else if (fine_error > 40.0 || fine_error < -40.0)
+      fail($sformatf("search for band %0d at %+.1f %%: fine %0d, %.0f LSBs from the target", band, 100.0 * offset,
+                     search_fine, fine_error));
+    $display("search N %0d, band %2d mid %+4.1f %% from target: band %2d, fine %3d (%+3.0f LSBs off) in %.0f ns", n,
+             band, 100.0 * offset, search_band, search_fine, fine_error, took);
   endtask
 
   task automatic fail_case(input int band, input real offset, input int expected, input string label);
@@ -270,23 +286,40 @@ module tb_cel_sequencer;
     realtime band_move;
 
     // SEARCHES
-    search_case(8, 0.0, 16, 8, 840.0);
-    search_case(3, 0.03, 16, 3, 840.0);
-    search_case(12, -0.04, 16, 12, 840.0);
-    search_case(5, 0.02, 16, 5, 840.0);
-    search_case(11, 0.05, 8, 11, 840.0);
-    search_case(2, 0.0, 8, 2, 840.0);
-    search_case(15, 0.08, 16, 15, 840.0);
-    search_case(1, 0.0, 16, 1, 840.0);
-    search_case(0, -0.06, 16, 0, 1000.0);
-    search_case(0, 0.05, 16, 0, 1000.0);
+    search_case(8, 0.0, 16, 8, 920.0);
+    search_case(3, 0.03, 16, 3, 920.0);
+    search_case(12, -0.03, 16, 12, 920.0);
+    search_case(5, 0.02, 16, 5, 920.0);
+    search_case(11, 0.03, 8, 11, 920.0);
+    search_case(2, 0.0, 8, 2, 920.0);
+    search_case(15, 0.08, 16, 15, 920.0);
+    search_case(1, 0.0, 16, 1, 920.0);
+    search_case(0, -0.06, 16, 0, 1100.0);
+    search_case(0, 0.03, 16, 0, 1100.0);
+
+    // EACH SIDE OF HALF A BAND STEP
+    // The last step counts an odd band. Off by 2.5 % it is kept, off by 5.5 % its neighbour is nearer.
+    search_case(5, 0.025, 16, 5, 920.0);
+    search_case(5, 0.055, 16, 6, 920.0);
+    search_case(7, -0.025, 12, 7, 920.0);
+    search_case(7, -0.055, 12, 6, 920.0);
+
+    // TIE OF THE SHORT COUNTS
+    // 32-edge counts of band 5 and band 6 read 31 and 33 here, equally far from 32, while band 6 is the nearer by
+    // 3 %.
+    search_case(5, 0.056, 8, 6, 920.0);
+    $display("tie of the short counts: band %0d, after band 5 counted %0d fb cycles in %0d edges", search_band,
+             dut.slow_cycles, dut.slow_edges);
 
     // START ERROR OVER A SWEEP OF TARGETS
-    // With bands 13.3 % apart the nearer band is at most 6.4 % off, and a count adds up to about 3 %.
+    // With bands 8 % apart the nearer band is at most 3.9 % off, and the last count adds up to 1.6 %.
     begin
       real worst;
       real error;
+      real worst_fine;
+      real fine_error;
       worst = 0.0;
+      worst_fine = 0.0;
       for (int step = -12; step <= 12; step++) begin
         start(250.0e6 * 16 / (1.0 + 0.01 * step), 6, 16, 1'b0);
         enable = 1'b1;
@@ -294,16 +327,20 @@ module tb_cel_sequencer;
         error = band_frequency(int'(search_band)) / (250.0e6 * 16) - 1.0;
         if (error < 0.0) error = -error;
         if (error > worst) worst = error;
-        if (!done || error > 0.095)
-          fail($sformatf("sweep: target %+0d %% from band 6 closed on band %0d, %.1f %% off", step, search_band,
-                         100.0 * error));
+        fine_error = real'(search_fine) - target_fine(int'(search_band), 16);
+        if (fine_error < 0.0) fine_error = -fine_error;
+        if (fine_error > worst_fine) worst_fine = fine_error;
+        if (!done || error > 0.055 || fine_error > 40.0)
+          fail($sformatf("sweep: target %+0d %% from band 6 closed on band %0d, %.1f %% off, fine %0d", step,
+                         search_band, 100.0 * error, search_fine));
       end
-      $display("sweep of 25 targets across two band steps: loop closed at most %.1f %% off target", 100.0 * worst);
+      $display("sweep of 25 targets across two band steps: loop closed at most %.1f %% off target, fine at most %.0f LSBs off",
+               100.0 * worst, worst_fine);
     end
 
     // TARGETS AT AND BEYOND THE REACH OF THE END BANDS
-    search_case(15, 0.11, 16, 15, 840.0);
-    search_case(0, -0.09, 16, 0, 1000.0);
+    search_case(15, 0.11, 16, 15, 920.0);
+    search_case(0, -0.09, 16, 0, 1100.0);
     fail_case(15, 0.20, 15, "target 20 % above the top band");
     fail_case(15, 0.30, 15, "target 30 % above the top band");
     fail_case(0, -0.20, 0, "target 20 % below the bottom band");
