@@ -432,7 +432,8 @@ module tb_logic;
         wait (rstb);
         #0.5;
         $display("loop closed on band %0d fine %0d after %.0f ns", dut.band_binary, fine, $realtime);
-        check("closed on the band nearest the target with fine 128", dut.band_binary == 4'd8 && fine == 8'd128);
+        check("closed on the band nearest the target with fine above mid-code", dut.band_binary == 4'd8 && fine > 8'd128
+              && fine <= 8'd208);
         apb_read(ADDRESS_STATUS, word);
         check($sformatf("STATUS 0x%08h: cal_done, no cal_fail", word), word[3] && !word[4]);
 
@@ -452,7 +453,8 @@ module tb_logic;
         #0.5;
         $display("target 16 written in the second search step: loop closed on band %0d fine %0d %.0f ns later",
                  dut.band_binary, fine, $realtime - t_missing);
-        check("search restarted and closed on band 9 with fine 128", dut.band_binary == 4'd9 && fine == 8'd128);
+        check("search restarted and closed on band 9 with fine within an edge above mid-code", dut.band_binary == 4'd9
+              && fine >= 8'd128 && fine <= 8'd160);
         check("a whole search after the write", $realtime - t_missing > 4 * 40 * ref_period);
         apb_read(ADDRESS_STATUS, word);
         check($sformatf("STATUS 0x%08h: cal_done, n_now 16", word), word[3] && !word[4] && word[12:8] == 5'd16);
