@@ -333,11 +333,11 @@ module cel_sequencer (
         end
       end
 
-      if (phase == CHOOSE && !restarting) begin
-        search_band <= final_band;
-        search_fine <= final_fine;
-      end
-      if (phase_next == SETTLE) search_fine <= MID_FINE;
+      if (phase == CHOOSE && !restarting) search_band <= final_band;
+
+      // The fine estimate is the preset only for the loop's closing, and an open loop otherwise rests at mid-code.
+      if (phase == CHOOSE && phase_next == LOAD) search_fine <= final_fine;
+      else if (phase_next != LOAD && phase_next != CLOSED) search_fine <= MID_FINE;
 
       if (restarting) begin
         search_band <= 4'd8;
