@@ -39,7 +39,7 @@ A write of a TARGET value outside 8 to 16 leaves target_n unchanged, sets bad_ta
 
 ## Fields
 
-- enable and manual start the sequencer. With both set, the loop closes on the band and fine of CODE at the next fb edge. With enable alone the band search runs and the loop closes on the band it chose with fine at 128 (doc/notes/sequencer.md). cal_done is set once the loop closes and clears when it opens again.
+- enable and manual start the sequencer. With both set, the loop closes on the band and fine of CODE at the next fb edge. With enable alone the band search runs and the loop closes on the band and fine code that its last count points to (doc/notes/band_search.md). cal_done is set once the loop closes and clears when it opens again.
 - cal_fail is set when the search finds the target outside every band, when a search phase gets no reference, when the closed loop sits at the end of the range without lock, and when the DCO stops while enable is set. The end of the range is the top 4 fine LSBs of band 15 or the bottom 4 of band 0. A loop that stays there unlocked for a lock window and slips twice toward that end meanwhile, or that stays there unlocked for 512 fb cycles, has a target that the end band cannot reach or reaches only with the kp drive. The search misses such a target when fine reaches less far than its end-band test allows for. The gate then closes, and two fb cycles later the loop opens on that band with fine 128, as after a failed search. A DCO stop is raised from the reference side and held on pclk until enable is written 0 and fb runs again, because a stopped DCO also stops the fb domain.
 - gate_en starts and stops clk_out in cel_outdiv, which does so only on whole output cycles. gate_mode resets to 1, so the gate stays closed from reset release until the first lock, and the tile never sees the reset band's frequency or the search. With gate_mode 0 the gate is open at once and opens again at every start. With gate_mode 1 it is open only from the first lock after a start, and it then stays open through ramps, new targets and losses of lock or reference. In both modes a disable or a cal_fail closes it until the next start.
 - A start with gate_mode 1 and the gate open (opened by a gate_mode 0 write) first closes it, and the search or the manual closing begins only after gate_en has been low for two fb cycles, so the output stops before the codes move. Software that wants a clock from reset release, at the reset band and before lock, writes gate_mode 0.

@@ -8,9 +8,9 @@ The reference side also watches fb. fb drives a 3-bit Gray counter, which is syn
 
 ## Band search
 
-After reset the sequencer waits 25 ref edges for the bias. When enable is set with manual clear, it runs a binary search with fine at 128. Each step drives `search_band` (the loop filter's preset while the loop is open), settles for 8 ref edges, and then counts fb cycles until the ref count has advanced by 32. More fb cycles than ref edges means the band is too fast. The search ends on the highest band that is not too fast. Unless that is band 15, the band above it has been measured on the way, and the sequencer closes on whichever of the two is nearer the target in relative terms, so acquisition starts within about half a band step (at most 6.5 % off over a sweep of 25 targets in the testbench). The chosen band is applied one fb cycle before the loop closes, so the loop filter has loaded it.
+After reset the sequencer waits 25 ref edges for the bias. When enable is set with manual clear, it runs a binary search with fine at 128. Each step drives `search_band` (the loop filter's preset while the loop is open), waits four fb cycles for the bank, and then counts fb cycles until the ref count has advanced by 32, or by 64 in the last step. More fb cycles than ref edges means the band is too fast. The search ends on the highest band that is not too fast, and unless that is band 15 the band above it has been measured on the way. The last step's count chooses between the two and sets the fine code the loop closes on (doc/notes/band_search.md). The chosen band and fine are applied one fb cycle before the loop closes, so the loop filter has loaded them.
 
-A search that finds all four trial bands too fast measures band 0 as a fifth step, because the four steps never test band 0 itself.
+A search whose last step finds band 1 too fast by 3 edges or more measures band 0 as a fifth step, because the four steps never test band 0 itself.
 
 While the loop is open, n follows target_n at once, so a TARGET write during the search changes the modulus under the count. A change of target_n in any search phase (settle, count, choice or the cycle that loads the band) therefore starts the search again from band 8 with a fresh mark. Before this, the sequencer never saw the change, the steps already taken stood and a count window could mix two moduli. The logic bench's case_target_in_search writes N = 16 at 200, 400 and 600 ns after enable. With the restart it locks 1.62 to 1.91 us after the write (`signoff sim signoff/celtileclock.toml logic` on revision 0b8ec5c, model at the committed tt parameters), against 2.95 to 3.47 us with the RTL of revision 12e656e (the same case run through `celbench.model.Runner`).
 
@@ -19,11 +19,11 @@ A new target after the search and before the start's first lock also starts the 
 | step | ref edges | testbench time after reset release |
 |---|---|---|
 | bias wait | 25 | |
-| four search steps | 4 x (8 + 32) | |
-| search done, loop closed | 185 | 762 to 833 ns |
-| with the fifth step | 225 | 924 to 927 ns |
+| four search steps | 3 x 32 + 64, each after 4 fb cycles | |
+| search done, loop closed | 185 | 811 to 904 ns |
+| with the fifth step | 249 | 1063 to 1081 ns |
 
-Each phase ends on the first fb edge after its count is reached, which adds about one fb cycle a phase to the 0.74 us of the counts.
+Each phase ends on the first fb edge after its count is reached, which adds about one fb cycle a phase to the 0.74 us of the counts and settling waits. The times are those of tests/rtl/tb_cel_sequencer.sv (Icarus, revision 4fa1264).
 
 ## Calibration failure
 
