@@ -892,7 +892,7 @@ def case_unreachable_target(runner, name="case_unreachable_target", delay_cycles
 # given state. A case whose write missed that state reports it rather than a figure.
 
 SECOND_TARGETS = ((8, 16), (16, 8))
-SECOND_AFTER_US = (0.1, 0.6)              # second cel_set_target after cal_done is read, while the loop acquires
+SECOND_AFTER_US = (0.1, 0.3)              # second cel_set_target after cal_done is read, while the loop acquires
 REINIT_AT_US = 4.5                        # cel_init again, after a cold lock of at most 3 us
 REINIT_RAMP_US = 1.5                      # into a ramp of one step a microsecond
 REINIT_SEARCH_CYCLES = 40                 # pclk cycles after the enabling write, while the search runs

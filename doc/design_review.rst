@@ -561,8 +561,11 @@ Review of the detector, output stage and band switch
 This review read the landings up to 26d901e: cel_pfd and its bench, cel_outdiv, the DCO's control
 path, the duty and bandswitch decks, the lock detector, sequencer, loop filter, the model and the C
 driver. It found the transistor benches sound and seven faults in the logic, the driver and the
-model. Each finding is entered when its repair lands; those not entered yet are on the pending
-list with the lesser items.
+model, each below with its repair. The review of the repair plan that followed changed the tests
+of findings 1 to 4 and asked case_ramp to judge its slips, and those tests are in the rows. The
+lesser items of the review are not repaired yet. The lock repair showed that a loss of lock does
+not restart the acquisition gear, so the relock is slow; it is on the pending list
+(relock_after_loss).
 
 .. list-table::
    :header-rows: 1
@@ -610,6 +613,30 @@ list with the lesser items.
      - Blocks-bench ``case_reinit`` (while locked, mid-ramp and in the search) at every corner,
        in cold_lock; fake-bus cases ``init_stop_never_seen`` and ``init_on_stopped_dco``;
        ``tests/rtl/tb_logic.sv`` cases ``stop_status`` and ``dco_stopped``.
+   * - 4
+     - The band search's last step compared two 32-edge counts taken in different steps (one
+       edge is 3.1 %) and kept the slower band on a tie, so at ss, 0.665 V, -40 C it closed on
+       band 1 at fine 228, past the roll threshold, instead of band 2 at fine 74 (2.974 us). At
+       ff, 0.665 V, 125 C the target lay halfway between bands 9 and 10, so either band left a
+       long walk and a blind roll (3.158 us at N = 12).
+     - misses cold_lock at a crossing
+     - The last step counts 64 edges and alone picks the band, the other of the pair when it is
+       off by 3 edges or more, and the loop starts on the fine code that the count points to.
+       The bank settles for four fb cycles (doc/notes/band_search.md).
+     - Blocks-bench cold_lock at every corner and at the four crossings, each start's phases in
+       the case notes; ``tests/rtl/tb_cel_sequencer.sv`` (a tie of the short counts, each side of
+       half a band step both ways, the fine preset).
+   * - 5
+     - The model's synchronous start dropped the old reference edges by their time at ref_in, not
+       by their arrival at cel_pfd ref_buffer_ps later, so an edge still in the input buffer as
+       rstb rose set the latch and toggled slip_r (kf 12 LSB, about 0.5 %). It made the loop
+       bench's 405.95 % diagnosis at ff.
+     - model figures wrong
+     - cel_model_ref drops every old edge that would reach cel_pfd after rstb rises.
+     - ``tests/test_model_run.py::test_start_phase_sweep_makes_no_slip`` (the closing phase over
+       a reference period, band shifts of -0.5 to +0.5 LSB; 25 of 130 starts slipped on
+       3a53bf9); the loop bench at ff on 8604549: diagnosis 1.83 % against 405.95 % on 3a53bf9
+       from the same transistor record.
    * - 6
      - A cold lock at 16, a ramp to 8 and back to 16 gave output periods down to 91.7 % (fitted ss
        and ff parameters): the ramp filter stored each N's settled code as the loop filter's linear
@@ -638,14 +665,3 @@ list with the lesser items.
        (doc/notes/loop_logic_timing.md).
      - ``make timing``: synthesis and OpenSTA at slow (fb 1805 ps) and fast (fb 1168 ps) with the
        5 % derate. The flow rows stay pending until the flow is built.
-   * - 5
-     - The model's synchronous start dropped the old reference edges by their time at ref_in, not
-       by their arrival at cel_pfd ref_buffer_ps later, so an edge still in the input buffer as
-       rstb rose set the latch and toggled slip_r (kf 12 LSB, about 0.5 %). It made the loop
-       bench's 405.95 % diagnosis at ff.
-     - model figures wrong
-     - cel_model_ref drops every old edge that would reach cel_pfd after rstb rises.
-     - ``tests/test_model_run.py::test_start_phase_sweep_makes_no_slip`` (the closing phase over
-       a reference period, band shifts of -0.5 to +0.5 LSB; 25 of 130 starts slipped on
-       3a53bf9); the loop bench at ff on 8604549: diagnosis 1.83 % against 405.95 % on 3a53bf9
-       from the same transistor record.

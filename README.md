@@ -82,7 +82,7 @@ Every switch run takes its operating point at N = 8 and moves the ratio bits whi
 
 ### Loop rows on the model (bench `blocks`, model)
 
-All three columns come from the blocks bench in the clean-clone check of 3320f95, each fitting the model at its own corner. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on. Cold lock is the slowest of 38 starts: N = 16 with the DCO as fitted and 10 % high; N = 8, 12 and 16 with the DCO as fitted and 10 % high, each enabled at four times 20 ns apart; and twelve starts in the C driver's order of calls, N = 8, 12 and 16 with the target written 3 to 60 pclk cycles after `cel_init`, timed from `cel_init`. The slowest start at every corner is of that last kind, with the target 60 cycles after `cel_init` (N = 8 at tt, 12 at ss, 16 at ff).
+All three columns come from the blocks bench in the clean-clone check of 3320f95, each fitting the model at its own corner. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on. Cold lock is the slowest of 45 starts: N = 16 with the DCO as fitted and 10 % high; N = 8, 12 and 16 with the DCO as fitted and 10 % high, each enabled at four times 20 ns apart; twelve starts in the C driver's order of calls, N = 8, 12 and 16 with the target written 3 to 60 pclk cycles after `cel_init`, timed from `cel_init`; four with a second target written while the loop acquires (8 to 16 and 16 to 8), timed from the second write; and three re-initialisations by `cel_init` (while locked, mid-ramp and during the search), timed from `cel_init`. Each cold start prints its phases (search, capture, gear, lock). The slowest start at every corner is of that last kind, with the target 60 cycles after `cel_init` (N = 8 at tt, 12 at ss, 16 at ff).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -104,7 +104,7 @@ The register writes of these cases are those of `sw/cel.c`, in its order, at the
 | case_driver_gate | shortest output period, share of the settled one | 99.93 % | 99.92 % | 99.93 % |
 | case_unreachable_target | cal_fail after `cel_init`, band 15 at fine 255 3 % below 4 GHz | 2.05 us | 2.05 us | 2.05 us |
 
-The logic also restarts the search when software writes TARGET directly during it (logic bench, case_target_in_search), and raises cal_fail when the closed loop sits unlocked at the end of band 15 or band 0 (doc/registers.md).
+The logic also restarts the search when software writes TARGET directly during it (logic bench, case_target_in_search) or after it and before the start's first lock (case_second_target), and raises cal_fail when the closed loop sits unlocked at the end of band 15 or band 0 (doc/registers.md).
 
 After a band search or a loss of reference, the loop pulls the phase in with an acquisition gear: a proportional step of 32 fine LSBs in the code word, halved in five stages of 16 cycles, with ki scaled to it (doc/notes/acquisition.md). kp_track, the proportional setting in lock, is the smallest whose phase step a reference cycle is three times the DCO's random walk in that cycle (one unit at every corner, from the noise budget).
 

@@ -86,7 +86,7 @@ The cold-lock starts keep gate_mode 1, so the gate stays closed through the band
 
 Two more cases replay driver programs past the cold start, and both take part in the cold_lock row, timed from the write or call that begins the new start.
 
-- case_second_target: `cel_init`, `cel_set_target(N1)`, STATUS read until cal_done and, 0.1 or 0.6 us later, `cel_set_target(N2)`, for 8 then 16 and 16 then 8. The case checks that the write came while the loop acquired (closed, no lock yet), that lock came within 3 us of the second TARGET write, that no output edge came before it and that every output period from the first edge is at least 97 % of the settled one at N2.
+- case_second_target: `cel_init`, `cel_set_target(N1)`, STATUS read until cal_done and, 0.1 or 0.3 us later, `cel_set_target(N2)`, for 8 then 16 and 16 then 8. The case checks that the write came while the loop acquired (closed, no lock yet), that lock came within 3 us of the second TARGET write, that no output edge came before it and that every output period from the first edge is at least 97 % of the settled one at N2. The later write was 0.6 us after cal_done until the band search started the loop on the fine code of its last count (5dc8628). The loop then locked sooner, so at tt (model/params_tt.txt) and at the ff slow-passives crossing the write of 8 then 16 at 0.6 us came after lock, the case reported that its write had not come while the loop acquired, and the write became a ramp that did not lock within the run. At 0.3 us every start of the case wrote while the loop acquired and locked within 1.16 to 2.01 us at tt, ss, ff and the four crossings (model, fitted parameters of `make wires` on 3a53bf9 and of the blocks bench at each crossing on the circuits of 3a53bf9, logic of 5dc8628).
 - case_reinit: a cold start at 16, then `cel_init` while locked (then `cel_wait_lock` alone), 1.5 us into a ramp to 8 (then `cel_set_target(8)`) and 0.4 us into the band search (then `cel_set_target(12)`). Each must lock within 3 us of the start of `cel_init`. The output periods after the call are judged against the faster of the call's N and the target.
 
 `cel_init` now reads STATUS until stopped sets, so the testbench takes a `poll` command, which repeats the read and moves every later line of the script by the extra reads. The replayed transfers are held to those of the compiled driver with a logging bus that answers the stop at once (`tests/test_model_driver_order.py`).
