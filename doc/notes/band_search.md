@@ -32,4 +32,6 @@ Cold lock is the slowest of the cold_lock row's 38 starts (`case_cold_lock`, `ca
 | ss_fast_passives crossing | 2.594 us | 2.774 us | N 16, driver: search 1.625, capture 0.625, gear 0.464, lock 0.060 us |
 | ff_slow_passives crossing | 2.858 us | 2.594 us | N 12, driver: search 1.598, capture 0.568, gear 0.424, lock 0.004 us |
 
+With the lock, restart and re-init repairs merged beside it (5dc8628), the model's cases from the same parameter files gave the same cold_lock figures at ss, ff and the ss_cold, ff_hot_low_supply and ss_fast_passives crossings (`python3 -m celbench.model --params FILE`). At tt and the ff_slow_passives crossing the second-target case then wrote 0.6 us after cal_done, after lock, and failed its own check that the write came while the loop acquired; it now writes at 0.1 and 0.3 us (doc/notes/model_cases.md).
+
 At each crossing the new figure is also the cold_lock row of a blocks bench run there with the new logic (ss_cold on 42b3326, which differs from 4fa1264 only in the fine code of an open loop). Driver starts are timed from the first call, 160 ns after reset release, and their search includes up to 0.855 us before the target write. The search is 50 to 90 ns longer than before (32 more edges in the last count, and four fb cycles instead of eight edges of settling). Where the start error was already small, the capture stage's phase pull-in decides (0.06 to 0.8 us with the preset within 20 LSBs), so the slowest start at tt and ss came out 0.1 to 0.22 us later while the mean of the driver starts fell (tt 2.371 to 2.204 us, ss 2.303 to 2.263 us, ss_cold 2.300 to 2.183 us).
