@@ -21,7 +21,7 @@ Every figure names its source: (schematic) is ngspice on the transistor netlists
 
 ### DCO (bench `blocks`, schematic)
 
-All three columns come from the blocks bench in the clean-clone check of 3320f95 (`bash .ci/run`), with cel_dco's kp feet at 60 nm and ck loaded by the equivalent of cel_mmd and cel_outdiv described below, unless the row names another run.
+All three columns come from the blocks bench in the clean-clone check of ffb0e59 (`bash .ci/run`), with cel_dco's kp feet at 60 nm and ck loaded by the equivalent of cel_mmd and cel_outdiv described below, unless the row names another run.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Every DCO deck loads ck as cel_analog does: the power-up run, the divider fit an
 
 ### Detector (bench `pfd`, schematic)
 
-cel_pfd with its two input buffers (kit BUFx6f), driven through 50 ohm and loaded as in cel_analog, over seeds 1 to 20 with a 15 mV-sigma delvtrand on every FinFET of cel_pfd and of its buffers. The skew is taken at the buffers' inputs and each seed's decision point is bracketed to 0.1 ps, untrimmed. The same run checks the decision's sign with fb leading and lagging by 3 to 200 ps, a lone fb or reference edge with the other input stopped, the slip toggles across the skew sweep and on a real slip, and an input held high at reset release (doc/notes/detector.md). All three columns come from the clean-clone check of 3320f95.
+cel_pfd with its two input buffers (kit BUFx6f), driven through 50 ohm and loaded as in cel_analog, over seeds 1 to 20 with a 15 mV-sigma delvtrand on every FinFET of cel_pfd and of its buffers. The skew is taken at the buffers' inputs and each seed's decision point is bracketed to 0.1 ps, untrimmed. The same run checks the decision's sign with fb leading and lagging by 3 to 200 ps, a lone fb or reference edge with the other input stopped, the slip toggles across the skew sweep and on a real slip, and an input held high at reset release (doc/notes/detector.md). All three columns come from the clean-clone check of ffb0e59.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -50,31 +50,31 @@ cel_pfd with its two input buffers (kit BUFx6f), driven through 50 ohm and loade
 | decision point without mismatch | | +0.000 ps | -0.000 ps | -0.000 ps |
 | slowest decision, later edge to the clear | | 67.1 ps | 109.1 ps | 49.8 ps |
 | failed sign, lone-edge, slip and reset checks | 0 | 0 | 0 | 0 |
-| CPU time of the bench | 6 min (design) | 290 s | 290 s | 278 s |
+| CPU time of the bench | 6 min (design) | 643 s | 621 s | 633 s |
 
 fb reaches the detector through a kit buffer with the reference's load and wire, so both inputs are driven alike, and each edge latch is disarmed two gates after its set and held disarmed in reset. The input buffers are BUFx6f and the slip toggle's mux is 1 fin, which took the worst seed at ss from 2.81 to 2.40 ps. Each slip toggle's master is held by two long keeper devices in series, because at ss, 0.665 V, -40 C the single keeper held the master against its write path and neither toggle moved on a real slip (doc/notes/detector.md, doc/corners.md).
 
 ### Output stage (bench `duty`, schematic)
 
-cel_outdiv driven by cel_dco at 4.0 GHz (a 2.0 GHz output), with cel_mmd on ck, cel_bias, the buffers and wires of cel_analog and the 50 fF tile clock, over seeds 1 to 20 with a 15 mV-sigma delvtrand on every FinFET of cel_outdiv and cel_dco. The bench finds the code for 4.0 GHz in its own sweep. In each of the 21 runs (no mismatch, then the seeds) gate_en is opened and closed once through its buffer, at times not aligned to the clock, and the first and last pulses must keep their period and both phases at 97 % of the settled ones with no runt (doc/notes/output_duty.md). signoff judges the row at ss alone and runs the bench only there. The ss column comes from the clean-clone check of 3320f95, the tt and ff columns from `signoff sim ... duty --corner tt` and `--corner ff` on aa4d27f, before cel_dco's kp feet went to 60 nm, and they have not been rerun since.
+cel_outdiv driven by cel_dco at 4.0 GHz (a 2.0 GHz output), with cel_mmd on ck, cel_bias, the buffers and wires of cel_analog and the 50 fF tile clock, over seeds 1 to 20 with a 15 mV-sigma delvtrand on every FinFET of cel_outdiv and cel_dco. The bench finds the code for 4.0 GHz in its own sweep. In each of the 21 runs (no mismatch, then the seeds) gate_en is opened and closed once through its buffer, at times not aligned to the clock, and the first and last pulses must keep their period and both phases at 97 % of the settled ones with no runt (doc/notes/output_duty.md). signoff judges the row at ss alone and runs the bench only there. The ss column comes from the clean-clone check of ffb0e59, the tt and ff columns from `signoff sim ... duty --corner tt` and `--corner ff` on aa4d27f, before cel_dco's kp feet went to 60 nm, and they have not been rerun since.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | largest distance of the duty cycle from 50 % over 20 seeds | at most 2 % at ss | 0.439 % | 0.830 % | 0.293 % |
 | the same without mismatch | | 0.166 % | 0.465 % | 0.110 % |
 | gate check failures in 21 runs | 0 | 0 | 0 | 0 |
-| CPU time of the bench | 4 min (design) | 844 s (shared machine) | 349 s | 1306 s (shared machine) |
+| CPU time of the bench | 4 min (design) | 844 s (shared machine) | 689 s | 1306 s (shared machine) |
 
 ### Band switch (bench `bandswitch`, schematic)
 
-cel_analog on transistors with every logic output driven through 1 kohm and 2 fF, from locked codes, across the worst roll-over each way: the bench sweeps the roll points of every band, takes the roll that lands fastest in each direction, and moves the bits at the fb edges and in the order that an Icarus run of `cel_loop_filter` gives, with the logic's own SHIFT. Every change that slows the DCO arrives 30 ps after every change that speeds it, the band-to-fine skew budget that the routed logic must hold (doc/notes/band_switch.md). The figure is the shortest output period across the switch, as a share of the settled period at the higher frequency. The columns come from the clean-clone check of 3320f95; with band and fine on one edge (a patched copy of dcca948) the same bench read 96.71 % at tt.
+cel_analog on transistors with every logic output driven through 1 kohm and 2 fF, from locked codes, across the worst roll-over each way: the bench sweeps the roll points of every band, takes the roll that lands fastest in each direction, and moves the bits at the fb edges and in the order that an Icarus run of `cel_loop_filter` gives, with the logic's own SHIFT. Every change that slows the DCO arrives 30 ps after every change that speeds it, the band-to-fine skew budget that the routed logic must hold (doc/notes/band_switch.md). The figure is the shortest output period across the switch, as a share of the settled period at the higher frequency. The columns come from the clean-clone check of ffb0e59; with band and fine on one edge (a patched copy of dcca948) the same bench read 96.71 % at tt.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| shortest output period across the worst roll down | | 99.934 % (band 1) | 99.978 % (band 15) | 99.907 % (band 1) |
-| shortest output period across the worst roll up | | 99.976 % (band 13) | 99.994 % (band 3) | 99.952 % (band 14) |
-| band_switch_period, the lower of the two | at least 97 % | 99.934 % | 99.978 % | 99.907 % |
-| CPU time of the bench | 8 min (design) | 275 s | 270 s | 303 s |
+| shortest output period across the worst roll down | | 99.934 % (band 1) | 99.982 % (band 15) | 99.907 % (band 1) |
+| shortest output period across the worst roll up | | 99.991 % (band 13) | 99.994 % (band 3) | 99.985 % (band 14) |
+| band_switch_period, the lower of the two | at least 97 % | 99.934 % | 99.982 % | 99.907 % |
+| CPU time of the bench | 8 min (design) | 573 s | 522 s | 611 s |
 
 A roll down moves the band on the rising edge of fb and fine on the falling edge; a roll up leaves whole on the rising edge, since the bank holds 120 to 215 ps before it moves and fine reaches the ring first (doc/notes/loop_filter.md).
 
@@ -82,24 +82,26 @@ Every switch run takes its operating point at N = 8 and moves the ratio bits whi
 
 ### Loop rows on the model (bench `blocks`, model)
 
-All three columns come from the blocks bench in the clean-clone check of 3320f95, each fitting the model at its own corner. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on. Cold lock is the slowest of 45 starts: N = 16 with the DCO as fitted and 10 % high; N = 8, 12 and 16 with the DCO as fitted and 10 % high, each enabled at four times 20 ns apart; twelve starts in the C driver's order of calls, N = 8, 12 and 16 with the target written 3 to 60 pclk cycles after `cel_init`, timed from `cel_init`; four with a second target written while the loop acquires (8 to 16 and 16 to 8), timed from the second write; and three re-initialisations by `cel_init` (while locked, mid-ramp and during the search), timed from `cel_init`. Each cold start prints its phases (search, capture, gear, lock). The slowest start at every corner is of that last kind, with the target 60 cycles after `cel_init` (N = 8 at tt, 12 at ss, 16 at ff).
+All three columns come from the blocks bench in the clean-clone check of ffb0e59, each fitting the model at its own corner. Jitter is an estimate from device noise: the noise budget (`celbench/noise.py`, ISF from charge kicks and `.noise` at held points of the cycle) gives the DCO's white and flicker FM, and the model runs with that noise on. Cold lock is the slowest of 45 starts: N = 16 with the DCO as fitted and 10 % high; N = 8, 12 and 16 with the DCO as fitted and 10 % high, each enabled at four times 20 ns apart; twelve starts in the C driver's order of calls, N = 8, 12 and 16 with the target written 3 to 60 pclk cycles after `cel_init`, timed from `cel_init`; four with a second target written while the loop acquires (8 to 16 and 16 to 8), timed from the second write; and three re-initialisations by `cel_init` (while locked, mid-ramp and during the search), timed from `cel_init`. Each cold start prints its phases (search, capture, gear, lock). The slowest start at every corner is a driver-order start, N = 8 with the target 40 cycles after `cel_init` at tt, N = 16 and 60 cycles at ss, N = 12 and 60 cycles at ff. The band search ends on one 64-edge count and starts the loop on the fine code that count points to (doc/notes/band_search.md); at the four corner crossings cold lock is 2.59 to 2.77 us (model, doc/notes/band_search.md).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| shortest output period over six ramps: 8 to 16 and back at 1 us a step; from a cold lock at 16 to 8 and back at 1 and 10 us a step; reversals; SLEW and GAIN writes mid-ramp | at least 97 % | 98.92 % | 99.47 % | 98.98 % |
-| cold lock, band search included, slowest start | at most 3 us | 2.52 us | 2.63 us | 2.86 us |
+| shortest output period over six ramps: 8 to 16 and back at 1 us a step; from a cold lock at 16 to 8 and back at 1 and 10 us a step; reversals; SLEW and GAIN writes mid-ramp | at least 97 % | 99.54 % | 99.41 % | 99.29 % |
+| cold lock, band search included, slowest start | at most 3 us | 2.62 us | 2.85 us | 2.45 us |
 | loss of reference flagged | at most 16 periods | 5.0 | 5.0 | 5.0 |
 | output held while the reference is missing | within 1 % | 0.062 % | 0.052 % | 0.048 % |
-| jitter-transfer bandwidth, noise on, 1 ps modulation | below 25 MHz | 15.6 MHz | 14.7 MHz | 18.6 MHz |
-| jitter 1 to 100 MHz at 2.0 GHz output (estimate from device noise) | at most 5 ps at tt | 0.69 ps | 0.70 ps | 0.63 ps |
+| jitter-transfer bandwidth, noise on, 1 ps modulation | below 25 MHz | 15.9 MHz | 15.0 MHz | 18.6 MHz |
+| jitter 1 to 100 MHz at 2.0 GHz output (estimate from device noise) | at most 5 ps at tt | 0.68 ps | 0.69 ps | 0.62 ps |
 
 ### Starting through the driver (bench `blocks`, model)
 
-The register writes of these cases are those of `sw/cel.c`, in its order, at the 100 MHz bus clock that doc/registers.md states (a test compiles cel.c with a logging bus and compares). `cel_init` leaves enable to the first accepted `cel_set_target`, or to `cel_wait_lock`, so every search starts on the target. gate_mode resets to 1, so the output gate stays closed from reset release until the first lock. Every output period is checked from the first output edge. The figures come from the clean-clone check of 3320f95.
+The register writes of these cases are those of `sw/cel.c`, in its order, at the 100 MHz bus clock that doc/registers.md states (a test compiles cel.c with a logging bus and compares). `cel_init` leaves enable to the first accepted `cel_set_target`, or to `cel_wait_lock`, so every search starts on the target. gate_mode resets to 1, so the output gate stays closed from reset release until the first lock. Every output period is checked from the first output edge. The figures come from the clean-clone check of ffb0e59. `cel_init` on a running block writes CONTROL 0 and reads STATUS until `stopped` sets (120 ns in every re-initialisation), and returns CEL_ERR_CAL_FAIL on a stopped DCO (doc/registers.md).
 
 | case | figure | tt | ss | ff |
 |---|---|---|---|---|
-| case_driver_order | slowest lock of the twelve starts after `cel_init` | 2.52 us | 2.63 us | 2.86 us |
+| case_driver_order | slowest lock of the twelve starts after `cel_init` | 2.62 us | 2.85 us | 2.45 us |
+| case_second_target | slowest lock after the second TARGET write, written 0.1 or 0.3 us after cal_done | 2.08 us | 1.78 us | 1.32 us |
+| case_reinit | slowest lock after `cel_init` on a running block (locked, mid-ramp, in the search) | 1.81 us | 2.03 us | 1.90 us |
 | case_driver_gate | output edges before lock | 0 | 0 | 0 |
 | case_driver_gate | shortest output period, share of the settled one | 99.93 % | 99.92 % | 99.93 % |
 | case_unreachable_target | cal_fail after `cel_init`, band 15 at fine 255 3 % below 4 GHz | 2.05 us | 2.05 us | 2.05 us |
@@ -112,7 +114,7 @@ After a band search or a loss of reference, the loop pulls the phase in with an 
 
 The loop bench fits the DCO at the band that holds 4.0 GHz, then runs the specification's two-run form: a settling run from a 50 ps phase error with the oscillator and dividers behavioural (fitted at that corner), and a transistor run of cel_analog with the co-simulated logic. A short open run of cel_analog first times the DCO at the operating code, and the preset codes come from that frequency. The transistor run starts with the logic in its preset state, because the preset is the logic's register and crossing reset values (cel_logic's RESET_ parameters, set with -G), so no bus write or crossing comes first. The bias starts from the open run's operating point, the loop closes on releasing reset after two measured open fb periods, within a few picoseconds of lock, and the reference is delayed by 20 ps after the third of ten cycles. The transistor run goes twice from reset: once to the closing, to measure where the reference goes, and once to the end with the reference placed from the start, so it never resumes from a stop (doc/notes/xspice_timestep_collapse.md). The settling run ends 32 cycles after lock_l rises, or at 180 cycles. The bench fails when the run starts more than 10 ps from lock. lock_sign is scored on the measured DCO frequency against the detector's decision. The bench then fits the model from its own runs at the corner, runs it from the same codes, gains, first phase error and step, and compares the two phase-error trajectories cycle by cycle (doc/notes/transistor_run_start.md). The model's detector offset is measured with cel_pfd's inputs driven as in cel_analog, its band is the stand-alone DCO fit moved by the open run of cel_analog (held at the transistor run's word, kp 0, and step control), and its DCO carries the kp units' pull with pbb low as well as high. The same comparison with the model moved onto the transistor run's own last open fb period is printed as a diagnosis only. The settling run's behavioural divider reaches fb_mmd through 50 ohm, pbb carries the kp drivers' gates, and its DCO pulls with the measured weights for pbb high and low (doc/notes/settling_proportional_step.md). Every simulation of the bench goes through its pool of CELBENCH_WORKERS.
 
-All three columns come from the loop bench in the clean-clone check of 3320f95, with nothing else running on the machine.
+All three columns come from the loop bench in the clean-clone check of ffb0e59, with nothing else running on the machine.
 
 | figure | run | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -123,16 +125,16 @@ All three columns come from the loop bench in the clean-clone check of 3320f95, 
 | decision changes | transistor | at least 1 | 1 | 1 | 2 |
 | power of the analog blocks, dividers and output buffer | transistor | at most 32 mW at tt | 9.75 mW | 5.97 mW | 16.4 mW |
 | model_error_pct: rms difference of model and transistors after the step, share of the step, model on the stand-alone fit moved by the open run | model against transistor | at most 20 % | 5.11 % | 11.72 % | 1.08 % |
-| the same with the model moved onto the transistor run's last open fb period (diagnosis only) | model against transistor | | 6.79 % | 1.10 % | 1.83 % (`signoff sim ... loop --corner ff` on 8604549; 405.95 % before the model's start was repaired) |
+| the same with the model moved onto the transistor run's last open fb period (diagnosis only) | model against transistor | | 6.79 % | 1.10 % | 1.83 % (405.95 % before the model's start was repaired) |
 | detector decision point in the fit | | | -0.11 ps | -0.25 ps | -0.17 ps |
 | proportional step in the fit, pull with pbb high and low (LSB a unit) | | | 0.608, 0.096 | 0.558, 0.121 | 0.628, 0.070 |
-| CPU time of the bench | | 25 min (design) | 20.1 min | 19.8 min | 19.9 min |
+| CPU time of the bench | | 25 min (design) | 41.8 min | 40.0 min | 37.7 min |
 
 The bench's CPU time grows by half or more on a loaded machine (43 to 46 minutes a corner in the check of f72ddb9). The reference spur is not measured yet, because the ten transistor cycles hold no limit cycle after the step.
 
 ### Corner crossings and doubled wire loads
 
-`make crossings` on 3a919ab ran the blocks, pfd, duty and bandswitch benches at ss cold, ff hot with low supply, and ss and ff with the passives against the transistors (schematic and model, doc/corners.md). Every row was met at every crossing except cold_lock at ff, 0.665 V, 125 C, where the driver-order start at N = 12 locked at 3.158 us (model; cold_lock_ff_hot_low_supply in the pending list).
+`make crossings` on 3a919ab ran the blocks, pfd, duty and bandswitch benches at ss cold, ff hot with low supply, and ss and ff with the passives against the transistors (schematic and model, doc/corners.md). Every row was met at every crossing except cold_lock at ff, 0.665 V, 125 C (3.158 us, model). With the band search's repair, the blocks bench at each crossing (`signoff sim ... blocks` with the Makefile's CROSSING settings, circuits of 3a53bf9, logic of 4fa1264 or 42b3326) met every row, cold lock 2.59 to 2.77 us, and the model's cases on the merged logic of 5dc8628 gave the same cold-lock figures at ss cold, ff hot with low supply and ss with fast passives (doc/notes/band_search.md).
 
 `make wires` on 3a53bf9 ran every bench with a schematic or model row at its corners with the estimated and with doubled wire loads (doc/wires.md, doc/notes/doubled_wire_loads.md). Every row that gave a figure held its limit at both loads. The largest losses were the detector's offset at tt (1.172 to 1.545 ps, schematic), the duty cycle at ss (0.830 to 1.015 %, schematic), cold lock at tt (2.52 to 2.69 us, model refitted at each load) and model_agreement at ff (1.08 to 2.82 %). The bandswitch bench at ff read 99.902 % with doubled loads (schematic). The pfd bench at ss gave no figure at doubled loads, because the detector's clear ends past the bench's own window, and it stays in the pending list after three attempts on the clear (wires_pfd_ss).
 
