@@ -29,7 +29,7 @@ Drifting the DCO so that the locked loop rolls up through all 16 bands gives one
 
 ## Lock flag in steady drift and after a missing edge
 
-The lock detector reads a run of more than 8 equal decisions as slewing. A DCO that drifts 3 % in 20 us keeps the loop locked with no slip, but at tt lock drops 8 times, and while it follows the faster drift of the band-edge case it drops 577 times. After one missing reference edge the freeze lets the phase move about 5 ps, and the run of equal decisions that corrects it can clear lock for a few tens of nanoseconds (at tt with the fitted parameters, and at ss with the parameters of an earlier fit). Each drop sets the sticky lock_lost, so software sees a loss of lock that did not happen. The slewing rule has since been removed, and case_warming_drift now fails on any drop (doc/notes/lock_hold.md).
+Runs of equal decisions no longer end lock (doc/notes/lock_hold.md). With the old slewing-run rule, a DCO that drifted 3 % in 20 us kept the loop locked with no slip, but lock dropped 8 times at tt, 577 times while the loop followed the faster drift of the band-edge case, and for a few tens of nanoseconds after one missing reference edge, each drop setting the sticky lock_lost. case_warming_drift now fails on any drop, and case_single_missing_edge requires lock held through its one missing edge.
 
 ## Outage in a ramp
 
