@@ -33,4 +33,4 @@ The gap at ss comes from the ring's creep after pd falls, which has not ended wh
 ## Limits
 
 - A 20 ps step is corrected at about half the proportional step a cycle, so the ten cycles hold one or two changes of decision and no limit cycle, and the reference spur is not measured (ref_spur_limit_cycle in signoff/pending).
-- The time-step collapse at ff holds both loop runs at 3 ps. At 4 ps the ff transistor run collapsed as the loop closed, and at 4 to 12 ps the ff settling run collapsed between 0.27 and 80 ns. Together they are most of the bench's 20 CPU minutes a corner (doc/notes/ci_time.md).
+- The time-step collapse at ff holds both loop runs at 3 ps. At 4 ps the ff transistor run collapsed as the loop closed, and at 4 to 12 ps the ff settling run collapsed between 0.27 and 80 ns (doc/notes/xspice_timestep_collapse.md). Together they are most of the bench's 20 CPU minutes a corner (doc/notes/ci_time.md).
